@@ -1,0 +1,36 @@
+# Leodub build and test
+
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
+
+.PHONY: all netlist channel test lane-tt signoff clean
+
+all: netlist channel
+
+# netlist each leaf cell as a subcircuit
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' --tcl 'set top_is_subckt 1' -o build/xschem $<
+	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; exit 1; }
+
+# channel model and its SPICE view
+channel:
+	$(PYTHON) -m leodub.channel --out build/channel
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# lane at the typical corner, figures printed
+lane-tt: all
+	signoff sim signoff/leodub.toml lane --corner tt
+
+signoff: all
+	signoff run signoff/leodub.toml
+
+clean:
+	rm -rf build
