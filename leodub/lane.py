@@ -1,0 +1,440 @@
+"""Lane and model benches"""
+
+import argparse
+import sys
+import time as clock
+
+import numpy as np
+
+from leodub import channel, measure, model, spice
+from leodub.measure import MeasurementError
+from leodub.spice import SimulationError
+
+UNIT = model.UNIT
+SLOT = 8 * UNIT
+HALF_WORD = 32
+IREF = 100e-6
+DATA_EDGE = 100e-12
+CLOCK_EDGE = 25e-12
+RESET_RELEASE = 1.0e-9
+FIRST_LOAD = RESET_RELEASE + 0.5e-9
+COMPARED_BITS = 127
+FILL_BITS = 16
+SEARCH_BITS = 20
+TREE_LATENCY_GUESS = 1.0e-9
+TAP_NAMES = model.TAPS
+
+
+def receiver(near_p, near_n, far_p, far_n):
+    """Channel and far-end bench receiver: 200 fF per side and 100 ohm differential."""
+    return [
+        f"xchannel {near_p} {near_n} {far_p} {far_n} channel",
+        f"cpad_far_p {far_p} 0 200f",
+        f"cpad_far_n {far_n} 0 200f",
+        f"rterm_p {far_p} rx_common 50",
+        f"rterm_n {far_n} rx_common 50",
+        "crx_common rx_common 0 10p",
+    ]
+
+
+def supplies(corner):
+    return [
+        f"vcc vcc 0 {corner.vcc}",
+        f"vdd vdd 0 {corner.vdd}",
+        f"iref vdd iref {IREF}",
+        "xbias iref vbn vcc vdd 0 bias",
+    ]
+
+
+def code_sources(codes, signs, vdd):
+    """Static tap codes as the register block's outputs would hold them."""
+    lines = []
+    for tap, (code, sign) in enumerate(zip(codes, signs)):
+        for bit in range(4):
+            level = vdd if (code >> bit) & 1 else 0.0
+            lines.append(f"vcode{tap}_{bit} code{tap}_{bit} 0 {level}")
+        lines.append(f"vsign{tap} sign{tap} 0 {vdd if sign else 0.0}")
+    return lines
+
+
+def output_taps(drives):
+    """tap_pre, tap_dac and out_stage for five taps; drives[k] is tap k's input net pair."""
+    lines = []
+    for tap, (positive, negative) in enumerate(drives):
+        lines.append(f"xpre{tap} {positive} {negative} pre{tap}p pre{tap}n vcc 0 vbn tap_pre")
+        multiplier = 5 if tap == model.MAIN else 3 if tap == 2 else 2
+        lines.append(f"xdac{tap} code{tap}_0 code{tap}_1 code{tap}_2 code{tap}_3 sign{tap} vbn tp{tap} tm{tap} "
+                     f"vdd 0 tap_dac m={multiplier}")
+    inputs = " ".join(f"pre{tap}p pre{tap}n" for tap in range(5))
+    tails = " ".join(f"tp{tap} tm{tap}" for tap in range(5))
+    lines.append(f"xout {inputs} {tails} padp padn vcc 0 out_stage")
+    return lines
+
+
+def tap_pulse_deck(corner, tap, channel_file, stop):
+    """One tap at full code driven by a single-UI pulse at the collector level."""
+    high, low = corner.vcc, corner.vcc - 0.3
+    start = 1.0e-9
+    lines = [f"tap {TAP_NAMES[tap]} pulse at {corner.name}"] + spice.preamble(corner)
+    lines.append(f".include {channel_file}")
+    lines += supplies(corner)
+    codes = [model.FULL_CODE if index == tap else 0 for index in range(5)]
+    lines += code_sources(codes, [0] * 5, corner.vdd)
+    drives = []
+    for index in range(5):
+        if index == tap:
+            up = f"PWL(0 {low} {start - CLOCK_EDGE / 2:.4e} {low} {start + CLOCK_EDGE / 2:.4e} {high} " \
+                 f"{start + UNIT - CLOCK_EDGE / 2:.4e} {high} {start + UNIT + CLOCK_EDGE / 2:.4e} {low})"
+            down = f"PWL(0 {high} {start - CLOCK_EDGE / 2:.4e} {high} {start + CLOCK_EDGE / 2:.4e} {low} " \
+                   f"{start + UNIT - CLOCK_EDGE / 2:.4e} {low} {start + UNIT + CLOCK_EDGE / 2:.4e} {high})"
+        else:
+            up, down = f"{low}", f"{high}"
+        lines += [f"vdrive{index}p src{index}p 0 {up}", f"vdrive{index}n src{index}n 0 {down}",
+                  f"rdrive{index}p src{index}p drive{index}p 75", f"rdrive{index}n src{index}n drive{index}n 75"]
+        drives.append((f"drive{index}p", f"drive{index}n"))
+    lines += output_taps(drives)
+    lines += receiver("padp", "padn", "farp", "farn")
+    lines += [
+        ".control",
+        "set num_threads=1",
+        f"tran 1p {stop:.4e}",
+        "let far = v(farp) - v(farn)",
+        "let pad = v(padp) - v(padn)",
+        "wrdata pulse.txt far pad",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", start
+
+
+def tap_pulses(corner):
+    """Far-end symbol pulse of every tap at full code, on a common time grid."""
+    folder = corner.folder / "pulses"
+    folder.mkdir(parents=True, exist_ok=True)
+    channel_file = folder / "channel.spice"
+    delay = channel.write_spice(channel_file)
+    stop = 1.0e-9 + delay + 3.0e-9
+    grid = np.arange(0.0, stop, 1e-12)
+    far_pulses, pad_pulses = [], []
+    for tap in range(5):
+        deck, start = tap_pulse_deck(corner, tap, channel_file, stop)
+        spice.run(deck, folder / TAP_NAMES[tap], f"pulse_{TAP_NAMES[tap]}")
+        table = spice.read_table(folder / TAP_NAMES[tap] / "pulse.txt", ["far", "pad"])
+        far = np.interp(grid, table["time"], table["far"])
+        pad = np.interp(grid, table["time"], table["pad"])
+
+        # remove the static level and halve: the response to one symbol of +1 against -1 is half a 0-1-0 pulse
+        far_pulses.append((far - far[grid < start].mean()) / 2)
+        pad_pulses.append((pad - pad[grid < start].mean()) / 2)
+        print(f"tap {TAP_NAMES[tap]}: far-end peak {1e3 * far_pulses[-1].max():.1f} mV, "
+              f"pad peak {1e3 * pad_pulses[-1].max():.1f} mV", flush=True)
+    return grid - 1.0e-9, np.array(far_pulses), np.array(pad_pulses)
+
+
+def model_figures(grid, far_pulses, pad_pulses):
+    """Codes, worst-case sub-eye, width and the 1e-12 estimate from the tap pulses."""
+    eye, phase, codes, signs, weights = model.choose_codes(grid, far_pulses)
+    phases, heights = model.eye_versus_phase(grid, far_pulses, codes, signs, phase)
+    height, offset, width = measure.eye_opening(phases, heights, UNIT)
+    centre = phase + offset
+    cursors = model.shifted_cursors(far_pulses, grid, centre, 16)
+    main_response = model.response(cursors, codes, signs)
+
+    # slope of the worst-case outer level for the jitter term
+    early = model.response(model.shifted_cursors(far_pulses, grid, centre - 1e-12, 16), codes, signs)
+    late = model.response(model.shifted_cursors(far_pulses, grid, centre + 1e-12, 16), codes, signs)
+    slope = np.abs((late - early) / 2e-12).sum()
+    stretch = model.eye_at_rate(height, slope, 1e-3, 1e-12, 1e-12)
+
+    # channel delay from the main tap's pad pulse centre to its sampled far-end cursor
+    pad = pad_pulses[model.MAIN]
+    pad_centre = np.sum(grid * np.clip(pad, 0, None)) / np.sum(np.clip(pad, 0, None))
+    channel_delay = centre + (4 - model.MAIN) * UNIT - pad_centre
+    return {
+        "codes": codes, "signs": signs, "weights": weights, "centre": centre,
+        "height": height, "width": width, "stretch": stretch, "response": main_response,
+        "channel_delay": channel_delay,
+    }
+
+
+def print_model(figures):
+    for name, code, sign, weight in zip(TAP_NAMES, figures["codes"], figures["signs"], figures["weights"]):
+        print(f"code_{name} = {(-1 if sign else 1) * code}")
+        print(f"{name}: fitted weight {weight:+.3f}", flush=True)
+    print(f"tap sum {model.tap_sum_ma(figures['codes']):.1f} mA")
+    print(f"eye_height_mv = {1e3 * figures['height']:.2f}")
+    print(f"eye_width_ui = {figures['width']:.3f}")
+    print(f"eye_1e12_mv = {1e3 * figures['stretch']:.2f}")
+
+
+def serial_stream(count):
+    """PRBS7 data, its precoded serial bits, and the lane register's half-words."""
+    data = measure.prbs7(count)
+    coded = measure.precode(data)
+    return data, coded
+
+
+def lane_register(coded, first_edge, period, vdd, prefix):
+    """Four kit flip-flops of branch 0 fed with lanes 0, 8, 16 and 24 of each half-word.
+
+    Each D input changes half a ck312 period before the edge that loads it.
+    """
+    words = len(coded) // HALF_WORD
+    lines = []
+    for index, lane in enumerate((0, 8, 16, 24)):
+        bits = [coded[word * HALF_WORD + lane] for word in range(words)]
+        source = spice.bit_pwl(bits, first_edge - period / 2, period, DATA_EDGE, 0.0, vdd)
+        lines += [f"vlane{index} {prefix}src{index} 0 {source}",
+                  f"rlane{index} {prefix}src{index} {prefix}d{index} 1k",
+                  f"xlane{index} {prefix}q{index} {prefix}qb{index} ck312 {prefix}d{index} resetb vdd 0 sg13g2_dfrbp_1"]
+    lines.append(f"xbranch {prefix}q0 {prefix}q1 {prefix}q2 {prefix}q3 ck312 ck625 lane0 vdd 0 cmos_branch")
+    return lines
+
+
+def bench_clock_and_reset(corner):
+    """10 GHz differential clock through 50 ohm per side, and the reset lines."""
+    swing = 0.4
+    common = corner.vcc - 0.6
+    period = UNIT
+    high_p = f"PULSE({common - swing / 2} {common + swing / 2} 0.2n {CLOCK_EDGE} {CLOCK_EDGE} " \
+             f"{period / 2 - CLOCK_EDGE:.4e} {period:.4e})"
+    high_n = f"PULSE({common + swing / 2} {common - swing / 2} 0.2n {CLOCK_EDGE} {CLOCK_EDGE} " \
+             f"{period / 2 - CLOCK_EDGE:.4e} {period:.4e})"
+    release = f"PWL(0 {corner.vdd} {RESET_RELEASE:.4e} {corner.vdd} {RESET_RELEASE + 50e-12:.4e} 0)"
+    restore = f"PWL(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 50e-12:.4e} {corner.vdd})"
+    return [
+        f"vck10p ck_source_p 0 {high_p}", "rck10p ck_source_p ckinp 50",
+        f"vck10n ck_source_n 0 {high_n}", "rck10n ck_source_n ckinn 50",
+        f"vrst rst_source 0 {release}", "rrst rst_source rst 100",
+        f"vresetb resetb_source 0 {restore}", "rresetb resetb_source resetb 100",
+        f"vref_supply ref_supply 0 {corner.vdd}",
+        f"iref ref_supply iref {IREF}",
+    ]
+
+
+def clock_run(corner, coded):
+    """Clock path, lane register and branch 0 alone, to place the other seven inputs.
+
+    Returns the ck312 rising edges, the start of the slot that carries
+    serial bit 0 at the branch output, and the ck1g25 rising edges.
+    """
+    folder = corner.folder / "clocks"
+    stop = RESET_RELEASE + 15e-9
+    lines = [f"clock path and branch 0 at {corner.name}"] + spice.preamble(corner, spice.LEVELS)
+    lines += [f"vcc vcc 0 {corner.vcc}", f"vdd vdd 0 {corner.vdd}", "xbias iref vbn vcc vdd 0 bias"]
+    lines += bench_clock_and_reset(corner)
+    lines.append("xclock ckinp ckinn rst ckffp ckffn c5p c5n c2p c2n c1p c1n ck625 ck312 ck156 vcc vdd 0 vbn tx_clock")
+    lines += lane_register(coded[:6 * HALF_WORD], FIRST_LOAD, 32 * UNIT, corner.vdd, "")
+    lines.append("cload_lane0 lane0 0 20f")
+    lines += [
+        ".control",
+        "set num_threads=1",
+        f"tran 2p {stop:.4e}",
+        "let ck1 = v(c1p) - v(c1n)",
+        "wrdata clocks.txt v(ck312) v(lane0) ck1",
+        ".endc",
+        ".end",
+    ]
+    spice.run("\n".join(lines) + "\n", folder, "clocks")
+    table = spice.read_table(folder / "clocks.txt", ["ck312", "lane0", "ck1"])
+    time = table["time"]
+    edges = measure.edge_times(time, table["ck312"], corner.vdd / 2, rising=True)
+    edges = edges[edges > RESET_RELEASE]
+    if len(edges) < 2:
+        raise MeasurementError("ck312 does not toggle after reset release")
+    if abs(edges[0] - FIRST_LOAD) > 1.0e-9:
+        raise MeasurementError(f"the first ck312 edge at {1e9 * edges[0]:.2f} ns is too far from the lane register's "
+                               f"data timing, which assumes {1e9 * FIRST_LOAD:.2f} ns")
+    ck1_edges = measure.edge_times(time, table["ck1"], 0.0, rising=True)
+    if len(ck1_edges) < 4:
+        raise MeasurementError("ck1g25 does not toggle after reset release")
+
+    # find the branch output's slot phase from its transitions
+    transitions = np.sort(np.concatenate([
+        measure.edge_times(time, table["lane0"], corner.vdd / 2, rising=True),
+        measure.edge_times(time, table["lane0"], corner.vdd / 2, rising=False)]))
+    transitions = transitions[transitions > edges[0]]
+    if len(transitions) < 3:
+        raise MeasurementError("branch 0 output does not switch")
+    phase = np.angle(np.mean(np.exp(2j * np.pi * transitions / SLOT))) / (2 * np.pi) * SLOT % SLOT
+
+    # decode the branch output slot by slot and lock to lanes 0, 8, 16, 24
+    first_slot = int(np.ceil((edges[0] - phase) / SLOT))
+    slot_starts = phase + np.arange(first_slot, int((time[-1] - phase) / SLOT) - 1) * SLOT
+    bits = (measure.sample(time, table["lane0"], slot_starts + SLOT / 2) > corner.vdd / 2).astype(np.int8)
+    expected = np.concatenate([np.zeros(16, dtype=np.int8), coded[0:6 * HALF_WORD:8]])
+    errors, offset = measure.align_and_count(bits[:16], expected, range(0, 16))
+    if errors:
+        raise MeasurementError(f"branch 0 output has {errors} errors against the lane register pattern")
+    bit0_slot_start = slot_starts[16 - offset]
+    margin = np.min(np.abs(((ck1_edges[:, None] - phase + SLOT / 2) % SLOT) - SLOT / 2))
+    print(f"ck312 first edge {1e9 * edges[0]:.3f} ns, branch 0 bit 0 slot starts {1e9 * bit0_slot_start:.3f} ns, "
+          f"ck1g25 edge {1e12 * margin:.0f} ps from the nearest slot boundary", flush=True)
+    return edges, bit0_slot_start, ck1_edges
+
+
+def bench_inputs(coded, bit0_slot_start, vdd):
+    """Tree inputs 1 to 7 as bench sources, slot m carrying serial bit 8m + j."""
+    slots = len(coded) // 8
+    lines = []
+    for lane in range(1, 8):
+        bits = [0] * 8 + [coded[8 * slot + lane] for slot in range(slots)]
+        source = spice.bit_pwl(bits, bit0_slot_start - 8 * SLOT, SLOT, DATA_EDGE, 0.0, vdd)
+        lines += [f"vinput{lane} input{lane}_source 0 {source}",
+                  f"rinput{lane} input{lane}_source lane{lane} 200"]
+    return lines
+
+
+def lane_deck(corner, coded, codes, signs, bit0_slot_start, channel_file, stop):
+    lines = [f"Leodub lane at {corner.name}"] + spice.preamble(corner, spice.LEVELS)
+    lines.append(f".include {channel_file}")
+    lines += [f"vcc vcc 0 {corner.vcc}", f"vdd vdd 0 {corner.vdd}"]
+    lines += bench_clock_and_reset(corner)
+    lines += code_sources(codes, signs, corner.vdd)
+    lines += lane_register(coded, FIRST_LOAD, 32 * UNIT, corner.vdd, "")
+    lines += bench_inputs(coded, bit0_slot_start, corner.vdd)
+    lanes = " ".join(f"lane{lane}" for lane in range(8))
+    code_nets = " ".join(f"code{tap}_0 code{tap}_1 code{tap}_2 code{tap}_3 sign{tap}" for tap in range(5))
+    lines.append(f"xcore ckinp ckinn rst iref {lanes} {code_nets} ck625 ck312 ck156 padp padn vcc vdd 0 tx_core")
+    lines += receiver("padp", "padn", "farp", "farn")
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "save farp farn padp padn ck312 vcc#branch vdd#branch",
+        f"tran 2p {stop:.4e}",
+        "let far = v(farp) - v(farn)",
+        "let pad = v(padp) - v(padn)",
+        "let icc = -i(vcc)",
+        "let idd = -i(vdd)",
+        "wrdata lane.txt far pad v(ck312) icc idd",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def analyse(table, data, coded, first_sample, expected_offset):
+    """Eye, decisions and errors of the far-end waveform.
+
+    first_sample is a guess of the far-end instant of the first compared
+    bit, expected_offset its serial index; both are refined by locking to
+    the data.
+    """
+    time, far = table["time"], table["far"]
+
+    # blind eye centre: the phase where |y| splits best into two levels
+    count = COMPARED_BITS + 40
+    best = None
+    for phase in np.arange(0.0, UNIT, 2e-12):
+        magnitudes = np.abs(measure.sample(time, far, first_sample + phase + np.arange(count) * UNIT))
+        outer = measure.outer_level(magnitudes)
+        gap = magnitudes[magnitudes >= outer / 2].min() - magnitudes[magnitudes < outer / 2].max()
+        if best is None or gap > best[0]:
+            best = (gap, phase)
+    start = first_sample + best[1]
+
+    # lock to the data near the expected serial index
+    samples = measure.sample(time, far, start + np.arange(count) * UNIT)
+    decided = measure.decide(samples)
+    low = max(FILL_BITS, expected_offset - SEARCH_BITS)
+    errors, offset = measure.align_and_count(decided, data, range(low, expected_offset + SEARCH_BITS + 1))
+    print(f"locked at serial bit {offset} with {errors} errors before centring", flush=True)
+
+    # data-aided eye about the blind centre; decisions stay at the blind centre, as a receiver's would
+    levels = measure.duobinary_levels(coded[offset:offset + count], previous=coded[offset - 1])
+    phases, heights = measure.eye_scan(time, far, start, UNIT, levels, 1e-12)
+    shift = phases[int(np.argmax(heights))]
+    phases, heights = measure.eye_scan(time, far, start + shift, UNIT, levels, 1e-12)
+    height, phase, width = measure.eye_opening(phases, heights, UNIT)
+    centre = start + shift + phase
+    tail = decided[-COMPARED_BITS:]
+    first = offset + count - COMPARED_BITS
+    errors = int(np.count_nonzero(tail != data[first:first + COMPARED_BITS]))
+    return {"errors": errors, "bits": COMPARED_BITS, "height": height, "width": width,
+            "centre": centre, "instant": start, "offset": offset, "first_compared": first, "phases": phases, "heights": heights}
+
+
+def model_agreement(figures, coded, offset, count, lane_height):
+    """Superposition eye of the model over the bits the lane compared, against the lane's."""
+    symbols = 2.0 * coded[:offset + count] - 1
+    indices, samples = model.superposed_samples(figures["response"], symbols, 4)
+    keep = indices >= offset
+    levels = measure.duobinary_levels(coded[offset:offset + count], previous=coded[offset - 1])
+    height = min(measure.sub_eyes(samples[keep], levels[:keep.sum()]))
+    return height, 100.0 * abs(height - lane_height) / abs(lane_height)
+
+
+def run_lane(corner, figures):
+    started = clock.time()
+    total_bits = 64 * 6
+    data, coded = serial_stream(total_bits)
+    edges, bit0_slot_start, _ = clock_run(corner, coded)
+
+    # stop time from the pipeline and the channel's delay
+    channel_file = corner.folder / "lane" / "channel.spice"
+    channel_file.parent.mkdir(parents=True, exist_ok=True)
+    channel.write_spice(channel_file)
+    expected_offset = FILL_BITS + SEARCH_BITS + 4
+    count = COMPARED_BITS + 40
+    far_bit0 = bit0_slot_start + TREE_LATENCY_GUESS + figures["channel_delay"]
+    first_sample = far_bit0 + (expected_offset - 0.5) * UNIT
+    stop = first_sample + (count + 6) * UNIT
+    print(f"lane run to {1e9 * stop:.2f} ns ({1e9 * figures['channel_delay']:.2f} ns of channel delay)", flush=True)
+
+    deck = lane_deck(corner, coded, figures["codes"], figures["signs"], bit0_slot_start, channel_file, stop)
+    cpu = spice.run(deck, corner.folder / "lane", "lane")
+    table = spice.read_table(corner.folder / "lane" / "lane.txt", ["far", "pad", "ck312", "icc", "idd"])
+    result = analyse(table, data, coded, first_sample, expected_offset)
+
+    # latency of the first word's bit 0 inside the compared bits
+    word_bit0 = 64 * int(np.ceil(result["offset"] / 64))
+    lane_edges = measure.edge_times(table["time"], table["ck312"], corner.vdd / 2, rising=True)
+    lane_edges = lane_edges[lane_edges > RESET_RELEASE]
+    far_instant = result["instant"] + (word_bit0 - result["offset"]) * UNIT
+    pad_start = far_instant - figures["channel_delay"] - UNIT / 2
+    latency = pad_start - lane_edges[word_bit0 // HALF_WORD]
+
+    # power over the compared bits at the pad
+    window_start = result["instant"] + (result["first_compared"] - result["offset"]) * UNIT - figures["channel_delay"]
+    power = measure.average_power(table["time"], [table["icc"], table["idd"]], [corner.vcc, corner.vdd],
+                                  window_start, window_start + COMPARED_BITS * UNIT)
+    model_height, error_pct = model_agreement(figures, coded, result["offset"], count, result["height"])
+
+    print(f"errors = {result['errors']}")
+    print(f"bits = {result['bits']}")
+    print(f"eye_height_mv = {1e3 * result['height']:.2f}")
+    print(f"eye_width_ui = {result['width']:.3f}")
+    print(f"latency_ns = {1e9 * latency:.3f}")
+    print(f"power_mw = {1e3 * power:.2f}")
+    print(f"model_eye_mv = {1e3 * model_height:.2f}")
+    print(f"model_eye_error_pct = {error_pct:.1f}")
+    print(f"cpu_s = {cpu:.0f}")
+    np.savez(corner.folder / "lane" / "eye.npz", time=table["time"], far=table["far"], centre=result["centre"],
+             phases=result["phases"], heights=result["heights"], first=result["first_compared"] - result["offset"])
+    print(f"lane bench took {clock.time() - started:.0f} s of wall time", flush=True)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Leodub lane and model benches")
+    parser.add_argument("--bench", choices=["lane", "model"], required=True)
+    options = parser.parse_args(arguments)
+    try:
+        corner = spice.Corner()
+        print(f"{options.bench} bench at {corner.name}: VCC {corner.vcc} V, VDD {corner.vdd} V, {corner.temp} C",
+              flush=True)
+        grid, far_pulses, pad_pulses = tap_pulses(corner)
+        figures = model_figures(grid, far_pulses, pad_pulses)
+        if options.bench == "model":
+            print_model(figures)
+        else:
+            for name, code, sign in zip(TAP_NAMES, figures["codes"], figures["signs"]):
+                print(f"code_{name} = {(-1 if sign else 1) * code}")
+            run_lane(corner, figures)
+    except (SimulationError, MeasurementError) as problem:
+        print(f"{options.bench} bench failed: {problem}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
