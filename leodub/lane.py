@@ -41,7 +41,8 @@ def supplies(corner):
     return [
         f"vcc vcc 0 {corner.vcc}",
         f"vdd vdd 0 {corner.vdd}",
-        f"iref vdd iref {IREF}",
+        f"vref_supply ref_supply 0 {corner.vdd}",
+        f"iref ref_supply iref {IREF}",
         "xbias iref vbn vcc vdd 0 bias",
     ]
 
@@ -97,7 +98,7 @@ def tap_pulse_deck(corner, tap, channel_file, stop):
     lines += [
         ".control",
         "set num_threads=1",
-        f"tran 1p {stop:.4e}",
+        f"tran 5p {stop:.4e}",
         "let far = v(farp) - v(farn)",
         "let pad = v(padp) - v(padn)",
         "wrdata pulse.txt far pad",
@@ -113,7 +114,7 @@ def tap_pulses(corner):
     folder.mkdir(parents=True, exist_ok=True)
     channel_file = folder / "channel.spice"
     delay = channel.write_spice(channel_file)
-    stop = 1.0e-9 + delay + 3.0e-9
+    stop = 1.0e-9 + delay + 2.5e-9
     grid = np.arange(0.0, stop, 1e-12)
     far_pulses, pad_pulses = [], []
     for tap in range(5):
@@ -192,19 +193,17 @@ def lane_register(coded, first_edge, period, vdd, prefix):
 
 
 def bench_clock_and_reset(corner):
-    """10 GHz differential clock through 50 ohm per side, and the reset lines."""
+    """10 GHz clock, 0.8 Vppd open circuit through 50 ohm per side and ac coupled, and the reset lines."""
     swing = 0.4
-    common = corner.vcc - 0.6
     period = UNIT
-    high_p = f"PULSE({common - swing / 2} {common + swing / 2} 0.2n {CLOCK_EDGE} {CLOCK_EDGE} " \
-             f"{period / 2 - CLOCK_EDGE:.4e} {period:.4e})"
-    high_n = f"PULSE({common + swing / 2} {common - swing / 2} 0.2n {CLOCK_EDGE} {CLOCK_EDGE} " \
-             f"{period / 2 - CLOCK_EDGE:.4e} {period:.4e})"
+    width = f"{CLOCK_EDGE} {CLOCK_EDGE} {period / 2 - CLOCK_EDGE:.4e} {period:.4e}"
     release = f"PWL(0 {corner.vdd} {RESET_RELEASE:.4e} {corner.vdd} {RESET_RELEASE + 50e-12:.4e} 0)"
     restore = f"PWL(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 50e-12:.4e} {corner.vdd})"
     return [
-        f"vck10p ck_source_p 0 {high_p}", "rck10p ck_source_p ckinp 50",
-        f"vck10n ck_source_n 0 {high_n}", "rck10n ck_source_n ckinn 50",
+        f"vck10p ck_source_p 0 PULSE({-swing / 2} {swing / 2} 0.2n {width})",
+        f"vck10n ck_source_n 0 PULSE({swing / 2} {-swing / 2} 0.2n {width})",
+        "rck10p ck_source_p ck_line_p 50", "rck10n ck_source_n ck_line_n 50",
+        "cck10p ck_line_p ckinp 10p", "cck10n ck_line_n ckinn 10p",
         f"vrst rst_source 0 {release}", "rrst rst_source rst 100",
         f"vresetb resetb_source 0 {restore}", "rresetb resetb_source resetb 100",
         f"vref_supply ref_supply 0 {corner.vdd}",

@@ -40,6 +40,10 @@ class Corner:
 def preamble(corner, levels=()):
     """Deck lines that load the corner's models, the cells and the hand-written levels."""
     lines = [f".include {corner.header}", f".include {corner.netlist}"]
+
+    # 100 Mohm from every node to ground: the operating point of the clock path with the kit's
+    # flip-flops ends in NaN without it, and 1 Gohm was not enough
+    lines.append(".option rshunt=1e8")
     for level in levels:
         lines.append(f".include {ROOT / 'spice' / (level + '.spice')}")
     return lines

@@ -1,0 +1,633 @@
+* CML data path tree and flip-flop chain
+
+* supplies and bias
+vcc vcc 0 {vcc}
+vtree vcc_tree 0 {vcc}
+vchain vcc_chain 0 {vcc}
+iref vcc vbn 100u
+xmref vbn vbn 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=1
+
+* Clocks are collector-level pulses through 50 ohm into bench followers, so
+* their high level sits one Vbe under vcc at every corner. Each divided clock
+* lags the rising edge of the next faster clock by 30 ps, as a divider would.
+vck10p sck10p vcc pulse(-0.3 0 37.5p 25p 25p 25p 100p)
+vck10n sck10n vcc pulse(0 -0.3 37.5p 25p 25p 25p 100p)
+rck10p sck10p bck10p 50
+xqck10p vcc bck10p ck10p 0 npn13G2 Nx=1 m=16
+reck10p ck10p 0 206
+rck10n sck10n bck10n 50
+xqck10n vcc bck10n ck10n 0 npn13G2 Nx=1 m=16
+reck10n ck10n 0 206
+vc5p sc5p vcc pulse(-0.3 0 67.5p 25p 25p 75p 200p)
+vc5n sc5n vcc pulse(0 -0.3 67.5p 25p 25p 75p 200p)
+rc5p sc5p bc5p 50
+xqc5p vcc bc5p c5p 0 npn13G2 Nx=1 m=8
+rec5p c5p 0 412
+rc5n sc5n bc5n 50
+xqc5n vcc bc5n c5n 0 npn13G2 Nx=1 m=8
+rec5n c5n 0 412
+vc2p sc2p vcc pulse(-0.3 0 95p 30p 30p 170p 400p)
+vc2n sc2n vcc pulse(0 -0.3 95p 30p 30p 170p 400p)
+rc2p sc2p bc2p 50
+xqc2p vcc bc2p c2p 0 npn13G2 Nx=1 m=8
+rec2p c2p 0 412
+rc2n sc2n bc2n 50
+xqc2n vcc bc2n c2n 0 npn13G2 Nx=1 m=8
+rec2n c2n 0 412
+vc1p sc1p vcc pulse(-0.3 0 125p 30p 30p 370p 800p)
+vc1n sc1n vcc pulse(0 -0.3 125p 30p 30p 370p 800p)
+rc1p sc1p bc1p 50
+xqc1p vcc bc1p c1p 0 npn13G2 Nx=1 m=8
+rec1p c1p 0 412
+rc1n sc1n bc1n 50
+xqc1n vcc bc1n c1n 0 npn13G2 Nx=1 m=8
+rec1n c1n 0 412
+
+* PRBS7 data at 1.25 Gb/s, input j carries serial bits j, j+8, ...
+* Edges are 100 ps, centred on the falling edges of c1p.
+vd0p sd0p vcc pwl(0p -0.3 490p -0.3 590p -0.3 1290p -0.3 1390p 0 2090p 0 2190p 0)
+vd0n sd0n vcc pwl(0p 0 490p 0 590p 0 1290p 0 1390p -0.3 2090p -0.3 2190p -0.3)
+rd0p sd0p d0p 50
+rd0n sd0n d0n 50
+vd1p sd1p vcc pwl(0p -0.3 490p -0.3 590p -0.3 1290p -0.3 1390p -0.3 2090p -0.3 2190p 0)
+vd1n sd1n vcc pwl(0p 0 490p 0 590p 0 1290p 0 1390p 0 2090p 0 2190p -0.3)
+rd1p sd1p d1p 50
+rd1n sd1n d1n 50
+vd2p sd2p vcc pwl(0p -0.3 490p -0.3 590p 0 1290p 0 1390p 0 2090p 0 2190p -0.3)
+vd2n sd2n vcc pwl(0p 0 490p 0 590p -0.3 1290p -0.3 1390p -0.3 2090p -0.3 2190p 0)
+rd2p sd2p d2p 50
+rd2n sd2n d2n 50
+vd3p sd3p vcc pwl(0p -0.3 490p -0.3 590p 0 1290p 0 1390p -0.3 2090p -0.3 2190p -0.3)
+vd3n sd3n vcc pwl(0p 0 490p 0 590p -0.3 1290p -0.3 1390p 0 2090p 0 2190p 0)
+rd3p sd3p d3p 50
+rd3n sd3n d3n 50
+vd4p sd4p vcc pwl(0p 0 490p 0 590p -0.3 1290p -0.3 1390p -0.3 2090p -0.3 2190p 0)
+vd4n sd4n vcc pwl(0p -0.3 490p -0.3 590p 0 1290p 0 1390p 0 2090p 0 2190p -0.3)
+rd4p sd4p d4p 50
+rd4n sd4n d4n 50
+vd5p sd5p vcc pwl(0p -0.3 490p -0.3 590p -0.3 1290p -0.3 1390p -0.3 2090p -0.3 2190p -0.3)
+vd5n sd5n vcc pwl(0p 0 490p 0 590p 0 1290p 0 1390p 0 2090p 0 2190p 0)
+rd5p sd5p d5p 50
+rd5n sd5n d5n 50
+vd6p sd6p vcc pwl(0p -0.3 490p -0.3 590p -0.3 1290p -0.3 1390p 0 2090p 0 2190p -0.3)
+vd6n sd6n vcc pwl(0p 0 490p 0 590p 0 1290p 0 1390p -0.3 2090p -0.3 2190p 0)
+rd6p sd6p d6p 50
+rd6n sd6n d6n 50
+vd7p sd7p vcc pwl(0p -0.3 490p -0.3 590p -0.3 1290p -0.3 1390p 0 2090p 0 2190p -0.3)
+vd7n sd7n vcc pwl(0p 0 490p 0 590p 0 1290p 0 1390p -0.3 2090p -0.3 2190p 0)
+rd7p sd7p d7p 50
+rd7n sd7n d7n 50
+
+* device under test
+xtree d0p d0n d1p d1n d2p d2n d3p d3n d4p d4n d5p d5n d6p d6n d7p d7n
++ c1p c1n c2p c2n c5p c5n yp yn vcc_tree 0 vbn tree8
+xff yp yn ck10p ck10n q1p q1n q2p q2n q3p q3n q4p q4n q5p q5n vcc_chain 0 vbn ff_chain
+
+* Each tap load stands for a tap predriver input, taken as one npn13G2 pair
+* biased at 2 mA from the bench, with 10 fF of wire.
+xtp1 vcc q1p te1 0 npn13G2 Nx=1 m=1
+xtn1 vcc q1n te1 0 npn13G2 Nx=1 m=1
+it1 te1 0 2m
+ctp1 q1p 0 10f
+ctn1 q1n 0 10f
+xtp2 vcc q2p te2 0 npn13G2 Nx=1 m=1
+xtn2 vcc q2n te2 0 npn13G2 Nx=1 m=1
+it2 te2 0 2m
+ctp2 q2p 0 10f
+ctn2 q2n 0 10f
+xtp3 vcc q3p te3 0 npn13G2 Nx=1 m=1
+xtn3 vcc q3n te3 0 npn13G2 Nx=1 m=1
+it3 te3 0 2m
+ctp3 q3p 0 10f
+ctn3 q3n 0 10f
+xtp4 vcc q4p te4 0 npn13G2 Nx=1 m=1
+xtn4 vcc q4n te4 0 npn13G2 Nx=1 m=1
+it4 te4 0 2m
+ctp4 q4p 0 10f
+ctn4 q4n 0 10f
+xtp5 vcc q5p te5 0 npn13G2 Nx=1 m=1
+xtn5 vcc q5n te5 0 npn13G2 Nx=1 m=1
+it5 te5 0 2m
+ctp5 q5p 0 10f
+ctn5 q5n 0 10f
+
+.include $ROOT/spice/mux2.spice
+.include $ROOT/spice/tree8.spice
+.include $ROOT/spice/ff_chain.spice
+
+.control
+set num_threads=1
+
+* run the tree and chain
+op
+let tree_ma = -1000 * i(vtree)
+let chain_ma = -1000 * i(vchain)
+echo "tree_ma = $&tree_ma"
+echo "chain_ma = $&chain_ma"
+
+tran 2p 4.85n
+
+* settled levels of the ff2 master, mid-way through its transparent phase
+meas tran latch_data_emitter_v find v(xff.xf2m.edata) at=4.025n
+meas tran latch_tail_v find v(xff.xf2m.tail) at=4.025n
+meas tran latch_outp_v find v(xff.f2p) at=4.025n
+meas tran latch_outn_v find v(xff.f2n) at=4.025n
+let output_high = (latch_outp_v + latch_outn_v + abs(latch_outp_v - latch_outn_v)) / 2
+let latch_off_data_vce = output_high - latch_data_emitter_v
+echo "latch_off_data_vce = $&latch_off_data_vce"
+
+* worst junction figures, latch
+let latch_vbc_max = -10
+let latch_vce_max = -10
+let latch_tail_vds_min = 10
+foreach e v(xtree.xm10.a1p)-v(xtree.xm10.a2n) v(xtree.xm10.a1n)-v(xtree.xm10.a2p) v(xtree.xm10.a2p)-v(xtree.xm10.a2n) v(xtree.xm10.a2n)-v(xtree.xm10.a2p) v(c1p)-v(xtree.xm10.xa2.edata) v(c1n)-v(xtree.xm10.xa2.ehold) v(xtree.xm10.a2p)-v(vcc_tree) v(xtree.xm10.a2n)-v(vcc_tree)
+  let worst = vecmax($e)
+  if worst > latch_vbc_max
+    let latch_vbc_max = worst
+  end
+end
+foreach e v(xtree.xm10.a2n)-v(xtree.xm10.xa2.edata) v(xtree.xm10.a2p)-v(xtree.xm10.xa2.edata) v(xtree.xm10.a2n)-v(xtree.xm10.xa2.ehold) v(xtree.xm10.a2p)-v(xtree.xm10.xa2.ehold) v(xtree.xm10.xa2.edata)-v(xtree.xm10.xa2.tail) v(xtree.xm10.xa2.ehold)-v(xtree.xm10.xa2.tail) v(vcc_tree)-v(xtree.xm10.a2fp) v(vcc_tree)-v(xtree.xm10.a2fn)
+  let worst = vecmax($e)
+  if worst > latch_vce_max
+    let latch_vce_max = worst
+  end
+end
+let worst = vecmin(v(xtree.xm10.xa2.tail))
+if worst < latch_tail_vds_min
+  let latch_tail_vds_min = worst
+end
+foreach e v(xtree.xm10.b2p)-v(xtree.xm10.b3n) v(xtree.xm10.b2n)-v(xtree.xm10.b3p) v(xtree.xm10.b3p)-v(xtree.xm10.b3n) v(xtree.xm10.b3n)-v(xtree.xm10.b3p) v(c1n)-v(xtree.xm10.xb3.edata) v(c1p)-v(xtree.xm10.xb3.ehold) v(xtree.xm10.b3p)-v(vcc_tree) v(xtree.xm10.b3n)-v(vcc_tree)
+  let worst = vecmax($e)
+  if worst > latch_vbc_max
+    let latch_vbc_max = worst
+  end
+end
+foreach e v(xtree.xm10.b3n)-v(xtree.xm10.xb3.edata) v(xtree.xm10.b3p)-v(xtree.xm10.xb3.edata) v(xtree.xm10.b3n)-v(xtree.xm10.xb3.ehold) v(xtree.xm10.b3p)-v(xtree.xm10.xb3.ehold) v(xtree.xm10.xb3.edata)-v(xtree.xm10.xb3.tail) v(xtree.xm10.xb3.ehold)-v(xtree.xm10.xb3.tail) v(vcc_tree)-v(xtree.xm10.b3fp) v(vcc_tree)-v(xtree.xm10.b3fn)
+  let worst = vecmax($e)
+  if worst > latch_vce_max
+    let latch_vce_max = worst
+  end
+end
+let worst = vecmin(v(xtree.xm10.xb3.tail))
+if worst < latch_tail_vds_min
+  let latch_tail_vds_min = worst
+end
+foreach e v(xtree.r20p)-v(xtree.xm30.a1n) v(xtree.r20n)-v(xtree.xm30.a1p) v(xtree.xm30.a1p)-v(xtree.xm30.a1n) v(xtree.xm30.a1n)-v(xtree.xm30.a1p) v(c5n)-v(xtree.xm30.xa1.edata) v(c5p)-v(xtree.xm30.xa1.ehold) v(xtree.xm30.a1p)-v(vcc_tree) v(xtree.xm30.a1n)-v(vcc_tree)
+  let worst = vecmax($e)
+  if worst > latch_vbc_max
+    let latch_vbc_max = worst
+  end
+end
+foreach e v(xtree.xm30.a1n)-v(xtree.xm30.xa1.edata) v(xtree.xm30.a1p)-v(xtree.xm30.xa1.edata) v(xtree.xm30.a1n)-v(xtree.xm30.xa1.ehold) v(xtree.xm30.a1p)-v(xtree.xm30.xa1.ehold) v(xtree.xm30.xa1.edata)-v(xtree.xm30.xa1.tail) v(xtree.xm30.xa1.ehold)-v(xtree.xm30.xa1.tail) v(vcc_tree)-v(xtree.xm30.a1fp) v(vcc_tree)-v(xtree.xm30.a1fn)
+  let worst = vecmax($e)
+  if worst > latch_vce_max
+    let latch_vce_max = worst
+  end
+end
+let worst = vecmin(v(xtree.xm30.xa1.tail))
+if worst < latch_tail_vds_min
+  let latch_tail_vds_min = worst
+end
+foreach e v(xtree.xm30.a1p)-v(xtree.xm30.a2n) v(xtree.xm30.a1n)-v(xtree.xm30.a2p) v(xtree.xm30.a2p)-v(xtree.xm30.a2n) v(xtree.xm30.a2n)-v(xtree.xm30.a2p) v(c5p)-v(xtree.xm30.xa2.edata) v(c5n)-v(xtree.xm30.xa2.ehold) v(xtree.xm30.a2p)-v(vcc_tree) v(xtree.xm30.a2n)-v(vcc_tree)
+  let worst = vecmax($e)
+  if worst > latch_vbc_max
+    let latch_vbc_max = worst
+  end
+end
+foreach e v(xtree.xm30.a2n)-v(xtree.xm30.xa2.edata) v(xtree.xm30.a2p)-v(xtree.xm30.xa2.edata) v(xtree.xm30.a2n)-v(xtree.xm30.xa2.ehold) v(xtree.xm30.a2p)-v(xtree.xm30.xa2.ehold) v(xtree.xm30.xa2.edata)-v(xtree.xm30.xa2.tail) v(xtree.xm30.xa2.ehold)-v(xtree.xm30.xa2.tail) v(vcc_tree)-v(xtree.xm30.a2fp) v(vcc_tree)-v(xtree.xm30.a2fn)
+  let worst = vecmax($e)
+  if worst > latch_vce_max
+    let latch_vce_max = worst
+  end
+end
+let worst = vecmin(v(xtree.xm30.xa2.tail))
+if worst < latch_tail_vds_min
+  let latch_tail_vds_min = worst
+end
+foreach e v(xtree.r21p)-v(xtree.xm30.b1n) v(xtree.r21n)-v(xtree.xm30.b1p) v(xtree.xm30.b1p)-v(xtree.xm30.b1n) v(xtree.xm30.b1n)-v(xtree.xm30.b1p) v(c5n)-v(xtree.xm30.xb1.edata) v(c5p)-v(xtree.xm30.xb1.ehold) v(xtree.xm30.b1p)-v(vcc_tree) v(xtree.xm30.b1n)-v(vcc_tree)
+  let worst = vecmax($e)
+  if worst > latch_vbc_max
+    let latch_vbc_max = worst
+  end
+end
+foreach e v(xtree.xm30.b1n)-v(xtree.xm30.xb1.edata) v(xtree.xm30.b1p)-v(xtree.xm30.xb1.edata) v(xtree.xm30.b1n)-v(xtree.xm30.xb1.ehold) v(xtree.xm30.b1p)-v(xtree.xm30.xb1.ehold) v(xtree.xm30.xb1.edata)-v(xtree.xm30.xb1.tail) v(xtree.xm30.xb1.ehold)-v(xtree.xm30.xb1.tail) v(vcc_tree)-v(xtree.xm30.b1fp) v(vcc_tree)-v(xtree.xm30.b1fn)
+  let worst = vecmax($e)
+  if worst > latch_vce_max
+    let latch_vce_max = worst
+  end
+end
+let worst = vecmin(v(xtree.xm30.xb1.tail))
+if worst < latch_tail_vds_min
+  let latch_tail_vds_min = worst
+end
+foreach e v(xtree.xm30.b1p)-v(xtree.xm30.b2n) v(xtree.xm30.b1n)-v(xtree.xm30.b2p) v(xtree.xm30.b2p)-v(xtree.xm30.b2n) v(xtree.xm30.b2n)-v(xtree.xm30.b2p) v(c5p)-v(xtree.xm30.xb2.edata) v(c5n)-v(xtree.xm30.xb2.ehold) v(xtree.xm30.b2p)-v(vcc_tree) v(xtree.xm30.b2n)-v(vcc_tree)
+  let worst = vecmax($e)
+  if worst > latch_vbc_max
+    let latch_vbc_max = worst
+  end
+end
+foreach e v(xtree.xm30.b2n)-v(xtree.xm30.xb2.edata) v(xtree.xm30.b2p)-v(xtree.xm30.xb2.edata) v(xtree.xm30.b2n)-v(xtree.xm30.xb2.ehold) v(xtree.xm30.b2p)-v(xtree.xm30.xb2.ehold) v(xtree.xm30.xb2.edata)-v(xtree.xm30.xb2.tail) v(xtree.xm30.xb2.ehold)-v(xtree.xm30.xb2.tail) v(vcc_tree)-v(xtree.xm30.b2fp) v(vcc_tree)-v(xtree.xm30.b2fn)
+  let worst = vecmax($e)
+  if worst > latch_vce_max
+    let latch_vce_max = worst
+  end
+end
+let worst = vecmin(v(xtree.xm30.xb2.tail))
+if worst < latch_tail_vds_min
+  let latch_tail_vds_min = worst
+end
+foreach e v(xtree.xm30.b2p)-v(xtree.xm30.b3n) v(xtree.xm30.b2n)-v(xtree.xm30.b3p) v(xtree.xm30.b3p)-v(xtree.xm30.b3n) v(xtree.xm30.b3n)-v(xtree.xm30.b3p) v(c5n)-v(xtree.xm30.xb3.edata) v(c5p)-v(xtree.xm30.xb3.ehold) v(xtree.xm30.b3p)-v(vcc_tree) v(xtree.xm30.b3n)-v(vcc_tree)
+  let worst = vecmax($e)
+  if worst > latch_vbc_max
+    let latch_vbc_max = worst
+  end
+end
+foreach e v(xtree.xm30.b3n)-v(xtree.xm30.xb3.edata) v(xtree.xm30.b3p)-v(xtree.xm30.xb3.edata) v(xtree.xm30.b3n)-v(xtree.xm30.xb3.ehold) v(xtree.xm30.b3p)-v(xtree.xm30.xb3.ehold) v(xtree.xm30.xb3.edata)-v(xtree.xm30.xb3.tail) v(xtree.xm30.xb3.ehold)-v(xtree.xm30.xb3.tail) v(vcc_tree)-v(xtree.xm30.b3fp) v(vcc_tree)-v(xtree.xm30.b3fn)
+  let worst = vecmax($e)
+  if worst > latch_vce_max
+    let latch_vce_max = worst
+  end
+end
+let worst = vecmin(v(xtree.xm30.xb3.tail))
+if worst < latch_tail_vds_min
+  let latch_tail_vds_min = worst
+end
+foreach e v(q1p)-v(xff.f2n) v(q1n)-v(xff.f2p) v(xff.f2p)-v(xff.f2n) v(xff.f2n)-v(xff.f2p) v(ck10n)-v(xff.xf2m.edata) v(ck10p)-v(xff.xf2m.ehold) v(xff.f2p)-v(vcc_chain) v(xff.f2n)-v(vcc_chain)
+  let worst = vecmax($e)
+  if worst > latch_vbc_max
+    let latch_vbc_max = worst
+  end
+end
+foreach e v(xff.f2n)-v(xff.xf2m.edata) v(xff.f2p)-v(xff.xf2m.edata) v(xff.f2n)-v(xff.xf2m.ehold) v(xff.f2p)-v(xff.xf2m.ehold) v(xff.xf2m.edata)-v(xff.xf2m.tail) v(xff.xf2m.ehold)-v(xff.xf2m.tail) v(vcc_chain)-v(xff.f2fp) v(vcc_chain)-v(xff.f2fn)
+  let worst = vecmax($e)
+  if worst > latch_vce_max
+    let latch_vce_max = worst
+  end
+end
+let worst = vecmin(v(xff.xf2m.tail))
+if worst < latch_tail_vds_min
+  let latch_tail_vds_min = worst
+end
+foreach e v(xff.f2p)-v(q2n) v(xff.f2n)-v(q2p) v(q2p)-v(q2n) v(q2n)-v(q2p) v(ck10p)-v(xff.xf2s.edata) v(ck10n)-v(xff.xf2s.ehold) v(q2p)-v(vcc_chain) v(q2n)-v(vcc_chain)
+  let worst = vecmax($e)
+  if worst > latch_vbc_max
+    let latch_vbc_max = worst
+  end
+end
+foreach e v(q2n)-v(xff.xf2s.edata) v(q2p)-v(xff.xf2s.edata) v(q2n)-v(xff.xf2s.ehold) v(q2p)-v(xff.xf2s.ehold) v(xff.xf2s.edata)-v(xff.xf2s.tail) v(xff.xf2s.ehold)-v(xff.xf2s.tail) v(vcc_chain)-v(xff.q2fp) v(vcc_chain)-v(xff.q2fn)
+  let worst = vecmax($e)
+  if worst > latch_vce_max
+    let latch_vce_max = worst
+  end
+end
+let worst = vecmin(v(xff.xf2s.tail))
+if worst < latch_tail_vds_min
+  let latch_tail_vds_min = worst
+end
+echo "latch_vbc_max = $&latch_vbc_max"
+echo "latch_vce_max = $&latch_vce_max"
+echo "latch_tail_vds_min = $&latch_tail_vds_min"
+
+* worst junction figures, sel
+let sel_vbc_max = -10
+let sel_vce_max = -10
+let sel_tail_vds_min = 10
+foreach e v(xtree.xm10.a2p)-v(xtree.r10n) v(xtree.xm10.a2n)-v(xtree.r10p) v(xtree.xm10.b3p)-v(xtree.r10n) v(xtree.xm10.b3n)-v(xtree.r10p) v(c1n)-v(xtree.xm10.xsel.ea) v(c1p)-v(xtree.xm10.xsel.eb) v(xtree.r10p)-v(vcc_tree) v(xtree.r10n)-v(vcc_tree)
+  let worst = vecmax($e)
+  if worst > sel_vbc_max
+    let sel_vbc_max = worst
+  end
+end
+foreach e v(xtree.r10n)-v(xtree.xm10.xsel.ea) v(xtree.r10p)-v(xtree.xm10.xsel.ea) v(xtree.r10n)-v(xtree.xm10.xsel.eb) v(xtree.r10p)-v(xtree.xm10.xsel.eb) v(xtree.xm10.xsel.ea)-v(xtree.xm10.xsel.tail) v(xtree.xm10.xsel.eb)-v(xtree.xm10.xsel.tail) v(vcc_tree)-v(xtree.xm10.yfp) v(vcc_tree)-v(xtree.xm10.yfn)
+  let worst = vecmax($e)
+  if worst > sel_vce_max
+    let sel_vce_max = worst
+  end
+end
+let worst = vecmin(v(xtree.xm10.xsel.tail))
+if worst < sel_tail_vds_min
+  let sel_tail_vds_min = worst
+end
+foreach e v(xtree.xm20.a2p)-v(xtree.r20n) v(xtree.xm20.a2n)-v(xtree.r20p) v(xtree.xm20.b3p)-v(xtree.r20n) v(xtree.xm20.b3n)-v(xtree.r20p) v(c2p)-v(xtree.xm20.xsel.ea) v(c2n)-v(xtree.xm20.xsel.eb) v(xtree.r20p)-v(vcc_tree) v(xtree.r20n)-v(vcc_tree)
+  let worst = vecmax($e)
+  if worst > sel_vbc_max
+    let sel_vbc_max = worst
+  end
+end
+foreach e v(xtree.r20n)-v(xtree.xm20.xsel.ea) v(xtree.r20p)-v(xtree.xm20.xsel.ea) v(xtree.r20n)-v(xtree.xm20.xsel.eb) v(xtree.r20p)-v(xtree.xm20.xsel.eb) v(xtree.xm20.xsel.ea)-v(xtree.xm20.xsel.tail) v(xtree.xm20.xsel.eb)-v(xtree.xm20.xsel.tail) v(vcc_tree)-v(xtree.xm20.yfp) v(vcc_tree)-v(xtree.xm20.yfn)
+  let worst = vecmax($e)
+  if worst > sel_vce_max
+    let sel_vce_max = worst
+  end
+end
+let worst = vecmin(v(xtree.xm20.xsel.tail))
+if worst < sel_tail_vds_min
+  let sel_tail_vds_min = worst
+end
+foreach e v(xtree.xm30.a2p)-v(yn) v(xtree.xm30.a2n)-v(yp) v(xtree.xm30.b3p)-v(yn) v(xtree.xm30.b3n)-v(yp) v(c5n)-v(xtree.xm30.xsel.ea) v(c5p)-v(xtree.xm30.xsel.eb) v(yp)-v(vcc_tree) v(yn)-v(vcc_tree)
+  let worst = vecmax($e)
+  if worst > sel_vbc_max
+    let sel_vbc_max = worst
+  end
+end
+foreach e v(yn)-v(xtree.xm30.xsel.ea) v(yp)-v(xtree.xm30.xsel.ea) v(yn)-v(xtree.xm30.xsel.eb) v(yp)-v(xtree.xm30.xsel.eb) v(xtree.xm30.xsel.ea)-v(xtree.xm30.xsel.tail) v(xtree.xm30.xsel.eb)-v(xtree.xm30.xsel.tail) v(vcc_tree)-v(xtree.xm30.yfp) v(vcc_tree)-v(xtree.xm30.yfn)
+  let worst = vecmax($e)
+  if worst > sel_vce_max
+    let sel_vce_max = worst
+  end
+end
+let worst = vecmin(v(xtree.xm30.xsel.tail))
+if worst < sel_tail_vds_min
+  let sel_tail_vds_min = worst
+end
+echo "sel_vbc_max = $&sel_vbc_max"
+echo "sel_vce_max = $&sel_vce_max"
+echo "sel_tail_vds_min = $&sel_tail_vds_min"
+
+* worst junction figures, mux2
+let mux2_vbc_max = -10
+let mux2_vce_max = -10
+let mux2_tail_vds_min = 10
+foreach e v(xtree.r10p)-v(xtree.xm20.a1n) v(xtree.r10n)-v(xtree.xm20.a1p) v(xtree.xm20.a1p)-v(xtree.xm20.a1n) v(xtree.xm20.a1n)-v(xtree.xm20.a1p) v(c2p)-v(xtree.xm20.xa1.edata) v(c2n)-v(xtree.xm20.xa1.ehold) v(xtree.xm20.a1p)-v(vcc_tree) v(xtree.xm20.a1n)-v(vcc_tree)
+  let worst = vecmax($e)
+  if worst > mux2_vbc_max
+    let mux2_vbc_max = worst
+  end
+end
+foreach e v(xtree.xm20.a1n)-v(xtree.xm20.xa1.edata) v(xtree.xm20.a1p)-v(xtree.xm20.xa1.edata) v(xtree.xm20.a1n)-v(xtree.xm20.xa1.ehold) v(xtree.xm20.a1p)-v(xtree.xm20.xa1.ehold) v(xtree.xm20.xa1.edata)-v(xtree.xm20.xa1.tail) v(xtree.xm20.xa1.ehold)-v(xtree.xm20.xa1.tail) v(vcc_tree)-v(xtree.xm20.a1fp) v(vcc_tree)-v(xtree.xm20.a1fn)
+  let worst = vecmax($e)
+  if worst > mux2_vce_max
+    let mux2_vce_max = worst
+  end
+end
+let worst = vecmin(v(xtree.xm20.xa1.tail))
+if worst < mux2_tail_vds_min
+  let mux2_tail_vds_min = worst
+end
+foreach e v(xtree.xm20.a1p)-v(xtree.xm20.a2n) v(xtree.xm20.a1n)-v(xtree.xm20.a2p) v(xtree.xm20.a2p)-v(xtree.xm20.a2n) v(xtree.xm20.a2n)-v(xtree.xm20.a2p) v(c2n)-v(xtree.xm20.xa2.edata) v(c2p)-v(xtree.xm20.xa2.ehold) v(xtree.xm20.a2p)-v(vcc_tree) v(xtree.xm20.a2n)-v(vcc_tree)
+  let worst = vecmax($e)
+  if worst > mux2_vbc_max
+    let mux2_vbc_max = worst
+  end
+end
+foreach e v(xtree.xm20.a2n)-v(xtree.xm20.xa2.edata) v(xtree.xm20.a2p)-v(xtree.xm20.xa2.edata) v(xtree.xm20.a2n)-v(xtree.xm20.xa2.ehold) v(xtree.xm20.a2p)-v(xtree.xm20.xa2.ehold) v(xtree.xm20.xa2.edata)-v(xtree.xm20.xa2.tail) v(xtree.xm20.xa2.ehold)-v(xtree.xm20.xa2.tail) v(vcc_tree)-v(xtree.xm20.a2fp) v(vcc_tree)-v(xtree.xm20.a2fn)
+  let worst = vecmax($e)
+  if worst > mux2_vce_max
+    let mux2_vce_max = worst
+  end
+end
+let worst = vecmin(v(xtree.xm20.xa2.tail))
+if worst < mux2_tail_vds_min
+  let mux2_tail_vds_min = worst
+end
+foreach e v(xtree.r11p)-v(xtree.xm20.b1n) v(xtree.r11n)-v(xtree.xm20.b1p) v(xtree.xm20.b1p)-v(xtree.xm20.b1n) v(xtree.xm20.b1n)-v(xtree.xm20.b1p) v(c2p)-v(xtree.xm20.xb1.edata) v(c2n)-v(xtree.xm20.xb1.ehold) v(xtree.xm20.b1p)-v(vcc_tree) v(xtree.xm20.b1n)-v(vcc_tree)
+  let worst = vecmax($e)
+  if worst > mux2_vbc_max
+    let mux2_vbc_max = worst
+  end
+end
+foreach e v(xtree.xm20.b1n)-v(xtree.xm20.xb1.edata) v(xtree.xm20.b1p)-v(xtree.xm20.xb1.edata) v(xtree.xm20.b1n)-v(xtree.xm20.xb1.ehold) v(xtree.xm20.b1p)-v(xtree.xm20.xb1.ehold) v(xtree.xm20.xb1.edata)-v(xtree.xm20.xb1.tail) v(xtree.xm20.xb1.ehold)-v(xtree.xm20.xb1.tail) v(vcc_tree)-v(xtree.xm20.b1fp) v(vcc_tree)-v(xtree.xm20.b1fn)
+  let worst = vecmax($e)
+  if worst > mux2_vce_max
+    let mux2_vce_max = worst
+  end
+end
+let worst = vecmin(v(xtree.xm20.xb1.tail))
+if worst < mux2_tail_vds_min
+  let mux2_tail_vds_min = worst
+end
+foreach e v(xtree.xm20.b1p)-v(xtree.xm20.b2n) v(xtree.xm20.b1n)-v(xtree.xm20.b2p) v(xtree.xm20.b2p)-v(xtree.xm20.b2n) v(xtree.xm20.b2n)-v(xtree.xm20.b2p) v(c2n)-v(xtree.xm20.xb2.edata) v(c2p)-v(xtree.xm20.xb2.ehold) v(xtree.xm20.b2p)-v(vcc_tree) v(xtree.xm20.b2n)-v(vcc_tree)
+  let worst = vecmax($e)
+  if worst > mux2_vbc_max
+    let mux2_vbc_max = worst
+  end
+end
+foreach e v(xtree.xm20.b2n)-v(xtree.xm20.xb2.edata) v(xtree.xm20.b2p)-v(xtree.xm20.xb2.edata) v(xtree.xm20.b2n)-v(xtree.xm20.xb2.ehold) v(xtree.xm20.b2p)-v(xtree.xm20.xb2.ehold) v(xtree.xm20.xb2.edata)-v(xtree.xm20.xb2.tail) v(xtree.xm20.xb2.ehold)-v(xtree.xm20.xb2.tail) v(vcc_tree)-v(xtree.xm20.b2fp) v(vcc_tree)-v(xtree.xm20.b2fn)
+  let worst = vecmax($e)
+  if worst > mux2_vce_max
+    let mux2_vce_max = worst
+  end
+end
+let worst = vecmin(v(xtree.xm20.xb2.tail))
+if worst < mux2_tail_vds_min
+  let mux2_tail_vds_min = worst
+end
+foreach e v(xtree.xm20.b2p)-v(xtree.xm20.b3n) v(xtree.xm20.b2n)-v(xtree.xm20.b3p) v(xtree.xm20.b3p)-v(xtree.xm20.b3n) v(xtree.xm20.b3n)-v(xtree.xm20.b3p) v(c2p)-v(xtree.xm20.xb3.edata) v(c2n)-v(xtree.xm20.xb3.ehold) v(xtree.xm20.b3p)-v(vcc_tree) v(xtree.xm20.b3n)-v(vcc_tree)
+  let worst = vecmax($e)
+  if worst > mux2_vbc_max
+    let mux2_vbc_max = worst
+  end
+end
+foreach e v(xtree.xm20.b3n)-v(xtree.xm20.xb3.edata) v(xtree.xm20.b3p)-v(xtree.xm20.xb3.edata) v(xtree.xm20.b3n)-v(xtree.xm20.xb3.ehold) v(xtree.xm20.b3p)-v(xtree.xm20.xb3.ehold) v(xtree.xm20.xb3.edata)-v(xtree.xm20.xb3.tail) v(xtree.xm20.xb3.ehold)-v(xtree.xm20.xb3.tail) v(vcc_tree)-v(xtree.xm20.b3fp) v(vcc_tree)-v(xtree.xm20.b3fn)
+  let worst = vecmax($e)
+  if worst > mux2_vce_max
+    let mux2_vce_max = worst
+  end
+end
+let worst = vecmin(v(xtree.xm20.xb3.tail))
+if worst < mux2_tail_vds_min
+  let mux2_tail_vds_min = worst
+end
+foreach e v(xtree.xm20.a2p)-v(xtree.r20n) v(xtree.xm20.a2n)-v(xtree.r20p) v(xtree.xm20.b3p)-v(xtree.r20n) v(xtree.xm20.b3n)-v(xtree.r20p) v(c2p)-v(xtree.xm20.xsel.ea) v(c2n)-v(xtree.xm20.xsel.eb) v(xtree.r20p)-v(vcc_tree) v(xtree.r20n)-v(vcc_tree)
+  let worst = vecmax($e)
+  if worst > mux2_vbc_max
+    let mux2_vbc_max = worst
+  end
+end
+foreach e v(xtree.r20n)-v(xtree.xm20.xsel.ea) v(xtree.r20p)-v(xtree.xm20.xsel.ea) v(xtree.r20n)-v(xtree.xm20.xsel.eb) v(xtree.r20p)-v(xtree.xm20.xsel.eb) v(xtree.xm20.xsel.ea)-v(xtree.xm20.xsel.tail) v(xtree.xm20.xsel.eb)-v(xtree.xm20.xsel.tail) v(vcc_tree)-v(xtree.xm20.yfp) v(vcc_tree)-v(xtree.xm20.yfn)
+  let worst = vecmax($e)
+  if worst > mux2_vce_max
+    let mux2_vce_max = worst
+  end
+end
+let worst = vecmin(v(xtree.xm20.xsel.tail))
+if worst < mux2_tail_vds_min
+  let mux2_tail_vds_min = worst
+end
+foreach e v(xtree.r20p)-v(xtree.xm30.a1n) v(xtree.r20n)-v(xtree.xm30.a1p) v(xtree.xm30.a1p)-v(xtree.xm30.a1n) v(xtree.xm30.a1n)-v(xtree.xm30.a1p) v(c5n)-v(xtree.xm30.xa1.edata) v(c5p)-v(xtree.xm30.xa1.ehold) v(xtree.xm30.a1p)-v(vcc_tree) v(xtree.xm30.a1n)-v(vcc_tree)
+  let worst = vecmax($e)
+  if worst > mux2_vbc_max
+    let mux2_vbc_max = worst
+  end
+end
+foreach e v(xtree.xm30.a1n)-v(xtree.xm30.xa1.edata) v(xtree.xm30.a1p)-v(xtree.xm30.xa1.edata) v(xtree.xm30.a1n)-v(xtree.xm30.xa1.ehold) v(xtree.xm30.a1p)-v(xtree.xm30.xa1.ehold) v(xtree.xm30.xa1.edata)-v(xtree.xm30.xa1.tail) v(xtree.xm30.xa1.ehold)-v(xtree.xm30.xa1.tail) v(vcc_tree)-v(xtree.xm30.a1fp) v(vcc_tree)-v(xtree.xm30.a1fn)
+  let worst = vecmax($e)
+  if worst > mux2_vce_max
+    let mux2_vce_max = worst
+  end
+end
+let worst = vecmin(v(xtree.xm30.xa1.tail))
+if worst < mux2_tail_vds_min
+  let mux2_tail_vds_min = worst
+end
+foreach e v(xtree.xm30.a1p)-v(xtree.xm30.a2n) v(xtree.xm30.a1n)-v(xtree.xm30.a2p) v(xtree.xm30.a2p)-v(xtree.xm30.a2n) v(xtree.xm30.a2n)-v(xtree.xm30.a2p) v(c5p)-v(xtree.xm30.xa2.edata) v(c5n)-v(xtree.xm30.xa2.ehold) v(xtree.xm30.a2p)-v(vcc_tree) v(xtree.xm30.a2n)-v(vcc_tree)
+  let worst = vecmax($e)
+  if worst > mux2_vbc_max
+    let mux2_vbc_max = worst
+  end
+end
+foreach e v(xtree.xm30.a2n)-v(xtree.xm30.xa2.edata) v(xtree.xm30.a2p)-v(xtree.xm30.xa2.edata) v(xtree.xm30.a2n)-v(xtree.xm30.xa2.ehold) v(xtree.xm30.a2p)-v(xtree.xm30.xa2.ehold) v(xtree.xm30.xa2.edata)-v(xtree.xm30.xa2.tail) v(xtree.xm30.xa2.ehold)-v(xtree.xm30.xa2.tail) v(vcc_tree)-v(xtree.xm30.a2fp) v(vcc_tree)-v(xtree.xm30.a2fn)
+  let worst = vecmax($e)
+  if worst > mux2_vce_max
+    let mux2_vce_max = worst
+  end
+end
+let worst = vecmin(v(xtree.xm30.xa2.tail))
+if worst < mux2_tail_vds_min
+  let mux2_tail_vds_min = worst
+end
+foreach e v(xtree.r21p)-v(xtree.xm30.b1n) v(xtree.r21n)-v(xtree.xm30.b1p) v(xtree.xm30.b1p)-v(xtree.xm30.b1n) v(xtree.xm30.b1n)-v(xtree.xm30.b1p) v(c5n)-v(xtree.xm30.xb1.edata) v(c5p)-v(xtree.xm30.xb1.ehold) v(xtree.xm30.b1p)-v(vcc_tree) v(xtree.xm30.b1n)-v(vcc_tree)
+  let worst = vecmax($e)
+  if worst > mux2_vbc_max
+    let mux2_vbc_max = worst
+  end
+end
+foreach e v(xtree.xm30.b1n)-v(xtree.xm30.xb1.edata) v(xtree.xm30.b1p)-v(xtree.xm30.xb1.edata) v(xtree.xm30.b1n)-v(xtree.xm30.xb1.ehold) v(xtree.xm30.b1p)-v(xtree.xm30.xb1.ehold) v(xtree.xm30.xb1.edata)-v(xtree.xm30.xb1.tail) v(xtree.xm30.xb1.ehold)-v(xtree.xm30.xb1.tail) v(vcc_tree)-v(xtree.xm30.b1fp) v(vcc_tree)-v(xtree.xm30.b1fn)
+  let worst = vecmax($e)
+  if worst > mux2_vce_max
+    let mux2_vce_max = worst
+  end
+end
+let worst = vecmin(v(xtree.xm30.xb1.tail))
+if worst < mux2_tail_vds_min
+  let mux2_tail_vds_min = worst
+end
+foreach e v(xtree.xm30.b1p)-v(xtree.xm30.b2n) v(xtree.xm30.b1n)-v(xtree.xm30.b2p) v(xtree.xm30.b2p)-v(xtree.xm30.b2n) v(xtree.xm30.b2n)-v(xtree.xm30.b2p) v(c5p)-v(xtree.xm30.xb2.edata) v(c5n)-v(xtree.xm30.xb2.ehold) v(xtree.xm30.b2p)-v(vcc_tree) v(xtree.xm30.b2n)-v(vcc_tree)
+  let worst = vecmax($e)
+  if worst > mux2_vbc_max
+    let mux2_vbc_max = worst
+  end
+end
+foreach e v(xtree.xm30.b2n)-v(xtree.xm30.xb2.edata) v(xtree.xm30.b2p)-v(xtree.xm30.xb2.edata) v(xtree.xm30.b2n)-v(xtree.xm30.xb2.ehold) v(xtree.xm30.b2p)-v(xtree.xm30.xb2.ehold) v(xtree.xm30.xb2.edata)-v(xtree.xm30.xb2.tail) v(xtree.xm30.xb2.ehold)-v(xtree.xm30.xb2.tail) v(vcc_tree)-v(xtree.xm30.b2fp) v(vcc_tree)-v(xtree.xm30.b2fn)
+  let worst = vecmax($e)
+  if worst > mux2_vce_max
+    let mux2_vce_max = worst
+  end
+end
+let worst = vecmin(v(xtree.xm30.xb2.tail))
+if worst < mux2_tail_vds_min
+  let mux2_tail_vds_min = worst
+end
+foreach e v(xtree.xm30.b2p)-v(xtree.xm30.b3n) v(xtree.xm30.b2n)-v(xtree.xm30.b3p) v(xtree.xm30.b3p)-v(xtree.xm30.b3n) v(xtree.xm30.b3n)-v(xtree.xm30.b3p) v(c5n)-v(xtree.xm30.xb3.edata) v(c5p)-v(xtree.xm30.xb3.ehold) v(xtree.xm30.b3p)-v(vcc_tree) v(xtree.xm30.b3n)-v(vcc_tree)
+  let worst = vecmax($e)
+  if worst > mux2_vbc_max
+    let mux2_vbc_max = worst
+  end
+end
+foreach e v(xtree.xm30.b3n)-v(xtree.xm30.xb3.edata) v(xtree.xm30.b3p)-v(xtree.xm30.xb3.edata) v(xtree.xm30.b3n)-v(xtree.xm30.xb3.ehold) v(xtree.xm30.b3p)-v(xtree.xm30.xb3.ehold) v(xtree.xm30.xb3.edata)-v(xtree.xm30.xb3.tail) v(xtree.xm30.xb3.ehold)-v(xtree.xm30.xb3.tail) v(vcc_tree)-v(xtree.xm30.b3fp) v(vcc_tree)-v(xtree.xm30.b3fn)
+  let worst = vecmax($e)
+  if worst > mux2_vce_max
+    let mux2_vce_max = worst
+  end
+end
+let worst = vecmin(v(xtree.xm30.xb3.tail))
+if worst < mux2_tail_vds_min
+  let mux2_tail_vds_min = worst
+end
+foreach e v(xtree.xm30.a2p)-v(yn) v(xtree.xm30.a2n)-v(yp) v(xtree.xm30.b3p)-v(yn) v(xtree.xm30.b3n)-v(yp) v(c5n)-v(xtree.xm30.xsel.ea) v(c5p)-v(xtree.xm30.xsel.eb) v(yp)-v(vcc_tree) v(yn)-v(vcc_tree)
+  let worst = vecmax($e)
+  if worst > mux2_vbc_max
+    let mux2_vbc_max = worst
+  end
+end
+foreach e v(yn)-v(xtree.xm30.xsel.ea) v(yp)-v(xtree.xm30.xsel.ea) v(yn)-v(xtree.xm30.xsel.eb) v(yp)-v(xtree.xm30.xsel.eb) v(xtree.xm30.xsel.ea)-v(xtree.xm30.xsel.tail) v(xtree.xm30.xsel.eb)-v(xtree.xm30.xsel.tail) v(vcc_tree)-v(xtree.xm30.yfp) v(vcc_tree)-v(xtree.xm30.yfn)
+  let worst = vecmax($e)
+  if worst > mux2_vce_max
+    let mux2_vce_max = worst
+  end
+end
+let worst = vecmin(v(xtree.xm30.xsel.tail))
+if worst < mux2_tail_vds_min
+  let mux2_tail_vds_min = worst
+end
+echo "mux2_vbc_max = $&mux2_vbc_max"
+echo "mux2_vce_max = $&mux2_vce_max"
+echo "mux2_tail_vds_min = $&mux2_tail_vds_min"
+
+* sample each tap 60 ps after every ck10 rising edge
+linearize v(q1p) v(q1n) v(q2p) v(q2n) v(q3p) v(q3n) v(q4p) v(q4n) v(q5p) v(q5n)
+let q1 = v(q1p) - v(q1n)
+let q2 = v(q2p) - v(q2n)
+let q3 = v(q3p) - v(q3n)
+let q4 = v(q4p) - v(q4n)
+let q5 = v(q5p) - v(q5n)
+let samples = length(q1)
+compose expected values 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0
+let bits = 32
+
+* find the ck10 edge at which ff1 takes serial bit 0
+let tree_errors = bits
+let best_offset = -1
+let offset = 0
+while offset < 17
+  let errors = 0
+  let n = 0
+  while n < bits
+    let index = 55 + 50 * (offset + n)
+    if index < samples
+      let got = q1[index] gt 0
+      if abs(got - expected[n]) > 0.5
+        let errors = errors + 1
+      end
+    else
+      let errors = errors + 1
+    end
+    let n = n + 1
+  end
+  if errors < tree_errors
+    let tree_errors = errors
+    let best_offset = offset
+  end
+  let offset = offset + 1
+end
+let tree_latency_ps = 50 + 100 * best_offset - 140
+echo "tree_bits = $&bits"
+echo "tree_errors = $&tree_errors"
+echo "tree_latency_ps = $&tree_latency_ps"
+
+* check that each later tap repeats q1 one bit later
+let chain_errors = 0
+let n = 0
+while n < bits
+  let index = 55 + 50 * (best_offset + n + 1)
+  if index < samples
+    let got = q2[index] gt 0
+  else
+    let got = -1
+  end
+  if abs(got - expected[n]) > 0.5
+    let chain_errors = chain_errors + 1
+  end
+  let index = 55 + 50 * (best_offset + n + 2)
+  if index < samples
+    let got = q3[index] gt 0
+  else
+    let got = -1
+  end
+  if abs(got - expected[n]) > 0.5
+    let chain_errors = chain_errors + 1
+  end
+  let index = 55 + 50 * (best_offset + n + 3)
+  if index < samples
+    let got = q4[index] gt 0
+  else
+    let got = -1
+  end
+  if abs(got - expected[n]) > 0.5
+    let chain_errors = chain_errors + 1
+  end
+  let index = 55 + 50 * (best_offset + n + 4)
+  if index < samples
+    let got = q5[index] gt 0
+  else
+    let got = -1
+  end
+  if abs(got - expected[n]) > 0.5
+    let chain_errors = chain_errors + 1
+  end
+  let n = n + 1
+end
+echo "chain_errors = $&chain_errors"
+.endc
+
+.end
