@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlist channel test lane-tt signoff clean
+.PHONY: all netlist channel test lane-tt plots signoff clean
 
 all: netlist channel
 
@@ -28,6 +28,13 @@ test: all
 # lane at the typical corner, figures printed
 lane-tt: all
 	signoff sim signoff/leodub.toml lane --corner tt
+
+# plots from the last tt lane run and the channel model
+LANE_TT := build/signoff/leodub.sim.lane/spec/lane/tt/lane/eye.npz
+plots:
+	$(PYTHON) -m leodub.channel --out build/channel --plot doc/plots/channel_loss.png
+	$(PYTHON) -m leodub.plots --eye $(LANE_TT) --out doc/plots/eye_tt.png \
+		--title "Far-end eye, lane bench at tt on the schematic (signoff sim lane --corner tt)"
 
 signoff: all
 	signoff run signoff/leodub.toml

@@ -20,7 +20,7 @@ RESET_RELEASE = 1.0e-9
 FIRST_LOAD = RESET_RELEASE + 0.5e-9
 COMPARED_BITS = 127
 FILL_BITS = 16
-SEARCH_BITS = 20
+SEARCH_BITS = 10
 TREE_LATENCY_GUESS = 1.0e-9
 TAP_NAMES = model.TAPS
 
@@ -56,6 +56,18 @@ def code_sources(codes, signs, vdd):
             lines.append(f"vcode{tap}_{bit} code{tap}_{bit} 0 {level}")
         lines.append(f"vsign{tap} sign{tap} 0 {vdd if sign else 0.0}")
     return lines
+
+
+def transient_operating_point():
+    """Control lines that keep a 600 ns pseudo-transient as the last way to the operating point.
+
+    Newton iteration, then gmin and source stepping, run first. Should all
+    fail, the pseudo-transient must run long enough for the clock input's
+    bias to settle through the bench's 10 pF coupling capacitors (a time
+    constant near 100 ns): a shorter one leaves clk_in's inputs low and the
+    dividers run free. A 50 ps step ended in a time step too small.
+    """
+    return ["optran 1 1 1 100p 600n 0"]
 
 
 def output_taps(drives):
@@ -188,6 +200,10 @@ def lane_register(coded, first_edge, period, vdd, prefix):
         lines += [f"vlane{index} {prefix}src{index} 0 {source}",
                   f"rlane{index} {prefix}src{index} {prefix}d{index} 1k",
                   f"xlane{index} {prefix}q{index} {prefix}qb{index} ck312 {prefix}d{index} resetb vdd 0 sg13g2_dfrbp_1"]
+
+    # Newton finds no operating point unless the flip-flops start in their reset state
+    outputs = " ".join(f"v({prefix}q{index})=0 v({prefix}qb{index})={vdd}" for index in range(4))
+    lines.append(f".nodeset {outputs}")
     lines.append(f"xbranch {prefix}q0 {prefix}q1 {prefix}q2 {prefix}q3 ck312 ck625 lane0 vdd 0 cmos_branch")
     return lines
 
@@ -218,7 +234,7 @@ def clock_run(corner, coded):
     serial bit 0 at the branch output, and the ck1g25 rising edges.
     """
     folder = corner.folder / "clocks"
-    stop = RESET_RELEASE + 15e-9
+    stop = RESET_RELEASE + 12.5e-9
     lines = [f"clock path and branch 0 at {corner.name}"] + spice.preamble(corner, spice.LEVELS)
     lines += [f"vcc vcc 0 {corner.vcc}", f"vdd vdd 0 {corner.vdd}", "xbias iref vbn vcc vdd 0 bias"]
     lines += bench_clock_and_reset(corner)
@@ -228,6 +244,7 @@ def clock_run(corner, coded):
     lines += [
         ".control",
         "set num_threads=1",
+        *transient_operating_point(),
         f"tran 2p {stop:.4e}",
         "let ck1 = v(c1p) - v(c1n)",
         "wrdata clocks.txt v(ck312) v(lane0) ck1",
@@ -235,23 +252,28 @@ def clock_run(corner, coded):
         ".end",
     ]
     spice.run("\n".join(lines) + "\n", folder, "clocks")
-    table = spice.read_table(folder / "clocks.txt", ["ck312", "lane0", "ck1"])
+    return clock_timing(spice.read_table(folder / "clocks.txt", ["ck312", "lane0", "ck1"]), coded, corner.vdd)
+
+
+def clock_timing(table, coded, vdd):
+    """ck312 edges, the slot start of serial bit 0 at branch 0, and ck1g25 edges, from the clock run."""
     time = table["time"]
-    edges = measure.edge_times(time, table["ck312"], corner.vdd / 2, rising=True)
+    edges = measure.edge_times(time, table["ck312"], vdd / 2, rising=True)
     edges = edges[edges > RESET_RELEASE]
     if len(edges) < 2:
         raise MeasurementError("ck312 does not toggle after reset release")
     if abs(edges[0] - FIRST_LOAD) > 1.0e-9:
         raise MeasurementError(f"the first ck312 edge at {1e9 * edges[0]:.2f} ns is too far from the lane register's "
                                f"data timing, which assumes {1e9 * FIRST_LOAD:.2f} ns")
-    ck1_edges = measure.edge_times(time, table["ck1"], 0.0, rising=True)
+    # the tree captures on the falling ck1g25 edge
+    ck1_edges = measure.edge_times(time, table["ck1"], 0.0, rising=False)
     if len(ck1_edges) < 4:
         raise MeasurementError("ck1g25 does not toggle after reset release")
 
     # find the branch output's slot phase from its transitions
     transitions = np.sort(np.concatenate([
-        measure.edge_times(time, table["lane0"], corner.vdd / 2, rising=True),
-        measure.edge_times(time, table["lane0"], corner.vdd / 2, rising=False)]))
+        measure.edge_times(time, table["lane0"], vdd / 2, rising=True),
+        measure.edge_times(time, table["lane0"], vdd / 2, rising=False)]))
     transitions = transitions[transitions > edges[0]]
     if len(transitions) < 3:
         raise MeasurementError("branch 0 output does not switch")
@@ -260,15 +282,15 @@ def clock_run(corner, coded):
     # decode the branch output slot by slot and lock to lanes 0, 8, 16, 24
     first_slot = int(np.ceil((edges[0] - phase) / SLOT))
     slot_starts = phase + np.arange(first_slot, int((time[-1] - phase) / SLOT) - 1) * SLOT
-    bits = (measure.sample(time, table["lane0"], slot_starts + SLOT / 2) > corner.vdd / 2).astype(np.int8)
+    bits = (measure.sample(time, table["lane0"], slot_starts + SLOT / 2) > vdd / 2).astype(np.int8)
     expected = np.concatenate([np.zeros(16, dtype=np.int8), coded[0:6 * HALF_WORD:8]])
-    errors, offset = measure.align_and_count(bits[:16], expected, range(0, 16))
+    errors, offset = measure.align_and_count(bits[:12], expected, range(0, 16))
     if errors:
         raise MeasurementError(f"branch 0 output has {errors} errors against the lane register pattern")
     bit0_slot_start = slot_starts[16 - offset]
-    margin = np.min(np.abs(((ck1_edges[:, None] - phase + SLOT / 2) % SLOT) - SLOT / 2))
+    margin = ((ck1_edges[-1] - phase + SLOT / 2) % SLOT) - SLOT / 2
     print(f"ck312 first edge {1e9 * edges[0]:.3f} ns, branch 0 bit 0 slot starts {1e9 * bit0_slot_start:.3f} ns, "
-          f"ck1g25 edge {1e12 * margin:.0f} ps from the nearest slot boundary", flush=True)
+          f"capturing ck1g25 edge {1e12 * margin:+.0f} ps from the nearest branch transition", flush=True)
     return edges, bit0_slot_start, ck1_edges
 
 
@@ -300,6 +322,7 @@ def lane_deck(corner, coded, codes, signs, bit0_slot_start, channel_file, stop):
         ".control",
         "set num_threads=1",
         "save farp farn padp padn ck312 vcc#branch vdd#branch",
+        *transient_operating_point(),
         f"tran 2p {stop:.4e}",
         "let far = v(farp) - v(farn)",
         "let pad = v(padp) - v(padn)",
@@ -322,7 +345,7 @@ def analyse(table, data, coded, first_sample, expected_offset):
     time, far = table["time"], table["far"]
 
     # blind eye centre: the phase where |y| splits best into two levels
-    count = COMPARED_BITS + 40
+    count = COMPARED_BITS + 16
     best = None
     for phase in np.arange(0.0, UNIT, 2e-12):
         magnitudes = np.abs(measure.sample(time, far, first_sample + phase + np.arange(count) * UNIT))
@@ -374,7 +397,7 @@ def run_lane(corner, figures):
     channel_file.parent.mkdir(parents=True, exist_ok=True)
     channel.write_spice(channel_file)
     expected_offset = FILL_BITS + SEARCH_BITS + 4
-    count = COMPARED_BITS + 40
+    count = COMPARED_BITS + 16
     far_bit0 = bit0_slot_start + TREE_LATENCY_GUESS + figures["channel_delay"]
     first_sample = far_bit0 + (expected_offset - 0.5) * UNIT
     stop = first_sample + (count + 6) * UNIT

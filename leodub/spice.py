@@ -40,10 +40,6 @@ class Corner:
 def preamble(corner, levels=()):
     """Deck lines that load the corner's models, the cells and the hand-written levels."""
     lines = [f".include {corner.header}", f".include {corner.netlist}"]
-
-    # 100 Mohm from every node to ground: the operating point of the clock path with the kit's
-    # flip-flops ends in NaN without it, and 1 Gohm was not enough
-    lines.append(".option rshunt=1e8")
     for level in levels:
         lines.append(f".include {ROOT / 'spice' / (level + '.spice')}")
     return lines
@@ -86,6 +82,12 @@ def read_table(path, names):
         raise SimulationError(f"{path} has {data.shape[1]} columns, expected {2 * len(names)}")
     if not np.all(np.isfinite(data)):
         raise SimulationError(f"{path} holds values that are not finite")
+
+    # drop the repeated time points that ngspice writes at source breakpoints
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        raise SimulationError(f"{path} has time running backwards")
+    data = data[np.append(step > 0, True)]
     table = {"time": data[:, 0]}
     for index, name in enumerate(names):
         table[name] = data[:, 2 * index + 1]

@@ -29,7 +29,9 @@ xup6 lane6 d6p d6n vcc vdd vss vbn lvl_up
 xup7 lane7 d7p d7n vcc vdd vss vbn lvl_up
 
 * 8:1 tree and tap flip-flops
-xtree d0p d0n d1p d1n d2p d2n d3p d3n d4p d4n d5p d5n d6p d6n d7p d7n c1p c1n c2p c2n c5p c5n serp sern
+* ck1g25 enters the tree inverted, so the first rank captures on the falling ck1g25 edge, near the
+* middle of the CMOS branch's 800 ps window. The rising edge left 160 ps of setup at tt.
+xtree d0p d0n d1p d1n d2p d2n d3p d3n d4p d4n d5p d5n d6p d6n d7p d7n c1n c1p c2p c2n c5p c5n serp sern
 + vcc vss vbn tree8
 xchain serp sern ckp ckn q1p q1n q2p q2n q3p q3n q4p q4n q5p q5n vcc vss vbn ff_chain
 

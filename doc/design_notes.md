@@ -28,6 +28,78 @@ say "open" are not fixed yet and stand in `signoff/pending` where a row depends 
 - A tap pulse run at a 1 ps step took 2 minutes. At a 5 ps step it takes 30 s, and the far-end
   pulse differs by at most 0.24 mV of a 166 mV peak.
 
+## CML data path
+
+- A cell instanced with `m=` did not scale the kit's nested subcircuits: an explicit m=10 inside was
+  overwritten by the instance's m, and npn13G2 instances without one were not multiplied, so m=4 ran
+  4 mA through each Nx=1 device. Every device in cml_latch, cml_sel and cml_div2 carries an explicit
+  m=1 (the HBT symbol line prints `m=@m`), and tails are drawn as one wide multi-finger device, so
+  an instance `m` now scales every device.
+- Data and hold devices reached Vbc 0.37 V at tt with a 0.29 V swing because of clock-edge
+  glitches. The latch loads were cut to 2u x 1.5u for a 0.25 V swing, which leaves transient peaks
+  of 0.32 to 0.33 V lasting about 10 ps. Open: the settled Vbc is 0.25 V, but the project's own row
+  on the transient peak is not met.
+- The tree and flip-flop chain drew 113 mA with m=4 flip-flops and 0.1 mA followers. The flip-flops
+  run at m=2 (error-free at 10 Gb/s at tt, slow and cold with the predriver loads) and the followers
+  at 50 uA on rhigh, for 82 mA.
+- In an ngspice control block `let x = a > 0` redirects output to a file named "0". Benches use
+  `gt` and `lt`.
+- A holding latch settles at its balanced state in the operating point, so static levels read from
+  `op` are wrong. Settled levels are read in the transient while the latch is transparent.
+- The tail mirrors run 7 % high (1.07 mA per unit) because their Vds is above the reference diode's.
+
+## Clock path
+
+- A tail drawn as m=4 inside cml_div2 came out as m=1 (0.07 V swing), for the same reason as in the
+  data path. Every device is m=1 and tails use width and fingers.
+- Divider data devices reached 0.335 V Vbc at tt. The loads give 0.25 V now, the reset level is
+  0.72 VCC and the high-voltage reset switch is narrower, and the worst is 0.284 V. The clk_in buffer
+  load was cut the same way (worst 0.295 V at slow).
+- The first lvl_down (a resistor divider from the CML input into a 5-transistor comparator) took
+  320 to 420 ps, because its comparator tail had only 0.1 V. It now has a 0.4 mA HBT preamplifier
+  at VCC and dividers that set the comparator inputs near 0.85 V, and takes 200 to 330 ps. A wider
+  comparator pair made it slower through Miller load.
+- Open: the dividers' internal reset falls 100 to 200 ps after `rst`, so they start one ck10 edge
+  late, and at slow the release overlaps the first edge. A miss would shift every divided clock by
+  one ck5 period. A stronger pull-down on the internal reset node would fix it.
+
+## Lane integration
+
+- With the kit's lane-register flip-flops in the deck, ngspice found no operating point for the
+  clock run or the lane: Newton iteration, gmin stepping and source stepping all ended in NaN, with
+  the HBT temperature function receiving NaN. A 100 Mohm shunt on every node rescued the clock run
+  but not the lane. Starting from zero with ramped supplies worked, but the bias line took more
+  than 4 ns to charge the 13 pF of tail gates on it. The lane decks now find the operating point by
+  ngspice's pseudo-transient (`optran`), and the supplies stay constant.
+- A 15 ns pseudo-transient left clk_in's inputs at 0.34 V instead of 1.84 V, because the bench's
+  10 pF coupling capacitors and the 5 kohm termination divider settle in about 100 ns. The dividers
+  then ran free at 1.43 GHz and ck312 had a 1.4 ns period. The pseudo-transient runs 600 ns at
+  100 ps steps, which costs about 5 CPU minutes of the lane run. A 50 ps step failed.
+- The first rank of the tree captured on the rising ck1g25 edge, 160 ps after the CMOS branch's
+  data reached it at tt, and the CMOS delay grows at slow. ck1g25 enters the tree inverted, so the
+  capture falls near the middle of the 800 ps window. Inverting ck1g25 shifts the first rank by
+  exactly one ck2g5 period, so the order out of the tree is unchanged.
+- The first rank of the tree captures data that the CMOS branch launched from a ck625 edge through
+  lvl_down, the latch-mux and lvl_up, so the lane's seven bench inputs are placed on the branch's
+  own measured transitions, from a short run of the clock path and branch 0 at the same corner.
+
+## CMOS branch and lvl_up
+
+- `>` and `<` inside nutmeg `let`, `if` and `while` are redirections. The bench uses `gt` and `lt`.
+- The first lvl_up pair (4u) needed Vgs of about 1.0 V at 0.9 mA, which starved the tail mirror.
+  It is 24u with 4 fingers, and the tail sits near 0.5 V.
+- With no current, the off cascode's emitter floated to within 0.16 V of its base, putting 1.54 V
+  on a low-voltage drain. Each cascode emitter has a 40 kohm rhigh bleed of about 25 uA.
+- The input and its complement from one inverter crossed low, so both gates were off for about
+  100 ps and the tail collapsed. Separate gate drivers pull up fast and down slowly, so both gates
+  are high at the crossing.
+- The gate kick through the wide pair's Cgd lifted the off emitter to 1.46 V. MIM capacitors of
+  80 fF on the emitters and 215 fF on the cascode base hold them.
+- With the cascode base at 0.68 VCC the bled cascode reached Vce 1.605 V. The base sits at
+  0.74 VCC, and the worst is 1.52 V at fast.
+- Sampling the branch at fixed times caught lvl_up mid-transition at slow and cold, where the mux
+  delay is about 0.3 ns. The bench samples from the measured first crossing.
+
 ## Output stage and bias
 
 - `m=` on a subcircuit instance does not scale this kit's HBTs, because the npn13G2 and npn13G2v
