@@ -20,8 +20,8 @@ RESET_RELEASE = 1.0e-9
 FIRST_LOAD = RESET_RELEASE + 0.5e-9
 COMPARED_BITS = 127
 FILL_BITS = 16
-SEARCH_BITS = 10
-TREE_LATENCY_GUESS = 1.0e-9
+SEARCH_BITS = 20
+TREE_LATENCY_GUESS = 1.7e-9
 TAP_NAMES = model.TAPS
 
 
@@ -58,16 +58,29 @@ def code_sources(codes, signs, vdd):
     return lines
 
 
-def transient_operating_point():
-    """Control lines that keep a 600 ns pseudo-transient as the last way to the operating point.
+# Ways to the operating point of the clock and lane runs, tried in turn. Newton iteration, gmin and
+# source stepping fail on these decks unless the lane register's flip-flops start from a nodeset,
+# and even then they failed at tt. ngspice's pseudo-transient must run for hundreds of ns, because
+# the clock input's bias settles through the bench's 10 pF coupling capacitors with a time constant
+# near 100 ns. At 100 ps steps it failed on the clock run at fast and cold, where 200 ps steps or
+# the nodeset served.
+OPERATING_POINTS = {
+    "pseudo-transient at 100 ps": {"nodeset": False, "control": "optran 0 0 0 100p 600n 0"},
+    "pseudo-transient at 200 ps": {"nodeset": False, "control": "optran 0 0 0 200p 1u 0"},
+    "nodeset and stepping": {"nodeset": True, "control": "optran 1 1 1 100p 600n 0"},
+}
 
-    Newton iteration, then gmin and source stepping, run first. Should all
-    fail, the pseudo-transient must run long enough for the clock input's
-    bias to settle through the bench's 10 pF coupling capacitors (a time
-    constant near 100 ns): a shorter one leaves clk_in's inputs low and the
-    dividers run free. A 50 ps step ended in a time step too small.
-    """
-    return ["optran 1 1 1 100p 600n 0"]
+
+def with_operating_point(build, folder, name):
+    """Run the deck that build(way) returns with each way to its operating point until one works."""
+    for way, setting in OPERATING_POINTS.items():
+        try:
+            return spice.run(build(setting), folder, name)
+        except SimulationError as problem:
+            if "operating point" not in str(problem):
+                raise
+            print(f"{name}: no operating point by {way}", flush=True)
+    raise SimulationError(f"{name}: no way found the operating point")
 
 
 def output_taps(drives):
@@ -187,7 +200,7 @@ def serial_stream(count):
     return data, coded
 
 
-def lane_register(coded, first_edge, period, vdd, prefix):
+def lane_register(coded, first_edge, period, vdd, prefix, nodeset):
     """Four kit flip-flops of branch 0 fed with lanes 0, 8, 16 and 24 of each half-word.
 
     Each D input changes half a ck312 period before the edge that loads it.
@@ -201,9 +214,10 @@ def lane_register(coded, first_edge, period, vdd, prefix):
                   f"rlane{index} {prefix}src{index} {prefix}d{index} 1k",
                   f"xlane{index} {prefix}q{index} {prefix}qb{index} ck312 {prefix}d{index} resetb vdd 0 sg13g2_dfrbp_1"]
 
-    # Newton finds no operating point unless the flip-flops start in their reset state
-    outputs = " ".join(f"v({prefix}q{index})=0 v({prefix}qb{index})={vdd}" for index in range(4))
-    lines.append(f".nodeset {outputs}")
+    # start Newton with the flip-flops in their reset state
+    if nodeset:
+        outputs = " ".join(f"v({prefix}q{index})=0 v({prefix}qb{index})={vdd}" for index in range(4))
+        lines.append(f".nodeset {outputs}")
     lines.append(f"xbranch {prefix}q0 {prefix}q1 {prefix}q2 {prefix}q3 ck312 ck625 lane0 vdd 0 cmos_branch")
     return lines
 
@@ -235,23 +249,28 @@ def clock_run(corner, coded):
     """
     folder = corner.folder / "clocks"
     stop = RESET_RELEASE + 12.5e-9
-    lines = [f"clock path and branch 0 at {corner.name}"] + spice.preamble(corner, spice.LEVELS)
-    lines += [f"vcc vcc 0 {corner.vcc}", f"vdd vdd 0 {corner.vdd}", "xbias iref vbn vcc vdd 0 bias"]
-    lines += bench_clock_and_reset(corner)
-    lines.append("xclock ckinp ckinn rst ckffp ckffn c5p c5n c2p c2n c1p c1n ck625 ck312 ck156 vcc vdd 0 vbn tx_clock")
-    lines += lane_register(coded[:6 * HALF_WORD], FIRST_LOAD, 32 * UNIT, corner.vdd, "")
-    lines.append("cload_lane0 lane0 0 20f")
-    lines += [
-        ".control",
-        "set num_threads=1",
-        *transient_operating_point(),
-        f"tran 2p {stop:.4e}",
-        "let ck1 = v(c1p) - v(c1n)",
-        "wrdata clocks.txt v(ck312) v(lane0) ck1",
-        ".endc",
-        ".end",
-    ]
-    spice.run("\n".join(lines) + "\n", folder, "clocks")
+
+    def build(setting):
+        lines = [f"clock path and branch 0 at {corner.name}"] + spice.preamble(corner, spice.LEVELS)
+        lines += [f"vcc vcc 0 {corner.vcc}", f"vdd vdd 0 {corner.vdd}", "xbias iref vbn vcc vdd 0 bias"]
+        lines += bench_clock_and_reset(corner)
+        lines.append("xclock ckinp ckinn rst ckffp ckffn c5p c5n c2p c2n c1p c1n ck625 ck312 ck156 vcc vdd 0 vbn "
+                     "tx_clock")
+        lines += lane_register(coded[:6 * HALF_WORD], FIRST_LOAD, 32 * UNIT, corner.vdd, "", setting["nodeset"])
+        lines.append("cload_lane0 lane0 0 20f")
+        lines += [
+            ".control",
+            "set num_threads=1",
+            setting["control"],
+            f"tran 2p {stop:.4e}",
+            "let ck1 = v(c1p) - v(c1n)",
+            "wrdata clocks.txt v(ck312) v(lane0) ck1",
+            ".endc",
+            ".end",
+        ]
+        return "\n".join(lines) + "\n"
+
+    with_operating_point(build, folder, "clocks")
     return clock_timing(spice.read_table(folder / "clocks.txt", ["ck312", "lane0", "ck1"]), coded, corner.vdd)
 
 
@@ -306,13 +325,13 @@ def bench_inputs(coded, bit0_slot_start, vdd):
     return lines
 
 
-def lane_deck(corner, coded, codes, signs, bit0_slot_start, channel_file, stop):
+def lane_deck(corner, coded, codes, signs, bit0_slot_start, channel_file, stop, setting):
     lines = [f"Leodub lane at {corner.name}"] + spice.preamble(corner, spice.LEVELS)
     lines.append(f".include {channel_file}")
     lines += [f"vcc vcc 0 {corner.vcc}", f"vdd vdd 0 {corner.vdd}"]
     lines += bench_clock_and_reset(corner)
     lines += code_sources(codes, signs, corner.vdd)
-    lines += lane_register(coded, FIRST_LOAD, 32 * UNIT, corner.vdd, "")
+    lines += lane_register(coded, FIRST_LOAD, 32 * UNIT, corner.vdd, "", setting["nodeset"])
     lines += bench_inputs(coded, bit0_slot_start, corner.vdd)
     lanes = " ".join(f"lane{lane}" for lane in range(8))
     code_nets = " ".join(f"code{tap}_0 code{tap}_1 code{tap}_2 code{tap}_3 sign{tap}" for tap in range(5))
@@ -322,7 +341,7 @@ def lane_deck(corner, coded, codes, signs, bit0_slot_start, channel_file, stop):
         ".control",
         "set num_threads=1",
         "save farp farn padp padn ck312 vcc#branch vdd#branch",
-        *transient_operating_point(),
+        setting["control"],
         f"tran 2p {stop:.4e}",
         "let far = v(farp) - v(farn)",
         "let pad = v(padp) - v(padn)",
@@ -403,8 +422,9 @@ def run_lane(corner, figures):
     stop = first_sample + (count + 6) * UNIT
     print(f"lane run to {1e9 * stop:.2f} ns ({1e9 * figures['channel_delay']:.2f} ns of channel delay)", flush=True)
 
-    deck = lane_deck(corner, coded, figures["codes"], figures["signs"], bit0_slot_start, channel_file, stop)
-    cpu = spice.run(deck, corner.folder / "lane", "lane")
+    cpu = with_operating_point(lambda setting: lane_deck(corner, coded, figures["codes"], figures["signs"],
+                                                         bit0_slot_start, channel_file, stop, setting),
+                               corner.folder / "lane", "lane")
     table = spice.read_table(corner.folder / "lane" / "lane.txt", ["far", "pad", "ck312", "icc", "idd"])
     result = analyse(table, data, coded, first_sample, expected_offset)
 
