@@ -381,18 +381,24 @@ def analyse(table, data, coded, first_sample, expected_offset):
     errors, offset = measure.align_and_count(decided, data, range(low, expected_offset + SEARCH_BITS + 1))
     print(f"locked at serial bit {offset} with {errors} errors before centring", flush=True)
 
+    # compare a fixed run of serial bits, whatever the lock, so every corner judges the same bits
+    first = expected_offset
+    if first + COMPARED_BITS > len(data):
+        raise MeasurementError("too few bits were sent for the compared run")
+    instants = start + (np.arange(first, first + COMPARED_BITS) - offset) * UNIT
+    levels = measure.duobinary_levels(coded[first:first + COMPARED_BITS], previous=coded[first - 1])
+
     # data-aided eye about the blind centre; decisions stay at the blind centre, as a receiver's would
-    levels = measure.duobinary_levels(coded[offset:offset + count], previous=coded[offset - 1])
-    phases, heights = measure.eye_scan(time, far, start, UNIT, levels, 1e-12)
+    phases, heights = measure.eye_scan(time, far, instants[0], UNIT, levels, 1e-12)
     shift = phases[int(np.argmax(heights))]
-    phases, heights = measure.eye_scan(time, far, start + shift, UNIT, levels, 1e-12)
+    phases, heights = measure.eye_scan(time, far, instants[0] + shift, UNIT, levels, 1e-12)
     height, phase, width = measure.eye_opening(phases, heights, UNIT)
     centre = start + shift + phase
-    tail = decided[-COMPARED_BITS:]
-    first = offset + count - COMPARED_BITS
-    errors = int(np.count_nonzero(tail != data[first:first + COMPARED_BITS]))
+    decided = measure.decide(measure.sample(time, far, instants))
+    errors = int(np.count_nonzero(decided != data[first:first + COMPARED_BITS]))
     return {"errors": errors, "bits": COMPARED_BITS, "height": height, "width": width,
-            "centre": centre, "instant": start, "offset": offset, "first_compared": first, "phases": phases, "heights": heights}
+            "centre": centre, "instant": start, "offset": offset, "first_compared": first, "phases": phases,
+            "heights": heights}
 
 
 def model_agreement(figures, coded, offset, count, lane_height):
@@ -416,10 +422,9 @@ def run_lane(corner, figures):
     channel_file.parent.mkdir(parents=True, exist_ok=True)
     channel.write_spice(channel_file)
     expected_offset = FILL_BITS + SEARCH_BITS + 4
-    count = COMPARED_BITS + 16
     far_bit0 = bit0_slot_start + TREE_LATENCY_GUESS + figures["channel_delay"]
     first_sample = far_bit0 + (expected_offset - 0.5) * UNIT
-    stop = first_sample + (count + 6) * UNIT
+    stop = first_sample + (COMPARED_BITS + SEARCH_BITS + 6) * UNIT
     print(f"lane run to {1e9 * stop:.2f} ns ({1e9 * figures['channel_delay']:.2f} ns of channel delay)", flush=True)
 
     cpu = with_operating_point(lambda setting: lane_deck(corner, coded, figures["codes"], figures["signs"],
@@ -440,7 +445,8 @@ def run_lane(corner, figures):
     window_start = result["instant"] + (result["first_compared"] - result["offset"]) * UNIT - figures["channel_delay"]
     power = measure.average_power(table["time"], [table["icc"], table["idd"]], [corner.vcc, corner.vdd],
                                   window_start, window_start + COMPARED_BITS * UNIT)
-    model_height, error_pct = model_agreement(figures, coded, result["offset"], count, result["height"])
+    model_height, error_pct = model_agreement(figures, coded, result["first_compared"], COMPARED_BITS,
+                                              result["height"])
 
     print(f"errors = {result['errors']}")
     print(f"bits = {result['bits']}")

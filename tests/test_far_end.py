@@ -73,7 +73,7 @@ def test_ideal_lane_is_error_free(tmp_path, setting):
 def test_one_flipped_symbol_gives_two_errors(tmp_path, setting):
     print("flipping one precoded symbol inside the compared bits")
     coded = setting[1].copy()
-    coded[200] ^= 1
+    coded[120] ^= 1
     result = analyse_run(tmp_path, setting, coded)
-    assert result["first_compared"] < 200 < result["first_compared"] + 126
+    assert result["first_compared"] < 120 < result["first_compared"] + 126
     assert result["errors"] == 2
