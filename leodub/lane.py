@@ -248,7 +248,7 @@ def clock_run(corner, coded):
     serial bit 0 at the branch output, and the ck1g25 rising edges.
     """
     folder = corner.folder / "clocks"
-    stop = RESET_RELEASE + 12.5e-9
+    stop = RESET_RELEASE + 13.5e-9
 
     def build(setting):
         lines = [f"clock path and branch 0 at {corner.name}"] + spice.preamble(corner, spice.LEVELS)
@@ -298,15 +298,18 @@ def clock_timing(table, coded, vdd):
         raise MeasurementError("branch 0 output does not switch")
     phase = np.angle(np.mean(np.exp(2j * np.pi * transitions / SLOT))) / (2 * np.pi) * SLOT % SLOT
 
-    # decode the branch output slot by slot and lock to lanes 0, 8, 16, 24
+    # decode the branch output slot by slot and find lanes 0, 8, 16, 24 of the first half-words;
+    # the latch-mux ranks have no reset, so what they show before the first load is not compared
     first_slot = int(np.ceil((edges[0] - phase) / SLOT))
     slot_starts = phase + np.arange(first_slot, int((time[-1] - phase) / SLOT) - 1) * SLOT
     bits = (measure.sample(time, table["lane0"], slot_starts + SLOT / 2) > vdd / 2).astype(np.int8)
-    expected = np.concatenate([np.zeros(16, dtype=np.int8), coded[0:6 * HALF_WORD:8]])
-    errors, offset = measure.align_and_count(bits[:12], expected, range(0, 16))
+    expected = coded[0:6 * HALF_WORD:8][:10]
+    if len(bits) < len(expected):
+        raise MeasurementError("the clock run is too short to find bit 0 at branch 0")
+    errors, offset = measure.align_and_count(expected, bits, range(0, len(bits) - len(expected) + 1))
     if errors:
         raise MeasurementError(f"branch 0 output has {errors} errors against the lane register pattern")
-    bit0_slot_start = slot_starts[16 - offset]
+    bit0_slot_start = slot_starts[offset]
     margin = ((ck1_edges[-1] - phase + SLOT / 2) % SLOT) - SLOT / 2
     print(f"ck312 first edge {1e9 * edges[0]:.3f} ns, branch 0 bit 0 slot starts {1e9 * bit0_slot_start:.3f} ns, "
           f"capturing ck1g25 edge {1e12 * margin:+.0f} ps from the nearest branch transition", flush=True)
