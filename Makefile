@@ -34,7 +34,7 @@ LANE_TT := build/signoff/leodub.sim.lane/spec/lane/tt/lane/eye.npz
 plots:
 	$(PYTHON) -m leodub.channel --out build/channel --plot doc/plots/channel_loss.png
 	$(PYTHON) -m leodub.plots --eye $(LANE_TT) --out doc/plots/eye_tt.png \
-		--title "Far-end eye, lane bench at tt on the schematic (signoff sim lane --corner tt)"
+		--title "Far-end eye at tt, schematic, lane bench (signoff sim lane --corner tt)"
 
 signoff: all
 	signoff run signoff/leodub.toml

@@ -27,7 +27,49 @@ VDD = 1.2 V.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic, with the kit's models at the named corner, and none
+from an extracted layout, because no block is drawn yet. The lane figures come from the lane bench
+(`signoff run signoff/leodub.toml`, bench `lane`), which carries precoded PRBS7 through the lane
+register, one CMOS branch, the level shifters, the 8:1 tree, the flip-flop chain, the five taps,
+the pads and the channel, and compares 127 bits after fill. A short run proves no low error rate:
+ngspice's devices are silent in transient, so the error counts are counts over the compared bits
+and nothing more.
+
+| Figure | tt | slow | fast | cold | Limit |
+|---|---|---|---|---|---|
+| PRBS7 errors over compared bits | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 | 0 |
+| Smallest sub-eye height at the far-end pad (mV) | 64.1 | 48.2 | 64.5 | 44.7 | 40 at slow |
+| Sub-eye width (UI) | 0.48 | 0.39 | 0.53 | 0.38 | 0.3 at slow |
+| Word bit 0, ck312 edge to pad as main cursor (ns) | 4.80 | 4.72 | 4.84 | 4.70 | 8 at slow |
+| Lane power, one CMOS branch inside (mW) | 401 | 350 | 465 | 325 | energy goal |
+| Model sub-eye over the same bits (mV) | 122 | 123 | 114 | 108 | within 20 % (not met) |
+
+All lane figures are from the schematic, in the CI run of `signoff run signoff/leodub.toml`
+(bench `lane`), with the tap codes that the model chose at each corner. The model's worst-case
+sub-eye (bench `model`, the same tap pulses, no budgets yet) is 115 mV at slow, and its width
+0.74 UI. The lane power at tt is 40 pJ/bit for the lane alone, and the CMOS rank bench that
+completes the energy figure is not built.
+
+The block benches hold the design review's headroom findings as the project's own rows. Worst
+values over their corners in the same CI run:
+
+| Bench | Figure | Worst | Corner | Own limit |
+|---|---|---|---|---|
+| tap_headroom | quad Vbc | 0.242 V | slow | 0.3 V |
+| tap_headroom | quad Vce | 1.601 V | cold | 2.2 V |
+| tap_headroom | predriver Vbc | 0.224 V | slow | 0.3 V |
+| cml_data | latch Vbc, transient peak | 0.331 V | slow | 0.3 V (not met) |
+| cml_data | latch Vce | 1.301 V | cold | 1.6 V |
+| cml_data | latch tail Vds | 0.437 V | cold | 0.25 V |
+| cml_clock | divider Vbc | 0.284 V | cold | 0.3 V |
+| cml_clock | divider Vce | 1.409 V | cold | 1.6 V |
+| cml_clock | divider tail Vds | 0.487 V | cold | 0.25 V |
+| cml_clock | ck625 duty cycle | 49.4 to 51.0 % | all | 45 to 55 % |
+| cmos_blocks | branch and lvl_up errors | 0 of 24 | all | 0 |
+
+`signoff/pending` lists every row that is not met or not built, with its reason, and CI prints it.
+The far-end eye of the tt lane run is in `doc/plots/eye_tt.png`, and the channel's loss in
+`doc/plots/channel_loss.png` (from the channel model).
 
 ## Set-up and use
 

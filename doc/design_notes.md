@@ -83,6 +83,37 @@ say "open" are not fixed yet and stand in `signoff/pending` where a row depends 
   lvl_down, the latch-mux and lvl_up, so the lane's seven bench inputs are placed on the branch's
   own measured transitions, from a short run of the clock path and branch 0 at the same corner.
 
+- The pattern lock first searched 1 ns either side of a guessed 1.0 ns from branch 0 to the pad.
+  The real delay was 1.9 ns at slow, so the lock took a wrong offset and reported 64 errors on a
+  lane that decoded without error. The guess is 1.7 ns and the search spans 2 ns either side.
+- The compared bits first followed the sampling window, so a change of the latency guess moved
+  them, and the slow corner's sub-eye read 30 mV from bits 35 to 161 and 48 mV from bits 40 to
+  161. Every corner now compares serial bits 40 to 166, whatever the lock.
+- The branch's latch-mux ranks have no reset, and at fast one of them showed a 1 before the first
+  lane-register load, which the clock run counted as an error against a pattern that began with
+  sixteen zeros. The clock run now looks for lanes 0, 8, 16 and 24 of the first half-words alone.
+- At slow the middle level sits about 20 mV below zero while the outer levels are +113 and
+  -162 mV at worst, so the magnitude sub-eye is the smallest of the three. Open: the cause of the
+  offset is not found yet.
+
+## Corners
+
+The lane bench at each corner, on the schematic, in the CI run of `signoff run`, with the codes
+that the model chose at that corner. Every corner compares serial bits 40 to 166.
+
+| Corner | Codes (pre, main, post1, post2, post3) | Errors | Smallest sub-eye | Width | Way to the operating point |
+|---|---|---|---|---|---|
+| tt | -2, 15, 13, -15, -3 | 0 of 127 | 64.1 mV | 0.48 UI | 600 ns pseudo-transient |
+| slow | -2, 15, 11, -15, -2 | 0 of 127 | 48.2 mV | 0.39 UI | 600 ns pseudo-transient |
+| fast | -3, 15, 14, -15, -4 | 0 of 127 | 64.5 mV | 0.53 UI | 1 us pseudo-transient |
+| cold | -2, 15, 13, -15, -2 | 0 of 127 | 44.7 mV | 0.38 UI | 1 us pseudo-transient |
+
+At fast and cold the 600 ns pseudo-transient ended in a time step too small, and the 1 us one at
+200 ps steps served. Post2 sits at its full code at every corner, so its span limits the fit. The
+model's superposition eye over the same bits reads 108 to 123 mV against the lane's 45 to 64 mV,
+because its tap pulses are driven from ideal sources rather than through the flip-flop chain and
+the predrivers, so model_agreement stays open.
+
 ## CMOS branch and lvl_up
 
 - `>` and `<` inside nutmeg `let`, `if` and `while` are redirections. The bench uses `gt` and `lt`.
