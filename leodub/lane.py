@@ -245,7 +245,7 @@ def clock_run(corner, coded):
     """Clock path, lane register and branch 0 alone, to place the other seven inputs.
 
     Returns the ck312 rising edges, the start of the slot that carries
-    serial bit 0 at the branch output, and the ck1g25 rising edges.
+    serial bit 0 at the branch output, and the falling ck1g25 edges that the tree captures on.
     """
     folder = corner.folder / "clocks"
     stop = RESET_RELEASE + 13.5e-9
