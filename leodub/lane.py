@@ -109,10 +109,8 @@ def tap_pulse_deck(corner, tap, channel_file, stop):
     drives = []
     for index in range(5):
         if index == tap:
-            up = f"PWL(0 {low} {start - CLOCK_EDGE / 2:.4e} {low} {start + CLOCK_EDGE / 2:.4e} {high} " \
-                 f"{start + UNIT - CLOCK_EDGE / 2:.4e} {high} {start + UNIT + CLOCK_EDGE / 2:.4e} {low})"
-            down = f"PWL(0 {high} {start - CLOCK_EDGE / 2:.4e} {high} {start + CLOCK_EDGE / 2:.4e} {low} " \
-                   f"{start + UNIT - CLOCK_EDGE / 2:.4e} {low} {start + UNIT + CLOCK_EDGE / 2:.4e} {high})"
+            up = spice.bit_pwl([0, 1, 0], start - UNIT, UNIT, CLOCK_EDGE, low, high)
+            down = spice.bit_pwl([0, 1, 0], start - UNIT, UNIT, CLOCK_EDGE, high, low)
         else:
             up, down = f"{low}", f"{high}"
         lines += [f"vdrive{index}p src{index}p 0 {up}", f"vdrive{index}n src{index}n 0 {down}",
@@ -194,7 +192,7 @@ def print_model(figures):
 
 
 def serial_stream(count):
-    """PRBS7 data, its precoded serial bits, and the lane register's half-words."""
+    """PRBS7 data and its precoded serial bits."""
     data = measure.prbs7(count)
     coded = measure.precode(data)
     return data, coded
@@ -420,10 +418,8 @@ def run_lane(corner, figures):
     data, coded = serial_stream(total_bits)
     edges, bit0_slot_start, _ = clock_run(corner, coded)
 
-    # stop time from the pipeline and the channel's delay
-    channel_file = corner.folder / "lane" / "channel.spice"
-    channel_file.parent.mkdir(parents=True, exist_ok=True)
-    channel.write_spice(channel_file)
+    # stop time from the pipeline and the channel's delay; the pulse runs wrote the channel's view
+    channel_file = corner.folder / "pulses" / "channel.spice"
     expected_offset = FILL_BITS + SEARCH_BITS + 4
     far_bit0 = bit0_slot_start + TREE_LATENCY_GUESS + figures["channel_delay"]
     first_sample = far_bit0 + (expected_offset - 0.5) * UNIT
