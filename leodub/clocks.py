@@ -16,17 +16,19 @@ RESET_RELEASE = 1.0e-9
 FIRST_LOAD = RESET_RELEASE + 0.5e-9
 
 
-# Ways to the operating point of the clock and lane runs, tried in turn. Newton iteration, gmin and
-# source stepping fail on these decks unless the lane register's flip-flops start from a nodeset,
-# and even then they failed at tt. ngspice's pseudo-transient must run for hundreds of ns, because
-# the clock input's bias settles through the bench's 10 pF coupling capacitors with a time constant
-# near 100 ns. At 100 ps steps it failed on the clock run at fast and cold, where 200 ps steps or
-# the nodeset served.
+# Ways to the operating point of the clock and lane runs, tried in turn. Newton iteration fails on
+# these decks with the kit's flip-flops inside, so each way is a pseudo-transient. No one setting
+# served every corner of the lane's deck: 20 ns at 100 ps steps served at tt, 40 ns at 200 ps at
+# fast and 10 ns at 20 ps at cold.
 OPERATING_POINTS = {
-    "pseudo-transient at 100 ps": {"nodeset": False, "control": "optran 0 0 0 100p 600n 0"},
-    "pseudo-transient at 200 ps": {"nodeset": False, "control": "optran 0 0 0 200p 1u 0"},
-    "nodeset and stepping": {"nodeset": True, "control": "optran 1 1 1 100p 600n 0"},
+    "pseudo-transient of 20 ns at 100 ps": {"nodeset": False, "control": "optran 0 0 0 100p 20n 0"},
+    "pseudo-transient of 40 ns at 200 ps": {"nodeset": False, "control": "optran 0 0 0 200p 40n 0"},
+    "pseudo-transient of 10 ns at 20 ps": {"nodeset": False, "control": "optran 0 0 0 20p 10n 0"},
+    "nodeset and stepping": {"nodeset": True, "control": "optran 1 1 1 100p 40n 0"},
 }
+
+# clk_in's termination bias, from its rppd divider
+CLOCK_COMMON_MODE = 0.744
 
 
 def with_operating_point(build, folder, name):
@@ -64,17 +66,21 @@ def lane_register(coded, first_edge, period, vdd, prefix, nodeset):
 
 
 def bench_clock_and_reset(corner):
-    """10 GHz clock, 0.8 Vppd open circuit through 50 ohm per side and ac coupled, and the reset lines."""
+    """10 GHz clock, 0.8 Vppd open circuit through 50 ohm per side, and the reset lines.
+
+    The clock is DC-coupled at clk_in's own common mode, so the operating point needs no long
+    settling of a coupling network.
+    """
     swing = 0.4
     period = UNIT
+    common = CLOCK_COMMON_MODE * corner.vcc
     width = f"{CLOCK_EDGE} {CLOCK_EDGE} {period / 2 - CLOCK_EDGE:.4e} {period:.4e}"
     release = f"PWL(0 {corner.vdd} {RESET_RELEASE:.4e} {corner.vdd} {RESET_RELEASE + 50e-12:.4e} 0)"
     restore = f"PWL(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 50e-12:.4e} {corner.vdd})"
     return [
-        f"vck10p ck_source_p 0 PULSE({-swing / 2} {swing / 2} 0.2n {width})",
-        f"vck10n ck_source_n 0 PULSE({swing / 2} {-swing / 2} 0.2n {width})",
-        "rck10p ck_source_p ck_line_p 50", "rck10n ck_source_n ck_line_n 50",
-        "cck10p ck_line_p ckinp 10p", "cck10n ck_line_n ckinn 10p",
+        f"vck10p ck_source_p 0 PULSE({common - swing / 2:.4f} {common + swing / 2:.4f} 0.2n {width})",
+        f"vck10n ck_source_n 0 PULSE({common + swing / 2:.4f} {common - swing / 2:.4f} 0.2n {width})",
+        "rck10p ck_source_p ckinp 50", "rck10n ck_source_n ckinn 50",
         f"vrst rst_source 0 {release}", "rrst rst_source rst 100",
         f"vresetb resetb_source 0 {restore}", "rresetb resetb_source resetb 100",
         f"vref_supply ref_supply 0 {corner.vdd}",
