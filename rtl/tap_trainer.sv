@@ -1,0 +1,278 @@
+// Sign-sign LMS tap trainer
+
+module tap_trainer (
+    input  logic        ck312,
+    input  logic        rst,
+
+    input  logic        start,
+    input  logic        nrz,
+    input  logic [7:0]  timeout,
+    input  logic [19:0] start_codes,
+    input  logic [4:0]  start_signs,
+
+    // back channel
+    input  logic        message_valid,
+    input  logic [16:0] message,
+
+    output logic [19:0] codes,
+    output logic [4:0]  signs,
+    output logic        training,
+    output logic        done,
+    output logic        cannot_open,
+    output logic        trained,
+    output logic        overrun
+);
+
+    localparam int PERIOD = 127;
+    localparam int VOTES = 16;
+    localparam int TAP_LIMIT = 360;
+    localparam int MESSAGE_GAP = 64;
+
+    // Tap order pre, main, post1, post2, post3. Cursor offset of each tap
+    // from the main cursor is tap - 1.
+    localparam int PRE = 0, MAIN = 1, POST1 = 2, POST2 = 3, POST3 = 4;
+
+    function automatic int full_scale_ma(int tap);
+        case (tap)
+            0: return 4;
+            1: return 10;
+            2: return 6;
+            3: return 6;
+            default: return 4;
+        endcase
+    endfunction
+
+    // Build the PRBS7 data bits by index and the parity of zeros up to each index
+    function automatic logic [PERIOD-1:0] prbs7_sequence();
+        logic [6:0] state;
+        logic       next;
+        state = 7'h7f;
+        for (int n = 0; n < PERIOD; n++) begin
+            next = state[6] ^ state[5];
+            prbs7_sequence[n] = next;
+            state = {state[5:0], next};
+        end
+    endfunction
+
+    function automatic logic [PERIOD-1:0] zero_parity(logic [PERIOD-1:0] sequence_bits);
+        logic parity;
+        parity = 1'b0;
+        for (int n = 0; n < PERIOD; n++) begin
+            parity = parity ^ ~sequence_bits[n];
+            zero_parity[n] = parity;
+        end
+    endfunction
+
+    localparam logic [PERIOD-1:0] SEQUENCE = prbs7_sequence();
+    localparam logic [PERIOD-1:0] PARITY = zero_parity(SEQUENCE);
+
+    function automatic logic [6:0] offset_index(logic [6:0] index, int offset);
+        int value;
+        value = int'(index) + offset;
+        if (value < 0)
+            value = value + PERIOD;
+        else if (value >= PERIOD)
+            value = value - PERIOD;
+        return 7'(value);
+    endfunction
+
+    // Message fields
+    logic       kind, above, eye_open;
+    logic [6:0] index, reference;
+    logic       pending;
+
+    logic signed [5:0] weight [5];
+    logic signed [5:0] votes [5];
+    logic [4:0]  outer_count, middle_count;
+    logic [15:0] message_count;
+    logic [6:0]  gap;
+    logic        eye_open_last;
+    logic [4:0]  apply_mask;
+    logic [2:0]  apply_tap;
+    logic        applying;
+
+    // Look up the data bits around the sample and between the two samples
+    logic bit_next, bit_now, bit_back1, bit_back2, bit_back3;
+    logic neg [5];
+    logic neg_middle;
+    logic accept;
+
+    assign bit_next  = SEQUENCE[offset_index(index, 1)];
+    assign bit_now   = SEQUENCE[index];
+    assign bit_back1 = SEQUENCE[offset_index(index, -1)];
+    assign bit_back2 = SEQUENCE[offset_index(index, -2)];
+    assign bit_back3 = SEQUENCE[offset_index(index, -3)];
+
+    // Sign of x[n]x[n-k] as 1 for -1. Duobinary symbols change on every
+    // zero data bit, so the product is the parity of zeros from n-k+1 to n.
+    // NRZ symbols are the data bits themselves.
+    always_comb begin
+        if (nrz) begin
+            neg[PRE]   = bit_now ^ bit_next;
+            neg[POST1] = bit_now ^ bit_back1;
+            neg[POST2] = bit_now ^ bit_back2;
+            neg[POST3] = bit_now ^ bit_back3;
+        end else begin
+            neg[PRE]   = ~bit_next;
+            neg[POST1] = ~bit_now;
+            neg[POST2] = ~bit_now ^ ~bit_back1;
+            neg[POST3] = ~bit_now ^ ~bit_back1 ^ ~bit_back2;
+        end
+        neg[MAIN] = 1'b0;
+        neg_middle = PARITY[index] ^ PARITY[reference] ^ (index < reference);
+    end
+
+    assign accept = message_valid && training && gap >= 7'(MESSAGE_GAP - 1);
+    assign overrun = message_valid && training && !accept;
+
+    // Clamp check for one step of the tap being applied
+    logic signed [5:0] stepped;
+    logic [9:0]        stepped_sum;
+    logic              step_up, step_down;
+
+    function automatic logic [3:0] magnitude(logic signed [5:0] value);
+        return value < 0 ? 4'(-value) : 4'(value);
+    endfunction
+
+    always_comb begin
+        step_up = votes[apply_tap] > 0;
+        step_down = votes[apply_tap] < 0;
+        stepped = weight[apply_tap] + (step_up ? 6'sd1 : step_down ? -6'sd1 : 6'sd0);
+        stepped_sum = '0;
+        for (int tap = 0; tap < 5; tap++) begin
+            if (3'(tap) == apply_tap)
+                stepped_sum = stepped_sum + 10'(magnitude(stepped) * full_scale_ma(tap));
+            else
+                stepped_sum = stepped_sum + 10'(magnitude(weight[tap]) * full_scale_ma(tap));
+        end
+    end
+
+    // Sum of the start codes with main at full code
+    logic [9:0] start_sum;
+    always_comb begin
+        start_sum = 10'(15 * full_scale_ma(MAIN));
+        for (int tap = 0; tap < 5; tap++)
+            if (tap != MAIN)
+                start_sum = start_sum + 10'(start_codes[4 * tap +: 4] * full_scale_ma(tap));
+    end
+
+    always_ff @(posedge ck312 or posedge rst) begin
+        if (rst) begin
+            {kind, above, eye_open, index, reference} <= '0;
+            pending <= 1'b0;
+            for (int tap = 0; tap < 5; tap++) begin
+                weight[tap] <= (tap == MAIN) ? 6'sd15 : 6'sd0;
+                votes[tap] <= '0;
+            end
+            outer_count <= '0;
+            middle_count <= '0;
+            message_count <= '0;
+            gap <= '0;
+            eye_open_last <= 1'b0;
+            apply_mask <= '0;
+            apply_tap <= '0;
+            applying <= 1'b0;
+            training <= 1'b0;
+            done <= 1'b0;
+            cannot_open <= 1'b0;
+            trained <= 1'b0;
+        end else begin
+            trained <= 1'b0;
+            if (gap != '1)
+                gap <= gap + 7'd1;
+
+            if (start) begin
+                // Start from the registers' side taps with main at 15, or from zero past the clamp
+                for (int tap = 0; tap < 5; tap++) begin
+                    if (tap == MAIN)
+                        weight[tap] <= 6'sd15;
+                    else if (start_sum > 10'(TAP_LIMIT))
+                        weight[tap] <= 6'sd0;
+                    else if (start_signs[tap])
+                        weight[tap] <= -$signed({2'b00, start_codes[4 * tap +: 4]});
+                    else
+                        weight[tap] <= $signed({2'b00, start_codes[4 * tap +: 4]});
+                    votes[tap] <= '0;
+                end
+                outer_count <= '0;
+                middle_count <= '0;
+                message_count <= '0;
+                gap <= '1;
+                eye_open_last <= 1'b0;
+                pending <= 1'b0;
+                applying <= 1'b0;
+                training <= 1'b1;
+                done <= 1'b0;
+                cannot_open <= 1'b0;
+            end else if (training) begin
+                // Latch an accepted message
+                if (accept) begin
+                    {kind, above, eye_open, index, reference} <= message;
+                    pending <= 1'b1;
+                    gap <= '0;
+                    message_count <= message_count + 16'd1;
+                end
+
+                // Vote on the latched message
+                if (pending) begin
+                    pending <= 1'b0;
+                    eye_open_last <= eye_open;
+                    if (!kind) begin
+                        for (int tap = 0; tap < 5; tap++)
+                            if (tap == PRE || tap == POST2 || tap == POST3 || (nrz && tap == POST1))
+                                votes[tap] <= votes[tap] + ((above == neg[tap]) ? 6'sd1 : -6'sd1);
+                        if (outer_count == 5'(VOTES - 1)) begin
+                            outer_count <= '0;
+                            apply_mask <= nrz ? 5'b11101 : 5'b11001;
+                            apply_tap <= '0;
+                            applying <= 1'b1;
+                        end else begin
+                            outer_count <= outer_count + 5'd1;
+                        end
+                    end else if (!nrz) begin
+                        // Turn the sign against the reference sample into the sign of h0 - h1
+                        votes[POST1] <= votes[POST1] + ((above ^ neg_middle) ? 6'sd1 : -6'sd1);
+                        if (middle_count == 5'(VOTES - 1)) begin
+                            middle_count <= '0;
+                            apply_mask <= 5'b00100;
+                            apply_tap <= '0;
+                            applying <= 1'b1;
+                        end else begin
+                            middle_count <= middle_count + 5'd1;
+                        end
+                    end
+                end
+
+                // Apply the voted steps one tap a cycle, refusing any past the clamp
+                if (applying) begin
+                    if (apply_mask[apply_tap]) begin
+                        if (stepped >= -6'sd15 && stepped <= 6'sd15 && stepped_sum <= 10'(TAP_LIMIT))
+                            weight[apply_tap] <= stepped;
+                        votes[apply_tap] <= '0;
+                    end
+                    if (apply_tap == 3'd4)
+                        applying <= 1'b0;
+                    else
+                        apply_tap <= apply_tap + 3'd1;
+                end
+
+                // End at the time-out once the last message is applied
+                if (!accept && !pending && !applying
+                        && message_count >= {(timeout == 8'd0) ? 8'd1 : timeout, 8'd0}) begin
+                    training <= 1'b0;
+                    done <= 1'b1;
+                    cannot_open <= !eye_open_last;
+                    trained <= 1'b1;
+                end
+            end
+        end
+    end
+
+    always_comb begin
+        for (int tap = 0; tap < 5; tap++) begin
+            codes[4 * tap +: 4] = magnitude(weight[tap]);
+            signs[tap] = weight[tap] < 0;
+        end
+    end
+
+endmodule
