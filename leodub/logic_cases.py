@@ -1,0 +1,335 @@
+"""Logic bench cases for cocotb"""
+
+import json
+import os
+
+import cocotb
+import numpy as np
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+
+from leodub import measure, training
+
+PERIOD_PS = 3200
+TAP_REGISTER, CONTROL, STATUS, TIMEOUT = 0, 5, 6, 7
+PATTERN_WORD, PATTERN_PRBS7, PATTERN_PRBS31 = 0, 1, 2
+OUTPUTS = ["reg_read_data", "lane", "tap_codes", "tap_signs", "training", "done", "cannot_open",
+           "clamp_refused"]
+
+
+def record(name, value):
+    """Add a figure to the bench's figure file."""
+    path = os.environ.get("LEODUB_LOGIC_FIGURES")
+    if not path:
+        return
+    figures = json.loads(open(path).read()) if os.path.exists(path) else {}
+    figures[name] = value
+    with open(path, "w") as handle:
+        json.dump(figures, handle)
+
+
+def unknown_bits(handle):
+    return sum(character in "xXzZuUwW-" for character in str(handle.value))
+
+
+async def cycles(count):
+    await Timer(count * PERIOD_PS, "ps")
+
+
+async def reset(dut, delay_ps=200):
+    """Hold reset for ten cycles and leave the bench just after a falling edge."""
+    dut.ck156_delay_ps.value = delay_ps
+    dut.rst.value = 1
+    dut.word.value = 0
+    dut.reg_write.value = 0
+    dut.reg_address.value = 0
+    dut.reg_write_data.value = 0
+    dut.message_valid.value = 0
+    dut.message.value = 0
+    await FallingEdge(dut.ck312)
+    await cycles(10)
+
+    # Release on an even bench cycle so that every case sees one word phase
+    if int(dut.cycle.value) % 2:
+        await cycles(1)
+    dut.rst.value = 0
+    await cycles(4)
+
+
+async def write(dut, address, value):
+    dut.reg_address.value = address
+    dut.reg_write_data.value = value
+    dut.reg_write.value = 1
+    await cycles(1)
+    dut.reg_write.value = 0
+    await cycles(1)
+
+
+async def read(dut, address):
+    dut.reg_address.value = address
+    await Timer(100, "ps")
+    value = int(dut.reg_read_data.value)
+    await Timer(PERIOD_PS - 100, "ps")
+    return value
+
+
+def tap_value(code, sign):
+    return (sign << 4) | code
+
+
+def control_value(nrz=False, pattern=PATTERN_PRBS7, start=False):
+    return int(nrz) | pattern << 1 | int(start) << 3
+
+
+async def lane_stream(dut, words):
+    """Lane words from the next rising edges, bit 0 of each word first."""
+    bits = []
+    for _ in range(words):
+        await RisingEdge(dut.ck312)
+        await ReadOnly()
+        value = int(dut.lane.value)
+        bits.extend((value >> bit) & 1 for bit in range(32))
+    await FallingEdge(dut.ck312)
+    return np.array(bits, dtype=np.int8)
+
+
+def contiguous_prbs7(bits):
+    """True when the bits are a contiguous run of the PRBS7 sequence."""
+    try:
+        training.prbs7_index(bits)
+    except training.TrainingError:
+        return False
+    return True
+
+
+def prbs31(count):
+    state = (1 << 31) - 1
+    bits = np.empty(count, dtype=np.int8)
+    for index in range(count):
+        new = ((state >> 30) ^ (state >> 27)) & 1
+        state = ((state << 1) | new) & ((1 << 31) - 1)
+        bits[index] = new
+    return bits
+
+
+class Bench:
+    """Simulator side of the training loop."""
+
+    def __init__(self, dut):
+        self.dut = dut
+
+    async def start(self, codes, signs, nrz, timeout):
+        await reset(self.dut)
+        for tap, (code, sign) in enumerate(zip(codes, signs)):
+            await write(self.dut, TAP_REGISTER + tap, tap_value(code, sign))
+        await write(self.dut, TIMEOUT, timeout)
+        await write(self.dut, CONTROL, control_value(nrz))
+        await write(self.dut, CONTROL, control_value(nrz, start=True))
+
+    async def wait(self, count):
+        await cycles(count - 1)
+
+    async def read(self):
+        dut = self.dut
+        return (int(dut.history.value), int(dut.tap_codes.value), int(dut.tap_signs.value),
+                int(dut.training.value), int(dut.done.value), int(dut.cannot_open.value))
+
+    async def send(self, message):
+        self.dut.message.value = message
+        self.dut.message_valid.value = 1
+        await cycles(1)
+        self.dut.message_valid.value = 0
+
+
+@cocotb.test()
+async def training_run(dut):
+    """One training run closed around the far end of a job file."""
+    job = training.job_settings(os.environ["LEODUB_TRAINING_JOB"])
+    result = await training.serve(job, Bench(dut))
+    training.write_result(os.environ["LEODUB_TRAINING_RESULT"], result)
+    assert result.done, "training did not reach its time-out"
+
+
+@cocotb.test()
+async def reset_outputs(dut):
+    """No output is unknown in reset or after it, and the reset codes are main 15, sides 0."""
+    dut.rst.value = 1
+    await Timer(2 * PERIOD_PS, "ps")
+    unknown = sum(unknown_bits(getattr(dut, name)) for name in OUTPUTS)
+    await reset(dut)
+    await cycles(8)
+    unknown += sum(unknown_bits(getattr(dut, name)) for name in OUTPUTS)
+    record("unknown_outputs", unknown)
+    dut._log.info(f"unknown output bits {unknown}")
+    assert unknown == 0, f"{unknown} output bits unknown around reset"
+    assert int(dut.tap_codes.value) == 15 << 4 and int(dut.tap_signs.value) == 0, "reset codes"
+    assert int(dut.training.value) == 0 and int(dut.done.value) == 0
+
+
+@cocotb.test()
+async def prbs_streams(dut):
+    """PRBS7 precoded as measure.precode, PRBS7 in NRZ and PRBS31, bit 0 first."""
+    await reset(dut)
+
+    # Check duobinary PRBS7 against the precoder of measure.py
+    await write(dut, CONTROL, control_value(pattern=PATTERN_PRBS7))
+    await cycles(6)
+    coded = await lane_stream(dut, 40)
+    start = training.prbs7_index(training.data_bits(coded, nrz=False))
+    data = measure.prbs7(start + len(coded))[start:]
+    expected = measure.precode(data[1:], previous=int(coded[0]))
+    assert np.array_equal(coded[1:], expected), "duobinary PRBS7 differs from measure.precode"
+
+    # Check that the precoder inverts every 127 bits
+    assert np.array_equal(coded[1:128] ^ 1, coded[128:255]), "precoded PRBS7 does not invert each period"
+
+    # Check NRZ PRBS7
+    await write(dut, CONTROL, control_value(nrz=True, pattern=PATTERN_PRBS7))
+    await cycles(6)
+    plain = await lane_stream(dut, 40)
+    assert contiguous_prbs7(plain), "NRZ PRBS7 is not a run of measure.prbs7"
+
+    # Check NRZ PRBS31 against a reference that runs from reset
+    await write(dut, CONTROL, control_value(nrz=True, pattern=PATTERN_PRBS31))
+    await cycles(6)
+    long_bits = await lane_stream(dut, 40)
+    reference = prbs31(64 * 200)
+    text, pattern = reference.tobytes(), long_bits.tobytes()
+    position = text.find(pattern)
+    assert position >= 0 and position % 32 == 0, "NRZ PRBS31 is not a word-aligned run of x^31 + x^28 + 1"
+
+
+@cocotb.test()
+async def latency(dut):
+    """Word clocks from the load edge that takes a word to the lane register holding bits 0 to 31."""
+    await reset(dut)
+    await write(dut, CONTROL, control_value(nrz=True, pattern=PATTERN_WORD))
+    marker = 0x8421_F00D_5A5A_C3C3
+
+    # Find a cycle whose next rising edge loads a word
+    for _ in range(4):
+        await Timer(200, "ps")
+        if int(dut.dut.load.value):
+            break
+        await cycles(1)
+    else:
+        assert False, "the word phase never loads"
+    dut.word.value = marker
+    await RisingEdge(dut.ck312)
+    capture_edge = 0
+    await FallingEdge(dut.ck312)
+    dut.word.value = 0
+
+    edges = 0
+    found = None
+    while edges < 12 and found is None:
+        await RisingEdge(dut.ck312)
+        edges += 1
+        await ReadOnly()
+        if int(dut.lane.value) == marker & 0xFFFF_FFFF:
+            found = edges
+    assert found is not None, "bits 0 to 31 of the word never reached the lane register"
+    await RisingEdge(dut.ck312)
+    await ReadOnly()
+    assert int(dut.lane.value) == marker >> 32, "bits 32 to 63 did not follow bits 0 to 31"
+    clocks = -(-(found - capture_edge) // 2)
+    record("latency_word_clocks", clocks)
+    dut._log.info(f"lane register holds bits 0 to 31 {found} ck312 edges after the load edge "
+                  f"({clocks} word clocks)")
+    await FallingEdge(dut.ck312)
+
+
+@cocotb.test()
+async def clamp_write(dut):
+    """A tap write that would take the sum past 24 mA is refused and flagged."""
+    await reset(dut)
+    codes = lambda: int(dut.tap_codes.value)
+
+    await write(dut, TAP_REGISTER + 2, tap_value(15, 0))
+    await write(dut, TAP_REGISTER + 3, tap_value(15, 1))
+    assert int(dut.clamp_refused.value) == 0, "a write inside the clamp was flagged"
+    before = codes()
+
+    # Refuse pre at 15 (26 mA) and keep the register
+    await write(dut, TAP_REGISTER + 0, tap_value(15, 1))
+    assert int(dut.clamp_refused.value) == 1, "the over-clamp write was not flagged"
+    assert codes() == before, "the over-clamp write changed the codes"
+    assert await read(dut, TAP_REGISTER + 0) == 0, "pre reads back changed"
+    status = await read(dut, STATUS)
+    assert status & 0x08, "status does not show the refusal"
+
+    # Accept pre at 7 (23.9 mA), keep the flag until status is written
+    await write(dut, TAP_REGISTER + 0, tap_value(7, 1))
+    assert await read(dut, TAP_REGISTER + 0) == tap_value(7, 1), "pre at 7 was refused"
+    assert int(dut.clamp_refused.value) == 1, "the flag did not hold"
+    await write(dut, STATUS, 0)
+    assert int(dut.clamp_refused.value) == 0, "writing status did not clear the flag"
+
+    # Refuse post3 at 1 (24.1 mA)
+    await write(dut, TAP_REGISTER + 4, tap_value(1, 0))
+    assert int(dut.clamp_refused.value) == 1 and await read(dut, TAP_REGISTER + 4) == 0, \
+        "post3 at 1 past the clamp was accepted"
+
+
+@cocotb.test()
+async def word_phase(dut):
+    """ck156 arriving just after, well after or just before the ck312 rise gives one stream."""
+    streams = {}
+    for delay in (20, 800, -20, -800):
+        await reset(dut, delay_ps=delay)
+        await write(dut, CONTROL, control_value(nrz=True, pattern=PATTERN_PRBS7))
+        streams[delay] = await lane_stream(dut, 24)
+        assert contiguous_prbs7(streams[delay]), f"lane bits out of order with ck156 at {delay} ps"
+        dut._log.info(f"ck156 {delay:+d} ps from the ck312 rise: lane stream in order")
+    for delay, stream in streams.items():
+        assert np.array_equal(stream, streams[20]), f"ck156 at {delay} ps moved the word boundary"
+
+
+@cocotb.test()
+async def trainer_reference(dut):
+    """Trainer codes follow the reference votes, rounds and clamp message by message."""
+    await reset(dut)
+    random = np.random.default_rng(7)
+    start = [0, 15, 15, 15, 6]
+    signs = [0, 0, 0, 1, 0]
+    for tap, (code, sign) in enumerate(zip(start, signs)):
+        await write(dut, TAP_REGISTER + tap, tap_value(code, sign))
+    await write(dut, TIMEOUT, 1)
+    await write(dut, CONTROL, control_value(start=True))
+    model = training.TrainerModel(start, signs)
+    bench = Bench(dut)
+    for count in range(192):
+        # Bias the votes so that pre and post3 press against the clamp
+        kind = training.MIDDLE if count % 3 == 2 else training.OUTER
+        index = int(random.integers(training.PERIOD))
+        reference = int((index - 1 - random.integers(6)) % training.PERIOD)
+        message = training.pack(kind, 0, 1, index, reference)
+        wanted = training.votes(message, False)[4 if kind == training.OUTER else 2]
+        if wanted < 0:
+            message = training.pack(kind, 1, 1, index, reference)
+        await cycles(training.MESSAGE_CYCLES - 1)
+        await bench.send(message)
+        model.step(message)
+        await cycles(8)
+        codes, code_signs = training.unpack_codes(int(dut.tap_codes.value), int(dut.tap_signs.value))
+        signed = [(-1 if sign else 1) * code for code, sign in zip(codes, code_signs)]
+        assert signed == model.weights, f"message {count}: codes {signed}, reference {model.weights}"
+        assert training.tap_sum_ma(codes) <= training.TAP_SUM_LIMIT_MA
+    assert model.refused > 0, "no update pressed against the clamp"
+    dut._log.info(f"codes {model.weights}, {model.refused} updates refused at the clamp")
+
+
+@cocotb.test()
+async def message_overrun(dut):
+    """A message sooner than 64 cycles after the last is dropped and flagged."""
+    await reset(dut)
+    await write(dut, TIMEOUT, 1)
+    await write(dut, CONTROL, control_value(start=True))
+    bench = Bench(dut)
+    await bench.send(training.pack(training.OUTER, 1, 1, 5))
+    await cycles(10)
+    assert not (await read(dut, STATUS)) & 0x10, "overrun flagged before it happened"
+    await bench.send(training.pack(training.OUTER, 1, 1, 6))
+    await cycles(2)
+    assert (await read(dut, STATUS)) & 0x10, "a message 12 cycles after the last was not flagged"
+    await write(dut, STATUS, 0)
+    assert not (await read(dut, STATUS)) & 0x10, "writing status did not clear the overrun flag"

@@ -1,0 +1,433 @@
+"""Far end and tap training loop"""
+
+import json
+import os
+import shutil
+import sys
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from leodub.measure import prbs7
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ["prbs_gen.sv", "precoder.sv", "word_split.sv", "tx_regs.sv", "tap_trainer.sv", "tx_logic.sv"]
+BENCH_TOP = "logic_tb"
+BENCH_SOURCE = ROOT / "benches" / "logic_tb.sv"
+TEST_MODULE = "leodub.logic_cases"
+
+PERIOD = 127
+TAPS = ("pre", "main", "post1", "post2", "post3")
+MAIN = 1
+FULL_CODE = 15
+FULL_SCALE_MA = (4, 10, 6, 6, 4)
+TAP_SUM_LIMIT_MA = 24
+VOTES = 16
+LANE_BITS = 32
+HISTORY_WORDS = 32
+MESSAGE_CYCLES = 64
+TIMEOUT_UNIT = 256
+
+# Message fields, bit 16 down to bit 0
+OUTER, MIDDLE = 0, 1
+KIND_BIT, ABOVE_BIT, EYE_OPEN_BIT, INDEX_SHIFT = 16, 15, 14, 7
+
+
+class TrainingError(ValueError):
+    pass
+
+
+SEQUENCE = prbs7(PERIOD)
+
+
+def pack(kind, above, eye_open, index, reference=0):
+    """Back-channel message as one 17-bit word."""
+    if kind not in (OUTER, MIDDLE):
+        raise TrainingError(f"message kind {kind} is neither outer nor middle")
+    for name, value in (("index", index), ("reference", reference)):
+        if not 0 <= value < PERIOD:
+            raise TrainingError(f"message {name} {value} is outside the PRBS7 period")
+    return (kind << KIND_BIT | int(bool(above)) << ABOVE_BIT | int(bool(eye_open)) << EYE_OPEN_BIT
+            | index << INDEX_SHIFT | reference)
+
+
+def unpack(message):
+    if not 0 <= message < 1 << 17:
+        raise TrainingError(f"message {message} does not fit 17 bits")
+    index, reference = (message >> INDEX_SHIFT) & 0x7F, message & 0x7F
+    if index >= PERIOD or reference >= PERIOD:
+        raise TrainingError("message index outside the PRBS7 period")
+    return {"kind": message >> KIND_BIT & 1, "above": message >> ABOVE_BIT & 1,
+            "eye_open": message >> EYE_OPEN_BIT & 1, "index": index, "reference": reference}
+
+
+def tap_sum_ma(codes):
+    return sum(code * scale for code, scale in zip(codes, FULL_SCALE_MA)) / FULL_CODE
+
+
+def response(cursors, codes, signs):
+    """h = sum_k (+/-c_k/15) cursors[k] for taps pre, main, post1, post2, post3."""
+    cursors = np.asarray(cursors, dtype=float)
+    if cursors.ndim != 2 or cursors.shape[0] != len(TAPS):
+        raise TrainingError("cursors must be an array [tap, n] of the five taps")
+    if not np.all(np.isfinite(cursors)):
+        raise TrainingError("cursors hold a value that is not finite")
+    if len(codes) != len(TAPS) or len(signs) != len(TAPS):
+        raise TrainingError("codes and signs need one entry a tap")
+    weights = np.array([(-1 if sign else 1) * code / FULL_CODE for code, sign in zip(codes, signs)])
+    return weights @ cursors
+
+
+def samples(h, symbols, main_index):
+    """Far-end samples y[n] = sum_j h[j] s[n + main_index - j] of +1/-1 symbols.
+
+    Returns the indices n with a full history inside the symbols and their samples.
+    """
+    h = np.asarray(h, dtype=float)
+    symbols = np.asarray(symbols, dtype=float)
+    if not 0 <= main_index < len(h) - 1:
+        raise TrainingError(f"main index {main_index} leaves no h1 in {len(h)} cursors")
+    if len(symbols) < len(h):
+        raise TrainingError(f"{len(symbols)} symbols are fewer than the {len(h)} cursors")
+    full = np.convolve(symbols, h)
+    indices = np.arange(len(h) - 1 - main_index, len(symbols) - main_index)
+    return indices, full[indices + main_index]
+
+
+def data_bits(bits, nrz):
+    """Received data bits of the sent symbols: the magnitude decision in duobinary.
+
+    The first bit has no predecessor in duobinary and is returned as -1.
+    """
+    bits = np.asarray(bits, dtype=np.int8)
+    if nrz:
+        return bits.copy()
+    data = np.empty(len(bits), dtype=np.int8)
+    data[0] = -1
+    data[1:] = 1 - (bits[1:] ^ bits[:-1])
+    return data
+
+
+def prbs7_index(data):
+    """PRBS7 index of data[0], found by matching every known bit against the period."""
+    data = np.asarray(data)
+    known = np.flatnonzero(data >= 0)
+    if len(known) < 2 * 7:
+        raise TrainingError("too few data bits to find the PRBS7 index")
+    for start in range(PERIOD):
+        if np.array_equal(SEQUENCE[(start + known) % PERIOD], data[known]):
+            return start
+    raise TrainingError("the sent data is not PRBS7")
+
+
+def votes(message, nrz):
+    """Step direction (+1, -1 or 0) that the trainer takes from one message for each tap."""
+    fields = unpack(message)
+    index = fields["index"]
+    bit = {offset: SEQUENCE[(index + offset) % PERIOD] for offset in (1, 0, -1, -2, -3)}
+    result = [0] * len(TAPS)
+    if fields["kind"] == OUTER:
+        above = 1 if fields["above"] else -1
+        for tap in range(len(TAPS)):
+            if tap == MAIN or (tap == 2 and not nrz):
+                continue
+            offset = tap - 1
+            if nrz:
+                product = (2 * bit[0] - 1) * (2 * bit[-offset] - 1)
+            else:
+                span = [1] if offset < 0 else range(0, -offset, -1)
+                product = int(np.prod([2 * bit[k] - 1 for k in span]))
+            result[tap] = -above * product
+    elif not nrz:
+        reference = fields["reference"]
+        between = (np.arange(reference + 1, reference + 1 + (index - reference) % PERIOD)) % PERIOD
+        product = int(np.prod(2 * SEQUENCE[between].astype(int) - 1))
+        result[2] = (1 if fields["above"] else -1) * product
+    return result
+
+
+class TrainerModel:
+    """Reference of the tap trainer's votes, rounds and clamp, one message a call."""
+
+    def __init__(self, codes=(0, FULL_CODE, 0, 0, 0), signs=(0, 0, 0, 0, 0), nrz=False):
+        self.weights = [(-1 if sign else 1) * code for code, sign in zip(codes, signs)]
+        self.weights[MAIN] = FULL_CODE
+        if tap_sum_ma([abs(weight) for weight in self.weights]) > TAP_SUM_LIMIT_MA:
+            self.weights = [0, FULL_CODE, 0, 0, 0]
+        self.nrz = nrz
+        self.votes = [0] * len(TAPS)
+        self.outer_count = 0
+        self.middle_count = 0
+        self.refused = 0
+
+    def step(self, message):
+        fields = unpack(message)
+        directions = votes(message, self.nrz)
+        if fields["kind"] == OUTER:
+            taps = [0, 2, 3, 4] if self.nrz else [0, 3, 4]
+            self.outer_count += 1
+            finished = self.outer_count == VOTES
+            if finished:
+                self.outer_count = 0
+        elif not self.nrz:
+            taps = [2]
+            self.middle_count += 1
+            finished = self.middle_count == VOTES
+            if finished:
+                self.middle_count = 0
+        else:
+            return
+        for tap in taps:
+            self.votes[tap] += directions[tap]
+        if finished:
+            for tap in taps:
+                stepped = list(self.weights)
+                stepped[tap] += int(np.sign(self.votes[tap]))
+                self.votes[tap] = 0
+                if abs(stepped[tap]) > FULL_CODE:
+                    continue
+                if tap_sum_ma([abs(weight) for weight in stepped]) > TAP_SUM_LIMIT_MA:
+                    self.refused += 1
+                    continue
+                self.weights = stepped
+
+
+class FarEnd:
+    """Receiver that samples the far end and forms one message a call.
+
+    Outer samples report the sign of |y| against the outer target, which
+    follows them by its own sign-sign loop. Middle samples report the sign of
+    y against the nearest outer sample before them. The eye-open bit says that
+    every magnitude decision in the window was right.
+    """
+
+    def __init__(self, main_index, nrz=False, seed=1, straddle=False, target_steps=64):
+        self.main_index = main_index
+        self.nrz = nrz
+        self.random = np.random.default_rng(seed)
+        self.straddle = straddle
+        self.target = None
+        self.target_step = None
+        self.target_steps = target_steps
+        self.sent = 0
+        self.outer = 0
+        self.middle = 0
+        self.eye_open = False
+        self.reference_coding = precode_period()
+
+    def message(self, h, bits):
+        """Message for a window of sent bits (0/1, first sent first) at response h."""
+        bits = np.asarray(bits, dtype=np.int8)
+        if bits.ndim != 1 or not np.all((bits == 0) | (bits == 1)):
+            raise TrainingError("the window must hold bits 0 and 1")
+        symbols = 2.0 * bits - 1
+        indices, values = samples(h, symbols, self.main_index)
+        data = data_bits(bits, self.nrz)
+        start = prbs7_index(data)
+        outer = (data[indices] == 1) if not self.nrz else np.ones(len(indices), dtype=bool)
+
+        # Start the target at the median outer level
+        if self.target is None:
+            self.target = float(np.median(np.abs(values[outer])))
+            self.target_step = self.target / self.target_steps
+
+        # Judge the whole window against half the target, or by sign in NRZ
+        if self.nrz:
+            polarity = 1.0 if np.dot(values, symbols[indices]) >= 0 else -1.0
+            self.eye_open = bool(np.all(polarity * values * symbols[indices] > 0))
+        else:
+            decided = np.abs(values) > self.target / 2
+            self.eye_open = bool(np.all(decided == outer))
+
+        # Pick the sample, alternating the precoder's polarity when straddling
+        candidates = np.arange(len(indices))
+        if not self.nrz:
+            candidates = candidates[candidates > np.argmax(outer)]
+        if self.straddle and not self.nrz:
+            inverted = self.polarity(bits, indices[candidates], start)
+            wanted = candidates[inverted == (self.sent % 2)]
+            if len(wanted):
+                candidates = wanted
+        choice = int(self.random.choice(candidates))
+        position = indices[choice]
+        index = int((start + position) % PERIOD)
+        self.sent += 1
+
+        if outer[choice]:
+            magnitude = abs(values[choice])
+            above = magnitude > self.target
+            self.target += self.target_step if above else -self.target_step
+            self.outer += 1
+            return pack(OUTER, above, self.eye_open, index)
+
+        earlier = np.flatnonzero(outer[:choice])[-1]
+        same = values[choice] * values[earlier] > 0
+        self.middle += 1
+        return pack(MIDDLE, same, self.eye_open, index, int((start + indices[earlier]) % PERIOD))
+
+    def polarity(self, bits, positions, start):
+        """1 where a precoded bit is the inverse of the first period's coding of its index."""
+        index = (start + positions) % PERIOD
+        return (bits[positions] != self.reference_coding[index]).astype(int)
+
+
+def precode_period():
+    coded = np.empty(PERIOD, dtype=np.int8)
+    previous = 1
+    for index, bit in enumerate(SEQUENCE):
+        previous = 1 - (int(bit) ^ previous)
+        coded[index] = previous
+    return coded
+
+
+@dataclass
+class TrainingResult:
+    codes: list
+    signs: list
+    done: bool
+    cannot_open: bool
+    messages: int
+    trace: list = field(default_factory=list)
+    eye_open: bool = False
+    outer_messages: int = 0
+    middle_messages: int = 0
+
+    def signed(self):
+        return [(-1 if sign else 1) * code for code, sign in zip(self.codes, self.signs)]
+
+
+def build(build_dir):
+    """Compile the logic and its bench wrapper for Icarus in build_dir."""
+    from cocotb_tools.runner import get_runner
+
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise TrainingError("Icarus Verilog (iverilog, vvp) is not installed")
+    runner = get_runner("icarus")
+    sources = [ROOT / "rtl" / name for name in RTL] + [BENCH_SOURCE]
+    runner.build(sources=sources, hdl_toplevel=BENCH_TOP, build_dir=build_dir,
+                 timescale=("1ns", "1ps"), build_args=["-g2012"], log_file=Path(build_dir) / "build.log")
+    return runner
+
+
+def run_cases(build_dir, testcase, environment, name=None):
+    """Run cocotb cases of the logic bench; returns {case: passed}."""
+    import xml.etree.ElementTree as ElementTree
+
+    runner = build(build_dir)
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    name = name or testcase
+    results = Path(build_dir) / f"results_{name}.xml"
+    if results.exists():
+        results.unlink()
+    runner.test(test_module=TEST_MODULE, hdl_toplevel=BENCH_TOP, build_dir=build_dir,
+                test_dir=build_dir, testcase=testcase, extra_env=environment,
+                results_xml=str(results), timescale=("1ns", "1ps"),
+                log_file=Path(build_dir) / f"{name}.log")
+    if not results.exists():
+        raise TrainingError("the simulator wrote no results")
+    outcome = {}
+    for case in ElementTree.parse(results).iter("testcase"):
+        failed = case.find("failure") is not None or case.find("error") is not None
+        outcome[case.get("name")] = not failed
+    if not outcome:
+        raise TrainingError("the simulator ran no case")
+    return outcome
+
+
+def train(cursors, main_index, mode="duobinary", seed=1, build_dir=None, start_codes=None,
+          start_signs=None, timeout=8, straddle=False):
+    """Train the taps on the RTL in Icarus around the far end of these cursors.
+
+    cursors[tap, n] are the far-end cursors of taps pre, main, post1, post2
+    and post3 at full positive code, h[main_index] being h0. Training starts
+    from start_codes and start_signs (main forced to 15) and runs until the
+    trainer's time-out of timeout x 256 messages. Returns a TrainingResult.
+    """
+    if mode not in ("duobinary", "nrz"):
+        raise TrainingError(f"mode {mode!r} is neither duobinary nor nrz")
+    cursors = np.asarray(cursors, dtype=float)
+    response(cursors, [0] * 5, [0] * 5)
+    if not 0 <= main_index < cursors.shape[1] - 1:
+        raise TrainingError(f"main index {main_index} leaves no h1 in {cursors.shape[1]} cursors")
+    if cursors.shape[1] > HISTORY_WORDS * LANE_BITS // 2:
+        raise TrainingError(f"{cursors.shape[1]} cursors do not fit the far end's window")
+    start_codes = [0, FULL_CODE, 0, 0, 0] if start_codes is None else list(start_codes)
+    start_signs = [0] * 5 if start_signs is None else list(start_signs)
+    if not 1 <= timeout <= 255:
+        raise TrainingError("timeout is counted in units of 256 messages, 1 to 255")
+
+    folder = Path(build_dir) if build_dir else Path(tempfile.mkdtemp(prefix="leodub_training_"))
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        job = folder / f"training_job_{seed}.npz"
+        result_file = folder / f"training_result_{seed}.json"
+        if result_file.exists():
+            result_file.unlink()
+        np.savez(job, cursors=cursors, main_index=main_index, nrz=mode == "nrz", seed=seed,
+                 start_codes=start_codes, start_signs=start_signs, timeout=timeout, straddle=straddle)
+        environment = {"LEODUB_TRAINING_JOB": str(job), "LEODUB_TRAINING_RESULT": str(result_file)}
+        outcome = run_cases(folder, "training_run", environment, name=f"training_{seed}")
+        if not all(outcome.values()) or not result_file.exists():
+            raise TrainingError(f"the training simulation failed, see {folder}")
+        result = json.loads(result_file.read_text())
+        return TrainingResult(**result)
+    finally:
+        if not build_dir:
+            shutil.rmtree(folder, ignore_errors=True)
+
+
+async def serve(job, bench):
+    """Close the loop of one training run around the far end.
+
+    bench supplies the simulator side as coroutines: wait(cycles),
+    read() giving (history, codes word, signs word, training, done,
+    cannot_open), send(message) and start(codes, signs, nrz, timeout).
+    """
+    far_end = FarEnd(job["main_index"], job["nrz"], job["seed"], job["straddle"])
+    await bench.start(job["start_codes"], job["start_signs"], job["nrz"], job["timeout"])
+    trace = []
+    budget = (job["timeout"] * TIMEOUT_UNIT + 8) * 2
+    for _ in range(budget):
+        await bench.wait(MESSAGE_CYCLES)
+        history, codes_word, signs_word, training, done, cannot_open = await bench.read()
+        codes, signs = unpack_codes(codes_word, signs_word)
+        signed = [(-1 if sign else 1) * code for code, sign in zip(codes, signs)]
+        if not trace or trace[-1][1] != signed:
+            trace.append([far_end.sent, signed])
+        if done and not training:
+            return TrainingResult(codes, signs, True, bool(cannot_open), far_end.sent, trace,
+                                  far_end.eye_open, far_end.outer, far_end.middle)
+        h = response(job["cursors"], codes, signs)
+        await bench.send(far_end.message(h, window_bits(history)))
+    return TrainingResult(codes, signs, False, False, far_end.sent, trace, far_end.eye_open,
+                          far_end.outer, far_end.middle)
+
+
+def job_settings(path):
+    data = np.load(path)
+    return {
+        "cursors": data["cursors"], "main_index": int(data["main_index"]), "nrz": bool(data["nrz"]),
+        "seed": int(data["seed"]), "start_codes": [int(c) for c in data["start_codes"]],
+        "start_signs": [int(s) for s in data["start_signs"]], "timeout": int(data["timeout"]),
+        "straddle": bool(data["straddle"]),
+    }
+
+
+def write_result(path, result):
+    Path(path).write_text(json.dumps(result.__dict__))
+
+
+def window_bits(history, words=HISTORY_WORDS):
+    """Bits of the bench's lane history, oldest word first and bit 0 of each word first."""
+    raw = np.frombuffer(int(history).to_bytes(words * LANE_BITS // 8, "little"), dtype=np.uint8)
+    return np.unpackbits(raw, bitorder="little").astype(np.int8)
+
+
+def unpack_codes(codes_word, signs_word):
+    codes = [(codes_word >> (4 * tap)) & 0xF for tap in range(len(TAPS))]
+    signs = [(signs_word >> tap) & 1 for tap in range(len(TAPS))]
+    return codes, signs
+
