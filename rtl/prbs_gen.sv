@@ -14,28 +14,30 @@ module prbs_gen (
     logic [6:0]  next7;
     logic [30:0] next31;
 
-    // Unroll 64 steps of a register, bit 0 first. The state holds the last
-    // bits sent with the newest in bit 0, so the taps of x^7 + x^6 + 1 are
-    // bits 6 and 5 and those of x^31 + x^28 + 1 are bits 30 and 27.
-    function automatic logic [94:0] advance(logic [30:0] state, int length, int tap);
-        logic [30:0] shift;
-        logic [63:0] bits;
-        logic        next;
-        shift = state;
-        for (int n = 0; n < 64; n++) begin
-            next = shift[length - 1] ^ shift[tap - 1];
-            bits[n] = next;
-            shift = {shift[29:0], next};
-        end
-        return {shift, bits};
+    // Extend each sequence by 64 bits, oldest bit first. A state holds the
+    // last bits sent with the oldest in bit 0, so bit n + 7 of x^7 + x^6 + 1
+    // is bit n xor bit n + 1, and bit n + 31 of x^31 + x^28 + 1 is bit n xor
+    // bit n + 3. Whole chunks are formed at once to keep the loops short.
+    function automatic logic [70:0] advance7(logic [6:0] state);
+        logic [72:0] bits;
+        bits = '0;
+        bits[6:0] = state;
+        for (int base = 0; base < 64; base = base + 6)
+            bits[base + 7 +: 6] = bits[base +: 6] ^ bits[base + 1 +: 6];
+        return {bits[70:64], bits[70:7]};
     endfunction
 
-    logic [94:0] result7, result31;
+    function automatic logic [94:0] advance31(logic [30:0] state);
+        logic [114:0] bits;
+        bits = '0;
+        bits[30:0] = state;
+        for (int base = 0; base < 64; base = base + 28)
+            bits[base + 31 +: 28] = bits[base +: 28] ^ bits[base + 3 +: 28];
+        return {bits[94:64], bits[94:31]};
+    endfunction
 
-    assign result7 = advance({24'd0, state7}, 7, 6);
-    assign result31 = advance(state31, 31, 28);
-    assign {next7, word7} = {result7[70:64], result7[63:0]};
-    assign {next31, word31} = result31;
+    assign {next7, word7} = advance7(state7);
+    assign {next31, word31} = advance31(state31);
 
     assign word = long_pattern ? word31 : word7;
 

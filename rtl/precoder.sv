@@ -16,15 +16,10 @@ module precoder (
     // of the inverted data bits. A Kogge-Stone prefix keeps the path at six
     // xor levels instead of a 64-gate ripple.
     function automatic logic [63:0] prefix_parity(logic [63:0] bits);
-        logic [63:0] level, next;
+        logic [63:0] level;
         level = bits;
-        for (int stage = 0; stage < 6; stage++) begin
-            next = level;
-            for (int n = 0; n < 64; n++)
-                if (n >= (1 << stage))
-                    next[n] = level[n] ^ level[n - (1 << stage)];
-            level = next;
-        end
+        for (int stage = 0; stage < 6; stage++)
+            level = level ^ (level << (1 << stage));
         return level;
     endfunction
 

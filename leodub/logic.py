@@ -1,0 +1,255 @@
+"""Logic bench"""
+
+import argparse
+import json
+import os
+import resource
+import shutil
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+from leodub import channel, model, training
+
+UNIT = 100e-12
+STEP = 1e-12
+MAIN_INDEX = 4
+CURSORS = 300
+SAMPLING_OFFSET = -20e-12
+VOLTS_PER_MA = 0.05
+OPEN_LOSS_DB = 16.0
+CLOSED_LOSS_DB = 40.0
+SETTLED_SPAN = 128
+SETTLED_STEPS = 2
+UNIT_CASES = ["reset_outputs", "prbs_streams", "latency", "clamp_write", "word_phase",
+              "trainer_reference", "message_overrun"]
+
+
+def line_sparams(freq_hz, length_factor):
+    """S21 of the product's line with every section made length_factor times longer."""
+    freq = np.atleast_1d(np.asarray(freq_hz, dtype=float))
+    total = None
+    for section in channel.SECTIONS:
+        longer = section._replace(length_m=section.length_m * length_factor)
+        matrix = channel.section_abcd(freq, longer, channel.loss_scale())
+        total = matrix if total is None else np.einsum("ijn,jkn->ikn", total, matrix)
+    a, b, c, d = total[0, 0], total[0, 1], total[1, 0], total[1, 1]
+    return 2 / (a + b / channel.Z_REF + c * channel.Z_REF + d)
+
+
+def length_for_loss(loss_db):
+    """Length factor of the product's line that gives loss_db at 5 GHz."""
+    def error(factor):
+        return -20 * np.log10(abs(line_sparams(channel.LOSS_FREQ_HZ, factor)[0])) - loss_db
+    return brentq(error, 0.2, 20.0, xtol=1e-6)
+
+
+def longer_line_pulse(loss_db, n_ui):
+    """Symbol pulse of a longer line, by the inverse FFT that channel.pulse_response uses."""
+    factor = length_for_loss(loss_db)
+    span = n_ui * UNIT
+    count = int(round(span / STEP)) + 1
+    size = 1 << int(np.ceil(np.log2(max(4 * span, 100e-9 * factor) / STEP)))
+    freq = np.fft.rfftfreq(size, STEP)
+    source = UNIT * np.sinc(freq * UNIT) * np.exp(-1j * np.pi * freq * UNIT)
+    s21 = np.zeros_like(freq, dtype=complex)
+    inside = freq <= channel.PULSE_BAND_HZ
+    s21[inside] = line_sparams(freq[inside], factor)
+    volts = np.fft.irfft(0.5 * source * s21, n=size) / STEP
+    return np.arange(count) * STEP, volts[:count], factor
+
+
+def tap_cursors(loss_db):
+    """Cursors [tap, n] of ideal tap currents through the channel, main cursor at MAIN_INDEX."""
+    n_ui = CURSORS + 200
+    if loss_db == OPEN_LOSS_DB:
+        time_grid, pulse = channel.pulse_response(UNIT, STEP, n_ui)
+    else:
+        time_grid, pulse, _ = longer_line_pulse(loss_db, n_ui)
+    pulses = np.array([pulse * scale * VOLTS_PER_MA for scale in training.FULL_SCALE_MA])
+    peak = time_grid[int(np.argmax(pulse))]
+    phase = peak + SAMPLING_OFFSET + (model.MAIN - MAIN_INDEX) * UNIT
+    return model.shifted_cursors(pulses, time_grid, phase, CURSORS)
+
+
+def duobinary_eye(h):
+    return model.worst_sub_eye(h, MAIN_INDEX)
+
+
+def nrz_eye(h):
+    h = np.asarray(h)
+    return 2 * (h[MAIN_INDEX] - np.abs(np.delete(h, MAIN_INDEX)).sum())
+
+
+def settled(result, span=SETTLED_SPAN, steps=SETTLED_STEPS):
+    """True when no code moved more than steps LSB over the last span messages."""
+    final = np.array(result.signed())
+    late = [np.array(codes) for sent, codes in result.trace if sent >= result.messages - span]
+    before = [codes for sent, codes in result.trace if sent < result.messages - span]
+    if before:
+        late.append(np.array(before[-1]))
+    return all(np.abs(codes - final).max() <= steps for codes in late)
+
+
+class Case:
+    def __init__(self, name):
+        self.name = name
+        self.misses = []
+
+    def check(self, condition, text):
+        if not condition:
+            self.misses.append(text)
+
+    def report(self):
+        state = "pass" if not self.misses else "FAIL: " + "; ".join(self.misses)
+        print(f"case {self.name}: {state}", flush=True)
+        return not self.misses
+
+
+def describe(result, h, eye):
+    print(f"  codes {result.signed()} after {result.messages} messages "
+          f"({result.outer_messages} outer, {result.middle_messages} middle), "
+          f"tap sum {training.tap_sum_ma(result.codes):.1f} mA", flush=True)
+    print(f"  h0 {1e3 * h[MAIN_INDEX]:.1f} mV, h1 {1e3 * h[MAIN_INDEX + 1]:.1f} mV, "
+          f"peak-distortion eye {1e3 * eye:.1f} mV, done {result.done}, "
+          f"cannot_open {result.cannot_open}, eye-open bit {result.eye_open}", flush=True)
+
+
+def cpu_seconds():
+    """CPU time of this process and the simulators it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def trained_case(name, cursors, build_dir, **options):
+    case = Case(name)
+    start = cpu_seconds()
+    result = training.train(cursors, MAIN_INDEX, build_dir=build_dir, **options)
+    h = training.response(cursors, result.codes, result.signs)
+    eye = nrz_eye(h) if options.get("mode") == "nrz" else duobinary_eye(h)
+    describe(result, h, eye)
+    print(f"  {cpu_seconds() - start:.1f} CPU s", flush=True)
+    case.check(result.done, "training did not end")
+    case.check(training.tap_sum_ma(result.codes) <= training.TAP_SUM_LIMIT_MA, "tap sum past 24 mA")
+    case.check(result.codes[model.MAIN] == 15 and not result.signs[model.MAIN], "main left 15")
+    return case, result, h, eye
+
+
+def open_checks(case, result, eye):
+    case.check(not result.cannot_open, "cannot_open raised")
+    case.check(result.eye_open, "the far end's eye-open bit is clear")
+    case.check(eye > 0, "the peak-distortion eye is closed at the trained codes")
+    case.check(settled(result), "the codes still move at the time-out")
+
+
+def run(build_dir):
+    failures = 0
+    cases = 0
+
+    # Run the unit cases in one simulation
+    print("running the unit cases in Icarus", flush=True)
+    figures_file = Path(build_dir) / "figures.json"
+    if figures_file.exists():
+        figures_file.unlink()
+    outcome = training.run_cases(build_dir, UNIT_CASES, {"LEODUB_LOGIC_FIGURES": str(figures_file)},
+                                 name="cases")
+    for name in UNIT_CASES:
+        passed = outcome.get(name, False)
+        print(f"case {name}: {'pass' if passed else 'FAIL (see cases.log)'}", flush=True)
+        cases += 1
+        failures += not passed
+    figures = json.loads(figures_file.read_text()) if figures_file.exists() else {}
+
+    # Build the channels
+    print("computing the tap cursors of the 16 dB and 40 dB channels", flush=True)
+    open_cursors = tap_cursors(OPEN_LOSS_DB)
+    closed_cursors = tap_cursors(CLOSED_LOSS_DB)
+    print(f"40 dB line is {length_for_loss(CLOSED_LOSS_DB):.2f} times the product's", flush=True)
+
+    # Train the 16 dB channel
+    print("training the 16 dB channel, duobinary", flush=True)
+    case, result, h, eye = trained_case("trainable_16db", open_cursors, build_dir, seed=1)
+    open_checks(case, result, eye)
+    cases += 1
+    failures += not case.report()
+    trained_codes = np.array(result.signed())
+
+    # Straddle the precoder's inversion
+    print("training with messages that alternate the precoder's polarity", flush=True)
+    case, result, h, eye = trained_case("straddled_inversion", open_cursors, build_dir, seed=2,
+                                        straddle=True)
+    open_checks(case, result, eye)
+    case.check(np.abs(np.array(result.signed()) - trained_codes).max() <= 3,
+               "codes differ from the plain run by more than 3 LSB")
+    cases += 1
+    failures += not case.report()
+
+    # Start with h0 well above h1
+    print("training from post1 at -10, h0 well above h1", flush=True)
+    low = training.response(open_cursors, [0, 15, 10, 0, 0], [0, 0, 1, 0, 0])
+    print(f"  start: h0 {1e3 * low[MAIN_INDEX]:.1f} mV, h1 {1e3 * low[MAIN_INDEX + 1]:.1f} mV", flush=True)
+    case, result, h, eye = trained_case("h0_above_h1", open_cursors, build_dir, seed=3,
+                                        start_codes=[0, 15, 10, 0, 0], start_signs=[0, 0, 1, 0, 0])
+    case.check(low[MAIN_INDEX] > 2 * low[MAIN_INDEX + 1], "the start does not have h0 well above h1")
+    case.check(abs(h[MAIN_INDEX] - h[MAIN_INDEX + 1]) < 0.1 * h[MAIN_INDEX], "h1 did not reach h0")
+    open_checks(case, result, eye)
+    cases += 1
+    failures += not case.report()
+
+    # Give up on the 40 dB channel
+    print("training the 40 dB channel", flush=True)
+    case, result, h, eye = trained_case("closed_40db", closed_cursors, build_dir, seed=4, timeout=2)
+    case.check(result.cannot_open, "cannot_open not raised")
+    case.check(not result.eye_open, "the far end's eye-open bit is set")
+    case.check(eye <= 0, "the peak-distortion eye is open")
+    cases += 1
+    failures += not case.report()
+
+    # Train in NRZ
+    print("training the 16 dB channel, NRZ", flush=True)
+    case, result, h, eye = trained_case("nrz", open_cursors, build_dir, seed=5, mode="nrz")
+    open_checks(case, result, eye)
+    case.check(result.signs[2] == 1 and result.codes[2] > 0, "post1 is not negative in NRZ")
+    case.check(abs(h[MAIN_INDEX + 1]) < 0.1 * h[MAIN_INDEX], "h1 is not near zero in NRZ")
+    cases += 1
+    failures += not case.report()
+
+    return failures, cases, figures
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m leodub.logic")
+    parser.add_argument("--build", help="folder for the Icarus build, default $SIGNOFF_DIR or a temporary one")
+    options = parser.parse_args(arguments)
+    folder = options.build or (Path(os.environ["SIGNOFF_DIR"]) / "logic" if os.environ.get("SIGNOFF_DIR")
+                               else None)
+    temporary = folder is None
+    folder = Path(tempfile.mkdtemp(prefix="leodub_logic_")) if temporary else Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    start = cpu_seconds()
+    try:
+        failures, cases, figures = run(folder)
+    except (Exception, SystemExit) as error:
+        print(f"logic bench could not run: {error}", flush=True)
+        return 1
+    finally:
+        if temporary:
+            shutil.rmtree(folder, ignore_errors=True)
+    for name in ("unknown_outputs", "latency_word_clocks"):
+        if name not in figures:
+            print(f"logic bench: the {name} figure was not measured", flush=True)
+            return 1
+    print(f"logic bench took {cpu_seconds() - start:.1f} CPU s", flush=True)
+    print(f"failures = {failures}")
+    print(f"cases = {cases}")
+    print(f"unknown_outputs = {figures['unknown_outputs']}")
+    print(f"latency_word_clocks = {figures['latency_word_clocks']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
