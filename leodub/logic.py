@@ -76,6 +76,26 @@ def tap_cursors(loss_db):
     return model.shifted_cursors(pulses, time_grid, phase, CURSORS)
 
 
+def best_eye(cursors, chunk=20000):
+    """Widest peak-distortion sub-eye over every side-tap code and sign inside the clamp."""
+    values = np.arange(-training.FULL_CODE, training.FULL_CODE + 1)
+    grid = np.stack(np.meshgrid(values, values, values, values, indexing="ij"), -1).reshape(-1, 4)
+    side = [0, 2, 3, 4]
+    scales = np.array([training.FULL_SCALE_MA[tap] for tap in side])
+    main_ma = training.FULL_SCALE_MA[model.MAIN]
+    inside = np.abs(grid) @ scales <= training.TAP_SUM_LIMIT_MA * training.FULL_CODE - main_ma * training.FULL_CODE
+    grid = grid[inside]
+    others = np.ones(cursors.shape[1], dtype=bool)
+    others[[MAIN_INDEX, MAIN_INDEX + 1]] = False
+    best = -np.inf
+    for first in range(0, len(grid), chunk):
+        weights = grid[first:first + chunk] / training.FULL_CODE
+        h = cursors[model.MAIN] + weights @ cursors[side]
+        eyes = 2 * np.minimum(h[:, MAIN_INDEX], h[:, MAIN_INDEX + 1]) - 2 * np.abs(h[:, others]).sum(axis=1)
+        best = max(best, eyes.max())
+    return best
+
+
 def duobinary_eye(h):
     return model.worst_sub_eye(h, MAIN_INDEX)
 
@@ -169,11 +189,15 @@ def run(build_dir):
     open_cursors = tap_cursors(OPEN_LOSS_DB)
     closed_cursors = tap_cursors(CLOSED_LOSS_DB)
     print(f"40 dB line is {length_for_loss(CLOSED_LOSS_DB):.2f} times the product's", flush=True)
+    open_best, closed_best = best_eye(open_cursors), best_eye(closed_cursors)
+    print(f"widest peak-distortion eye over all codes: {1e3 * open_best:.1f} mV at 16 dB, "
+          f"{1e3 * closed_best:.1f} mV at 40 dB", flush=True)
 
     # Train the 16 dB channel
     print("training the 16 dB channel, duobinary", flush=True)
     case, result, h, eye = trained_case("trainable_16db", open_cursors, build_dir, seed=1)
     open_checks(case, result, eye)
+    case.check(open_best > 0, "no code setting opens the 16 dB channel")
     cases += 1
     failures += not case.report()
     trained_codes = np.array(result.signed())
@@ -202,7 +226,8 @@ def run(build_dir):
 
     # Give up on the 40 dB channel
     print("training the 40 dB channel", flush=True)
-    case, result, h, eye = trained_case("closed_40db", closed_cursors, build_dir, seed=4, timeout=2)
+    case, result, h, eye = trained_case("closed_40db", closed_cursors, build_dir, seed=4)
+    case.check(closed_best <= 0, "a code setting opens the 40 dB channel")
     case.check(result.cannot_open, "cannot_open not raised")
     case.check(not result.eye_open, "the far end's eye-open bit is set")
     case.check(eye <= 0, "the peak-distortion eye is open")
