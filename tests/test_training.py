@@ -1,0 +1,225 @@
+"""Far end, messages and trainer reference"""
+
+import numpy as np
+import pytest
+
+from leodub import channel, logic, measure, training
+from leodub.training import MIDDLE, OUTER, TrainingError
+
+
+def precoded_window(start, count, previous=1):
+    data = measure.prbs7(start + count)[start:]
+    return measure.precode(data, previous=previous)
+
+
+def cursors_of(h):
+    """Five-tap cursors whose response at main 15 and sides 0 is h."""
+    cursors = np.zeros((5, len(h)))
+    cursors[training.MAIN] = h
+    return cursors
+
+
+# message format
+
+def test_pack_places_each_field():
+    assert training.pack(MIDDLE, 1, 0, 5, 3) == (1 << 16) | (1 << 15) | (5 << 7) | 3
+    assert training.pack(OUTER, 0, 1, 126) == (1 << 14) | (126 << 7)
+    fields = training.unpack(training.pack(MIDDLE, 0, 1, 100, 99))
+    assert fields == {"kind": 1, "above": 0, "eye_open": 1, "index": 100, "reference": 99}
+
+
+def test_garbled_messages_fail():
+    with pytest.raises(TrainingError):
+        training.pack(OUTER, 1, 1, 127)
+    with pytest.raises(TrainingError):
+        training.pack(2, 1, 1, 3)
+    with pytest.raises(TrainingError):
+        training.unpack(1 << 17)
+    with pytest.raises(TrainingError):
+        training.unpack(127 << 7)
+
+
+# far-end sampling
+
+def test_samples_put_h0_on_the_symbol_and_h1_on_the_one_before():
+    h = [0.05, 1.0, 0.6, 0.2]
+    symbols = np.array([1, -1, -1, 1, 1, -1, 1], dtype=float)
+    indices, values = training.samples(h, symbols, main_index=1)
+    assert list(indices) == [2, 3, 4, 5]
+    n = 3
+    expected = 0.05 * symbols[n + 1] + 1.0 * symbols[n] + 0.6 * symbols[n - 1] + 0.2 * symbols[n - 2]
+    assert values[1] == pytest.approx(expected)
+    swapped = training.samples([0.05, 0.6, 1.0, 0.2], symbols, main_index=1)[1]
+    assert swapped[1] != pytest.approx(expected)
+
+
+def test_samples_refuse_a_short_window_or_no_h1():
+    with pytest.raises(TrainingError):
+        training.samples([1.0, 1.0, 0.1], [1.0, -1.0], main_index=0)
+    with pytest.raises(TrainingError):
+        training.samples([1.0, 1.0], [1.0, -1.0, 1.0], main_index=1)
+
+
+def test_index_is_found_in_either_precoder_polarity():
+    for previous in (0, 1):
+        bits = precoded_window(40, 300, previous)
+        data = training.data_bits(bits, nrz=False)
+        assert training.prbs7_index(data[1:]) == 41
+    assert training.prbs7_index(training.data_bits(measure.prbs7(200)[77:], nrz=True)) == 77
+
+
+def test_index_of_garbled_data_fails():
+    bits = precoded_window(10, 200)
+    bits[50] ^= 1
+    with pytest.raises(TrainingError):
+        training.prbs7_index(training.data_bits(bits, nrz=False))
+    with pytest.raises(TrainingError):
+        training.prbs7_index(np.zeros(5, dtype=int))
+
+
+def test_response_refuses_wrong_cursors():
+    with pytest.raises(TrainingError):
+        training.response(np.zeros((4, 10)), [0] * 5, [0] * 5)
+    with pytest.raises(TrainingError):
+        training.response(np.full((5, 10), np.nan), [0] * 5, [0] * 5)
+    cursors = np.eye(5)
+    assert list(training.response(cursors, [3, 15, 0, 6, 0], [1, 0, 0, 0, 0])) == \
+        pytest.approx([-0.2, 1.0, 0.0, 0.4, 0.0])
+
+
+# message forming
+
+def middle_votes(h, straddle):
+    far_end = training.FarEnd(main_index=1, seed=3, straddle=straddle)
+    directions = []
+    for start in range(0, 600, 37):
+        message = far_end.message(np.array(h), precoded_window(start, 300))
+        if training.unpack(message)["kind"] == MIDDLE:
+            directions.append(training.votes(message, nrz=False)[2])
+    return directions
+
+
+@pytest.mark.parametrize("straddle", [False, True])
+def test_middle_samples_give_the_sign_of_h0_minus_h1_in_both_orders(straddle):
+    above = middle_votes([0.0, 1.0, 0.6], straddle)
+    below = middle_votes([0.0, 0.6, 1.0], straddle)
+    assert above and below
+    assert set(above) == {1}
+    assert set(below) == {-1}
+
+
+def outer_votes(h, tap, main_index=1):
+    far_end = training.FarEnd(main_index=main_index, seed=5)
+    total = count = 0
+    for start in range(0, 4000, 41):
+        message = far_end.message(np.array(h), precoded_window(start, 300))
+        if training.unpack(message)["kind"] == OUTER:
+            total += training.votes(message, nrz=False)[tap]
+            count += 1
+    return total / count
+
+
+def test_outer_samples_push_post2_and_pre_against_their_cursor_in_both_orders():
+    assert outer_votes([0.0, 1.0, 1.0, 0.3], tap=3) < -0.8
+    assert outer_votes([0.0, 1.0, 1.0, -0.3], tap=3) > 0.8
+    assert outer_votes([0.3, 1.0, 1.0, 0.0], tap=0) < -0.8
+    assert outer_votes([-0.3, 1.0, 1.0, 0.0], tap=0) > 0.8
+
+
+def test_outer_samples_never_vote_post1_in_duobinary():
+    message = training.pack(OUTER, 1, 1, 20)
+    assert training.votes(message, nrz=False)[2] == 0
+    assert training.votes(message, nrz=True)[2] != 0
+
+
+def test_nrz_votes_push_post1_against_h1():
+    far_end = training.FarEnd(main_index=1, nrz=True, seed=2)
+    for h, sign in (([0.0, 1.0, 0.3], -1), ([0.0, 1.0, -0.3], 1)):
+        total = 0
+        for start in range(0, 3000, 29):
+            bits = measure.prbs7(start + 300)[start:]
+            total += training.votes(far_end.message(np.array(h), bits), nrz=True)[2]
+        assert np.sign(total) == sign
+
+
+def test_eye_open_bit_follows_the_duobinary_eye():
+    bits = precoded_window(0, 300)
+    far_end = training.FarEnd(main_index=1)
+    assert training.unpack(far_end.message(np.array([0.0, 1.0, 1.0]), bits))["eye_open"] == 1
+    far_end = training.FarEnd(main_index=1)
+    assert training.unpack(far_end.message(np.array([0.0, 1.0, 0.0]), bits))["eye_open"] == 0
+
+
+def test_far_end_refuses_a_garbled_window():
+    far_end = training.FarEnd(main_index=1)
+    with pytest.raises(TrainingError):
+        far_end.message(np.array([0.0, 1.0, 1.0]), np.full(300, 2))
+    with pytest.raises(TrainingError):
+        far_end.message(np.array([0.0, 1.0, 1.0]), np.zeros(300, dtype=int))
+
+
+def test_window_bits_put_the_oldest_word_first():
+    history = 0b1011 | (1 << 32)
+    bits = training.window_bits(history, words=2)
+    assert list(bits[:4]) == [1, 1, 0, 1]
+    assert bits[32] == 1 and bits.sum() == 4
+
+
+# trainer reference
+
+def test_trainer_steps_after_sixteen_votes_and_not_before():
+    model = training.TrainerModel()
+    index = next(i for i in range(training.PERIOD)
+                 if training.votes(training.pack(OUTER, 0, 1, i), False)[0] == 1)
+    message = training.pack(OUTER, 0, 1, index)
+    for _ in range(15):
+        model.step(message)
+    assert model.weights[0] == 0
+    model.step(message)
+    assert model.weights[0] == 1
+
+
+def test_trainer_refuses_a_step_past_the_clamp():
+    model = training.TrainerModel([0, 15, 15, 15, 7], [0, 0, 0, 0, 0])
+    index = next(i for i in range(training.PERIOD)
+                 if training.votes(training.pack(OUTER, 0, 1, i), False)[4] == 1)
+    for _ in range(16):
+        model.step(training.pack(OUTER, 0, 1, index))
+    assert model.weights[4] == 7
+    assert model.refused >= 1
+    assert training.tap_sum_ma([abs(w) for w in model.weights]) <= training.TAP_SUM_LIMIT_MA
+
+
+def test_trainer_starts_from_zero_past_the_clamp():
+    model = training.TrainerModel([15, 8, 15, 15, 15], [0, 0, 0, 0, 0])
+    assert model.weights == [0, 15, 0, 0, 0]
+
+
+def test_train_refuses_bad_arguments_before_simulating():
+    with pytest.raises(TrainingError):
+        training.train(np.zeros((4, 20)), 2)
+    with pytest.raises(TrainingError):
+        training.train(cursors_of(np.ones(20)), 2, mode="pam4")
+    with pytest.raises(TrainingError):
+        training.train(cursors_of(np.ones(20)), 19)
+
+
+# channels of the logic bench
+
+def test_longer_line_at_unit_length_is_the_product_channel():
+    freq = np.array([1e8, 1e9, 5e9])
+    assert logic.line_sparams(freq, 1.0) == pytest.approx(channel.channel_sparams(freq)[1])
+    assert logic.length_for_loss(channel.LOSS_TARGET_DB) == pytest.approx(1.0, abs=1e-4)
+    assert logic.length_for_loss(40.0) == pytest.approx(2.5, abs=0.05)
+
+
+def test_best_eye_finds_the_opening_code():
+    h = np.zeros((5, 8))
+    h[1, 4] = 1.0
+    h[1, 5] = 0.4
+    h[2, 5] = 1.0
+    h[3, 6] = 1.0
+    h[1, 6] = -0.2
+
+    # Expect post1 at +9 (h1 = 1.0) and post2 at +3 (no third cursor)
+    assert logic.best_eye(h) == pytest.approx(2.0)
