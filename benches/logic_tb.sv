@@ -4,7 +4,7 @@
 
 module logic_tb;
 
-    localparam int HISTORY_WORDS = 32;
+    localparam int HISTORY_WORDS = 64;
 
     logic        ck312 = 1'b0;
     logic        ck156 = 1'b0;

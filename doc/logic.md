@@ -1,0 +1,151 @@
+# Transmitter logic
+
+The logic takes a 64-bit word every ck156 period, precodes it for duobinary, and hands it to the
+lane register 32 bits at a time. It also holds the tap codes, and its tap trainer sets the side
+taps from the far end's messages. Everything runs on ck312. The ck156 input only marks which ck312
+cycle loads a new word. Because ck156 changes on the same ck312 rising edge that would sample it,
+the logic registers ck156 on the falling ck312 edge and uses only that registered phase. ck156 may
+therefore arrive anywhere within about 1.5 ns of the ck312 rise that moves it.
+
+The data path is a pattern select (your word, PRBS7 or PRBS31), the precoder and the 64-to-32
+split. Word bit 0 leaves first. The lane register holds bits 0 to 31 one ck312 cycle after the
+load edge that takes the word, and bits 32 to 63 on the next load edge, so the logic adds one word
+clock. The precoder forms p[n] = d[n] xnor p[n-1] in serial order and carries p across words. After
+reset p[-1] is 1. In NRZ mode the precoder passes the data through.
+
+PRBS7 is x^7 + x^6 + 1 and PRBS31 is x^31 + x^28 + 1, both started from all ones at reset and
+advanced 64 bits on every load, whichever pattern is selected. PRBS7 index i is bit i of the period
+that follows reset (index 0 is the first bit sent after reset). The far end names samples by this
+index.
+
+The top module is `tx_logic` (rtl/tx_logic.sv). It contains prbs_gen, precoder, word_split,
+tx_regs and tap_trainer, one module a file in rtl/.
+
+## Ports
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| ck312 | in | 1 | logic clock, 312.5 MHz |
+| ck156 | in | 1 | word phase from the divider, toggles on the ck312 rise |
+| rst | in | 1 | asynchronous reset, active high |
+| word | in | 64 | your data, taken on each load edge when the pattern is the word input |
+| reg_write | in | 1 | register write strobe, one ck312 cycle |
+| reg_address | in | 3 | register address |
+| reg_write_data | in | 8 | register write data |
+| reg_read_data | out | 8 | register read data for reg_address (combinational) |
+| message_valid | in | 1 | back-channel message strobe, one ck312 cycle |
+| message | in | 17 | back-channel message (format below) |
+| lane | out | 32 | lane register, bit L to CMOS lane L |
+| tap_codes | out | 20 | 4-bit code of each tap, pre in bits 3:0, then main, post1, post2, post3 |
+| tap_signs | out | 5 | sign of each tap in the same order, 1 inverts the tap |
+| training | out | 1 | the trainer drives the taps |
+| done | out | 1 | training ended at its time-out |
+| cannot_open | out | 1 | training ended with the far end's eye-open bit clear |
+| clamp_refused | out | 1 | a tap write was refused (sticky) |
+
+## Registers
+
+| Address | Name | Bits | Reset | Function |
+|---|---|---|---|---|
+| 0 | pre | 4 sign, 3:0 code | 0 | pre tap |
+| 1 | main | 4 sign, 3:0 code | code 15 | main tap |
+| 2 | post1 | 4 sign, 3:0 code | 0 | first post tap |
+| 3 | post2 | 4 sign, 3:0 code | 0 | second post tap |
+| 4 | post3 | 4 sign, 3:0 code | 0 | third post tap |
+| 5 | control | 0 nrz, 2:1 pattern, 3 start | 0 | nrz 1 selects NRZ. Pattern 0 is the word input, 1 PRBS7, 2 PRBS31 and 3 PRBS7. Writing start as 1 starts training (reads 0) |
+| 6 | status | 0 training, 1 done, 2 cannot_open, 3 clamp_refused, 4 overrun | 0 | read only. Any write clears clamp_refused and overrun |
+| 7 | timeout | 7:0 | 8 | training length in units of 256 messages (0 is read as 1) |
+
+The reset codes put the main tap alone at full code, which sends NRZ or duobinary data at the
+nominal swing without any equalisation, so a lane works before it is trained.
+
+The tap currents must stay within 24 mA. The full-scale current of a tap is pre 4 mA, main 10 mA,
+post1 6 mA, post2 6 mA and post3 4 mA at code 15, and a tap at code c draws c/15 of it. A write to
+a tap register whose code would take the sum of code/15 x full scale past 24 mA is refused, leaves
+the register as it was and sets clamp_refused. Tap writes are also refused while the trainer runs.
+
+## Back-channel messages
+
+The far end sends one message per sample it reports, at most one per 64 ck312 cycles. A message
+that arrives sooner after the last one is dropped and sets the overrun flag. Messages are ignored
+when training is not running.
+
+| Bits | Field | Outer sample (kind 0) | Middle sample (kind 1) |
+|---|---|---|---|
+| 16 | kind | 0 | 1 |
+| 15 | above | 1 when the sample's magnitude is above the outer target | 1 when the sample has the same sign as the reference sample |
+| 14 | eye_open | 1 when the far end decides every bit right | same |
+| 13:7 | index | PRBS7 index of the sample's data bit | same |
+| 6:0 | reference | ignored | PRBS7 index of the nearest outer sample before this one |
+
+The far end keeps its own outer target and moves it one step towards each outer sample's
+magnitude, so the target follows the outer level as the taps and the load resistance move it. A
+sample is outer when its received data bit is 1 and middle when it is 0. In NRZ mode every sample
+is outer and the target is the NRZ level.
+
+The trainer recovers the data bits around each index from the PRBS7 sequence itself, so a message
+carries no data. It uses only products of symbols, which do not depend on the precoder's polarity
+(the precoded PRBS7 inverts every 127 bits). For a duobinary symbol stream x[n]x[n-k] is +1 or -1
+by the parity of zero data bits from n-k+1 to n, and in NRZ it is the product of the two data
+bits.
+
+## Training
+
+1. Write the mode to control and, if you want another length, the time-out.
+2. Write the side taps that training should start from, or leave them at 0.
+3. Write control with start set. The trainer sets main to 15 and starts from the registers' side
+   taps, or from 0 if those taps with main at 15 would pass the clamp.
+4. While training runs, the pattern is PRBS7 whatever the pattern field says, and the tap outputs
+   follow the trainer.
+5. At the time-out (timeout x 256 messages) training stops, done is set, the trained codes are
+   written to the tap registers, and cannot_open is set if the eye-open bit of the last message is
+   clear.
+
+The trainer is a sign-sign LMS loop with main held at 15. Each message gives one vote to the taps
+of its kind, and every 16 messages of a kind each of those taps moves one LSB in the direction of
+its majority (a tie leaves it). A step past code 15 or past the 24 mA clamp is refused.
+
+| Message | Taps | Vote |
+|---|---|---|
+| outer, duobinary | pre, post2, post3 | tap k moves against above x x[n]x[n-k] (k = -1, 2, 3) |
+| middle, duobinary | post1 | the sign of h0 - h1, from above and x[n]x[m] between the sample n and its reference m; post1 moves towards it |
+| outer, NRZ | pre, post1, post2, post3 | as the duobinary outer rule, with k = -1, 1, 2, 3 |
+| middle, NRZ | none | ignored |
+
+Outer samples alone fix h0 + h1 and never h0 - h1, which is why post1 follows only middle
+samples. They reach h0 = h1 from a start with post1 at -10 (h0 77.7 mV, h1 17.2 mV) in the logic
+bench.
+
+## Logic bench
+
+`python3 -m leodub.logic` runs the RTL in Icarus through cocotb (`signoff sim signoff/leodub.toml
+logic --corner tt`). The training cases close the trainer's loop around the far end in
+`leodub/training.py`, which convolves the symbols that the lane register really sends with the
+response at the current codes. Their channels use the channel model's own pulse response with
+ideal tap currents, sampled 20 ps before the main pulse's peak and kept for 300 cursors. The 40 dB
+channel is the product's line made 2.50 times longer.
+
+| Case | What it checks |
+|---|---|
+| reset_outputs | no output bit is x or z in reset or after it, reset codes |
+| prbs_streams | PRBS7 precoded as in the lane measurements, inversion every 127 bits, NRZ PRBS7, PRBS31 |
+| latency | word clocks from the load edge to the lane register holding bits 0 to 31 |
+| clamp_write | writes past 24 mA refused and flagged, writes inside accepted |
+| word_phase | ck156 20 ps and 800 ps after and before the ck312 rise gives one lane stream |
+| trainer_reference | trainer codes follow the reference trainer message by message, clamp refusals included |
+| message_overrun | a message 12 cycles after the last is dropped and flagged |
+| trainable_16db | the 16 dB channel trains, the peak-distortion eye opens and the codes settle |
+| straddled_inversion | messages alternate between the two polarities of the precoded PRBS7 |
+| h0_above_h1 | a start with post1 at -10 ends with h1 within 10% of h0 |
+| closed_40db | no code opens the 40 dB channel, and training ends with cannot_open |
+| nrz | NRZ training drives h1 near 0 with post1 negative |
+
+Results of the run on this RTL (Icarus 13, cocotb 2.1, about 35 CPU s):
+
+| Case | Trained codes (pre, main, post1, post2, post3) | h0, h1 (mV) | Peak-distortion eye (mV) | Flags |
+|---|---|---|---|---|
+| trainable_16db | +1, 15, +10, -14, +2 | 79.1, 80.0 | 39.0 (60.7 at the best code) | done |
+| straddled_inversion | 0, 15, +8, -13, +1 | 77.8, 73.1 | 44.4 | done |
+| h0_above_h1 | +1, 15, +8, -15, +2 | 79.1, 73.8 | 32.6 | done |
+| closed_40db | -15, 15, +7, -14, -5 | 16.7, 12.4 | -26.7 (-20.1 at the best code) | done, cannot_open |
+| nrz | -1, 15, -15, +2, 0 | 76.4, 1.0 | 83.1 (NRZ) | done |
