@@ -25,6 +25,7 @@ FULL_CODE = 15
 FULL_SCALE_MA = (4, 10, 6, 6, 4)
 TAP_SUM_LIMIT_MA = 24
 VOTES = 16
+VOTE_MARGIN = 6
 LANE_BITS = 32
 HISTORY_WORDS = 64
 MESSAGE_CYCLES = 64
@@ -184,7 +185,8 @@ class TrainerModel:
         if finished:
             for tap in taps:
                 stepped = list(self.weights)
-                stepped[tap] += int(np.sign(self.votes[tap]))
+                if abs(self.votes[tap]) >= VOTE_MARGIN:
+                    stepped[tap] += int(np.sign(self.votes[tap]))
                 self.votes[tap] = 0
                 if abs(stepped[tap]) > FULL_CODE:
                     continue

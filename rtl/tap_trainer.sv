@@ -25,6 +25,11 @@ module tap_trainer (
 
     localparam int PERIOD = 127;
     localparam int VOTES = 16;
+
+    // Step a tap only when 11 of its 16 votes agree. A bare majority lets the
+    // converged codes wander by 3 to 4 LSB, which closed the eye in some runs.
+    localparam logic signed [5:0] MARGIN = 6'sd6;
+
     localparam int TAP_LIMIT = 360;
     localparam int MESSAGE_GAP = 64;
 
@@ -135,8 +140,8 @@ module tap_trainer (
     endfunction
 
     always_comb begin
-        step_up = votes[apply_tap] > 0;
-        step_down = votes[apply_tap] < 0;
+        step_up = votes[apply_tap] >= MARGIN;
+        step_down = votes[apply_tap] <= -MARGIN;
         stepped = weight[apply_tap] + (step_up ? 6'sd1 : step_down ? -6'sd1 : 6'sd0);
         stepped_sum = '0;
         for (int tap = 0; tap < 5; tap++) begin

@@ -179,6 +179,18 @@ def test_trainer_steps_after_sixteen_votes_and_not_before():
     assert model.weights[0] == 1
 
 
+def test_trainer_steps_on_eleven_votes_of_sixteen_and_not_on_ten():
+    plus = next(i for i in range(training.PERIOD)
+                if training.votes(training.pack(OUTER, 0, 1, i), False)[0] == 1)
+    minus = next(i for i in range(training.PERIOD)
+                 if training.votes(training.pack(OUTER, 0, 1, i), False)[0] == -1)
+    for agree, moved in ((10, 0), (11, 1)):
+        model = training.TrainerModel()
+        for count in range(16):
+            model.step(training.pack(OUTER, 0, 1, plus if count < agree else minus))
+        assert model.weights[0] == moved
+
+
 def test_trainer_refuses_a_step_past_the_clamp():
     model = training.TrainerModel([0, 15, 15, 15, 7], [0, 0, 0, 0, 0])
     index = next(i for i in range(training.PERIOD)
