@@ -7,7 +7,6 @@ import resource
 import shutil
 import sys
 import tempfile
-import time
 from pathlib import Path
 
 import numpy as np
@@ -107,6 +106,8 @@ def nrz_eye(h):
 
 def settled(result, span=SETTLED_SPAN, steps=SETTLED_STEPS):
     """True when no code moved more than steps LSB over the last span messages."""
+    if not result.trace or result.trace[-1][1] != result.signed():
+        raise ValueError("the code trace is missing or does not end at the final codes")
     final = np.array(result.signed())
     late = [np.array(codes) for sent, codes in result.trace if sent >= result.messages - span]
     before = [codes for sent, codes in result.trace if sent < result.messages - span]

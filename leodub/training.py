@@ -1,7 +1,6 @@
 """Far end and tap training loop"""
 
 import json
-import os
 import shutil
 import sys
 import tempfile
@@ -10,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from leodub.measure import prbs7
+from leodub.measure import precode, prbs7
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ["prbs_gen.sv", "precoder.sv", "word_split.sv", "tx_regs.sv", "tap_trainer.sv", "tx_logic.sv"]
@@ -217,7 +216,7 @@ class FarEnd:
         self.outer = 0
         self.middle = 0
         self.eye_open = False
-        self.reference_coding = precode_period()
+        self.reference_coding = precode(SEQUENCE)
 
     def message(self, h, bits):
         """Message for a window of sent bits (0/1, first sent first) at response h."""
@@ -273,15 +272,6 @@ class FarEnd:
         """1 where a precoded bit is the inverse of the first period's coding of its index."""
         index = (start + positions) % PERIOD
         return (bits[positions] != self.reference_coding[index]).astype(int)
-
-
-def precode_period():
-    coded = np.empty(PERIOD, dtype=np.int8)
-    previous = 1
-    for index, bit in enumerate(SEQUENCE):
-        previous = 1 - (int(bit) ^ previous)
-        coded[index] = previous
-    return coded
 
 
 @dataclass

@@ -235,3 +235,36 @@ def test_best_eye_finds_the_opening_code():
 
     # Expect post1 at +9 (h1 = 1.0) and post2 at +3 (no third cursor)
     assert logic.best_eye(h) == pytest.approx(2.0)
+
+
+def result_with(trace, messages=1000):
+    codes = [abs(value) for value in trace[-1][1]]
+    signs = [int(value < 0) for value in trace[-1][1]]
+    return training.TrainingResult(codes, signs, True, False, messages, trace)
+
+
+def test_settled_looks_only_at_the_last_messages():
+    quiet = result_with([[0, [0, 15, 0, 0, 0]], [100, [0, 15, 9, -12, 0]], [900, [0, 15, 10, -12, 0]]])
+    assert logic.settled(quiet, span=128, steps=2)
+    moving = result_with([[0, [0, 15, 0, 0, 0]], [880, [0, 15, 6, -12, 0]], [950, [0, 15, 10, -12, 0]]])
+    assert not logic.settled(moving, span=128, steps=2)
+    early = result_with([[0, [0, 15, 6, -12, 0]], [990, [0, 15, 10, -12, 0]]])
+    assert not logic.settled(early, span=128, steps=2)
+
+
+def test_settled_refuses_a_missing_trace():
+    result = training.TrainingResult([0, 15, 0, 0, 0], [0] * 5, True, False, 100, [])
+    with pytest.raises(ValueError):
+        logic.settled(result)
+
+
+def test_nrz_eye_is_twice_the_main_cursor_less_every_other():
+    h = np.array([0.0, 0.0, 0.0, 0.05, 1.0, -0.1, 0.02])
+    assert logic.nrz_eye(h) == pytest.approx(2 * (1.0 - 0.17))
+
+
+def test_longer_line_pulse_at_16_db_is_the_channel_pulse():
+    time_grid, pulse, factor = logic.longer_line_pulse(channel.LOSS_TARGET_DB, 100)
+    reference_time, reference = channel.pulse_response(logic.UNIT, logic.STEP, 100)
+    assert factor == pytest.approx(1.0, abs=1e-4)
+    assert np.abs(pulse - reference).max() < 1e-3 * reference.max()

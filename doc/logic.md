@@ -102,8 +102,11 @@ bits.
    clear.
 
 The trainer is a sign-sign LMS loop with main held at 15. Each message gives one vote to the taps
-of its kind, and every 16 messages of a kind each of those taps moves one LSB in the direction of
-its majority (a tie leaves it). A step past code 15 or past the 24 mA clamp is refused.
+of its kind. After every 16 messages of a kind, each of those taps moves one LSB in the direction
+of its majority if at least 11 of its 16 votes agree, and stays otherwise. A bare majority was
+tried first and let the converged codes wander by 3 to 4 LSB, which left the peak-distortion eye
+closed in one of six runs of a Python model of the loop. A step past code 15 or past the 24 mA
+clamp is refused.
 
 | Message | Taps | Vote |
 |---|---|---|
@@ -113,8 +116,8 @@ its majority (a tie leaves it). A step past code 15 or past the 24 mA clamp is r
 | middle, NRZ | none | ignored |
 
 Outer samples alone fix h0 + h1 and never h0 - h1, which is why post1 follows only middle
-samples. They reach h0 = h1 from a start with post1 at -10 (h0 77.7 mV, h1 17.2 mV) in the logic
-bench.
+samples. In the logic bench they bring h1 to h0 from a start with post1 at -10 (h0 77.7 mV,
+h1 17.2 mV).
 
 ## Logic bench
 
@@ -140,12 +143,18 @@ channel is the product's line made 2.50 times longer.
 | closed_40db | no code opens the 40 dB channel, and training ends with cannot_open |
 | nrz | NRZ training drives h1 near 0 with post1 negative |
 
-Results of the run on this RTL (Icarus 13, cocotb 2.1, about 35 CPU s):
+Results of the run on this RTL (`signoff sim signoff/leodub.toml logic --corner tt`, Icarus 13,
+cocotb 2.1, about 51 CPU s). Each training run is 2048 messages. The peak-distortion eye is over
+all 300 cursors with ideal tap currents, and the best code is the widest over every side-tap code
+inside the clamp.
 
 | Case | Trained codes (pre, main, post1, post2, post3) | h0, h1 (mV) | Peak-distortion eye (mV) | Flags |
 |---|---|---|---|---|
-| trainable_16db | +1, 15, +10, -14, +2 | 79.1, 80.0 | 39.0 (60.7 at the best code) | done |
-| straddled_inversion | 0, 15, +8, -13, +1 | 77.8, 73.1 | 44.4 | done |
-| h0_above_h1 | +1, 15, +8, -15, +2 | 79.1, 73.8 | 32.6 | done |
-| closed_40db | -15, 15, +7, -14, -5 | 16.7, 12.4 | -26.7 (-20.1 at the best code) | done, cannot_open |
-| nrz | -1, 15, -15, +2, 0 | 76.4, 1.0 | 83.1 (NRZ) | done |
+| trainable_16db | 0, 15, +10, -14, +1 | 77.8, 79.4 | 50.1 (60.7 at the best code) | done |
+| straddled_inversion | +1, 15, +9, -14, +2 | 79.1, 76.9 | 38.8 | done |
+| h0_above_h1 | 0, 15, +10, -15, +1 | 77.8, 79.4 | 48.9 | done |
+| closed_40db | -15, 15, +9, -14, -3 | 17.7, 14.1 | -67.3 (-20.1 at the best code) | done, cannot_open |
+| nrz | -1, 15, -15, +2, -1 | 76.4, 1.0 | 95.7 (NRZ, 2 x (h0 - sum of the others)) | done |
+
+The bench prints `failures`, `cases`, `unknown_outputs` and `latency_word_clocks`. This run gave
+0 failures in 12 cases, 0 unknown output bits and a latency of 1 word clock.
