@@ -5,7 +5,8 @@ lane register 32 bits at a time. It also holds the tap codes, and its tap traine
 taps from the far end's messages. Everything runs on ck312. The ck156 input only marks which ck312
 cycle loads a new word. Because ck156 changes on the same ck312 rising edge that would sample it,
 the logic registers ck156 on the falling ck312 edge and uses only that registered phase. ck156 may
-therefore arrive anywhere within about 1.5 ns of the ck312 rise that moves it.
+therefore arrive up to half a ck312 period either side of the rise that moves it, less the
+flip-flop's setup and hold time. The logic bench checks 20 ps and 800 ps either side.
 
 The data path is a pattern select (your word, PRBS7 or PRBS31), the precoder and the 64-to-32
 split. Word bit 0 leaves first. The lane register holds bits 0 to 31 one ck312 cycle after the
@@ -144,7 +145,7 @@ channel is the product's line made 2.50 times longer.
 | nrz | NRZ training drives h1 near 0 with post1 negative |
 
 Results of the run on this RTL (`signoff sim signoff/leodub.toml logic --corner tt`, Icarus 13,
-cocotb 2.1, about 51 CPU s). Each training run is 2048 messages. The peak-distortion eye is over
+cocotb 2.1, about 57 CPU s). Each training run is 2048 messages. The peak-distortion eye is over
 all 300 cursors with ideal tap currents, and the best code is the widest over every side-tap code
 inside the clamp.
 
