@@ -142,11 +142,10 @@ class Bench:
 
 @cocotb.test()
 async def training_run(dut):
-    """One training run closed around the far end of a job file."""
+    """One training run closed around the far end of a job file, judged by the caller."""
     job = training.job_settings(os.environ["LEODUB_TRAINING_JOB"])
     result = await training.serve(job, Bench(dut))
     training.write_result(os.environ["LEODUB_TRAINING_RESULT"], result)
-    assert result.done, "training did not reach its time-out"
 
 
 @cocotb.test()
