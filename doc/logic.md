@@ -16,7 +16,7 @@ reset p[-1] is 1. In NRZ mode the precoder passes the data through.
 
 PRBS7 is x^7 + x^6 + 1 and PRBS31 is x^31 + x^28 + 1, both started from all ones at reset and
 advanced 64 bits on every load, whichever pattern is selected. PRBS7 index i is bit i of the period
-that follows reset (index 0 is the first bit sent after reset). The far end names samples by this
+that follows reset (index 0 is the first bit that the generator produces after reset). The far end names samples by this
 index.
 
 The top module is `tx_logic` (rtl/tx_logic.sv). It contains prbs_gen, precoder, word_split,
