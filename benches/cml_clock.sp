@@ -39,7 +39,7 @@ vrst rst_src 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 rrst rst_src rst 100
 
 xclk ckinp ckinn ck_ffp ck_ffn ck_divp ck_divn vcc_clk 0 vbn clk_in
-xchain ck_divp ck_divn rst c5p c5n c2p c2n c1p c1n c625p c625n c312p c312n c156p c156n vcc_div vdd_div 0 vbn div_chain
+xchain ck_divp ck_divn rst c5p c5n c2p c2n c1p c1n c1qp c1qn c625p c625n c312p c312n c156p c156n vcc_div vdd_div 0 vbn div_chain
 x625 c625p c625n o625 vcc_lvl vdd_lvl 0 vbn lvl_down
 x312 c312p c312n o312 vcc_lvl vdd_lvl 0 vbn lvl_down
 x156 c156p c156n o156 vcc_lvl vdd_lvl 0 vbn lvl_down
@@ -49,7 +49,7 @@ x156 c156p c156n o156 vcc_lvl vdd_lvl 0 vbn lvl_down
 xff ck_ffp ck_ffn vcc_load 0 vbn clock_load m=40
 xmux5 c5p c5n vcc_load 0 vbn clock_load m=20
 xmux2g5 c2p c2n vcc_load 0 vbn clock_load m=20
-xmux1g25 c1p c1n vcc_load 0 vbn clock_load m=20
+xmux1g25 c1qp c1qn vcc_load 0 vbn clock_load m=20
 cl625 o625 0 50f
 cl312 o312 0 50f
 cl156 o156 0 50f
@@ -172,6 +172,8 @@ set clkp = ( ck_divp c5p c2p c1p c625p c312p )
 set clkn = ( ck_divn c5n c2n c1n c625n c312n )
 set outp = ( xchain.q5p xchain.q2p xchain.q1p xchain.q625p xchain.q312p xchain.q156p )
 set outn = ( xchain.q5n xchain.q2n xchain.q1n xchain.q625n xchain.q312n xchain.q156n )
+set mastp = ( xchain.m5p xchain.m2p xchain.m1p xchain.m625p xchain.m312p xchain.m156p )
+set mastn = ( xchain.m5n xchain.m2n xchain.m1n xchain.m625n xchain.m312n xchain.m156n )
 set follp = ( c5p c2p c1p c625p c312p c156p )
 set folln = ( c5n c2n c1n c625n c312n c156n )
 let div_vbc_max = -10
@@ -184,19 +186,21 @@ repeat 6
   set cn = $clkn[$&k]
   set qp = $outp[$&k]
   set qn = $outn[$&k]
+  set mp = $mastp[$&k]
+  set mn = $mastn[$&k]
   set fp = $follp[$&k]
   set fn = $folln[$&k]
   let vbc = vector(16)
-  let vbc[0] = vecmax(v($qn) - v($stages[$&k].mn))
-  let vbc[1] = vecmax(v($qp) - v($stages[$&k].mp))
-  let vbc[2] = vecmax(v($stages[$&k].mp) - v($stages[$&k].mn))
-  let vbc[3] = vecmax(v($stages[$&k].mn) - v($stages[$&k].mp))
+  let vbc[0] = vecmax(v($qn) - v($mn))
+  let vbc[1] = vecmax(v($qp) - v($mp))
+  let vbc[2] = vecmax(v($mp) - v($mn))
+  let vbc[3] = vecmax(v($mn) - v($mp))
   let vbc[4] = vecmax(v($cn) - v($stages[$&k].master_track))
   let vbc[5] = vecmax(v($cp) - v($stages[$&k].master_hold))
-  let vbc[6] = vecmax(v(vcc_div) - v($stages[$&k].mn))
+  let vbc[6] = vecmax(v(vcc_div) - v($mn))
   let vbc[7] = vecmax(v($stages[$&k].rsb) - v($stages[$&k].master_reset))
-  let vbc[8] = vecmax(v($stages[$&k].mp) - v($qn))
-  let vbc[9] = vecmax(v($stages[$&k].mn) - v($qp))
+  let vbc[8] = vecmax(v($mp) - v($qn))
+  let vbc[9] = vecmax(v($mn) - v($qp))
   let vbc[10] = vecmax(v($qp) - v($qn))
   let vbc[11] = vecmax(v($qn) - v($qp))
   let vbc[12] = vecmax(v($cp) - v($stages[$&k].slave_track))
@@ -204,13 +208,13 @@ repeat 6
   let vbc[14] = vecmax(v(vcc_div) - v($qp))
   let vbc[15] = vecmax(v($stages[$&k].rsb) - v($stages[$&k].slave_reset))
   let vce = vector(18)
-  let vce[0] = vecmax(v($stages[$&k].mn) - v($stages[$&k].master_track))
-  let vce[1] = vecmax(v($stages[$&k].mp) - v($stages[$&k].master_track))
-  let vce[2] = vecmax(v($stages[$&k].mn) - v($stages[$&k].master_hold))
-  let vce[3] = vecmax(v($stages[$&k].mp) - v($stages[$&k].master_hold))
+  let vce[0] = vecmax(v($mn) - v($stages[$&k].master_track))
+  let vce[1] = vecmax(v($mp) - v($stages[$&k].master_track))
+  let vce[2] = vecmax(v($mn) - v($stages[$&k].master_hold))
+  let vce[3] = vecmax(v($mp) - v($stages[$&k].master_hold))
   let vce[4] = vecmax(v($stages[$&k].master_track) - v($stages[$&k].master_tail))
   let vce[5] = vecmax(v($stages[$&k].master_hold) - v($stages[$&k].master_tail))
-  let vce[6] = vecmax(v($stages[$&k].mn) - v($stages[$&k].master_reset))
+  let vce[6] = vecmax(v($mn) - v($stages[$&k].master_reset))
   let vce[7] = vecmax(v($stages[$&k].master_reset) - v($stages[$&k].master_tail))
   let vce[8] = vecmax(v($qn) - v($stages[$&k].slave_track))
   let vce[9] = vecmax(v($qp) - v($stages[$&k].slave_track))

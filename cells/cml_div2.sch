@@ -12,12 +12,14 @@ C {opin.sym} -600 -620 0 0 {name=p4 lab=qp}
 C {opin.sym} -600 -560 0 0 {name=p5 lab=qn}
 C {opin.sym} -600 -500 0 0 {name=p6 lab=qfp}
 C {opin.sym} -600 -440 0 0 {name=p7 lab=qfn}
+C {opin.sym} -800 -800 0 0 {name=p12 lab=mp}
+C {opin.sym} -800 -740 0 0 {name=p13 lab=mn}
 C {iopin.sym} -600 -380 0 0 {name=p8 lab=vcc}
 C {iopin.sym} -600 -320 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -600 -260 0 0 {name=p10 lab=vss}
 C {ipin.sym} -600 -200 0 0 {name=p11 lab=vbn}
 T {Every device keeps m=1 and multiples are drawn with w, ng or Nx. An instance m replaces a device m in ngspice, and the HBTs print m=1 so that it scales them too.} -400 -920 0 0 0.25 0.25 {}
-T {master, transparent while ckn is high} 0 -800 0 0 0.3 0.3 {}
+T {master, transparent while ckn is high, its outputs mp and mn a quarter output period ahead of qp and qn} 0 -800 0 0 0.3 0.3 {}
 T {slave, transparent while ckp is high} 1200 -800 0 0 0.3 0.3 {}
 T {loads 540 ohm, 0.25 V at 0.45 mA, so Vbc stays under 0.3 V at wcs} 0 -760 0 0 0.25 0.25 {}
 T {followers 0.5 mA, rppd pulldowns} 2400 -600 0 0 0.25 0.25 {}

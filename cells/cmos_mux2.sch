@@ -21,17 +21,17 @@ C {lab_pin.sym} 20 170 0 0 {name=l6 lab=vss}
 C {lab_pin.sym} -20 140 0 0 {name=l7 lab=ck}
 C {lab_pin.sym} 20 140 0 0 {name=l8 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 -30 0 0 {name=l9 lab=vdd}
+C {lab_pin.sym} 220 -30 0 0 {name=l9 lab=ck}
 C {lab_pin.sym} 220 30 0 0 {name=l10 lab=ckp}
-C {lab_pin.sym} 180 0 0 0 {name=l11 lab=ckn}
+C {lab_pin.sym} 180 0 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 220 0 0 0 {name=l12 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 140 0 0 {name=MN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 110 0 0 {name=l13 lab=ckp}
-C {lab_pin.sym} 220 170 0 0 {name=l14 lab=vss}
-C {lab_pin.sym} 180 140 0 0 {name=l15 lab=ckn}
+C {lab_pin.sym} 220 170 0 0 {name=l14 lab=ck}
+C {lab_pin.sym} 180 140 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 220 140 0 0 {name=l16 lab=vss}
-T {Latch inputs move only well after a clock edge, so the one-inverter} 0 -120 0 0 0.25 0.25 {}
-T {overlap of ckn and ckp is harmless.} 0 -80 0 0 0.25 0.25 {}
+T {ckp is ck through an always-on transmission gate that matches the ckn inverter, so the selector} 0 -120 0 0 0.25 0.25 {}
+T {switches both ways on one edge. With ckp an inverter after ckn, y rose 85 ps late at slow on one ck edge and fell late on the other.} 0 -80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=MP3 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 520 30 0 0 {name=l18 lab=iap}

@@ -1,5 +1,8 @@
 """Clock path, lane register and reset of the lane decks"""
 
+import argparse
+import sys
+
 import numpy as np
 
 from leodub import measure, spice
@@ -29,6 +32,10 @@ OPERATING_POINTS = {
 
 # clk_in's termination bias, from its rppd divider
 CLOCK_COMMON_MODE = 0.744
+
+# The bench clock is a sine, because ngspice stopped with "timestep too small" at a pulse source's
+# corner on the slow corner's 24 ns clock run, in clk_in's second stage, whatever the method,
+# rshunt or minbreak. A 10 GHz source is a sine in any case.
 
 
 def with_operating_point(build, folder, name):
@@ -66,20 +73,17 @@ def lane_register(coded, first_edge, period, vdd, prefix, nodeset):
 
 
 def bench_clock_and_reset(corner):
-    """10 GHz clock, 0.8 Vppd open circuit through 50 ohm per side, and the reset lines.
+    """10 GHz sine clock, 0.8 Vppd open circuit through 50 ohm per side, and the reset lines.
 
     The clock is DC-coupled at clk_in's own common mode, so the operating point needs no long
-    settling of a coupling network.
+    settling of a coupling network. Its rising zero crossings fall 12.5 ps after each 100 ps.
     """
-    swing = 0.4
-    period = UNIT
     common = CLOCK_COMMON_MODE * corner.vcc
-    width = f"{CLOCK_EDGE} {CLOCK_EDGE} {period / 2 - CLOCK_EDGE:.4e} {period:.4e}"
     release = f"PWL(0 {corner.vdd} {RESET_RELEASE:.4e} {corner.vdd} {RESET_RELEASE + 50e-12:.4e} 0)"
     restore = f"PWL(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 50e-12:.4e} {corner.vdd})"
     return [
-        f"vck10p ck_source_p 0 PULSE({common - swing / 2:.4f} {common + swing / 2:.4f} 0.2n {width})",
-        f"vck10n ck_source_n 0 PULSE({common + swing / 2:.4f} {common - swing / 2:.4f} 0.2n {width})",
+        f"vck10p ck_source_p 0 SIN({common:.4f} 0.2 {1 / UNIT:.4e} 0 0 -45)",
+        f"vck10n ck_source_n 0 SIN({common:.4f} 0.2 {1 / UNIT:.4e} 0 0 135)",
         "rck10p ck_source_p ckinp 50", "rck10n ck_source_n ckinn 50",
         f"vrst rst_source 0 {release}", "rrst rst_source rst 100",
         f"vresetb resetb_source 0 {restore}", "rresetb resetb_source resetb 100",
@@ -88,41 +92,105 @@ def bench_clock_and_reset(corner):
     ]
 
 
-def clock_run(corner, coded):
-    """Clock path, lane register and branch 0 alone, to place the other seven inputs.
+def tree_under_test(prefix=""):
+    """lvl_up shifters and the whole 8:1 tree as tx_core wires them, branch 0 on input 0.
 
-    Returns the ck312 rising edges, the start of the slot that carries
-    serial bit 0 at the branch output, and the falling ck1g25 edges that the tree captures on.
+    The other seven inputs are held by one shifter with its input grounded, so the clocks see the
+    tree's whole load and the first two ranks can be timed.
+    """
+    inputs = ["d0p d0n"] + ["held_p held_n"] * 7
+    return [
+        f"xup0 {prefix}lane0 d0p d0n vcc vdd 0 vbn lvl_up",
+        "xheld 0 held_p held_n vcc vdd 0 vbn lvl_up",
+        f"xtree {' '.join(inputs)} c1qn c1qp c2n c2p c5p c5n serp sern vcc 0 vbn tree8",
+    ]
+
+
+def clock_path(corner, coded, tree=True):
+    """Clock path, lane register and branch 0 with its lvl_up, and the whole tree if asked for.
+
+    Without the tree the capturing clock drives no load, so its edges are only a guide, and the
+    rank 2 figures are left out.
     """
     folder = corner.folder / "clocks"
-    stop = RESET_RELEASE + 13.5e-9
+
+    # run the tree through the lane register's first six half-words, to time enough transitions
+    stop = RESET_RELEASE + (23.0e-9 if tree else 13.5e-9)
 
     def build(setting):
         lines = [f"clock path and branch 0 at {corner.name}"] + spice.preamble(corner, spice.LEVELS)
         lines += [f"vcc vcc 0 {corner.vcc}", f"vdd vdd 0 {corner.vdd}", "xbias iref vbn vcc vdd 0 bias"]
         lines += bench_clock_and_reset(corner)
-        lines.append("xclock ckinp ckinn rst ckffp ckffn c5p c5n c2p c2n c1p c1n ck625 ck312 ck156 vcc vdd 0 vbn "
-                     "tx_clock")
+        lines.append("xclock ckinp ckinn rst ckffp ckffn c5p c5n c2p c2n c1p c1n c1qp c1qn ck625 ck312 ck156 "
+                     "vcc vdd 0 vbn tx_clock")
         lines += lane_register(coded[:6 * HALF_WORD], FIRST_LOAD, 32 * UNIT, corner.vdd, "", setting["nodeset"])
-        lines.append("cload_lane0 lane0 0 20f")
+        lines += tree_under_test() if tree else ["xup0 lane0 d0p d0n vcc vdd 0 vbn lvl_up"]
         lines += [
             ".control",
             "set num_threads=1",
             setting["control"],
             f"tran 2p {stop:.4e}",
-            "let ck1 = v(c1p) - v(c1n)",
-            "wrdata clocks.txt v(ck312) v(lane0) ck1",
+            "let ck1 = v(c1qp) - v(c1qn)",
+            "let ck2 = v(c2p) - v(c2n)",
+            "let d0 = v(d0p) - v(d0n)",
+            "let r10 = v(xtree.r10p) - v(xtree.r10n)" if tree else "let r10 = 0 * d0",
+            "wrdata clocks.txt v(ck312) v(lane0) ck1 ck2 d0 r10",
             ".endc",
             ".end",
         ]
         return "\n".join(lines) + "\n"
 
-    with_operating_point(build, folder, "clocks")
-    return clock_timing(spice.read_table(folder / "clocks.txt", ["ck312", "lane0", "ck1"]), coded, corner.vdd)
+    cpu = with_operating_point(build, folder, "clocks")
+    names = ["ck312", "lane0", "ck1", "ck2", "d0", "r10"]
+    table = spice.read_table(folder / "clocks.txt", names)
+    if not tree:
+        del table["r10"]
+    figures = clock_timing(table, coded, corner.vdd)
+    figures["cpu_s"] = cpu
+    return figures
+
+
+def clock_run(corner, coded):
+    """The ck312 rising edges, the start of the slot that carries serial bit 0 at the branch output,
+    and the ck1g25 edges that the tree's first rank captures on, from a run without the tree.
+
+    The lane takes only the branch timing from here, which the tree does not load.
+    """
+    figures = clock_path(corner, coded, tree=False)
+    return figures["ck312_edges"], figures["bit0_slot_start"], figures["capture_edges"]
+
+
+def crossings(time, value, level):
+    """Every crossing of level, rising and falling, in time order."""
+    return np.sort(np.concatenate([measure.edge_times(time, value, level, rising=True),
+                                   measure.edge_times(time, value, level, rising=False)]))
+
+
+def capture_offsets(captures, transitions):
+    """Signed distance of each capturing edge from the nearest data transition, negative before it.
+
+    Only the edges with a transition on either side are judged, so the ends of the record, where
+    the data may not switch, are left out.
+    """
+    captures = np.asarray(captures, dtype=float)
+    transitions = np.sort(np.asarray(transitions, dtype=float))
+    if captures.ndim != 1 or transitions.ndim != 1:
+        raise MeasurementError("capturing edges and transitions must be lists of times")
+    if not (np.all(np.isfinite(captures)) and np.all(np.isfinite(transitions))):
+        raise MeasurementError("a capturing edge or transition time is not finite")
+    if len(transitions) < 2:
+        raise MeasurementError("too few data transitions to time a capture")
+    inside = captures[(captures > transitions[0]) & (captures < transitions[-1])]
+    if len(inside) == 0:
+        raise MeasurementError("no capturing edge lies between two data transitions")
+    following = np.searchsorted(transitions, inside)
+    later = transitions[following] - inside
+    earlier = inside - transitions[following - 1]
+    return np.where(later < earlier, -later, earlier)
 
 
 def clock_timing(table, coded, vdd):
-    """ck312 edges, the slot start of serial bit 0 at branch 0, and ck1g25 edges, from the clock run."""
+    """ck312 edges, the slot of serial bit 0 at branch 0, and the capture margins of the first two ranks."""
     time = table["time"]
     edges = measure.edge_times(time, table["ck312"], vdd / 2, rising=True)
     edges = edges[edges > RESET_RELEASE]
@@ -131,15 +199,15 @@ def clock_timing(table, coded, vdd):
     if abs(edges[0] - FIRST_LOAD) > 1.0e-9:
         raise MeasurementError(f"the first ck312 edge at {1e9 * edges[0]:.2f} ns is too far from the lane register's "
                                f"data timing, which assumes {1e9 * FIRST_LOAD:.2f} ns")
-    # the tree captures on the falling ck1g25 edge
-    ck1_edges = measure.edge_times(time, table["ck1"], 0.0, rising=False)
-    if len(ck1_edges) < 4:
+
+    # rank 1 captures on the falling edge of the master latch's ck1g25, rank 2 on the rising ck2g5
+    captures = measure.edge_times(time, table["ck1"], 0.0, rising=False)
+    if len(captures) < 4:
         raise MeasurementError("ck1g25 does not toggle after reset release")
+    rank2_captures = measure.edge_times(time, table["ck2"], 0.0, rising=True)
 
     # find the branch output's slot phase from its transitions
-    transitions = np.sort(np.concatenate([
-        measure.edge_times(time, table["lane0"], vdd / 2, rising=True),
-        measure.edge_times(time, table["lane0"], vdd / 2, rising=False)]))
+    transitions = crossings(time, table["lane0"], vdd / 2)
     transitions = transitions[transitions > edges[0]]
     if len(transitions) < 3:
         raise MeasurementError("branch 0 output does not switch")
@@ -157,7 +225,49 @@ def clock_timing(table, coded, vdd):
     if errors:
         raise MeasurementError(f"branch 0 output has {errors} errors against the lane register pattern")
     bit0_slot_start = slot_starts[offset]
-    margin = ((ck1_edges[-1] - phase + SLOT / 2) % SLOT) - SLOT / 2
+
+    # time both ranks' captures against the data they take, once the lane register has loaded
+    branch = capture_offsets(captures, transitions)
+    tree_input = crossings(time, table["d0"], 0.0)
+    tree_input = capture_offsets(captures, tree_input[tree_input > edges[0]])
+    figures = {
+        "ck312_edges": edges,
+        "bit0_slot_start": bit0_slot_start,
+        "capture_edges": captures,
+        "capture_ps": 1e12 * np.abs(tree_input).min(),
+        "capture_offset_ps": 1e12 * np.median(tree_input),
+        "branch_capture_ps": 1e12 * np.abs(branch).min(),
+        "branch_offset_ps": 1e12 * np.median(branch),
+    }
+    if "r10" in table:
+        rank1_output = crossings(time, table["r10"], 0.0)
+        rank2 = capture_offsets(rank2_captures, rank1_output[rank1_output > edges[0]])
+        figures["rank2_capture_ps"] = 1e12 * np.abs(rank2).min()
+        figures["rank2_offset_ps"] = 1e12 * np.median(rank2)
     print(f"ck312 first edge {1e9 * edges[0]:.3f} ns, branch 0 bit 0 slot starts {1e9 * bit0_slot_start:.3f} ns, "
-          f"capturing ck1g25 edge {1e12 * margin:+.0f} ps from the nearest branch transition", flush=True)
-    return edges, bit0_slot_start, ck1_edges
+          f"capturing ck1g25 edge {figures['branch_offset_ps']:+.0f} ps from the nearest branch transition", flush=True)
+    return figures
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Leodub clock path benches")
+    parser.add_argument("--bench", choices=["capture"], required=True)
+    options = parser.parse_args(arguments)
+    try:
+        corner = spice.Corner()
+        print(f"{options.bench} bench at {corner.name}: VCC {corner.vcc} V, VDD {corner.vdd} V, {corner.temp} C",
+              flush=True)
+        coded = measure.precode(measure.prbs7(6 * 2 * HALF_WORD))
+        figures = clock_path(corner, coded)
+    except (SimulationError, MeasurementError) as problem:
+        print(f"{options.bench} bench failed: {problem}", file=sys.stderr)
+        return 1
+    for name in ("capture_ps", "capture_offset_ps", "branch_capture_ps", "branch_offset_ps", "rank2_capture_ps",
+                 "rank2_offset_ps"):
+        print(f"{name} = {figures[name]:.1f}")
+    print(f"cpu_s = {figures['cpu_s']:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

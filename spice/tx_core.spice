@@ -1,9 +1,9 @@
 * Leodub transmit core
 
 * clock path: input, dividers and CMOS clocks
-.subckt tx_clock ckinp ckinn rst ckffp ckffn c5p c5n c2p c2n c1p c1n ck625 ck312 ck156 vcc vdd vss vbn
+.subckt tx_clock ckinp ckinn rst ckffp ckffn c5p c5n c2p c2n c1p c1n c1qp c1qn ck625 ck312 ck156 vcc vdd vss vbn
 xclk ckinp ckinn ckffp ckffn ckdivp ckdivn vcc vss vbn clk_in
-xdiv ckdivp ckdivn rst c5p c5n c2p c2n c1p c1n c625p c625n c312p c312n c156p c156n vcc vdd vss vbn div_chain
+xdiv ckdivp ckdivn rst c5p c5n c2p c2n c1p c1n c1qp c1qn c625p c625n c312p c312n c156p c156n vcc vdd vss vbn div_chain
 xdown625 c625p c625n ck625 vcc vdd vss vbn lvl_down
 xdown312 c312p c312n ck312 vcc vdd vss vbn lvl_down
 xdown156 c156p c156n ck156 vcc vdd vss vbn lvl_down
@@ -16,7 +16,7 @@ xdown156 c156p c156n ck156 vcc vdd vss vbn lvl_down
 
 * bias and clocks
 xbias iref vbn vcc vdd vss bias
-xclock ckinp ckinn rst ckp ckn c5p c5n c2p c2n c1p c1n ck625 ck312 ck156 vcc vdd vss vbn tx_clock
+xclock ckinp ckinn rst ckp ckn c5p c5n c2p c2n c1p c1n c1qp c1qn ck625 ck312 ck156 vcc vdd vss vbn tx_clock
 
 * CMOS to CML, one shifter a tree input
 xup0 lane0 d0p d0n vcc vdd vss vbn lvl_up
@@ -29,9 +29,9 @@ xup6 lane6 d6p d6n vcc vdd vss vbn lvl_up
 xup7 lane7 d7p d7n vcc vdd vss vbn lvl_up
 
 * 8:1 tree and tap flip-flops
-* ck1g25 enters the tree inverted, so the first rank captures on the falling ck1g25 edge, near the
-* middle of the CMOS branch's 800 ps window. The rising edge left 160 ps of setup at tt.
-xtree d0p d0n d1p d1n d2p d2n d3p d3n d4p d4n d5p d5n d6p d6n d7p d7n c1n c1p c2p c2n c5p c5n serp sern
+* The first rank captures on the falling edge of the master latch's ck1g25, 200 ps before the
+* falling c1p edge, and rank 2 on the rising ck2g5 edge that follows it.
+xtree d0p d0n d1p d1n d2p d2n d3p d3n d4p d4n d5p d5n d6p d6n d7p d7n c1qn c1qp c2n c2p c5p c5n serp sern
 + vcc vss vbn tree8
 xchain serp sern ckp ckn q1p q1n q2p q2n q3p q3n q4p q4n q5p q5n vcc vss vbn ff_chain
 
