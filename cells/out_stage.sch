@@ -28,22 +28,22 @@ C {iopin.sym} -900 300 0 0 {name=p21 lab=padp}
 C {iopin.sym} -900 350 0 0 {name=p22 lab=padn}
 C {iopin.sym} -900 400 0 0 {name=p23 lab=vcc}
 C {iopin.sym} -900 450 0 0 {name=p24 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} -500 0 0 0 {name=Q0A model=npn13G2v spiceprefix=X Nx=2 El=3}
+C {sg13g2_pr/npn13G2v.sym} -500 0 0 0 {name=Q0A model=npn13G2v spiceprefix=X Nx=2 El=2.5}
 C {lab_pin.sym} -480 -30 0 0 {name=l1 lab=padn}
 C {lab_pin.sym} -520 0 0 0 {name=l2 lab=in0p}
 C {lab_pin.sym} -480 30 0 0 {name=l3 lab=tp0}
 C {lab_pin.sym} -480 0 0 0 {name=l4 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} -400 0 0 0 {name=Q0B model=npn13G2v spiceprefix=X Nx=2 El=3}
+C {sg13g2_pr/npn13G2v.sym} -400 0 0 0 {name=Q0B model=npn13G2v spiceprefix=X Nx=2 El=2.5}
 C {lab_pin.sym} -380 -30 0 0 {name=l5 lab=padp}
 C {lab_pin.sym} -420 0 0 0 {name=l6 lab=in0n}
 C {lab_pin.sym} -380 30 0 0 {name=l7 lab=tp0}
 C {lab_pin.sym} -380 0 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} -500 200 0 0 {name=Q0C model=npn13G2v spiceprefix=X Nx=2 El=3}
+C {sg13g2_pr/npn13G2v.sym} -500 200 0 0 {name=Q0C model=npn13G2v spiceprefix=X Nx=2 El=2.5}
 C {lab_pin.sym} -480 170 0 0 {name=l9 lab=padp}
 C {lab_pin.sym} -520 200 0 0 {name=l10 lab=in0p}
 C {lab_pin.sym} -480 230 0 0 {name=l11 lab=tm0}
 C {lab_pin.sym} -480 200 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} -400 200 0 0 {name=Q0D model=npn13G2v spiceprefix=X Nx=2 El=3}
+C {sg13g2_pr/npn13G2v.sym} -400 200 0 0 {name=Q0D model=npn13G2v spiceprefix=X Nx=2 El=2.5}
 C {lab_pin.sym} -380 170 0 0 {name=l13 lab=padn}
 C {lab_pin.sym} -420 200 0 0 {name=l14 lab=in0n}
 C {lab_pin.sym} -380 230 0 0 {name=l15 lab=tm0}
@@ -106,22 +106,22 @@ C {lab_pin.sym} 500 -70 0 0 {name=l58 lab=vss}
 C {capa.sym} 560 -100 0 0 {name=C2N m=1 value=20f}
 C {lab_pin.sym} 560 -130 0 0 {name=l59 lab=in2n}
 C {lab_pin.sym} 560 -70 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 700 0 0 0 {name=Q3A model=npn13G2v spiceprefix=X Nx=2 El=3}
+C {sg13g2_pr/npn13G2v.sym} 700 0 0 0 {name=Q3A model=npn13G2v spiceprefix=X Nx=2 El=5}
 C {lab_pin.sym} 720 -30 0 0 {name=l61 lab=padn}
 C {lab_pin.sym} 680 0 0 0 {name=l62 lab=in3p}
 C {lab_pin.sym} 720 30 0 0 {name=l63 lab=tp3}
 C {lab_pin.sym} 720 0 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 800 0 0 0 {name=Q3B model=npn13G2v spiceprefix=X Nx=2 El=3}
+C {sg13g2_pr/npn13G2v.sym} 800 0 0 0 {name=Q3B model=npn13G2v spiceprefix=X Nx=2 El=5}
 C {lab_pin.sym} 820 -30 0 0 {name=l65 lab=padp}
 C {lab_pin.sym} 780 0 0 0 {name=l66 lab=in3n}
 C {lab_pin.sym} 820 30 0 0 {name=l67 lab=tp3}
 C {lab_pin.sym} 820 0 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 700 200 0 0 {name=Q3C model=npn13G2v spiceprefix=X Nx=2 El=3}
+C {sg13g2_pr/npn13G2v.sym} 700 200 0 0 {name=Q3C model=npn13G2v spiceprefix=X Nx=2 El=5}
 C {lab_pin.sym} 720 170 0 0 {name=l69 lab=padp}
 C {lab_pin.sym} 680 200 0 0 {name=l70 lab=in3p}
 C {lab_pin.sym} 720 230 0 0 {name=l71 lab=tm3}
 C {lab_pin.sym} 720 200 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 800 200 0 0 {name=Q3D model=npn13G2v spiceprefix=X Nx=2 El=3}
+C {sg13g2_pr/npn13G2v.sym} 800 200 0 0 {name=Q3D model=npn13G2v spiceprefix=X Nx=2 El=5}
 C {lab_pin.sym} 820 170 0 0 {name=l73 lab=padn}
 C {lab_pin.sym} 780 200 0 0 {name=l74 lab=in3n}
 C {lab_pin.sym} 820 230 0 0 {name=l75 lab=tm3}
@@ -132,22 +132,22 @@ C {lab_pin.sym} 900 -70 0 0 {name=l78 lab=vss}
 C {capa.sym} 960 -100 0 0 {name=C3N m=1 value=20f}
 C {lab_pin.sym} 960 -130 0 0 {name=l79 lab=in3n}
 C {lab_pin.sym} 960 -70 0 0 {name=l80 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 1100 0 0 0 {name=Q4A model=npn13G2v spiceprefix=X Nx=2 El=3}
+C {sg13g2_pr/npn13G2v.sym} 1100 0 0 0 {name=Q4A model=npn13G2v spiceprefix=X Nx=2 El=2.5}
 C {lab_pin.sym} 1120 -30 0 0 {name=l81 lab=padn}
 C {lab_pin.sym} 1080 0 0 0 {name=l82 lab=in4p}
 C {lab_pin.sym} 1120 30 0 0 {name=l83 lab=tp4}
 C {lab_pin.sym} 1120 0 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 1200 0 0 0 {name=Q4B model=npn13G2v spiceprefix=X Nx=2 El=3}
+C {sg13g2_pr/npn13G2v.sym} 1200 0 0 0 {name=Q4B model=npn13G2v spiceprefix=X Nx=2 El=2.5}
 C {lab_pin.sym} 1220 -30 0 0 {name=l85 lab=padp}
 C {lab_pin.sym} 1180 0 0 0 {name=l86 lab=in4n}
 C {lab_pin.sym} 1220 30 0 0 {name=l87 lab=tp4}
 C {lab_pin.sym} 1220 0 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 1100 200 0 0 {name=Q4C model=npn13G2v spiceprefix=X Nx=2 El=3}
+C {sg13g2_pr/npn13G2v.sym} 1100 200 0 0 {name=Q4C model=npn13G2v spiceprefix=X Nx=2 El=2.5}
 C {lab_pin.sym} 1120 170 0 0 {name=l89 lab=padp}
 C {lab_pin.sym} 1080 200 0 0 {name=l90 lab=in4p}
 C {lab_pin.sym} 1120 230 0 0 {name=l91 lab=tm4}
 C {lab_pin.sym} 1120 200 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 1200 200 0 0 {name=Q4D model=npn13G2v spiceprefix=X Nx=2 El=3}
+C {sg13g2_pr/npn13G2v.sym} 1200 200 0 0 {name=Q4D model=npn13G2v spiceprefix=X Nx=2 El=2.5}
 C {lab_pin.sym} 1220 170 0 0 {name=l93 lab=padn}
 C {lab_pin.sym} 1180 200 0 0 {name=l94 lab=in4n}
 C {lab_pin.sym} 1220 230 0 0 {name=l95 lab=tm4}
@@ -159,8 +159,8 @@ C {capa.sym} 1360 -100 0 0 {name=C4N m=1 value=20f}
 C {lab_pin.sym} 1360 -130 0 0 {name=l99 lab=in4n}
 C {lab_pin.sym} 1360 -70 0 0 {name=l100 lab=vss}
 T {tp pairs put in_k on the pads with positive sign, tm pairs with negative sign} -500 300 0 0 0.25 0.25 {}
-T {full code at 1.25 to 1.7 mA per unit of Nx El/2.5 (main Nx=4 El=5 at 10 mA, post1 Nx=2 El=5 at 6 mA, others Nx=2 El=3 at 4 mA)} -500 330 0 0 0.25 0.25 {}
-T {npn13G2v because the off device sees up to 1.9 V at cold} -500 360 0 0 0.25 0.25 {}
+T {full code at 1.25 to 1.6 mA per unit of Nx El/2.5 (main Nx=4 El=5 at 10 mA, post1 and post2 Nx=2 El=5 at 6 mA, pre and post3 Nx=2 El=2.5 at 4 mA)} -500 330 0 0 0.25 0.25 {}
+T {npn13G2v because the off device sees up to 1.9 V at cold. El stays off 3u, whose PCell breaks a Metal1 endcap rule.} -500 360 0 0 0.25 0.25 {}
 T {C0P to C4N are 20 fF wire estimates to the predrivers} -500 390 0 0 0.25 0.25 {}
 C {sg13g2_pr/rsil.sym} 1600 -400 0 0 {name=R1 w=10e-6 l=70.3e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -430 0 0 {name=l101 lab=vcc}

@@ -158,3 +158,14 @@ C {lab_pin.sym} 180 300 0 0 {name=l110 lab=sign}
 C {lab_pin.sym} 220 330 0 0 {name=l111 lab=sum}
 C {lab_pin.sym} 220 300 0 0 {name=l112 lab=vss}
 T {sign switches drop about 0.1 V at full code and leave the bank 0.33 V at cold} -100 360 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MBP l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 270 0 0 {name=l113 lab=tail_p}
+C {lab_pin.sym} 380 300 0 0 {name=l114 lab=vbn}
+C {lab_pin.sym} 420 330 0 0 {name=l115 lab=vss}
+C {lab_pin.sym} 420 300 0 0 {name=l116 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MBM l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 270 0 0 {name=l117 lab=tail_m}
+C {lab_pin.sym} 580 300 0 0 {name=l118 lab=vbn}
+C {lab_pin.sym} 620 330 0 0 {name=l119 lab=vss}
+C {lab_pin.sym} 620 300 0 0 {name=l120 lab=vss}
+T {MBP and MBM bleed about 10 uA from each quad emitter all the time, so an idle half-quad cannot float its emitter up to the sign switch. The two bleeds cancel at the pads.} 380 360 0 0 0.25 0.25 {}

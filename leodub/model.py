@@ -10,7 +10,7 @@ UNIT = 100e-12
 TAPS = ["pre", "main", "post1", "post2", "post3"]
 MAIN = 1
 FULL_CODE = 15
-FULL_SCALE_MA = [4.0, 10.0, 6.0, 4.0, 4.0]
+FULL_SCALE_MA = [4.0, 10.0, 6.0, 6.0, 4.0]
 TAP_SUM_LIMIT_MA = 24.0
 
 

@@ -16,7 +16,7 @@ xpre4 q5p q5n pre4p pre4n vcc vss vbn tap_pre
 xdac0 code0_0 code0_1 code0_2 code0_3 sign0 vbn tp0 tm0 vdd vss tap_dac m=2
 xdac1 code1_0 code1_1 code1_2 code1_3 sign1 vbn tp1 tm1 vdd vss tap_dac m=5
 xdac2 code2_0 code2_1 code2_2 code2_3 sign2 vbn tp2 tm2 vdd vss tap_dac m=3
-xdac3 code3_0 code3_1 code3_2 code3_3 sign3 vbn tp3 tm3 vdd vss tap_dac m=2
+xdac3 code3_0 code3_1 code3_2 code3_3 sign3 vbn tp3 tm3 vdd vss tap_dac m=3
 xdac4 code4_0 code4_1 code4_2 code4_3 sign4 vbn tp4 tm4 vdd vss tap_dac m=2
 
 * summing output stage
