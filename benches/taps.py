@@ -234,8 +234,6 @@ def deck(corner, devices):
         lines += [f"Vx{tap} x{tap} 0 0", f"Vs{tap} sign{tap} 0 0"] + [code_source(tap, bit) for bit in range(4)]
     lines.append(f"xffe {FFE_PORTS} ffe")
 
-    # KLU, because the sweeps spend their time in Newton iterations over the whole FFE
-    lines.append(".option klu")
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
 
     # sweep each tap alone over both signs and every code, data held at 1
@@ -246,9 +244,6 @@ def deck(corner, devices):
                         f"dc Vx{tap} 0 {FULL_CODE} {FULL_CODE if tap == MAIN else 1}",
                         f"wrdata {sweep_file(tap, sign)} " + " ".join(f"v({net})" for net in sweep_nets),
                         f"alter @vs{tap}[dc] = 0"]
-
-    # solve the operating points with the default solver, because under mismatch KLU lost some of them
-    control.append("option sparse")
 
     # run the main tap alone at full code in both data states
     control.append("echo taps: main tap alone at full code")
