@@ -348,6 +348,9 @@ def main():
     vbc, vce = quad_extremes(devices, {**points, **sweep_points(sweeps)})
     low_voltage, device = low_voltage_extreme(devices, points, ("zero", "operating"))
     clamp_low_voltage, _ = low_voltage_extreme(devices, points, ("clamp",))
+    emitters = {nets[2] for kind, _, nets in devices if kind == QUAD_DEVICE}
+    on_emitters = [device for device in devices if device[0] in LOW_VOLTAGE_DEVICES and emitters & set(device[2])]
+    emitter_low_voltage, _ = low_voltage_extreme(on_emitters, points, ("zero", "operating"))
     print(f"taps: largest sg13_lv voltage on {device}", flush=True)
     print(f"main_swing_mvppd = {1000 * main_swing(points):.2f}")
     print(f"side_span = {side_span(levels):.4f}")
@@ -360,6 +363,7 @@ def main():
     print(f"quad_vce_max = {vce:.4f}")
     print(f"lv_max_v = {low_voltage:.4f}")
     print(f"lv_clamp_max_v = {clamp_low_voltage:.4f}")
+    print(f"lv_emitter_max_v = {emitter_low_voltage:.4f}")
     print(f"cpu_s = {cpu + time.process_time() - started:.1f}")
 
 
