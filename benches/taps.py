@@ -16,6 +16,7 @@ OPERATING = [(2, 1), (15, 0), (13, 0), (9, 1), (2, 1)]
 CLAMP = [(8, 0), (15, 0), (15, 0), (8, 0), (10, 0)]
 PATTERNS = [(1, 1, 1, 1, 1), (0, 0, 0, 0, 0), (1, 0, 1, 0, 1)]
 SWING_V = 0.3
+POINTS_FILE = "points.txt"
 LOW_VOLTAGE_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 QUAD_DEVICE = "npn13G2v"
 FFE_PORTS = ("q1p q1n q2p q2n q3p q3n q4p q4n q5p q5n "
@@ -209,7 +210,11 @@ def set_data(pattern, vcc):
 
 
 def point_lines(label, index, nets):
-    return ["op", f"echo point {label} {index}"] + [f"print v({net})" for net in nets]
+    """An operating point whose node voltages go to their own file, clear of ngspice's notes on stderr."""
+    lines = ["op", f"echo point {label} {index} >> {POINTS_FILE}"]
+    for start in range(0, len(nets), 16):
+        lines.append("print " + " ".join(f"v({net})" for net in nets[start:start + 16]) + f" >> {POINTS_FILE}")
+    return lines
 
 
 def sweep_file(tap, sign):
@@ -292,7 +297,7 @@ _VALUE = re.compile(r"^v\((\S+)\)\s*=\s*(\S+)\s*$")
 
 
 def read_points(text):
-    """{(label, index): {net: volts}} from the log's point markers and prints."""
+    """{(label, index): {net: volts}} from the point markers and prints."""
     points = {}
     current = None
     for line in text.splitlines():
@@ -336,12 +341,15 @@ def main():
     devices = ffe_devices(corner.netlist, (ROOT / "spice" / "ffe.spice").read_text())
     print(f"taps: {sum(kind in LOW_VOLTAGE_DEVICES for kind, _, _ in devices)} sg13_lv and "
           f"{sum(kind == QUAD_DEVICE for kind, _, _ in devices)} quad devices in the FFE", flush=True)
+    (corner.folder / POINTS_FILE).unlink(missing_ok=True)
     cpu = run(deck(corner, devices), corner.folder, "taps")
 
     # read the sweeps and operating points
     sweeps = {(tap, sign): read_sweep(corner.folder / sweep_file(tap, sign))
               for tap in range(5) for sign in ((0,) if tap == MAIN else (0, 1))}
-    points = read_points((corner.folder / "taps.log").read_text(errors="replace"))
+    if not (corner.folder / POINTS_FILE).is_file():
+        raise MeasurementError(f"{POINTS_FILE} was not written")
+    points = read_points((corner.folder / POINTS_FILE).read_text(errors="replace"))
     levels = tap_levels(sweeps)
 
     # judge spans, steps and junctions
