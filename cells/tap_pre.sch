@@ -35,12 +35,12 @@ C {lab_pin.sym} 420 -90 0 0 {name=l15 lab=base_n}
 C {lab_pin.sym} 420 -30 0 0 {name=l16 lab=vss}
 T {rppd 0.96k over rhigh 4.54k drops 0.175 of the follower level at 27 C (about 0.3 mA)} -650 -160 0 0 0.25 0.25 {}
 T {R2 and R4 are rhigh (-2300 ppm/K) on purpose, so the share rises to 0.19 at 105 C for Vbc and falls to 0.14 at -20 C for tail Vds} -650 -130 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} -100 100 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} -100 100 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} -80 70 0 0 {name=l17 lab=outn}
 C {lab_pin.sym} -120 100 0 0 {name=l18 lab=base_p}
 C {lab_pin.sym} -80 130 0 0 {name=l19 lab=emit}
 C {lab_pin.sym} -80 100 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 200 100 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 200 100 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 220 70 0 0 {name=l21 lab=outp}
 C {lab_pin.sym} 180 100 0 0 {name=l22 lab=base_n}
 C {lab_pin.sym} 220 130 0 0 {name=l23 lab=emit}
@@ -62,3 +62,4 @@ C {lab_pin.sym} 60 260 0 0 {name=l32 lab=vbn}
 C {lab_pin.sym} 100 290 0 0 {name=l33 lab=vss}
 C {lab_pin.sym} 100 260 0 0 {name=l34 lab=vss}
 T {tail of 32 unit fingers, 3.2 mA} 120 320 0 0 0.25 0.25 {}
+T {Q3 and Q4 are Nx=2, because at 3.2 mA an Nx=1 device lost a tenth of the swing at slow} -100 170 0 0 0.25 0.25 {}
