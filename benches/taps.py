@@ -63,7 +63,7 @@ def flatten(library, name, nets, path, devices=None):
     for words in body:
         positional = [word for word in words[1:] if "=" not in word]
         kind, inner = positional[-1], positional[:-1]
-        full = [mapping.get(net, net if net == "0" else f"{path}.{net}") for net in inner]
+        full = [mapping.get(net, net if net == "0" else f"{path}.{net}").lower() for net in inner]
         child = f"{path}.{words[0].lower()}"
         if kind in library:
             flatten(library, kind, full, child, devices)
@@ -359,6 +359,8 @@ def main():
     emitters = {nets[2] for kind, _, nets in devices if kind == QUAD_DEVICE}
     on_emitters = [device for device in devices if device[0] in LOW_VOLTAGE_DEVICES and emitters & set(device[2])]
     emitter_low_voltage, _ = low_voltage_extreme(on_emitters, points, ("zero", "operating"))
+    highest_emitter = max(level(voltages, net) for key, voltages in points.items()
+                          if key[0] in ("zero", "operating") for net in emitters)
     print(f"taps: largest sg13_lv voltage on {device}", flush=True)
     print(f"main_swing_mvppd = {1000 * main_swing(points):.2f}")
     print(f"side_span = {side_span(levels):.4f}")
@@ -372,6 +374,7 @@ def main():
     print(f"lv_max_v = {low_voltage:.4f}")
     print(f"lv_clamp_max_v = {clamp_low_voltage:.4f}")
     print(f"lv_emitter_max_v = {emitter_low_voltage:.4f}")
+    print(f"emitter_max_v = {highest_emitter:.4f}")
     print(f"cpu_s = {cpu + time.process_time() - started:.1f}")
 
 
