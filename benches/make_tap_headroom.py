@@ -12,6 +12,11 @@ SWING = 0.3
 # every tap at the 24 mA clamp: pre 8, main 15, post1 15, post2 8, post3 10 (2.13 + 10 + 6 + 3.2 + 2.67 mA)
 CODES = [8, 15, 15, 8, 10]
 
+# codes for the sg13_lv check: every tap at 0, then the operating codes (sign, code)
+ZERO_CODES = [(0, 0)] * 5
+OPERATING_CODES = [(1, 2), (0, 15), (0, 13), (1, 9), (1, 2)]
+SHORT_STOP_PS = 3500
+
 # serial data after the static worst pattern, runs of eight around an isolated 1 and an isolated 0
 STREAM = [0] * 8 + [1] + [0] * 8 + [1] * 8 + [0] + [1] * 8 + [0, 1, 0, 0, 1, 1, 0, 1]
 ISOLATED_ONE = 8
@@ -64,6 +69,36 @@ def extremes():
             f"let pre_vce_min = mn(pre_vce_min, vecmin((mn(v(xffe.pre{tap}n), v(xffe.pre{tap}p))-v(xffe.xpre{tap}.emit))*win+above))",
             f"let pre_tail_vds_min = mn(pre_tail_vds_min, vecmin(v(xffe.xpre{tap}.emit)*win+above))",
             f"let dac_vds_min = mn(dac_vds_min, vecmin(v(xffe.xdac{tap}.sum)*win+above))"]
+    return lines
+
+
+def low_voltage_nodes():
+    """Nodes that any sg13_lv terminal in the FFE reaches, besides the supplies and code inputs."""
+    nodes = []
+    for tap in range(5):
+        nodes += [f"xffe.tp{tap}", f"xffe.tm{tap}", f"xffe.xdac{tap}.sum", f"xffe.xpre{tap}.emit"]
+        nodes += [f"xffe.xdac{tap}.gate{bit}" for bit in range(4)]
+    return nodes
+
+
+def low_voltage_run(label, settings):
+    """Transient at other codes, then the widest spread of the sg13_lv nodes against ground."""
+    lines = [f"echo tap_headroom: sg13_lv voltages with {label}"]
+    for tap, (sign, code) in enumerate(settings):
+        lines += [f"alter @vc{tap}{bit}[dc] = {'$vdd_level' if code >> bit & 1 else 0}" for bit in range(4)]
+        lines.append(f"alter @vs{tap}[dc] = {'$vdd_level' if sign else 0}")
+    lines += [f"tran 1p {SHORT_STOP_PS}p",
+              "let win = time gt 0.3n",
+              "let lv_high = vecmax(v(vdd))",
+              "let lv_low = 0",
+              f"let emitter_{label}_v = 0"]
+    for node in low_voltage_nodes():
+        lines += [f"let lv_high = mx(lv_high, vecmax(v({node})*win))",
+                  f"let lv_low = mn(lv_low, vecmin(v({node})*win))"]
+    for tap in range(5):
+        lines.append(f"let emitter_{label}_v = mx(emitter_{label}_v, vecmax(mx(v(xffe.tp{tap}), v(xffe.tm{tap}))*win))")
+    lines += [f"let lv_{label}_v = lv_high-lv_low", f"print emitter_{label}_v", f"print lv_{label}_v",
+              f"set lv_{label} = $&lv_{label}_v"]
     return lines
 
 
@@ -156,6 +191,14 @@ def deck():
                                              "pre_tail_vds_min", "dac_vds_min", "pre_settle_pct", "settle_one",
                                              "settle_zero", "pre_swing_v", "pre_high_below_vcc_v", "vcc_ma",
                                              "vdd_ma", "bias_unit_ua")],
+             "",
+             "* bound sg13_lv voltages by node spread, bulks at the rails",
+             "let supply = v(vdd)[0]",
+             "set vdd_level = $&supply",
+             *low_voltage_run("zero", ZERO_CODES),
+             *low_voltage_run("operating", OPERATING_CODES),
+             "let lv_max_v = mx($lv_zero, $lv_operating)",
+             "print lv_max_v",
              ".endc",
              "",
              ".end"]

@@ -156,6 +156,252 @@ print pre_high_below_vcc_v
 print vcc_ma
 print vdd_ma
 print bias_unit_ua
+
+* bound sg13_lv voltages by node spread, bulks at the rails
+let supply = v(vdd)[0]
+set vdd_level = $&supply
+echo tap_headroom: sg13_lv voltages with zero
+alter @vc00[dc] = 0
+alter @vc01[dc] = 0
+alter @vc02[dc] = 0
+alter @vc03[dc] = 0
+alter @vs0[dc] = 0
+alter @vc10[dc] = 0
+alter @vc11[dc] = 0
+alter @vc12[dc] = 0
+alter @vc13[dc] = 0
+alter @vs1[dc] = 0
+alter @vc20[dc] = 0
+alter @vc21[dc] = 0
+alter @vc22[dc] = 0
+alter @vc23[dc] = 0
+alter @vs2[dc] = 0
+alter @vc30[dc] = 0
+alter @vc31[dc] = 0
+alter @vc32[dc] = 0
+alter @vc33[dc] = 0
+alter @vs3[dc] = 0
+alter @vc40[dc] = 0
+alter @vc41[dc] = 0
+alter @vc42[dc] = 0
+alter @vc43[dc] = 0
+alter @vs4[dc] = 0
+tran 1p 3500p
+let win = time gt 0.3n
+let lv_high = vecmax(v(vdd))
+let lv_low = 0
+let emitter_zero_v = 0
+let lv_high = mx(lv_high, vecmax(v(xffe.tp0)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.tp0)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.tm0)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.tm0)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac0.sum)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac0.sum)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xpre0.emit)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xpre0.emit)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac0.gate0)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac0.gate0)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac0.gate1)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac0.gate1)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac0.gate2)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac0.gate2)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac0.gate3)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac0.gate3)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.tp1)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.tp1)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.tm1)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.tm1)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac1.sum)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac1.sum)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xpre1.emit)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xpre1.emit)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac1.gate0)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac1.gate0)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac1.gate1)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac1.gate1)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac1.gate2)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac1.gate2)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac1.gate3)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac1.gate3)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.tp2)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.tp2)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.tm2)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.tm2)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac2.sum)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac2.sum)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xpre2.emit)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xpre2.emit)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac2.gate0)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac2.gate0)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac2.gate1)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac2.gate1)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac2.gate2)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac2.gate2)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac2.gate3)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac2.gate3)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.tp3)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.tp3)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.tm3)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.tm3)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac3.sum)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac3.sum)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xpre3.emit)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xpre3.emit)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac3.gate0)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac3.gate0)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac3.gate1)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac3.gate1)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac3.gate2)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac3.gate2)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac3.gate3)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac3.gate3)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.tp4)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.tp4)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.tm4)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.tm4)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac4.sum)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac4.sum)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xpre4.emit)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xpre4.emit)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac4.gate0)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac4.gate0)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac4.gate1)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac4.gate1)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac4.gate2)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac4.gate2)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac4.gate3)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac4.gate3)*win))
+let emitter_zero_v = mx(emitter_zero_v, vecmax(mx(v(xffe.tp0), v(xffe.tm0))*win))
+let emitter_zero_v = mx(emitter_zero_v, vecmax(mx(v(xffe.tp1), v(xffe.tm1))*win))
+let emitter_zero_v = mx(emitter_zero_v, vecmax(mx(v(xffe.tp2), v(xffe.tm2))*win))
+let emitter_zero_v = mx(emitter_zero_v, vecmax(mx(v(xffe.tp3), v(xffe.tm3))*win))
+let emitter_zero_v = mx(emitter_zero_v, vecmax(mx(v(xffe.tp4), v(xffe.tm4))*win))
+let lv_zero_v = lv_high-lv_low
+print emitter_zero_v
+print lv_zero_v
+set lv_zero = $&lv_zero_v
+echo tap_headroom: sg13_lv voltages with operating
+alter @vc00[dc] = 0
+alter @vc01[dc] = $vdd_level
+alter @vc02[dc] = 0
+alter @vc03[dc] = 0
+alter @vs0[dc] = $vdd_level
+alter @vc10[dc] = $vdd_level
+alter @vc11[dc] = $vdd_level
+alter @vc12[dc] = $vdd_level
+alter @vc13[dc] = $vdd_level
+alter @vs1[dc] = 0
+alter @vc20[dc] = $vdd_level
+alter @vc21[dc] = 0
+alter @vc22[dc] = $vdd_level
+alter @vc23[dc] = $vdd_level
+alter @vs2[dc] = 0
+alter @vc30[dc] = $vdd_level
+alter @vc31[dc] = 0
+alter @vc32[dc] = 0
+alter @vc33[dc] = $vdd_level
+alter @vs3[dc] = $vdd_level
+alter @vc40[dc] = 0
+alter @vc41[dc] = $vdd_level
+alter @vc42[dc] = 0
+alter @vc43[dc] = 0
+alter @vs4[dc] = $vdd_level
+tran 1p 3500p
+let win = time gt 0.3n
+let lv_high = vecmax(v(vdd))
+let lv_low = 0
+let emitter_operating_v = 0
+let lv_high = mx(lv_high, vecmax(v(xffe.tp0)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.tp0)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.tm0)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.tm0)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac0.sum)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac0.sum)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xpre0.emit)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xpre0.emit)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac0.gate0)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac0.gate0)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac0.gate1)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac0.gate1)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac0.gate2)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac0.gate2)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac0.gate3)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac0.gate3)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.tp1)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.tp1)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.tm1)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.tm1)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac1.sum)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac1.sum)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xpre1.emit)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xpre1.emit)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac1.gate0)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac1.gate0)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac1.gate1)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac1.gate1)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac1.gate2)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac1.gate2)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac1.gate3)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac1.gate3)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.tp2)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.tp2)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.tm2)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.tm2)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac2.sum)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac2.sum)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xpre2.emit)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xpre2.emit)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac2.gate0)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac2.gate0)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac2.gate1)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac2.gate1)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac2.gate2)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac2.gate2)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac2.gate3)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac2.gate3)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.tp3)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.tp3)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.tm3)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.tm3)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac3.sum)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac3.sum)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xpre3.emit)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xpre3.emit)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac3.gate0)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac3.gate0)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac3.gate1)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac3.gate1)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac3.gate2)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac3.gate2)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac3.gate3)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac3.gate3)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.tp4)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.tp4)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.tm4)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.tm4)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac4.sum)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac4.sum)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xpre4.emit)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xpre4.emit)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac4.gate0)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac4.gate0)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac4.gate1)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac4.gate1)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac4.gate2)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac4.gate2)*win))
+let lv_high = mx(lv_high, vecmax(v(xffe.xdac4.gate3)*win))
+let lv_low = mn(lv_low, vecmin(v(xffe.xdac4.gate3)*win))
+let emitter_operating_v = mx(emitter_operating_v, vecmax(mx(v(xffe.tp0), v(xffe.tm0))*win))
+let emitter_operating_v = mx(emitter_operating_v, vecmax(mx(v(xffe.tp1), v(xffe.tm1))*win))
+let emitter_operating_v = mx(emitter_operating_v, vecmax(mx(v(xffe.tp2), v(xffe.tm2))*win))
+let emitter_operating_v = mx(emitter_operating_v, vecmax(mx(v(xffe.tp3), v(xffe.tm3))*win))
+let emitter_operating_v = mx(emitter_operating_v, vecmax(mx(v(xffe.tp4), v(xffe.tm4))*win))
+let lv_operating_v = lv_high-lv_low
+print emitter_operating_v
+print lv_operating_v
+set lv_operating = $&lv_operating_v
+let lv_max_v = mx($lv_zero, $lv_operating)
+print lv_max_v
 .endc
 
 .end

@@ -371,7 +371,7 @@ def main():
                   f"{direction(sign) * levels[(tap, sign, FULL_CODE)] / main_level(levels):.4f}")
     print(f"quad_vbc_max = {vbc:.4f}")
     print(f"quad_vce_max = {vce:.4f}")
-    print(f"lv_max_v = {low_voltage:.4f}")
+    print(f"lv_dc_max_v = {low_voltage:.4f}")
     print(f"lv_clamp_max_v = {clamp_low_voltage:.4f}")
     print(f"lv_emitter_max_v = {emitter_low_voltage:.4f}")
     print(f"emitter_max_v = {highest_emitter:.4f}")
