@@ -160,6 +160,10 @@ print bias_unit_ua
 * bound sg13_lv voltages by node spread, bulks at the rails
 let supply = v(vdd)[0]
 set vdd_level = $&supply
+
+* Reach these operating points by ramping the supplies, as at power-up, so that an emitter
+* without a bleed keeps the charge that the ramp leaves on it.
+optran 0 0 0 100p 20n 0
 echo tap_headroom: sg13_lv voltages with zero
 alter @vc00[dc] = 0
 alter @vc01[dc] = 0
