@@ -203,6 +203,7 @@ def deck():
              *low_voltage_run("operating", OPERATING_CODES),
              "let lv_max_v = mx($lv_zero, $lv_operating)",
              "print lv_max_v",
+             "rusage time",
              ".endc",
              "",
              ".end"]

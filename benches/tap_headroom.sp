@@ -406,6 +406,7 @@ print lv_operating_v
 set lv_operating = $&lv_operating_v
 let lv_max_v = mx($lv_zero, $lv_operating)
 print lv_max_v
+rusage time
 .endc
 
 .end

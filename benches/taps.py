@@ -265,7 +265,7 @@ def deck(corner, devices):
         for index, pattern in enumerate(PATTERNS if label != "clamp" else PATTERNS[:1]):
             control += set_data(pattern, corner.vcc)
             control += point_lines(label, index, sorted(set(sweep_nets + mos_nets)))
-    control += ["rusage totcputime", ".endc", ".end"]
+    control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
 
