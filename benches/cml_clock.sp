@@ -22,17 +22,16 @@ vddd vdd_div 0 {vdd}
 vddl vdd_lvl 0 {vdd}
 vddb vdd 0 {vdd}
 
-* vbn from a unit device until the bias cell is used
-iref vdd vbn 100u
-xmref vbn vbn 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=1
+* vbn from the bias cell, as in the lane
+iref vdd biasref 100u
+xbias biasref vbn vcc_div vdd 0 bias
 
-* 10 GHz clock, 0.8 Vppd open circuit, 50 ohm per side, ac coupled
-vsrcp srcp 0 pulse(-0.2 0.2 0 25p 25p 25p 100p)
-vsrcn srcn 0 pulse(0.2 -0.2 0 25p 25p 25p 100p)
-rsrcp srcp linep 50
-rsrcn srcn linen 50
-cblkp linep ckinp 10p
-cblkn linen ckinn 10p
+* 10 GHz sine clock, 0.8 Vppd open circuit, 50 ohm per side, DC-coupled at clk_in's own
+* common mode (0.744 vcc), as the lane's bench clock
+vsrcp srcp 0 sin({0.744*vcc} 0.2 10g 0 0 -45)
+vsrcn srcn 0 sin({0.744*vcc} 0.2 10g 0 0 135)
+rsrcp srcp ckinp 50
+rsrcn srcn ckinn 50
 
 * reset, released at 1 ns
 vrst rst_src 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
@@ -56,6 +55,15 @@ cl156 o156 0 50f
 
 .control
 set num_threads=1
+
+* Find the operating point by a pseudo-transient, because Newton iteration, gmin and source
+* stepping fail with the reset flip-flop's latches in the deck. No one step served every corner:
+* 100 ps steps failed at fast and cold, and 200 ps steps at slow (105 C).
+if $temp gt 100
+  optran 0 0 0 100p 20n 0
+else
+  optran 0 0 0 200p 20n 0
+end
 tran 1p 14n
 echo "transient done, measuring"
 
@@ -73,16 +81,23 @@ let release_ck625_ps = (t_ck625 - t_ck10) * 1e12
 echo "release_ck1g25_ps = $&release_ck1g25_ps"
 echo "release_ck625_ps = $&release_ck625_ps"
 
-* delays from the ck10 edge that started the dividers
+* Count ck10 edges from the one that launches the reset flip-flop's release (edge 0) to the
+* one that starts the dividers. The reset has left the flip-flop less than a period after edge 0.
+meas tran t_launch when v(xchain.rstp)=v(xchain.rstn) fall=1 from=$&t_release
+meas tran t_edge0 when v(ck_divp)=v(ck_divn) rise=1 from={t_launch - 100p}
 meas tran t_start when v(ck_divp)=v(ck_divn) rise=1 from={t_ck5 - 100p}
+let release_edge = floor((t_start - t_edge0) / 100p + 0.5)
+let launch_ps = (t_launch - t_edge0) * 1e12
+echo "release_edge = $&release_edge"
+echo "launch_ps = $&launch_ps"
+
+* delays from the ck10 edge that started the dividers
 let delay_ck5_ps = (t_ck5 - t_start) * 1e12
 let delay_ck2g5_ps = (t_ck2g5 - t_start) * 1e12
 let delay_ck1g25_ps = (t_ck1g25 - t_start) * 1e12
 let delay_ck625_ps = (t_ck625 - t_start) * 1e12
 let delay_ck312_ps = (t_ck312 - t_start) * 1e12
 let delay_ck156_ps = (t_ck156 - t_start) * 1e12
-let start_edges = (t_start - t_ck10) / 100p + 1
-echo "start_edge = $&start_edges"
 echo "delay_ck5_ps = $&delay_ck5_ps"
 echo "delay_ck2g5_ps = $&delay_ck2g5_ps"
 echo "delay_ck1g25_ps = $&delay_ck1g25_ps"
@@ -197,7 +212,7 @@ repeat 6
   let vbc[3] = vecmax(v($mn) - v($mp))
   let vbc[4] = vecmax(v($cn) - v($stages[$&k].master_track))
   let vbc[5] = vecmax(v($cp) - v($stages[$&k].master_hold))
-  let vbc[6] = vecmax(v(vcc_div) - v($mn))
+  let vbc[6] = vecmax(v(vcc_div) - v($mp))
   let vbc[7] = vecmax(v($stages[$&k].rsb) - v($stages[$&k].master_reset))
   let vbc[8] = vecmax(v($mp) - v($qn))
   let vbc[9] = vecmax(v($mn) - v($qp))
@@ -207,14 +222,14 @@ repeat 6
   let vbc[13] = vecmax(v($cn) - v($stages[$&k].slave_hold))
   let vbc[14] = vecmax(v(vcc_div) - v($qp))
   let vbc[15] = vecmax(v($stages[$&k].rsb) - v($stages[$&k].slave_reset))
-  let vce = vector(18)
+  let vce = vector(19)
   let vce[0] = vecmax(v($mn) - v($stages[$&k].master_track))
   let vce[1] = vecmax(v($mp) - v($stages[$&k].master_track))
   let vce[2] = vecmax(v($mn) - v($stages[$&k].master_hold))
   let vce[3] = vecmax(v($mp) - v($stages[$&k].master_hold))
   let vce[4] = vecmax(v($stages[$&k].master_track) - v($stages[$&k].master_tail))
   let vce[5] = vecmax(v($stages[$&k].master_hold) - v($stages[$&k].master_tail))
-  let vce[6] = vecmax(v($mn) - v($stages[$&k].master_reset))
+  let vce[6] = vecmax(v($mp) - v($stages[$&k].master_reset))
   let vce[7] = vecmax(v($stages[$&k].master_reset) - v($stages[$&k].master_tail))
   let vce[8] = vecmax(v($qn) - v($stages[$&k].slave_track))
   let vce[9] = vecmax(v($qp) - v($stages[$&k].slave_track))
@@ -226,6 +241,7 @@ repeat 6
   let vce[15] = vecmax(v($stages[$&k].slave_reset) - v($stages[$&k].slave_tail))
   let vce[16] = vecmax(v(vcc_div) - v($fp))
   let vce[17] = vecmax(v(vcc_div) - v($fn))
+  let vce[18] = vecmax(v(vcc_div) - v($stages[$&k].rsb))
   let tails = vector(2)
   let tails[0] = vecmin(v($stages[$&k].master_tail))
   let tails[1] = vecmin(v($stages[$&k].slave_tail))
@@ -236,6 +252,7 @@ repeat 6
   let tails[1] = vecmax(v($stages[$&k].slave_tail))
   let stage_tail_max = vecmax(tails)
   echo "$stages[$&k]: vbc $&stage_vbc vce $&stage_vce tail $&stage_tail .. $&stage_tail_max"
+  echo "$stages[$&k] vbc terms: $&vbc"
   if stage_vbc > div_vbc_max
     let div_vbc_max = stage_vbc
   end

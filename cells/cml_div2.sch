@@ -15,7 +15,6 @@ C {opin.sym} -600 -440 0 0 {name=p7 lab=qfn}
 C {opin.sym} -800 -800 0 0 {name=p12 lab=mp}
 C {opin.sym} -800 -740 0 0 {name=p13 lab=mn}
 C {iopin.sym} -600 -380 0 0 {name=p8 lab=vcc}
-C {iopin.sym} -600 -320 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -600 -260 0 0 {name=p10 lab=vss}
 C {ipin.sym} -600 -200 0 0 {name=p11 lab=vbn}
 T {Every device keeps m=1 and multiples are drawn with w, ng or Nx. An instance m replaces a device m in ngspice, and the HBTs print m=1 so that it scales them too.} -400 -920 0 0 0.25 0.25 {}
@@ -60,11 +59,11 @@ C {lab_pin.sym} 480 -300 2 0 {name=l26 lab=ckp}
 C {lab_pin.sym} 520 -270 0 0 {name=l27 lab=master_tail}
 C {lab_pin.sym} 520 -300 0 0 {name=l28 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 800 -500 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1 m=1 format="@spiceprefix@name @pinlist @model Nx=@Nx m=@m"}
-C {lab_pin.sym} 820 -530 0 0 {name=l29 lab=mn}
+C {lab_pin.sym} 820 -530 0 0 {name=l29 lab=mp}
 C {lab_pin.sym} 780 -500 2 0 {name=l30 lab=vcc}
 C {lab_pin.sym} 820 -470 0 0 {name=l31 lab=master_reset}
 C {lab_pin.sym} 820 -500 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 800 -300 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1 m=1 format="@spiceprefix@name @pinlist @model Nx=@Nx m=@m"}
+C {sg13g2_pr/npn13G2.sym} 800 -300 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=2 m=1 format="@spiceprefix@name @pinlist @model Nx=@Nx m=@m"}
 C {lab_pin.sym} 820 -330 0 0 {name=l33 lab=master_reset}
 C {lab_pin.sym} 780 -300 2 0 {name=l34 lab=rsb}
 C {lab_pin.sym} 820 -270 0 0 {name=l35 lab=master_tail}
@@ -115,7 +114,7 @@ C {lab_pin.sym} 2020 -530 0 0 {name=l69 lab=qp}
 C {lab_pin.sym} 1980 -500 2 0 {name=l70 lab=vcc}
 C {lab_pin.sym} 2020 -470 0 0 {name=l71 lab=slave_reset}
 C {lab_pin.sym} 2020 -500 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2000 -300 0 0 {name=Q16 model=npn13G2 spiceprefix=X Nx=1 m=1 format="@spiceprefix@name @pinlist @model Nx=@Nx m=@m"}
+C {sg13g2_pr/npn13G2.sym} 2000 -300 0 0 {name=Q16 model=npn13G2 spiceprefix=X Nx=2 m=1 format="@spiceprefix@name @pinlist @model Nx=@Nx m=@m"}
 C {lab_pin.sym} 2020 -330 0 0 {name=l73 lab=slave_reset}
 C {lab_pin.sym} 1980 -300 2 0 {name=l74 lab=rsb}
 C {lab_pin.sym} 2020 -270 0 0 {name=l75 lab=slave_tail}
@@ -141,35 +140,8 @@ C {lab_pin.sym} 2420 -270 0 0 {name=l90 lab=vss}
 C {sg13g2_pr/rppd.sym} 2620 -300 0 0 {name=R6 w=0.5e-6 l=5.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2620 -330 0 0 {name=l91 lab=qfn}
 C {lab_pin.sym} 2620 -270 0 0 {name=l92 lab=vss}
-T {reset stack} 800 -620 0 0 0.3 0.3 {}
-T {Q8 and Q16 take the tail from the clock pair while rsb sits above the clock high level. Q7 and Q15 keep their Vce under 1.6 V.} 800 -200 0 0 0.25 0.25 {}
-T {rsb at 0.72 vcc in reset, about 1 V lower when M5 sinks 100 uA} 0 100 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 170 0 0 {name=l93 lab=vdd}
-C {lab_pin.sym} -20 200 2 0 {name=l94 lab=rst}
-C {lab_pin.sym} 20 230 0 0 {name=l95 lab=rstb}
-C {lab_pin.sym} 20 200 0 0 {name=l96 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=M4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 290 0 0 {name=l97 lab=rstb}
-C {lab_pin.sym} -20 320 2 0 {name=l98 lab=rst}
-C {lab_pin.sym} 20 350 0 0 {name=l99 lab=vss}
-C {lab_pin.sym} 20 320 0 0 {name=l100 lab=vss}
-C {sg13g2_pr/rhigh.sym} 400 150 0 0 {name=R7 w=0.5e-6 l=4.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 120 0 0 {name=l101 lab=vcc}
-C {lab_pin.sym} 400 180 0 0 {name=l102 lab=rsb}
-C {sg13g2_pr/rhigh.sym} 400 350 0 0 {name=R8 w=0.5e-6 l=12u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 320 0 0 {name=l103 lab=rsb}
-C {lab_pin.sym} 400 380 0 0 {name=l104 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=M5 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 170 0 0 {name=l105 lab=rsb}
-C {lab_pin.sym} 580 200 2 0 {name=l106 lab=rstb}
-C {lab_pin.sym} 620 230 0 0 {name=l107 lab=reset_sink}
-C {lab_pin.sym} 620 200 0 0 {name=l108 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 350 0 0 {name=M6 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 320 0 0 {name=l109 lab=reset_sink}
-C {lab_pin.sym} 580 350 2 0 {name=l110 lab=vbn}
-C {lab_pin.sym} 620 380 0 0 {name=l111 lab=vss}
-C {lab_pin.sym} 620 350 0 0 {name=l112 lab=vss}
+T {reset stack, rst at collector level from the ck10 reset flip-flop} 800 -620 0 0 0.3 0.3 {}
+T {Q8 and Q16 have twice the clock device's emitter, and the rsb follower runs at under half the clock followers' current, so in reset they take about 80% of the tail from the clock device that is on. Q7 and Q15 keep their Vce under 1.6 V.} 800 -200 0 0 0.25 0.25 {}
 T {estimated wire loads} 1000 170 0 0 0.25 0.25 {}
 C {capa.sym} 1000 250 0 0 {name=C1 m=1 value=5f}
 C {lab_pin.sym} 1000 220 0 0 {name=l113 lab=mp}
@@ -189,3 +161,13 @@ C {lab_pin.sym} 1480 280 0 0 {name=l122 lab=vss}
 C {capa.sym} 1600 250 0 0 {name=C6 m=1 value=20f}
 C {lab_pin.sym} 1600 220 0 0 {name=l123 lab=qfn}
 C {lab_pin.sym} 1600 280 0 0 {name=l124 lab=vss}
+T {Reset holds mp and qp low, so the master already matches the slave. A release anywhere between two rising ck edges then gives the first qp rise on the second one.} 0 100 0 0 0.25 0.25 {}
+T {rsb follower 0.2 mA} 0 160 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 0 300 0 0 {name=Q19 model=npn13G2 spiceprefix=X Nx=1 m=1 format="@spiceprefix@name @pinlist @model Nx=@Nx m=@m"}
+C {lab_pin.sym} 20 270 0 0 {name=l130 lab=vcc}
+C {lab_pin.sym} -20 300 2 0 {name=l131 lab=rst}
+C {lab_pin.sym} 20 330 0 0 {name=l132 lab=rsb}
+C {lab_pin.sym} 20 300 0 0 {name=l133 lab=vss}
+C {sg13g2_pr/rppd.sym} 20 450 0 0 {name=R7 w=0.5e-6 l=15u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 20 420 0 0 {name=l134 lab=rsb}
+C {lab_pin.sym} 20 480 0 0 {name=l135 lab=vss}
