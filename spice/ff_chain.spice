@@ -1,18 +1,15 @@
 * Full-rate flip-flop chain for the FFE taps
 
-* Every flip-flop is a master-slave pair on ck10 and updates on the rising
-* edge of ckp. q1 to q5 are the pre, main, post1, post2 and post3 taps.
-* The latches run at m_ff = 2 (2 mA each), which holds 10 Gb/s with the
-* tap predriver and wire loads at tt, slow and cold, at half the current
-* and clock load of m = 4.
 .subckt ff_chain dp dn ckp ckn q1p q1n q2p q2n q3p q3n q4p q4n q5p q5n vcc vss vbn
 + params: m_ff=2
 
-* ff1 retimes the tree output
+* retime the tree output in ff1
+* q1 to q5 drive the pre, main, post1, post2 and post3 taps.
+* The latches run at m_ff = 2, which holds 10 Gb/s at tt, slow and cold at half the current of m = 4.
 xf1m dp dn ckn ckp f1p f1n f1fp f1fn vcc vss vbn cml_latch m={m_ff}
 xf1s f1p f1n ckp ckn q1p q1n q1fp q1fn vcc vss vbn cml_latch m={m_ff}
 
-* ff2 to ff5 delay by one bit each
+* delay by one bit in ff2 to ff5
 xf2m q1p q1n ckn ckp f2p f2n f2fp f2fn vcc vss vbn cml_latch m={m_ff}
 xf2s f2p f2n ckp ckn q2p q2n q2fp q2fn vcc vss vbn cml_latch m={m_ff}
 xf3m q2p q2n ckn ckp f3p f3n f3fp f3fn vcc vss vbn cml_latch m={m_ff}
@@ -22,7 +19,7 @@ xf4s f4p f4n ckp ckn q4p q4n q4fp q4fn vcc vss vbn cml_latch m={m_ff}
 xf5m q4p q4n ckn ckp f5p f5n f5fp f5fn vcc vss vbn cml_latch m={m_ff}
 xf5s f5p f5n ckp ckn q5p q5n q5fp q5fn vcc vss vbn cml_latch m={m_ff}
 
-* estimated wire loads
+* add estimated wire loads
 cf1p f1p vss 10f
 cf1n f1n vss 10f
 cf2p f2p vss 10f

@@ -1,23 +1,21 @@
 * Half-rate 2:1 retiming mux
 
-* Inputs a and b are captured together on the rising edge of ckp. The a bit
-* leaves first, from the next falling edge, and the b bit follows from the
-* rising edge after that, so y = a while ck is low and y = b while ck is high.
 .subckt mux2 ap an bp bn ckp ckn yp yn vcc vss vbn params: m_latch=1 m_sel=1
 
-* retime a (master-slave)
+* retime a on the rising ck edge
+* y carries a while ck is low and b while ck is high.
 xa1 ap an ckn ckp a1p a1n a1fp a1fn vcc vss vbn cml_latch m={m_latch}
 xa2 a1p a1n ckp ckn a2p a2n a2fp a2fn vcc vss vbn cml_latch m={m_latch}
 
-* retime b half a period later (master-slave-master)
+* retime b half a period later
 xb1 bp bn ckn ckp b1p b1n b1fp b1fn vcc vss vbn cml_latch m={m_latch}
 xb2 b1p b1n ckp ckn b2p b2n b2fp b2fn vcc vss vbn cml_latch m={m_latch}
 xb3 b2p b2n ckn ckp b3p b3n b3fp b3fn vcc vss vbn cml_latch m={m_latch}
 
-* pick each input while its last latch holds
+* select each input while its last latch holds
 xsel a2p a2n b3p b3n ckn ckp yp yn yfp yfn vcc vss vbn cml_sel m={m_sel}
 
-* estimated wire loads
+* add estimated wire loads
 ca1p a1p vss 10f
 ca1n a1n vss 10f
 ca2p a2p vss 10f

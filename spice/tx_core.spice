@@ -1,6 +1,6 @@
 * Leodub transmit core
 
-* clock path: input, dividers and CMOS clocks
+* divide and convert the clocks
 .subckt tx_clock ckinp ckinn rst ckffp ckffn c5p c5n c2p c2n c1p c1n c1qp c1qn ck625 ck312 ck156 vcc vdd vss vbn
 xclk ckinp ckinn ckffp ckffn ckdivp ckdivn vcc vss vbn clk_in
 xdiv ckdivp ckdivn rst c5p c5n c2p c2n c1p c1n c1qp c1qn c625p c625n c312p c312n c156p c156n vcc vdd vss vbn div_chain
@@ -14,11 +14,11 @@ xdown156 c156p c156n ck156 vcc vdd vss vbn lvl_down
 + code2_0 code2_1 code2_2 code2_3 sign2 code3_0 code3_1 code3_2 code3_3 sign3
 + code4_0 code4_1 code4_2 code4_3 sign4 ck625 ck312 ck156 padp padn vcc vdd vss
 
-* bias and clocks
+* bias the tails and make the clocks
 xbias iref vbn vcc vdd vss bias
 xclock ckinp ckinn rst ckp ckn c5p c5n c2p c2n c1p c1n c1qp c1qn ck625 ck312 ck156 vcc vdd vss vbn tx_clock
 
-* CMOS to CML, one shifter a tree input
+* shift each tree input from CMOS to CML
 xup0 lane0 d0p d0n vcc vdd vss vbn lvl_up
 xup1 lane1 d1p d1n vcc vdd vss vbn lvl_up
 xup2 lane2 d2p d2n vcc vdd vss vbn lvl_up
@@ -28,14 +28,14 @@ xup5 lane5 d5p d5n vcc vdd vss vbn lvl_up
 xup6 lane6 d6p d6n vcc vdd vss vbn lvl_up
 xup7 lane7 d7p d7n vcc vdd vss vbn lvl_up
 
-* 8:1 tree and tap flip-flops
-* The first rank captures on the falling edge of the master latch's ck1g25, 200 ps before the
-* falling c1p edge, and rank 2 on the rising ck2g5 edge that follows it.
+* serialise and retime
+* The first rank captures on the falling edge of the master latch's ck1g25, and rank 2 on the
+* rising ck2g5 edge.
 xtree d0p d0n d1p d1n d2p d2n d3p d3n d4p d4n d5p d5n d6p d6n d7p d7n c1qn c1qp c2n c2p c5p c5n serp sern
 + vcc vss vbn tree8
 xchain serp sern ckp ckn q1p q1n q2p q2n q3p q3n q4p q4n q5p q5n vcc vss vbn ff_chain
 
-* predrivers, tail DACs and output stage
+* drive the pads through the five taps
 xffe q1p q1n q2p q2n q3p q3n q4p q4n q5p q5n
 + code0_0 code0_1 code0_2 code0_3 sign0 code1_0 code1_1 code1_2 code1_3 sign1
 + code2_0 code2_1 code2_2 code2_3 sign2 code3_0 code3_1 code3_2 code3_3 sign3
