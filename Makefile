@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlist channel test lane-tt plots signoff clean
+.PHONY: all netlist channel test lane-tt plots signoff crossed clean
 
 all: netlist channel
 
@@ -38,6 +38,24 @@ plots:
 
 signoff: all
 	signoff run signoff/leodub.toml
+
+# clock and data blocks at the crossed corners, one bench after another within each bench's
+# target; 'make -j2 crossed' runs two benches at once
+CROSSED_CORNERS := ss_mos_bcs_hbt ff_mos_wcs_hbt hot_low_supply cold_high_supply \
+	wcs_passives_fast_devices bcs_passives_slow_devices
+CROSSED_BENCHES := cml_clock cml_data cmos_blocks capture
+
+crossed: $(patsubst %,crossed-%,$(CROSSED_BENCHES))
+	@cat $(patsubst %,build/crossed/%.txt,$(CROSSED_BENCHES))
+
+crossed-%: all
+	@mkdir -p build/crossed
+	@rm -f build/crossed/$*.txt
+	@for corner in $(CROSSED_CORNERS); do \
+		echo "$* at $$corner" | tee -a build/crossed/$*.txt; \
+		signoff sim sweeps/crossed.toml $* --corner $$corner 2>&1 | grep -E "^$* |^row|exited|failed" \
+			| tee -a build/crossed/$*.txt; \
+	done
 
 clean:
 	rm -rf build
