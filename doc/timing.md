@@ -43,8 +43,8 @@ emitter followers. That phase leads the divider's output by a quarter period (20
 | Boundary | Launch | Capture | Measured | Run |
 |---|---|---|---|---|
 | lane register to branch | ck312 rising edge (kit flip-flop) | both first-rank latch-muxes on the ck312 falling edge, 1.6 ns later | 0 errors over 24 bits at every corner | `cmos_blocks` |
-| branch to tree rank 1 | branch output mux on both ck625 edges, l0 on the falling edge 2.4 ns after the loading ck312 edge | rank 1 on the falling edge of the master latch's ck1g25 | 356, 198, 226 and 230 ps from the nearest transition at the tree input (tt, slow, fast, cold) | `capture` |
-| tree rank 1 to rank 2 | rank 1 on both edges of its clock | rank 2 on the rising ck2g5 edge | 155, 143, 165 and 148 ps from the nearest rank 1 output transition (tt, slow, fast, cold) | `capture` |
+| branch to tree rank 1 | branch output mux on both ck625 edges, l0 on the falling edge 2.4 ns after the loading ck312 edge | rank 1 on the falling edge of the master latch's ck1g25 | 357, 194, 227 and 230 ps from the nearest transition at the tree input (tt, slow, fast, cold) | `capture` |
+| tree rank 1 to rank 2 | rank 1 on both edges of its clock | rank 2 on the rising ck2g5 edge | 154, 143, 164 and 147 ps from the nearest rank 1 output transition (tt, slow, fast, cold) | `capture` |
 | tree rank 2 to rank 3 | rank 2 on both ck2g5 edges | rank 3 on the rising ck5 edge | serial order error-free over 32 bits at tt, slow and cold | `cml_data` |
 | tree output to ff1 | rank 3 on both ck5 edges | ff1 on the ck10 rising edge one period later | as above | `cml_data` |
 | flip-flop chain | ck10 rising edge | next flip-flop on the next ck10 rising edge | as above | `cml_data` |
@@ -56,8 +56,8 @@ edge 1200 ps after that capturing edge, less the ck1g25, ck2g5 and ck5 divider d
 with each at 30 ps).
 
 The capture distances of the first rank are measured at the tree input, after lvl_up, because
-that is where the latch sees the data. Measured at the CMOS branch output instead, they read 217,
-370, 118 and 356 ps, and the difference is the lvl_up delay, which is about 100 ps longer at slow
+that is where the latch sees the data. Measured at the CMOS branch output instead, they read 218,
+375, 119 and 356 ps, and the difference is the lvl_up delay, which is about 100 ps longer at slow
 than at fast. The `capture` bench holds the tree-input figure at 150 ps or more at every corner.
 
 Two properties of the CMOS branch set the spread that the first rank must absorb. The branch
