@@ -280,6 +280,21 @@ def pulse_response(bit_time_s, step_s, n_ui, amplitude_v=1.0, edge_s=0.0):
     return np.arange(count) * step_s, volts[:count]
 
 
+@functools.lru_cache(maxsize=1)
+def step_remainder(step_s=5e-12, span_s=400e-9):
+    """Remaining fraction of the channel's step response against time from its 50 % point.
+
+    The step is a long bit through matched 50 ohm ends, normalised to the
+    channel's DC gain; returns (time_s, 1 - step / settled).
+    """
+    time, volts = pulse_response(span_s, step_s, 1, edge_s=20e-12)
+    settled = 0.5 * channel_sparams(0.0)[1].real[0]
+    fraction = volts / settled
+    crossing = time[int(np.argmax(fraction > 0.5))]
+    keep = time < span_s
+    return time[keep] - crossing, 1.0 - fraction[keep]
+
+
 def plot_loss(path):
     import matplotlib
     matplotlib.use("Agg")

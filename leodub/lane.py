@@ -1,6 +1,7 @@
 """Lane and model benches"""
 
 import argparse
+import importlib
 import sys
 import time as clock
 
@@ -65,98 +66,404 @@ def output_taps(drives):
     return [f"xffe {inputs} {code_nets} padp padn vcc vdd 0 vbn ffe"]
 
 
-def tap_pulse_deck(corner, tap, channel_file, stop):
-    """One tap at full code driven by a single-UI pulse at the collector level."""
+CLOCK_COMMON_MODE = 0.744
+CLOCK_SWING = 0.4
+STEP_TIME = 1.05e-9
+AFTER_FLIGHT = 3.0e-9
+RESPONSE_SPAN = 110e-9
+CURSORS = 1000
+SOURCE_OHMS = 200
+STATIC_OHMS = 75
+TRAN = "tran 2p {stop:.4e} 0 5p"
+
+
+def bench_clock(corner):
+    """10 GHz bench clock through 50 ohm a side, DC-coupled at clk_in's own common mode."""
+    common = CLOCK_COMMON_MODE * corner.vcc
+    low, high = common - CLOCK_SWING / 2, common + CLOCK_SWING / 2
+    width = f"{CLOCK_EDGE} {CLOCK_EDGE} {UNIT / 2 - CLOCK_EDGE:.4e} {UNIT:.4e}"
+    return [
+        f"vck10p ck_source_p 0 PULSE({low:.4f} {high:.4f} 0.2n {width})",
+        f"vck10n ck_source_n 0 PULSE({high:.4f} {low:.4f} 0.2n {width})",
+        "rck10p ck_source_p ckinp 50", "rck10n ck_source_n ckinn 50",
+        "xclk ckinp ckinn ckffp ckffn ckdivp ckdivn vcc 0 vbn clk_in",
+        "xdivload ckdivp ckdivn rstdiv divp divn divfp divfn vcc vdd 0 vbn cml_div2",
+        "vrstdiv rstdiv_source 0 0", "rrstdiv rstdiv_source rstdiv 100",
+    ]
+
+
+def static_input(name, positive, negative, symbol, corner):
+    """A tap input held at one CML symbol through a source impedance."""
     high, low = corner.vcc, corner.vcc - 0.3
-    start = 1.0e-9
-    lines = [f"tap {TAP_NAMES[tap]} pulse at {corner.name}"] + spice.preamble(corner, ["ffe"])
+    up, down = (high, low) if symbol > 0 else (low, high)
+    return [f"vhold{name}p hold{name}p 0 {up}", f"vhold{name}n hold{name}n 0 {down}",
+            f"rhold{name}p hold{name}p {positive} {STATIC_OHMS}", f"rhold{name}n hold{name}n {negative} {STATIC_OHMS}"]
+
+
+def operating_codes(codes, tap):
+    """Operating codes with tap at full code and sign 0, as its response run holds them."""
+    trial = list(codes)
+    trial[tap] = model.FULL_CODE
+    return trial
+
+
+def step_deck(corner, tap, codes, signs, channel_file, stop):
+    """Tap under test driven by its own flip-flop through a step from symbol -1 to +1.
+
+    The chain runs on clk_in from the bench clock, the other taps hold
+    their operating codes with static inputs, and the chain outputs that
+    drive no tap are loaded with a predriver each.
+    """
+    high, low = corner.vcc, corner.vcc - 0.3
+    lines = [f"tap {TAP_NAMES[tap]} step at {corner.name}"] + spice.preamble(corner, ["ff_chain", "ffe"])
     lines.append(f".include {channel_file}")
     lines += supplies(corner)
-    codes = [model.FULL_CODE if index == tap else 0 for index in range(5)]
-    lines += code_sources(codes, [0] * 5, corner.vdd)
+    trial_signs = list(signs)
+    trial_signs[tap] = 0
+    lines += code_sources(operating_codes(codes, tap), trial_signs, corner.vdd)
+    lines += bench_clock(corner)
+
+    # step the chain input from the tree's output impedance
+    up = spice.pwl([0.0, STEP_TIME - 10e-12, STEP_TIME + 10e-12], [low, low, high])
+    down = spice.pwl([0.0, STEP_TIME - 10e-12, STEP_TIME + 10e-12], [high, high, low])
+    lines += [f"vdatap datap_source 0 {up}", f"vdatan datan_source 0 {down}",
+              f"rdatap datap_source dp {SOURCE_OHMS}", f"rdatan datan_source dn {SOURCE_OHMS}"]
+    chain = " ".join(f"q{index}p q{index}n" for index in range(1, 6))
+    lines.append(f"xchain dp dn ckffp ckffn {chain} vcc 0 vbn ff_chain")
+
+    # drive the tap under test from its flip-flop and hold the others
     drives = []
     for index in range(5):
         if index == tap:
-            up = spice.bit_pwl([0, 1, 0], start - UNIT, UNIT, CLOCK_EDGE, low, high)
-            down = spice.bit_pwl([0, 1, 0], start - UNIT, UNIT, CLOCK_EDGE, high, low)
-        else:
-            up, down = f"{low}", f"{high}"
-        lines += [f"vdrive{index}p src{index}p 0 {up}", f"vdrive{index}n src{index}n 0 {down}",
-                  f"rdrive{index}p src{index}p drive{index}p 75", f"rdrive{index}n src{index}n drive{index}n 75"]
-        drives.append((f"drive{index}p", f"drive{index}n"))
+            drives.append((f"q{index + 1}p", f"q{index + 1}n"))
+            continue
+        lines += static_input(index, f"in{index}p", f"in{index}n", -1, corner)
+        lines += [f"xload{index} q{index + 1}p q{index + 1}n load{index}p load{index}n vcc 0 vbn tap_pre",
+                  f"cload{index}p load{index}p 0 100f", f"cload{index}n load{index}n 0 100f"]
+        drives.append((f"in{index}p", f"in{index}n"))
     lines += output_taps(drives)
     lines += receiver("padp", "padn", "farp", "farn")
+
+    # start Newton with the chain holding symbol -1
+    held = [f"v(q{index}p)={low} v(q{index}n)={high}" for index in range(1, 6)]
+    held += [f"v(xchain.f{index}p)={low} v(xchain.f{index}n)={high}" for index in range(1, 6)]
+    lines.append(".nodeset " + " ".join(held))
     lines += [
         ".control",
         "set num_threads=1",
-        f"tran 5p {stop:.4e}",
+        "option klu",
+        "optran 0 0 0 100p 20n 0",
+        TRAN.format(stop=stop),
         "let far = v(farp) - v(farn)",
         "let pad = v(padp) - v(padn)",
-        "wrdata pulse.txt far pad",
+        f"let drive = v(q{tap + 1}p) - v(q{tap + 1}n)",
+        "wrdata step.txt far pad drive",
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n", start
+    return "\n".join(lines) + "\n"
 
 
-def tap_pulses(corner):
-    """Far-end symbol pulse of every tap at full code, on a common time grid."""
-    folder = corner.folder / "pulses"
+def settled_deck(corner, codes, signs, channel_file):
+    """Operating points of the output stage with each tap held at +1 and at -1 in turn."""
+    lines = [f"settled levels at {corner.name}"] + spice.preamble(corner, ["ffe"])
+    lines.append(f".include {channel_file}")
+    lines += supplies(corner)
+    lines += code_sources(codes, signs, corner.vdd)
+    drives = []
+    for index in range(5):
+        lines += static_input(index, f"in{index}p", f"in{index}n", -1, corner)
+        drives.append((f"in{index}p", f"in{index}n"))
+    lines += output_taps(drives)
+    lines += receiver("padp", "padn", "farp", "farn")
+    lines += [".control", "set num_threads=1"]
+    high, low = corner.vcc, corner.vcc - 0.3
+    for tap in range(5):
+        trial = operating_codes(codes, tap)
+        for bit in range(4):
+            level = corner.vdd if (trial[tap] >> bit) & 1 else 0.0
+            lines.append(f"alter vcode{tap}_{bit} dc = {level}")
+        lines.append(f"alter vsign{tap} dc = 0")
+        for name, up, down in (("high", high, low), ("low", low, high)):
+            lines += [f"alter vhold{tap}p dc = {up}", f"alter vhold{tap}n dc = {down}", "op",
+                      "let far = v(farp) - v(farn)", f"echo settled {tap} {name} $&far"]
+        lines += [f"alter vhold{tap}p dc = {low}", f"alter vhold{tap}n dc = {high}"]
+        for bit in range(4):
+            level = corner.vdd if (codes[tap] >> bit) & 1 else 0.0
+            lines.append(f"alter vcode{tap}_{bit} dc = {level}")
+        lines.append(f"alter vsign{tap} dc = {corner.vdd if signs[tap] else 0.0}")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_echoes(path, key, count):
+    """Values that a control script echoed as 'key a b value', keyed by (a, b)."""
+    values = {}
+    for line in path.read_text(errors="replace").splitlines():
+        parts = line.split()
+        if len(parts) == 4 and parts[0] == key:
+            try:
+                values[(parts[1], parts[2])] = float(parts[3])
+            except ValueError as error:
+                raise SimulationError(f"{path}: unreadable line '{line}'") from error
+    if len(values) != count:
+        raise SimulationError(f"{path}: found {len(values)} '{key}' lines, expected {count}")
+    return values
+
+
+def tap_responses(corner, codes, signs):
+    """Far-end step response of every tap from its own flip-flop, continued to its settled level.
+
+    Returns the time grid (from the chain input's step, less k UI for tap
+    k), the halved steps, their settled levels, the main tap's pad step
+    crossing on the same axis and the CPU seconds.
+    """
+    folder = corner.folder / "responses"
     folder.mkdir(parents=True, exist_ok=True)
     channel_file = folder / "channel.spice"
-    delay = channel.write_spice(channel_file)
-    stop = 1.0e-9 + delay + 2.5e-9
-    grid = np.arange(0.0, stop, 1e-12)
-    far_pulses, pad_pulses = [], []
+    channel.write_spice(channel_file)
+    flight = channel.flight_delay_s()
+    stop = STEP_TIME + 0.6e-9 + flight + AFTER_FLIGHT
+    cpu = spice.run(settled_deck(corner, codes, signs, channel_file), folder / "settled", "settled")
+    levels = read_echoes(folder / "settled" / "settled.log", "settled", 10)
+    settled = np.array([(levels[(str(tap), "high")] - levels[(str(tap), "low")]) / 2 for tap in range(5)])
+    template_time, template_remainder = channel.step_remainder()
+
+    grid = np.arange(-STEP_TIME, stop - STEP_TIME, 1e-12)
+    steps, pad_crossing = [], None
     for tap in range(5):
-        deck, start = tap_pulse_deck(corner, tap, channel_file, stop)
-        spice.run(deck, folder / TAP_NAMES[tap], f"pulse_{TAP_NAMES[tap]}")
-        table = spice.read_table(folder / TAP_NAMES[tap] / "pulse.txt", ["far", "pad"])
-        far = np.interp(grid, table["time"], table["far"])
-        pad = np.interp(grid, table["time"], table["pad"])
+        name = TAP_NAMES[tap]
+        cpu += spice.run(step_deck(corner, tap, codes, signs, channel_file, stop), folder / name, f"step_{name}")
+        table = spice.read_table(folder / name / "step.txt", ["far", "pad", "drive"])
+        if table["drive"][0] >= 0:
+            raise MeasurementError(f"tap {name}: the chain does not hold symbol -1 before the step")
+        shift = STEP_TIME + tap * UNIT
+        far = np.interp(grid, table["time"] - shift, table["far"])
 
-        # remove the static level and halve: the response to one symbol of +1 against -1 is half a 0-1-0 pulse
-        far_pulses.append((far - far[grid < start].mean()) / 2)
-        pad_pulses.append((pad - pad[grid < start].mean()) / 2)
-        print(f"tap {TAP_NAMES[tap]}: far-end peak {1e3 * far_pulses[-1].max():.1f} mV, "
-              f"pad peak {1e3 * pad_pulses[-1].max():.1f} mV", flush=True)
-    return grid - 1.0e-9, np.array(far_pulses), np.array(pad_pulses)
+        # the far end still shows the held symbol when the chain input steps
+        held = np.interp(STEP_TIME, table["time"], table["far"])
+        step = np.where(grid < 0, 0.0, (far - held) / 2)
+        low_error = held - levels[(str(tap), "low")]
+        time, extended = model.extend_step(grid, step, settled[tap], template_time, template_remainder,
+                                           RESPONSE_SPAN)
+        steps.append(extended)
+        if tap == model.MAIN:
+            pad = np.interp(grid, table["time"] - shift, table["pad"])
+            pad_held = np.interp(STEP_TIME, table["time"], table["pad"])
+            pad_crossing = grid[int(np.argmax((pad - pad_held) / (pad[-1] - pad_held) > 0.5))]
+        print(f"tap {name}: settled step {1e3 * settled[tap]:+.1f} mV, {1e3 * step[-1]:+.1f} mV at the run's end, "
+              f"held level {1e3 * low_error:+.2f} mV from the operating point's", flush=True)
+    return time, np.array(steps), settled, pad_crossing, cpu
 
 
-def model_figures(grid, far_pulses, pad_pulses):
-    """Codes, worst-case sub-eye, width and the 1e-12 estimate from the tap pulses."""
-    eye, phase, codes, signs, weights = model.choose_codes(grid, far_pulses)
-    phases, heights = model.eye_versus_phase(grid, far_pulses, codes, signs, phase)
+def noise_deck(corner, codes, signs, channel_file):
+    """Far-end noise of the output stage at its operating codes, without KLU."""
+    lines = [f"output stage noise at {corner.name}"] + spice.preamble(corner, ["ffe"])
+    lines.append(f".include {channel_file}")
+    lines += supplies(corner)
+    lines += code_sources(codes, signs, corner.vdd)
+    drives = []
+    for index in range(5):
+        lines += static_input(index, f"in{index}p", f"in{index}n", 1 if index % 2 else -1, corner)
+        drives.append((f"in{index}p", f"in{index}n"))
+    lines = [line + " ac 1" if line.startswith("vhold1p ") else line for line in lines]
+    lines += output_taps(drives)
+    lines += receiver("padp", "padn", "farp", "farn")
+    lines += [".control", "set num_threads=1", "noise v(farp,farn) vhold1p dec 20 1meg 20g",
+              "setplot noise2", "echo noise total far $&onoise_total", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def timing_deck(corner, codes, signs, bits, start, stop):
+    """The flip-flop chain on clk_in, driving the five taps, with a PRBS7 input."""
+    high, low = corner.vcc, corner.vcc - 0.3
+    lines = [f"flip-flop chain timing at {corner.name}"] + spice.preamble(corner, ["ff_chain", "ffe"])
+    lines += supplies(corner)
+    lines += code_sources(codes, signs, corner.vdd)
+    lines += bench_clock(corner)
+    lines += [f"vdatap datap_source 0 {spice.bit_pwl(bits, start, UNIT, 20e-12, low, high)}",
+              f"vdatan datan_source 0 {spice.bit_pwl(bits, start, UNIT, 20e-12, high, low)}",
+              f"rdatap datap_source dp {SOURCE_OHMS}", f"rdatan datan_source dn {SOURCE_OHMS}"]
+    chain = " ".join(f"q{index}p q{index}n" for index in range(1, 6))
+    lines.append(f"xchain dp dn ckffp ckffn {chain} vcc 0 vbn ff_chain")
+    lines += output_taps([(f"q{index}p", f"q{index}n") for index in range(1, 6)])
+    lines += ["cpadp padp 0 200f", "cpadn padn 0 200f", "rbench padp padn 100"]
+    lines += [".control", "set num_threads=1", "option klu", "optran 0 0 0 100p 20n 0", TRAN.format(stop=stop),
+              "let ck = v(ckffp) - v(ckffn)", "let main = v(q2p) - v(q2n)",
+              "wrdata timing.txt ck main", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def clock_to_output(table, after):
+    """Delays from each rising ck10 edge to the main flip-flop's next crossing, where it switches."""
+    edges = measure.edge_times(table["time"], table["ck"], 0.0, rising=True)
+    crossings = np.sort(np.concatenate([measure.edge_times(table["time"], table["main"], 0.0, rising=True),
+                                        measure.edge_times(table["time"], table["main"], 0.0, rising=False)]))
+    crossings = crossings[crossings > after]
+    if len(crossings) < 8:
+        raise MeasurementError("the main flip-flop switches too seldom in the timing run")
+    delays = []
+    for crossing in crossings:
+        earlier = edges[edges < crossing]
+        if len(earlier):
+            delays.append(crossing - earlier[-1])
+    return np.array(delays)
+
+
+def budgets(corner, codes, signs):
+    """Noise, offset and clock-to-output spread from block runs at the corner."""
+    folder = corner.folder / "budgets"
+    folder.mkdir(parents=True, exist_ok=True)
+    channel_file = corner.folder / "responses" / "channel.spice"
+    cpu = spice.run(noise_deck(corner, codes, signs, channel_file), folder / "noise", "noise")
+    noise = read_echoes(folder / "noise" / "noise.log", "noise", 1)[("total", "far")]
+
+    bits = measure.prbs7(40)
+    start = 0.6e-9
+    stop = start + (len(bits) + 6) * UNIT
+    cpu += spice.run(timing_deck(corner, codes, signs, bits, start, stop), folder / "timing", "timing")
+    table = spice.read_table(folder / "timing" / "timing.txt", ["ck", "main"])
+    delays = clock_to_output(table, start + 6 * UNIT)
+    spread = float(delays.max() - delays.min())
+    print(f"noise at the far end {1e3 * noise:.3f} mV rms; clock to main output {1e12 * delays.min():.1f} to "
+          f"{1e12 * delays.max():.1f} ps over {len(delays)} transitions", flush=True)
+    return noise, spread, cpu
+
+
+def ideal_codes():
+    """Starting codes from the channel model alone, each tap an ideal current step."""
+    time, remainder = channel.step_remainder()
+    steps = np.array([scale * (1 - remainder) for scale in model.FULL_SCALE_MA])
+    settled = np.array(model.FULL_SCALE_MA, dtype=float)
+    choice = model.choose_codes(lambda phase: fit_cursors(time, steps, settled, phase),
+                                scan_phases(time, steps, 5e-12))
+    return choice["codes"], choice["signs"]
+
+
+def scan_phases(time, steps, step):
+    """Phases of cursor 0 that put the main cursor within half a UI of the main tap's largest symbol cursor."""
+    symbol = steps[model.MAIN] - np.interp(time - UNIT, time, steps[model.MAIN], left=0.0)
+    peak = time[int(np.argmax(symbol))] + model.MAIN * UNIT
+    return peak - model.MAIN_INDEX * UNIT + np.arange(-UNIT / 2, UNIT / 2, step)
+
+
+def fit_cursors(time, steps, settled, phase, count=None):
+    """Cursors down to 0.1 % of each tap's peak, the rest of the tail folded into the last."""
+    cursors = model.step_cursors(steps, settled, time, phase, CURSORS)
+    return model.fold_tail(cursors, count or model.tail_count(cursors))
+
+
+def field(result, name):
+    return result[name] if isinstance(result, dict) else getattr(result, name)
+
+
+def trained_codes(cursors):
+    """Codes from the tap trainer run around the model, or the model's own search where the trainer is absent."""
+    try:
+        training = importlib.import_module("leodub.training")
+    except ModuleNotFoundError as missing:
+        if missing.name != "leodub.training":
+            raise
+        eye, codes, signs = model.search_codes(cursors, model.MAIN_INDEX)
+        print("codes_source = model search (leodub.training is not in this tree)", flush=True)
+        return codes, signs
+    result = training.train(cursors, model.MAIN_INDEX, mode="duobinary", seed=1)
+    codes, signs = list(field(result, "codes")), list(field(result, "signs"))
+    print(f"codes_source = trainer (done {int(field(result, 'done'))}, cannot_open "
+          f"{int(field(result, 'cannot_open'))}, {field(result, 'messages')} messages)", flush=True)
+    return codes, signs
+
+
+def model_figures(corner):
+    """Tap responses, codes, the peak-distortion eye and its budgets at the corner."""
+    start_codes, start_signs = ideal_codes()
+    print(f"operating codes for the response runs {model.signed(start_codes, start_signs)} "
+          "(channel model alone)", flush=True)
+    time, steps, settled, pad_crossing, cpu = tap_responses(corner, start_codes, start_signs)
+
+    # scan the main cursor over one UI about the main tap's largest symbol cursor
+    reference = model.choose_codes(lambda phase: fit_cursors(time, steps, settled, phase),
+                                   scan_phases(time, steps, 4e-12))
+    count = model.tail_count(model.step_cursors(steps, settled, time, reference["phase"], CURSORS))
+
+    def cursors_at(phase):
+        return fit_cursors(time, steps, settled, phase, count)
+
+    codes, signs = trained_codes(cursors_at(reference["phase"]))
+
+    # peak-distortion eye at the trained codes
+    phases, heights = model.eye_versus_phase(cursors_at, codes, signs, reference["phase"])
     height, offset, width = measure.eye_opening(phases, heights, UNIT)
-    centre = phase + offset
-    cursors = model.shifted_cursors(far_pulses, grid, centre, 16)
-    main_response = model.response(cursors, codes, signs)
+    centre = reference["phase"] + offset
+
+    noise, spread, budget_cpu = budgets(corner, codes, signs)
+    cpu += budget_cpu
+
+    # timing budget: the worst height over the clock-to-output spread about the centre
+    window = np.abs(phases - offset) <= spread / 2
+    timed_height = heights[window].min()
+    timed_width = max(width - spread / UNIT, 0.0)
+
+    # voltage budget: load mismatch offset on the magnitude eye and noise at 1e-12 on both edges
+    offset_budget = 2 * load_offset(corner, codes)
+    noise_budget = model.eye_at_rate(0.0, 0.0, noise, 0.0, 1e-12) * -1
+    final_height = timed_height - offset_budget - noise_budget
 
     # slope of the worst-case outer level for the jitter term
-    early = model.response(model.shifted_cursors(far_pulses, grid, centre - 1e-12, 16), codes, signs)
-    late = model.response(model.shifted_cursors(far_pulses, grid, centre + 1e-12, 16), codes, signs)
+    early = model.response(cursors_at(centre - 1e-12), codes, signs)
+    late = model.response(cursors_at(centre + 1e-12), codes, signs)
     slope = np.abs((late - early) / 2e-12).sum()
-    stretch = model.eye_at_rate(height, slope, 1e-3, 1e-12, 1e-12)
+    stretch = model.eye_at_rate(final_height, slope, 1e-3, 1e-12, 1e-12)
 
-    # channel delay from the main tap's pad pulse centre to its sampled far-end cursor
-    pad = pad_pulses[model.MAIN]
-    pad_centre = np.sum(grid * np.clip(pad, 0, None)) / np.sum(np.clip(pad, 0, None))
-    channel_delay = centre + (4 - model.MAIN) * UNIT - pad_centre
+    full = model.step_cursors(steps, settled, time, centre, CURSORS)
+    channel_delay = centre + model.MAIN_INDEX * UNIT - pad_crossing - UNIT / 2
     return {
-        "codes": codes, "signs": signs, "weights": weights, "centre": centre,
-        "height": height, "width": width, "stretch": stretch, "response": main_response,
-        "channel_delay": channel_delay,
+        "codes": codes, "signs": signs, "reference": reference, "centre": centre, "count": count,
+        "pd_height": height, "pd_width": width, "timed_height": timed_height, "spread": spread,
+        "offset_budget": offset_budget, "noise": noise, "noise_budget": noise_budget,
+        "height": final_height, "width": timed_width, "stretch": stretch, "slope": slope,
+        "full_cursors": full, "channel_delay": channel_delay, "cpu": cpu,
+        "searched_eye": model.worst_sub_eye(model.response(cursors_at(centre), *model.search_codes(
+            cursors_at(centre), model.MAIN_INDEX, (codes, signs))[1:])),
     }
 
 
-def print_model(figures):
-    for name, code, sign, weight in zip(TAP_NAMES, figures["codes"], figures["signs"], figures["weights"]):
-        print(f"code_{name} = {(-1 if sign else 1) * code}")
-        print(f"{name}: fitted weight {weight:+.3f}", flush=True)
-    print(f"tap sum {model.tap_sum_ma(figures['codes']):.1f} mA")
-    print(f"eye_height_mv = {1e3 * figures['height']:.2f}")
-    print(f"eye_width_ui = {figures['width']:.3f}")
-    print(f"eye_1e12_mv = {1e3 * figures['stretch']:.2f}")
+# rsil mismatch from the kit's r3_cmc card: 1.2 % of sheet resistance for one square micron
+RSIL_MISMATCH = 0.012
+LOAD_AREA_UM2 = 10.01 * 70.3
+
+
+def load_offset(corner, codes):
+    """Three-sigma far-end offset from the two load resistors' mismatch at half the tap sum a side."""
+    load = 50.0 * (1 + 3100e-6 * (corner.temp - 27)) * {"slow": 7.98, "cold": 7.98, "fast": 6.02}.get(corner.name, 7.0) / 7.0
+    sigma = np.sqrt(2) * RSIL_MISMATCH / np.sqrt(LOAD_AREA_UM2)
+    current = 0.5e-3 * model.tap_sum_ma(codes)
+    return 3 * sigma * current * load * 100 / (2 * load + 100)
+
+
+def print_model(figures, rows=True):
+    reference = figures["reference"]
+    fitted_codes, fitted_signs = reference["fitted"]
+    print(f"least-squares weights {' '.join(f'{w:+.3f}' for w in reference['weights'])}")
+    print(f"least-squares codes {model.signed(fitted_codes, fitted_signs)}, peak-distortion eye "
+          f"{1e3 * reference['fitted_eye']:.2f} mV")
+    print(f"searched codes {model.signed(reference['codes'], reference['signs'])}, peak-distortion eye "
+          f"{1e3 * reference['eye']:.2f} mV")
+    for name, value in zip(TAP_NAMES, model.signed(figures["codes"], figures["signs"])):
+        print(f"code_{name} = {value}")
+    print(f"tap sum {model.tap_sum_ma(figures['codes']):.1f} mA, {figures['count']} cursors to 0.1 % of the peak")
+    print(f"peak-distortion eye at these codes {1e3 * figures['pd_height']:.2f} mV, {figures['pd_width']:.3f} UI")
+    print(f"timing budget: clock-to-output spread {1e12 * figures['spread']:.1f} ps, "
+          f"{1e3 * (figures['pd_height'] - figures['timed_height']):.2f} mV and {figures['spread'] / UNIT:.3f} UI")
+    print(f"voltage budget: offset {1e3 * figures['offset_budget']:.2f} mV (load mismatch, 3 sigma, both sides of "
+          f"|y|), noise {1e3 * figures['noise_budget']:.2f} mV ({1e3 * figures['noise']:.3f} mV rms at 1e-12)")
+    # the lane bench prints its own rows under these names
+    equals = "=" if rows else "(model)"
+    print(f"eye_height_mv {equals} {1e3 * figures['height']:.2f}")
+    print(f"eye_width_ui {equals} {figures['width']:.3f}")
+    print(f"eye_1e12_mv {equals} {1e3 * figures['stretch']:.2f}  (1 mV rms noise and 1 ps rms jitter added)")
+    if rows:
+        print(f"cpu_s = {spice.spent['cpu']:.0f}", flush=True)
 
 
 def serial_stream(count):
@@ -190,17 +497,20 @@ def lane_deck(corner, coded, codes, signs, bit0_slot_start, channel_file, stop, 
     code_nets = " ".join(f"code{tap}_0 code{tap}_1 code{tap}_2 code{tap}_3 sign{tap}" for tap in range(5))
     lines.append(f"xcore ckinp ckinn rst iref {lanes} {code_nets} ck625 ck312 ck156 padp padn vcc vdd 0 tx_core")
     lines += receiver("padp", "padn", "farp", "farn")
+    chain = " ".join(f"xcore.q{index}p xcore.q{index}n" for index in range(1, 6))
+    drives = [f"v(xcore.q{index}p)-v(xcore.q{index}n)" for index in range(1, 6)]
     lines += [
         ".control",
         "set num_threads=1",
-        "save farp farn padp padn ck312 vcc#branch vdd#branch",
+        f"save farp farn padp padn ck312 vcc#branch vdd#branch {chain}",
+        "option klu",
         setting["control"],
-        f"tran 2p {stop:.4e}",
+        TRAN.format(stop=stop),
         "let far = v(farp) - v(farn)",
         "let pad = v(padp) - v(padn)",
         "let icc = -i(vcc)",
         "let idd = -i(vdd)",
-        "wrdata lane.txt far pad v(ck312) icc idd",
+        f"wrdata lane.txt far pad v(ck312) icc idd {' '.join(drives)}",
         ".endc",
         ".end",
     ]
@@ -254,13 +564,71 @@ def analyse(table, data, coded, first_sample, expected_offset):
             "heights": heights}
 
 
-def model_agreement(figures, coded, offset, count, lane_height):
+def chain_symbols(table):
+    """Symbols on the five tap drives, slot by slot, and the symbol each held before the clocks ran.
+
+    Returns (held, symbols, instants): held[k] in {-1, 1}, symbols[k, s]
+    the symbol of tap k in slot s, and the mid-slot instants.
+    """
+    time = table["time"]
+    crossings = np.concatenate([measure.edge_times(time, table[f"drive{tap}"], 0.0, rising=rising)
+                                for tap in range(5) for rising in (True, False)])
+    if len(crossings) < 20:
+        raise MeasurementError("the tap drives do not switch in the lane run")
+    phase = np.angle(np.mean(np.exp(2j * np.pi * crossings / UNIT))) / (2 * np.pi) * UNIT % UNIT
+    instants = phase + UNIT / 2 + np.arange(int((time[-1] - phase) / UNIT) - 1) * UNIT
+    held = np.array([1 if table[f"drive{tap}"][0] > 0 else -1 for tap in range(5)])
+    symbols = np.array([np.where(measure.sample(time, table[f"drive{tap}"], instants) > 0, 1, -1)
+                        for tap in range(5)])
+    return held, symbols, instants
+
+
+def model_samples(cursors, codes, signs, held, symbols, first, count):
+    """The model's far-end samples for symbols first to first + count - 1 at the main tap's input.
+
+    Tap k carries symbol n in slot n + k. Each tap held its own symbol
+    for ever before the clocks ran and then the slots read from the lane,
+    so the superposition starts from the settled level.
+    """
+    weights = [(-1 if sign else 1) * code / model.FULL_CODE for code, sign in zip(codes, signs)]
+    total = np.zeros(count)
+    for tap in range(5):
+        end = first + count + tap + model.MAIN_INDEX
+        if first + tap < 0 or end > symbols.shape[1]:
+            raise MeasurementError("the lane run is too short for the model's samples")
+        samples = model.samples_from_rest(cursors[tap], held[tap], symbols[tap, :end])
+        total += weights[tap] * samples[first + tap:first + tap + count]
+    return total
+
+
+def model_agreement(figures, table, coded, first_compared, count, lane_height):
     """Superposition eye of the model over the bits the lane compared, against the lane's."""
-    symbols = 2.0 * coded[:offset + count] - 1
-    indices, samples = model.superposed_samples(figures["response"], symbols, 4)
-    keep = indices >= offset
-    levels = measure.duobinary_levels(coded[offset:offset + count], previous=coded[offset - 1])
-    height = min(measure.sub_eyes(samples[keep], levels[:keep.sum()]))
+    held, symbols, _ = chain_symbols(table)
+    main = symbols[model.MAIN]
+
+    # find the slot of serial bit 0 at the main tap's input from the pattern
+    sent = 2 * coded.astype(int) - 1
+    window = sent[first_compared:first_compared + count]
+    matches = []
+    for slot in range(0, symbols.shape[1] - count):
+        agreement = int(np.dot(main[slot:slot + count], window))
+        matches.append((abs(agreement), slot, int(np.sign(agreement))))
+    agreement, slot, polarity = max(matches)
+    if agreement != count:
+        raise MeasurementError(f"the main tap's drive matches the compared bits in {(agreement + count) // 2} of "
+                               f"{count} slots at best")
+    print(f"tap drives held {' '.join(f'{value:+d}' for value in held)} before the clocks ran; serial bit "
+          f"{first_compared} is slot {slot} of the main tap", flush=True)
+    for tap in range(5):
+        shifted = symbols[tap, slot - model.MAIN + tap:slot - model.MAIN + tap + count]
+        if not np.array_equal(shifted, main[slot:slot + count]):
+            raise MeasurementError(f"tap {TAP_NAMES[tap]} does not carry the main tap's symbols one UI apart")
+
+    samples = model_samples(figures["full_cursors"], figures["codes"], figures["signs"], held, symbols,
+                            slot - model.MAIN, count)
+    levels = measure.duobinary_levels(coded[first_compared:first_compared + count],
+                                      previous=coded[first_compared - 1])
+    height = min(measure.sub_eyes(polarity * samples, levels))
     return height, 100.0 * abs(height - lane_height) / abs(lane_height)
 
 
@@ -270,8 +638,8 @@ def run_lane(corner, figures):
     data, coded = serial_stream(total_bits)
     edges, bit0_slot_start, _ = clocks.clock_run(corner, coded)
 
-    # stop time from the pipeline and the channel's delay; the pulse runs wrote the channel's view
-    channel_file = corner.folder / "pulses" / "channel.spice"
+    # stop time from the pipeline and the channel's delay; the response runs wrote the channel's view
+    channel_file = corner.folder / "responses" / "channel.spice"
     expected_offset = FILL_BITS + SEARCH_BITS + 4
     far_bit0 = bit0_slot_start + TREE_LATENCY_GUESS + figures["channel_delay"]
     first_sample = far_bit0 + (expected_offset - 0.5) * UNIT
@@ -279,9 +647,10 @@ def run_lane(corner, figures):
     print(f"lane run to {1e9 * stop:.2f} ns ({1e9 * figures['channel_delay']:.2f} ns of channel delay)", flush=True)
 
     cpu = clocks.with_operating_point(lambda setting: lane_deck(corner, coded, figures["codes"], figures["signs"],
-                                                         bit0_slot_start, channel_file, stop, setting),
-                               corner.folder / "lane", "lane")
-    table = spice.read_table(corner.folder / "lane" / "lane.txt", ["far", "pad", "ck312", "icc", "idd"])
+                                                                bit0_slot_start, channel_file, stop, setting),
+                                      corner.folder / "lane", "lane")
+    names = ["far", "pad", "ck312", "icc", "idd"] + [f"drive{tap}" for tap in range(5)]
+    table = spice.read_table(corner.folder / "lane" / "lane.txt", names)
     result = analyse(table, data, coded, first_sample, expected_offset)
 
     # latency of the first word's bit 0 inside the compared bits
@@ -296,9 +665,12 @@ def run_lane(corner, figures):
     window_start = result["instant"] + (result["first_compared"] - result["offset"]) * UNIT - figures["channel_delay"]
     power = measure.average_power(table["time"], [table["icc"], table["idd"]], [corner.vcc, corner.vdd],
                                   window_start, window_start + COMPARED_BITS * UNIT)
-    model_height, error_pct = model_agreement(figures, coded, result["first_compared"], COMPARED_BITS,
+    model_height, error_pct = model_agreement(figures, table, coded, result["first_compared"], COMPARED_BITS,
                                               result["height"])
+    simulated = table["time"][-1]
 
+    print(f"lane transient: {cpu:.0f} CPU s for {1e9 * simulated:.1f} ns, {cpu / (simulated / UNIT):.2f} CPU s a "
+          "simulated bit", flush=True)
     print(f"errors = {result['errors']}")
     print(f"bits = {result['bits']}")
     print(f"eye_height_mv = {1e3 * result['height']:.2f}")
@@ -307,31 +679,29 @@ def run_lane(corner, figures):
     print(f"power_mw = {1e3 * power:.2f}")
     print(f"model_eye_mv = {1e3 * model_height:.2f}")
     print(f"model_eye_error_pct = {error_pct:.1f}")
-    print(f"cpu_s = {cpu:.0f}")
+    print(f"cpu_s = {spice.spent['cpu']:.0f}")
     np.savez(corner.folder / "lane" / "eye.npz", time=table["time"], far=table["far"], centre=result["centre"],
              phases=result["phases"], heights=result["heights"], first=result["first_compared"] - result["offset"])
-    print(f"lane bench took {clock.time() - started:.0f} s of wall time", flush=True)
+    print(f"lane run took {clock.time() - started:.0f} s of wall time", flush=True)
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Leodub lane and model benches")
     parser.add_argument("--bench", choices=["lane", "model"], required=True)
     options = parser.parse_args(arguments)
+    started = clock.time()
     try:
         corner = spice.Corner()
         print(f"{options.bench} bench at {corner.name}: VCC {corner.vcc} V, VDD {corner.vdd} V, {corner.temp} C",
               flush=True)
-        grid, far_pulses, pad_pulses = tap_pulses(corner)
-        figures = model_figures(grid, far_pulses, pad_pulses)
-        if options.bench == "model":
-            print_model(figures)
-        else:
-            for name, code, sign in zip(TAP_NAMES, figures["codes"], figures["signs"]):
-                print(f"code_{name} = {(-1 if sign else 1) * code}")
+        figures = model_figures(corner)
+        print_model(figures, rows=options.bench == "model")
+        if options.bench == "lane":
             run_lane(corner, figures)
     except (SimulationError, MeasurementError) as problem:
         print(f"{options.bench} bench failed: {problem}", file=sys.stderr)
         return 1
+    print(f"{options.bench} bench took {clock.time() - started:.0f} s of wall time", flush=True)
     return 0
 
 

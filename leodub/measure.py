@@ -100,24 +100,42 @@ def eye_scan(time, value, centre, unit_interval, levels, step):
 
 
 def eye_opening(phases, heights, unit_interval):
-    """Height at the best phase, the phase, and the open width in UI around it."""
+    """Height at the best phase, the phase, and the open width in UI around it.
+
+    The scan covers one UI, so the open region is followed across its ends
+    as if they met. An eye open at every phase is 1 UI wide. A closed eye
+    gives its largest height, zero or negative, and a width of zero.
+    """
     phases = np.asarray(phases, dtype=float)
     heights = np.asarray(heights, dtype=float)
     if len(phases) < 4 or phases.shape != heights.shape:
         raise MeasurementError("eye scan needs at least four phases")
+    if not np.all(np.isfinite(heights)) or not np.all(np.isfinite(phases)):
+        raise MeasurementError("eye scan holds a value that is not finite")
+    step = (phases[-1] - phases[0]) / (len(phases) - 1)
+    if step <= 0 or not np.allclose(np.diff(phases), step, rtol=1e-6, atol=1e-18):
+        raise MeasurementError("eye scan phases are not evenly spaced and increasing")
+    if abs(len(phases) * step - unit_interval) > step / 2:
+        raise MeasurementError("eye scan does not cover exactly one unit interval")
     best = int(np.argmax(heights))
     if heights[best] <= 0:
         return heights[best], phases[best], 0.0
-    first = best
-    while first > 0 and heights[first - 1] > 0:
-        first -= 1
-    last = best
-    while last < len(heights) - 1 and heights[last + 1] > 0:
-        last += 1
-    if first == 0 or last == len(heights) - 1:
-        raise MeasurementError("the eye reaches the edge of the scan, so its width is not measured")
-    step = (phases[-1] - phases[0]) / (len(phases) - 1)
-    return heights[best], phases[best], (last - first + 1) * step / unit_interval
+    open_phases = heights > 0
+    if open_phases.all():
+        return heights[best], phases[best], 1.0
+
+    # grow the open region both ways from the best phase, wrapping at the scan's ends
+    count = len(heights)
+    width = 1
+    index = best
+    while open_phases[(index - 1) % count]:
+        index -= 1
+        width += 1
+    index = best
+    while open_phases[(index + 1) % count]:
+        index += 1
+        width += 1
+    return heights[best], phases[best], width * step / unit_interval
 
 
 def outer_level(magnitudes, iterations=50):

@@ -12,6 +12,9 @@ MAIN = 1
 FULL_CODE = 15
 FULL_SCALE_MA = [4.0, 10.0, 6.0, 4.0, 4.0]
 TAP_SUM_LIMIT_MA = 24.0
+SPANS = [0.4, 1.0, 0.6, 0.6, 0.4]
+MAIN_INDEX = 4
+TAIL_FLOOR = 1e-3
 
 
 def shifted_cursors(pulses, time, phase, count):
@@ -27,11 +30,78 @@ def shifted_cursors(pulses, time, phase, count):
     return cursors
 
 
-def fit_weights(cursors, main_index):
+def extend_step(time, step, settled, template_time, template_remainder, stop):
+    """Step response continued past the end of its run towards the settled level.
+
+    The remainder settled - step after the run follows the channel's own
+    remaining fraction (template_remainder against template_time, both
+    from the 50 % point), scaled to meet the run at its last sample. time
+    is on a uniform grid; returns the grid continued to stop and the step.
+    """
+    time = np.asarray(time, dtype=float)
+    step = np.asarray(step, dtype=float)
+    if len(time) < 2 or time.shape != step.shape:
+        raise MeasurementError("step response needs matching time and value arrays")
+    if not np.all(np.isfinite(step)) or not np.isfinite(settled) or settled == 0:
+        raise MeasurementError("step response or settled level is not finite and nonzero")
+    grid_step = time[1] - time[0]
+    crossing = time[int(np.argmax(step / settled > 0.5))]
+    if step[-1] / settled <= 0.5:
+        raise MeasurementError("the run ends before the step reaches half its settled level")
+
+    # scale the channel's remaining fraction to the run's last sample
+    later = np.arange(time[-1] + grid_step, stop, grid_step)
+    remainder = np.interp(np.concatenate(([time[-1]], later)) - crossing, template_time, template_remainder)
+    if remainder[0] <= 0:
+        raise MeasurementError("the channel template has settled before the run's end")
+    tail = settled - (settled - step[-1]) * remainder[1:] / remainder[0]
+    return np.concatenate((time, later)), np.concatenate((step, tail))
+
+
+def step_cursors(steps, settled, time, phase, count):
+    """Symbol cursors of each tap from its step response, the remainder of the tail in the last one.
+
+    steps[k] is tap k's far-end response (V) to a step from symbol -1 to
+    +1 at full code, halved and on the time grid, each tap's time taken
+    from the ck10 edge that launches the symbol into the chain, less k UI.
+    Cursor n is s(phase + n UI) - s(phase + (n - 1) UI), so the cursors
+    of a tap sum to its settled level. The last column holds the tail past
+    count - 2, which keeps one sign, so peak distortion may count it as one
+    cursor. Returns an array [tap, cursor].
+    """
+    if count < MAIN_INDEX + 4:
+        raise MeasurementError("too few cursors")
+    instants = phase + np.arange(-1, count - 1) * UNIT
+    cursors = np.empty((len(steps), count))
+    for tap, (step, level) in enumerate(zip(steps, settled)):
+        sampled = np.interp(instants - tap * UNIT, time, step, left=0.0, right=level)
+        cursors[tap, :-1] = np.diff(sampled)
+        cursors[tap, -1] = level - sampled[-1]
+    return cursors
+
+
+def tail_count(cursors, floor=TAIL_FLOOR):
+    """Cursors kept before the last one of any tap above floor times its peak, plus the remainder."""
+    peaks = np.abs(cursors[:, :-1]).max(axis=1, keepdims=True)
+    above = np.nonzero((np.abs(cursors[:, :-1]) >= floor * peaks).any(axis=0))[0]
+    return int(above[-1]) + 2
+
+
+def fold_tail(cursors, count):
+    """The first count - 1 cursors with every later one folded into the last."""
+    if count >= cursors.shape[1]:
+        return cursors
+    folded = cursors[:, :count].copy()
+    folded[:, -1] = cursors[:, count - 1:].sum(axis=1)
+    return folded
+
+
+def fit_weights(cursors, main_index=MAIN_INDEX):
     """Least-squares tap weights for the 1+D target with the main tap at full code.
 
-    Returns (weights, amplitude): weights in [-1, 1] of each tap's full
-    scale, the main one fixed at 1, and the fitted target amplitude.
+    Returns (weights, amplitude): weights in [-span, span] of each tap's
+    full scale over the main tap's, the main one fixed at 1, and the fitted
+    target amplitude.
     """
     count = cursors.shape[1]
     target = np.zeros(count)
@@ -64,13 +134,17 @@ def tap_sum_ma(codes):
     return sum(code / FULL_CODE * scale for code, scale in zip(codes, FULL_SCALE_MA))
 
 
+def signed(codes, signs):
+    return [(-1 if sign else 1) * code for code, sign in zip(codes, signs)]
+
+
 def response(cursors, codes, signs):
     """Sampled single-symbol response of the FFE at the given codes."""
     weights = np.array([(-1 if sign else 1) * code / FULL_CODE for code, sign in zip(codes, signs)])
     return weights @ cursors
 
 
-def worst_sub_eye(cursors_of_response, main_index):
+def worst_sub_eye(cursors_of_response, main_index=MAIN_INDEX):
     """2 min(h0, h1) - 2 sum |h_n| over the other cursors (peak distortion)."""
     h = np.asarray(cursors_of_response, dtype=float)
     h0, h1 = h[main_index], h[main_index + 1]
@@ -78,29 +152,58 @@ def worst_sub_eye(cursors_of_response, main_index):
     return 2 * min(h0, h1) - 2 * others
 
 
-def choose_codes(time, pulses, main_index=4, count=16, step=2e-12):
-    """Sampling phase and codes that give the widest worst-case sub-eye.
+def search_codes(cursors, main_index=MAIN_INDEX, start=None):
+    """Quantised codes inside the spans and the clamp with the widest peak-distortion eye.
 
-    Scans the phase of the main cursor over one UI around the main pulse's
-    peak, fits weights and quantises them at each phase.
+    Coordinate search over one side tap at a time, every signed code of
+    that tap, from start (or all side taps at zero) until no move helps.
     """
-    peak = time[int(np.argmax(pulses[MAIN]))] + MAIN * UNIT
+    codes = list(start[0]) if start else [0] * len(cursors)
+    signs = list(start[1]) if start else [0] * len(cursors)
+    codes[MAIN], signs[MAIN] = FULL_CODE, 0
+    best = worst_sub_eye(response(cursors, codes, signs), main_index)
+    improved = True
+    while improved:
+        improved = False
+        for tap in range(len(cursors)):
+            if tap == MAIN:
+                continue
+            for value in range(-FULL_CODE, FULL_CODE + 1):
+                trial_codes, trial_signs = list(codes), list(signs)
+                trial_codes[tap], trial_signs[tap] = abs(value), int(value < 0)
+                if tap_sum_ma(trial_codes) > TAP_SUM_LIMIT_MA:
+                    continue
+                eye = worst_sub_eye(response(cursors, trial_codes, trial_signs), main_index)
+                if eye > best + 1e-12:
+                    best, codes, signs, improved = eye, trial_codes, trial_signs, True
+    return best, codes, signs
+
+
+def choose_codes(cursors_at, phases, main_index=MAIN_INDEX):
+    """Sampling phase, least-squares codes and the best searched codes over the phases given.
+
+    cursors_at(phase) returns the tap cursors with the main cursor of
+    symbol 0 at main_index. Returns a dict with the phase of the widest
+    searched eye and, at that phase, both code sets and their eyes.
+    """
     best = None
-    for phase in peak - main_index * UNIT + np.arange(-UNIT / 2, UNIT / 2, step):
-        cursors = shifted_cursors(pulses, time, phase, count)
+    for phase in phases:
+        cursors = cursors_at(phase)
         weights, _ = fit_weights(cursors, main_index)
-        codes, signs = quantise(weights)
-        eye = worst_sub_eye(response(cursors, codes, signs), main_index)
-        if best is None or eye > best[0]:
-            best = (eye, phase, codes, signs, weights)
+        fitted = quantise(weights)
+        fitted_eye = worst_sub_eye(response(cursors, *fitted), main_index)
+        eye, codes, signs = search_codes(cursors, main_index, fitted)
+        if best is None or eye > best["eye"]:
+            best = {"phase": phase, "weights": weights, "fitted": fitted, "fitted_eye": fitted_eye,
+                    "eye": eye, "codes": codes, "signs": signs}
     return best
 
 
-def eye_versus_phase(time, pulses, codes, signs, centre, main_index=4, count=16, step=1e-12):
+def eye_versus_phase(cursors_at, codes, signs, centre, main_index=MAIN_INDEX, step=1e-12):
     """Worst-case sub-eye height at each phase from -UI/2 to UI/2 about centre."""
     phases = np.arange(-UNIT / 2, UNIT / 2, step)
-    heights = np.array([worst_sub_eye(response(shifted_cursors(pulses, time, centre + phase, count), codes, signs),
-                                      main_index) for phase in phases])
+    heights = np.array([worst_sub_eye(response(cursors_at(centre + phase), codes, signs), main_index)
+                        for phase in phases])
     return phases, heights
 
 
@@ -112,7 +215,7 @@ def eye_at_rate(height, slope, noise_rms, jitter_rms, rate):
     return height - 2 * norm.isf(rate) * sigma
 
 
-def superposed_samples(cursors_of_response, symbols, main_index):
+def superposed_samples(cursors_of_response, symbols, main_index=MAIN_INDEX):
     """Far-end samples for a symbol sequence (+1/-1) by superposition of the response.
 
     Sample n holds symbol n at the main cursor. Returns the indices n that
@@ -123,3 +226,25 @@ def superposed_samples(cursors_of_response, symbols, main_index):
     full = np.convolve(symbols, h)
     indices = np.arange(len(h) - 1 - main_index, len(symbols) - main_index)
     return indices, full[indices + main_index]
+
+
+def samples_from_rest(cursors_of_response, held, symbols, main_index=MAIN_INDEX):
+    """Far-end samples of a lane that held one symbol for ever and then sent the symbols given.
+
+    The last cursor is the remainder of the tail, so the held symbol adds
+    held times the settled level less the cursors that have reached sample
+    n. Sample n holds symbols[n] at the main cursor; returns the samples
+    for n from 0 to len(symbols) - main_index - 1.
+    """
+    h = np.asarray(cursors_of_response, dtype=float)
+    symbols = np.asarray(symbols, dtype=float)
+    if held not in (-1, 1):
+        raise MeasurementError("the held symbol must be +1 or -1")
+    if len(symbols) + 1 >= len(h):
+        raise MeasurementError("the response is shorter than the symbols sent, so the tail is not covered")
+    explicit = h[:-1]
+    settled = h.sum()
+    count = len(symbols) - main_index
+    sent = np.convolve(symbols, explicit)[main_index:main_index + count]
+    reached = np.cumsum(explicit)[main_index:main_index + count]
+    return sent + held * (settled - reached)

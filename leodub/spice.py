@@ -19,6 +19,10 @@ class SimulationError(RuntimeError):
     pass
 
 
+# CPU seconds of every ngspice run in this process, for the bench's cpu_s
+spent = {"cpu": 0.0}
+
+
 class Corner:
     """The sign-off corner this run belongs to, from the environment."""
 
@@ -61,6 +65,7 @@ def run(deck_text, folder, name):
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
                                 stderr=subprocess.STDOUT, env=environment)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    spent["cpu"] += cpu
     text = log.read_text(errors="replace")
     problems = [line for line in text.splitlines()
                 if re.search(r"^\s*error|fatal|timestep too small|simulation interrupted|"

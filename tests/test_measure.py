@@ -103,7 +103,7 @@ def test_eye_scan_on_a_known_waveform():
 
 
 def test_eye_opening_width():
-    print("checking open width and an eye cut by the scan's edge")
+    print("checking open width, an eye across the scan's end, a fully open eye and a closed one")
     unit = 100e-12
     phases = np.arange(-50, 50) * 1e-12
     heights = -np.ones(100)
@@ -120,11 +120,53 @@ def test_eye_opening_width():
     assert (height, phase) == (1.5, -38e-12)
     assert width == pytest.approx(0.20)
 
-    assert measure.eye_opening(phases, -np.ones(100), unit)[2] == 0.0
+    # open at both ends of the scan: one eye of 25 phases
+    wrapped = -np.ones(100)
+    wrapped[:10] = 1.0
+    wrapped[85:] = 1.0
+    wrapped[3] = 1.2
+    height, phase, width = measure.eye_opening(phases, wrapped, unit)
+    assert (height, phase) == (1.2, -47e-12)
+    assert width == pytest.approx(0.25)
+
+
+def test_eye_open_across_the_whole_interval():
+    print("checking that an eye open at every phase is measured 1 UI wide")
+    unit = 100e-12
+    phases = np.arange(-50, 50) * 1e-12
+    heights = 1.0 + 0.5 * np.cos(2 * np.pi * phases / unit)
+    height, phase, width = measure.eye_opening(phases, heights, unit)
+    assert height == pytest.approx(1.5)
+    assert phase == 0.0
+    assert width == 1.0
+
+
+def test_closed_eye_is_reported_closed():
+    print("checking that a closed eye gives its height and zero width, never an error")
+    unit = 100e-12
+    phases = np.arange(-50, 50) * 1e-12
+    heights = -0.2 - 0.1 * np.cos(2 * np.pi * (phases - 10e-12) / unit)
+    height, phase, width = measure.eye_opening(phases, heights, unit)
+    assert height == pytest.approx(-0.1, abs=1e-3)
+    assert phase == pytest.approx(-40e-12)
+    assert width == 0.0
+    assert measure.eye_opening(phases, np.zeros(100), unit)[2] == 0.0
+
+
+def test_eye_opening_rejects_garbled_scans():
+    print("checking that a short, uneven, partial or non-finite scan fails")
+    unit = 100e-12
+    phases = np.arange(-50, 50) * 1e-12
     with pytest.raises(measure.MeasurementError):
-        cut = -np.ones(100)
-        cut[:10] = 1.0
-        measure.eye_opening(phases, cut, unit)
+        measure.eye_opening(phases[:3], np.ones(3), unit)
+    with pytest.raises(measure.MeasurementError):
+        measure.eye_opening(phases[:50], np.ones(50), unit)
+    with pytest.raises(measure.MeasurementError):
+        measure.eye_opening(phases[::-1], np.ones(100), unit)
+    broken = np.ones(100)
+    broken[7] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.eye_opening(phases, broken, unit)
 
 
 def test_outer_level_and_decision():

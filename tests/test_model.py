@@ -3,7 +3,8 @@
 import numpy as np
 import pytest
 
-from leodub import model
+from leodub import channel, model
+from leodub.measure import MeasurementError
 
 
 def delta_pulses(raw):
@@ -72,3 +73,90 @@ def test_superposition_matches_a_direct_sum():
         direct = sum(response[m] * symbols[index + 4 - m] for m in range(8))
         assert value == pytest.approx(direct)
     assert indices[0] == 3 and indices[-1] == 45
+
+
+def channel_step(span_ui=400):
+    """Far-end step of the channel model alone on a 1 ps grid, from a long bit, and its settled level."""
+    time, volts = channel.pulse_response(400e-9, 1e-12, 1, edge_s=20e-12)
+    keep = time < span_ui * model.UNIT
+    settled = 0.5 * channel.channel_sparams(0.0)[1].real[0]
+    return time[keep], volts[keep], settled
+
+
+def test_tail_cursors_sum_to_the_settled_level():
+    print("checking that a short run and the settled level give every cursor of the channel's own step")
+    time, step, settled = channel_step()
+    short = time < channel.flight_delay_s() + 3e-9
+    template_time, template_remainder = channel.step_remainder()
+    grid, extended = model.extend_step(time[short], step[short], settled, template_time, template_remainder, 120e-9)
+    steps = np.array([extended] * 5)
+    levels = np.full(5, settled)
+    phase = grid[int(np.argmax(np.diff(extended)))] - model.MAIN_INDEX * model.UNIT + model.UNIT
+
+    cursors = model.step_cursors(steps, levels, grid, phase, 1000)
+    count = model.tail_count(cursors)
+    folded = model.fold_tail(cursors, count)
+    print(f"{count} cursors to 0.1 % of the peak, sum {folded[0].sum():.5f} V against {settled:.5f} V")
+    assert abs(folded[0].sum() / settled - 1) < 0.01
+    assert 30 < count < 400
+
+    # the tail must come from the run and the settled level, not from the cut: compare with the long step
+    reference = model.step_cursors(np.array([step] * 5), levels, time, phase, 300)[0]
+    peak = reference.max()
+    for index in (20, 50, 100, 250):
+        print(f"cursor {index}: {1e3 * cursors[0, index]:.4f} mV against {1e3 * reference[index]:.4f} mV")
+        assert abs(cursors[0, index] - reference[index]) < 0.01 * peak
+    assert abs(cursors[0, :299].sum() - reference[:299].sum()) < 0.01 * settled
+
+    # the short run alone, as the first model kept it, misses the sum by far more than 1 %
+    print(f"the short run ends at {step[short][-1] / settled:.3f} of the settled level")
+    assert step[short][-1] < 0.95 * settled
+
+
+def test_extend_step_rejects_garbled_input():
+    print("checking that a step that never reaches half its level, or a bad settled level, fails")
+    time = np.arange(100) * 1e-12
+    template = (np.arange(-10, 10) * 1e-9, np.linspace(1.0, 0.0, 20))
+    with pytest.raises(MeasurementError):
+        model.extend_step(time, np.linspace(0, 0.2, 100), 1.0, *template, 1e-9)
+    with pytest.raises(MeasurementError):
+        model.extend_step(time, np.linspace(0, 1.0, 100), np.nan, *template, 1e-9)
+    with pytest.raises(MeasurementError):
+        model.extend_step(time, np.linspace(0, 1.0, 99), 1.0, *template, 1e-9)
+
+
+@pytest.mark.parametrize("held", [1, -1])
+def test_samples_from_rest_match_a_long_lead_in(held):
+    print(f"checking the held-symbol term against a direct sum with a long lead-in, held {held:+d}")
+    rng = np.random.default_rng(5)
+    explicit = np.concatenate((rng.normal(size=8), 0.01 * np.exp(-np.arange(300) / 60.0)))
+    rest = 0.3
+    response = np.concatenate((explicit, [rest]))
+    symbols = rng.choice([-1.0, 1.0], size=60)
+
+    # the rest of the tail is the settled level of every symbol older than the explicit cursors
+    lead = np.full(len(explicit), float(held))
+    direct = np.convolve(np.concatenate((lead, symbols)), explicit)
+    samples = model.samples_from_rest(response, held, symbols)
+    for index in (0, 7, 30, len(samples) - 1):
+        expected = direct[len(lead) + index + model.MAIN_INDEX] + held * rest
+        assert samples[index] == pytest.approx(expected, abs=1e-12)
+
+    # a lane that holds +1 and keeps sending +1 sits at the settled level
+    assert model.samples_from_rest(response, 1, np.ones(20)) == pytest.approx(np.full(16, response.sum()))
+    with pytest.raises(MeasurementError):
+        model.samples_from_rest(response, 0, symbols)
+    with pytest.raises(MeasurementError):
+        model.samples_from_rest(response[:40], held, symbols)
+
+
+def test_search_finds_the_best_codes_of_a_small_set():
+    print("checking the code search against an exhaustive search on a short channel")
+    cursors = np.zeros((5, 10))
+    cursors[:, 3:8] = [0.1, 1.0, 0.6, 0.25, 0.1]
+    for tap in range(5):
+        cursors[tap] = np.roll(cursors[tap], tap) * model.FULL_SCALE_MA[tap] / model.FULL_SCALE_MA[model.MAIN]
+    eye, codes, signs = model.search_codes(cursors)
+    assert codes[model.MAIN] == 15 and model.tap_sum_ma(codes) <= model.TAP_SUM_LIMIT_MA
+    assert eye == pytest.approx(model.worst_sub_eye(model.response(cursors, codes, signs)))
+    assert eye > model.worst_sub_eye(model.response(cursors, [0, 15, 0, 0, 0], [0] * 5))
