@@ -178,6 +178,15 @@ def settled_deck(corner, codes, signs, channel_file):
     lines += receiver("padp", "padn", "farp", "farn")
     lines += [".control", "set num_threads=1"]
     high, low = corner.vcc, corner.vcc - 0.3
+
+    # every tap at its operating code, all held at -1 and then all at +1, for the static offset
+    for name, up, down in (("low", low, high), ("high", high, low)):
+        for tap in range(5):
+            lines += [f"alter vhold{tap}p dc = {up}", f"alter vhold{tap}n dc = {down}"]
+        lines += ["op", "let far = v(farp) - v(farn)", f"echo settled all {name} $&far"]
+    for tap in range(5):
+        lines += [f"alter vhold{tap}p dc = {low}", f"alter vhold{tap}n dc = {high}"]
+
     for tap in range(5):
         trial = operating_codes(codes, tap)
         for bit in range(4):
@@ -225,8 +234,10 @@ def tap_responses(corner, codes, signs):
     flight = channel.flight_delay_s()
     stop = STEP_TIME + 0.6e-9 + flight + AFTER_FLIGHT
     cpu = spice.run(settled_deck(corner, codes, signs, channel_file), folder / "settled", "settled")
-    levels = read_echoes(folder / "settled" / "settled.log", "settled", 10)
+    levels = read_echoes(folder / "settled" / "settled.log", "settled", 12)
     settled = np.array([(levels[(str(tap), "high")] - levels[(str(tap), "low")]) / 2 for tap in range(5)])
+    offset = (levels[("all", "high")] + levels[("all", "low")]) / 2
+    print(f"far-end offset at the operating codes {1e3 * offset:+.2f} mV", flush=True)
     template_time, template_remainder = channel.step_remainder()
 
     grid = np.arange(-STEP_TIME, stop - STEP_TIME, 1e-12)
@@ -253,13 +264,16 @@ def tap_responses(corner, codes, signs):
             pad_crossing = grid[int(np.argmax((pad - pad_held) / (pad[-1] - pad_held) > 0.5))]
         print(f"tap {name}: settled step {1e3 * settled[tap]:+.1f} mV, {1e3 * step[-1]:+.1f} mV at the run's end, "
               f"held level {1e3 * low_error:+.2f} mV from the operating point's", flush=True)
-    return time, np.array(steps), settled, pad_crossing, cpu
+    return time, np.array(steps), settled, offset, pad_crossing, cpu
 
 
-def noise_deck(corner, codes, signs, channel_file):
-    """Far-end noise of the output stage at its operating codes, without KLU."""
+def noise_deck(corner, codes, signs):
+    """Pad noise of the output stage at its operating codes into the line's 100 ohm, without KLU.
+
+    The line's load is noiseless, so only the output stage's devices and
+    loads are counted.
+    """
     lines = [f"output stage noise at {corner.name}"] + spice.preamble(corner, ["ffe"])
-    lines.append(f".include {channel_file}")
     lines += supplies(corner)
     lines += code_sources(codes, signs, corner.vdd)
     drives = []
@@ -268,10 +282,19 @@ def noise_deck(corner, codes, signs, channel_file):
         drives.append((f"in{index}p", f"in{index}n"))
     lines = [line + " ac 1" if line.startswith("vhold1p ") else line for line in lines]
     lines += output_taps(drives)
-    lines += receiver("padp", "padn", "farp", "farn")
-    lines += [".control", "set num_threads=1", "noise v(farp,farn) vhold1p dec 20 1meg 20g",
-              "setplot noise2", "echo noise total far $&onoise_total", ".endc", ".end"]
+    lines += ["rline padp padn 100 noisy=0"]
+    lines += [".control", "set num_threads=1", "noise v(padp,padn) vhold1p dec 40 1meg 20g",
+              "setplot noise1", "wrdata noise.txt onoise_spectrum", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def far_noise(table):
+    """rms far-end noise from the pad noise density and the channel's S21."""
+    frequency, density = table["time"], table["density"]
+    if np.any(density < 0) or len(frequency) < 10:
+        raise MeasurementError("the noise run gave no usable spectrum")
+    gain = np.abs(channel.channel_sparams(frequency)[1])
+    return float(np.sqrt(np.trapezoid((density * gain) ** 2, frequency)))
 
 
 def timing_deck(corner, codes, signs, bits, start, stop):
@@ -307,16 +330,19 @@ def clock_to_output(table, after):
         earlier = edges[edges < crossing]
         if len(earlier):
             delays.append(crossing - earlier[-1])
-    return np.array(delays)
+
+    # fold about the median, so a spread across an edge is not read as one UI
+    delays = np.array(delays)
+    middle = np.median(delays)
+    return middle + (delays - middle + UNIT / 2) % UNIT - UNIT / 2
 
 
 def budgets(corner, codes, signs):
     """Noise, offset and clock-to-output spread from block runs at the corner."""
     folder = corner.folder / "budgets"
     folder.mkdir(parents=True, exist_ok=True)
-    channel_file = corner.folder / "responses" / "channel.spice"
-    cpu = spice.run(noise_deck(corner, codes, signs, channel_file), folder / "noise", "noise")
-    noise = read_echoes(folder / "noise" / "noise.log", "noise", 1)[("total", "far")]
+    cpu = spice.run(noise_deck(corner, codes, signs), folder / "noise", "noise")
+    noise = far_noise(spice.read_table(folder / "noise" / "noise.txt", ["density"]))
 
     bits = measure.prbs7(40)
     start = 0.6e-9
@@ -325,8 +351,8 @@ def budgets(corner, codes, signs):
     table = spice.read_table(folder / "timing" / "timing.txt", ["ck", "main"])
     delays = clock_to_output(table, start + 6 * UNIT)
     spread = float(delays.max() - delays.min())
-    print(f"noise at the far end {1e3 * noise:.3f} mV rms; clock to main output {1e12 * delays.min():.1f} to "
-          f"{1e12 * delays.max():.1f} ps over {len(delays)} transitions", flush=True)
+    print(f"noise at the far end {1e3 * noise:.3f} mV rms; main flip-flop output {1e12 * delays.min():.2f} to "
+          f"{1e12 * delays.max():.2f} ps after a ck10 edge over {len(delays)} transitions", flush=True)
     return noise, spread, cpu
 
 
@@ -364,7 +390,8 @@ def trained_codes(cursors):
     except ModuleNotFoundError as missing:
         if missing.name != "leodub.training":
             raise
-        eye, codes, signs = model.search_codes(cursors, model.MAIN_INDEX)
+        weights, _ = model.fit_weights(cursors, model.MAIN_INDEX)
+        eye, codes, signs = model.search_codes(cursors, model.MAIN_INDEX, model.quantise(weights))
         print("codes_source = model search (leodub.training is not in this tree)", flush=True)
         return codes, signs
     result = training.train(cursors, model.MAIN_INDEX, mode="duobinary", seed=1)
@@ -379,7 +406,7 @@ def model_figures(corner):
     start_codes, start_signs = ideal_codes()
     print(f"operating codes for the response runs {model.signed(start_codes, start_signs)} "
           "(channel model alone)", flush=True)
-    time, steps, settled, pad_crossing, cpu = tap_responses(corner, start_codes, start_signs)
+    time, steps, settled, static_offset, pad_crossing, cpu = tap_responses(corner, start_codes, start_signs)
 
     # scan the main cursor over one UI about the main tap's largest symbol cursor
     reference = model.choose_codes(lambda phase: fit_cursors(time, steps, settled, phase),
@@ -406,8 +433,9 @@ def model_figures(corner):
 
     # voltage budget: load mismatch offset on the magnitude eye and noise at 1e-12 on both edges
     offset_budget = 2 * load_offset(corner, codes)
-    noise_budget = model.eye_at_rate(0.0, 0.0, noise, 0.0, 1e-12) * -1
-    final_height = timed_height - offset_budget - noise_budget
+    noise_budget = -model.eye_at_rate(0.0, 0.0, noise, 0.0, 1e-12)
+    static_budget = 2 * abs(static_offset)
+    final_height = timed_height - static_budget - offset_budget - noise_budget
 
     # slope of the worst-case outer level for the jitter term
     early = model.response(cursors_at(centre - 1e-12), codes, signs)
@@ -421,6 +449,7 @@ def model_figures(corner):
         "codes": codes, "signs": signs, "reference": reference, "centre": centre, "count": count,
         "pd_height": height, "pd_width": width, "timed_height": timed_height, "spread": spread,
         "offset_budget": offset_budget, "noise": noise, "noise_budget": noise_budget,
+        "static_offset": static_offset, "static_budget": static_budget,
         "height": final_height, "width": timed_width, "stretch": stretch, "slope": slope,
         "full_cursors": full, "channel_delay": channel_delay, "cpu": cpu,
         "searched_eye": model.worst_sub_eye(model.response(cursors_at(centre), *model.search_codes(
@@ -455,6 +484,8 @@ def print_model(figures, rows=True):
     print(f"peak-distortion eye at these codes {1e3 * figures['pd_height']:.2f} mV, {figures['pd_width']:.3f} UI")
     print(f"timing budget: clock-to-output spread {1e12 * figures['spread']:.1f} ps, "
           f"{1e3 * (figures['pd_height'] - figures['timed_height']):.2f} mV and {figures['spread'] / UNIT:.3f} UI")
+    print(f"voltage budget: static offset {1e3 * figures['static_budget']:.2f} mV "
+          f"({1e3 * figures['static_offset']:+.2f} mV at the far end, on both sides of |y|)")
     print(f"voltage budget: offset {1e3 * figures['offset_budget']:.2f} mV (load mismatch, 3 sigma, both sides of "
           f"|y|), noise {1e3 * figures['noise_budget']:.2f} mV ({1e3 * figures['noise']:.3f} mV rms at 1e-12)")
     # the lane bench prints its own rows under these names
@@ -628,7 +659,7 @@ def model_agreement(figures, table, coded, first_compared, count, lane_height):
                             slot - model.MAIN, count)
     levels = measure.duobinary_levels(coded[first_compared:first_compared + count],
                                       previous=coded[first_compared - 1])
-    height = min(measure.sub_eyes(polarity * samples, levels))
+    height = min(measure.sub_eyes(polarity * samples + figures["static_offset"], levels))
     return height, 100.0 * abs(height - lane_height) / abs(lane_height)
 
 
