@@ -417,6 +417,7 @@ def model_figures(corner):
         return fit_cursors(time, steps, settled, phase, count)
 
     codes, signs = trained_codes(cursors_at(reference["phase"]))
+    span_study(cursors_at(reference["phase"]))
 
     # peak-distortion eye at the trained codes
     phases, heights = model.eye_versus_phase(cursors_at, codes, signs, reference["phase"])
@@ -468,6 +469,28 @@ def load_offset(corner, codes):
     sigma = np.sqrt(2) * RSIL_MISMATCH / np.sqrt(LOAD_AREA_UM2)
     current = 0.5e-3 * model.tap_sum_ma(codes)
     return 3 * sigma * current * load * 100 / (2 * load + 100)
+
+
+def span_study(cursors):
+    """Searched eye at the tap spans as built, and with each side tap's span widened by half."""
+    eye, codes, signs = model.search_codes(cursors, model.MAIN_INDEX)
+    spans = [scale / model.FULL_SCALE_MA[model.MAIN] for scale in model.FULL_SCALE_MA]
+    pinned = [TAP_NAMES[tap] for tap in range(5) if tap != model.MAIN and codes[tap] == model.FULL_CODE]
+    print(f"spans {' '.join(f'{span:.2f}' for span in spans)}: searched eye {1e3 * eye:.2f} mV at "
+          f"{model.signed(codes, signs)}, at full code: {', '.join(pinned) or 'none'}")
+    for tap in range(5):
+        if tap == model.MAIN:
+            continue
+        wider = cursors.copy()
+        wider[tap] *= 1.5
+        saved = model.FULL_SCALE_MA[tap]
+        model.FULL_SCALE_MA[tap] = 1.5 * saved
+        try:
+            trial = model.search_codes(wider, model.MAIN_INDEX)
+        finally:
+            model.FULL_SCALE_MA[tap] = saved
+        print(f"span study: {TAP_NAMES[tap]} at {1.5 * spans[tap]:.2f} gives {1e3 * trial[0]:.2f} mV at "
+              f"{model.signed(trial[1], trial[2])}", flush=True)
 
 
 def print_model(figures, rows=True):

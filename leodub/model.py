@@ -1,7 +1,9 @@
 """Peak-distortion model of the lane"""
 
+import itertools
+
 import numpy as np
-from scipy.optimize import lsq_linear
+from scipy.optimize import linprog, lsq_linear
 from scipy.stats import norm
 
 from leodub.measure import MeasurementError
@@ -152,31 +154,109 @@ def worst_sub_eye(cursors_of_response, main_index=MAIN_INDEX):
     return 2 * min(h0, h1) - 2 * others
 
 
+def best_weights(cursors, main_index=MAIN_INDEX):
+    """Side-tap weights, main at 1, that maximise the peak-distortion eye inside the spans and the clamp.
+
+    The eye is the smallest of linear functions of the weights less sums
+    of their magnitudes, so its maximum is a linear programme.
+    """
+    taps, count = cursors.shape
+    free = [tap for tap in range(taps) if tap != MAIN]
+    others = [index for index in range(count) if index not in (main_index, main_index + 1)]
+    sides, cursors_kept = len(free), len(others)
+
+    # variables: side weights, their magnitudes, the smaller main cursor, the other cursors' magnitudes
+    size = 2 * sides + 1 + cursors_kept
+    objective = np.zeros(size)
+    objective[2 * sides] = -2.0
+    objective[2 * sides + 1:] = 2.0
+    rows, bounds_upper = [], []
+
+    def row():
+        return np.zeros(size)
+
+    for position in range(sides):
+        for sign in (1, -1):
+            line = row()
+            line[position] = sign
+            line[sides + position] = -1.0
+            rows.append(line)
+            bounds_upper.append(0.0)
+    clamp = row()
+    clamp[sides:2 * sides] = [FULL_SCALE_MA[tap] for tap in free]
+    rows.append(clamp)
+    bounds_upper.append(TAP_SUM_LIMIT_MA - FULL_SCALE_MA[MAIN])
+    for index in (main_index, main_index + 1):
+        line = row()
+        line[:sides] = -cursors[free, index]
+        line[2 * sides] = 1.0
+        rows.append(line)
+        bounds_upper.append(cursors[MAIN, index])
+    for position, index in enumerate(others):
+        for sign in (1, -1):
+            line = row()
+            line[:sides] = sign * cursors[free, index]
+            line[2 * sides + 1 + position] = -1.0
+            rows.append(line)
+            bounds_upper.append(-sign * cursors[MAIN, index])
+    limits = [(-1.0, 1.0)] * sides + [(0.0, 1.0)] * sides + [(None, None)] + [(0.0, None)] * cursors_kept
+    solution = linprog(objective, A_ub=np.array(rows), b_ub=np.array(bounds_upper), bounds=limits, method="highs")
+    if not solution.success:
+        raise MeasurementError(f"the eye's linear programme failed: {solution.message}")
+    weights = np.ones(taps)
+    weights[free] = solution.x[:sides]
+    return weights
+
+
 def search_codes(cursors, main_index=MAIN_INDEX, start=None):
     """Quantised codes inside the spans and the clamp with the widest peak-distortion eye.
 
-    Coordinate search over one side tap at a time, every signed code of
-    that tap, from start (or all side taps at zero) until no move helps.
+    Tries every code within one step of the best continuous weights, and of
+    start if given, then moves one side tap at a time while that helps.
     """
-    codes = list(start[0]) if start else [0] * len(cursors)
-    signs = list(start[1]) if start else [0] * len(cursors)
-    codes[MAIN], signs[MAIN] = FULL_CODE, 0
-    best = worst_sub_eye(response(cursors, codes, signs), main_index)
+    free = [tap for tap in range(len(cursors)) if tap != MAIN]
+    candidates = []
+    weights = best_weights(cursors, main_index)
+    for centre in [weights] + ([np.array(signed(*start)) / FULL_CODE] if start else []):
+        options = []
+        for tap in free:
+            level = centre[tap] * FULL_CODE
+            options.append(sorted({int(np.clip(value, -FULL_CODE, FULL_CODE))
+                                   for value in (np.floor(level) - 1, np.floor(level), np.ceil(level),
+                                                 np.ceil(level) + 1)}))
+        for choice in itertools.product(*options):
+            values = [0] * len(cursors)
+            values[MAIN] = FULL_CODE
+            for tap, value in zip(free, choice):
+                values[tap] = value
+            candidates.append(values)
+
+    best = None
+    for values in candidates:
+        codes, signs = [abs(value) for value in values], [int(value < 0) for value in values]
+        if tap_sum_ma(codes) > TAP_SUM_LIMIT_MA:
+            continue
+        eye = worst_sub_eye(response(cursors, codes, signs), main_index)
+        if best is None or eye > best[0]:
+            best = (eye, codes, signs)
+    if best is None:
+        raise MeasurementError("no code set inside the clamp")
+    eye, codes, signs = best
+
+    # polish one side tap at a time
     improved = True
     while improved:
         improved = False
-        for tap in range(len(cursors)):
-            if tap == MAIN:
-                continue
+        for tap in free:
             for value in range(-FULL_CODE, FULL_CODE + 1):
                 trial_codes, trial_signs = list(codes), list(signs)
                 trial_codes[tap], trial_signs[tap] = abs(value), int(value < 0)
                 if tap_sum_ma(trial_codes) > TAP_SUM_LIMIT_MA:
                     continue
-                eye = worst_sub_eye(response(cursors, trial_codes, trial_signs), main_index)
-                if eye > best + 1e-12:
-                    best, codes, signs, improved = eye, trial_codes, trial_signs, True
-    return best, codes, signs
+                trial = worst_sub_eye(response(cursors, trial_codes, trial_signs), main_index)
+                if trial > eye + 1e-12:
+                    eye, codes, signs, improved = trial, trial_codes, trial_signs, True
+    return eye, codes, signs
 
 
 def choose_codes(cursors_at, phases, main_index=MAIN_INDEX):
