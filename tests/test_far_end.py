@@ -45,7 +45,9 @@ def far_end_run(folder, coded, codes, signs):
 def setting():
     time, pulse = channel.pulse_response(UNIT, 1e-12, 100, edge_s=20e-12)
     pulses = np.array([pulse] * 5)
-    _, _, codes, signs, _ = model.choose_codes(time, pulses)
+    peak = time[int(np.argmax(pulse))] + model.MAIN * UNIT
+    phases = peak - model.MAIN_INDEX * UNIT + np.arange(-UNIT / 2, UNIT / 2, 5e-12)
+    codes, signs = model.choose_codes(lambda phase: model.shifted_cursors(pulses, time, phase, 60), phases)["fitted"]
     data = measure.prbs7(330)
     coded = measure.precode(data)
     peak = time[int(np.argmax(pulse))]
