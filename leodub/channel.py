@@ -168,10 +168,12 @@ def front_delay_s():
     return float(total)
 
 
+# Start the fit at about 3 MHz, so its slowest pole (about 200 ns) settles in the decks' 1.5 us
+# pseudo-transient. Below that the lane needs the channel only at DC, which the fit keeps exactly.
 def _fit_grid():
     return np.unique(np.concatenate([
         [0.0],
-        np.logspace(5, 9, 161),
+        np.logspace(6.5, 9, 101),
         np.arange(5e6, 1e9, 5e6),
         np.arange(1e9, FIT_BAND_HZ + 1.0, 50e6),
     ]))
@@ -244,7 +246,15 @@ def write_spice(path):
         handle.write(".subckt channel inp inn outp outn\n")
         handle.write("xp inp outp channel_side\n")
         handle.write("xn inn outn channel_side\n")
-        handle.write(".ends channel\n")
+        handle.write(".ends channel\n\n")
+
+        # The lane decks leave the delay out and shift the far end afterwards, because the
+        # pseudo-transient that finds their operating point leaves a T line's far side open.
+        handle.write(f"* channel_undelayed: the same channel {fit.delay_s:.6e} s early\n")
+        handle.write(".subckt channel_undelayed inp inn outp outn\n")
+        handle.write("xp inp outp channel_fit\n")
+        handle.write("xn inn outn channel_fit\n")
+        handle.write(".ends channel_undelayed\n")
     return fit.delay_s
 
 

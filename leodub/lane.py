@@ -27,9 +27,13 @@ TAP_NAMES = model.TAPS
 
 
 def receiver(near_p, near_n, far_p, far_n):
-    """Channel and far-end bench receiver: 200 fF per side and 100 ohm differential."""
+    """Channel without its delay and the far-end bench receiver: 200 fF per side and 100 ohm differential.
+
+    The far-end nodes lead the real far end by the channel's delay, which
+    the analysis adds back (far_table).
+    """
     return [
-        f"xchannel {near_p} {near_n} {far_p} {far_n} channel",
+        f"xchannel {near_p} {near_n} {far_p} {far_n} channel_undelayed",
         f"cpad_far_p {far_p} 0 200f",
         f"cpad_far_n {far_n} 0 200f",
         f"rterm_p {far_p} rx_common 50",
@@ -66,6 +70,10 @@ def output_taps(drives):
     return [f"xffe {inputs} {code_nets} padp padn vcc vdd 0 vbn ffe"]
 
 
+# Pseudo-transients that find the operating point of a deck with the channel, tried in turn. They run
+# for 1.5 us because the channel's slowest pole is near 200 ns, and a shorter one left the far end
+# 20 to 100 mV from its DC level, drifting through the run.
+CHANNEL_OPERATING_POINTS = ["optran 0 0 0 1n 1500n 0", "optran 0 0 0 500p 1500n 0", "optran 0 0 0 200p 1500n 0"]
 CLOCK_COMMON_MODE = 0.744
 CLOCK_SWING = 0.4
 STEP_TIME = 1.05e-9
@@ -75,6 +83,23 @@ CURSORS = 1000
 SOURCE_OHMS = 200
 STATIC_OHMS = 75
 TRAN = "tran 2p {stop:.4e} 0 5p"
+
+
+def far_table(table, delay):
+    """The far-end waveform of a run, moved later by the channel's delay."""
+    return {"time": table["time"] + delay, "far": table["far"]}
+
+
+def with_channel_operating_point(build, folder, name):
+    """Run the deck that build(control) returns with each pseudo-transient in turn until one works."""
+    for control in CHANNEL_OPERATING_POINTS:
+        try:
+            return spice.run(build(control), folder, name)
+        except SimulationError as problem:
+            if "operating point" not in str(problem) and "op failed" not in str(problem):
+                raise
+            print(f"{name}: no operating point by '{control}'", flush=True)
+    raise SimulationError(f"{name}: no pseudo-transient found the operating point")
 
 
 def bench_clock(corner):
@@ -107,7 +132,7 @@ def operating_codes(codes, tap):
     return trial
 
 
-def step_deck(corner, tap, codes, signs, channel_file, stop):
+def step_deck(corner, tap, codes, signs, channel_file, stop, control):
     """Tap under test driven by its own flip-flop through a step from symbol -1 to +1.
 
     The chain runs on clk_in from the bench clock, the other taps hold
@@ -152,7 +177,7 @@ def step_deck(corner, tap, codes, signs, channel_file, stop):
         ".control",
         "set num_threads=1",
         "option klu",
-        "optran 0 0 0 100p 20n 0",
+        control,
         TRAN.format(stop=stop),
         "let far = v(farp) - v(farn)",
         "let pad = v(padp) - v(padn)",
@@ -230,9 +255,8 @@ def tap_responses(corner, codes, signs):
     folder = corner.folder / "responses"
     folder.mkdir(parents=True, exist_ok=True)
     channel_file = folder / "channel.spice"
-    channel.write_spice(channel_file)
-    flight = channel.flight_delay_s()
-    stop = STEP_TIME + 0.6e-9 + flight + AFTER_FLIGHT
+    delay = channel.write_spice(channel_file)
+    stop = STEP_TIME + 0.6e-9 + channel.flight_delay_s() - delay + AFTER_FLIGHT
     cpu = spice.run(settled_deck(corner, codes, signs, channel_file), folder / "settled", "settled")
     levels = read_echoes(folder / "settled" / "settled.log", "settled", 12)
     settled = np.array([(levels[(str(tap), "high")] - levels[(str(tap), "low")]) / 2 for tap in range(5)])
@@ -244,12 +268,14 @@ def tap_responses(corner, codes, signs):
     steps, pad_crossing = [], None
     for tap in range(5):
         name = TAP_NAMES[tap]
-        cpu += spice.run(step_deck(corner, tap, codes, signs, channel_file, stop), folder / name, f"step_{name}")
+        cpu += with_channel_operating_point(
+            lambda control: step_deck(corner, tap, codes, signs, channel_file, stop, control), folder / name,
+            f"step_{name}")
         table = spice.read_table(folder / name / "step.txt", ["far", "pad", "drive"])
         if table["drive"][0] >= 0:
             raise MeasurementError(f"tap {name}: the chain does not hold symbol -1 before the step")
         shift = STEP_TIME + tap * UNIT
-        far = np.interp(grid, table["time"] - shift, table["far"])
+        far = np.interp(grid, table["time"] + delay - shift, table["far"])
 
         # the far end still shows the held symbol when the chain input steps
         held = np.interp(STEP_TIME, table["time"], table["far"])
@@ -264,7 +290,7 @@ def tap_responses(corner, codes, signs):
             pad_crossing = grid[int(np.argmax((pad - pad_held) / (pad[-1] - pad_held) > 0.5))]
         print(f"tap {name}: settled step {1e3 * settled[tap]:+.1f} mV, {1e3 * step[-1]:+.1f} mV at the run's end, "
               f"held level {1e3 * low_error:+.2f} mV from the operating point's", flush=True)
-    return time, np.array(steps), settled, offset, pad_crossing, cpu
+    return time, np.array(steps), settled, offset, pad_crossing, delay, cpu
 
 
 def noise_deck(corner, codes, signs):
@@ -406,7 +432,7 @@ def model_figures(corner):
     start_codes, start_signs = ideal_codes()
     print(f"operating codes for the response runs {model.signed(start_codes, start_signs)} "
           "(channel model alone)", flush=True)
-    time, steps, settled, static_offset, pad_crossing, cpu = tap_responses(corner, start_codes, start_signs)
+    time, steps, settled, static_offset, pad_crossing, delay, cpu = tap_responses(corner, start_codes, start_signs)
 
     # scan the main cursor over one UI about the main tap's largest symbol cursor
     reference = model.choose_codes(lambda phase: fit_cursors(time, steps, settled, phase),
@@ -452,7 +478,7 @@ def model_figures(corner):
         "offset_budget": offset_budget, "noise": noise, "noise_budget": noise_budget,
         "static_offset": static_offset, "static_budget": static_budget,
         "height": final_height, "width": timed_width, "stretch": stretch, "slope": slope,
-        "full_cursors": full, "channel_delay": channel_delay, "cpu": cpu,
+        "full_cursors": full, "channel_delay": channel_delay, "cpu": cpu, "delay": delay,
         "searched_eye": model.worst_sub_eye(model.response(cursors_at(centre), *model.search_codes(
             cursors_at(centre), model.MAIN_INDEX, (codes, signs))[1:])),
     }
@@ -539,13 +565,13 @@ def bench_inputs(coded, bit0_slot_start, vdd):
     return lines
 
 
-def lane_deck(corner, coded, codes, signs, bit0_slot_start, channel_file, stop, setting):
+def lane_deck(corner, coded, codes, signs, bit0_slot_start, channel_file, stop, control):
     lines = [f"Leodub lane at {corner.name}"] + spice.preamble(corner, spice.LEVELS)
     lines.append(f".include {channel_file}")
     lines += [f"vcc vcc 0 {corner.vcc}", f"vdd vdd 0 {corner.vdd}"]
     lines += clocks.bench_clock_and_reset(corner)
     lines += code_sources(codes, signs, corner.vdd)
-    lines += clocks.lane_register(coded, FIRST_LOAD, 32 * UNIT, corner.vdd, "", setting["nodeset"])
+    lines += clocks.lane_register(coded, FIRST_LOAD, 32 * UNIT, corner.vdd, "", False)
     lines += bench_inputs(coded, bit0_slot_start, corner.vdd)
     lanes = " ".join(f"lane{lane}" for lane in range(8))
     code_nets = " ".join(f"code{tap}_0 code{tap}_1 code{tap}_2 code{tap}_3 sign{tap}" for tap in range(5))
@@ -558,7 +584,7 @@ def lane_deck(corner, coded, codes, signs, bit0_slot_start, channel_file, stop, 
         "set num_threads=1",
         f"save farp farn padp padn ck312 vcc#branch vdd#branch {chain}",
         "option klu",
-        setting["control"],
+        control,
         TRAN.format(stop=stop),
         "let far = v(farp) - v(farn)",
         "let pad = v(padp) - v(padn)",
@@ -697,15 +723,17 @@ def run_lane(corner, figures):
     expected_offset = FILL_BITS + SEARCH_BITS + 4
     far_bit0 = bit0_slot_start + TREE_LATENCY_GUESS + figures["channel_delay"]
     first_sample = far_bit0 + (expected_offset - 0.5) * UNIT
-    stop = first_sample + (COMPARED_BITS + SEARCH_BITS + 6) * UNIT
-    print(f"lane run to {1e9 * stop:.2f} ns ({1e9 * figures['channel_delay']:.2f} ns of channel delay)", flush=True)
+    stop = first_sample + (COMPARED_BITS + SEARCH_BITS + 6) * UNIT - figures["delay"]
+    print(f"lane run to {1e9 * stop:.2f} ns, the far end {1e9 * figures['delay']:.2f} ns later "
+          f"({1e9 * figures['channel_delay']:.2f} ns of channel delay)", flush=True)
 
-    cpu = clocks.with_operating_point(lambda setting: lane_deck(corner, coded, figures["codes"], figures["signs"],
-                                                                bit0_slot_start, channel_file, stop, setting),
-                                      corner.folder / "lane", "lane")
+    cpu = with_channel_operating_point(lambda control: lane_deck(corner, coded, figures["codes"], figures["signs"],
+                                                                 bit0_slot_start, channel_file, stop, control),
+                                       corner.folder / "lane", "lane")
     names = ["far", "pad", "ck312", "icc", "idd"] + [f"drive{tap}" for tap in range(5)]
     table = spice.read_table(corner.folder / "lane" / "lane.txt", names)
-    result = analyse(table, data, coded, first_sample, expected_offset)
+    far = far_table(table, figures["delay"])
+    result = analyse(far, data, coded, first_sample, expected_offset)
 
     # latency of the first word's bit 0 inside the compared bits
     word_bit0 = 64 * int(np.ceil(result["offset"] / 64))
@@ -734,7 +762,7 @@ def run_lane(corner, figures):
     print(f"model_eye_mv = {1e3 * model_height:.2f}")
     print(f"model_eye_error_pct = {error_pct:.1f}")
     print(f"cpu_s = {spice.spent['cpu']:.0f}")
-    np.savez(corner.folder / "lane" / "eye.npz", time=table["time"], far=table["far"], centre=result["centre"],
+    np.savez(corner.folder / "lane" / "eye.npz", time=far["time"], far=far["far"], centre=result["centre"],
              phases=result["phases"], heights=result["heights"], first=result["first_compared"] - result["offset"])
     print(f"lane run took {clock.time() - started:.0f} s of wall time", flush=True)
 
