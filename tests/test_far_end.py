@@ -26,9 +26,9 @@ def ideal_transmitter(coded, codes, signs, amplitude):
 
 def far_end_run(folder, coded, codes, signs):
     channel_file = folder / "channel.spice"
-    channel.write_spice(channel_file)
+    delay = channel.write_spice(channel_file)
     times, values = ideal_transmitter(coded, codes, signs, 0.5)
-    stop = START + (len(coded) - 4) * UNIT
+    stop = START + (len(coded) - 4) * UNIT - delay
     lines = ["ideal transmitter into the channel", f".include {channel_file}",
              f"vtxp sourcep 0 {spice.pwl(times, [1.5 + value / 2 for value in values])}",
              f"vtxn sourcen 0 {spice.pwl(times, [1.5 - value / 2 for value in values])}",
@@ -38,7 +38,7 @@ def far_end_run(folder, coded, codes, signs):
               "let pad = v(padp) - v(padn)", "wrdata far.txt far pad", ".endc", ".end"]
     (folder / "far.sp").write_text("\n".join(lines) + "\n")
     subprocess.run(["ngspice", "-b", "-n", "far.sp"], cwd=folder, check=True, capture_output=True)
-    return spice.read_table(folder / "far.txt", ["far", "pad"])
+    return lane.far_table(spice.read_table(folder / "far.txt", ["far", "pad"]), delay)
 
 
 @pytest.fixture(scope="module")
