@@ -264,7 +264,7 @@ def tap_responses(corner, codes, signs):
     print(f"far-end offset at the operating codes {1e3 * offset:+.2f} mV", flush=True)
     template_time, template_remainder = channel.step_remainder()
 
-    grid = np.arange(-STEP_TIME, stop - STEP_TIME, 1e-12)
+    grid = np.arange(-STEP_TIME, stop + delay - STEP_TIME, 1e-12)
     steps, pad_crossing = [], None
     for tap in range(5):
         name = TAP_NAMES[tap]
@@ -277,8 +277,8 @@ def tap_responses(corner, codes, signs):
         shift = STEP_TIME + tap * UNIT
         far = np.interp(grid, table["time"] + delay - shift, table["far"])
 
-        # the far end still shows the held symbol when the chain input steps
-        held = np.interp(STEP_TIME, table["time"], table["far"])
+        # average the held level over the clock's ripple before the chain input steps
+        held = np.mean(np.interp(np.arange(0.2e-9, STEP_TIME, 1e-12), table["time"], table["far"]))
         step = np.where(grid < 0, 0.0, (far - held) / 2)
         low_error = held - levels[(str(tap), "low")]
         time, extended = model.extend_step(grid, step, settled[tap], template_time, template_remainder,
@@ -286,7 +286,7 @@ def tap_responses(corner, codes, signs):
         steps.append(extended)
         if tap == model.MAIN:
             pad = np.interp(grid, table["time"] - shift, table["pad"])
-            pad_held = np.interp(STEP_TIME, table["time"], table["pad"])
+            pad_held = np.mean(np.interp(np.arange(0.2e-9, STEP_TIME, 1e-12), table["time"], table["pad"]))
             pad_crossing = grid[int(np.argmax((pad - pad_held) / (pad[-1] - pad_held) > 0.5))]
         print(f"tap {name}: settled step {1e3 * settled[tap]:+.1f} mV, {1e3 * step[-1]:+.1f} mV at the run's end, "
               f"held level {1e3 * low_error:+.2f} mV from the operating point's", flush=True)
