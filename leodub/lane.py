@@ -73,7 +73,7 @@ def output_taps(drives):
 # Pseudo-transients that find the operating point of a deck with the channel, tried in turn. They run
 # for 1.5 us because the channel's slowest pole is near 200 ns, and a shorter one left the far end
 # 20 to 100 mV from its DC level, drifting through the run.
-CHANNEL_OPERATING_POINTS = ["optran 0 0 0 1n 1500n 0", "optran 0 0 0 500p 1500n 0", "optran 0 0 0 200p 1500n 0"]
+CHANNEL_OPERATING_POINTS = ["optran 0 0 0 1n 1500n 0", "optran 0 0 0 200p 1500n 0", "optran 0 0 0 100p 1500n 0"]
 CLOCK_COMMON_MODE = 0.744
 CLOCK_SWING = 0.4
 STEP_TIME = 1.05e-9
