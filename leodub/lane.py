@@ -2,6 +2,7 @@
 
 import argparse
 import importlib
+import re
 import sys
 import time as clock
 
@@ -71,9 +72,12 @@ def output_taps(drives):
 
 
 # Pseudo-transients that find the operating point of a deck with the channel, tried in turn. They run
-# for 1.5 us because the channel's slowest pole is near 200 ns, and a shorter one left the far end
-# 20 to 100 mV from its DC level, drifting through the run.
-CHANNEL_OPERATING_POINTS = ["optran 0 0 0 1n 1500n 0", "optran 0 0 0 200p 1500n 0", "optran 0 0 0 100p 1500n 0"]
+# for 0.8 to 1.5 us because the channel's slowest pole is near 200 ns. A 20 ns one left the far end
+# 20 to 100 mV from its DC level, drifting through the run, and 400 ns left 1.5 mV at tt. The long
+# steps fail on some decks at slow, so shorter ones follow.
+CHANNEL_OPERATING_POINTS = ["optran 0 0 0 1n 1500n 0", "optran 0 0 0 200p 1500n 0", "optran 0 0 0 100p 800n 0",
+                            "optran 0 0 0 50p 800n 0"]
+SEED_OPERATING_POINTS = ["optran 0 0 0 100p 20n 0", "optran 0 0 0 200p 40n 0", "optran 0 0 0 20p 10n 0"]
 CLOCK_COMMON_MODE = 0.744
 CLOCK_SWING = 0.4
 STEP_TIME = 1.05e-9
@@ -91,7 +95,13 @@ def far_table(table, delay):
 
 
 def with_channel_operating_point(build, folder, name):
-    """Run the deck that build(control) returns with each pseudo-transient in turn until one works."""
+    """Run the deck that build(control) returns with each way to its operating point until one works.
+
+    The long pseudo-transients come first. Where every one fails, a short
+    pseudo-transient finds the transistors' state, and a Newton solve
+    with every other node held there puts the channel at DC, because the
+    short one leaves the channel's slow poles unsettled.
+    """
     for control in CHANNEL_OPERATING_POINTS:
         try:
             return spice.run(build(control), folder, name)
@@ -99,7 +109,50 @@ def with_channel_operating_point(build, folder, name):
             if "operating point" not in str(problem) and "op failed" not in str(problem):
                 raise
             print(f"{name}: no operating point by '{control}'", flush=True)
-    raise SimulationError(f"{name}: no pseudo-transient found the operating point")
+    for control in SEED_OPERATING_POINTS:
+        seed = re.sub(r"\ntran [^\n]*.*?\.endc", "\nop\nprint all > state.txt\nquit\n.endc", build(control),
+                      flags=re.S)
+        try:
+            spice.run(seed, folder, f"{name}_seed")
+        except SimulationError as problem:
+            if "operating point" not in str(problem) and "op failed" not in str(problem):
+                raise
+            print(f"{name}: no seed by '{control}'", flush=True)
+            continue
+        conditions = seed_conditions(folder / "state.txt")
+        # KLU cannot hold a node by .ic, so this run keeps the sparse solver
+        deck = re.sub(r"\n\.nodeset [^\n]*", "", build("")).replace("option klu\n", "")
+        deck = deck.replace("\n.control\n", "\n" + conditions + "\n.control\n", 1)
+        print(f"{name}: Newton solve from the state of '{control}'", flush=True)
+        return spice.run(deck, folder, name)
+    raise SimulationError(f"{name}: no way found the operating point")
+
+
+# Nodes that the Newton solve after a seed leaves free: the channel, the receiver and the pads
+FREE_NODES = re.compile(r"^(xchannel\.|farp$|farn$|padp$|padn$|rx_common$)")
+
+
+def seed_conditions(path):
+    """.ic lines that hold every seeded node but the channel's while the operating point is solved.
+
+    Holding the transistors keeps every latch in the state that the
+    pseudo-transient resolved, where a free Newton solve can settle on a
+    latch's balanced point.
+    """
+    values = []
+    for line in path.read_text(errors="replace").splitlines():
+        parts = line.split()
+        if len(parts) != 3 or parts[1] != "=" or "#" in parts[0] or parts[0].startswith("@"):
+            continue
+        if FREE_NODES.match(parts[0]):
+            continue
+        try:
+            values.append(f"v({parts[0]})={float(parts[2]):.6g}")
+        except ValueError:
+            continue
+    if len(values) < 10:
+        raise SimulationError(f"{path} holds too few node voltages to seed the operating point")
+    return "\n".join(".ic " + " ".join(values[index:index + 8]) for index in range(0, len(values), 8))
 
 
 def bench_clock(corner):
@@ -281,6 +334,9 @@ def tap_responses(corner, codes, signs):
         held = np.mean(np.interp(np.arange(0.2e-9, STEP_TIME, 1e-12), table["time"], table["far"]))
         step = np.where(grid < 0, 0.0, (far - held) / 2)
         low_error = held - levels[(str(tap), "low")]
+        if abs(low_error) > 5e-3:
+            raise MeasurementError(f"tap {name}: the held far-end level is {1e3 * low_error:+.1f} mV from the "
+                                   "operating point's, so the run did not start from DC")
         time, extended = model.extend_step(grid, step, settled[tap], template_time, template_remainder,
                                            RESPONSE_SPAN)
         steps.append(extended)
