@@ -108,3 +108,20 @@ def test_read_echoes(tmp_path):
     log.write_text("settled 0 high nan?\nsettled 0 low -0.3\n")
     with pytest.raises(SimulationError):
         lane.read_echoes(log, "settled", 2)
+
+
+def test_seed_conditions_hold_all_but_the_channel(tmp_path):
+    print("checking that a seed holds the transistor nodes and frees the channel, receiver and pads")
+    state = tmp_path / "state.txt"
+    lines = [f"xcore.n{index} = {0.1 * index:.3f}" for index in range(12)]
+    lines += ["xchannel.xp.x1_re_a1 = 1e-12", "padp = 1.7", "farn = 2.0", "rx_common = 1.8",
+              "vcc#branch = -0.15", "@q1[ic] = 3", "xcore.broken = 1,2"]
+    state.write_text("\n".join(lines) + "\n")
+    conditions = lane.seed_conditions(state)
+    assert conditions.startswith(".ic ")
+    assert "v(xcore.n11)=1.1" in conditions and "v(xcore.n0)=0" in conditions
+    for free in ("xchannel", "padp", "farn", "rx_common", "#", "@", "broken"):
+        assert free not in conditions
+    state.write_text("padp = 1.7\nxcore.a = 1\n")
+    with pytest.raises(SimulationError):
+        lane.seed_conditions(state)
