@@ -72,11 +72,11 @@ def output_taps(drives):
 
 
 # Pseudo-transients that find the operating point of a deck with the channel, tried in turn. They run
-# for 0.8 to 1.5 us because the channel's slowest pole is near 200 ns. A 20 ns one left the far end
-# 20 to 100 mV from its DC level, drifting through the run, and 400 ns left 1.5 mV at tt. The long
-# steps fail on some decks at slow, so shorter ones follow.
-CHANNEL_OPERATING_POINTS = ["optran 0 0 0 1n 1500n 0", "optran 0 0 0 200p 1500n 0", "optran 0 0 0 100p 800n 0",
-                            "optran 0 0 0 50p 800n 0"]
+# for 1.5 us because the channel's slowest pole is near 200 ns. A 20 ns one left the far end 20 to
+# 100 mV from its DC level, drifting through the run, and 400 ns left 1.5 mV at tt. The long steps
+# fail on some decks at slow and fast, where a seeded Newton solve follows.
+STEP_OPERATING_POINTS = ["optran 0 0 0 1n 1500n 0"]
+LANE_OPERATING_POINTS = ["optran 0 0 0 1n 1500n 0", "optran 0 0 0 200p 1500n 0"]
 SEED_OPERATING_POINTS = ["optran 0 0 0 100p 20n 0", "optran 0 0 0 200p 40n 0", "optran 0 0 0 20p 10n 0"]
 CLOCK_COMMON_MODE = 0.744
 CLOCK_SWING = 0.4
@@ -94,7 +94,7 @@ def far_table(table, delay):
     return {"time": table["time"] + delay, "far": table["far"]}
 
 
-def with_channel_operating_point(build, folder, name):
+def with_channel_operating_point(build, folder, name, ladder, latches):
     """Run the deck that build(control) returns with each way to its operating point until one works.
 
     The long pseudo-transients come first. Where every one fails, a short
@@ -102,7 +102,7 @@ def with_channel_operating_point(build, folder, name):
     with every other node held there puts the channel at DC, because the
     short one leaves the channel's slow poles unsettled.
     """
-    for control in CHANNEL_OPERATING_POINTS:
+    for control in ladder:
         try:
             return spice.run(build(control), folder, name)
         except SimulationError as problem:
@@ -119,7 +119,7 @@ def with_channel_operating_point(build, folder, name):
                 raise
             print(f"{name}: no seed by '{control}'", flush=True)
             continue
-        conditions = seed_conditions(folder / "state.txt")
+        conditions = seed_conditions(folder / "state.txt", latches)
         # KLU cannot hold a node by .ic, so this run keeps the sparse solver
         deck = re.sub(r"\n\.nodeset [^\n]*", "", build("")).replace("option klu\n", "")
         deck = deck.replace("\n.control\n", "\n" + conditions + "\n.control\n", 1)
@@ -128,31 +128,34 @@ def with_channel_operating_point(build, folder, name):
     raise SimulationError(f"{name}: no way found the operating point")
 
 
-# Nodes that the Newton solve after a seed leaves free: the channel, the receiver and the pads
-FREE_NODES = re.compile(r"^(xchannel\.|farp$|farn$|padp$|padn$|rx_common$)")
+# Latch nodes that a seeded Newton solve holds, in the tap decks and in the lane deck
+STEP_LATCHES = r"^(q[1-5][pn]$|xchain\.)"
+LANE_LATCHES = r"^(xcore\.(q[1-5][pn]$|xchain\.|xtree\.|xclock\.)|xlane\d|xbranch\.|[pq]?q\d$|qb\d$|lane\d$)"
 
 
-def seed_conditions(path):
-    """.ic lines that hold every seeded node but the channel's while the operating point is solved.
+def seed_conditions(path, latches):
+    """.ic lines that hold the latch nodes and .nodeset lines that start every other node at its seed.
 
-    Holding the transistors keeps every latch in the state that the
-    pseudo-transient resolved, where a free Newton solve can settle on a
-    latch's balanced point.
+    Holding the latches keeps each in the state that the pseudo-transient
+    resolved, where a free Newton solve can settle on a latch's balanced
+    point. The rest, the channel among it, is solved to DC.
     """
-    values = []
+    held, started = [], []
+    pattern = re.compile(latches)
     for line in path.read_text(errors="replace").splitlines():
         parts = line.split()
         if len(parts) != 3 or parts[1] != "=" or "#" in parts[0] or parts[0].startswith("@"):
             continue
-        if FREE_NODES.match(parts[0]):
-            continue
         try:
-            values.append(f"v({parts[0]})={float(parts[2]):.6g}")
+            value = f"v({parts[0]})={float(parts[2]):.6g}"
         except ValueError:
             continue
-    if len(values) < 10:
+        (held if pattern.match(parts[0]) else started).append(value)
+    if len(held) < 4 or len(started) < 4:
         raise SimulationError(f"{path} holds too few node voltages to seed the operating point")
-    return "\n".join(".ic " + " ".join(values[index:index + 8]) for index in range(0, len(values), 8))
+    lines = [".ic " + " ".join(held[index:index + 8]) for index in range(0, len(held), 8)]
+    lines += [".nodeset " + " ".join(started[index:index + 8]) for index in range(0, len(started), 8)]
+    return "\n".join(lines)
 
 
 def bench_clock(corner):
@@ -165,8 +168,10 @@ def bench_clock(corner):
         f"vck10n ck_source_n 0 PULSE({high:.4f} {low:.4f} 0.2n {width})",
         "rck10p ck_source_p ckinp 50", "rck10n ck_source_n ckinn 50",
         "xclk ckinp ckinn ckffp ckffn ckdivp ckdivn vcc 0 vbn clk_in",
-        "xdivload ckdivp ckdivn rstdiv divp divn divfp divfn vcc vdd 0 vbn cml_div2",
-        "vrstdiv rstdiv_source 0 0", "rrstdiv rstdiv_source rstdiv 100",
+
+        # load the divider output with the first divider's clock pair as an estimated 30 fF a side,
+        # because a cml_div2 there stalled every pseudo-transient of the tap decks at fast
+        "cdivp ckdivp 0 30f", "cdivn ckdivn 0 30f",
     ]
 
 
@@ -323,7 +328,7 @@ def tap_responses(corner, codes, signs):
         name = TAP_NAMES[tap]
         cpu += with_channel_operating_point(
             lambda control: step_deck(corner, tap, codes, signs, channel_file, stop, control), folder / name,
-            f"step_{name}")
+            f"step_{name}", STEP_OPERATING_POINTS, STEP_LATCHES)
         table = spice.read_table(folder / name / "step.txt", ["far", "pad", "drive"])
         if table["drive"][0] >= 0:
             raise MeasurementError(f"tap {name}: the chain does not hold symbol -1 before the step")
@@ -785,7 +790,7 @@ def run_lane(corner, figures):
 
     cpu = with_channel_operating_point(lambda control: lane_deck(corner, coded, figures["codes"], figures["signs"],
                                                                  bit0_slot_start, channel_file, stop, control),
-                                       corner.folder / "lane", "lane")
+                                       corner.folder / "lane", "lane", LANE_OPERATING_POINTS, LANE_LATCHES)
     names = ["far", "pad", "ck312", "icc", "idd"] + [f"drive{tap}" for tap in range(5)]
     table = spice.read_table(corner.folder / "lane" / "lane.txt", names)
     far = far_table(table, figures["delay"])

@@ -110,18 +110,22 @@ def test_read_echoes(tmp_path):
         lane.read_echoes(log, "settled", 2)
 
 
-def test_seed_conditions_hold_all_but_the_channel(tmp_path):
-    print("checking that a seed holds the transistor nodes and frees the channel, receiver and pads")
+def test_seed_conditions_hold_the_latches(tmp_path):
+    print("checking that a seed holds the latch nodes and only starts the others, channel among them")
     state = tmp_path / "state.txt"
-    lines = [f"xcore.n{index} = {0.1 * index:.3f}" for index in range(12)]
-    lines += ["xchannel.xp.x1_re_a1 = 1e-12", "padp = 1.7", "farn = 2.0", "rx_common = 1.8",
+    lines = [f"xchain.xf{index}m.qp = {0.1 * index:.3f}" for index in range(6)]
+    lines += [f"xffe.n{index} = {0.2 * index:.3f}" for index in range(6)]
+    lines += ["q2p = 2.25", "xchannel.xp.x1_re_a1 = 1e-12", "padp = 1.7",
               "vcc#branch = -0.15", "@q1[ic] = 3", "xcore.broken = 1,2"]
     state.write_text("\n".join(lines) + "\n")
-    conditions = lane.seed_conditions(state)
-    assert conditions.startswith(".ic ")
-    assert "v(xcore.n11)=1.1" in conditions and "v(xcore.n0)=0" in conditions
-    for free in ("xchannel", "padp", "farn", "rx_common", "#", "@", "broken"):
-        assert free not in conditions
-    state.write_text("padp = 1.7\nxcore.a = 1\n")
+    conditions = lane.seed_conditions(state, lane.STEP_LATCHES)
+    held = " ".join(line for line in conditions.splitlines() if line.startswith(".ic"))
+    started = " ".join(line for line in conditions.splitlines() if line.startswith(".nodeset"))
+    assert "v(xchain.xf5m.qp)=0.5" in held and "v(q2p)=2.25" in held
+    assert "v(xffe.n5)=1" in started and "v(padp)=1.7" in started and "xchannel" in started
+    assert "xffe" not in held and "q2p" not in started
+    for garbled in ("#", "@", "broken"):
+        assert garbled not in conditions
+    state.write_text("padp = 1.7\nxchain.a = 1\n")
     with pytest.raises(SimulationError):
-        lane.seed_conditions(state)
+        lane.seed_conditions(state, lane.STEP_LATCHES)
