@@ -78,7 +78,6 @@ def output_taps(drives):
 STEP_OPERATING_POINTS = ["optran 0 0 0 1n 1500n 0"]
 LANE_OPERATING_POINTS = ["optran 0 0 0 1n 1500n 0", "optran 0 0 0 200p 1500n 0"]
 SEED_OPERATING_POINTS = ["optran 0 0 0 100p 20n 0", "optran 0 0 0 200p 40n 0", "optran 0 0 0 20p 10n 0"]
-CLOCK_COMMON_MODE = 0.744
 CLOCK_SWING = 0.4
 STEP_TIME = 1.05e-9
 AFTER_FLIGHT = 3.0e-9
@@ -160,7 +159,7 @@ def seed_conditions(path, latches):
 
 def bench_clock(corner):
     """10 GHz bench clock through 50 ohm a side, DC-coupled at clk_in's own common mode."""
-    common = CLOCK_COMMON_MODE * corner.vcc
+    common = clocks.CLOCK_COMMON_MODE * corner.vcc
     low, high = common - CLOCK_SWING / 2, common + CLOCK_SWING / 2
     width = f"{CLOCK_EDGE} {CLOCK_EDGE} {UNIT / 2 - CLOCK_EDGE:.4e} {UNIT:.4e}"
     return [
@@ -540,8 +539,6 @@ def model_figures(corner):
         "static_offset": static_offset, "static_budget": static_budget,
         "height": final_height, "width": timed_width, "stretch": stretch, "slope": slope,
         "full_cursors": full, "channel_delay": channel_delay, "cpu": cpu, "delay": delay,
-        "searched_eye": model.worst_sub_eye(model.response(cursors_at(centre), *model.search_codes(
-            cursors_at(centre), model.MAIN_INDEX, (codes, signs))[1:])),
     }
 
 
