@@ -182,10 +182,24 @@ def static_input(name, positive, negative, symbol, corner):
             f"rhold{name}p hold{name}p {positive} {STATIC_OHMS}", f"rhold{name}n hold{name}n {negative} {STATIC_OHMS}"]
 
 
+# Smallest code a tap's response is taken at, so that its scaling to full code stays well conditioned
+RESPONSE_CODE_MIN = 4
+
+
+def response_code(codes, tap):
+    """Code of the tap under test in its response run: its operating code, at least RESPONSE_CODE_MIN."""
+    return max(codes[tap], RESPONSE_CODE_MIN)
+
+
 def operating_codes(codes, tap):
-    """Operating codes with tap at full code and sign 0, as its response run holds them."""
+    """Operating codes with the tap under test at its response code, as its response run holds them.
+
+    A tap's pulse changes shape with its current (post1 at 7 of 15 peaked
+    7 % higher and 8 ps earlier per code than at 15 at cold), so each tap
+    is taken near the code that it works at and scaled to full code.
+    """
     trial = list(codes)
-    trial[tap] = model.FULL_CODE
+    trial[tap] = response_code(codes, tap)
     return trial
 
 
@@ -316,7 +330,8 @@ def tap_responses(corner, codes, signs):
     stop = STEP_TIME + 0.6e-9 + channel.flight_delay_s() - delay + AFTER_FLIGHT
     cpu = spice.run(settled_deck(corner, codes, signs, channel_file), folder / "settled", "settled")
     levels = read_echoes(folder / "settled" / "settled.log", "settled", 12)
-    settled = np.array([(levels[(str(tap), "high")] - levels[(str(tap), "low")]) / 2 for tap in range(5)])
+    scale = np.array([model.FULL_CODE / response_code(codes, tap) for tap in range(5)])
+    settled = np.array([(levels[(str(tap), "high")] - levels[(str(tap), "low")]) / 2 for tap in range(5)]) * scale
     offset = (levels[("all", "high")] + levels[("all", "low")]) / 2
     print(f"far-end offset at the operating codes {1e3 * offset:+.2f} mV", flush=True)
     template_time, template_remainder = channel.step_remainder()
@@ -336,7 +351,7 @@ def tap_responses(corner, codes, signs):
 
         # average the held level over the clock's ripple before the chain input steps
         held = np.mean(np.interp(np.arange(0.2e-9, STEP_TIME, 1e-12), table["time"], table["far"]))
-        step = np.where(grid < 0, 0.0, (far - held) / 2)
+        step = np.where(grid < 0, 0.0, (far - held) / 2) * scale[tap]
         low_error = held - levels[(str(tap), "low")]
         if abs(low_error) > 5e-3:
             raise MeasurementError(f"tap {name}: the held far-end level is {1e3 * low_error:+.1f} mV from the "
@@ -348,8 +363,9 @@ def tap_responses(corner, codes, signs):
             pad = np.interp(grid, table["time"] - shift, table["pad"])
             pad_held = np.mean(np.interp(np.arange(0.2e-9, STEP_TIME, 1e-12), table["time"], table["pad"]))
             pad_crossing = grid[int(np.argmax((pad - pad_held) / (pad[-1] - pad_held) > 0.5))]
-        print(f"tap {name}: settled step {1e3 * settled[tap]:+.1f} mV, {1e3 * step[-1]:+.1f} mV at the run's end, "
-              f"held level {1e3 * low_error:+.2f} mV from the operating point's", flush=True)
+        print(f"tap {name} at code {response_code(codes, tap)}, scaled to full code: settled step "
+              f"{1e3 * settled[tap]:+.1f} mV, {1e3 * step[-1]:+.1f} mV at the run's end, held level "
+              f"{1e3 * low_error:+.2f} mV from the operating point's", flush=True)
     return time, np.array(steps), settled, offset, pad_crossing, delay, cpu
 
 
