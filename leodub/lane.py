@@ -416,7 +416,7 @@ def timing_deck(corner, codes, signs, bits, start, stop):
     lines += ["cpadp padp 0 200f", "cpadn padn 0 200f", "rbench padp padn 100"]
     lines += [".control", "set num_threads=1", "option klu", "optran 0 0 0 100p 20n 0", TRAN.format(stop=stop),
               "let ck = v(ckffp) - v(ckffn)", "let main = v(q2p) - v(q2n)",
-              "wrdata timing.txt ck main", ".endc", ".end"]
+              "let drive = v(xffe.pre1p) - v(xffe.pre1n)", "wrdata timing.txt ck main drive", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -451,11 +451,16 @@ def budgets(corner, codes, signs):
     start = 0.6e-9
     stop = start + (len(bits) + 6) * UNIT
     cpu += spice.run(timing_deck(corner, codes, signs, bits, start, stop), folder / "timing", "timing")
-    table = spice.read_table(folder / "timing" / "timing.txt", ["ck", "main"])
+    table = spice.read_table(folder / "timing" / "timing.txt", ["ck", "main", "drive"])
     delays = clock_to_output(table, start + 6 * UNIT)
-    spread = float(delays.max() - delays.min())
-    print(f"noise at the far end {1e3 * noise:.3f} mV rms; main flip-flop output {1e12 * delays.min():.2f} to "
-          f"{1e12 * delays.max():.2f} ps after a ck10 edge over {len(delays)} transitions", flush=True)
+
+    # the main predriver's output sets when the quad switches, and its spread over patterns is the larger
+    drive = clock_to_output({"time": table["time"], "ck": table["ck"], "main": table["drive"]}, start + 6 * UNIT)
+    spread = float(max(np.ptp(delays), np.ptp(drive)))
+    print(f"noise at the far end {1e3 * noise:.3f} mV rms", flush=True)
+    print(f"main flip-flop output {1e12 * delays.min():.2f} to {1e12 * delays.max():.2f} ps and main predriver output "
+          f"{1e12 * drive.min():.2f} to {1e12 * drive.max():.2f} ps after a ck10 edge over {len(delays)} "
+          "transitions", flush=True)
     return noise, spread, cpu
 
 
@@ -606,7 +611,7 @@ def print_model(figures, rows=True):
         print(f"code_{name} = {value}")
     print(f"tap sum {model.tap_sum_ma(figures['codes']):.1f} mA, {figures['count']} cursors to 0.1 % of the peak")
     print(f"peak-distortion eye at these codes {1e3 * figures['pd_height']:.2f} mV, {figures['pd_width']:.3f} UI")
-    print(f"timing budget: clock-to-output spread {1e12 * figures['spread']:.1f} ps, "
+    print(f"timing budget: clock-to-output spread of the main tap {1e12 * figures['spread']:.1f} ps, "
           f"{1e3 * (figures['pd_height'] - figures['timed_height']):.2f} mV and {figures['spread'] / UNIT:.3f} UI")
     print(f"voltage budget: static offset {1e3 * figures['static_budget']:.2f} mV "
           f"({1e3 * figures['static_offset']:+.2f} mV at the far end, on both sides of |y|)")
