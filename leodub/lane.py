@@ -76,7 +76,7 @@ def output_taps(drives):
 # 100 mV from its DC level, drifting through the run, and 400 ns left 1.5 mV at tt. The long steps
 # fail on some decks at slow and fast, where a seeded Newton solve follows.
 STEP_OPERATING_POINTS = ["optran 0 0 0 1n 1500n 0"]
-LANE_OPERATING_POINTS = ["optran 0 0 0 1n 1500n 0", "optran 0 0 0 200p 1500n 0", "optran 0 0 0 100p 800n 0",
+LANE_OPERATING_POINTS = ["optran 0 0 0 1n 1500n 0", "optran 0 0 0 100p 800n 0", "optran 0 0 0 200p 1500n 0",
                          "optran 0 0 0 50p 800n 0"]
 SEED_OPERATING_POINTS = ["optran 0 0 0 100p 20n 0", "optran 0 0 0 200p 40n 0", "optran 0 0 0 20p 10n 0"]
 CLOCK_SWING = 0.4
