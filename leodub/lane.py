@@ -400,7 +400,7 @@ def far_noise(table):
     return float(np.sqrt(np.trapezoid((density * gain) ** 2, frequency)))
 
 
-def timing_deck(corner, codes, signs, bits, start, stop):
+def timing_deck(corner, codes, signs, bits, start, stop, control):
     """The flip-flop chain on clk_in, driving the five taps, with a PRBS7 input."""
     high, low = corner.vcc, corner.vcc - 0.3
     lines = [f"flip-flop chain timing at {corner.name}"] + spice.preamble(corner, ["ff_chain", "ffe"])
@@ -414,7 +414,7 @@ def timing_deck(corner, codes, signs, bits, start, stop):
     lines.append(f"xchain dp dn ckffp ckffn {chain} vcc 0 vbn ff_chain")
     lines += output_taps([(f"q{index}p", f"q{index}n") for index in range(1, 6)])
     lines += ["cpadp padp 0 200f", "cpadn padn 0 200f", "rbench padp padn 100"]
-    lines += [".control", "set num_threads=1", "option klu", "optran 0 0 0 100p 20n 0", TRAN.format(stop=stop),
+    lines += [".control", "set num_threads=1", "option klu", control, TRAN.format(stop=stop),
               "let ck = v(ckffp) - v(ckffn)", "let main = v(q2p) - v(q2n)",
               "let drive = v(xffe.pre1p) - v(xffe.pre1n)", "wrdata timing.txt ck main drive", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -450,7 +450,8 @@ def budgets(corner, codes, signs):
     bits = measure.prbs7(40)
     start = 0.6e-9
     stop = start + (len(bits) + 6) * UNIT
-    cpu += spice.run(timing_deck(corner, codes, signs, bits, start, stop), folder / "timing", "timing")
+    cpu += with_channel_operating_point(lambda control: timing_deck(corner, codes, signs, bits, start, stop, control),
+                                        folder / "timing", "timing", SEED_OPERATING_POINTS, STEP_LATCHES)
     table = spice.read_table(folder / "timing" / "timing.txt", ["ck", "main", "drive"])
     delays = clock_to_output(table, start + 6 * UNIT)
 
