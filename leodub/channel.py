@@ -168,10 +168,12 @@ def front_delay_s():
     return float(total)
 
 
+# Start the fit at about 3 MHz, so its slowest pole (about 200 ns) settles in the decks' 1.5 us
+# pseudo-transient. Below that the lane needs the channel only at DC, which the fit keeps exactly.
 def _fit_grid():
     return np.unique(np.concatenate([
         [0.0],
-        np.logspace(5, 9, 161),
+        np.logspace(6.5, 9, 101),
         np.arange(5e6, 1e9, 5e6),
         np.arange(1e9, FIT_BAND_HZ + 1.0, 50e6),
     ]))
@@ -244,7 +246,15 @@ def write_spice(path):
         handle.write(".subckt channel inp inn outp outn\n")
         handle.write("xp inp outp channel_side\n")
         handle.write("xn inn outn channel_side\n")
-        handle.write(".ends channel\n")
+        handle.write(".ends channel\n\n")
+
+        # The lane decks leave the delay out and shift the far end afterwards, because the
+        # pseudo-transient that finds their operating point leaves a T line's far side open.
+        handle.write(f"* channel_undelayed: the same channel {fit.delay_s:.6e} s early\n")
+        handle.write(".subckt channel_undelayed inp inn outp outn\n")
+        handle.write("xp inp outp channel_fit\n")
+        handle.write("xn inn outn channel_fit\n")
+        handle.write(".ends channel_undelayed\n")
     return fit.delay_s
 
 
@@ -278,6 +288,21 @@ def pulse_response(bit_time_s, step_s, n_ui, amplitude_v=1.0, edge_s=0.0):
     # Matched source and load give half the open-circuit voltage times S21
     volts = np.fft.irfft(0.5 * amplitude_v * source * s21, n=size) / step_s
     return np.arange(count) * step_s, volts[:count]
+
+
+@functools.lru_cache(maxsize=1)
+def step_remainder(step_s=5e-12, span_s=400e-9):
+    """Remaining fraction of the channel's step response against time from its 50 % point.
+
+    The step is a long bit through matched 50 ohm ends, normalised to the
+    channel's DC gain; returns (time_s, 1 - step / settled).
+    """
+    time, volts = pulse_response(span_s, step_s, 1, edge_s=20e-12)
+    settled = 0.5 * channel_sparams(0.0)[1].real[0]
+    fraction = volts / settled
+    crossing = time[int(np.argmax(fraction > 0.5))]
+    keep = time < span_s
+    return time[keep] - crossing, 1.0 - fraction[keep]
 
 
 def plot_loss(path):
