@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlist channel test lane-tt plots signoff crossed clean
+.PHONY: all netlist channel test lane-tt plots signoff crossed crossed-taps clean
 
 all: netlist channel
 
@@ -45,8 +45,8 @@ CROSSED_CORNERS := ss_mos_bcs_hbt ff_mos_wcs_hbt hot_low_supply cold_high_supply
 	wcs_passives_fast_devices bcs_passives_slow_devices
 CROSSED_BENCHES := cml_clock cml_data cmos_blocks capture
 
-crossed: $(patsubst %,crossed-%,$(CROSSED_BENCHES))
-	@cat $(patsubst %,build/crossed/%.txt,$(CROSSED_BENCHES))
+crossed: $(patsubst %,crossed-%,$(CROSSED_BENCHES)) crossed-taps
+	@cat $(patsubst %,build/crossed/%.txt,$(CROSSED_BENCHES)) build/crossed/taps.txt
 
 crossed-%: all
 	@mkdir -p build/crossed
@@ -56,6 +56,12 @@ crossed-%: all
 		signoff sim sweeps/crossed.toml $* --corner $$corner 2>&1 | grep -E "^$* |^row|exited|failed" \
 			| tee -a build/crossed/$*.txt; \
 	done
+
+# output stage blocks at their own crossed corners, without mismatch samples
+crossed-taps: all
+	@mkdir -p build/crossed
+	signoff sim -j 2 --samples 0 sweeps/crossed_taps.toml tap_headroom taps --out build/signoff/crossed_taps \
+		2>&1 | tee build/crossed/taps.txt
 
 clean:
 	rm -rf build
