@@ -37,20 +37,31 @@ status is open is not fixed yet and stands in `signoff/pending` where a sign-off
 | A tail drawn as m=4 inside cml_div2 came out as m=1 (0.07 V swing). | The same replacement of an inner `m` as in the data path. | Every device is m=1, and tails use width and fingers. | Fixed |
 | Divider data devices reached 0.335 V Vbc at tt. | The divider's load swing and reset drive. | The loads give 0.25 V, the reset level is 0.72 VCC and the high-voltage reset switch is narrower, for a worst of 0.284 V. The clk_in buffer load was cut the same way (worst 0.295 V at slow). | Fixed |
 | The first lvl_down (a resistor divider from the CML input into a 5-transistor comparator) took 320 to 420 ps. | Its comparator tail had only 0.1 V. | A 0.4 mA HBT preamplifier at VCC and dividers that set the comparator inputs near 0.85 V bring it to 200 to 330 ps. A wider comparator pair made it slower through Miller load. | Fixed |
-| The dividers start one ck10 edge late, and at slow the reset release overlaps the first edge. A miss would shift every divided clock by one ck5 period. | The dividers' internal reset falls 100 to 200 ps after `rst`. | A stronger pull-down on the internal reset node would fix it. The plan now retimes `rst` in one ck10 flip-flop (Design review, case 16). | Open |
+| The dividers start one ck10 edge late, and at slow the reset release overlaps the first edge. A miss would shift every divided clock by one ck5 period. | The dividers' internal reset falls 100 to 200 ps after `rst`. | `rst` passes lvl_up and one master-slave cml_latch pair on the dividers' ck10, which drives every cml_div2 through an emitter follower. Every divider starts on the next ck10 edge (`release_edge` 1 at tt, slow, fast and cold, bench `cml_clock`). | Fixed |
+| Releasing the old reset while the slave latch was transparent gave an early first edge. | The master latch reset to the state that the first edge sets. | The master resets to `mp` low, so any release within a ck10 period starts the dividers on the next edge. | Fixed |
+| The branch output rose 85 ps late on one ck625 edge and fell late on the other at slow. | cmos_mux2's `ckp` was one inverter behind `ckn`. | `ckp` comes through a transmission gate matched to the inverter. The spread at slow fell from about 100 to 48 ps, and the capture distance at slow rose from 115 to 198 ps. | Fixed |
+| The 24 ns clock run at slow stopped with "timestep too small" in clk_in's Q4 at 15.65 ns. | A corner of the pulse source's edge. `method=gear`, `xmu`, `rshunt`, `minbreak` and a shifted delay failed at the same point. | The bench clock is a 10 GHz sine through 50 ohm. | Fixed |
+| The master latch's ck1g25 led the divider output by about 160 ps, not 200 ps. | The tree's first rank loads that phase. | The phase is buffered by its own emitter followers (cml_follower), and the capture distance is measured where the latch sees the data. | Fixed |
+| The cml_clock bench's own vbn read 0.42 V once the reset flip-flop was added, and only 39 of its 100 uA reached the diode, so every tail was starved (lvl_up swing 20 mV). | Not found. | The bench takes vbn from the bias cell (0.52 V). | Worked round |
+| The cml_clock deck found no operating point by Newton iteration, gmin or source stepping with the flip-flop. A 200 ps pseudo-transient failed at slow and a 100 ps one at fast and cold, and signoff counts a failed try's error lines as a failed run. | The flip-flop's two stable states. | The deck picks its pseudo-transient step from the temperature: 100 ps above 100 C, 200 ps otherwise. | Fixed |
 
 ## Lane integration
 
 | Symptom | Cause | Fix | Status |
 |---|---|---|---|
 | With the kit's lane-register flip-flops in the deck, ngspice found no operating point for the clock run or the lane. Newton iteration, gmin stepping and source stepping all ended in NaN, with the HBT temperature function receiving NaN. | A 100 Mohm shunt on every node rescued the clock run but not the lane. Starting from zero with ramped supplies worked, but the bias line took more than 4 ns to charge the 13 pF of tail gates on it. | The lane decks find the operating point by ngspice's pseudo-transient (`optran`), and the supplies stay constant. | Fixed |
-| A 15 ns pseudo-transient left clk_in's inputs at 0.34 V instead of 1.84 V. The dividers then ran free at 1.43 GHz, and ck312 had a 1.4 ns period. | The bench's 10 pF coupling capacitors and the 5 kohm termination divider settle in about 100 ns. | The pseudo-transient runs 600 ns at 100 ps steps, which costs about 5 CPU minutes of the lane run. A 50 ps step failed. | Fixed, and costly (Design review, case 17) |
-| The first rank of the tree captured on the rising ck1g25 edge, 160 ps after the CMOS branch's data reached it at tt. | The CMOS delay grows at slow. | ck1g25 enters the tree inverted, so the capture falls near the middle of the 800 ps window. Inverting ck1g25 shifts the first rank by exactly one ck2g5 period, so the order out of the tree is unchanged. | Open at fast (Design review, case 12) |
+| A 15 ns pseudo-transient left clk_in's inputs at 0.34 V instead of 1.84 V. The dividers then ran free at 1.43 GHz, and ck312 had a 1.4 ns period. | The bench's 10 pF coupling capacitors and the 5 kohm termination divider settle in about 100 ns. | The bench clock is DC-coupled at clk_in's common mode (0.744 VCC) through 50 ohm, and the clock run finds its operating point by a 20 ns or 40 ns pseudo-transient (Design review, case 17). | Fixed |
+| The first rank of the tree captured on the rising ck1g25 edge, 160 ps after the CMOS branch's data reached it at tt. | The CMOS delay grows at slow. | ck1g25 entered the tree inverted. That left 23 ps at fast (Design review, case 12). | Superseded by the next row |
+| The falling ck1g25 edge captured 23 ps from the branch transition at fast and 257 ps before it at slow. | The CMOS launch moves with the MOS corner and the CML clock with the HBT corner. | The first rank captures on the falling edge of the ck1g25 master latch's phase, a quarter period earlier, and rank 2 on the rising ck2g5 edge, so the serial order is unchanged. Bench `capture` reads 357, 194, 227 and 230 ps at tt, slow, fast and cold at the tree input. | Fixed |
 | Seven of the eight tree inputs are bench sources. | The first rank captures data that the CMOS branch launched from a ck625 edge through lvl_down, the latch-mux and lvl_up. | The lane's seven bench inputs are placed on the branch's own measured transitions, from a short run of the clock path and branch 0 at the same corner. | Fixed |
 | The pattern lock took a wrong offset and reported 64 errors on a lane that decoded without error. | The lock searched 1 ns either side of a guessed 1.0 ns from branch 0 to the pad, and the real delay was 1.9 ns at slow. | The guess is 1.7 ns, and the search spans 2 ns either side. | Fixed |
 | A change of the latency guess moved the compared bits, and the slow corner's sub-eye read 30 mV from bits 35 to 161 and 48 mV from bits 40 to 161. | The compared bits followed the sampling window. | Every corner compares serial bits 40 to 166, whatever the lock. | Fixed |
 | At fast the clock run counted an error against a pattern that began with sixteen zeros. | The branch's latch-mux ranks have no reset, and one showed a 1 before the first lane-register load. | The clock run looks for lanes 0, 8, 16 and 24 of the first half-words alone. | Fixed |
-| At slow the middle level sits about 20 mV below zero while the outer levels are +113 and -162 mV at worst, so the magnitude sub-eye is the smallest of the three. | Not found yet. | None yet. | Open |
+| At slow the middle level sits about 20 mV below zero while the outer levels are +113 and -162 mV at worst, so the magnitude sub-eye is the smallest of the three. | The flip-flop chain holds one symbol before the clocks run, and the channel's tail still carries 13 % of the peak from 100 UI on, so the far end is still recovering through the compared bits. | The lane keeps this start-up in its figures, and the model adds the held symbol as one term from the settled step level (Design review, case 21). | Explained |
+| The far end sat 18 to 100 mV off its DC level and drifted through every run. | ngspice's pseudo-transient leaves a T line's far side open, and the channel fit had poles of up to 4.5 us, which a 20 ns pseudo-transient does not settle. | The lane decks leave the T line out and move the far end by the channel's delay afterwards. The fit starts at 3 MHz (slowest pole near 200 ns), and a 1.5 us pseudo-transient finds the operating point. The held far-end level now matches the DC operating point within 0.2 mV. | Fixed |
+| Long pseudo-transients failed at slow and fast. | The bias mirror diverges under large steps. | A ladder of smaller steps, then a short pseudo-transient whose state seeds a Newton solve with every latch held by `.ic`. KLU refuses `.ic` ("KLU mode cannot create a new element"), so the seeded run uses the sparse solver. | Fixed |
+| A seeded Newton solve left the chain output at 0 V. | A latch settles at its balanced point in an operating point. | The latch nodes are held by `.ic`. | Fixed |
+| A cml_div2 loading clk_in stalled every pseudo-transient of the tap decks at fast. | Not found. | The tap decks load clk_in's divider output with an estimated 30 fF a side instead of the divider. | Worked round |
 
 ## CMOS branch and lvl_up
 
@@ -73,14 +84,20 @@ status is open is not fixed yet and stands in `signoff/pending` where a sign-off
 | The predriver's high level sat at VCC - 1.03 V at tt. | The main quad's base current also flows in the common-mode resistor. | R7 was cut from 679 to 626 ohm. | Fixed |
 | A unit tail carried 93 uA. | Its Vds of 0.4 V is below the reference diode's 0.52 V. | The bias output PMOS is 7 % wider than its mirror. The unit still spans 91 to 107 uA over corners. | Fixed |
 | The pad node is 396 fF at tt and 414 fF at slow against the 380 fF budget. | The tap collectors add about 150 fF to each pad against a share of 110 fF. npn13G2v's fT falls steeply above about 1.5 mA per unit of emitter, which sets the device size. | None yet. | Open |
-| The main predriver reaches only about 0.2 V of its 0.3 V swing in a single-UI pulse. | The main quad presents about 320 fF behind a 214 ohm load. | None yet (Design review, case 13). | Open |
-| The predriver high level spans VCC - 0.875 V (cold) to VCC - 1.009 V (slow). | The rppd corner and the bias spread do not track. | None yet. | Open |
+| The main predriver reaches only about 0.2 V of its 0.3 V swing in a single-UI pulse (74.6 % in one UI at slow). | The main quad presents about 320 fF behind a 214 ohm load. | 100 ohm loads and a 3.2 mA tail. It settles to 92.1 % at slow (`tap_pre_settle`, Design review, case 13). | Fixed |
+| With the 3.2 mA tail the predriver swing fell to 0.275 V at slow. | Nx=1 pairs. | Nx=2 pairs, for a swing of 0.306 V at slow. | Fixed |
+| The predriver high level spans VCC - 0.899 V (cold) to VCC - 0.998 V (slow), and its Vbc reaches 0.476 V and 0.439 V at two crossed corners. | The drop is the bias current times rppd, and the current follows the MOS corner while rppd follows the resistor corner. | A drop made independent of the resistor corner, tried by hand on the netlist, moved the miss to the quad Vbc (0.417 V) and the settling (88.9 %). A reference with a slight positive slope is needed. | Open at crossed corners |
+| An idle half-quad's emitter reached 1.585 V at tt and 1.683 V at fast after a supply ramp, but only 1.21 V from a plain DC start. | An idle half-quad has no DC path. | A bleed on both emitters of every quad (12.5 uA a unit of m at tt), which brings them to 0.88 V at tt and 0.97 V at fast (`tap_lv_max`, Design review, case 15). | Fixed |
+| The quad's npn13G2v PCell with le = 3 um breaks rule V1.c1. | A PCell fault at that length. | Emitter lengths are 2.5 um and 5 um only. | Fixed |
 
 ## ngspice and the kit
 
 | Symptom | Cause | Fix | Status |
 |---|---|---|---|
 | `let x = a > 0` in a control block wrote a file named "0". | `>` and `<` inside nutmeg `let`, `if` and `while` are redirections. | Benches use `gt` and `lt`. | Fixed |
+| KLU lost operating points under mismatch and at a sweep point at cold. | Not found. | The taps bench runs one DC sweep a tap and sign without KLU. | Worked round |
+| "node sign4 was not printed" in 2 of 40 taps runs. | ngspice's "Starting dynamic gmin stepping" notes on stderr landed in the middle of printed values. | The bench writes its values to a file with `print ... >>`. | Fixed |
+| `.noise` through the channel fit gave 189 V rms. | The fit's controlled sources count as noisy. | Noise is taken at the pads into a noiseless 100 ohm and carried to the far end by S21. | Fixed |
 
 ### Instance multipliers
 
@@ -119,28 +136,85 @@ each Nx=1 device) did not reproduce in this deck. The tap_dac figure above fits 
 its four bit sources were drawn as m=1, 2, 4 and 8, since m=5 on each gives 20 of the intended 75
 units.
 
+## Model
+
+| Symptom | Cause | Fix | Status |
+|---|---|---|---|
+| The model read 108 to 123 mV against the lane's 45 to 64 mV. | The pulse runs stopped 2.5 ns after the flight delay with 16 cursors, the pulses came from ideal sources, and the model ignored the symbol held before the clocks ran. | Each tap's step response from its own flip-flop at operating codes, continued to the settled level, every cursor to 0.1 % of the peak, and the held symbol as one term (Design review, cases 10, 11 and 21). The model agrees within 0.1 to 6.3 % at every corner. | Fixed |
+| After the first rebuild the model still missed by 16 to 71 %. | A 10 to 15 ps pattern-dependent delay at the old main predriver's output, which superposed step responses cannot carry. | The faster predrivers removed most of it. | Fixed |
+| A tap's pulse per code was 7 % higher and 8 ps earlier at code 7 than at code 15 (post1, cold). | The pulse shape changes with the tap current. | Each tap's response is taken near its operating code (at least 4) and scaled to full code. | Fixed |
+| An eye open across the whole unit interval stopped the model bench. | The scan refused an eye that reached its edge. | Such an eye is measured 1 UI wide, and a closed eye is reported with width 0 (Design review, case 18). | Fixed |
+| The model's sub-eye at slow is 22.9 mV (0.134 UI) against 40 mV (0.3 UI). | The trainer's codes (-4, 15, 15, -13, -1) set the cursors near the taps to zero and leave the skin-effect tail, for 31.4 mV of peak distortion. The codes searched inside the spans and the clamp, (-4, 15, 15, -12, -8), give 52.8 mV. | A post3 vote on the error sign times a sum of the data products weighted by the channel's tail, studied on the trainer's Python reference with the slow corner's cursors, moved post3 to -5 to -7 and gave 35.7 to 51.7 mV over six seeds (32 votes, margin 12, 6144 messages). The rest is the 1 LSB wander of pre, post1 and post2 at an optimum pressed against the clamp. Not built. | Open |
+
+## Logic
+
+| Symptom | Cause | Fix | Status |
+|---|---|---|---|
+| One training run took 84 CPU s in Icarus. | Loops over single bits in the PRBS and precoder functions. | Whole-vector steps, for 8 to 11 CPU s a run. | Fixed |
+| With a bare majority vote the codes wandered 3 to 4 LSB after convergence, and one of six runs of the Python reference ended with a closed eye (-9.9 mV). | Near convergence the 16 votes are close to random. | A tap steps only when 11 of its 16 votes agree. Over 12 seeds of the reference the smallest eye was then 26 mV. | Fixed |
+
 ## Corners
 
-The lane bench at each corner, on the schematic, in the CI run of `signoff run`, with the codes
-that the model chose at that corner. Every corner compares serial bits 40 to 166.
+The lane bench at each corner, on the schematic, in the CI run of `signoff run` on the commit
+named in the README (821c0f2), with the codes that the trainer found on the model at that corner. Every
+corner compares serial bits 40 to 166.
 
-| Corner | Codes (pre, main, post1, post2, post3) | Errors | Smallest sub-eye | Width | Way to the operating point |
-|---|---|---|---|---|---|
-| tt | -2, 15, 13, -15, -3 | 0 of 127 | 64.1 mV | 0.48 UI | 600 ns pseudo-transient |
-| slow | -2, 15, 11, -15, -2 | 0 of 127 | 48.2 mV | 0.39 UI | 600 ns pseudo-transient |
-| fast | -3, 15, 14, -15, -4 | 0 of 127 | 64.5 mV | 0.53 UI | 1 us pseudo-transient |
-| cold | -2, 15, 13, -15, -2 | 0 of 127 | 44.7 mV | 0.38 UI | 1 us pseudo-transient |
+| Corner | Codes (pre, main, post1, post2, post3) | Errors | Smallest sub-eye | Width | Model | Way to the operating point |
+|---|---|---|---|---|---|---|
+| tt | -4, 15, 14, -12, -1 | 0 of 127 | 81.1 mV | 0.51 UI | 81.0 mV (0.1 %) | 800 ns pseudo-transient at 100 ps steps |
+| slow | -4, 15, 15, -13, -1 | 0 of 127 | 85.5 mV | 0.51 UI | 89.3 mV (4.4 %) | 800 ns pseudo-transient at 100 ps steps |
+| fast | -1, 15, 12, -12, -4 | 0 of 127 | 87.2 mV | 0.59 UI | 86.2 mV (1.2 %) | 1.5 us pseudo-transient at 200 ps steps |
+| cold | -1, 15, 14, -12, -3 | 0 of 127 | 76.2 mV | 0.57 UI | 81.0 mV (6.3 %) | 1.5 us pseudo-transient at 1 ns steps |
 
-At fast and cold the 600 ns pseudo-transient ended in a time step too small, and the 1 us one at
-200 ps steps served. Post2 sits at its full code at every corner, so its span limits the fit. The
-model's superposition eye over the same bits reads 108 to 123 mV against the lane's 45 to 64 mV,
-because its tap pulses are driven from ideal sources rather than through the flip-flop chain and
-the predrivers, so model_agreement stays open.
+The first lane (codes from a least-squares fit on ideal-source pulses, 600 ns and 1 us
+pseudo-transients) read 64.1, 48.2, 64.5 and 44.7 mV at tt, slow, fast and cold, and its model
+read 108 to 123 mV.
 
 ## CPU time per simulated bit
 
-No figures are recorded here yet.
+The first lane took 35 to 45 CPU minutes a corner, about 8 CPU s a simulated bit, with two 600 ns
+pseudo-transients and every step capped at 2 ps. The lane transient now runs with a 5 ps step cap
+and KLU, without the T line, from a DC-coupled bench clock. On the tt deck before the last circuit
+changes, the 2 ps cap moved the eye by 0.11 mV (75.90 against 75.79 mV) and the far-end waveform
+by 0.52 mV at worst. In the run named above the lane transient took 1.46 to 2.50 CPU s a simulated
+bit, its pseudo-transient included, and the whole bench 693 to 946 CPU s a corner.
 
 ## Crossed corners
 
-No figures are recorded here yet.
+Each block's shortest bench ran once, outside CI, at crossings of the specification's ranges
+(`make crossed`, configurations in `sweeps/`). Every block kept working wherever it ran. The runs are on
+the schematic. The clock and data runs were made before the faster predrivers were merged, and the
+output stage runs before the retimed reset, and neither set was repeated on the merged tree.
+
+Clock and data blocks:
+
+| Crossing | MOS | HBT | res, cap | Temperature, VDD, VCC | cml_clock | cml_data | cmos_blocks | capture |
+|---|---|---|---|---|---|---|---|---|
+| ss_mos_bcs_hbt | ss | bcs | typical | 105 C, 1.14 V, 2.375 V | met, divider Vbc 0.255 V | 0 order errors, latch Vbc 0.320 V | 0 of 24 | 205 ps |
+| ff_mos_wcs_hbt | ff | wcs | typical | -20 C, 1.26 V, 2.625 V | divider Vbc 0.307 V, missed | 0, 0.327 V | 0 of 24 | 232 ps |
+| hot_low_supply | tt | typical | typical | 105 C, 1.14 V, 2.375 V | met, 0.266 V | 0, 0.318 V | 0 of 24 | 333 ps |
+| cold_high_supply | tt | typical | typical | -20 C, 1.26 V, 2.625 V | met, 0.296 V | 0, 0.328 V | 0 of 24 | 305 ps |
+| wcs_passives_fast_devices | ff | bcs | wcs | 27 C, 1.2 V, 2.5 V | divider Vbc 0.318 V, missed | 0, 0.354 V | 0 of 24 | 273 ps |
+| bcs_passives_slow_devices | ss | wcs | bcs | 27 C, 1.2 V, 2.5 V | met, 0.242 V | no operating point | 0 of 24 | 298 ps |
+
+The dividers left reset on the first ck10 edge after release and the ck625 duty cycle stayed
+between 49.5 and 50.7 % at every crossing. The divider's Vbc misses come from the reset cascodes,
+whose collectors swing with the rppd loads while the tail current follows the MOS corner. The
+latch Vbc is the pending row `cml_latch_vbc`.
+
+Output stage blocks (nominal, no mismatch):
+
+| Crossing | quad Vbc | quad Vce | predriver Vbc | settling | sg13_lv max | main swing | side span | worst step |
+|---|---|---|---|---|---|---|---|---|
+| ss MOS, bcs HBT, 27 C | 0.053 V | 1.687 V | 0.130 V | 98.7 % | 1.209 V | 512.9 mV | 0.3998 | 0.968 LSB |
+| ff MOS, wcs HBT, 27 C | 0.069 V | 1.801 V | 0.208 V | 94.4 % | 1.217 V | 573.9 mV | 0.3985 | 0.945 LSB |
+| tt, 105 C, low supply | 0.217 V | 1.642 V | 0.167 V | 95.8 % | 1.151 V | 579.7 mV | 0.3994 | 0.960 LSB |
+| tt, -20 C, high supply | -0.053 V | 1.837 V | 0.200 V | 96.9 % | 1.272 V | 522.3 mV | 0.3988 | 0.946 LSB |
+| ff, bcs, 105 C, low supply | 0.205 V | 1.595 V | 0.064 V | 98.3 % | 1.150 V | 578.9 mV | 0.3990 | 0.957 LSB |
+| ss, wcs, -20 C, high supply | -0.051 V | 1.870 V | 0.265 V | 94.5 % | 1.273 V | 525.2 mV | 0.3994 | 0.959 LSB |
+| wcs passives, ff and bcs devices, -20 C, high supply | -0.081 V | 1.978 V | 0.476 V, missed | 97.5 % | 1.281 V | 584.3 mV | 0.3975 | 0.924 LSB |
+| wcs passives, ff and bcs devices, 105 C, low supply | 0.220 V | 1.779 V | 0.439 V, missed | 96.5 % | 1.159 V | 638.8 mV | 0.3989 | 0.963 LSB |
+| bcs passives, ss and wcs devices, 105 C, low supply | 0.185 V | 1.522 V | -0.119 V | 95.4 % | 1.147 V | 508.2 mV | 0.3992 | 0.955 LSB |
+
+The predriver misses are open in `signoff/pending` (crossed_corners), with the output stage row
+above that records what was tried.
