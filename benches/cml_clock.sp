@@ -304,5 +304,8 @@ echo "clk_vce_max = $&clk_vce_max"
 echo "clk_tail_vds_min = $&clk_tail_vds_min"
 echo "clk_tail_vds_max = $&clk_tail_vds_max"
 echo "bench done"
+
+* report the analysis time
+rusage time
 .endc
 .end

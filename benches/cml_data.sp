@@ -628,6 +628,9 @@ while n < bits
   let n = n + 1
 end
 echo "chain_errors = $&chain_errors"
+
+* report the analysis time
+rusage time
 .endc
 
 .end

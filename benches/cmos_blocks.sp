@@ -144,6 +144,9 @@ echo "lvl_up_vce_max_v = $&vcemax"
 echo "lvl_up_vbc_max_v = $&vbcmax"
 echo "lvl_up_lv_drain_max_v = $&lvmax"
 echo "lvl_up_tail_min_v = $&tailmin"
+
+* report the analysis time
+rusage time
 .endc
 
 .end

@@ -97,6 +97,7 @@ status is open is not fixed yet and stands in `signoff/pending` where a sign-off
 | `let x = a > 0` in a control block wrote a file named "0". | `>` and `<` inside nutmeg `let`, `if` and `while` are redirections. | Benches use `gt` and `lt`. | Fixed |
 | KLU lost operating points under mismatch and at a sweep point at cold. | Not found. | The taps bench runs one DC sweep a tap and sign without KLU. | Worked round |
 | "node sign4 was not printed" in 2 of 40 taps runs. | ngspice's "Starting dynamic gmin stepping" notes on stderr landed in the middle of printed values. | The bench writes its values to a file with `print ... >>`. | Fixed |
+| The block decks printed no CPU time. | This ngspice build prints nothing for `rusage cputime` in batch mode. | Every block deck ends with `rusage time`, which prints the analysis time of its one-thread run. The Python benches count CPU time from the operating system. | Worked round |
 | `.noise` through the channel fit gave 189 V rms. | The fit's controlled sources count as noisy. | Noise is taken at the pads into a noiseless 100 ohm and carried to the far end by S21. | Fixed |
 
 ### Instance multipliers
