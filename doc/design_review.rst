@@ -148,7 +148,7 @@ given in the README, on the schematic.
      - major
      - The bench clock is DC-coupled, steps are capped only where accuracy needs it, and the
        lane is held at 20 CPU minutes a corner.
-     - ``cpu_s`` printed by the lane (693 to 946 CPU s a corner), and CI's wall time (26 minutes).
+     - ``cpu_s`` printed by the lane (855 to 1156 CPU s a corner), and CI's wall time (32 minutes).
    * - 18
      - On a channel short enough to open the eye across the whole unit interval, the model
        bench stopped with "the eye reaches the edge of the scan".

@@ -34,8 +34,8 @@ Icarus around the model, and put the codes it finds on the lane.
 
 Every figure below comes from the schematic, with the kit's models at the named corner, and none
 from an extracted layout, because no block is drawn yet. They come from the CI run of
-`signoff run signoff/leodub.toml` on commit 821c0f2, unless a line names another run. That CI
-run took 26 minutes of wall time on 8 cores and ended `SIGNOFF OPEN`, with every failure in
+`signoff run signoff/leodub.toml` on commit aac0336, unless a line names another run. That CI
+run took 32 minutes of wall time on 8 cores and ended `SIGNOFF OPEN`, with every failure in
 `signoff/pending`.
 
 ### Lane
@@ -58,7 +58,7 @@ error counts are counts over the compared bits and nothing more.
 | Model sub-eye over the same bits (mV) | 81.0 | 89.3 | 86.2 | 81.0 | |
 | Model against the lane (%) | 0.1 | 4.4 | 1.2 | 6.3 | at most 20 |
 | Trained codes (pre, main, post1, post2, post3) | -4, 15, 14, -12, -1 | -4, 15, 15, -13, -1 | -1, 15, 12, -12, -4 | -1, 15, 14, -12, -3 | |
-| CPU time of the bench (s) | 774 | 764 | 946 | 693 | 1200 (own aim) |
+| CPU time of the bench (s) | 896 | 925 | 1156 | 855 | 1200 (own aim) |
 
 The lane power includes one CMOS branch of eight. `cpu_s` counts every ngspice run of the bench,
 failed tries at an operating point among them, and leaves out the trainer's Icarus run.
@@ -84,7 +84,7 @@ peak-distortion eye that the codes inside the spans and the 24 mA clamp can give
 | Searched codes | -3, 15, 15, -13, -5 | -4, 15, 15, -12, -8 | -2, 15, 13, -13, -4 | -2, 15, 13, -12, -5 | |
 | Peak-distortion eye at the searched codes (mV) | 52.88 | 52.79 | 51.37 | 47.34 | |
 | Estimate at 1e-12, 1 mV rms noise, 1 ps rms jitter (mV) | -19.0 | -17.4 | 5.4 | -7.4 | stretch, at least 20 |
-| CPU time of the bench (s) | 201 | 241 | 178 | 206 | |
+| CPU time of the bench (s) | 223 | 265 | 189 | 225 | |
 
 The model's eye at slow misses its row. The trainer's zero-forcing rule leaves the channel's
 skin-effect tail in place, while the searched codes pull it down with a more negative post3. The

@@ -157,7 +157,7 @@ units.
 ## Corners
 
 The lane bench at each corner, on the schematic, in the CI run of `signoff run` on the commit
-named in the README (821c0f2), with the codes that the trainer found on the model at that corner. Every
+named in the README (aac0336), with the codes that the trainer found on the model at that corner. Every
 corner compares serial bits 40 to 166.
 
 | Corner | Codes (pre, main, post1, post2, post3) | Errors | Smallest sub-eye | Width | Model | Way to the operating point |
@@ -177,8 +177,8 @@ The first lane took 35 to 45 CPU minutes a corner, about 8 CPU s a simulated bit
 pseudo-transients and every step capped at 2 ps. The lane transient now runs with a 5 ps step cap
 and KLU, without the T line, from a DC-coupled bench clock. On the tt deck before the last circuit
 changes, the 2 ps cap moved the eye by 0.11 mV (75.90 against 75.79 mV) and the far-end waveform
-by 0.52 mV at worst. In the run named above the lane transient took 1.46 to 2.50 CPU s a simulated
-bit, its pseudo-transient included, and the whole bench 693 to 946 CPU s a corner.
+by 0.52 mV at worst. In the run named above the lane transient took 1.69 to 2.94 CPU s a simulated
+bit, its pseudo-transient included, and the whole bench 855 to 1156 CPU s a corner.
 
 ## Crossed corners
 
