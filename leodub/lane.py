@@ -1,14 +1,13 @@
 """Lane and model benches"""
 
 import argparse
-import importlib
 import re
 import sys
 import time as clock
 
 import numpy as np
 
-from leodub import channel, clocks, measure, model, spice
+from leodub import channel, clocks, measure, model, spice, training
 from leodub.measure import MeasurementError
 from leodub.spice import SimulationError
 
@@ -488,26 +487,12 @@ def fit_cursors(time, steps, settled, phase, count=None):
     return model.fold_tail(cursors, count or model.tail_count(cursors))
 
 
-def field(result, name):
-    return result[name] if isinstance(result, dict) else getattr(result, name)
-
-
 def trained_codes(cursors):
-    """Codes from the tap trainer run around the model, or the model's own search where the trainer is absent."""
-    try:
-        training = importlib.import_module("leodub.training")
-    except ModuleNotFoundError as missing:
-        if missing.name != "leodub.training":
-            raise
-        weights, _ = model.fit_weights(cursors, model.MAIN_INDEX)
-        eye, codes, signs = model.search_codes(cursors, model.MAIN_INDEX, model.quantise(weights))
-        print("codes_source = model search (leodub.training is not in this tree)", flush=True)
-        return codes, signs
+    """Codes that the tap trainer finds around the model."""
     result = training.train(cursors, model.MAIN_INDEX, mode="duobinary", seed=1)
-    codes, signs = list(field(result, "codes")), list(field(result, "signs"))
-    print(f"codes_source = trainer (done {int(field(result, 'done'))}, cannot_open "
-          f"{int(field(result, 'cannot_open'))}, {field(result, 'messages')} messages)", flush=True)
-    return codes, signs
+    print(f"codes_source = trainer (done {int(result.done)}, cannot_open {int(result.cannot_open)}, "
+          f"{result.messages} messages)", flush=True)
+    return list(result.codes), list(result.signs)
 
 
 def model_figures(corner):
