@@ -48,12 +48,6 @@ C {lab_pin.sym} -380 170 0 0 {name=l13 lab=padn}
 C {lab_pin.sym} -420 200 0 0 {name=l14 lab=in0n}
 C {lab_pin.sym} -380 230 0 0 {name=l15 lab=tm0}
 C {lab_pin.sym} -380 200 0 0 {name=l16 lab=vss}
-C {capa.sym} -300 -100 0 0 {name=C0P m=1 value=20f}
-C {lab_pin.sym} -300 -130 0 0 {name=l17 lab=in0p}
-C {lab_pin.sym} -300 -70 0 0 {name=l18 lab=vss}
-C {capa.sym} -240 -100 0 0 {name=C0N m=1 value=20f}
-C {lab_pin.sym} -240 -130 0 0 {name=l19 lab=in0n}
-C {lab_pin.sym} -240 -70 0 0 {name=l20 lab=vss}
 C {sg13g2_pr/npn13G2v.sym} -100 0 0 0 {name=Q1A model=npn13G2v spiceprefix=X Nx=4 El=5}
 C {lab_pin.sym} -80 -30 0 0 {name=l21 lab=padn}
 C {lab_pin.sym} -120 0 0 0 {name=l22 lab=in1p}
@@ -74,12 +68,6 @@ C {lab_pin.sym} 20 170 0 0 {name=l33 lab=padn}
 C {lab_pin.sym} -20 200 0 0 {name=l34 lab=in1n}
 C {lab_pin.sym} 20 230 0 0 {name=l35 lab=tm1}
 C {lab_pin.sym} 20 200 0 0 {name=l36 lab=vss}
-C {capa.sym} 100 -100 0 0 {name=C1P m=1 value=20f}
-C {lab_pin.sym} 100 -130 0 0 {name=l37 lab=in1p}
-C {lab_pin.sym} 100 -70 0 0 {name=l38 lab=vss}
-C {capa.sym} 160 -100 0 0 {name=C1N m=1 value=20f}
-C {lab_pin.sym} 160 -130 0 0 {name=l39 lab=in1n}
-C {lab_pin.sym} 160 -70 0 0 {name=l40 lab=vss}
 C {sg13g2_pr/npn13G2v.sym} 300 0 0 0 {name=Q2A model=npn13G2v spiceprefix=X Nx=2 El=5}
 C {lab_pin.sym} 320 -30 0 0 {name=l41 lab=padn}
 C {lab_pin.sym} 280 0 0 0 {name=l42 lab=in2p}
@@ -100,12 +88,6 @@ C {lab_pin.sym} 420 170 0 0 {name=l53 lab=padn}
 C {lab_pin.sym} 380 200 0 0 {name=l54 lab=in2n}
 C {lab_pin.sym} 420 230 0 0 {name=l55 lab=tm2}
 C {lab_pin.sym} 420 200 0 0 {name=l56 lab=vss}
-C {capa.sym} 500 -100 0 0 {name=C2P m=1 value=20f}
-C {lab_pin.sym} 500 -130 0 0 {name=l57 lab=in2p}
-C {lab_pin.sym} 500 -70 0 0 {name=l58 lab=vss}
-C {capa.sym} 560 -100 0 0 {name=C2N m=1 value=20f}
-C {lab_pin.sym} 560 -130 0 0 {name=l59 lab=in2n}
-C {lab_pin.sym} 560 -70 0 0 {name=l60 lab=vss}
 C {sg13g2_pr/npn13G2v.sym} 700 0 0 0 {name=Q3A model=npn13G2v spiceprefix=X Nx=2 El=5}
 C {lab_pin.sym} 720 -30 0 0 {name=l61 lab=padn}
 C {lab_pin.sym} 680 0 0 0 {name=l62 lab=in3p}
@@ -126,12 +108,6 @@ C {lab_pin.sym} 820 170 0 0 {name=l73 lab=padn}
 C {lab_pin.sym} 780 200 0 0 {name=l74 lab=in3n}
 C {lab_pin.sym} 820 230 0 0 {name=l75 lab=tm3}
 C {lab_pin.sym} 820 200 0 0 {name=l76 lab=vss}
-C {capa.sym} 900 -100 0 0 {name=C3P m=1 value=20f}
-C {lab_pin.sym} 900 -130 0 0 {name=l77 lab=in3p}
-C {lab_pin.sym} 900 -70 0 0 {name=l78 lab=vss}
-C {capa.sym} 960 -100 0 0 {name=C3N m=1 value=20f}
-C {lab_pin.sym} 960 -130 0 0 {name=l79 lab=in3n}
-C {lab_pin.sym} 960 -70 0 0 {name=l80 lab=vss}
 C {sg13g2_pr/npn13G2v.sym} 1100 0 0 0 {name=Q4A model=npn13G2v spiceprefix=X Nx=2 El=2.5}
 C {lab_pin.sym} 1120 -30 0 0 {name=l81 lab=padn}
 C {lab_pin.sym} 1080 0 0 0 {name=l82 lab=in4p}
@@ -152,16 +128,9 @@ C {lab_pin.sym} 1220 170 0 0 {name=l93 lab=padn}
 C {lab_pin.sym} 1180 200 0 0 {name=l94 lab=in4n}
 C {lab_pin.sym} 1220 230 0 0 {name=l95 lab=tm4}
 C {lab_pin.sym} 1220 200 0 0 {name=l96 lab=vss}
-C {capa.sym} 1300 -100 0 0 {name=C4P m=1 value=20f}
-C {lab_pin.sym} 1300 -130 0 0 {name=l97 lab=in4p}
-C {lab_pin.sym} 1300 -70 0 0 {name=l98 lab=vss}
-C {capa.sym} 1360 -100 0 0 {name=C4N m=1 value=20f}
-C {lab_pin.sym} 1360 -130 0 0 {name=l99 lab=in4n}
-C {lab_pin.sym} 1360 -70 0 0 {name=l100 lab=vss}
 T {tp pairs put in_k on the pads with positive sign, tm pairs with negative sign} -500 300 0 0 0.25 0.25 {}
 T {full code at 1.25 to 1.6 mA per unit of Nx El/2.5 (main Nx=4 El=5 at 10 mA, post1 and post2 Nx=2 El=5 at 6 mA, pre and post3 Nx=2 El=2.5 at 4 mA)} -500 330 0 0 0.25 0.25 {}
 T {npn13G2v because the off device sees up to 1.9 V at cold. El stays off 3u, whose PCell breaks a Metal1 endcap rule.} -500 360 0 0 0.25 0.25 {}
-T {C0P to C4N are 20 fF wire estimates to the predrivers} -500 390 0 0 0.25 0.25 {}
 C {sg13g2_pr/rsil.sym} 1600 -400 0 0 {name=R1 w=10e-6 l=70.3e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -430 0 0 {name=l101 lab=vcc}
 C {lab_pin.sym} 1600 -370 0 0 {name=l102 lab=padp}
@@ -170,33 +139,3 @@ C {lab_pin.sym} 1800 -430 0 0 {name=l103 lab=vcc}
 C {lab_pin.sym} 1800 -370 0 0 {name=l104 lab=padn}
 T {rsil 10u x 70.3u, 50 ohm typical, rated 20 mA (2 mA/um)} 1600 -500 0 0 0.25 0.25 {}
 T {The worst static pattern at 24 mA puts at most 19 mA through one load when the line is terminated} 1600 -470 0 0 0.25 0.25 {}
-C {sg13g2_pr/diodevdd_2kv.sym} 1600 -200 0 0 {name=D1 model=diodevdd_2kv spiceprefix=X m=1}
-C {lab_pin.sym} 1600 -230 0 0 {name=l105 lab=vcc}
-C {lab_pin.sym} 1600 -170 0 0 {name=l106 lab=padp}
-C {lab_pin.sym} 1570 -200 0 0 {name=l107 lab=vss}
-C {sg13g2_pr/diodevss_2kv.sym} 1600 0 0 0 {name=D2 model=diodevss_2kv spiceprefix=X m=1}
-C {lab_pin.sym} 1570 0 0 0 {name=l108 lab=vcc}
-C {lab_pin.sym} 1600 -30 0 0 {name=l109 lab=padp}
-C {lab_pin.sym} 1600 30 0 0 {name=l110 lab=vss}
-C {sg13g2_pr/diodevdd_2kv.sym} 1800 -200 0 0 {name=D3 model=diodevdd_2kv spiceprefix=X m=1}
-C {lab_pin.sym} 1800 -230 0 0 {name=l111 lab=vcc}
-C {lab_pin.sym} 1800 -170 0 0 {name=l112 lab=padn}
-C {lab_pin.sym} 1770 -200 0 0 {name=l113 lab=vss}
-C {sg13g2_pr/diodevss_2kv.sym} 1800 0 0 0 {name=D4 model=diodevss_2kv spiceprefix=X m=1}
-C {lab_pin.sym} 1770 0 0 0 {name=l114 lab=vcc}
-C {lab_pin.sym} 1800 -30 0 0 {name=l115 lab=padn}
-C {lab_pin.sym} 1800 30 0 0 {name=l116 lab=vss}
-C {capa.sym} 1600 200 0 0 {name=C10 m=1 value=150f}
-C {lab_pin.sym} 1600 170 0 0 {name=l117 lab=padp}
-C {lab_pin.sym} 1600 230 0 0 {name=l118 lab=vss}
-C {capa.sym} 1800 200 0 0 {name=C11 m=1 value=150f}
-C {lab_pin.sym} 1800 170 0 0 {name=l119 lab=padn}
-C {lab_pin.sym} 1800 230 0 0 {name=l120 lab=vss}
-C {capa.sym} 1700 200 0 0 {name=C12 m=1 value=15f}
-C {lab_pin.sym} 1700 170 0 0 {name=l121 lab=padp}
-C {lab_pin.sym} 1700 230 0 0 {name=l122 lab=vss}
-C {capa.sym} 1900 200 0 0 {name=C13 m=1 value=15f}
-C {lab_pin.sym} 1900 170 0 0 {name=l123 lab=padn}
-C {lab_pin.sym} 1900 230 0 0 {name=l124 lab=vss}
-T {C10 and C11 are 150 fF pad estimates because the kit bondpad model is empty. The ESD diodes add about 50 fF.} 1600 300 0 0 0.25 0.25 {}
-T {C12 and C13 are 15 fF wiring estimates} 1600 330 0 0 0.25 0.25 {}

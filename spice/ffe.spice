@@ -19,7 +19,22 @@ xdac2 code2_0 code2_1 code2_2 code2_3 sign2 vbn tp2 tm2 vdd vss tap_dac m=3
 xdac3 code3_0 code3_1 code3_2 code3_3 sign3 vbn tp3 tm3 vdd vss tap_dac m=3
 xdac4 code4_0 code4_1 code4_2 code4_3 sign4 vbn tp4 tm4 vdd vss tap_dac m=2
 
+* predriver outputs to the drawn stage's pins, not drawn
+cw0p pre0p vss 10f
+cw0n pre0n vss 10f
+cw1p pre1p vss 10f
+cw1n pre1n vss 10f
+cw2p pre2p vss 10f
+cw2n pre2n vss 10f
+cw3p pre3p vss 10f
+cw3n pre3n vss 10f
+cw4p pre4p vss 10f
+cw4n pre4n vss 10f
+
 * summing output stage
 xout pre0p pre0n pre1p pre1n pre2p pre2n pre3p pre3n pre4p pre4n tp0 tm0 tp1 tm1 tp2 tm2 tp3 tm3 tp4 tm4
 + padp padn vcc vss out_stage
+
+* pads and ESD
+xpad padp padn vcc vss pad_esd
 .ends ffe
