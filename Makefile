@@ -6,9 +6,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlist channel test lane-tt plots signoff crossed crossed-taps clean
+.PHONY: all netlist layout layout-plot channel test lane-tt plots signoff crossed crossed-taps clean
 
-all: netlist channel
+all: netlist layout channel
 
 # netlist each leaf cell as a subcircuit
 netlist: $(NETLISTS)
@@ -17,6 +17,16 @@ build/xschem/%.spice: cells/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' --tcl 'set top_is_subckt 1' -o build/xschem $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; exit 1; }
+
+# drawn blocks
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+layout: build/gds/out_stage.gds
+
+build/gds/out_stage.gds: layout/out_stage.py
+	$(KLAYOUT) -r layout/out_stage.py
+
+layout-plot: build/gds/out_stage.gds
+	$(KLAYOUT) -r layout/plot_out_stage.py
 
 # channel model and its SPICE view
 channel:

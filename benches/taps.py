@@ -18,7 +18,7 @@ PATTERNS = [(1, 1, 1, 1, 1), (0, 0, 0, 0, 0), (1, 0, 1, 0, 1)]
 SWING_V = 0.3
 POINTS_FILE = "points.txt"
 LOW_VOLTAGE_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
-QUAD_DEVICE = "npn13G2v"
+QUAD_DEVICE = "npn13g2v"
 FFE_PORTS = ("q1p q1n q2p q2n q3p q3n q4p q4n q5p q5n "
              + " ".join(f"code{tap}_0 code{tap}_1 code{tap}_2 code{tap}_3 sign{tap}" for tap in range(5))
              + " padp padn vcc vdd 0 vbn")
@@ -43,7 +43,7 @@ def subcircuits(text):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
-            current = words[1]
+            current = words[1].lower()
             ports = [word for word in words[2:] if "=" not in word]
             found[current] = (ports, [])
         elif keyword == ".ends":
@@ -62,7 +62,7 @@ def flatten(library, name, nets, path, devices=None):
     mapping = dict(zip(ports, nets))
     for words in body:
         positional = [word for word in words[1:] if "=" not in word]
-        kind, inner = positional[-1], positional[:-1]
+        kind, inner = positional[-1].lower(), positional[:-1]
         full = [mapping.get(net, net if net == "0" else f"{path}.{net}").lower() for net in inner]
         child = f"{path}.{words[0].lower()}"
         if kind in library:

@@ -39,10 +39,18 @@ def test_flatten_maps_ports_and_inner_nets():
     library = taps.subcircuits(NETLIST)
     devices = taps.flatten(library, "top", ["p", "q", "0"], "xt")
     assert [(kind, path) for kind, path, _ in devices] == [
-        ("sg13_lv_nmos", "xt.x1.xm1"), ("npn13G2v", "xt.x1.xq1"),
-        ("sg13_lv_nmos", "xt.x2.xm1"), ("npn13G2v", "xt.x2.xq1")]
+        ("sg13_lv_nmos", "xt.x1.xm1"), ("npn13g2v", "xt.x1.xq1"),
+        ("sg13_lv_nmos", "xt.x2.xm1"), ("npn13g2v", "xt.x2.xq1")]
     assert devices[0][2] == ["p", "xt.mid", "xt.x1.inner", "0"]
     assert devices[2][2] == ["xt.mid", "q", "xt.x2.inner", "0"]
+
+
+def test_flatten_reads_an_extracted_netlist_in_any_case():
+    print("flattening an upper-case subcircuit with lower-case device kinds")
+    library = taps.subcircuits(".SUBCKT Stage c b e\nXQ1 c b e 0 npn13g2v nx=2 le=5e-06\n"
+                               "Cw0 c b 1e-15\n.ENDS\n.subckt top p q\nx1 p q 0 STAGE\n.ends\n")
+    devices = taps.flatten(library, "top", ["p", "q"], "xt")
+    assert devices == [("npn13g2v", "xt.x1.xq1", ["p", "q", "0", "0"])]
 
 
 def test_flatten_refuses_a_wrong_port_count():
@@ -154,7 +162,7 @@ def test_low_voltage_extreme_in_either_order():
 
 
 def test_quad_extremes_sign():
-    devices = [("npn13G2v", "q", ["c", "b", "e", "0"])]
+    devices = [("npn13g2v", "q", ["c", "b", "e", "0"])]
     points = {("main", 1): {"c": 1.6, "b": 1.8, "e": 0.9},
               ("main", 0): {"c": 2.4, "b": 1.5, "e": 0.7}}
     vbc, vce = taps.quad_extremes(devices, points)

@@ -1,0 +1,201 @@
+# Output stage layout
+#
+# Run with: klayout -zz -r layout/out_stage.py (KLAYOUT_PATH set to the kit's klayout folder).
+# Units are um. Rows are taps (pre at the bottom), columns are the quad's four devices.
+
+import os
+import pya
+
+GDS = "build/gds/out_stage.gds"
+
+METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)
+TEXT = {METAL1: (8, 25), METAL3: (30, 25), METAL4: (50, 25)}
+PIN = {METAL1: (8, 2), METAL3: (30, 2), METAL4: (50, 2)}
+
+# device columns, left to right: A (padn, in_p, tp), B (padp, in_n, tp), D (padn, in_n, tm), C (padp, in_p, tm)
+# Each pad net then takes two columns one apart, so both tracks have the same length.
+COLUMNS = [8.5, 25.5, 50.5, 67.5]
+COLLECTOR = ["padn", "padp", "padn", "padp"]
+BASE = ["p", "n", "n", "p"]
+EMITTER = ["tp", "tp", "tm", "tm"]
+
+# taps, bottom to top: Nx, emitter length, row base y
+# The rows sit 11 um apart, which holds one tap's two pad tracks and the next tap's two input tracks.
+TAPS = [
+    (2, "2.5u", 10.0),   # pre, 4 mA
+    (4, "5u", 29.7),     # main, 10 mA
+    (2, "5u", 51.9),     # post1, 6 mA
+    (2, "5u", 74.1),     # post2, 6 mA
+    (2, "2.5u", 96.3),   # post3, 4 mA
+]
+HEIGHT = {"2.5u": 8.7, "5u": 11.2}
+WIDTH = {2: 10.08, 4: 14.76}
+
+# channel tracks on Metal3, relative to the row edge
+PAD_TRACK = {"padp": (1.0, 2.5), "padn": (4.0, 5.5)}        # above a row
+PAD_SPAN = {"padn": (0, 2), "padp": (1, 3)}
+INPUT_TRACK = {"n": (-2.0, -1.0), "p": (-3.8, -2.8)}         # below a row
+
+# tail lines on Metal4 down to the bottom edge, one per tap and side
+TAIL_X = {"tp": [11.0, 13.5, 16.0, 18.5, 21.0], "tm": [53.0, 55.5, 58.0, 60.5, 63.0]}
+TAIL_WIDTH = 1.5
+
+# pad trunks on Metal4, between the two pairs and 6 um apart
+TRUNK_X = {"padp": (34.0, 36.0), "padn": (42.0, 44.0)}
+TOP = 145.0
+
+# loads: rsil 10 um x 70.3 um, laid horizontally, vcc end left, pad end right
+# Both face the same way and sit side by side, so they see the same gradients.
+# The padp load sits 6 um left of the padn load, so both reach their trunks over 4 um.
+LOAD_Y = {"padp": 114.0, "padn": 126.0}
+LOAD_PAD_END = {"padp": 40.0, "padn": 46.0}
+LOAD_LENGTH = {"padp": 70.3, "padn": 70.3}
+VCC_X = (-35.0, -32.0)
+
+# substrate rail on Metal1 at the left edge, one ptap1 per row
+VSS_X = (-1.6, -0.4)
+
+
+def open_layout():
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = 0.001
+    return layout, layout.create_cell("out_stage")
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    index = cell.layout().layer(*layer)
+    cell.shapes(index).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def label(cell, layer, text, x, y):
+    index = cell.layout().layer(*TEXT[layer])
+    cell.shapes(index).insert(pya.DText(text, pya.DTrans(x, y)))
+
+
+def pin(cell, layer, text, x1, y1, x2, y2):
+    index = cell.layout().layer(*PIN[layer])
+    cell.shapes(index).insert(pya.DBox(x1, y1, x2, y2))
+    label(cell, layer, text, (x1 + x2) / 2, (y1 + y2) / 2)
+
+
+VIA_CELLS = {}
+
+
+def via(cell, x, y, bottom, top, columns, rows):
+    key = (bottom, top, columns, rows)
+    if key not in VIA_CELLS:
+        VIA_CELLS[key] = cell.layout().create_cell("via_stack", "SG13_dev", {
+            "b_layer": bottom, "t_layer": top, "vn_columns": columns, "vn_rows": rows,
+            "vt1_columns": columns, "vt1_rows": rows, "vt2_columns": columns, "vt2_rows": rows})
+    cell.insert(pya.DCellInstArray(VIA_CELLS[key].cell_index(), pya.DTrans(x, y)))
+
+
+def place(cell, pcell, x, y, rotation=0):
+    cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(rotation, False, x, y)))
+
+
+def draw_quad(cell, tap, nx, length, y0):
+    layout = cell.layout()
+    device = layout.create_cell("npn13G2V", "SG13_dev", {"Nx": nx, "le": length})
+    width, height = WIDTH[nx], HEIGHT[length]
+    bar = width - 5.4
+    stub = min(bar, 2.0)
+    columns = 4 if nx == 4 else 2
+
+    for column, centre in enumerate(COLUMNS):
+        x0 = centre - width / 2
+        place(cell, device, x0, y0)
+
+        # collector bar up to its pad track
+        low, high = PAD_TRACK[COLLECTOR[column]]
+        top = y0 + height
+        box(cell, METAL2, centre - stub / 2, top - 2.1, centre + stub / 2, top + high)
+        via(cell, centre, top - 1.775, "Metal1", "Metal2", columns, 1)
+        via(cell, centre, top + (low + high) / 2, "Metal2", "Metal3", columns, 3)
+
+        # base bar down to its input track
+        low, high = INPUT_TRACK[BASE[column]]
+        box(cell, METAL2, centre - 0.5, y0 + 2.1, centre + 0.5, y0 + low)
+        via(cell, centre, y0 + 1.775, "Metal1", "Metal2", 2, 1)
+        via(cell, centre, y0 + (low + high) / 2, "Metal2", "Metal3", 2, 1)
+
+        # emitter up to its strap
+        via(cell, centre, y0 + height / 2, "Metal2", "Metal3", columns, 3)
+
+    # emitter straps across each pair, and the tail lines down to the bottom edge
+    middle = y0 + height / 2
+    for side, (left, right) in (("tp", (0, 1)), ("tm", (2, 3))):
+        box(cell, METAL3, COLUMNS[left] - 2.0, middle - 1.0, COLUMNS[right] + 2.0, middle + 1.0)
+        x = TAIL_X[side][tap]
+        box(cell, METAL4, x - TAIL_WIDTH / 2, 0.0, x + TAIL_WIDTH / 2, middle + 0.75)
+        via(cell, x, middle, "Metal3", "Metal4", 2, 2)
+        pin(cell, METAL4, f"{side}{tap}", x - TAIL_WIDTH / 2, 0.0, x + TAIL_WIDTH / 2, 1.0)
+
+    # pad tracks to the trunks
+    top = y0 + height
+    for net, (low, high) in PAD_TRACK.items():
+        first, last = PAD_SPAN[net]
+        box(cell, METAL3, COLUMNS[first] - 2.0, top + low, COLUMNS[last] + 2.0, top + high)
+        via(cell, sum(TRUNK_X[net]) / 2, top + (low + high) / 2, "Metal3", "Metal4", 3, 3)
+
+    # input tracks to the left edge
+    for polarity, (low, high) in INPUT_TRACK.items():
+        box(cell, METAL3, -8.0, y0 + low, COLUMNS[3] + 1.0, y0 + high)
+        pin(cell, METAL3, f"in{tap}{polarity}", -8.0, y0 + low, -7.0, y0 + high)
+
+    # substrate tie beside the row
+    tie = layout.create_cell("ptap1", "SG13_dev", {"w": "1u", "l": "4u"})
+    place(cell, tie, -1.5, y0 + height / 2 - 2.0)
+    box(cell, METAL1, VSS_X[0], y0 + height / 2 - 2.0, -0.45, y0 + height / 2 + 2.0)
+
+
+def draw_loads(cell):
+    layout = cell.layout()
+    for net, y in LOAD_Y.items():
+        load = layout.create_cell("rsil", "SG13_dev", {"w": "10u", "l": f"{LOAD_LENGTH[net]}u"})
+
+        # turned by 90 degrees, so the PCell's bottom contact is the pad end
+        pad_x = LOAD_PAD_END[net]
+        vcc_x = pad_x - LOAD_LENGTH[net] - 0.4
+        place(cell, load, pad_x - 0.2, y, 1)
+
+        # pad end to its trunk
+        box(cell, METAL1, pad_x - 0.13, y + 0.02, pad_x + 1.6, y + 9.98)
+        for offset in (2.0, 5.0, 8.0):
+            via(cell, pad_x + 0.9, y + offset, "Metal1", "Metal3", 2, 3)
+        box(cell, METAL3, TRUNK_X[net][0], y + 0.5, pad_x + 1.6, y + 9.5)
+        for offset in (2.0, 5.0, 8.0):
+            via(cell, sum(TRUNK_X[net]) / 2, y + offset, "Metal3", "Metal4", 3, 3)
+
+        # vcc end to the vcc bar
+        box(cell, METAL1, vcc_x - 1.6, y + 0.02, vcc_x + 0.13, y + 9.98)
+        for offset in (2.0, 5.0, 8.0):
+            via(cell, vcc_x - 0.9, y + offset, "Metal1", "Metal3", 2, 3)
+        box(cell, METAL3, VCC_X[0], y + 0.5, vcc_x - 0.3, y + 9.5)
+
+    box(cell, METAL3, VCC_X[0], LOAD_Y["padp"] + 0.5, VCC_X[1], TOP)
+    pin(cell, METAL3, "vcc", VCC_X[0], TOP - 1.0, VCC_X[1], TOP)
+
+    # pad trunks up to the top edge
+    for net, (left, right) in TRUNK_X.items():
+        box(cell, METAL4, left, TAPS[0][2] + HEIGHT[TAPS[0][1]], right, TOP)
+        pin(cell, METAL4, net, left, TOP - 1.0, right, TOP)
+
+
+def main():
+    layout, cell = open_layout()
+    for tap, (nx, length, y0) in enumerate(TAPS):
+        draw_quad(cell, tap, nx, length, y0)
+    draw_loads(cell)
+
+    # substrate rail
+    box(cell, METAL1, VSS_X[0], TAPS[0][2], VSS_X[1], TAPS[-1][2] + HEIGHT[TAPS[-1][1]])
+    pin(cell, METAL1, "vss", VSS_X[0], TAPS[0][2], VSS_X[1], TAPS[0][2] + 1.0)
+
+    os.makedirs(os.path.dirname(GDS), exist_ok=True)
+    layout.write(GDS)
+    print(f"wrote {GDS}: {cell.dbbox()}")
+
+
+main()
