@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlist channel test lane-tt plots signoff crossed crossed-taps clean
+.PHONY: all netlist channel test lane-tt plots return-loss-plot signoff crossed crossed-taps clean
 
 all: netlist channel
 
@@ -35,6 +35,15 @@ plots:
 	$(PYTHON) -m leodub.channel --out build/channel --plot doc/plots/channel_loss.png
 	$(PYTHON) -m leodub.plots --eye $(LANE_TT) --out doc/plots/eye_tt.png \
 		--title "Far-end eye at tt, schematic, lane bench (signoff sim lane --corner tt)"
+
+# return loss at the four corners from the return_loss bench's run folders; {corner} names each
+# corner's folder, and RL_VIEW says whether the runs simulated the schematic or the extracted stage
+RL_RUN ?= build/signoff/leodub/spec/return_loss/{corner}
+RL_VIEW ?= schematic
+RL_NAME ?= signoff run
+return-loss-plot:
+	$(PYTHON) -m leodub.plots --return-loss '$(RL_RUN)' --out doc/plots/return_loss.png \
+		--title "Differential return loss, $(RL_VIEW), return_loss bench ($(RL_NAME), tt slow fast cold)"
 
 signoff: all
 	signoff run signoff/leodub.toml

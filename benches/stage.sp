@@ -1,0 +1,82 @@
+* Leodub output stage return loss
+
+* pads and ESD are not listed in this configuration
+.include $ROOT/build/xschem/pad_esd.spice
+
+Vvcc vcc 0 {vcc}
+
+* quad bases at the predriver's output levels through its 100 ohm load, every tap at data 1
+Vhigh base_high 0 {vcc-0.95}
+Vlow base_low 0 {vcc-1.25}
+Rb0p base_high in0p 100
+Rb0n base_low in0n 100
+Rb1p base_high in1p 100
+Rb1n base_low in1n 100
+Rb2p base_high in2p 100
+Rb2n base_low in2n 100
+Rb3p base_high in3p 100
+Rb3n base_low in3n 100
+Rb4p base_high in4p 100
+Rb4n base_low in4n 100
+
+* main tail at full code, every other emitter at the DAC's 10 uA bleed
+Itp1 tp1 0 10m
+Rtp1 tp1 0 100k
+Itm1 tm1 0 10u
+Rtm1 tm1 0 1meg
+Itp0 tp0 0 10u
+Rtp0 tp0 0 1meg
+Itm0 tm0 0 10u
+Rtm0 tm0 0 1meg
+Itp2 tp2 0 10u
+Rtp2 tp2 0 1meg
+Itm2 tm2 0 10u
+Rtm2 tm2 0 1meg
+Itp3 tp3 0 10u
+Rtp3 tp3 0 1meg
+Itm3 tm3 0 10u
+Rtm3 tm3 0 1meg
+Itp4 tp4 0 10u
+Rtp4 tp4 0 1meg
+Itm4 tm4 0 10u
+Rtm4 tm4 0 1meg
+
+xout in0p in0n in1p in1n in2p in2n in3p in3n in4p in4n tp0 tm0 tp1 tm1 tp2 tm2 tp3 tm3 tp4 tm4 padp padn vcc 0 out_stage
+xpad padp padn vcc 0 pad_esd
+
+* 100 ohm differential port as two 50 ohm halves, centre tap at AC ground
+Rportp padp portp 50
+Rportn padn portn 50
+Vportp portp centre dc 0 ac 0.5
+Vportn centre portn dc 0 ac 0.5
+Ccentre centre 0 1m
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+echo stage: differential
+ac lin 500 10meg 5g
+set differential = $curplot
+echo stage: padp alone
+alter @vportp[acmag] = 1
+alter @vportn[acmag] = 0
+ac lin 500 10meg 5g
+set padp_alone = $curplot
+echo stage: padn alone
+alter @vportp[acmag] = 0
+alter @vportn[acmag] = 1
+ac lin 500 10meg 5g
+let pad_v = {$differential}.v(padp)-{$differential}.v(padn)
+let pad_i = ({$differential}.v(portp)-{$differential}.v(padp)-{$differential}.v(portn)+{$differential}.v(padn))/100
+let zdd = pad_v/pad_i
+let rl_db = -20*log10(mag((zdd-100)/(zdd+100)))
+let ypadp = ({$padp_alone}.v(portp)-{$padp_alone}.v(padp))/(50*{$padp_alone}.v(padp))
+let ypadn = (v(portn)-v(padn))/(50*v(padn))
+wrdata return_loss_stage.dat rl_db zdd ypadp ypadn
+
+rusage time
+.endc
+
+.end
