@@ -131,11 +131,12 @@ C {lab_pin.sym} 1220 200 0 0 {name=l96 lab=vss}
 T {tp pairs put in_k on the pads with positive sign, tm pairs with negative sign} -500 300 0 0 0.25 0.25 {}
 T {full code at 1.25 to 1.6 mA per unit of Nx El/2.5 (main Nx=4 El=5 at 10 mA, post1 and post2 Nx=2 El=5 at 6 mA, pre and post3 Nx=2 El=2.5 at 4 mA)} -500 330 0 0 0.25 0.25 {}
 T {npn13G2v because the off device sees up to 1.9 V at cold. El stays off 3u, whose PCell breaks a Metal1 endcap rule.} -500 360 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 1600 -400 0 0 {name=R1 w=10e-6 l=70.3e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 -400 0 0 {name=R1 w=30e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -430 0 0 {name=l101 lab=vcc}
 C {lab_pin.sym} 1600 -370 0 0 {name=l102 lab=padp}
-C {sg13g2_pr/rsil.sym} 1800 -400 0 0 {name=R2 w=10e-6 l=70.3e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 -400 0 0 {name=R2 w=30e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -430 0 0 {name=l103 lab=vcc}
 C {lab_pin.sym} 1800 -370 0 0 {name=l104 lab=padn}
-T {rsil 10u x 70.3u, 50 ohm typical, rated 20 mA (2 mA/um)} 1600 -500 0 0 0.25 0.25 {}
+T {rppd 30u x 5.5u, 50.0 ohm typical, 55.4 at slow, 45.0 at fast, rated 36 mA (1.2 mA/um)} 1600 -560 0 0 0.25 0.25 {}
+T {rppd (170 ppm/K) in place of rsil (3100 ppm/K): rsil's 70.9 ohm at slow left no room for the drawn stage's wiring under the 8 dB return loss, and its body added 34 fF a pad} 1600 -530 0 0 0.25 0.25 {}
 T {The worst static pattern at 24 mA puts at most 19 mA through one load when the line is terminated} 1600 -470 0 0 0.25 0.25 {}

@@ -42,15 +42,12 @@ TAIL_WIDTH = 1.5
 
 # pad trunks on Metal4, between the two pairs and 6 um apart
 TRUNK_X = {"padp": (34.0, 36.0), "padn": (42.0, 44.0)}
-TOP = 145.0
 
-# loads: rsil 10 um x 70.3 um, laid horizontally, vcc end left, pad end right
-# Both face the same way and sit side by side, so they see the same gradients.
-# The padp load sits 6 um left of the padn load, so both reach their trunks over 4 um.
-LOAD_Y = {"padp": 114.0, "padn": 126.0}
-LOAD_PAD_END = {"padp": 40.0, "padn": 46.0}
-LOAD_LENGTH = {"padp": 70.3, "padn": 70.3}
-VCC_X = (-35.0, -32.0)
+# loads: rppd 30 um wide, above the array, mirrored about the trunks, pad end down
+LOAD_X = {"padp": 7.0, "padn": 41.0}
+LOAD_Y = 114.0
+LOAD_WIDTH = 30.0
+LOAD_LENGTH = {"padp": 5.5, "padn": 5.5}
 
 # substrate rail on Metal1 at the left edge, one ptap1 per row
 VSS_X = (-1.6, -0.4)
@@ -152,35 +149,31 @@ def draw_quad(cell, tap, nx, length, y0):
 
 def draw_loads(cell):
     layout = cell.layout()
-    for net, y in LOAD_Y.items():
-        load = layout.create_cell("rsil", "SG13_dev", {"w": "10u", "l": f"{LOAD_LENGTH[net]}u"})
+    vcc_top = LOAD_Y + max(LOAD_LENGTH.values()) + 2.5
+    for net, x in LOAD_X.items():
+        load = layout.create_cell("rppd", "SG13_dev", {"w": f"{LOAD_WIDTH}u", "l": f"{LOAD_LENGTH[net]}u"})
+        place(cell, load, x, LOAD_Y)
+        top = LOAD_Y + LOAD_LENGTH[net]
 
-        # turned by 90 degrees, so the PCell's bottom contact is the pad end
-        pad_x = LOAD_PAD_END[net]
-        vcc_x = pad_x - LOAD_LENGTH[net] - 0.4
-        place(cell, load, pad_x - 0.2, y, 1)
+        # pad end: the whole contact bar down to its trunk, because it carries up to 19 mA
+        box(cell, METAL1, x + 0.02, LOAD_Y - 2.5, x + LOAD_WIDTH - 0.02, LOAD_Y - 0.13)
+        box(cell, METAL3, x + 0.02, LOAD_Y - 2.5, x + LOAD_WIDTH - 0.02, LOAD_Y - 0.5)
+        for step in range(10):
+            via(cell, x + 1.5 + 3.0 * step, LOAD_Y - 1.5, "Metal1", "Metal3", 4, 2)
+        left, right = TRUNK_X[net]
+        box(cell, METAL4, left, TAPS[0][2] + HEIGHT[TAPS[0][1]], right, LOAD_Y - 0.5)
+        via(cell, (left + right) / 2, LOAD_Y - 1.5, "Metal3", "Metal4", 3, 2)
+        pin(cell, METAL4, net, left, LOAD_Y - 2.5, right, LOAD_Y - 0.5)
 
-        # pad end to its trunk
-        box(cell, METAL1, pad_x - 0.13, y + 0.02, pad_x + 1.6, y + 9.98)
-        for offset in (2.0, 5.0, 8.0):
-            via(cell, pad_x + 0.9, y + offset, "Metal1", "Metal3", 2, 3)
-        box(cell, METAL3, TRUNK_X[net][0], y + 0.5, pad_x + 1.6, y + 9.5)
-        for offset in (2.0, 5.0, 8.0):
-            via(cell, sum(TRUNK_X[net]) / 2, y + offset, "Metal3", "Metal4", 3, 3)
+        # vcc end up to the shared vcc strap
+        box(cell, METAL1, x + 0.02, top + 0.13, x + LOAD_WIDTH - 0.02, vcc_top)
+        for step in range(10):
+            via(cell, x + 1.5 + 3.0 * step, vcc_top - 1.0, "Metal1", "Metal3", 4, 2)
 
-        # vcc end to the vcc bar
-        box(cell, METAL1, vcc_x - 1.6, y + 0.02, vcc_x + 0.13, y + 9.98)
-        for offset in (2.0, 5.0, 8.0):
-            via(cell, vcc_x - 0.9, y + offset, "Metal1", "Metal3", 2, 3)
-        box(cell, METAL3, VCC_X[0], y + 0.5, vcc_x - 0.3, y + 9.5)
-
-    box(cell, METAL3, VCC_X[0], LOAD_Y["padp"] + 0.5, VCC_X[1], TOP)
-    pin(cell, METAL3, "vcc", VCC_X[0], TOP - 1.0, VCC_X[1], TOP)
-
-    # pad trunks up to the top edge
-    for net, (left, right) in TRUNK_X.items():
-        box(cell, METAL4, left, TAPS[0][2] + HEIGHT[TAPS[0][1]], right, TOP)
-        pin(cell, METAL4, net, left, TOP - 1.0, right, TOP)
+    left = min(LOAD_X.values())
+    right = max(LOAD_X.values()) + LOAD_WIDTH
+    box(cell, METAL3, left, vcc_top - 2.0, right, vcc_top)
+    pin(cell, METAL3, "vcc", left, vcc_top - 2.0, left + 2.0, vcc_top)
 
 
 def main():

@@ -550,15 +550,23 @@ def model_figures(corner):
     }
 
 
-# rsil mismatch from the kit's r3_cmc card: 1.2 % of sheet resistance for one square micron
-RSIL_MISMATCH = 0.012
-LOAD_AREA_UM2 = 10.01 * 70.3
+# rppd load: sheet resistance by resistor corner, temperature coefficient and mismatch from the kit's cards
+LOAD_OHM = 50.0
+RPPD_SHEET = {"typ": 260.0, "wcs": 286.0, "bcs": 234.0}
+RPPD_TC1 = 170e-6
+RPPD_MISMATCH = 0.015
+LOAD_AREA_UM2 = 30.0 * 5.5
+
+
+def load_resistance(res, temp):
+    """One rppd load at a resistor corner and temperature, ignoring its contact ends."""
+    return LOAD_OHM * RPPD_SHEET[res] / RPPD_SHEET["typ"] * (1 + RPPD_TC1 * (temp - 27))
 
 
 def load_offset(corner, codes):
     """Three-sigma far-end offset from the two load resistors' mismatch at half the tap sum a side."""
-    load = 50.0 * (1 + 3100e-6 * (corner.temp - 27)) * {"slow": 7.98, "cold": 7.98, "fast": 6.02}.get(corner.name, 7.0) / 7.0
-    sigma = np.sqrt(2) * RSIL_MISMATCH / np.sqrt(LOAD_AREA_UM2)
+    load = load_resistance(corner.res, corner.temp)
+    sigma = np.sqrt(2) * RPPD_MISMATCH / np.sqrt(LOAD_AREA_UM2)
     current = 0.5e-3 * model.tap_sum_ma(codes)
     return 3 * sigma * current * load * 100 / (2 * load + 100)
 

@@ -39,6 +39,15 @@ class Corner:
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.vcc = float(os.environ["SIGNOFF_VCC"])
         self.temp = float(os.environ["SIGNOFF_TEMP"])
+        self.res = resistor_corner(self.header.read_text())
+
+
+def resistor_corner(header):
+    """The kit's resistor corner (typ, wcs or bcs) that a run header loads."""
+    found = re.findall(r"cornerRES\.lib\s+res_(\w+)", header)
+    if len(found) != 1:
+        raise SimulationError(f"the run header loads {len(found)} resistor corners, not one")
+    return found[0]
 
 
 def preamble(corner, levels=()):

@@ -129,3 +129,22 @@ def test_seed_conditions_hold_the_latches(tmp_path):
     state.write_text("padp = 1.7\nxchain.a = 1\n")
     with pytest.raises(SimulationError):
         lane.seed_conditions(state, lane.STEP_LATCHES)
+
+
+# load resistance by corner
+
+def test_load_resistance_follows_the_kit_corners():
+    print("rppd load at tt, slow and fast")
+    assert lane.load_resistance("typ", 27) == pytest.approx(50.0)
+    assert lane.load_resistance("wcs", 105) == pytest.approx(55.0 * 1.01326, rel=1e-4)
+    assert lane.load_resistance("bcs", -20) == pytest.approx(45.0 * 0.99201, rel=1e-4)
+
+
+def test_resistor_corner_is_read_from_the_header():
+    from leodub import spice
+    header = ".lib /kit/cornerMOSlv.lib mos_ss\n.lib /kit/cornerRES.lib res_wcs\n.lib /kit/cornerCAP.lib cap_wcs\n"
+    assert spice.resistor_corner(header) == "wcs"
+    with pytest.raises(SimulationError):
+        spice.resistor_corner(".lib /kit/cornerMOSlv.lib mos_tt\n")
+    with pytest.raises(SimulationError):
+        spice.resistor_corner(header + ".lib /kit/cornerRES.lib res_bcs\n")
