@@ -1,6 +1,6 @@
 * Leodub output stage return loss
 
-* pads and ESD are not listed in this configuration
+* pads, ESD, tail DACs and bias are not listed in this configuration
 .include $ROOT/build/xschem/pad_esd.spice
 
 Vvcc vcc 0 {vcc}
@@ -19,27 +19,18 @@ Rb3n base_low in3n 100
 Rb4p base_high in4p 100
 Rb4n base_low in4n 100
 
-* main tail at full code, every other emitter at the DAC's 10 uA bleed
-Itp1 tp1 0 10m
-Rtp1 tp1 0 100k
-Itm1 tm1 0 10u
-Rtm1 tm1 0 1meg
-Itp0 tp0 0 10u
-Rtp0 tp0 0 1meg
-Itm0 tm0 0 10u
-Rtm0 tm0 0 1meg
-Itp2 tp2 0 10u
-Rtp2 tp2 0 1meg
-Itm2 tm2 0 10u
-Rtm2 tm2 0 1meg
-Itp3 tp3 0 10u
-Rtp3 tp3 0 1meg
-Itm3 tm3 0 10u
-Rtm3 tm3 0 1meg
-Itp4 tp4 0 10u
-Rtp4 tp4 0 1meg
-Itm4 tm4 0 10u
-Rtm4 tm4 0 1meg
+* tail DACs and bias, main at code 15 and sign 0, the others at code 0 with their bleeds
+.include $ROOT/build/xschem/tap_dac.spice
+.include $ROOT/build/xschem/bias.spice
+Vvdd vdd 0 {vdd}
+Iref 0 iref 100u
+Xbias iref vbn vcc vdd 0 bias
+Vcode code_high 0 {vdd}
+xdac0 0 0 0 0 0 vbn tp0 tm0 vdd 0 tap_dac m=2
+xdac1 code_high code_high code_high code_high 0 vbn tp1 tm1 vdd 0 tap_dac m=5
+xdac2 0 0 0 0 0 vbn tp2 tm2 vdd 0 tap_dac m=3
+xdac3 0 0 0 0 0 vbn tp3 tm3 vdd 0 tap_dac m=3
+xdac4 0 0 0 0 0 vbn tp4 tm4 vdd 0 tap_dac m=2
 
 xout in0p in0n in1p in1n in2p in2n in3p in3n in4p in4n tp0 tm0 tp1 tm1 tp2 tm2 tp3 tm3 tp4 tm4 padp padn vcc 0 out_stage
 xpad padp padn vcc 0 pad_esd
