@@ -41,7 +41,7 @@ TAIL_X = {"tp": [11.0, 13.5, 16.0, 18.5, 21.0], "tm": [53.0, 55.5, 58.0, 60.5, 6
 TAIL_WIDTH = 1.5
 
 # pad trunks on Metal4, between the two pairs and 6 um apart
-TRUNK_X = {"padp": (34.0, 36.0), "padn": (42.0, 44.0)}
+TRUNK_X = {"padp": (30.0, 31.5), "padn": (46.5, 48.0)}
 
 # loads: rppd 30 um wide, above the array, mirrored about the trunks, pad end down
 LOAD_X = {"padp": 7.0, "padn": 41.0}
