@@ -32,9 +32,12 @@ HEIGHT = {"2.5u": 8.7, "5u": 11.2}
 WIDTH = {2: 10.08, 4: 14.76}
 
 # channel tracks on Metal3, relative to the row edge
+# Pad tracks are 1.5 um wide for the main tap's 10 mA. Input tracks carry base current only, so they
+# are narrow and 1.8 um apart, which keeps the main predriver's load down.
 PAD_TRACK = {"padp": (1.0, 2.5), "padn": (4.0, 5.5)}        # above a row
 PAD_SPAN = {"padn": (0, 2), "padp": (1, 3)}
-INPUT_TRACK = {"n": (-2.0, -1.0), "p": (-3.8, -2.8)}         # below a row
+INPUT_TRACK = {"n": (-1.6, -1.0), "p": (-4.0, -3.4)}         # below a row
+INPUT_SPAN = {"n": 2, "p": 3}
 
 # tail lines on Metal4 down to the bottom edge, one per tap and side
 TAIL_X = {"tp": [11.0, 13.5, 16.0, 18.5, 21.0], "tm": [53.0, 55.5, 58.0, 60.5, 63.0]}
@@ -138,7 +141,7 @@ def draw_quad(cell, tap, nx, length, y0):
 
     # input tracks to the left edge
     for polarity, (low, high) in INPUT_TRACK.items():
-        box(cell, METAL3, -8.0, y0 + low, COLUMNS[3] + 1.0, y0 + high)
+        box(cell, METAL3, -8.0, y0 + low, COLUMNS[INPUT_SPAN[polarity]] + 1.0, y0 + high)
         pin(cell, METAL3, f"in{tap}{polarity}", -8.0, y0 + low, -7.0, y0 + high)
 
     # substrate tie beside the row
