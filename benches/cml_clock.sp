@@ -81,17 +81,39 @@ let release_ck625_ps = (t_ck625 - t_ck10) * 1e12
 echo "release_ck1g25_ps = $&release_ck1g25_ps"
 echo "release_ck625_ps = $&release_ck625_ps"
 
-* Count ck10 edges from the one that launches the reset flip-flop's release (edge 0) to the
-* one that starts the dividers. The reset has left the flip-flop less than a period after edge 0.
-meas tran t_launch when v(xchain.rstp)=v(xchain.rstn) fall=1 from=$&t_release
-meas tran t_edge0 when v(ck_divp)=v(ck_divn) rise=1 from={t_launch - 100p}
-meas tran t_start when v(ck_divp)=v(ck_divn) rise=1 from={t_ck5 - 100p}
-let release_edge = floor((t_start - t_edge0) / 100p + 0.5)
-let launch_ps = (t_launch - t_edge0) * 1e12
-echo "release_edge = $&release_edge"
-echo "launch_ps = $&launch_ps"
+* write the release waveforms from 0.8 to 3 ns for the release_edge post script
+* The window is copied into a plot of its own because wrdata pairs every vector with its plot's
+* whole time scale.
+let window_first = length(time) - mean(time ge 0.8n) * length(time)
+let window_last = mean(time le 3n) * length(time) - 1
+let window_time = time[window_first,window_last]
+let window_rst = v(rst)[window_first,window_last]
+let window_vdd = v(vdd)[window_first,window_last]
+let window_ck_divp = v(ck_divp)[window_first,window_last]
+let window_ck_divn = v(ck_divn)[window_first,window_last]
+let window_rstp = v(xchain.rstp)[window_first,window_last]
+let window_rstn = v(xchain.rstn)[window_first,window_last]
+let window_c5p = v(c5p)[window_first,window_last]
+let window_c5n = v(c5n)[window_first,window_last]
+set tran_plot = $curplot
+setplot new
+let time = {$tran_plot}.window_time
+let rst = {$tran_plot}.window_rst
+let vdd = {$tran_plot}.window_vdd
+let ck_divp = {$tran_plot}.window_ck_divp
+let ck_divn = {$tran_plot}.window_ck_divn
+let rstp = {$tran_plot}.window_rstp
+let rstn = {$tran_plot}.window_rstn
+let c5p = {$tran_plot}.window_c5p
+let c5n = {$tran_plot}.window_c5n
+setscale time
+set wr_singlescale
+set wr_vecnames
+wrdata release_edge.dat rst vdd ck_divp ck_divn rstp rstn c5p c5n
+setplot $tran_plot
 
 * delays from the ck10 edge that started the dividers
+meas tran t_start when v(ck_divp)=v(ck_divn) rise=1 from={t_ck5 - 100p}
 let delay_ck5_ps = (t_ck5 - t_start) * 1e12
 let delay_ck2g5_ps = (t_ck2g5 - t_start) * 1e12
 let delay_ck1g25_ps = (t_ck1g25 - t_start) * 1e12
