@@ -4,6 +4,7 @@ import argparse
 import re
 import sys
 import time as clock
+from pathlib import Path
 
 import numpy as np
 
@@ -526,11 +527,14 @@ def model_figures(corner):
     timed_height = heights[window].min()
     timed_width = max(width - spread / UNIT, 0.0)
 
-    # voltage budget: load mismatch offset on the magnitude eye and noise at 1e-12 on both edges
+    # voltage budget: load mismatch offset on the magnitude eye, tail DAC mismatch and noise at 1e-12
     offset_budget = 2 * load_offset(corner, codes)
+    sigmas, dac_cpu = dac_mismatch(corner, codes, signs)
+    cpu += dac_cpu
+    dac_loss = dac_budget(cursors_at(centre), codes, signs, sigmas)
     noise_budget = -model.eye_at_rate(0.0, 0.0, noise, 0.0, 1e-12)
     static_budget = 2 * abs(static_offset)
-    final_height = timed_height - static_budget - offset_budget - noise_budget
+    final_height = timed_height - static_budget - offset_budget - dac_loss - noise_budget
 
     # slope of the worst-case outer level for the jitter term
     early = model.response(cursors_at(centre - 1e-12), codes, signs)
@@ -543,7 +547,8 @@ def model_figures(corner):
     return {
         "codes": codes, "signs": signs, "reference": reference, "centre": centre, "count": count,
         "pd_height": height, "pd_width": width, "timed_height": timed_height, "spread": spread,
-        "offset_budget": offset_budget, "noise": noise, "noise_budget": noise_budget,
+        "offset_budget": offset_budget, "dac_budget": dac_loss, "dac_sigmas": sigmas,
+        "noise": noise, "noise_budget": noise_budget,
         "static_offset": static_offset, "static_budget": static_budget,
         "height": final_height, "width": timed_width, "stretch": stretch, "slope": slope,
         "full_cursors": full, "channel_delay": channel_delay, "cpu": cpu, "delay": delay,
@@ -569,6 +574,187 @@ def load_offset(corner, codes):
     sigma = np.sqrt(2) * RPPD_MISMATCH / np.sqrt(LOAD_AREA_UM2)
     current = 0.5e-3 * model.tap_sum_ma(codes)
     return 3 * sigma * current * load * 100 / (2 * load + 100)
+
+
+# Tail DAC mismatch from the kit's statistical card and the drawn DAC
+MOS_MISMATCH_CARD = spice.PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "sg13g2_moslv_mismatch.lib"
+MOS_MISMATCH_KEYS = ["delvto", "factuo", "dw", "dl"]
+DAC_SCHEMATIC = spice.ROOT / "cells" / "tap_dac.sch"
+FFE_NETLIST = spice.ROOT / "spice" / "ffe.spice"
+DAC_SOURCES = ["MC0", "MC1", "MC2", "MC3"]
+DAC_BLEEDS = ["MBP", "MBM"]
+
+
+def kit_mismatch(path=MOS_MISMATCH_CARD, device="sg13g2_lv_nmos"):
+    """One-sigma mismatch of a kit MOS: delvto (V um) and factuo (um) over sqrt(area), dw and dl (um)."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"the kit's mismatch card {path} is missing")
+    values = {}
+    for key in MOS_MISMATCH_KEYS:
+        found = re.findall(rf"^\s*\.param\s+{device}_{key}_mm\s*=\s*(\S+)", path.read_text(), re.M | re.I)
+        if len(found) != 1:
+            raise MeasurementError(f"{path} gives {device}_{key}_mm {len(found)} times, not once")
+        try:
+            values[key] = float(found[0])
+        except ValueError as error:
+            raise MeasurementError(f"{path}: unreadable {device}_{key}_mm '{found[0]}'") from error
+    values["dw"] *= 1e6
+    values["dl"] *= 1e6
+    return values
+
+
+def schematic_sizes(path=DAC_SCHEMATIC, names=DAC_SOURCES + DAC_BLEEDS):
+    """Drawn width and length (um) of the named devices of an xschem cell, each with m=1."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"the schematic {path} is missing")
+    sizes = {}
+    for line in path.read_text().splitlines():
+        found = re.search(r"\{name=(\S+) ([^}]*)\}", line)
+        if not found or found.group(1) not in names:
+            continue
+        fields = dict(re.findall(r"(\w+)=(\S+)", found.group(2)))
+        try:
+            width, length = (float(fields[key].removesuffix("u")) for key in ("w", "l"))
+        except (KeyError, ValueError) as error:
+            raise MeasurementError(f"{path}: {found.group(1)} has no readable w and l") from error
+        if fields.get("m", "1") != "1":
+            raise MeasurementError(f"{path}: {found.group(1)} sets m={fields['m']}, where only the instance's m counts")
+        sizes[found.group(1)] = (width, length)
+    missing = [name for name in names if name not in sizes]
+    if missing:
+        raise MeasurementError(f"{path} holds no {', '.join(missing)}")
+    return sizes
+
+
+def dac_multipliers(path=FFE_NETLIST):
+    """The m of each tap's tail DAC instance in the FFE netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"the FFE netlist {path} is missing")
+    found = dict(re.findall(r"^xdac(\d)\s.*\btap_dac\s+m=(\d+)\s*$", path.read_text(), re.M))
+    if sorted(found) != [str(tap) for tap in range(5)]:
+        raise MeasurementError(f"{path} gives the m of tail DACs {sorted(found)}, not of all five taps")
+    return [int(found[str(tap)]) for tap in range(5)]
+
+
+def device_sigma(width, length, multiplier, gm_per_amp, card):
+    """Relative one-sigma drain current error of one kit MOS, by the card's own area scaling."""
+    area = multiplier * width * length
+    threshold = gm_per_amp * card["delvto"] / np.sqrt(area)
+    mobility = card["factuo"] / np.sqrt(area)
+    return float(np.sqrt(threshold ** 2 + mobility ** 2 + (card["dw"] / width) ** 2 + (card["dl"] / length) ** 2))
+
+
+def tap_current_sigma(code, multiplier, sizes, currents, gm_per_amp, card):
+    """Relative one-sigma error of a tap's current at a code, from its bit sources and its two bleeds.
+
+    currents holds each device's drain current in the main DAC, whose
+    shares hold in every DAC because all sit at vbn. The bleeds add their
+    difference to the tap's signed current. The sign switches stand in
+    series with the bank and only move its drain voltage, and the gate
+    switches carry no current, so neither counts.
+    """
+    if not 0 < code <= model.FULL_CODE:
+        raise MeasurementError(f"a tap at code {code} has no current to scale")
+    variance, current = 0.0, 0.0
+    for bit, name in enumerate(DAC_SOURCES):
+        if (code >> bit) & 1:
+            current += currents[name]
+            variance += (currents[name] * device_sigma(*sizes[name], multiplier, gm_per_amp, card)) ** 2
+    for name in DAC_BLEEDS:
+        variance += (currents[name] * device_sigma(*sizes[name], multiplier, gm_per_amp, card)) ** 2
+    return float(np.sqrt(variance) / current)
+
+
+def untrained_taps(codes):
+    """Side taps that the sign-sign loop cannot raise: at full code, or one step short of the clamp."""
+    blocked = []
+    for tap, code in enumerate(codes):
+        if tap == model.MAIN or code == 0:
+            continue
+        raised = list(codes)
+        raised[tap] = code + 1
+
+        # the trainer's own integer sum, so a step onto exactly 24 mA stays allowed
+        if code == model.FULL_CODE or training.tap_sum_ma(raised) > training.TAP_SUM_LIMIT_MA:
+            blocked.append(tap)
+    return blocked
+
+
+def dac_budget(cursors, codes, signs, sigmas, step=1e-3):
+    """Three-sigma loss of peak-distortion eye from tail DAC current errors that training leaves.
+
+    A tap's current goes wholly to one pad, so a DAC error is a tap weight
+    error. The trainer sees the real lane and moves every side tap that it
+    can reach until its error is within one code step, which the model's
+    quantised codes already carry, so those taps need no term. The main tap
+    is held at code 15 and scales the whole response, which the retrained
+    side taps follow, so it scales the eye. A side tap that the loop cannot
+    raise keeps its own error against the main tap's. sigmas[k] is tap k's
+    relative one-sigma current error; returns volts of eye height.
+    """
+    def eye(scales):
+        return model.worst_sub_eye(model.response(cursors * np.asarray(scales)[:, None], codes, signs))
+
+    height = eye(np.ones(len(codes)))
+    main_weight = height
+    terms = []
+    for tap in untrained_taps(codes):
+        up, down = np.ones(len(codes)), np.ones(len(codes))
+        up[tap], down[tap] = 1 + step, 1 - step
+        slope = (eye(up) - eye(down)) / (2 * step)
+        main_weight -= slope
+        terms.append(slope * sigmas[tap])
+    terms.append(main_weight * sigmas[model.MAIN])
+    return 3 * float(np.sqrt(np.sum(np.square(terms))))
+
+
+def dac_deck(corner, codes, signs):
+    """Operating point of the FFE at its codes, for the transconductance of the main DAC's devices."""
+    lines = [f"tail DAC operating point at {corner.name}"] + spice.preamble(corner, ["ffe"])
+    lines += supplies(corner)
+    lines += code_sources(codes, signs, corner.vdd)
+    drives = []
+    for index in range(5):
+        lines += static_input(index, f"in{index}p", f"in{index}n", 1 if index % 2 else -1, corner)
+        drives.append((f"in{index}p", f"in{index}n"))
+    lines += output_taps(drives)
+    lines += ["rline padp padn 100", ".control", "set num_threads=1", "op"]
+    for name in DAC_SOURCES + DAC_BLEEDS:
+        device = f"@n.xffe.xdac{model.MAIN}.x{name.lower()}.nsg13_lv_nmos"
+        lines += [f"let gm_{name} = {device}[gm]", f"let id_{name} = {device}[ids]",
+                  f"echo dac {name} gm $&gm_{name}", f"echo dac {name} id $&id_{name}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def dac_operating_point(path):
+    """Drain currents of the main DAC's devices and their largest gm/Id, from the operating point's log."""
+    names = DAC_SOURCES + DAC_BLEEDS
+    values = read_echoes(path, "dac", 2 * len(names))
+    currents = {name: values[(name, "id")] for name in names}
+    ratios = [values[(name, "gm")] / currents[name] if currents[name] > 0 else np.nan for name in names]
+    if not all(1.0 < ratio < 40.0 for ratio in ratios):
+        raise MeasurementError(f"{path}: the main DAC's gm/Id {', '.join(f'{ratio:.3g}' for ratio in ratios)} /V "
+                               "lies outside 1 to 40 /V")
+    return currents, max(ratios)
+
+
+def dac_mismatch(corner, codes, signs):
+    """Relative one-sigma current error of every tap at its codes, with gm/Id from the main DAC at the corner."""
+    folder = corner.folder / "budgets" / "dac"
+    cpu = spice.run(dac_deck(corner, codes, signs), folder, "dac")
+    currents, gm_per_amp = dac_operating_point(folder / "dac.log")
+    card = kit_mismatch()
+    sizes = schematic_sizes()
+    multipliers = dac_multipliers()
+    sigmas = [tap_current_sigma(code, multiplier, sizes, currents, gm_per_amp, card) if code else 0.0
+              for code, multiplier in zip(codes, multipliers)]
+    print(f"tail DAC gm/Id {gm_per_amp:.2f} /V at the main tap; current mismatch at the codes "
+          f"{' '.join(f'{100 * sigma:.3f}' for sigma in sigmas)} % one sigma", flush=True)
+    return sigmas, cpu
 
 
 def span_study(cursors):
@@ -611,8 +797,14 @@ def print_model(figures, rows=True):
           f"({1e3 * figures['static_offset']:+.2f} mV at the far end, on both sides of |y|)")
     print(f"voltage budget: offset {1e3 * figures['offset_budget']:.2f} mV (load mismatch, 3 sigma, both sides of "
           f"|y|), noise {1e3 * figures['noise_budget']:.2f} mV ({1e3 * figures['noise']:.3f} mV rms at 1e-12)")
+    untrained = ", ".join(TAP_NAMES[tap] for tap in untrained_taps(figures["codes"])) or "none"
+    print(f"voltage budget: tail DAC mismatch {1e3 * figures['dac_budget']:.2f} mV (3 sigma, main tap "
+          f"{100 * figures['dac_sigmas'][model.MAIN]:.3f} % one sigma, side taps the trainer cannot raise: "
+          f"{untrained})")
+
     # the lane bench prints its own rows under these names
     equals = "=" if rows else "(model)"
+    print(f"dac_budget_mv {equals} {1e3 * figures['dac_budget']:.2f}")
     print(f"eye_height_mv {equals} {1e3 * figures['height']:.2f}")
     print(f"eye_width_ui {equals} {figures['width']:.3f}")
     print(f"eye_1e12_mv {equals} {1e3 * figures['stretch']:.2f}  (1 mV rms noise and 1 ps rms jitter added)")

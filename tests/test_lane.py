@@ -148,3 +148,151 @@ def test_resistor_corner_is_read_from_the_header():
         spice.resistor_corner(".lib /kit/cornerMOSlv.lib mos_tt\n")
     with pytest.raises(SimulationError):
         spice.resistor_corner(header + ".lib /kit/cornerRES.lib res_bcs\n")
+
+
+# tail DAC mismatch budget
+
+CARD = """* ngspice mismatch parameters
+.param sg13g2_lv_nmos_delvto_mm  = 0.004
+.param sg13g2_lv_nmos_factuo_mm  = 0.006
+.param sg13g2_lv_nmos_dw_mm      = 4e-9
+.param sg13g2_lv_nmos_dl_mm      = 2e-9
+.param sg13g2_lv_pmos_delvto_mm  = 0.0022
+"""
+
+
+def test_kit_mismatch_reads_the_card(tmp_path):
+    print("checking the mismatch card's NMOS figures and a missing or garbled card")
+    card = tmp_path / "mismatch.lib"
+    card.write_text(CARD)
+    assert lane.kit_mismatch(card) == pytest.approx({"delvto": 0.004, "factuo": 0.006, "dw": 0.004, "dl": 0.002})
+    with pytest.raises(MeasurementError):
+        lane.kit_mismatch(tmp_path / "absent.lib")
+    card.write_text(CARD.replace(".param sg13g2_lv_nmos_dl_mm      = 2e-9\n", ""))
+    with pytest.raises(MeasurementError):
+        lane.kit_mismatch(card)
+    card.write_text(CARD.replace("= 0.006", "= 6m%"))
+    with pytest.raises(MeasurementError):
+        lane.kit_mismatch(card)
+
+
+def test_kit_mismatch_of_the_installed_kit():
+    print("checking that the installed kit's card gives the lv NMOS figures")
+    card = lane.kit_mismatch()
+    assert card["delvto"] == pytest.approx(0.0039)
+    assert card["dl"] == pytest.approx(0.002)
+
+
+def schematic_line(name, width, length, multiplier=1):
+    return (f"C {{sg13g2_pr/sg13_lv_nmos.sym}} 0 0 0 0 {{name={name} l={length}u w={width}u ng=1 m={multiplier} "
+            "model=sg13_lv_nmos spiceprefix=X}")
+
+
+def test_schematic_sizes_and_multipliers(tmp_path):
+    print("checking DAC sizes from a schematic and DAC multipliers from a netlist, then missing ones")
+    schematic = tmp_path / "dac.sch"
+    schematic.write_text("\n".join([schematic_line("MC0", 2, 0.5), schematic_line("MBP", 1, 1),
+                                    "C {lab_pin.sym} 0 0 0 0 {name=l1 lab=vbn}"]) + "\n")
+    assert lane.schematic_sizes(schematic, ["MC0", "MBP"]) == {"MC0": (2.0, 0.5), "MBP": (1.0, 1.0)}
+    with pytest.raises(MeasurementError):
+        lane.schematic_sizes(schematic, ["MC0", "MC1"])
+    schematic.write_text(schematic_line("MC0", 2, 0.5, 4) + "\n")
+    with pytest.raises(MeasurementError):
+        lane.schematic_sizes(schematic, ["MC0"])
+    assert lane.schematic_sizes()["MC3"] == (53.36, 0.5)
+
+    netlist = tmp_path / "ffe.spice"
+    lines = [f"xdac{tap} c0 c1 c2 c3 s vbn tp tm vdd vss tap_dac m={tap + 2}" for tap in range(5)]
+    netlist.write_text("\n".join(lines) + "\n")
+    assert lane.dac_multipliers(netlist) == [2, 3, 4, 5, 6]
+    netlist.write_text("\n".join(lines[:4]) + "\n")
+    with pytest.raises(MeasurementError):
+        lane.dac_multipliers(netlist)
+
+
+def test_device_sigma_known_answer_and_area():
+    print("checking one device's current mismatch against a hand sum, and the halving at four times the area")
+    card = {"delvto": 0.004, "factuo": 0.006, "dw": 0.004, "dl": 0.002}
+    expected = np.sqrt((10 * 0.004 / 2) ** 2 + (0.006 / 2) ** 2 + (0.004 / 4) ** 2 + (0.002 / 1) ** 2)
+    assert lane.device_sigma(4.0, 1.0, 1, 10.0, card) == pytest.approx(expected, rel=1e-9)
+    area_only = dict(card, dw=0.0, dl=0.0)
+    assert lane.device_sigma(4.0, 1.0, 4, 10.0, area_only) == pytest.approx(
+        lane.device_sigma(4.0, 1.0, 1, 10.0, area_only) / 2, rel=1e-9)
+    assert lane.device_sigma(4.0, 1.0, 1, 20.0, dict(area_only, factuo=0.0)) == pytest.approx(0.04, rel=1e-9)
+
+
+def test_tap_current_sigma_over_codes():
+    print("checking a tap's current mismatch at code 1 and 15, its bleeds, and code 0")
+    card = {"delvto": 0.004, "factuo": 0.0, "dw": 0.0, "dl": 0.0}
+    sizes = {"MC0": (1.0, 1.0), "MC1": (2.0, 1.0), "MC2": (4.0, 1.0), "MC3": (8.0, 1.0),
+             "MBP": (1.0, 1.0), "MBM": (1.0, 1.0)}
+    currents = {"MC0": 1.0, "MC1": 2.0, "MC2": 4.0, "MC3": 8.0, "MBP": 0.0, "MBM": 0.0}
+    unit = 10.0 * 0.004
+    assert lane.tap_current_sigma(1, 1, sizes, currents, 10.0, card) == pytest.approx(unit, rel=1e-9)
+    assert lane.tap_current_sigma(15, 1, sizes, currents, 10.0, card) == pytest.approx(unit / np.sqrt(15), rel=1e-9)
+    assert lane.tap_current_sigma(15, 4, sizes, currents, 10.0, card) == pytest.approx(unit / np.sqrt(60), rel=1e-9)
+    bled = dict(currents, MBP=0.5, MBM=0.5)
+    assert lane.tap_current_sigma(1, 1, sizes, bled, 10.0, card) == pytest.approx(unit * np.sqrt(1.5), rel=1e-9)
+    with pytest.raises(MeasurementError):
+        lane.tap_current_sigma(0, 1, sizes, currents, 10.0, card)
+
+
+def test_untrained_taps_at_full_code_and_the_clamp():
+    print("checking which side taps the loop cannot raise, at full code and one step under the 24 mA clamp")
+    assert lane.untrained_taps([4, 15, 15, 13, 1]) == [2]
+    assert lane.untrained_taps([4, 15, 14, 15, 0]) == [3]
+    assert lane.untrained_taps([6, 15, 14, 15, 3]) == [0, 2, 3, 4]
+    assert lane.untrained_taps([6, 15, 14, 14, 3]) == []
+
+
+def budget_cursors():
+    """Main tap gives h0 = 0.5, post1 at full code gives h1 = 0.4 and 0.05 of ISI."""
+    cursors = np.zeros((5, 12))
+    cursors[model.MAIN, model.MAIN_INDEX] = 0.5
+    cursors[2, model.MAIN_INDEX + 1] = 0.4
+    cursors[2, model.MAIN_INDEX + 2] = 0.05
+    return cursors
+
+
+@pytest.mark.parametrize("main_sigma, post1_sigma", [(0.01, 0.002), (0.002, 0.01)])
+def test_dac_budget_with_post1_at_full_code(main_sigma, post1_sigma):
+    print(f"checking the DAC budget with post1 pinned, main {main_sigma} and post1 {post1_sigma} in turn")
+    cursors = budget_cursors()
+    sigmas = [0.0, main_sigma, post1_sigma, 0.0, 0.0]
+
+    # the eye is 2 h1 - 2 ISI = 0.7 and scales with post1 alone, because main's h0 stays the larger
+    budget = lane.dac_budget(cursors, [0, 15, 15, 0, 0], [0] * 5, sigmas)
+    assert budget == pytest.approx(3 * 0.7 * post1_sigma, rel=1e-6)
+    assert lane.dac_budget(2 * cursors, [0, 15, 15, 0, 0], [0] * 5, sigmas) == pytest.approx(2 * budget, rel=1e-6)
+
+
+def test_dac_budget_with_every_side_tap_trained():
+    print("checking the DAC budget with post1 trained, so main's error scales the eye")
+    cursors = budget_cursors()
+
+    # post1 at 10 of 15: h1 = 0.267, ISI 0.033, eye 0.467
+    eye = 2 * 0.4 * 10 / 15 - 2 * 0.05 * 10 / 15
+    budget = lane.dac_budget(cursors, [0, 15, 10, 0, 0], [0] * 5, [0.0, 0.01, 0.05, 0.0, 0.0])
+    assert budget == pytest.approx(3 * eye * 0.01, rel=1e-6)
+    doubled = lane.dac_budget(cursors, [0, 15, 10, 0, 0], [0] * 5, [0.0, 0.02, 0.05, 0.0, 0.0])
+    assert doubled == pytest.approx(2 * budget, rel=1e-9)
+
+
+def test_dac_operating_point_from_the_log(tmp_path):
+    print("checking the main DAC's currents and gm/Id from an operating point log, then missing and garbled ones")
+    log = tmp_path / "dac.log"
+    names = lane.DAC_SOURCES + lane.DAC_BLEEDS
+    lines = []
+    for index, name in enumerate(names):
+        current = 1e-4 * (index + 1)
+        lines += [f"dac {name} gm {(6.0 + index) * current:.6g}", f"dac {name} id {current:.6g}"]
+    log.write_text("\n".join(lines) + "\n")
+    currents, ratio = lane.dac_operating_point(log)
+    assert currents["MC2"] == pytest.approx(3e-4)
+    assert ratio == pytest.approx(6.0 + len(names) - 1)
+    log.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(SimulationError):
+        lane.dac_operating_point(log)
+    log.write_text("\n".join(lines[:-1] + [f"dac {names[-1]} id 0"]) + "\n")
+    with pytest.raises(MeasurementError):
+        lane.dac_operating_point(log)
