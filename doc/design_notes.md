@@ -219,3 +219,36 @@ Output stage blocks (nominal, no mismatch):
 
 The predriver misses are open in `signoff/pending` (crossed_corners), with the output stage row
 above that records what was tried.
+
+## CMOS rank bench
+
+The `cmos_rank` bench runs the whole 32-to-8 rank (level `cmos_rank`, eight `cmos_branch`
+instances) behind a lane register of 32 kit flip-flops (sg13g2_dfrbp_1). Bench pulse sources drive
+ck312 and ck625 with 80 ps edges through 100 ohm, rising together as in `cmos_blocks`, and the lane
+register leaves reset between the first two ck312 edges. Each D input carries its lane of precoded
+PRBS7 in the project's bit order, so output j carries serial bits j, j + 8, j + 16 and so on. Every
+output drives a real lvl_up, and the shifters, their bias and the bench sources draw from supplies
+of their own. `power_mw` is the average power of the one source that feeds the rank and its lane
+register, taken over the compared UIs.
+
+Each output is compared over 128 bits, the 32 half-words from the first load onward. Lane j of a
+half-word leaves on the ck625 edge 2.4 ns after the ck312 edge that loads it. Each bit is decided
+against VDD/2 at the middle of its UI, which the bench places from the measured ck625 edges and the
+output's own median delay. A missing ck312 or ck625 edge, an output that never switches or a
+sampling instant outside the record fails the bench.
+
+The transient uses KLU and a 50 ps step cap. A Newton iteration costs about 27 ms on this deck, so
+the lane's 5 ps cap would cost about 30 CPU minutes a corner. A run of the same deck at tt with a
+5 ps cap (1823 CPU s) took the same decisions on all 1024 bits, and its mid-UI samples differed by
+at most 0.25 mV, its output delays by 2.2 to 2.7 ps and its power by 0.45 %.
+
+| Corner | errors | bits | power_mw | CPU s | Output delay after ck625 |
+|---|---|---|---|---|---|
+| tt | 0 | 128 | 1.063 | 447 | 206 to 215 ps |
+| slow | 0 | 128 | 0.943 | 442 | 279 to 288 ps |
+| fast | 0 | 128 | 1.209 | 486 | 156 to 164 ps |
+| cold | 0 | 128 | 0.931 | 438 | 276 to 283 ps |
+
+The figures come from the schematic, by `signoff sim signoff/leodub.toml cmos_rank --corner CORNER`
+on commit 7dada1e. At the middle of every compared UI each output stood within 11 mV of its rail at
+every corner.
