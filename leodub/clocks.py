@@ -128,8 +128,9 @@ def clock_path(corner, coded, tree=True):
         lines += [
             ".control",
             "set num_threads=1",
+            "option klu",
             setting["control"],
-            f"tran 2p {stop:.4e}",
+            f"tran 2p {stop:.4e} 0 5p",
             "let ck1 = v(c1qp) - v(c1qn)",
             "let ck2 = v(c2p) - v(c2n)",
             "let d0 = v(d0p) - v(d0n)",

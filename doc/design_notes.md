@@ -83,12 +83,38 @@ status is open is not fixed yet and stands in `signoff/pending` where a sign-off
 | With a fixed rppd divider in front of the predriver pair, its tail had only 0.19 V at cold. | The divider ratio did not follow the follower's temperature drift. | The bottom resistor is rhigh (-2300 ppm/K), so the divider drops 0.19 of the follower level at 105 C and 0.14 at -20 C. The cold tail has 0.254 V, and the slow Vbc is 0.224 V. | Fixed |
 | The predriver's high level sat at VCC - 1.03 V at tt. | The main quad's base current also flows in the common-mode resistor. | R7 was cut from 679 to 626 ohm. | Fixed |
 | A unit tail carried 93 uA. | Its Vds of 0.4 V is below the reference diode's 0.52 V. | The bias output PMOS is 7 % wider than its mirror. The unit still spans 91 to 107 uA over corners. | Fixed |
-| The pad node is 396 fF at tt and 414 fF at slow against the 380 fF budget. | The tap collectors add about 150 fF to each pad against a share of 110 fF. npn13G2v's fT falls steeply above about 1.5 mA per unit of emitter, which sets the device size. | None yet. | Open |
+| The pad node is 396 fF at tt and 414 fF at slow against the 380 fF budget. | The tap collectors add about 150 fF to each pad against a share of 110 fF. npn13G2v's fT falls steeply above about 1.5 mA per unit of emitter, which sets the device size. | See Output stage layout. | Open |
 | The main predriver reaches only about 0.2 V of its 0.3 V swing in a single-UI pulse (74.6 % in one UI at slow). | The main quad presents about 320 fF behind a 214 ohm load. | 100 ohm loads and a 3.2 mA tail. It settles to 92.1 % at slow (`tap_pre_settle`, Design review, case 13). | Fixed |
 | With the 3.2 mA tail the predriver swing fell to 0.275 V at slow. | Nx=1 pairs. | Nx=2 pairs, for a swing of 0.306 V at slow. | Fixed |
 | The predriver high level spans VCC - 0.899 V (cold) to VCC - 0.998 V (slow), and its Vbc reaches 0.476 V and 0.439 V at two crossed corners. | The drop is the bias current times rppd, and the current follows the MOS corner while rppd follows the resistor corner. | A drop made independent of the resistor corner, tried by hand on the netlist, moved the miss to the quad Vbc (0.417 V) and the settling (88.9 %). A reference with a slight positive slope is needed. | Open at crossed corners |
 | An idle half-quad's emitter reached 1.585 V at tt and 1.683 V at fast after a supply ramp, but only 1.21 V from a plain DC start. | An idle half-quad has no DC path. | A bleed on both emitters of every quad (12.5 uA a unit of m at tt), which brings them to 0.88 V at tt and 0.97 V at fast (`tap_lv_max`, Design review, case 15). | Fixed |
 | The quad's npn13G2v PCell with le = 3 um breaks rule V1.c1. | A PCell fault at that length. | Emitter lengths are 2.5 um and 5 um only. | Fixed |
+
+## Output stage layout
+
+The output stage is drawn by `layout/out_stage.py` from the kit's PCells (npn13G2V, rppd, ptap1
+and via_stack) with coordinates written out, and `make layout` writes `build/gds/out_stage.gds`.
+Each tap is a row of its four devices, pre at the bottom and post3 at the top. The columns hold A,
+B, D and C, so each pad net joins two devices one column apart, the two pad tracks have the same
+length, and the two pad trunks run up between the pairs. The inputs enter on Metal3 at the left,
+the tails leave on Metal4 at the bottom, and the pads and vcc leave at the top. The two loads sit
+above the array, mirrored about the trunks, and each contact bar is strapped over its whole width
+because it carries up to 19 mA. The pads and ESD diodes stay a schematic cell of their own
+(`pad_esd`), because Magic cannot extract the kit's ESD devices, and the kit's bondpad model is
+empty. signoff's DRC and LVS pass on the drawn block, and every bench that holds the FFE simulates
+its extraction (capacitance only).
+
+| Symptom | Cause | Fix | Status |
+|---|---|---|---|
+| The first drawing put 121 fF of wiring on padn and 146 fF on padp, 32 fF of it between them. | The trunks ran right of the array, the padp tracks crossed the padn trunk, and both pad tracks ran the whole row side by side. | Trunks between the pairs, the columns in the order A, B, D, C, and each pad track only as long as its two devices. The pads carry 98 and 102 fF, 11.9 fF of it between them. | Fixed |
+| With rsil loads the extracted stage gave 6.70 dB of return loss at slow against 8 dB. | rsil's 3100 ppm/K puts the load at 70.9 ohm at slow, where 8 dB allows about 424 fF a side. The schematic already held 422 fF (reset codes) and 459 fF (trained codes) at 5 GHz, and the extraction added about 110 fF. | rppd loads (170 ppm/K), 30 um by 5.5 um: 50.0 ohm at tt, 55.4 at slow, 45.0 at fast and 54.5 at cold, with 9 fF of body at the pad end where rsil had 34 fF. The return loss at slow is 8.07 dB with the first rppd drawing. | Fixed |
+| A 2 pF MIM capacitor from the predriver's common node to vcc took the pad figure at 1 GHz from 858 to 674 fF, but the return loss at 5 GHz from 6.70 to 6.59 dB. | At 1 GHz the pad moves the quad bases through Cbc, and the tail capacitance follows. At 5 GHz that path is not what sets the return loss. | Not kept. | Tried |
+| The main predriver settled to 90.07 % in one UI at slow on the extracted stage. | The main quad's base nets carry 44 fF of drawn wiring, where the schematic had a 20 fF estimate. | The input tracks are 0.6 um wide, 1.8 um apart, and each ends at its last base, for 38 fF and 90.5 %. | Fixed, with little margin |
+| The taps bench found no quad device in the extracted netlist. | Magic writes the device kind in lower case (npn13g2v), and the netlist reader compared case. | The reader ignores case, as SPICE does. | Fixed |
+| The pad node reads 633 to 1106 fF at 1 GHz against the 380 fF budget. | 200 fF of pad and ESD as budgeted, about 190 fF of quad collectors where 110 fF was budgeted, about 100 fF of drawn wiring and load, and on the side that carries the tap current the effect of the first row above. | The three fixes above. The return loss, which the budget was set for, is met at every corner. | Open, after three recorded attempts |
+
+The layout fault draws the padn load at half its length on a copy of the script. signoff's LVS
+then reports "XR2 is rppd W=30 L=5.5 in the schematic and W=30 L=2.75 in the layout".
 
 ## ngspice and the kit
 
