@@ -5,8 +5,8 @@ The plan was given to reviewers who had no part in it, with the specification an
 They worked by reading and hand arithmetic on the kit's model cards, and reported each fault with a
 failing case. A second reading of the plan added cases 7 to 9. Cases 10 to 21 came after the first
 transistor lane had run at tt, slow, fast and cold, from a reading of its netlists, benches, CI logs
-and far-end waveforms and of the revised plan. The table keeps each case, the fix, and the bench or
-run that covers it. "Not yet run" means that the covering bench, test or part is not in CI yet, and
+and far-end waveforms and of the revised plan. Cases 22 to 25 came from the drawn and extracted
+output stage. The table keeps each case, the fix, and the bench or run that covers it. "Not yet run" means that the covering bench, test or part is not in CI yet, and
 the case stands in ``signoff/pending``. Results name the CI run of ``signoff run`` on the commit
 given in the README, on the schematic.
 
@@ -185,3 +185,34 @@ given in the README, on the schematic.
        saying which.
      - ``model_agreement`` at every corner. The lane keeps the start-up in its figures over
        bits 40 to 166, and the model adds the held symbol.
+   * - 22
+     - With rsil loads at 70.9 ohm at slow, the return loss allows about 424 fF a side at 5 GHz.
+       The schematic already held 422 fF at the reset codes and 459 fF at the trained codes, and
+       the drawn stage added about 110 fF, for 6.70 dB against 8 dB.
+     - blocker for ``return_loss``
+     - rppd loads (170 ppm/K, 30 um by 5.5 um), 45.0 to 55.4 ohm over the corners, with a quarter
+       of rsil's body capacitance at the pad end. The plan's 24 mA clamp and headroom arithmetic
+       still hold, because the load now spans less than rsil's 36.8 to 70.9 ohm.
+     - ``return_loss`` at every corner on the extracted stage, and ``stage_return_loss`` in
+       ``signoff/out_stage.toml``.
+   * - 23
+     - The pad node is well over the plan's 380 fF a side: about 190 fF of quad collectors where
+       110 fF was budgeted, about 100 fF of drawn wiring and load, and on the side that carries
+       the tap current the pad moves the quad bases through Cbc and the tail capacitance follows.
+     - major
+     - Pad trunks between the pairs and equal pad tracks, rppd loads, and a predriver bypass
+       capacitor that was tried and not kept (Design notes, Output stage layout). The return
+       loss, which the budget serves, is met.
+     - ``pad_node_cap`` at every corner, unmet and pending after three recorded attempts.
+   * - 24
+     - On the extracted stage the main predriver settled to 90.07 % in one UI at slow, because the
+       main quad's base nets carry 44 fF of drawn wiring against the schematic's 20 fF estimate.
+     - minor
+     - Narrow input tracks set apart, each ending at its last base (38 fF).
+     - ``tap_pre_settle`` at slow on the extracted stage.
+   * - 25
+     - The taps bench found no quad device in the extracted netlist, because Magic writes device
+       kinds in lower case and the netlist reader compared case.
+     - major
+     - The reader ignores case, as SPICE does, and a unit test reads an extracted netlist.
+     - ``tests/test_taps.py`` and the taps bench on the extracted stage.

@@ -16,7 +16,7 @@ VDD = 1.2 V.
         v
  lvl_up x8 --> CML 8:1 tree (ck1g25 master phase, ck2g5, ck5) --> ff_chain on ck10 (pre, main, post1..3)
                                                           |
-                     tap_dac x5 (4-bit, sign) --> tap_pre x5 --> out_stage (rsil 50 ohm, pads)
+             tap_dac x5 (4-bit, sign) --> tap_pre x5 --> out_stage (drawn, rppd 50 ohm) + pad_esd
                                                           |
                             channel (20 cm stripline + 1 m twinax, 16 dB at 5 GHz)
                                                           |
@@ -142,7 +142,7 @@ CPU time of the lane, are recorded in `doc/design_notes.md`. The clock boundarie
 
 ## Set-up and use
 
-You need the machine's tools: ngspice, xschem, Icarus Verilog, the IHP SG13G2 PDK under
+You need the machine's tools: ngspice, xschem, KLayout, Icarus Verilog, the IHP SG13G2 PDK under
 `$PDK_ROOT`, and the sign-off command `signoff`, which the project needs and does not ship. Its
 last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every
 failure is listed in `signoff/pending`.
@@ -154,8 +154,13 @@ python3 -m pip install -r requirements.txt
 make
 ```
 
-`make` netlists every xschem cell into `build/xschem` and writes the channel's ngspice view into
-`build/channel`. To run the lane at the typical corner and print its figures:
+`make` netlists every xschem cell into `build/xschem`, draws the output stage into
+`build/gds/out_stage.gds` with KLayout, and writes the channel's ngspice view into `build/channel`.
+Two sign-off configurations use them. `signoff/leodub.toml` holds the lane, the model and every
+block bench, and simulates the output stage from its drawn layout. `signoff/out_stage.toml` holds
+the drawn output stage alone, with signoff's DRC, LVS and extraction, its own return-loss row and
+the layout fault. The pads and their ESD diodes stay a schematic cell (`pad_esd`) beside the drawn
+block, because Magic cannot extract the kit's ESD devices and the kit's bondpad model is empty. To run the lane at the typical corner and print its figures:
 
 ```
 make lane-tt
@@ -217,7 +222,8 @@ that would take the tap currents past 24 mA is refused and sets clamp_refused.
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem leaf cells, one block a file |
-| `spice/` | hand-written levels above the cells (mux2, tree8, ff_chain, div_chain, cmos_branch, ffe, tx_core) |
+| `layout/` | the output stage's layout script and the script that plots it |
+| `spice/` | hand-written levels above the cells (mux2, tree8, ff_chain, div_chain, cmos_branch, cmos_rank, ffe, tx_core) |
 | `rtl/` | SystemVerilog logic, one module a file |
 | `benches/` | ngspice block benches, the taps bench and the logic bench's wrapper |
 | `leodub/` | channel model, clock and lane runs, model, trainer loop, logic bench, measurements |
