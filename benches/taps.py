@@ -107,6 +107,14 @@ def main_level(swings):
     return swings[key]
 
 
+def main_is_dead(swings):
+    """The main tap at full code gives no positive level, which leaves every span undefined."""
+    key = (MAIN, 0, FULL_CODE)
+    if key not in swings:
+        raise MeasurementError("the main tap at full code was not swept")
+    return swings[key] <= 0
+
+
 def main_swing(points):
     """Differential swing of the main tap alone at full code, data 1 less data 0."""
     try:
@@ -364,12 +372,17 @@ def main():
                           if key[0] in ("zero", "operating") for net in emitters)
     print(f"taps: largest sg13_lv voltage on {device}", flush=True)
     print(f"main_swing_mvppd = {1000 * main_swing(points):.2f}")
-    print(f"side_span = {side_span(levels):.4f}")
     print(f"worst_step_lsb = {worst_step(levels):.4f}")
-    for tap in SIDES:
-        for sign in (0, 1):
-            print(f"span_{TAPS[tap]}_{'minus' if sign else 'plus'} = "
-                  f"{direction(sign) * levels[(tap, sign, FULL_CODE)] / main_level(levels):.4f}")
+
+    # A dead main tap leaves the spans undefined, so they go unprinted and their rows fail.
+    if main_is_dead(levels):
+        print("taps: the main tap gives no positive level at full code, so no span is printed", flush=True)
+    else:
+        print(f"side_span = {side_span(levels):.4f}")
+        for tap in SIDES:
+            for sign in (0, 1):
+                print(f"span_{TAPS[tap]}_{'minus' if sign else 'plus'} = "
+                      f"{direction(sign) * levels[(tap, sign, FULL_CODE)] / main_level(levels):.4f}")
     print(f"quad_vbc_max = {vbc:.4f}")
     print(f"quad_vce_max = {vce:.4f}")
     print(f"lv_dc_max_v = {low_voltage:.4f}")

@@ -184,3 +184,12 @@ def test_read_points():
 def test_garbled_logs_fail(text):
     with pytest.raises(MeasurementError):
         taps.read_points(text)
+
+
+def test_a_dead_main_tap_is_told_apart():
+    print("main tap alive, dead and missing")
+    assert not taps.main_is_dead({(taps.MAIN, 0, taps.FULL_CODE): 0.25})
+    assert taps.main_is_dead({(taps.MAIN, 0, taps.FULL_CODE): 0.0})
+    assert taps.main_is_dead({(taps.MAIN, 0, taps.FULL_CODE): -0.1})
+    with pytest.raises(MeasurementError):
+        taps.main_is_dead({(taps.MAIN, 1, taps.FULL_CODE): 0.25})
