@@ -247,8 +247,7 @@ def deck(corner, devices):
         lines += [f"Vx{tap} x{tap} 0 0", f"Vs{tap} sign{tap} 0 0"] + [code_source(tap, bit) for bit in range(4)]
     lines.append(f"xffe {FFE_PORTS} ffe")
 
-    # KLU gives the same sweeps to 0.1 uV for a quarter less CPU
-    control = [".control", "set num_threads=1", "option klu", "set wr_singlescale", "set wr_vecnames"]
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
 
     # sweep each tap alone over both signs and every code, data held at 1
     for tap in range(5):
