@@ -44,12 +44,12 @@ C {lab_pin.sym} 620 -100 0 0 {name=l20 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 100 100 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1 m=1 format="@spiceprefix@name @pinlist @model Nx=@Nx m=@m"}
 C {lab_pin.sym} 120 70 0 0 {name=l21 lab=edata}
 C {lab_pin.sym} 80 100 0 0 {name=l22 lab=ckp}
-C {lab_pin.sym} 120 130 0 0 {name=l23 lab=eckp}
+C {lab_pin.sym} 120 130 0 0 {name=l23 lab=tail}
 C {lab_pin.sym} 120 100 0 0 {name=l24 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 500 100 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1 m=1 format="@spiceprefix@name @pinlist @model Nx=@Nx m=@m"}
 C {lab_pin.sym} 520 70 0 0 {name=l25 lab=ehold}
 C {lab_pin.sym} 480 100 0 0 {name=l26 lab=ckn}
-C {lab_pin.sym} 520 130 0 0 {name=l27 lab=eckn}
+C {lab_pin.sym} 520 130 0 0 {name=l27 lab=tail}
 C {lab_pin.sym} 520 100 0 0 {name=l28 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M1 l=0.5u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 270 0 0 {name=l29 lab=tail}
@@ -93,20 +93,12 @@ C {lab_pin.sym} 1300 130 0 0 {name=l56 lab=vss}
 C {capa.sym} 1400 100 0 0 {name=C7 m=1 value=3f}
 C {lab_pin.sym} 1400 70 0 0 {name=l57 lab=tail}
 C {lab_pin.sym} 1400 130 0 0 {name=l58 lab=vss}
-C {sg13g2_pr/rppd.sym} 700 100 0 0 {name=R5 w=3e-6 l=1.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 70 0 0 {name=l59 lab=eckp}
-C {lab_pin.sym} 700 130 0 0 {name=l60 lab=tail}
-C {sg13g2_pr/rppd.sym} 900 100 0 0 {name=R6 w=3e-6 l=1.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 70 0 0 {name=l61 lab=eckn}
-C {lab_pin.sym} 900 130 0 0 {name=l62 lab=tail}
 T {cml_latch: transparent while ckp is high, Q3/Q4 hold} -400 270 0 0 0.25 0.25 {}
 T {Sizes are per unit of m, and m=1 carries 1 mA of tail.} -400 300 0 0 0.25 0.25 {}
 T {R1, R2: rppd 2u x 1.5u, 230 ohm, 0.25 V swing at tt.} -400 330 0 0 0.25 0.25 {}
-T {Swing kept at 0.25 V, not 0.3 V, because clock-edge glitches add to the on device's Vbc.} -400 360 0 0 0.25 0.25 {}
+T {Swing kept at 0.25 V, not 0.3 V, because clock-edge glitches add about 60 mV to the on device's Vbc.} -400 360 0 0 0.25 0.25 {}
 T {Q1 to Q6: Nx=1 at 1 mA, close to peak fT.} -400 390 0 0 0.25 0.25 {}
-T {R5, R6: rppd 3u x 1.5u, 153 ohm, degenerate the clock pair. Without them the tail fell about 0.1 V while the clock inputs crossed, and recharging it pulled the conducting output 65 mV under its low level (Vbc 0.33 V at slow).} -400 420 0 0 0.25 0.25 {}
-T {With them the tail moves about 25 mV at the crossing, for 0.15 V less tail headroom.} -400 450 0 0 0.25 0.25 {}
-T {M1: ten unit tail devices as ng=10, so that m on the instance scales it.} -400 480 0 0 0.25 0.25 {}
-T {R3, R4: rhigh 0.5u x 10u, 34 kohm, 50 uA followers for light clock-level loads only.} -400 510 0 0 0.25 0.25 {}
-T {Every device carries an explicit m=1, because ngspice does not scale a nested kit subcircuit by the instance m otherwise.} -400 540 0 0 0.25 0.25 {}
-T {C1 to C7 are estimated wire loads.} -400 570 0 0 0.25 0.25 {}
+T {M1: ten unit tail devices as ng=10, so that m on the instance scales it.} -400 420 0 0 0.25 0.25 {}
+T {R3, R4: rhigh 0.5u x 10u, 34 kohm, 50 uA followers for light clock-level loads only.} -400 450 0 0 0.25 0.25 {}
+T {Every device carries an explicit m=1, because ngspice does not scale a nested kit subcircuit by the instance m otherwise.} -400 480 0 0 0.25 0.25 {}
+T {C1 to C7 are estimated wire loads.} -400 510 0 0 0.25 0.25 {}
