@@ -180,7 +180,7 @@ It is not part of CI.
 ## Logic
 
 The top module is `tx_logic`. It runs on ck312 and registers ck156 on the falling ck312 edge, so
-the word phase never samples the edge that moves it. `doc/logic.md` describes the back-channel
+the word phase never samples the edge that moves it. Transmitter logic (in `doc/`) describes the back-channel
 messages and the training sequence.
 
 | Port | Direction | Width | Function |
@@ -194,7 +194,7 @@ messages and the training sequence.
 | reg_write_data | in | 8 | register write data |
 | reg_read_data | out | 8 | register read data for reg_address (combinational) |
 | message_valid | in | 1 | back-channel message strobe, one ck312 cycle |
-| message | in | 17 | back-channel message (format in `doc/logic.md`) |
+| message | in | 17 | back-channel message (format in Transmitter logic, Back-channel messages) |
 | lane | out | 32 | lane register, bit L to CMOS lane L |
 | tap_codes | out | 20 | 4-bit code of each tap, pre in bits 3:0, then main, post1, post2, post3 |
 | tap_signs | out | 5 | sign of each tap in the same order, 1 inverts the tap |

@@ -25,7 +25,8 @@ status is open is not fixed yet and stands in `signoff/pending` where a sign-off
 | Symptom | Cause | Fix | Status |
 |---|---|---|---|
 | An explicit m=10 inside a cell instanced with `m` came out as the instance's `m`. | ngspice replaces an inner explicit `m` with the instance's (see Instance multipliers). | Every device in cml_latch, cml_sel and cml_div2 carries m=1 (the HBT symbol line prints `m=@m`), and tails are drawn as one wide multi-finger device. | Fixed |
-| Data and hold devices reached Vbc 0.37 V at tt with a 0.29 V swing. | Clock-edge glitches. | The latch loads were cut to 2u x 1.5u for a 0.25 V swing. The settled Vbc is 0.25 V, and transient peaks of 0.32 to 0.33 V last about 10 ps. | Open, because the project's own row on the transient peak is not met |
+| Data and hold devices reached Vbc 0.37 V at tt with a 0.29 V swing. | Clock-edge glitches. | The latch loads were cut to 2u x 1.5u for a 0.25 V swing. The settled Vbc is 0.25 V, and transient peaks of 0.32 to 0.33 V last about 10 ps. | Open, see the next row |
+| Latch and selector devices still peaked at 0.331 V (latch) and 0.328 V (selector) forward Vbc at slow for about 10 ps, worst in the ck5 rank at the c5 edge where a latch goes from hold to track. | While the clock inputs cross, the tail drops about 0.1 V (0.743 to 0.641 V at slow), and recharging its capacitance pulls the newly conducting output 65 mV below its low level. A bleed that halved the data-pair emitter's movement left the dip unchanged. | A 34 kohm rhigh bleed on every emitter node gave 0.357 V at slow (a 2.2 ns screen), and about 380 ohm of rppd in series with each clock and select base overshot the base for 0.336 V, so neither was kept. Degenerating the clock and select pairs with 153 ohm rppd (3u x 1.5u) held the tail to 25 mV of movement and the peak to 0.271, 0.282, 0.261 and 0.268 V at tt, slow, fast and cold in the cml_data bench, but in the CI run on c8119fa the slow lane then matched the expected serial bits in only 95 of 127 slots, while tt, fast and cold stayed error-free. The degeneration costs about 0.15 V of the clock pair's switching range, which the lane's divided clocks at slow do not have where the cml_data bench's clocks do. It was taken out again. | Open, after three recorded attempts |
 | The tree and flip-flop chain drew 113 mA. | The flip-flops ran at m=4 and the followers at 0.1 mA. | The flip-flops run at m=2 (error-free at 10 Gb/s at tt, slow and cold with the predriver loads) and the followers at 50 uA on rhigh, for 82 mA. | Fixed |
 | Static levels read from `op` were wrong. | A holding latch settles at its balanced state in the operating point. | Settled levels are read in the transient while the latch is transparent. | Fixed |
 | The tail mirrors run 7 % high (1.07 mA per unit). | Their Vds is above the reference diode's. | None. | Known |
@@ -206,12 +207,18 @@ changes, the 2 ps cap moved the eye by 0.11 mV (75.90 against 75.79 mV) and the 
 by 0.52 mV at worst. In the run named above the lane transient took 1.69 to 2.94 CPU s a simulated
 bit, its pseudo-transient included, and the whole bench 855 to 1156 CPU s a corner.
 
+The clock path run inside the lane and capture benches now also uses KLU and a 5 ps step cap. On
+the slow lane's clock deck it took 82 CPU s where the 2 ps cap without KLU took 177 s, and every
+clock and data crossing moved by under 0.8 ps. KLU was tried on the taps bench's DC sweeps too, and
+gave the same sweeps at tt for a quarter less CPU, but found no operating point at fast and at five
+of nine crossings, so the taps bench keeps the default solver.
+
 ## Crossed corners
 
 Each block's shortest bench ran once, outside CI, at crossings of the specification's ranges
-(`make crossed`, configurations in `sweeps/`). Every block kept working wherever it ran. The runs are on
-the schematic. The clock and data runs were made before the faster predrivers were merged, and the
-output stage runs before the retimed reset, and neither set was repeated on the merged tree.
+(`make crossed`, configurations in `sweeps/`). Every block kept working wherever it ran. The clock
+and data runs are on the schematic and were made before the faster predrivers were merged. The
+output stage runs simulate the drawn stage's extraction with every other block as schematic.
 
 Clock and data blocks:
 
@@ -229,19 +236,20 @@ between 49.5 and 50.7 % at every crossing. The divider's Vbc misses come from th
 whose collectors swing with the rppd loads while the tail current follows the MOS corner. The
 latch Vbc is the pending row `cml_latch_vbc`.
 
-Output stage blocks (nominal, no mismatch):
+Output stage blocks (nominal, no mismatch), run again on the drawn stage with rppd loads
+(`make crossed-taps` on commit c8119fa's output stage):
 
 | Crossing | quad Vbc | quad Vce | predriver Vbc | settling | sg13_lv max | main swing | side span | worst step |
 |---|---|---|---|---|---|---|---|---|
-| ss MOS, bcs HBT, 27 C | 0.053 V | 1.687 V | 0.130 V | 98.7 % | 1.209 V | 512.9 mV | 0.3998 | 0.968 LSB |
-| ff MOS, wcs HBT, 27 C | 0.069 V | 1.801 V | 0.208 V | 94.4 % | 1.217 V | 573.9 mV | 0.3985 | 0.945 LSB |
-| tt, 105 C, low supply | 0.217 V | 1.642 V | 0.167 V | 95.8 % | 1.151 V | 579.7 mV | 0.3994 | 0.960 LSB |
-| tt, -20 C, high supply | -0.053 V | 1.837 V | 0.200 V | 96.9 % | 1.272 V | 522.3 mV | 0.3988 | 0.946 LSB |
-| ff, bcs, 105 C, low supply | 0.205 V | 1.595 V | 0.064 V | 98.3 % | 1.150 V | 578.9 mV | 0.3990 | 0.957 LSB |
-| ss, wcs, -20 C, high supply | -0.051 V | 1.870 V | 0.265 V | 94.5 % | 1.273 V | 525.2 mV | 0.3994 | 0.959 LSB |
-| wcs passives, ff and bcs devices, -20 C, high supply | -0.081 V | 1.978 V | 0.476 V, missed | 97.5 % | 1.281 V | 584.3 mV | 0.3975 | 0.924 LSB |
-| wcs passives, ff and bcs devices, 105 C, low supply | 0.220 V | 1.779 V | 0.439 V, missed | 96.5 % | 1.159 V | 638.8 mV | 0.3989 | 0.963 LSB |
-| bcs passives, ss and wcs devices, 105 C, low supply | 0.185 V | 1.522 V | -0.119 V | 95.4 % | 1.147 V | 508.2 mV | 0.3992 | 0.955 LSB |
+| ss MOS, bcs HBT, 27 C | 0.053 V | 1.687 V | 0.131 V | 97.4 % | 1.209 V | 512.8 mV | 0.3998 | 0.968 LSB |
+| ff MOS, wcs HBT, 27 C | 0.069 V | 1.801 V | 0.207 V | 92.7 % | 1.217 V | 573.7 mV | 0.3985 | 0.945 LSB |
+| tt, 105 C, low supply | 0.044 V | 1.662 V | 0.158 V | 94.7 % | 1.152 V | 525.8 mV | 0.3995 | 0.962 LSB |
+| tt, -20 C, high supply | 0.065 V | 1.826 V | 0.209 V | 93.9 % | 1.273 V | 565.1 mV | 0.3986 | 0.944 LSB |
+| ff, bcs, 105 C, low supply | 0.077 V | 1.609 V | 0.059 V | 97.4 % | 1.150 V | 534.3 mV | 0.3991 | 0.959 LSB |
+| ss, wcs, -20 C, high supply | 0.041 V | 1.860 V | 0.269 V | 92.1 % | 1.273 V | 555.4 mV | 0.3994 | 0.957 LSB |
+| wcs passives, ff and bcs devices, -20 C, high supply | 0.018 V | 1.968 V | 0.482 V, missed | 94.4 % | 1.282 V | 617.9 mV | 0.3974 | 0.921 LSB |
+| wcs passives, ff and bcs devices, 105 C, low supply | -0.005 V | 1.797 V | 0.428 V, missed | 95.6 % | 1.160 V | 573.1 mV | 0.3990 | 0.967 LSB |
+| bcs passives, ss and wcs devices, 105 C, low supply | 0.071 V | 1.534 V | -0.126 V | 94.0 % | 1.148 V | 469.0 mV | 0.3993 | 0.956 LSB |
 
 The predriver misses are open in `signoff/pending` (crossed_corners), with the output stage row
 above that records what was tried.
