@@ -7,8 +7,9 @@ failing case. A second reading of the plan added cases 7 to 9. Cases 10 to 21 ca
 transistor lane had run at tt, slow, fast and cold, from a reading of its netlists, benches, CI logs
 and far-end waveforms and of the revised plan. Cases 22 to 25 came from the drawn and extracted
 output stage. The table keeps each case, the fix, and the bench or run that covers it. "Not yet run" means that the covering bench, test or part is not in CI yet, and
-the case stands in ``signoff/pending``. Results name the CI run of ``signoff run`` on the commit
-given in the README, on the schematic.
+the case stands in ``signoff/pending``. The results of cases 1 to 18, 20 and 21 come from the CI run
+on aac0336, on the schematic. Those of cases 19 and 22 to 25 come from the CI run on bb53619, with
+the drawn output stage's extraction and every other block as schematic.
 
 .. list-table::
    :header-rows: 1
@@ -163,8 +164,8 @@ given in the README, on the schematic.
      - Spans and codes are chosen for the whole tail (63 mV with post2 at 0.6 in the same
        reading), and the model searches the codes for the widest peak-distortion eye. A row
        still missed after three recorded attempts stays pending with its best figure.
-     - ``model_eye_height`` and ``model_eye_width`` at slow, unmet: 22.9 mV and 0.134 UI at the
-       trainer's codes, against 52.8 mV of peak distortion at the searched codes. Pending.
+     - ``model_eye_height`` and ``model_eye_width`` at slow, unmet: 16.6 mV and 0.172 UI at the
+       trainer's codes, against 45.6 mV of peak distortion at the searched codes. Pending.
    * - 20
      - With h0 = 1.4, h1 = 0.6 and a fixed outer target of 2, outer votes take post1 down and middle
        votes take it up. After 60 votes the median h1 was 0.80 over 200 seeds. In NRZ mode the

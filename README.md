@@ -32,33 +32,37 @@ Icarus around the model, and put the codes it finds on the lane.
 
 ## Results
 
-Every figure below comes from the schematic, with the kit's models at the named corner, and none
-from an extracted layout, because no block is drawn yet. They come from the CI run of
-`signoff run signoff/leodub.toml` on commit aac0336, unless a line names another run. That CI
-run took 32 minutes of wall time on 8 cores and ended `SIGNOFF OPEN`, with every failure in
-`signoff/pending`.
+Every figure below comes from ngspice with the kit's models at the named corner. The output stage
+is simulated from its drawn layout (Magic's capacitance extraction) in every bench that holds it,
+and every other block from its schematic with estimated wire loads. The Source column of each table
+says which. The figures come from the CI run on commit bb53619 (`bash .ci/run` on a clean clone
+with an empty HOME), unless a line names another run. That run took 59 minutes of wall time on
+8 cores and 306 CPU minutes in all. `signoff/leodub.toml` ended `SIGNOFF OPEN`, with every failure
+in `signoff/pending`, and `signoff/out_stage.toml` ended `SIGNOFF PASS`. The wall and CPU time are
+over the project's aims of about 30 minutes and 180 CPU minutes, and the lane is over its 20 CPU
+minutes at three corners. Both stand in `signoff/pending`.
 
 ### Lane
 
 The lane bench carries precoded PRBS7 through the lane register, one CMOS branch, the level
-shifters, the 8:1 tree, the flip-flop chain, the five taps, the pads and the channel, and compares
-serial bits 40 to 166 after fill. Before the clocks run the flip-flop chain holds one symbol, so
-the far end is still recovering from it through the compared bits. The lane keeps this start-up in
-its figures, and the model reproduces it by adding the held symbol as one term from its settled
-level. A short run proves no low error rate: ngspice's devices are silent in transient, so the
-error counts are counts over the compared bits and nothing more.
+shifters, the 8:1 tree, the flip-flop chain, the five taps, the drawn output stage, the pads and
+the channel, and compares serial bits 40 to 166 after fill. Before the clocks run the flip-flop
+chain holds one symbol, so the far end is still recovering from it through the compared bits. The
+lane keeps this start-up in its figures, and the model reproduces it by adding the held symbol as
+one term from its settled level. A short run proves no low error rate: ngspice's devices are silent
+in transient, so the error counts are counts over the compared bits and nothing more.
 
-| Figure | tt | slow | fast | cold | Limit |
-|---|---|---|---|---|---|
-| PRBS7 errors over 127 compared bits | 0 | 0 | 0 | 0 | 0 at every corner |
-| Smallest sub-eye height at the far-end pad (mV) | 81.1 | 85.5 | 87.2 | 76.2 | at least 40 at slow |
-| Sub-eye width (UI) | 0.51 | 0.51 | 0.59 | 0.57 | at least 0.3 at slow |
-| Word bit 0, ck312 edge to pad as main cursor (ns) | 4.29 | 4.19 | 4.37 | 4.22 | at most 8 at slow |
-| Lane power, one CMOS branch inside (mW) | 441 | 382 | 517 | 358 | energy goal |
-| Model sub-eye over the same bits (mV) | 81.0 | 89.3 | 86.2 | 81.0 | |
-| Model against the lane (%) | 0.1 | 4.4 | 1.2 | 6.3 | at most 20 |
-| Trained codes (pre, main, post1, post2, post3) | -4, 15, 14, -12, -1 | -4, 15, 15, -13, -1 | -1, 15, 12, -12, -4 | -1, 15, 14, -12, -3 | |
-| CPU time of the bench (s) | 896 | 925 | 1156 | 855 | 1200 (own aim) |
+| Figure | tt | slow | fast | cold | Limit | Source |
+|---|---|---|---|---|---|---|
+| PRBS7 errors over 127 compared bits | 0 | 0 | 0 | 0 | 0 at every corner | extracted stage |
+| Smallest sub-eye height at the far-end pad (mV) | 88.7 | 70.2 | 96.9 | 76.8 | at least 40 at slow | extracted stage |
+| Sub-eye width (UI) | 0.56 | 0.55 | 0.59 | 0.53 | at least 0.3 at slow | extracted stage |
+| Word bit 0, ck312 edge to pad as main cursor (ns) | 4.30 | 4.20 | 4.37 | 4.22 | at most 8 at slow | extracted stage |
+| Lane power, one CMOS branch inside (mW) | 442 | 375 | 519 | 357 | energy goal | extracted stage |
+| Model sub-eye over the same bits (mV) | 91.6 | 76.4 | 99.9 | 83.6 | | model |
+| Model against the lane (%) | 3.2 | 8.8 | 3.1 | 8.8 | at most 20 | model and extracted stage |
+| Trained codes (pre, main, post1, post2, post3) | -3, 15, 14, -13, -1 | -2, 15, 10, -11, -1 | -2, 15, 13, -15, 0 | -3, 15, 13, -12, -1 | | model and logic |
+| CPU time of the bench (s) | 1279 | 1331 | 1421 | 1176 | 1200 (own aim) | |
 
 The lane power includes one CMOS branch of eight. `cpu_s` counts every ngspice run of the bench,
 failed tries at an operating point among them, and leaves out the trainer's Icarus run.
@@ -66,25 +70,27 @@ failed tries at an operating point among them, and leaves out the trainer's Icar
 ### Model
 
 The model is a peak-distortion analysis over every cursor of the tap responses down to 0.1 % of
-the peak, at the trainer's codes, less a voltage budget (rsil load mismatch at 3 sigma and the
-output stage's noise from a `.noise` run) and a timing budget (the spread of the main predriver's
-output over a PRBS7 pattern). It also prints the least-squares reference codes and the widest
-peak-distortion eye that the codes inside the spans and the 24 mA clamp can give.
+the peak, at the trainer's codes, less a voltage budget (rppd load mismatch and tail DAC mismatch
+at 3 sigma, and the output stage's noise from a `.noise` run) and a timing budget (the spread of
+the main predriver's output over a PRBS7 pattern). It also prints the least-squares reference codes
+and the widest peak-distortion eye that the codes inside the spans and the 24 mA clamp can give.
+Its tap responses come from transistor runs with the drawn output stage.
 
 | Figure | tt | slow | fast | cold | Limit |
 |---|---|---|---|---|---|
-| Trained codes | -4, 15, 14, -12, -1 | -4, 15, 15, -13, -1 | -1, 15, 12, -12, -4 | -1, 15, 14, -12, -3 | |
-| Peak-distortion eye at these codes (mV) | 23.64 | 31.37 | 40.19 | 29.11 | |
-| Timing budget, main predriver spread (ps) | 3.1 | 5.6 | 3.1 | 3.9 | |
-| Offset budget, load mismatch 3 sigma (mV) | 1.04 | 1.27 | 0.85 | 1.02 | |
-| Noise budget at 1e-12 (mV) | 1.54 | 1.79 | 1.29 | 1.68 | |
-| Model sub-eye height (mV) | 18.4 | 22.9 | 36.5 | 25.2 | at least 40 at slow |
-| Model sub-eye width (UI) | 0.17 | 0.13 | 0.29 | 0.23 | at least 0.3 at slow |
-| Least-squares codes | -4, 15, 13, -12, -3 | -5, 15, 13, -12, -3 | -3, 15, 12, -13, -2 | -3, 15, 11, -12, -3 | |
-| Searched codes | -3, 15, 15, -13, -5 | -4, 15, 15, -12, -8 | -2, 15, 13, -13, -4 | -2, 15, 13, -12, -5 | |
-| Peak-distortion eye at the searched codes (mV) | 52.88 | 52.79 | 51.37 | 47.34 | |
-| Estimate at 1e-12, 1 mV rms noise, 1 ps rms jitter (mV) | -19.0 | -17.4 | 5.4 | -7.4 | stretch, at least 20 |
-| CPU time of the bench (s) | 223 | 265 | 189 | 225 | |
+| Trained codes | -3, 15, 14, -13, -1 | -2, 15, 10, -11, -1 | -2, 15, 13, -15, 0 | -3, 15, 13, -12, -1 | |
+| Peak-distortion eye at these codes (mV) | 41.76 | 25.99 | 46.05 | 30.57 | |
+| Timing budget, main predriver spread (ps) | 3.6 | 5.8 | 5.3 | 4.5 | |
+| Offset budget, load mismatch 3 sigma (mV) | 2.71 | 2.51 | 2.54 | 2.72 | |
+| Offset budget, tail DAC mismatch 3 sigma (mV) | 0.38 | 0.23 | 0.53 | 0.30 | |
+| Noise budget at 1e-12 (mV) | 1.52 | 1.56 | 1.36 | 1.76 | |
+| Model sub-eye height (mV) | 35.0 | 16.6 | 38.1 | 22.4 | at least 40 at slow |
+| Model sub-eye width (UI) | 0.21 | 0.17 | 0.27 | 0.18 | at least 0.3 at slow |
+| Least-squares codes | -4, 15, 13, -12, -3 | -3, 15, 9, -12, -2 | -3, 15, 11, -13, -2 | -4, 15, 13, -12, -3 | |
+| Searched codes | -3, 15, 15, -13, -5 | -2, 15, 11, -12, -4 | -2, 15, 12, -13, -5 | -3, 15, 14, -12, -6 | |
+| Peak-distortion eye at the searched codes (mV) | 51.01 | 45.62 | 58.21 | 49.59 | |
+| Estimate at 1e-12, 1 mV rms noise, 1 ps rms jitter (mV) | -1.7 | -15.6 | 3.3 | -11.7 | stretch, at least 20 |
+| CPU time of the bench (s) | 426 | 483 | 320 | 431 | |
 
 The model's eye at slow misses its row. The trainer's zero-forcing rule leaves the channel's
 skin-effect tail in place, while the searched codes pull it down with a more negative post3. The
@@ -92,27 +98,72 @@ row stands in `signoff/pending` with what was tried.
 
 ### Taps and output stage
 
+These benches hold the drawn output stage's extraction.
+
 | Figure | tt | slow | fast | cold | Limit |
 |---|---|---|---|---|---|
-| Main tap alone at full code into 100 ohm (mVppd) | – | 572 | – | – | at least 400 at slow |
-| Smallest side tap span, either sign, of main | 0.397 | 0.398 | 0.392 | 0.397 | at least 0.3 |
-| Smallest code step of any side tap (LSB) | 0.90 | 0.91 | 0.86 | 0.90 | at least 0 |
-| Main predriver settling in one UI (%) | 96.9 | 92.1 | 98.1 | 94.8 | at least 90 |
-| Predriver forward Vbc (V) | 0.170 | 0.233 | 0.102 | 0.131 | at most 0.3 at tt, slow, cold |
-| Quad forward Vbc at the clamp (V) | 0.063 | 0.225 | -0.056 | -0.003 | at most 0.3 at tt, slow, cold |
-| Quad Vce (V) | 1.528 | 1.347 | 1.673 | 1.590 | at most 2.2 at tt, slow, cold |
-| Largest sg13_lv terminal voltage in the output stage (V) | 1.212 | 1.152 | 1.271 | 1.150 | at most 1.32 |
+| Main tap alone at full code into 100 ohm (mVppd) | – | 513 | – | – | at least 400 at slow |
+| Smallest side tap span, either sign, of main | 0.394 | 0.396 | 0.382 | 0.393 | at least 0.3 |
+| Smallest code step of any side tap (LSB) | 0.85 | 0.88 | 0.69 | 0.82 | at least 0 |
+| Main predriver settling in one UI (%) | 95.3 | 90.5 | 93.7 | 92.6 | at least 90 |
+| Predriver forward Vbc (V) | 0.171 | 0.221 | 0.111 | 0.136 | at most 0.3 at tt, slow, cold |
+| Quad forward Vbc at the clamp (V) | 0.063 | 0.022 | 0.169 | 0.080 | at most 0.3 at tt, slow, cold |
+| Quad Vce (V) | 1.535 | 1.502 | 1.616 | 1.531 | at most 2.2 at tt, slow, cold |
+| Largest sg13_lv terminal voltage in the output stage (V) | 1.212 | 1.153 | 1.271 | 1.150 | at most 1.32 |
 
 Spans and steps are the worst over 10 fixed-seed mismatch samples at each corner. A dash marks a
 corner where the row is not held and its bench printed no nominal figure. The full-scale
 tap currents are pre 4, main 10, post1 6, post2 6 and post3 4 mA, and the tap sum is clamped at
 24 mA.
 
-### Clock and data path
+### Output stage layout and return loss
+
+The output stage is drawn by `layout/out_stage.py` (`doc/plots/out_stage_layout.png`), and
+`signoff/out_stage.toml` checks it alone. signoff's DRC finds no violation, its LVS matches 22
+devices and 24 ports, and the block covers 10111 um2. Its loads are rppd, 50.0 ohm at tt and
+55.4 ohm at slow, because rsil's 70.9 ohm at slow left no room under the return-loss row for
+the drawn stage's wiring (design notes, Output stage layout). The return_loss bench runs ac on the
+whole FFE with the drawn stage, the pads and ESD, at the register block's reset codes (main alone
+at code 15) and at the trained codes of the tt lane (every tap on, 21.7 mA). The stage bench runs
+the drawn stage alone with its pad and ESD load and the main tap at full code.
 
 | Figure | tt | slow | fast | cold | Limit |
 |---|---|---|---|---|---|
-| Tree capture distance from a branch transition (ps) | 356 | 194 | 226 | 230 | at least 150 |
+| Differential return loss to 5 GHz, reset codes (dB) | 9.02 | 8.29 | 9.53 | 8.53 | |
+| Differential return loss to 5 GHz, trained codes (dB) | 8.54 | 8.11 | 8.99 | 8.30 | |
+| Differential return loss to 5 GHz, lowest (dB) | 8.54 | 8.11 | 8.99 | 8.30 | at least 8 |
+| Larger pad node at 1 GHz (fF) | 815 | 771 | 1106 | 798 | at most 380 (own row, pending) |
+| Stage alone, return loss to 5 GHz (dB) | 9.03 | 8.27 | 9.58 | 8.54 | at least 8 |
+
+The return loss at the four corners is plotted in `doc/plots/return_loss.png`. The pad node
+figure is the imaginary part of the admittance into one pad over 2 pi f at 1 GHz, with the other
+pad at its load. It is far over the plan's 380 fF, so its row stands in `signoff/pending` with
+three recorded attempts, while the return loss that the budget serves is met.
+
+### CMOS rank
+
+The cmos_rank bench runs the whole 32-to-8 rank behind a lane register of 32 kit flip-flops, fed
+with precoded PRBS7, and compares each of its eight outputs over 128 bits after fill. It is on the
+schematic.
+
+| Figure | tt | slow | fast | cold | Limit |
+|---|---|---|---|---|---|
+| Errors over every output | 0 | 0 | 0 | 0 | 0 |
+| Fewest bits compared on one output | 128 | 128 | 128 | 128 | at least 127 |
+| Power of the rank and its lane register (mW) | 1.063 | 0.943 | 1.209 | 0.931 | stretch, at tt |
+| CPU time of the bench (s) | 471 | 453 | 506 | 468 | |
+
+The energy goal, (lane_power + 7/8 rank_power) / 10 Gb/s at tt, is 44.3 pJ/bit against at most
+60 pJ/bit. The lane's power already holds one of the eight branches, which is why 7/8 of the
+rank's is added.
+
+### Clock and data path
+
+These benches are on the schematic.
+
+| Figure | tt | slow | fast | cold | Limit |
+|---|---|---|---|---|---|
+| Tree capture distance from a branch transition (ps) | 357 | 194 | 227 | 230 | at least 150 |
 | ck10 edge on which the dividers leave reset | 1 | 1 | 1 | 1 | exactly 1 |
 | ck625 duty cycle (%) | 50.3 | 49.6 | 50.7 | 49.4 | at least 45 and at most 55 |
 | Divider forward Vbc (V) | 0.280 | 0.268 | 0.292 | 0.262 | at most 0.3 |
@@ -135,10 +186,10 @@ tap currents are pre 4, main 10, post1 6, post2 6 and post3 4 mA, and the tap su
 
 `signoff/pending` lists every row that is not met or not built, with its reason, and CI prints it.
 The far-end eyes of the tt and slow lane runs are in `doc/plots/eye_tt.png` and
-`doc/plots/eye_slow.png`, and the channel's loss in
-`doc/plots/channel_loss.png` (from the channel model). The corner and crossed-corner runs, and the
-CPU time of the lane, are recorded in `doc/design_notes.md`. The clock boundaries are tabled in
-`doc/timing.md`.
+`doc/plots/eye_slow.png`, and the channel's loss in `doc/plots/channel_loss.png` (from the channel
+model). The corner and crossed-corner runs, and the CPU time of the lane, are recorded in the
+design notes (Corners, CPU time per simulated bit, Crossed corners), and the clock boundaries in
+Timing.
 
 ## Set-up and use
 

@@ -107,12 +107,12 @@ its extraction (capacitance only).
 
 | Symptom | Cause | Fix | Status |
 |---|---|---|---|
-| The first drawing put 121 fF of wiring on padn and 146 fF on padp, 32 fF of it between them. | The trunks ran right of the array, the padp tracks crossed the padn trunk, and both pad tracks ran the whole row side by side. | Trunks between the pairs, the columns in the order A, B, D, C, and each pad track only as long as its two devices. The pads carry 98 and 102 fF, 11.9 fF of it between them. | Fixed |
-| With rsil loads the extracted stage gave 6.70 dB of return loss at slow against 8 dB. | rsil's 3100 ppm/K puts the load at 70.9 ohm at slow, where 8 dB allows about 424 fF a side. The schematic already held 422 fF (reset codes) and 459 fF (trained codes) at 5 GHz, and the extraction added about 110 fF. | rppd loads (170 ppm/K), 30 um by 5.5 um: 50.0 ohm at tt, 55.4 at slow, 45.0 at fast and 54.5 at cold, with 9 fF of body at the pad end where rsil had 34 fF. The return loss at slow is 8.07 dB with the first rppd drawing. | Fixed |
+| The first drawing put 121 fF of wiring on padn and 146 fF on padp, 32 fF of it between them (`signoff extract`). | The trunks ran right of the array, the padp tracks crossed the padn trunk, and both pad tracks ran the whole row side by side. | Trunks between the pairs, the columns in the order A, B, D, C, and each pad track only as long as its two devices. The pads carry 98 and 102 fF, 11.9 fF of it between them. | Fixed |
+| With rsil loads the extracted stage gave 6.70 dB of return loss at slow against 8 dB. | rsil's 3100 ppm/K puts the load at 70.9 ohm at slow, where 8 dB allows about 424 fF a side. The schematic already held 422 fF (reset codes) and 459 fF (trained codes) at 5 GHz, and the extraction added about 110 fF. | rppd loads (170 ppm/K), 30 um by 5.5 um: 50.0 ohm at tt, 55.4 at slow, 45.0 at fast and 54.5 at cold, with 9 fF of body at the pad end where rsil had 34 fF. The return loss at slow was 8.07 dB with the first rppd drawing (`signoff sim`, return_loss bench) and is 8.11 dB in the CI run on bb53619. | Fixed |
 | A 2 pF MIM capacitor from the predriver's common node to vcc took the pad figure at 1 GHz from 858 to 674 fF, but the return loss at 5 GHz from 6.70 to 6.59 dB. | At 1 GHz the pad moves the quad bases through Cbc, and the tail capacitance follows. At 5 GHz that path is not what sets the return loss. | Not kept. | Tried |
-| The main predriver settled to 90.07 % in one UI at slow on the extracted stage. | The main quad's base nets carry 44 fF of drawn wiring, where the schematic had a 20 fF estimate. | The input tracks are 0.6 um wide, 1.8 um apart, and each ends at its last base, for 38 fF and 90.5 %. | Fixed, with little margin |
+| The main predriver settled to 90.07 % in one UI at slow on the extracted stage. | The main quad's base nets carry 44 fF of drawn wiring, where the schematic had a 20 fF estimate. | The input tracks are 0.6 um wide, 1.8 um apart, and each ends at its last base, for 38 fF and 90.5 % (90.5 % also in the CI run on bb53619). | Fixed, with little margin |
 | The taps bench found no quad device in the extracted netlist. | Magic writes the device kind in lower case (npn13g2v), and the netlist reader compared case. | The reader ignores case, as SPICE does. | Fixed |
-| The pad node reads 633 to 1106 fF at 1 GHz against the 380 fF budget. | 200 fF of pad and ESD as budgeted, about 190 fF of quad collectors where 110 fF was budgeted, about 100 fF of drawn wiring and load, and on the side that carries the tap current the effect of the first row above. | The three fixes above. The return loss, which the budget was set for, is met at every corner. | Open, after three recorded attempts |
+| The pad node reads 771 to 1106 fF at 1 GHz against the 380 fF budget (CI run on bb53619). | 200 fF of pad and ESD as budgeted, about 190 fF of quad collectors where 110 fF was budgeted, about 100 fF of drawn wiring and load, and on the side that carries the tap current the effect of the first row above. | The three fixes above. The return loss, which the budget was set for, is met at every corner. | Open, after three recorded attempts |
 
 The layout fault draws the padn load at half its length on a copy of the script. signoff's LVS
 then reports "XR2 is rppd W=30 L=5.5 in the schematic and W=30 L=2.75 in the layout".
@@ -183,20 +183,22 @@ units.
 
 ## Corners
 
-The lane bench at each corner, on the schematic, in the CI run of `signoff run` on the commit
-named in the README (aac0336), with the codes that the trainer found on the model at that corner. Every
-corner compares serial bits 40 to 166.
+The lane bench at each corner in the CI run of `signoff run` on bb53619, with the drawn output
+stage's extraction and every other block as schematic, and with the codes that the trainer found on
+the model at that corner. Every corner compares serial bits 40 to 166.
 
 | Corner | Codes (pre, main, post1, post2, post3) | Errors | Smallest sub-eye | Width | Model | Way to the operating point |
 |---|---|---|---|---|---|---|
-| tt | -4, 15, 14, -12, -1 | 0 of 127 | 81.1 mV | 0.51 UI | 81.0 mV (0.1 %) | 800 ns pseudo-transient at 100 ps steps |
-| slow | -4, 15, 15, -13, -1 | 0 of 127 | 85.5 mV | 0.51 UI | 89.3 mV (4.4 %) | 800 ns pseudo-transient at 100 ps steps |
-| fast | -1, 15, 12, -12, -4 | 0 of 127 | 87.2 mV | 0.59 UI | 86.2 mV (1.2 %) | 1.5 us pseudo-transient at 200 ps steps |
-| cold | -1, 15, 14, -12, -3 | 0 of 127 | 76.2 mV | 0.57 UI | 81.0 mV (6.3 %) | 1.5 us pseudo-transient at 1 ns steps |
+| tt | -3, 15, 14, -13, -1 | 0 of 127 | 88.7 mV | 0.56 UI | 91.6 mV (3.2 %) | 800 ns pseudo-transient at 100 ps steps |
+| slow | -2, 15, 10, -11, -1 | 0 of 127 | 70.2 mV | 0.55 UI | 76.4 mV (8.8 %) | 800 ns pseudo-transient at 100 ps steps |
+| fast | -2, 15, 13, -15, 0 | 0 of 127 | 96.9 mV | 0.59 UI | 99.9 mV (3.1 %) | 1.5 us pseudo-transient at 200 ps steps |
+| cold | -3, 15, 13, -12, -1 | 0 of 127 | 76.8 mV | 0.53 UI | 83.6 mV (8.8 %) | 1.5 us pseudo-transient at 1 ns steps |
 
-The first lane (codes from a least-squares fit on ideal-source pulses, 600 ns and 1 us
-pseudo-transients) read 64.1, 48.2, 64.5 and 44.7 mV at tt, slow, fast and cold, and its model
-read 108 to 123 mV.
+Before the stage was drawn, on the schematic with rsil loads (CI run on aac0336), the lane read
+81.1, 85.5, 87.2 and 76.2 mV. The slow corner lost most, because rppd's 55.4 ohm at slow gives
+a fifth less swing than rsil's 70.9 ohm. The first lane (codes from a least-squares fit on
+ideal-source pulses, 600 ns and 1 us pseudo-transients) read 64.1, 48.2, 64.5 and 44.7 mV, and
+its model read 108 to 123 mV.
 
 ## CPU time per simulated bit
 
@@ -204,8 +206,10 @@ The first lane took 35 to 45 CPU minutes a corner, about 8 CPU s a simulated bit
 pseudo-transients and every step capped at 2 ps. The lane transient now runs with a 5 ps step cap
 and KLU, without the T line, from a DC-coupled bench clock. On the tt deck before the last circuit
 changes, the 2 ps cap moved the eye by 0.11 mV (75.90 against 75.79 mV) and the far-end waveform
-by 0.52 mV at worst. In the run named above the lane transient took 1.69 to 2.94 CPU s a simulated
-bit, its pseudo-transient included, and the whole bench 855 to 1156 CPU s a corner.
+by 0.52 mV at worst. In the CI run on bb53619 the lane transient took 2.56 to 3.68 CPU s a
+simulated bit, its pseudo-transient included, and the whole bench 1176 to 1421 CPU s a corner,
+over the 1200 s aim at tt, slow and fast. On aac0336, before the stage was drawn, the bench took
+855 to 1156 s. The extraction adds about 150 capacitors, many of them between nodes.
 
 The clock path run inside the lane and capture benches now also uses KLU and a 5 ps step cap. On
 the slow lane's clock deck it took 82 CPU s where the 2 ps cap without KLU took 177 s, and every
