@@ -370,21 +370,26 @@ def tap_responses(corner, codes, signs):
     return time, np.array(steps), settled, offset, pad_crossing, delay, cpu
 
 
-def noise_deck(corner, codes, signs):
-    """Pad noise of the output stage at its operating codes into the line's 100 ohm, without KLU.
-
-    The line's load is noiseless, so only the output stage's devices and
-    loads are counted.
-    """
-    lines = [f"output stage noise at {corner.name}"] + spice.preamble(corner, ["ffe"])
+def static_ffe(corner, codes, signs, title):
+    """Deck lines for the FFE at its codes, every tap input held by its predriver source, pads open."""
+    lines = [title] + spice.preamble(corner, ["ffe"])
     lines += supplies(corner)
     lines += code_sources(codes, signs, corner.vdd)
     drives = []
     for index in range(5):
         lines += static_input(index, f"in{index}p", f"in{index}n", 1 if index % 2 else -1, corner)
         drives.append((f"in{index}p", f"in{index}n"))
+    return lines + output_taps(drives)
+
+
+def noise_deck(corner, codes, signs):
+    """Pad noise of the output stage at its operating codes into the line's 100 ohm, without KLU.
+
+    The line's load is noiseless, so only the output stage's devices and
+    loads are counted.
+    """
+    lines = static_ffe(corner, codes, signs, f"output stage noise at {corner.name}")
     lines = [line + " ac 1" if line.startswith("vhold1p ") else line for line in lines]
-    lines += output_taps(drives)
     lines += ["rline padp padn 100 noisy=0"]
     lines += [".control", "set num_threads=1", "noise v(padp,padn) vhold1p dec 40 1meg 20g",
               "setplot noise1", "wrdata noise.txt onoise_spectrum", ".endc", ".end"]
@@ -713,14 +718,7 @@ def dac_budget(cursors, codes, signs, sigmas, step=1e-3):
 
 def dac_deck(corner, codes, signs):
     """Operating point of the FFE at its codes, for the transconductance of the main DAC's devices."""
-    lines = [f"tail DAC operating point at {corner.name}"] + spice.preamble(corner, ["ffe"])
-    lines += supplies(corner)
-    lines += code_sources(codes, signs, corner.vdd)
-    drives = []
-    for index in range(5):
-        lines += static_input(index, f"in{index}p", f"in{index}n", 1 if index % 2 else -1, corner)
-        drives.append((f"in{index}p", f"in{index}n"))
-    lines += output_taps(drives)
+    lines = static_ffe(corner, codes, signs, f"tail DAC operating point at {corner.name}")
     lines += ["rline padp padn 100", ".control", "set num_threads=1", "op"]
     for name in DAC_SOURCES + DAC_BLEEDS:
         device = f"@n.xffe.xdac{model.MAIN}.x{name.lower()}.nsg13_lv_nmos"
