@@ -91,8 +91,8 @@ def via(cell, x, y, bottom, top, columns, rows):
     cell.insert(pya.DCellInstArray(VIA_CELLS[key].cell_index(), pya.DTrans(x, y)))
 
 
-def place(cell, pcell, x, y, rotation=0):
-    cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(rotation, False, x, y)))
+def place(cell, pcell, x, y):
+    cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(0, False, x, y)))
 
 
 def draw_quad(cell, tap, nx, length, y0):
