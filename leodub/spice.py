@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT_SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-LEVELS = ["mux2", "tree8", "ff_chain", "div_chain", "cmos_branch", "cmos_rank", "ffe", "tx_core"]
+LEVELS = ["mux2", "tree8", "ff_chain", "div_chain", "cmos_branch", "ffe", "tx_core"]
 
 
 class SimulationError(RuntimeError):
