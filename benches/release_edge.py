@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from leodub.measure import MeasurementError, edge_times
+from leodub.measure import MeasurementError, edge_times, read_named_table
 
 DATA_NAME = "release_edge.dat"
 COLUMNS = ["time", "rst", "vdd", "ck_divp", "ck_divn", "rstp", "rstn", "c5p", "c5n"]
@@ -16,25 +16,7 @@ WHOLE_PERIOD_TOLERANCE = 10e-12
 
 def read_waveforms(path):
     """Columns of the wrdata file that the cml_clock deck writes, by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"no release waveforms at {path}")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise MeasurementError(f"{path} is empty")
-    names = lines[0].split()
-    if names != COLUMNS:
-        raise MeasurementError(f"{path} has columns {names}, not {COLUMNS}")
-    try:
-        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise MeasurementError(f"{path} holds a line that is not numbers ({error})") from None
-    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != len(COLUMNS):
-        raise MeasurementError(f"{path} holds no complete table of {len(COLUMNS)} columns")
-    if not np.all(np.isfinite(table)):
-        raise MeasurementError(f"{path} holds values that are not finite")
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise MeasurementError(f"{path} has times out of order")
+    table = read_named_table(path, COLUMNS, "release waveforms")
     return {name: table[:, index] for index, name in enumerate(COLUMNS)}
 
 

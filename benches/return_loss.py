@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from leodub.measure import MeasurementError
+from leodub.measure import MeasurementError, read_named_table
 
 REFERENCE_OHM = 100.0
 CAP_FREQUENCY_HZ = 1e9
@@ -22,27 +22,9 @@ def data_file(folder, case):
 
 def read_case(path):
     """Frequency, the deck's return loss, Zdd and both pad admittances from one wrdata file."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"no ac data at {path}")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise MeasurementError(f"{path} is empty")
-    names = lines[0].split()
-    expected = ["frequency", "rl_db", "zdd", "zdd", "ypadp", "ypadp", "ypadn", "ypadn"]
-    if names != expected:
-        raise MeasurementError(f"{path} has columns {names}, not {expected}")
-    try:
-        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise MeasurementError(f"{path} holds a line that is not numbers ({error})") from None
-    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != len(expected):
-        raise MeasurementError(f"{path} holds no complete table of {len(expected)} columns")
-    if not np.all(np.isfinite(table)):
-        raise MeasurementError(f"{path} holds values that are not finite")
+    columns = ["frequency", "rl_db", "zdd", "zdd", "ypadp", "ypadp", "ypadn", "ypadn"]
+    table = read_named_table(path, columns, "ac data")
     frequency = table[:, 0]
-    if np.any(np.diff(frequency) <= 0):
-        raise MeasurementError(f"{path} has frequencies out of order")
     return {
         "frequency": frequency,
         "rl_db": table[:, 1],

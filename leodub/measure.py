@@ -1,10 +1,39 @@
 """Lane measurements"""
 
+from pathlib import Path
+
 import numpy as np
 
 
 class MeasurementError(ValueError):
     pass
+
+
+def read_named_table(path, columns, what):
+    """Rows of a wrdata file written with wr_vecnames and wr_singlescale, checked against its column names.
+
+    The first column must rise strictly, so a rerun appended to the file or a sweep written twice fails.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"no {what} at {path}")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise MeasurementError(f"{path} is empty")
+    names = lines[0].split()
+    if names != list(columns):
+        raise MeasurementError(f"{path} has columns {names}, not {list(columns)}")
+    try:
+        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasurementError(f"{path} holds a line that is not numbers ({error})") from None
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != len(columns):
+        raise MeasurementError(f"{path} holds no complete table of {len(columns)} columns")
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path} holds values that are not finite")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise MeasurementError(f"{path} has its {columns[0]} column out of order")
+    return table
 
 
 def prbs7(count, seed=0x7F):

@@ -222,3 +222,37 @@ def test_garbled_waveforms_fail():
         measure.sample([0.0, 1.0], [0.0, float("nan")], [0.5])
     with pytest.raises(measure.MeasurementError):
         measure.sample([0.0, 1.0], [0.0, 1.0], [1.5])
+
+
+# wrdata tables by column name
+def write_table(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_named_table_reads_columns_in_order(tmp_path):
+    path = write_table(tmp_path / "run.dat", "time a b\n0 1 2\n1e-9 3 -4\n")
+    table = measure.read_named_table(path, ["time", "a", "b"], "test data")
+    assert table.shape == (2, 3)
+    assert table[1, 2] == -4
+    assert table[0, 1] == 1
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    ("time b a\n0 1 2\n1 3 4\n", "columns"),
+    ("time a b\n0 1 2\n1 3 x\n", "not numbers"),
+    ("time a b\n0 1 2\n", "complete table"),
+    ("time a b\n0 1 2\n1 3\n", "not numbers|complete table"),
+    ("time a b\n0 1 2\n1 nan 4\n", "not finite"),
+    ("time a b\n1 1 2\n0 3 4\n", "out of order"),
+])
+def test_named_table_refuses_bad_files(tmp_path, text, message):
+    path = write_table(tmp_path / "run.dat", text)
+    with pytest.raises(measure.MeasurementError, match=message):
+        measure.read_named_table(path, ["time", "a", "b"], "test data")
+
+
+def test_named_table_refuses_a_missing_file(tmp_path):
+    with pytest.raises(measure.MeasurementError, match="no test data"):
+        measure.read_named_table(tmp_path / "absent.dat", ["time", "a"], "test data")
