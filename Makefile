@@ -6,7 +6,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlist layout layout-plot channel test lane-tt plots return-loss-plot signoff crossed crossed-taps clean
+.PHONY: all netlist layout layout-plot channel test lane-tt plots return-loss-plot margin-plot training-plot \
+	signoff crossed crossed-taps clean
 
 all: netlist layout channel
 
@@ -54,6 +55,23 @@ RL_NAME ?= signoff run
 return-loss-plot:
 	$(PYTHON) -m leodub.plots --return-loss '$(RL_RUN)' --out doc/plots/return_loss.png \
 		--title "Differential return loss, $(RL_VIEW), return_loss bench ($(RL_NAME), tt slow fast cold)"
+
+# model margin against phase and error rate from model bench run folders, MARGIN_NAME naming the runs
+MARGIN_RUNS ?= build/signoff/leodub/spec/model/tt build/signoff/leodub/spec/model/slow
+MARGIN_NAME ?= signoff run
+margin-plot:
+	$(PYTHON) -m leodub.plots --margin $(MARGIN_RUNS) --out doc/plots/margin.png \
+		--title "Model sub-eye margin at the trained codes, model bench ($(MARGIN_NAME))"
+
+# tap codes during training from the logic bench's trace, run here unless TRACE names another
+TRACE ?= build/logic/training_trace.csv
+build/logic/training_trace.csv: rtl/*.sv benches/logic_tb.sv leodub/logic.py leodub/logic_cases.py leodub/training.py
+	$(PYTHON) -m leodub.logic --build build/logic
+
+training-plot: $(TRACE)
+	$(PYTHON) -m leodub.plots --training $(TRACE) --case trainable_16db --case h0_above_h1 \
+		--out doc/plots/training_trace.png \
+		--title "Tap training, trainable_16db and h0_above_h1, logic bench (cocotb on Icarus) around the model"
 
 signoff: all
 	signoff run signoff/leodub.toml

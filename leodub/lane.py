@@ -542,6 +542,12 @@ def model_figures(corner):
     slope = np.abs((late - early) / 2e-12).sum()
     stretch = model.eye_at_rate(final_height, slope, 1e-3, 1e-12, 1e-12)
 
+    # keep the phase scan and the budgets for the margin plot
+    np.savez(corner.folder / "model.npz", corner=corner.name, codes=codes, signs=signs, phases=phases,
+             heights=heights, offset=offset, spread=spread, timed_height=timed_height,
+             static_budget=static_budget, offset_budget=offset_budget, dac_budget=dac_loss, noise=noise,
+             slope=slope, height=final_height, stretch=stretch)
+
     full = model.step_cursors(steps, settled, time, centre, CURSORS)
     channel_delay = centre + model.MAIN_INDEX * UNIT - pad_crossing - UNIT / 2
     return {

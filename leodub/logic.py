@@ -26,6 +26,8 @@ SETTLED_SPAN = 128
 SETTLED_STEPS = 2
 UNIT_CASES = ["reset_outputs", "prbs_streams", "latency", "clamp_write", "word_phase",
               "trainer_reference", "message_overrun"]
+TRACE_FILE = "training_trace.csv"
+TRACE_COLUMNS = ["case", "messages"] + list(training.TAPS)
 
 
 def line_sparams(freq_hz, length_factor):
@@ -140,6 +142,15 @@ def describe(result, h, eye):
           f"cannot_open {result.cannot_open}, eye-open bit {result.eye_open}", flush=True)
 
 
+def write_traces(path, results):
+    """Signed tap codes against messages sent, one row for each change and one at the end."""
+    rows = ["# written by leodub/logic.py (python3 -m leodub.logic)", ",".join(TRACE_COLUMNS)]
+    for name, result in results.items():
+        for sent, codes in result.trace + [[result.messages, result.signed()]]:
+            rows.append(",".join([name, str(sent)] + [str(code) for code in codes]))
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
 def cpu_seconds():
     """CPU time of this process and the simulators it has waited for."""
     own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -202,6 +213,7 @@ def run(build_dir):
     cases += 1
     failures += not case.report()
     trained_codes = np.array(result.signed())
+    traces = {"trainable_16db": result}
 
     # Straddle the precoder's inversion
     print("training with messages that alternate the precoder's polarity", flush=True)
@@ -224,6 +236,11 @@ def run(build_dir):
     open_checks(case, result, eye)
     cases += 1
     failures += not case.report()
+    traces["h0_above_h1"] = result
+
+    # Keep the code traces for the training plot
+    write_traces(Path(build_dir) / TRACE_FILE, traces)
+    print(f"code traces of {' and '.join(traces)} in {Path(build_dir) / TRACE_FILE}", flush=True)
 
     # Give up on the 40 dB channel
     print("training the 40 dB channel", flush=True)
@@ -254,7 +271,8 @@ def main(arguments=None):
     folder = options.build or (Path(os.environ["SIGNOFF_DIR"]) / "logic" if os.environ.get("SIGNOFF_DIR")
                                else None)
     temporary = folder is None
-    folder = Path(tempfile.mkdtemp(prefix="leodub_logic_")) if temporary else Path(folder)
+    # the simulator runs inside the folder, so a relative path would name a folder below it
+    folder = Path(tempfile.mkdtemp(prefix="leodub_logic_")) if temporary else Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     start = cpu_seconds()
     try:

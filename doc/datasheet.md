@@ -1,0 +1,349 @@
+# Leodub datasheet
+
+Leodub is a 10 Gb/s transmitter slice in IHP SG13G2. You give it a 64-bit word every 6.4 ns
+(156.25 MHz), and it sends the word bit 0 first over one differential lane. A 5-tap current-mode
+FFE shapes the pulse at the far end of a 16 dB channel to the 1+D duobinary target, and a precoder
+in the logic makes each received bit equal to the far end's magnitude decision. The logic trains
+the side taps from the far end's back-channel messages. The fast path is npn13G2 CML at
+VCC = 2.5 V, and bias, control and the slow serialiser are sg13_lv CMOS at VDD = 1.2 V.
+
+```
+ word[63:0] --> tx_logic: PRBS7/31, precoder, 64-to-32, tx_regs, tap_trainer (ck312, ck156 phase)
+        |  lane register, 32 lanes at 312.5 Mb/s (kit flip-flops, ck312)
+        v
+ cmos_rank: 8 branches of two 2:1 latch-mux ranks (ck312, ck625)
+        |  8 x 1.25 Gb/s
+        v
+ tx_core:
+   lvl_up x8 --> CML 8:1 tree (ck1g25, ck2g5, ck5) --> ff_chain on ck10 (pre, main, post1..3)
+                                                          |
+             tap_dac x5 (4-bit, sign) --> tap_pre x5 --> out_stage (drawn, rppd 50 ohm) + pad_esd
+                                                          |
+                                             padp, padn to the channel
+   ck10 (ckinp, ckinn) --> clk_in --> div_chain (ck5 ... ck156) --> lvl_down (ck625, ck312, ck156)
+   rst (CMOS) --> lvl_up --> one ck10 flip-flop --> every cml_div2
+```
+
+## Ports
+
+### Analog slice
+
+The analog slice is the subcircuit `tx_core`. Taps are numbered k = 0 to 4 for pre, main, post1,
+post2 and post3.
+
+| Port | Direction | Supply domain | Description |
+|---|---|---|---|
+| ckinp, ckinn | in | VCC (CML) | 10 GHz differential clock, terminated in clk_in |
+| rst | in | VDD (CMOS) | reset of every clock divider, active high |
+| iref | in | VDD | 100 uA reference current into the pin, mirrored to every tail and DAC |
+| lane0 to lane7 | in | VDD (CMOS) | 1.25 Gb/s streams from cmos_rank outputs y0 to y7. lane j carries the serial bits whose index is j modulo 8 |
+| codek_0 to codek_3 | in | VDD (CMOS) | static 4-bit magnitude of tap k, bit 0 first (tap_codes bits 4k to 4k+3 of tx_logic) |
+| signk | in | VDD (CMOS) | sign of tap k, 1 inverts the tap (tap_signs bit k) |
+| ck625 | out | VDD (CMOS) | 625 MHz clock to cmos_rank |
+| ck312 | out | VDD (CMOS) | 312.5 MHz clock to cmos_rank and tx_logic |
+| ck156 | out | VDD (CMOS) | 156.25 MHz word phase to tx_logic |
+| padp, padn | out | VCC | differential output, one 50 ohm rppd load to VCC on each pad, into a 100 ohm differential line |
+| vcc | supply | VCC | 2.5 V for the CML path, the output stage and the level shifters |
+| vdd | supply | VDD | 1.2 V for bias, tail DACs and the CMOS side of the level shifters |
+| vss | supply | | ground |
+
+The CMOS rank (`cmos_rank`) sits between the logic and `tx_core`. It takes lanes l0 to l31 from
+the lane register, ck312 and ck625 from `tx_core`, and drives y0 to y7 into lane0 to lane7. It runs
+from VDD. Branch j takes lanes j, j+8, j+16 and j+24 and sends them in that order.
+
+### Logic
+
+The logic is the SystemVerilog module `tx_logic`. It runs on ck312 from VDD.
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| ck312 | in | 1 | logic clock, 312.5 MHz |
+| ck156 | in | 1 | word phase from the divider, toggles on the ck312 rise, registered on the falling ck312 edge |
+| rst | in | 1 | asynchronous reset, active high |
+| word | in | 64 | your data, taken on each load edge when the pattern is the word input |
+| reg_write | in | 1 | register write strobe, one ck312 cycle |
+| reg_address | in | 3 | register address |
+| reg_write_data | in | 8 | register write data |
+| reg_read_data | out | 8 | register read data for reg_address (combinational) |
+| message_valid | in | 1 | back-channel message strobe, one ck312 cycle |
+| message | in | 17 | back-channel message |
+| lane | out | 32 | lane register, bit L to cmos_rank lane L |
+| tap_codes | out | 20 | 4-bit code of each tap, pre in bits 3:0, then main, post1, post2, post3 |
+| tap_signs | out | 5 | sign of each tap in the same order, 1 inverts the tap |
+| training | out | 1 | the trainer drives the taps |
+| done | out | 1 | training ended at its time-out |
+| cannot_open | out | 1 | training ended with the far end's eye-open bit clear |
+| clamp_refused | out | 1 | a tap write was refused, past the clamp or during training (sticky) |
+
+## Registers
+
+| Address | Name | Bits | Reset | Function |
+|---|---|---|---|---|
+| 0 | pre | 4 sign, 3:0 code | 0 | pre tap |
+| 1 | main | 4 sign, 3:0 code | code 15 | main tap |
+| 2 | post1 | 4 sign, 3:0 code | 0 | first post tap |
+| 3 | post2 | 4 sign, 3:0 code | 0 | second post tap |
+| 4 | post3 | 4 sign, 3:0 code | 0 | third post tap |
+| 5 | control | 0 nrz, 2:1 pattern, 3 start | 0 | nrz 1 selects NRZ. Pattern 0 is the word input, 1 PRBS7, 2 PRBS31 and 3 PRBS7. Writing start as 1 starts training (reads 0) |
+| 6 | status | 0 training, 1 done, 2 cannot_open, 3 clamp_refused, 4 overrun | 0 | read only. A write to this address clears clamp_refused and overrun |
+| 7 | timeout | 7:0 | 8 | training length in units of 256 messages (0 is read as 1) |
+
+After reset the main tap sits alone at code 15, so the lane sends data at the nominal swing before
+it is trained. A tap at code c draws c/15 of its full-scale current (pre 4 mA, main 10 mA, post1
+6 mA, post2 6 mA and post3 4 mA). A tap write that would take the sum past 24 mA is refused,
+leaves the register as it was and sets clamp_refused. Tap writes are also refused while the
+trainer runs.
+
+## Clock and reset
+
+1. Apply VCC, VDD and the 100 uA into iref.
+2. Start the 10 GHz clock on ckinp and ckinn. The benches drive it DC-coupled at clk_in's own
+   common mode (0.744 VCC) through 50 ohm a side, as a sine of 0.8 Vppd open circuit.
+3. Hold rst high on `tx_core` and on `tx_logic`. In reset every divider output is low, and the
+   divided clocks stop.
+4. Release rst on `tx_core`. The dividers start on the first ck10 rising edge after the one that
+   releases the reset flip-flop, and that edge sets every divider output high. The divided
+   clocks follow that edge by the delays given in Timing, Clock delays.
+5. Release rst on `tx_logic` while ck312 runs. The logic bench releases it just after a falling
+   ck312 edge.
+6. Select the pattern and mode in control. The logic takes a new word on every load edge that
+   ck156 marks.
+
+The lane register holds bits 0 to 31 of a word one ck312 cycle after the load edge that takes it,
+and bits 32 to 63 one cycle later (the logic bench counts this as 1 word clock). Bit 0 reaches the
+pad as main cursor 4.20 to 4.37 ns after the ck312 edge that loads it into the lane register
+(lane bench, all four corners). The latch-mux ranks of `cmos_rank` have no reset, so the symbols
+sent before the first load are undefined.
+
+The capture margin at each clock boundary and the reset retiming are given in Timing.
+
+## Training
+
+1. Write the mode (duobinary or NRZ) to control and, for another length than 8 x 256 messages,
+   write timeout.
+2. Write the side taps that training should start from, or leave them at 0.
+3. Write control with start set. The trainer sets main to 15 and starts from the side taps in the
+   registers, or from 0 if those taps would pass the clamp. training is asserted.
+4. Send one back-channel message at most every 64 ck312 cycles, with message_valid high for one
+   cycle. While training runs the pattern is PRBS7, whatever the pattern field says.
+5. After timeout x 256 messages training is deasserted and done is asserted, and the trained codes
+   are written to the tap registers. cannot_open is asserted if the eye-open bit of the last
+   message is clear.
+
+A message that arrives sooner than 64 cycles after the last one is dropped and sets overrun.
+Messages are ignored while training is not running. A trainer step that would pass code 15 or the
+24 mA clamp is refused. cannot_open tells you that the far end still decided some bits wrong at the
+time-out. In the logic bench it is raised on a 40 dB channel, which no code setting opens, and in
+none of the trainable cases. The tap registers then hold the codes that the trainer ended with, and
+you can write others.
+
+| Bits | Field | Outer sample (kind 0) | Middle sample (kind 1) |
+|---|---|---|---|
+| 16 | kind | 0 | 1 |
+| 15 | above | 1 when the sample's magnitude is above the outer target | 1 when the sample has the same sign as the reference sample |
+| 14 | eye_open | 1 when the far end decides every bit right | same |
+| 13:7 | index | PRBS7 index of the sample's data bit | same |
+| 6:0 | reference | ignored | PRBS7 index of the nearest outer sample before this one |
+
+PRBS7 index 0 is the first bit that the generator produces after reset. The far end keeps its own
+outer target and moves it one step towards each outer sample's magnitude. A sample is outer when
+its received data bit is 1 and middle when it is 0, and in NRZ mode every sample is outer. The
+vote rules for each tap are given in Transmitter logic, Training.
+
+## Operating conditions
+
+| Parameter | Minimum | Typical | Maximum |
+|---|---|---|---|
+| VCC | 2.375 V | 2.5 V | 2.625 V |
+| VDD | 1.14 V | 1.2 V | 1.26 V |
+| Temperature | -20 C | 27 C | 105 C |
+| Bit rate | | 10 Gb/s | |
+| Reference current into iref | | 100 uA | |
+| Tap current sum | | | 24 mA |
+
+Every figure below is from one of four corners.
+
+| Corner | MOS | res, cap, hbt | VDD | VCC | Temperature |
+|---|---|---|---|---|---|
+| tt | tt | typ | 1.2 V | 2.5 V | 27 C |
+| slow | ss | wcs | 1.14 V | 2.375 V | 105 C |
+| fast | ff | bcs | 1.26 V | 2.625 V | -20 C |
+| cold | ss | wcs | 1.14 V | 2.375 V | -20 C |
+
+The cold corner is the headroom case of the stacked CML, with the highest Vbe at the lowest
+supply. Each pad load is 50.0 ohm at tt and 55.4 ohm at slow.
+
+The channel is the project's own model of 20 cm of stripline and 1 m of twinax, 16.0 dB at 5 GHz
+without pads, with 200 fF of pad and ESD at each end and a 100 ohm differential receiver. No
+compliance with a standard is claimed.
+
+## Results
+
+The figures come from ngspice with the kit's models at the named corner, in the CI run on commit
+bb53619, unless a line names another run. The output stage is simulated from its drawn layout
+(Magic's capacitance extraction) in every bench that holds it, and every other block from its
+schematic with estimated wire loads. Each table says which.
+
+### Lane
+
+The lane bench carries precoded PRBS7 through the lane register, one CMOS branch, the tree, the
+flip-flop chain, the drawn output stage, the pads and the channel, and compares serial bits 40 to
+166. A run this short proves no low error rate, and ngspice's devices are silent in transient, so
+an error count is a count over the 127 compared bits and nothing more.
+
+| Figure (extracted stage) | tt | slow | fast | cold | Limit |
+|---|---|---|---|---|---|
+| PRBS7 errors over 127 compared bits | 0 | 0 | 0 | 0 | 0 at every corner |
+| Smallest sub-eye height at the far-end pad (mV) | 88.7 | 70.2 | 96.9 | 76.8 | at least 40 at slow |
+| Sub-eye width (UI) | 0.56 | 0.55 | 0.59 | 0.53 | at least 0.3 at slow |
+| Word bit 0, ck312 edge to pad as main cursor (ns) | 4.30 | 4.20 | 4.37 | 4.22 | at most 8 at slow |
+| Lane power, one CMOS branch inside (mW) | 442 | 375 | 519 | 357 | |
+| Trained codes (pre, main, post1, post2, post3) | -3, 15, 14, -13, -1 | -2, 15, 10, -11, -1 | -2, 15, 13, -15, 0 | -3, 15, 13, -12, -1 | |
+
+### Model
+
+The model is a peak-distortion analysis at the trainer's codes over every cursor of the tap
+responses, which come from transistor runs that hold the drawn output stage. It subtracts a voltage budget
+(load and tail DAC mismatch at 3 sigma, and the output stage's noise at 1e-12) and a timing budget
+(the main predriver's spread over a PRBS7 pattern). A rate from the model is an estimate.
+
+| Figure (model) | tt | slow | fast | cold | Limit |
+|---|---|---|---|---|---|
+| Peak-distortion eye at the trained codes (mV) | 41.76 | 25.99 | 46.05 | 30.57 | |
+| Model sub-eye height (mV) | 35.0 | 16.6 | 38.1 | 22.4 | at least 40 at slow |
+| Model sub-eye width (UI) | 0.21 | 0.17 | 0.27 | 0.18 | at least 0.3 at slow |
+| Model over the lane's compared bits (mV) | 91.6 | 76.4 | 99.9 | 83.6 | |
+| Model against the lane (%) | 3.2 | 8.8 | 3.1 | 8.8 | at most 20 |
+| Estimate at 1e-12, 1 mV rms noise and 1 ps rms jitter added (mV) | -1.7 | -15.6 | 3.3 | -11.7 | stretch, at least 20 |
+
+### Taps and output stage
+
+| Figure (extracted stage) | tt | slow | fast | cold | Limit |
+|---|---|---|---|---|---|
+| Main tap alone at full code into 100 ohm (mVppd) | | 513 | | | at least 400 at slow |
+| Smallest side tap span, either sign, of main | 0.394 | 0.396 | 0.382 | 0.393 | at least 0.3 |
+| Smallest code step of any side tap (LSB) | 0.85 | 0.88 | 0.69 | 0.82 | at least 0 |
+| Differential return loss to 5 GHz, lowest (dB) | 8.54 | 8.11 | 8.99 | 8.30 | at least 8 |
+| Output stage alone, return loss to 5 GHz (dB) | 9.03 | 8.27 | 9.58 | 8.54 | at least 8 |
+
+Spans and steps are the worst of 10 fixed-seed mismatch samples at each corner. An empty cell is
+a corner where the row is not held and its bench printed no figure. The return loss
+is the lower of two code settings, main alone at code 15 and the tt lane's trained codes. The
+output stage covers 10111 um2, with no DRC violation and an LVS match of 22 devices and 24 ports.
+
+### CMOS rank, clocks and logic
+
+| Figure (schematic) | tt | slow | fast | cold | Limit |
+|---|---|---|---|---|---|
+| cmos_rank errors over 128 bits on each of 8 outputs | 0 | 0 | 0 | 0 | 0 |
+| Power of the rank and its lane register (mW) | 1.063 | 0.943 | 1.209 | 0.931 | |
+| Tree capture distance from a branch transition (ps) | 357 | 194 | 227 | 230 | at least 150 |
+| ck10 edge on which the dividers leave reset | 1 | 1 | 1 | 1 | exactly 1 |
+| ck625 duty cycle (%) | 50.3 | 49.6 | 50.7 | 49.4 | 45 to 55 |
+
+| Figure (logic bench, Icarus) | Value | Limit |
+|---|---|---|
+| Bench failures | 0 | at most 0 |
+| Cases run | 12 | at least 2 |
+| Unknown output bits after reset | 0 | at most 0 |
+| Word clocks added by the logic | 1 | at most 2 |
+
+## Energy per bit
+
+The energy per bit is (lane power + 7/8 of the rank power) / 10 Gb/s at tt, which is
+(441.6 mW + 0.875 x 1.063 mW) / 10 Gb/s = 44.3 pJ/bit against at most 60 pJ/bit. The lane's power
+holds one CMOS branch of eight, which is why 7/8 of the rank's power is added.
+
+The block benches print their own supply currents. The table gives them at tt from the same CI run.
+
+| Block | Bench | Source | VCC current (mA) | VDD current (mA) | Power (mW) |
+|---|---|---|---|---|---|
+| clk_in | cml_clock | schematic | 14.27 | | 35.7 |
+| div_chain with its reset retiming, and a bias cell | cml_clock | schematic | 23.68 | | 59.2 |
+| lvl_down, three converters | cml_clock | schematic | 1.93 | 0.70 | 5.7 |
+| 8:1 tree | cml_data | schematic | 58.47 | | 146.2 |
+| ff_chain | cml_data | schematic | 23.40 | | 58.5 |
+| FFE and bias, taps at the 24 mA clamp | tap_headroom | extracted stage | 45.69 | 2.01 | 116.6 |
+| CMOS branch and its lvl_up, one of eight | cmos_blocks | schematic | | | 2.35 |
+| Lane (the blocks above, with one CMOS branch) | lane | extracted stage | | | 441.6 |
+| CMOS rank and lane register | cmos_rank | schematic | | | 1.063 |
+
+With the CMOS row counted eight times, the block rows add up to 440.6 mW, close to the lane's
+441.6 mW. They are separate measurements. The FFE row is taken at the 24 mA clamp, where the tt
+lane's codes draw 21.9 mA, the cml_clock and tap_headroom benches each hold a bias cell, and each
+bench loads its block with its own estimate of the next stage.
+
+## IBIS and AMI models
+
+The IBIS file and the AMI FFE model are not built yet, and both stand in the pending list. This
+section will give their use and their agreement with the transistors once they are.
+
+## What is not met
+
+The rows below are open, each with its best figure. CI prints them from the pending list.
+
+| Row | Best figure | Requirement | Reason, in short |
+|---|---|---|---|
+| Model sub-eye height at slow | 16.6 mV (model) | at least 40 mV | The trainer's zero-forcing rule leaves the channel's skin-effect tail in place. The codes searched inside the spans and the clamp reach 45.6 mV of peak distortion before budgets, against 26.0 mV at the trained codes (Design notes, Model). |
+| Model sub-eye width at slow | 0.17 UI (model) | at least 0.3 UI | The same cause. |
+| Stretch estimate at 1e-12 | -15.6 mV at slow, 3.3 mV at best (fast) (model estimate) | at least 20 mV | A stretch row, printed and gating nothing. |
+| AMI model and its agreement | not built | within 20 % of the transistors | |
+| IBIS file | not built | | |
+| Logic through the OpenROAD flow | not built | no violation, no negative slack | |
+| Pad node capacitance (own budget) | 771 to 1106 fF at 1 GHz (extracted stage) | at most 380 fF | The quad collectors and the drawn wiring exceed their shares. The return loss that the budget serves is met at every corner (Design notes, Output stage layout). |
+| Latch and selector forward Vbc (own row) | 0.331 V at slow for about 10 ps (schematic) | at most 0.3 V | The tail dips while the clock inputs cross. Three recorded attempts did not hold the slow lane (Design notes, CML data path). |
+| Crossed corners (outside CI) | predriver Vbc 0.476 V, divider Vbc 0.318 V | at most 0.3 V | Recorded in Design notes, Crossed corners. |
+| Planted fault on the model | the main DAC sign fault turns main_swing instead | one circuit fault moves a model row | Both model rows already fail at slow without the fault. |
+| CI time | 59 minutes of wall time, 306 CPU minutes | about 30 minutes and 180 CPU minutes (own aim) | The lane bench takes 1176 to 1421 CPU s a corner. |
+
+## Plots
+
+The channel's loss is plotted from the channel model.
+
+![Channel loss](plots/channel_loss.png)
+
+The far-end eyes of the tt and slow lane runs come from the lane bench in the CI run on bb53619,
+with the extracted output stage.
+
+![Far-end eye at tt](plots/eye_tt.png)
+
+![Far-end eye at slow](plots/eye_slow.png)
+
+The margin scan is from the model, at the trained codes, by the model bench at tt and slow
+(`signoff sim signoff/leodub.toml model` on 439a7bf, whose figures match the CI run on bb53619).
+The left panel gives the peak-distortion sub-eye against sampling phase, with the voltage budget
+subtracted and the timing budget shaded, and the dot marks the height after both budgets. The right
+panel gives the height at the eye centre against error rate with 1 mV rms noise and 1 ps rms
+jitter added to the budgets, as the stretch row assumes. The jitter enters through the slope of the
+outer level at the centre (2.4 mV/ps at tt). `make margin-plot MARGIN_RUNS="FOLDER ..."` draws it
+from the model bench's run folders.
+
+![Model margin](plots/margin.png)
+
+| Figure (model) | tt | slow |
+|---|---|---|
+| Peak-distortion eye at the trained codes (mV) | 41.76 | 25.99 |
+| Timing budget, main predriver spread (ps) | 3.6 | 5.8 |
+| Voltage budget, load and tail DAC mismatch and noise at 1e-12 (mV) | 4.6 | 4.3 |
+| Sub-eye height after both budgets (mV) | 35.0 | 16.6 |
+| Estimate at 1e-12 with 1 mV rms noise and 1 ps rms jitter added (mV) | -1.7 | -15.6 |
+| CPU time of the bench (s) | 438 | 492 |
+
+The training trace gives the signed tap codes against back-channel messages in the logic bench
+(cocotb on Icarus, around the model), for the trainable 16 dB channel and for a start with post1 at
+-10, where h0 (77.7 mV) is well above h1 (17.2 mV). It comes from `python3 -m leodub.logic` on
+439a7bf, and `make training-plot` draws it. In the trainable case post1 first comes within 1 LSB
+of its final code after 382 messages and post2 after 434. From the low start post1 needs 615
+messages. Both runs end after 2048 messages, at 0, 15, +10, -14, +1 and at 0, 15, +10, -15, +1,
+and the codes wander by 1 to 2 LSB once they have settled.
+
+![Training trace](plots/training_trace.png)
+
+The drawn output stage is plotted from its layout script.
+
+![Output stage layout](plots/out_stage_layout.png)
+
+The differential return loss at the four corners comes from the return_loss bench in the CI run on
+bb53619, with the extracted output stage.
+
+![Return loss](plots/return_loss.png)
