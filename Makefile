@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlist layout layout-plot channel test lane-tt plots return-loss-plot signoff crossed crossed-taps clean
+.PHONY: all netlist layout layout-plot channel test lane-tt plots return-loss-plot signoff crossed crossed-taps ibis clean
 
 all: netlist layout channel
 
@@ -84,3 +84,10 @@ crossed-taps: all
 
 clean:
 	rm -rf build
+
+# IBIS file from the ibis bench at tt, slow and fast. The bench exits non-zero while the committed file
+# is stale, after it has written its tables, so its result is left to the generator.
+IBIS_RUN := build/signoff/ibis/spec/ibis/{corner}
+ibis: all
+	-signoff sim -j 2 signoff/leodub.toml ibis --corner tt,slow,fast --out build/signoff/ibis
+	$(PYTHON) -m leodub.ibis write '$(IBIS_RUN)'
