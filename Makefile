@@ -6,9 +6,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlist layout layout-plot channel test lane-tt plots return-loss-plot signoff crossed crossed-taps clean
+.PHONY: all netlist layout layout-plot channel ami test lane-tt plots return-loss-plot signoff crossed crossed-taps clean
 
-all: netlist layout channel
+all: netlist layout channel ami
 
 # netlist each leaf cell as a subcircuit
 netlist: $(NETLISTS)
@@ -31,6 +31,13 @@ layout-plot: build/gds/out_stage.gds
 # channel model and its SPICE view
 channel:
 	$(PYTHON) -m leodub.channel --out build/channel
+
+# transmit FFE as an IBIS-AMI model
+ami: build/ami/leodub_tx.so
+
+build/ami/leodub_tx.so: ami/leodub_tx.cpp
+	@mkdir -p build/ami
+	g++ -O2 -fPIC -shared -std=c++17 -Wall -Wextra -o $@ $<
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from leodub import channel, clocks, measure, model, spice, training
+from leodub import ami, channel, clocks, measure, model, spice, training
 from leodub.measure import MeasurementError
 from leodub.spice import SimulationError
 
@@ -552,6 +552,7 @@ def model_figures(corner):
         "static_offset": static_offset, "static_budget": static_budget,
         "height": final_height, "width": timed_width, "stretch": stretch, "slope": slope,
         "full_cursors": full, "channel_delay": channel_delay, "cpu": cpu, "delay": delay,
+        "time": time, "steps": steps, "settled": settled,
     }
 
 
@@ -947,8 +948,12 @@ def model_samples(cursors, codes, signs, held, symbols, first, count):
     return total
 
 
-def model_agreement(figures, table, coded, first_compared, count, lane_height):
-    """Superposition eye of the model over the bits the lane compared, against the lane's."""
+def compared_slot(table, coded, first_compared, count):
+    """Tap drives of the lane run and the main tap's slot that carries the first compared bit.
+
+    Returns (held, symbols, slot, polarity) as chain_symbols gives them,
+    with the polarity of the drives against the sent bits.
+    """
     held, symbols, _ = chain_symbols(table)
     main = symbols[model.MAIN]
 
@@ -963,13 +968,18 @@ def model_agreement(figures, table, coded, first_compared, count, lane_height):
     if agreement != count:
         raise MeasurementError(f"the main tap's drive matches the compared bits in {(agreement + count) // 2} of "
                                f"{count} slots at best")
-    print(f"tap drives held {' '.join(f'{value:+d}' for value in held)} before the clocks ran; serial bit "
-          f"{first_compared} is slot {slot} of the main tap", flush=True)
     for tap in range(5):
         shifted = symbols[tap, slot - model.MAIN + tap:slot - model.MAIN + tap + count]
         if not np.array_equal(shifted, main[slot:slot + count]):
             raise MeasurementError(f"tap {TAP_NAMES[tap]} does not carry the main tap's symbols one UI apart")
+    return held, symbols, slot, polarity
 
+
+def model_agreement(figures, table, coded, first_compared, count, lane_height):
+    """Superposition eye of the model over the bits the lane compared, against the lane's."""
+    held, symbols, slot, polarity = compared_slot(table, coded, first_compared, count)
+    print(f"tap drives held {' '.join(f'{value:+d}' for value in held)} before the clocks ran; serial bit "
+          f"{first_compared} is slot {slot} of the main tap", flush=True)
     samples = model_samples(figures["full_cursors"], figures["codes"], figures["signs"], held, symbols,
                             slot - model.MAIN, count)
     levels = measure.duobinary_levels(coded[first_compared:first_compared + count],
@@ -978,8 +988,44 @@ def model_agreement(figures, table, coded, first_compared, count, lane_height):
     return height, 100.0 * abs(height - lane_height) / abs(lane_height)
 
 
+def ami_eye(figures, held, symbols, first, count, library=ami.LIBRARY):
+    """The AMI model's far-end samples for stream symbols first to first + count - 1, and its sampling phase.
+
+    The analog channel is the main tap's far-end step at full code from
+    the response runs, driver included. Its impulse response on the 1 ps
+    grid goes through AMI_Init at the lane's codes, and the result is
+    sampled at its own widest peak-distortion phase, from the held symbol's
+    settled level and then every symbol of the FFE's input stream.
+    """
+    if len(set(int(value) for value in held)) != 1:
+        raise MeasurementError(f"the tap drives held {list(held)}, which no single FFE input stream gives")
+    values = ami.parameters(ami.tap_values(figures["codes"], figures["signs"]))
+    time = figures["time"]
+    step, settled, message = ami.filtered_step(time, figures["steps"][model.MAIN], figures["settled"][model.MAIN],
+                                               values, library)
+    print(message, flush=True)
+    centre = ami.best_phase(time, step, settled, figures["centre"], figures["count"])
+    response = ami.cursors(time, step, settled, centre, CURSORS)
+    return ami.symbol_samples(response, int(held[0]), symbols[0], first, count), centre
+
+
+def ami_agreement(figures, table, coded, first_compared, count, lane_height, library=ami.LIBRARY):
+    """Sub-eye of the AMI model over the bits the lane compared, against the lane's."""
+    started = clock.process_time()
+    held, symbols, slot, polarity = compared_slot(table, coded, first_compared, count)
+    samples, centre = ami_eye(figures, held, symbols, slot - model.MAIN, count, library)
+    levels = measure.duobinary_levels(coded[first_compared:first_compared + count],
+                                      previous=coded[first_compared - 1])
+    height = min(measure.sub_eyes(polarity * samples + figures["static_offset"], levels))
+    print(f"AMI eye sampled {1e12 * (centre - figures['centre']):+.0f} ps from the model's centre, "
+          f"{clock.process_time() - started:.1f} CPU s", flush=True)
+    return height, 100.0 * abs(height - lane_height) / abs(lane_height)
+
+
 def run_lane(corner, figures):
     started = clock.time()
+    if not ami.LIBRARY.is_file():
+        raise MeasurementError(f"the AMI library {ami.LIBRARY} is missing (make ami builds it)")
     total_bits = 64 * 6
     data, coded = serial_stream(total_bits)
     edges, bit0_slot_start, _ = clocks.clock_run(corner, coded)
@@ -1015,6 +1061,8 @@ def run_lane(corner, figures):
                                   window_start, window_start + COMPARED_BITS * UNIT)
     model_height, error_pct = model_agreement(figures, table, coded, result["first_compared"], COMPARED_BITS,
                                               result["height"])
+    ami_height, ami_error_pct = ami_agreement(figures, table, coded, result["first_compared"], COMPARED_BITS,
+                                              result["height"])
     simulated = table["time"][-1]
 
     print(f"lane transient: {cpu:.0f} CPU s for {1e9 * simulated:.1f} ns, {cpu / (simulated / UNIT):.2f} CPU s a "
@@ -1027,6 +1075,8 @@ def run_lane(corner, figures):
     print(f"power_mw = {1e3 * power:.2f}")
     print(f"model_eye_mv = {1e3 * model_height:.2f}")
     print(f"model_eye_error_pct = {error_pct:.1f}")
+    print(f"ami_eye_mv = {1e3 * ami_height:.2f}")
+    print(f"ami_eye_error_pct = {ami_error_pct:.1f}")
     print(f"cpu_s = {spice.spent['cpu']:.0f}")
     np.savez(corner.folder / "lane" / "eye.npz", time=far["time"], far=far["far"], centre=result["centre"],
              phases=result["phases"], heights=result["heights"], first=result["first_compared"] - result["offset"])

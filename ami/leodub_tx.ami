@@ -1,0 +1,27 @@
+(leodub_tx
+    (Description "Leodub 10 Gb/s transmitter, five-tap FFE one UI apart, codes as the tap registers hold them")
+
+    (Reserved_Parameters
+        (AMI_Version (Usage Info) (Type String) (Value "7.0")
+            (Description "IBIS-AMI version of this parameter file"))
+        (Init_Returns_Impulse (Usage Info) (Type Boolean) (Value True)
+            (Description "AMI_Init filters the impulse response in place"))
+        (GetWave_Exists (Usage Info) (Type Boolean) (Value True)
+            (Description "AMI_GetWave filters a waveform with history kept across calls"))
+        (Ignore_Bits (Usage Info) (Type Integer) (Value 4)
+            (Description "the filter history spans four bits"))
+    )
+
+    (Model_Specific
+        (pre (Usage In) (Type Integer) (Range 0 -15 15)
+            (Description "pre-cursor tap code, signed; full code is 0.4 of the full-code main tap"))
+        (main (Usage In) (Type Integer) (Range 15 0 15)
+            (Description "main tap code; full code is 10 mA"))
+        (post1 (Usage In) (Type Integer) (Range 0 -15 15)
+            (Description "first post-cursor tap code, signed; full code is 0.6 of the full-code main tap"))
+        (post2 (Usage In) (Type Integer) (Range 0 -15 15)
+            (Description "second post-cursor tap code, signed; full code is 0.6 of the full-code main tap"))
+        (post3 (Usage In) (Type Integer) (Range 0 -15 15)
+            (Description "third post-cursor tap code, signed; full code is 0.4 of the full-code main tap"))
+    )
+)
