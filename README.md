@@ -124,7 +124,7 @@ devices and 24 ports, and the block covers 10111 um2. Its loads are rppd, 50.0 o
 55.4 ohm at slow, because rsil's 70.9 ohm at slow left no room under the return-loss row for
 the drawn stage's wiring (design notes, Output stage layout). The return_loss bench runs ac on the
 whole FFE with the drawn stage, the pads and ESD, at the register block's reset codes (main alone
-at code 15) and at the trained codes of the tt lane (every tap on, 21.7 mA). The stage bench runs
+at code 15) and at the trained codes of the tt lane (every tap on, 21.9 mA). The stage bench runs
 the drawn stage alone with its pad and ESD load and the main tap at full code.
 
 | Figure | tt | slow | fast | cold | Limit |
