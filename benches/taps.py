@@ -16,7 +16,10 @@ OPERATING = [(2, 1), (15, 0), (13, 0), (9, 1), (2, 1)]
 CLAMP = [(8, 0), (15, 0), (15, 0), (8, 0), (10, 0)]
 PATTERNS = [(1, 1, 1, 1, 1), (0, 0, 0, 0, 0), (1, 0, 1, 0, 1)]
 SWING_V = 0.3
-POINTS_FILE = "points.txt"
+PROGRAM_FILE = "program_{}.txt"
+COLUMNS = 24
+GRAY = [code ^ (code >> 1) for code in range(FULL_CODE + 1)]
+RAMP = {"rise": 4, "fall": 1, "data": 2}
 LOW_VOLTAGE_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 QUAD_DEVICE = "npn13g2v"
 FFE_PORTS = ("q1p q1n q2p q2n q3p q3n q4p q4n q5p q5n "
@@ -81,16 +84,20 @@ def ffe_devices(cell_netlist, ffe_text):
 
 # figures
 
-def tap_levels(sweeps):
-    """{(tap, sign, code): differential output less that at code 0} from the code sweeps."""
+def tap_levels(points):
+    """{(tap, sign, code): differential output less that at code 0} from the labelled sweep points."""
     levels = {}
-    for (tap, sign), table in sweeps.items():
-        codes = [int(round(code)) for code in table["code"]]
-        if codes[0] != 0:
-            raise MeasurementError(f"the sweep of tap {tap} sign {sign} does not start at code 0")
-        output = table["padp"] - table["padn"]
-        for code, value in zip(codes, output):
-            levels[(tap, sign, code)] = value - output[0]
+    for key, voltages in points.items():
+        if key[0] != "sweep":
+            continue
+        _, tap, sign, code = key
+        if ("sweep", tap, sign, 0) not in points:
+            raise MeasurementError(f"the sweep of tap {tap} sign {sign} has no point at code 0")
+        zero = points[("sweep", tap, sign, 0)]
+        levels[(tap, sign, code)] = (level(voltages, "padp") - level(voltages, "padn")
+                                     - level(zero, "padp") + level(zero, "padn"))
+    if not levels:
+        raise MeasurementError("no sweep points were run")
     return levels
 
 
@@ -194,152 +201,165 @@ def level(voltages, net):
     return voltages[net]
 
 
-# ngspice deck and log
+# ngspice deck and output
 
-def code_source(tap, bit):
-    """Code bit of a tap from its code voltage x (volts equal to the code), at the supply's level."""
-    code = f"floor(v(x{tap})+1e-3)"
-    return f"Bc{tap}_{bit} code{tap}_{bit} 0 V={{vdd}}*(floor({code}/{2 ** bit})-2*floor({code}/{2 ** (bit + 1)}))"
+def settings():
+    """Every labelled state in run order, each as one (code, sign, data) per tap.
+
+    Each side tap and sign runs its codes in Gray order so that one bit changes at a time.
+    """
+    quiet = [(0, 0, 1)] * 5
+    found = []
+    for tap in range(5):
+        for sign in ((0,) if tap == MAIN else (0, 1)):
+            for code in ((0, FULL_CODE) if tap == MAIN else GRAY):
+                state = list(quiet)
+                state[tap] = (code, sign, 1)
+                found.append((("sweep", tap, sign, code), state))
+    for data in (1, 0):
+        state = [(0, 0, data)] * 5
+        state[MAIN] = (FULL_CODE, 0, data)
+        found.append((("main", data), state))
+    for label, codes in (("zero", [(0, 0)] * 5), ("operating", OPERATING), ("clamp", CLAMP)):
+        for index, pattern in enumerate(PATTERNS if label != "clamp" else PATTERNS[:1]):
+            found.append(((label, index), [(code, sign, data) for (code, sign), data in zip(codes, pattern)]))
+    return found
 
 
-def set_codes(settings, vdd):
-    lines = []
-    for tap, (code, sign) in enumerate(settings):
-        lines += [f"alter @vx{tap}[dc] = {code}", f"alter @vs{tap}[dc] = {vdd if sign else 0}"]
+def source_levels(state, vdd, vcc):
+    """Voltage of every driven source in one state, by source name."""
+    values = {}
+    for tap, (code, sign, data) in enumerate(state):
+        for bit in range(4):
+            values[f"code{tap}_{bit}"] = vdd * (code >> bit & 1)
+        values[f"sign{tap}"] = vdd * sign
+        values[f"data{tap}"] = vcc if data else vcc - SWING_V
+    return values
+
+
+def program(states, vdd, vcc):
+    """Source voltages at each step of one DC sweep through the states, and the step of each label.
+
+    A code or sign line that rises is ramped over RAMP["rise"] steps, one line at a time, because
+    Newton iteration from the last point fails on a whole 1.2 V step there and ngspice then searches
+    the operating point again from scratch, which costs about 50 times a plain step.
+    """
+    steps = []
+    labels = {}
+    for label, state in states:
+        target = source_levels(state, vdd, vcc)
+        if steps:
+            current = dict(steps[-1])
+            changed = [name for name in target if target[name] != current[name]]
+            changed.sort(key=lambda name: (name.startswith("data"), target[name] > current[name]))
+            for name in changed:
+                kind = "data" if name.startswith("data") else "rise" if target[name] > current[name] else "fall"
+                start = current[name]
+                for step in range(1, RAMP[kind] + 1):
+                    current[name] = start + (target[name] - start) * step / RAMP[kind]
+                    steps.append(dict(current))
+        else:
+            steps.append(target)
+        labels[label] = len(steps) - 1
+    return steps, labels
+
+
+def pwl_source(name, positive, negative, values):
+    """A B source that follows values against the step number on node step, corners only."""
+    corners = [index for index in range(len(values))
+               if index in (0, len(values) - 1) or values[index] != values[index - 1]
+               or values[index] != values[index + 1]]
+    pairs = [f"{index},{values[index]:.6g}" for index in corners]
+    lines = [f"{name} {positive} {negative} V=pwl(v(step),"]
+    for start in range(0, len(pairs), 8):
+        lines.append("+ " + ", ".join(pairs[start:start + 8]) + ("," if start + 8 < len(pairs) else ")"))
     return lines
 
 
-def set_data(pattern, vcc):
-    lines = []
-    for tap, bit in enumerate(pattern):
-        high, low = (vcc, vcc - SWING_V) if bit else (vcc - SWING_V, vcc)
-        lines += [f"alter @vd{tap}p[dc] = {high}", f"alter @vd{tap}n[dc] = {low}"]
-    return lines
+def probed_nets(devices):
+    """The pads and every net of a quad or sg13_lv device."""
+    probed = {net for kind, _, nets in devices if kind in (QUAD_DEVICE, *LOW_VOLTAGE_DEVICES) for net in nets}
+    return sorted((probed | {"padp", "padn"}) - {"0"})
 
 
-def point_lines(label, index, nets):
-    """An operating point whose node voltages go to their own file, clear of ngspice's notes on stderr."""
-    lines = ["op", f"echo point {label} {index} >> {POINTS_FILE}"]
-    for start in range(0, len(nets), 16):
-        lines.append("print " + " ".join(f"v({net})" for net in nets[start:start + 16]) + f" >> {POINTS_FILE}")
-    return lines
+def output_files(devices):
+    return [PROGRAM_FILE.format(index) for index in range(-(-len(probed_nets(devices)) // COLUMNS))]
 
 
-def sweep_file(tap, sign):
-    return f"sweep_{tap}_{sign}.txt"
-
-
-def deck(corner, devices):
-    """Code sweeps of every tap and sign, then operating points for the main swing and the junctions."""
-    quad_nets = sorted({net for kind, _, nets in devices if kind == QUAD_DEVICE for net in nets if net != "0"})
-    mos_nets = sorted({net for kind, _, nets in devices if kind in LOW_VOLTAGE_DEVICES for net in nets if net != "0"})
-    sweep_nets = ["padp", "padn"] + [net for net in quad_nets if net not in ("padp", "padn")]
+def deck(corner, devices, steps):
+    """One DC sweep through every code, sign and data state that a figure reads."""
+    nets = probed_nets(devices)
     lines = [f"* tap sweeps at {corner.name}"] + preamble(corner, ["ffe"])
 
     # supplies, bias and far-end load
     lines += ["Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}", "Iref 0 iref 100u", "Xbias iref vbn vcc vdd 0 bias",
               "Rload padp padn 100"]
 
-    # data through 50 ohm at collector levels, static codes
+    # every code, sign and data level follows the step number
+    lines.append("Vstep step 0 0")
     for tap in range(5):
-        lines += [f"Vd{tap}p src{tap}p 0 {{vcc}}", f"Vd{tap}n src{tap}n 0 {{vcc-{SWING_V}}}",
-                  f"Rd{tap}p src{tap}p q{tap + 1}p 50", f"Rd{tap}n src{tap}n q{tap + 1}n 50"]
-        lines += [f"Vx{tap} x{tap} 0 0", f"Vs{tap} sign{tap} 0 0"] + [code_source(tap, bit) for bit in range(4)]
+        for bit in range(4):
+            lines += pwl_source(f"Bc{tap}_{bit}", f"code{tap}_{bit}", "0",
+                                [step[f"code{tap}_{bit}"] for step in steps])
+        lines += pwl_source(f"Bs{tap}", f"sign{tap}", "0", [step[f"sign{tap}"] for step in steps])
+
+        # data through 50 ohm at collector levels, the n side mirrored about vcc - swing/2
+        data = [step[f"data{tap}"] for step in steps]
+        lines += pwl_source(f"Bd{tap}p", f"src{tap}p", "0", data)
+        lines += pwl_source(f"Bd{tap}n", f"src{tap}n", "0", [2 * corner.vcc - SWING_V - value for value in data])
+        lines += [f"Rd{tap}p src{tap}p q{tap + 1}p 50", f"Rd{tap}n src{tap}n q{tap + 1}n 50"]
     lines.append(f"xffe {FFE_PORTS} ffe")
 
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
 
-    # sweep each tap alone over both signs and every code, data held at 1
-    for tap in range(5):
-        control.append(f"echo taps: sweeping {TAPS[tap]}")
-        for sign in ((0,) if tap == MAIN else (0, 1)):
-            control += [f"alter @vs{tap}[dc] = {corner.vdd if sign else 0}",
-                        f"dc Vx{tap} 0 {FULL_CODE} {FULL_CODE if tap == MAIN else 1}",
-                        f"wrdata {sweep_file(tap, sign)} " + " ".join(f"v({net})" for net in sweep_nets),
-                        f"alter @vs{tap}[dc] = 0"]
-
-    # run the main tap alone at full code in both data states
-    control.append("echo taps: main tap alone at full code")
-    settings = [(0, 0)] * 5
-    settings[MAIN] = (FULL_CODE, 0)
-    control += set_codes(settings, corner.vdd)
-    for data in (1, 0):
-        control += set_data([data] * 5, corner.vcc) + point_lines("main", data, sweep_nets)
-
-    # hold every tap at code 0, at the operating codes and at the clamp
-    control.append("echo taps: junctions at code 0, operating codes and the clamp")
-    for label, settings in (("zero", [(0, 0)] * 5), ("operating", OPERATING), ("clamp", CLAMP)):
-        control += set_codes(settings, corner.vdd)
-        for index, pattern in enumerate(PATTERNS if label != "clamp" else PATTERNS[:1]):
-            control += set_data(pattern, corner.vcc)
-            control += point_lines(label, index, sorted(set(sweep_nets + mos_nets)))
+    # Steps that Newton iteration misses restart from scratch. Skip the plain Newton try there and
+    # take gmin down by 100 a step, which cut about a fifth of the CPU and moved no figure.
+    control += ["option noopiter", "option gminfactor=100",
+                f"echo taps: {len(steps)} steps in one sweep", f"dc Vstep 0 {len(steps) - 1} 1"]
+    for name, start in zip(output_files(devices), range(0, len(nets), COLUMNS)):
+        control.append(f"wrdata {name} " + " ".join(f"v({net})" for net in nets[start:start + COLUMNS]))
     control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
 
-def read_sweep(path):
-    """One code sweep written by wrdata with a single scale and vector names."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"sweep output {path.name} is missing")
-    rows = path.read_text().split("\n")
-    names = rows[0].split()
-    try:
-        data = np.loadtxt(rows[1:], ndmin=2)
-    except ValueError as error:
-        raise MeasurementError(f"{path.name} is garbled: {error}") from None
-    if data.shape[0] == 0 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path.name} has no usable table")
-    table = {"code": data[:, 0]}
-    for index, name in enumerate(names[1:], start=1):
-        match = re.fullmatch(r"v\((\S+)\)", name)
-        table[(match[1] if match else name).lower()] = data[:, index]
+def read_program(paths, count):
+    """{step: {net: volts}} from the wrdata files of the sweep, each with a single scale and vector names."""
+    if not paths:
+        raise MeasurementError("the sweep wrote no output files")
+    rows = {}
+    for path in paths:
+        path = Path(path)
+        if not path.is_file():
+            raise MeasurementError(f"sweep output {path.name} is missing")
+        text = path.read_text().split("\n")
+        names = text[0].split()
+        try:
+            data = np.loadtxt(text[1:], ndmin=2)
+        except ValueError as error:
+            raise MeasurementError(f"{path.name} is garbled: {error}") from None
+        if data.shape[0] == 0 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+            raise MeasurementError(f"{path.name} has no usable table")
+        if data.shape[0] != count or not np.array_equal(data[:, 0], np.arange(count)):
+            raise MeasurementError(f"{path.name} holds {data.shape[0]} rows, not steps 0 to {count - 1}")
+        for index, name in enumerate(names[1:], start=1):
+            match = re.fullmatch(r"v\((\S+)\)", name)
+            if not match:
+                raise MeasurementError(f"{path.name} has a column {name} that is no node voltage")
+            for step in range(count):
+                rows.setdefault(step, {})[match[1].lower()] = data[step, index]
+    return rows
+
+
+def labelled_points(rows, labels):
+    """{label: {net: volts}} at the steps that carry a label."""
+    points = {}
+    for label, step in labels.items():
+        if step not in rows:
+            raise MeasurementError(f"step {step} of {label} was not run")
+        points[label] = rows[step]
     for net in ("padp", "padn"):
-        if net not in table:
-            raise MeasurementError(f"{path.name} has no column for {net}")
-    return table
-
-
-_POINT = re.compile(r"^point (\w+) (\d+)\s*$")
-_VALUE = re.compile(r"^v\((\S+)\)\s*=\s*(\S+)\s*$")
-
-
-def read_points(text):
-    """{(label, index): {net: volts}} from the point markers and prints."""
-    points = {}
-    current = None
-    for line in text.splitlines():
-        line = line.strip()
-        marker = _POINT.match(line)
-        if marker:
-            current = (marker[1], int(marker[2]))
-            if current in points:
-                raise MeasurementError(f"point {current} appears twice")
-            points[current] = {}
-            continue
-        value = _VALUE.match(line)
-        if value:
-            if current is None:
-                raise MeasurementError(f"a value comes before any point: {line}")
-            try:
-                points[current][value[1].lower()] = float(value[2])
-            except ValueError:
-                raise MeasurementError(f"unreadable value: {line}") from None
-    if not points:
-        raise MeasurementError("the log holds no points")
-    empty = [key for key, voltages in points.items() if not voltages]
-    if empty:
-        raise MeasurementError(f"points without values: {empty[:3]}")
-    return points
-
-
-def sweep_points(sweeps):
-    """Every sweep point as a dict of node voltages, for the junction extremes."""
-    points = {}
-    for (tap, sign), table in sweeps.items():
-        for row, code in enumerate(table["code"]):
-            points[("sweep", tap, sign, int(round(code)))] = {net: values[row] for net, values in table.items()
-                                                             if net != "code"}
+        if any(net not in voltages for voltages in points.values()):
+            raise MeasurementError(f"the sweep output has no column for {net}")
     return points
 
 
@@ -349,19 +369,19 @@ def main():
     devices = ffe_devices(corner.netlist, (ROOT / "spice" / "ffe.spice").read_text())
     print(f"taps: {sum(kind in LOW_VOLTAGE_DEVICES for kind, _, _ in devices)} sg13_lv and "
           f"{sum(kind == QUAD_DEVICE for kind, _, _ in devices)} quad devices in the FFE", flush=True)
-    (corner.folder / POINTS_FILE).unlink(missing_ok=True)
-    cpu = run(deck(corner, devices), corner.folder, "taps")
+    steps, labels = program(settings(), corner.vdd, corner.vcc)
+    for stale in corner.folder.glob(PROGRAM_FILE.format("*")):
+        stale.unlink()
+    text = deck(corner, devices, steps)
+    cpu = run(text, corner.folder, "taps")
 
-    # read the sweeps and operating points
-    sweeps = {(tap, sign): read_sweep(corner.folder / sweep_file(tap, sign))
-              for tap in range(5) for sign in ((0,) if tap == MAIN else (0, 1))}
-    if not (corner.folder / POINTS_FILE).is_file():
-        raise MeasurementError(f"{POINTS_FILE} was not written")
-    points = read_points((corner.folder / POINTS_FILE).read_text(errors="replace"))
-    levels = tap_levels(sweeps)
+    # read the sweep at its labelled steps
+    files = [corner.folder / name for name in output_files(devices)]
+    points = labelled_points(read_program(files, len(steps)), labels)
+    levels = tap_levels(points)
 
     # judge spans, steps and junctions
-    vbc, vce = quad_extremes(devices, {**points, **sweep_points(sweeps)})
+    vbc, vce = quad_extremes(devices, points)
     low_voltage, device = low_voltage_extreme(devices, points, ("zero", "operating"))
     clamp_low_voltage, _ = low_voltage_extreme(devices, points, ("clamp",))
     emitters = {nets[2] for kind, _, nets in devices if kind == QUAD_DEVICE}

@@ -20,7 +20,7 @@ CLOCK_EDGE = 80e-12
 CLOCK_START = 1.0e-9
 RESET_RELEASE = 2.0e-9
 FIRST_LOAD = CLOCK_START + PERIOD
-COMPARED_HALF_WORDS = 32
+COMPARED_HALF_WORDS = 8
 SENT_HALF_WORDS = COMPARED_HALF_WORDS + 3
 LAUNCH_DELAY = 3 * SLOT
 
@@ -208,10 +208,40 @@ def compare_output(time, value, launches, first_launch, expected, vdd):
 
 
 def summary(results):
-    """Errors summed over every output, and the fewest bits compared on any one of them."""
+    """Errors summed over every output, bits compared through the whole rank, and the fewest on one output."""
     if not results:
         raise MeasurementError("no output was compared")
-    return sum(errors for errors, _ in results), min(bits for _, bits in results)
+    counts = [bits for _, bits in results]
+    return sum(errors for errors, _ in results), sum(counts), min(counts)
+
+
+def transitions(bits):
+    """Rising and falling transitions in a bit stream."""
+    bits = np.asarray(bits, dtype=np.int8)
+    if len(bits) < 2:
+        raise MeasurementError(f"a stream of {len(bits)} bits has no transitions to count")
+    steps = np.diff(bits)
+    return int(np.count_nonzero(steps > 0)), int(np.count_nonzero(steps < 0))
+
+
+def mux_coverage(streams):
+    """Fewest rising and fewest falling transitions that any latch-mux passes over the compared bits.
+
+    streams maps each output to its expected bits. The even mux carries lanes j and j+16, the odd mux
+    lanes j+8 and j+24, and the output mux all four.
+    """
+    if not streams:
+        raise MeasurementError("no output streams to count transitions in")
+    counts = []
+    for bits in streams:
+        bits = np.asarray(bits, dtype=np.int8)
+        counts += [transitions(bits[0::2]), transitions(bits[1::2]), transitions(bits)]
+    rising = min(count[0] for count in counts)
+    falling = min(count[1] for count in counts)
+    if rising == 0 or falling == 0:
+        raise MeasurementError(f"a latch-mux passes {rising} rising and {falling} falling transitions, "
+                               "so the pattern does not cover it")
+    return rising, falling
 
 
 def analyse(table, coded, vdd, halfwords=COMPARED_HALF_WORDS):
@@ -223,19 +253,23 @@ def analyse(table, coded, vdd, halfwords=COMPARED_HALF_WORDS):
     # compare each output over the same half-words
     results = []
     delays = []
+    streams = []
     for branch in range(BRANCHES):
         expected = expected_bits(coded, branch, halfwords)
+        streams.append(expected)
         errors, bits, delay = compare_output(time, table[f"y{branch}"], launches, first_launch, expected, vdd)
         print(f"output y{branch}: {errors} errors in {bits} bits, {1e12 * delay:.0f} ps after ck625", flush=True)
         results.append((errors, bits))
         delays.append(delay)
-    errors, bits = summary(results)
+    errors, bits, bits_per_output = summary(results)
+    rising, falling = mux_coverage(streams)
+    print(f"every latch-mux passes at least {rising} rising and {falling} falling transitions", flush=True)
 
     # average the rank's own supply over the compared UIs of output 0
     start = launches[first_launch] + delays[0]
     stop = launches[first_launch + 4 * halfwords] + delays[0]
     power = supply_power(time, table["irank"], vdd, start, stop)
-    return {"errors": errors, "bits": bits, "power": power, "delays": delays, "window": (start, stop)}
+    return {"errors": errors, "bits": bits, "bits_per_output": bits_per_output, "power": power, "delays": delays, "window": (start, stop)}
 
 
 def stop_time(halfwords=COMPARED_HALF_WORDS):
@@ -269,6 +303,7 @@ def main(arguments=None):
         return 1
     print(f"errors = {figures['errors']}")
     print(f"bits = {figures['bits']}")
+    print(f"bits_per_output = {figures['bits_per_output']}")
     print(f"power_mw = {1e3 * figures['power']:.3f}")
     print(f"cpu_s = {spice.spent['cpu']:.0f}")
     print(f"cmos_rank bench took {clock.time() - started:.0f} s of wall time", flush=True)

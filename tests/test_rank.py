@@ -136,15 +136,60 @@ def test_garbled_waveform_fails():
 
 @pytest.mark.parametrize("results", [[(0, 130), (2, 128), (1, 131)], [(1, 131), (2, 128), (0, 130)],
                                      [(2, 128), (1, 131), (0, 130)]])
-def test_summary_sums_errors_and_keeps_fewest_bits(results):
-    print(f"checking errors and fewest bits over outputs {results}")
-    assert rank.summary(results) == (3, 128)
+def test_summary_sums_errors_and_bits_and_keeps_fewest_bits(results):
+    print(f"checking errors, total bits and fewest bits over outputs {results}")
+    assert rank.summary(results) == (3, 389, 128)
 
 
 def test_summary_of_nothing_fails():
     print("checking that no compared output fails")
     with pytest.raises(MeasurementError):
         rank.summary([])
+
+
+def test_transitions_known_answer():
+    print("checking rising and falling counts of 0 1 1 0 1 0 0")
+    assert rank.transitions([0, 1, 1, 0, 1, 0, 0]) == (2, 2)
+    assert rank.transitions([1, 1, 0, 1]) == (1, 1)
+    assert rank.transitions([0, 1, 1, 1]) == (1, 0)
+    with pytest.raises(MeasurementError):
+        rank.transitions([1])
+
+
+def test_mux_coverage_splits_even_odd_and_output():
+    print("checking the even, odd and output streams of one branch")
+    # even carries 0 1 0 1, odd 1 0 1 0, the output all eight
+    assert rank.mux_coverage([[0, 1, 1, 0, 0, 1, 1, 0]]) == (1, 1)
+    assert rank.mux_coverage([[0, 1, 1, 0, 0, 1, 1, 0, 0, 1, 1, 0]]) == (2, 2)
+    with pytest.raises(MeasurementError):
+        rank.mux_coverage([[0, 1, 1, 1, 0, 0, 1, 0]])
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_mux_coverage_takes_the_fewest_in_either_order(order):
+    print(f"checking the fewest transitions over two branches, order {order}")
+    busy = [0, 1, 1, 0] * 4
+    quiet = [0, 0, 1, 1, 1, 1, 0, 0, 0, 0, 1, 1, 1, 1, 0, 0]
+    streams = [busy, quiet] if order == 0 else [quiet, busy]
+    assert rank.mux_coverage(streams) == (2, 2)
+
+
+def test_mux_coverage_fails_without_both_transitions():
+    print("checking that a mux that never falls, or no streams at all, fails")
+    with pytest.raises(MeasurementError):
+        rank.mux_coverage([[0, 1, 0, 1, 0, 1, 1, 1]])
+    with pytest.raises(MeasurementError):
+        rank.mux_coverage([])
+    with pytest.raises(MeasurementError):
+        rank.mux_coverage([[1, 0]])
+
+
+def test_prbs7_covers_every_latch_mux_in_eight_half_words():
+    print("checking that 8 half-words of precoded PRBS7 give every latch-mux both transitions")
+    coded = measure.precode(measure.prbs7(rank.SENT_HALF_WORDS * 32))
+    streams = [rank.expected_bits(coded, branch, rank.COMPARED_HALF_WORDS) for branch in range(8)]
+    assert sum(len(stream) for stream in streams) == 256
+    assert rank.mux_coverage(streams) == (2, 2)
 
 
 def test_power_known_answer_with_narrow_spikes():
@@ -170,7 +215,7 @@ def test_power_window_must_lie_in_the_record():
         rank.supply_power(time, current, VDD, 2e-9, 12e-9)
 
 
-def synthetic_run(halfwords=3, shifted_branch=None, power_ma=1.0):
+def synthetic_run(halfwords=rank.COMPARED_HALF_WORDS, shifted_branch=None, power_ma=1.0):
     """A rank run with ideal clocks whose outputs carry the coded lanes, launched as the rank launches them."""
     coded = measure.precode(measure.prbs7(rank.SENT_HALF_WORDS * 32))
     stop = rank.stop_time(halfwords)
@@ -191,19 +236,19 @@ def synthetic_run(halfwords=3, shifted_branch=None, power_ma=1.0):
 
 
 def test_analyse_known_answer():
-    print("checking the whole analysis on an ideal rank run of three half-words")
+    print("checking the whole analysis on an ideal rank run of eight half-words")
     table, coded = synthetic_run()
-    figures = rank.analyse(table, coded, VDD, halfwords=3)
-    assert (figures["errors"], figures["bits"]) == (0, 12)
+    figures = rank.analyse(table, coded, VDD)
+    assert (figures["errors"], figures["bits"], figures["bits_per_output"]) == (0, 256, 32)
     assert figures["power"] == pytest.approx(1.2e-3, rel=1e-6)
-    assert figures["window"][1] - figures["window"][0] == pytest.approx(12 * SLOT, abs=1e-12)
+    assert figures["window"][1] - figures["window"][0] == pytest.approx(32 * SLOT, abs=1e-12)
 
 
 @pytest.mark.parametrize("branch", [0, 5])
 def test_analyse_finds_one_shifted_output(branch):
     print(f"checking that output y{branch} one UI late gives errors")
     table, coded = synthetic_run(shifted_branch=branch)
-    assert rank.analyse(table, coded, VDD, halfwords=3)["errors"] > 0
+    assert rank.analyse(table, coded, VDD)["errors"] > 0
 
 
 def test_analyse_fails_without_the_loading_edge():
@@ -211,7 +256,7 @@ def test_analyse_fails_without_the_loading_edge():
     table, coded = synthetic_run()
     table["ck312"] = np.zeros(len(table["time"]))
     with pytest.raises(MeasurementError):
-        rank.analyse(table, coded, VDD, halfwords=3)
+        rank.analyse(table, coded, VDD)
 
 
 def test_read_run_fails_on_missing_or_garbled_file(tmp_path):

@@ -117,13 +117,20 @@ def test_dead_tap_fails():
 
 
 def test_tap_levels_subtract_code_zero():
-    table = {"code": np.array([0.0, 1.0, 2.0]), "padp": np.array([1.9, 2.0, 2.1]), "padn": np.array([1.9, 1.8, 1.7])}
-    levels = taps.tap_levels({(2, 0): table})
+    print("checking levels against code 0 of the same tap and sign")
+    points = {("sweep", 2, 0, 0): {"padp": 1.9, "padn": 1.9}, ("sweep", 2, 0, 2): {"padp": 2.1, "padn": 1.7},
+              ("sweep", 2, 1, 0): {"padp": 1.8, "padn": 2.0}, ("sweep", 2, 1, 2): {"padp": 1.7, "padn": 2.1},
+              ("main", 1): {"padp": 5.0, "padn": 0.0}}
+    levels = taps.tap_levels(points)
     assert levels[(2, 0, 0)] == pytest.approx(0.0)
     assert levels[(2, 0, 2)] == pytest.approx(0.4)
-    table["code"] = np.array([1.0, 2.0, 3.0])
+    assert levels[(2, 1, 2)] == pytest.approx(-0.2)
+    assert len(levels) == 4
+    del points[("sweep", 2, 1, 0)]
     with pytest.raises(MeasurementError):
-        taps.tap_levels({(2, 0): table})
+        taps.tap_levels(points)
+    with pytest.raises(MeasurementError):
+        taps.tap_levels({("main", 1): {"padp": 5.0, "padn": 0.0}})
 
 
 def test_main_swing_is_data_one_less_data_zero():
@@ -132,22 +139,6 @@ def test_main_swing_is_data_one_less_data_zero():
     del points[("main", 0)]
     with pytest.raises(MeasurementError):
         taps.main_swing(points)
-
-
-def test_read_sweep(tmp_path):
-    path = tmp_path / "sweep.txt"
-    path.write_text(" v-sweep v(padp) v(padn) v(xffe.tp1)\n 0 2.0 2.0 0.7\n 1 2.1 1.9 0.7\n")
-    table = taps.read_sweep(path)
-    assert list(table["code"]) == [0.0, 1.0]
-    assert table["xffe.tp1"][1] == pytest.approx(0.7)
-    path.write_text(" v-sweep v(padp) v(padn)\n 0 2.0 oops\n")
-    with pytest.raises(MeasurementError):
-        taps.read_sweep(path)
-    path.write_text(" v-sweep v(padp)\n 0 2.0\n")
-    with pytest.raises(MeasurementError):
-        taps.read_sweep(path)
-    with pytest.raises(MeasurementError):
-        taps.read_sweep(tmp_path / "missing.txt")
 
 
 def test_low_voltage_extreme_in_either_order():
@@ -170,20 +161,100 @@ def test_quad_extremes_sign():
     assert vce == pytest.approx(1.7)
 
 
-# log reading
+# sweep program
 
-def test_read_points():
-    text = "point main 1\nv(padp) = 2.0e+00\nv(xffe.tp1) = 7.5e-01\npoint zero 2\nv(padp) = 1.0\n"
-    points = taps.read_points(text)
-    assert points[("main", 1)] == {"padp": 2.0, "xffe.tp1": 0.75}
-    assert points[("zero", 2)] == {"padp": 1.0}
+def test_settings_cover_every_code_in_gray_order():
+    print("checking that each side tap and sign runs all 16 codes, one bit changing a step")
+    found = taps.settings()
+    labels = [label for label, _ in found]
+    assert len(labels) == len(set(labels))
+    for tap in taps.SIDES:
+        for sign in (0, 1):
+            codes = [label[3] for label in labels if label[:3] == ("sweep", tap, sign)]
+            assert sorted(codes) == list(range(taps.FULL_CODE + 1))
+            assert all(bin(first ^ second).count("1") == 1 for first, second in zip(codes, codes[1:]))
+    assert [label[3] for label in labels if label[:3] == ("sweep", taps.MAIN, 0)] == [0, taps.FULL_CODE]
+    state = dict(found)[("operating", 2)]
+    assert state == [(code, sign, data) for (code, sign), data in zip(taps.OPERATING, taps.PATTERNS[2])]
+    assert dict(found)[("main", 0)][taps.MAIN] == (taps.FULL_CODE, 0, 0)
 
 
-@pytest.mark.parametrize("text", ["", "v(padp) = 1.0\n", "point main 1\nv(padp) = nope\n",
-                                  "point main 1\n", "point main 1\nv(a) = 1\npoint main 1\nv(a) = 1\n"])
-def test_garbled_logs_fail(text):
+def test_program_ramps_rises_and_data_but_not_falls():
+    print("checking the steps between two states: one fall, one rise over four steps, data over two")
+    first = [(1, 0, 1)] + [(0, 0, 1)] * 4
+    second = [(2, 0, 0)] + [(0, 0, 1)] * 4
+    steps, labels = taps.program([("a", first), ("b", second)], vdd=1.2, vcc=2.5)
+    assert labels == {"a": 0, "b": 7}
+    assert [round(step["code0_0"], 6) for step in steps] == [1.2] + [0.0] * 7
+    assert [round(step["code0_1"], 6) for step in steps] == [0.0, 0.0, 0.3, 0.6, 0.9, 1.2, 1.2, 1.2]
+    assert [round(step["data0"], 6) for step in steps] == [2.5] * 6 + [2.35, 2.2]
+    assert steps[-1] == taps.source_levels(second, 1.2, 2.5)
+    assert all(step["code1_0"] == 0.0 and step["data1"] == 2.5 for step in steps)
+
+
+def test_source_levels_known_answer():
+    print("checking code 5 at sign 1 and data 0 on tap 3")
+    state = [(0, 0, 1)] * 3 + [(5, 1, 0), (0, 0, 1)]
+    values = taps.source_levels(state, 1.2, 2.5)
+    assert [values[f"code3_{bit}"] for bit in range(4)] == [1.2, 0.0, 1.2, 0.0]
+    assert values["sign3"] == 1.2 and values["sign2"] == 0.0
+    assert values["data3"] == pytest.approx(2.2) and values["data4"] == 2.5
+
+
+def test_pwl_source_keeps_corners_only():
+    lines = taps.pwl_source("Bx", "x", "0", [0.0, 0.0, 0.0, 1.2, 1.2, 1.2, 0.0])
+    text = " ".join(line.lstrip("+ ") for line in lines)
+    assert text == "Bx x 0 V=pwl(v(step), 0,0, 2,0, 3,1.2, 5,1.2, 6,0)"
+    long = taps.pwl_source("By", "y", "0", [float(index % 2) for index in range(20)])
+    assert len(long) == 4 and long[-1].endswith(")") and all(line.endswith(",") for line in long[:-1])
+
+
+def write_program(folder, columns, rows):
+    """Two wrdata files of a sweep, split between the given columns."""
+    paths = []
+    for index, names in enumerate(columns):
+        path = folder / f"program_{index}.txt"
+        lines = [" v-sweep " + " ".join(f"v({name})" for name in names)]
+        lines += [f" {step:.9e} " + " ".join(f"{row[name]:.9e}" for name in names) for step, row in enumerate(rows)]
+        path.write_text("\n".join(lines) + "\n")
+        paths.append(path)
+    return paths
+
+
+def test_read_program_joins_files_by_step(tmp_path):
+    print("checking two output files of three steps read back by step and net")
+    rows = [{"padp": 2.0 + step, "padn": 1.0, "xffe.tp1": 0.7 - step} for step in range(3)]
+    paths = write_program(tmp_path, [["padp", "padn"], ["xffe.tp1"]], rows)
+    read = taps.read_program(paths, 3)
+    assert read[2] == pytest.approx({"padp": 4.0, "padn": 1.0, "xffe.tp1": -1.3})
+    points = taps.labelled_points(read, {("main", 1): 2, ("zero", 0): 0})
+    assert points[("main", 1)]["padp"] == pytest.approx(4.0)
+    assert points[("zero", 0)]["xffe.tp1"] == pytest.approx(0.7)
     with pytest.raises(MeasurementError):
-        taps.read_points(text)
+        taps.labelled_points(read, {("main", 1): 3})
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "short", "unnamed", "nopad"])
+def test_read_program_fails_on_damaged_output(tmp_path, damage):
+    print(f"checking that a {damage} output file fails")
+    rows = [{"padp": 2.0, "padn": 1.0, "xffe.tp1": 0.7} for _ in range(3)]
+    paths = write_program(tmp_path, [["padp", "padn"], ["xffe.tp1"]], rows)
+    text = paths[1].read_text()
+    if damage == "missing":
+        paths[1].unlink()
+    elif damage == "garbled":
+        paths[1].write_text(text.replace("7.000000000e-01", "nan", 1))
+    elif damage == "short":
+        paths[1].write_text("\n".join(text.split("\n")[:3]) + "\n")
+    elif damage == "unnamed":
+        paths[1].write_text(text.replace("v(xffe.tp1)", "i(vvcc)"))
+    if damage == "nopad":
+        paths = write_program(tmp_path, [["padp"], ["xffe.tp1"]], rows)
+        with pytest.raises(MeasurementError):
+            taps.labelled_points(taps.read_program(paths, 3), {("main", 1): 1})
+        return
+    with pytest.raises(MeasurementError):
+        taps.read_program(paths, 3)
 
 
 def test_a_dead_main_tap_is_told_apart():
