@@ -19,7 +19,7 @@ SWING_V = 0.3
 PROGRAM_FILE = "program_{}.txt"
 COLUMNS = 24
 GRAY = [code ^ (code >> 1) for code in range(FULL_CODE + 1)]
-RAMP = {"rise": 4, "fall": 1, "data": 2}
+RAMP = {"rise": 4, "fall": 1}
 LOW_VOLTAGE_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 QUAD_DEVICE = "npn13g2v"
 FFE_PORTS = ("q1p q1n q2p q2n q3p q3n q4p q4n q5p q5n "
@@ -210,12 +210,16 @@ def settings():
     """
     quiet = [(0, 0, 1)] * 5
     found = []
-    for tap in range(5):
-        for sign in ((0,) if tap == MAIN else (0, 1)):
-            for code in ((0, FULL_CODE) if tap == MAIN else GRAY):
+    for tap in SIDES:
+        for sign in (0, 1):
+            for code in GRAY:
                 state = list(quiet)
                 state[tap] = (code, sign, 1)
                 found.append((("sweep", tap, sign, code), state))
+    for code in (0, FULL_CODE):
+        state = list(quiet)
+        state[MAIN] = (code, 0, 1)
+        found.append((("sweep", MAIN, 0, code), state))
     for data in (1, 0):
         state = [(0, 0, data)] * 5
         state[MAIN] = (FULL_CODE, 0, data)
@@ -224,6 +228,11 @@ def settings():
         for index, pattern in enumerate(PATTERNS if label != "clamp" else PATTERNS[:1]):
             found.append(((label, index), [(code, sign, data) for (code, sign), data in zip(codes, pattern)]))
     return found
+
+
+def group(label):
+    """Side-tap sweep points of one tap and sign follow on from each other; every other state is alone."""
+    return label[:3] if label[0] == "sweep" and label[1] != MAIN else label
 
 
 def source_levels(state, vdd, vcc):
@@ -238,30 +247,40 @@ def source_levels(state, vdd, vcc):
 
 
 def program(states, vdd, vcc):
-    """Source voltages at each step of one DC sweep through the states, and the step of each label.
+    """Source voltages at each step, the step of each label, and the (first, last) steps of each DC sweep.
 
-    A code or sign line that rises is ramped over RAMP["rise"] steps, one line at a time, because
-    Newton iteration from the last point fails on a whole 1.2 V step there and ngspice then searches
-    the operating point again from scratch, which costs about 50 times a plain step.
+    Within the sweep of one side tap and sign a code line that rises is ramped over RAMP["rise"]
+    steps, because Newton iteration from the last point often fails on a whole 1.2 V step and
+    ngspice then searches the operating point again from scratch, at about 50 times the cost of a
+    plain step. Falling lines go in one step, since a ramped fall failed more often. Each sweep
+    starts from scratch, and a state alone that repeats a labelled state takes that state's step.
     """
     steps = []
     labels = {}
+    starts = []
+    seen = {}
     for label, state in states:
         target = source_levels(state, vdd, vcc)
-        if steps:
+        known = tuple(sorted(target.items()))
+        if group(label) == label and known in seen:
+            labels[label] = seen[known]
+            continue
+        if starts and starts[-1][0] == group(label):
             current = dict(steps[-1])
             changed = [name for name in target if target[name] != current[name]]
-            changed.sort(key=lambda name: (name.startswith("data"), target[name] > current[name]))
+            changed.sort(key=lambda name: target[name] > current[name])
             for name in changed:
-                kind = "data" if name.startswith("data") else "rise" if target[name] > current[name] else "fall"
+                kind = "rise" if target[name] > current[name] else "fall"
                 start = current[name]
                 for step in range(1, RAMP[kind] + 1):
                     current[name] = start + (target[name] - start) * step / RAMP[kind]
                     steps.append(dict(current))
         else:
             steps.append(target)
-        labels[label] = len(steps) - 1
-    return steps, labels
+            starts.append((group(label), len(steps) - 1))
+        labels[label] = seen[known] = len(steps) - 1
+    firsts = [first for _, first in starts]
+    return steps, labels, list(zip(firsts, [first - 1 for first in firsts[1:]] + [len(steps) - 1]))
 
 
 def pwl_source(name, positive, negative, values):
@@ -282,12 +301,12 @@ def probed_nets(devices):
     return sorted((probed | {"padp", "padn"}) - {"0"})
 
 
-def output_files(devices):
-    return [PROGRAM_FILE.format(index) for index in range(-(-len(probed_nets(devices)) // COLUMNS))]
+def output_files(devices, first):
+    return [PROGRAM_FILE.format(f"{first}_{index}") for index in range(-(-len(probed_nets(devices)) // COLUMNS))]
 
 
-def deck(corner, devices, steps):
-    """One DC sweep through every code, sign and data state that a figure reads."""
+def deck(corner, devices, steps, sweeps):
+    """One DC sweep through every code, sign and data state of the sweeps, then the operating points."""
     nets = probed_nets(devices)
     lines = [f"* tap sweeps at {corner.name}"] + preamble(corner, ["ffe"])
 
@@ -312,18 +331,19 @@ def deck(corner, devices, steps):
 
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
 
-    # Steps that Newton iteration misses restart from scratch. Skip the plain Newton try there and
-    # take gmin down by 100 a step, which cut about a fifth of the CPU and moved no figure.
-    control += ["option noopiter", "option gminfactor=100",
-                f"echo taps: {len(steps)} steps in one sweep", f"dc Vstep 0 {len(steps) - 1} 1"]
-    for name, start in zip(output_files(devices), range(0, len(nets), COLUMNS)):
-        control.append(f"wrdata {name} " + " ".join(f"v({net})" for net in nets[start:start + COLUMNS]))
+    # A point that Newton iteration misses is searched again from scratch. Skip the plain Newton try
+    # there and take gmin down by 100 a step, which cut about a fifth of the CPU and moved no figure.
+    control += ["option noopiter", "option gminfactor=100"]
+    for first, last in sweeps:
+        control += [f"echo taps: steps {first} to {last}", f"dc Vstep {first} {last} 1"]
+        for name, start in zip(output_files(devices, first), range(0, len(nets), COLUMNS)):
+            control.append(f"wrdata {name} " + " ".join(f"v({net})" for net in nets[start:start + COLUMNS]))
     control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
 
-def read_program(paths, count):
-    """{step: {net: volts}} from the wrdata files of the sweep, each with a single scale and vector names."""
+def read_program(paths):
+    """{step: {net: volts}} from the wrdata files of the analyses, each with a single scale and vector names."""
     if not paths:
         raise MeasurementError("the sweep wrote no output files")
     rows = {}
@@ -339,14 +359,15 @@ def read_program(paths, count):
             raise MeasurementError(f"{path.name} is garbled: {error}") from None
         if data.shape[0] == 0 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
             raise MeasurementError(f"{path.name} has no usable table")
-        if data.shape[0] != count or not np.array_equal(data[:, 0], np.arange(count)):
-            raise MeasurementError(f"{path.name} holds {data.shape[0]} rows, not steps 0 to {count - 1}")
+        steps = np.round(data[:, 0]).astype(int)
+        if np.any(np.abs(data[:, 0] - steps) > 1e-6) or np.any(np.diff(steps) != 1):
+            raise MeasurementError(f"{path.name} does not hold whole consecutive steps")
         for index, name in enumerate(names[1:], start=1):
             match = re.fullmatch(r"v\((\S+)\)", name)
             if not match:
                 raise MeasurementError(f"{path.name} has a column {name} that is no node voltage")
-            for step in range(count):
-                rows.setdefault(step, {})[match[1].lower()] = data[step, index]
+            for row, step in enumerate(steps):
+                rows.setdefault(int(step), {})[match[1].lower()] = data[row, index]
     return rows
 
 
@@ -369,15 +390,14 @@ def main():
     devices = ffe_devices(corner.netlist, (ROOT / "spice" / "ffe.spice").read_text())
     print(f"taps: {sum(kind in LOW_VOLTAGE_DEVICES for kind, _, _ in devices)} sg13_lv and "
           f"{sum(kind == QUAD_DEVICE for kind, _, _ in devices)} quad devices in the FFE", flush=True)
-    steps, labels = program(settings(), corner.vdd, corner.vcc)
+    steps, labels, sweeps = program(settings(), corner.vdd, corner.vcc)
     for stale in corner.folder.glob(PROGRAM_FILE.format("*")):
         stale.unlink()
-    text = deck(corner, devices, steps)
-    cpu = run(text, corner.folder, "taps")
+    cpu = run(deck(corner, devices, steps, sweeps), corner.folder, "taps")
 
-    # read the sweep at its labelled steps
-    files = [corner.folder / name for name in output_files(devices)]
-    points = labelled_points(read_program(files, len(steps)), labels)
+    # read the sweep and the operating points at their labelled steps
+    files = [corner.folder / name for first, _ in sweeps for name in output_files(devices, first)]
+    points = labelled_points(read_program(files), labels)
     levels = tap_levels(points)
 
     # judge spans, steps and junctions

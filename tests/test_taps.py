@@ -179,17 +179,41 @@ def test_settings_cover_every_code_in_gray_order():
     assert dict(found)[("main", 0)][taps.MAIN] == (taps.FULL_CODE, 0, 0)
 
 
-def test_program_ramps_rises_and_data_but_not_falls():
-    print("checking the steps between two states: one fall, one rise over four steps, data over two")
-    first = [(1, 0, 1)] + [(0, 0, 1)] * 4
-    second = [(2, 0, 0)] + [(0, 0, 1)] * 4
-    steps, labels = taps.program([("a", first), ("b", second)], vdd=1.2, vcc=2.5)
-    assert labels == {"a": 0, "b": 7}
-    assert [round(step["code0_0"], 6) for step in steps] == [1.2] + [0.0] * 7
-    assert [round(step["code0_1"], 6) for step in steps] == [0.0, 0.0, 0.3, 0.6, 0.9, 1.2, 1.2, 1.2]
-    assert [round(step["data0"], 6) for step in steps] == [2.5] * 6 + [2.35, 2.2]
+def test_program_ramps_rises_but_not_falls_within_a_sweep():
+    print("checking the steps between two codes of one sweep: one fall, then one rise over four steps")
+    first = [(0, 0, 1)] * 2 + [(1, 0, 1)] + [(0, 0, 1)] * 2
+    second = [(0, 0, 1)] * 2 + [(2, 0, 1)] + [(0, 0, 1)] * 2
+    steps, labels, sweeps = taps.program([(("sweep", 2, 0, 1), first), (("sweep", 2, 0, 2), second)], 1.2, 2.5)
+    assert labels == {("sweep", 2, 0, 1): 0, ("sweep", 2, 0, 2): 5}
+    assert sweeps == [(0, 5)]
+    assert [round(step["code2_0"], 6) for step in steps] == [1.2] + [0.0] * 5
+    assert [round(step["code2_1"], 6) for step in steps] == [0.0, 0.0, 0.3, 0.6, 0.9, 1.2]
     assert steps[-1] == taps.source_levels(second, 1.2, 2.5)
-    assert all(step["code1_0"] == 0.0 and step["data1"] == 2.5 for step in steps)
+    assert all(step["code1_0"] == 0.0 and step["data2"] == 2.5 for step in steps)
+
+
+def test_program_solves_other_states_alone_and_reuses_repeats():
+    print("checking that sweeps of two signs, the main tap and an operating point each get their own analysis")
+    quiet = [(0, 0, 1)] * 5
+    plus = [(0, 0, 1)] * 2 + [(1, 0, 1)] + [(0, 0, 1)] * 2
+    minus = [(0, 0, 1)] * 2 + [(1, 1, 1)] + [(0, 0, 1)] * 2
+    main = [(0, 0, 1), (taps.FULL_CODE, 0, 1)] + [(0, 0, 1)] * 3
+    states = [(("sweep", 2, 0, 0), quiet), (("sweep", 2, 0, 1), plus), (("sweep", 2, 1, 1), minus),
+              (("sweep", taps.MAIN, 0, 0), quiet), (("sweep", taps.MAIN, 0, taps.FULL_CODE), main),
+              (("main", 1), main), (("zero", 0), quiet)]
+    steps, labels, sweeps = taps.program(states, 1.2, 2.5)
+    assert sweeps == [(0, 4), (5, 5), (6, 6)]
+    assert labels[("sweep", 2, 1, 1)] == 5
+    assert labels[("sweep", taps.MAIN, 0, 0)] == labels[("zero", 0)] == 0
+    assert labels[("main", 1)] == labels[("sweep", taps.MAIN, 0, taps.FULL_CODE)] == 6
+    assert steps[5] == taps.source_levels(minus, 1.2, 2.5)
+    assert len(steps) == 7
+
+
+def test_group_keeps_side_sweeps_together():
+    assert taps.group(("sweep", 3, 1, 7)) == ("sweep", 3, 1)
+    assert taps.group(("sweep", taps.MAIN, 0, 15)) == ("sweep", taps.MAIN, 0, 15)
+    assert taps.group(("operating", 2)) == ("operating", 2)
 
 
 def test_source_levels_known_answer():
@@ -225,7 +249,7 @@ def test_read_program_joins_files_by_step(tmp_path):
     print("checking two output files of three steps read back by step and net")
     rows = [{"padp": 2.0 + step, "padn": 1.0, "xffe.tp1": 0.7 - step} for step in range(3)]
     paths = write_program(tmp_path, [["padp", "padn"], ["xffe.tp1"]], rows)
-    read = taps.read_program(paths, 3)
+    read = taps.read_program(paths)
     assert read[2] == pytest.approx({"padp": 4.0, "padn": 1.0, "xffe.tp1": -1.3})
     points = taps.labelled_points(read, {("main", 1): 2, ("zero", 0): 0})
     assert points[("main", 1)]["padp"] == pytest.approx(4.0)
@@ -234,7 +258,14 @@ def test_read_program_joins_files_by_step(tmp_path):
         taps.labelled_points(read, {("main", 1): 3})
 
 
-@pytest.mark.parametrize("damage", ["missing", "garbled", "short", "unnamed", "nopad"])
+def test_read_program_takes_steps_from_the_scale(tmp_path):
+    print("checking that an operating point alone keeps its own step number")
+    path = tmp_path / "program_7_0.txt"
+    path.write_text(" v-sweep v(padp) v(padn)\n 7.000000000e+00 2.0 1.5\n")
+    assert taps.read_program([path]) == {7: {"padp": 2.0, "padn": 1.5}}
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "short", "unnamed", "nopad", "gap", "fraction"])
 def test_read_program_fails_on_damaged_output(tmp_path, damage):
     print(f"checking that a {damage} output file fails")
     rows = [{"padp": 2.0, "padn": 1.0, "xffe.tp1": 0.7} for _ in range(3)]
@@ -245,16 +276,17 @@ def test_read_program_fails_on_damaged_output(tmp_path, damage):
     elif damage == "garbled":
         paths[1].write_text(text.replace("7.000000000e-01", "nan", 1))
     elif damage == "short":
-        paths[1].write_text("\n".join(text.split("\n")[:3]) + "\n")
+        paths[0].write_text("\n".join(paths[0].read_text().split("\n")[:3]) + "\n")
     elif damage == "unnamed":
         paths[1].write_text(text.replace("v(xffe.tp1)", "i(vvcc)"))
-    if damage == "nopad":
+    elif damage == "nopad":
         paths = write_program(tmp_path, [["padp"], ["xffe.tp1"]], rows)
-        with pytest.raises(MeasurementError):
-            taps.labelled_points(taps.read_program(paths, 3), {("main", 1): 1})
-        return
+    elif damage == "gap":
+        paths[1].write_text(text.replace(" 1.000000000e+00 ", " 4.000000000e+00 "))
+    elif damage == "fraction":
+        paths[1].write_text(text.replace(" 1.000000000e+00 ", " 1.500000000e+00 "))
     with pytest.raises(MeasurementError):
-        taps.read_program(paths, 3)
+        taps.labelled_points(taps.read_program(paths), {("main", 1): 2})
 
 
 def test_a_dead_main_tap_is_told_apart():
