@@ -231,8 +231,8 @@ def settings():
 
 
 def group(label):
-    """Side-tap sweep points of one tap and sign follow on from each other; every other state is alone."""
-    return label[:3] if label[0] == "sweep" and label[1] != MAIN else label
+    """The side-tap sweep points follow on from each other in one DC sweep; every other state is alone."""
+    return ("sweep",) if label[0] == "sweep" and label[1] != MAIN else label
 
 
 def source_levels(state, vdd, vcc):
@@ -249,11 +249,11 @@ def source_levels(state, vdd, vcc):
 def program(states, vdd, vcc):
     """Source voltages at each step, the step of each label, and the (first, last) steps of each DC sweep.
 
-    Within the sweep of one side tap and sign a code line that rises is ramped over RAMP["rise"]
-    steps, because Newton iteration from the last point often fails on a whole 1.2 V step and
-    ngspice then searches the operating point again from scratch, at about 50 times the cost of a
-    plain step. Falling lines go in one step, since a ramped fall failed more often. Each sweep
-    starts from scratch, and a state alone that repeats a labelled state takes that state's step.
+    Between side-tap sweep points a code or sign line that rises is ramped over RAMP["rise"] steps,
+    because Newton iteration from the last point often fails on a whole 1.2 V step and ngspice then
+    searches the operating point again from scratch, at about 50 times the cost of a plain step.
+    Falling lines go in one step, since a ramped fall failed more often. A state alone that
+    repeats a labelled state takes that state's step.
     """
     steps = []
     labels = {}

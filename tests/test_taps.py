@@ -193,7 +193,7 @@ def test_program_ramps_rises_but_not_falls_within_a_sweep():
 
 
 def test_program_solves_other_states_alone_and_reuses_repeats():
-    print("checking that sweeps of two signs, the main tap and an operating point each get their own analysis")
+    print("checking that both signs share one sweep, and the main tap and an operating point are solved alone")
     quiet = [(0, 0, 1)] * 5
     plus = [(0, 0, 1)] * 2 + [(1, 0, 1)] + [(0, 0, 1)] * 2
     minus = [(0, 0, 1)] * 2 + [(1, 1, 1)] + [(0, 0, 1)] * 2
@@ -202,16 +202,17 @@ def test_program_solves_other_states_alone_and_reuses_repeats():
               (("sweep", taps.MAIN, 0, 0), quiet), (("sweep", taps.MAIN, 0, taps.FULL_CODE), main),
               (("main", 1), main), (("zero", 0), quiet)]
     steps, labels, sweeps = taps.program(states, 1.2, 2.5)
-    assert sweeps == [(0, 4), (5, 5), (6, 6)]
-    assert labels[("sweep", 2, 1, 1)] == 5
+    assert sweeps == [(0, 8), (9, 9)]
+    assert labels[("sweep", 2, 1, 1)] == 8
+    assert [round(step["sign2"], 6) for step in steps[4:9]] == [0.0, 0.3, 0.6, 0.9, 1.2]
     assert labels[("sweep", taps.MAIN, 0, 0)] == labels[("zero", 0)] == 0
-    assert labels[("main", 1)] == labels[("sweep", taps.MAIN, 0, taps.FULL_CODE)] == 6
-    assert steps[5] == taps.source_levels(minus, 1.2, 2.5)
-    assert len(steps) == 7
+    assert labels[("main", 1)] == labels[("sweep", taps.MAIN, 0, taps.FULL_CODE)] == 9
+    assert steps[8] == taps.source_levels(minus, 1.2, 2.5)
+    assert len(steps) == 10
 
 
 def test_group_keeps_side_sweeps_together():
-    assert taps.group(("sweep", 3, 1, 7)) == ("sweep", 3, 1)
+    assert taps.group(("sweep", 3, 1, 7)) == taps.group(("sweep", 0, 0, 0)) == ("sweep",)
     assert taps.group(("sweep", taps.MAIN, 0, 15)) == ("sweep", taps.MAIN, 0, 15)
     assert taps.group(("operating", 2)) == ("operating", 2)
 
