@@ -306,7 +306,7 @@ def output_files(devices, first):
 
 
 def deck(corner, devices, steps, sweeps):
-    """One DC sweep through every code, sign and data state of the sweeps, then the operating points."""
+    """The side-tap sweep points in one DC sweep, then every other state in a sweep of its own one step."""
     nets = probed_nets(devices)
     lines = [f"* tap sweeps at {corner.name}"] + preamble(corner, ["ffe"])
 
