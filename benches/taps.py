@@ -105,21 +105,19 @@ def direction(sign):
     return -1.0 if sign else 1.0
 
 
-def main_level(swings):
-    key = (MAIN, 0, FULL_CODE)
-    if key not in swings:
-        raise MeasurementError("the main tap at full code was not swept")
-    if swings[key] <= 0:
-        raise MeasurementError(f"the main tap gives {swings[key]:.4g} V at full code, not a positive level")
-    return swings[key]
-
-
 def main_is_dead(swings):
     """The main tap at full code gives no positive level, which leaves every span undefined."""
     key = (MAIN, 0, FULL_CODE)
     if key not in swings:
         raise MeasurementError("the main tap at full code was not swept")
     return swings[key] <= 0
+
+
+def main_level(swings):
+    if main_is_dead(swings):
+        level = swings[(MAIN, 0, FULL_CODE)]
+        raise MeasurementError(f"the main tap gives {level:.4g} V at full code, not a positive level")
+    return swings[(MAIN, 0, FULL_CODE)]
 
 
 def main_swing(points):
