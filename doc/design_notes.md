@@ -217,6 +217,20 @@ clock and data crossing moved by under 0.8 ps. KLU was tried on the taps bench's
 gave the same sweeps at tt for a quarter less CPU, but found no operating point at fast and at five
 of nine crossings, so the taps bench keeps the default solver.
 
+The taps bench took about 56 CPU s a mismatch sample, because it searched the operating point
+from scratch 18 times and four more times in every code sweep, where a code bit first switched on.
+Each search costs about 350 Newton iterations, against 5 to 10 for a point that follows on from the
+last one, and a larger `itl2` only moved the failures later. The bench now runs the 128 side-tap
+points as one DC sweep of a stepped source, with every code, sign and data level given by B-source
+pwl tables. Each tap and sign runs its codes in Gray order, and rising lines are ramped over four
+steps (ramped falls failed more often, so falls go in one step). The main tap at full code and the
+operating points are solved alone, because following on between them failed more often than it
+served, and `noopiter` with `gminfactor=100` makes the remaining searches cheaper. Every printed
+figure is unchanged to the last digit at all four corners, at the nominal sample and at mismatch
+sample 1. A sample now costs 21.6, 23.2, 29.3 and 29.2 CPU s at tt, slow, fast and cold, against
+56.4, 68.6, 85.6 and 45.9 s. About 25 searches remain at fast and cold, where even an unchanged
+point right after a search fails two or three times. KLU lost an operating point again at tt.
+
 ## Crossed corners
 
 Each block's shortest bench ran once, outside CI, at crossings of the specification's ranges
@@ -269,11 +283,13 @@ output drives a real lvl_up, and the shifters, their bias and the bench sources 
 of their own. `power_mw` is the average power of the one source that feeds the rank and its lane
 register, taken over the compared UIs.
 
-Each output is compared over 128 bits, the 32 half-words from the first load onward. Lane j of a
-half-word leaves on the ck625 edge 2.4 ns after the ck312 edge that loads it. Each bit is decided
-against VDD/2 at the middle of its UI, which the bench places from the measured ck625 edges and the
-output's own median delay. A missing ck312 or ck625 edge, an output that never switches or a
-sampling instant outside the record fails the bench.
+Each output is compared over 32 bits, the 8 half-words from the first load onward, so 256 bits
+pass through the rank and the 127-bit PRBS7 pattern passes twice. The bench counts the transitions
+that every latch-mux passes over the compared bits and fails if any of the 24 sees no rising or no
+falling one. Lane j of a half-word leaves on the ck625 edge 2.4 ns after the ck312 edge that loads
+it. Each bit is decided against VDD/2 at the middle of its UI, which the bench places from the
+measured ck625 edges and the output's own median delay. A missing ck312 or ck625 edge, an output
+that never switches or a sampling instant outside the record fails the bench.
 
 The transient uses KLU and a 50 ps step cap. A Newton iteration costs about 27 ms on this deck, so
 the lane's 5 ps cap would cost about 30 CPU minutes a corner. A run of the same deck at tt with a
@@ -282,11 +298,11 @@ at most 0.25 mV, its output delays by 2.2 to 2.7 ps and its power by 0.45 %.
 
 | Corner | errors | bits | power_mw | CPU s | Output delay after ck625 |
 |---|---|---|---|---|---|
-| tt | 0 | 128 | 1.063 | 447 | 206 to 215 ps |
-| slow | 0 | 128 | 0.943 | 442 | 279 to 288 ps |
-| fast | 0 | 128 | 1.209 | 486 | 156 to 164 ps |
-| cold | 0 | 128 | 0.931 | 438 | 276 to 283 ps |
+| tt | 0 | 256 | 1.067 | 145 | 206 to 222 ps |
+| slow | 0 | 256 | 0.946 | 122 | 279 to 298 ps |
+| fast | 0 | 256 | 1.212 | 157 | 155 to 167 ps |
+| cold | 0 | 256 | 0.934 | 152 | 275 to 293 ps |
 
 The figures come from the schematic, by `signoff sim signoff/leodub.toml cmos_rank --corner CORNER`
-on commit 7dada1e. At the middle of every compared UI each output stood within 11 mV of its rail at
-every corner.
+on the branch that made this change (commit 9ad7249). The bench compared 32 half-words (1024 bits)
+until then, at 438 to 486 CPU s a corner, with the same errors and a power 0.4 % lower.
