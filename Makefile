@@ -6,7 +6,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlist layout layout-plot channel test lane-tt plots return-loss-plot signoff crossed crossed-taps clean
+.PHONY: all netlist layout layout-plot channel test lane-tt plots return-loss-plot flow logic-layout-plot signoff \
+	crossed crossed-taps clean
 
 all: netlist layout channel
 
@@ -54,6 +55,13 @@ RL_NAME ?= signoff run
 return-loss-plot:
 	$(PYTHON) -m leodub.plots --return-loss '$(RL_RUN)' --out doc/plots/return_loss.png \
 		--title "Differential return loss, $(RL_VIEW), return_loss bench ($(RL_NAME), tt slow fast cold)"
+
+# logic through the kit's OpenROAD flow in build/flow, two cores unless NUM_CORES says otherwise
+flow:
+	$(PYTHON) -m flow.run
+
+logic-layout-plot:
+	$(PYTHON) -m flow.plot_layout --out doc/plots/logic_layout.png
 
 signoff: all
 	signoff run signoff/leodub.toml

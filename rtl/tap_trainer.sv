@@ -9,6 +9,7 @@ module tap_trainer (
     input  logic [7:0]  timeout,
     input  logic [19:0] start_codes,
     input  logic [4:0]  start_signs,
+    input  logic [9:0]  main_limit,
 
     // back channel
     input  logic        message_valid,
@@ -16,6 +17,7 @@ module tap_trainer (
 
     output logic [19:0] codes,
     output logic [4:0]  signs,
+    output logic [9:0]  tap_sum,
     output logic        training,
     output logic        done,
     output logic        cannot_open,
@@ -68,45 +70,44 @@ module tap_trainer (
         end
     endfunction
 
+    function automatic logic [PERIOD-1:0] rotated(logic [PERIOD-1:0] sequence_bits, int offset);
+        for (int n = 0; n < PERIOD; n++)
+            rotated[n] = sequence_bits[(n + offset + PERIOD) % PERIOD];
+    endfunction
+
     localparam logic [PERIOD-1:0] SEQUENCE = prbs7_sequence();
     localparam logic [PERIOD-1:0] PARITY = zero_parity(SEQUENCE);
-
-    function automatic logic [6:0] offset_index(logic [6:0] index, int offset);
-        int value;
-        value = int'(index) + offset;
-        if (value < 0)
-            value = value + PERIOD;
-        else if (value >= PERIOD)
-            value = value - PERIOD;
-        return 7'(value);
-    endfunction
+    localparam logic [PERIOD-1:0] SEQUENCE_NEXT = rotated(SEQUENCE, 1);
+    localparam logic [PERIOD-1:0] SEQUENCE_BACK1 = rotated(SEQUENCE, -1);
+    localparam logic [PERIOD-1:0] SEQUENCE_BACK2 = rotated(SEQUENCE, -2);
+    localparam logic [PERIOD-1:0] SEQUENCE_BACK3 = rotated(SEQUENCE, -3);
 
     // Message fields
     logic       kind, above, eye_open;
     logic [6:0] index, reference;
     logic       pending;
 
+    assign index = message[13:7];
+    assign reference = message[6:0];
+
     logic signed [5:0] weight [5];
     logic signed [5:0] votes [5];
     logic [4:0]  outer_count, middle_count;
     logic [15:0] message_count;
+    logic        low_count_full;
     logic [6:0]  gap;
     logic        eye_open_last;
     logic [4:0]  apply_mask;
     logic [2:0]  apply_tap;
-    logic        applying;
+    logic        apply_wait, applying;
 
-    // Look up the data bits around the sample and between the two samples
+    // Data bits around the sample and the parity between the two samples,
+    // looked up as the message is latched
     logic bit_next, bit_now, bit_back1, bit_back2, bit_back3;
+    logic middle_parity;
     logic neg [5];
     logic neg_middle;
     logic accept;
-
-    assign bit_next  = SEQUENCE[offset_index(index, 1)];
-    assign bit_now   = SEQUENCE[index];
-    assign bit_back1 = SEQUENCE[offset_index(index, -1)];
-    assign bit_back2 = SEQUENCE[offset_index(index, -2)];
-    assign bit_back3 = SEQUENCE[offset_index(index, -3)];
 
     // Sign of x[n]x[n-k] as 1 for -1. Duobinary symbols change on every
     // zero data bit, so the product is the parity of zeros from n-k+1 to n.
@@ -124,47 +125,74 @@ module tap_trainer (
             neg[POST3] = ~bit_now ^ ~bit_back1 ^ ~bit_back2;
         end
         neg[MAIN] = 1'b0;
-        neg_middle = PARITY[index] ^ PARITY[reference] ^ (index < reference);
+        neg_middle = middle_parity;
     end
 
     assign accept = message_valid && training && gap >= 7'(MESSAGE_GAP - 1);
     assign overrun = message_valid && training && !accept;
 
-    // Clamp check for one step of the tap being applied
-    logic signed [5:0] stepped;
-    logic [9:0]        stepped_sum;
-    logic              step_up, step_down;
-
     function automatic logic [3:0] magnitude(logic signed [5:0] value);
         return value < 0 ? 4'(-value) : 4'(value);
     endfunction
 
-    always_comb begin
-        step_up = votes[apply_tap] >= MARGIN;
-        step_down = votes[apply_tap] <= -MARGIN;
-        stepped = weight[apply_tap] + (step_up ? 6'sd1 : step_down ? -6'sd1 : 6'sd0);
-        stepped_sum = '0;
+    // Clamp check for one step of the tap being applied. tap_sum follows
+    // every weight change, so a step away from zero is checked against the
+    // room left for one LSB of that tap, and a step towards zero always fits.
+    logic signed [5:0] stepped;
+    logic signed [5:0] tap_stepped [5];
+    logic [9:0]        step_ma, sum_up, sum_down;
+    logic              step_up, step_down, growing, fits;
+    logic [4:0]        tap_up, tap_down, tap_growing, tap_at_limit, room;
+
+    // Decide every tap a cycle ahead. The steps are applied from the cycle
+    // after the vote, one tap a cycle, and a tap's votes and weight do not
+    // change before its turn.
+    always_ff @(posedge ck312) begin
         for (int tap = 0; tap < 5; tap++) begin
-            if (3'(tap) == apply_tap)
-                stepped_sum = stepped_sum + 10'(magnitude(stepped) * full_scale_ma(tap));
-            else
-                stepped_sum = stepped_sum + 10'(magnitude(weight[tap]) * full_scale_ma(tap));
+            tap_up[tap] <= votes[tap] >= MARGIN;
+            tap_down[tap] <= votes[tap] <= -MARGIN;
+            tap_growing[tap] <= (votes[tap] >= MARGIN && weight[tap] >= 0)
+                || (votes[tap] <= -MARGIN && weight[tap] <= 0);
+            tap_at_limit[tap] <= (votes[tap] >= MARGIN && weight[tap] == 6'sd15)
+                || (votes[tap] <= -MARGIN && weight[tap] == -6'sd15);
+            tap_stepped[tap] <= (votes[tap] >= MARGIN) ? weight[tap] + 6'sd1
+                : (votes[tap] <= -MARGIN) ? weight[tap] - 6'sd1 : weight[tap];
         end
     end
 
-    // Sum of the start codes with main at full code
-    logic [9:0] start_sum;
     always_comb begin
-        start_sum = 10'(15 * full_scale_ma(MAIN));
         for (int tap = 0; tap < 5; tap++)
-            if (tap != MAIN)
-                start_sum = start_sum + 10'(start_codes[4 * tap +: 4] * full_scale_ma(tap));
+            room[tap] = tap_sum <= 10'(TAP_LIMIT - full_scale_ma(tap));
     end
+
+    always_comb begin
+        step_up = tap_up[apply_tap];
+        step_down = tap_down[apply_tap];
+        growing = tap_growing[apply_tap];
+        fits = !tap_at_limit[apply_tap] && (!growing || room[apply_tap]);
+        stepped = tap_stepped[apply_tap];
+        case (apply_tap)
+            3'd1: step_ma = 10'd10;
+            3'd2, 3'd3: step_ma = 10'd6;
+            default: step_ma = 10'd4;
+        endcase
+    end
+
+    assign sum_up = tap_sum + step_ma;
+    assign sum_down = tap_sum - step_ma;
+
+    // Start codes with main at full code, against the clamp. main_limit is
+    // the limit less the side taps' current.
+    localparam logic [9:0] MAIN_FULL = 10'(15 * full_scale_ma(MAIN));
+    logic start_fits;
+    assign start_fits = main_limit >= MAIN_FULL;
 
     always_ff @(posedge ck312 or posedge rst) begin
         if (rst) begin
-            {kind, above, eye_open, index, reference} <= '0;
+            {kind, above, eye_open} <= '0;
+            {bit_next, bit_now, bit_back1, bit_back2, bit_back3, middle_parity} <= '0;
             pending <= 1'b0;
+            tap_sum <= MAIN_FULL;
             for (int tap = 0; tap < 5; tap++) begin
                 weight[tap] <= (tap == MAIN) ? 6'sd15 : 6'sd0;
                 votes[tap] <= '0;
@@ -172,10 +200,12 @@ module tap_trainer (
             outer_count <= '0;
             middle_count <= '0;
             message_count <= '0;
+            low_count_full <= 1'b0;
             gap <= '0;
             eye_open_last <= 1'b0;
             apply_mask <= '0;
             apply_tap <= '0;
+            apply_wait <= 1'b0;
             applying <= 1'b0;
             training <= 1'b0;
             done <= 1'b0;
@@ -183,6 +213,7 @@ module tap_trainer (
             trained <= 1'b0;
         end else begin
             trained <= 1'b0;
+            low_count_full <= message_count[7:0] == 8'hff;
             if (gap != '1)
                 gap <= gap + 7'd1;
 
@@ -191,7 +222,7 @@ module tap_trainer (
                 for (int tap = 0; tap < 5; tap++) begin
                     if (tap == MAIN)
                         weight[tap] <= 6'sd15;
-                    else if (start_sum > 10'(TAP_LIMIT))
+                    else if (!start_fits)
                         weight[tap] <= 6'sd0;
                     else if (start_signs[tap])
                         weight[tap] <= -$signed({2'b00, start_codes[4 * tap +: 4]});
@@ -199,12 +230,14 @@ module tap_trainer (
                         weight[tap] <= $signed({2'b00, start_codes[4 * tap +: 4]});
                     votes[tap] <= '0;
                 end
+                tap_sum <= start_fits ? 10'(TAP_LIMIT) + MAIN_FULL - main_limit : MAIN_FULL;
                 outer_count <= '0;
                 middle_count <= '0;
                 message_count <= '0;
                 gap <= '1;
                 eye_open_last <= 1'b0;
                 pending <= 1'b0;
+                apply_wait <= 1'b0;
                 applying <= 1'b0;
                 training <= 1'b1;
                 done <= 1'b0;
@@ -212,15 +245,26 @@ module tap_trainer (
             end else if (training) begin
                 // Latch an accepted message
                 if (accept) begin
-                    {kind, above, eye_open, index, reference} <= message;
+                    {kind, above, eye_open} <= message[16:14];
+                    bit_next <= SEQUENCE_NEXT[index];
+                    bit_now <= SEQUENCE[index];
+                    bit_back1 <= SEQUENCE_BACK1[index];
+                    bit_back2 <= SEQUENCE_BACK2[index];
+                    bit_back3 <= SEQUENCE_BACK3[index];
+                    middle_parity <= PARITY[index] ^ PARITY[reference] ^ (index < reference);
                     pending <= 1'b1;
                     gap <= '0;
-                    message_count <= message_count + 16'd1;
                 end
 
-                // Vote on the latched message
+                // Vote on the latched message and count it here, off the
+                // strobe's path. The end check below waits for pending. The
+                // low byte's carry is registered, which holds because the
+                // count moves at most once in 64 cycles.
                 if (pending) begin
                     pending <= 1'b0;
+                    message_count[7:0] <= message_count[7:0] + 8'd1;
+                    if (low_count_full)
+                        message_count[15:8] <= message_count[15:8] + 8'd1;
                     eye_open_last <= eye_open;
                     if (!kind) begin
                         for (int tap = 0; tap < 5; tap++)
@@ -230,7 +274,7 @@ module tap_trainer (
                             outer_count <= '0;
                             apply_mask <= nrz ? 5'b11101 : 5'b11001;
                             apply_tap <= '0;
-                            applying <= 1'b1;
+                            apply_wait <= 1'b1;
                         end else begin
                             outer_count <= outer_count + 5'd1;
                         end
@@ -241,7 +285,7 @@ module tap_trainer (
                             middle_count <= '0;
                             apply_mask <= 5'b00100;
                             apply_tap <= '0;
-                            applying <= 1'b1;
+                            apply_wait <= 1'b1;
                         end else begin
                             middle_count <= middle_count + 5'd1;
                         end
@@ -249,10 +293,19 @@ module tap_trainer (
                 end
 
                 // Apply the voted steps one tap a cycle, refusing any past the clamp
+                if (apply_wait) begin
+                    apply_wait <= 1'b0;
+                    applying <= 1'b1;
+                end
                 if (applying) begin
                     if (apply_mask[apply_tap]) begin
-                        if (stepped >= -6'sd15 && stepped <= 6'sd15 && stepped_sum <= 10'(TAP_LIMIT))
+                        if (fits) begin
                             weight[apply_tap] <= stepped;
+                            if (growing)
+                                tap_sum <= sum_up;
+                            else if (step_up || step_down)
+                                tap_sum <= sum_down;
+                        end
                         votes[apply_tap] <= '0;
                     end
                     if (apply_tap == 3'd4)
@@ -262,7 +315,7 @@ module tap_trainer (
                 end
 
                 // End at the time-out once the last message is applied
-                if (!accept && !pending && !applying
+                if (!accept && !pending && !apply_wait && !applying
                         && message_count >= {(timeout == 8'd0) ? 8'd1 : timeout, 8'd0}) begin
                     training <= 1'b0;
                     done <= 1'b1;

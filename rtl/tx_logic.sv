@@ -30,6 +30,7 @@ module tx_logic (
     logic        phase, load;
     logic [63:0] prbs_word, source_word, coded_word;
     logic [19:0] register_codes, trainer_codes;
+    logic [9:0]  main_limit, trainer_sum;
     logic [4:0]  register_signs, trainer_signs;
     logic        nrz, start, trained, overrun, overrun_seen;
     logic [1:0]  pattern;
@@ -44,7 +45,16 @@ module tx_logic (
             phase <= ck156;
     end
 
-    assign load = phase;
+    // Take load a whole cycle ahead for the word registers, as the inverse
+    // of the phase one cycle back. ck156 alternates from the dividers' start
+    // (every divider leaves reset high), so this equals the phase of the
+    // falling edge just before each rise.
+    always_ff @(posedge ck312 or posedge rst) begin
+        if (rst)
+            load <= 1'b0;
+        else
+            load <= !phase;
+    end
 
     // Select the pattern, PRBS7 while training
     prbs_gen prbs (
@@ -71,7 +81,8 @@ module tx_logic (
         .read_data(reg_read_data),
         .training(training), .done(done), .cannot_open(cannot_open), .overrun(overrun),
         .trained(trained), .trained_codes(trainer_codes), .trained_signs(trainer_signs),
-        .codes(register_codes), .signs(register_signs),
+        .trained_sum(trainer_sum),
+        .codes(register_codes), .signs(register_signs), .main_limit(main_limit),
         .nrz(nrz), .pattern(pattern), .start(start), .timeout(timeout),
         .clamp_refused(clamp_refused), .overrun_seen(overrun_seen)
     );
@@ -79,9 +90,9 @@ module tx_logic (
     tap_trainer trainer (
         .ck312(ck312), .rst(rst),
         .start(start), .nrz(nrz), .timeout(timeout),
-        .start_codes(register_codes), .start_signs(register_signs),
+        .start_codes(register_codes), .start_signs(register_signs), .main_limit(main_limit),
         .message_valid(message_valid), .message(message),
-        .codes(trainer_codes), .signs(trainer_signs),
+        .codes(trainer_codes), .signs(trainer_signs), .tap_sum(trainer_sum),
         .training(training), .done(done), .cannot_open(cannot_open),
         .trained(trained), .overrun(overrun)
     );

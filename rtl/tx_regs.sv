@@ -18,9 +18,11 @@ module tx_regs (
     input  logic        trained,
     input  logic [19:0] trained_codes,
     input  logic [4:0]  trained_signs,
+    input  logic [9:0]  trained_sum,
 
     output logic [19:0] codes,
     output logic [4:0]  signs,
+    output logic [9:0]  main_limit,
     output logic        nrz,
     output logic [1:0]  pattern,
     output logic        start,
@@ -30,44 +32,57 @@ module tx_regs (
 );
 
     localparam int TAP_LIMIT = 360;
+    localparam int MAIN = 1;
     localparam int MAIN_RESET_CODE = 15;
+    localparam logic [7:0] MAIN_RESET_MA = 8'(MAIN_RESET_CODE * 10);
 
-    logic [3:0] code [5];
-    logic [4:0] sign;
-    logic [9:0] proposed_sum;
-    logic       tap_write;
-    logic [3:0] write_code;
+    logic [3:0]        code [5];
+    logic [4:0]        sign;
+    logic [7:0]        product [5], trained_product [5];
+    logic [9:0]        limit [5];
+    logic              pending, pending_over, changed, refused;
+    logic [2:0]        pending_address;
+    logic [4:0]        pending_data;
+    logic [7:0]        pending_product;
+    logic signed [9:0] pending_change;
 
-    function automatic int full_scale_ma(int tap);
+    // Current of a code in mA x 15, by shifts
+    function automatic logic [7:0] scaled(logic [3:0] value, logic [2:0] tap);
         case (tap)
-            0: return 4;
-            1: return 10;
-            2: return 6;
-            3: return 6;
-            default: return 4;
+            3'd1: return {1'b0, value, 3'b0} + {3'b0, value, 1'b0};
+            3'd2, 3'd3: return {2'b0, value, 2'b0} + {3'b0, value, 1'b0};
+            default: return {2'b0, value, 2'b0};
         endcase
     endfunction
 
-    assign tap_write = write && address <= 3'd4;
-    assign write_code = write_data[3:0];
+    // limit holds the largest current each tap may take beside the others,
+    // kept with every code change. A tap write is checked with its strobe and
+    // applied on the next edge, so a tap write right after a code change is
+    // refused, as is one past the clamp or during training.
+    assign refused = training || changed || pending_over;
+    assign main_limit = limit[MAIN];
 
-    // Sum the tap currents with the addressed tap replaced, in mA x 15
-    always_comb begin
-        proposed_sum = '0;
-        for (int tap = 0; tap < 5; tap++) begin
-            if (tap_write && address == 3'(tap))
-                proposed_sum = proposed_sum + 10'(write_code * full_scale_ma(tap));
-            else
-                proposed_sum = proposed_sum + 10'(code[tap] * full_scale_ma(tap));
-        end
+    // The trainer's codes settle at least two cycles before it raises trained
+    always_ff @(posedge ck312) begin
+        for (int tap = 0; tap < 5; tap++)
+            trained_product[tap] <= scaled(trained_codes[4 * tap +: 4], 3'(tap));
     end
 
-    // Write registers, refusing taps past the clamp or during training
     always_ff @(posedge ck312 or posedge rst) begin
         if (rst) begin
-            for (int tap = 0; tap < 5; tap++)
-                code[tap] <= (tap == 1) ? 4'(MAIN_RESET_CODE) : 4'd0;
+            for (int tap = 0; tap < 5; tap++) begin
+                code[tap] <= (tap == MAIN) ? 4'(MAIN_RESET_CODE) : 4'd0;
+                product[tap] <= (tap == MAIN) ? MAIN_RESET_MA : 8'd0;
+                limit[tap] <= (tap == MAIN) ? 10'(TAP_LIMIT) : 10'(TAP_LIMIT) - 10'(MAIN_RESET_MA);
+            end
             sign <= '0;
+            pending <= 1'b0;
+            pending_over <= 1'b0;
+            pending_address <= '0;
+            pending_data <= '0;
+            pending_product <= '0;
+            pending_change <= '0;
+            changed <= 1'b0;
             nrz <= 1'b0;
             pattern <= 2'd0;
             start <= 1'b0;
@@ -76,21 +91,39 @@ module tx_regs (
             overrun_seen <= 1'b0;
         end else begin
             start <= 1'b0;
+            changed <= 1'b0;
             if (overrun)
                 overrun_seen <= 1'b1;
 
+            // Take a tap write, its change of current and its clamp check
+            pending <= write && address <= 3'd4;
+            pending_address <= address;
+            pending_data <= write_data[4:0];
+            pending_product <= scaled(write_data[3:0], address);
+            pending_change <= $signed(10'(scaled(write_data[3:0], address)))
+                - $signed(10'(address <= 3'd4 ? product[address] : 8'd0));
+            pending_over <= 10'(scaled(write_data[3:0], address)) > (address <= 3'd4 ? limit[address] : 10'd0);
+
+            // Load the trained codes, or apply the pending write
             if (trained) begin
-                for (int tap = 0; tap < 5; tap++)
+                for (int tap = 0; tap < 5; tap++) begin
                     code[tap] <= trained_codes[4 * tap +: 4];
-                sign <= trained_signs;
-            end else if (tap_write) begin
-                if (training || proposed_sum > 10'(TAP_LIMIT)) begin
-                    clamp_refused <= 1'b1;
-                end else begin
-                    code[address] <= write_data[3:0];
-                    sign[address] <= write_data[4];
+                    product[tap] <= trained_product[tap];
+                    limit[tap] <= 10'(TAP_LIMIT) - trained_sum + 10'(trained_product[tap]);
                 end
+                sign <= trained_signs;
+                changed <= 1'b1;
+            end else if (pending && !refused) begin
+                code[pending_address] <= pending_data[3:0];
+                sign[pending_address] <= pending_data[4];
+                product[pending_address] <= pending_product;
+                for (int tap = 0; tap < 5; tap++)
+                    if (3'(tap) != pending_address)
+                        limit[tap] <= 10'($signed({1'b0, limit[tap]}) - 11'(pending_change));
+                changed <= 1'b1;
             end
+            if (pending && refused)
+                clamp_refused <= 1'b1;
 
             if (write) begin
                 case (address)

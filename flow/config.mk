@@ -1,0 +1,42 @@
+# tx_logic on ihp-sg13g2
+
+FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
+
+export DESIGN_NAME = tx_logic
+export DESIGN_NICKNAME = tx_logic
+export PLATFORM = ihp-sg13g2
+
+# SystemVerilog through Yosys' built-in slang front end
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(sort $(wildcard $(PROJECT_DIR)/rtl/*.sv))
+export SDC_FILE = $(FLOW_DIR)constraint.sdc
+
+# ABC maps with the typical Liberty, about twice as fast as the slow one, so
+# it gets half the period and keeps the xor trees shallow.
+export ABC_CLOCK_PERIOD_IN_PS = 1600
+
+# both Liberty corners through every repair step
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+export HOLD_SLACK_MARGIN = 0.05
+export SETUP_SLACK_MARGIN = 0.05
+
+# floorplan
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.6
+
+# Liberty's fanout limit of 8 holds on the clock tree too
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# tracks on the cells' own grid, and lighter routing congestion
+export MAKE_TRACKS = $(FLOW_DIR)make_tracks.tcl
+export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl
+
+# Decap cells break rule M1.b beside the fill, so only fill cells are placed.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+export OR_SEED = 1
+export NUM_CORES ?= 2
