@@ -149,6 +149,8 @@ def final_timing(env, results, reports):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--reports-only", action="store_true", help="read the reports of the last run")
+    parser.add_argument("--timing-only", action="store_true",
+                        help="time the last run's final database again, then read the reports")
     options = parser.parse_args()
 
     started = time.monotonic()
@@ -158,9 +160,10 @@ def main():
     results, reports, logs = WORK / "results" / base, WORK / "reports" / base, WORK / "logs" / base
 
     try:
-        if not options.reports_only:
+        if not options.reports_only and not options.timing_only:
             print(f"flow of tx_logic on {env['NUM_CORES']} cores in {WORK}", flush=True)
             flow(env)
+        if not options.reports_only:
             final_timing(env, results, reports)
 
         violations = read_route(logs / "5_2_route.json", reports / "5_route_drc.rpt")

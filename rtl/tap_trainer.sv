@@ -17,7 +17,7 @@ module tap_trainer (
 
     output logic [19:0] codes,
     output logic [4:0]  signs,
-    output logic [9:0]  tap_sum,
+    output logic [9:0]  tap_room,
     output logic        training,
     output logic        done,
     output logic        cannot_open,
@@ -135,12 +135,12 @@ module tap_trainer (
         return value < 0 ? 4'(-value) : 4'(value);
     endfunction
 
-    // Clamp check for one step of the tap being applied. tap_sum follows
-    // every weight change, so a step away from zero is checked against the
-    // room left for one LSB of that tap, and a step towards zero always fits.
+    // Clamp check for one step of the tap being applied. tap_room, the clamp
+    // less the tap currents, follows every weight change, so a step away from
+    // zero is checked against it and a step towards zero always fits.
     logic signed [5:0] stepped;
     logic signed [5:0] tap_stepped [5];
-    logic [9:0]        step_ma, sum_up, sum_down;
+    logic [9:0]        step_ma, room_up, room_down;
     logic              step_up, step_down, growing, fits;
     logic [4:0]        tap_up, tap_down, tap_growing, tap_at_limit, room;
 
@@ -162,7 +162,7 @@ module tap_trainer (
 
     always_comb begin
         for (int tap = 0; tap < 5; tap++)
-            room[tap] = tap_sum <= 10'(TAP_LIMIT - full_scale_ma(tap));
+            room[tap] = tap_room >= 10'(full_scale_ma(tap));
     end
 
     always_comb begin
@@ -178,8 +178,8 @@ module tap_trainer (
         endcase
     end
 
-    assign sum_up = tap_sum + step_ma;
-    assign sum_down = tap_sum - step_ma;
+    assign room_up = tap_room + step_ma;
+    assign room_down = tap_room - step_ma;
 
     // Start codes with main at full code, against the clamp. main_limit is
     // the limit less the side taps' current.
@@ -192,7 +192,7 @@ module tap_trainer (
             {kind, above, eye_open} <= '0;
             {bit_next, bit_now, bit_back1, bit_back2, bit_back3, middle_parity} <= '0;
             pending <= 1'b0;
-            tap_sum <= MAIN_FULL;
+            tap_room <= 10'(TAP_LIMIT) - MAIN_FULL;
             for (int tap = 0; tap < 5; tap++) begin
                 weight[tap] <= (tap == MAIN) ? 6'sd15 : 6'sd0;
                 votes[tap] <= '0;
@@ -230,7 +230,7 @@ module tap_trainer (
                         weight[tap] <= $signed({2'b00, start_codes[4 * tap +: 4]});
                     votes[tap] <= '0;
                 end
-                tap_sum <= start_fits ? 10'(TAP_LIMIT) + MAIN_FULL - main_limit : MAIN_FULL;
+                tap_room <= start_fits ? main_limit - MAIN_FULL : 10'(TAP_LIMIT) - MAIN_FULL;
                 outer_count <= '0;
                 middle_count <= '0;
                 message_count <= '0;
@@ -302,9 +302,9 @@ module tap_trainer (
                         if (fits) begin
                             weight[apply_tap] <= stepped;
                             if (growing)
-                                tap_sum <= sum_up;
+                                tap_room <= room_down;
                             else if (step_up || step_down)
-                                tap_sum <= sum_down;
+                                tap_room <= room_up;
                         end
                         votes[apply_tap] <= '0;
                     end

@@ -30,7 +30,7 @@ module tx_logic (
     logic        phase, load;
     logic [63:0] prbs_word, source_word, coded_word;
     logic [19:0] register_codes, trainer_codes;
-    logic [9:0]  main_limit, trainer_sum;
+    logic [9:0]  main_limit, trainer_room;
     logic [4:0]  register_signs, trainer_signs;
     logic        nrz, start, trained, overrun, overrun_seen;
     logic [1:0]  pattern;
@@ -81,7 +81,7 @@ module tx_logic (
         .read_data(reg_read_data),
         .training(training), .done(done), .cannot_open(cannot_open), .overrun(overrun),
         .trained(trained), .trained_codes(trainer_codes), .trained_signs(trainer_signs),
-        .trained_sum(trainer_sum),
+        .trained_room(trainer_room),
         .codes(register_codes), .signs(register_signs), .main_limit(main_limit),
         .nrz(nrz), .pattern(pattern), .start(start), .timeout(timeout),
         .clamp_refused(clamp_refused), .overrun_seen(overrun_seen)
@@ -92,7 +92,7 @@ module tx_logic (
         .start(start), .nrz(nrz), .timeout(timeout),
         .start_codes(register_codes), .start_signs(register_signs), .main_limit(main_limit),
         .message_valid(message_valid), .message(message),
-        .codes(trainer_codes), .signs(trainer_signs), .tap_sum(trainer_sum),
+        .codes(trainer_codes), .signs(trainer_signs), .tap_room(trainer_room),
         .training(training), .done(done), .cannot_open(cannot_open),
         .trained(trained), .overrun(overrun)
     );

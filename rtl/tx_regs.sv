@@ -18,7 +18,7 @@ module tx_regs (
     input  logic        trained,
     input  logic [19:0] trained_codes,
     input  logic [4:0]  trained_signs,
-    input  logic [9:0]  trained_sum,
+    input  logic [9:0]  trained_room,
 
     output logic [19:0] codes,
     output logic [4:0]  signs,
@@ -109,7 +109,7 @@ module tx_regs (
                 for (int tap = 0; tap < 5; tap++) begin
                     code[tap] <= trained_codes[4 * tap +: 4];
                     product[tap] <= trained_product[tap];
-                    limit[tap] <= 10'(TAP_LIMIT) - trained_sum + 10'(trained_product[tap]);
+                    limit[tap] <= trained_room + 10'(trained_product[tap]);
                 end
                 sign <= trained_signs;
                 changed <= 1'b1;
