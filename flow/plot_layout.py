@@ -11,6 +11,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 from klayout import lay
+from PIL import Image
 
 from flow import run
 
@@ -80,6 +81,9 @@ def main():
     figure.tight_layout()
     options.out.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(options.out)
+
+    # Keep the picture small with a palette of 128 colours
+    Image.open(options.out).convert("RGB").quantize(colors=128).save(options.out, optimize=True)
     print(f"wrote {options.out} ({options.out.stat().st_size // 1024} kB)")
     return 0
 
