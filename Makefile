@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
 .PHONY: all netlist layout layout-plot channel ami test lane-tt plots return-loss-plot margin-plot \
-	training-plot signoff crossed crossed-taps ibis clean
+	training-plot flow logic-layout-plot signoff crossed crossed-taps ibis clean
 
 all: netlist layout channel ami
 
@@ -79,6 +79,13 @@ training-plot: $(TRACE)
 	$(PYTHON) -m leodub.plots --training $(TRACE) --case trainable_16db --case h0_above_h1 \
 		--out doc/plots/training_trace.png \
 		--title "Tap training, trainable_16db and h0_above_h1, logic bench (cocotb on Icarus) around the model"
+
+# logic through the kit's OpenROAD flow in build/flow, two cores unless NUM_CORES says otherwise
+flow:
+	$(PYTHON) -m flow.run
+
+logic-layout-plot:
+	$(PYTHON) -m flow.plot_layout --out doc/plots/logic_layout.png
 
 signoff: all
 	signoff run signoff/leodub.toml
