@@ -262,11 +262,13 @@ messages and the training sequence.
 | 3 | post2 | 4 sign, 3:0 code | 0 | second post tap |
 | 4 | post3 | 4 sign, 3:0 code | 0 | third post tap |
 | 5 | control | 0 nrz, 2:1 pattern, 3 start | 0 | nrz 1 selects NRZ. Pattern 0 is the word input, 1 PRBS7, 2 PRBS31 and 3 PRBS7. Writing start as 1 starts training (reads 0) |
-| 6 | status | 0 training, 1 done, 2 cannot_open, 3 clamp_refused, 4 overrun | 0 | read only. Any write clears clamp_refused and overrun |
+| 6 | status | 0 training, 1 done, 2 cannot_open, 3 clamp_refused, 4 overrun | 0 | read only. A write to this address clears clamp_refused and overrun |
 | 7 | timeout | 7:0 | 8 | training length in units of 256 messages (0 is read as 1) |
 
 After reset the main tap sits alone at code 15, so a lane sends data before it is trained. A write
-that would take the tap currents past 24 mA is refused and sets clamp_refused.
+that would take the tap currents past 24 mA is refused and sets clamp_refused. A tap write takes
+effect on the second ck312 edge after its strobe, and one in the cycle right after an accepted tap
+write is refused, so leave an idle cycle between them.
 
 ## Layout of the repository
 

@@ -92,7 +92,9 @@ After reset the main tap sits alone at code 15, so the lane sends data at the no
 it is trained. A tap at code c draws c/15 of its full-scale current (pre 4 mA, main 10 mA, post1
 6 mA, post2 6 mA and post3 4 mA). A tap write that would take the sum past 24 mA is refused,
 leaves the register as it was and sets clamp_refused. Tap writes are also refused while the
-trainer runs.
+trainer runs. A tap write takes effect on the second ck312 edge after its strobe. Leave at least
+one idle cycle between two tap writes, because a tap write right after an accepted one is refused
+and sets clamp_refused.
 
 ## Clock and reset
 

@@ -54,7 +54,7 @@ tx_regs and tap_trainer, one module a file in rtl/.
 | 3 | post2 | 4 sign, 3:0 code | 0 | second post tap |
 | 4 | post3 | 4 sign, 3:0 code | 0 | third post tap |
 | 5 | control | 0 nrz, 2:1 pattern, 3 start | 0 | nrz 1 selects NRZ. Pattern 0 is the word input, 1 PRBS7, 2 PRBS31 and 3 PRBS7. Writing start as 1 starts training (reads 0) |
-| 6 | status | 0 training, 1 done, 2 cannot_open, 3 clamp_refused, 4 overrun | 0 | read only. Any write clears clamp_refused and overrun |
+| 6 | status | 0 training, 1 done, 2 cannot_open, 3 clamp_refused, 4 overrun | 0 | read only. A write to this address clears clamp_refused and overrun |
 | 7 | timeout | 7:0 | 8 | training length in units of 256 messages (0 is read as 1) |
 
 The reset codes put the main tap alone at full code, which sends NRZ or duobinary data at the
@@ -64,6 +64,11 @@ The tap currents must stay within 24 mA. The full-scale current of a tap is pre 
 post1 6 mA, post2 6 mA and post3 4 mA at code 15, and a tap at code c draws c/15 of it. A write to
 a tap register whose code would take the sum of code/15 x full scale past 24 mA is refused, leaves
 the register as it was and sets clamp_refused. Tap writes are also refused while the trainer runs.
+A tap write is checked in the cycle after its strobe and takes effect on the edge after that. Leave
+at least one idle cycle between two tap writes, because a tap write in the cycle right after an
+accepted one, or right after the trainer loads its codes, is refused and sets clamp_refused. The
+register block keeps the room left under the clamp for every tap, so the check is one compare
+and not a sum of five products, which is what lets it close at 3.2 ns at the slow corner.
 
 ## Back-channel messages
 
