@@ -180,6 +180,18 @@ units.
 |---|---|---|---|
 | One training run took 84 CPU s in Icarus. | Loops over single bits in the PRBS and precoder functions. | Whole-vector steps, for 8 to 11 CPU s a run. | Fixed |
 | With a bare majority vote the codes wandered 3 to 4 LSB after convergence, and one of six runs of the Python reference ended with a closed eye (-9.9 mV). | Near convergence the 16 votes are close to random. | A tap steps only when 11 of its 16 votes agree. Over 12 seeds of the reference the smallest eye was then 26 mV. | Fixed |
+| The first run of the kit's OpenROAD flow missed the 3.2 ns ck312 period by 4.3 ns at the slow Liberty corner (1.08 V, 125 C). | The clamp checks in tx_regs and in the trainer summed five tap currents in one cycle (about 7.5 ns). The precoder ran the pattern select, the PRBS advance and its 6-level prefix in one cycle, and the trainer looked up PRBS bits in its vote cycle. | The register block keeps the room under the clamp for every tap, so a check is one compare, and a tap write is checked in the cycle after its strobe and applied on the next edge. The prefix is split across the word register and a middle register, the message lookups are taken as the message is latched, decisions are registered a cycle ahead, and the load phase is carried to the rising edge. The logic bench gives the same trained codes and cases as before. | Fixed, slow setup slack 0.036 ns with the 5 % derate |
+| ABC built the precoder's xor tree 10 levels deep for 5 stages. | ABC maps with the typical Liberty at the SDC period and trades depth for area. | `ABC_CLOCK_PERIOD_IN_PS = 1600`, with the register split above. | Fixed |
+| The flow's detailed routing takes about 1800 of the flow bench's 2355 CPU s. | 5,497 cells on two cores, five router iterations from 1631 violations down to 0. | None yet. The bench's CPU is counted in the CI time that stands in `signoff/pending`. | Open |
+| `python3 -m leodub.logic --build` with a relative folder failed the reset_outputs and latency cases. | The result files were named relative to a folder that the simulator runs inside. | The folder is resolved to an absolute path. | Fixed |
+
+## IBIS model
+
+| Symptom | Cause | Fix | Status |
+|---|---|---|---|
+| At slow the I-V sweep found no operating point with the pad forced to -2.925 V, and gmin and source stepping gave no sweep. | A sweep that starts at the far end of the IBIS range starts with the ESD diodes hard on. | Each sweep starts at 2.0 V and runs down and up separately, and the halves are joined. | Fixed |
+| pyibis-ami 10.1 dropped the `[Algorithmic Model]` block with a warning when its platform was `Linux_gcc_x86_64`. | Its parser expects 32 or 64 as the platform's last field. | The file names `Linux_gcc_64`, and the test requires a parse without warnings. | Fixed |
+| A refused AMI_Init passed unseen, and a failed initialisation aborted the process with a double free. | pyibis-ami 10.1 ignores AMI_Init's return value, and its destructor closes a handle that a failed initialisation has already closed. | `leodub/ami.py` keeps the return value through a wrapper and makes a new model object for every initialisation. | Fixed |
 
 ## Corners
 
