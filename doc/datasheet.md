@@ -237,7 +237,7 @@ output stage covers 10111 um2, with no DRC violation and an LVS match of 22 devi
 
 | Figure (schematic) | tt | slow | fast | cold | Limit |
 |---|---|---|---|---|---|
-| cmos_rank errors over 128 bits on each of 8 outputs | 0 | 0 | 0 | 0 | 0 |
+| cmos_rank errors over 256 bits, 32 on each of 8 outputs | 0 | 0 | 0 | 0 | 0 |
 | Power of the rank and its lane register (mW) | 1.063 | 0.943 | 1.209 | 0.931 | |
 | Tree capture distance from a branch transition (ps) | 357 | 194 | 227 | 230 | at least 150 |
 | ck10 edge on which the dividers leave reset | 1 | 1 | 1 | 1 | exactly 1 |
@@ -249,6 +249,17 @@ output stage covers 10111 um2, with no DRC violation and an LVS match of 22 devi
 | Cases run | 12 | at least 2 |
 | Unknown output bits after reset | 0 | at most 0 |
 | Word clocks added by the logic | 1 | at most 2 |
+
+| Figure (kit's OpenROAD flow, routed tx_logic, 5 % derate) | Value | Limit |
+|---|---|---|
+| Detailed-route violations | 0 | 0 |
+| Setup slack at the slow Liberty corner (ns) | 0.036 | at least 0 |
+| Hold slack at the slow Liberty corner (ns) | 0.202 | at least 0 |
+| Setup slack at the fast Liberty corner (ns) | 1.315 | at least 0 |
+| Hold slack at the fast Liberty corner (ns) | 0.098 | at least 0 |
+
+The routed logic holds 5,497 cells and 82,368 um2 of cell area, and closes the 3.2 ns ck312 period
+at the slow Liberty corner (1.08 V, 125 C).
 
 ## Energy per bit
 
@@ -277,8 +288,48 @@ bench loads its block with its own estimate of the next stage.
 
 ## IBIS and AMI models
 
-The IBIS file and the AMI FFE model are not built yet, and both stand in the pending list. This
-section will give their use and their agreement with the transistors once they are.
+The IBIS file `ibis/leodub.ibs` (IBIS 5.0) describes each pad as one single-ended driver, and the
+two pads form a differential pin. The buffer is the main tap at code 15 with every other tap at
+code 0, which are the register block's reset codes. The file holds pulldown, pullup, ground-clamp
+and power-clamp I-V tables, C_comp, a ramp, and rising and falling waveforms into 50 ohm to VCC and
+to ground, with tt as typ, slow as min and fast as max. It is written by `make ibis` from the ibis
+bench, which runs ngspice on the extracted output stage with the schematic predrivers, tail DACs,
+bias and ESD at each of the three corners. The clamp tables are the pad current with every tap
+current off, so they hold the 50 ohm load, the ESD diodes and the idle quads, and the pullup and
+pulldown tables are the rest. The pullup is therefore near zero, because only the on-die load pulls
+a pad up. C_comp is the larger pad's capacitance at 1 GHz at the reset codes (608 fF at tt, 676 fF
+at slow and 548 fF at fast). The file has no package parasitics. CI's ibis_tables row reruns the
+bench and fails if the committed file is more than 2 % away from it at its check points.
+
+| Figure (ibis bench, extracted stage) | tt (typ) | slow (min) | fast (max) |
+|---|---|---|---|
+| Pulldown current with the pad at VCC (mA) | 10.87 | 9.76 | 12.08 |
+| C_comp (fF) | 608 | 676 | 548 |
+| Rise time 20 to 80 %, 50 ohm to VCC (ps) | 27.7 | 36.1 | 22.3 |
+| Fall time 20 to 80 %, 50 ohm to VCC (ps) | 17.2 | 22.4 | 14.4 |
+
+The transmit FFE comes as an IBIS-AMI model, which the file's `[Algorithmic Model]` names. It is the
+shared library `leodub_tx.so`, built by `make ami` into `build/ami`, with its parameter file
+`ami/leodub_tx.ami`, and you deliver the `.ibs`, `.so` and `.ami` files in one folder. Its
+parameters `pre`, `main`, `post1`, `post2` and `post3` are the tap codes as the tap registers hold
+them, signed from -15 to 15 for the side taps and 0 to 15 for main, with the reset codes 0, 15, 0,
+0, 0 as defaults. A tap's weight is its span times code/15 (pre 0.4, main 1.0, post1 0.6, post2 0.6
+and post3 0.4 of the full-code main tap), and the taps are one UI apart. AMI_Init applies them to
+the impulse response that your simulator gives it, and AMI_GetWave filters waveforms with its
+history kept across calls. A code out of range, a missing parameter or a tap sum over 24 mA makes
+AMI_Init fail with a message. In Python you can load it through pyibis-ami
+(`pyibisami.ami.model.AMIModel`).
+
+The model treats every tap as the main tap's pulse scaled by the tap's nominal span. It leaves out
+each tap's own pulse shape, the spread of the spans over corners and mismatch, the DAC's
+nonlinearity, the predriver's timing spread, noise and jitter. The lane bench drives it with the
+lane's trained codes and the main tap's far-end response from its transistor runs, and compares
+its sub-eye over the lane's compared bits with the lane's.
+
+| Figure | tt | slow | fast | cold | Limit |
+|---|---|---|---|---|---|
+| AMI sub-eye over the lane's compared bits (mV) | 87.5 | 65.3 | 97.7 | 77.7 | |
+| AMI against the lane (%) | 1.4 | 7.0 | 0.8 | 1.1 | at most 20 |
 
 ## What is not met
 
@@ -289,9 +340,6 @@ The rows below are open, each with its best figure. CI prints them from the pend
 | Model sub-eye height at slow | 16.6 mV (model) | at least 40 mV | The trainer's zero-forcing rule leaves the channel's skin-effect tail in place. The codes searched inside the spans and the clamp reach 45.6 mV of peak distortion before budgets, against 26.0 mV at the trained codes (Design notes, Model). |
 | Model sub-eye width at slow | 0.17 UI (model) | at least 0.3 UI | The same cause. |
 | Stretch estimate at 1e-12 | -15.6 mV at slow, 3.3 mV at best (fast) (model estimate) | at least 20 mV | A stretch row, printed and gating nothing. |
-| AMI model and its agreement | not built | within 20 % of the transistors | |
-| IBIS file | not built | | |
-| Logic through the OpenROAD flow | not built | no violation, no negative slack | |
 | Pad node capacitance (own budget) | 771 to 1106 fF at 1 GHz (extracted stage) | at most 380 fF | The quad collectors and the drawn wiring exceed their shares. The return loss that the budget serves is met at every corner (Design notes, Output stage layout). |
 | Latch and selector forward Vbc (own row) | 0.331 V at slow for about 10 ps (schematic) | at most 0.3 V | The tail dips while the clock inputs cross. Three recorded attempts did not hold the slow lane (Design notes, CML data path). |
 | Crossed corners (outside CI) | predriver Vbc 0.476 V, divider Vbc 0.318 V | at most 0.3 V | Recorded in Design notes, Crossed corners. |
@@ -349,3 +397,7 @@ The differential return loss at the four corners comes from the return_loss benc
 bb53619, with the extracted output stage.
 
 ![Return loss](plots/return_loss.png)
+
+The routed logic is plotted from the flow's final GDS (`make logic-layout-plot`).
+
+![Routed logic](plots/logic_layout.png)
