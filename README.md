@@ -61,6 +61,8 @@ in transient, so the error counts are counts over the compared bits and nothing 
 | Lane power, one CMOS branch inside (mW) | 442 | 375 | 519 | 357 | energy goal | extracted stage |
 | Model sub-eye over the same bits (mV) | 91.6 | 76.4 | 99.9 | 83.6 | | model |
 | Model against the lane (%) | 3.2 | 8.8 | 3.1 | 8.8 | at most 20 | model and extracted stage |
+| AMI model sub-eye over the same bits (mV) | 87.5 | 65.3 | 97.7 | 77.7 | | AMI model |
+| AMI model against the lane (%) | 1.4 | 7.0 | 0.8 | 1.1 | at most 20 | AMI model and extracted stage |
 | Trained codes (pre, main, post1, post2, post3) | -3, 15, 14, -13, -1 | -2, 15, 10, -11, -1 | -2, 15, 13, -15, 0 | -3, 15, 13, -12, -1 | | model and logic |
 | CPU time of the bench (s) | 1279 | 1331 | 1421 | 1176 | 1200 (own aim) | |
 
@@ -140,22 +142,37 @@ figure is the imaginary part of the admittance into one pad over 2 pi f at 1 GHz
 pad at its load. It is far over the plan's 380 fF, so its row stands in `signoff/pending` with
 three recorded attempts, while the return loss that the budget serves is met.
 
-### CMOS rank
+### CMOS rank and energy
 
 The cmos_rank bench runs the whole 32-to-8 rank behind a lane register of 32 kit flip-flops, fed
-with precoded PRBS7, and compares each of its eight outputs over 128 bits after fill. It is on the
-schematic.
+with precoded PRBS7, and compares each of its eight outputs over 32 bits after fill, 256 bits
+through the rank in all, so the PRBS7 pattern passes twice and every latch-mux passes both
+transitions. It is on the schematic.
 
 | Figure | tt | slow | fast | cold | Limit |
 |---|---|---|---|---|---|
 | Errors over every output | 0 | 0 | 0 | 0 | 0 |
-| Fewest bits compared on one output | 128 | 128 | 128 | 128 | at least 127 |
-| Power of the rank and its lane register (mW) | 1.063 | 0.943 | 1.209 | 0.931 | stretch, at tt |
-| CPU time of the bench (s) | 471 | 453 | 506 | 468 | |
+| Bits compared through the rank | 256 | 256 | 256 | 256 | at least 127 |
+| Power of the rank and its lane register (mW) | 1.067 | 0.946 | 1.212 | 0.934 | stretch, at tt |
+| CPU time of the bench (s) | 145 | 122 | 157 | 152 | |
 
 The energy goal, (lane_power + 7/8 rank_power) / 10 Gb/s at tt, is 44.3 pJ/bit against at most
 60 pJ/bit. The lane's power already holds one of the eight branches, which is why 7/8 of the
-rank's is added.
+rank's is added. The block benches print their own supply currents, and at tt they give the
+power below. They are separate runs, each with its own estimate of the next stage's load, so
+their sum is close to the lane's figure and not equal to it.
+
+| Block | Bench | Power at tt (mW) |
+|---|---|---|
+| clk_in | cml_clock | 35.7 |
+| div_chain, its reset retiming and a bias cell | cml_clock | 59.2 |
+| lvl_down, three converters | cml_clock | 5.7 |
+| 8:1 tree | cml_data | 146.2 |
+| ff_chain | cml_data | 58.5 |
+| FFE with its bias, taps at the 24 mA clamp (extracted stage) | tap_headroom | 116.6 |
+| CMOS branch and its lvl_up, one of eight | cmos_blocks | 2.35 |
+| Lane, the blocks above with one branch (extracted stage) | lane | 441.6 |
+| CMOS rank and its lane register | cmos_rank | 1.067 |
 
 ### Clock and data path
 
@@ -175,6 +192,44 @@ These benches are on the schematic.
 | Latch tail Vds (V) | 0.652 | 0.636 | – | 0.437 | at least 0.25 at slow, cold |
 | CMOS branch and lvl_up errors over 24 bits | 0 | 0 | 0 | 0 | at most 0 |
 
+### IBIS and AMI models
+
+`ibis/leodub.ibs` is written by `make ibis` from the ibis bench, which runs ngspice on the extracted
+output stage with the schematic predrivers, tail DACs, bias and ESD at tt (typ), slow (min) and
+fast (max). The buffer is the main tap at code 15 and every other tap at code 0. The clamp tables
+are the pad current with every tap current off, so they hold the 50 ohm load and the ESD diodes,
+and the file has no package parasitics. The bench's own row, ibis_tables, fails when the
+committed file is more than 2 % away from a new run at its check points. The AMI model
+(`ami/leodub_tx.cpp`, `ami/leodub_tx.ami`, built by `make ami` into `build/ami/leodub_tx.so`) is
+the five-tap FFE, with the tap codes as parameters. The datasheet says how to use both.
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Pulldown current with the pad at VCC (mA) | 10.87 | 9.76 | 12.08 | |
+| C_comp, larger pad at 1 GHz, reset codes (fF) | 608 | 676 | 548 | |
+| Rise time 20 to 80 %, 50 ohm to VCC (ps) | 27.7 | 36.1 | 22.3 | |
+| Largest deviation from the committed file (%) | 0.006 | 0.004 | 0.007 | at most 2 (own row) |
+
+### Logic flow
+
+`make flow` (or `python3 -m flow.run`) runs the kit's stock OpenROAD-flow-scripts on `rtl/` in
+`build/flow`, from `flow/config.mk` and `flow/constraint.sdc`. Yosys reads the SystemVerilog
+through its built-in slang front end, and the flow repairs timing at the slow and fast Liberty
+corners together. The flow bench then times `6_final.odb` one corner at a time with a 5 % early
+and late derate, and reads the route violations and the worst setup and hold slack from the
+flow's own reports. The flow's `make lvs` fails as installed, so it is not run. NUM_CORES is 2
+unless you set it. The routed block is in `doc/plots/logic_layout.png`.
+
+| Figure | Value | Limit |
+|---|---|---|
+| Cells | 5,497 | |
+| Detailed-route violations | 0 | 0 |
+| Setup slack at the slow Liberty corner (ns) | 0.036 | at least 0 |
+| Hold slack at the slow Liberty corner (ns) | 0.202 | at least 0 |
+| Setup slack at the fast Liberty corner (ns) | 1.315 | at least 0 |
+| Hold slack at the fast Liberty corner (ns) | 0.098 | at least 0 |
+| CPU time of the bench (s) | 2351 | |
+
 ### Logic
 
 | Figure | Value | Limit |
@@ -193,8 +248,9 @@ Timing.
 
 ## Set-up and use
 
-You need the machine's tools: ngspice, xschem, KLayout, Icarus Verilog, the IHP SG13G2 PDK under
-`$PDK_ROOT`, and the sign-off command `signoff`, which the project needs and does not ship. Its
+You need the machine's tools: ngspice, xschem, KLayout, Icarus Verilog, g++, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off
+command `signoff`, which the project needs and does not ship. Its
 last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every
 failure is listed in `signoff/pending`.
 
@@ -206,7 +262,8 @@ make
 ```
 
 `make` netlists every xschem cell into `build/xschem`, draws the output stage into
-`build/gds/out_stage.gds` with KLayout, and writes the channel's ngspice view into `build/channel`.
+`build/gds/out_stage.gds` with KLayout, writes the channel's ngspice view into `build/channel`, and
+builds the AMI model into `build/ami`. The datasheet (`doc/datasheet.md`) is the user guide.
 Two sign-off configurations use them. `signoff/leodub.toml` holds the lane, the model and every
 block bench, and simulates the output stage from its drawn layout. `signoff/out_stage.toml` holds
 the drawn output stage alone, with signoff's DRC, LVS and extraction, its own return-loss row and
@@ -223,6 +280,10 @@ pending list):
 ```
 bash .ci/run
 ```
+
+`make flow` runs the logic through the OpenROAD flow, and `make ibis` writes the IBIS file from new
+runs. The plots in `doc/plots` are drawn by `make plots`, `make return-loss-plot`, `make margin-plot`,
+`make training-plot`, `make layout-plot` and `make logic-layout-plot`.
 
 `make crossed` runs the block benches at crossings of the specification's ranges (slow MOS with
 fast HBTs and the reverse, hot at low supply, cold at high supply, passives against transistors).
@@ -280,12 +341,17 @@ write is refused, so leave an idle cycle between them.
 | `rtl/` | SystemVerilog logic, one module a file |
 | `benches/` | ngspice block benches, the taps bench and the logic bench's wrapper |
 | `leodub/` | channel model, clock and lane runs, model, trainer loop, logic bench, measurements |
+| `flow/` | the logic's OpenROAD flow script, its configuration and SDC |
+| `ibis/` | the generated IBIS file and its check points |
+| `ami/` | the AMI FFE model and its parameter file |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `sweeps/` | crossed-corner configurations, outside CI |
 | `tests/` | unit tests, and the planted faults in `tests/faults` |
-| `doc/` | design review, design notes, timing, logic and plots |
+| `doc/` | datasheet, design review, design notes, timing, logic and plots |
 
 ## Packages
 
 The Python model and scripts use numpy, scipy, scikit-rf and matplotlib, the logic bench uses
-cocotb on Icarus Verilog, and the tests use pytest, at the versions in `requirements.txt`.
+cocotb on Icarus Verilog, the IBIS test and the AMI agreement use pyibis-ami (its IBIS parser and
+its AMI loader), and the tests use pytest, at the versions in `requirements.txt`. The AMI model is
+built with g++, which CI installs if it is missing.
