@@ -6,7 +6,7 @@ They worked by reading and hand arithmetic on the kit's model cards, and reporte
 failing case. A second reading of the plan added cases 7 to 9. Cases 10 to 21 came after the first
 transistor lane had run at tt, slow, fast and cold, from a reading of its netlists, benches, CI logs
 and far-end waveforms and of the revised plan. Cases 22 to 25 came from the drawn and extracted
-output stage. The table keeps each case, the fix, and the bench or run that covers it. "Not yet run" means that the covering bench, test or part is not in CI yet, and
+output stage, and cases 26 and 27 from the logic's OpenROAD flow and the AMI model. The table keeps each case, the fix, and the bench or run that covers it. "Not yet run" means that the covering bench, test or part is not in CI yet, and
 the case stands in ``signoff/pending``. The results of cases 1 to 18, 20 and 21 come from the CI run
 on aac0336, on the schematic. Those of cases 19 and 22 to 25 come from the CI run on bb53619, with
 the drawn output stage's extraction and every other block as schematic.
@@ -217,3 +217,20 @@ the drawn output stage's extraction and every other block as schematic.
      - major
      - The reader ignores case, as SPICE does, and a unit test reads an extracted netlist.
      - ``tests/test_taps.py`` and the taps bench on the extracted stage.
+   * - 26
+     - The register block's clamp check and the trainer's summed five tap currents in one ck312
+       cycle, about 7.5 ns at the slow Liberty corner against the 3.2 ns period, and the precoder
+       ran its pattern select, PRBS advance and prefix in one cycle. The first flow run missed
+       setup by 4.3 ns.
+     - blocker
+     - The register block keeps the room under the clamp for every tap, so a check is one
+       compare, and a tap write is applied on the edge after its check. The precoder's prefix is
+       split over two registers. Two tap writes need an idle cycle between them.
+     - ``flow_setup_slow`` and the other flow rows, and the logic bench's clamp_write case.
+   * - 27
+     - pyibis-ami 10.1 ignores AMI_Init's return value, so a refused code set would leave the
+       impulse unfiltered and give an AMI eye that agrees with nothing, without an error.
+     - major
+     - The loader keeps the return value and raises on a refusal, and builds a new model object
+       for every initialisation to avoid the library's double free.
+     - ``tests/test_ami.py`` (refused codes, missing parameter, clamp) and ``ami_agreement``.
