@@ -183,6 +183,7 @@ units.
 | The first run of the kit's OpenROAD flow missed the 3.2 ns ck312 period by 4.3 ns at the slow Liberty corner (1.08 V, 125 C). | The clamp checks in tx_regs and in the trainer summed five tap currents in one cycle (about 7.5 ns). The precoder ran the pattern select, the PRBS advance and its 6-level prefix in one cycle, and the trainer looked up PRBS bits in its vote cycle. | The register block keeps the room under the clamp for every tap, so a check is one compare, and a tap write is checked in the cycle after its strobe and applied on the next edge. The prefix is split across the word register and a middle register, the message lookups are taken as the message is latched, decisions are registered a cycle ahead, and the load phase is carried to the rising edge. The logic bench gives the same trained codes and cases as before. | Fixed, slow setup slack 0.036 ns with the 5 % derate |
 | ABC built the precoder's xor tree 10 levels deep for 5 stages. | ABC maps with the typical Liberty at the SDC period and trades depth for area. | `ABC_CLOCK_PERIOD_IN_PS = 1600`, with the register split above. | Fixed |
 | The flow's detailed routing takes about 1800 of the flow bench's 2355 CPU s. | 5,497 cells on two cores, five router iterations from 1631 violations down to 0. | None yet. The bench's CPU is counted in the CI time that stands in `signoff/pending`. | Open |
+| The CI run on bc3d842 ended SIGNOFF FAIL because the planted trainer_sign fault no longer applied. | The patch changed the trainer's combinational step decision, which the pipelining for the flow moved into registers. | The patch now swaps the step directions in the registered decision. On a patched copy the logic bench gave 6 failures in 12 cases. | Fixed |
 | `python3 -m leodub.logic --build` with a relative folder failed the reset_outputs and latency cases. | The result files were named relative to a folder that the simulator runs inside. | The folder is resolved to an absolute path. | Fixed |
 
 ## IBIS model
