@@ -9,7 +9,8 @@ and far-end waveforms and of the revised plan. Cases 22 to 25 came from the draw
 output stage, and cases 26 and 27 from the logic's OpenROAD flow and the AMI model. The table keeps each case, the fix, and the bench or run that covers it. "Not yet run" means that the covering bench, test or part is not in CI yet, and
 the case stands in ``signoff/pending``. The results of cases 1 to 18, 20 and 21 come from the CI run
 on aac0336, on the schematic. Those of cases 19 and 22 to 25 come from the CI run on bb53619, with
-the drawn output stage's extraction and every other block as schematic.
+the drawn output stage's extraction and every other block as schematic, and those of cases 26 and
+27 from the CI runs on bc3d842 and 9b597c3.
 
 .. list-table::
    :header-rows: 1

@@ -32,15 +32,22 @@ Icarus around the model, and put the codes it finds on the lane.
 
 ## Results
 
-Every figure below comes from ngspice with the kit's models at the named corner. The output stage
-is simulated from its drawn layout (Magic's capacitance extraction) in every bench that holds it,
-and every other block from its schematic with estimated wire loads. The Source column of each table
-says which. The figures come from the CI run on commit bb53619 (`bash .ci/run` on a clean clone
-with an empty HOME), unless a line names another run. That run took 59 minutes of wall time on
-8 cores and 306 CPU minutes in all. `signoff/leodub.toml` ended `SIGNOFF OPEN`, with every failure
-in `signoff/pending`, and `signoff/out_stage.toml` ended `SIGNOFF PASS`. The wall and CPU time are
-over the project's aims of about 30 minutes and 180 CPU minutes, and the lane is over its 20 CPU
-minutes at three corners. Both stand in `signoff/pending`.
+Every circuit figure below comes from ngspice with the kit's models at the named corner. The output
+stage is simulated from its drawn layout (Magic's capacitance extraction) in every bench that holds
+it, and every other block from its schematic with estimated wire loads. The Source column of each
+table says which. The logic figures come from Icarus and from the kit's OpenROAD flow.
+
+The last whole CI run (`bash .ci/run` on a clean clone with an empty HOME) was on commit 9b597c3.
+It exited 0 after 39 minutes of wall time on 8 cores and 228.5 CPU minutes in all.
+`signoff/leodub.toml` ended `SIGNOFF OPEN`, with its four failing rows all in `signoff/pending`
+and its three planted faults caught, and `signoff/out_stage.toml` ended `SIGNOFF PASS`. The
+figures and plots below come from the run folders of the CI run on bc3d842, unless a line names
+another run, because the folders of the run on 9b597c3 were overwritten by the release attempt
+(see Release). The two commits hold the same circuits, benches, logic and configurations, and both
+runs printed the same spec figures. The run on bc3d842 ended `SIGNOFF FAIL` only because the
+trainer fault's patch no longer applied to the pipelined trainer, which 9b597c3 mends. The wall
+and CPU time are over the project's aims of about 30 minutes and 180 CPU minutes, and the lane is
+over its own 20 CPU minutes at slow and fast. Both stand in `signoff/pending`.
 
 ### Lane
 
@@ -64,7 +71,7 @@ in transient, so the error counts are counts over the compared bits and nothing 
 | AMI model sub-eye over the same bits (mV) | 87.5 | 65.3 | 97.7 | 77.7 | | AMI model |
 | AMI model against the lane (%) | 1.4 | 7.0 | 0.8 | 1.1 | at most 20 | AMI model and extracted stage |
 | Trained codes (pre, main, post1, post2, post3) | -3, 15, 14, -13, -1 | -2, 15, 10, -11, -1 | -2, 15, 13, -15, 0 | -3, 15, 13, -12, -1 | | model and logic |
-| CPU time of the bench (s) | 1279 | 1331 | 1421 | 1176 | 1200 (own aim) | |
+| CPU time of the bench (s) | 1191 | 1206 | 1311 | 1104 | 1200 (own aim) | |
 
 The lane power includes one CMOS branch of eight. `cpu_s` counts every ngspice run of the bench,
 failed tries at an operating point among them, and leaves out the trainer's Icarus run.
@@ -92,7 +99,7 @@ Its tap responses come from transistor runs with the drawn output stage.
 | Searched codes | -3, 15, 15, -13, -5 | -2, 15, 11, -12, -4 | -2, 15, 12, -13, -5 | -3, 15, 14, -12, -6 | |
 | Peak-distortion eye at the searched codes (mV) | 51.01 | 45.62 | 58.21 | 49.59 | |
 | Estimate at 1e-12, 1 mV rms noise, 1 ps rms jitter (mV) | -1.7 | -15.6 | 3.3 | -11.7 | stretch, at least 20 |
-| CPU time of the bench (s) | 426 | 483 | 320 | 431 | |
+| CPU time of the bench (s) | 356 | 434 | 295 | 404 | |
 
 The model's eye at slow misses its row. The trainer's zero-forcing rule leaves the channel's
 skin-effect tail in place, while the searched codes pull it down with a more negative post3. The
@@ -154,7 +161,7 @@ transitions. It is on the schematic.
 | Errors over every output | 0 | 0 | 0 | 0 | 0 |
 | Bits compared through the rank | 256 | 256 | 256 | 256 | at least 127 |
 | Power of the rank and its lane register (mW) | 1.067 | 0.946 | 1.212 | 0.934 | stretch, at tt |
-| CPU time of the bench (s) | 145 | 122 | 157 | 152 | |
+| CPU time of the bench (s) | 136 | 133 | 159 | 146 | |
 
 The energy goal, (lane_power + 7/8 rank_power) / 10 Gb/s at tt, is 44.3 pJ/bit against at most
 60 pJ/bit. The lane's power already holds one of the eight branches, which is why 7/8 of the
@@ -228,7 +235,7 @@ unless you set it. The routed block is in `doc/plots/logic_layout.png`.
 | Hold slack at the slow Liberty corner (ns) | 0.202 | at least 0 |
 | Setup slack at the fast Liberty corner (ns) | 1.315 | at least 0 |
 | Hold slack at the fast Liberty corner (ns) | 0.098 | at least 0 |
-| CPU time of the bench (s) | 2351 | |
+| CPU time of the bench (s) | 1888 | |
 
 ### Logic
 

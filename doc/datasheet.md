@@ -182,7 +182,8 @@ compliance with a standard is claimed.
 ## Results
 
 The figures come from ngspice with the kit's models at the named corner, in the CI run on commit
-bb53619, unless a line names another run. The output stage is simulated from its drawn layout
+bc3d842, unless a line names another run. The last green CI run, on 9b597c3, holds the same
+circuits, benches and logic and printed the same figures. The output stage is simulated from its drawn layout
 (Magic's capacitance extraction) in every bench that holds it, and every other block from its
 schematic with estimated wire loads. Each table says which.
 
@@ -238,7 +239,7 @@ output stage covers 10111 um2, with no DRC violation and an LVS match of 22 devi
 | Figure (schematic) | tt | slow | fast | cold | Limit |
 |---|---|---|---|---|---|
 | cmos_rank errors over 256 bits, 32 on each of 8 outputs | 0 | 0 | 0 | 0 | 0 |
-| Power of the rank and its lane register (mW) | 1.063 | 0.943 | 1.209 | 0.931 | |
+| Power of the rank and its lane register (mW) | 1.067 | 0.946 | 1.212 | 0.934 | |
 | Tree capture distance from a branch transition (ps) | 357 | 194 | 227 | 230 | at least 150 |
 | ck10 edge on which the dividers leave reset | 1 | 1 | 1 | 1 | exactly 1 |
 | ck625 duty cycle (%) | 50.3 | 49.6 | 50.7 | 49.4 | 45 to 55 |
@@ -250,7 +251,7 @@ output stage covers 10111 um2, with no DRC violation and an LVS match of 22 devi
 | Unknown output bits after reset | 0 | at most 0 |
 | Word clocks added by the logic | 1 | at most 2 |
 
-| Figure (kit's OpenROAD flow, routed tx_logic, 5 % derate) | Value | Limit |
+| Figure (kit's OpenROAD flow, routed tx_logic, 5 % derate, CI run on bc3d842) | Value | Limit |
 |---|---|---|
 | Detailed-route violations | 0 | 0 |
 | Setup slack at the slow Liberty corner (ns) | 0.036 | at least 0 |
@@ -264,7 +265,7 @@ at the slow Liberty corner (1.08 V, 125 C).
 ## Energy per bit
 
 The energy per bit is (lane power + 7/8 of the rank power) / 10 Gb/s at tt, which is
-(441.6 mW + 0.875 x 1.063 mW) / 10 Gb/s = 44.3 pJ/bit against at most 60 pJ/bit. The lane's power
+(441.6 mW + 0.875 x 1.067 mW) / 10 Gb/s = 44.3 pJ/bit against at most 60 pJ/bit. The lane's power
 holds one CMOS branch of eight, which is why 7/8 of the rank's power is added.
 
 The block benches print their own supply currents. The table gives them at tt from the same CI run.
@@ -279,7 +280,7 @@ The block benches print their own supply currents. The table gives them at tt fr
 | FFE and bias, taps at the 24 mA clamp | tap_headroom | extracted stage | 45.69 | 2.01 | 116.6 |
 | CMOS branch and its lvl_up, one of eight | cmos_blocks | schematic | | | 2.35 |
 | Lane (the blocks above, with one CMOS branch) | lane | extracted stage | | | 441.6 |
-| CMOS rank and lane register | cmos_rank | schematic | | | 1.063 |
+| CMOS rank and lane register | cmos_rank | schematic | | | 1.067 |
 
 With the CMOS row counted eight times, the block rows add up to 440.6 mW, close to the lane's
 441.6 mW. They are separate measurements. The FFE row is taken at the 24 mA clamp, where the tt
@@ -301,7 +302,7 @@ a pad up. C_comp is the larger pad's capacitance at 1 GHz at the reset codes (60
 at slow and 548 fF at fast). The file has no package parasitics. CI's ibis_tables row reruns the
 bench and fails if the committed file is more than 2 % away from it at its check points.
 
-| Figure (ibis bench, extracted stage) | tt (typ) | slow (min) | fast (max) |
+| Figure (ibis bench, extracted stage, CI run on bc3d842) | tt (typ) | slow (min) | fast (max) |
 |---|---|---|---|
 | Pulldown current with the pad at VCC (mA) | 10.87 | 9.76 | 12.08 |
 | C_comp (fF) | 608 | 676 | 548 |
@@ -324,7 +325,7 @@ The model treats every tap as the main tap's pulse scaled by the tap's nominal s
 each tap's own pulse shape, the spread of the spans over corners and mismatch, the DAC's
 nonlinearity, the predriver's timing spread, noise and jitter. The lane bench drives it with the
 lane's trained codes and the main tap's far-end response from its transistor runs, and compares
-its sub-eye over the lane's compared bits with the lane's.
+its sub-eye over the lane's compared bits with the lane's, in the CI run on bc3d842.
 
 | Figure | tt | slow | fast | cold | Limit |
 |---|---|---|---|---|---|
@@ -344,7 +345,7 @@ The rows below are open, each with its best figure. CI prints them from the pend
 | Latch and selector forward Vbc (own row) | 0.331 V at slow for about 10 ps (schematic) | at most 0.3 V | The tail dips while the clock inputs cross. Three recorded attempts did not hold the slow lane (Design notes, CML data path). |
 | Crossed corners (outside CI) | predriver Vbc 0.476 V, divider Vbc 0.318 V | at most 0.3 V | Recorded in Design notes, Crossed corners. |
 | Planted fault on the model | the main DAC sign fault turns main_swing instead | one circuit fault moves a model row | Both model rows already fail at slow without the fault. |
-| CI time | 59 minutes of wall time, 306 CPU minutes | about 30 minutes and 180 CPU minutes (own aim) | The lane bench takes 1176 to 1421 CPU s a corner. |
+| CI time | 39 minutes of wall time, 228.5 CPU minutes (CI run on 9b597c3) | about 30 minutes and 180 CPU minutes (own aim) | The lane bench takes 1104 to 1311 CPU s a corner, and the flow bench 1888 s. |
 
 ## Plots
 
@@ -352,7 +353,7 @@ The channel's loss is plotted from the channel model.
 
 ![Channel loss](plots/channel_loss.png)
 
-The far-end eyes of the tt and slow lane runs come from the lane bench in the CI run on bb53619,
+The far-end eyes of the tt and slow lane runs come from the lane bench in the CI run on bc3d842,
 with the extracted output stage.
 
 ![Far-end eye at tt](plots/eye_tt.png)
@@ -360,7 +361,7 @@ with the extracted output stage.
 ![Far-end eye at slow](plots/eye_slow.png)
 
 The margin scan is from the model, at the trained codes, by the model bench at tt and slow
-(`signoff sim signoff/leodub.toml model` on 439a7bf, whose figures match the CI run on bb53619).
+in the CI run on bc3d842.
 The left panel gives the peak-distortion sub-eye against sampling phase, with the voltage budget
 subtracted and the timing budget shaded, and the dot marks the height after both budgets. The right
 panel gives the height at the eye centre against error rate with 1 mV rms noise and 1 ps rms
@@ -377,12 +378,12 @@ from the model bench's run folders.
 | Voltage budget, load and tail DAC mismatch and noise at 1e-12 (mV) | 4.6 | 4.3 |
 | Sub-eye height after both budgets (mV) | 35.0 | 16.6 |
 | Estimate at 1e-12 with 1 mV rms noise and 1 ps rms jitter added (mV) | -1.7 | -15.6 |
-| CPU time of the bench (s) | 438 | 492 |
+| CPU time of the bench (s) | 356 | 434 |
 
 The training trace gives the signed tap codes against back-channel messages in the logic bench
 (cocotb on Icarus, around the model), for the trainable 16 dB channel and for a start with post1 at
--10, where h0 (77.7 mV) is well above h1 (17.2 mV). It comes from `python3 -m leodub.logic` on
-439a7bf, and `make training-plot` draws it. In the trainable case post1 first comes within 1 LSB
+-10, where h0 (77.7 mV) is well above h1 (17.2 mV). It comes from the logic bench in the CI run on
+bc3d842, and `make training-plot` draws it. In the trainable case post1 first comes within 1 LSB
 of its final code after 382 messages and post2 after 434. From the low start post1 needs 615
 messages. Both runs end after 2048 messages, at 0, 15, +10, -14, +1 and at 0, 15, +10, -15, +1,
 and the codes wander by 1 to 2 LSB once they have settled.
@@ -394,7 +395,7 @@ The drawn output stage is plotted from its layout script.
 ![Output stage layout](plots/out_stage_layout.png)
 
 The differential return loss at the four corners comes from the return_loss bench in the CI run on
-bb53619, with the extracted output stage.
+bc3d842, with the extracted output stage.
 
 ![Return loss](plots/return_loss.png)
 
