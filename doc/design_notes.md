@@ -221,8 +221,8 @@ and KLU, without the T line, from a DC-coupled bench clock. On the tt deck befor
 changes, the 2 ps cap moved the eye by 0.11 mV (75.90 against 75.79 mV) and the far-end waveform
 by 0.52 mV at worst. In the CI run on bb53619 the lane transient took 2.56 to 3.68 CPU s a
 simulated bit, its pseudo-transient included, and the whole bench 1176 to 1421 CPU s a corner,
-over the 1200 s aim at tt, slow and fast. In the CI run on bc3d842, on a machine with less load from other
-work, the lane transient took 2.39 to 3.42 CPU s a simulated bit and the whole bench 1104 to 1311
+over the 1200 s aim at tt, slow and fast. In the CI run on bc3d842 the lane
+transient took 2.39 to 3.42 CPU s a simulated bit and the whole bench 1104 to 1311
 CPU s, over the aim at slow and fast. On aac0336, before the stage was drawn, the bench took
 855 to 1156 s. The extraction adds about 150 capacitors, many of them between nodes.
 
