@@ -253,6 +253,16 @@ model). The corner and crossed-corner runs, and the CPU time of the lane, are re
 design notes (Corners, CPU time per simulated bit, Crossed corners), and the clock boundaries in
 Timing.
 
+## Release
+
+`signoff run signoff/leodub.toml --release` was tried on commit 9b597c3, in the clone of its CI
+run. It ended `SIGNOFF FAIL`: the release bars count a pending row as failed unless the row is
+marked out of reach in the locked limits, which only the specification's owner can do, and four
+rows stand unmet (model_eye_height, model_eye_width, pad_node_cap and cml_latch_vbc), each after
+three or more recorded attempts. Its faults and goal passed, with the same figures as CI.
+`signoff run signoff/out_stage.toml --release` ended `SIGNOFF PASS`. No release is cut, because
+`signoff/pending` also holds the crossed corners, the model fault and the CI time.
+
 ## Set-up and use
 
 You need the machine's tools: ngspice, xschem, KLayout, Icarus Verilog, g++, Yosys, OpenROAD with
