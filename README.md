@@ -256,10 +256,10 @@ Timing.
 ## Release
 
 `signoff run signoff/leodub.toml --release` was tried on commit 9b597c3, in the clone of its CI
-run. It ended `SIGNOFF FAIL`: the release bars count a pending row as failed unless the row is
-marked out of reach in the locked limits, which only the specification's owner can do, and four
-rows stand unmet (model_eye_height, model_eye_width, pad_node_cap and cml_latch_vbc), each after
-three or more recorded attempts. Its faults and goal passed, with the same figures as CI.
+run. It ended `SIGNOFF FAIL`, because with `--release` a pending row that is not marked out of
+reach counts as failed, and four rows stand unmet, each after three or more recorded attempts.
+Two are the specification's (model_eye_height and model_eye_width), whose locked limits only the
+specification's owner can mark, and two are the project's own (pad_node_cap and cml_latch_vbc). Its faults and goal passed, with the same figures as CI.
 `signoff run signoff/out_stage.toml --release` ended `SIGNOFF PASS`. No release is cut, because
 `signoff/pending` also holds the crossed corners, the model fault and the CI time.
 
