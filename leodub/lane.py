@@ -445,12 +445,18 @@ def clock_to_output(table, after):
     return middle + (delays - middle + UNIT / 2) % UNIT - UNIT / 2
 
 
+def output_noise(corner, codes, signs, name="noise"):
+    """rms far-end noise of the output stage at its codes and the run's CPU seconds."""
+    folder = corner.folder / "budgets" / name
+    cpu = spice.run(noise_deck(corner, codes, signs), folder, "noise")
+    return far_noise(spice.read_table(folder / "noise.txt", ["density"])), cpu
+
+
 def budgets(corner, codes, signs):
     """Noise, offset and clock-to-output spread from block runs at the corner."""
     folder = corner.folder / "budgets"
     folder.mkdir(parents=True, exist_ok=True)
-    cpu = spice.run(noise_deck(corner, codes, signs), folder / "noise", "noise")
-    noise = far_noise(spice.read_table(folder / "noise" / "noise.txt", ["density"]))
+    noise, cpu = output_noise(corner, codes, signs)
 
     bits = measure.prbs7(40)
     start = 0.6e-9
@@ -519,52 +525,88 @@ def model_figures(corner):
     codes, signs = trained_codes(cursors_at(reference["phase"]))
     span_study(cursors_at(reference["phase"]))
 
-    # peak-distortion eye at the trained codes
-    phases, heights = model.eye_versus_phase(cursors_at, codes, signs, reference["phase"])
-    height, offset, width = measure.eye_opening(phases, heights, UNIT)
-    centre = reference["phase"] + offset
-
+    # budget runs at the trained codes
     noise, spread, budget_cpu = budgets(corner, codes, signs)
-    cpu += budget_cpu
-
-    # timing budget: the worst height over the clock-to-output spread about the centre
-    window = np.abs(phases - offset) <= spread / 2
-    timed_height = heights[window].min()
-    timed_width = max(width - spread / UNIT, 0.0)
-
-    # voltage budget: load mismatch offset on the magnitude eye, tail DAC mismatch and noise at 1e-12
-    offset_budget = 2 * load_offset(corner, codes)
-    sigmas, dac_cpu = dac_mismatch(corner, codes, signs)
-    cpu += dac_cpu
-    dac_loss = dac_budget(cursors_at(centre), codes, signs, sigmas)
-    noise_budget = -model.eye_at_rate(0.0, 0.0, noise, 0.0, 1e-12)
-    static_budget = 2 * abs(static_offset)
-    final_height = timed_height - static_budget - offset_budget - dac_loss - noise_budget
+    dac_point, dac_cpu = dac_operating_point_run(corner, codes, signs)
+    cpu += budget_cpu + dac_cpu
+    trained = budgeted_eye(corner, cursors_at, reference["phase"], codes, signs, spread, noise, static_offset,
+                           dac_point)
 
     # slope of the worst-case outer level for the jitter term
-    early = model.response(cursors_at(centre - 1e-12), codes, signs)
-    late = model.response(cursors_at(centre + 1e-12), codes, signs)
+    sample = trained["sample"]
+    early = model.response(cursors_at(sample - 1e-12), codes, signs)
+    late = model.response(cursors_at(sample + 1e-12), codes, signs)
     slope = np.abs((late - early) / 2e-12).sum()
-    stretch = model.eye_at_rate(final_height, slope, 1e-3, 1e-12, 1e-12)
+    stretch = model.eye_at_rate(trained["height"], slope, 1e-3, 1e-12, 1e-12)
 
-    # keep the phase scan and the budgets for the margin plot
-    np.savez(corner.folder / "model.npz", corner=corner.name, codes=codes, signs=signs, phases=phases,
-             heights=heights, offset=offset, spread=spread, timed_height=timed_height,
-             static_budget=static_budget, offset_budget=offset_budget, dac_budget=dac_loss, noise=noise,
-             slope=slope, height=final_height, stretch=stretch)
+    # The searched codes take the trained codes' spread and DAC operating point. Both are set by the
+    # main flip-flop, predriver, quad and DAC, and the main tap is at full code in both sets, so the
+    # side taps reach them only through the pads' common level, which the bench prints.
+    searched_codes, searched_signs = reference["codes"], reference["signs"]
+    if searched_codes[model.MAIN] != codes[model.MAIN]:
+        raise MeasurementError("the searched and trained codes differ at the main tap, so the main tap's budget runs "
+                               "do not carry over")
+    common_shift = -0.5e-3 * (model.tap_sum_ma(searched_codes) - model.tap_sum_ma(codes)) * load_resistance(
+        corner.res, corner.temp)
+    searched_noise, noise_cpu = output_noise(corner, searched_codes, searched_signs, "searched_noise")
+    cpu += noise_cpu
+    searched = budgeted_eye(corner, cursors_at, reference["phase"], searched_codes, searched_signs, spread,
+                            searched_noise, static_offset, dac_point)
 
+    # keep the phase scan and the budgets for the margin plot, the offset at the chosen sampling phase
+    np.savez(corner.folder / "model.npz", corner=corner.name, codes=codes, signs=signs, phases=trained["phases"],
+             heights=trained["heights"], offset=trained["sample"] - reference["phase"], spread=spread,
+             timed_height=trained["timed_height"], static_budget=trained["static_budget"],
+             offset_budget=trained["offset_budget"], dac_budget=trained["dac_budget"], noise=noise, slope=slope,
+             height=trained["height"], stretch=stretch, timed_heights=trained["timed_heights"],
+             peak_offset=trained["centre"] - reference["phase"], searched_codes=searched_codes,
+             searched_signs=searched_signs, searched_heights=searched["heights"],
+             searched_timed_heights=searched["timed_heights"], searched_height=searched["height"],
+             searched_width=searched["width"])
+
+    centre = trained["centre"]
     full = model.step_cursors(steps, settled, time, centre, CURSORS)
     channel_delay = centre + model.MAIN_INDEX * UNIT - pad_crossing - UNIT / 2
     return {
-        "codes": codes, "signs": signs, "reference": reference, "centre": centre, "count": count,
-        "pd_height": height, "pd_width": width, "timed_height": timed_height, "spread": spread,
-        "offset_budget": offset_budget, "dac_budget": dac_loss, "dac_sigmas": sigmas,
-        "noise": noise, "noise_budget": noise_budget,
-        "static_offset": static_offset, "static_budget": static_budget,
-        "height": final_height, "width": timed_width, "stretch": stretch, "slope": slope,
+        "codes": codes, "signs": signs, "reference": reference, "centre": centre, "sample": sample, "count": count,
+        "pd_height": trained["pd_height"], "pd_width": trained["pd_width"], "timed_height": trained["timed_height"],
+        "timed_width": trained["width"], "spread": spread,
+        "offset_budget": trained["offset_budget"], "dac_budget": trained["dac_budget"],
+        "dac_sigmas": trained["dac_sigmas"], "noise": noise, "noise_budget": trained["noise_budget"],
+        "static_offset": static_offset, "static_budget": trained["static_budget"],
+        "height": trained["height"], "width": trained["width"], "stretch": stretch, "slope": slope,
+        "searched": searched, "common_shift": common_shift,
         "full_cursors": full, "channel_delay": channel_delay, "cpu": cpu, "delay": delay,
         "time": time, "steps": steps, "settled": settled,
     }
+
+
+def budgeted_eye(corner, cursors_at, scan_centre, codes, signs, spread, noise, static_offset, dac_point):
+    """Peak-distortion eye at one code set less every budget.
+
+    The timing window moves the main tap's cursors alone and the sampling
+    phase is the one whose worst height over it is largest. The DAC
+    mismatch and the load offset follow from the codes, noise and
+    static_offset come from runs at the corner, and dac_point holds the
+    main DAC's currents and gm/Id.
+    """
+    phases, heights = model.eye_versus_phase(cursors_at, codes, signs, scan_centre)
+    pd_height, peak, pd_width = measure.eye_opening(phases, heights, UNIT)
+    timed = model.timed_eye(cursors_at, codes, signs, scan_centre, spread)
+    sample = scan_centre + timed["phase"]
+
+    # voltage budget: load mismatch offset on the magnitude eye, tail DAC mismatch and noise at 1e-12
+    offset_budget = 2 * load_offset(corner, codes)
+    sigmas = dac_sigmas(codes, *dac_point)
+    dac_loss = dac_budget(cursors_at(sample), codes, signs, sigmas)
+    noise_budget = -model.eye_at_rate(0.0, 0.0, noise, 0.0, 1e-12)
+    static_budget = 2 * abs(static_offset)
+    height = timed["height"] - static_budget - offset_budget - dac_loss - noise_budget
+    return {"codes": list(codes), "signs": list(signs), "phases": phases, "heights": heights,
+            "pd_height": pd_height, "pd_width": pd_width, "centre": scan_centre + peak, "sample": sample,
+            "timed_heights": timed["heights"], "timed_height": timed["height"], "width": timed["width"],
+            "offset_budget": offset_budget, "dac_budget": dac_loss, "dac_sigmas": sigmas, "noise": noise,
+            "noise_budget": noise_budget, "static_budget": static_budget, "height": height}
 
 
 # rppd load: sheet resistance by resistor corner, temperature coefficient and mismatch from the kit's cards
@@ -689,8 +731,8 @@ def untrained_taps(codes):
         raised = list(codes)
         raised[tap] = code + 1
 
-        # the trainer's own integer sum, so a step onto exactly 24 mA stays allowed
-        if code == model.FULL_CODE or training.tap_sum_ma(raised) > training.TAP_SUM_LIMIT_MA:
+        # the trainer's own integer sum, so a step onto exactly the clamp stays allowed
+        if code == model.FULL_CODE or not training.within_clamp(raised):
             blocked.append(tap)
     return blocked
 
@@ -747,25 +789,28 @@ def dac_operating_point(path):
     return currents, max(ratios)
 
 
-def dac_mismatch(corner, codes, signs):
-    """Relative one-sigma current error of every tap at its codes, with gm/Id from the main DAC at the corner."""
+def dac_operating_point_run(corner, codes, signs):
+    """The main DAC's drain currents and largest gm/Id at the codes, and the run's CPU seconds."""
     folder = corner.folder / "budgets" / "dac"
     cpu = spice.run(dac_deck(corner, codes, signs), folder, "dac")
     currents, gm_per_amp = dac_operating_point(folder / "dac.log")
+    print(f"tail DAC gm/Id {gm_per_amp:.2f} /V at the main tap", flush=True)
+    return (currents, gm_per_amp), cpu
+
+
+def dac_sigmas(codes, currents, gm_per_amp):
+    """Relative one-sigma current error of every tap at its codes, from the main DAC's operating point."""
     card = kit_mismatch()
     sizes = schematic_sizes()
     multipliers = dac_multipliers()
-    sigmas = [tap_current_sigma(code, multiplier, sizes, currents, gm_per_amp, card) if code else 0.0
-              for code, multiplier in zip(codes, multipliers)]
-    print(f"tail DAC gm/Id {gm_per_amp:.2f} /V at the main tap; current mismatch at the codes "
-          f"{' '.join(f'{100 * sigma:.3f}' for sigma in sigmas)} % one sigma", flush=True)
-    return sigmas, cpu
+    return [tap_current_sigma(code, multiplier, sizes, currents, gm_per_amp, card) if code else 0.0
+            for code, multiplier in zip(codes, multipliers)]
 
 
 def span_study(cursors):
     """Searched eye at the tap spans as built, and with each side tap's span widened by half."""
     eye, codes, signs = model.search_codes(cursors, model.MAIN_INDEX)
-    spans = [scale / model.FULL_SCALE_MA[model.MAIN] for scale in model.FULL_SCALE_MA]
+    spans = [weight / model.CODE_WEIGHTS[model.MAIN] for weight in model.CODE_WEIGHTS]
     pinned = [TAP_NAMES[tap] for tap in range(5) if tap != model.MAIN and codes[tap] == model.FULL_CODE]
     print(f"spans {' '.join(f'{span:.2f}' for span in spans)}: searched eye {1e3 * eye:.2f} mV at "
           f"{model.signed(codes, signs)}, at full code: {', '.join(pinned) or 'none'}")
@@ -774,12 +819,9 @@ def span_study(cursors):
             continue
         wider = cursors.copy()
         wider[tap] *= 1.5
-        saved = model.FULL_SCALE_MA[tap]
-        model.FULL_SCALE_MA[tap] = 1.5 * saved
-        try:
-            trial = model.search_codes(wider, model.MAIN_INDEX)
-        finally:
-            model.FULL_SCALE_MA[tap] = saved
+        weights = list(model.CODE_WEIGHTS)
+        weights[tap] *= 1.5
+        trial = model.search_codes(wider, model.MAIN_INDEX, code_weights=weights)
         print(f"span study: {TAP_NAMES[tap]} at {1.5 * spans[tap]:.2f} gives {1e3 * trial[0]:.2f} mV at "
               f"{model.signed(trial[1], trial[2])}", flush=True)
 
@@ -796,16 +838,19 @@ def print_model(figures, rows=True):
         print(f"code_{name} = {value}")
     print(f"tap sum {model.tap_sum_ma(figures['codes']):.1f} mA, {figures['count']} cursors to 0.1 % of the peak")
     print(f"peak-distortion eye at these codes {1e3 * figures['pd_height']:.2f} mV, {figures['pd_width']:.3f} UI")
-    print(f"timing budget: clock-to-output spread of the main tap {1e12 * figures['spread']:.1f} ps, "
-          f"{1e3 * (figures['pd_height'] - figures['timed_height']):.2f} mV and {figures['spread'] / UNIT:.3f} UI")
+    print(f"timing budget: clock-to-output spread of the main tap {1e12 * figures['spread']:.1f} ps, moving the main "
+          f"tap's cursors alone, {1e3 * (figures['pd_height'] - figures['timed_height']):.2f} mV and "
+          f"{figures['pd_width'] - figures['width']:.3f} UI, sampled "
+          f"{1e12 * (figures['sample'] - figures['centre']):+.0f} ps from the peak")
     print(f"voltage budget: static offset {1e3 * figures['static_budget']:.2f} mV "
           f"({1e3 * figures['static_offset']:+.2f} mV at the far end, on both sides of |y|)")
     print(f"voltage budget: offset {1e3 * figures['offset_budget']:.2f} mV (load mismatch, 3 sigma, both sides of "
           f"|y|), noise {1e3 * figures['noise_budget']:.2f} mV ({1e3 * figures['noise']:.3f} mV rms at 1e-12)")
     untrained = ", ".join(TAP_NAMES[tap] for tap in untrained_taps(figures["codes"])) or "none"
-    print(f"voltage budget: tail DAC mismatch {1e3 * figures['dac_budget']:.2f} mV (3 sigma, main tap "
-          f"{100 * figures['dac_sigmas'][model.MAIN]:.3f} % one sigma, side taps the trainer cannot raise: "
-          f"{untrained})")
+    print(f"voltage budget: tail DAC mismatch {1e3 * figures['dac_budget']:.2f} mV (3 sigma, current mismatch "
+          f"{' '.join(f'{100 * sigma:.3f}' for sigma in figures['dac_sigmas'])} % one sigma, side taps the trainer "
+          f"cannot raise: {untrained})")
+    print_searched(figures["searched"], figures["common_shift"])
 
     # the lane bench prints its own rows under these names
     equals = "=" if rows else "(model)"
@@ -813,8 +858,26 @@ def print_model(figures, rows=True):
     print(f"eye_height_mv {equals} {1e3 * figures['height']:.2f}")
     print(f"eye_width_ui {equals} {figures['width']:.3f}")
     print(f"eye_1e12_mv {equals} {1e3 * figures['stretch']:.2f}  (1 mV rms noise and 1 ps rms jitter added)")
+    print(f"searched_eye_height_mv {equals} {1e3 * figures['searched']['height']:.2f}")
+    print(f"searched_eye_width_ui {equals} {figures['searched']['width']:.3f}")
     if rows:
         print(f"cpu_s = {spice.spent['cpu']:.0f}", flush=True)
+
+
+def print_searched(searched, common_shift):
+    """The searched codes' eye and budgets, and why two budget runs carry over from the trained codes."""
+    print(f"searched codes {model.signed(searched['codes'], searched['signs'])} with every budget: peak distortion "
+          f"{1e3 * searched['pd_height']:.2f} mV, {searched['pd_width']:.3f} UI, timing "
+          f"{1e3 * (searched['pd_height'] - searched['timed_height']):.2f} mV and "
+          f"{searched['pd_width'] - searched['width']:.3f} UI (sampled "
+          f"{1e12 * (searched['sample'] - searched['centre']):+.0f} ps from the peak), static offset "
+          f"{1e3 * searched['static_budget']:.2f} mV, load offset {1e3 * searched['offset_budget']:.2f} mV, tail DAC "
+          f"mismatch {1e3 * searched['dac_budget']:.2f} mV, noise {1e3 * searched['noise_budget']:.2f} mV "
+          f"({1e3 * searched['noise']:.3f} mV rms, own run)")
+    print("searched codes: the clock-to-output spread and the tail DAC operating point are those of the trained "
+          "codes, because the main tap is at code 15 in both, so the main flip-flop, predriver, quad and DAC carry "
+          f"the same current, and the side taps move the pads' common level by {1e3 * common_shift:+.1f} mV "
+          f"(tap sum {model.tap_sum_ma(searched['codes']):.1f} mA)")
 
 
 def serial_stream(count):

@@ -6,14 +6,17 @@ import numpy as np
 from scipy.optimize import linprog, lsq_linear
 from scipy.stats import norm
 
-from leodub.measure import MeasurementError
+from leodub import training
+from leodub.measure import MeasurementError, eye_opening
 
 UNIT = 100e-12
 TAPS = ["pre", "main", "post1", "post2", "post3"]
 MAIN = 1
-FULL_CODE = 15
-FULL_SCALE_MA = [4.0, 10.0, 6.0, 6.0, 4.0]
-TAP_SUM_LIMIT_MA = 24.0
+FULL_CODE = training.FULL_CODE
+CODE_WEIGHTS = training.CODE_WEIGHTS
+TAP_LIMIT = training.TAP_LIMIT
+FULL_SCALE_MA = training.FULL_SCALE_MA
+TAP_SUM_LIMIT_MA = training.TAP_SUM_LIMIT_MA
 SPANS = [0.4, 1.0, 0.6, 0.6, 0.4]
 MAIN_INDEX = 4
 TAIL_FLOOR = 1e-3
@@ -120,20 +123,20 @@ def fit_weights(cursors, main_index=MAIN_INDEX):
 
 
 def quantise(weights):
-    """Sign and 4-bit magnitude codes, side taps trimmed to the 24 mA tap-sum clamp."""
+    """Sign and 4-bit magnitude codes, side taps trimmed to the tap-sum clamp."""
     codes = [int(round(abs(weight) * FULL_CODE)) for weight in weights]
     signs = [int(weight < 0 and code > 0) for weight, code in zip(weights, codes)]
     codes[MAIN] = FULL_CODE
     signs[MAIN] = 0
-    while tap_sum_ma(codes) > TAP_SUM_LIMIT_MA:
+    while not training.within_clamp(codes):
         largest = max((tap for tap in range(len(codes)) if tap != MAIN),
-                      key=lambda tap: codes[tap] * FULL_SCALE_MA[tap])
+                      key=lambda tap: codes[tap] * CODE_WEIGHTS[tap])
         codes[largest] -= 1
     return codes, signs
 
 
 def tap_sum_ma(codes):
-    return sum(code / FULL_CODE * scale for code, scale in zip(codes, FULL_SCALE_MA))
+    return training.tap_sum_ma(codes)
 
 
 def signed(codes, signs):
@@ -154,11 +157,12 @@ def worst_sub_eye(cursors_of_response, main_index=MAIN_INDEX):
     return 2 * min(h0, h1) - 2 * others
 
 
-def best_weights(cursors, main_index=MAIN_INDEX):
+def best_weights(cursors, main_index=MAIN_INDEX, code_weights=CODE_WEIGHTS):
     """Side-tap weights, main at 1, that maximise the peak-distortion eye inside the spans and the clamp.
 
     The eye is the smallest of linear functions of the weights less sums
-    of their magnitudes, so its maximum is a linear programme.
+    of their magnitudes, so its maximum is a linear programme. code_weights
+    holds each tap's full scale in the logic's code units.
     """
     taps, count = cursors.shape
     free = [tap for tap in range(taps) if tap != MAIN]
@@ -183,9 +187,9 @@ def best_weights(cursors, main_index=MAIN_INDEX):
             rows.append(line)
             bounds_upper.append(0.0)
     clamp = row()
-    clamp[sides:2 * sides] = [FULL_SCALE_MA[tap] for tap in free]
+    clamp[sides:2 * sides] = [FULL_CODE * code_weights[tap] for tap in free]
     rows.append(clamp)
-    bounds_upper.append(TAP_SUM_LIMIT_MA - FULL_SCALE_MA[MAIN])
+    bounds_upper.append(TAP_LIMIT - FULL_CODE * code_weights[MAIN])
     for index in (main_index, main_index + 1):
         line = row()
         line[:sides] = -cursors[free, index]
@@ -208,7 +212,7 @@ def best_weights(cursors, main_index=MAIN_INDEX):
     return weights
 
 
-def search_codes(cursors, main_index=MAIN_INDEX, start=None):
+def search_codes(cursors, main_index=MAIN_INDEX, start=None, code_weights=CODE_WEIGHTS):
     """Quantised codes inside the spans and the clamp with the widest peak-distortion eye.
 
     Tries every code within one step of the best continuous weights, and of
@@ -216,7 +220,7 @@ def search_codes(cursors, main_index=MAIN_INDEX, start=None):
     """
     free = [tap for tap in range(len(cursors)) if tap != MAIN]
     candidates = []
-    weights = best_weights(cursors, main_index)
+    weights = best_weights(cursors, main_index, code_weights)
     for centre in [weights] + ([np.array(signed(*start)) / FULL_CODE] if start else []):
         options = []
         for tap in free:
@@ -234,7 +238,7 @@ def search_codes(cursors, main_index=MAIN_INDEX, start=None):
     best = None
     for values in candidates:
         codes, signs = [abs(value) for value in values], [int(value < 0) for value in values]
-        if tap_sum_ma(codes) > TAP_SUM_LIMIT_MA:
+        if not training.within_clamp(codes, code_weights):
             continue
         eye = worst_sub_eye(response(cursors, codes, signs), main_index)
         if best is None or eye > best[0]:
@@ -251,7 +255,7 @@ def search_codes(cursors, main_index=MAIN_INDEX, start=None):
             for value in range(-FULL_CODE, FULL_CODE + 1):
                 trial_codes, trial_signs = list(codes), list(signs)
                 trial_codes[tap], trial_signs[tap] = abs(value), int(value < 0)
-                if tap_sum_ma(trial_codes) > TAP_SUM_LIMIT_MA:
+                if not training.within_clamp(trial_codes, code_weights):
                     continue
                 trial = worst_sub_eye(response(cursors, trial_codes, trial_signs), main_index)
                 if trial > eye + 1e-12:
@@ -285,6 +289,44 @@ def eye_versus_phase(cursors_at, codes, signs, centre, main_index=MAIN_INDEX, st
     heights = np.array([worst_sub_eye(response(cursors_at(centre + phase), codes, signs), main_index)
                         for phase in phases])
     return phases, heights
+
+
+def timing_window(spread, step=1e-12):
+    """Shifts of the main tap over a clock-to-output spread: both ends and every step between."""
+    if not np.isfinite(spread) or not 0 <= spread < UNIT:
+        raise MeasurementError(f"a clock-to-output spread of {spread} s is not within one UI")
+    if not step > 0:
+        raise MeasurementError("the window's step must be positive")
+    return np.linspace(-spread / 2, spread / 2, int(np.ceil(spread / step)) + 1)
+
+
+def main_shifted(cursors_at, phase, shift):
+    """Cursors at phase with the main tap's own taken at phase + shift."""
+    cursors = np.array(cursors_at(phase), dtype=float)
+    cursors[MAIN] = cursors_at(phase + shift)[MAIN]
+    return cursors
+
+
+def timed_eye(cursors_at, codes, signs, centre, spread, main_index=MAIN_INDEX, step=1e-12):
+    """Peak-distortion eye with the main predriver's clock-to-output spread, placed for its best minimum.
+
+    Only the main predriver spreads, so only the main tap's cursors move:
+    H_t(p) = min over |d| <= spread / 2 of H(p, d), where H(p, d) is the
+    worst sub-eye with the other taps sampled at p and the main tap at
+    p + d. The sampling phase is the p of the largest H_t over one UI
+    about centre, and the width is the open range of H_t about it.
+    Returns a dict of the phases (from centre), H_t, the height, the
+    phase and the width in UI.
+    """
+    if len(codes) != len(TAPS) or len(signs) != len(TAPS):
+        raise MeasurementError("codes and signs need one entry a tap")
+    shifts = timing_window(spread, step)
+    phases = np.arange(-UNIT / 2, UNIT / 2, step)
+    heights = np.array([min(worst_sub_eye(response(main_shifted(cursors_at, centre + phase, shift), codes, signs),
+                                          main_index) for shift in shifts)
+                        for phase in phases])
+    height, phase, width = eye_opening(phases, heights, UNIT)
+    return {"phases": phases, "heights": heights, "height": height, "phase": phase, "width": width}
 
 
 def eye_at_rate(height, slope, noise_rms, jitter_rms, rate):

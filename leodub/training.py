@@ -21,8 +21,14 @@ PERIOD = 127
 TAPS = ("pre", "main", "post1", "post2", "post3")
 MAIN = 1
 FULL_CODE = 15
-FULL_SCALE_MA = (4, 10, 6, 6, 4)
-TAP_SUM_LIMIT_MA = 24
+
+# Tap full scales and the tap-sum clamp in the logic's code units, 1/15 mA of the first design's currents
+# (TAP_LIMIT in the RTL). The clamp keeps its value in code units when the currents scale.
+CODE_WEIGHTS = (4, 10, 6, 6, 4)
+TAP_LIMIT = 360
+CURRENT_SCALE = 1.2
+FULL_SCALE_MA = tuple(round(CURRENT_SCALE * weight, 6) for weight in CODE_WEIGHTS)
+TAP_SUM_LIMIT_MA = round(CURRENT_SCALE * TAP_LIMIT / FULL_CODE, 6)
 VOTES = 16
 VOTE_MARGIN = 6
 LANE_BITS = 32
@@ -63,8 +69,17 @@ def unpack(message):
             "eye_open": message >> EYE_OPEN_BIT & 1, "index": index, "reference": reference}
 
 
+def tap_sum_units(codes, weights=CODE_WEIGHTS):
+    """Tap sum in the logic's code units, the integer that the clamp judges."""
+    return sum(abs(code) * weight for code, weight in zip(codes, weights))
+
+
+def within_clamp(codes, weights=CODE_WEIGHTS):
+    return tap_sum_units(codes, weights) <= TAP_LIMIT
+
+
 def tap_sum_ma(codes):
-    return sum(code * scale for code, scale in zip(codes, FULL_SCALE_MA)) / FULL_CODE
+    return CURRENT_SCALE * tap_sum_units(codes) / FULL_CODE
 
 
 def response(cursors, codes, signs):
@@ -154,7 +169,7 @@ class TrainerModel:
     def __init__(self, codes=(0, FULL_CODE, 0, 0, 0), signs=(0, 0, 0, 0, 0), nrz=False):
         self.weights = [(-1 if sign else 1) * code for code, sign in zip(codes, signs)]
         self.weights[MAIN] = FULL_CODE
-        if tap_sum_ma([abs(weight) for weight in self.weights]) > TAP_SUM_LIMIT_MA:
+        if not within_clamp(self.weights):
             self.weights = [0, FULL_CODE, 0, 0, 0]
         self.nrz = nrz
         self.votes = [0] * len(TAPS)
@@ -189,7 +204,7 @@ class TrainerModel:
                 self.votes[tap] = 0
                 if abs(stepped[tap]) > FULL_CODE:
                     continue
-                if tap_sum_ma([abs(weight) for weight in stepped]) > TAP_SUM_LIMIT_MA:
+                if not within_clamp(stepped):
                     self.refused += 1
                     continue
                 self.weights = stepped

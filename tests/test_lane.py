@@ -1,5 +1,7 @@
 """Lane bench analysis tests"""
 
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
@@ -238,7 +240,7 @@ def test_tap_current_sigma_over_codes():
 
 
 def test_untrained_taps_at_full_code_and_the_clamp():
-    print("checking which side taps the loop cannot raise, at full code and one step under the 24 mA clamp")
+    print("checking which side taps the loop cannot raise, at full code and one step under the clamp")
     assert lane.untrained_taps([4, 15, 15, 13, 1]) == [2]
     assert lane.untrained_taps([4, 15, 14, 15, 0]) == [3]
     assert lane.untrained_taps([6, 15, 14, 15, 3]) == [0, 2, 3, 4]
@@ -296,3 +298,69 @@ def test_dac_operating_point_from_the_log(tmp_path):
     log.write_text("\n".join(lines[:-1] + [f"dac {names[-1]} id 0"]) + "\n")
     with pytest.raises(MeasurementError):
         lane.dac_operating_point(log)
+
+
+def channel_model_bench(monkeypatch, tmp_path, trained):
+    """model_figures on the channel model's ideal tap steps, every simulation replaced by fixed figures."""
+    time, remainder = channel.step_remainder()
+    steps = np.array([0.01 * scale * (1 - remainder) for scale in model.FULL_SCALE_MA])
+    settled = 0.01 * np.array(model.FULL_SCALE_MA)
+    currents = {name: 1e-4 * (index + 1) for index, name in enumerate(lane.DAC_SOURCES + lane.DAC_BLEEDS)}
+    monkeypatch.setattr(lane, "tap_responses", lambda *_: (time, steps, settled, 1e-3, 0.0, 0.0, 0.0))
+    monkeypatch.setattr(lane, "budgets", lambda *_: (0.5e-3, 5.8e-12, 0.0))
+    monkeypatch.setattr(lane, "output_noise", lambda *_: (0.6e-3, 0.0))
+    monkeypatch.setattr(lane, "dac_operating_point_run", lambda *_: ((currents, 8.0), 0.0))
+    monkeypatch.setattr(lane, "trained_codes", trained)
+    corner = SimpleNamespace(name="slow", folder=tmp_path, res="wcs", temp=27.0)
+    return lane.model_figures(corner)
+
+
+def test_searched_eye_takes_the_same_budgets(monkeypatch, tmp_path):
+    print("checking the searched codes' budgeted eye on the channel model, first with the trainer at the same codes")
+    searched = {}
+
+    def same_codes(cursors):
+        eye, codes, signs = model.search_codes(cursors)
+        searched["codes"] = model.signed(codes, signs)
+        return codes, signs
+
+    figures = channel_model_bench(monkeypatch, tmp_path, same_codes)
+    result = figures["searched"]
+    print(f"searched {searched['codes']}: {1e3 * result['height']:.2f} mV, {result['width']:.3f} UI")
+    assert model.signed(result["codes"], result["signs"]) == searched["codes"]
+    assert result["timed_height"] == pytest.approx(figures["timed_height"], abs=1e-12)
+    assert result["width"] == pytest.approx(figures["width"], abs=1e-12)
+    assert figures["common_shift"] == 0.0
+
+    # only the noise comes from its own run: 0.6 mV rms against 0.5 mV
+    noise_step = 2 * 7.0345 * 0.1e-3
+    assert figures["height"] - result["height"] == pytest.approx(noise_step, rel=1e-3)
+    budgets = (figures["static_budget"] + figures["offset_budget"] + figures["dac_budget"]
+               + figures["noise_budget"])
+    assert figures["height"] == pytest.approx(figures["timed_height"] - budgets, abs=1e-12)
+    assert figures["static_budget"] == pytest.approx(2e-3)
+    assert figures["pd_height"] > figures["timed_height"] > figures["height"]
+    assert 0 < figures["width"] < figures["pd_width"]
+
+    # the record for the margin plot holds the searched eye
+    with np.load(tmp_path / "model.npz") as stored:
+        assert float(stored["searched_height"]) == pytest.approx(result["height"])
+        assert float(stored["offset"]) == pytest.approx(figures["sample"] - figures["reference"]["phase"])
+
+
+def test_searched_eye_with_other_trained_codes(monkeypatch, tmp_path):
+    print("checking the searched eye and the common-level shift against a trainer that leaves post2 and post3 at 0")
+    figures = channel_model_bench(monkeypatch, tmp_path, lambda cursors: ([0, 15, 8, 0, 0], [0] * 5))
+    result = figures["searched"]
+    trained_sum = model.tap_sum_ma([0, 15, 8, 0, 0])
+    shift = -0.5e-3 * (model.tap_sum_ma(result["codes"]) - trained_sum) * lane.load_resistance("wcs", 27.0)
+    assert figures["common_shift"] == pytest.approx(shift)
+    assert result["offset_budget"] / figures["offset_budget"] == pytest.approx(
+        model.tap_sum_ma(result["codes"]) / trained_sum)
+    assert result["height"] > figures["height"]
+
+
+def test_searched_eye_needs_the_same_main_code(monkeypatch, tmp_path):
+    print("checking that a trainer with the main tap below full code stops the bench")
+    with pytest.raises(MeasurementError):
+        channel_model_bench(monkeypatch, tmp_path, lambda cursors: ([0, 14, 8, 0, 0], [0] * 5))

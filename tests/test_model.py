@@ -1,9 +1,11 @@
 """Peak-distortion model tests"""
 
+import re
+
 import numpy as np
 import pytest
 
-from leodub import channel, model
+from leodub import channel, model, training
 from leodub.measure import MeasurementError
 
 
@@ -39,13 +41,37 @@ def test_fit_on_a_known_channel():
 
 
 def test_quantise_and_clamp():
-    print("checking codes, signs and the 24 mA tap-sum clamp")
+    print("checking codes, signs and the 28.8 mA tap-sum clamp")
     codes, signs = model.quantise([0.1, 1.0, 0.6, -0.3, 0.05])
     assert (codes, signs) == ([2, 15, 9, 4, 1], [0, 0, 0, 1, 0])
     codes, signs = model.quantise([1.0, 1.0, -1.0, 1.0, 1.0])
-    assert model.tap_sum_ma(codes) <= 24.0
-    assert model.tap_sum_ma(codes) > 23.0
+    assert model.tap_sum_ma(codes) <= 28.8
+    assert model.tap_sum_ma(codes) > 27.6
     assert codes[model.MAIN] == 15 and signs == [0, 0, 1, 0, 0]
+
+
+def test_clamp_holds_its_code_units():
+    print("checking the full scales at 1.2 times and the clamp at 360 code units against the RTL")
+    assert model.FULL_SCALE_MA == pytest.approx([4.8, 12.0, 7.2, 7.2, 4.8], abs=1e-9)
+    assert model.TAP_SUM_LIMIT_MA == pytest.approx(28.8, abs=1e-9)
+    assert model.TAP_LIMIT == training.TAP_LIMIT == 360
+    for name in ("tx_regs.sv", "tap_trainer.sv"):
+        found = re.findall(r"localparam int TAP_LIMIT = (\d+);", (training.ROOT / "rtl" / name).read_text())
+        assert found == [str(training.TAP_LIMIT)], name
+    trainer = (training.ROOT / "rtl" / "tap_trainer.sv").read_text()
+    body = trainer[trainer.index("function automatic int full_scale_ma"):trainer.index("endfunction")]
+    weights = [int(value) for value in re.findall(r"(?:\d|default): return (\d+);", body)]
+    assert weights == list(training.CODE_WEIGHTS)
+
+    # a sum exactly at the clamp passes and one unit more does not, in either tap order
+    at_clamp = [8, 15, 15, 8, 10]
+    assert training.tap_sum_units(at_clamp) == 360 and training.within_clamp(at_clamp)
+    assert model.tap_sum_ma(at_clamp) == pytest.approx(28.8, abs=1e-9)
+    for over in ([9, 15, 15, 8, 10], [8, 15, 15, 8, 11]):
+        assert not training.within_clamp(over)
+    assert training.within_clamp([-8, 15, 15, -8, 10])
+    with pytest.raises(TypeError):
+        training.within_clamp(None)
 
 
 @pytest.mark.parametrize("h0, h1", [(1.0, 0.8), (0.8, 1.0)])
@@ -160,3 +186,79 @@ def test_search_finds_the_best_codes_of_a_small_set():
     assert codes[model.MAIN] == 15 and model.tap_sum_ma(codes) <= model.TAP_SUM_LIMIT_MA
     assert eye == pytest.approx(model.worst_sub_eye(model.response(cursors, codes, signs)))
     assert eye > model.worst_sub_eye(model.response(cursors, [0, 15, 0, 0, 0], [0] * 5))
+
+
+PS = 1e-12
+
+
+def main_peak_cursors(main_level, post1_level=None):
+    """cursors_at for a main tap whose two main cursors follow main_level(phase) and a post1 ISI cursor."""
+    def cursors_at(phase):
+        cursors = np.zeros((5, 10))
+        cursors[model.MAIN, model.MAIN_INDEX:model.MAIN_INDEX + 2] = main_level(phase)
+        if post1_level:
+            cursors[2, model.MAIN_INDEX + 2] = post1_level(phase)
+        return cursors
+    return cursors_at
+
+
+def test_timing_window_spans_the_spread():
+    print("checking the main tap's shifts over a 5.8 ps spread and over none")
+    shifts = model.timing_window(5.8 * PS)
+    assert shifts[0] == pytest.approx(-2.9 * PS) and shifts[-1] == pytest.approx(2.9 * PS)
+    assert np.diff(shifts).max() <= 1 * PS + 1e-18 and len(shifts) == 7
+    assert list(model.timing_window(0.0)) == [0.0]
+
+
+def test_timed_eye_moves_the_main_tap_alone():
+    print("checking a 6 ps window on a main tap falling 1 mV a ps, with a post1 cursor of 2 mV a ps")
+    cursors_at = main_peak_cursors(lambda phase: 0.05 - 1e9 * abs(phase), lambda phase: 2e9 * phase)
+    codes, signs = [0, 15, 15, 0, 0], [0] * 5
+    untimed = model.worst_sub_eye(model.response(cursors_at(0.0), codes, signs))
+    eye = model.timed_eye(cursors_at, codes, signs, 0.0, 6 * PS)
+    print(f"{1e3 * untimed:.2f} mV untimed, {1e3 * eye['height']:.2f} mV at {1e12 * eye['phase']:+.1f} ps, "
+          f"{eye['width']:.3f} UI")
+
+    # H_t(p) = 0.1 - 2e9 (|p| + 3 ps) - 4e9 |p|: 94 mV at p = 0, open for |p| < 15.7 ps
+    assert untimed == pytest.approx(0.1)
+    assert eye["height"] == pytest.approx(0.094, abs=1e-9)
+    assert abs(eye["phase"]) < 0.01 * PS
+    assert eye["width"] == pytest.approx(0.31, abs=1e-9)
+
+    # moving every tap would cost 18 mV, and the untimed width less the spread would give 0.27 UI
+    assert eye["heights"].max() == pytest.approx(0.094, abs=1e-9)
+    phases, heights = model.eye_versus_phase(cursors_at, codes, signs, 0.0)
+    assert phases.shape == eye["phases"].shape and np.all(eye["heights"] <= heights + 1e-12)
+
+
+@pytest.mark.parametrize("mirror", [1, -1])
+def test_timed_eye_is_placed_for_its_best_minimum(mirror):
+    print(f"checking a flat-topped eye with its peak on the {'late' if mirror > 0 else 'early'} edge")
+    points = np.array([-20, -10, 8, 10, 12]) * PS
+    levels = [0.0, 0.049, 0.050, 0.051, 0.0]
+    cursors_at = main_peak_cursors(lambda phase: np.interp(mirror * phase, points, levels))
+    codes, signs = [0, 15, 0, 0, 0], [0] * 5
+    eye = model.timed_eye(cursors_at, codes, signs, 0.0, 6 * PS)
+    phases, heights = model.eye_versus_phase(cursors_at, codes, signs, 0.0)
+    peak = phases[int(np.argmax(heights))]
+    print(f"peak at {1e12 * peak:+.0f} ps, placed at {1e12 * eye['phase']:+.0f} ps, {1e3 * eye['height']:.3f} mV")
+
+    # the peak sits at 10 ps, where the window reaches the steep side; 7 ps keeps it on the rising top
+    assert peak == pytest.approx(mirror * 10 * PS, abs=0.01 * PS)
+    assert eye["phase"] == pytest.approx(mirror * 7 * PS, abs=0.01 * PS)
+    assert eye["height"] == pytest.approx(2 * np.interp(4 * PS, points, levels), abs=1e-9)
+    centred = 2 * min(np.interp(mirror * (peak + shift), points, levels) for shift in model.timing_window(6 * PS))
+    assert centred < eye["height"] - 0.04
+
+
+def test_timed_eye_rejects_garbled_input():
+    print("checking that a spread that is not finite or not within one UI, bad codes or a NaN cursor fail")
+    cursors_at = main_peak_cursors(lambda phase: 0.05 - 1e9 * abs(phase))
+    codes, signs = [0, 15, 0, 0, 0], [0] * 5
+    for spread in (np.nan, -1 * PS, 100 * PS):
+        with pytest.raises(MeasurementError):
+            model.timed_eye(cursors_at, codes, signs, 0.0, spread)
+    with pytest.raises(MeasurementError):
+        model.timed_eye(cursors_at, codes[:4], signs, 0.0, 6 * PS)
+    with pytest.raises(MeasurementError):
+        model.timed_eye(main_peak_cursors(lambda phase: np.nan), codes, signs, 0.0, 6 * PS)
