@@ -82,9 +82,8 @@ def best_eye(cursors, chunk=20000):
     values = np.arange(-training.FULL_CODE, training.FULL_CODE + 1)
     grid = np.stack(np.meshgrid(values, values, values, values, indexing="ij"), -1).reshape(-1, 4)
     side = [0, 2, 3, 4]
-    scales = np.array([training.FULL_SCALE_MA[tap] for tap in side])
-    main_ma = training.FULL_SCALE_MA[model.MAIN]
-    inside = np.abs(grid) @ scales <= training.TAP_SUM_LIMIT_MA * training.FULL_CODE - main_ma * training.FULL_CODE
+    weights = np.array([training.CODE_WEIGHTS[tap] for tap in side])
+    inside = np.abs(grid) @ weights <= training.TAP_LIMIT - training.FULL_CODE * training.CODE_WEIGHTS[model.MAIN]
     grid = grid[inside]
     others = np.ones(cursors.shape[1], dtype=bool)
     others[[MAIN_INDEX, MAIN_INDEX + 1]] = False
@@ -166,7 +165,7 @@ def trained_case(name, cursors, build_dir, **options):
     describe(result, h, eye)
     print(f"  {cpu_seconds() - start:.1f} CPU s", flush=True)
     case.check(result.done, "training did not end")
-    case.check(training.tap_sum_ma(result.codes) <= training.TAP_SUM_LIMIT_MA, "tap sum past 24 mA")
+    case.check(training.within_clamp(result.codes), f"tap sum past {training.TAP_SUM_LIMIT_MA:.1f} mA")
     case.check(result.codes[model.MAIN] == 15 and not result.signs[model.MAIN], "main left 15")
     return case, result, h, eye
 

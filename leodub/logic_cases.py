@@ -239,16 +239,24 @@ async def latency(dut):
 
 @cocotb.test()
 async def clamp_write(dut):
-    """A tap write that would take the sum past 24 mA is refused and flagged."""
+    """A tap write that would take the sum past the clamp is refused and flagged."""
     await reset(dut)
     codes = lambda: int(dut.tap_codes.value)
+    limit = training.TAP_SUM_LIMIT_MA
+
+    # Check each write's side of the clamp against the reference before driving it
+    def tap_sum(pre, post3):
+        present = [pre, 15, 15, 15, post3]
+        dut._log.info(f"pre {pre}, post3 {post3}: {training.tap_sum_ma(present):.2f} mA against {limit:.1f} mA")
+        return present
 
     await write(dut, TAP_REGISTER + 2, tap_value(15, 0))
     await write(dut, TAP_REGISTER + 3, tap_value(15, 1))
     assert int(dut.clamp_refused.value) == 0, "a write inside the clamp was flagged"
     before = codes()
 
-    # Refuse pre at 15 (26 mA) and keep the register
+    # Refuse pre at 15 and keep the register
+    assert not training.within_clamp(tap_sum(15, 0))
     await write(dut, TAP_REGISTER + 0, tap_value(15, 1))
     assert int(dut.clamp_refused.value) == 1, "the over-clamp write was not flagged"
     assert codes() == before, "the over-clamp write changed the codes"
@@ -256,14 +264,16 @@ async def clamp_write(dut):
     status = await read(dut, STATUS)
     assert status & 0x08, "status does not show the refusal"
 
-    # Accept pre at 7 (23.9 mA), keep the flag until status is written
+    # Accept pre at 7, two code units under the clamp, and keep the flag until status is written
+    assert training.tap_sum_units(tap_sum(7, 0)) == training.TAP_LIMIT - 2
     await write(dut, TAP_REGISTER + 0, tap_value(7, 1))
     assert await read(dut, TAP_REGISTER + 0) == tap_value(7, 1), "pre at 7 was refused"
     assert int(dut.clamp_refused.value) == 1, "the flag did not hold"
     await write(dut, STATUS, 0)
     assert int(dut.clamp_refused.value) == 0, "writing status did not clear the flag"
 
-    # Refuse post3 at 1 (24.1 mA)
+    # Refuse post3 at 1, two code units past the clamp
+    assert training.tap_sum_units(tap_sum(7, 1)) == training.TAP_LIMIT + 2
     await write(dut, TAP_REGISTER + 4, tap_value(1, 0))
     assert int(dut.clamp_refused.value) == 1 and await read(dut, TAP_REGISTER + 4) == 0, \
         "post3 at 1 past the clamp was accepted"

@@ -364,3 +364,18 @@ def test_searched_eye_needs_the_same_main_code(monkeypatch, tmp_path):
     print("checking that a trainer with the main tap below full code stops the bench")
     with pytest.raises(MeasurementError):
         channel_model_bench(monkeypatch, tmp_path, lambda cursors: ([0, 14, 8, 0, 0], [0] * 5))
+
+
+@pytest.mark.parametrize("rows", [True, False])
+def test_print_model_gives_the_searched_figures(monkeypatch, tmp_path, capsys, rows):
+    print(f"checking the model's printed figures, as rows {rows}")
+    figures = channel_model_bench(monkeypatch, tmp_path, lambda cursors: ([0, 15, 8, 0, 0], [0] * 5))
+    capsys.readouterr()
+    lane.print_model(figures, rows=rows)
+    printed = capsys.readouterr().out.splitlines()
+    equals = "=" if rows else "(model)"
+    assert f"searched_eye_height_mv {equals} {1e3 * figures['searched']['height']:.2f}" in printed
+    assert f"searched_eye_width_ui {equals} {figures['searched']['width']:.3f}" in printed
+    assert f"eye_width_ui {equals} {figures['width']:.3f}" in printed
+    assert any(line.startswith("searched codes: the clock-to-output spread") for line in printed)
+    assert any(line.startswith("cpu_s = ") for line in printed) == rows
