@@ -11,8 +11,8 @@ import numpy as np
 from leodub.measure import MeasurementError, read_named_table
 
 REFERENCE_OHM = 100.0
-CAP_FREQUENCY_HZ = 1e9
 TOP_FREQUENCY_HZ = 5e9
+CAP_FREQUENCY_HZ = TOP_FREQUENCY_HZ
 DECK_TOLERANCE_DB = 0.01
 
 
@@ -21,17 +21,9 @@ def data_file(folder, case):
 
 
 def read_case(path):
-    """Frequency, the deck's return loss, Zdd and both pad admittances from one wrdata file."""
-    columns = ["frequency", "rl_db", "zdd", "zdd", "ypadp", "ypadp", "ypadn", "ypadn"]
-    table = read_named_table(path, columns, "ac data")
-    frequency = table[:, 0]
-    return {
-        "frequency": frequency,
-        "rl_db": table[:, 1],
-        "zdd": table[:, 2] + 1j * table[:, 3],
-        "ypadp": table[:, 4] + 1j * table[:, 5],
-        "ypadn": table[:, 6] + 1j * table[:, 7],
-    }
+    """Frequency, the deck's return loss and Zdd from one wrdata file."""
+    table = read_named_table(path, ["frequency", "rl_db", "zdd", "zdd"], "ac data")
+    return {"frequency": table[:, 0], "rl_db": table[:, 1], "zdd": table[:, 2] + 1j * table[:, 3]}
 
 
 def return_loss_db(zdd, reference=REFERENCE_OHM):
@@ -63,15 +55,23 @@ def capacitance(frequency, admittance, at=CAP_FREQUENCY_HZ):
     return float(susceptance / (2 * math.pi * at))
 
 
-def pad_capacitance(case):
-    """Larger capacitance of padp and padn to ground, and the pad it belongs to."""
-    caps = {pad: capacitance(case["frequency"], case[f"y{pad}"]) for pad in ("padp", "padn")}
-    pad = max(caps, key=caps.get)
-    return caps[pad], pad, caps
+def half_circuit_capacitance(frequency, zdd, at=CAP_FREQUENCY_HZ):
+    """Im(2/Zdd)/(2 pi f) at one frequency, the capacitance of each side of the differential half-circuit.
+
+    Only the differential mode sets the return loss, so a pad's own admittance to ground, which also holds the
+    conducting quads' active part, is not used.
+    """
+    zdd = np.asarray(zdd, dtype=complex)
+    if np.any(np.abs(zdd) == 0):
+        raise MeasurementError("Zdd is zero at a frequency, so the half-circuit has no admittance")
+    value = capacitance(frequency, 2 / zdd, at)
+    if value <= 0:
+        raise MeasurementError(f"the half-circuit reads {value * 1e15:.4g} fF at {at:.3g} Hz, not a capacitance")
+    return value
 
 
 def figures(cases):
-    """Printed figures from {case name: data}, lowest return loss and largest pad capacitance over all."""
+    """Printed figures from {case name: data}, lowest return loss and largest half-circuit capacitance over all."""
     if not cases:
         raise MeasurementError("no cases to judge")
     printed = {}
@@ -87,11 +87,10 @@ def figures(cases):
             raise MeasurementError(f"case {name}: the deck's return loss differs from Zdd's by {gap:.3g} dB")
 
         value, where = lowest(case["frequency"], loss)
-        cap, pad, caps = pad_capacitance(case)
+        cap = half_circuit_capacitance(case["frequency"], case["zdd"])
         printed[f"{name}_min_db"] = value
         printed[f"{name}_min_ghz"] = where / 1e9
-        printed[f"{name}_padp_cap_ff"] = caps["padp"] * 1e15
-        printed[f"{name}_padn_cap_ff"] = caps["padn"] * 1e15
+        printed[f"{name}_half_cap_ff"] = cap * 1e15
         worst_loss = value if worst_loss is None else min(worst_loss, value)
         worst_cap = cap if worst_cap is None else max(worst_cap, cap)
     printed["min_db"] = worst_loss

@@ -61,7 +61,7 @@ xffe q1p q1n q2p q2n q3p q3n q4p q4n q5p q5n code0_0 code0_1 code0_2 code0_3 sig
 
 * 100 ohm differential port as two 50 ohm halves
 * The centre tap is held at AC ground by a bench capacitor, so the DC load is the plain 100 ohm
-* receiver and each pad sees 50 ohm when the other one is driven alone.
+* receiver.
 Rportp padp portp 50
 Rportn padn portn 50
 Vportp portp centre dc 0 ac 0.5
@@ -80,26 +80,12 @@ set vdd_level = $&supply
 
 * reset codes
 echo return_loss: reset codes, differential
-alter @vportp[acmag] = 0.5
-alter @vportn[acmag] = 0.5
 ac lin 500 10meg 5g
-set differential = $curplot
-echo return_loss: reset codes, padp alone
-alter @vportp[acmag] = 1
-alter @vportn[acmag] = 0
-ac lin 500 10meg 5g
-set padp_alone = $curplot
-echo return_loss: reset codes, padn alone
-alter @vportp[acmag] = 0
-alter @vportn[acmag] = 1
-ac lin 500 10meg 5g
-let pad_v = {$differential}.v(padp)-{$differential}.v(padn)
-let pad_i = ({$differential}.v(portp)-{$differential}.v(padp)-{$differential}.v(portn)+{$differential}.v(padn))/100
+let pad_v = v(padp)-v(padn)
+let pad_i = (v(portp)-v(padp)-v(portn)+v(padn))/100
 let zdd = pad_v/pad_i
 let rl_db = -20*log10(mag((zdd-100)/(zdd+100)))
-let ypadp = ({$padp_alone}.v(portp)-{$padp_alone}.v(padp))/(50*{$padp_alone}.v(padp))
-let ypadn = (v(portn)-v(padn))/(50*v(padn))
-wrdata return_loss_reset.dat rl_db zdd ypadp ypadn
+wrdata return_loss_reset.dat rl_db zdd
 
 * trained codes: pre -4, main 15, post1 14, post2 -12, post3 -1
 alter @vc02[dc] = $vdd_level
@@ -113,26 +99,12 @@ alter @vs3[dc] = $vdd_level
 alter @vc40[dc] = $vdd_level
 alter @vs4[dc] = $vdd_level
 echo return_loss: trained codes, differential
-alter @vportp[acmag] = 0.5
-alter @vportn[acmag] = 0.5
 ac lin 500 10meg 5g
-set differential = $curplot
-echo return_loss: trained codes, padp alone
-alter @vportp[acmag] = 1
-alter @vportn[acmag] = 0
-ac lin 500 10meg 5g
-set padp_alone = $curplot
-echo return_loss: trained codes, padn alone
-alter @vportp[acmag] = 0
-alter @vportn[acmag] = 1
-ac lin 500 10meg 5g
-let pad_v = {$differential}.v(padp)-{$differential}.v(padn)
-let pad_i = ({$differential}.v(portp)-{$differential}.v(padp)-{$differential}.v(portn)+{$differential}.v(padn))/100
+let pad_v = v(padp)-v(padn)
+let pad_i = (v(portp)-v(padp)-v(portn)+v(padn))/100
 let zdd = pad_v/pad_i
 let rl_db = -20*log10(mag((zdd-100)/(zdd+100)))
-let ypadp = ({$padp_alone}.v(portp)-{$padp_alone}.v(padp))/(50*{$padp_alone}.v(padp))
-let ypadn = (v(portn)-v(padn))/(50*v(padn))
-wrdata return_loss_trained.dat rl_db zdd ypadp ypadn
+wrdata return_loss_trained.dat rl_db zdd
 
 rusage time
 .endc

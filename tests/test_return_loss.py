@@ -9,28 +9,28 @@ from benches import return_loss
 from leodub.measure import MeasurementError
 
 FREQUENCY = np.linspace(10e6, 5e9, 500)
-HEADER = "frequency rl_db zdd zdd ypadp ypadp ypadn ypadn"
+HEADER = "frequency rl_db zdd zdd"
 
 
 def pad_admittance(resistance, capacitance, frequency=FREQUENCY):
-    return 1 / resistance + 2j * math.pi * frequency * capacitance
+    conductance = 0.0 if resistance is None else 1 / resistance
+    return conductance + 2j * math.pi * frequency * capacitance
 
 
 def case_table(cap_p, cap_n, resistance=50.0, frequency=FREQUENCY):
-    """One pad to ground each, resistance in parallel with its own capacitance."""
-    y_p = pad_admittance(resistance, cap_p, frequency)
-    y_n = pad_admittance(resistance, cap_n, frequency)
-    zdd = 1 / y_p + 1 / y_n
-    return frequency, return_loss.return_loss_db(zdd), zdd, y_p, y_n
+    """One pad to ground each, resistance (None for none) in parallel with its own capacitance."""
+    zdd = 1 / pad_admittance(resistance, cap_p, frequency) + 1 / pad_admittance(resistance, cap_n, frequency)
+    return frequency, return_loss.return_loss_db(zdd), zdd
+
+
+def as_case(table):
+    frequency, loss, zdd = table
+    return {"frequency": frequency, "rl_db": loss, "zdd": zdd}
 
 
 def write_case(folder, case, table):
-    frequency, loss, zdd, y_p, y_n = table
-    rows = [HEADER]
-    for values in zip(frequency, loss, zdd, y_p, y_n):
-        f, rl, z, yp, yn = values
-        rows.append(f" {f:.8e} {rl:.8e} {z.real:.8e} {z.imag:.8e} {yp.real:.8e} {yp.imag:.8e} "
-                    f"{yn.real:.8e} {yn.imag:.8e}")
+    frequency, loss, zdd = table
+    rows = [HEADER] + [f" {f:.8e} {rl:.8e} {z.real:.8e} {z.imag:.8e}" for f, rl, z in zip(frequency, loss, zdd)]
     path = return_loss.data_file(folder, case)
     path.write_text("\n".join(rows) + "\n")
     return path
@@ -57,31 +57,61 @@ def test_known_rc_figure_and_capacitance(tmp_path):
     assert value == pytest.approx(expected, abs=0.01)
     assert value == pytest.approx(12.79, abs=0.01)
     assert where == pytest.approx(5e9)
-    assert return_loss.capacitance(case["frequency"], case["ypadp"]) == pytest.approx(300e-15, rel=1e-4)
+    assert return_loss.half_circuit_capacitance(case["frequency"], case["zdd"]) == pytest.approx(300e-15, rel=1e-4)
 
 
-@pytest.mark.parametrize("cap_p, cap_n", [(250e-15, 410e-15), (410e-15, 250e-15)])
-def test_larger_pad_picked_in_both_orders(tmp_path, cap_p, cap_n):
-    print(f"checking pad capacitances {cap_p * 1e15:.0f} and {cap_n * 1e15:.0f} fF")
-    write_case(tmp_path, "uneven", case_table(cap_p, cap_n))
-    printed = return_loss.figures({"uneven": return_loss.read_case(return_loss.data_file(tmp_path, "uneven"))})
-    assert printed["pad_cap_ff"] == pytest.approx(410, rel=1e-3)
-    assert printed["uneven_padp_cap_ff"] == pytest.approx(cap_p * 1e15, rel=1e-3)
-    assert printed["uneven_padn_cap_ff"] == pytest.approx(cap_n * 1e15, rel=1e-3)
+def test_pure_capacitors_give_their_capacitance():
+    print("checking that 300 fF a side with no resistor reads 300 fF")
+    frequency, _, zdd = case_table(300e-15, 300e-15, resistance=None)
+    assert return_loss.half_circuit_capacitance(frequency, zdd) == pytest.approx(300e-15, rel=1e-6)
+
+
+@pytest.mark.parametrize("resistance", [None, 50.0, 200.0])
+def test_parallel_resistor_leaves_the_figure(resistance):
+    print(f"checking 300 fF a side with {resistance} ohm in parallel")
+    frequency, _, zdd = case_table(300e-15, 300e-15, resistance=resistance)
+    assert return_loss.half_circuit_capacitance(frequency, zdd) == pytest.approx(300e-15, rel=1e-6)
+
+
+def test_doubled_zdd_is_caught():
+    print("checking that Zdd taken twice as large halves the figure")
+    frequency, _, zdd = case_table(400e-15, 400e-15)
+    assert return_loss.half_circuit_capacitance(frequency, zdd) == pytest.approx(400e-15, rel=1e-6)
+    assert return_loss.half_circuit_capacitance(frequency, 2 * zdd) == pytest.approx(200e-15, rel=1e-6)
+    assert return_loss.half_circuit_capacitance(frequency, zdd / 2) == pytest.approx(800e-15, rel=1e-6)
+
+
+def test_figure_is_taken_at_5_ghz():
+    print("checking a side whose apparent capacitance falls with frequency against its value at 5 GHz")
+    # 200 fF in parallel with 300 fF behind 100 ohm, as a conducting device's capacitance behind its resistance
+    omega = 2 * math.pi * FREQUENCY
+    side = 2j * omega * 200e-15 + 1 / (100 + 1 / (1j * omega * 300e-15))
+    zdd = 2 / side
+    at_5 = 2 * math.pi * 5e9
+    expected = 200e-15 + 300e-15 / (1 + (at_5 * 100 * 300e-15) ** 2)
+    found = return_loss.half_circuit_capacitance(FREQUENCY, zdd)
+    assert found == pytest.approx(expected, rel=1e-3)
+    assert found < return_loss.half_circuit_capacitance(FREQUENCY, zdd, 1e9) - 50e-15
+
+
+def test_inductive_half_circuit_fails():
+    print("checking that a half-circuit with a negative susceptance fails")
+    zdd = 2j * math.pi * FREQUENCY * 1e-9 + 100
+    with pytest.raises(MeasurementError):
+        return_loss.half_circuit_capacitance(FREQUENCY, zdd)
 
 
 @pytest.mark.parametrize("first, second", [(200e-15, 400e-15), (400e-15, 200e-15)])
 def test_worst_case_picked_in_both_orders(first, second):
     print(f"checking cases of {first * 1e15:.0f} and {second * 1e15:.0f} fF in turn")
-    cases = {}
-    for name, cap in (("first", first), ("second", second)):
-        frequency, loss, zdd, y_p, y_n = case_table(cap, cap)
-        cases[name] = {"frequency": frequency, "rl_db": loss, "zdd": zdd, "ypadp": y_p, "ypadn": y_n}
-    printed = return_loss.figures(cases)
+    printed = return_loss.figures({"first": as_case(case_table(first, first)),
+                                   "second": as_case(case_table(second, second))})
     worse = printed["first_min_db"] if first > second else printed["second_min_db"]
     better = printed["second_min_db"] if first > second else printed["first_min_db"]
     assert printed["min_db"] == worse < better
-    assert printed["pad_cap_ff"] == pytest.approx(400, rel=1e-3)
+    assert printed["pad_cap_ff"] == pytest.approx(400, rel=1e-4)
+    assert printed["first_half_cap_ff"] == pytest.approx(first * 1e15, rel=1e-4)
+    assert printed["second_half_cap_ff"] == pytest.approx(second * 1e15, rel=1e-4)
 
 
 def test_main_prints_figures_under_the_given_name(tmp_path, capsys):
@@ -109,13 +139,13 @@ def test_garbled_file_fails(tmp_path, garble):
     if garble == "words":
         lines[5] = "ngspice stopped here"
     elif garble == "short_row":
-        lines[5] = " ".join(lines[5].split()[:5])
+        lines[5] = " ".join(lines[5].split()[:3])
     elif garble == "header":
-        lines[0] = "frequency zdd zdd"
+        lines[0] = "frequency zdd zdd rl_db"
     elif garble == "empty":
         lines = []
     else:
-        lines[5] = " ".join(["nan"] * 8)
+        lines[5] = " ".join(["nan"] * 4)
     path.write_text("\n".join(lines))
     with pytest.raises(MeasurementError):
         return_loss.read_case(path)
@@ -124,20 +154,19 @@ def test_garbled_file_fails(tmp_path, garble):
 
 def test_deck_column_must_agree(tmp_path):
     print("checking that a deck return loss unlike Zdd's fails")
-    frequency, loss, zdd, y_p, y_n = case_table(300e-15, 300e-15)
-    write_case(tmp_path, "odd", (frequency, loss + 0.5, zdd, y_p, y_n))
+    frequency, loss, zdd = case_table(300e-15, 300e-15)
+    write_case(tmp_path, "odd", (frequency, loss + 0.5, zdd))
     with pytest.raises(MeasurementError):
         return_loss.figures({"odd": return_loss.read_case(return_loss.data_file(tmp_path, "odd"))})
 
 
 def test_short_sweep_fails():
-    print("checking that a sweep short of 5 GHz or of 1 GHz fails")
+    print("checking that a sweep short of 5 GHz fails for the return loss and the capacitance")
     short = np.linspace(10e6, 4e9, 100)
     with pytest.raises(MeasurementError):
         return_loss.lowest(short, np.ones_like(short))
-    low = np.linspace(10e6, 0.9e9, 100)
     with pytest.raises(MeasurementError):
-        return_loss.capacitance(low, pad_admittance(50, 300e-15, low))
+        return_loss.half_circuit_capacitance(short, case_table(300e-15, 300e-15, frequency=short)[2])
 
 
 def test_plot_reads_every_corner(tmp_path):
