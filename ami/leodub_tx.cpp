@@ -1,5 +1,6 @@
 // Leodub transmit FFE, IBIS-AMI model
 
+#include <algorithm>
 #include <cctype>
 #include <cmath>
 #include <cstdlib>
@@ -18,9 +19,14 @@ const char *const tap_names[tap_count] = {"pre", "main", "post1", "post2", "post
 const int full_scale_ma[tap_count] = {4, 10, 6, 6, 4};
 const int lowest_code[tap_count] = {-15, 0, -15, -15, -15};
 constexpr int tap_sum_limit_ma = 24;
+constexpr double longest_delay_ps = 100.0;
 
 struct Model {
     double weights[tap_count] = {};
+    double delays_ps[tap_count] = {};
+    long whole[tap_count] = {};
+    double fraction[tap_count] = {};
+    long reach = 0;
     long samples_per_bit = 0;
     std::vector<double> history;
     std::string message;
@@ -79,7 +85,7 @@ bool read_leaves(const std::string &text, std::map<std::string, std::string> &le
     return true;
 }
 
-bool read_codes(const char *text, int codes[tap_count], std::string &problem)
+bool read_parameters(const char *text, int codes[tap_count], double delays_ps[tap_count], std::string &problem)
 {
     if (text == nullptr) {
         problem = "no parameter string";
@@ -112,6 +118,29 @@ bool read_codes(const char *text, int codes[tap_count], std::string &problem)
         codes[tap] = static_cast<int>(value);
     }
 
+    for (int tap = 0; tap < tap_count; ++tap) {
+        std::string name = std::string(tap_names[tap]) + "_delay";
+        auto found = leaves.find(name);
+        if (found == leaves.end()) {
+            problem = "missing parameter " + name;
+            return false;
+        }
+        const char *start = found->second.c_str();
+        char *end = nullptr;
+        double value = std::strtod(start, &end);
+        if (end == start || *end != '\0' || !std::isfinite(value)) {
+            problem = "parameter " + name + " is '" + found->second + "', not a number";
+            return false;
+        }
+        if (value < 0.0 || value > longest_delay_ps) {
+            std::ostringstream stream;
+            stream << name << " " << value << " ps is outside 0 to " << longest_delay_ps << " ps";
+            problem = stream.str();
+            return false;
+        }
+        delays_ps[tap] = value;
+    }
+
     // same integer sum as the register block, so exactly 24 mA passes
     int sum = 0;
     for (int tap = 0; tap < tap_count; ++tap)
@@ -127,19 +156,41 @@ bool read_codes(const char *text, int codes[tap_count], std::string &problem)
     return true;
 }
 
-// Filter one block in place, taps one UI apart, with history from earlier blocks
+// Tap k reads the input k bits and its own delay back. A delay between samples is taken by linear
+// interpolation between the two samples around it, which is honest while the sample interval is short
+// against the edges.
+void place_taps(Model &model, double sample_interval)
+{
+    model.reach = 0;
+    for (int tap = 0; tap < tap_count; ++tap) {
+        double samples = tap * model.samples_per_bit + model.delays_ps[tap] * 1e-12 / sample_interval;
+        model.whole[tap] = static_cast<long>(std::floor(samples));
+        model.fraction[tap] = samples - model.whole[tap];
+        model.reach = std::max(model.reach, model.whole[tap] + 1);
+    }
+}
+
+// One output sample from the input up to and including index, which reads zero before start
+double tap_sum(const Model &model, const double *input, long index, long start)
+{
+    double sum = 0.0;
+    for (int tap = 0; tap < tap_count; ++tap) {
+        long nearer = index - model.whole[tap];
+        double later = nearer >= start ? input[nearer] : 0.0;
+        double earlier = nearer - 1 >= start ? input[nearer - 1] : 0.0;
+        sum += model.weights[tap] * ((1.0 - model.fraction[tap]) * later + model.fraction[tap] * earlier);
+    }
+    return sum;
+}
+
+// Filter one block in place, with history from earlier blocks
 void filter(Model &model, double *wave, long size)
 {
-    long reach = (tap_count - 1) * model.samples_per_bit;
     std::vector<double> joined(model.history);
     joined.insert(joined.end(), wave, wave + size);
-    for (long index = 0; index < size; ++index) {
-        double sum = 0.0;
-        for (int tap = 0; tap < tap_count; ++tap)
-            sum += model.weights[tap] * joined[reach + index - tap * model.samples_per_bit];
-        wave[index] = sum;
-    }
-    model.history.assign(joined.end() - reach, joined.end());
+    for (long index = 0; index < size; ++index)
+        wave[index] = tap_sum(model, joined.data(), model.reach + index, 0);
+    model.history.assign(joined.end() - model.reach, joined.end());
 }
 
 }  // namespace
@@ -157,6 +208,7 @@ long AMI_Init(double *impulse_matrix, long row_size, long aggressors, double sam
 
     // refuse a bad set-up, but still hand back the memory so that AMI_Close frees the message
     int codes[tap_count] = {};
+    double delays_ps[tap_count] = {};
     std::string problem;
     double ratio = sample_interval > 0 ? bit_time / sample_interval : 0.0;
     long samples = std::lround(ratio);
@@ -168,32 +220,31 @@ long AMI_Init(double *impulse_matrix, long row_size, long aggressors, double sam
                << " s";
         problem = stream.str();
     } else {
-        read_codes(AMI_parameters_in, codes, problem);
+        read_parameters(AMI_parameters_in, codes, delays_ps, problem);
     }
 
     if (problem.empty()) {
-        for (int tap = 0; tap < tap_count; ++tap)
+        for (int tap = 0; tap < tap_count; ++tap) {
             model->weights[tap] = static_cast<double>(full_scale_ma[tap]) / full_scale_ma[1] * codes[tap] / full_code;
+            model->delays_ps[tap] = delays_ps[tap];
+        }
         model->samples_per_bit = samples;
-        model->history.assign((tap_count - 1) * samples, 0.0);
+        place_taps(*model, sample_interval);
+        model->history.assign(model->reach, 0.0);
 
         // the through channel's impulse response, filtered in place; crosstalk rows are left alone
         std::vector<double> response(impulse_matrix, impulse_matrix + row_size);
-        for (long index = 0; index < row_size; ++index) {
-            double sum = 0.0;
-            for (int tap = 0; tap < tap_count; ++tap) {
-                long source = index - tap * samples;
-                if (source >= 0)
-                    sum += model->weights[tap] * response[source];
-            }
-            impulse_matrix[index] = sum;
-        }
+        for (long index = 0; index < row_size; ++index)
+            impulse_matrix[index] = tap_sum(*model, response.data(), index, 0);
         model->ready = true;
 
         std::ostringstream stream;
         stream << "leodub_tx: codes";
         for (int tap = 0; tap < tap_count; ++tap)
             stream << " " << tap_names[tap] << " " << codes[tap];
+        stream << ", delays";
+        for (int tap = 0; tap < tap_count; ++tap)
+            stream << " " << tap_names[tap] << " " << delays_ps[tap] << " ps";
         stream << ", " << samples << " samples a bit";
         model->message = stream.str();
     } else {

@@ -14,9 +14,56 @@ PARAMETERS = ROOT / "ami" / "leodub_tx.ami"
 UNIT = model.UNIT
 
 
-def tap_values(codes, signs):
-    """Signed tap codes by parameter name, as the .ami file names them."""
-    return dict(zip(model.TAPS, model.signed(codes, signs)))
+def tap_values(codes, signs, delays=None):
+    """Signed tap codes by parameter name, as the .ami file names them, and each tap's delay in ps if given."""
+    values = dict(zip(model.TAPS, model.signed(codes, signs)))
+    if delays is not None:
+        if len(delays) != len(model.TAPS) or min(delays) < 0:
+            raise MeasurementError(f"tap delays {list(delays)} are not one delay of at least 0 s a tap")
+        values.update({f"{name}_delay": round(1e12 * float(delay), 3) for name, delay in zip(model.TAPS, delays)})
+    return values
+
+
+def step_delay(time, step, settled, share=0.5):
+    """Time at which a step first reaches a share of its settled level, linearly interpolated.
+
+    The step may have either sign. It must start below the share, so a
+    step that is already past it at the first point fails.
+    """
+    time = np.asarray(time, dtype=float)
+    step = np.asarray(step, dtype=float)
+    if time.ndim != 1 or time.shape != step.shape or len(time) < 3:
+        raise MeasurementError("a step needs matching one-dimensional time and value vectors")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(step)) or not np.isfinite(settled):
+        raise MeasurementError("a step holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("a step's time does not increase")
+    if settled == 0:
+        raise MeasurementError("a step settles at zero, so it has no delay")
+    normal = step / settled
+    if normal[0] >= share:
+        raise MeasurementError(f"the step starts at {normal[0]:.3g} of its settled level, past {share}")
+    above = np.nonzero(normal >= share)[0]
+    if len(above) == 0:
+        raise MeasurementError(f"the step never reaches {share} of its settled level")
+    index = above[0]
+    part = (share - normal[index - 1]) / (normal[index] - normal[index - 1])
+    return float(time[index - 1] + part * (time[index] - time[index - 1]))
+
+
+def tap_delays(time, steps, settled, reference=model.MAIN):
+    """Each tap's delay after its slot against the reference tap, in seconds, at half its settled step.
+
+    steps holds each tap's far-end step already moved back by its k UI, so
+    a tap exactly in its slot reads 0 and a tap that lags the reference
+    reads a positive delay.
+    """
+    steps = np.asarray(steps, dtype=float)
+    settled = np.asarray(settled, dtype=float)
+    if steps.ndim != 2 or steps.shape[0] != len(settled) or not 0 <= reference < len(settled):
+        raise MeasurementError("tap steps and settled levels do not match")
+    crossings = np.array([step_delay(time, step, level) for step, level in zip(steps, settled)])
+    return crossings - crossings[reference]
 
 
 def parameters(values, path=PARAMETERS):

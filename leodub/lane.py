@@ -997,17 +997,26 @@ def ami_eye(figures, held, symbols, first, count, library=ami.LIBRARY):
 
     The analog channel is the main tap's far-end step at full code from
     the response runs, driver included. Its impulse response on the 1 ps
-    grid goes through AMI_Init at the lane's codes, and the result is
-    sampled at its own widest peak-distortion phase, from the held symbol's
-    settled level and then every symbol of the FFE's input stream.
+    grid goes through AMI_Init at the lane's codes and with each tap's
+    delay against main from the same runs, and the result is sampled at
+    its own widest peak-distortion phase, from the held symbol's settled
+    level and then every symbol of the FFE's input stream.
     """
     if len(set(int(value) for value in held)) != 1:
         raise MeasurementError(f"the tap drives held {list(held)}, which no single FFE input stream gives")
-    values = ami.parameters(ami.tap_values(figures["codes"], figures["signs"]))
     time = figures["time"]
+    skew = ami.tap_delays(time, figures["steps"], figures["settled"])
+    print("tap delays against main " + ", ".join(f"{name} {1e12 * value:+.1f} ps"
+                                                 for name, value in zip(TAP_NAMES, skew)), flush=True)
+
+    # The model delays a tap by zero or more, so every tap is delayed by the earliest one's lead and the
+    # filtered step's time axis is moved back by the same amount.
+    lead = skew.min()
+    values = ami.parameters(ami.tap_values(figures["codes"], figures["signs"], skew - lead))
     step, settled, message = ami.filtered_step(time, figures["steps"][model.MAIN], figures["settled"][model.MAIN],
                                                values, library)
     print(message, flush=True)
+    time = time + lead
     centre = ami.best_phase(time, step, settled, figures["centre"], figures["count"])
     response = ami.cursors(time, step, settled, centre, CURSORS)
     return ami.symbol_samples(response, int(held[0]), symbols[0], first, count), centre

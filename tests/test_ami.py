@@ -21,8 +21,10 @@ def library():
     return ami.LIBRARY
 
 
-def values(pre, main, post1, post2, post3):
-    return {"root_name": "leodub_tx", "pre": pre, "main": main, "post1": post1, "post2": post2, "post3": post3}
+def values(pre, main, post1, post2, post3, delays=(0.0,) * 5):
+    setup = {"root_name": "leodub_tx", "pre": pre, "main": main, "post1": post1, "post2": post2, "post3": post3}
+    setup.update({f"{name}_delay": delay for name, delay in zip(model.TAPS, delays)})
+    return setup
 
 
 # AMI_Init and AMI_GetWave
@@ -52,7 +54,13 @@ def test_exactly_24_ma_is_accepted(library):
     (values(16, 15, 0, 0, 0), "code 16 of pre is outside -15 to 15"),
     (values(0, -1, 0, 0, 0), "code -1 of main is outside 0 to 15"),
     (values(0, 15, 0, 0, -16), "code -16 of post3 is outside -15 to 15"),
-    ({"root_name": "leodub_tx", "pre": 0, "main": 15, "post1": 0, "post3": 0}, "missing parameter post2"),
+    ({key: value for key, value in values(0, 15, 0, 0, 0).items() if key != "post2"}, "missing parameter post2"),
+    ({key: value for key, value in values(0, 15, 0, 0, 0).items() if key != "post1_delay"},
+     "missing parameter post1_delay"),
+    (values(0, 15, 0, 0, 0, (0, 0, -1.0, 0, 0)), "post1_delay -1 ps is outside 0 to 100 ps"),
+    (values(0, 15, 0, 0, 0, (0, 0, 0, 0, 100.5)), "post3_delay 100.5 ps is outside 0 to 100 ps"),
+    (values(0, 15, 0, 0, 0, (0, "12ps", 0, 0, 0)), "main_delay is .*12ps.*, not a number"),
+    (values(0, 15, 0, 0, 0, (0, "nan", 0, 0, 0)), "main_delay is .*nan.*, not a number"),
     (values(0, 15, "2.5", 0, 0), "not an integer"),
     (values(15, 15, 15, 11, 0), "tap sum 24.4 mA is over the 24 mA clamp"),
     (values(-15, 15, 15, -15, 0), "tap sum 26 mA is over the 24 mA clamp"),
@@ -84,6 +92,126 @@ def test_getwave_keeps_history_across_calls(library):
     for tap, code in enumerate([-3, 15, 14, -13, -1]):
         direct[10 * tap:] += SPANS[tap] * code / 15 * wave[:len(wave) - 10 * tap]
     assert whole == pytest.approx(direct, abs=1e-12)
+
+
+@pytest.mark.parametrize("tap, delay_ps", [(0, 3.0), (1, 7.0), (2, 4.25), (4, 0.6)])
+def test_impulse_comes_out_at_the_tap_delay(library, tap, delay_ps):
+    print(f"checking that an impulse through tap {model.TAPS[tap]} alone with {delay_ps} ps of delay lands there")
+    codes = [0, 1, 0, 0, 0]
+    codes[tap] = 15 if tap == model.MAIN else 5
+    delays = [0.0] * 5
+    delays[tap] = delay_ps
+    impulse = np.zeros(120)
+    impulse[3] = 1.0
+    _, output, message = ami.initialize(values(*codes, delays), impulse, 1e-12 * 10, library)
+    assert f"{model.TAPS[tap]} {delay_ps:g} ps" in message
+
+    # 10 ps samples: the delay falls between samples and is shared between the two around it
+    weight = SPANS[tap] * codes[tap] / 15
+    others = np.zeros(120)
+    if tap != model.MAIN:
+        others[3 + 10 * model.MAIN] = SPANS[model.MAIN] / 15
+    own = output - others
+    place = 3 + 10 * tap + delay_ps / 10
+    expected = np.zeros(120)
+    expected[int(np.floor(place))] = weight * (1 - place % 1)
+    expected[int(np.floor(place)) + 1] += weight * (place % 1)
+    assert own == pytest.approx(expected, abs=1e-12)
+    assert np.dot(np.arange(120), own) / own.sum() == pytest.approx(place, abs=1e-9)
+
+
+def test_whole_sample_delay_moves_the_impulse_exactly(library):
+    print("checking that 20 ps on a 1 ps grid moves post1's impulse by 20 samples and no other tap")
+    impulse = np.zeros(600)
+    impulse[0] = 1.0
+    _, output, _ = ami.initialize(values(0, 15, 10, 0, 0, (0, 0, 20.0, 0, 0)), impulse, 1e-12, library)
+    expected = np.zeros(600)
+    expected[100] = 1.0
+    expected[220] = 0.6 * 10 / 15
+    assert output == pytest.approx(expected, abs=1e-12)
+
+
+def test_getwave_applies_the_same_delays(library):
+    print("checking AMI_GetWave with tap delays over split calls against a direct filter")
+    rng = np.random.default_rng(7)
+    wave = rng.normal(size=1500)
+    delays = (12.5, 0.0, 3.0, 7.75, 18.0)
+    setup = values(-3, 15, 14, -13, -1, delays)
+    whole = ami.filtered_wave(setup, [wave], 1e-12 * 10, library)
+    split = ami.filtered_wave(setup, [wave[:611], wave[611:]], 1e-12 * 10, library)
+    assert split == pytest.approx(whole, abs=1e-12)
+
+    direct = np.zeros_like(wave)
+    padded = np.concatenate((np.zeros(100), wave))
+    for tap, (code, delay) in enumerate(zip([-3, 15, 14, -13, -1], delays)):
+        place = 10 * tap + delay / 10
+        near, part = int(np.floor(place)), place % 1
+        later = padded[100 - near:100 - near + len(wave)]
+        earlier = padded[99 - near:99 - near + len(wave)]
+        direct += SPANS[tap] * code / 15 * ((1 - part) * later + part * earlier)
+    assert whole == pytest.approx(direct, abs=1e-12)
+
+
+# tap delays from the response runs
+
+def smooth_step(time, delay, level=1.0, rise=30e-12):
+    """A tanh edge centred on delay, zero before the origin."""
+    value = level * (1 + np.tanh((time - delay) / rise)) / 2
+    return np.where(time < 0, 0.0, value - level * (1 + np.tanh(-delay / rise)) / 2)
+
+
+def test_known_shift_gives_its_delay():
+    print("checking that a step 12.3 ps later than main reads +12.3 ps and one 15 ps earlier -15 ps")
+    time = np.arange(-200, 3000) * 1e-12
+    shifts = np.array([-15e-12, 0.0, 12.3e-12, 4e-12, -11e-12]) + 300e-12
+    levels = np.array([0.04, 0.1, -0.06, 0.06, -0.04])
+    steps = np.array([smooth_step(time, shift, level) for shift, level in zip(shifts, levels)])
+    settled = steps[:, -1]
+    delays = ami.tap_delays(time, steps, settled)
+    assert delays == pytest.approx(shifts - shifts[model.MAIN], abs=0.05e-12)
+    assert delays[0] < 0 < delays[2]
+
+
+@pytest.mark.parametrize("first, second", [(250e-12, 262e-12), (262e-12, 250e-12)])
+def test_delay_sign_follows_the_order(first, second):
+    print(f"checking steps at {first * 1e12:.0f} and {second * 1e12:.0f} ps against each other")
+    time = np.arange(-100, 2000) * 1e-12
+    steps = np.array([smooth_step(time, first), smooth_step(time, second)])
+    delays = ami.tap_delays(time, steps, steps[:, -1], reference=0)
+    assert delays[1] == pytest.approx(second - first, abs=0.05e-12)
+    delays = ami.tap_delays(time, steps, steps[:, -1], reference=1)
+    assert delays[0] == pytest.approx(first - second, abs=0.05e-12)
+
+
+def test_garbled_steps_fail():
+    print("checking that a step with a gap, a wrong length, no crossing, no level or a late start fails")
+    time = np.arange(-100, 2000) * 1e-12
+    step = smooth_step(time, 300e-12)
+    broken = step.copy()
+    broken[500] = np.nan
+    with pytest.raises(MeasurementError):
+        ami.step_delay(time, broken, 1.0)
+    with pytest.raises(MeasurementError):
+        ami.step_delay(time[:-1], step, 1.0)
+    with pytest.raises(MeasurementError):
+        ami.step_delay(time, 0.3 * step, 1.0)
+    with pytest.raises(MeasurementError):
+        ami.step_delay(time, step, 0.0)
+    with pytest.raises(MeasurementError):
+        ami.step_delay(time, step + 1.0, 2.0)
+    backwards = time.copy()
+    backwards[700] = backwards[699]
+    with pytest.raises(MeasurementError):
+        ami.step_delay(backwards, step, 1.0)
+    with pytest.raises(MeasurementError):
+        ami.tap_delays(time, np.array([step, step]), np.array([1.0]))
+
+
+def test_negative_delays_are_refused_before_the_model():
+    print("checking that a tap delay below zero is refused when the parameters are built")
+    with pytest.raises(MeasurementError):
+        ami.tap_values([0, 15, 0, 0, 0], [0] * 5, [0, 0, -1e-12, 0, 0])
+    assert ami.tap_values([3, 15, 0, 0, 0], [1, 0, 0, 0, 0], [4e-12, 0, 0, 0, 1.25e-12])["post3_delay"] == 1.25
 
 
 def test_missing_library_and_parameter_file_fail(tmp_path):
@@ -183,11 +311,47 @@ def test_ami_matches_the_model_when_every_tap_has_the_main_shape(library):
     symbols = np.array([np.concatenate((np.full(tap, -1), stream[:length - tap])) for tap in range(5)])
     expected = lane.model_samples(full, codes, signs, held, symbols, first, count)
 
-    filtered, level, _ = ami.filtered_step(time, shape, shape[-1], ami.tap_values(codes, signs), library)
+    filtered, level, _ = ami.filtered_step(time, shape, shape[-1], ami.parameters(ami.tap_values(codes, signs)),
+                                           library)
     response = ami.cursors(time, filtered, level, phase, lane.CURSORS)
     samples = ami.symbol_samples(response, -1, stream, first, count)
     assert samples == pytest.approx(expected, abs=1e-6 * np.abs(expected).max())
     assert level == pytest.approx(float(np.dot(model.signed(codes, signs), SPANS)) / 15 * shape[-1], rel=1e-6)
+
+
+@pytest.mark.parametrize("skew_ps", [(-15, 0, -8, -6, -12), (0, 0, 0, 0, 0), (9, 0, 4, -3, 14)])
+def test_ami_eye_follows_skewed_taps(library, skew_ps):
+    print(f"checking the lane's AMI eye against the model with taps skewed {skew_ps} ps from main")
+    time = np.arange(-1000, 40000) * 1e-12
+    skew = np.array(skew_ps) * 1e-12
+
+    def shape(delay):
+        moved = np.clip(time - delay, 0, None)
+        value = np.where(time > delay, 1 - np.exp(-moved / 40e-12) * (1 + 0.3 * np.sin(moved / 60e-12)), 0.0)
+        return value - value[0]
+
+    codes, signs = [3, 15, 14, 13, 1], [1, 0, 0, 1, 1]
+    steps = np.array([span * shape(200e-12 + delay) for span, delay in zip(SPANS, skew)])
+    settled = steps[:, -1].copy()
+    rng = np.random.default_rng(4)
+    length, first, count = 200, 40, 120
+    stream = rng.choice([-1, 1], size=length)
+    held = np.full(5, -1)
+    symbols = np.array([np.concatenate((np.full(tap, -1), stream[:length - tap])) for tap in range(5)])
+    figures = {"time": time, "steps": steps, "settled": settled, "codes": codes, "signs": signs,
+               "centre": 230e-12 - model.MAIN_INDEX * UNIT + UNIT / 2, "count": 12}
+    samples, centre = lane.ami_eye(figures, held, symbols, first, count, library)
+    full = model.step_cursors(steps, settled, time, centre, lane.CURSORS)
+    expected = lane.model_samples(full, codes, signs, held, symbols, first, count)
+    assert samples == pytest.approx(expected, abs=1e-3 * np.abs(expected).max())
+
+    # the same steps with every tap taken one UI apart miss by far more
+    if any(skew_ps):
+        figures["steps"] = np.array([span * shape(200e-12) for span in SPANS])
+        flat, flat_centre = lane.ami_eye(figures, held, symbols, first, count, library)
+        full = model.step_cursors(steps, settled, time, flat_centre, lane.CURSORS)
+        expected = lane.model_samples(full, codes, signs, held, symbols, first, count)
+        assert np.abs(flat - expected).max() > 20e-3 * np.abs(expected).max()
 
 
 def test_filtered_step_needs_a_clean_step(library):
