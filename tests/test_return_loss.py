@@ -57,40 +57,40 @@ def test_known_rc_figure_and_capacitance(tmp_path):
     assert value == pytest.approx(expected, abs=0.01)
     assert value == pytest.approx(12.79, abs=0.01)
     assert where == pytest.approx(5e9)
-    assert return_loss.half_circuit_capacitance(case["frequency"], case["zdd"]) == pytest.approx(300e-15, rel=1e-4)
+    assert return_loss.half_circuit_capacitance(case["frequency"], case["zdd"]) == pytest.approx(300e-15, rel=1e-4, abs=0)
 
 
 def test_pure_capacitors_give_their_capacitance():
     print("checking that 300 fF a side with no resistor reads 300 fF")
     frequency, _, zdd = case_table(300e-15, 300e-15, resistance=None)
-    assert return_loss.half_circuit_capacitance(frequency, zdd) == pytest.approx(300e-15, rel=1e-6)
+    assert return_loss.half_circuit_capacitance(frequency, zdd) == pytest.approx(300e-15, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("resistance", [None, 50.0, 200.0])
 def test_parallel_resistor_leaves_the_figure(resistance):
     print(f"checking 300 fF a side with {resistance} ohm in parallel")
     frequency, _, zdd = case_table(300e-15, 300e-15, resistance=resistance)
-    assert return_loss.half_circuit_capacitance(frequency, zdd) == pytest.approx(300e-15, rel=1e-6)
+    assert return_loss.half_circuit_capacitance(frequency, zdd) == pytest.approx(300e-15, rel=1e-6, abs=0)
 
 
 def test_doubled_zdd_is_caught():
     print("checking that Zdd taken twice as large halves the figure")
     frequency, _, zdd = case_table(400e-15, 400e-15)
-    assert return_loss.half_circuit_capacitance(frequency, zdd) == pytest.approx(400e-15, rel=1e-6)
-    assert return_loss.half_circuit_capacitance(frequency, 2 * zdd) == pytest.approx(200e-15, rel=1e-6)
-    assert return_loss.half_circuit_capacitance(frequency, zdd / 2) == pytest.approx(800e-15, rel=1e-6)
+    assert return_loss.half_circuit_capacitance(frequency, zdd) == pytest.approx(400e-15, rel=1e-6, abs=0)
+    assert return_loss.half_circuit_capacitance(frequency, 2 * zdd) == pytest.approx(200e-15, rel=1e-6, abs=0)
+    assert return_loss.half_circuit_capacitance(frequency, zdd / 2) == pytest.approx(800e-15, rel=1e-6, abs=0)
 
 
 def test_figure_is_taken_at_5_ghz():
     print("checking a side whose apparent capacitance falls with frequency against its value at 5 GHz")
     # 200 fF in parallel with 300 fF behind 100 ohm, as a conducting device's capacitance behind its resistance
     omega = 2 * math.pi * FREQUENCY
-    side = 2j * omega * 200e-15 + 1 / (100 + 1 / (1j * omega * 300e-15))
+    side = 1j * omega * 200e-15 + 1 / (100 + 1 / (1j * omega * 300e-15))
     zdd = 2 / side
     at_5 = 2 * math.pi * 5e9
     expected = 200e-15 + 300e-15 / (1 + (at_5 * 100 * 300e-15) ** 2)
     found = return_loss.half_circuit_capacitance(FREQUENCY, zdd)
-    assert found == pytest.approx(expected, rel=1e-3)
+    assert found == pytest.approx(expected, rel=1e-3, abs=0)
     assert found < return_loss.half_circuit_capacitance(FREQUENCY, zdd, 1e9) - 50e-15
 
 
