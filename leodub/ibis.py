@@ -4,17 +4,19 @@ import argparse
 import csv
 import json
 import math
+import re
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-from leodub.measure import MeasurementError
+from benches.return_loss import half_circuit_capacitance
+from leodub.measure import MeasurementError, read_named_table
 from leodub.model import FULL_CODE, MAIN
 from leodub.spice import ROOT, Corner, SimulationError, preamble, pwl, run, spent
 
-# IBIS columns: typ, min (slow and weak), max (fast and strong)
+# IBIS columns: typ, min (slow and weak), max (fast and strong); C_comp alone is ordered by value
 COLUMNS = {"typ": "tt", "min": "slow", "max": "fast"}
 IBIS_FILE = ROOT / "ibis" / "leodub.ibs"
 POINTS_FILE = ROOT / "ibis" / "leodub_points.csv"
@@ -22,6 +24,10 @@ TABLES_FILE = "ibis_tables.json"
 
 # The voltage columns are shared by the three corners, so every grid spans the highest supply's ranges.
 TABLE_VCC = 2.625
+
+# The ground clamp bends at each corner's own VCC, so each one is a point of its grid, to keep a simulator's
+# interpolation off the bend.
+CORNER_VCC = (2.375, 2.5, 2.625)
 SWEEP_LOW = -2.925
 SWEEP_HIGH = 5.3
 SWEEP_STEP = 0.025
@@ -34,11 +40,21 @@ EDGE = 25e-12
 FIXTURE_OHMS = 50
 RISE_AT = 100e-12
 WINDOW = 1.5e-9
-CAP_FREQUENCY_HZ = 1e9
+CAP_FREQUENCY_HZ = 5e9
+
+# The driver's high state may differ from its off state by this share of the pulldown at VCC over the pad's
+# working range, from the clamp's 1.2 V drop less margin up to VCC, because the model holds no pullup.
+PULLUP_RESIDUE_PCT = 1.0
+WORKING_DROP = 1.5
+
+# switching coefficient of a simulator's solve: its bounds, and its settled ends against 0 and 1
+COEFFICIENT_LOW = -0.05
+COEFFICIENT_HIGH = 1.2
+END_TOLERANCE = 0.02
 
 # points of the committed file that a new run is held to
-CHECK_VOLTAGES = {"pulldown": (0.0, 1.0, 2.0, 3.0), "pullup": (-1.0, 0.0, 1.0, 2.0),
-                  "gnd_clamp": (-1.0, -0.8, 0.0, 1.0), "power_clamp": (-1.0, -0.8, -0.5)}
+CHECK_VOLTAGES = {"pulldown": (0.0, 1.0, 2.0, 3.0), "gnd_clamp": (-1.0, -0.8, 0.0, 1.0),
+                  "power_clamp": (-1.0, -0.8, -0.5)}
 CHECK_EVERY = 8
 
 
@@ -50,12 +66,12 @@ def _steps(start, stop, step):
 
 
 def iv_grid(kind):
-    """Voltage column of one I-V table (VCC-relative for pullup and power clamp)."""
+    """Voltage column of one I-V table (VCC-relative for the power clamp)."""
     knee = [-TABLE_VCC] + _steps(-2.5, -1.3, 0.1) + _steps(-1.25, 0.0, 0.05)
-    if kind in ("pulldown", "pullup"):
+    if kind == "pulldown":
         return [-TABLE_VCC] + _steps(-2.5, 5.2, 0.1) + [2 * TABLE_VCC]
     if kind == "gnd_clamp":
-        return knee + _steps(0.1, 2.6, 0.1) + [TABLE_VCC, 2.75, 3.5, 2 * TABLE_VCC]
+        return sorted(set(knee + _steps(0.1, 2.6, 0.1) + list(CORNER_VCC) + [2.75, 3.5, 2 * TABLE_VCC]))
     if kind == "power_clamp":
         return knee + [0.25, 1.0, TABLE_VCC]
     raise MeasurementError(f"no I-V table named {kind}")
@@ -67,7 +83,7 @@ def wave_grid():
     return [point * 1e-12 for point in picoseconds]
 
 
-IV_TABLES = ("pulldown", "pullup", "gnd_clamp", "power_clamp")
+IV_TABLES = ("pulldown", "gnd_clamp", "power_clamp")
 WAVES = ("rising_vcc", "falling_vcc", "rising_gnd", "falling_gnd")
 
 
@@ -154,16 +170,14 @@ def tran_deck(corner):
 
 
 def ac_deck(corner):
-    """The return-loss bench's pad admittances at the reset codes, every tap at data 1."""
+    """The return-loss bench's differential port at the reset codes, every tap at data 1."""
     lines = [f"* IBIS pad capacitance at {corner.name}"] + ffe_lines(corner, main_static(1)) + code_lines(FULL_CODE)
-    lines += ["* 100 ohm port as two 50 ohm halves, centre tap at AC ground",
-              "Rportp padp portp 50", "Rportn padn portn 50", "Vportp portp centre dc 0 ac 1",
-              "Vportn centre portn dc 0 ac 0", "Ccentre centre 0 1m"]
+    lines += ["* 100 ohm differential port as two 50 ohm halves, centre tap at AC ground",
+              "Rportp padp portp 50", "Rportn padn portn 50", "Vportp portp centre dc 0 ac 0.5",
+              "Vportn centre portn dc 0 ac 0.5", "Ccentre centre 0 1m"]
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-               "echo ibis: pad admittance, padp alone", "ac lin 21 0.5g 1.5g",
-               "let ypad = (v(portp)-v(padp))/(50*v(padp))", "wrdata ac_padp.txt ypad",
-               "echo ibis: pad admittance, padn alone", "alter @vportp[acmag] = 0", "alter @vportn[acmag] = 1",
-               "ac lin 21 0.5g 1.5g", "let ypad = (v(portn)-v(padn))/(50*v(padn))", "wrdata ac_padn.txt ypad",
+               "echo ibis: differential impedance", "ac lin 21 4.5g 5.5g",
+               "let zdd = (v(padp)-v(padn))/((v(portp)-v(padp)-v(portn)+v(padn))/100)", "wrdata ac_zdd.txt zdd",
                "rusage time", ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
@@ -220,21 +234,10 @@ def read_wave(path):
     return scale[keep], table["v(padp)"][keep]
 
 
-def read_admittance(path):
-    """Frequency and complex pad admittance from one ac wrdata file."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"simulation output {path.name} is missing")
-    rows = path.read_text().split("\n")
-    if rows[0].split() != ["frequency", "ypad", "ypad"]:
-        raise MeasurementError(f"{path.name} has columns {rows[0].split()}, not frequency and a complex ypad")
-    try:
-        data = np.loadtxt(rows[1:], ndmin=2)
-    except ValueError as error:
-        raise MeasurementError(f"{path.name} is garbled: {error}") from None
-    if data.shape[0] < 2 or data.shape[1] != 3 or not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path.name} has no usable table")
-    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+def read_impedance(path):
+    """Frequency and complex Zdd from the ac run."""
+    table = read_named_table(path, ["frequency", "zdd", "zdd"], "ac run")
+    return table[:, 0], table[:, 1] + 1j * table[:, 2]
 
 
 # measurements
@@ -295,21 +298,39 @@ def clamp_split(voltage, off, vcc):
 
 
 def iv_tables(voltage, currents, vcc):
-    """The four IBIS I-V tables of one corner on their grids, as {kind: [current per grid point]}.
+    """The three IBIS I-V tables of one corner on their grids, as {kind: [current per grid point]}.
 
-    Pulldown and pullup are the driver's total current less the clamps, so the tables add up to the total.
+    The pulldown is the driver's total current less the clamps, so the tables add up to the total.
     """
-    off, high, low = currents["off"], currents["high"], currents["low"]
+    off, low = currents["off"], currents["low"]
     ground, power = clamp_split(voltage, off, vcc)
     tables = {}
     for kind in IV_TABLES:
         grid = np.array(iv_grid(kind))
 
-        # VCC-relative tables index the pad voltage VCC - V
-        pad = vcc - grid if kind in ("pullup", "power_clamp") else grid
-        curve = {"pulldown": low - off, "pullup": high - off, "gnd_clamp": ground, "power_clamp": power}[kind]
+        # the power clamp indexes the pad voltage VCC - V
+        pad = vcc - grid if kind == "power_clamp" else grid
+        curve = {"pulldown": low - off, "gnd_clamp": ground, "power_clamp": power}[kind]
         tables[kind] = [at(voltage, curve, point) for point in pad]
     return tables
+
+
+def pullup_residue(voltage, currents, vcc):
+    """Largest difference of the high state from the off state over the pad's working range, in % of the
+    pulldown at VCC.
+
+    The model is an open sink, so this difference is left out of it.
+    """
+    voltage = np.asarray(voltage, dtype=float)
+    working = (voltage >= vcc - WORKING_DROP - 1e-9) & (voltage <= vcc + 1e-9)
+    if np.count_nonzero(working) < 2:
+        raise MeasurementError(f"the sweep holds no pad voltages from {vcc - WORKING_DROP:.3g} to {vcc:.3g} V")
+    residue = np.abs(currents["high"] - currents["off"])[working].max()
+    share = 100 * residue / pulldown_at(voltage, currents, vcc)
+    if share > PULLUP_RESIDUE_PCT:
+        raise MeasurementError(f"the driver's high state adds {1e6 * residue:.4g} uA ({share:.3g} % of the "
+                               f"pulldown) to the pad, too much for a model with no pullup")
+    return share
 
 
 def pulldown_at(voltage, currents, vcc):
@@ -328,17 +349,72 @@ def wave_table(time, value, start):
     return [float(v) for v in np.interp(grid, time, value)]
 
 
-def pad_capacitance(frequency, admittances):
-    """Larger Im(Y)/(2 pi f) of the two pads at 1 GHz, in farads."""
-    caps = []
-    for admittance in admittances:
-        if not frequency[0] <= CAP_FREQUENCY_HZ <= frequency[-1]:
-            raise MeasurementError("the ac sweep does not reach 1 GHz")
-        caps.append(float(np.interp(CAP_FREQUENCY_HZ, frequency, np.imag(admittance))) / (2 * math.pi
-                                                                                             * CAP_FREQUENCY_HZ))
-    if min(caps) <= 0:
-        raise MeasurementError(f"a pad reads {min(caps):.3g} F, not a capacitance")
-    return max(caps)
+def c_comp_columns(records):
+    """C_comp as IBIS orders it: typ from tt, min and max the smallest and largest of every column."""
+    values = [records[column]["c_comp"] for column in COLUMNS]
+    return [records["typ"]["c_comp"], min(values), max(values)]
+
+
+# a simulator's switching solve
+
+def table_at(rows, column, where):
+    """Current of one column of an I-V table at the given table voltages, inside the table."""
+    rows = np.asarray(rows, dtype=float)
+    where = np.asarray(where, dtype=float)
+    if where.min() < rows[0, 0] - 1e-9 or where.max() > rows[-1, 0] + 1e-9:
+        raise MeasurementError("a waveform leaves the voltage range of an I-V table")
+    return np.interp(where, rows[:, 0], rows[:, 1 + column])
+
+
+def pulldown_coefficient(sections, kind, column, c_comp):
+    """The pulldown's switching coefficient over one waveform, as a simulator solves an open sink.
+
+    The fixture's current into the pin is Kd times the pulldown plus both clamps and C_comp's current at the
+    waveform's voltage, so Kd is one unknown at each time point. Returns the coefficient and the smallest
+    pulldown met over the waveform, which sets how well the solve is conditioned.
+    """
+    rows = np.asarray(sections[kind], dtype=float)
+    time, pad = rows[:, 0], rows[:, 1 + column]
+    if len(time) < 3 or np.any(np.diff(time) <= 0):
+        raise MeasurementError(f"the {kind} waveform has no increasing time column")
+    fixture = sections[f"{kind}_fixture"]
+    vcc = sections["vcc"][column]
+    into_pin = (fixture["volts"][column] - pad) / fixture["ohms"]
+    clamps = table_at(sections["gnd_clamp"], column, pad) + table_at(sections["power_clamp"], column, vcc - pad)
+    pulldown = table_at(sections["pulldown"], column, pad)
+    smallest = np.abs(pulldown).min()
+    if smallest <= 0:
+        raise MeasurementError(f"the pulldown carries no current on the {kind} waveform, so no solve exists")
+    return (into_pin - clamps - c_comp * np.gradient(pad, time)) / pulldown, smallest
+
+
+def check_switching(sections):
+    """Pulldown coefficients of every waveform and column, held to their bounds and settled ends.
+
+    C_comp's columns are ordered by value, so each corner's waveforms are solved with every C_comp of the
+    file. Returns the lowest and highest coefficient and the smallest pulldown met, as a share of the pulldown
+    at VCC.
+    """
+    lowest, highest, conditioning = np.inf, -np.inf, np.inf
+    for column, name in enumerate(COLUMNS):
+        scale = abs(table_at(sections["pulldown"], column, [sections["vcc"][column]])[0])
+        for kind in WAVES:
+            rising = kind.startswith("rising")
+            for c_comp in sections["c_comp"]:
+                coefficient, smallest = pulldown_coefficient(sections, kind, column, c_comp)
+                start, end = (1.0, 0.0) if rising else (0.0, 1.0)
+                if abs(coefficient[0] - start) > END_TOLERANCE or abs(coefficient[-1] - end) > END_TOLERANCE:
+                    raise MeasurementError(f"the {name} {kind} waveform goes from a pulldown coefficient of "
+                                           f"{coefficient[0]:.3g} to {coefficient[-1]:.3g}, not {start:g} to {end:g}, "
+                                           "so it disagrees with the I-V tables")
+                if coefficient.min() < COEFFICIENT_LOW or coefficient.max() > COEFFICIENT_HIGH:
+                    raise MeasurementError(f"the {name} {kind} waveform needs a pulldown coefficient from "
+                                           f"{coefficient.min():.3g} to {coefficient.max():.3g}, outside 0 to "
+                                           f"{COEFFICIENT_HIGH}")
+                lowest = min(lowest, coefficient.min())
+                highest = max(highest, coefficient.max())
+                conditioning = min(conditioning, smallest / scale)
+    return lowest, highest, conditioning
 
 
 # the committed file
@@ -346,18 +422,28 @@ def pad_capacitance(frequency, admittances):
 def read_ibs(path):
     """Columns of the model's tables and scalars in an IBIS file written by write_ibs.
 
-    Returns {keyword: rows}, a row being [x, typ, min, max], plus "c_comp" and "ramp".
+    Returns {keyword: rows}, a row being [x, typ, min, max], plus "c_comp" (typ, min and max by value),
+    "c_comp_corners" (tt, slow and fast), "ramp", "vcc" and each waveform's fixture.
     """
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"no IBIS file at {path}")
-    sections, current = {}, None
-    wanted = {"[pulldown]": "pulldown", "[pullup]": "pullup", "[gnd clamp]": "gnd_clamp",
-              "[power clamp]": "power_clamp"}
+    sections, current, in_model = {}, None, False
+    wanted = {"[pulldown]": "pulldown", "[gnd clamp]": "gnd_clamp", "[power clamp]": "power_clamp"}
     waves = {"rising": 0, "falling": 0}
-    for line in path.read_text().splitlines():
+    text_all = path.read_text()
+    found = re.search(r"^C_comp at each corner: tt (\S+) fF, slow (\S+) fF, fast (\S+) fF\.$", text_all, re.MULTILINE)
+    if not found:
+        raise MeasurementError(f"{path.name} does not give C_comp at each corner in its notes")
+    sections["c_comp_corners"] = [number(word) * 1e-15 for word in found.groups()]
+    for line in text_all.splitlines():
         text = line.split("|", 1)[0].strip()
         if not text:
+            continue
+        if text.lower().startswith("[model]"):
+            in_model = True
+        if text.lower().startswith("[voltage range]"):
+            sections["vcc"] = [number(word) for word in text.split()[2:5]]
             continue
         if text.startswith("["):
             keyword = text.lower()
@@ -370,7 +456,18 @@ def read_ibs(path):
                 sections[current] = []
             continue
         words = text.split()
-        if words[0] == "C_comp":
+        if words[0] == "Model_type":
+            sections["model_type"] = words[1] if len(words) > 1 else ""
+        if current in WAVES and "=" in text:
+            fixture = sections.setdefault(f"{current}_fixture", {"volts": [None] * 3})
+            key, value = (part.strip() for part in text.split("=", 1))
+            places = {"V_fixture": 0, "V_fixture_min": 1, "V_fixture_max": 2}
+            if key == "R_fixture":
+                fixture["ohms"] = number(value)
+            elif key in places:
+                fixture["volts"][places[key]] = number(value)
+            continue
+        if words[0] == "C_comp" and in_model:
             sections["c_comp"] = [number(word) for word in words[1:4]]
         elif words[0].startswith("dV/dt_r"):
             sections["ramp"] = [ratio(word) for word in words[1:4]]
@@ -378,9 +475,17 @@ def read_ibs(path):
             if len(words) != 4:
                 raise MeasurementError(f"{path.name}: a row of {current} has {len(words)} columns: {text}")
             sections[current].append([number(word) for word in words])
-    missing = [kind for kind in IV_TABLES + WAVES + ("c_comp", "ramp") if not sections.get(kind)]
+    missing = [kind for kind in IV_TABLES + WAVES + ("c_comp", "ramp", "vcc") if not sections.get(kind)]
+    missing += [f"{kind} fixture" for kind in WAVES if "ohms" not in sections.get(f"{kind}_fixture", {})
+                or None in sections[f"{kind}_fixture"]["volts"]]
     if missing:
         raise MeasurementError(f"{path.name} lacks {', '.join(missing)}")
+    if len(sections["c_comp"]) != 3 or len(sections["vcc"]) != 3:
+        raise MeasurementError(f"{path.name} has no typ, min and max C_comp and voltage range")
+    corners = sections["c_comp_corners"]
+    if not np.allclose(sections["c_comp"], [corners[0], min(corners), max(corners)], rtol=2e-3, atol=0):
+        raise MeasurementError(f"{path.name} orders C_comp {sections['c_comp']} other than typ, smallest and "
+                               f"largest of its corners {corners}")
     return sections
 
 
@@ -412,7 +517,7 @@ def deviation_pct(tables, committed, column):
     """Largest deviation of a run's tables from one column of the committed file, at the fixed points.
 
     Currents count against the larger of the committed current and the pulldown at the table supply, waveforms
-    against their own swing, C_comp and ramp against themselves.
+    against their own swing, C_comp (the corner's own, from the notes) and ramp against themselves.
     """
     index = 1 + list(COLUMNS).index(column)
     scale = abs(np.interp(TABLE_VCC, [row[0] for row in committed["pulldown"]],
@@ -439,10 +544,10 @@ def deviation_pct(tables, committed, column):
             raise MeasurementError(f"the committed {kind} waveform does not move")
         for row in range(0, len(grid), CHECK_EVERY):
             worst = max(worst, 100 * abs(tables[kind][row] - rows[row][index]) / swing)
-    for key, committed_key in (("c_comp", "c_comp"), ("ramp_rise", "ramp")):
-        expected = committed[committed_key][index - 1]
+    for key, expected in (("c_comp", committed["c_comp_corners"][index - 1]),
+                          ("ramp_rise", committed["ramp"][index - 1])):
         if expected <= 0:
-            raise MeasurementError(f"the committed {committed_key} is {expected:.4g}, not a positive value")
+            raise MeasurementError(f"the committed {key} is {expected:.4g}, not a positive value")
         worst = max(worst, 100 * abs(tables[key] / expected - 1))
     return worst
 
@@ -458,6 +563,7 @@ def simulate(corner):
                                               corner.folder / f"iv_{state}_up.txt")
     tables = iv_tables(voltage, currents, corner.vcc)
     pulldown_at_vcc = pulldown_at(voltage, currents, corner.vcc)
+    residue = pullup_residue(voltage, currents, corner.vcc)
 
     run(tran_deck(corner), corner.folder, "ibis_tran")
     waves = {}
@@ -471,14 +577,13 @@ def simulate(corner):
             fall, fall_volts = edge_time(time_points[~first], value[~first], False)
 
     run(ac_deck(corner), corner.folder, "ibis_ac")
-    frequency, padp = read_admittance(corner.folder / "ac_padp.txt")
-    _, padn = read_admittance(corner.folder / "ac_padn.txt")
-    c_comp = pad_capacitance(frequency, (padp, padn))
+    frequency, zdd = read_impedance(corner.folder / "ac_zdd.txt")
+    c_comp = half_circuit_capacitance(frequency, zdd, CAP_FREQUENCY_HZ)
 
     record = {"corner": corner.name, "vcc": corner.vcc, "temp": corner.temp, "c_comp": c_comp,
               "ramp_rise": rise_volts / rise, "ramp_fall": fall_volts / fall, "rise_volts": rise_volts,
               "rise_s": rise, "fall_volts": fall_volts, "fall_s": fall, "pulldown_at_vcc": pulldown_at_vcc,
-              **tables, **waves}
+              "pullup_residue_pct": residue, **tables, **waves}
 
     # raw sweep values at the points the generator records
     record["raw"] = {f"{kind}@{point}": raw_point(voltage, currents, corner.vcc, kind, point)
@@ -488,15 +593,13 @@ def simulate(corner):
 
 def raw_point(voltage, currents, vcc, kind, point):
     """A table value taken straight from the sweep, without the grid."""
-    pad = vcc - point if kind in ("pullup", "power_clamp") else point
+    pad = vcc - point if kind == "power_clamp" else point
     row = int(np.argmin(np.abs(voltage - pad)))
     if abs(voltage[row] - pad) > 1e-6:
         raise MeasurementError(f"{pad} V is not a sweep point")
     off = currents["off"][row]
     if kind == "pulldown":
         return float(currents["low"][row] - off)
-    if kind == "pullup":
-        return float(currents["high"][row] - off)
     clamp_vcc = currents["off"][int(np.argmin(np.abs(voltage - vcc)))]
     if kind == "gnd_clamp":
         return float(off if pad <= vcc else clamp_vcc)
@@ -518,6 +621,7 @@ def bench():
     (corner.folder / TABLES_FILE).write_text(json.dumps(record))
     print(f"ibis: tables written to {corner.folder / TABLES_FILE}", flush=True)
     print(f"pulldown_ma_at_vcc = {1000 * record['pulldown_at_vcc']:.4f}")
+    print(f"pullup_residue_pct = {record['pullup_residue_pct']:.4f}")
     print(f"c_comp_ff = {1e15 * record['c_comp']:.2f}")
     print(f"rise_ps = {1e12 * record['rise_s']:.2f}")
     print(f"fall_ps = {1e12 * record['fall_s']:.2f}")
@@ -558,9 +662,9 @@ def triple(records, key, scale=1.0, form="{:.4g}"):
     return " ".join(form.format(records[column][key] * scale) for column in COLUMNS)
 
 
-def write_ibs(records, path, pattern):
+def write_ibs(records, path, pattern, file_name=None):
     typ, slow, fast = (records[column] for column in COLUMNS)
-    lines = ["[IBIS Ver]      5.0", f"[File Name]     {Path(path).name}", "[File Rev]      1.0",
+    lines = ["[IBIS Ver]      5.0", f"[File Name]     {file_name or Path(path).name}", "[File Rev]      1.0",
              "[Source]        Generated by 'make ibis' (python3 -m leodub.ibis write) from the ibis bench's",
              f"                runs at tt, slow and fast ({pattern}), simulated by ngspice on the",
              "                extracted out_stage with the schematic predrivers, tail DACs, bias and pad_esd.",
@@ -570,15 +674,31 @@ def write_ibs(records, path, pattern):
              "taps are applied by the AMI model in [Algorithmic Model]. The three files leodub.ibs,",
              "leodub_tx.so and leodub_tx.ami are delivered in one folder.",
              "",
-             "The output is an open-collector CML pair with a 50 ohm load to VCC and ESD diodes on each pad.",
-             "The clamp tables are the pad current with the driver's current off (every tap at code 0), so",
-             "they hold the load resistor, the ESD diodes and the idle quads. The ground clamp carries it up",
-             "to the corner's own VCC and holds its value above, and the power clamp carries the rest above",
-             "VCC. Pulldown (main tap current into this pad) and pullup (current into the other pad) are the",
-             "total current less the clamps, so every current is counted once. The pullup is near zero",
-             "because the pad is pulled up only by its load. C_comp is the larger pad's Im(Y)/(2 pi f) at",
-             "1 GHz at the reset codes, as the return-loss bench measures it. The waveforms start 100 ps",
-             "before the predriver input's edge midpoint, the input switched through 50 ohm with 25 ps edges.",
+             "The output is an open-collector CML pair with a 50 ohm load to VCC and ESD diodes on each pad,",
+             "so the model is an Open_sink: the pad is pulled up by its load alone, and there is no pullup",
+             "device and no [Pullup] table. The clamp tables are the pad current with the driver's current",
+             "off (every tap at code 0), so they hold the load resistor, the ESD diodes and the idle quads.",
+             "The ground clamp carries it up to the corner's own VCC and holds its value above, and the power",
+             "clamp carries the rest above VCC. The pulldown (main tap current into this pad) is the total",
+             "current less the clamps, so every current is counted once. With the main tap's current in the",
+             "other pad, this pad's current differs from the clamps by at most "
+             f"{max(r['pullup_residue_pct'] for r in records.values()):.2g} % of the",
+             f"pulldown at pad voltages from VCC - {WORKING_DROP} V to VCC, and the model leaves that out.",
+             "",
+             "The min columns hold the slow corner (ss devices, wcs resistors, capacitors and HBTs, 105 C) and",
+             "the max columns the fast corner (ff devices, bcs resistors, capacitors and HBTs, -20 C), as IBIS",
+             "takes min as slow and weak and max as fast and strong. This holds for the I-V tables, the",
+             "waveforms and their fixtures, the ramp, and the temperature and voltage ranges. C_comp alone is",
+             "ordered by value, as IBIS orders it: its min and max are the smallest and largest figure of the",
+             "three corners, whichever corner gave them.",
+             "",
+             "C_comp is the pad node's capacitance per side as the differential half-circuit sees it,",
+             "Im(2/Zdd)/(2 pi f) at 5 GHz at the reset codes, as the return-loss bench measures it.",
+             "C_comp at each corner: " + ", ".join(f"{corner} {1e15 * records[column]['c_comp']:.1f} fF"
+                                                   for column, corner in COLUMNS.items()) + ".",
+             "",
+             "The waveforms start 100 ps before the predriver input's edge midpoint, the input switched",
+             "through 50 ohm with 25 ps edges.",
              "",
              "[Component]     leodub", "[Manufacturer]  Leodub", "[Package]",
              "| bare die, no package parasitics", "| variable  typ  min  max",
@@ -587,17 +707,16 @@ def write_ibs(records, path, pattern):
              "vcc    vcc          POWER", "vss    vss          GND", "",
              "[Diff Pin]  inv_pin  vdiff  tdelay_typ  tdelay_min  tdelay_max", "padp        padn     0.1V   0ns"
              "         NA          NA", "",
-             "[Model]  leodub_tx", "Model_type  Output", "Polarity    Non-Inverting",
-             "| variable  typ  min  max",
-             f"C_comp  {triple(records, 'c_comp', 1e15, '{:.1f}fF')}", "",
+             "[Model]  leodub_tx", "Model_type  Open_sink", "Polarity    Non-Inverting",
+             "| variable  typ  min  max (C_comp by value)",
+             "C_comp  " + " ".join(f"{1e15 * value:.1f}fF" for value in c_comp_columns(records)), "",
              f"[Temperature Range]  {triple(records, 'temp', 1, '{:.0f}')}",
              f"[Voltage Range]      {triple(records, 'vcc', 1, '{:.3f}V')}", ""]
 
     # I-V tables
-    titles = {"pulldown": "[Pulldown]", "pullup": "[Pullup]", "gnd_clamp": "[GND Clamp]",
-              "power_clamp": "[POWER Clamp]"}
+    titles = {"pulldown": "[Pulldown]", "gnd_clamp": "[GND Clamp]", "power_clamp": "[POWER Clamp]"}
     for kind in IV_TABLES:
-        reference = " (VCC - Vpad)" if kind in ("pullup", "power_clamp") else ""
+        reference = " (VCC - Vpad)" if kind == "power_clamp" else ""
         lines += [titles[kind], f"| voltage{reference}  I(typ)  I(min)  I(max)"]
         for row, point in enumerate(iv_grid(kind)):
             lines.append(f"{point:9.4f}  " + "  ".join(f"{records[column][kind][row]:12.5e}" for column in COLUMNS))
@@ -651,9 +770,20 @@ def generate(arguments):
     options = parser.parse_args(arguments)
     records = load_runs(options.runs)
     print(f"ibis: writing {options.out} from {options.runs}", flush=True)
-    write_ibs(records, options.out, options.runs)
+
+    # check a new file before it replaces the old one
+    out = Path(options.out)
+    trial = out.with_name(out.name + ".new")
+    write_ibs(records, trial, options.runs, out.name)
+    try:
+        lowest, highest, conditioning = check_switching(read_ibs(trial))
+    except MeasurementError:
+        trial.unlink()
+        raise
+    print(f"ibis: pulldown coefficient from {lowest:.3f} to {highest:.3f} over every waveform, the pulldown at "
+          f"least {conditioning:.2f} of its value at VCC", flush=True)
+    trial.replace(out)
     write_points(records, options.points, options.runs)
-    read_ibs(options.out)
     print(f"ibis: wrote {options.out} and {options.points}", flush=True)
 
 

@@ -36,20 +36,44 @@ def rc_step(tau, rising=True, stop_taus=12, count=4000, low=2.2, high=2.5):
     return time, value
 
 
+SWITCH_TAU = 15e-12
+
+
+def switching(time, rising):
+    """The pulldown's share of its current while the driver switches 130 ps into the waveform."""
+    on = (1 - np.tanh((np.asarray(time) - 130e-12) / SWITCH_TAU)) / 2
+    return on if rising else 1 - on
+
+
+def pad_waveform(rising, fixture_volts, vcc, scale, c_comp, step=0.05e-12):
+    """The pad of a load of 50/scale ohm to VCC and a pulldown of scale x 10 mA into a 50 ohm fixture.
+
+    C_comp dV/dt = (Vfix - V)/Rfix - Kd Ipd - (V - VCC)/Rload, integrated on a fine grid from DC.
+    """
+    load = LOAD_OHMS / scale
+    fine = np.arange(0, ibis.WINDOW + 1e-12, step)
+    share = switching(fine, rising)
+    pad = np.empty_like(fine)
+    pad[0] = (fixture_volts / LOAD_OHMS + vcc / load - share[0] * scale * TAIL_AMPS) / (1 / LOAD_OHMS + 1 / load)
+    for index in range(1, len(fine)):
+        current = ((fixture_volts - pad[index - 1]) / LOAD_OHMS - share[index - 1] * scale * TAIL_AMPS
+                   - (pad[index - 1] - vcc) / load)
+        pad[index] = pad[index - 1] + step * current / c_comp
+    return [float(value) for value in np.interp(ibis.wave_grid(), fine, pad)]
+
+
 def record(corner="tt", vcc=VCC, scale=1.0, c_comp=600e-15):
     voltage, currents = resistor_currents(vcc)
     currents = {state: scale * values for state, values in currents.items()}
     tables = ibis.iv_tables(voltage, currents, vcc)
     grid = np.array(ibis.wave_grid())
-    tau = 15e-12
-    rising = [2.25 + 0.25 * (1 - math.exp(-max(t - 100e-12, 0) / tau)) for t in grid]
-    falling = [2.5 - 0.25 * (1 - math.exp(-max(t - 100e-12, 0) / tau)) for t in grid]
-    rise, rise_volts = ibis.edge_time(grid, rising, True)
-    fall, fall_volts = ibis.edge_time(grid, falling, False)
+    waves = {f"{edge}_{fixture}": pad_waveform(edge == "rising", level, vcc, scale, c_comp)
+             for edge in ("rising", "falling") for fixture, level in (("vcc", vcc), ("gnd", 0.0))}
+    rise, rise_volts = ibis.edge_time(grid, waves["rising_vcc"], True)
+    fall, fall_volts = ibis.edge_time(grid, waves["falling_vcc"], False)
     return {"corner": corner, "vcc": vcc, "temp": 27.0, "c_comp": c_comp, "ramp_rise": rise_volts / rise,
             "ramp_fall": fall_volts / fall, "rise_volts": rise_volts, "rise_s": rise, "fall_volts": fall_volts,
-            "fall_s": fall, "pulldown_at_vcc": TAIL_AMPS, **tables, "rising_vcc": rising, "falling_vcc": falling,
-            "rising_gnd": [value - 1.25 for value in rising], "falling_gnd": [value - 1.25 for value in falling],
+            "fall_s": fall, "pulldown_at_vcc": scale * TAIL_AMPS, "pullup_residue_pct": 0.0, **tables, **waves,
             "raw": {f"{kind}@{point}": ibis.raw_point(voltage, currents, vcc, kind, point)
                     for kind, points in ibis.CHECK_VOLTAGES.items() for point in points}}
 
@@ -65,7 +89,8 @@ def write_runs(folder, records):
 @pytest.fixture
 def generated(tmp_path):
     print("writing an IBIS file from three synthetic corners")
-    records = {"tt": record("tt", 2.5), "slow": record("slow", 2.375, 0.8), "fast": record("fast", 2.625, 1.2)}
+    records = {"tt": record("tt", 2.5), "slow": record("slow", 2.375, 0.8, 650e-15),
+               "fast": record("fast", 2.625, 1.2, 560e-15)}
     pattern = write_runs(tmp_path / "runs", records)
     out = tmp_path / "leodub.ibs"
     ibis.generate([pattern, "--out", str(out), "--points", str(tmp_path / "points.csv")])
@@ -88,14 +113,25 @@ def test_resistor_lands_in_the_clamps():
     print("checking that a load to VCC goes to the clamps and the tail to the pulldown")
     voltage, currents = resistor_currents()
     tables = ibis.iv_tables(voltage, currents, VCC)
+    assert set(tables) == {"pulldown", "gnd_clamp", "power_clamp"}
     assert np.allclose(tables["pulldown"], TAIL_AMPS)
-    assert np.allclose(tables["pullup"], 0.0, atol=1e-12)
     ground = dict(zip(ibis.iv_grid("gnd_clamp"), tables["gnd_clamp"]))
     power = dict(zip(ibis.iv_grid("power_clamp"), tables["power_clamp"]))
     assert ground[0.0] == pytest.approx(-VCC / LOAD_OHMS)
     assert ground[3.5] == pytest.approx(0.0, abs=1e-12)
     assert power[-1.0] == pytest.approx(1.0 / LOAD_OHMS)
     assert power[1.0] == 0.0
+
+
+@pytest.mark.parametrize("vcc", [2.375, 2.5, 2.625])
+def test_ground_clamp_holds_its_bend_at_every_corner(vcc):
+    print(f"checking that the ground clamp's grid meets its bend at VCC {vcc} V")
+    voltage, currents = resistor_currents(vcc)
+    tables = ibis.iv_tables(voltage, currents, vcc)
+    grid = ibis.iv_grid("gnd_clamp")
+    rows = [[point, value, value, value] for point, value in zip(grid, tables["gnd_clamp"])]
+    assert ibis.table_at(rows, 0, [vcc])[0] == pytest.approx(0.0, abs=1e-9)
+    assert ibis.table_at(rows, 0, [vcc - 0.025])[0] == pytest.approx(-0.025 / LOAD_OHMS, rel=1e-6)
 
 
 def test_clamps_add_up_to_the_off_current():
@@ -155,15 +191,42 @@ def test_swapped_states_and_sign_fail():
         ibis.pulldown_at(voltage, flipped, VCC)
 
 
-def test_pad_capacitance_takes_the_larger_pad_in_both_orders():
-    print("checking the larger pad capacitance whichever pad holds it")
-    frequency = np.linspace(0.5e9, 1.5e9, 21)
-    small = 1 / 50 + 2j * math.pi * frequency * 400e-15
-    large = 1 / 50 + 2j * math.pi * frequency * 600e-15
-    assert ibis.pad_capacitance(frequency, (small, large)) == pytest.approx(600e-15, rel=1e-6)
-    assert ibis.pad_capacitance(frequency, (large, small)) == pytest.approx(600e-15, rel=1e-6)
+def test_pullup_residue_over_the_working_range():
+    print("checking the high state's extra current against the pulldown, inside and outside the working range")
+    voltage, currents = resistor_currents()
+    working = (voltage >= VCC - ibis.WORKING_DROP) & (voltage <= VCC)
+    small = dict(currents, high=currents["off"] + np.where(working, 20e-6, 0.0))
+    assert ibis.pullup_residue(voltage, small, VCC) == pytest.approx(0.2, rel=1e-6)
+    below_ground = dict(currents, high=currents["off"] + np.where(voltage < 0, 5e-3, 0.0))
+    assert ibis.pullup_residue(voltage, below_ground, VCC) == pytest.approx(0.0, abs=1e-9)
+    large = dict(currents, high=currents["off"] + np.where(working, 150e-6, 0.0))
     with pytest.raises(MeasurementError):
-        ibis.pad_capacitance(frequency, (small, -large))
+        ibis.pullup_residue(voltage, large, VCC)
+    with pytest.raises(MeasurementError):
+        ibis.pullup_residue(voltage[voltage < 0], {key: value[voltage < 0] for key, value in currents.items()}, VCC)
+
+
+def write_zdd(path, capacitance, resistance=None, frequency=np.linspace(4.5e9, 5.5e9, 21)):
+    side = 2j * math.pi * frequency * capacitance + (0 if resistance is None else 1 / resistance)
+    zdd = 2 / side
+    rows = ["frequency zdd zdd"] + [f" {f:.8e} {z.real:.8e} {z.imag:.8e}" for f, z in zip(frequency, zdd)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("resistance", [None, 50.0])
+def test_c_comp_is_the_half_circuit_at_5_ghz(tmp_path, resistance):
+    print(f"checking C_comp of 480 fF a side with {resistance} ohm beside it from a written ac run")
+    write_zdd(tmp_path / "ac_zdd.txt", 480e-15, resistance)
+    frequency, zdd = ibis.read_impedance(tmp_path / "ac_zdd.txt")
+    assert ibis.half_circuit_capacitance(frequency, zdd, ibis.CAP_FREQUENCY_HZ) == pytest.approx(480e-15, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("corners", [(600e-15, 500e-15, 700e-15), (600e-15, 700e-15, 500e-15),
+                                     (700e-15, 600e-15, 500e-15)])
+def test_c_comp_columns_are_ordered_by_value(corners):
+    print(f"checking C_comp's columns for tt, slow and fast at {[round(c * 1e15) for c in corners]} fF")
+    records = {column: {"c_comp": value} for column, value in zip(ibis.COLUMNS, corners)}
+    assert ibis.c_comp_columns(records) == [corners[0], min(corners), max(corners)]
 
 
 # run files
@@ -224,14 +287,21 @@ def test_garbled_sweep_fails(tmp_path):
         ibis.read_sweep(down, up)
 
 
-def test_missing_or_garbled_admittance_fails(tmp_path):
-    print("checking that a missing or garbled ac file fails")
+def test_missing_or_garbled_impedance_fails(tmp_path):
+    print("checking that a missing, garbled or headless ac file fails")
+    path = tmp_path / "ac_zdd.txt"
     with pytest.raises(MeasurementError):
-        ibis.read_admittance(tmp_path / "ac_padp.txt")
-    path = tmp_path / "ac_padp.txt"
-    path.write_text("frequency ypad ypad\n 1e9 0.02 nan\n 1.1e9 0.02 0.004\n")
+        ibis.read_impedance(path)
+    path.write_text("frequency zdd zdd\n 5e9 40 nan\n 5.1e9 40 -60\n")
     with pytest.raises(MeasurementError):
-        ibis.read_admittance(path)
+        ibis.read_impedance(path)
+    write_zdd(path, 480e-15)
+    path.write_text("\n".join(path.read_text().splitlines()[1:]) + "\n")
+    with pytest.raises(MeasurementError):
+        ibis.read_impedance(path)
+    write_zdd(path, 480e-15, frequency=np.linspace(1e9, 4.9e9, 21))
+    with pytest.raises(MeasurementError):
+        ibis.half_circuit_capacitance(*ibis.read_impedance(path), ibis.CAP_FREQUENCY_HZ)
 
 
 def test_missing_run_fails(tmp_path):
@@ -273,15 +343,67 @@ def test_deviation_finds_each_kind_of_change(generated):
     changed = dict(records["tt"], pulldown=[1.05 * value for value in records["tt"]["pulldown"]])
     assert ibis.deviation_pct(changed, committed, "typ") == pytest.approx(5.0, rel=0.02)
     late = list(records["slow"]["rising_vcc"])
-    late[ibis.CHECK_EVERY * 2] += 0.1 * 0.25
+    late[ibis.CHECK_EVERY * 2] += 0.1 * abs(late[-1] - late[0])
     assert ibis.deviation_pct(dict(records["slow"], rising_vcc=late), committed, "min") == pytest.approx(10, rel=0.02)
-    assert ibis.deviation_pct(dict(records["fast"], c_comp=630e-15), committed, "max") == pytest.approx(5, rel=0.02)
+    assert ibis.deviation_pct(dict(records["fast"], c_comp=588e-15), committed, "max") == pytest.approx(5, rel=0.02, abs=0)
+    assert ibis.deviation_pct(dict(records["slow"], c_comp=617.5e-15), committed, "min") == pytest.approx(5, rel=0.02, abs=0)
     slower = dict(records["tt"], ramp_rise=0.97 * records["tt"]["ramp_rise"])
     assert ibis.deviation_pct(slower, committed, "typ") == pytest.approx(3, rel=0.05)
 
     # the slow run against the typ column differs by a fifth of every current
     assert ibis.deviation_pct(records["slow"], committed, "typ") > 15
     assert ibis.deviation_pct(records["tt"], committed, "min") > 15
+
+
+def test_generated_file_is_an_open_sink(generated):
+    print("parsing the generated file with pyibis-ami: an Open_sink with no [Pullup] and C_comp by value")
+    from pyibisami.ibis.parser import parse_ibis_file
+    _, out = generated
+    status, parsed = parse_ibis_file(out.read_text())
+    assert status == "Success!"
+    assert parsed["warnings"] == []
+    model = parsed["models"]["leodub_tx"]
+    assert model._subDict["model_type"].lower() == "open_sink"
+    assert "pullup" not in model._subDict
+    assert not [line for line in out.read_text().splitlines() if line.lower().startswith("[pullup]")]
+    assert ibis.read_ibs(out)["c_comp"] == pytest.approx([600e-15, 560e-15, 650e-15], rel=1e-3, abs=0)
+
+
+def test_switching_solve_recovers_the_drive(generated):
+    print("solving the pulldown coefficient of the generated waveforms against the tables it was made with")
+    _, out = generated
+    sections = ibis.read_ibs(out)
+    grid = np.array(ibis.wave_grid())
+    for column, c_comp in enumerate([600e-15, 650e-15, 560e-15]):
+        for kind in ibis.WAVES:
+            coefficient, smallest = ibis.pulldown_coefficient(sections, kind, column, c_comp)
+            assert coefficient == pytest.approx(switching(grid, kind.startswith("rising")), abs=0.05), kind
+            assert smallest > 0.9 * TAIL_AMPS * [1.0, 0.8, 1.2][column]
+    lowest, highest, conditioning = ibis.check_switching(sections)
+    assert -0.03 < lowest and highest < 1.03
+    assert conditioning > 0.9
+
+
+@pytest.mark.parametrize("change", [
+    "pulldown_double", "pulldown_half", "gnd_clamp_double", "gnd_clamp_half", "c_comp_double", "rising_swapped",
+    pytest.param("power_clamp_double", marks=pytest.mark.xfail(
+        strict=True, reason="the waveforms stay below VCC, where the power clamp carries nothing, so the switching "
+        "solve cannot see it; ibis_tables holds it to the run")),
+])
+def test_switching_solve_catches_a_wrong_table(generated, change):
+    print(f"checking that the switching solve refuses the generated file with {change}")
+    _, out = generated
+    sections = ibis.read_ibs(out)
+    if change.startswith("rising"):
+        sections["rising_vcc"], sections["falling_vcc"] = sections["falling_vcc"], sections["rising_vcc"]
+    elif change == "c_comp_double":
+        sections["c_comp"] = [2 * value for value in sections["c_comp"]]
+    else:
+        kind, how = change.rsplit("_", 1)
+        factor = 2.0 if how == "double" else 0.5
+        sections[kind] = [[row[0]] + [factor * value for value in row[1:]] for row in sections[kind]]
+    with pytest.raises(MeasurementError):
+        ibis.check_switching(sections)
 
 
 def test_garbled_ibis_file_fails(generated, tmp_path):
@@ -292,6 +414,17 @@ def test_garbled_ibis_file_fails(generated, tmp_path):
         ibis.read_ibs(tmp_path / "none.ibs")
     broken = tmp_path / "broken.ibs"
     broken.write_text(text.replace("[GND Clamp]", "[Other]"))
+    with pytest.raises(MeasurementError):
+        ibis.read_ibs(broken)
+
+    # C_comp in corner order, the corners' own line lost, and a fixture lost
+    broken.write_text(text.replace("C_comp  600.0fF 560.0fF 650.0fF", "C_comp  600.0fF 650.0fF 560.0fF"))
+    with pytest.raises(MeasurementError):
+        ibis.read_ibs(broken)
+    broken.write_text(text.replace("C_comp at each corner", "C_comp at the corners"))
+    with pytest.raises(MeasurementError):
+        ibis.read_ibs(broken)
+    broken.write_text(text.replace("V_fixture_min", "V_other", 1))
     with pytest.raises(MeasurementError):
         ibis.read_ibs(broken)
     lines = text.splitlines()
@@ -315,12 +448,37 @@ def test_committed_file_parses():
     from pyibisami.ibis.file import IBISModel
     model = IBISModel(str(ibis.IBIS_FILE))
     assert set(model.pins) >= {"padp(padp)", "padn(padn)"}
-    assert model.model.model_type == "Output"
+    assert model.model.model_type == "Open_sink"
     assert len(model.model.c_comp) == 3
     assert all(200e-15 < value < 2e-12 for value in model.model.c_comp)
     assert model.dll_file == "leodub_tx.so"
     assert model.ami_file == "leodub_tx.ami"
     assert model.ibis_parsing_errors == "Success!"
+
+
+def test_committed_file_has_no_warnings_and_no_pullup(caplog):
+    print("parsing the committed IBIS file for warnings, a [Pullup] and C_comp's order")
+    from pyibisami.ibis.parser import parse_ibis_file
+    with caplog.at_level("WARNING"):
+        status, parsed = parse_ibis_file(ibis.IBIS_FILE.read_text())
+    assert status == "Success!"
+    assert parsed["warnings"] == []
+    assert not [record for record in caplog.records if record.levelname in ("WARNING", "ERROR")]
+    assert "pullup" not in parsed["models"]["leodub_tx"]._subDict
+    sections = ibis.read_ibs(ibis.IBIS_FILE)
+    typ, smallest, largest = sections["c_comp"]
+    assert smallest <= typ <= largest
+    assert sections["c_comp"] == pytest.approx([sections["c_comp_corners"][0], min(sections["c_comp_corners"]),
+                                                max(sections["c_comp_corners"])], rel=2e-3, abs=0)
+
+
+def test_committed_file_switches_well_conditioned():
+    print("solving the committed waveforms for the pulldown coefficient against the committed tables")
+    lowest, highest, conditioning = ibis.check_switching(ibis.read_ibs(ibis.IBIS_FILE))
+    print(f"pulldown coefficient from {lowest:.3f} to {highest:.3f}, pulldown at least {conditioning:.2f} of its "
+          "value at VCC")
+    assert ibis.COEFFICIENT_LOW <= lowest and highest <= ibis.COEFFICIENT_HIGH
+    assert conditioning > 0.5
 
 
 def test_committed_tables_match_their_runs():
@@ -343,4 +501,4 @@ def test_committed_tables_match_their_runs():
             rows = {round(row[0] * 1e12, 3): row[1:] for row in own[kind]}
             assert rows[round(float(point["x"]) * 1e12, 3)][column] == pytest.approx(value, abs=2e-5), point
         else:
-            assert tables["c_comp"][column] == pytest.approx(value, rel=1e-3), point
+            assert own["c_comp_corners"][column] == pytest.approx(value, rel=1e-3, abs=0), point
