@@ -113,6 +113,7 @@ its extraction (capacitance only).
 | The main predriver settled to 90.07 % in one UI at slow on the extracted stage. | The main quad's base nets carry 44 fF of drawn wiring, where the schematic had a 20 fF estimate. | The input tracks are 0.6 um wide, 1.8 um apart, and each ends at its last base, for 38 fF and 90.5 % (90.5 % also in the CI run on bb53619). | Fixed, with little margin |
 | The taps bench found no quad device in the extracted netlist. | Magic writes the device kind in lower case (npn13g2v), and the netlist reader compared case. | The reader ignores case, as SPICE does. | Fixed |
 | The pad node reads 771 to 1106 fF at 1 GHz against the 380 fF budget (CI run on bb53619). | 200 fF of pad and ESD as budgeted, about 190 fF of quad collectors where 110 fF was budgeted, about 100 fF of drawn wiring and load, and on the side that carries the tap current the effect of the first row above. | The three fixes above. The return loss, which the budget was set for, is met at every corner. | Open, after three recorded attempts |
+| pad_node_cap read 771 to 1106 fF, where the differential half-circuit that sets the return loss held about 520 fF (Design review, case 29). | The row took Im(Y)/(2 pi f) of one pad at 1 GHz, which also counts the conducting quads' active admittance. | The row prints Im(2/Zdd)/(2 pi f) at 5 GHz, the larger of the reset and trained codes: 531.0 fF at tt and 528.8 fF at slow at the trained codes, 486.2 and 509.1 fF at the reset codes (`signoff sim` of the return_loss bench on a83b337, extracted stage). | Measurement fixed, the node open against 380 fF |
 
 The layout fault draws the padn load at half its length on a copy of the script. signoff's LVS
 then reports "XR2 is rppd W=30 L=5.5 in the schematic and W=30 L=2.75 in the layout".
@@ -188,8 +189,22 @@ units.
 
 ## IBIS model
 
+The IBIS model is an Open_sink with no [Pullup], because the pad is pulled up only by its 50 ohm load
+to VCC. Its clamp tables are the pad current with the driver off and its pulldown is the rest. The
+ibis bench fails if the driver's high state moves the pad current by more than 1 % of the pulldown
+between VCC - 1.5 V and VCC, and the generator solves each waveform for the pulldown's switching
+coefficient against the tables, as a simulator does, before it replaces the file. C_comp is the
+return-loss bench's 5 GHz half-circuit figure at the reset codes, with typ from tt and min and max
+the smallest and largest of the three corners, and the notes give each corner's own value for
+`ibis_tables`.
+
 | Symptom | Cause | Fix | Status |
 |---|---|---|---|
+| The model was an Output with a [Pullup] of about 1e-8 A, so a simulator's two-waveform solve had condition numbers of 1e6 to 7e8 (Design review, case 31). | A CML output has no pullup device, so the table was the difference of two nearly equal currents. | Open_sink without [Pullup]. The high state differs from the clamps by 0.0002 % (tt), 0.017 % (slow) and 0.0003 % (fast) of the pulldown, and the solved coefficient runs from -0.012 to 1.155 with its ends within 0.004 of 0 and 1 (`make ibis` on 45a310e, schematic with the extracted output stage). | Fixed |
+| C_comp was 608 fF typ, and its min and max columns were in corner order. | C_comp was the one-pad 1 GHz figure of Design review case 29, written by corner like the tables. | The 5 GHz half-circuit, 486.2, 509.1 and 471.9 fF at tt, slow and fast, written by value. | Fixed |
+| At slow the solved pulldown coefficient sat at 0.033 with the driver high. | The ground clamp bends at the corner's own VCC, and slow's 2.375 V lay between grid points 0.1 V apart, so a simulator's interpolation put the clamp 0.37 mA off at the pad's high level. | The ground clamp's grid holds the VCC of every corner, and the coefficient's ends must lie within 0.02 of 0 and 1. | Fixed |
+| The AMI model spaced its taps exactly one UI, while the transistor taps are skewed against main (Design review, case 32). | Each tap's predriver and quad have their own delay, which the superposed model carries in each tap's own step and the AMI model did not. | Each tap has its own delay parameter (0 to 100 ps, linear interpolation between samples), measured by `ami_eye` from the lane bench's tap step runs at half the settled step and passed in against the earliest tap. At slow the taps led main by 26.4 ps (pre), 10.3 ps (post1 and post2) and 28.0 ps (post3), and the AMI sub-eye read 69.35 mV against the lane's 70.24 mV (1.3 %, against 7.0 % before) in `signoff sim` of the lane bench on 50292b1. | Fixed at slow, the other corners not rerun |
+| Capacitance tests in farads passed with a factor of 2 in the figure. | pytest.approx adds an absolute tolerance of 1e-12 unless one is given, and a capacitance in farads is smaller than that. | Every capacitance comparison in the return-loss and IBIS tests gives `abs=0`. | Fixed |
 | At slow the I-V sweep found no operating point with the pad forced to -2.925 V, and gmin and source stepping gave no sweep. | A sweep that starts at the far end of the IBIS range starts with the ESD diodes hard on. | Each sweep starts at 2.0 V and runs down and up separately, and the halves are joined. | Fixed |
 | pyibis-ami 10.1 dropped the `[Algorithmic Model]` block with a warning when its platform was `Linux_gcc_x86_64`. | Its parser expects 32 or 64 as the platform's last field. | The file names `Linux_gcc_64`, and the test requires a parse without warnings. | Fixed |
 | A refused AMI_Init passed unseen, and a failed initialisation aborted the process with a double free. | pyibis-ami 10.1 ignores AMI_Init's return value, and its destructor closes a handle that a failed initialisation has already closed. | `leodub/ami.py` keeps the return value through a wrapper and makes a new model object for every initialisation. | Fixed |
