@@ -16,9 +16,11 @@ namespace {
 constexpr int tap_count = 5;
 constexpr int full_code = 15;
 const char *const tap_names[tap_count] = {"pre", "main", "post1", "post2", "post3"};
-const int full_scale_ma[tap_count] = {4, 10, 6, 6, 4};
+const int full_scale_units[tap_count] = {4, 10, 6, 6, 4};
 const int lowest_code[tap_count] = {-15, 0, -15, -15, -15};
-constexpr int tap_sum_limit_ma = 24;
+// clamp in code units, as the register block holds it: 360 is 28.8 mA at 0.08 mA a unit
+constexpr int tap_limit = 360;
+constexpr double milliamps_per_unit = 0.08;
 constexpr double longest_delay_ps = 100.0;
 
 struct Model {
@@ -141,14 +143,14 @@ bool read_parameters(const char *text, int codes[tap_count], double delays_ps[ta
         delays_ps[tap] = value;
     }
 
-    // same integer sum as the register block, so exactly 24 mA passes
+    // same integer sum as the register block, so exactly 28.8 mA passes
     int sum = 0;
     for (int tap = 0; tap < tap_count; ++tap)
-        sum += std::abs(codes[tap]) * full_scale_ma[tap];
-    if (sum > tap_sum_limit_ma * full_code) {
+        sum += std::abs(codes[tap]) * full_scale_units[tap];
+    if (sum > tap_limit) {
         std::ostringstream stream;
         stream.precision(3);
-        stream << "tap sum " << static_cast<double>(sum) / full_code << " mA is over the " << tap_sum_limit_ma
+        stream << "tap sum " << sum * milliamps_per_unit << " mA is over the " << tap_limit * milliamps_per_unit
                << " mA clamp";
         problem = stream.str();
         return false;
@@ -225,7 +227,7 @@ long AMI_Init(double *impulse_matrix, long row_size, long aggressors, double sam
 
     if (problem.empty()) {
         for (int tap = 0; tap < tap_count; ++tap) {
-            model->weights[tap] = static_cast<double>(full_scale_ma[tap]) / full_scale_ma[1] * codes[tap] / full_code;
+            model->weights[tap] = static_cast<double>(full_scale_units[tap]) / full_scale_units[1] * codes[tap] / full_code;
             model->delays_ps[tap] = delays_ps[tap];
         }
         model->samples_per_bit = samples;
