@@ -3,54 +3,73 @@
 # Run with: klayout -zz -r layout/out_stage.py (KLAYOUT_PATH set to the kit's klayout folder).
 # Units are um. Rows are taps (pre at the bottom), columns are the quad's four devices.
 
+import math
 import os
 import pya
 
 GDS = "build/gds/out_stage.gds"
 
-METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)
-TEXT = {METAL1: (8, 25), METAL3: (30, 25), METAL4: (50, 25)}
-PIN = {METAL1: (8, 2), METAL3: (30, 2), METAL4: (50, 2)}
+METAL1, METAL2, METAL3, TOPMETAL1 = (8, 0), (10, 0), (30, 0), (126, 0)
+TEXT = {METAL1: (8, 25), METAL3: (30, 25), TOPMETAL1: (126, 25)}
+PIN = {METAL1: (8, 2), METAL3: (30, 2), TOPMETAL1: (126, 2)}
 
-# device columns, left to right: A (padn, in_p, tp), B (padp, in_n, tp), D (padn, in_n, tm), C (padp, in_p, tm)
-# Each pad net then takes two columns one apart, so both tracks have the same length.
-COLUMNS = [8.5, 25.5, 50.5, 67.5]
-COLLECTOR = ["padn", "padp", "padn", "padp"]
-BASE = ["p", "n", "n", "p"]
-EMITTER = ["tp", "tp", "tm", "tm"]
-
-# taps, bottom to top: Nx, emitter length, row base y
-# The rows sit 11 um apart, which holds one tap's two pad tracks and the next tap's two input tracks.
+# taps, bottom to top: Nx, emitter length in um, full-scale current in mA
 TAPS = [
-    (2, "2.5u", 10.0),   # pre, 4 mA
-    (4, "5u", 29.7),     # main, 10 mA
-    (2, "5u", 51.9),     # post1, 6 mA
-    (2, "5u", 74.1),     # post2, 6 mA
-    (2, "2.5u", 96.3),   # post3, 4 mA
+    (2, 2.5, 4.8),    # pre
+    (4, 5.0, 12.0),   # main
+    (2, 5.0, 7.2),    # post1
+    (2, 5.0, 7.2),    # post2
+    (2, 2.5, 4.8),    # post3
 ]
-HEIGHT = {"2.5u": 8.7, "5u": 11.2}
-WIDTH = {2: 10.08, 4: 14.76}
 
-# channel tracks on Metal3, relative to the row edge
-# Pad tracks are 1.5 um wide for the main tap's 10 mA. Input tracks carry base current only, so they
-# are narrow and 1.8 um apart, which keeps the main predriver's load down.
-PAD_TRACK = {"padp": (1.0, 2.5), "padn": (4.0, 5.5)}        # above a row
-PAD_SPAN = {"padn": (0, 2), "padp": (1, 3)}
-INPUT_TRACK = {"n": (-1.6, -1.0), "p": (-4.0, -3.4)}         # below a row
-INPUT_SPAN = {"n": 2, "p": 3}
+# every pad trunk carries up to the clamp's 28.8 mA, and a load up to the same
+CLAMP_MA = 28.8
 
-# tail lines on Metal4 down to the bottom edge, one per tap and side
-TAIL_X = {"tp": [11.0, 13.5, 16.0, 18.5, 21.0], "tm": [53.0, 55.5, 58.0, 60.5, 63.0]}
-TAIL_WIDTH = 1.5
+# kit limits at 105 C: mA per um of width, mA per cut
+LIMIT_METAL = {METAL3: 2.0, TOPMETAL1: 15.0}
+LIMIT_VIA = 0.4
+LIMIT_TOPVIA1 = 1.4
 
-# pad trunks on Metal4, between the two pairs and 6 um apart
-TRUNK_X = {"padp": (30.0, 31.5), "padn": (46.5, 48.0)}
+# Size metal for 80 % and cuts for 70 % of the limit, because the cuts at an array's edge
+# carry more than the average.
+METAL_SHARE = 0.8
+CUT_SHARE = 0.7
 
-# loads: rppd 30 um wide, above the array, mirrored about the trunks, pad end down
-LOAD_X = {"padp": 7.0, "padn": 41.0}
-LOAD_Y = 114.0
+# device columns, left to right: A (padn, in_p, tp), B (padp, in_n, tp), C (padp, in_p, tm), D (padn, in_n, tm)
+COLLECTOR = ["padn", "padp", "padp", "padn"]
+BASE = ["p", "n", "p", "n"]
+EMITTER = ["tp", "tp", "tm", "tm"]
+PAIR_GAP = 2.0
+MIDDLE_GAP = 4.0
+
+# npn13G2V terminals, as the PCell draws them: the collector bar's lower edge below the cell's top,
+# the emitter plate's inset from the top and bottom, and every terminal's inset from the sides
+COLLECTOR_BAR = 2.1
+EMITTER_INSET = 2.82
+TERMINAL_INSET = 2.7
+BASE_BAR = 1.775
+
+# input tracks on Metal3 below each row; they carry base current only, so they stay narrow
+INPUT_TRACK = {"n": (-1.6, -1.0), "p": (-4.0, -3.4)}
+INPUT_SPAN = {"p": 2, "n": 3}
+ROW_GAP = 4.6
+
+# Cut pitch in the kit's via_stack: 0.41 um up to three rows, 0.48 um beyond, and 0.84 um for TopVia1.
+CUT = 0.19
+CUT_PITCH = 0.41
+TOPVIA1_PITCH = 0.84
+
+# pad trunks on TopMetal1: padn at both edges, padp between the pairs
+TRUNK_WIDTH = 2.8
+PIECE_HEIGHT = 1.8
+EDGE = 8.0
+
+# loads: rppd 30 um wide, padp above the array, padn above it, their vcc ends facing
 LOAD_WIDTH = 30.0
 LOAD_LENGTH = {"padp": 5.5, "padn": 5.5}
+LOAD_GAP = 3.6
+VCC_GAP = 4.4
+LOAD_CUTS = (64, 2, 34)
 
 # substrate rail on Metal1 at the left edge, one ptap1 per row
 VSS_X = (-1.6, -0.4)
@@ -82,112 +101,190 @@ def pin(cell, layer, text, x1, y1, x2, y2):
 VIA_CELLS = {}
 
 
-def via(cell, x, y, bottom, top, columns, rows):
-    key = (bottom, top, columns, rows)
+def stack_cell(layout, bottom, top, columns, rows, top_columns=1):
+    key = (bottom, top, columns, rows, top_columns)
     if key not in VIA_CELLS:
-        VIA_CELLS[key] = cell.layout().create_cell("via_stack", "SG13_dev", {
+        VIA_CELLS[key] = layout.create_cell("via_stack", "SG13_dev", {
             "b_layer": bottom, "t_layer": top, "vn_columns": columns, "vn_rows": rows,
-            "vt1_columns": columns, "vt1_rows": rows, "vt2_columns": columns, "vt2_rows": rows})
-    cell.insert(pya.DCellInstArray(VIA_CELLS[key].cell_index(), pya.DTrans(x, y)))
+            "vt1_columns": top_columns, "vt1_rows": 1, "vt2_columns": 1, "vt2_rows": 1})
+    return VIA_CELLS[key]
+
+
+def via(cell, x, y, bottom, top, columns, rows, top_columns=1):
+    stack = stack_cell(cell.layout(), bottom, top, columns, rows, top_columns)
+    cell.insert(pya.DCellInstArray(stack.cell_index(), pya.DTrans(x, y)))
 
 
 def place(cell, pcell, x, y):
     cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(0, False, x, y)))
 
 
-def draw_quad(cell, tap, nx, length, y0):
+def cuts(current, per_cut):
+    return math.ceil(current / (per_cut * CUT_SHARE))
+
+
+def fitting(length, pitch=CUT_PITCH):
+    """Cuts of one row that fit on a length of metal, with 0.05 um of end cap."""
+    return int((length - 0.1 - CUT) / pitch) + 1
+
+
+def layer_box(cell, layer):
+    return cell.dbbox_per_layer(cell.layout().layer(*layer))
+
+
+def make_devices(layout):
+    devices = []
+    for nx, length, full_scale in TAPS:
+        device = layout.create_cell("npn13G2V", "SG13_dev", {"Nx": nx, "le": f"{length}u"})
+        size = device.dbbox()
+        devices.append((device, size.width(), size.height(), full_scale))
+    return devices
+
+
+def column_centres(devices):
+    width = max(w for _, w, _, _ in devices)
+    left = TRUNK_WIDTH + 1.0 + width / 2
+    pitch = width + PAIR_GAP
+    return [left, left + pitch, left + 2 * pitch + MIDDLE_GAP, left + 3 * pitch + MIDDLE_GAP]
+
+
+def trunk_x(columns, devices):
+    width = max(w for _, w, _, _ in devices)
+    middle = (columns[1] + columns[2]) / 2
+    right = columns[3] + width / 2 + 1.0
+    return {"left": (0.0, TRUNK_WIDTH), "padp": (middle - TRUNK_WIDTH / 2, middle + TRUNK_WIDTH / 2),
+            "right": (right, right + TRUNK_WIDTH)}
+
+
+def draw_quad(cell, tap, device, width, height, full_scale, y0, columns, trunks):
     layout = cell.layout()
-    device = layout.create_cell("npn13G2V", "SG13_dev", {"Nx": nx, "le": length})
-    width, height = WIDTH[nx], HEIGHT[length]
-    bar = width - 5.4
-    stub = min(bar, 2.0)
-    columns = 4 if nx == 4 else 2
+    terminal = width - 2 * TERMINAL_INSET
+    top = y0 + height
 
-    for column, centre in enumerate(COLUMNS):
-        x0 = centre - width / 2
-        place(cell, device, x0, y0)
+    # collector stack sized for the full scale, TopVia1 in one row
+    per_row = fitting(terminal)
+    rows = math.ceil(cuts(full_scale, LIMIT_VIA) / per_row)
+    top_cuts = cuts(full_scale, LIMIT_TOPVIA1)
+    metal1 = layer_box(stack_cell(layout, "Metal1", "TopMetal1", per_row, rows, top_cuts), METAL1)
+    landing = top - COLLECTOR_BAR - metal1.bottom
 
-        # collector bar up to its pad track
-        low, high = PAD_TRACK[COLLECTOR[column]]
-        top = y0 + height
-        box(cell, METAL2, centre - stub / 2, top - 2.1, centre + stub / 2, top + high)
-        via(cell, centre, top - 1.775, "Metal1", "Metal2", columns, 1)
-        via(cell, centre, top + (low + high) / 2, "Metal2", "Metal3", columns, 3)
+    # emitter strap on Metal3, as wide as the full scale needs, below the collector stack
+    strap_width = full_scale / (LIMIT_METAL[METAL3] * METAL_SHARE)
+    strap_top = top - COLLECTOR_BAR - 0.3
+    strap_bottom = strap_top - strap_width
+    if strap_bottom < y0 - 0.6:
+        raise SystemExit(f"tap {tap}: a {strap_width:.2f} um emitter strap does not fit beside the collector stack")
+
+    # emitter cuts over the plate where the strap covers it
+    plate_low = max(y0 + EMITTER_INSET, strap_bottom)
+    plate_high = min(top - EMITTER_INSET, strap_top)
+    emitter_columns = fitting(terminal)
+    emitter_rows = min(3, fitting(plate_high - plate_low))
+    if emitter_columns * emitter_rows < cuts(full_scale, LIMIT_VIA):
+        raise SystemExit(f"tap {tap}: the emitter plate holds {emitter_columns * emitter_rows} cuts")
+
+    for column, centre in enumerate(columns):
+        place(cell, device, centre - width / 2, y0)
+        via(cell, centre, landing, "Metal1", "TopMetal1", per_row, rows, top_cuts)
+        via(cell, centre, (plate_low + plate_high) / 2, "Metal2", "Metal3", emitter_columns, emitter_rows)
+
+        # collector piece on TopMetal1 to its trunk
+        net = COLLECTOR[column]
+        if net == "padp":
+            end = trunks["padp"][1] if column == 1 else trunks["padp"][0]
+        else:
+            end = trunks["left"][0] if column == 0 else trunks["right"][1]
+        box(cell, TOPMETAL1, centre, landing - PIECE_HEIGHT / 2, end, landing + PIECE_HEIGHT / 2)
 
         # base bar down to its input track
         low, high = INPUT_TRACK[BASE[column]]
         box(cell, METAL2, centre - 0.5, y0 + 2.1, centre + 0.5, y0 + low)
-        via(cell, centre, y0 + 1.775, "Metal1", "Metal2", 2, 1)
+        via(cell, centre, y0 + BASE_BAR, "Metal1", "Metal2", 2, 1)
         via(cell, centre, y0 + (low + high) / 2, "Metal2", "Metal3", 2, 1)
 
-        # emitter up to its strap
-        via(cell, centre, y0 + height / 2, "Metal2", "Metal3", columns, 3)
-
-    # emitter straps across each pair, and the tail lines down to the bottom edge
-    middle = y0 + height / 2
-    for side, (left, right) in (("tp", (0, 1)), ("tm", (2, 3))):
-        box(cell, METAL3, COLUMNS[left] - 2.0, middle - 1.0, COLUMNS[right] + 2.0, middle + 1.0)
-        x = TAIL_X[side][tap]
-        box(cell, METAL4, x - TAIL_WIDTH / 2, 0.0, x + TAIL_WIDTH / 2, middle + 0.75)
-        via(cell, x, middle, "Metal3", "Metal4", 2, 2)
-        pin(cell, METAL4, f"{side}{tap}", x - TAIL_WIDTH / 2, 0.0, x + TAIL_WIDTH / 2, 1.0)
-
-    # pad tracks to the trunks
-    top = y0 + height
-    for net, (low, high) in PAD_TRACK.items():
-        first, last = PAD_SPAN[net]
-        box(cell, METAL3, COLUMNS[first] - 2.0, top + low, COLUMNS[last] + 2.0, top + high)
-        via(cell, sum(TRUNK_X[net]) / 2, top + (low + high) / 2, "Metal3", "Metal4", 3, 3)
+    # straps across each pair and out to the tail pins at the edges
+    edge_left = -EDGE
+    edge_right = trunks["right"][1] + EDGE
+    box(cell, METAL3, edge_left, strap_bottom, columns[1] + terminal / 2, strap_top)
+    pin(cell, METAL3, f"tp{tap}", edge_left, strap_bottom, edge_left + 1.0, strap_top)
+    box(cell, METAL3, columns[2] - terminal / 2, strap_bottom, edge_right, strap_top)
+    pin(cell, METAL3, f"tm{tap}", edge_right - 1.0, strap_bottom, edge_right, strap_top)
 
     # input tracks to the left edge
     for polarity, (low, high) in INPUT_TRACK.items():
-        box(cell, METAL3, -8.0, y0 + low, COLUMNS[INPUT_SPAN[polarity]] + 1.0, y0 + high)
-        pin(cell, METAL3, f"in{tap}{polarity}", -8.0, y0 + low, -7.0, y0 + high)
+        box(cell, METAL3, edge_left, y0 + low, columns[INPUT_SPAN[polarity]] + 1.0, y0 + high)
+        pin(cell, METAL3, f"in{tap}{polarity}", edge_left, y0 + low, edge_left + 1.0, y0 + high)
 
     # substrate tie beside the row
     tie = layout.create_cell("ptap1", "SG13_dev", {"w": "1u", "l": "4u"})
     place(cell, tie, -1.5, y0 + height / 2 - 2.0)
     box(cell, METAL1, VSS_X[0], y0 + height / 2 - 2.0, -0.45, y0 + height / 2 + 2.0)
+    return landing
 
 
-def draw_loads(cell):
+def load_stack(cell, x, y, below):
+    """Stack from a load's contact bar up to TopMetal1, beside the bar on the side away from the body."""
+    columns, rows, top_columns = LOAD_CUTS
+    stack = stack_cell(cell.layout(), "Metal1", "TopMetal1", columns, rows, top_columns)
+    half = layer_box(stack, METAL1).height() / 2 + 0.05
+    centre = y - 0.13 - half if below else y + 0.13 + half
+    via(cell, x + LOAD_WIDTH / 2, centre, "Metal1", "TopMetal1", columns, rows, top_columns)
+    reach = 2 * half + 0.13
+    box(cell, METAL1, x + 0.02, y - 0.13 if below else y + 0.13, x + LOAD_WIDTH - 0.02, y - reach if below else y + reach)
+    return centre, layer_box(stack, TOPMETAL1)
+
+
+def draw_loads(cell, trunks, top_row, base_landing):
     layout = cell.layout()
-    vcc_top = LOAD_Y + max(LOAD_LENGTH.values()) + 2.5
-    for net, x in LOAD_X.items():
-        load = layout.create_cell("rppd", "SG13_dev", {"w": f"{LOAD_WIDTH}u", "l": f"{LOAD_LENGTH[net]}u"})
-        place(cell, load, x, LOAD_Y)
-        top = LOAD_Y + LOAD_LENGTH[net]
+    middle = sum(trunks["padp"]) / 2
+    x = middle - LOAD_WIDTH / 2
 
-        # pad end: the whole contact bar down to its trunk, because it carries up to 19 mA
-        box(cell, METAL1, x + 0.02, LOAD_Y - 2.5, x + LOAD_WIDTH - 0.02, LOAD_Y - 0.13)
-        box(cell, METAL3, x + 0.02, LOAD_Y - 2.5, x + LOAD_WIDTH - 0.02, LOAD_Y - 0.5)
-        for step in range(10):
-            via(cell, x + 1.5 + 3.0 * step, LOAD_Y - 1.5, "Metal1", "Metal3", 4, 2)
-        left, right = TRUNK_X[net]
-        box(cell, METAL4, left, TAPS[0][2] + HEIGHT[TAPS[0][1]], right, LOAD_Y - 0.5)
-        via(cell, (left + right) / 2, LOAD_Y - 1.5, "Metal3", "Metal4", 3, 2)
-        pin(cell, METAL4, net, left, LOAD_Y - 2.5, right, LOAD_Y - 0.5)
+    # padp load above the array, its pad end down to the middle trunk
+    padp_y = top_row + LOAD_GAP
+    load = layout.create_cell("rppd", "SG13_dev", {"w": f"{LOAD_WIDTH}u", "l": f"{LOAD_LENGTH['padp']}u"})
+    place(cell, load, x, padp_y)
+    padp_stack, _ = load_stack(cell, x, padp_y, below=True)
+    left, right = trunks["padp"]
+    box(cell, TOPMETAL1, left, base_landing - PIECE_HEIGHT / 2, right, padp_stack)
+    pin(cell, TOPMETAL1, "padp", left, padp_stack - 2.0, right, padp_stack)
 
-        # vcc end up to the shared vcc strap
-        box(cell, METAL1, x + 0.02, top + 0.13, x + LOAD_WIDTH - 0.02, vcc_top)
-        for step in range(10):
-            via(cell, x + 1.5 + 3.0 * step, vcc_top - 1.0, "Metal1", "Metal3", 4, 2)
+    # padn load above, vcc end down, pad end up to the bridge between the edge trunks
+    padn_y = padp_y + LOAD_LENGTH["padp"] + VCC_GAP
+    load = layout.create_cell("rppd", "SG13_dev", {"w": f"{LOAD_WIDTH}u", "l": f"{LOAD_LENGTH['padn']}u"})
+    place(cell, load, x, padn_y)
+    padn_stack, pad = load_stack(cell, x, padn_y + LOAD_LENGTH["padn"], below=False)
+    bridge_top = padn_stack + max(TRUNK_WIDTH / 2, pad.height() / 2)
+    for side in ("left", "right"):
+        low, high = trunks[side]
+        box(cell, TOPMETAL1, low, base_landing - PIECE_HEIGHT / 2, high, bridge_top)
+    box(cell, TOPMETAL1, trunks["left"][0], bridge_top - TRUNK_WIDTH, trunks["right"][1], bridge_top)
+    pin(cell, TOPMETAL1, "padn", middle - 1.0, bridge_top - TRUNK_WIDTH, middle + 1.0, bridge_top)
 
-    left = min(LOAD_X.values())
-    right = max(LOAD_X.values()) + LOAD_WIDTH
-    box(cell, METAL3, left, vcc_top - 2.0, right, vcc_top)
-    pin(cell, METAL3, "vcc", left, vcc_top - 2.0, left + 2.0, vcc_top)
+    # vcc ends face each other across one TopMetal1 plate
+    low, _ = load_stack(cell, x, padp_y + LOAD_LENGTH["padp"], below=False)
+    high, _ = load_stack(cell, x, padn_y, below=True)
+    box(cell, TOPMETAL1, x, low, x + LOAD_WIDTH, high)
+    pin(cell, TOPMETAL1, "vcc", middle - 1.0, (low + high) / 2 - 1.0, middle + 1.0, (low + high) / 2 + 1.0)
 
 
 def main():
     layout, cell = open_layout()
-    for tap, (nx, length, y0) in enumerate(TAPS):
-        draw_quad(cell, tap, nx, length, y0)
-    draw_loads(cell)
+    devices = make_devices(layout)
+    columns = column_centres(devices)
+    trunks = trunk_x(columns, devices)
+
+    y0 = 10.0
+    landings = []
+    for tap, (device, width, height, full_scale) in enumerate(devices):
+        landings.append(draw_quad(cell, tap, device, width, height, full_scale, y0, columns, trunks))
+        top_row = y0 + height
+        y0 = top_row + ROW_GAP
+    draw_loads(cell, trunks, top_row, landings[0])
 
     # substrate rail
-    box(cell, METAL1, VSS_X[0], TAPS[0][2], VSS_X[1], TAPS[-1][2] + HEIGHT[TAPS[-1][1]])
-    pin(cell, METAL1, "vss", VSS_X[0], TAPS[0][2], VSS_X[1], TAPS[0][2] + 1.0)
+    first, last = 10.0, top_row
+    box(cell, METAL1, VSS_X[0], first, VSS_X[1], last)
+    pin(cell, METAL1, "vss", VSS_X[0], first, VSS_X[1], first + 1.0)
 
     os.makedirs(os.path.dirname(GDS), exist_ok=True)
     layout.write(GDS)
