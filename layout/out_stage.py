@@ -69,7 +69,6 @@ LOAD_WIDTH = 30.0
 LOAD_LENGTH = {"padp": 5.5, "padn": 5.5}
 LOAD_GAP = 3.6
 VCC_GAP = 4.4
-LOAD_CUTS = (64, 2, 34)
 
 # substrate rail on Metal1 at the left edge, one ptap1 per row
 VSS_X = (-1.6, -0.4)
@@ -101,17 +100,17 @@ def pin(cell, layer, text, x1, y1, x2, y2):
 VIA_CELLS = {}
 
 
-def stack_cell(layout, bottom, top, columns, rows, top_columns=1):
-    key = (bottom, top, columns, rows, top_columns)
+def stack_cell(layout, bottom, top, columns, rows, top_columns=1, top_rows=1):
+    key = (bottom, top, columns, rows, top_columns, top_rows)
     if key not in VIA_CELLS:
         VIA_CELLS[key] = layout.create_cell("via_stack", "SG13_dev", {
             "b_layer": bottom, "t_layer": top, "vn_columns": columns, "vn_rows": rows,
-            "vt1_columns": top_columns, "vt1_rows": 1, "vt2_columns": 1, "vt2_rows": 1})
+            "vt1_columns": top_columns, "vt1_rows": top_rows, "vt2_columns": 1, "vt2_rows": 1})
     return VIA_CELLS[key]
 
 
-def via(cell, x, y, bottom, top, columns, rows, top_columns=1):
-    stack = stack_cell(cell.layout(), bottom, top, columns, rows, top_columns)
+def via(cell, x, y, bottom, top, columns, rows, top_columns=1, top_rows=1):
+    stack = stack_cell(cell.layout(), bottom, top, columns, rows, top_columns, top_rows)
     cell.insert(pya.DCellInstArray(stack.cell_index(), pya.DTrans(x, y)))
 
 
@@ -161,11 +160,14 @@ def draw_quad(cell, tap, device, width, height, full_scale, y0, columns, trunks)
     terminal = width - 2 * TERMINAL_INSET
     top = y0 + height
 
-    # collector stack sized for the full scale, TopVia1 in one row
+    # Collector stack sized for the full scale. TopVia1 stays within the span of the cuts below it,
+    # or Metal5 carries current sideways to the outer ones.
     per_row = fitting(terminal)
     rows = math.ceil(cuts(full_scale, LIMIT_VIA) / per_row)
-    top_cuts = cuts(full_scale, LIMIT_TOPVIA1)
-    metal1 = layer_box(stack_cell(layout, "Metal1", "TopMetal1", per_row, rows, top_cuts), METAL1)
+    top_columns = int((per_row * CUT_PITCH - 0.22 + 0.42) / TOPVIA1_PITCH)
+    top_rows = math.ceil(cuts(full_scale, LIMIT_TOPVIA1) / top_columns)
+    stack = (per_row, rows, top_columns, top_rows)
+    metal1 = layer_box(stack_cell(layout, "Metal1", "TopMetal1", *stack), METAL1)
     landing = top - COLLECTOR_BAR - metal1.bottom
 
     # emitter strap on Metal3, as wide as the full scale needs, below the collector stack
@@ -185,7 +187,7 @@ def draw_quad(cell, tap, device, width, height, full_scale, y0, columns, trunks)
 
     for column, centre in enumerate(columns):
         place(cell, device, centre - width / 2, y0)
-        via(cell, centre, landing, "Metal1", "TopMetal1", per_row, rows, top_cuts)
+        via(cell, centre, landing, "Metal1", "TopMetal1", *stack)
         via(cell, centre, (plate_low + plate_high) / 2, "Metal2", "Metal3", emitter_columns, emitter_rows)
 
         # collector piece on TopMetal1 to its trunk
@@ -222,13 +224,26 @@ def draw_quad(cell, tap, device, width, height, full_scale, y0, columns, trunks)
     return landing
 
 
+def load_cuts():
+    """Cut counts for a load's stack, sized for the clamp current across the contact bar.
+
+    Two rows of TopVia1 at least, because a one-row stack leaves Metal5 0.62 um wide where the
+    trunks draw current sideways.
+    """
+    columns = fitting(LOAD_WIDTH - 4.0)
+    rows = math.ceil(cuts(CLAMP_MA, LIMIT_VIA) / columns)
+    top_columns = int((columns * CUT_PITCH - 0.22 + 0.42) / TOPVIA1_PITCH)
+    top_rows = max(2, math.ceil(cuts(CLAMP_MA, LIMIT_TOPVIA1) / top_columns))
+    return columns, rows, top_columns, top_rows
+
+
 def load_stack(cell, x, y, below):
     """Stack from a load's contact bar up to TopMetal1, beside the bar on the side away from the body."""
-    columns, rows, top_columns = LOAD_CUTS
-    stack = stack_cell(cell.layout(), "Metal1", "TopMetal1", columns, rows, top_columns)
+    counts = load_cuts()
+    stack = stack_cell(cell.layout(), "Metal1", "TopMetal1", *counts)
     half = layer_box(stack, METAL1).height() / 2 + 0.05
     centre = y - 0.13 - half if below else y + 0.13 + half
-    via(cell, x + LOAD_WIDTH / 2, centre, "Metal1", "TopMetal1", columns, rows, top_columns)
+    via(cell, x + LOAD_WIDTH / 2, centre, "Metal1", "TopMetal1", *counts)
     reach = 2 * half + 0.13
     box(cell, METAL1, x + 0.02, y - 0.13 if below else y + 0.13, x + LOAD_WIDTH - 0.02, y - reach if below else y + reach)
     return centre, layer_box(stack, TOPMETAL1)
