@@ -430,35 +430,31 @@ def solve_net(net, sinks, spots, currents, raster, grids, pieces, union, metal, 
         count += int(mask.sum())
 
     # conductances: cell to cell within a layer, and through each cut
-    rows, columns, values = [], [], []
-
-    def connect(first, second, conductance):
-        rows.extend([first, second, first, second])
-        columns.extend([first, second, second, first])
-        values.extend([conductance, conductance, -conductance, -conductance])
-
+    firsts, seconds, conductances = [], [], []
     edges = {}
     for item in METALS:
         mask, index = masks[item.name], numbers[item.name]
         conductance = 1.0 / item.sheet_ohm
         across = mask[:-1, :] & mask[1:, :]
         up = mask[:, :-1] & mask[:, 1:]
-        first, second = index[:-1, :][across], index[1:, :][across]
-        rows.extend(np.concatenate([first, second, first, second]))
-        columns.extend(np.concatenate([first, second, second, first]))
-        values.extend(np.concatenate([np.full(len(first), conductance)] * 2 + [np.full(len(first), -conductance)] * 2))
-        first, second = index[:, :-1][up], index[:, 1:][up]
-        rows.extend(np.concatenate([first, second, first, second]))
-        columns.extend(np.concatenate([first, second, second, first]))
-        values.extend(np.concatenate([np.full(len(first), conductance)] * 2 + [np.full(len(first), -conductance)] * 2))
+        for first, second in ((index[:-1, :][across], index[1:, :][across]), (index[:, :-1][up], index[:, 1:][up])):
+            firsts.append(first)
+            seconds.append(second)
+            conductances.append(np.full(len(first), conductance))
         edges[item.name] = (across, up, conductance)
     vias = []
     for cut in CUTS:
         for i, j, x, y in cut_cells[cut.name]:
             if masks[cut.below][i, j] and masks[cut.above][i, j]:
                 first, second = numbers[cut.below][i, j], numbers[cut.above][i, j]
-                connect(first, second, 1.0 / cut.ohm)
+                firsts.append(np.array([first]))
+                seconds.append(np.array([second]))
+                conductances.append(np.array([1.0 / cut.ohm]))
                 vias.append((cut, first, second, i, j, x, y))
+    first, second, conductance = np.concatenate(firsts), np.concatenate(seconds), np.concatenate(conductances)
+    rows = np.concatenate([first, second, first, second])
+    columns = np.concatenate([first, second, second, first])
+    values = np.concatenate([conductance, conductance, -conductance, -conductance])
     matrix = sparse.csr_matrix((values, (rows, columns)), shape=(count, count))
 
     # terminal currents, spread evenly over each terminal's metal
@@ -507,7 +503,7 @@ def solve_net(net, sinks, spots, currents, raster, grids, pieces, union, metal, 
             if ratio > worst.ratio:
                 xs = [member[1] for member in members]
                 ys = [member[2] for member in members]
-                worst = Worst(ratio, net, f"{net}: {cut.name} array of {len(members)} cuts at "
+                worst = Worst(float(ratio), net, f"{net}: {cut.name} array of {len(members)} cuts at "
                                           f"({(min(xs) + max(xs)) / 2:.2f}, {(min(ys) + max(ys)) / 2:.2f}) um, "
                                           f"{amps:.3f} mA in its worst cut against {cut.limit_ma:g} mA")
 
@@ -560,7 +556,7 @@ def solve_net(net, sinks, spots, currents, raster, grids, pieces, union, metal, 
                     if ratio > worst.ratio:
                         middle = (first + last) / 2
                         x, y = (middle, position) if along == 0 else (position, middle)
-                        worst = Worst(ratio, net, f"{net}: {item.name} at ({x:.2f}, {y:.2f}) um, {abs(amps):.3f} mA "
+                        worst = Worst(float(ratio), net, f"{net}: {item.name} at ({x:.2f}, {y:.2f}) um, {abs(amps):.3f} mA "
                                                   f"across {width:.2f} um against "
                                                   f"{item.limit_ma_per_um * max(width, item.floor_um):.3f} mA")
     return worst
