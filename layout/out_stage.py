@@ -30,10 +30,9 @@ LIMIT_METAL = {METAL3: 2.0, TOPMETAL1: 15.0}
 LIMIT_VIA = 0.4
 LIMIT_TOPVIA1 = 1.4
 
-# Size metal for 80 % and cuts for 70 % of the limit, because the cuts at an array's edge
-# carry more than the average.
-METAL_SHARE = 0.8
-CUT_SHARE = 0.7
+# Size for 70 % of the limit: the tail DACs give up to 1.21 times their full scale at fast, and
+# the cuts at an array's edge carry more than the average.
+SHARE = 0.7
 
 # device columns, left to right: A (padn, in_p, tp), B (padp, in_n, tp), C (padp, in_p, tm), D (padn, in_n, tm)
 COLLECTOR = ["padn", "padp", "padp", "padn"]
@@ -119,7 +118,7 @@ def place(cell, pcell, x, y):
 
 
 def cuts(current, per_cut):
-    return math.ceil(current / (per_cut * CUT_SHARE))
+    return math.ceil(current / (per_cut * SHARE))
 
 
 def fitting(length, pitch=CUT_PITCH):
@@ -171,7 +170,7 @@ def draw_quad(cell, tap, device, width, height, full_scale, y0, columns, trunks)
     landing = top - COLLECTOR_BAR - metal1.bottom
 
     # emitter strap on Metal3, as wide as the full scale needs, below the collector stack
-    strap_width = full_scale / (LIMIT_METAL[METAL3] * METAL_SHARE)
+    strap_width = math.ceil(100 * full_scale / (LIMIT_METAL[METAL3] * SHARE)) / 100
     strap_top = top - COLLECTOR_BAR - 0.3
     strap_bottom = strap_top - strap_width
     if strap_bottom < y0 - 0.6:
@@ -188,7 +187,7 @@ def draw_quad(cell, tap, device, width, height, full_scale, y0, columns, trunks)
     for column, centre in enumerate(columns):
         place(cell, device, centre - width / 2, y0)
         via(cell, centre, landing, "Metal1", "TopMetal1", *stack)
-        via(cell, centre, (plate_low + plate_high) / 2, "Metal2", "Metal3", emitter_columns, emitter_rows)
+        via(cell, centre, round((plate_low + plate_high) / 2, 2), "Metal2", "Metal3", emitter_columns, emitter_rows)
 
         # collector piece on TopMetal1 to its trunk
         net = COLLECTOR[column]
