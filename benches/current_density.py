@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from layout.current_density import DensityError, check, read_netlist
+from layout.current_density import DensityError, check_points, read_netlist
 from leodub.spice import ROOT, Corner, SimulationError, run
 
 CELL = "out_stage"
@@ -132,11 +132,15 @@ def main():
     print(f"current_density: {len(devices)} devices in the stage's netlist", flush=True)
     cpu = run(deck(corner, devices), corner.folder, "current_density")
 
-    worst = None
+    paths = []
     for name, text in operating_points(corner.folder / "current_density.log", devices).items():
         path = corner.folder / OPERATING_FILE.format(name)
         path.write_text(text)
-        results = check(GDS, CELL, corner.netlist, path, NETS)
+        paths.append((name, path))
+    checked = check_points(GDS, CELL, corner.netlist, [path for _, path in paths], NETS)
+
+    worst = None
+    for (name, _), results in zip(paths, checked):
         top = max(results, key=lambda result: result.ratio)
         print(f"current_density: {name}: worst {top.text}, ratio {top.ratio:.3f}", flush=True)
         if worst is None or top.ratio > worst[1].ratio:

@@ -300,12 +300,17 @@ def cut_centres(region, dbu):
 
 def check(gds, cell, netlist, operating_point, nets, step=0.1):
     """Largest ratio of current to limit over every segment and cut array of the given nets."""
+    return check_points(gds, cell, netlist, [operating_point], nets, step)[0]
+
+
+def check_points(gds, cell, netlist, operating_points, nets, step=0.1):
+    """Worst shape of each net at each operating point, the layout read and solved once."""
     if not nets:
         raise DensityError("no nets to check")
     layout, drawn, placed, labels = read_layout(gds, cell)
     dbu = layout.dbu
     devices = read_netlist(netlist, cell)
-    currents = read_operating_point(operating_point)
+    operating = [read_operating_point(path) for path in operating_points]
 
     # terminals of every placed device, joined to the drawn metal
     terminals = []
@@ -406,16 +411,16 @@ def check(gds, cell, netlist, operating_point, nets, step=0.1):
             if net in wanted and pin != "bn" and (instance, pin) not in reached:
                 raise DensityError(f"{instance} pin {pin} on {net} is not reached in the layout")
 
-    results = []
+    by_net = []
     for net in wanted:
         sinks = [(instance, pin, terminal, mask) for instance, pin, name, terminal, mask in matched if name == net]
-        results.append(solve_net(net, sinks, roots[net], currents, raster, grids, pieces, union, metal,
-                                 cut_cells, dbu))
-    return results
+        by_net.append(solve_net(net, sinks, roots[net], operating, raster, grids, pieces, union, metal,
+                                cut_cells, dbu))
+    return [[worst[point] for worst in by_net] for point in range(len(operating))]
 
 
-def solve_net(net, sinks, spots, currents, raster, grids, pieces, union, metal, cut_cells, dbu):
-    """Node voltages of one net's metal with its terminals' currents, and its worst shape."""
+def solve_net(net, sinks, spots, operating, raster, grids, pieces, union, metal, cut_cells, dbu):
+    """Worst shape of one net's metal for each operating point's terminal currents."""
     owner = union.find(pieces[spots[0][0]][spots[0][1], spots[0][2]])
     masks, numbers = {}, {}
     count = 0
@@ -457,109 +462,114 @@ def solve_net(net, sinks, spots, currents, raster, grids, pieces, union, metal, 
     values = np.concatenate([conductance, conductance, -conductance, -conductance])
     matrix = sparse.csr_matrix((values, (rows, columns)), shape=(count, count))
 
-    # terminal currents, spread evenly over each terminal's metal
-    inject = np.zeros(count)
-    for instance, pin, terminal, mask in sinks:
-        key = (instance, pin)
-        if key not in currents:
-            raise DensityError(f"the operating point has no current for {instance} pin {pin}")
-        cells = numbers[terminal.layer][mask & masks[terminal.layer]]
-        if len(cells) == 0:
-            raise DensityError(f"{instance} pin {pin} covers no cell of {net}")
-        inject[cells] += -currents[key] * 1e3 / len(cells)
-
-    # hold the labels at 0 V and solve the rest, in mA and mV
+    # hold the labels at 0 V and factor the rest once for every operating point
     fixed = np.zeros(count, dtype=bool)
     for layer, i, j in spots:
         fixed[numbers[layer][i, j]] = True
     free = ~fixed
-    reduced = matrix[free][:, free].tocsc()
-    voltage = np.zeros(count)
     try:
-        voltage[free] = linalg.spsolve(reduced, inject[free])
+        solver = linalg.factorized(matrix[free][:, free].tocsc())
     except RuntimeError as error:
         raise DensityError(f"{net}: the metal could not be solved ({error})") from None
-    if not np.all(np.isfinite(voltage)):
-        raise DensityError(f"{net}: some of its metal does not reach its label")
 
-    worst = Worst(0.0, net, f"{net}: no current")
+    def judge(currents):
+        # terminal currents, spread evenly over each terminal's metal
+        inject = np.zeros(count)
+        for instance, pin, terminal, mask in sinks:
+            key = (instance, pin)
+            if key not in currents:
+                raise DensityError(f"the operating point has no current for {instance} pin {pin}")
+            cells = numbers[terminal.layer][mask & masks[terminal.layer]]
+            if len(cells) == 0:
+                raise DensityError(f"{instance} pin {pin} covers no cell of {net}")
+            inject[cells] += -currents[key] * 1e3 / len(cells)
 
-    # cut arrays: the worst cut of each
-    for cut in CUTS:
-        mine = [via for via in vias if via[0] is cut]
-        if not mine:
-            continue
-        grid = np.zeros((raster.nx, raster.ny), dtype=bool)
-        for _, _, _, i, j, _, _ in mine:
-            grid[i, j] = True
-        group, _ = ndimage.label(ndimage.binary_dilation(grid, iterations=int(math.ceil(0.5 / raster.step))))
-        arrays = {}
-        for _, first, second, i, j, x, y in mine:
-            amps = abs(voltage[first] - voltage[second]) / cut.ohm
-            arrays.setdefault(group[i, j], []).append((amps, x, y))
-        for members in arrays.values():
-            amps = max(member[0] for member in members)
-            ratio = amps / cut.limit_ma
-            if ratio > worst.ratio:
-                xs = [member[1] for member in members]
-                ys = [member[2] for member in members]
-                worst = Worst(float(ratio), net, f"{net}: {cut.name} array of {len(members)} cuts at "
-                                          f"({(min(xs) + max(xs)) / 2:.2f}, {(min(ys) + max(ys)) / 2:.2f}) um, "
-                                          f"{amps:.3f} mA in its worst cut against {cut.limit_ma:g} mA")
+        # solve with the labels held at 0 V, in mA and mV
+        voltage = np.zeros(count)
+        voltage[free] = solver(inject[free])
+        if not np.all(np.isfinite(voltage)):
+            raise DensityError(f"{net}: some of its metal does not reach its label")
 
-    # segments: current across every straight line from edge to edge of the metal
-    terminal_cells = {item.name: np.zeros((raster.nx, raster.ny), dtype=bool) for item in METALS}
-    for _, _, terminal, mask in sinks:
-        terminal_cells[terminal.layer] |= mask
-    for item in METALS:
-        mask = masks[item.name]
-        if not mask.any():
-            continue
-        across, up, conductance = edges[item.name]
-        index = numbers[item.name]
-        shapes = [box for box in raster.boxes(metal[item.name], dbu)
-                  if mask[raster.cell((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)]]
-        if not shapes:
-            continue
-        shapes = np.array(shapes)
-        potential = np.where(mask, voltage[np.clip(index, 0, None)], 0.0)
-        flow_up = np.where(up, (potential[:, :-1] - potential[:, 1:]) * conductance, 0.0)
-        flow_across = np.where(across, (potential[:-1, :] - potential[1:, :]) * conductance, 0.0)
-        blocked = terminal_cells[item.name]
-        for direction in ("horizontal", "vertical"):
-            if direction == "horizontal":
-                flow, lines, origin, along = flow_up, range(raster.ny - 1), raster.y0, 0
-                low, high, start, stop = shapes[:, 1], shapes[:, 3], shapes[:, 0], shapes[:, 2]
-                busy = np.flatnonzero(mask.any(axis=0))
-            else:
-                flow, lines, origin, along = flow_across, range(raster.nx - 1), raster.x0, 1
-                low, high, start, stop = shapes[:, 0], shapes[:, 2], shapes[:, 1], shapes[:, 3]
-                busy = np.flatnonzero(mask.any(axis=1))
-            for line in range(max(busy.min() - 1, 0), min(busy.max() + 1, len(lines))):
-                position = origin + (line + 1) * raster.step
-                crossing = (low < position - 1e-9) & (high > position + 1e-9)
-                if not crossing.any():
-                    continue
-                for first, last in merge_intervals(start[crossing], stop[crossing]):
-                    if along == 0:
-                        i1, i2 = raster.span(first, last, raster.x0, raster.nx)
-                        amps = flow[i1:i2, line].sum()
-                        touched = blocked[i1:i2, line].any() or blocked[i1:i2, line + 1].any()
-                    else:
-                        j1, j2 = raster.span(first, last, raster.y0, raster.ny)
-                        amps = flow[line, j1:j2].sum()
-                        touched = blocked[line, j1:j2].any() or blocked[line + 1, j1:j2].any()
-                    if touched:
+        worst = Worst(0.0, net, f"{net}: no current")
+
+        # cut arrays: the worst cut of each
+        for cut in CUTS:
+            mine = [via for via in vias if via[0] is cut]
+            if not mine:
+                continue
+            grid = np.zeros((raster.nx, raster.ny), dtype=bool)
+            for _, _, _, i, j, _, _ in mine:
+                grid[i, j] = True
+            group, _ = ndimage.label(ndimage.binary_dilation(grid, iterations=int(math.ceil(0.5 / raster.step))))
+            arrays = {}
+            for _, first, second, i, j, x, y in mine:
+                amps = abs(voltage[first] - voltage[second]) / cut.ohm
+                arrays.setdefault(group[i, j], []).append((amps, x, y))
+            for members in arrays.values():
+                amps = max(member[0] for member in members)
+                ratio = amps / cut.limit_ma
+                if ratio > worst.ratio:
+                    xs = [member[1] for member in members]
+                    ys = [member[2] for member in members]
+                    worst = Worst(float(ratio), net, f"{net}: {cut.name} array of {len(members)} cuts at "
+                                              f"({(min(xs) + max(xs)) / 2:.2f}, {(min(ys) + max(ys)) / 2:.2f}) um, "
+                                              f"{amps:.3f} mA in its worst cut against {cut.limit_ma:g} mA")
+
+        # segments: current across every straight line from edge to edge of the metal
+        terminal_cells = {item.name: np.zeros((raster.nx, raster.ny), dtype=bool) for item in METALS}
+        for _, _, terminal, mask in sinks:
+            terminal_cells[terminal.layer] |= mask
+        for item in METALS:
+            mask = masks[item.name]
+            if not mask.any():
+                continue
+            across, up, conductance = edges[item.name]
+            index = numbers[item.name]
+            shapes = [box for box in raster.boxes(metal[item.name], dbu)
+                      if mask[raster.cell((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)]]
+            if not shapes:
+                continue
+            shapes = np.array(shapes)
+            potential = np.where(mask, voltage[np.clip(index, 0, None)], 0.0)
+            flow_up = np.where(up, (potential[:, :-1] - potential[:, 1:]) * conductance, 0.0)
+            flow_across = np.where(across, (potential[:-1, :] - potential[1:, :]) * conductance, 0.0)
+            blocked = terminal_cells[item.name]
+            for direction in ("horizontal", "vertical"):
+                if direction == "horizontal":
+                    flow, lines, origin, along = flow_up, range(raster.ny - 1), raster.y0, 0
+                    low, high, start, stop = shapes[:, 1], shapes[:, 3], shapes[:, 0], shapes[:, 2]
+                    busy = np.flatnonzero(mask.any(axis=0))
+                else:
+                    flow, lines, origin, along = flow_across, range(raster.nx - 1), raster.x0, 1
+                    low, high, start, stop = shapes[:, 0], shapes[:, 2], shapes[:, 1], shapes[:, 3]
+                    busy = np.flatnonzero(mask.any(axis=1))
+                for line in range(max(busy.min() - 1, 0), min(busy.max() + 1, len(lines))):
+                    position = origin + (line + 1) * raster.step
+                    crossing = (low < position - 1e-9) & (high > position + 1e-9)
+                    if not crossing.any():
                         continue
-                    width = last - first
-                    ratio = abs(amps) / (item.limit_ma_per_um * max(width, item.floor_um))
-                    if ratio > worst.ratio:
-                        middle = (first + last) / 2
-                        x, y = (middle, position) if along == 0 else (position, middle)
-                        worst = Worst(float(ratio), net, f"{net}: {item.name} at ({x:.2f}, {y:.2f}) um, {abs(amps):.3f} mA "
-                                                  f"across {width:.2f} um against "
-                                                  f"{item.limit_ma_per_um * max(width, item.floor_um):.3f} mA")
-    return worst
+                    for first, last in merge_intervals(start[crossing], stop[crossing]):
+                        if along == 0:
+                            i1, i2 = raster.span(first, last, raster.x0, raster.nx)
+                            amps = flow[i1:i2, line].sum()
+                            touched = blocked[i1:i2, line].any() or blocked[i1:i2, line + 1].any()
+                        else:
+                            j1, j2 = raster.span(first, last, raster.y0, raster.ny)
+                            amps = flow[line, j1:j2].sum()
+                            touched = blocked[line, j1:j2].any() or blocked[line + 1, j1:j2].any()
+                        if touched:
+                            continue
+                        width = last - first
+                        ratio = abs(amps) / (item.limit_ma_per_um * max(width, item.floor_um))
+                        if ratio > worst.ratio:
+                            middle = (first + last) / 2
+                            x, y = (middle, position) if along == 0 else (position, middle)
+                            worst = Worst(float(ratio), net, f"{net}: {item.name} at ({x:.2f}, {y:.2f}) um, {abs(amps):.3f} mA "
+                                                      f"across {width:.2f} um against "
+                                                      f"{item.limit_ma_per_um * max(width, item.floor_um):.3f} mA")
+        return worst
+
+    return [judge(currents) for currents in operating]
 
 
 def merge_intervals(starts, stops):
