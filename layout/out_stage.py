@@ -48,10 +48,12 @@ EMITTER_INSET = 2.82
 TERMINAL_INSET = 2.7
 BASE_BAR = 1.775
 
-# input tracks on Metal3 below each row; they carry base current only, so they stay narrow
-INPUT_TRACK = {"n": (-1.6, -1.0), "p": (-4.0, -3.4)}
+# input tracks on Metal3 below each row; they carry base current only, so they stay narrow, and the
+# upper one keeps 0.9 um from the widest strap to hold the main predriver's load
+INPUT_TRACK = {"n": (-2.0, -1.4), "p": (-4.4, -3.8)}
 INPUT_SPAN = {"p": 2, "n": 3}
-ROW_GAP = 4.6
+ROW_GAP = 5.0
+STRAP_GAP = 1.0
 
 # Cut pitch in the kit's via_stack: 0.41 um up to three rows, 0.48 um beyond, and 0.84 um for TopVia1.
 CUT = 0.19
@@ -169,12 +171,13 @@ def draw_quad(cell, tap, device, width, height, full_scale, y0, columns, trunks)
     metal1 = layer_box(stack_cell(layout, "Metal1", "TopMetal1", *stack), METAL1)
     landing = top - COLLECTOR_BAR - metal1.bottom
 
-    # emitter strap on Metal3, as wide as the full scale needs, below the collector stack
+    # Emitter strap on Metal3 for the full scale, 1 um clear of the collector stack, because a tail
+    # beside the stack loads the pad. It reaches down over the bases where it needs the width.
     strap_width = math.ceil(100 * full_scale / (LIMIT_METAL[METAL3] * SHARE)) / 100
-    strap_top = top - COLLECTOR_BAR - 0.3
+    strap_top = min(y0 + height / 2 + strap_width / 2, top - COLLECTOR_BAR - STRAP_GAP)
     strap_bottom = strap_top - strap_width
-    if strap_bottom < y0 - 0.6:
-        raise SystemExit(f"tap {tap}: a {strap_width:.2f} um emitter strap does not fit beside the collector stack")
+    if strap_bottom < y0 + INPUT_TRACK["n"][1] + 0.9:
+        raise SystemExit(f"tap {tap}: a {strap_width:.2f} um emitter strap does not fit below the collector stack")
 
     # emitter cuts over the plate where the strap covers it
     plate_low = max(y0 + EMITTER_INSET, strap_bottom)
