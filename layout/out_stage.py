@@ -187,6 +187,8 @@ def draw_quad(cell, tap, device, width, height, full_scale, y0, columns, trunks)
     if emitter_columns * emitter_rows < cuts(full_scale, LIMIT_VIA):
         raise SystemExit(f"tap {tap}: the emitter plate holds {emitter_columns * emitter_rows} cuts")
 
+    print(f"tap {tap}: {full_scale} mA, strap {strap_width:.2f} um, collector {per_row}x{rows} cuts and "
+          f"{top_columns}x{top_rows} TopVia1, emitter {emitter_columns}x{emitter_rows} cuts")
     for column, centre in enumerate(columns):
         place(cell, device, centre - width / 2, y0)
         via(cell, centre, landing, "Metal1", "TopMetal1", *stack)
@@ -255,6 +257,9 @@ def draw_loads(cell, trunks, top_row, base_landing):
     layout = cell.layout()
     middle = sum(trunks["padp"]) / 2
     x = middle - LOAD_WIDTH / 2
+
+    counts = load_cuts()
+    print(f"loads: {CLAMP_MA} mA, stacks of {counts[0]}x{counts[1]} cuts and {counts[2]}x{counts[3]} TopVia1")
 
     # padp load above the array, its pad end down to the middle trunk
     padp_y = top_row + LOAD_GAP
