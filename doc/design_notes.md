@@ -95,15 +95,19 @@ status is open is not fixed yet and stands in `signoff/pending` where a sign-off
 
 The output stage is drawn by `layout/out_stage.py` from the kit's PCells (npn13G2V, rppd, ptap1
 and via_stack) with coordinates written out, and `make layout` writes `build/gds/out_stage.gds`.
-Each tap is a row of its four devices, pre at the bottom and post3 at the top. The columns hold A,
-B, D and C, so each pad net joins two devices one column apart, the two pad tracks have the same
-length, and the two pad trunks run up between the pairs. The inputs enter on Metal3 at the left,
-the tails leave on Metal4 at the bottom, and the pads and vcc leave at the top. The two loads sit
-above the array, mirrored about the trunks, and each contact bar is strapped over its whole width
-because it carries up to 19 mA. The pads and ESD diodes stay a schematic cell of their own
-(`pad_esd`), because Magic cannot extract the kit's ESD devices, and the kit's bondpad model is
-empty. signoff's DRC and LVS pass on the drawn block, and every bench that holds the FFE simulates
-its extraction (capacitance only).
+The quad sizes and full-scale currents stand in one table (`TAPS`) at the top of the script, and
+each device's width and height are read from its placed PCell, so any Nx and El can be drawn. Each
+tap is a row of its four devices, pre at the bottom and post3 at the top, in the order A, B, C and
+D. Each collector rises in one stack from Metal1 to TopMetal1 over the device's collector bar and
+joins its trunk on TopMetal1 without crossing another net: padn runs up both edges and padp between
+the pairs. The emitter straps run on Metal3 across each pair and out to the tail pins, tp at the
+left edge and tm at the right. The inputs enter on Metal3 at the left. The padp load sits above the
+array with its pad end down on the middle trunk, and the padn load sits above it with its pad end up
+on a TopMetal1 bridge that joins the two edge trunks. The vcc ends of both loads face each other
+across one TopMetal1 plate, which holds the vcc pin. The pads and ESD diodes stay a schematic cell
+of their own (`pad_esd`), because Magic cannot extract the kit's ESD devices, and the kit's bondpad
+model is empty. signoff's DRC and LVS pass on the drawn block, and every bench that holds the FFE
+simulates its extraction (capacitance only).
 
 | Symptom | Cause | Fix | Status |
 |---|---|---|---|
@@ -116,6 +120,68 @@ its extraction (capacitance only).
 
 The layout fault draws the padn load at half its length on a copy of the script. signoff's LVS
 then reports "XR2 is rppd W=30 L=5.5 in the schematic and W=30 L=2.75 in the layout".
+
+### Current density
+
+Every segment and cut array of the stage is sized for 70 % of the kit's limit at 105 C (SG13G2
+process specification, maximum current densities) at the worst static current it carries, with the
+tap currents at 1.2 times the first design's. The other 30 % covers the tail DACs, which give 1.21
+times their full scale at fast, and the uneven share of the cuts in an array. The layout script
+prints the widths and counts as it draws them.
+
+| Net | Worst static current | Drawn |
+|---|---|---|
+| tp and tm of each tap (tail and emitter strap) | the tap's full scale: 4.8, 12, 7.2, 7.2 and 4.8 mA | Metal3 strap 3.43, 8.58, 5.15, 5.15 and 3.43 um wide; 11 x 3 Via2 on each emitter (23 x 3 on main) |
+| each collector | the tap's full scale | one stack from Metal1 to TopMetal1 with 11 x 2 cuts a via level and 5 TopVia1 (pre and post3), 11 x 3 and 5 x 2 (post1 and post2), 23 x 2 and 11 x 2 (main); TopMetal1 pieces 1.8 um wide |
+| padp and padn trunks and the padn bridge | the clamp, 28.8 mA and the bleeds | TopMetal1, 2.8 um wide |
+| each load's pad end and vcc end | up to the clamp | stacks of 63 x 2 cuts a via level and 30 x 2 TopVia1 along the 30 um contact bar |
+| vcc | both loads | one TopMetal1 plate between the loads, 30 um wide |
+
+The check is `layout/current_density.py`, run by the bench `current_density` of
+`signoff/out_stage.toml` under the row `current_density_ratio` (at most 1). The bench runs the FFE of
+`spice/ffe.spice` on the extracted stage, with a 0 V source at each pad pin, at the clamp codes 8,
+15, 15, 8 and 10 in four static patterns (sign 0 and 1, data 1 and 0), so that each device column
+and each trunk carries the clamp current in one of them. Every terminal current comes from that
+operating point, and each load's current is its pad pin's current less the collectors on that pad.
+The check reads the GDS and rasterizes the drawn metal at 0.1 um, with each device terminal taken
+from its placed PCell, joins the pieces through the cuts, and names each net by its label. It then
+solves each net's metal as a resistive sheet (the kit's typical sheet and cut resistances) with the
+label held at 0 V and each terminal drawing its current evenly over its own metal. A segment's ratio
+is the current across a straight line from edge to edge of the metal over the limit for that
+line's length, and a cut array's is its worst cut over the limit per cut. The PCells' own metal is
+not judged.
+
+The figures below come from `signoff run signoff/out_stage.toml` on 0b0760e (extracted layout, the
+tail DACs still at the first design's currents, so 24 mA at the clamp). The ratio scales with the
+current, so the 1.2 times currents read 1.2 times these figures, 0.85 at fast.
+
+| Corner | current_density_ratio | Worst shape |
+|---|---|---|
+| tt | 0.637 | main tail on Metal3 at its pin, 10.94 mA across 8.58 um |
+| slow | 0.574 | the same, 9.86 mA |
+| fast | 0.707 | the same, 12.14 mA |
+| cold | 0.571 | the same, 9.79 mA |
+
+At fast the padn trunk carries 29.2 mA (0.69 of its limit) and the vcc stacks' worst cut 0.225 mA
+(0.56). The redrawn stage costs no return loss. It moved the pad node's half-circuit capacitance at
+5 GHz (bench `stage`, main tap at full code) from 507.9 to 500.0 fF at slow, and the stage's return
+loss from 8.269 to 8.391 dB at slow, 9.025 to 9.156 dB at tt, 9.578 to 9.705 dB at fast and 8.540
+to 8.669 dB at cold (both runs of `signoff run signoff/out_stage.toml` on the extracted layout, the
+first on 920f35a). The lane's return_loss bench at slow (`signoff sim signoff/leodub.toml
+return_loss --corner slow`, extracted stage) moved from 8.105 to 8.187 dB at the trained codes
+(528.8 to 523.2 fF at 5 GHz) and from 8.293 to 8.420 dB at the reset codes. In the extraction the
+second padn trunk and the bridge add 13 fF to padn's capacitance to ground, and the tails add 12 fF
+to padn and 5 fF to padp, but the coupling between the pads, which counts twice in the
+half-circuit, fell from 11.9 to 0.2 fF.
+
+| Symptom | Cause | Fix | Status |
+|---|---|---|---|
+| The first drawn stage carried up to 7.9 times the limit at slow and 9.7 at fast, at 24 mA of clamp (the check on the first GDS, with the operating points of the redrawn stage's run). | Every width and count was set for the first currents by eye: tails on 1.5 um of Metal4 through 4 Via3 for up to 12.1 mA at fast, pad trunks on 1.5 um of Metal4 for up to 29.2 mA, the vcc strap on 2 um of Metal3, and the collectors through 2 to 4 Via1 (Design review, case 30). | The redrawing above, sized from the currents, and the check as a row. | Fixed |
+| A one-row TopVia1 array wider than the cuts below it overloaded its 0.62 um Metal5 pad, 1.12 of the limit with a made-up 12 mA on the main collector. | Metal5 carried current sideways to the outer TopVia1. | TopVia1 stays within the span of the cuts below it, and the load stacks have two rows. | Fixed |
+| The main tail read 0.81 at fast with straps sized for 80 % of the limit, which is 0.97 at 1.2 times the currents. | The tail DACs give 1.21 times their full scale at fast. | Every width and count is sized for 70 %. | Fixed |
+| With the straps 0.3 um from the collector stacks, the tails put 35 fF on padn against 16 fF in the first drawing, and the return loss at slow was 8.289 dB. | The tail is an AC ground beside every collector stack's Metal3. | The straps keep 1 um from the stacks and reach down over the bases instead, for 8.391 dB. | Fixed |
+| Straps on Metal3 and Metal4 in parallel, each at half width, read 1.41 at fast. | Near the pin Metal3 took 74 % of the tail current, because Metal4's share passes two Via3 arrays. | A single Metal3 strap. | Tried |
+| The lowered main strap raised in1n's wiring from 35.8 to 40.6 fF (extraction), which loads the main predriver. | The strap's lower edge came within 0.52 um of the in_n track. | The input tracks moved 0.4 um lower, for 38.6 fF (in1p 37.0 against 38.3 fF). | Fixed |
 
 ## ngspice and the kit
 
