@@ -6,7 +6,7 @@ They worked by reading and hand arithmetic on the kit's model cards, and reporte
 failing case. A second reading of the plan added cases 7 to 9. Cases 10 to 21 came after the first
 transistor lane had run at tt, slow, fast and cold, from a reading of its netlists, benches, CI logs
 and far-end waveforms and of the revised plan. Cases 22 to 25 came from the drawn and extracted
-output stage, and cases 26 and 27 from the logic's OpenROAD flow and the AMI model. The table keeps each case, the fix, and the bench or run that covers it. "Not yet run" means that the covering bench, test or part is not in CI yet, and
+output stage, and cases 26 and 27 from the logic's OpenROAD flow and the AMI model. Cases 28 to 32 and 34 came from a reading and partial rerun of the complete slice, and cases 44 and 45 from the reading of the plan revised after it. The table keeps each case, the fix, and the bench or run that covers it. "Not yet run" means that the covering bench, test or part is not in CI yet, and
 the case stands in ``signoff/pending``. The results of cases 1 to 18, 20 and 21 come from the CI run
 on aac0336, on the schematic. Those of cases 19 and 22 to 25 come from the CI run on bb53619, with
 the drawn output stage's extraction and every other block as schematic, and those of cases 26 and
@@ -235,3 +235,72 @@ the drawn output stage's extraction and every other block as schematic, and thos
      - The loader keeps the return value and raises on a refusal, and builds a new model object
        for every initialisation to avoid the library's double free.
      - ``tests/test_ami.py`` (refused codes, missing parameter, clamp) and ``ami_agreement``.
+   * - 28
+     - At the trained codes the main quad (npn13G2v Nx=4 El=5, about 10.9 mA) showed 0.22 V of
+       reverse Vbc at its terminals while the kit model's intrinsic junction sat 0.62 to 0.84 V
+       forward over the corners, because about 0.9 V fell across the lightly doped collector.
+       Its 53 fF of Cbc loaded the main predriver (5.8 ps of spread and 90.5 % settling at slow)
+       and the pad.
+     - major
+     - The intrinsic Vbc cannot be held at 0.3 V (cases 44 and 45), so it is printed as a figure.
+       The quad sizes were chosen by a study at slow (design notes, Output stage sizing study).
+       Larger main and post1 quads raised the spread and took the return loss under 8 dB, so
+       the quads keep their sizes, and the predrivers drive them harder instead.
+     - Figures ``quad_vbci_trained_max`` and ``quad_vbci_clamp_max`` of bench ``tap_headroom``,
+       with ``tap_pre_settle``, ``searched_eye_width`` and ``model_eye_width``.
+   * - 29
+     - ``pad_node_cap`` read Im(Y)/(2 pi f) of one pad at 1 GHz, 771 to 1106 fF, which counts the
+       conducting quads' active admittance. The return loss it serves matched a node of about
+       520 fF.
+     - major
+     - The row prints the differential half-circuit, Im(2/Zdd)/(2 pi f) at 5 GHz, the larger
+       over the reset and trained codes, against the same 380 fF.
+     - ``pad_node_cap`` (unmet, pending after three recorded attempts) and ``return_loss``.
+   * - 30
+     - The drawn metal carried 2 to 6 times the kit's current-density limit at 105 C: the main
+       tail on 1.5 um of Metal4 with 10.9 mA, the pad trunks on 1.5 um of Metal4 with up to
+       about 24 mA static, and the main collector through 4 Via1 with 5.5 mA.
+     - major
+     - Every segment and via array is sized for 70 % of the limit at its tap's full scale, the
+       pad trunks and collector stacks on TopMetal1. An own check traces the tap, emitter and
+       pad nets on the GDS and solves each net's metal for the currents of the schematic's
+       operating point at the clamp.
+     - ``current_density_ratio`` in ``signoff/out_stage.toml``, and ``tests/test_current_density.py``.
+   * - 31
+     - The IBIS model was an Output with a near-null [Pullup], which made a simulator's
+       two-waveform solve ill-conditioned, and C_comp was the 1 GHz figure of case 29 with its
+       columns in corner order.
+     - major
+     - An Open_sink without [Pullup], C_comp from the 5 GHz half-circuit at the reset codes, and
+       columns ordered by value.
+     - ``tests/test_ibis.py`` (parse and switching solve) and ``ibis_tables``.
+   * - 32
+     - The AMI model spaced its taps exactly one UI, while the transistor taps lead or lag the
+       main tap by 6 to 28 ps.
+     - minor
+     - Each tap has its own delay parameter, measured at the corner from the tap step runs.
+     - ``tests/test_ami.py`` and ``ami_agreement``.
+   * - 34
+     - The timing budget centred the spread window on the eye's best single phase and shifted
+       every tap, which put it on the eye's steep side at slow and cost 5.14 mV where 3.5 mV is
+       due.
+     - major
+     - Only the main tap's cursors move over the window, and the sampling phase is the one whose
+       worst height over the window is largest. The width is the range where that worst height
+       stays open.
+     - ``tests/test_model.py``, ``model_eye_width`` and ``searched_eye_width``.
+   * - 44
+     - With the tap bases at VCC - 0.95 V the clamp's worst static pattern already puts the
+       terminals near 0.25 V forward at slow, so an intrinsic-Vbc limit of 0.3 V cannot hold
+       even at Nx=48.
+     - blocker for the revised plan
+     - The intrinsic Vbc is a printed figure beside the terminal rows, and the clamp keeps the
+       terminal rule (1.2 V of drop, 360 code units).
+     - Bench ``tap_headroom`` (``quad_vbci_clamp_max`` beside ``tap_quad_vbc``).
+   * - 45
+     - Quads sized for 0.3 V intrinsic put about 550 fF of collector junction on each pad, past
+       the return loss's budget.
+     - blocker for the revised plan
+     - The stage's target became the model's eye at slow at the searched codes with every budget
+       (at least 44 mV and 0.33 UI), and the sizes were chosen by a study on it.
+     - ``searched_eye_height`` and ``searched_eye_width`` at slow, and ``return_loss``.
