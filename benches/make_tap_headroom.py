@@ -9,12 +9,14 @@ EDGE_PS = 25
 START_PS = 1500
 SWING = 0.3
 
-# every tap at the 24 mA clamp: pre 8, main 15, post1 15, post2 8, post3 10 (2.13 + 10 + 6 + 3.2 + 2.67 mA)
+# every tap at the clamp, which is held in code units: pre 8, main 15, post1 15, post2 8, post3 10 make
+# 32 + 150 + 90 + 48 + 40 = 360 units of 1/15 of the first design's milliampere (28.8 mA at the present currents)
 CODES = [8, 15, 15, 8, 10]
 
-# codes for the sg13_lv check: every tap at 0, then the operating codes (sign, code)
+# codes for the sg13_lv check and the trained intrinsic Vbc: every tap at 0, then the trained codes (sign, code)
 ZERO_CODES = [(0, 0)] * 5
 OPERATING_CODES = [(1, 2), (0, 15), (0, 13), (1, 9), (1, 2)]
+QUADS = [f"q{tap}{half}" for tap in range(5) for half in "abcd"]
 SHORT_STOP_PS = 3500
 
 # serial data after the static worst pattern, runs of eight around an isolated 1 and an isolated 0
@@ -102,6 +104,49 @@ def low_voltage_run(label, settings):
     return lines
 
 
+def data_level(tap, bit):
+    """alter lines that put tap's data source pair at one bit, at the levels held in data_high and data_low."""
+    high, low = ("data_high", "data_low") if bit else ("data_low", "data_high")
+    return [f"alter @v{tap}p[dc] = ${high}", f"alter @v{tap}n[dc] = ${low}"]
+
+
+def intrinsic_case(label, pattern):
+    """An operating point and the intrinsic Vbc and collector current of every quad device, echoed for the post."""
+    lines = ["op"]
+    for quad in QUADS:
+        device = f"@q.xffe.xout.x{quad}.qnpn13g2v"
+        lines += [f"let vbci = {device}[vbc]", f"let collector = {device}[ic]",
+                  f"echo vbci {label} {pattern} {quad} $&vbci $&collector"]
+    return lines
+
+
+def intrinsic():
+    """The clamp's worst static pattern, then the trained codes with every tap's current on padn and on padp.
+
+    A conducting device's junction is most forward where its own pad is lowest, which is where every
+    other tap pulls the same pad. Each operating point takes the sources' DC values, so the data
+    sources are altered at DC and the transients that follow still run their PWL.
+    """
+    lines = ["echo tap_headroom: intrinsic Vbc of the quads at the clamp and at the trained codes",
+             "let high = v(vcc)[0]",
+             f"let low = high-{SWING}",
+             "set data_high = $&high",
+             "set data_low = $&low",
+             *[line for tap in range(5) for line in data_level(tap, 1)],
+             *intrinsic_case("clamp", 0)]
+    for tap, (sign, code) in enumerate(OPERATING_CODES):
+        lines += [f"alter @vc{tap}{bit}[dc] = {'$vdd_level' if code >> bit & 1 else 0}" for bit in range(4)]
+        lines.append(f"alter @vs{tap}[dc] = {'$vdd_level' if sign else 0}")
+
+    # a tap's current goes to padn at data 1 with sign 0 and at data 0 with sign 1
+    for pattern, pad in enumerate(("padn", "padp")):
+        lines.append(f"echo tap_headroom: trained codes, every tap's current on {pad}")
+        for tap, (sign, _) in enumerate(OPERATING_CODES):
+            lines += data_level(tap, 1 - sign if pattern == 0 else sign)
+        lines += intrinsic_case("trained", pattern)
+    return lines + [line for tap in range(5) for line in data_level(tap, 1)]
+
+
 def settling():
     """Main predriver's isolated bits against the runs before them; the main tap is one UI after pre."""
     one = (START_PS + (ISOLATED_ONE + 1) * UNIT_PS) * 1e-12
@@ -121,7 +166,7 @@ def settling():
 
 def deck():
     stop_ps = START_PS + (len(STREAM) + 2) * UNIT_PS
-    lines = ["* Tap headroom at the 24 mA clamp",
+    lines = ["* Tap headroom at the clamp",
              f"* written by benches/{Path(__file__).name} from its bit lists; edit that and run it again",
              "",
              ".include $ROOT/spice/ffe.spice",
@@ -156,7 +201,7 @@ def deck():
              "define mn(x, y) (x+y-abs(x-y))/2",
              "",
              "* run the static worst pattern, then the stream",
-             "echo tap_headroom: transient with every tap at the 24 mA clamp",
+             "echo tap_headroom: transient with every tap at the clamp",
              f"tran 1p {stop_ps}p",
              "let win = time gt 0.3n",
              "let below = -10*(1-win)",
@@ -195,6 +240,9 @@ def deck():
              "* bound sg13_lv voltages by node spread, bulks at the rails",
              "let supply = v(vdd)[0]",
              "set vdd_level = $&supply",
+             "",
+             "* read the intrinsic junctions at DC before the power-up ramp is set",
+             *intrinsic(),
              "",
              "* Reach these operating points by ramping the supplies, as at power-up, so that an emitter",
              "* without a bleed keeps the charge that the ramp leaves on it.",

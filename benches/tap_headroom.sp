@@ -1,4 +1,4 @@
-* Tap headroom at the 24 mA clamp
+* Tap headroom at the clamp
 * written by benches/make_tap_headroom.py from its bit lists; edit that and run it again
 
 .include $ROOT/spice/ffe.spice
@@ -74,7 +74,7 @@ define mx(x, y) (x+y+abs(x-y))/2
 define mn(x, y) (x+y-abs(x-y))/2
 
 * run the static worst pattern, then the stream
-echo tap_headroom: transient with every tap at the 24 mA clamp
+echo tap_headroom: transient with every tap at the clamp
 tran 1p 5900p
 let win = time gt 0.3n
 let below = -10*(1-win)
@@ -160,6 +160,263 @@ print bias_unit_ua
 * bound sg13_lv voltages by node spread, bulks at the rails
 let supply = v(vdd)[0]
 set vdd_level = $&supply
+
+* read the intrinsic junctions at DC before the power-up ramp is set
+echo tap_headroom: intrinsic Vbc of the quads at the clamp and at the trained codes
+let high = v(vcc)[0]
+let low = high-0.3
+set data_high = $&high
+set data_low = $&low
+alter @v0p[dc] = $data_high
+alter @v0n[dc] = $data_low
+alter @v1p[dc] = $data_high
+alter @v1n[dc] = $data_low
+alter @v2p[dc] = $data_high
+alter @v2n[dc] = $data_low
+alter @v3p[dc] = $data_high
+alter @v3n[dc] = $data_low
+alter @v4p[dc] = $data_high
+alter @v4n[dc] = $data_low
+op
+let vbci = @q.xffe.xout.xq0a.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq0a.qnpn13g2v[ic]
+echo vbci clamp 0 q0a $&vbci $&collector
+let vbci = @q.xffe.xout.xq0b.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq0b.qnpn13g2v[ic]
+echo vbci clamp 0 q0b $&vbci $&collector
+let vbci = @q.xffe.xout.xq0c.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq0c.qnpn13g2v[ic]
+echo vbci clamp 0 q0c $&vbci $&collector
+let vbci = @q.xffe.xout.xq0d.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq0d.qnpn13g2v[ic]
+echo vbci clamp 0 q0d $&vbci $&collector
+let vbci = @q.xffe.xout.xq1a.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq1a.qnpn13g2v[ic]
+echo vbci clamp 0 q1a $&vbci $&collector
+let vbci = @q.xffe.xout.xq1b.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq1b.qnpn13g2v[ic]
+echo vbci clamp 0 q1b $&vbci $&collector
+let vbci = @q.xffe.xout.xq1c.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq1c.qnpn13g2v[ic]
+echo vbci clamp 0 q1c $&vbci $&collector
+let vbci = @q.xffe.xout.xq1d.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq1d.qnpn13g2v[ic]
+echo vbci clamp 0 q1d $&vbci $&collector
+let vbci = @q.xffe.xout.xq2a.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq2a.qnpn13g2v[ic]
+echo vbci clamp 0 q2a $&vbci $&collector
+let vbci = @q.xffe.xout.xq2b.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq2b.qnpn13g2v[ic]
+echo vbci clamp 0 q2b $&vbci $&collector
+let vbci = @q.xffe.xout.xq2c.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq2c.qnpn13g2v[ic]
+echo vbci clamp 0 q2c $&vbci $&collector
+let vbci = @q.xffe.xout.xq2d.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq2d.qnpn13g2v[ic]
+echo vbci clamp 0 q2d $&vbci $&collector
+let vbci = @q.xffe.xout.xq3a.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq3a.qnpn13g2v[ic]
+echo vbci clamp 0 q3a $&vbci $&collector
+let vbci = @q.xffe.xout.xq3b.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq3b.qnpn13g2v[ic]
+echo vbci clamp 0 q3b $&vbci $&collector
+let vbci = @q.xffe.xout.xq3c.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq3c.qnpn13g2v[ic]
+echo vbci clamp 0 q3c $&vbci $&collector
+let vbci = @q.xffe.xout.xq3d.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq3d.qnpn13g2v[ic]
+echo vbci clamp 0 q3d $&vbci $&collector
+let vbci = @q.xffe.xout.xq4a.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq4a.qnpn13g2v[ic]
+echo vbci clamp 0 q4a $&vbci $&collector
+let vbci = @q.xffe.xout.xq4b.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq4b.qnpn13g2v[ic]
+echo vbci clamp 0 q4b $&vbci $&collector
+let vbci = @q.xffe.xout.xq4c.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq4c.qnpn13g2v[ic]
+echo vbci clamp 0 q4c $&vbci $&collector
+let vbci = @q.xffe.xout.xq4d.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq4d.qnpn13g2v[ic]
+echo vbci clamp 0 q4d $&vbci $&collector
+alter @vc00[dc] = 0
+alter @vc01[dc] = $vdd_level
+alter @vc02[dc] = 0
+alter @vc03[dc] = 0
+alter @vs0[dc] = $vdd_level
+alter @vc10[dc] = $vdd_level
+alter @vc11[dc] = $vdd_level
+alter @vc12[dc] = $vdd_level
+alter @vc13[dc] = $vdd_level
+alter @vs1[dc] = 0
+alter @vc20[dc] = $vdd_level
+alter @vc21[dc] = 0
+alter @vc22[dc] = $vdd_level
+alter @vc23[dc] = $vdd_level
+alter @vs2[dc] = 0
+alter @vc30[dc] = $vdd_level
+alter @vc31[dc] = 0
+alter @vc32[dc] = 0
+alter @vc33[dc] = $vdd_level
+alter @vs3[dc] = $vdd_level
+alter @vc40[dc] = 0
+alter @vc41[dc] = $vdd_level
+alter @vc42[dc] = 0
+alter @vc43[dc] = 0
+alter @vs4[dc] = $vdd_level
+echo tap_headroom: trained codes, every tap's current on padn
+alter @v0p[dc] = $data_low
+alter @v0n[dc] = $data_high
+alter @v1p[dc] = $data_high
+alter @v1n[dc] = $data_low
+alter @v2p[dc] = $data_high
+alter @v2n[dc] = $data_low
+alter @v3p[dc] = $data_low
+alter @v3n[dc] = $data_high
+alter @v4p[dc] = $data_low
+alter @v4n[dc] = $data_high
+op
+let vbci = @q.xffe.xout.xq0a.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq0a.qnpn13g2v[ic]
+echo vbci trained 0 q0a $&vbci $&collector
+let vbci = @q.xffe.xout.xq0b.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq0b.qnpn13g2v[ic]
+echo vbci trained 0 q0b $&vbci $&collector
+let vbci = @q.xffe.xout.xq0c.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq0c.qnpn13g2v[ic]
+echo vbci trained 0 q0c $&vbci $&collector
+let vbci = @q.xffe.xout.xq0d.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq0d.qnpn13g2v[ic]
+echo vbci trained 0 q0d $&vbci $&collector
+let vbci = @q.xffe.xout.xq1a.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq1a.qnpn13g2v[ic]
+echo vbci trained 0 q1a $&vbci $&collector
+let vbci = @q.xffe.xout.xq1b.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq1b.qnpn13g2v[ic]
+echo vbci trained 0 q1b $&vbci $&collector
+let vbci = @q.xffe.xout.xq1c.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq1c.qnpn13g2v[ic]
+echo vbci trained 0 q1c $&vbci $&collector
+let vbci = @q.xffe.xout.xq1d.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq1d.qnpn13g2v[ic]
+echo vbci trained 0 q1d $&vbci $&collector
+let vbci = @q.xffe.xout.xq2a.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq2a.qnpn13g2v[ic]
+echo vbci trained 0 q2a $&vbci $&collector
+let vbci = @q.xffe.xout.xq2b.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq2b.qnpn13g2v[ic]
+echo vbci trained 0 q2b $&vbci $&collector
+let vbci = @q.xffe.xout.xq2c.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq2c.qnpn13g2v[ic]
+echo vbci trained 0 q2c $&vbci $&collector
+let vbci = @q.xffe.xout.xq2d.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq2d.qnpn13g2v[ic]
+echo vbci trained 0 q2d $&vbci $&collector
+let vbci = @q.xffe.xout.xq3a.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq3a.qnpn13g2v[ic]
+echo vbci trained 0 q3a $&vbci $&collector
+let vbci = @q.xffe.xout.xq3b.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq3b.qnpn13g2v[ic]
+echo vbci trained 0 q3b $&vbci $&collector
+let vbci = @q.xffe.xout.xq3c.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq3c.qnpn13g2v[ic]
+echo vbci trained 0 q3c $&vbci $&collector
+let vbci = @q.xffe.xout.xq3d.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq3d.qnpn13g2v[ic]
+echo vbci trained 0 q3d $&vbci $&collector
+let vbci = @q.xffe.xout.xq4a.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq4a.qnpn13g2v[ic]
+echo vbci trained 0 q4a $&vbci $&collector
+let vbci = @q.xffe.xout.xq4b.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq4b.qnpn13g2v[ic]
+echo vbci trained 0 q4b $&vbci $&collector
+let vbci = @q.xffe.xout.xq4c.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq4c.qnpn13g2v[ic]
+echo vbci trained 0 q4c $&vbci $&collector
+let vbci = @q.xffe.xout.xq4d.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq4d.qnpn13g2v[ic]
+echo vbci trained 0 q4d $&vbci $&collector
+echo tap_headroom: trained codes, every tap's current on padp
+alter @v0p[dc] = $data_high
+alter @v0n[dc] = $data_low
+alter @v1p[dc] = $data_low
+alter @v1n[dc] = $data_high
+alter @v2p[dc] = $data_low
+alter @v2n[dc] = $data_high
+alter @v3p[dc] = $data_high
+alter @v3n[dc] = $data_low
+alter @v4p[dc] = $data_high
+alter @v4n[dc] = $data_low
+op
+let vbci = @q.xffe.xout.xq0a.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq0a.qnpn13g2v[ic]
+echo vbci trained 1 q0a $&vbci $&collector
+let vbci = @q.xffe.xout.xq0b.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq0b.qnpn13g2v[ic]
+echo vbci trained 1 q0b $&vbci $&collector
+let vbci = @q.xffe.xout.xq0c.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq0c.qnpn13g2v[ic]
+echo vbci trained 1 q0c $&vbci $&collector
+let vbci = @q.xffe.xout.xq0d.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq0d.qnpn13g2v[ic]
+echo vbci trained 1 q0d $&vbci $&collector
+let vbci = @q.xffe.xout.xq1a.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq1a.qnpn13g2v[ic]
+echo vbci trained 1 q1a $&vbci $&collector
+let vbci = @q.xffe.xout.xq1b.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq1b.qnpn13g2v[ic]
+echo vbci trained 1 q1b $&vbci $&collector
+let vbci = @q.xffe.xout.xq1c.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq1c.qnpn13g2v[ic]
+echo vbci trained 1 q1c $&vbci $&collector
+let vbci = @q.xffe.xout.xq1d.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq1d.qnpn13g2v[ic]
+echo vbci trained 1 q1d $&vbci $&collector
+let vbci = @q.xffe.xout.xq2a.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq2a.qnpn13g2v[ic]
+echo vbci trained 1 q2a $&vbci $&collector
+let vbci = @q.xffe.xout.xq2b.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq2b.qnpn13g2v[ic]
+echo vbci trained 1 q2b $&vbci $&collector
+let vbci = @q.xffe.xout.xq2c.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq2c.qnpn13g2v[ic]
+echo vbci trained 1 q2c $&vbci $&collector
+let vbci = @q.xffe.xout.xq2d.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq2d.qnpn13g2v[ic]
+echo vbci trained 1 q2d $&vbci $&collector
+let vbci = @q.xffe.xout.xq3a.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq3a.qnpn13g2v[ic]
+echo vbci trained 1 q3a $&vbci $&collector
+let vbci = @q.xffe.xout.xq3b.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq3b.qnpn13g2v[ic]
+echo vbci trained 1 q3b $&vbci $&collector
+let vbci = @q.xffe.xout.xq3c.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq3c.qnpn13g2v[ic]
+echo vbci trained 1 q3c $&vbci $&collector
+let vbci = @q.xffe.xout.xq3d.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq3d.qnpn13g2v[ic]
+echo vbci trained 1 q3d $&vbci $&collector
+let vbci = @q.xffe.xout.xq4a.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq4a.qnpn13g2v[ic]
+echo vbci trained 1 q4a $&vbci $&collector
+let vbci = @q.xffe.xout.xq4b.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq4b.qnpn13g2v[ic]
+echo vbci trained 1 q4b $&vbci $&collector
+let vbci = @q.xffe.xout.xq4c.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq4c.qnpn13g2v[ic]
+echo vbci trained 1 q4c $&vbci $&collector
+let vbci = @q.xffe.xout.xq4d.qnpn13g2v[vbc]
+let collector = @q.xffe.xout.xq4d.qnpn13g2v[ic]
+echo vbci trained 1 q4d $&vbci $&collector
+alter @v0p[dc] = $data_high
+alter @v0n[dc] = $data_low
+alter @v1p[dc] = $data_high
+alter @v1n[dc] = $data_low
+alter @v2p[dc] = $data_high
+alter @v2n[dc] = $data_low
+alter @v3p[dc] = $data_high
+alter @v3n[dc] = $data_low
+alter @v4p[dc] = $data_high
+alter @v4n[dc] = $data_low
 
 * Reach these operating points by ramping the supplies, as at power-up, so that an emitter
 * without a bleed keeps the charge that the ramp leaves on it.

@@ -13,6 +13,8 @@ from leodub.spice import ROOT, Corner, SimulationError, preamble, run
 
 SIDES = [tap for tap in range(len(TAPS)) if tap != MAIN]
 OPERATING = [(2, 1), (15, 0), (13, 0), (9, 1), (2, 1)]
+
+# the clamp is 360 code units whatever the full-scale currents, so these codes stay at any DAC current
 CLAMP = [(8, 0), (15, 0), (15, 0), (8, 0), (10, 0)]
 PATTERNS = [(1, 1, 1, 1, 1), (0, 0, 0, 0, 0), (1, 0, 1, 0, 1)]
 SWING_V = 0.3
