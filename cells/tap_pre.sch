@@ -45,21 +45,21 @@ C {lab_pin.sym} 220 70 0 0 {name=l21 lab=outp}
 C {lab_pin.sym} 180 100 0 0 {name=l22 lab=base_n}
 C {lab_pin.sym} 220 130 0 0 {name=l23 lab=emit}
 C {lab_pin.sym} 220 100 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/rppd.sym} -80 -100 0 0 {name=R5 w=4e-6 l=1.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -80 -100 0 0 {name=R5 w=4e-6 l=0.81e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -80 -130 0 0 {name=l25 lab=common}
 C {lab_pin.sym} -80 -70 0 0 {name=l26 lab=outn}
-C {sg13g2_pr/rppd.sym} 220 -100 0 0 {name=R6 w=4e-6 l=1.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 220 -100 0 0 {name=R6 w=4e-6 l=0.81e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 220 -130 0 0 {name=l27 lab=common}
 C {lab_pin.sym} 220 -70 0 0 {name=l28 lab=outp}
-C {sg13g2_pr/rppd.sym} 70 -250 0 0 {name=R7 w=4e-6 l=4.16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 70 -250 0 0 {name=R7 w=4e-6 l=3.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 70 -280 0 0 {name=l29 lab=vcc}
 C {lab_pin.sym} 70 -220 0 0 {name=l30 lab=common}
-T {R7 (288 ohm) carries the tail plus the quad base current (about 90 uA on main) and sets the high level at VCC - 0.95 V} 100 -320 0 0 0.25 0.25 {}
-T {loads 100 ohm give 0.3 V at 3.2 mA. The main quad is about 320 fF, so 100 ohm is what settles 90% of the swing within one UI at slow (214 ohm reached 75%).} 260 -80 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 260 0 0 {name=M1 l=0.5u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {R7 (about 240 ohm) carries the tail plus the quad base current (about 90 uA on main) and sets the high level near VCC - 1.05 V. The 0.1 V below the first design's VCC - 0.95 V takes the conducting quads further from quasi-saturation, which held the return loss at slow at 8 dB with the 1.2 times larger tap currents.} 100 -320 0 0 0.25 0.25 {}
+T {loads about 70 ohm give 0.28 to 0.29 V at 4.3 mA. At the 1.2 times larger tap currents the 100 ohm loads settled 88.9 % in one UI at slow, and 70 ohm settles 94 %.} 260 -80 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 260 0 0 {name=M1 l=0.5u w=215u ng=43 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 100 230 0 0 {name=l31 lab=emit}
 C {lab_pin.sym} 60 260 0 0 {name=l32 lab=vbn}
 C {lab_pin.sym} 100 290 0 0 {name=l33 lab=vss}
 C {lab_pin.sym} 100 260 0 0 {name=l34 lab=vss}
-T {tail of 32 unit fingers, 3.2 mA} 120 320 0 0 0.25 0.25 {}
+T {tail of 43 unit fingers, 4.3 mA} 120 320 0 0 0.25 0.25 {}
 T {Q3 and Q4 are Nx=2, because at 3.2 mA an Nx=1 device lost a tenth of the swing at slow} -100 170 0 0 0.25 0.25 {}

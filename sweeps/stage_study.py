@@ -12,8 +12,11 @@ from benches.return_loss import read_case
 from leodub.measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ROOT / "build" / "xschem"
 STUDY = ROOT / "build" / "study"
+
+# The options are changes from the first design, so the writer starts from that design's netlists (those
+# of commit 920f35a, copied here from build/xschem), not from the cells as they now stand.
+CELLS = STUDY / "first_design"
 TAPS = ["pre", "main", "post1", "post2", "post3"]
 PAD_FREQUENCY_HZ = 5e9
 
@@ -22,7 +25,7 @@ DRAWN = STUDY / "drawn_out_stage.spice"
 
 # present sizes (Nx, El) and the predriver's load and tail
 PRESENT_QUADS = {"pre": (2, 2.5), "main": (4, 5), "post1": (2, 5), "post2": (2, 5), "post3": (2, 2.5)}
-PRESENT_PREDRIVER = {"load_ohm": 100.0, "tail_fingers": 32}
+PRESENT_PREDRIVER = {"load_ohm": 100.0, "tail_fingers": 32, "high_below_vcc_v": 0.95}
 
 # candidates: DAC current scale, quad sizes that differ from the present ones, predriver
 OPTIONS = {
@@ -35,6 +38,10 @@ OPTIONS = {
     "e70": {"scale": 1.2, "quads": {}, "predriver": {"load_ohm": 70.0, "tail_fingers": 43}},
     "e6": {"scale": 1.2, "quads": {"main": (6, 5)}, "predriver": {"load_ohm": 70.0, "tail_fingers": 43}},
     "e8": {"scale": 1.2, "quads": {"main": (8, 5)}, "predriver": {"load_ohm": 50.0, "tail_fingers": 64}},
+    "f": {"scale": 1.2, "quads": {}, "predriver": {"load_ohm": 100.0, "tail_fingers": 32, "high_below_vcc_v": 1.05}},
+    "f70": {"scale": 1.2, "quads": {}, "predriver": {"load_ohm": 70.0, "tail_fingers": 43, "high_below_vcc_v": 1.05}},
+    "g": {"scale": 1.2, "quads": {}, "predriver": {"load_ohm": 70.0, "tail_fingers": 48, "high_below_vcc_v": 1.05}},
+    "g80": {"scale": 1.2, "quads": {}, "predriver": {"load_ohm": 80.0, "tail_fingers": 40, "high_below_vcc_v": 1.05}},
 }
 
 
@@ -102,10 +109,12 @@ def rppd_length_um(ohm):
 
 def tap_pre(text, predriver):
     """The tap_pre netlist with the option's load resistance and tail, the high level held at VCC - 0.95 V."""
+    predriver = {**PRESENT_PREDRIVER, **predriver}
     if predriver == PRESENT_PREDRIVER:
         return text
     fingers = predriver["tail_fingers"]
-    common_ohm = 288.0 * (3.2 + PREDRIVER_BASE_MA) / (0.1 * fingers + PREDRIVER_BASE_MA)
+    common_ohm = (288.0 * (3.2 + PREDRIVER_BASE_MA) / (0.1 * fingers + PREDRIVER_BASE_MA)
+                  * predriver["high_below_vcc_v"] / PRESENT_PREDRIVER["high_below_vcc_v"])
     for name, ohm in (("R5", predriver["load_ohm"]), ("R6", predriver["load_ohm"]), ("R7", common_ohm)):
         pattern = rf"^(X{name} \S+ \S+ \S+ rppd w=4e-6 )l=\S+"
         text, count = re.subn(pattern, rf"\g<1>l={rppd_length_um(ohm):.3g}e-6", text, flags=re.M)
@@ -163,17 +172,23 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description="Output stage sizing study")
     parser.add_argument("--write", action="store_true", help="write every option's netlists under build/study")
     parser.add_argument("--drawn", default=str(DRAWN), help="the drawn stage's extracted netlist")
+    parser.add_argument("--chosen", action="store_true",
+                        help="write the cells as they now stand, with the drawn wiring, into build/study/chosen")
     parser.add_argument("--pad-node", nargs="*", default=[], help="return_loss run folders to read")
     options = parser.parse_args(arguments)
     try:
         if options.write:
             if not (CELLS / "out_stage.spice").is_file():
-                raise MeasurementError(f"{CELLS} holds no netlists (make netlist writes them)")
+                raise MeasurementError(f"{CELLS} holds no netlists of the first design")
             if not Path(options.drawn).is_file():
                 raise MeasurementError(f"no extracted stage at {options.drawn}")
             wiring = drawn_wiring(Path(options.drawn).read_text())
             for name, option in OPTIONS.items():
                 print(f"stage_study: option {name} into {write_option(name, option, wiring)}", flush=True)
+        if options.chosen:
+            wiring = drawn_wiring(Path(options.drawn).read_text())
+            folder = write_option("chosen", {"scale": 1.0, "quads": {}}, wiring, source=ROOT / "build" / "xschem")
+            print(f"stage_study: the cells as they stand into {folder}", flush=True)
         for folder in options.pad_node:
             worst, case, figures = pad_node_report(folder)
             detail = ", ".join(f"{name} {value:.1f}" for name, value in figures.items())
