@@ -10,7 +10,7 @@ START_PS = 1500
 SWING = 0.3
 
 # every tap at the clamp, which is held in code units: pre 8, main 15, post1 15, post2 8, post3 10 make
-# 32 + 150 + 90 + 48 + 40 = 360 units of 1/15 of the first design's milliampere (28.8 mA at the present currents)
+# 32 + 150 + 90 + 48 + 40 = 360 units of 1/15 of the first design's milliampere (26.4 mA at the present currents)
 CODES = [8, 15, 15, 8, 10]
 
 # codes for the sg13_lv check and the trained intrinsic Vbc: every tap at 0, then the trained codes (sign, code)

@@ -129,7 +129,7 @@ C {lab_pin.sym} 1180 200 0 0 {name=l94 lab=in4n}
 C {lab_pin.sym} 1220 230 0 0 {name=l95 lab=tm4}
 C {lab_pin.sym} 1220 200 0 0 {name=l96 lab=vss}
 T {tp pairs put in_k on the pads with positive sign, tm pairs with negative sign} -500 300 0 0 0.25 0.25 {}
-T {full code at 1.5 to 2.4 mA per unit of Nx El/2.5 (main Nx=4 El=5 at 12 mA, post1 and post2 Nx=2 El=5 at 7.2 mA, pre and post3 Nx=2 El=2.5 at 4.8 mA)} -500 330 0 0 0.25 0.25 {}
+T {full code at 1.4 to 2.2 mA per unit of Nx El/2.5 (main Nx=4 El=5 at 11 mA, post1 and post2 Nx=2 El=5 at 6.6 mA, pre and post3 Nx=2 El=2.5 at 4.4 mA)} -500 330 0 0 0.25 0.25 {}
 T {npn13G2v because the off device sees up to 1.9 V at cold. El stays off 3u, whose PCell breaks a Metal1 endcap rule.} -500 360 0 0 0.25 0.25 {}
 T {Main and post1 keep their first sizes although they sit in quasi-saturation: main at Nx=6 or Nx=8 took the return loss at slow to 7.2 to 7.7 dB and slowed the main predriver (16 ps of spread at Nx=8).} -500 390 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1600 -400 0 0 {name=R1 w=30e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -140,4 +140,4 @@ C {lab_pin.sym} 1800 -430 0 0 {name=l103 lab=vcc}
 C {lab_pin.sym} 1800 -370 0 0 {name=l104 lab=padn}
 T {rppd 30u x 5.5u, 50.0 ohm typical, 55.4 at slow, 45.0 at fast, rated 36 mA (1.2 mA/um)} 1600 -560 0 0 0.25 0.25 {}
 T {rppd (170 ppm/K) in place of rsil (3100 ppm/K): rsil's 70.9 ohm at slow left no room for the drawn stage's wiring under the 8 dB return loss, and its body added 34 fF a pad} 1600 -530 0 0 0.25 0.25 {}
-T {The worst static pattern at the 28.8 mA clamp puts at most 22 mA through one load when the line is terminated} 1600 -470 0 0 0.25 0.25 {}
+T {The worst static pattern at the 26.4 mA clamp puts at most 21 mA through one load when the line is terminated} 1600 -470 0 0 0.25 0.25 {}

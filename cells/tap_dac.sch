@@ -79,7 +79,7 @@ C {lab_pin.sym} -480 -110 0 0 {name=l49 lab=gate0}
 C {lab_pin.sym} -520 -80 0 0 {name=l50 lab=code0_b}
 C {lab_pin.sym} -480 -50 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} -480 -80 0 0 {name=l52 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 60 0 0 {name=MC0 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 60 0 0 {name=MC0 l=0.5u w=7.34u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 30 0 0 {name=l53 lab=sum}
 C {lab_pin.sym} -420 60 0 0 {name=l54 lab=gate0}
 C {lab_pin.sym} -380 90 0 0 {name=l55 lab=vss}
@@ -99,7 +99,7 @@ C {lab_pin.sym} -180 -110 0 0 {name=l65 lab=gate1}
 C {lab_pin.sym} -220 -80 0 0 {name=l66 lab=code1_b}
 C {lab_pin.sym} -180 -50 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} -180 -80 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 60 0 0 {name=MC1 l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 60 0 0 {name=MC1 l=0.5u w=14.68u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 30 0 0 {name=l69 lab=sum}
 C {lab_pin.sym} -120 60 0 0 {name=l70 lab=gate1}
 C {lab_pin.sym} -80 90 0 0 {name=l71 lab=vss}
@@ -119,7 +119,7 @@ C {lab_pin.sym} 120 -110 0 0 {name=l81 lab=gate2}
 C {lab_pin.sym} 80 -80 0 0 {name=l82 lab=code2_b}
 C {lab_pin.sym} 120 -50 0 0 {name=l83 lab=vss}
 C {lab_pin.sym} 120 -80 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 60 0 0 {name=MC2 l=0.5u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 60 0 0 {name=MC2 l=0.5u w=29.36u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 30 0 0 {name=l85 lab=sum}
 C {lab_pin.sym} 180 60 0 0 {name=l86 lab=gate2}
 C {lab_pin.sym} 220 90 0 0 {name=l87 lab=vss}
@@ -139,12 +139,12 @@ C {lab_pin.sym} 420 -110 0 0 {name=l97 lab=gate3}
 C {lab_pin.sym} 380 -80 0 0 {name=l98 lab=code3_b}
 C {lab_pin.sym} 420 -50 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 420 -80 0 0 {name=l100 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 60 0 0 {name=MC3 l=0.5u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 60 0 0 {name=MC3 l=0.5u w=58.72u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 30 0 0 {name=l101 lab=sum}
 C {lab_pin.sym} 480 60 0 0 {name=l102 lab=gate3}
 C {lab_pin.sym} 520 90 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 520 60 0 0 {name=l104 lab=vss}
-T {bit k is 2^k fingers of 8u/0.5u, 160 uA each at vbn (1.6 unit tails), so the main LSB is 0.8 mA. The first design had 6.67u fingers, and the 1.2 times larger currents raise the eye at slow.} -500 140 0 0 0.25 0.25 {}
+T {bit k is 2^k fingers of 7.34u/0.5u, 147 uA each at vbn (1.47 unit tails), so the main LSB is 0.73 mA. These are 1.1 times the first design's currents: 1.15 and 1.2 times left the main predriver settling 88 and 78 % at fast.} -500 140 0 0 0.25 0.25 {}
 T {every device here keeps m=1 because ngspice replaces an inner m by the instance m} -500 200 0 0 0.25 0.25 {}
 T {bits are switched at the gate so that only the sign switch stands in series with the source} -500 170 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MSP l=0.13u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -157,7 +157,7 @@ C {lab_pin.sym} 220 270 0 0 {name=l109 lab=tail_m}
 C {lab_pin.sym} 180 300 0 0 {name=l110 lab=sign}
 C {lab_pin.sym} 220 330 0 0 {name=l111 lab=sum}
 C {lab_pin.sym} 220 300 0 0 {name=l112 lab=vss}
-T {sign switches drop about 0.12 V at full code and leave the bank about 0.31 V at cold} -100 360 0 0 0.25 0.25 {}
+T {sign switches drop about 0.11 V at full code and leave the bank about 0.33 V at cold} -100 360 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MBP l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=l113 lab=tail_p}
 C {lab_pin.sym} 380 300 0 0 {name=l114 lab=vbn}

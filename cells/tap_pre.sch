@@ -54,8 +54,8 @@ C {lab_pin.sym} 220 -70 0 0 {name=l28 lab=outp}
 C {sg13g2_pr/rppd.sym} 70 -250 0 0 {name=R7 w=4e-6 l=3.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 70 -280 0 0 {name=l29 lab=vcc}
 C {lab_pin.sym} 70 -220 0 0 {name=l30 lab=common}
-T {R7 (about 240 ohm) carries the tail plus the quad base current (about 90 uA on main) and sets the high level near VCC - 1.05 V. The 0.1 V below the first design's VCC - 0.95 V takes the conducting quads further from quasi-saturation, which held the return loss at slow at 8 dB with the 1.2 times larger tap currents.} 100 -320 0 0 0.25 0.25 {}
-T {loads about 70 ohm give 0.28 to 0.29 V at 4.3 mA. At the 1.2 times larger tap currents the 100 ohm loads settled 88.9 % in one UI at slow, and 70 ohm settles 94 %.} 260 -80 0 0 0.25 0.25 {}
+T {R7 (about 240 ohm) carries the tail plus the quad base current (about 90 uA on main) and sets the high level near VCC - 1.05 V. The 0.1 V below the first design's VCC - 0.95 V takes the conducting quads further from quasi-saturation, which holds the return loss at slow above 8 dB with the 1.1 times larger tap currents.} 100 -320 0 0 0.25 0.25 {}
+T {loads about 70 ohm give 0.28 to 0.29 V at 4.3 mA. With 1.2 times the tap currents the 100 ohm loads settled 88.9 % in one UI at slow, and 70 ohm settles about 95 % at the 1.1 times used.} 260 -80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 260 0 0 {name=M1 l=0.5u w=215u ng=43 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 100 230 0 0 {name=l31 lab=emit}
 C {lab_pin.sym} 60 260 0 0 {name=l32 lab=vbn}

@@ -12,7 +12,7 @@ xpre2 q3p q3n pre2p pre2n vcc vss vbn tap_pre
 xpre3 q4p q4n pre3p pre3n vcc vss vbn tap_pre
 xpre4 q5p q5n pre4p pre4n vcc vss vbn tap_pre
 
-* tail DACs, m in units of half the pre tap (2.4 mA of full scale)
+* tail DACs, m in units of half the pre tap (2.2 mA of full scale)
 xdac0 code0_0 code0_1 code0_2 code0_3 sign0 vbn tp0 tm0 vdd vss tap_dac m=2
 xdac1 code1_0 code1_1 code1_2 code1_3 sign1 vbn tp1 tm1 vdd vss tap_dac m=5
 xdac2 code2_0 code2_1 code2_2 code2_3 sign2 vbn tp2 tm2 vdd vss tap_dac m=3

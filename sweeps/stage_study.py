@@ -42,6 +42,11 @@ OPTIONS = {
     "f70": {"scale": 1.2, "quads": {}, "predriver": {"load_ohm": 70.0, "tail_fingers": 43, "high_below_vcc_v": 1.05}},
     "g": {"scale": 1.2, "quads": {}, "predriver": {"load_ohm": 70.0, "tail_fingers": 48, "high_below_vcc_v": 1.05}},
     "g80": {"scale": 1.2, "quads": {}, "predriver": {"load_ohm": 80.0, "tail_fingers": 40, "high_below_vcc_v": 1.05}},
+    "h15": {"scale": 1.2, "quads": {}, "predriver": {"load_ohm": 70.0, "tail_fingers": 43, "high_below_vcc_v": 1.15}},
+    "h20": {"scale": 1.2, "quads": {}, "predriver": {"load_ohm": 70.0, "tail_fingers": 43, "high_below_vcc_v": 1.20}},
+    "k": {"scale": 1.1, "quads": {}, "predriver": {"load_ohm": 70.0, "tail_fingers": 43, "high_below_vcc_v": 1.05}},
+    "k125": {"scale": 1.125, "quads": {}, "predriver": {"load_ohm": 70.0, "tail_fingers": 43, "high_below_vcc_v": 1.05}},
+    "k15": {"scale": 1.15, "quads": {}, "predriver": {"load_ohm": 70.0, "tail_fingers": 43, "high_below_vcc_v": 1.05}},
 }
 
 
