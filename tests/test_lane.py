@@ -199,7 +199,7 @@ def test_schematic_sizes_and_multipliers(tmp_path):
     schematic.write_text(schematic_line("MC0", 2, 0.5, 4) + "\n")
     with pytest.raises(MeasurementError):
         lane.schematic_sizes(schematic, ["MC0"])
-    assert lane.schematic_sizes()["MC3"] == (53.36, 0.5)
+    assert lane.schematic_sizes()["MC3"] == (58.72, 0.5)
 
     netlist = tmp_path / "ffe.spice"
     lines = [f"xdac{tap} c0 c1 c2 c3 s vbn tp tm vdd vss tap_dac m={tap + 2}" for tap in range(5)]

@@ -117,6 +117,105 @@ its extraction (capacitance only).
 The layout fault draws the padn load at half its length on a copy of the script. signoff's LVS
 then reports "XR2 is rppd W=30 L=5.5 in the schematic and W=30 L=2.75 in the layout".
 
+## Output stage sizing study
+
+The tap currents, quad sizes and predrivers were chosen by a study on the schematic stage,
+because the drawn stage cannot follow new sizes until it is drawn again. `sweeps/stage_study.py`
+writes each option's netlists under `build/study/OPTION` from the first design's netlists, and
+`sweeps/stage_study.toml` is the sign-off configuration without the drawn stage, which you pick an
+option of with `-D option=NAME`. Its `stage_model` bench (`sweeps/stage_model.py`) runs the model
+bench's script and adds the eye at the searched codes. CI does not run the study.
+
+The schematic stage carries the drawn stage's wiring as an estimate. On the return_loss bench at slow
+(`signoff sim --corner slow`), the drawn stage's half-circuit pad node at 5 GHz, Im(2/Zdd)/(2 pi f),
+is 528.8 fF at the trained codes and 509.1 fF at the reset codes, against 420.2 and 397.6 fF on the
+schematic, so the drawn wiring adds 108.6 to 111.5 fF a pad. A lumped 108.6 fF on each pad gave the
+drawn stage's return loss (8.105 dB) but left the main predriver's spread at 4.8 ps where the drawn
+stage gives 5.8 ps, because the drawn stage also loads the quad bases. The study therefore adds the
+drawn stage's whole extracted capacitance (145 capacitors between the stage's ports) to the schematic
+of every option. With it, the first design gives 5.77 ps of spread and a 45.93 mV peak-distortion
+eye at the searched codes, where the model bench on the drawn stage gives 5.8 ps and 45.62 mV. The
+estimate does not grow with the devices, so it is low for a larger quad.
+
+The eye at the searched codes is taken as in the architecture's timing fix: the main tap's response
+alone is moved over the clock-to-output spread and the window is placed for its best minimum. The
+voltage budgets are the load mismatch offset and the tail DAC mismatch at the searched codes (the
+offset scaled by the DAC current, the DAC mismatch from the drawn tap_dac's device sizes), with the
+static offset and noise of the trained codes. The width is the peak-distortion width less the spread.
+The model bench's own figures were not yet printed for the searched codes when the study ran.
+
+Every figure below comes from the schematic stage with the drawn wiring (`signoff sim
+sweeps/stage_study.toml BENCH --corner CORNER -D option=NAME`): the spread and eye from the
+stage_model bench at slow, the settling from tap_headroom's `pre_settle_pct` at slow and at fast, and
+the pad node and return loss from the return_loss bench at slow (the pad node from its data, by
+`python3 -m sweeps.stage_study --pad-node`). The first design's row takes its pad node and return
+loss from the drawn stage. The target is at least 44 mV and 0.33 UI, with at least 8 dB of return
+loss at every corner and every row of the tap benches met.
+
+| Option | Change from the first design | Spread (ps) | Settling at slow, fast (%) | Height (mV) | Width (UI) | Pad node (fF) | Return loss (dB) |
+|---|---|---|---|---|---|---|---|
+| a | none | 5.77 | 90.5, 93.7 | 37.12 | 0.252 | 528.8 | 8.105 |
+| b | currents 1.2 times | 6.71 | 88.9, 55.6 | 41.56 | 0.223 | 555.9 | 7.991 |
+| c6 | b, main Nx=6 El=5 | not run | 83.3, not run | not run | not run | 568.0 | 7.720 |
+| c8 | b, main Nx=8 El=5 | 16.30 | 77.8, not run | 29.82 | 0.117 | 586.5 | 7.474 |
+| d6 | c6, post1 Nx=3 El=5 | not run | 83.3, not run | not run | not run | 577.3 | 7.545 |
+| d8 | c8, post1 Nx=4 El=5 | not run | 77.8, not run | not run | not run | 605.4 | 7.160 |
+| e70 | b, predrivers 70 ohm and 4.3 mA | 5.57 | 94.0, 64.8 | 43.68 | 0.214 | 557.6 | 7.953 |
+| e6 | e70, main Nx=6 El=5 | 7.66 | 90.3, not run | 41.42 | 0.203 | 569.2 | 7.693 |
+| e8 | b, main Nx=8 El=5, predrivers 50 ohm and 6.4 mA | 7.91 | 90.8, not run | 39.01 | 0.191 | 588.3 | 7.417 |
+| f | b, predriver high level VCC - 1.05 V | 6.16 | 89.4, not run | 42.73 | 0.228 | 548.2 | 8.058 |
+| f70 | e70 with f's high level | 5.43 | 94.3, 77.9 | 41.72 | 0.216 | 549.4 | 8.029 |
+| g | f70 with a 4.8 mA tail | 5.68 | 93.5, not run | 42.00 | 0.213 | 549.9 | 8.020 |
+| g80 | f, predrivers 80 ohm and 4.0 mA | 5.41 | 92.6, not run | 41.46 | 0.246 | 549.2 | 8.036 |
+| k15 | f70 at 1.15 times the currents | not run | not run, 88.0 | not run | not run | 543.2 | 8.047 |
+| k125 | f70 at 1.125 times the currents | 4.70 | 94.7, 92.0 | 40.40 | 0.253 | 539.3 | 8.065 |
+| k | f70 at 1.1 times the currents (kept) | 4.67 | 94.7, 94.5 | 40.23 | 0.263 | 535.3 | 8.087 |
+
+f70's settling at fast comes from the schematic without the drawn wiring (`signoff sim --schematic`),
+and f70 with the high level 0.1 V or 0.15 V lower still settled 86.7 % and 90.8 % at fast, with the
+predriver's Vbc at 0.305 V and 0.347 V.
+
+No option reaches the target. k is kept: 40.23 mV and 0.263 UI against the first design's 37.12 mV
+and 0.252 UI, with 4.67 ps of spread. The 1.2 times currents give up to 43.68 mV (e70), but no
+option with them holds every row. Without a predriver change they miss the settling at slow and the
+return loss at slow, and with one they leave the main predriver settling 55 to 78 % at fast, where
+the clamp's static pattern puts the conducting main device's intrinsic junction 0.93 V forward and
+an isolated bit must first clear its stored charge. k125 has the same height with less margin at fast
+and less width. A larger main quad makes things worse on every count: its junction and substrate
+area add more to the pad node than its smaller quasi-saturation takes away, and its base loads the
+main predriver (Nx=8 needed 50 ohm loads to settle 90 % at slow, and still spread 7.9 ps). With k the
+return loss at slow keeps 0.09 dB, which the stage's redrawing, with wider metal for the larger
+currents, must not use up.
+
+The cells as changed were checked on the schematic (`signoff sim signoff/leodub.toml taps
+tap_headroom return_loss --schematic`, taps with 10 mismatch samples a corner) and on the schematic
+with the drawn wiring (`signoff sim sweeps/stage_study.toml tap_headroom return_loss -D option=chosen`,
+after `python3 -m sweeps.stage_study --chosen`). main_swing is 566 mV at slow, side_span at least
+0.383 and tap_monotonic at least 0.753 LSB over the 40 samples (both worst at fast).
+
+| Row | tt | slow | fast | cold |
+|---|---|---|---|---|
+| tap_pre_settle (%) | 98.1 | 94.7 | 94.5 | 96.4 |
+| tap_quad_vbc (V) | 0.067 | 0.016 | 0.247 | 0.093 |
+| tap_quad_vce (V) | 1.595 | 1.527 | 1.705 | 1.565 |
+| tap_pre_vbc (V) | 0.250 | 0.279 | 0.196 | 0.207 |
+| tap_lv_max (V) | 1.213 | 1.153 | 1.266 | 1.150 |
+| return_loss (dB) | 8.527 | 8.087 | 8.937 | 8.248 |
+| quad_vbci_trained_max (V) | 0.808 | 0.698 | 0.881 | 0.846 |
+| quad_vbci_clamp_max (V) | 0.846 | 0.748 | 0.908 | 0.885 |
+
+These are the figures with the drawn wiring. On the schematic alone every row holds as well, with
+settling of 96.4 % or more and 9.76 dB or more of return loss. The intrinsic Vbc figures are printed
+without a row, and the largest is post1's at the trained codes (the main quad's is 0.685 V at slow).
+
+| Symptom | Cause | Fix | Status |
+|---|---|---|---|
+| 1.2 times the tap currents alone gave 7.99 dB of return loss and 88.9 % settling at slow. | The conducting quads sit deeper in quasi-saturation (main 0.74 V intrinsic at slow at the trained codes), which adds to the pad node (556 fF) and to the main predriver's load. | The predriver's high level 0.1 V lower and 70 ohm loads with a 4.3 mA tail. | Fixed, at 1.1 times |
+| With 1.2 times the currents the main predriver settled 55.6 % at fast (64.8 % with 70 ohm loads, 77.9 % with the high level lowered too). | At the clamp's static pattern the conducting main device's intrinsic junction is 0.93 V forward at fast, and the isolated bit must first remove its stored charge. | 1.1 times the first design's currents, which settles 94.5 % at fast. | Fixed |
+| Main quads at Nx=6 and Nx=8 took the return loss at slow to 7.2 to 7.7 dB and the settling to 78 to 83 %. | The larger device's collector junction and substrate area add more to the pad than its smaller quasi-saturation takes away, and its base loads the predriver. | The quads keep their first sizes. | Tried |
+| Lowering the predriver's high level further, to VCC - 1.15 or 1.2 V, raised the predriver's own Vbc to 0.305 and 0.347 V at fast. | The predriver's input levels stay where the flip-flops put them while its outputs move down. | Kept at VCC - 1.05 V (0.279 V at slow). | Tried |
+| A lumped pad wiring estimate gave the drawn stage's return loss but 4.8 ps of spread where the drawn stage gives 5.8 ps. | The drawn stage also puts wiring on the quad bases. | The study adds the drawn stage's whole extracted capacitance to the schematic. | Fixed |
+
 ## ngspice and the kit
 
 | Symptom | Cause | Fix | Status |
@@ -125,6 +224,7 @@ then reports "XR2 is rppd W=30 L=5.5 in the schematic and W=30 L=2.75 in the lay
 | KLU lost operating points under mismatch and at a sweep point at cold. | Not found. | The taps bench runs one DC sweep a tap and sign without KLU. | Worked round |
 | "node sign4 was not printed" in 2 of 40 taps runs. | ngspice's "Starting dynamic gmin stepping" notes on stderr landed in the middle of printed values. | The bench writes its values to a file with `print ... >>`. | Fixed |
 | The block decks printed no CPU time. | This ngspice build prints nothing for `rusage cputime` in batch mode. | Every block deck ends with `rusage time`, which prints the analysis time of its one-thread run. The Python benches count CPU time from the operating system. | Worked round |
+| Trying the tap_headroom bench's intrinsic Vbc readout in a `foreach` loop gave "no such device or model name q.xffe.xout.x" on every device. | ngspice reads `.` as part of a variable's name, so `$quad.qnpn13g2v` named a variable that does not exist. | The deck writer spells out each device's lines. | Fixed |
 | `.noise` through the channel fit gave 189 V rms. | The fit's controlled sources count as noisy. | Noise is taken at the pads into a noiseless 100 ohm and carried to the far end by S21. | Fixed |
 
 ### Instance multipliers
