@@ -16,7 +16,7 @@
         (pre (Usage In) (Type Integer) (Range 0 -15 15)
             (Description "pre-cursor tap code, signed; full code is 0.4 of the full-code main tap"))
         (main (Usage In) (Type Integer) (Range 15 0 15)
-            (Description "main tap code; full code is 12 mA"))
+            (Description "main tap code; full code is 11 mA"))
         (post1 (Usage In) (Type Integer) (Range 0 -15 15)
             (Description "first post-cursor tap code, signed; full code is 0.6 of the full-code main tap"))
         (post2 (Usage In) (Type Integer) (Range 0 -15 15)

@@ -18,9 +18,9 @@ constexpr int full_code = 15;
 const char *const tap_names[tap_count] = {"pre", "main", "post1", "post2", "post3"};
 const int full_scale_units[tap_count] = {4, 10, 6, 6, 4};
 const int lowest_code[tap_count] = {-15, 0, -15, -15, -15};
-// clamp in code units, as the register block holds it: 360 is 28.8 mA at 0.08 mA a unit
+// clamp in code units, as the register block holds it: 360 is 26.4 mA at 1.1 times the first full scales
 constexpr int tap_limit = 360;
-constexpr double milliamps_per_unit = 0.08;
+constexpr double milliamps_per_unit = 1.1 / full_code;
 constexpr double longest_delay_ps = 100.0;
 
 struct Model {
@@ -143,7 +143,7 @@ bool read_parameters(const char *text, int codes[tap_count], double delays_ps[ta
         delays_ps[tap] = value;
     }
 
-    // same integer sum as the register block, so exactly 28.8 mA passes
+    // same integer sum as the register block, so exactly 26.4 mA passes
     int sum = 0;
     for (int tap = 0; tap < tap_count; ++tap)
         sum += std::abs(codes[tap]) * full_scale_units[tap];

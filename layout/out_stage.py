@@ -22,7 +22,8 @@ TAPS = [
     (2, 2.5, 4.8),    # post3
 ]
 
-# every pad trunk carries up to the clamp's 28.8 mA, and a load up to the same
+# Metal is sized for 1.2 times the first design's currents, the stage's ceiling, though the taps run at
+# 1.1 times. Every pad trunk then carries up to a 28.8 mA clamp, and a load up to the same.
 CLAMP_MA = 28.8
 
 # kit limits at 105 C: mA per um of width, mA per cut

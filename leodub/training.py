@@ -26,7 +26,7 @@ FULL_CODE = 15
 # (TAP_LIMIT in the RTL). The clamp keeps its value in code units when the currents scale.
 CODE_WEIGHTS = (4, 10, 6, 6, 4)
 TAP_LIMIT = 360
-CURRENT_SCALE = 1.2
+CURRENT_SCALE = 1.1
 FULL_SCALE_MA = tuple(round(CURRENT_SCALE * weight, 6) for weight in CODE_WEIGHTS)
 TAP_SUM_LIMIT_MA = round(CURRENT_SCALE * TAP_LIMIT / FULL_CODE, 6)
 VOTES = 16

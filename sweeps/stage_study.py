@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.return_loss import read_case
+from benches.return_loss import half_circuit_capacitance, read_case
 from leodub.measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -150,14 +150,7 @@ def write_option(name, option, wiring, source=CELLS, study=STUDY):
 
 def pad_node_ff(frequency, zdd, at=PAD_FREQUENCY_HZ):
     """Half-circuit pad node Im(2/Zdd)/(2 pi f) at one frequency, in fF."""
-    frequency = np.asarray(frequency, dtype=float)
-    zdd = np.asarray(zdd, dtype=complex)
-    if len(frequency) < 2 or len(frequency) != len(zdd) or not np.all(np.isfinite(zdd)):
-        raise MeasurementError("the return loss data hold no usable Zdd")
-    if not frequency[0] <= at <= frequency[-1] * (1 + 1e-9):
-        raise MeasurementError(f"{at:.3g} Hz is outside the sweep ({frequency[0]:.3g} to {frequency[-1]:.3g} Hz)")
-    susceptance = np.interp(at, frequency, np.imag(2 / zdd))
-    return float(susceptance / (2 * math.pi * at) * 1e15)
+    return 1e15 * half_circuit_capacitance(frequency, zdd, at)
 
 
 def pad_node_report(folder, cases=("reset", "trained")):

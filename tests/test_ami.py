@@ -43,7 +43,7 @@ def test_impulse_gives_the_tap_weights(library, codes):
 
 
 def test_exactly_the_clamp_is_accepted(library):
-    print("checking that a tap sum of exactly 28.8 mA (360 code units) passes")
+    print("checking that a tap sum of exactly 26.4 mA (360 code units) passes")
     impulse = np.zeros(60)
     impulse[0] = 1.0
     _, output, _ = ami.initialize(values(15, 15, 15, 10, 0), impulse, 10e-12, library)
@@ -62,8 +62,8 @@ def test_exactly_the_clamp_is_accepted(library):
     (values(0, 15, 0, 0, 0, (0, "12ps", 0, 0, 0)), "main_delay is .*12ps.*, not a number"),
     (values(0, 15, 0, 0, 0, (0, "nan", 0, 0, 0)), "main_delay is .*nan.*, not a number"),
     (values(0, 15, "2.5", 0, 0), "not an integer"),
-    (values(15, 15, 15, 11, 0), "tap sum 29.3 mA is over the 28.8 mA clamp"),
-    (values(-15, 15, 15, -15, 0), "tap sum 31.2 mA is over the 28.8 mA clamp"),
+    (values(15, 15, 15, 11, 0), "tap sum 26.8 mA is over the 26.4 mA clamp"),
+    (values(-15, 15, 15, -15, 0), "tap sum 28.6 mA is over the 26.4 mA clamp"),
 ])
 def test_bad_setups_are_refused_with_a_message(library, setup, words):
     print(f"checking that AMI_Init refuses {setup} with '{words}'")

@@ -41,19 +41,19 @@ def test_fit_on_a_known_channel():
 
 
 def test_quantise_and_clamp():
-    print("checking codes, signs and the 28.8 mA tap-sum clamp")
+    print("checking codes, signs and the 26.4 mA tap-sum clamp")
     codes, signs = model.quantise([0.1, 1.0, 0.6, -0.3, 0.05])
     assert (codes, signs) == ([2, 15, 9, 4, 1], [0, 0, 0, 1, 0])
     codes, signs = model.quantise([1.0, 1.0, -1.0, 1.0, 1.0])
-    assert model.tap_sum_ma(codes) <= 28.8
-    assert model.tap_sum_ma(codes) > 27.6
+    assert model.tap_sum_ma(codes) <= 26.4
+    assert model.tap_sum_ma(codes) > 25.3
     assert codes[model.MAIN] == 15 and signs == [0, 0, 1, 0, 0]
 
 
 def test_clamp_holds_its_code_units():
-    print("checking the full scales at 1.2 times and the clamp at 360 code units against the RTL")
-    assert model.FULL_SCALE_MA == pytest.approx([4.8, 12.0, 7.2, 7.2, 4.8], abs=1e-9)
-    assert model.TAP_SUM_LIMIT_MA == pytest.approx(28.8, abs=1e-9)
+    print("checking the full scales at 1.1 times and the clamp at 360 code units against the RTL")
+    assert model.FULL_SCALE_MA == pytest.approx([4.4, 11.0, 6.6, 6.6, 4.4], abs=1e-9)
+    assert model.TAP_SUM_LIMIT_MA == pytest.approx(26.4, abs=1e-9)
     assert model.TAP_LIMIT == training.TAP_LIMIT == 360
     for name in ("tx_regs.sv", "tap_trainer.sv"):
         found = re.findall(r"localparam int TAP_LIMIT = (\d+);", (training.ROOT / "rtl" / name).read_text())
@@ -66,7 +66,7 @@ def test_clamp_holds_its_code_units():
     # a sum exactly at the clamp passes and one unit more does not, in either tap order
     at_clamp = [8, 15, 15, 8, 10]
     assert training.tap_sum_units(at_clamp) == 360 and training.within_clamp(at_clamp)
-    assert model.tap_sum_ma(at_clamp) == pytest.approx(28.8, abs=1e-9)
+    assert model.tap_sum_ma(at_clamp) == pytest.approx(26.4, abs=1e-9)
     for over in ([9, 15, 15, 8, 10], [8, 15, 15, 8, 11]):
         assert not training.within_clamp(over)
     assert training.within_clamp([-8, 15, 15, -8, 10])

@@ -10,7 +10,7 @@ from leodub.measure import MeasurementError
 from sweeps import stage_model, stage_study
 
 FREQUENCY = np.linspace(10e6, 5e9, 500)
-HEADER = "frequency rl_db zdd zdd ypadp ypadp ypadn ypadn"
+HEADER = "frequency rl_db zdd zdd"
 STAGE = """.subckt out_stage in0p in0n in1p in1n padp padn vcc vss
 XQ0A padn in0p tp0 vss npn13G2v Nx=2 El=2.5
 XQ1A padn in1p tp1 vss npn13G2v Nx=4 El=5
@@ -27,7 +27,7 @@ def half_circuit_zdd(capacitance, resistance=50.0, frequency=FREQUENCY):
 def write_case(folder, case, zdd, frequency=FREQUENCY):
     rows = [HEADER]
     for f, z, loss in zip(frequency, zdd, return_loss_db(zdd)):
-        rows.append(f" {f:.8e} {loss:.8e} {z.real:.8e} {z.imag:.8e} 0 0 0 0")
+        rows.append(f" {f:.8e} {loss:.8e} {z.real:.8e} {z.imag:.8e}")
     (folder / f"return_loss_{case}.dat").write_text("\n".join(rows) + "\n")
 
 
@@ -65,7 +65,8 @@ def test_garbled_data_fails(tmp_path):
     write_case(tmp_path, "trained", half_circuit_zdd(500e-15))
     path = tmp_path / "return_loss_trained.dat"
     lines = path.read_text().splitlines()
-    lines[7] = lines[7].replace(" 0 0 0 0", " x 0 0 0")
+    fields = lines[7].split()
+    lines[7] = " ".join(fields[:3] + ["x"])
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasurementError):
         stage_study.pad_node_report(tmp_path)

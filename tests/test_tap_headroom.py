@@ -5,9 +5,7 @@ import pytest
 from benches import make_tap_headroom as writer
 from benches import tap_headroom
 from leodub.measure import MeasurementError
-from leodub.training import FULL_SCALE_MA, TAP_SUM_LIMIT_MA
-
-FULL_CODE = 15
+from leodub.training import CODE_WEIGHTS, FULL_CODE, FULL_SCALE_MA, TAP_LIMIT, TAP_SUM_LIMIT_MA
 
 
 def test_committed_deck_is_current():
@@ -39,9 +37,10 @@ def test_isolated_bits_are_isolated():
 
 def test_clamp_codes_sit_at_the_clamp_in_code_units():
     print("checking that the clamp pattern is the trainer's 360 code units")
-    units = sum(code * scale for code, scale in zip(writer.CODES, FULL_SCALE_MA))
-    assert units == 360
-    assert units == FULL_CODE * TAP_SUM_LIMIT_MA
+    units = sum(code * weight for code, weight in zip(writer.CODES, CODE_WEIGHTS))
+    assert units == TAP_LIMIT == 360
+    current = sum(code * scale for code, scale in zip(writer.CODES, FULL_SCALE_MA)) / FULL_CODE
+    assert current == pytest.approx(TAP_SUM_LIMIT_MA, abs=1e-9)
 
 
 def alters_before(lines, heading):
