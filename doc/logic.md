@@ -60,9 +60,11 @@ tx_regs and tap_trainer, one module a file in rtl/.
 The reset codes put the main tap alone at full code, which sends NRZ or duobinary data at the
 nominal swing without any equalisation, so a lane works before it is trained.
 
-The tap currents must stay within 24 mA. The full-scale current of a tap is pre 4 mA, main 10 mA,
-post1 6 mA, post2 6 mA and post3 4 mA at code 15, and a tap at code c draws c/15 of it. A write to
-a tap register whose code would take the sum of code/15 x full scale past 24 mA is refused, leaves
+The tap currents must stay within 26.4 mA. The full-scale current of a tap is pre 4.4 mA, main 11 mA,
+post1 6.6 mA, post2 6.6 mA and post3 4.4 mA at code 15, and a tap at code c draws c/15 of it. The
+logic holds the clamp in code units, as the sum of code x weight with weights 4, 10, 6, 6 and 4
+against TAP_LIMIT = 360, so it follows the tail DACs' unit current and needs no change when that
+current is scaled. A write to a tap register whose code would take that sum past 360 is refused, leaves
 the register as it was and sets clamp_refused. Tap writes are also refused while the trainer runs.
 A tap write is checked in the cycle after its strobe and takes effect on the edge after that. Leave
 at least one idle cycle between two tap writes, because a tap write in the cycle right after an
@@ -111,7 +113,7 @@ The trainer is a sign-sign LMS loop with main held at 15. Each message gives one
 of its kind. After every 16 messages of a kind, each of those taps moves one LSB in the direction
 of its majority if at least 11 of its 16 votes agree, and stays otherwise. A bare majority was
 tried first and let the converged codes wander by 3 to 4 LSB, which left the peak-distortion eye
-closed in one of six runs of a Python model of the loop. A step past code 15 or past the 24 mA
+closed in one of six runs of a Python model of the loop. A step past code 15 or past the 26.4 mA
 clamp is refused.
 
 | Message | Taps | Vote |
@@ -139,7 +141,7 @@ channel is the product's line made 2.50 times longer.
 | reset_outputs | no output bit is x or z in reset or after it, reset codes |
 | prbs_streams | PRBS7 precoded as in the lane measurements, inversion every 127 bits, NRZ PRBS7, PRBS31 |
 | latency | word clocks from the load edge to the lane register holding bits 0 to 31 |
-| clamp_write | writes past 24 mA refused and flagged, writes inside accepted |
+| clamp_write | writes past 26.4 mA (360 code units) refused and flagged, writes inside accepted |
 | word_phase | ck156 20 ps and 800 ps after and before the ck312 rise gives one lane stream |
 | trainer_reference | trainer codes follow the reference trainer message by message, clamp refusals included |
 | message_overrun | a message 12 cycles after the last is dropped and flagged |
