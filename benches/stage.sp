@@ -49,23 +49,11 @@ set wr_vecnames
 
 echo stage: differential
 ac lin 500 10meg 5g
-set differential = $curplot
-echo stage: padp alone
-alter @vportp[acmag] = 1
-alter @vportn[acmag] = 0
-ac lin 500 10meg 5g
-set padp_alone = $curplot
-echo stage: padn alone
-alter @vportp[acmag] = 0
-alter @vportn[acmag] = 1
-ac lin 500 10meg 5g
-let pad_v = {$differential}.v(padp)-{$differential}.v(padn)
-let pad_i = ({$differential}.v(portp)-{$differential}.v(padp)-{$differential}.v(portn)+{$differential}.v(padn))/100
+let pad_v = v(padp)-v(padn)
+let pad_i = (v(portp)-v(padp)-v(portn)+v(padn))/100
 let zdd = pad_v/pad_i
 let rl_db = -20*log10(mag((zdd-100)/(zdd+100)))
-let ypadp = ({$padp_alone}.v(portp)-{$padp_alone}.v(padp))/(50*{$padp_alone}.v(padp))
-let ypadn = (v(portn)-v(padn))/(50*v(padn))
-wrdata return_loss_stage.dat rl_db zdd ypadp ypadn
+wrdata return_loss_stage.dat rl_db zdd
 
 rusage time
 .endc
