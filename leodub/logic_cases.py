@@ -322,7 +322,7 @@ async def trainer_reference(dut):
         codes, code_signs = training.unpack_codes(int(dut.tap_codes.value), int(dut.tap_signs.value))
         signed = [(-1 if sign else 1) * code for code, sign in zip(codes, code_signs)]
         assert signed == model.weights, f"message {count}: codes {signed}, reference {model.weights}"
-        assert training.tap_sum_ma(codes) <= training.TAP_SUM_LIMIT_MA
+        assert training.within_clamp(codes), f"message {count}: codes {codes} pass the clamp"
     assert model.refused > 0, "no update pressed against the clamp"
     dut._log.info(f"codes {model.weights}, {model.refused} updates refused at the clamp")
 
