@@ -507,8 +507,8 @@ def trained_codes(cursors):
     return list(result.codes), list(result.signs)
 
 
-def model_figures(corner):
-    """Tap responses, codes, the peak-distortion eye and its budgets at the corner."""
+def model_figures(corner, with_budgets=True):
+    """Tap responses, codes, the peak-distortion eye and, with_budgets, its budgets at the corner."""
     start_codes, start_signs = ideal_codes()
     print(f"operating codes for the response runs {model.signed(start_codes, start_signs)} "
           "(channel model alone)", flush=True)
@@ -524,6 +524,15 @@ def model_figures(corner):
 
     codes, signs = trained_codes(cursors_at(reference["phase"]))
     span_study(cursors_at(reference["phase"]))
+    figures = {"codes": codes, "signs": signs, "reference": reference, "count": count, "static_offset": static_offset,
+               "cpu": cpu, "delay": delay, "time": time, "steps": steps, "settled": settled}
+
+    # The lane bench samples at the peak-distortion eye's centre, which needs no budget run.
+    if not with_budgets:
+        phases, heights = model.eye_versus_phase(cursors_at, codes, signs, reference["phase"])
+        pd_height, peak, pd_width = measure.eye_opening(phases, heights, UNIT)
+        figures.update(pd_height=pd_height, pd_width=pd_width)
+        return with_lane_alignment(figures, reference["phase"] + peak, pad_crossing)
 
     # budget runs at the trained codes
     noise, spread, budget_cpu = budgets(corner, codes, signs)
@@ -564,21 +573,26 @@ def model_figures(corner):
              searched_timed_heights=searched["timed_heights"], searched_height=searched["height"],
              searched_width=searched["width"])
 
-    centre = trained["centre"]
-    full = model.step_cursors(steps, settled, time, centre, CURSORS)
-    channel_delay = centre + model.MAIN_INDEX * UNIT - pad_crossing - UNIT / 2
-    return {
-        "codes": codes, "signs": signs, "reference": reference, "centre": centre, "sample": sample, "count": count,
+    figures.update({
+        "sample": sample, "cpu": cpu,
         "pd_height": trained["pd_height"], "pd_width": trained["pd_width"], "timed_height": trained["timed_height"],
         "timed_width": trained["width"], "spread": spread,
         "offset_budget": trained["offset_budget"], "dac_budget": trained["dac_budget"],
         "dac_sigmas": trained["dac_sigmas"], "noise": noise, "noise_budget": trained["noise_budget"],
-        "static_offset": static_offset, "static_budget": trained["static_budget"],
+        "static_budget": trained["static_budget"],
         "height": trained["height"], "width": trained["width"], "stretch": stretch, "slope": slope,
         "searched": searched, "common_shift": common_shift,
-        "full_cursors": full, "channel_delay": channel_delay, "cpu": cpu, "delay": delay,
-        "time": time, "steps": steps, "settled": settled,
-    }
+    })
+    return with_lane_alignment(figures, trained["centre"], pad_crossing)
+
+
+def with_lane_alignment(figures, centre, pad_crossing):
+    """The figures with the eye centre, the cursors there and the channel delay that the lane aligns on."""
+    figures["centre"] = centre
+    figures["full_cursors"] = model.step_cursors(figures["steps"], figures["settled"], figures["time"], centre,
+                                                 CURSORS)
+    figures["channel_delay"] = centre + model.MAIN_INDEX * UNIT - pad_crossing - UNIT / 2
+    return figures
 
 
 def budgeted_eye(corner, cursors_at, scan_centre, codes, signs, spread, noise, static_offset, dac_point):
@@ -838,6 +852,9 @@ def print_model(figures, rows=True):
         print(f"code_{name} = {value}")
     print(f"tap sum {model.tap_sum_ma(figures['codes']):.1f} mA, {figures['count']} cursors to 0.1 % of the peak")
     print(f"peak-distortion eye at these codes {1e3 * figures['pd_height']:.2f} mV, {figures['pd_width']:.3f} UI")
+    if "height" not in figures:
+        print("budgets: not run in the lane bench, whose rows need none of them (the model bench prints them)")
+        return
     print(f"timing budget: clock-to-output spread of the main tap {1e12 * figures['spread']:.1f} ps, moving the main "
           f"tap's cursors alone, {1e3 * (figures['pd_height'] - figures['timed_height']):.2f} mV and "
           f"{figures['pd_width'] - figures['width']:.3f} UI, sampled "
@@ -1168,7 +1185,7 @@ def main(arguments=None):
         corner = spice.Corner()
         print(f"{options.bench} bench at {corner.name}: VCC {corner.vcc} V, VDD {corner.vdd} V, {corner.temp} C",
               flush=True)
-        figures = model_figures(corner)
+        figures = model_figures(corner, with_budgets=options.bench == "model")
         print_model(figures, rows=options.bench == "model")
         if options.bench == "lane":
             run_lane(corner, figures)

@@ -379,3 +379,25 @@ def test_print_model_gives_the_searched_figures(monkeypatch, tmp_path, capsys, r
     assert f"eye_width_ui {equals} {figures['width']:.3f}" in printed
     assert any(line.startswith("searched codes: the clock-to-output spread") for line in printed)
     assert any(line.startswith("cpu_s = ") for line in printed) == rows
+
+
+def test_lane_bench_runs_no_budget(monkeypatch, tmp_path, capsys):
+    print("checking that the lane bench's model figures run no budget and keep the model bench's eye centre")
+    trainer = lambda cursors: ([0, 15, 8, 0, 0], [0] * 5)
+    full = channel_model_bench(monkeypatch, tmp_path, trainer)
+
+    def refuse(*_):
+        raise AssertionError("a budget run in the lane bench")
+
+    for name in ("budgets", "output_noise", "dac_operating_point_run"):
+        monkeypatch.setattr(lane, name, refuse)
+    corner = SimpleNamespace(name="slow", folder=tmp_path / "lane", res="wcs", temp=27.0)
+    figures = lane.model_figures(corner, with_budgets=False)
+    assert figures["centre"] == pytest.approx(full["centre"], abs=1e-15)
+    assert figures["channel_delay"] == pytest.approx(full["channel_delay"], abs=1e-15)
+    assert np.array_equal(figures["full_cursors"], full["full_cursors"])
+    assert "height" not in figures and "searched" not in figures
+    capsys.readouterr()
+    lane.print_model(figures, rows=False)
+    printed = capsys.readouterr().out
+    assert "eye_height_mv" not in printed and "budgets: not run in the lane bench" in printed

@@ -62,92 +62,126 @@ in transient, so the error counts are counts over the compared bits and nothing 
 | Figure | tt | slow | fast | cold | Limit | Source |
 |---|---|---|---|---|---|---|
 | PRBS7 errors over 127 compared bits | 0 | 0 | 0 | 0 | 0 at every corner | extracted stage |
-| Smallest sub-eye height at the far-end pad (mV) | 88.7 | 70.2 | 96.9 | 76.8 | at least 40 at slow | extracted stage |
-| Sub-eye width (UI) | 0.56 | 0.55 | 0.59 | 0.53 | at least 0.3 at slow | extracted stage |
-| Word bit 0, ck312 edge to pad as main cursor (ns) | 4.30 | 4.20 | 4.37 | 4.22 | at most 8 at slow | extracted stage |
-| Lane power, one CMOS branch inside (mW) | 442 | 375 | 519 | 357 | energy goal | extracted stage |
-| Model sub-eye over the same bits (mV) | 91.6 | 76.4 | 99.9 | 83.6 | | model |
-| Model against the lane (%) | 3.2 | 8.8 | 3.1 | 8.8 | at most 20 | model and extracted stage |
-| AMI model sub-eye over the same bits (mV) | 87.5 | 65.3 | 97.7 | 77.7 | | AMI model |
-| AMI model against the lane (%) | 1.4 | 7.0 | 0.8 | 1.1 | at most 20 | AMI model and extracted stage |
-| Trained codes (pre, main, post1, post2, post3) | -3, 15, 14, -13, -1 | -2, 15, 10, -11, -1 | -2, 15, 13, -15, 0 | -3, 15, 13, -12, -1 | | model and logic |
-| CPU time of the bench (s) | 1191 | 1206 | 1311 | 1104 | 1200 (own aim) | |
+| Smallest sub-eye height at the far-end pad (mV) | 87.3 | 91.0 | 95.0 | 91.8 | at least 40 at slow | extracted stage |
+| Sub-eye width (UI) | 0.50 | 0.56 | 0.58 | 0.57 | at least 0.3 at slow | extracted stage |
+| Word bit 0, ck312 edge to pad as main cursor (ns) | 4.30 | 4.19 | 4.37 | 4.22 | at most 8 at slow | extracted stage |
+| Lane power, one CMOS branch inside (mW) | 463 | 401 | 542 | 371 | energy goal | extracted stage |
+| Model sub-eye over the same bits (mV) | 94.7 | 97.2 | 102.8 | 93.3 | | model |
+| Model against the lane (%) | 8.5 | 6.9 | 8.3 | 1.6 | at most 20 | model and extracted stage |
+| AMI model sub-eye over the same bits (mV) | 92.0 | 95.0 | 102.5 | 92.6 | | AMI model |
+| AMI model against the lane (%) | 5.4 | 4.4 | 7.9 | 0.8 | at most 20 | AMI model and extracted stage |
+| Trained codes (pre, main, post1, post2, post3) | -4, 15, 15, -13, -1 | -4, 15, 15, -14, -2 | -3, 15, 12, -13, -3 | -1, 15, 11, -13, -1 | | model and logic |
+| CPU time of the bench (s) | 1212 | 1173 | 1336 | 1143 | 1200 (own aim) | |
 
 The lane power includes one CMOS branch of eight. `cpu_s` counts every ngspice run of the bench,
-failed tries at an operating point among them, and leaves out the trainer's Icarus run.
+failed tries at an operating point among them, and leaves out the trainer's Icarus run. The AMI
+model's taps carry the delays that the lane bench measures against main from its tap step runs
+(pre and post3 lead main by 14 to 23 ps, post1 and post2 by up to 8 ps).
 
 ### Model
 
 The model is a peak-distortion analysis over every cursor of the tap responses down to 0.1 % of
 the peak, at the trainer's codes, less a voltage budget (rppd load mismatch and tail DAC mismatch
-at 3 sigma, and the output stage's noise from a `.noise` run) and a timing budget (the spread of
-the main predriver's output over a PRBS7 pattern). It also prints the least-squares reference codes
-and the widest peak-distortion eye that the codes inside the spans and the 24 mA clamp can give.
-Its tap responses come from transistor runs with the drawn output stage.
+at 3 sigma, and the output stage's noise from a `.noise` run) and a timing budget. Only the main
+predriver spreads over a PRBS7 pattern, so the timing budget moves the main tap's cursors alone
+over that spread, and the model samples at the phase whose worst height over the window is
+largest. The width is the range of phases where that worst height stays open. The model also
+prints the least-squares reference codes, and searches the codes inside the spans and the 26.4 mA
+clamp for the widest peak-distortion eye. The eye at the searched codes with every budget is the
+output stage's own design target at slow (at least 44 mV and 0.33 UI), so that a trainer within a
+tenth of the best codes meets the specification's rows. Its tap responses come from transistor
+runs with the drawn output stage.
 
 | Figure | tt | slow | fast | cold | Limit |
 |---|---|---|---|---|---|
-| Trained codes | -3, 15, 14, -13, -1 | -2, 15, 10, -11, -1 | -2, 15, 13, -15, 0 | -3, 15, 13, -12, -1 | |
-| Peak-distortion eye at these codes (mV) | 41.76 | 25.99 | 46.05 | 30.57 | |
-| Timing budget, main predriver spread (ps) | 3.6 | 5.8 | 5.3 | 4.5 | |
-| Offset budget, load mismatch 3 sigma (mV) | 2.71 | 2.51 | 2.54 | 2.72 | |
-| Offset budget, tail DAC mismatch 3 sigma (mV) | 0.38 | 0.23 | 0.53 | 0.30 | |
-| Noise budget at 1e-12 (mV) | 1.52 | 1.56 | 1.36 | 1.76 | |
-| Model sub-eye height (mV) | 35.0 | 16.6 | 38.1 | 22.4 | at least 40 at slow |
-| Model sub-eye width (UI) | 0.21 | 0.17 | 0.27 | 0.18 | at least 0.3 at slow |
-| Least-squares codes | -4, 15, 13, -12, -3 | -3, 15, 9, -12, -2 | -3, 15, 11, -13, -2 | -4, 15, 13, -12, -3 | |
-| Searched codes | -3, 15, 15, -13, -5 | -2, 15, 11, -12, -4 | -2, 15, 12, -13, -5 | -3, 15, 14, -12, -6 | |
-| Peak-distortion eye at the searched codes (mV) | 51.01 | 45.62 | 58.21 | 49.59 | |
-| Estimate at 1e-12, 1 mV rms noise, 1 ps rms jitter (mV) | -1.7 | -15.6 | 3.3 | -11.7 | stretch, at least 20 |
-| CPU time of the bench (s) | 356 | 434 | 295 | 404 | |
+| Trained codes | -4, 15, 15, -13, -1 | -4, 15, 15, -14, -2 | -3, 15, 12, -13, -3 | -1, 15, 11, -13, -1 | |
+| Peak-distortion eye at these codes (mV) | 32.44 | 40.62 | 48.83 | 43.52 | |
+| Main predriver spread (ps) | 4.2 | 5.0 | 6.1 | 4.2 | |
+| Timing budget (mV) | 4.16 | 3.33 | 2.08 | 2.98 | |
+| Offset budget, load mismatch 3 sigma (mV) | 3.07 | 3.33 | 2.78 | 2.86 | |
+| Offset budget, tail DAC mismatch 3 sigma (mV) | 1.61 | 0.63 | 0.46 | 0.41 | |
+| Noise budget at 1e-12 (mV) | 1.61 | 1.75 | 1.43 | 1.83 | |
+| Model sub-eye height (mV) | 21.99 | 31.58 | 42.08 | 35.43 | at least 40 at slow |
+| Model sub-eye width (UI) | 0.17 | 0.23 | 0.27 | 0.28 | at least 0.3 at slow |
+| Least-squares codes | -5, 15, 13, -13, -3 | -5, 15, 13, -13, -3 | -3, 15, 11, -14, -3 | -3, 15, 10, -12, -2 | |
+| Searched codes | -4, 15, 15, -13, -5 | -4, 15, 15, -13, -5 | -2, 15, 13, -14, -5 | -2, 15, 11, -13, -3 | |
+| Peak-distortion eye at the searched codes (mV) | 59.16 | 49.60 | 63.12 | 54.81 | |
+| Searched codes' sub-eye height with every budget (mV) | 48.31 | 40.54 | 54.30 | 46.29 | own target, at least 44 at slow |
+| Searched codes' sub-eye width with every budget (UI) | 0.28 | 0.25 | 0.31 | 0.32 | own target, at least 0.33 at slow |
+| Estimate at 1e-12, 1 mV rms noise, 1 ps rms jitter (mV) | -18.5 | -8.2 | 4.3 | 1.6 | stretch, at least 20 |
+| CPU time of the bench (s) | 385 | 407 | 308 | 402 | |
 
-The model's eye at slow misses its row. The trainer's zero-forcing rule leaves the channel's
+The model's eye at slow misses its rows. The trainer's zero-forcing rule leaves the channel's
 skin-effect tail in place, while the searched codes pull it down with a more negative post3. The
-row stands in `signoff/pending` with what was tried.
+searched codes' eye misses the stage's own target as well, after the output stage study (design
+notes, Output stage sizing study) raised it from 36.4 to 40.5 mV at slow. The rows stand in
+`signoff/pending` with what was tried.
 
 ### Taps and output stage
 
-These benches hold the drawn output stage's extraction.
+These benches hold the drawn output stage's extraction, with every other block of the FFE on the
+schematic.
 
 | Figure | tt | slow | fast | cold | Limit |
 |---|---|---|---|---|---|
-| Main tap alone at full code into 100 ohm (mVppd) | – | 513 | – | – | at least 400 at slow |
-| Smallest side tap span, either sign, of main | 0.394 | 0.396 | 0.382 | 0.393 | at least 0.3 |
-| Smallest code step of any side tap (LSB) | 0.85 | 0.88 | 0.69 | 0.82 | at least 0 |
-| Main predriver settling in one UI (%) | 95.3 | 90.5 | 93.7 | 92.6 | at least 90 |
-| Predriver forward Vbc (V) | 0.171 | 0.221 | 0.111 | 0.136 | at most 0.3 at tt, slow, cold |
-| Quad forward Vbc at the clamp (V) | 0.063 | 0.022 | 0.169 | 0.080 | at most 0.3 at tt, slow, cold |
-| Quad Vce (V) | 1.535 | 1.502 | 1.616 | 1.531 | at most 2.2 at tt, slow, cold |
-| Largest sg13_lv terminal voltage in the output stage (V) | 1.212 | 1.153 | 1.271 | 1.150 | at most 1.32 |
+| Main tap alone at full code into 100 ohm (mVppd) | 603 | 566 | 637 | 564 | at least 400 at slow |
+| Smallest side tap span, either sign, of main | 0.385 | 0.391 | 0.361 | 0.379 | at least 0.3 |
+| Smallest code step of any side tap (LSB) | 0.82 | 0.87 | 0.53 | 0.73 | at least 0 |
+| Main predriver settling in one UI (%) | 98.2 | 94.7 | 94.5 | 96.5 | at least 90 |
+| Predriver forward Vbc (V) | 0.249 | 0.279 | 0.196 | 0.206 | at most 0.3 at tt, slow, cold |
+| Quad forward Vbc at the clamp, terminals (V) | 0.067 | 0.016 | 0.250 | 0.093 | at most 0.3 at tt, slow, cold |
+| Quad Vce (V) | 1.596 | 1.528 | 1.706 | 1.566 | at most 2.2 at tt, slow, cold |
+| Quad intrinsic Vbc, trained codes (V) | 0.808 | 0.698 | 0.881 | 0.846 | figure only |
+| Quad intrinsic Vbc, clamp (V) | 0.846 | 0.748 | 0.908 | 0.885 | figure only |
+| Largest sg13_lv terminal voltage in the output stage (V) | 1.213 | 1.153 | 1.266 | 1.150 | at most 1.32 |
 
-Spans and steps are the worst over 10 fixed-seed mismatch samples at each corner. A dash marks a
-corner where the row is not held and its bench printed no nominal figure. The full-scale
-tap currents are pre 4, main 10, post1 6, post2 6 and post3 4 mA, and the tap sum is clamped at
-24 mA.
+Spans and steps are the worst over 10 fixed-seed mismatch samples at each corner. The full-scale
+tap currents are pre 4.4, main 11, post1 6.6, post2 6.6 and post3 4.4 mA, 1.1 times the first
+design's, and the tap sum is clamped at 26.4 mA (360 code units in the logic). The intrinsic Vbc
+is the kit model's internal base-collector junction of the conducting quad devices. npn13G2v has
+a lightly doped collector, so a conducting quad sits in quasi-saturation while its terminals show
+reverse Vbc. It cannot be held near 0.3 V without quads that break the return loss, so it is
+printed beside the terminal rows without a limit, and the quad sizes were chosen on the predriver's
+spread and settling, the model's eye and the return loss together (design notes, Output stage
+sizing study).
 
 ### Output stage layout and return loss
 
 The output stage is drawn by `layout/out_stage.py` (`doc/plots/out_stage_layout.png`), and
 `signoff/out_stage.toml` checks it alone. signoff's DRC finds no violation, its LVS matches 22
-devices and 24 ports, and the block covers 10111 um2. Its loads are rppd, 50.0 ohm at tt and
-55.4 ohm at slow, because rsil's 70.9 ohm at slow left no room under the return-loss row for
-the drawn stage's wiring (design notes, Output stage layout). The return_loss bench runs ac on the
-whole FFE with the drawn stage, the pads and ESD, at the register block's reset codes (main alone
-at code 15) and at the trained codes of the tt lane (every tap on, 21.9 mA). The stage bench runs
-the drawn stage alone with its pad and ESD load and the main tap at full code.
+devices and 24 ports, and the block covers 8920 um2. The pad trunks and the collector stacks are
+on TopMetal1, and every segment and cut array is sized for 70 % of the kit's current-density limit
+at 105 C (SG13G2 Process Specification, Maximum Current Densities) with the metal drawn for up to
+1.2 times the first design's currents. The current-density check (`layout/current_density.py`,
+bench `current_density`) traces the tail, emitter, pad and vcc nets on the GDS and solves each
+net's metal for the terminal currents of an operating point at the clamp in four static patterns.
+
+The loads are rppd, 30 um by 5.5 um, and not the rsil that the specification names. rsil (3100
+ppm/K) spans 36.8 ohm at fast to 70.9 ohm at slow, and no drawn rsil value meets 8 dB of return
+loss at both ends of that range with the stage's wiring (39 ohm reaches 7.75 dB). rppd (170 ppm/K)
+is 50.0 ohm at tt, 55.4 ohm at slow and 45.0 ohm at fast (design notes, Output stage layout).
+
+The return_loss bench runs ac on the whole FFE with the drawn stage, the pads and ESD, at the
+register block's reset codes (main alone at code 15) and at the trained codes of the tt lane
+(every tap on, 23.9 mA). The stage bench runs the drawn stage alone with its pad and ESD load and
+the main tap at full code. The pad node is the differential half-circuit, Im(2/Zdd)/(2 pi f) at
+5 GHz, which is what sets the return loss.
 
 | Figure | tt | slow | fast | cold | Limit |
 |---|---|---|---|---|---|
-| Differential return loss to 5 GHz, reset codes (dB) | 9.02 | 8.29 | 9.53 | 8.53 | |
-| Differential return loss to 5 GHz, trained codes (dB) | 8.54 | 8.11 | 8.99 | 8.30 | |
-| Differential return loss to 5 GHz, lowest (dB) | 8.54 | 8.11 | 8.99 | 8.30 | at least 8 |
-| Larger pad node at 1 GHz (fF) | 815 | 771 | 1106 | 798 | at most 380 (own row, pending) |
-| Stage alone, return loss to 5 GHz (dB) | 9.03 | 8.27 | 9.58 | 8.54 | at least 8 |
+| Differential return loss to 5 GHz, reset codes (dB) | 9.15 | 8.41 | 9.36 | 8.66 | |
+| Differential return loss to 5 GHz, trained codes (dB) | 8.56 | 8.14 | 8.96 | 8.28 | |
+| Differential return loss to 5 GHz, lowest (dB) | 8.56 | 8.14 | 8.96 | 8.28 | at least 8 |
+| Pad node at 5 GHz, reset codes (fF) | 479 | 502 | 487 | 488 | |
+| Pad node at 5 GHz, larger of the two codes (fF) | 536 | 532 | 520 | 539 | at most 380 (own row, pending) |
+| Stage alone, return loss to 5 GHz (dB) | 9.08 | 8.33 | 9.15 | 8.64 | at least 8 |
+| Largest current over the kit's limit, drawn metal | 0.705 | 0.632 | 0.783 | 0.633 | at most 1 (own row) |
 
-The return loss at the four corners is plotted in `doc/plots/return_loss.png`. The pad node
-figure is the imaginary part of the admittance into one pad over 2 pi f at 1 GHz, with the other
-pad at its load. It is far over the plan's 380 fF, so its row stands in `signoff/pending` with
-three recorded attempts, while the return loss that the budget serves is met.
+The return loss at the four corners is plotted in `doc/plots/return_loss.png`. The pad node is
+over the plan's 380 fF at every corner, so its row stands in `signoff/pending` with three recorded
+attempts, while the return loss that the budget serves is met. An earlier figure, the admittance
+of one pad at 1 GHz, read 771 to 1106 fF because it also counted the conducting quads' active
+admittance.
 
 ### CMOS rank and energy
 
@@ -163,7 +197,7 @@ transitions. It is on the schematic.
 | Power of the rank and its lane register (mW) | 1.067 | 0.946 | 1.212 | 0.934 | stretch, at tt |
 | CPU time of the bench (s) | 136 | 133 | 159 | 146 | |
 
-The energy goal, (lane_power + 7/8 rank_power) / 10 Gb/s at tt, is 44.3 pJ/bit against at most
+The energy goal, (lane_power + 7/8 rank_power) / 10 Gb/s at tt, is 46.4 pJ/bit against at most
 60 pJ/bit. The lane's power already holds one of the eight branches, which is why 7/8 of the
 rank's is added. The block benches print their own supply currents, and at tt they give the
 power below. They are separate runs, each with its own estimate of the next stage's load, so
@@ -176,9 +210,9 @@ their sum is close to the lane's figure and not equal to it.
 | lvl_down, three converters | cml_clock | 5.7 |
 | 8:1 tree | cml_data | 146.2 |
 | ff_chain | cml_data | 58.5 |
-| FFE with its bias, taps at the 24 mA clamp (extracted stage) | tap_headroom | 116.6 |
+| FFE with its bias, taps at the 26.4 mA clamp (extracted stage) | tap_headroom | 137.1 |
 | CMOS branch and its lvl_up, one of eight | cmos_blocks | 2.35 |
-| Lane, the blocks above with one branch (extracted stage) | lane | 441.6 |
+| Lane, the blocks above with one branch (extracted stage) | lane | 463.2 |
 | CMOS rank and its lane register | cmos_rank | 1.067 |
 
 ### Clock and data path
@@ -203,19 +237,25 @@ These benches are on the schematic.
 
 `ibis/leodub.ibs` is written by `make ibis` from the ibis bench, which runs ngspice on the extracted
 output stage with the schematic predrivers, tail DACs, bias and ESD at tt (typ), slow (min) and
-fast (max). The buffer is the main tap at code 15 and every other tap at code 0. The clamp tables
-are the pad current with every tap current off, so they hold the 50 ohm load and the ESD diodes,
-and the file has no package parasitics. The bench's own row, ibis_tables, fails when the
-committed file is more than 2 % away from a new run at its check points. The AMI model
-(`ami/leodub_tx.cpp`, `ami/leodub_tx.ami`, built by `make ami` into `build/ami/leodub_tx.so`) is
-the five-tap FFE, with the tap codes as parameters. The datasheet says how to use both.
+fast (max). The buffer is the main tap at code 15 and every other tap at code 0. It is an
+Open_sink, because each pad has only its on-die rppd load to VCC and no pullup device, so the file
+has a [Pulldown] table and no [Pullup]. The clamp tables are the pad current with every tap
+current off, so they hold the 50 ohm load and the ESD diodes, and the file has no package
+parasitics. C_comp is the pad node's differential half-circuit at 5 GHz at the reset codes, and
+its min and max columns are the smallest and largest of the three corners, as IBIS orders them.
+The bench's own row, ibis_tables, fails when the committed file is more than 2 % away from a new
+run at its check points. The AMI model (`ami/leodub_tx.cpp`, `ami/leodub_tx.ami`, built by `make
+ami` into `build/ami/leodub_tx.so`) is the five-tap FFE, with the tap codes and each tap's delay as
+parameters. The lane bench measures every tap's delay against main from its tap step runs at the
+corner, because the transistor taps are not spaced exactly one UI. The datasheet says how to use
+both.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Pulldown current with the pad at VCC (mA) | 10.87 | 9.76 | 12.08 | |
-| C_comp, larger pad at 1 GHz, reset codes (fF) | 608 | 676 | 548 | |
-| Rise time 20 to 80 %, 50 ohm to VCC (ps) | 27.7 | 36.1 | 22.3 | |
-| Largest deviation from the committed file (%) | 0.006 | 0.004 | 0.007 | at most 2 (own row) |
+| Pulldown current with the pad at VCC (mA) | 12.07 | 10.77 | 13.44 | |
+| C_comp, pad node at 5 GHz, reset codes (fF) | 478.5 | 501.9 | 487.1 | |
+| Rise time 20 to 80 %, 50 ohm to VCC (ps) | 25.1 | 33.4 | 20.0 | |
+| Largest deviation from the committed file (%) | CI_IBIS_TT | CI_IBIS_SLOW | CI_IBIS_FAST | at most 2 (own row) |
 
 ### Logic flow
 
@@ -344,7 +384,7 @@ messages and the training sequence.
 | 7 | timeout | 7:0 | 8 | training length in units of 256 messages (0 is read as 1) |
 
 After reset the main tap sits alone at code 15, so a lane sends data before it is trained. A write
-that would take the tap currents past 24 mA is refused and sets clamp_refused. A tap write takes
+that would take the tap currents past 26.4 mA (360 code units) is refused and sets clamp_refused. A tap write takes
 effect on the second ck312 edge after its strobe, and one in the cycle right after an accepted tap
 write is refused, so leave an idle cycle between them.
 

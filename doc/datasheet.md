@@ -89,8 +89,9 @@ The logic is the SystemVerilog module `tx_logic`. It runs on ck312 from VDD.
 | 7 | timeout | 7:0 | 8 | training length in units of 256 messages (0 is read as 1) |
 
 After reset the main tap sits alone at code 15, so the lane sends data at the nominal swing before
-it is trained. A tap at code c draws c/15 of its full-scale current (pre 4 mA, main 10 mA, post1
-6 mA, post2 6 mA and post3 4 mA). A tap write that would take the sum past 24 mA is refused,
+it is trained. A tap at code c draws c/15 of its full-scale current (pre 4.4 mA, main 11 mA, post1
+6.6 mA, post2 6.6 mA and post3 4.4 mA). A tap write that would take the sum past 26.4 mA (360 code
+units) is refused,
 leaves the register as it was and sets clamp_refused. Tap writes are also refused while the
 trainer runs. A tap write takes effect on the second ck312 edge after its strobe. Leave at least
 one idle cycle between two tap writes, because a tap write right after an accepted one is refused
@@ -134,7 +135,7 @@ The capture margin at each clock boundary and the reset retiming are given in Ti
 
 A message that arrives sooner than 64 cycles after the last one is dropped and sets overrun.
 Messages are ignored while training is not running. A trainer step that would pass code 15 or the
-24 mA clamp is refused. cannot_open tells you that the far end still decided some bits wrong at the
+26.4 mA clamp is refused. cannot_open tells you that the far end still decided some bits wrong at the
 time-out. In the logic bench it is raised on a 40 dB channel, which no code setting opens, and in
 none of the trainable cases. The tap registers then hold the codes that the trainer ended with, and
 you can write others.
@@ -161,7 +162,7 @@ vote rules for each tap are given in Transmitter logic, Training.
 | Temperature | -20 C | 27 C | 105 C |
 | Bit rate | | 10 Gb/s | |
 | Reference current into iref | | 100 uA | |
-| Tap current sum | | | 24 mA |
+| Tap current sum | | | 26.4 mA |
 
 Every figure below is from one of four corners.
 
@@ -173,7 +174,10 @@ Every figure below is from one of four corners.
 | cold | ss | wcs | 1.14 V | 2.375 V | -20 C |
 
 The cold corner is the headroom case of the stacked CML, with the highest Vbe at the lowest
-supply. Each pad load is 50.0 ohm at tt and 55.4 ohm at slow.
+supply. Each pad load is rppd, 50.0 ohm at tt, 55.4 ohm at slow and 45.0 ohm at fast. The
+specification names rsil loads, but rsil (3100 ppm/K) spans 36.8 to 70.9 ohm over the corners,
+and no drawn rsil value meets 8 dB of return loss at both ends of that range with the stage's
+wiring (39 ohm reaches 7.75 dB), so the loads are rppd (170 ppm/K).
 
 The channel is the project's own model of 20 cm of stripline and 1 m of twinax, 16.0 dB at 5 GHz
 without pads, with 200 fF of pad and ESD at each end and a 100 ohm differential receiver. No
@@ -197,42 +201,53 @@ an error count is a count over the 127 compared bits and nothing more.
 | Figure (extracted stage) | tt | slow | fast | cold | Limit |
 |---|---|---|---|---|---|
 | PRBS7 errors over 127 compared bits | 0 | 0 | 0 | 0 | 0 at every corner |
-| Smallest sub-eye height at the far-end pad (mV) | 88.7 | 70.2 | 96.9 | 76.8 | at least 40 at slow |
-| Sub-eye width (UI) | 0.56 | 0.55 | 0.59 | 0.53 | at least 0.3 at slow |
-| Word bit 0, ck312 edge to pad as main cursor (ns) | 4.30 | 4.20 | 4.37 | 4.22 | at most 8 at slow |
-| Lane power, one CMOS branch inside (mW) | 442 | 375 | 519 | 357 | |
-| Trained codes (pre, main, post1, post2, post3) | -3, 15, 14, -13, -1 | -2, 15, 10, -11, -1 | -2, 15, 13, -15, 0 | -3, 15, 13, -12, -1 | |
+| Smallest sub-eye height at the far-end pad (mV) | 87.3 | 91.0 | 95.0 | 91.8 | at least 40 at slow |
+| Sub-eye width (UI) | 0.50 | 0.56 | 0.58 | 0.57 | at least 0.3 at slow |
+| Word bit 0, ck312 edge to pad as main cursor (ns) | 4.30 | 4.19 | 4.37 | 4.22 | at most 8 at slow |
+| Lane power, one CMOS branch inside (mW) | 463 | 401 | 542 | 371 | |
+| Trained codes (pre, main, post1, post2, post3) | -4, 15, 15, -13, -1 | -4, 15, 15, -14, -2 | -3, 15, 12, -13, -3 | -1, 15, 11, -13, -1 | |
 
 ### Model
 
 The model is a peak-distortion analysis at the trainer's codes over every cursor of the tap
 responses, which come from transistor runs that hold the drawn output stage. It subtracts a voltage budget
-(load and tail DAC mismatch at 3 sigma, and the output stage's noise at 1e-12) and a timing budget
-(the main predriver's spread over a PRBS7 pattern). A rate from the model is an estimate.
+(load and tail DAC mismatch at 3 sigma, and the output stage's noise at 1e-12) and a timing budget,
+which moves the main tap alone over the main predriver's spread on a PRBS7 pattern and samples at
+the phase whose worst height over that window is largest. The same figures at the codes searched
+inside the spans and the clamp are the output stage's design target. A rate from the model is an
+estimate.
 
 | Figure (model) | tt | slow | fast | cold | Limit |
 |---|---|---|---|---|---|
-| Peak-distortion eye at the trained codes (mV) | 41.76 | 25.99 | 46.05 | 30.57 | |
-| Model sub-eye height (mV) | 35.0 | 16.6 | 38.1 | 22.4 | at least 40 at slow |
-| Model sub-eye width (UI) | 0.21 | 0.17 | 0.27 | 0.18 | at least 0.3 at slow |
-| Model over the lane's compared bits (mV) | 91.6 | 76.4 | 99.9 | 83.6 | |
-| Model against the lane (%) | 3.2 | 8.8 | 3.1 | 8.8 | at most 20 |
-| Estimate at 1e-12, 1 mV rms noise and 1 ps rms jitter added (mV) | -1.7 | -15.6 | 3.3 | -11.7 | stretch, at least 20 |
+| Peak-distortion eye at the trained codes (mV) | 32.44 | 40.62 | 48.83 | 43.52 | |
+| Model sub-eye height (mV) | 22.0 | 31.6 | 42.1 | 35.4 | at least 40 at slow |
+| Model sub-eye width (UI) | 0.17 | 0.23 | 0.27 | 0.28 | at least 0.3 at slow |
+| Sub-eye height at the searched codes, every budget (mV) | 48.3 | 40.5 | 54.3 | 46.3 | own target, at least 44 at slow |
+| Sub-eye width at the searched codes, every budget (UI) | 0.28 | 0.25 | 0.31 | 0.32 | own target, at least 0.33 at slow |
+| Model over the lane's compared bits (mV) | 94.7 | 97.2 | 102.8 | 93.3 | |
+| Model against the lane (%) | 8.5 | 6.9 | 8.3 | 1.6 | at most 20 |
+| Estimate at 1e-12, 1 mV rms noise and 1 ps rms jitter added (mV) | -18.5 | -8.2 | 4.3 | 1.6 | stretch, at least 20 |
 
 ### Taps and output stage
 
 | Figure (extracted stage) | tt | slow | fast | cold | Limit |
 |---|---|---|---|---|---|
-| Main tap alone at full code into 100 ohm (mVppd) | | 513 | | | at least 400 at slow |
-| Smallest side tap span, either sign, of main | 0.394 | 0.396 | 0.382 | 0.393 | at least 0.3 |
-| Smallest code step of any side tap (LSB) | 0.85 | 0.88 | 0.69 | 0.82 | at least 0 |
-| Differential return loss to 5 GHz, lowest (dB) | 8.54 | 8.11 | 8.99 | 8.30 | at least 8 |
-| Output stage alone, return loss to 5 GHz (dB) | 9.03 | 8.27 | 9.58 | 8.54 | at least 8 |
+| Main tap alone at full code into 100 ohm (mVppd) | 603 | 566 | 637 | 564 | at least 400 at slow |
+| Smallest side tap span, either sign, of main | 0.385 | 0.391 | 0.361 | 0.379 | at least 0.3 |
+| Smallest code step of any side tap (LSB) | 0.82 | 0.87 | 0.53 | 0.73 | at least 0 |
+| Main predriver settling in one UI (%) | 98.2 | 94.7 | 94.5 | 96.5 | at least 90 |
+| Differential return loss to 5 GHz, lowest (dB) | 8.56 | 8.14 | 8.96 | 8.28 | at least 8 |
+| Pad node at 5 GHz, half-circuit, larger of two code settings (fF) | 536 | 532 | 520 | 539 | at most 380 (own budget, not met) |
+| Output stage alone, return loss to 5 GHz (dB) | 9.08 | 8.33 | 9.15 | 8.64 | at least 8 |
+| Largest current over the kit's limit in the drawn metal | 0.705 | 0.632 | 0.783 | 0.633 | at most 1 |
 
-Spans and steps are the worst of 10 fixed-seed mismatch samples at each corner. An empty cell is
-a corner where the row is not held and its bench printed no figure. The return loss
+Spans and steps are the worst of 10 fixed-seed mismatch samples at each corner. The return loss
 is the lower of two code settings, main alone at code 15 and the tt lane's trained codes. The
-output stage covers 10111 um2, with no DRC violation and an LVS match of 22 devices and 24 ports.
+output stage covers 8920 um2, with no DRC violation and an LVS match of 22 devices and 24 ports.
+Its metal carries at most 0.78 of the kit's current-density limit at 105 C, at the clamp in the
+worst static pattern. The full-scale tap currents are 1.1 times the first design's, chosen by a
+study of the main predriver's spread and settling, the model's eye and the return loss at slow
+(design notes, Output stage sizing study).
 
 ### CMOS rank, clocks and logic
 
@@ -265,7 +280,7 @@ at the slow Liberty corner (1.08 V, 125 C).
 ## Energy per bit
 
 The energy per bit is (lane power + 7/8 of the rank power) / 10 Gb/s at tt, which is
-(441.6 mW + 0.875 x 1.067 mW) / 10 Gb/s = 44.3 pJ/bit against at most 60 pJ/bit. The lane's power
+(463.2 mW + 0.875 x 1.067 mW) / 10 Gb/s = 46.4 pJ/bit against at most 60 pJ/bit. The lane's power
 holds one CMOS branch of eight, which is why 7/8 of the rank's power is added.
 
 The block benches print their own supply currents. The table gives them at tt from the same CI run.
@@ -277,37 +292,39 @@ The block benches print their own supply currents. The table gives them at tt fr
 | lvl_down, three converters | cml_clock | schematic | 1.93 | 0.70 | 5.7 |
 | 8:1 tree | cml_data | schematic | 58.47 | | 146.2 |
 | ff_chain | cml_data | schematic | 23.40 | | 58.5 |
-| FFE and bias, taps at the 24 mA clamp | tap_headroom | extracted stage | 45.69 | 2.01 | 116.6 |
+| FFE and bias, taps at the 26.4 mA clamp | tap_headroom | extracted stage | 53.88 | 2.01 | 137.1 |
 | CMOS branch and its lvl_up, one of eight | cmos_blocks | schematic | | | 2.35 |
-| Lane (the blocks above, with one CMOS branch) | lane | extracted stage | | | 441.6 |
+| Lane (the blocks above, with one CMOS branch) | lane | extracted stage | | | 463.2 |
 | CMOS rank and lane register | cmos_rank | schematic | | | 1.067 |
 
-With the CMOS row counted eight times, the block rows add up to 440.6 mW, close to the lane's
-441.6 mW. They are separate measurements. The FFE row is taken at the 24 mA clamp, where the tt
-lane's codes draw 21.9 mA, the cml_clock and tap_headroom benches each hold a bias cell, and each
+With the CMOS row counted eight times, the block rows add up to 461.2 mW, close to the lane's
+463.2 mW. They are separate measurements. The FFE row is taken at the 26.4 mA clamp, where the tt
+lane's codes draw 24.8 mA, the cml_clock and tap_headroom benches each hold a bias cell, and each
 bench loads its block with its own estimate of the next stage.
 
 ## IBIS and AMI models
 
-The IBIS file `ibis/leodub.ibs` (IBIS 5.0) describes each pad as one single-ended driver, and the
-two pads form a differential pin. The buffer is the main tap at code 15 with every other tap at
-code 0, which are the register block's reset codes. The file holds pulldown, pullup, ground-clamp
-and power-clamp I-V tables, C_comp, a ramp, and rising and falling waveforms into 50 ohm to VCC and
-to ground, with tt as typ, slow as min and fast as max. It is written by `make ibis` from the ibis
-bench, which runs ngspice on the extracted output stage with the schematic predrivers, tail DACs,
-bias and ESD at each of the three corners. The clamp tables are the pad current with every tap
-current off, so they hold the 50 ohm load, the ESD diodes and the idle quads, and the pullup and
-pulldown tables are the rest. The pullup is therefore near zero, because only the on-die load pulls
-a pad up. C_comp is the larger pad's capacitance at 1 GHz at the reset codes (608 fF at tt, 676 fF
-at slow and 548 fF at fast). The file has no package parasitics. CI's ibis_tables row reruns the
+The IBIS file `ibis/leodub.ibs` (IBIS 5.0) describes each pad as one single-ended Open_sink driver,
+and the two pads form a differential pin. Each pad has only its on-die rppd load to VCC and no
+pullup device, so the file holds a [Pulldown] table and no [Pullup], with ground-clamp and
+power-clamp I-V tables, C_comp, a ramp, and rising and falling waveforms into 50 ohm to VCC and to
+ground, with tt as typ, slow as min and fast as max. The buffer is the main tap at code 15 with
+every other tap at code 0, which are the register block's reset codes. The file is written by
+`make ibis` from the ibis bench, which runs ngspice on the extracted output stage with the
+schematic predrivers, tail DACs, bias and ESD at each of the three corners. The clamp tables are
+the pad current with every tap current off, so they hold the 50 ohm load, the ESD diodes and the
+idle quads, and the pulldown table is the rest. C_comp is the pad node's differential half-circuit,
+Im(2/Zdd)/(2 pi f) at 5 GHz at the reset codes, per pad. Its min and max columns are the smallest
+and largest of the three corners, as IBIS orders C_comp, while every other table's min and max are
+the slow and fast corners. The file has no package parasitics. CI's ibis_tables row reruns the
 bench and fails if the committed file is more than 2 % away from it at its check points.
 
-| Figure (ibis bench, extracted stage, CI run on bc3d842) | tt (typ) | slow (min) | fast (max) |
+| Figure (ibis bench, extracted stage, `make ibis` on 59d1eec) | tt (typ) | slow | fast |
 |---|---|---|---|
-| Pulldown current with the pad at VCC (mA) | 10.87 | 9.76 | 12.08 |
-| C_comp (fF) | 608 | 676 | 548 |
-| Rise time 20 to 80 %, 50 ohm to VCC (ps) | 27.7 | 36.1 | 22.3 |
-| Fall time 20 to 80 %, 50 ohm to VCC (ps) | 17.2 | 22.4 | 14.4 |
+| Pulldown current with the pad at VCC (mA) | 12.07 | 10.77 | 13.44 |
+| C_comp, pad node at 5 GHz (fF) | 478.5 | 501.9 | 487.1 |
+| Rise time 20 to 80 %, 50 ohm to VCC (ps) | 25.1 | 33.4 | 20.0 |
+| Fall time 20 to 80 %, 50 ohm to VCC (ps) | 16.0 | 21.5 | 13.2 |
 
 The transmit FFE comes as an IBIS-AMI model, which the file's `[Algorithmic Model]` names. It is the
 shared library `leodub_tx.so`, built by `make ami` into `build/ami`, with its parameter file
@@ -315,22 +332,25 @@ shared library `leodub_tx.so`, built by `make ami` into `build/ami`, with its pa
 parameters `pre`, `main`, `post1`, `post2` and `post3` are the tap codes as the tap registers hold
 them, signed from -15 to 15 for the side taps and 0 to 15 for main, with the reset codes 0, 15, 0,
 0, 0 as defaults. A tap's weight is its span times code/15 (pre 0.4, main 1.0, post1 0.6, post2 0.6
-and post3 0.4 of the full-code main tap), and the taps are one UI apart. AMI_Init applies them to
+and post3 0.4 of the full-code main tap). Each tap also has a delay parameter, `pre_delay` to
+`post3_delay`, from 0 to 100 ps, because the transistor taps are not spaced exactly one UI. The lane
+bench sets them from its tap step runs at the corner (main lagged pre and post3 by 14 to 23 ps in
+the runs below). AMI_Init applies the weights and delays to
 the impulse response that your simulator gives it, and AMI_GetWave filters waveforms with its
-history kept across calls. A code out of range, a missing parameter or a tap sum over 24 mA makes
+history kept across calls. A code out of range, a missing parameter or a tap sum over 26.4 mA makes
 AMI_Init fail with a message. In Python you can load it through pyibis-ami
 (`pyibisami.ami.model.AMIModel`).
 
-The model treats every tap as the main tap's pulse scaled by the tap's nominal span. It leaves out
-each tap's own pulse shape, the spread of the spans over corners and mismatch, the DAC's
+The model treats every tap as the main tap's pulse scaled by the tap's nominal span and delayed by
+its own delay. It leaves out each tap's own pulse shape, the spread of the spans over corners and mismatch, the DAC's
 nonlinearity, the predriver's timing spread, noise and jitter. The lane bench drives it with the
 lane's trained codes and the main tap's far-end response from its transistor runs, and compares
 its sub-eye over the lane's compared bits with the lane's, in the CI run on bc3d842.
 
 | Figure | tt | slow | fast | cold | Limit |
 |---|---|---|---|---|---|
-| AMI sub-eye over the lane's compared bits (mV) | 87.5 | 65.3 | 97.7 | 77.7 | |
-| AMI against the lane (%) | 1.4 | 7.0 | 0.8 | 1.1 | at most 20 |
+| AMI sub-eye over the lane's compared bits (mV) | 92.0 | 95.0 | 102.5 | 92.6 | |
+| AMI against the lane (%) | 5.4 | 4.4 | 7.9 | 0.8 | at most 20 |
 
 ## What is not met
 
@@ -338,10 +358,11 @@ The rows below are open, each with its best figure. CI prints them from the pend
 
 | Row | Best figure | Requirement | Reason, in short |
 |---|---|---|---|
-| Model sub-eye height at slow | 16.6 mV (model) | at least 40 mV | The trainer's zero-forcing rule leaves the channel's skin-effect tail in place. The codes searched inside the spans and the clamp reach 45.6 mV of peak distortion before budgets, against 26.0 mV at the trained codes (Design notes, Model). |
-| Model sub-eye width at slow | 0.17 UI (model) | at least 0.3 UI | The same cause. |
-| Stretch estimate at 1e-12 | -15.6 mV at slow, 3.3 mV at best (fast) (model estimate) | at least 20 mV | A stretch row, printed and gating nothing. |
-| Pad node capacitance (own budget) | 771 to 1106 fF at 1 GHz (extracted stage) | at most 380 fF | The quad collectors and the drawn wiring exceed their shares. The return loss that the budget serves is met at every corner (Design notes, Output stage layout). |
+| Model sub-eye height at slow | 31.6 mV (model) | at least 40 mV | The trainer's zero-forcing rule leaves the channel's skin-effect tail in place. The codes searched inside the spans and the clamp reach 49.6 mV of peak distortion before budgets, against 40.6 mV at the trained codes (Design notes, Model). |
+| Model sub-eye width at slow | 0.23 UI (model) | at least 0.3 UI | The same cause. |
+| Searched-code eye at slow (own target) | 40.5 mV and 0.25 UI (model) | at least 44 mV and 0.33 UI | No option of the output stage study reached it while holding the return loss and the predriver's settling at fast (Design notes, Output stage sizing study). |
+| Stretch estimate at 1e-12 | -8.2 mV at slow, 4.3 mV at best (fast) (model estimate) | at least 20 mV | A stretch row, printed and gating nothing. |
+| Pad node capacitance (own budget) | 520 to 539 fF at 5 GHz (extracted stage) | at most 380 fF | The quad collectors and the drawn wiring exceed their shares. The return loss that the budget serves is met at every corner (Design notes, Output stage layout). |
 | Latch and selector forward Vbc (own row) | 0.331 V at slow for about 10 ps (schematic) | at most 0.3 V | The tail dips while the clock inputs cross. Three recorded attempts did not hold the slow lane (Design notes, CML data path). |
 | Crossed corners (outside CI) | predriver Vbc 0.476 V, divider Vbc 0.318 V | at most 0.3 V | Recorded in Design notes, Crossed corners. |
 | Planted fault on the model | the main DAC sign fault turns main_swing instead | one circuit fault moves a model row | Both model rows already fail at slow without the fault. |
