@@ -353,6 +353,7 @@ units.
 | The flow's detailed routing takes about 1800 of the flow bench's 2355 CPU s. | 5,497 cells on two cores, five router iterations from 1631 violations down to 0. | None yet. The bench's CPU is counted in the CI time that stands in `signoff/pending`. | Open |
 | The CI run on bc3d842 ended SIGNOFF FAIL because the planted trainer_sign fault no longer applied. | The patch changed the trainer's combinational step decision, which the pipelining for the flow moved into registers. | The patch now swaps the step directions in the registered decision. On a patched copy the logic bench gave 6 failures in 12 cases. | Fixed |
 | `python3 -m leodub.logic --build` with a relative folder failed the reset_outputs and latency cases. | The result files were named relative to a folder that the simulator runs inside. | The folder is resolved to an absolute path. | Fixed |
+| With the tap currents at 1.1 times, the trainer_reference case failed in the CI run on c36b671 ("26.400000000000002 <= 26.4"), and the trainer fault then failed too, because its row failed without the fault. | The case judged the trained codes' sum in milliamps, and 1.1 x 360 / 15 in floating point lands just above the rounded limit. | The case judges the sum in code units against 360, as the register block and the trainer do. `signoff sim` of the logic bench then gave 0 failures in 12 cases. | Fixed |
 
 ## IBIS model
 
@@ -371,6 +372,9 @@ the smallest and largest of the three corners, and the notes give each corner's 
 | C_comp was 608 fF typ, and its min and max columns were in corner order. | C_comp was the one-pad 1 GHz figure of Design review case 29, written by corner like the tables. | The 5 GHz half-circuit, 486.2, 509.1 and 471.9 fF at tt, slow and fast, written by value. | Fixed |
 | At slow the solved pulldown coefficient sat at 0.033 with the driver high. | The ground clamp bends at the corner's own VCC, and slow's 2.375 V lay between grid points 0.1 V apart, so a simulator's interpolation put the clamp 0.37 mA off at the pad's high level. | The ground clamp's grid holds the VCC of every corner, and the coefficient's ends must lie within 0.02 of 0 and 1. | Fixed |
 | The AMI model spaced its taps exactly one UI, while the transistor taps are skewed against main (Design review, case 32). | Each tap's predriver and quad have their own delay, which the superposed model carries in each tap's own step and the AMI model did not. | Each tap has its own delay parameter (0 to 100 ps, linear interpolation between samples), measured by `ami_eye` from the lane bench's tap step runs at half the settled step and passed in against the earliest tap. At slow the taps led main by 26.4 ps (pre), 10.3 ps (post1 and post2) and 28.0 ps (post3), and the AMI sub-eye read 69.35 mV against the lane's 70.24 mV (1.3 %, against 7.0 % before) in `signoff sim` of the lane bench on 50292b1. | Fixed at slow, the other corners not rerun |
+| After the return_loss deck stopped writing the one-pad admittances, the stage bench of `signoff/out_stage.toml` gave no figure at any corner. | The stage deck still wrote its three ac runs with the one-pad columns, and the shared reader takes exactly the frequency, return loss and Zdd. | The stage deck runs the differential ac alone, as return_loss does. | Fixed |
+| The planted main DAC sign fault no longer applied after the tap DAC moved to 1.1 times its current. | The patch carries a copy of tap_dac with the old finger widths, and its context held the old comment on the DAC multipliers. | The patch was written again from the new tap_dac netlist. On a patched copy the taps bench gave 0.15 mVppd of main swing at slow. | Fixed |
+| The AMI model's agreement with the lane at fast fell from 0.8 % to 17.1 % on the stage at 1.2 times the currents, with pre and post3 measured 38 ps ahead of main. | At the far end a tap's half-settled point lies on the channel's slow rise, so a small change in a tap's pulse shape moves it by tens of picoseconds, and the side taps' pulses at low code differ from main's. | None needed at 1.1 times, where the lane bench measures 14 to 23 ps and the agreement is 0.8 to 7.9 % (CI run on c36b671). The pad's own step would give a delay free of the channel. | Watched |
 | Capacitance tests in farads passed with a factor of 2 in the figure. | pytest.approx adds an absolute tolerance of 1e-12 unless one is given, and a capacitance in farads is smaller than that. | Every capacitance comparison in the return-loss and IBIS tests gives `abs=0`. | Fixed |
 | At slow the I-V sweep found no operating point with the pad forced to -2.925 V, and gmin and source stepping gave no sweep. | A sweep that starts at the far end of the IBIS range starts with the ESD diodes hard on. | Each sweep starts at 2.0 V and runs down and up separately, and the halves are joined. | Fixed |
 | pyibis-ami 10.1 dropped the `[Algorithmic Model]` block with a warning when its platform was `Linux_gcc_x86_64`. | Its parser expects 32 or 64 as the platform's last field. | The file names `Linux_gcc_64`, and the test requires a parse without warnings. | Fixed |
@@ -378,16 +382,21 @@ the smallest and largest of the three corners, and the notes give each corner's 
 
 ## Corners
 
-The lane bench at each corner in the CI runs of `signoff run` on bb53619 and bc3d842 (the same
-figures), with the drawn output stage's extraction and every other block as schematic, and with
-the codes that the trainer found on the model at that corner. Every corner compares serial bits 40 to 166.
+The lane bench at each corner in the CI run of `signoff run` on c36b671, with the redrawn output
+stage's extraction at 1.1 times the first tap currents and every other block as schematic, and with
+the codes that the trainer found on the model at that corner. Every corner compares serial bits 40
+to 166.
 
-| Corner | Codes (pre, main, post1, post2, post3) | Errors | Smallest sub-eye | Width | Model | Way to the operating point |
-|---|---|---|---|---|---|---|
-| tt | -3, 15, 14, -13, -1 | 0 of 127 | 88.7 mV | 0.56 UI | 91.6 mV (3.2 %) | 800 ns pseudo-transient at 100 ps steps |
-| slow | -2, 15, 10, -11, -1 | 0 of 127 | 70.2 mV | 0.55 UI | 76.4 mV (8.8 %) | 800 ns pseudo-transient at 100 ps steps |
-| fast | -2, 15, 13, -15, 0 | 0 of 127 | 96.9 mV | 0.59 UI | 99.9 mV (3.1 %) | 1.5 us pseudo-transient at 200 ps steps |
-| cold | -3, 15, 13, -12, -1 | 0 of 127 | 76.8 mV | 0.53 UI | 83.6 mV (8.8 %) | 1.5 us pseudo-transient at 1 ns steps |
+| Corner | Codes (pre, main, post1, post2, post3) | Errors | Smallest sub-eye | Width | Model | AMI model | Way to the operating point |
+|---|---|---|---|---|---|---|---|
+| tt | -4, 15, 15, -13, -1 | 0 of 127 | 87.3 mV | 0.50 UI | 94.7 mV (8.5 %) | 92.0 mV (5.4 %) | 800 ns pseudo-transient at 100 ps steps |
+| slow | -4, 15, 15, -14, -2 | 0 of 127 | 91.0 mV | 0.56 UI | 97.2 mV (6.9 %) | 95.0 mV (4.4 %) | 800 ns pseudo-transient at 100 ps steps |
+| fast | -3, 15, 12, -13, -3 | 0 of 127 | 95.0 mV | 0.58 UI | 102.8 mV (8.3 %) | 102.5 mV (7.9 %) | 1.5 us pseudo-transient at 200 ps steps |
+| cold | -1, 15, 11, -13, -1 | 0 of 127 | 91.8 mV | 0.57 UI | 93.3 mV (1.6 %) | 92.6 mV (0.8 %) | 1.5 us pseudo-transient at 1 ns steps |
+
+On the first drawn stage, at the first currents (CI runs on bb53619 and bc3d842), the lane read
+88.7, 70.2, 96.9 and 76.8 mV with the model 3.2 to 8.8 % away. The larger tap currents and the
+faster predrivers raised the slow corner most.
 
 Before the stage was drawn, on the schematic with rsil loads (CI run on aac0336), the lane read
 81.1, 85.5, 87.2 and 76.2 mV. The slow corner lost most, because rppd's 55.4 ohm at slow gives
@@ -406,7 +415,10 @@ simulated bit, its pseudo-transient included, and the whole bench 1176 to 1421 C
 over the 1200 s aim at tt, slow and fast. In the CI run on bc3d842 the lane
 transient took 2.39 to 3.42 CPU s a simulated bit and the whole bench 1104 to 1311
 CPU s, over the aim at slow and fast. On aac0336, before the stage was drawn, the bench took
-855 to 1156 s. The extraction adds about 150 capacitors, many of them between nodes.
+855 to 1156 s. In the CI run on c36b671, on the resized stage, the whole bench took 1212, 1173, 1336
+and 1143 CPU s at tt, slow, fast and cold, of which the lane transient took 729, 681, 869 and 628 s
+and the model's budget runs (timing, noise and DAC operating point) about 40 s. The lane bench has
+run no budget since then, because its rows need only the eye's centre. The extraction adds about 150 capacitors, many of them between nodes.
 
 The clock path run inside the lane and capture benches now also uses KLU and a 5 ps step cap. On
 the slow lane's clock deck it took 82 CPU s where the 2 ps cap without KLU took 177 s, and every
