@@ -9,8 +9,9 @@ and far-end waveforms and of the revised plan. Cases 22 to 25 came from the draw
 output stage, and cases 26 and 27 from the logic's OpenROAD flow and the AMI model. Cases 28 to 32 and 34 came from a reading and partial rerun of the complete slice, and cases 44 and 45 from the reading of the plan revised after it. The table keeps each case, the fix, and the bench or run that covers it. "Not yet run" means that the covering bench, test or part is not in CI yet, and
 the case stands in ``signoff/pending``. The results of cases 1 to 18, 20 and 21 come from the CI run
 on aac0336, on the schematic. Those of cases 19 and 22 to 25 come from the CI run on bb53619, with
-the drawn output stage's extraction and every other block as schematic, and those of cases 26 and
-27 from the CI runs on bc3d842 and 9b597c3.
+the drawn output stage's extraction and every other block as schematic, those of cases 26 and
+27 from the CI runs on bc3d842 and 9b597c3, and those of cases 28 to 32, 34, 44 and 45 from the CI
+run on c36b671, on the redrawn output stage at 1.1 times the first tap currents.
 
 .. list-table::
    :header-rows: 1

@@ -37,17 +37,18 @@ stage is simulated from its drawn layout (Magic's capacitance extraction) in eve
 it, and every other block from its schematic with estimated wire loads. The Source column of each
 table says which. The logic figures come from Icarus and from the kit's OpenROAD flow.
 
-The last whole CI run (`bash .ci/run` on a clean clone with an empty HOME) was on commit 9b597c3.
-It exited 0 after 39 minutes of wall time on 8 cores and 228.5 CPU minutes in all.
-`signoff/leodub.toml` ended `SIGNOFF OPEN`, with its four failing rows all in `signoff/pending`
-and its three planted faults caught, and `signoff/out_stage.toml` ended `SIGNOFF PASS`. The
-figures and plots below come from the run folders of the CI run on bc3d842, unless a line names
-another run, because the folders of the run on 9b597c3 were overwritten by the release attempt
-(see Release). The two commits hold the same circuits, benches, logic and configurations, and both
-runs printed the same spec figures. The run on bc3d842 ended `SIGNOFF FAIL` only because the
-trainer fault's patch no longer applied to the pipelined trainer, which 9b597c3 mends. The wall
-and CPU time are over the project's aims of about 30 minutes and 180 CPU minutes, and the lane is
-over its own 20 CPU minutes at slow and fast. Both stand in `signoff/pending`.
+The last whole CI run (`bash .ci/run` on a clean clone with an empty HOME) was on commit 2c512b5.
+It exited 0 after CI2_WALL minutes of wall time on 8 cores and CI2_CPU CPU minutes in all.
+`signoff/leodub.toml` ended `SIGNOFF OPEN`, with its failing rows all in `signoff/pending` and its
+three planted faults caught, and `signoff/out_stage.toml` ended `SIGNOFF PASS`. The figures and
+plots below come from the run folders of the CI run on c36b671, unless a line names another run.
+That run printed the same circuit figures as the run on 2c512b5, but it ended `SIGNOFF FAIL`: one
+logic bench case judged the clamp in milliamps, where 1.1 x 360 / 15 in floating point lands just
+above 26.4, so logic_failures read 1 and the trainer fault could not be told apart. Commit fa451fc
+judges it in code units, and e079223 takes the budget runs out of the lane bench, whose rows need
+none of them. The wall and CPU time are over the project's aims of about 30 minutes and 180 CPU
+minutes, and the lane is over its own 20 CPU minutes at tt and fast. Both stand in
+`signoff/pending`.
 
 ### Lane
 
@@ -255,7 +256,7 @@ both.
 | Pulldown current with the pad at VCC (mA) | 12.07 | 10.77 | 13.44 | |
 | C_comp, pad node at 5 GHz, reset codes (fF) | 478.5 | 501.9 | 487.1 | |
 | Rise time 20 to 80 %, 50 ohm to VCC (ps) | 25.1 | 33.4 | 20.0 | |
-| Largest deviation from the committed file (%) | CI_IBIS_TT | CI_IBIS_SLOW | CI_IBIS_FAST | at most 2 (own row) |
+| Largest deviation from the committed file (%) | 0.002 | 0.006 | 0.008 | at most 2 (own row) |
 
 ### Logic flow
 
@@ -323,8 +324,8 @@ make
 builds the AMI model into `build/ami`. The datasheet (`doc/datasheet.md`) is the user guide.
 Two sign-off configurations use them. `signoff/leodub.toml` holds the lane, the model and every
 block bench, and simulates the output stage from its drawn layout. `signoff/out_stage.toml` holds
-the drawn output stage alone, with signoff's DRC, LVS and extraction, its own return-loss row and
-the layout fault. The pads and their ESD diodes stay a schematic cell (`pad_esd`) beside the drawn
+the drawn output stage alone, with signoff's DRC, LVS and extraction, its own return-loss and
+current-density rows and the layout fault. The pads and their ESD diodes stay a schematic cell (`pad_esd`) beside the drawn
 block, because Magic cannot extract the kit's ESD devices and the kit's bondpad model is empty. To run the lane at the typical corner and print its figures:
 
 ```
@@ -393,16 +394,16 @@ write is refused, so leave an idle cycle between them.
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem leaf cells, one block a file |
-| `layout/` | the output stage's layout script and the script that plots it |
+| `layout/` | the output stage's layout script, its current-density check and the script that plots it |
 | `spice/` | hand-written levels above the cells (mux2, tree8, ff_chain, div_chain, cmos_branch, cmos_rank, ffe, tx_core) |
 | `rtl/` | SystemVerilog logic, one module a file |
-| `benches/` | ngspice block benches, the taps bench and the logic bench's wrapper |
+| `benches/` | ngspice block benches and their post scripts, the taps and current-density benches and the logic bench's wrapper |
 | `leodub/` | channel model, clock and lane runs, model, trainer loop, logic bench, measurements |
 | `flow/` | the logic's OpenROAD flow script, its configuration and SDC |
 | `ibis/` | the generated IBIS file and its check points |
 | `ami/` | the AMI FFE model and its parameter file |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `sweeps/` | crossed-corner configurations, outside CI |
+| `sweeps/` | crossed-corner configurations and the output stage sizing study, outside CI |
 | `tests/` | unit tests, and the planted faults in `tests/faults` |
 | `doc/` | datasheet, design review, design notes, timing, logic and plots |
 

@@ -186,8 +186,9 @@ compliance with a standard is claimed.
 ## Results
 
 The figures come from ngspice with the kit's models at the named corner, in the CI run on commit
-bc3d842, unless a line names another run. The last green CI run, on 9b597c3, holds the same
-circuits, benches and logic and printed the same figures. The output stage is simulated from its drawn layout
+c36b671, unless a line names another run. That run also found a failing logic bench case, which a
+later commit mends; the last green CI run is named in the README, and it holds the same circuits
+and printed the same circuit figures. The output stage is simulated from its drawn layout
 (Magic's capacitance extraction) in every bench that holds it, and every other block from its
 schematic with estimated wire loads. Each table says which.
 
@@ -345,7 +346,7 @@ The model treats every tap as the main tap's pulse scaled by the tap's nominal s
 its own delay. It leaves out each tap's own pulse shape, the spread of the spans over corners and mismatch, the DAC's
 nonlinearity, the predriver's timing spread, noise and jitter. The lane bench drives it with the
 lane's trained codes and the main tap's far-end response from its transistor runs, and compares
-its sub-eye over the lane's compared bits with the lane's, in the CI run on bc3d842.
+its sub-eye over the lane's compared bits with the lane's, in the CI run on c36b671.
 
 | Figure | tt | slow | fast | cold | Limit |
 |---|---|---|---|---|---|
@@ -374,7 +375,7 @@ The channel's loss is plotted from the channel model.
 
 ![Channel loss](plots/channel_loss.png)
 
-The far-end eyes of the tt and slow lane runs come from the lane bench in the CI run on bc3d842,
+The far-end eyes of the tt and slow lane runs come from the lane bench in the CI run on c36b671,
 with the extracted output stage.
 
 ![Far-end eye at tt](plots/eye_tt.png)
@@ -382,24 +383,25 @@ with the extracted output stage.
 ![Far-end eye at slow](plots/eye_slow.png)
 
 The margin scan is from the model, at the trained codes, by the model bench at tt and slow
-in the CI run on bc3d842.
+in the CI run on c36b671.
 The left panel gives the peak-distortion sub-eye against sampling phase, with the voltage budget
 subtracted and the timing budget shaded, and the dot marks the height after both budgets. The right
 panel gives the height at the eye centre against error rate with 1 mV rms noise and 1 ps rms
 jitter added to the budgets, as the stretch row assumes. The jitter enters through the slope of the
-outer level at the centre (2.4 mV/ps at tt). `make margin-plot MARGIN_RUNS="FOLDER ..."` draws it
+outer level at the centre (2.7 mV/ps at tt). `make margin-plot MARGIN_RUNS="FOLDER ..."` draws it
 from the model bench's run folders.
 
 ![Model margin](plots/margin.png)
 
 | Figure (model) | tt | slow |
 |---|---|---|
-| Peak-distortion eye at the trained codes (mV) | 41.76 | 25.99 |
-| Timing budget, main predriver spread (ps) | 3.6 | 5.8 |
-| Voltage budget, load and tail DAC mismatch and noise at 1e-12 (mV) | 4.6 | 4.3 |
-| Sub-eye height after both budgets (mV) | 35.0 | 16.6 |
-| Estimate at 1e-12 with 1 mV rms noise and 1 ps rms jitter added (mV) | -1.7 | -15.6 |
-| CPU time of the bench (s) | 356 | 434 |
+| Peak-distortion eye at the trained codes (mV) | 32.44 | 40.62 |
+| Main predriver spread (ps) | 4.2 | 5.0 |
+| Timing budget, main tap alone over the spread (mV) | 4.16 | 3.33 |
+| Voltage budget, load and tail DAC mismatch and noise at 1e-12 (mV) | 6.3 | 5.7 |
+| Sub-eye height after both budgets (mV) | 22.0 | 31.6 |
+| Estimate at 1e-12 with 1 mV rms noise and 1 ps rms jitter added (mV) | -18.5 | -8.2 |
+| CPU time of the bench (s) | 385 | 407 |
 
 The training trace gives the signed tap codes against back-channel messages in the logic bench
 (cocotb on Icarus, around the model), for the trainable 16 dB channel and for a start with post1 at
@@ -416,7 +418,7 @@ The drawn output stage is plotted from its layout script.
 ![Output stage layout](plots/out_stage_layout.png)
 
 The differential return loss at the four corners comes from the return_loss bench in the CI run on
-bc3d842, with the extracted output stage.
+c36b671, with the extracted output stage.
 
 ![Return loss](plots/return_loss.png)
 
