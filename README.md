@@ -38,7 +38,7 @@ it, and every other block from its schematic with estimated wire loads. The Sour
 table says which. The logic figures come from Icarus and from the kit's OpenROAD flow.
 
 The last whole CI run (`bash .ci/run` on a clean clone with an empty HOME) was on commit 2c512b5.
-It exited 0 after CI2_WALL minutes of wall time on 8 cores and CI2_CPU CPU minutes in all.
+It exited 0 after 49.6 minutes of wall time on 8 cores and 276.3 CPU minutes in all.
 `signoff/leodub.toml` ended `SIGNOFF OPEN`, with its failing rows all in `signoff/pending` and its
 three planted faults caught, and `signoff/out_stage.toml` ended `SIGNOFF PASS`. The figures and
 plots below come from the run folders of the CI run on c36b671, unless a line names another run.
@@ -47,8 +47,10 @@ logic bench case judged the clamp in milliamps, where 1.1 x 360 / 15 in floating
 above 26.4, so logic_failures read 1 and the trainer fault could not be told apart. Commit fa451fc
 judges it in code units, and e079223 takes the budget runs out of the lane bench, whose rows need
 none of them. The wall and CPU time are over the project's aims of about 30 minutes and 180 CPU
-minutes, and the lane is over its own 20 CPU minutes at tt and fast. Both stand in
-`signoff/pending`.
+minutes, and the lane is over its own 20 CPU minutes at tt, slow and fast. Both stand in
+`signoff/pending`. Every bench took 5 to 28 % more CPU in the run on 2c512b5 than in the run on
+c36b671 (244.7 CPU minutes), unchanged benches such as cml_clock and the flow among them, so the two
+totals differ mostly by the machine's state, not by the change between them.
 
 ### Lane
 

@@ -367,7 +367,7 @@ The rows below are open, each with its best figure. CI prints them from the pend
 | Latch and selector forward Vbc (own row) | 0.331 V at slow for about 10 ps (schematic) | at most 0.3 V | The tail dips while the clock inputs cross. Three recorded attempts did not hold the slow lane (Design notes, CML data path). |
 | Crossed corners (outside CI) | predriver Vbc 0.476 V, divider Vbc 0.318 V | at most 0.3 V | Recorded in Design notes, Crossed corners. |
 | Planted fault on the model | the main DAC sign fault turns main_swing instead | one circuit fault moves a model row | Both model rows already fail at slow without the fault. |
-| CI time | 39 minutes of wall time, 228.5 CPU minutes (CI run on 9b597c3) | about 30 minutes and 180 CPU minutes (own aim) | The lane bench takes 1104 to 1311 CPU s a corner, and the flow bench 1888 s. |
+| CI time | 49.6 minutes of wall time, 276.3 CPU minutes (CI run on 2c512b5), 244.7 CPU minutes on c36b671 | about 30 minutes and 180 CPU minutes (own aim) | The lane bench takes 1104 to 1311 CPU s a corner, and the flow bench 1888 s. |
 
 ## Plots
 

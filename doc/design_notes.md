@@ -418,7 +418,11 @@ CPU s, over the aim at slow and fast. On aac0336, before the stage was drawn, th
 855 to 1156 s. In the CI run on c36b671, on the resized stage, the whole bench took 1212, 1173, 1336
 and 1143 CPU s at tt, slow, fast and cold, of which the lane transient took 729, 681, 869 and 628 s
 and the model's budget runs (timing, noise and DAC operating point) about 40 s. The lane bench has
-run no budget since then, because its rows need only the eye's centre. The extraction adds about 150 capacitors, many of them between nodes.
+run no budget since then, because its rows need only the eye's centre. In the CI run on 2c512b5
+it took 1288, 1265, 1437 and 1195 CPU s, although every bench, unchanged ones among them, took 5 to
+28 % more CPU in that run than in the run on c36b671, so CPU figures from one run to the next move
+by about a tenth with the machine's state. The extraction adds about 150 capacitors, many of them
+between nodes.
 
 The clock path run inside the lane and capture benches now also uses KLU and a 5 ps step cap. On
 the slow lane's clock deck it took 82 CPU s where the 2 ps cap without KLU took 177 s, and every
