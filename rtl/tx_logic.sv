@@ -35,11 +35,25 @@ module tx_logic (
     logic        nrz, start, trained, overrun, overrun_seen;
     logic [1:0]  pattern;
     logic [7:0]  timeout;
+    logic [1:0]  reset_sync;
+    logic        reset;
+
+    // Assert reset at once and release it through two ck312 flip-flops. The
+    // raw rst reaches several hundred reset pins over a few ns, so its own
+    // release would straddle ck312 edges.
+    always_ff @(posedge ck312 or posedge rst) begin
+        if (rst)
+            reset_sync <= 2'b11;
+        else
+            reset_sync <= {reset_sync[0], 1'b0};
+    end
+
+    assign reset = reset_sync[1];
 
     // Register the word phase on the falling ck312 edge. ck156 changes on
     // the rising edge, so only this registered copy is used.
-    always_ff @(negedge ck312 or posedge rst) begin
-        if (rst)
+    always_ff @(negedge ck312 or posedge reset) begin
+        if (reset)
             phase <= 1'b0;
         else
             phase <= ck156;
@@ -49,8 +63,8 @@ module tx_logic (
     // of the phase one cycle back. ck156 alternates from the dividers' start
     // (every divider leaves reset high), so this equals the phase of the
     // falling edge just before each rise.
-    always_ff @(posedge ck312 or posedge rst) begin
-        if (rst)
+    always_ff @(posedge ck312 or posedge reset) begin
+        if (reset)
             load <= 1'b0;
         else
             load <= !phase;
@@ -58,7 +72,7 @@ module tx_logic (
 
     // Select the pattern, PRBS7 while training
     prbs_gen prbs (
-        .ck312(ck312), .rst(rst), .load(load),
+        .ck312(ck312), .rst(reset), .load(load),
         .long_pattern(pattern == 2'd2 && !training),
         .word(prbs_word)
     );
@@ -66,17 +80,17 @@ module tx_logic (
     assign source_word = (pattern == 2'd0 && !training) ? word : prbs_word;
 
     precoder coder (
-        .ck312(ck312), .rst(rst), .load(load), .nrz(nrz),
+        .ck312(ck312), .rst(reset), .load(load), .nrz(nrz),
         .data(source_word), .coded(coded_word)
     );
 
     word_split split (
-        .ck312(ck312), .rst(rst), .load(load),
+        .ck312(ck312), .rst(reset), .load(load),
         .word(coded_word), .lane(lane)
     );
 
     tx_regs registers (
-        .ck312(ck312), .rst(rst),
+        .ck312(ck312), .rst(reset),
         .write(reg_write), .address(reg_address), .write_data(reg_write_data),
         .read_data(reg_read_data),
         .training(training), .done(done), .cannot_open(cannot_open), .overrun(overrun),
@@ -88,7 +102,7 @@ module tx_logic (
     );
 
     tap_trainer trainer (
-        .ck312(ck312), .rst(rst),
+        .ck312(ck312), .rst(reset),
         .start(start), .nrz(nrz), .timeout(timeout),
         .start_codes(register_codes), .start_signs(register_signs), .main_limit(main_limit),
         .message_valid(message_valid), .message(message),
