@@ -1,12 +1,14 @@
 """Output stage study tests"""
 
 import math
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from benches.return_loss import return_loss_db
 from leodub.measure import MeasurementError
+from leodub import block_runs, spice
 from sweeps import stage_model, stage_study
 
 FREQUENCY = np.linspace(10e6, 5e9, 500)
@@ -124,42 +126,6 @@ def test_dac_widened_by_whole_fingers():
         stage_study.tap_dac(text.replace("XMC3", "XMX3"), 1.2)
 
 
-def test_window_placed_for_its_best_minimum():
-    print("checking the timing window on a known eye")
-
-    # a tent that peaks at 0 with a plateau on one side: a window of 4 ps fits best on the plateau
-    def height_at(phase, shift):
-        moved = phase - shift
-        return 10.0 - abs(moved) if moved < 0 else 10.0 - 0.1 * moved
-    phases = np.arange(-10, 11) * 1.0
-    worst, phase = stage_model.best_placed_height(height_at, phases, stage_model.window_shifts(4.0, 1.0))
-    assert (worst, phase) == (pytest.approx(9.6), 2.0)
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_window_picks_the_better_phase_in_both_orders(order):
-    print(f"checking both orders of two phases, order {order}")
-    values = {1.0: 5.0, 2.0: 7.0}
-    worst, phase = stage_model.best_placed_height(lambda phase, shift: values[phase] - abs(shift),
-                                                  [1.0, 2.0][::order], [-1.0, 0.0, 1.0])
-    assert (worst, phase) == (6.0, 2.0)
-
-
-def test_window_without_shifts_fails():
-    print("checking that an empty window fails")
-    with pytest.raises(MeasurementError):
-        stage_model.best_placed_height(lambda phase, shift: 1.0, [0.0], [])
-    with pytest.raises(MeasurementError):
-        stage_model.window_shifts(float("nan"))
-
-
-def test_shifts_cover_the_spread():
-    print("checking that the shifts span the spread exactly")
-    shifts = stage_model.window_shifts(5.8e-12)
-    assert shifts[0] == pytest.approx(-2.9e-12) and shifts[-1] == pytest.approx(2.9e-12)
-    assert np.all(np.diff(shifts) <= 0.5e-12 + 1e-18)
-
-
 def test_current_scale_from_the_lsb_source(tmp_path):
     print("checking the DAC current scale read from a netlist")
     netlist = tmp_path / "cells.spice"
@@ -168,3 +134,40 @@ def test_current_scale_from_the_lsb_source(tmp_path):
     netlist.write_text("XMC1 sum gate1 vss vss sg13_lv_nmos w=16u l=0.5u ng=2 m=1\n")
     with pytest.raises(MeasurementError):
         stage_model.current_scale(netlist)
+
+
+def test_stage_model_prints_the_model_benchs_searched_eye(monkeypatch, tmp_path, capsys):
+    print("checking that the study prints the model bench's searched eye, with no scale of its own on the budgets")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("XMC0 sum gate0 vss vss sg13_lv_nmos w=8u l=0.5u ng=1 m=1\n")
+    corner = SimpleNamespace(name="slow", netlist=netlist, folder=tmp_path)
+    searched = {"codes": [2, 15, 9, 4, 1], "signs": [1, 0, 0, 1, 0], "pd_height": 0.0512, "height": 0.0405,
+                "width": 0.254}
+    figures = {"time": np.arange(3) * 1e-12, "steps": np.ones((5, 3)), "settled": np.ones(5),
+               "reference": {"phase": 1e-11}, "count": 300, "spread": 5.8e-12, "searched": searched}
+    printed_as_rows = []
+    monkeypatch.setattr(spice, "Corner", lambda: corner)
+    monkeypatch.setattr(block_runs, "model_figures", lambda found: figures)
+    monkeypatch.setattr(block_runs, "print_model", lambda found, rows=True: printed_as_rows.append(rows))
+    assert stage_model.main() == 0
+    assert printed_as_rows == [False]
+    printed = capsys.readouterr().out.splitlines()
+    assert "searched_height_mv = 40.50" in printed
+    assert "searched_pd_mv = 51.20" in printed
+    assert "searched_width_ui = 0.254" in printed
+    assert "spread_ps = 5.80" in printed
+    with np.load(tmp_path / "study.npz") as stored:
+        assert list(stored["codes"]) == [-2, 15, 9, -4, 1]
+
+
+def test_stage_model_without_a_searched_eye_fails(monkeypatch, tmp_path):
+    print("checking that a model run that fails stops the study with a failure")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("XMC0 sum gate0 vss vss sg13_lv_nmos w=8u l=0.5u ng=1 m=1\n")
+    monkeypatch.setattr(spice, "Corner", lambda: SimpleNamespace(name="slow", netlist=netlist, folder=tmp_path))
+
+    def failed(found):
+        raise MeasurementError("no operating point")
+
+    monkeypatch.setattr(block_runs, "model_figures", failed)
+    assert stage_model.main() == 1

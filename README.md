@@ -400,7 +400,7 @@ write is refused, so leave an idle cycle between them.
 | `spice/` | hand-written levels above the cells (mux2, tree8, ff_chain, div_chain, cmos_branch, cmos_rank, ffe, tx_core) |
 | `rtl/` | SystemVerilog logic, one module a file |
 | `benches/` | ngspice block benches and their post scripts, the taps and current-density benches and the logic bench's wrapper |
-| `leodub/` | channel model, clock and lane runs, model, trainer loop, logic bench, measurements |
+| `leodub/` | channel model, clock runs, the lane bench (`lane.py`), the model bench's block runs (`block_runs.py`), model, trainer loop, logic bench, measurements |
 | `flow/` | the logic's OpenROAD flow script, its configuration and SDC |
 | `ibis/` | the generated IBIS file and its check points |
 | `ami/` | the AMI FFE model and its parameter file |
