@@ -191,7 +191,7 @@ because the drawn stage cannot follow new sizes until it is drawn again. `sweeps
 writes each option's netlists under `build/study/OPTION` from the first design's netlists, and
 `sweeps/stage_study.toml` is the sign-off configuration without the drawn stage, which you pick an
 option of with `-D option=NAME`. Its `stage_model` bench (`sweeps/stage_model.py`) runs the model
-bench's script and adds the eye at the searched codes. CI does not run the study.
+bench's block runs and prints the eye at the searched codes that they compute. CI does not run the study.
 
 The schematic stage carries the drawn stage's wiring as an estimate. On the return_loss bench at slow
 (`signoff sim --corner slow`), the drawn stage's half-circuit pad node at 5 GHz, Im(2/Zdd)/(2 pi f),
