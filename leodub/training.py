@@ -1,5 +1,6 @@
 """Far end and tap training loop"""
 
+import functools
 import json
 import shutil
 import sys
@@ -35,6 +36,14 @@ LANE_BITS = 32
 HISTORY_WORDS = 64
 MESSAGE_CYCLES = 64
 TIMEOUT_UNIT = 256
+TIMEOUT_CYCLES = TIMEOUT_UNIT * MESSAGE_CYCLES
+
+# Codes averaged over AVERAGED_MESSAGES after SETTLING_MESSAGES (SETTLING and WINDOW in the RTL),
+# and tx_regs' reset time-out, which gives a full-rate back channel both with a 256-message margin
+SETTLING_MESSAGES = 1024
+AVERAGED_MESSAGES = 1024
+RESET_TIMEOUT = 9
+TAIL_OFFSETS = (3, 4, 5, 6, 7)
 
 # Message fields, bit 16 down to bit 0
 OUTER, MIDDLE = 0, 1
@@ -137,23 +146,39 @@ def prbs7_index(data):
     raise TrainingError("the sent data is not PRBS7")
 
 
+@functools.lru_cache(maxsize=None)
+def symbol_product(index, offset, nrz):
+    """x[n]x[n-offset] as +1 or -1 for the sample at PRBS7 index n, whatever the precoder's polarity.
+
+    A duobinary symbol changes on every zero data bit, so the product is the
+    parity of zeros from n - offset + 1 to n (from n + 1 to n for offset -1).
+    """
+    def plus_minus(position):
+        return 2 * int(SEQUENCE[position % PERIOD]) - 1
+
+    if nrz:
+        return plus_minus(index) * plus_minus(index - offset)
+    span = [index + 1] if offset < 0 else [index - back for back in range(offset)]
+    return int(np.prod([plus_minus(position) for position in span]))
+
+
+@functools.lru_cache(maxsize=None)
+def tail_sign(index, nrz):
+    """Sign of x[n](x[n-3] + ... + x[n-7]), five +/-1 terms, so never zero."""
+    return int(np.sign(sum(symbol_product(index, offset, nrz) for offset in TAIL_OFFSETS)))
+
+
 def votes(message, nrz):
     """Step direction (+1, -1 or 0) that the trainer takes from one message for each tap."""
     fields = unpack(message)
     index = fields["index"]
-    bit = {offset: SEQUENCE[(index + offset) % PERIOD] for offset in (1, 0, -1, -2, -3)}
     result = [0] * len(TAPS)
     if fields["kind"] == OUTER:
         above = 1 if fields["above"] else -1
         for tap in range(len(TAPS)):
             if tap == MAIN or (tap == 2 and not nrz):
                 continue
-            offset = tap - 1
-            if nrz:
-                product = (2 * bit[0] - 1) * (2 * bit[-offset] - 1)
-            else:
-                span = [1] if offset < 0 else range(0, -offset, -1)
-                product = int(np.prod([2 * bit[k] - 1 for k in span]))
+            product = tail_sign(index, nrz) if tap == 4 else symbol_product(index, tap - 1, nrz)
             result[tap] = -above * product
     elif not nrz:
         reference = fields["reference"]
@@ -163,11 +188,22 @@ def votes(message, nrz):
     return result
 
 
+def toward_zero(total, count):
+    """total / count rounded towards zero, so that a mean of codes inside the clamp stays inside."""
+    return -(-total // count) if total < 0 else total // count
+
+
 class TrainerModel:
-    """Reference of the tap trainer's votes, rounds and clamp, one message a call."""
+    """Reference of the tap trainer, one message a call.
+
+    It follows the RTL's votes, rounds and clamp, averages the codes over
+    AVERAGED_MESSAGES after SETTLING_MESSAGES and then holds the mean, and
+    finish() gives the codes and flags at the time-out.
+    """
 
     def __init__(self, codes=(0, FULL_CODE, 0, 0, 0), signs=(0, 0, 0, 0, 0), nrz=False):
-        self.weights = [(-1 if sign else 1) * code for code, sign in zip(codes, signs)]
+        self.before = [(-1 if sign else 1) * code for code, sign in zip(codes, signs)]
+        self.weights = list(self.before)
         self.weights[MAIN] = FULL_CODE
         if not within_clamp(self.weights):
             self.weights = [0, FULL_CODE, 0, 0, 0]
@@ -176,10 +212,26 @@ class TrainerModel:
         self.outer_count = 0
         self.middle_count = 0
         self.refused = 0
+        self.messages = 0
+        self.sums = [0] * len(TAPS)
+        self.averaged = False
+        self.eye_open = False
 
     def step(self, message):
         fields = unpack(message)
-        directions = votes(message, self.nrz)
+        self.eye_open = bool(fields["eye_open"])
+        if self.averaged:
+            self.messages += 1
+            return
+        if self.messages >= SETTLING_MESSAGES:
+            self.sums = [total + weight for total, weight in zip(self.sums, self.weights)]
+        self.vote(fields, votes(message, self.nrz))
+        self.messages += 1
+        if self.messages == SETTLING_MESSAGES + AVERAGED_MESSAGES:
+            self.weights = [toward_zero(total, AVERAGED_MESSAGES) for total in self.sums]
+            self.averaged = True
+
+    def vote(self, fields, directions):
         if fields["kind"] == OUTER:
             taps = [0, 2, 3, 4] if self.nrz else [0, 3, 4]
             self.outer_count += 1
@@ -208,6 +260,12 @@ class TrainerModel:
                     self.refused += 1
                     continue
                 self.weights = stepped
+
+    def finish(self):
+        """Signed codes left on the taps and the starved and cannot_open flags at the time-out."""
+        if not self.averaged:
+            return {"codes": list(self.before), "starved": True, "cannot_open": False}
+        return {"codes": list(self.weights), "starved": False, "cannot_open": not self.eye_open}
 
 
 class FarEnd:
@@ -300,9 +358,46 @@ class TrainingResult:
     eye_open: bool = False
     outer_messages: int = 0
     middle_messages: int = 0
+    starved: bool = False
+    cycles: int = 0
 
     def signed(self):
         return [(-1 if sign else 1) * code for code, sign in zip(self.codes, self.signs)]
+
+
+def lane_period(nrz):
+    """One period of the lane's training pattern: PRBS7 in NRZ, precoded PRBS7 (254 bits) in duobinary."""
+    if nrz:
+        return prbs7(PERIOD)
+    return precode(prbs7(2 * PERIOD))
+
+
+def reference_run(cursors, main_index, messages, seed=1, nrz=False, straddle=False, start_codes=None,
+                  start_signs=None, message_cycles=MESSAGE_CYCLES):
+    """Trainer reference closed around the far end without the simulator.
+
+    The lane sends its training pattern without a break, and each message
+    judges the last HISTORY_WORDS words at the codes then in force, as the
+    logic bench does. Returns the reference trainer, the messages and the
+    signed codes in force at each message.
+    """
+    start_codes = [0, FULL_CODE, 0, 0, 0] if start_codes is None else list(start_codes)
+    start_signs = [0] * len(TAPS) if start_signs is None else list(start_signs)
+    trainer = TrainerModel(start_codes, start_signs, nrz)
+    far_end = FarEnd(main_index, nrz, seed, straddle)
+    period = lane_period(nrz)
+    window = np.arange(HISTORY_WORDS * LANE_BITS)
+    offset = int(np.random.default_rng(seed).integers(len(period)))
+    sent, codes = [], []
+    for count in range(messages):
+        weights = trainer.weights
+        h = response(cursors, [abs(weight) for weight in weights], [int(weight < 0) for weight in weights])
+        first = offset + count * message_cycles * LANE_BITS
+        message = far_end.message(h, period[(first + window) % len(period)])
+        codes.append(list(weights))
+        trainer.step(message)
+        sent.append(message)
+    return trainer, sent, codes
 
 
 def build(build_dir):
@@ -345,13 +440,16 @@ def run_cases(build_dir, testcase, environment, name=None):
 
 
 def train(cursors, main_index, mode="duobinary", seed=1, build_dir=None, start_codes=None,
-          start_signs=None, timeout=8, straddle=False):
+          start_signs=None, timeout=RESET_TIMEOUT, straddle=False, message_cycles=MESSAGE_CYCLES,
+          allow_starved=False):
     """Train the taps on the RTL in Icarus around the far end of these cursors.
 
     cursors[tap, n] are the far-end cursors of taps pre, main, post1, post2
     and post3 at full positive code, h[main_index] being h0. Training starts
-    from start_codes and start_signs (main forced to 15) and runs until the
-    trainer's time-out of timeout x 256 messages. Returns a TrainingResult.
+    from start_codes and start_signs (main forced to 15), the far end sends a
+    message every message_cycles ck312 cycles, and the trainer ends at its
+    time-out of timeout x 256 x 64 cycles. A run that ends starved raises
+    TrainingError unless allow_starved. Returns a TrainingResult.
     """
     if mode not in ("duobinary", "nrz"):
         raise TrainingError(f"mode {mode!r} is neither duobinary nor nrz")
@@ -364,7 +462,9 @@ def train(cursors, main_index, mode="duobinary", seed=1, build_dir=None, start_c
     start_codes = [0, FULL_CODE, 0, 0, 0] if start_codes is None else list(start_codes)
     start_signs = [0] * 5 if start_signs is None else list(start_signs)
     if not 1 <= timeout <= 255:
-        raise TrainingError("timeout is counted in units of 256 messages, 1 to 255")
+        raise TrainingError(f"timeout is counted in units of {TIMEOUT_CYCLES} cycles, 1 to 255")
+    if message_cycles < MESSAGE_CYCLES:
+        raise TrainingError(f"messages {message_cycles} cycles apart overrun the trainer's {MESSAGE_CYCLES}")
 
     folder = Path(build_dir) if build_dir else Path(tempfile.mkdtemp(prefix="leodub_training_"))
     folder.mkdir(parents=True, exist_ok=True)
@@ -374,13 +474,17 @@ def train(cursors, main_index, mode="duobinary", seed=1, build_dir=None, start_c
         if result_file.exists():
             result_file.unlink()
         np.savez(job, cursors=cursors, main_index=main_index, nrz=mode == "nrz", seed=seed,
-                 start_codes=start_codes, start_signs=start_signs, timeout=timeout, straddle=straddle)
+                 start_codes=start_codes, start_signs=start_signs, timeout=timeout, straddle=straddle,
+                 message_cycles=message_cycles)
         environment = {"LEODUB_TRAINING_JOB": str(job), "LEODUB_TRAINING_RESULT": str(result_file)}
         outcome = run_cases(folder, "training_run", environment, name=f"training_{seed}")
         if not all(outcome.values()) or not result_file.exists():
             raise TrainingError(f"the training simulation failed, see {folder}")
-        result = json.loads(result_file.read_text())
-        return TrainingResult(**result)
+        result = TrainingResult(**json.loads(result_file.read_text()))
+        if result.starved and not allow_starved:
+            raise TrainingError(f"training ended starved after {result.messages} messages, "
+                                f"fewer than the {SETTLING_MESSAGES + AVERAGED_MESSAGES} it needs")
+        return result
     finally:
         if not build_dir:
             shutil.rmtree(folder, ignore_errors=True)
@@ -391,26 +495,30 @@ async def serve(job, bench):
 
     bench supplies the simulator side as coroutines: wait(cycles),
     read() giving (history, codes word, signs word, training, done,
-    cannot_open), send(message) and start(codes, signs, nrz, timeout).
+    cannot_open, starved), send(message), start(codes, signs, nrz, timeout)
+    and cycle() giving the ck312 cycle count.
     """
     far_end = FarEnd(job["main_index"], job["nrz"], job["seed"], job["straddle"])
     await bench.start(job["start_codes"], job["start_signs"], job["nrz"], job["timeout"])
+    first = await bench.cycle()
     trace = []
-    budget = (job["timeout"] * TIMEOUT_UNIT + 8) * 2
+    gap = job["message_cycles"]
+    budget = job["timeout"] * TIMEOUT_CYCLES // gap + 8
     for _ in range(budget):
-        await bench.wait(MESSAGE_CYCLES)
-        history, codes_word, signs_word, training, done, cannot_open = await bench.read()
+        await bench.wait(gap)
+        history, codes_word, signs_word, training, done, cannot_open, starved = await bench.read()
         codes, signs = unpack_codes(codes_word, signs_word)
         signed = [(-1 if sign else 1) * code for code, sign in zip(codes, signs)]
         if not trace or trace[-1][1] != signed:
             trace.append([far_end.sent, signed])
         if done and not training:
             return TrainingResult(codes, signs, True, bool(cannot_open), far_end.sent, trace,
-                                  far_end.eye_open, far_end.outer, far_end.middle)
+                                  far_end.eye_open, far_end.outer, far_end.middle, bool(starved),
+                                  await bench.cycle() - first)
         h = response(job["cursors"], codes, signs)
         await bench.send(far_end.message(h, window_bits(history)))
     return TrainingResult(codes, signs, False, False, far_end.sent, trace, far_end.eye_open,
-                          far_end.outer, far_end.middle)
+                          far_end.outer, far_end.middle, False, await bench.cycle() - first)
 
 
 def job_settings(path):
@@ -419,7 +527,7 @@ def job_settings(path):
         "cursors": data["cursors"], "main_index": int(data["main_index"]), "nrz": bool(data["nrz"]),
         "seed": int(data["seed"]), "start_codes": [int(c) for c in data["start_codes"]],
         "start_signs": [int(s) for s in data["start_signs"]], "timeout": int(data["timeout"]),
-        "straddle": bool(data["straddle"]),
+        "straddle": bool(data["straddle"]), "message_cycles": int(data["message_cycles"]),
     }
 
 

@@ -5,6 +5,7 @@ module tap_trainer (
     input  logic        rst,
 
     input  logic        start,
+    input  logic        abort,
     input  logic        nrz,
     input  logic [7:0]  timeout,
     input  logic [19:0] start_codes,
@@ -17,10 +18,10 @@ module tap_trainer (
 
     output logic [19:0] codes,
     output logic [4:0]  signs,
-    output logic [9:0]  tap_room,
     output logic        training,
     output logic        done,
     output logic        cannot_open,
+    output logic        starved,
     output logic        trained,
     output logic        overrun
 );
@@ -34,6 +35,13 @@ module tap_trainer (
 
     localparam int TAP_LIMIT = 360;
     localparam int MESSAGE_GAP = 64;
+
+    // Average the codes over WINDOW messages after SETTLING. The logic bench's
+    // traces settle within 700 to 960 messages from zero side taps, so the
+    // window opens after 1024.
+    localparam int SETTLING = 1024;
+    localparam int WINDOW = 1024;
+    localparam int WINDOW_SHIFT = 10;
 
     // Tap order pre, main, post1, post2, post3. Cursor offset of each tap
     // from the main cursor is tap - 1.
@@ -70,17 +78,50 @@ module tap_trainer (
         end
     endfunction
 
-    function automatic logic [PERIOD-1:0] rotated(logic [PERIOD-1:0] sequence_bits, int offset);
+    // Sign of x[n]x[n-offset] by index, 1 for -1. A duobinary symbol changes
+    // on every zero data bit, so the product is the parity of zeros from
+    // n-offset+1 to n (the zero of n+1 for offset -1). NRZ symbols are the
+    // data bits themselves.
+    function automatic logic negative_product(logic [PERIOD-1:0] sequence_bits, int n, int offset,
+                                              logic nrz_mode);
+        logic parity;
+        if (nrz_mode)
+            return sequence_bits[n] ^ sequence_bits[(n - offset + PERIOD) % PERIOD];
+        if (offset < 0)
+            return ~sequence_bits[(n + 1) % PERIOD];
+        parity = 1'b0;
+        for (int back = 0; back < offset; back++)
+            parity = parity ^ ~sequence_bits[(n - back + PERIOD) % PERIOD];
+        return parity;
+    endfunction
+
+    function automatic logic [PERIOD-1:0] product_table(logic [PERIOD-1:0] sequence_bits, int offset,
+                                                        logic nrz_mode);
         for (int n = 0; n < PERIOD; n++)
-            rotated[n] = sequence_bits[(n + offset + PERIOD) % PERIOD];
+            product_table[n] = negative_product(sequence_bits, n, offset, nrz_mode);
+    endfunction
+
+    // Sign of x[n](x[n-3] + ... + x[n-7]) by index, 1 for negative. Five
+    // +/-1 terms never sum to zero.
+    function automatic logic [PERIOD-1:0] tail_table(logic [PERIOD-1:0] sequence_bits, logic nrz_mode);
+        int negatives;
+        for (int n = 0; n < PERIOD; n++) begin
+            negatives = 0;
+            for (int offset = 3; offset <= 7; offset++)
+                negatives += negative_product(sequence_bits, n, offset, nrz_mode);
+            tail_table[n] = negatives >= 3;
+        end
     endfunction
 
     localparam logic [PERIOD-1:0] SEQUENCE = prbs7_sequence();
     localparam logic [PERIOD-1:0] PARITY = zero_parity(SEQUENCE);
-    localparam logic [PERIOD-1:0] SEQUENCE_NEXT = rotated(SEQUENCE, 1);
-    localparam logic [PERIOD-1:0] SEQUENCE_BACK1 = rotated(SEQUENCE, -1);
-    localparam logic [PERIOD-1:0] SEQUENCE_BACK2 = rotated(SEQUENCE, -2);
-    localparam logic [PERIOD-1:0] SEQUENCE_BACK3 = rotated(SEQUENCE, -3);
+    localparam logic [PERIOD-1:0] PRE_DUOBINARY = product_table(SEQUENCE, -1, 1'b0);
+    localparam logic [PERIOD-1:0] POST2_DUOBINARY = product_table(SEQUENCE, 2, 1'b0);
+    localparam logic [PERIOD-1:0] TAIL_DUOBINARY = tail_table(SEQUENCE, 1'b0);
+    localparam logic [PERIOD-1:0] PRE_NRZ = product_table(SEQUENCE, -1, 1'b1);
+    localparam logic [PERIOD-1:0] POST1_NRZ = product_table(SEQUENCE, 1, 1'b1);
+    localparam logic [PERIOD-1:0] POST2_NRZ = product_table(SEQUENCE, 2, 1'b1);
+    localparam logic [PERIOD-1:0] TAIL_NRZ = tail_table(SEQUENCE, 1'b1);
 
     // Message fields
     logic       kind, above, eye_open;
@@ -90,73 +131,65 @@ module tap_trainer (
     assign index = message[13:7];
     assign reference = message[6:0];
 
-    logic signed [5:0] weight [5];
-    logic signed [5:0] votes [5];
+    logic signed [5:0]  weight [5];
+    logic signed [5:0]  votes [5];
+    logic signed [15:0] code_sum [5];
     logic [4:0]  outer_count, middle_count;
     logic [15:0] message_count;
-    logic        low_count_full;
+    logic        low_count_full, in_window, window_last, closing, averaged;
     logic [6:0]  gap;
     logic        eye_open_last;
     logic [4:0]  apply_mask;
     logic [2:0]  apply_tap;
     logic        apply_wait, applying;
+    logic [9:0]  tap_room;
 
-    // Data bits around the sample and the parity between the two samples,
-    // looked up as the message is latched
-    logic bit_next, bit_now, bit_back1, bit_back2, bit_back3;
-    logic middle_parity;
+    // Time-out in ck312 cycles: slot_phase counts 64 cycles, slots counts
+    // the slots, and the end takes three cycles after the trigger
+    logic [5:0]  slot_phase;
+    logic [15:0] slots;
+    logic [7:0]  last_unit;
+    logic        last_slot, listening, ready;
+    logic [1:0]  end_count;
+
+    // Vote signs of the latched message, 1 for -1
     logic neg [5];
     logic neg_middle;
     logic accept;
 
-    // Sign of x[n]x[n-k] as 1 for -1. Duobinary symbols change on every
-    // zero data bit, so the product is the parity of zeros from n-k+1 to n.
-    // NRZ symbols are the data bits themselves.
-    always_comb begin
-        if (nrz) begin
-            neg[PRE]   = bit_now ^ bit_next;
-            neg[POST1] = bit_now ^ bit_back1;
-            neg[POST2] = bit_now ^ bit_back2;
-            neg[POST3] = bit_now ^ bit_back3;
-        end else begin
-            neg[PRE]   = ~bit_next;
-            neg[POST1] = ~bit_now;
-            neg[POST2] = ~bit_now ^ ~bit_back1;
-            neg[POST3] = ~bit_now ^ ~bit_back1 ^ ~bit_back2;
-        end
-        neg[MAIN] = 1'b0;
-        neg_middle = middle_parity;
-    end
-
-    assign accept = message_valid && training && gap >= 7'(MESSAGE_GAP - 1);
-    assign overrun = message_valid && training && !accept;
+    assign listening = training && end_count == 2'd0;
+    assign accept = message_valid && listening && gap >= 7'(MESSAGE_GAP - 1);
+    assign overrun = message_valid && listening && !accept;
 
     function automatic logic [3:0] magnitude(logic signed [5:0] value);
         return value < 0 ? 4'(-value) : 4'(value);
     endfunction
 
-    // Clamp check for one step of the tap being applied. tap_room, the clamp
-    // less the tap currents, follows every weight change, so a step away from
-    // zero is checked against it and a step towards zero always fits.
-    logic signed [5:0] stepped;
-    logic signed [5:0] tap_stepped [5];
-    logic [9:0]        step_ma, room_up, room_down;
-    logic              step_up, step_down, growing, fits;
-    logic [4:0]        tap_up, tap_down, tap_growing, tap_at_limit, room;
+    // Mean of the window, rounded towards zero, so that a mean of codes
+    // inside the clamp never passes it
+    function automatic logic signed [5:0] mean_code(logic signed [15:0] total);
+        logic [15:0] size;
+        size = total < 0 ? 16'(-total) : 16'(total);
+        size = size >> WINDOW_SHIFT;
+        return total < 0 ? -$signed(6'(size)) : $signed(6'(size));
+    endfunction
 
-    // Decide every tap a cycle ahead. The steps are applied from the cycle
-    // after the vote, one tap a cycle, and a tap's votes and weight do not
-    // change before its turn.
-    always_ff @(posedge ck312) begin
+    // Decide every tap from its votes and weight, combinationally so that
+    // it is evaluated only when they change
+    logic [4:0]        up_next, down_next, growing_next, at_limit_next, room;
+    logic [29:0]       stepped_next;
+    logic signed [5:0] mean [5];
+
+    always_comb begin
         for (int tap = 0; tap < 5; tap++) begin
-            tap_up[tap] <= votes[tap] >= MARGIN;
-            tap_down[tap] <= votes[tap] <= -MARGIN;
-            tap_growing[tap] <= (votes[tap] >= MARGIN && weight[tap] >= 0)
-                || (votes[tap] <= -MARGIN && weight[tap] <= 0);
-            tap_at_limit[tap] <= (votes[tap] >= MARGIN && weight[tap] == 6'sd15)
-                || (votes[tap] <= -MARGIN && weight[tap] == -6'sd15);
-            tap_stepped[tap] <= (votes[tap] >= MARGIN) ? weight[tap] + 6'sd1
-                : (votes[tap] <= -MARGIN) ? weight[tap] - 6'sd1 : weight[tap];
+            up_next[tap] = votes[tap] >= MARGIN;
+            down_next[tap] = votes[tap] <= -MARGIN;
+            growing_next[tap] = (up_next[tap] && weight[tap] >= 0) || (down_next[tap] && weight[tap] <= 0);
+            at_limit_next[tap] = (up_next[tap] && weight[tap] == 6'sd15)
+                || (down_next[tap] && weight[tap] == -6'sd15);
+            stepped_next[6 * tap +: 6] = up_next[tap] ? weight[tap] + 6'sd1
+                : down_next[tap] ? weight[tap] - 6'sd1 : weight[tap];
+            mean[tap] = mean_code(code_sum[tap]);
         end
     end
 
@@ -165,12 +198,33 @@ module tap_trainer (
             room[tap] = tap_room >= 10'(full_scale_ma(tap));
     end
 
+    // Register the decisions a cycle ahead. The steps are applied from the
+    // cycle after the vote, one tap a cycle, and a tap's votes and weight do
+    // not change before its turn.
+    logic [4:0]        tap_up, tap_down, tap_growing, tap_at_limit;
+    logic [29:0]       tap_stepped;
+
+    always_ff @(posedge ck312) begin
+        tap_up <= up_next;
+        tap_down <= down_next;
+        tap_growing <= growing_next;
+        tap_at_limit <= at_limit_next;
+        tap_stepped <= stepped_next;
+    end
+
+    // Clamp check for one step of the tap being applied. tap_room, the clamp
+    // less the tap currents, follows every weight change, so a step away from
+    // zero is checked against it and a step towards zero always fits.
+    logic signed [5:0] stepped;
+    logic [9:0]        step_ma, room_up, room_down;
+    logic              step_up, step_down, growing, fits;
+
     always_comb begin
         step_up = tap_up[apply_tap];
         step_down = tap_down[apply_tap];
         growing = tap_growing[apply_tap];
         fits = !tap_at_limit[apply_tap] && (!growing || room[apply_tap]);
-        stepped = tap_stepped[apply_tap];
+        stepped = $signed(tap_stepped[6 * apply_tap +: 6]);
         case (apply_tap)
             3'd1: step_ma = 10'd10;
             3'd2, 3'd3: step_ma = 10'd6;
@@ -181,6 +235,10 @@ module tap_trainer (
     assign room_up = tap_room + step_ma;
     assign room_down = tap_room - step_ma;
 
+    // The message being counted is in the averaging window, or is its last
+    assign in_window = message_count >= 16'(SETTLING) && message_count < 16'(SETTLING + WINDOW);
+    assign window_last = message_count == 16'(SETTLING + WINDOW - 1);
+
     // Start codes with main at full code, against the clamp. main_limit is
     // the limit less the side taps' current.
     localparam logic [9:0] MAIN_FULL = 10'(15 * full_scale_ma(MAIN));
@@ -190,29 +248,42 @@ module tap_trainer (
     always_ff @(posedge ck312 or posedge rst) begin
         if (rst) begin
             {kind, above, eye_open} <= '0;
-            {bit_next, bit_now, bit_back1, bit_back2, bit_back3, middle_parity} <= '0;
+            for (int tap = 0; tap < 5; tap++)
+                neg[tap] <= 1'b0;
+            neg_middle <= 1'b0;
             pending <= 1'b0;
             tap_room <= 10'(TAP_LIMIT) - MAIN_FULL;
             for (int tap = 0; tap < 5; tap++) begin
                 weight[tap] <= (tap == MAIN) ? 6'sd15 : 6'sd0;
                 votes[tap] <= '0;
+                code_sum[tap] <= '0;
             end
             outer_count <= '0;
             middle_count <= '0;
             message_count <= '0;
             low_count_full <= 1'b0;
+            closing <= 1'b0;
+            averaged <= 1'b0;
             gap <= '0;
             eye_open_last <= 1'b0;
             apply_mask <= '0;
             apply_tap <= '0;
             apply_wait <= 1'b0;
             applying <= 1'b0;
+            slot_phase <= '0;
+            slots <= '0;
+            last_unit <= '0;
+            last_slot <= 1'b0;
+            end_count <= '0;
+            ready <= 1'b0;
             training <= 1'b0;
             done <= 1'b0;
             cannot_open <= 1'b0;
+            starved <= 1'b0;
             trained <= 1'b0;
         end else begin
             trained <= 1'b0;
+            closing <= 1'b0;
             low_count_full <= message_count[7:0] == 8'hff;
             if (gap != '1)
                 gap <= gap + 7'd1;
@@ -229,44 +300,91 @@ module tap_trainer (
                     else
                         weight[tap] <= $signed({2'b00, start_codes[4 * tap +: 4]});
                     votes[tap] <= '0;
+                    code_sum[tap] <= '0;
                 end
                 tap_room <= start_fits ? main_limit - MAIN_FULL : 10'(TAP_LIMIT) - MAIN_FULL;
                 outer_count <= '0;
                 middle_count <= '0;
                 message_count <= '0;
+                averaged <= 1'b0;
                 gap <= '1;
                 eye_open_last <= 1'b0;
                 pending <= 1'b0;
                 apply_wait <= 1'b0;
                 applying <= 1'b0;
+                slot_phase <= '0;
+                slots <= '0;
+                last_unit <= (timeout == 8'd0) ? 8'd0 : timeout - 8'd1;
+                last_slot <= 1'b0;
+                end_count <= '0;
                 training <= 1'b1;
                 done <= 1'b0;
                 cannot_open <= 1'b0;
+                starved <= 1'b0;
+            end else if (abort && listening) begin
+                // Abort leaves the registers' codes on the taps
+                pending <= 1'b0;
+                apply_wait <= 1'b0;
+                applying <= 1'b0;
+                training <= 1'b0;
+                done <= 1'b1;
             end else if (training) begin
+                // Count the time-out, which ends training whether or not messages arrive
+                slot_phase <= slot_phase + 6'd1;
+                if (slot_phase == 6'd63)
+                    slots <= slots + 16'd1;
+                last_slot <= slots == {last_unit, 8'hff};
+                if (last_slot && slot_phase == 6'd60) begin
+                    end_count <= 2'd1;
+                    ready <= averaged;
+                end
+                if (end_count != 2'd0)
+                    end_count <= end_count + 2'd1;
+                if (end_count == 2'd2)
+                    trained <= ready;
+                if (end_count == 2'd3) begin
+                    training <= 1'b0;
+                    done <= 1'b1;
+                    starved <= !ready;
+                    cannot_open <= ready && !eye_open_last;
+                end
+
                 // Latch an accepted message
                 if (accept) begin
                     {kind, above, eye_open} <= message[16:14];
-                    bit_next <= SEQUENCE_NEXT[index];
-                    bit_now <= SEQUENCE[index];
-                    bit_back1 <= SEQUENCE_BACK1[index];
-                    bit_back2 <= SEQUENCE_BACK2[index];
-                    bit_back3 <= SEQUENCE_BACK3[index];
-                    middle_parity <= PARITY[index] ^ PARITY[reference] ^ (index < reference);
+                    if (nrz) begin
+                        neg[PRE] <= PRE_NRZ[index];
+                        neg[POST1] <= POST1_NRZ[index];
+                        neg[POST2] <= POST2_NRZ[index];
+                        neg[POST3] <= TAIL_NRZ[index];
+                    end else begin
+                        neg[PRE] <= PRE_DUOBINARY[index];
+                        neg[POST1] <= 1'b0;
+                        neg[POST2] <= POST2_DUOBINARY[index];
+                        neg[POST3] <= TAIL_DUOBINARY[index];
+                    end
+                    neg_middle <= PARITY[index] ^ PARITY[reference] ^ (index < reference);
                     pending <= 1'b1;
                     gap <= '0;
                 end
 
-                // Vote on the latched message and count it here, off the
-                // strobe's path. The end check below waits for pending. The
-                // low byte's carry is registered, which holds because the
-                // count moves at most once in 64 cycles.
+                // Count the latched message, add the codes to the window and
+                // vote, off the strobe's path. The low byte's carry is
+                // registered, which holds because the count moves at most
+                // once in 64 cycles.
                 if (pending) begin
                     pending <= 1'b0;
                     message_count[7:0] <= message_count[7:0] + 8'd1;
                     if (low_count_full)
                         message_count[15:8] <= message_count[15:8] + 8'd1;
                     eye_open_last <= eye_open;
-                    if (!kind) begin
+                    if (in_window)
+                        for (int tap = 0; tap < 5; tap++)
+                            code_sum[tap] <= code_sum[tap] + {{10{weight[tap][5]}}, weight[tap]};
+                    closing <= window_last;
+                    if (averaged) begin
+                        // hold the mean
+                    end else if (!kind) begin
                         for (int tap = 0; tap < 5; tap++)
                             if (tap == PRE || tap == POST2 || tap == POST3 || (nrz && tap == POST1))
                                 votes[tap] <= votes[tap] + ((above == neg[tap]) ? 6'sd1 : -6'sd1);
@@ -314,13 +432,13 @@ module tap_trainer (
                         apply_tap <= apply_tap + 3'd1;
                 end
 
-                // End at the time-out once the last message is applied
-                if (!accept && !pending && !apply_wait && !applying
-                        && message_count >= {(timeout == 8'd0) ? 8'd1 : timeout, 8'd0}) begin
-                    training <= 1'b0;
-                    done <= 1'b1;
-                    cannot_open <= !eye_open_last;
-                    trained <= 1'b1;
+                // Hold the mean once the window is full, in place of the last message's steps
+                if (closing) begin
+                    for (int tap = 0; tap < 5; tap++)
+                        weight[tap] <= mean[tap];
+                    averaged <= 1'b1;
+                    apply_wait <= 1'b0;
+                    applying <= 1'b0;
                 end
             end
         end

@@ -30,9 +30,9 @@ module tx_logic (
     logic        phase, load;
     logic [63:0] prbs_word, source_word, coded_word;
     logic [19:0] register_codes, trainer_codes;
-    logic [9:0]  main_limit, trainer_room;
+    logic [9:0]  main_limit;
     logic [4:0]  register_signs, trainer_signs;
-    logic        nrz, start, trained, overrun, overrun_seen;
+    logic        nrz, start, abort, trained, overrun, overrun_seen, starved, write_refused;
     logic [1:0]  pattern;
     logic [7:0]  timeout;
     logic [1:0]  reset_sync;
@@ -93,25 +93,26 @@ module tx_logic (
         .ck312(ck312), .rst(reset),
         .write(reg_write), .address(reg_address), .write_data(reg_write_data),
         .read_data(reg_read_data),
-        .training(training), .done(done), .cannot_open(cannot_open), .overrun(overrun),
+        .training(training), .done(done), .cannot_open(cannot_open), .starved(starved), .overrun(overrun),
         .trained(trained), .trained_codes(trainer_codes), .trained_signs(trainer_signs),
-        .trained_room(trainer_room),
         .codes(register_codes), .signs(register_signs), .main_limit(main_limit),
-        .nrz(nrz), .pattern(pattern), .start(start), .timeout(timeout),
-        .clamp_refused(clamp_refused), .overrun_seen(overrun_seen)
+        .nrz(nrz), .pattern(pattern), .start(start), .abort(abort), .timeout(timeout),
+        .clamp_refused(clamp_refused), .write_refused(write_refused), .overrun_seen(overrun_seen)
     );
 
     tap_trainer trainer (
         .ck312(ck312), .rst(reset),
-        .start(start), .nrz(nrz), .timeout(timeout),
+        .start(start), .abort(abort), .nrz(nrz), .timeout(timeout),
         .start_codes(register_codes), .start_signs(register_signs), .main_limit(main_limit),
         .message_valid(message_valid), .message(message),
-        .codes(trainer_codes), .signs(trainer_signs), .tap_room(trainer_room),
-        .training(training), .done(done), .cannot_open(cannot_open),
+        .codes(trainer_codes), .signs(trainer_signs),
+        .training(training), .done(done), .cannot_open(cannot_open), .starved(starved),
         .trained(trained), .overrun(overrun)
     );
 
-    // Drive the taps from the trainer while it runs
+    // Drive the taps from the trainer while it runs. tx_regs loads the
+    // trained codes on the edge where training falls, so the taps never
+    // return to the codes before the start for a cycle.
     assign tap_codes = training ? trainer_codes : register_codes;
     assign tap_signs = training ? trainer_signs : register_signs;
 

@@ -14,11 +14,11 @@ module tx_regs (
     input  logic        training,
     input  logic        done,
     input  logic        cannot_open,
+    input  logic        starved,
     input  logic        overrun,
     input  logic        trained,
     input  logic [19:0] trained_codes,
     input  logic [4:0]  trained_signs,
-    input  logic [9:0]  trained_room,
 
     output logic [19:0] codes,
     output logic [4:0]  signs,
@@ -26,8 +26,10 @@ module tx_regs (
     output logic        nrz,
     output logic [1:0]  pattern,
     output logic        start,
+    output logic        abort,
     output logic [7:0]  timeout,
     output logic        clamp_refused,
+    output logic        write_refused,
     output logic        overrun_seen
 );
 
@@ -36,15 +38,24 @@ module tx_regs (
     localparam int MAIN_RESET_CODE = 15;
     localparam logic [7:0] MAIN_RESET_MA = 8'(MAIN_RESET_CODE * 10);
 
+    // Nine time-out units of 256 x 64 ck312 cycles give a full-rate back
+    // channel 2304 messages, 256 more than the settling count and the
+    // averaging window need
+    localparam logic [7:0] RESET_TIMEOUT = 8'd9;
+
     logic [3:0]        code [5];
     logic [4:0]        sign;
-    logic [7:0]        product [5], trained_product [5];
+    logic [7:0]        product [5];
+    logic [39:0]       trained_product, trained_product_next;
+    logic [9:0]        trained_total;
     logic [9:0]        limit [5];
-    logic              pending, pending_over, changed, refused;
+    logic              pending, pending_over, pending_busy, changed, busy, clear;
+    logic              control_write, tap_refused, mode_refused;
     logic [2:0]        pending_address;
     logic [4:0]        pending_data;
-    logic [7:0]        pending_product;
-    logic signed [9:0] pending_change;
+    logic [7:0]        pending_product, write_product;
+    logic signed [9:0] pending_change, write_change;
+    logic              write_over;
 
     // Current of a code in mA x 15, by shifts
     function automatic logic [7:0] scaled(logic [3:0] value, logic [2:0] tap);
@@ -55,17 +66,35 @@ module tx_regs (
         endcase
     endfunction
 
+    // The trainer owns the taps and the mode from the start strobe to the
+    // end of training
+    assign busy = training || start;
+    assign clear = write && address == 3'd6;
+    assign control_write = write && address == 3'd5;
+    assign mode_refused = control_write && busy && (write_data[3] || write_data[2:0] != {pattern, nrz});
+
     // limit holds the largest current each tap may take beside the others,
     // kept with every code change. A tap write is checked with its strobe and
     // applied on the next edge, so a tap write right after a code change is
-    // refused, as is one past the clamp or during training.
-    assign refused = training || changed || pending_over;
+    // refused, as is one past the clamp. One whose strobe or check falls
+    // while the trainer is busy is refused as well.
+    assign tap_refused = pending_busy || busy;
     assign main_limit = limit[MAIN];
 
-    // The trainer's codes settle at least two cycles before it raises trained
-    always_ff @(posedge ck312) begin
+    always_comb begin
+        write_product = scaled(write_data[3:0], address);
+        write_change = $signed(10'(write_product)) - $signed(10'(address <= 3'd4 ? product[address] : 8'd0));
+        write_over = 10'(write_product) > (address <= 3'd4 ? limit[address] : 10'd0);
         for (int tap = 0; tap < 5; tap++)
-            trained_product[tap] <= scaled(trained_codes[4 * tap +: 4], 3'(tap));
+            trained_product_next[8 * tap +: 8] = scaled(trained_codes[4 * tap +: 4], 3'(tap));
+    end
+
+    // The trainer holds its codes for at least three cycles before it raises
+    // trained, which covers the product and the total registered here
+    always_ff @(posedge ck312) begin
+        trained_product <= trained_product_next;
+        trained_total <= 10'(trained_product[7:0]) + 10'(trained_product[15:8]) + 10'(trained_product[23:16])
+            + 10'(trained_product[31:24]) + 10'(trained_product[39:32]);
     end
 
     always_ff @(posedge ck312 or posedge rst) begin
@@ -78,6 +107,7 @@ module tx_regs (
             sign <= '0;
             pending <= 1'b0;
             pending_over <= 1'b0;
+            pending_busy <= 1'b0;
             pending_address <= '0;
             pending_data <= '0;
             pending_product <= '0;
@@ -86,34 +116,33 @@ module tx_regs (
             nrz <= 1'b0;
             pattern <= 2'd0;
             start <= 1'b0;
-            timeout <= 8'd8;
+            abort <= 1'b0;
+            timeout <= RESET_TIMEOUT;
             clamp_refused <= 1'b0;
+            write_refused <= 1'b0;
             overrun_seen <= 1'b0;
         end else begin
-            start <= 1'b0;
             changed <= 1'b0;
-            if (overrun)
-                overrun_seen <= 1'b1;
 
             // Take a tap write, its change of current and its clamp check
             pending <= write && address <= 3'd4;
+            pending_busy <= busy;
             pending_address <= address;
             pending_data <= write_data[4:0];
-            pending_product <= scaled(write_data[3:0], address);
-            pending_change <= $signed(10'(scaled(write_data[3:0], address)))
-                - $signed(10'(address <= 3'd4 ? product[address] : 8'd0));
-            pending_over <= 10'(scaled(write_data[3:0], address)) > (address <= 3'd4 ? limit[address] : 10'd0);
+            pending_product <= write_product;
+            pending_change <= write_change;
+            pending_over <= write_over;
 
-            // Load the trained codes, or apply the pending write
+            // Load the trained codes on the edge where training falls, or apply the pending write
             if (trained) begin
                 for (int tap = 0; tap < 5; tap++) begin
                     code[tap] <= trained_codes[4 * tap +: 4];
-                    product[tap] <= trained_product[tap];
-                    limit[tap] <= trained_room + 10'(trained_product[tap]);
+                    product[tap] <= trained_product[8 * tap +: 8];
+                    limit[tap] <= 10'(TAP_LIMIT) - trained_total + 10'(trained_product[8 * tap +: 8]);
                 end
                 sign <= trained_signs;
                 changed <= 1'b1;
-            end else if (pending && !refused) begin
+            end else if (pending && !tap_refused && !changed && !pending_over) begin
                 code[pending_address] <= pending_data[3:0];
                 sign[pending_address] <= pending_data[4];
                 product[pending_address] <= pending_product;
@@ -122,24 +151,22 @@ module tx_regs (
                         limit[tap] <= 10'($signed({1'b0, limit[tap]}) - 11'(pending_change));
                 changed <= 1'b1;
             end
-            if (pending && refused)
-                clamp_refused <= 1'b1;
 
-            if (write) begin
-                case (address)
-                    3'd5: begin
-                        nrz <= write_data[0];
-                        pattern <= write_data[2:1];
-                        start <= write_data[3] && !training;
-                    end
-                    3'd6: begin
-                        clamp_refused <= 1'b0;
-                        overrun_seen <= 1'b0;
-                    end
-                    3'd7: timeout <= write_data;
-                    default: ;
-                endcase
+            // Start, abort or refuse. A control write while busy never
+            // changes the mode, and start as 0 aborts training.
+            start <= control_write && write_data[3] && !busy;
+            abort <= control_write && !write_data[3] && busy;
+            if (control_write && !busy) begin
+                nrz <= write_data[0];
+                pattern <= write_data[2:1];
             end
+            if (write && address == 3'd7)
+                timeout <= write_data;
+
+            // Raise the flags ahead of a clear in the same cycle
+            clamp_refused <= (pending && !tap_refused && (changed || pending_over)) || (clamp_refused && !clear);
+            write_refused <= (pending && tap_refused) || mode_refused || (write_refused && !clear);
+            overrun_seen <= overrun || (overrun_seen && !clear);
         end
     end
 
@@ -147,7 +174,8 @@ module tx_regs (
     always_comb begin
         case (address)
             3'd5: read_data = {4'd0, 1'b0, pattern, nrz};
-            3'd6: read_data = {3'd0, overrun_seen, clamp_refused, cannot_open, done, training};
+            3'd6: read_data = {1'b0, write_refused, starved, overrun_seen, clamp_refused, cannot_open, done,
+                               training};
             3'd7: read_data = timeout;
             default: read_data = (address <= 3'd4) ? {3'd0, sign[address], code[address]} : 8'd0;
         endcase

@@ -1,10 +1,15 @@
 """Far end, messages and trainer reference"""
 
+import json
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from leodub import channel, logic, measure, training
 from leodub.training import MIDDLE, OUTER, TrainingError
+
+STREAM = Path(__file__).parent / "cases" / "trainer_stream.csv"
 
 
 def precoded_window(start, count, previous=1):
@@ -207,6 +212,142 @@ def test_trainer_starts_from_zero_past_the_clamp():
     assert model.weights == [0, 15, 0, 0, 0]
 
 
+def test_tail_sign_is_the_sign_of_the_tail_products_in_both_polarities():
+    print("checking the tail rule against products of the precoded symbols")
+    data = measure.prbs7(3 * training.PERIOD)
+    symbols = 2 * measure.precode(data).astype(int) - 1
+    plain = 2 * data.astype(int) - 1
+    for position in range(10, 3 * training.PERIOD):
+        index = position % training.PERIOD
+        duobinary = sum(symbols[position] * symbols[position - offset] for offset in range(3, 8))
+        nrz = sum(plain[position] * plain[position - offset] for offset in range(3, 8))
+        assert training.tail_sign(index, False) == np.sign(duobinary)
+        assert training.tail_sign(index, True) == np.sign(nrz)
+
+
+def test_tail_rule_differs_from_the_third_cursor_alone():
+    differ = [index for index in range(training.PERIOD)
+              if training.tail_sign(index, False) != training.symbol_product(index, 3, False)]
+    assert 10 < len(differ) < training.PERIOD - 10
+
+
+def test_post3_votes_against_above_times_the_tail_sign():
+    for index in (3, 40, 99):
+        for above in (0, 1):
+            message = training.pack(OUTER, above, 1, index)
+            expected = -(1 if above else -1) * training.tail_sign(index, False)
+            assert training.votes(message, nrz=False)[4] == expected
+
+
+def test_toward_zero_rounds_both_signs_towards_zero():
+    assert training.toward_zero(8 * 512 + 9 * 512, 1024) == 8
+    assert training.toward_zero(-3 * 512 - 4 * 512, 1024) == -3
+    assert training.toward_zero(-1023, 1024) == 0
+    assert training.toward_zero(1023, 1024) == 0
+    assert training.toward_zero(-2048, 1024) == -2
+
+
+def outer_message(tap, direction):
+    """An outer message whose vote moves tap in direction."""
+    for index in range(training.PERIOD):
+        for above in (0, 1):
+            message = training.pack(OUTER, above, 1, index)
+            if training.votes(message, False)[tap] == direction:
+                return message
+    raise AssertionError("no such message")
+
+
+def test_trainer_averages_the_window_and_holds_the_mean():
+    print("checking the averaged codes of a post2 that alternates between -8 and -9")
+    model = training.TrainerModel([0, 15, 0, 8, 0], [0, 0, 0, 1, 0])
+    down, up = outer_message(3, -1), outer_message(3, 1)
+    total = training.SETTLING_MESSAGES + training.AVERAGED_MESSAGES
+    for count in range(total):
+        model.step(down if (count // 16) % 2 == 0 else up)
+    assert model.averaged
+    assert model.weights[3] == -8, "the mean of -8 and -9 must round towards zero"
+    model.step(down)
+    model.step(down)
+    assert model.weights[3] == -8, "the mean moved after the window"
+    assert model.finish() == {"codes": model.weights, "starved": False, "cannot_open": False}
+
+
+def test_trainer_starves_one_message_short_and_keeps_the_codes_before_the_start():
+    model = training.TrainerModel([3, 12, 0, 5, 0], [1, 0, 0, 1, 0])
+    message = outer_message(0, 1)
+    for _ in range(training.SETTLING_MESSAGES + training.AVERAGED_MESSAGES - 1):
+        model.step(message)
+    finish = model.finish()
+    assert finish["starved"] and not finish["cannot_open"]
+    assert finish["codes"] == [-3, 12, 0, -5, 0]
+    model.step(message)
+    assert not model.finish()["starved"]
+
+
+def test_cannot_open_follows_the_last_eye_open_bit():
+    model = training.TrainerModel()
+    total = training.SETTLING_MESSAGES + training.AVERAGED_MESSAGES
+    for _ in range(total):
+        model.step(training.pack(OUTER, 1, 1, 5))
+    assert not model.finish()["cannot_open"]
+    model.step(training.pack(OUTER, 1, 0, 5))
+    assert model.finish()["cannot_open"]
+
+
+def test_mean_of_dithering_codes_at_the_clamp_stays_inside():
+    print("checking that post1 8/9 and post3 -3/-4 average inside the clamp")
+    assert not training.within_clamp([0, 15, 9, 15, -4]) or training.within_clamp([0, 15, 9, 15, -3])
+    codes = [[0, 15, 8, 15, -4], [0, 15, 9, 15, -3]]
+    assert all(training.within_clamp(row) for row in codes)
+    mean = [training.toward_zero(sum(row[tap] for row in codes) * 512, 1024) for tap in range(5)]
+    assert mean == [0, 15, 8, 15, -3]
+    assert training.within_clamp(mean)
+
+
+def test_stream_file_reads_and_a_garbled_one_fails(tmp_path):
+    messages = logic.read_stream(STREAM)
+    assert len(messages) == logic.STREAM_MESSAGES
+    assert training.unpack(messages[0])["kind"] in (OUTER, MIDDLE)
+    lines = STREAM.read_text().splitlines()
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text("\n".join(lines[:5] + ["7,0,1,1,x,0"]) + "\n")
+    with pytest.raises(TrainingError):
+        logic.read_stream(garbled)
+    skipped = tmp_path / "skipped.csv"
+    skipped.write_text("\n".join(lines[:4] + lines[5:8]) + "\n")
+    with pytest.raises(TrainingError):
+        logic.read_stream(skipped)
+    with pytest.raises(TrainingError):
+        logic.read_stream(tmp_path / "missing.csv")
+
+
+def test_rtl_follows_the_reference_on_a_fixed_stream(tmp_path):
+    print("running the RTL in Icarus on the fixed message stream")
+    messages = logic.read_stream(STREAM)
+    job = tmp_path / "stream.json"
+    job.write_text(json.dumps({"messages": messages, "start_codes": [0, 15, 0, 0, 0], "start_signs": [0] * 5,
+                               "timeout": training.RESET_TIMEOUT, "nrz": False}))
+    result_file = tmp_path / "stream_result.json"
+    outcome = training.run_cases(tmp_path, "stream_run", {"LEODUB_STREAM": str(job),
+                                                          "LEODUB_STREAM_RESULT": str(result_file)},
+                                 name="stream")
+    assert outcome == {"stream_run": True}
+    rtl = json.loads(result_file.read_text())
+
+    print("comparing the codes message by message with the reference")
+    model = training.TrainerModel()
+    assert len(rtl["codes"]) == len(messages)
+    for count, (message, codes) in enumerate(zip(messages, rtl["codes"])):
+        model.step(message)
+        assert codes == model.weights, f"message {count}: RTL {codes}, reference {model.weights}"
+    final = model.finish()
+    print(f"final codes {rtl['final']}, reference {final['codes']}")
+    assert rtl["final"] == final["codes"]
+    assert rtl["done"] and rtl["starved"] == final["starved"] and rtl["cannot_open"] == final["cannot_open"]
+    last_live = model.weights
+    assert model.averaged and last_live == final["codes"]
+
+
 def test_train_refuses_bad_arguments_before_simulating():
     with pytest.raises(TrainingError):
         training.train(np.zeros((4, 20)), 2)
@@ -237,19 +378,32 @@ def test_best_eye_finds_the_opening_code():
     assert logic.best_eye(h) == pytest.approx(2.0)
 
 
+def test_best_nrz_eye_clears_as_much_of_h1_as_post1_reaches():
+    h = np.zeros((5, 8))
+    h[1, 4] = 1.0
+    h[1, 5] = 0.4
+    h[2, 5] = 0.3
+
+    # Expect post1 at -15 in NRZ (h1 = 0.1) and at +15 in duobinary (h1 = 0.7)
+    assert logic.best_eye(h, nrz=True) == pytest.approx(1.8)
+    assert logic.best_eye(h) == pytest.approx(1.4)
+
+
 def result_with(trace, messages=1000):
     codes = [abs(value) for value in trace[-1][1]]
     signs = [int(value < 0) for value in trace[-1][1]]
     return training.TrainingResult(codes, signs, True, False, messages, trace)
 
 
-def test_settled_looks_only_at_the_last_messages():
-    quiet = result_with([[0, [0, 15, 0, 0, 0]], [100, [0, 15, 9, -12, 0]], [900, [0, 15, 10, -12, 0]]])
-    assert logic.settled(quiet, span=128, steps=2)
-    moving = result_with([[0, [0, 15, 0, 0, 0]], [880, [0, 15, 6, -12, 0]], [950, [0, 15, 10, -12, 0]]])
-    assert not logic.settled(moving, span=128, steps=2)
-    early = result_with([[0, [0, 15, 6, -12, 0]], [990, [0, 15, 10, -12, 0]]])
-    assert not logic.settled(early, span=128, steps=2)
+def test_settled_looks_only_at_the_averaging_window():
+    quiet = result_with([[0, [0, 15, 0, 0, 0]], [100, [0, 15, 9, -12, 0]], [1500, [0, 15, 10, -12, 0]],
+                         [2048, [0, 15, 9, -12, 0]]], messages=2300)
+    assert logic.settled(quiet, first=1024, last=2048, steps=2)
+    moving = result_with([[0, [0, 15, 0, 0, 0]], [1200, [0, 15, 6, -12, 0]], [2048, [0, 15, 10, -12, 0]]],
+                         messages=2300)
+    assert not logic.settled(moving, first=1024, last=2048, steps=2)
+    early = result_with([[0, [0, 15, 6, -12, 0]], [2100, [0, 15, 10, -12, 0]]], messages=2300)
+    assert not logic.settled(early, first=1024, last=2048, steps=2)
 
 
 def test_settled_refuses_a_missing_trace():
