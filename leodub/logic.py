@@ -22,7 +22,8 @@ SAMPLING_OFFSET = -20e-12
 VOLTS_PER_MA = 0.05
 OPEN_LOSS_DB = 16.0
 CLOSED_LOSS_DB = 40.0
-SETTLED_STEPS = 2
+# The codes wander by 1 to 2 LSB, and the mean they are judged against is rounded towards zero by up to 1 more
+SETTLED_STEPS = 3
 EYE_FRACTION = 0.7
 SLOW_MESSAGE_CYCLES = 142
 LONG_TIMEOUT = 20
@@ -228,7 +229,7 @@ def open_checks(case, result, eye, best):
     case.check(result.eye_open, "the far end's eye-open bit is clear")
     case.check(eye >= EYE_FRACTION * best,
                f"the peak-distortion eye is {eye / best:.2f} of the best code's, under {EYE_FRACTION}")
-    case.check(settled(result), "the codes moved more than 2 LSB from their mean in the averaging window")
+    case.check(settled(result), f"the codes moved more than {SETTLED_STEPS} LSB from their mean in the window")
 
 
 def starved_checks(case, result, start_codes):

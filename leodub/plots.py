@@ -224,7 +224,9 @@ def read_trace(path):
 
 
 def training_plot(path, output, title, cases=None):
-    """Side-tap codes against back-channel messages, one panel a case."""
+    """Side-tap codes against back-channel messages, one panel a case, with the averaging window shaded."""
+    from leodub import training
+
     traces = read_trace(path)
     cases = cases or list(traces)
     missing = [case for case in cases if case not in traces]
@@ -234,6 +236,8 @@ def training_plot(path, output, title, cases=None):
                                   sharey=True)
     for axes, case in zip(panels[0], cases):
         messages, codes = traces[case]
+        first = training.SETTLING_MESSAGES
+        axes.axvspan(first, first + training.AVERAGED_MESSAGES, color="0.9", label="averaged")
         for colour, (name, column) in zip(("tab:blue", "tab:red", "tab:green", "tab:purple"), SIDE_TAPS.items()):
             axes.step(messages, codes[:, column], where="post", color=colour, linewidth=1, label=name)
         axes.set_title(f"{case}, ends at {', '.join(f'{code:+d}' for code in codes[-1])}", fontsize=8)
@@ -242,7 +246,7 @@ def training_plot(path, output, title, cases=None):
         axes.set_ylim(-model.FULL_CODE - 1, model.FULL_CODE + 1)
         axes.grid(alpha=0.3)
     panels[0][0].set_ylabel("signed tap code (main held at 15)")
-    panels[0][0].legend(fontsize=7, ncol=4, loc="upper center")
+    panels[0][0].legend(fontsize=7, ncol=5, loc="upper center")
     figure.suptitle(textwrap.fill(title, 110), fontsize=9)
     figure.tight_layout()
     figure.savefig(output, metadata={"Description": "written by leodub/plots.py (make training-plot)"})

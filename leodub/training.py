@@ -134,13 +134,24 @@ def data_bits(bits, nrz):
     return data
 
 
+# PRBS7 index of each 7-bit run of the sequence, which names the index uniquely
+RUN_INDEX = {tuple(SEQUENCE[(start + np.arange(7)) % PERIOD]): start for start in range(PERIOD)}
+
+
 def prbs7_index(data):
-    """PRBS7 index of data[0], found by matching every known bit against the period."""
+    """PRBS7 index of data[0], found from 7 consecutive known bits and checked against every known bit."""
     data = np.asarray(data)
     known = np.flatnonzero(data >= 0)
     if len(known) < 2 * 7:
         raise TrainingError("too few data bits to find the PRBS7 index")
-    for start in range(PERIOD):
+    runs = np.flatnonzero(known[6:] - known[:-6] == 6)
+    if len(runs):
+        first = known[runs[0]]
+        start = RUN_INDEX.get(tuple(data[first:first + 7]))
+        candidates = [] if start is None else [(start - first) % PERIOD]
+    else:
+        candidates = range(PERIOD)
+    for start in candidates:
         if np.array_equal(SEQUENCE[(start + known) % PERIOD], data[known]):
             return start
     raise TrainingError("the sent data is not PRBS7")
