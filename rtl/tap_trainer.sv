@@ -36,9 +36,10 @@ module tap_trainer (
     localparam int TAP_LIMIT = 360;
     localparam int MESSAGE_GAP = 64;
 
-    // Average the codes over WINDOW messages after SETTLING. The logic bench's
-    // traces settle within 700 to 960 messages from zero side taps, so the
-    // window opens after 1024.
+    // Average the codes over WINDOW messages after SETTLING. In the logic
+    // bench every code stays within 1 LSB of its mean from message 273 to 994
+    // on, the later ones from a start with post1 at -10, so the window opens
+    // after 1024.
     localparam int SETTLING = 1024;
     localparam int WINDOW = 1024;
     localparam int WINDOW_SHIFT = 10;

@@ -371,9 +371,9 @@ messages and the training sequence.
 | tap_codes | out | 20 | 4-bit code of each tap, pre in bits 3:0, then main, post1, post2, post3 |
 | tap_signs | out | 5 | sign of each tap in the same order, 1 inverts the tap |
 | training | out | 1 | the trainer drives the taps |
-| done | out | 1 | training ended at its time-out |
-| cannot_open | out | 1 | training ended with the far end's eye-open bit clear |
-| clamp_refused | out | 1 | a tap write was refused (sticky) |
+| done | out | 1 | training ended at its time-out or was aborted |
+| cannot_open | out | 1 | training ended with enough messages and the far end's eye-open bit clear |
+| clamp_refused | out | 1 | a tap write past the clamp or right after a code change was refused (sticky) |
 
 | Address | Name | Bits | Reset | Function |
 |---|---|---|---|---|
@@ -382,14 +382,29 @@ messages and the training sequence.
 | 2 | post1 | 4 sign, 3:0 code | 0 | first post tap |
 | 3 | post2 | 4 sign, 3:0 code | 0 | second post tap |
 | 4 | post3 | 4 sign, 3:0 code | 0 | third post tap |
-| 5 | control | 0 nrz, 2:1 pattern, 3 start | 0 | nrz 1 selects NRZ. Pattern 0 is the word input, 1 PRBS7, 2 PRBS31 and 3 PRBS7. Writing start as 1 starts training (reads 0) |
-| 6 | status | 0 training, 1 done, 2 cannot_open, 3 clamp_refused, 4 overrun | 0 | read only. A write to this address clears clamp_refused and overrun |
-| 7 | timeout | 7:0 | 8 | training length in units of 256 messages (0 is read as 1) |
+| 5 | control | 0 nrz, 2:1 pattern, 3 start | 0 | nrz 1 selects NRZ. Pattern 0 is the word input, 1 PRBS7, 2 PRBS31 and 3 PRBS7. Writing start as 1 starts training (reads 0), and writing start as 0 during training aborts it |
+| 6 | status | 0 training, 1 done, 2 cannot_open, 3 clamp_refused, 4 overrun, 5 starved, 6 write_refused | 0 | read only. A write to this address clears clamp_refused, overrun and write_refused, and a flag raised in the same cycle stays set |
+| 7 | timeout | 7:0 | 9 | training length in units of 256 x 64 ck312 cycles (0 is read as 1), taken at the start |
 
 After reset the main tap sits alone at code 15, so a lane sends data before it is trained. A write
 that would take the tap currents past 26.4 mA (360 code units) is refused and sets clamp_refused. A tap write takes
 effect on the second ck312 edge after its strobe, and one in the cycle right after an accepted tap
 write is refused, so leave an idle cycle between them.
+
+From the start strobe to the edge where training falls, the trainer owns the taps and the mode.
+A tap write in that time is refused and sets write_refused, and so is a control write with start
+set or with another nrz or pattern. A control write with start clear aborts training, and its nrz
+and pattern fields are not applied.
+
+Training ends at its time-out, timeout x 256 x 64 ck312 cycles after the start, whether or not
+messages arrive. The reset time-out of 9 is 471.9 us at 312.5 MHz, in which a back channel at the
+full rate (one message per 64 cycles) delivers 2304 messages, 256 more than the trainer needs. The
+trainer moves the side taps by sign-sign votes, then averages its codes over 1024 messages received
+after a settling count of 1024, and leaves that mean, rounded towards zero, on the taps. done rises
+at the time-out. If fewer than 2048 messages arrived, starved is set and the taps keep the codes
+they had before the start. Otherwise cannot_open is set when the eye-open bit of the last message
+is clear. A far end at 45 % of the full rate needs a time-out of at least 18. Transmitter logic,
+Training, gives the vote rules.
 
 ## Layout of the repository
 

@@ -71,9 +71,9 @@ The logic is the SystemVerilog module `tx_logic`. It runs on ck312 from VDD.
 | tap_codes | out | 20 | 4-bit code of each tap, pre in bits 3:0, then main, post1, post2, post3 |
 | tap_signs | out | 5 | sign of each tap in the same order, 1 inverts the tap |
 | training | out | 1 | the trainer drives the taps |
-| done | out | 1 | training ended at its time-out |
-| cannot_open | out | 1 | training ended with the far end's eye-open bit clear |
-| clamp_refused | out | 1 | a tap write was refused, past the clamp or during training (sticky) |
+| done | out | 1 | training ended at its time-out or was aborted |
+| cannot_open | out | 1 | training ended with enough messages and the far end's eye-open bit clear |
+| clamp_refused | out | 1 | a tap write past the clamp or right after a code change was refused (sticky) |
 
 ## Registers
 
@@ -84,18 +84,19 @@ The logic is the SystemVerilog module `tx_logic`. It runs on ck312 from VDD.
 | 2 | post1 | 4 sign, 3:0 code | 0 | first post tap |
 | 3 | post2 | 4 sign, 3:0 code | 0 | second post tap |
 | 4 | post3 | 4 sign, 3:0 code | 0 | third post tap |
-| 5 | control | 0 nrz, 2:1 pattern, 3 start | 0 | nrz 1 selects NRZ. Pattern 0 is the word input, 1 PRBS7, 2 PRBS31 and 3 PRBS7. Writing start as 1 starts training (reads 0) |
-| 6 | status | 0 training, 1 done, 2 cannot_open, 3 clamp_refused, 4 overrun | 0 | read only. A write to this address clears clamp_refused and overrun |
-| 7 | timeout | 7:0 | 8 | training length in units of 256 messages (0 is read as 1) |
+| 5 | control | 0 nrz, 2:1 pattern, 3 start | 0 | nrz 1 selects NRZ. Pattern 0 is the word input, 1 PRBS7, 2 PRBS31 and 3 PRBS7. Writing start as 1 starts training (reads 0), and writing start as 0 during training aborts it |
+| 6 | status | 0 training, 1 done, 2 cannot_open, 3 clamp_refused, 4 overrun, 5 starved, 6 write_refused | 0 | read only. A write to this address clears clamp_refused, overrun and write_refused, and a flag raised in the same cycle stays set |
+| 7 | timeout | 7:0 | 9 | training length in units of 256 x 64 ck312 cycles (0 is read as 1), taken at the start |
 
 After reset the main tap sits alone at code 15, so the lane sends data at the nominal swing before
 it is trained. A tap at code c draws c/15 of its full-scale current (pre 4.4 mA, main 11 mA, post1
 6.6 mA, post2 6.6 mA and post3 4.4 mA). A tap write that would take the sum past 26.4 mA (360 code
 units) is refused,
-leaves the register as it was and sets clamp_refused. Tap writes are also refused while the
-trainer runs. A tap write takes effect on the second ck312 edge after its strobe. Leave at least
-one idle cycle between two tap writes, because a tap write right after an accepted one is refused
-and sets clamp_refused.
+leaves the register as it was and sets clamp_refused. A tap write takes effect on the second ck312
+edge after its strobe. Leave at least one idle cycle between two tap writes, because a tap write
+right after an accepted one is refused and sets clamp_refused. From the start strobe to the edge
+where training falls, tap writes are refused and set write_refused, and so are control writes with
+start set or with another nrz or pattern.
 
 ## Clock and reset
 
@@ -122,23 +123,33 @@ The capture margin at each clock boundary and the reset retiming are given in Ti
 
 ## Training
 
-1. Write the mode (duobinary or NRZ) to control and, for another length than 8 x 256 messages,
-   write timeout.
+1. Write the mode (duobinary or NRZ) to control and, for another length than the reset time-out
+   of 9 units (471.9 us), write timeout.
 2. Write the side taps that training should start from, or leave them at 0.
 3. Write control with start set. The trainer sets main to 15 and starts from the side taps in the
    registers, or from 0 if those taps would pass the clamp. training is asserted.
 4. Send one back-channel message at most every 64 ck312 cycles, with message_valid high for one
    cycle. While training runs the pattern is PRBS7, whatever the pattern field says.
-5. After timeout x 256 messages training is deasserted and done is asserted, and the trained codes
-   are written to the tap registers. cannot_open is asserted if the eye-open bit of the last
-   message is clear.
+5. timeout x 256 x 64 ck312 cycles after the start, training is deasserted and done is asserted.
+   If at least 2048 messages arrived, the trained codes are written to the tap registers on the
+   same edge, and cannot_open is asserted if the eye-open bit of the last message is clear.
+   Otherwise starved is set and the tap registers keep the codes they had before the start.
+
+The trainer moves the side taps by sign-sign votes for the first 1024 messages, averages its codes
+over the next 1024, and then holds that mean, rounded towards zero, until the time-out. The
+rounding keeps the mean inside the clamp. With the reset time-out a far end at the full rate sends
+2304 messages, 256 more than training needs. The time-out counts cycles, not messages, so a far end
+that sends nothing ends in done and starved. A far end at 45 % of the full rate (one message per
+142 cycles) needs a time-out of at least 18.
+
+Writing control with start clear during training aborts it. done is asserted without cannot_open
+or starved, and the tap registers keep the codes they had before the start.
 
 A message that arrives sooner than 64 cycles after the last one is dropped and sets overrun.
 Messages are ignored while training is not running. A trainer step that would pass code 15 or the
 26.4 mA clamp is refused. cannot_open tells you that the far end still decided some bits wrong at the
 time-out. In the logic bench it is raised on a 40 dB channel, which no code setting opens, and in
-none of the trainable cases. The tap registers then hold the codes that the trainer ended with, and
-you can write others.
+none of the trainable cases. You can write other codes once training has ended.
 
 | Bits | Field | Outer sample (kind 0) | Middle sample (kind 1) |
 |---|---|---|---|
@@ -405,11 +416,12 @@ from the model bench's run folders.
 
 The training trace gives the signed tap codes against back-channel messages in the logic bench
 (cocotb on Icarus, around the model), for the trainable 16 dB channel and for a start with post1 at
--10, where h0 (77.7 mV) is well above h1 (17.2 mV). It comes from the logic bench in the CI run on
-bc3d842, and `make training-plot` draws it. In the trainable case post1 first comes within 1 LSB
-of its final code after 382 messages and post2 after 434. From the low start post1 needs 615
-messages. Both runs end after 2048 messages, at 0, 15, +10, -14, +1 and at 0, 15, +10, -15, +1,
-and the codes wander by 1 to 2 LSB once they have settled.
+-10, where h0 (85.5 mV) is well above h1 (18.9 mV). It comes from the logic bench run on commit
+18d850d, and `make training-plot` draws it. The shaded band is the averaging window, messages 1024
+to 2047. In the trainable case post1, post2 and post3 stay within 1 LSB of their averaged codes
+from messages 273, 410 and 532 on, and from the low start from messages 612, 629 and 994 on. Both
+runs then hold the averaged codes, 0, 15, +9, -13, -1 and 0, 15, +9, -13, 0, until the time-out
+after 2304 messages.
 
 ![Training trace](plots/training_trace.png)
 

@@ -354,6 +354,13 @@ units.
 | The CI run on bc3d842 ended SIGNOFF FAIL because the planted trainer_sign fault no longer applied. | The patch changed the trainer's combinational step decision, which the pipelining for the flow moved into registers. | The patch now swaps the step directions in the registered decision. On a patched copy the logic bench gave 6 failures in 12 cases. | Fixed |
 | `python3 -m leodub.logic --build` with a relative folder failed the reset_outputs and latency cases. | The result files were named relative to a folder that the simulator runs inside. | The folder is resolved to an absolute path. | Fixed |
 | With the tap currents at 1.1 times, the trainer_reference case failed in the CI run on c36b671 ("26.400000000000002 <= 26.4"), and the trainer fault then failed too, because its row failed without the fault. | The case judged the trained codes' sum in milliamps, and 1.1 x 360 / 15 in floating point lands just above the rounded limit. | The case judges the sum in code units against 360, as the register block and the trainer do. `signoff sim` of the logic bench then gave 0 failures in 12 cases. | Fixed |
+| With no message after start, training never ended and done never rose (Design review, case 39). | The trainer ended only when its message count reached timeout x 256, and a far end that cannot lock sends nothing. | The time-out counts ck312 cycles (timeout x 256 x 64), and fewer than the 2048 messages that training needs end in starved with the codes from before the start, never in cannot_open. silent_back_channel and slow_channel_short show it, and silent_back_channel fails on the old trainer. | Fixed |
+| A status write in the same cycle as an overrun lost the overrun flag. | The clear was the later assignment to the flag. | Every flag is set ahead of a clear in the same cycle. overrun_with_status_clear fails on the old register block. | Fixed |
+| A tap write strobed on the edge where training fell was neither applied nor flagged. | The refusal looked at training a cycle after the strobe, when it had fallen, and the load of the trained codes took priority over the write. | A tap write is refused when the trainer is busy at its strobe or at its check, and sets write_refused. tap_write_at_end fails on the old logic (post2 kept the trained -6, no flag). | Fixed |
+| The tap outputs showed the codes from before the start for one ck312 cycle at the end of training (0, 15, 0, -5, 0 between the trainer's 8, 15, 11, 1, 12 and the same codes in the registers). | training fell on the edge where the trainer raised trained, and tx_regs loaded the codes on the edge after. | The trainer raises trained a cycle before training falls, so the registers load on the edge where it falls. codes_at_end fails on the old logic. | Fixed |
+| Two start strobes on consecutive cycles dropped the message taken on the second. | The second strobe saw training still low and restarted the trainer, which then ignored the message. | A control write while the start strobe or training is active never starts, and sets write_refused. double_start fails on the old logic (0 messages counted). | Fixed |
+| A training run of 2048 messages took 48 CPU s in Icarus on the logic bench, 260.8 CPU s for the bench. | The trainer and the register block evaluated their per-tap loops and code products on every cycle (about 2 of the design's 3.1 CPU s per 16384 idle cycles), and the far end's PRBS7 search tried up to 127 starts over 2048 bits (7 ms a message). | The per-tap decisions and products are combinational and registered as vectors, and the index comes from one 7-bit run, checked against every known bit. A run of 2304 messages takes 18 to 20 CPU s, and the bench with 21 cases 200 CPU s. | Fixed |
+| The averaged codes lose up to 1 LSB on every side tap whose mean lies just under a whole code. On the slow cursors of the model bench on 1866c5d the Python reference over 8 seeds gave a median peak-distortion eye of 27.5 mV (18.5 to 38.6) for the averaged codes, 35.7 mV (18.5 to 49.6) for the last codes, and 38.9 mV (22.7 to 44.1) for the same means rounded to the nearest code, every one inside the clamp. | The means sit at 13.97 to 14.95 for post1 and -11.9 to -12.96 for post2, and rounding towards zero, which keeps the mean inside the clamp, takes each to the smaller code. | None yet. Rounding to the nearest code with a fall back towards zero when that passes the clamp would keep the guarantee. | Open |
 
 ## IBIS model
 
