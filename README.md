@@ -114,11 +114,19 @@ runs with the drawn output stage.
 | Estimate at 1e-12, 1 mV rms noise, 1 ps rms jitter (mV) | -18.5 | -8.2 | 4.3 | 1.6 | stretch, at least 20 |
 | CPU time of the bench (s) | 385 | 407 | 308 | 402 | |
 
-The model's eye at slow misses its rows. The trainer's zero-forcing rule leaves the channel's
-skin-effect tail in place, while the searched codes pull it down with a more negative post3. The
-searched codes' eye misses the stage's own target as well, after the output stage study (design
-notes, Output stage sizing study) raised it from 36.4 to 40.5 mV at slow. The rows stand in
-`signoff/pending` with what was tried.
+The model's eye at slow misses its rows. The table comes from the trainer's former rule, which set
+post3 against x[n]x[n-3] alone and left the channel's skin-effect tail in place. With the tail rule
+and the averaged codes, the model bench at slow on commit 18d850d (`signoff sim
+signoff/leodub.toml model --corner slow`, output stage from its schematic) gave trainer codes
+-3, 15, 14, -12, -5, a peak-distortion eye of 39.72 mV and a sub-eye of 32.46 mV and 0.24 UI
+with every budget. The same bench on 1866c5d, with the former rule, gave -3, 15, 15, -13, 0 and
+-5.28 mV and 0.03 UI. Both runs searched -4, 15, 15, -13, -5, for 40.59 and 40.70 mV and 0.25 and
+0.26 UI with every budget. Rounding the trainer's mean towards zero takes a tap whose mean lies
+just under a whole code to the smaller one. On the slow cursors of the run on 1866c5d it cost
+11.4 mV of the median peak-distortion eye of the trainer's Python reference over 8 seeds (27.5
+against 38.9 mV for the nearest code, Design notes, Logic). The searched codes' eye misses the stage's own target as well, after the output stage
+study (design notes, Output stage sizing study) raised it from 36.4 to 40.5 mV at slow. The rows
+stand in `signoff/pending` with what was tried.
 
 ### Taps and output stage
 
