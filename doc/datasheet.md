@@ -370,8 +370,8 @@ The rows below are open, each with its best figure. CI prints them from the pend
 
 | Row | Best figure | Requirement | Reason, in short |
 |---|---|---|---|
-| Model sub-eye height at slow | 31.6 mV (model) | at least 40 mV | The trainer's zero-forcing rule leaves the channel's skin-effect tail in place. The codes searched inside the spans and the clamp reach 49.6 mV of peak distortion before budgets, against 40.6 mV at the trained codes (Design notes, Model). |
-| Model sub-eye width at slow | 0.23 UI (model) | at least 0.3 UI | The same cause. |
+| Model sub-eye height at slow | 31.6 mV (model) | at least 40 mV | The figure is from the CI run on c36b671 with the trainer's former rule. With the tail rule on post3 and averaged codes, the model bench at slow on 18d850d (schematic) gave 32.5 mV at the trainer's codes (-3, 15, 14, -12, -5), whose peak distortion of 39.7 mV is short of the searched codes' 49.6 mV, partly because the mean is rounded towards zero (Design notes, Model and Logic). |
+| Model sub-eye width at slow | 0.23 UI (model) | at least 0.3 UI | The same cause. The run on 18d850d gave 0.24 UI. |
 | Searched-code eye at slow (own target) | 40.5 mV and 0.25 UI (model) | at least 44 mV and 0.33 UI | No option of the output stage study reached it while holding the return loss and the predriver's settling at fast (Design notes, Output stage sizing study). |
 | Stretch estimate at 1e-12 | -8.2 mV at slow, 4.3 mV at best (fast) (model estimate) | at least 20 mV | A stretch row, printed and gating nothing. |
 | Pad node capacitance (own budget) | 520 to 539 fF at 5 GHz (extracted stage) | at most 380 fF | The quad collectors and the drawn wiring exceed their shares. The return loss that the budget serves is met at every corner (Design notes, Output stage layout). |

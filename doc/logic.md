@@ -40,9 +40,9 @@ tx_regs and tap_trainer, one module a file in rtl/.
 | tap_codes | out | 20 | 4-bit code of each tap, pre in bits 3:0, then main, post1, post2, post3 |
 | tap_signs | out | 5 | sign of each tap in the same order, 1 inverts the tap |
 | training | out | 1 | the trainer drives the taps |
-| done | out | 1 | training ended at its time-out |
-| cannot_open | out | 1 | training ended with the far end's eye-open bit clear |
-| clamp_refused | out | 1 | a tap write was refused (sticky) |
+| done | out | 1 | training ended at its time-out or was aborted |
+| cannot_open | out | 1 | training ended with enough messages and the far end's eye-open bit clear |
+| clamp_refused | out | 1 | a tap write past the clamp or right after a code change was refused (sticky) |
 
 ## Registers
 
