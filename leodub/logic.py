@@ -22,7 +22,7 @@ SAMPLING_OFFSET = -20e-12
 VOLTS_PER_MA = 0.05
 OPEN_LOSS_DB = 16.0
 CLOSED_LOSS_DB = 40.0
-# The codes wander by 1 to 2 LSB, and the mean they are judged against is rounded towards zero by up to 1 more
+# The codes wander by 1 to 2 LSB, and the mean they are judged against is rounded by up to 1 more at the clamp
 SETTLED_STEPS = 3
 EYE_FRACTION = 0.7
 SLOW_MESSAGE_CYCLES = 142

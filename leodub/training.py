@@ -200,8 +200,25 @@ def votes(message, nrz):
 
 
 def toward_zero(total, count):
-    """total / count rounded towards zero, so that a mean of codes inside the clamp stays inside."""
+    """total / count rounded towards zero."""
     return -(-total // count) if total < 0 else total // count
+
+
+def nearest(total, count):
+    """total / count rounded to the nearest code, halves away from zero."""
+    magnitude = (abs(total) + count // 2) // count
+    return -magnitude if total < 0 else magnitude
+
+
+def window_mean(sums, count):
+    """Codes left by the averaging window: nearest, or towards zero where the nearest pass the clamp.
+
+    Means of codes inside the clamp, each rounded towards zero, never pass it.
+    """
+    codes = [nearest(total, count) for total in sums]
+    if within_clamp(codes):
+        return codes
+    return [toward_zero(total, count) for total in sums]
 
 
 class TrainerModel:
@@ -239,7 +256,7 @@ class TrainerModel:
         self.vote(fields, votes(message, self.nrz))
         self.messages += 1
         if self.messages == SETTLING_MESSAGES + AVERAGED_MESSAGES:
-            self.weights = [toward_zero(total, AVERAGED_MESSAGES) for total in self.sums]
+            self.weights = window_mean(self.sums, AVERAGED_MESSAGES)
             self.averaged = True
 
     def vote(self, fields, directions):

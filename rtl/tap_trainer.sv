@@ -166,12 +166,13 @@ module tap_trainer (
         return value < 0 ? 4'(-value) : 4'(value);
     endfunction
 
-    // Mean of the window, rounded towards zero, so that a mean of codes
-    // inside the clamp never passes it
-    function automatic logic signed [5:0] mean_code(logic signed [15:0] total);
+    // Mean of the window, to the nearest code or towards zero. Codes that
+    // dither by one LSB average just under a whole code, so truncation alone
+    // took nearly every side tap one LSB low.
+    function automatic logic signed [5:0] mean_code(logic signed [15:0] total, logic nearest);
         logic [15:0] size;
         size = total < 0 ? 16'(-total) : 16'(total);
-        size = size >> WINDOW_SHIFT;
+        size = (size + (nearest ? 16'(WINDOW / 2) : 16'd0)) >> WINDOW_SHIFT;
         return total < 0 ? -$signed(6'(size)) : $signed(6'(size));
     endfunction
 
@@ -179,7 +180,8 @@ module tap_trainer (
     // it is evaluated only when they change
     logic [4:0]        up_next, down_next, growing_next, at_limit_next, room;
     logic [29:0]       stepped_next;
-    logic signed [5:0] mean [5];
+    logic signed [5:0] mean [5], nearest_mean [5], truncated_mean [5];
+    logic [9:0]        nearest_units, mean_units;
 
     always_comb begin
         for (int tap = 0; tap < 5; tap++) begin
@@ -190,7 +192,22 @@ module tap_trainer (
                 || (down_next[tap] && weight[tap] == -6'sd15);
             stepped_next[6 * tap +: 6] = up_next[tap] ? weight[tap] + 6'sd1
                 : down_next[tap] ? weight[tap] - 6'sd1 : weight[tap];
-            mean[tap] = mean_code(code_sum[tap]);
+        end
+    end
+
+    // Take the nearest codes unless they pass the clamp. The means of codes
+    // inside the clamp, each truncated, always stay inside it.
+    always_comb begin
+        nearest_units = '0;
+        for (int tap = 0; tap < 5; tap++) begin
+            nearest_mean[tap] = mean_code(code_sum[tap], 1'b1);
+            truncated_mean[tap] = mean_code(code_sum[tap], 1'b0);
+            nearest_units = nearest_units + 10'(magnitude(nearest_mean[tap])) * 10'(full_scale_ma(tap));
+        end
+        mean_units = '0;
+        for (int tap = 0; tap < 5; tap++) begin
+            mean[tap] = (nearest_units <= 10'(TAP_LIMIT)) ? nearest_mean[tap] : truncated_mean[tap];
+            mean_units = mean_units + 10'(magnitude(mean[tap])) * 10'(full_scale_ma(tap));
         end
     end
 
@@ -437,6 +454,7 @@ module tap_trainer (
                 if (closing) begin
                     for (int tap = 0; tap < 5; tap++)
                         weight[tap] <= mean[tap];
+                    tap_room <= 10'(TAP_LIMIT) - mean_units;
                     averaged <= 1'b1;
                     apply_wait <= 1'b0;
                     applying <= 1'b0;

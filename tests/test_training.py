@@ -247,6 +247,21 @@ def test_toward_zero_rounds_both_signs_towards_zero():
     assert training.toward_zero(-2048, 1024) == -2
 
 
+def test_nearest_rounds_both_signs_to_the_closer_code():
+    assert training.nearest(8 * 1024 + 511, 1024) == 8
+    assert training.nearest(8 * 1024 + 512, 1024) == 9
+    assert training.nearest(-(8 * 1024 + 511), 1024) == -8
+    assert training.nearest(-(8 * 1024 + 512), 1024) == -9
+    assert training.nearest(15 * 1024 - 30, 1024) == 15
+    assert training.nearest(0, 1024) == 0
+
+
+def test_window_mean_keeps_the_nearest_codes_inside_the_clamp():
+    print("checking that a mean just under whole codes keeps the nearest codes")
+    sums = [-4 * 1024 + 20, 15 * 1024, 15 * 1024 - 40, -13 * 1024 + 30, -5 * 1024 + 10]
+    assert training.window_mean(sums, 1024) == [-4, 15, 15, -13, -5]
+
+
 def outer_message(tap, direction):
     """An outer message whose vote moves tap in direction."""
     for index in range(training.PERIOD):
@@ -265,10 +280,11 @@ def test_trainer_averages_the_window_and_holds_the_mean():
     for count in range(total):
         model.step(down if (count // 16) % 2 == 0 else up)
     assert model.averaged
-    assert model.weights[3] == -8, "the mean of -8 and -9 must round towards zero"
+    assert model.sums[3] == -(8 * 512 + 9 * 512), "the window must hold -8 and -9 equally"
+    assert model.weights[3] == -9, "a mean of exactly -8.5 must round to -9"
     model.step(down)
     model.step(down)
-    assert model.weights[3] == -8, "the mean moved after the window"
+    assert model.weights[3] == -9, "the mean moved after the window"
     assert model.finish() == {"codes": model.weights, "starved": False, "cannot_open": False}
 
 
@@ -295,12 +311,14 @@ def test_cannot_open_follows_the_last_eye_open_bit():
 
 
 def test_mean_of_dithering_codes_at_the_clamp_stays_inside():
-    print("checking that post1 8/9 and post3 -3/-4 average inside the clamp")
-    assert not training.within_clamp([0, 15, 9, 15, -4]) or training.within_clamp([0, 15, 9, 15, -3])
-    codes = [[0, 15, 8, 15, -4], [0, 15, 9, 15, -3]]
+    print("checking that post2 -13/-14 and post3 -6/-5 at the clamp average inside it")
+    codes = [[-4, 15, 15, -13, -6], [-4, 15, 15, -14, -5]]
     assert all(training.within_clamp(row) for row in codes)
-    mean = [training.toward_zero(sum(row[tap] for row in codes) * 512, 1024) for tap in range(5)]
-    assert mean == [0, 15, 8, 15, -3]
+    sums = [sum(row[tap] for row in codes) * 512 for tap in range(5)]
+    assert [training.nearest(total, 1024) for total in sums] == [-4, 15, 15, -14, -6]
+    assert not training.within_clamp([-4, 15, 15, -14, -6]), "the case must put the nearest codes past the clamp"
+    mean = training.window_mean(sums, 1024)
+    assert mean == [-4, 15, 15, -13, -5]
     assert training.within_clamp(mean)
 
 
