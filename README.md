@@ -116,15 +116,13 @@ runs with the drawn output stage.
 
 The model's eye at slow misses its rows. The table comes from the trainer's former rule, which set
 post3 against x[n]x[n-3] alone and left the channel's skin-effect tail in place. With the tail rule
-and the averaged codes, the model bench at slow on commit 18d850d (`signoff sim
-signoff/leodub.toml model --corner slow`, output stage from its schematic) gave trainer codes
--3, 15, 14, -12, -5, a peak-distortion eye of 39.72 mV and a sub-eye of 32.46 mV and 0.24 UI
-with every budget. The same bench on 1866c5d, with the former rule, gave -3, 15, 15, -13, 0 and
--5.28 mV and 0.03 UI. Both runs searched -4, 15, 15, -13, -5, for 40.59 and 40.70 mV and 0.25 and
-0.26 UI with every budget. Rounding the trainer's mean towards zero takes a tap whose mean lies
-just under a whole code to the smaller one. On the slow cursors of the run on 1866c5d it cost
-11.4 mV of the median peak-distortion eye of the trainer's Python reference over 8 seeds (27.5
-against 38.9 mV for the nearest code, Design notes, Logic). The searched codes' eye misses the stage's own target as well, after the output stage
+and the averaged codes rounded to the nearest code, the model bench at slow on commit 4100dda
+(`signoff sim signoff/leodub.toml model --corner slow`, output stage from its schematic) gave
+trainer codes -4, 15, 15, -12, -6, a peak-distortion eye of 44.36 mV and a sub-eye of 34.36 mV
+and 0.24 UI with every budget. The same bench gave 32.46 mV at -3, 15, 14, -12, -5 on 18d850d,
+where the mean was rounded towards zero, and -5.28 mV and 0.03 UI at -3, 15, 15, -13, 0 on
+1866c5d with the former rule. Every run searched -4, 15, 15, -13, -5, for 40.59 to 40.70 mV and
+0.25 to 0.26 UI with every budget. The searched codes' eye misses the stage's own target as well, after the output stage
 study (design notes, Output stage sizing study) raised it from 36.4 to 40.5 mV at slow. The rows
 stand in `signoff/pending` with what was tried.
 
@@ -408,7 +406,8 @@ Training ends at its time-out, timeout x 256 x 64 ck312 cycles after the start, 
 messages arrive. The reset time-out of 9 is 471.9 us at 312.5 MHz, in which a back channel at the
 full rate (one message per 64 cycles) delivers 2304 messages, 256 more than the trainer needs. The
 trainer moves the side taps by sign-sign votes, then averages its codes over 1024 messages received
-after a settling count of 1024, and leaves that mean, rounded towards zero, on the taps. done rises
+after a settling count of 1024, and leaves that mean on the taps, rounded to the nearest code, or
+towards zero where the nearest codes would pass the clamp. done rises
 at the time-out. If fewer than 2048 messages arrived, starved is set and the taps keep the codes
 they had before the start. Otherwise cannot_open is set when the eye-open bit of the last message
 is clear. A far end at 45 % of the full rate needs a time-out of at least 18. Transmitter logic,

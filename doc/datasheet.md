@@ -136,8 +136,9 @@ The capture margin at each clock boundary and the reset retiming are given in Ti
    Otherwise starved is set and the tap registers keep the codes they had before the start.
 
 The trainer moves the side taps by sign-sign votes for the first 1024 messages, averages its codes
-over the next 1024, and then holds that mean, rounded towards zero, until the time-out. The
-rounding keeps the mean inside the clamp. With the reset time-out a far end at the full rate sends
+over the next 1024, and then holds that mean until the time-out. The mean is rounded to the
+nearest code, or towards zero where the nearest codes would pass the clamp, which keeps it inside
+the clamp. With the reset time-out a far end at the full rate sends
 2304 messages, 256 more than training needs. The time-out counts cycles, not messages, so a far end
 that sends nothing ends in done and starved. A far end at 45 % of the full rate (one message per
 142 cycles) needs a time-out of at least 18.
@@ -370,8 +371,8 @@ The rows below are open, each with its best figure. CI prints them from the pend
 
 | Row | Best figure | Requirement | Reason, in short |
 |---|---|---|---|
-| Model sub-eye height at slow | 31.6 mV (model) | at least 40 mV | The figure is from the CI run on c36b671 with the trainer's former rule. With the tail rule on post3 and averaged codes, the model bench at slow on 18d850d (schematic) gave 32.5 mV at the trainer's codes (-3, 15, 14, -12, -5), whose peak distortion of 39.7 mV is short of the searched codes' 49.6 mV, partly because the mean is rounded towards zero (Design notes, Model and Logic). |
-| Model sub-eye width at slow | 0.23 UI (model) | at least 0.3 UI | The same cause. The run on 18d850d gave 0.24 UI. |
+| Model sub-eye height at slow | 34.4 mV (model) | at least 40 mV | With the tail rule on post3 and averaged codes, the model bench at slow on 4100dda (schematic) gave 34.4 mV at the trainer's codes (-4, 15, 15, -12, -6), whose peak distortion of 44.4 mV is short of the searched codes' 49.6 mV (Design notes, Model). |
+| Model sub-eye width at slow | 0.24 UI (model) | at least 0.3 UI | The same cause. The searched codes reach 0.26 UI. |
 | Searched-code eye at slow (own target) | 40.5 mV and 0.25 UI (model) | at least 44 mV and 0.33 UI | No option of the output stage study reached it while holding the return loss and the predriver's settling at fast (Design notes, Output stage sizing study). |
 | Stretch estimate at 1e-12 | -8.2 mV at slow, 4.3 mV at best (fast) (model estimate) | at least 20 mV | A stretch row, printed and gating nothing. |
 | Pad node capacitance (own budget) | 520 to 539 fF at 5 GHz (extracted stage) | at most 380 fF | The quad collectors and the drawn wiring exceed their shares. The return loss that the budget serves is met at every corner (Design notes, Output stage layout). |

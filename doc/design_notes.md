@@ -341,7 +341,7 @@ units.
 | An eye open across the whole unit interval stopped the model bench. | The scan refused an eye that reached its edge. | Such an eye is measured 1 UI wide, and a closed eye is reported with width 0 (Design review, case 18). | Fixed |
 | The model's timing budget cost 5.14 mV at slow at the trainer's codes (-2, 15, 10, -11, -1). | The window of the main predriver's 5.8 ps spread was centred on the eye's best single phase, and the eye's top is flat (25.99 mV at -1 ps, 25.98 mV at 0 ps), so the window reached the steep side. It also moved every tap, although only the main predriver spreads. | The window moves the main tap's cursors alone, the sampling phase is the one whose worst height over the window is largest, and the width is the open range of that worst height (Design review, case 34). In the model bench at slow on e496985 the budget is 3.52 mV and 0.030 UI at the trainer's codes, where moving every tap would give 2.54 mV, and the width is 0.200 UI where the spread taken off the width gave 0.172 UI. | Fixed |
 | The model's sub-eye at slow is 22.9 mV (0.134 UI) against 40 mV (0.3 UI). | The trainer's codes (-4, 15, 15, -13, -1) set the cursors near the taps to zero and leave the skin-effect tail, for 31.4 mV of peak distortion. The codes searched inside the spans and the clamp, (-4, 15, 15, -12, -8), give 52.8 mV. | A post3 vote on the error sign times a sum of the data products weighted by the channel's tail, studied on the trainer's Python reference with the slow corner's cursors, moved post3 to -5 to -7 and gave 35.7 to 51.7 mV over six seeds (32 votes, margin 12, 6144 messages). The rest is the 1 LSB wander of pre, post1 and post2 at an optimum pressed against the clamp. Not built. | Open |
-| With the tail rule on post3 (the sign of x[n]x[n-3] + ... + x[n]x[n-7]) and the codes averaged over messages 1024 to 2047, the model's sub-eye at slow is 32.46 mV (0.24 UI) at the trainer's codes (-3, 15, 14, -12, -5), against 40 mV (0.3 UI). The same bench on 1866c5d, with post3 on x[n]x[n-3], gave -5.28 mV (0.03 UI) at (-3, 15, 15, -13, 0). Both from `signoff sim signoff/leodub.toml model --corner slow` with the output stage's schematic. | The trainer's codes give 39.72 mV of peak distortion where the searched codes (-4, 15, 15, -13, -5) give 49.60 mV. Over 8 seeds of the Python reference on the slow cursors the tail rule's last codes reached a median of 35.7 mV (18.5 to 49.6) and the former rule's 27.6 mV (-9.9 to 37.5), and the averaged codes 27.5 mV (18.5 to 38.6), because the mean is rounded towards zero (see Logic). | The tail rule and the averaging are built. The rounding is open. | Open |
+| With the tail rule on post3 (the sign of x[n]x[n-3] + ... + x[n]x[n-7]) and the codes averaged over messages 1024 to 2047, the model's sub-eye at slow is 32.46 mV (0.24 UI) at the trainer's codes (-3, 15, 14, -12, -5), against 40 mV (0.3 UI). The same bench on 1866c5d, with post3 on x[n]x[n-3], gave -5.28 mV (0.03 UI) at (-3, 15, 15, -13, 0). Both from `signoff sim signoff/leodub.toml model --corner slow` with the output stage's schematic. | The trainer's codes give 39.72 mV of peak distortion where the searched codes (-4, 15, 15, -13, -5) give 49.60 mV. Over 8 seeds of the Python reference on the slow cursors the tail rule's last codes reached a median of 35.7 mV (18.5 to 49.6) and the former rule's 27.6 mV (-9.9 to 37.5), and the averaged codes 27.5 mV (18.5 to 38.6), because the mean was rounded towards zero (see Logic). With the mean rounded to the nearest code, the bench on 4100dda gave 34.36 mV (0.24 UI) at -4, 15, 15, -12, -6, with 44.36 mV of peak distortion. The sign-sign loop minimises the outer error, not the peak distortion, and settles post2 and post3 one LSB apart from the searched codes. | The tail rule, the averaging and the rounding are built. This is the fourth recorded attempt on the row. | Open |
 
 ## Logic
 
@@ -361,7 +361,7 @@ units.
 | The tap outputs showed the codes from before the start for one ck312 cycle at the end of training (0, 15, 0, -5, 0 between the trainer's 8, 15, 11, 1, 12 and the same codes in the registers). | training fell on the edge where the trainer raised trained, and tx_regs loaded the codes on the edge after. | The trainer raises trained a cycle before training falls, so the registers load on the edge where it falls. codes_at_end fails on the old logic. | Fixed |
 | Two start strobes on consecutive cycles dropped the message taken on the second. | The second strobe saw training still low and restarted the trainer, which then ignored the message. | A control write while the start strobe or training is active never starts, and sets write_refused. double_start fails on the old logic (0 messages counted). | Fixed |
 | A training run of 2048 messages took 48 CPU s in Icarus on the logic bench, 260.8 CPU s for the bench. | The trainer and the register block evaluated their per-tap loops and code products on every cycle (about 2 of the design's 3.1 CPU s per 16384 idle cycles), and the far end's PRBS7 search tried up to 127 starts over 2048 bits (7 ms a message). | The per-tap decisions and products are combinational and registered as vectors, and the index comes from one 7-bit run, checked against every known bit. A run of 2304 messages takes 18 to 20 CPU s, and the bench with 21 cases 200 CPU s. | Fixed |
-| The averaged codes lose up to 1 LSB on every side tap whose mean lies just under a whole code. On the slow cursors of the model bench on 1866c5d the Python reference over 8 seeds gave a median peak-distortion eye of 27.5 mV (18.5 to 38.6) for the averaged codes, 35.7 mV (18.5 to 49.6) for the last codes, and 38.9 mV (22.7 to 44.1) for the same means rounded to the nearest code, every one inside the clamp. | The means sit at 13.97 to 14.95 for post1 and -11.9 to -12.96 for post2, and rounding towards zero, which keeps the mean inside the clamp, takes each to the smaller code. | None yet. Rounding to the nearest code with a fall back towards zero when that passes the clamp would keep the guarantee. | Open |
+| The averaged codes lose up to 1 LSB on every side tap whose mean lies just under a whole code. On the slow cursors of the model bench on 1866c5d the Python reference over 8 seeds gave a median peak-distortion eye of 27.5 mV (18.5 to 38.6) for the averaged codes, 35.7 mV (18.5 to 49.6) for the last codes, and 38.9 mV (22.7 to 44.1) for the same means rounded to the nearest code, every one inside the clamp. | The means sit at 13.97 to 14.95 for post1 and -11.9 to -12.96 for post2, and rounding towards zero, which keeps the mean inside the clamp, takes each to the smaller code. | The mean is rounded to the nearest code, and every tap towards zero only where the nearest codes would pass the clamp, which truncated means of codes inside the clamp never do. On the model bench at slow on 4100dda the trainer's codes became -4, 15, 15, -12, -6 (44.36 mV of peak distortion, 34.36 mV with every budget, against 39.72 and 32.46 mV). The logic bench gave 0 failures in 21 cases, and its training cases reached 0.93, 0.94 and 0.84 of the searched eye. | Fixed |
 
 ## IBIS model
 

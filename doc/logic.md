@@ -138,9 +138,11 @@ The sign-sign loop ends with each code wandering by one LSB, so the codes the tr
 not its last ones. It counts every message it takes, and over messages 1024 to 2047 it adds each
 tap's code to a sum. The logic bench's traces settle within 700 to 960 messages from zero side
 taps, which sets the settling count of 1024. After message 2047 each tap holds the sum divided by
-1024, rounded towards zero, because a mean of codes that each lie inside the clamp then lies inside
-it as well. Rounding to the nearest code can pass the clamp when two taps dither against each
-other there, as they do on the 40 dB channel. Later messages no longer move the codes, and only
+1024, rounded to the nearest code. Rounding to the nearest code can pass the clamp when two taps
+dither against each other there, as they do on the 40 dB channel, so the trainer then rounds every
+tap towards zero instead, because a mean of codes that each lie inside the clamp, truncated, lies
+inside it as well. Truncation alone is not used, because codes that dither by one LSB average just
+under a whole code and would each lose one LSB. Later messages no longer move the codes, and only
 their eye-open bit is kept.
 
 The time-out counts ck312 cycles, not messages, because a far end that cannot lock sends nothing.
