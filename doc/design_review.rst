@@ -281,6 +281,18 @@ run on c36b671, on the redrawn output stage at 1.1 times the first tap currents.
      - minor
      - Each tap has its own delay parameter, measured at the corner from the tap step runs.
      - ``tests/test_ami.py`` and ``ami_agreement``.
+   * - 33
+     - The trainer set pre, post2 and post3 against their own cursors and left the channel's
+       skin-effect tail in place, and its last codes were one seed's wander. At slow its codes
+       gave 26 mV of peak distortion where the searched codes gave 46 mV.
+     - blocker for ``model_eye_height`` and ``model_eye_width``
+     - post3 moves against the error sign times the sign of x[n]x[n-3] + ... + x[n]x[n-7]. The
+       codes left on the taps are the mean over 1024 messages after a settling count of 1024,
+       rounded to the nearest code, or towards zero where the nearest codes would pass the
+       clamp. The Python reference follows the RTL rule for rule.
+     - ``model_eye_height`` and ``model_eye_width`` at slow (pending), the logic bench's training
+       cases judged against the searched codes, and ``tests/test_training.py`` (RTL against the
+       reference on a fixed message stream).
    * - 34
      - The timing budget centred the spread window on the eye's best single phase and shifted
        every tap, which put it on the eye's steep side at slow and cost 5.14 mV where 3.5 mV is
@@ -290,6 +302,36 @@ run on c36b671, on the redrawn output stage at 1.1 times the first tap currents.
        worst height over the window is largest. The width is the range where that worst height
        stays open.
      - ``tests/test_model.py``, ``model_eye_width`` and ``searched_eye_width``.
+   * - 35
+     - The 1e-12 figure was the peak-distortion eye less a 7-sigma Gaussian term, a bound, and it
+       counted the circuit noise twice.
+     - minor (stretch)
+     - A statistical eye of the unfolded cursors to 0.1 % of the peak, with Gaussian noise (1 mV
+       and the circuit's own, counted once) and 1 ps of jitter through the pulse's slope, read at
+       1e-12. The bathtub plot comes from the same distributions.
+     - ``ber_eye`` and ``tests/test_model.py``.
+   * - 39
+     - With no message after start, training never ended, done never rose and the tap writes
+       were refused until reset.
+     - major
+     - The time-out counts ck312 cycles (timeout x 256 x 64). Fewer than 2048 messages end in
+       starved with the codes from before the start, never in cannot_open. Writing start as 0
+       aborts.
+     - The logic bench's silent_back_channel, slow_channel_short and abort cases.
+   * - 40
+     - The lane outputs were timed to the next rising ck312 edge, while the first rank captures on
+       the falling edge, and rst was a false path although its release reached the reset pins
+       over 0.25 to 5.9 ns.
+     - major
+     - The lane outputs are timed against the falling edge, the reset releases through a
+       two-flip-flop synchroniser on ck312, and recovery and removal are timed from it.
+     - ``flow_setup_slow``, ``flow_hold_slow``, ``flow_setup_fast`` and ``flow_hold_fast``.
+   * - 41
+     - The reset test sampled two instants, and the training cases passed on any open eye.
+     - major
+     - Every output bit is checked on every ck312 cycle from reset to 64 cycles after release in
+       both modes, and a training case passes only at 0.7 of the searched codes' eye or more.
+     - ``logic_reset`` and ``logic_failures``.
    * - 44
      - With the tap bases at VCC - 0.95 V the clamp's worst static pattern already puts the
        terminals near 0.25 V forward at slow, so an intrinsic-Vbc limit of 0.3 V cannot hold
@@ -305,3 +347,16 @@ run on c36b671, on the redrawn output stage at 1.1 times the first tap currents.
      - The stage's target became the model's eye at slow at the searched codes with every budget
        (at least 44 mV and 0.33 UI), and the sizes were chosen by a study on it.
      - ``searched_eye_height`` and ``searched_eye_width`` at slow, and ``return_loss``.
+   * - 46
+     - A mean over the whole run included the convergence at the reset time-out, for 18.9 mV
+       where the converged codes gave 50.1 mV.
+     - major
+     - The window opens after a settling count of 1024 messages, and training succeeds only with
+       both received.
+     - The logic bench's slow_channel_long case and the training cases' 0.7 bar.
+   * - 47
+     - A back channel at 45 % of the full rate raised cannot_open on a channel that trains.
+     - major
+     - starved judges an absolute count of messages, and cannot_open follows only the eye-open
+       bit once enough messages arrived.
+     - The logic bench's slow_channel_short and slow_channel_long cases.
