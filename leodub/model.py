@@ -370,3 +370,245 @@ def samples_from_rest(cursors_of_response, held, symbols, main_index=MAIN_INDEX)
     sent = np.convolve(symbols, explicit)[main_index:main_index + count]
     reached = np.cumsum(explicit)[main_index:main_index + count]
     return sent + held * (settled - reached)
+
+
+STATISTICAL_STEP = 20e-6
+GAUSSIAN_REACH = 10.0
+SLOPE_STEP = 1e-12
+NEGLIGIBLE = 1e-150
+SYMBOL_PAIRS = ((1, 1), (-1, -1), (1, -1), (-1, 1))
+
+
+def check_rate(rate):
+    if not 0 < rate < 0.5:
+        raise MeasurementError(f"an error rate of {rate} does not lie between 0 and 0.5")
+
+
+def cursor_count(cursors_of_response, floor=TAIL_FLOOR, main_index=MAIN_INDEX):
+    """Cursors of a response up to its last one at or above floor times its largest magnitude."""
+    h = np.asarray(cursors_of_response, dtype=float)
+    if h.ndim != 1 or len(h) < main_index + 3:
+        raise MeasurementError(f"a response of {h.size} cursors does not reach past the main cursors")
+    if not np.all(np.isfinite(h)):
+        raise MeasurementError("the response holds a cursor that is not finite")
+    peak = np.abs(h).max()
+    if peak == 0:
+        raise MeasurementError("the response is zero")
+    count = int(np.nonzero(np.abs(h) >= floor * peak)[0][-1]) + 1
+    if count >= len(h):
+        raise MeasurementError(f"the response's tail is still above {100 * floor:g} % of its peak at its last "
+                               f"cursor ({len(h)}), so the cursor count cannot be found")
+    return max(count, main_index + 2)
+
+
+def isi_distribution(cursors, step):
+    """Grid and probabilities of sum a_n h_n over independent, equiprobable symbols a_n = +/-1.
+
+    Each cursor's two points are split between the grid's neighbouring
+    levels in proportion, which keeps the mean and adds less than step
+    squared of variance a cursor.
+    """
+    magnitudes = np.abs(np.asarray(cursors, dtype=float)) / step
+    whole = np.floor(magnitudes).astype(int)
+    half = int(whole.sum()) + len(whole)
+    probabilities = np.zeros(2 * half + 1)
+    probabilities[half] = 1.0
+    reach = 0
+    for shift, magnitude in zip(whole, magnitudes):
+        fraction = magnitude - shift
+        if magnitude == 0:
+            continue
+        spread = np.zeros_like(probabilities)
+        source = probabilities[half - reach:half + reach + 1]
+        for offset, weight in ((shift, 1 - fraction), (shift + 1, fraction)):
+            if weight == 0:
+                continue
+            spread[half - reach + offset:half + reach + 1 + offset] += 0.5 * weight * source
+            spread[half - reach - offset:half + reach + 1 - offset] += 0.5 * weight * source
+
+        # drop probabilities far below any rate of interest, which would otherwise turn subnormal and slow
+        spread[spread < NEGLIGIBLE] = 0.0
+        probabilities = spread
+        reach += shift + 1
+    return (np.arange(len(probabilities)) - half) * step, probabilities
+
+
+def gaussian_kernel(sigma, step):
+    """Probabilities of a zero-mean Gaussian in grid bins, out to GAUSSIAN_REACH sigma."""
+    if sigma == 0:
+        return np.ones(1)
+    reach = int(np.ceil(GAUSSIAN_REACH * sigma / step))
+
+    # take each bin from the upper tail, which keeps the far bins' relative accuracy
+    beyond = norm.sf((np.arange(reach + 1) + 0.5) * step / sigma)
+    side = np.concatenate(([1 - 2 * beyond[0]], beyond[:-1] - beyond[1:]))
+    return np.concatenate((side[:0:-1], side))
+
+
+class StatisticalEye:
+    """Duobinary sub-eyes of a sampled response from the distributions of its cursors, noise and jitter.
+
+    Every cursor other than the two main ones, out to the last one at or
+    above 0.1 % of the peak, adds a two-point distribution +/- h_n, and the
+    convolution of all of them is taken on a voltage grid. Each pair of
+    main symbols (a0, a1) then adds Gaussian noise of
+    noise_rms^2 + jitter_rms^2 (s^2 + sum s_n^2), where s = a0 s0 + a1 s1
+    is the main cursors' slope for that pair and s_n the other cursors'.
+    The sub-eyes are those of the model's eye figure (upper, lower and
+    |y|), each class judged by its own worst pair, and budget takes a fixed
+    height off every sub-eye, half at each edge.
+    """
+
+    def __init__(self, cursors_of_response, slopes, noise_rms, jitter_rms, main_index=MAIN_INDEX, budget=0.0,
+                 step=STATISTICAL_STEP, floor=TAIL_FLOOR):
+        h = np.asarray(cursors_of_response, dtype=float)
+        slopes = np.asarray(slopes, dtype=float)
+        if slopes.shape != h.shape:
+            raise MeasurementError("the response and its slopes differ in length")
+        if not np.all(np.isfinite(slopes)):
+            raise MeasurementError("a slope is not finite")
+        if not (np.isfinite(noise_rms) and noise_rms >= 0 and np.isfinite(jitter_rms) and jitter_rms >= 0):
+            raise MeasurementError("noise and jitter must be finite and not negative")
+        if not (np.isfinite(budget) and step > 0):
+            raise MeasurementError("the budget must be finite and the grid step positive")
+        self.count = cursor_count(h, floor, main_index)
+        h, slopes = h[:self.count], slopes[:self.count]
+
+        # orient the response so that its outer level is positive, as the lane's sub-eyes do
+        if h[main_index] + h[main_index + 1] < 0:
+            h, slopes = -h, -slopes
+        main = [main_index, main_index + 1]
+        others = np.delete(h, main)
+        other_slopes = np.delete(slopes, main)
+        self.budget = budget
+        self.step = step
+        grid, probabilities = isi_distribution(others, step)
+
+        # one noise distribution for each distinct sigma among the four main symbol pairs
+        self.levels, self.sigmas, self.distributions = {}, {}, {}
+        for pair in SYMBOL_PAIRS:
+            self.levels[pair] = pair[0] * h[main_index] + pair[1] * h[main_index + 1]
+            slope = pair[0] * slopes[main_index] + pair[1] * slopes[main_index + 1]
+            sigma = float(np.sqrt(noise_rms ** 2 + jitter_rms ** 2 * (slope ** 2 + np.sum(other_slopes ** 2))))
+            self.sigmas[pair] = sigma
+            if sigma not in self.distributions:
+                kernel = gaussian_kernel(sigma, step)
+                reach = len(kernel) // 2
+                values = np.concatenate((grid[0] - step * np.arange(reach, 0, -1), grid,
+                                         grid[-1] + step * np.arange(1, reach + 1)))
+                mass = np.convolve(probabilities, kernel)
+                self.distributions[sigma] = (values, np.cumsum(mass), np.cumsum(mass[::-1])[::-1])
+
+        # thresholds that reach past every level's distribution
+        lowest = min(self.levels[pair] + self.distributions[self.sigmas[pair]][0][0] for pair in SYMBOL_PAIRS)
+        highest = max(self.levels[pair] + self.distributions[self.sigmas[pair]][0][-1] for pair in SYMBOL_PAIRS)
+        span = abs(budget) / 2 + 2 * step
+        self.thresholds = np.arange(lowest - span, highest + span, step)
+
+    def below(self, pair, threshold):
+        """P(y < threshold) for the main symbol pair, with uniform probability inside each grid bin."""
+        values, cumulative, _ = self.distributions[self.sigmas[pair]]
+        edges = np.concatenate(([values[0] - self.step / 2], values + self.step / 2))
+        return np.interp(np.asarray(threshold) - self.levels[pair], edges, np.concatenate(([0.0], cumulative)))
+
+    def above(self, pair, threshold):
+        """P(y > threshold) for the main symbol pair."""
+        values, _, remaining = self.distributions[self.sigmas[pair]]
+        edges = np.concatenate((values - self.step / 2, [values[-1] + self.step / 2]))
+        return np.interp(np.asarray(threshold) - self.levels[pair], edges, np.concatenate((remaining, [0.0])))
+
+    def error_curves(self):
+        """Thresholds, and for each sub-eye the error rates of the class below and of the class above it.
+
+        The class below fails by rising over the threshold, the class above
+        by falling under it, each by its worst symbol pair.
+        """
+        thresholds, half = self.thresholds, self.budget / 2
+        middles = [(1, -1), (-1, 1)]
+        upper = (np.max([self.above(pair, thresholds - half) for pair in middles], axis=0),
+                 self.below((1, 1), thresholds + half))
+        lower = (self.above((-1, -1), thresholds - half),
+                 np.max([self.below(pair, thresholds + half) for pair in middles], axis=0))
+
+        # the magnitude decision: a middle level outside +/- t, or an outer one inside it
+        inner, outer = thresholds - half, thresholds + half
+        middle = np.max([self.above(pair, inner) + self.below(pair, -inner) for pair in middles], axis=0)
+        middle = np.where(inner > 0, np.minimum(middle, 1.0), 1.0)
+        outside = np.max([self.below(pair, outer) - self.below(pair, -outer) for pair in ((1, 1), (-1, -1))],
+                         axis=0)
+        outside = np.where(outer > 0, outside, 0.0)
+        return thresholds, {"upper": upper, "lower": lower, "magnitude": (middle, outside)}
+
+    def heights(self, rate):
+        """Upper, lower and |y| sub-eye heights at an error rate; negative where a sub-eye is closed."""
+        check_rate(rate)
+        thresholds, curves = self.error_curves()
+        result = {}
+        for name, (rising, falling) in curves.items():
+            bottom = crossing(thresholds, rising, rate, first=True)
+            top = crossing(thresholds, falling, rate, first=False)
+            result[name] = top - bottom
+        return result
+
+    def height(self, rate):
+        """Smallest sub-eye height at an error rate."""
+        return min(self.heights(rate).values())
+
+    def closing_rate(self):
+        """Error rate at which the smallest sub-eye closes, each sub-eye at its best threshold."""
+        _, curves = self.error_curves()
+        return float(max(np.min(np.maximum(*pair)) for pair in curves.values()))
+
+
+def crossing(thresholds, errors, rate, first):
+    """Threshold where a monotonic error curve meets rate, interpolated on its logarithm.
+
+    first picks the lowest threshold at or below rate on a falling curve,
+    otherwise the highest on a rising one.
+    """
+    logs = np.log(np.maximum(errors, 1e-300))
+    target = np.log(rate)
+    if first:
+        index = int(np.argmax(errors <= rate))
+        if index == 0:
+            return thresholds[0]
+        ends = (index - 1, index)
+    else:
+        index = len(errors) - 1 - int(np.argmax(errors[::-1] <= rate))
+        if index == len(errors) - 1:
+            return thresholds[-1]
+        ends = (index, index + 1)
+    low, high = logs[ends[0]], logs[ends[1]]
+    fraction = 0.0 if high == low else (target - low) / (high - low)
+    return thresholds[ends[0]] + fraction * (thresholds[ends[1]] - thresholds[ends[0]])
+
+
+def statistical_eyes(cursors_at, codes, signs, phase, spread, noise_rms, jitter_rms, budget=0.0,
+                     step=STATISTICAL_STEP):
+    """Statistical eyes at a sampling phase, one for each shift of the main tap over its clock-to-output spread.
+
+    cursors_at(phase) returns every tap cursor with none folded, and the
+    slopes are taken over +/- 1 ps.
+    """
+    if len(codes) != len(TAPS) or len(signs) != len(TAPS):
+        raise MeasurementError("codes and signs need one entry a tap")
+    eyes = []
+    for shift in timing_window(spread):
+        early = response(main_shifted(cursors_at, phase - SLOPE_STEP, shift), codes, signs)
+        late = response(main_shifted(cursors_at, phase + SLOPE_STEP, shift), codes, signs)
+        centre = response(main_shifted(cursors_at, phase, shift), codes, signs)
+        eyes.append(StatisticalEye(centre, (late - early) / (2 * SLOPE_STEP), noise_rms, jitter_rms, budget=budget,
+                                   step=step))
+    return eyes
+
+
+def statistical_height(eyes, rate):
+    """Smallest sub-eye height at an error rate over the main tap's shifts."""
+    return min(eye.height(rate) for eye in eyes)
+
+
+def bathtub(cursors_at, codes, signs, phases, spread, noise_rms, jitter_rms, budget=0.0, step=STATISTICAL_STEP):
+    """Error rate at which the smallest sub-eye closes at each sampling phase, worst over the main tap's shifts."""
+    return np.array([max(eye.closing_rate() for eye in statistical_eyes(cursors_at, codes, signs, phase, spread,
+                                                                         noise_rms, jitter_rms, budget, step))
+                     for phase in phases])

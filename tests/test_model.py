@@ -4,6 +4,7 @@ import re
 
 import numpy as np
 import pytest
+from scipy.stats import norm
 
 from leodub import channel, model, training
 from leodub.measure import MeasurementError
@@ -262,3 +263,148 @@ def test_timed_eye_rejects_garbled_input():
         model.timed_eye(cursors_at, codes[:4], signs, 0.0, 6 * PS)
     with pytest.raises(MeasurementError):
         model.timed_eye(main_peak_cursors(lambda phase: np.nan), codes, signs, 0.0, 6 * PS)
+
+
+MV = 1e-3
+Q_1E12 = norm.isf(1e-12)
+
+
+def duobinary_response(h0, h1, isi=(), length=16):
+    """Sampled response with main cursors h0 and h1 and (index, value) ISI cursors, zero elsewhere."""
+    h = np.zeros(length)
+    h[model.MAIN_INDEX], h[model.MAIN_INDEX + 1] = h0, h1
+    for index, value in isi:
+        h[index] = value
+    return h
+
+
+@pytest.mark.parametrize("isi", [8 * MV, -8 * MV])
+def test_statistical_eye_of_one_isi_cursor(isi):
+    print(f"checking one {1e3 * isi:+.0f} mV ISI cursor on 60 and 45 mV main cursors with 1 mV rms noise")
+    h = duobinary_response(60 * MV, 45 * MV, [(7, isi)])
+    eye = model.StatisticalEye(h, np.zeros(len(h)), 1 * MV, 0.0)
+
+    # the outer level's lower half and the middle level's upper half each hold half the symbols
+    expected = (105 - 8 - 15 - 8) * MV - 2 * MV * norm.isf(2e-12)
+    heights = eye.heights(1e-12)
+    print(f"count {eye.count}, heights {', '.join(f'{k} {1e3 * v:.4f} mV' for k, v in heights.items())}, "
+          f"expected {1e3 * expected:.4f} mV")
+    assert eye.count == 8
+    for value in heights.values():
+        assert value == pytest.approx(expected, abs=5e-6)
+    assert eye.height(1e-12) - (74 * MV - 2 * MV * Q_1E12) > 0.15 * MV
+
+    # the same lane inverted gives the same sub-eyes
+    assert model.StatisticalEye(-h, np.zeros(len(h)), 1 * MV, 0.0).height(1e-12) == pytest.approx(expected, abs=5e-6)
+
+
+@pytest.mark.parametrize("first, second", [((6, 8 * MV), (8, 3 * MV)), ((6, 3 * MV), (8, 8 * MV))])
+@pytest.mark.parametrize("h0, h1", [(60 * MV, 45 * MV), (45 * MV, 60 * MV)])
+def test_statistical_eye_of_two_isi_cursors_in_either_order(first, second, h0, h1):
+    print(f"checking ISI cursors {first} and {second} on main cursors {1e3 * h0:.0f} and {1e3 * h1:.0f} mV")
+    h = duobinary_response(h0, h1, [first, second])
+    eye = model.StatisticalEye(h, np.zeros(len(h)), 1 * MV, 0.0)
+
+    # the worst quarter of each level: 105 - 11 mV above, 15 + 11 mV below
+    expected = (94 - 26) * MV - 2 * MV * norm.isf(4e-12)
+    print(f"{1e3 * eye.height(1e-12):.4f} mV against {1e3 * expected:.4f} mV")
+    assert eye.height(1e-12) == pytest.approx(expected, abs=5e-6)
+
+
+@pytest.mark.parametrize("sigma", [0.5 * MV, 1.5 * MV, 4 * MV])
+def test_statistical_eye_with_noise_alone(sigma):
+    print(f"checking a response without ISI and {1e3 * sigma} mV rms noise against norm.isf")
+    h = duobinary_response(60 * MV, 40 * MV)
+    eye = model.StatisticalEye(h, np.zeros(len(h)), sigma, 0.0)
+    for rate in (1e-3, 1e-6, 1e-12, 1e-15):
+        expected = 80 * MV - 2 * sigma * norm.isf(rate)
+        print(f"at {rate:g}: {1e3 * eye.height(rate):.4f} mV against {1e3 * expected:.4f} mV")
+        assert eye.height(rate) == pytest.approx(expected, abs=2e-6)
+
+
+def test_closing_rate_with_noise_alone():
+    print("checking the rate at which an eye 40 mV from each level closes with 8 mV rms noise")
+    h = duobinary_response(60 * MV, 40 * MV)
+    eye = model.StatisticalEye(h, np.zeros(len(h)), 8 * MV, 0.0)
+    print(f"{eye.closing_rate():.4e} against {norm.sf(5.0):.4e}")
+    assert eye.closing_rate() == pytest.approx(norm.sf(5.0), rel=0.01)
+    assert abs(eye.height(eye.closing_rate())) < 0.01 * MV
+
+
+def test_statistical_eye_with_jitter_alone():
+    print("checking 1 ps rms jitter on main slopes of -2 and +3 mV/ps, and a precursor of slope 2 mV/ps")
+    h = duobinary_response(60 * MV, 40 * MV)
+    slopes = np.zeros(len(h))
+    slopes[model.MAIN_INDEX], slopes[model.MAIN_INDEX + 1] = -2e9, 3e9
+    eye = model.StatisticalEye(h, slopes, 0.0, 1e-12)
+
+    # the outer levels move 1 mV a ps, the middle ones 5 mV a ps
+    expected = 80 * MV - (1 + 5) * MV * Q_1E12
+    print(f"{1e3 * eye.height(1e-12):.4f} mV against {1e3 * expected:.4f} mV")
+    assert eye.sigmas[(1, 1)] == pytest.approx(1 * MV) and eye.sigmas[(1, -1)] == pytest.approx(5 * MV)
+    assert eye.height(1e-12) == pytest.approx(expected, abs=5e-6)
+
+    # a precursor with no height still moves with the jitter
+    slopes[model.MAIN_INDEX - 1] = 2e9
+    eye = model.StatisticalEye(h, slopes, 0.0, 1e-12)
+    expected = 80 * MV - (np.sqrt(1 + 4) + np.sqrt(25 + 4)) * MV * Q_1E12
+    assert eye.height(1e-12) == pytest.approx(expected, abs=5e-6)
+
+
+def test_statistical_eye_budget_and_timing_window():
+    print("checking a fixed budget and the worst of the main tap's shifts")
+    h = duobinary_response(60 * MV, 40 * MV)
+    plain = model.StatisticalEye(h, np.zeros(len(h)), 1 * MV, 0.0).height(1e-12)
+    budgeted = model.StatisticalEye(h, np.zeros(len(h)), 1 * MV, 0.0, budget=5 * MV)
+    assert budgeted.height(1e-12) == pytest.approx(plain - 5 * MV, abs=1e-6)
+
+    # 5 mV off a 40 mV half-eye with 8 mV rms noise
+    budgeted = model.StatisticalEye(h, np.zeros(len(h)), 8 * MV, 0.0, budget=5 * MV)
+    assert budgeted.closing_rate() == pytest.approx(norm.sf(37.5 / 8), rel=0.01)
+
+    # the main cursors fall 1 mV a ps away from the centre, so a 6 ps window costs 2 x 3 mV at the centre
+    cursors_at = main_peak_cursors(lambda phase: 0.05 - 1e9 * abs(phase))
+    codes, signs = [0, 15, 0, 0, 0], [0] * 5
+    still = model.statistical_height(model.statistical_eyes(cursors_at, codes, signs, 0.0, 0.0, 1 * MV, 0.0), 1e-12)
+    eyes = model.statistical_eyes(cursors_at, codes, signs, 0.0, 6e-12, 1 * MV, 0.0)
+    print(f"{len(eyes)} shifts, {1e3 * still:.3f} mV still and {1e3 * model.statistical_height(eyes, 1e-12):.3f} "
+          "mV over the window")
+
+    # h0 = h1 puts the middle level at zero, so |y| fails on both of its tails and is the smallest sub-eye
+    assert still == pytest.approx(0.1 - MV * (Q_1E12 + norm.isf(0.5e-12)), abs=2e-6)
+    assert model.statistical_height(eyes, 1e-12) == pytest.approx(still - 6 * MV, abs=2e-6)
+    rates = model.bathtub(cursors_at, codes, signs, [-20e-12, 0.0, 20e-12], 0.0, 10 * MV, 0.0)
+    assert rates[1] < rates[0] and rates[1] < rates[2]
+
+
+@pytest.mark.parametrize("garble", ["empty", "short", "nan", "zero", "long_tail", "slopes", "noise"])
+def test_statistical_eye_rejects_garbled_input(garble):
+    print(f"checking that a {garble} response fails")
+    h = duobinary_response(60 * MV, 40 * MV, [(7, 5 * MV)])
+    slopes = np.zeros(len(h))
+    noise = 1 * MV
+    if garble == "empty":
+        h = slopes = np.zeros(0)
+    elif garble == "short":
+        h, slopes = h[:model.MAIN_INDEX + 1], slopes[:model.MAIN_INDEX + 1]
+    elif garble == "nan":
+        h[9] = np.nan
+    elif garble == "zero":
+        h[:] = 0.0
+    elif garble == "long_tail":
+        h[model.MAIN_INDEX + 2:] = 0.2 * MV
+    elif garble == "slopes":
+        slopes = slopes[:-1]
+    else:
+        noise = -1 * MV
+    with pytest.raises(MeasurementError):
+        model.StatisticalEye(h, slopes, noise, 0.0)
+
+
+@pytest.mark.parametrize("rate", [0.0, -1e-12, 0.5, 1.0, np.nan])
+def test_statistical_eye_rejects_a_rate_outside_its_range(rate):
+    print(f"checking that a rate of {rate} fails")
+    h = duobinary_response(60 * MV, 40 * MV)
+    eye = model.StatisticalEye(h, np.zeros(len(h)), 1 * MV, 0.0)
+    with pytest.raises(MeasurementError):
+        eye.height(rate)
