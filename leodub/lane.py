@@ -541,12 +541,23 @@ def model_figures(corner, with_budgets=True):
     trained = budgeted_eye(corner, cursors_at, reference["phase"], codes, signs, spread, noise, static_offset,
                            dac_point)
 
-    # slope of the worst-case outer level for the jitter term
+    # The stretch figure is a statistical eye at the model's sampling phase over every cursor to 0.1 % of
+    # the peak, none folded. The load offset, the tail DAC mismatch and the static offset are fixed for a
+    # part, so they come off its height as in the eye figure, the main predriver's spread is taken at its
+    # worst shift, and the circuit's noise enters the distribution only, with the 1 mV.
+    def unfolded_at(phase):
+        return model.step_cursors(steps, settled, time, phase, CURSORS)[:, :-1]
+
     sample = trained["sample"]
-    early = model.response(cursors_at(sample - 1e-12), codes, signs)
-    late = model.response(cursors_at(sample + 1e-12), codes, signs)
-    slope = np.abs((late - early) / 2e-12).sum()
-    stretch = model.eye_at_rate(trained["height"], slope, 1e-3, 1e-12, 1e-12)
+    stretch_budget = trained["static_budget"] + trained["offset_budget"] + trained["dac_budget"]
+    stretch_noise = float(np.hypot(model.STRETCH_NOISE, noise))
+    eyes = model.statistical_eyes(unfolded_at, codes, signs, sample, spread, stretch_noise, model.STRETCH_JITTER,
+                                  stretch_budget)
+    stretch = model.statistical_height(eyes, model.STRETCH_RATE)
+    stretch_count = model.cursor_count(model.response(unfolded_at(sample), codes, signs))
+    bathtub_phases = np.arange(-UNIT / 2, UNIT / 2 + 0.5e-12, 1e-12)
+    bathtub_rates = model.bathtub(unfolded_at, codes, signs, sample + bathtub_phases, spread, stretch_noise,
+                                  model.STRETCH_JITTER, stretch_budget)
 
     # The searched codes take the trained codes' spread and DAC operating point. Both are set by the
     # main flip-flop, predriver, quad and DAC, and the main tap is at full code in both sets, so the
@@ -566,8 +577,10 @@ def model_figures(corner, with_budgets=True):
     np.savez(corner.folder / "model.npz", corner=corner.name, codes=codes, signs=signs, phases=trained["phases"],
              heights=trained["heights"], offset=trained["sample"] - reference["phase"], spread=spread,
              timed_height=trained["timed_height"], static_budget=trained["static_budget"],
-             offset_budget=trained["offset_budget"], dac_budget=trained["dac_budget"], noise=noise, slope=slope,
-             height=trained["height"], stretch=stretch, timed_heights=trained["timed_heights"],
+             offset_budget=trained["offset_budget"], dac_budget=trained["dac_budget"], noise=noise,
+             height=trained["height"], stretch=stretch, stretch_noise=stretch_noise, stretch_budget=stretch_budget,
+             stretch_count=stretch_count, bathtub_phases=bathtub_phases, bathtub_rates=bathtub_rates,
+             timed_heights=trained["timed_heights"],
              peak_offset=trained["centre"] - reference["phase"], searched_codes=searched_codes,
              searched_signs=searched_signs, searched_heights=searched["heights"],
              searched_timed_heights=searched["timed_heights"], searched_height=searched["height"],
@@ -580,7 +593,8 @@ def model_figures(corner, with_budgets=True):
         "offset_budget": trained["offset_budget"], "dac_budget": trained["dac_budget"],
         "dac_sigmas": trained["dac_sigmas"], "noise": noise, "noise_budget": trained["noise_budget"],
         "static_budget": trained["static_budget"],
-        "height": trained["height"], "width": trained["width"], "stretch": stretch, "slope": slope,
+        "height": trained["height"], "width": trained["width"], "stretch": stretch, "stretch_noise": stretch_noise,
+        "stretch_budget": stretch_budget, "stretch_count": stretch_count,
         "searched": searched, "common_shift": common_shift,
     })
     return with_lane_alignment(figures, trained["centre"], pad_crossing)
@@ -874,7 +888,9 @@ def print_model(figures, rows=True):
     print(f"dac_budget_mv {equals} {1e3 * figures['dac_budget']:.2f}")
     print(f"eye_height_mv {equals} {1e3 * figures['height']:.2f}")
     print(f"eye_width_ui {equals} {figures['width']:.3f}")
-    print(f"eye_1e12_mv {equals} {1e3 * figures['stretch']:.2f}  (1 mV rms noise and 1 ps rms jitter added)")
+    print(f"eye_1e12_mv {equals} {1e3 * figures['stretch']:.2f}  (statistical eye over {figures['stretch_count']} "
+          f"cursors, {1e3 * figures['stretch_noise']:.3f} mV rms noise of 1 mV and the circuit's, 1 ps rms jitter, "
+          f"{1e3 * figures['stretch_budget']:.2f} mV of offsets and tail DAC mismatch off)")
     print(f"searched_eye_height_mv {equals} {1e3 * figures['searched']['height']:.2f}")
     print(f"searched_eye_width_ui {equals} {figures['searched']['width']:.3f}")
     if rows:

@@ -372,6 +372,9 @@ def samples_from_rest(cursors_of_response, held, symbols, main_index=MAIN_INDEX)
     return sent + held * (settled - reached)
 
 
+STRETCH_NOISE = 1e-3
+STRETCH_JITTER = 1e-12
+STRETCH_RATE = 1e-12
 STATISTICAL_STEP = 20e-6
 GAUSSIAN_REACH = 10.0
 SLOPE_STEP = 1e-12

@@ -73,13 +73,13 @@ def return_loss_plot(run_pattern, output, title):
     plt.close(figure)
 
 
-MARGIN_KEYS = ("corner", "codes", "signs", "phases", "heights", "offset", "spread", "timed_height",
-               "static_budget", "offset_budget", "dac_budget", "noise", "slope", "height", "stretch")
-STRETCH_NOISE = 1e-3
-STRETCH_JITTER = 1e-12
-STRETCH_RATE = 1e-12
+MARGIN_KEYS = ("corner", "codes", "signs", "phases", "heights", "bathtub_phases", "bathtub_rates", "offset", "spread",
+               "timed_height", "static_budget", "offset_budget", "dac_budget", "noise", "height", "stretch",
+               "stretch_noise", "stretch_budget", "stretch_count")
+FIGURE_KEYS = MARGIN_KEYS[7:]
 STRETCH_LIMIT = 20e-3
 MODEL_HEIGHT_LIMIT = 40e-3
+RATE_FLOOR = 1e-20
 
 
 def voltage_budget(data, rate):
@@ -88,14 +88,8 @@ def voltage_budget(data, rate):
             - model.eye_at_rate(0.0, 0.0, data["noise"], 0.0, rate))
 
 
-def bathtub(data, rates, noise=STRETCH_NOISE, jitter=STRETCH_JITTER):
-    """Sub-eye height at each error rate with the stretch row's noise and jitter added to the budgets."""
-    return np.array([model.eye_at_rate(data["timed_height"] - voltage_budget(data, rate), data["slope"], noise,
-                                       jitter, rate) for rate in rates])
-
-
 def read_margin(path):
-    """Phase scan and budgets that the model bench saved, from model.npz or its run folder."""
+    """Phase scan, budgets and bathtub that the model bench saved, from model.npz or its run folder."""
     path = Path(path)
     if path.is_dir():
         path = path / "model.npz"
@@ -116,31 +110,43 @@ def read_margin(path):
         data[key] = np.asarray(data[key], dtype=float)
         if not np.all(np.isfinite(data[key])):
             raise MeasurementError(f"{path}: {key} is not finite")
-    phases, heights = data["phases"], data["heights"]
-    if phases.ndim != 1 or phases.shape != heights.shape or len(phases) < 10 or np.any(np.diff(phases) <= 0):
-        raise MeasurementError(f"{path}: the phase scan is not a rising run of phases with one height each")
+    for phases, values in (("phases", "heights"), ("bathtub_phases", "bathtub_rates")):
+        phases, values = data[phases], data[values]
+        if phases.ndim != 1 or phases.shape != values.shape or len(phases) < 10 or np.any(np.diff(phases) <= 0):
+            raise MeasurementError(f"{path}: the phase scan is not a rising run of phases with one value each")
+    if np.any(data["bathtub_rates"] < 0) or np.any(data["bathtub_rates"] > 1):
+        raise MeasurementError(f"{path}: the bathtub holds a rate outside 0 to 1")
     if data["codes"].shape != (5,) or data["signs"].shape != (5,):
         raise MeasurementError(f"{path}: codes and signs need one entry a tap")
-    for key in MARGIN_KEYS[5:]:
+    for key in FIGURE_KEYS:
         if data[key].shape != ():
             raise MeasurementError(f"{path}: {key} is not one figure")
         data[key] = float(data[key])
-    if abs(data["height"] - (data["timed_height"] - voltage_budget(data, STRETCH_RATE))) > 1e-6:
+    if abs(data["height"] - (data["timed_height"] - voltage_budget(data, model.STRETCH_RATE))) > 1e-6:
         raise MeasurementError(f"{path}: the eye height does not equal the peak distortion less its budgets")
-    if abs(bathtub(data, [STRETCH_RATE])[0] - data["stretch"]) > 1e-6:
-        raise MeasurementError(f"{path}: the stretch estimate does not follow from the budgets")
+    if abs(data["stretch_noise"] - np.hypot(model.STRETCH_NOISE, data["noise"])) > 1e-9:
+        raise MeasurementError(f"{path}: the stretch noise is not 1 mV rms with the circuit's")
+    if abs(data["stretch_budget"] - (data["static_budget"] + data["offset_budget"] + data["dac_budget"])) > 1e-9:
+        raise MeasurementError(f"{path}: the stretch budget is not the offsets and the tail DAC mismatch")
+    if data["stretch_count"] != int(data["stretch_count"]) or data["stretch_count"] < model.MAIN_INDEX + 2:
+        raise MeasurementError(f"{path}: the stretch figure's cursor count is not a count")
+
+    # the bathtub at the sampling phase must agree with the sign of the stretch figure
+    rate = np.interp(0.0, data["bathtub_phases"], data["bathtub_rates"])
+    if abs(data["stretch"]) > 0.1e-3 and (data["stretch"] > 0) != (rate < model.STRETCH_RATE):
+        raise MeasurementError(f"{path}: the bathtub gives {rate:.3g} at the sampling phase, which does not agree "
+                               f"with {1e3 * data['stretch']:.2f} mV at {model.STRETCH_RATE:g}")
     return data
 
 
 def margin_plot(paths, output, title):
-    """Model sub-eye against sampling phase and against error rate, one colour a run."""
+    """Model sub-eye against sampling phase, and the bathtub of the statistical eye, one colour a run."""
     runs = [read_margin(path) for path in paths]
     figure, (scan, tub) = plt.subplots(1, 2, figsize=(9, 3.8), dpi=100)
-    rates = np.logspace(-3, -16, 131)
     for colour, data in zip(("tab:blue", "tab:red", "tab:green", "tab:purple"), runs):
         corner = data["corner"]
         phase = (data["phases"] - data["offset"]) * 1e12
-        budget = voltage_budget(data, STRETCH_RATE)
+        budget = voltage_budget(data, model.STRETCH_RATE)
         scan.plot(phase, 1e3 * data["heights"], color=colour, linewidth=1, label=f"{corner} peak distortion")
         scan.plot(phase, 1e3 * (data["heights"] - budget), "--", color=colour, linewidth=1,
                   label=f"{corner} less {1e3 * budget:.1f} mV of voltage budget")
@@ -151,10 +157,10 @@ def margin_plot(paths, output, title):
         scan.plot([0.0], [1e3 * data["height"]], "o", color=colour, markersize=4,
                   label=f"{corner} after both budgets, {1e3 * data['height']:.1f} mV")
 
-        tub.semilogx(rates, 1e3 * bathtub(data, rates), color=colour, linewidth=1, label=corner)
-        tub.plot([STRETCH_RATE], [1e3 * data["stretch"]], "o", color=colour, markersize=4)
-        tub.annotate(f"{1e3 * data['stretch']:.1f} mV", (STRETCH_RATE, 1e3 * data["stretch"]), xytext=(6, 4),
-                     textcoords="offset points", fontsize=7, color=colour)
+        # draw rates below the floor on it
+        tub.semilogy(1e12 * data["bathtub_phases"], np.maximum(data["bathtub_rates"], RATE_FLOOR), color=colour,
+                     linewidth=1, label=f"{corner}, {1e3 * data['stretch_noise']:.2f} mV rms, "
+                                        f"{1e3 * data['stretch']:.1f} mV at {model.STRETCH_RATE:g}")
 
     scan.axhline(1e3 * MODEL_HEIGHT_LIMIT, color="black", linewidth=0.8, linestyle=":")
     scan.axhline(0.0, color="black", linewidth=0.5)
@@ -166,16 +172,16 @@ def margin_plot(paths, output, title):
     scan.legend(fontsize=6, loc="upper left")
     scan.grid(alpha=0.3)
 
-    tub.axhline(1e3 * STRETCH_LIMIT, color="black", linewidth=0.8, linestyle=":")
-    tub.axhline(0.0, color="black", linewidth=0.5)
-    tub.axvline(STRETCH_RATE, color="black", linewidth=0.5, linestyle="--")
-    tub.invert_xaxis()
-    tub.set_xlabel("error rate")
-    tub.set_ylabel("sub-eye height at the centre (mV)")
-    tub.set_title(f"estimate with {1e3 * STRETCH_NOISE:.0f} mV rms noise and {1e12 * STRETCH_JITTER:.0f} ps rms "
-                  "jitter added", fontsize=8)
-    tub.legend(fontsize=7)
-    tub.grid(alpha=0.3, which="both")
+    tub.axhline(model.STRETCH_RATE, color="black", linewidth=0.8, linestyle=":")
+    tub.set_xlim(-35, 35)
+    tub.set_ylim(RATE_FLOOR / 3, 1)
+    tub.set_xlabel("sampling phase from the eye centre (ps)")
+    tub.set_ylabel("error rate of the smallest sub-eye")
+    tub.set_title(f"statistical eye with {1e3 * model.STRETCH_NOISE:.0f} mV rms and the circuit's noise, "
+                  f"{1e12 * model.STRETCH_JITTER:.0f} ps rms jitter, rates below {RATE_FLOOR:g} drawn on it",
+                  fontsize=7)
+    tub.legend(fontsize=6, loc="upper center")
+    tub.grid(alpha=0.3, which="major")
 
     corners = " and ".join(data["corner"] for data in runs)
     figure.suptitle(textwrap.fill(f"{title}, {corners}, model", 110), fontsize=9)

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.stats import norm
 
 from leodub import plots
 from leodub.logic import write_traces
@@ -15,14 +16,17 @@ Q_1E12 = 7.034484
 
 
 def margin_record(**changes):
-    """A model record with a triangular eye, 1 mV rms noise and 1 mV of jitter term at the centre."""
+    """A model record with a triangular eye, 1 mV rms noise and a bathtub of a 30 mV eye with 2 mV rms."""
     phases = np.arange(-50e-12, 50e-12, 1e-12)
     heights = 60e-3 - 1e-3 * np.abs(phases - 5e-12) / 1e-12
+    bathtub_phases = np.arange(-50e-12, 50.5e-12, 1e-12)
+    bathtub_rates = norm.sf((15e-3 - 0.5e-3 * np.abs(bathtub_phases) / 1e-12) / 2e-3)
     data = {"corner": "slow", "codes": [2, 15, 10, 11, 1], "signs": [1, 0, 0, 1, 1], "phases": phases,
-            "heights": heights, "offset": 5e-12, "spread": 4e-12, "timed_height": 58e-3,
-            "static_budget": 1e-3, "offset_budget": 2e-3, "dac_budget": 0.5e-3, "noise": 1e-3, "slope": 1e9}
+            "heights": heights, "bathtub_phases": bathtub_phases, "bathtub_rates": bathtub_rates, "offset": 5e-12,
+            "spread": 4e-12, "timed_height": 58e-3, "static_budget": 1e-3, "offset_budget": 2e-3,
+            "dac_budget": 0.5e-3, "noise": 1e-3, "stretch": 30e-3 - 2 * Q_1E12 * 2e-3,
+            "stretch_noise": np.hypot(1e-3, 1e-3), "stretch_budget": 3.5e-3, "stretch_count": 180}
     data["height"] = data["timed_height"] - 3.5e-3 - 2 * Q_1E12 * 1e-3
-    data["stretch"] = data["height"] - 2 * Q_1E12 * np.hypot(1e-3, 1e-3)
     data.update(changes)
     return data
 
@@ -34,31 +38,30 @@ def write_margin(folder, **changes):
 
 
 def test_margin_record_read_with_its_budgets(tmp_path):
-    print("checking a known model record and its budgets")
+    print("checking a known model record, its budgets and its bathtub")
     write_margin(tmp_path)
     data = plots.read_margin(tmp_path)
     assert data["corner"] == "slow"
     assert data["heights"].max() == pytest.approx(60e-3)
     assert data["phases"][np.argmax(data["heights"])] == pytest.approx(data["offset"])
     assert plots.voltage_budget(data, 1e-12) == pytest.approx(3.5e-3 + 14.069e-3, abs=2e-6)
-    assert data["stretch"] == pytest.approx(58e-3 - 17.569e-3 - 19.896e-3, abs=2e-6)
+    assert data["bathtub_rates"].min() == pytest.approx(norm.sf(7.5))
+    assert data["bathtub_phases"][np.argmin(data["bathtub_rates"])] == pytest.approx(0.0, abs=1e-15)
+    assert data["stretch_count"] == 180
 
 
-def test_bathtub_meets_the_stretch_figure_and_falls_with_rate(tmp_path):
-    print("checking the bathtub against the closed form at 1e-12 and its direction")
-    data = plots.read_margin(write_margin(tmp_path))
-    low, mid, high = plots.bathtub(data, [1e-15, 1e-12, 1e-6])
-    assert mid == pytest.approx(data["stretch"], abs=1e-9)
-    assert low < mid < high
-    assert high == pytest.approx(58e-3 - 3.5e-3 - 2 * 4.753424 * (1e-3 + np.sqrt(2) * 1e-3), abs=2e-6)
+@pytest.mark.parametrize("stretch", [5e-3, -5e-3])
+def test_stretch_figure_must_agree_with_the_bathtub(tmp_path, stretch):
+    print(f"checking that a stretch figure of {1e3 * stretch:+.0f} mV against the bathtub's sign fails")
 
-
-def test_bathtub_counts_the_jitter_through_the_slope(tmp_path):
-    print("checking that a steeper eye loses more to the same jitter")
-    data = plots.read_margin(write_margin(tmp_path))
-    steep = dict(data, slope=3e9)
-    difference = plots.bathtub(data, [1e-12])[0] - plots.bathtub(steep, [1e-12])[0]
-    assert difference == pytest.approx(2 * Q_1E12 * (np.hypot(1e-3, 3e-3) - np.hypot(1e-3, 1e-3)), abs=1e-8)
+    # a bathtub at 1e-9 at the sampling phase is closed at 1e-12, one at 1e-15 is open
+    rate = 1e-9 if stretch > 0 else 1e-15
+    record = margin_record()
+    write_margin(tmp_path, stretch=stretch, bathtub_rates=np.maximum(record["bathtub_rates"], rate))
+    with pytest.raises(MeasurementError):
+        plots.read_margin(tmp_path)
+    write_margin(tmp_path, stretch=-stretch, bathtub_rates=np.maximum(record["bathtub_rates"], rate))
+    assert plots.read_margin(tmp_path)["stretch"] == -stretch
 
 
 def test_missing_margin_record_fails(tmp_path):
@@ -68,7 +71,8 @@ def test_missing_margin_record_fails(tmp_path):
 
 
 @pytest.mark.parametrize("garble", ["text", "empty", "truncated", "missing_key", "nan", "short_scan", "falling_phases", "codes",
-                                    "height", "stretch"])
+                                    "height", "bathtub_shape", "bathtub_rate", "stretch_noise", "stretch_budget",
+                                    "stretch_count"])
 def test_garbled_margin_record_fails(tmp_path, garble):
     print(f"checking that a model record with a {garble} fault fails")
     path = tmp_path / "model.npz"
@@ -81,7 +85,7 @@ def test_garbled_margin_record_fails(tmp_path, garble):
         path.write_bytes(path.read_bytes()[:600])
     elif garble == "missing_key":
         record = margin_record()
-        del record["slope"]
+        del record["bathtub_rates"]
         np.savez(path, **record)
     elif garble == "nan":
         write_margin(tmp_path, noise=np.nan)
@@ -94,8 +98,16 @@ def test_garbled_margin_record_fails(tmp_path, garble):
         write_margin(tmp_path, codes=[15, 0])
     elif garble == "height":
         write_margin(tmp_path, height=margin_record()["height"] + 1e-3)
+    elif garble == "bathtub_shape":
+        write_margin(tmp_path, bathtub_rates=margin_record()["bathtub_rates"][:-1])
+    elif garble == "bathtub_rate":
+        write_margin(tmp_path, bathtub_rates=-margin_record()["bathtub_rates"])
+    elif garble == "stretch_noise":
+        write_margin(tmp_path, stretch_noise=1e-3)
+    elif garble == "stretch_budget":
+        write_margin(tmp_path, stretch_budget=3.5e-3 + 14.069e-3)
     else:
-        write_margin(tmp_path, stretch=margin_record()["stretch"] + 1e-3)
+        write_margin(tmp_path, stretch_count=180.5)
     with pytest.raises(MeasurementError):
         plots.read_margin(path)
 
@@ -105,6 +117,10 @@ def test_margin_plot_from_two_runs(tmp_path):
     for corner in ("tt", "slow"):
         (tmp_path / corner).mkdir()
         write_margin(tmp_path / corner, corner=corner)
+
+    # a bathtub whose centre lies below every rate the model resolves
+    rates = margin_record()["bathtub_rates"]
+    write_margin(tmp_path / "slow", corner="slow", bathtub_rates=np.where(rates < 1e-30, 0.0, rates))
     output = tmp_path / "margin.png"
     folders = [str(tmp_path / "tt"), str(tmp_path / "slow")]
     assert plots.main(["--margin", *folders, "--title", "test", "--out", str(output)]) == 0
