@@ -454,9 +454,10 @@ class StatisticalEye:
     Every cursor other than the two main ones, out to the last one at or
     above 0.1 % of the peak, adds a two-point distribution +/- h_n, and the
     convolution of all of them is taken on a voltage grid. Each pair of
-    main symbols (a0, a1) then adds Gaussian noise of
+    main symbols (a0, a1) then adds Gaussian noise of variance
     noise_rms^2 + jitter_rms^2 (s^2 + sum s_n^2), where s = a0 s0 + a1 s1
-    is the main cursors' slope for that pair and s_n the other cursors'.
+    is the main cursors' slope for that pair and s_n the other cursors',
+    which is the jitter term's own variance given the pair.
     The sub-eyes are those of the model's eye figure (upper, lower and
     |y|), each class judged by its own worst pair, and budget takes a fixed
     height off every sub-eye, half at each edge.

@@ -177,9 +177,9 @@ def margin_plot(paths, output, title):
     tub.set_ylim(RATE_FLOOR / 3, 1)
     tub.set_xlabel("sampling phase from the eye centre (ps)")
     tub.set_ylabel("error rate of the smallest sub-eye")
-    tub.set_title(f"statistical eye with {1e3 * model.STRETCH_NOISE:.0f} mV rms and the circuit's noise, "
-                  f"{1e12 * model.STRETCH_JITTER:.0f} ps rms jitter, rates below {RATE_FLOOR:g} drawn on it",
-                  fontsize=7)
+    tub.set_title(textwrap.fill(f"bathtub of the statistical eye, {1e3 * model.STRETCH_NOISE:.0f} mV rms and the "
+                                f"circuit's noise, {1e12 * model.STRETCH_JITTER:.0f} ps rms jitter, rates below "
+                                f"{RATE_FLOOR:g} drawn at it", 75), fontsize=8)
     tub.legend(fontsize=6, loc="upper center")
     tub.grid(alpha=0.3, which="major")
 

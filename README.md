@@ -95,6 +95,17 @@ output stage's own design target at slow (at least 44 mV and 0.33 UI), so that a
 tenth of the best codes meets the specification's rows. Its tap responses come from transistor
 runs with the drawn output stage.
 
+The stretch figure (`eye_1e12_mv`) is a statistical eye at the model's sampling phase and the
+trainer's codes. Every cursor of the response down to 0.1 % of its peak adds a two-point
+distribution, none folded into a last cursor, and their convolution on a 20 uV grid gets Gaussian
+noise of 1 mV rms with the output stage's own, and 1 ps rms of jitter through each cursor's slope.
+The figure is the smallest of the upper, lower and |y| sub-eyes at 1e-12, each level judged by its
+worst pair of main symbols. The static offset, the load offset and the tail DAC mismatch are fixed
+for a part, so they come off the height as in the model's eye figure, and the main predriver's
+spread is taken at its worst shift of the main tap over the timing budget's window. The noise
+budget is not subtracted again, because the circuit's noise is already in the distribution. The
+bench prints the cursor count and the noise it used.
+
 | Figure | tt | slow | fast | cold | Limit |
 |---|---|---|---|---|---|
 | Trained codes | -4, 15, 15, -13, -1 | -4, 15, 15, -14, -2 | -3, 15, 12, -13, -3 | -1, 15, 11, -13, -1 | |
@@ -111,7 +122,7 @@ runs with the drawn output stage.
 | Peak-distortion eye at the searched codes (mV) | 59.16 | 49.60 | 63.12 | 54.81 | |
 | Searched codes' sub-eye height with every budget (mV) | 48.31 | 40.54 | 54.30 | 46.29 | own target, at least 44 at slow |
 | Searched codes' sub-eye width with every budget (UI) | 0.28 | 0.25 | 0.31 | 0.32 | own target, at least 0.33 at slow |
-| Estimate at 1e-12, 1 mV rms noise, 1 ps rms jitter (mV) | -18.5 | -8.2 | 4.3 | 1.6 | stretch, at least 20 |
+| Statistical estimate at 1e-12, 1 mV rms noise, 1 ps rms jitter (mV) | 75.3 | 40.6 | not run | not run | stretch, at least 20 |
 | CPU time of the bench (s) | 385 | 407 | 308 | 402 | |
 
 The model's eye at slow misses its rows. The trainer's zero-forcing rule leaves the channel's
@@ -119,6 +130,11 @@ skin-effect tail in place, while the searched codes pull it down with a more neg
 searched codes' eye misses the stage's own target as well, after the output stage study (design
 notes, Output stage sizing study) raised it from 36.4 to 40.5 mV at slow. The rows stand in
 `signoff/pending` with what was tried.
+
+The statistical estimate comes from the model bench at tt and slow on 6a2df6f (`signoff sim`),
+with 89 and 92 cursors and 1.006 and 1.007 mV rms of noise. Its trainer ended at -3, 15, 15, -13,
+-2 at tt and -3, 15, 15, -13, 0 at slow, not at the codes above. The fast and cold corners have not
+been run with it.
 
 ### Taps and output stage
 
@@ -292,7 +308,9 @@ unless you set it. The routed block is in `doc/plots/logic_layout.png`.
 `signoff/pending` lists every row that is not met or not built, with its reason, and CI prints it.
 The far-end eyes of the tt and slow lane runs are in `doc/plots/eye_tt.png` and
 `doc/plots/eye_slow.png`, and the channel's loss in `doc/plots/channel_loss.png` (from the channel
-model). The corner and crossed-corner runs, and the CPU time of the lane, are recorded in the
+model). The model's margin plot, `doc/plots/margin.png`, gives the peak-distortion
+sub-eye against sampling phase and the bathtub of the statistical eye, from the model bench at slow
+on 6a2df6f (model). The corner and crossed-corner runs, and the CPU time of the lane, are recorded in the
 design notes (Corners, CPU time per simulated bit, Crossed corners), and the clock boundaries in
 Timing.
 

@@ -218,6 +218,14 @@ the phase whose worst height over that window is largest. The same figures at th
 inside the spans and the clamp are the output stage's design target. A rate from the model is an
 estimate.
 
+The estimate at 1e-12 is a statistical eye at the same sampling phase and codes. Every cursor of
+the response down to 0.1 % of its peak adds a two-point distribution, none folded into a last
+cursor, and the sum gets Gaussian noise (1 mV rms with the output stage's own) and 1 ps rms of
+jitter through each cursor's slope. The figure is the smallest of the upper, lower and |y| sub-eyes
+at 1e-12. The offsets and the tail DAC mismatch are fixed for a part, so they come off its height as
+in the eye figure, and the main predriver's spread is taken at its worst shift of the main tap. The
+noise budget is not subtracted again.
+
 | Figure (model) | tt | slow | fast | cold | Limit |
 |---|---|---|---|---|---|
 | Peak-distortion eye at the trained codes (mV) | 32.44 | 40.62 | 48.83 | 43.52 | |
@@ -227,7 +235,11 @@ estimate.
 | Sub-eye width at the searched codes, every budget (UI) | 0.28 | 0.25 | 0.31 | 0.32 | own target, at least 0.33 at slow |
 | Model over the lane's compared bits (mV) | 94.7 | 97.2 | 102.8 | 93.3 | |
 | Model against the lane (%) | 8.5 | 6.9 | 8.3 | 1.6 | at most 20 |
-| Estimate at 1e-12, 1 mV rms noise and 1 ps rms jitter added (mV) | -18.5 | -8.2 | 4.3 | 1.6 | stretch, at least 20 |
+| Statistical estimate at 1e-12, 1 mV rms noise and 1 ps rms jitter (mV) | 75.3 | 40.6 | not run | not run | stretch, at least 20 |
+
+The statistical estimate comes from the model bench at tt and slow on 6a2df6f, whose trainer ended
+at other codes than the CI run on c36b671 that gives the other figures (see Plots). It has not been
+run at fast and cold.
 
 ### Taps and output stage
 
@@ -362,7 +374,7 @@ The rows below are open, each with its best figure. CI prints them from the pend
 | Model sub-eye height at slow | 31.6 mV (model) | at least 40 mV | The trainer's zero-forcing rule leaves the channel's skin-effect tail in place. The codes searched inside the spans and the clamp reach 49.6 mV of peak distortion before budgets, against 40.6 mV at the trained codes (Design notes, Model). |
 | Model sub-eye width at slow | 0.23 UI (model) | at least 0.3 UI | The same cause. |
 | Searched-code eye at slow (own target) | 40.5 mV and 0.25 UI (model) | at least 44 mV and 0.33 UI | No option of the output stage study reached it while holding the return loss and the predriver's settling at fast (Design notes, Output stage sizing study). |
-| Stretch estimate at 1e-12 | -8.2 mV at slow, 4.3 mV at best (fast) (model estimate) | at least 20 mV | A stretch row, printed and gating nothing. |
+| Stretch estimate at 1e-12 | 40.6 mV at slow and 75.3 mV at tt (model estimate, model bench on 6a2df6f), fast and cold not run | at least 20 mV | Met where run. A stretch row, printed and gating nothing. |
 | Pad node capacitance (own budget) | 520 to 539 fF at 5 GHz (extracted stage) | at most 380 fF | The quad collectors and the drawn wiring exceed their shares. The return loss that the budget serves is met at every corner (Design notes, Output stage layout). |
 | Latch and selector forward Vbc (own row) | 0.331 V at slow for about 10 ps (schematic) | at most 0.3 V | The tail dips while the clock inputs cross. Three recorded attempts did not hold the slow lane (Design notes, CML data path). |
 | Crossed corners (outside CI) | predriver Vbc 0.476 V, divider Vbc 0.318 V | at most 0.3 V | Recorded in Design notes, Crossed corners. |
@@ -382,26 +394,32 @@ with the extracted output stage.
 
 ![Far-end eye at slow](plots/eye_slow.png)
 
-The margin scan is from the model, at the trained codes, by the model bench at tt and slow
-in the CI run on c36b671.
-The left panel gives the peak-distortion sub-eye against sampling phase, with the voltage budget
-subtracted and the timing budget shaded, and the dot marks the height after both budgets. The right
-panel gives the height at the eye centre against error rate with 1 mV rms noise and 1 ps rms
-jitter added to the budgets, as the stretch row assumes. The jitter enters through the slope of the
-outer level at the centre (2.7 mV/ps at tt). `make margin-plot MARGIN_RUNS="FOLDER ..."` draws it
-from the model bench's run folders.
+The margin plot is from the model, at the trained codes, by the model bench at slow on 6a2df6f
+(`signoff sim`). The left panel gives the peak-distortion sub-eye against sampling phase, with the
+voltage budget subtracted and the timing budget shaded, and the dot marks the height after both
+budgets. The right panel is the bathtub of the statistical eye that gives the stretch row: the error
+rate at which its smallest sub-eye closes, against sampling phase, with the same distributions,
+noise, jitter and budgets. Rates below 1e-20 are drawn at 1e-20. `make margin-plot
+MARGIN_RUNS="FOLDER ..."` draws it from the model bench's run folders.
 
 ![Model margin](plots/margin.png)
 
-| Figure (model) | tt | slow |
+The runs behind the plot and the stretch row ended training at other codes than the CI run on
+c36b671 in the tables above. At slow post3 stayed at 0, which leaves the skin-effect tail in the
+peak-distortion eye.
+
+| Figure (model, model bench on 6a2df6f) | tt | slow |
 |---|---|---|
-| Peak-distortion eye at the trained codes (mV) | 32.44 | 40.62 |
+| Trained codes | -3, 15, 15, -13, -2 | -3, 15, 15, -13, 0 |
+| Peak-distortion eye at the trained codes (mV) | 38.40 | 3.07 |
 | Main predriver spread (ps) | 4.2 | 5.0 |
-| Timing budget, main tap alone over the spread (mV) | 4.16 | 3.33 |
-| Voltage budget, load and tail DAC mismatch and noise at 1e-12 (mV) | 6.3 | 5.7 |
-| Sub-eye height after both budgets (mV) | 22.0 | 31.6 |
-| Estimate at 1e-12 with 1 mV rms noise and 1 ps rms jitter added (mV) | -18.5 | -8.2 |
-| CPU time of the bench (s) | 385 | 407 |
+| Timing budget, main tap alone over the spread (mV) | 2.10 | 1.06 |
+| Voltage budget, load and tail DAC mismatch and noise at 1e-12 (mV) | 6.9 | 7.3 |
+| Sub-eye height after both budgets (mV) | 29.4 | -5.3 |
+| Noise in the statistical eye, 1 mV rms and the circuit's (mV rms) | 1.006 | 1.007 |
+| Cursors in the statistical eye | 89 | 92 |
+| Statistical estimate at 1e-12 with 1 ps rms jitter (mV) | 75.3 | 40.6 |
+| CPU time of the bench (s) | 439 | 502 |
 
 The training trace gives the signed tap codes against back-channel messages in the logic bench
 (cocotb on Icarus, around the model), for the trainable 16 dB channel and for a start with post1 at

@@ -341,6 +341,7 @@ units.
 | An eye open across the whole unit interval stopped the model bench. | The scan refused an eye that reached its edge. | Such an eye is measured 1 UI wide, and a closed eye is reported with width 0 (Design review, case 18). | Fixed |
 | The model's timing budget cost 5.14 mV at slow at the trainer's codes (-2, 15, 10, -11, -1). | The window of the main predriver's 5.8 ps spread was centred on the eye's best single phase, and the eye's top is flat (25.99 mV at -1 ps, 25.98 mV at 0 ps), so the window reached the steep side. It also moved every tap, although only the main predriver spreads. | The window moves the main tap's cursors alone, the sampling phase is the one whose worst height over the window is largest, and the width is the open range of that worst height (Design review, case 34). In the model bench at slow on e496985 the budget is 3.52 mV and 0.030 UI at the trainer's codes, where moving every tap would give 2.54 mV, and the width is 0.200 UI where the spread taken off the width gave 0.172 UI. | Fixed |
 | The model's sub-eye at slow is 22.9 mV (0.134 UI) against 40 mV (0.3 UI). | The trainer's codes (-4, 15, 15, -13, -1) set the cursors near the taps to zero and leave the skin-effect tail, for 31.4 mV of peak distortion. The codes searched inside the spans and the clamp, (-4, 15, 15, -12, -8), give 52.8 mV. | A post3 vote on the error sign times a sum of the data products weighted by the channel's tail, studied on the trainer's Python reference with the slow corner's cursors, moved post3 to -5 to -7 and gave 35.7 to 51.7 mV over six seeds (32 votes, margin 12, 6144 messages). The rest is the 1 LSB wander of pre, post1 and post2 at an optimum pressed against the clamp. Not built. | Open |
+| The estimate at 1e-12 read -18.5 mV at tt and -8.2 mV at slow (CI run on c36b671), below the stretch row's 20 mV. | It was the model's eye figure less a 7-sigma Gaussian term, so the worst pattern of the whole tail stood for every symbol, and the circuit's noise was counted again after the noise budget. | A statistical eye over the unfolded cursors to 0.1 % of the peak, with the circuit's noise in the distribution only (Design review, case 35). In the model bench on 6a2df6f it gives 75.3 mV at tt and 40.6 mV at slow. | Fixed at tt and slow, fast and cold not run |
 
 ## Logic
 
