@@ -132,7 +132,8 @@ notes, Output stage sizing study) raised it from 36.4 to 40.5 mV at slow. The ro
 `signoff/pending` with what was tried.
 
 The statistical estimate comes from the model bench at tt and slow on 6a2df6f (`signoff sim`),
-with 89 and 92 cursors and 1.006 and 1.007 mV rms of noise. Its trainer ended at -3, 15, 15, -13,
+with 89 and 92 cursors and 1.006 and 1.007 mV rms of noise. The model bench at slow on 123670c,
+in `block_runs.py`, gave the same 40.61 mV. Its trainer ended at -3, 15, 15, -13,
 -2 at tt and -3, 15, 15, -13, 0 at slow, not at the codes above. The fast and cold corners have not
 been run with it.
 
