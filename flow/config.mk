@@ -27,9 +27,15 @@ export SETUP_SLACK_MARGIN = 0.05
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.6
 
-# Liberty's fanout limit of 8 holds on the clock tree too
+# Liberty's fanout limit of 8 holds on the clock tree too. Repeaters every 200 um leave one
+# buffer level fewer than at 100 um, and the lane outputs carry the whole insertion delay into
+# their half period to the first rank.
 export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+export CTS_BUF_DISTANCE = 200
+
+# clock pin under the tree's root, and outputs straight from their registers
+export PRE_IO_PLACEMENT_TCL = $(FLOW_DIR)pin_placement.tcl
+export BUFFER_PORTS_ARGS = -inputs
 
 # tracks on the cells' own grid, and lighter routing congestion
 export MAKE_TRACKS = $(FLOW_DIR)make_tracks.tcl
