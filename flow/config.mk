@@ -24,8 +24,10 @@ export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 
 # floorplan
+# Cells spread to half the row area leave detailed routing fewer Metal2 shorts and spacing
+# violations to clear.
 export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.6
+export PLACE_DENSITY = 0.5
 
 # Liberty's fanout limit of 8 holds on the clock tree too. Repeaters every 200 um leave one
 # buffer level fewer than at 100 um, and the lane outputs carry the whole insertion delay into
