@@ -266,19 +266,43 @@ both.
 `build/flow`, from `flow/config.mk` and `flow/constraint.sdc`. Yosys reads the SystemVerilog
 through its built-in slang front end, and the flow repairs timing at the slow and fast Liberty
 corners together. The flow bench then times `6_final.odb` one corner at a time with a 5 % early
-and late derate, and reads the route violations and the worst setup and hold slack from the
-flow's own reports. The flow's `make lvs` fails as installed, so it is not run. NUM_CORES is 2
-unless you set it. The routed block is in `doc/plots/logic_layout.png`.
+and late derate, and reads the route violations and the worst slack of every check from the
+flow's own reports. The setup figure is the worst setup or recovery check, and the hold figure the
+worst hold or removal check. The bench reads the derate from the constraints that OpenSTA writes
+back from its timing session. It fails on any slew, capacitance or fanout violator, on a missing
+report section or an unparsed line, and when rst reaches any pin outside the reset synchroniser.
+The flow's `make lvs` fails as installed, so it is not run. NUM_CORES is 2 unless you set it. The
+routed block is in `doc/plots/logic_layout.png`.
+
+The constraints time the ports as below. The status and input rows take every port that the
+lane, tap, clock and reset lists in `flow/constraint.sdc` leave out, so a new status output or
+register input is timed without an edit.
+
+| Ports | Timed against | Window |
+|---|---|---|
+| lane | the falling ck312 edge, on which the first rank captures 1.6 ns after the launch | 0.3 ns setup, 0.1 ns hold |
+| reg_read_data, training, done, cannot_open, clamp_refused | the next rising ck312 edge, on which the register port's flip-flops read them | 0.3 ns setup, 0.1 ns hold |
+| ck156 | the ck312 rise | arrives 0 to 0.4 ns after it |
+| word, reg_write, reg_address, reg_write_data, message_valid, message | the ck312 rise | arrive 0.12 to 0.45 ns after it |
+| tap_codes, tap_signs | not timed | static levels into the tap DACs |
+| rst | its path to the synchroniser's set pins is the one exception | asynchronous |
+
+Every reset pin of the logic takes the synchroniser's output, and its recovery and removal are
+timed against ck312. The figures below come from the flow bench on feb44d3 (`signoff sim
+signoff/leodub.toml flow --corner tt`), on the routed block with its extracted wiring.
 
 | Figure | Value | Limit |
 |---|---|---|
-| Cells | 5,497 | |
+| Cells | 5,315 | |
 | Detailed-route violations | 0 | 0 |
-| Setup slack at the slow Liberty corner (ns) | 0.036 | at least 0 |
-| Hold slack at the slow Liberty corner (ns) | 0.202 | at least 0 |
-| Setup slack at the fast Liberty corner (ns) | 1.315 | at least 0 |
-| Hold slack at the fast Liberty corner (ns) | 0.098 | at least 0 |
-| CPU time of the bench (s) | 1888 | |
+| Setup slack at the slow Liberty corner (ns) | 0.189 | at least 0 |
+| Hold slack at the slow Liberty corner (ns) | 0.127 | at least 0 |
+| Setup slack at the fast Liberty corner (ns) | 0.804 | at least 0 |
+| Hold slack at the fast Liberty corner (ns) | 0.067 | at least 0 |
+| Lane output setup slack against the falling edge, slow (ns) | 0.235 | |
+| Recovery slack, slow and fast (ns) | 0.462 and 1.308 | |
+| Removal slack, slow and fast (ns) | 0.692 and 0.252 | |
+| CPU time of the bench (s) | 1976 | |
 
 ### Logic
 

@@ -267,16 +267,20 @@ study of the main predriver's spread and settling, the model's eye and the retur
 | Unknown output bits after reset | 0 | at most 0 |
 | Word clocks added by the logic | 1 | at most 2 |
 
-| Figure (kit's OpenROAD flow, routed tx_logic, 5 % derate, CI run on bc3d842) | Value | Limit |
+| Figure (kit's OpenROAD flow, routed tx_logic with extracted wiring, 5 % derate, flow bench on feb44d3) | Value | Limit |
 |---|---|---|
 | Detailed-route violations | 0 | 0 |
-| Setup slack at the slow Liberty corner (ns) | 0.036 | at least 0 |
-| Hold slack at the slow Liberty corner (ns) | 0.202 | at least 0 |
-| Setup slack at the fast Liberty corner (ns) | 1.315 | at least 0 |
-| Hold slack at the fast Liberty corner (ns) | 0.098 | at least 0 |
+| Setup slack at the slow Liberty corner (ns) | 0.189 | at least 0 |
+| Hold slack at the slow Liberty corner (ns) | 0.127 | at least 0 |
+| Setup slack at the fast Liberty corner (ns) | 0.804 | at least 0 |
+| Hold slack at the fast Liberty corner (ns) | 0.067 | at least 0 |
 
-The routed logic holds 5,497 cells and 82,368 um2 of cell area, and closes the 3.2 ns ck312 period
-at the slow Liberty corner (1.08 V, 125 C).
+The routed logic holds 5,315 cells and 80,656 um2 of cell area, and closes the 3.2 ns ck312 period
+at the slow Liberty corner (1.08 V, 125 C). The lane outputs are timed against the falling ck312
+edge on which the first rank captures, with 0.3 ns of setup and 0.1 ns of hold, and they keep
+0.235 ns of setup slack at slow. The setup and hold figures include the recovery and removal
+checks from the reset synchroniser to every reset pin (at least 0.462 ns and 0.252 ns). rst is
+untimed only up to the synchroniser's own set pins.
 
 ## Energy per bit
 

@@ -354,6 +354,10 @@ units.
 | The CI run on bc3d842 ended SIGNOFF FAIL because the planted trainer_sign fault no longer applied. | The patch changed the trainer's combinational step decision, which the pipelining for the flow moved into registers. | The patch now swaps the step directions in the registered decision. On a patched copy the logic bench gave 6 failures in 12 cases. | Fixed |
 | `python3 -m leodub.logic --build` with a relative folder failed the reset_outputs and latency cases. | The result files were named relative to a folder that the simulator runs inside. | The folder is resolved to an absolute path. | Fixed |
 | With the tap currents at 1.1 times, the trainer_reference case failed in the CI run on c36b671 ("26.400000000000002 <= 26.4"), and the trainer fault then failed too, because its row failed without the fault. | The case judged the trained codes' sum in milliamps, and 1.1 x 360 / 15 in floating point lands just above the rounded limit. | The case judges the sum in code units against 360, as the register block and the trainer do. `signoff sim` of the logic bench then gave 0 failures in 12 cases. | Fixed |
+| The lane outputs were timed to the next rising ck312 edge, while the first rank captures them on the falling edge 1.6 ns after the launch (Design review, case 40). | The output delays followed the status outputs' readers. | lane is timed against the falling edge with 0.3 ns of setup and 0.1 ns of hold. With these constraints and the earlier flow settings, the flow bench kept 0.0016 ns of lane slack at slow, with 0.81 ns of clock insertion delay, 0.32 ns from clock to Q and a 0.12 ns port buffer in the half period. Clock repeaters 200 um apart (one buffer level fewer), ck312 placed under the tree's root and no output port buffers gave 0.69 ns of insertion delay and 0.202 ns of slack (flow bench on e2c6e9f), and 0.235 ns with the placement density below (flow bench on feb44d3). | Fixed |
+| rst was a false path, yet it reached the 480 reset pins of the routed block over 0.25 to 5.87 ns, so its release straddled two ck312 edges and recovery was never timed (Design review, case 40). | The SDC took it that no ck312 edge lies near the release. | A two-flip-flop synchroniser releases the reset, rst is excepted only at the synchroniser's set pins, and recovery and removal from its output to every one of the 480 reset pins are timed, at worst 0.462 and 0.692 ns at slow and 1.308 and 0.252 ns at fast (flow bench on feb44d3). The flow bench fails when rst reaches any other pin. | Fixed |
+| The flow bench took the 5 % derate from a line that its own script printed, and passed slew, capacitance and fanout violators. | The report's derate line came from the script, not from OpenSTA, and the violator list was never read. | The bench reads the derate from the constraints that OpenSTA writes back from the timing session, and any violator fails it. | Fixed |
+| With the constraints above, detailed routing started from 1469 violations and took 1570 CPU s of router time (flow bench on e2c6e9f, Design review, case 42). | Cells placed at density 0.6 in a core at 40 % utilisation crowd Metal2, and nearly every first-pass violation was a Metal2 short or spacing. | PLACE_DENSITY 0.5 started routing from 1358 violations and took 1227 CPU s of router time, with no route violation left and every flow row met. The bench took 1976 CPU s against 2322 (flow bench on feb44d3). The machine was shared with other runs, so these CPU figures can move by about a tenth. | Improved |
 
 ## IBIS model
 
