@@ -108,8 +108,9 @@ start set or with another nrz or pattern.
 4. Release rst on `tx_core`. The dividers start on the first ck10 rising edge after the one that
    releases the reset flip-flop, and that edge sets every divider output high. The divided
    clocks follow that edge by the delays given in Timing, Clock delays.
-5. Release rst on `tx_logic` while ck312 runs. The logic bench releases it just after a falling
-   ck312 edge.
+5. Release rst on `tx_logic` at any time, ck312 running or not. The logic asserts its reset at
+   once and releases it on the second ck312 rising edge after rst falls, through its own
+   two-flip-flop synchroniser.
 6. Select the pattern and mode in control. The logic takes a new word on every load edge that
    ck156 marks.
 
