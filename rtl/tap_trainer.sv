@@ -166,22 +166,10 @@ module tap_trainer (
         return value < 0 ? 4'(-value) : 4'(value);
     endfunction
 
-    // Mean of the window, to the nearest code or towards zero. Codes that
-    // dither by one LSB average just under a whole code, so truncation alone
-    // took nearly every side tap one LSB low.
-    function automatic logic signed [5:0] mean_code(logic signed [15:0] total, logic nearest);
-        logic [15:0] size;
-        size = total < 0 ? 16'(-total) : 16'(total);
-        size = (size + (nearest ? 16'(WINDOW / 2) : 16'd0)) >> WINDOW_SHIFT;
-        return total < 0 ? -$signed(6'(size)) : $signed(6'(size));
-    endfunction
-
     // Decide every tap from its votes and weight, combinationally so that
     // it is evaluated only when they change
     logic [4:0]        up_next, down_next, growing_next, at_limit_next, room;
     logic [29:0]       stepped_next;
-    logic signed [5:0] mean [5], nearest_mean [5], truncated_mean [5];
-    logic [9:0]        nearest_units, mean_units;
 
     always_comb begin
         for (int tap = 0; tap < 5; tap++) begin
@@ -195,19 +183,46 @@ module tap_trainer (
         end
     end
 
-    // Take the nearest codes unless they pass the clamp. The means of codes
-    // inside the clamp, each truncated, always stay inside it.
-    always_comb begin
-        nearest_units = '0;
+    // Round the window's means to the nearest code, or towards zero where the
+    // nearest codes would pass the clamp, over four registered stages. Codes
+    // that dither by one LSB average just under a whole code, so truncation
+    // alone took nearly every side tap one LSB low, and the truncated means of
+    // codes inside the clamp always stay inside it. The sums hold still after
+    // the window, and the mean is taken four cycles after its last message.
+    logic [3:0]        nearest_size [5], truncated_size [5];
+    logic [4:0]        mean_negative;
+    logic [9:0]        nearest_product [5], truncated_product [5];
+    logic [9:0]        nearest_units, truncated_units, mean_units;
+    logic              use_nearest;
+    logic signed [5:0] mean [5];
+    logic [3:0]        close_wait;
+
+    always_ff @(posedge ck312) begin
+        logic [15:0] size;
+        logic [9:0]  nearest_total, truncated_total;
+        nearest_total = '0;
+        truncated_total = '0;
         for (int tap = 0; tap < 5; tap++) begin
-            nearest_mean[tap] = mean_code(code_sum[tap], 1'b1);
-            truncated_mean[tap] = mean_code(code_sum[tap], 1'b0);
-            nearest_units = nearest_units + 10'(magnitude(nearest_mean[tap])) * 10'(full_scale_ma(tap));
+            size = code_sum[tap][15] ? 16'(-code_sum[tap]) : 16'(code_sum[tap]);
+            nearest_size[tap] <= 4'((size + 16'(WINDOW / 2)) >> WINDOW_SHIFT);
+            truncated_size[tap] <= 4'(size >> WINDOW_SHIFT);
+            mean_negative[tap] <= code_sum[tap][15];
+            nearest_product[tap] <= 10'(nearest_size[tap]) * 10'(full_scale_ma(tap));
+            truncated_product[tap] <= 10'(truncated_size[tap]) * 10'(full_scale_ma(tap));
+            nearest_total = nearest_total + nearest_product[tap];
+            truncated_total = truncated_total + truncated_product[tap];
         end
-        mean_units = '0;
+        nearest_units <= nearest_total;
+        truncated_units <= truncated_total;
+        use_nearest <= nearest_units <= 10'(TAP_LIMIT);
+        mean_units <= (nearest_units <= 10'(TAP_LIMIT)) ? nearest_units : truncated_units;
+    end
+
+    always_comb begin
         for (int tap = 0; tap < 5; tap++) begin
-            mean[tap] = (nearest_units <= 10'(TAP_LIMIT)) ? nearest_mean[tap] : truncated_mean[tap];
-            mean_units = mean_units + 10'(magnitude(mean[tap])) * 10'(full_scale_ma(tap));
+            logic [3:0] size;
+            size = use_nearest ? nearest_size[tap] : truncated_size[tap];
+            mean[tap] = mean_negative[tap] ? -$signed({2'b00, size}) : $signed({2'b00, size});
         end
     end
 
@@ -281,6 +296,7 @@ module tap_trainer (
             message_count <= '0;
             low_count_full <= 1'b0;
             closing <= 1'b0;
+            close_wait <= '0;
             averaged <= 1'b0;
             gap <= '0;
             eye_open_last <= 1'b0;
@@ -301,7 +317,8 @@ module tap_trainer (
             trained <= 1'b0;
         end else begin
             trained <= 1'b0;
-            closing <= 1'b0;
+            closing <= close_wait[3];
+            close_wait <= {close_wait[2:0], 1'b0};
             low_count_full <= message_count[7:0] == 8'hff;
             if (gap != '1)
                 gap <= gap + 7'd1;
@@ -325,6 +342,7 @@ module tap_trainer (
                 middle_count <= '0;
                 message_count <= '0;
                 averaged <= 1'b0;
+                close_wait <= '0;
                 gap <= '1;
                 eye_open_last <= 1'b0;
                 pending <= 1'b0;
@@ -399,7 +417,7 @@ module tap_trainer (
                     if (in_window)
                         for (int tap = 0; tap < 5; tap++)
                             code_sum[tap] <= code_sum[tap] + {{10{weight[tap][5]}}, weight[tap]};
-                    closing <= window_last;
+                    close_wait[0] <= window_last;
                     if (averaged) begin
                         // hold the mean
                     end else if (!kind) begin

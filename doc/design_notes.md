@@ -363,6 +363,7 @@ units.
 | Two start strobes on consecutive cycles dropped the message taken on the second. | The second strobe saw training still low and restarted the trainer, which then ignored the message. | A control write while the start strobe or training is active never starts, and sets write_refused. double_start fails on the old logic (0 messages counted). | Fixed |
 | A training run of 2048 messages took 48 CPU s in Icarus on the logic bench, 260.8 CPU s for the bench. | The trainer and the register block evaluated their per-tap loops and code products on every cycle (about 2 of the design's 3.1 CPU s per 16384 idle cycles), and the far end's PRBS7 search tried up to 127 starts over 2048 bits (7 ms a message). | The per-tap decisions and products are combinational and registered as vectors, and the index comes from one 7-bit run, checked against every known bit. A run of 2304 messages takes 18 to 20 CPU s, and the bench with 21 cases 200 CPU s. | Fixed |
 | The averaged codes lose up to 1 LSB on every side tap whose mean lies just under a whole code. On the slow cursors of the model bench on 1866c5d the Python reference over 8 seeds gave a median peak-distortion eye of 27.5 mV (18.5 to 38.6) for the averaged codes, 35.7 mV (18.5 to 49.6) for the last codes, and 38.9 mV (22.7 to 44.1) for the same means rounded to the nearest code, every one inside the clamp. | The means sit at 13.97 to 14.95 for post1 and -11.9 to -12.96 for post2, and rounding towards zero, which keeps the mean inside the clamp, takes each to the smaller code. | The mean is rounded to the nearest code, and every tap towards zero only where the nearest codes would pass the clamp, which truncated means of codes inside the clamp never do. On the model bench at slow on 4100dda the trainer's codes became -4, 15, 15, -12, -6 (44.36 mV of peak distortion, 34.36 mV with every budget, against 39.72 and 32.46 mV). The logic bench gave 0 failures in 21 cases, and its training cases reached 0.93, 0.94 and 0.84 of the searched eye. | Fixed |
+| With the averaged codes rounded to the nearest code, the flow bench on the merged logic missed setup by 5.10 ns at the slow Liberty corner and 0.28 ns at fast (all other flow rows met, 4094 CPU s). | The rounding took the window's sums through the nearest and truncated means, five code products, their sum, the clamp compare, the choice and the chosen sum into tap_room in one cycle. | The means, the products, the sums and the choice are four registered stages, and the mean is loaded four cycles after the window's last message, which no next message can reach within 63 cycles. A synthesis of the logic alone timed with OpenSTA at the slow Liberty corner then put the trainer's paths behind the register block's. | Fixed |
 | The lane outputs were timed to the next rising ck312 edge, while the first rank captures them on the falling edge 1.6 ns after the launch (Design review, case 40). | The output delays followed the status outputs' readers. | lane is timed against the falling edge with 0.3 ns of setup and 0.1 ns of hold. With these constraints and the earlier flow settings, the flow bench kept 0.0016 ns of lane slack at slow, with 0.81 ns of clock insertion delay, 0.32 ns from clock to Q and a 0.12 ns port buffer in the half period. Clock repeaters 200 um apart (one buffer level fewer), ck312 placed under the tree's root and no output port buffers gave 0.69 ns of insertion delay and 0.202 ns of slack (flow bench on e2c6e9f), and 0.235 ns with the placement density below (flow bench on feb44d3). | Fixed |
 | rst was a false path, yet it reached the 480 reset pins of the routed block over 0.25 to 5.87 ns, so its release straddled two ck312 edges and recovery was never timed (Design review, case 40). | The SDC took it that no ck312 edge lies near the release. | A two-flip-flop synchroniser releases the reset, rst is excepted only at the synchroniser's set pins, and recovery and removal from its output to every one of the 480 reset pins are timed, at worst 0.462 and 0.692 ns at slow and 1.308 and 0.252 ns at fast (flow bench on feb44d3). The flow bench fails when rst reaches any other pin. | Fixed |
 | The flow bench took the 5 % derate from a line that its own script printed, and passed slew, capacitance and fanout violators. | The report's derate line came from the script, not from OpenSTA, and the violator list was never read. | The bench reads the derate from the constraints that OpenSTA writes back from the timing session, and any violator fails it. | Fixed |
