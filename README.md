@@ -108,40 +108,35 @@ bench prints the cursor count and the noise it used.
 
 | Figure | tt | slow | fast | cold | Limit |
 |---|---|---|---|---|---|
-| Trained codes | -4, 15, 15, -13, -1 | -4, 15, 15, -14, -2 | -3, 15, 12, -13, -3 | -1, 15, 11, -13, -1 | |
-| Peak-distortion eye at these codes (mV) | 32.44 | 40.62 | 48.83 | 43.52 | |
-| Main predriver spread (ps) | 4.2 | 5.0 | 6.1 | 4.2 | |
-| Timing budget (mV) | 4.16 | 3.33 | 2.08 | 2.98 | |
-| Offset budget, load mismatch 3 sigma (mV) | 3.07 | 3.33 | 2.78 | 2.86 | |
-| Offset budget, tail DAC mismatch 3 sigma (mV) | 1.61 | 0.63 | 0.46 | 0.41 | |
-| Noise budget at 1e-12 (mV) | 1.61 | 1.75 | 1.43 | 1.83 | |
-| Model sub-eye height (mV) | 21.99 | 31.58 | 42.08 | 35.43 | at least 40 at slow |
-| Model sub-eye width (UI) | 0.17 | 0.23 | 0.27 | 0.28 | at least 0.3 at slow |
+| Trained codes | -3, 15, 15, -12, -5 | -4, 15, 15, -12, -6 | -2, 15, 13, -14, -4 | -1, 15, 12, -13, -4 | |
+| Peak-distortion eye at these codes (mV) | 40.25 | 44.36 | 61.69 | 50.52 | |
+| Main predriver spread (ps) | 4.3 | 4.9 | 6.1 | 4.2 | |
+| Timing budget (mV) | 1.88 | 2.88 | 5.19 | 1.55 | |
+| Offset budget, load mismatch 3 sigma (mV) | 3.12 | 3.37 | 2.88 | 3.03 | |
+| Offset budget, tail DAC mismatch 3 sigma (mV) | 2.23 | 1.96 | 0.58 | 0.48 | |
+| Noise budget at 1e-12 (mV) | 1.64 | 1.78 | 1.43 | 1.88 | |
+| Model sub-eye height (mV) | 31.39 | 34.36 | 51.61 | 43.58 | at least 40 at slow |
+| Model sub-eye width (UI) | 0.25 | 0.24 | 0.31 | 0.31 | at least 0.3 at slow |
 | Least-squares codes | -5, 15, 13, -13, -3 | -5, 15, 13, -13, -3 | -3, 15, 11, -14, -3 | -3, 15, 10, -12, -2 | |
 | Searched codes | -4, 15, 15, -13, -5 | -4, 15, 15, -13, -5 | -2, 15, 13, -14, -5 | -2, 15, 11, -13, -3 | |
 | Peak-distortion eye at the searched codes (mV) | 59.16 | 49.60 | 63.12 | 54.81 | |
-| Searched codes' sub-eye height with every budget (mV) | 48.31 | 40.54 | 54.30 | 46.29 | own target, at least 44 at slow |
-| Searched codes' sub-eye width with every budget (UI) | 0.28 | 0.25 | 0.31 | 0.32 | own target, at least 0.33 at slow |
-| Statistical estimate at 1e-12, 1 mV rms noise, 1 ps rms jitter (mV) | 75.3 | 40.6 | not run | not run | stretch, at least 20 |
-| CPU time of the bench (s) | 385 | 407 | 308 | 402 | |
+| Searched codes' sub-eye height with every budget (mV) | 48.14 | 40.66 | 54.30 | 46.29 | own target, at least 44 at slow |
+| Searched codes' sub-eye width with every budget (UI) | 0.28 | 0.26 | 0.31 | 0.32 | own target, at least 0.33 at slow |
+| Statistical estimate at 1e-12, 1 mV rms noise, 1 ps rms jitter (mV) | 74.53 | 71.76 | 91.51 | 79.07 | stretch, at least 20 |
+| CPU time of the bench (s) | 458 | 496 | 378 | 496 | |
 
-The model's eye at slow misses its rows. The table comes from the trainer's former rule, which set
-post3 against x[n]x[n-3] alone and left the channel's skin-effect tail in place. With the tail rule
-and the averaged codes rounded to the nearest code, the model bench at slow on commit 4100dda
-(`signoff sim signoff/leodub.toml model --corner slow`, output stage from its schematic) gave
-trainer codes -4, 15, 15, -12, -6, a peak-distortion eye of 44.36 mV and a sub-eye of 34.36 mV
-and 0.24 UI with every budget. The same bench gave 32.46 mV at -3, 15, 14, -12, -5 on 18d850d,
-where the mean was rounded towards zero, and -5.28 mV and 0.03 UI at -3, 15, 15, -13, 0 on
-1866c5d with the former rule. Every run searched -4, 15, 15, -13, -5, for 40.59 to 40.70 mV and
-0.25 to 0.26 UI with every budget. The searched codes' eye misses the stage's own target as well, after the output stage
-study (design notes, Output stage sizing study) raised it from 36.4 to 40.5 mV at slow. The rows
-stand in `signoff/pending` with what was tried.
+The table comes from the model bench in the CI run on f202187, with the drawn output stage's
+extraction. The model's eye at slow misses its rows. The trainer's codes at slow give 44.36 mV of
+peak distortion, where the searched codes give 49.60 mV, because the sign-sign loop minimises the
+outer error, not the peak distortion, and settles post2 and post3 one LSB apart from the searched
+codes. With the former trainer rule (post3 against x[n]x[n-3] alone) the same corner gave
+31.58 mV (CI run on c36b671). The searched codes' eye misses the stage's own target as well, after
+the output stage study (design notes, Output stage sizing study) raised it from 36.4 to 40.5 mV at
+slow. The rows stand in `signoff/pending` with what was tried.
 
-The statistical estimate comes from the model bench at tt and slow on 6a2df6f (`signoff sim`),
-with 89 and 92 cursors and 1.006 and 1.007 mV rms of noise. The model bench at slow on 123670c,
-in `block_runs.py`, gave the same 40.61 mV. Its trainer ended at -3, 15, 15, -13,
--2 at tt and -3, 15, 15, -13, 0 at slow, not at the codes above. The fast and cold corners have not
-been run with it.
+The statistical estimate counts 83 to 86 cursors a corner and 1.005 to 1.009 mV rms of noise, 1 mV
+with the circuit's own. It lies well above the peak-distortion figure, because the tail's many
+small cursors rarely line up, and the peak-distortion eye takes them all at once.
 
 ### Taps and output stage
 
