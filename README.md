@@ -60,21 +60,22 @@ the channel, and compares serial bits 40 to 166 after fill. Before the clocks ru
 chain holds one symbol, so the far end is still recovering from it through the compared bits. The
 lane keeps this start-up in its figures, and the model reproduces it by adding the held symbol as
 one term from its settled level. A short run proves no low error rate: ngspice's devices are silent
-in transient, so the error counts are counts over the compared bits and nothing more.
+in transient, so the error counts are counts over the compared bits and nothing more. The table
+comes from the lane bench in the CI run on f202187.
 
 | Figure | tt | slow | fast | cold | Limit | Source |
 |---|---|---|---|---|---|---|
 | PRBS7 errors over 127 compared bits | 0 | 0 | 0 | 0 | 0 at every corner | extracted stage |
-| Smallest sub-eye height at the far-end pad (mV) | 87.3 | 91.0 | 95.0 | 91.8 | at least 40 at slow | extracted stage |
-| Sub-eye width (UI) | 0.50 | 0.56 | 0.58 | 0.57 | at least 0.3 at slow | extracted stage |
-| Word bit 0, ck312 edge to pad as main cursor (ns) | 4.30 | 4.19 | 4.37 | 4.22 | at most 8 at slow | extracted stage |
-| Lane power, one CMOS branch inside (mW) | 463 | 401 | 542 | 371 | energy goal | extracted stage |
-| Model sub-eye over the same bits (mV) | 94.7 | 97.2 | 102.8 | 93.3 | | model |
-| Model against the lane (%) | 8.5 | 6.9 | 8.3 | 1.6 | at most 20 | model and extracted stage |
-| AMI model sub-eye over the same bits (mV) | 92.0 | 95.0 | 102.5 | 92.6 | | AMI model |
-| AMI model against the lane (%) | 5.4 | 4.4 | 7.9 | 0.8 | at most 20 | AMI model and extracted stage |
-| Trained codes (pre, main, post1, post2, post3) | -4, 15, 15, -13, -1 | -4, 15, 15, -14, -2 | -3, 15, 12, -13, -3 | -1, 15, 11, -13, -1 | | model and logic |
-| CPU time of the bench (s) | 1212 | 1173 | 1336 | 1143 | 1200 (own aim) | |
+| Smallest sub-eye height at the far-end pad (mV) | 93.5 | 85.0 | 101.2 | 93.9 | at least 40 at slow | extracted stage |
+| Sub-eye width (UI) | 0.57 | 0.55 | 0.58 | 0.57 | at least 0.3 at slow | extracted stage |
+| Word bit 0, ck312 edge to pad as main cursor (ns) | 4.300 | 4.195 | 4.374 | 4.218 | at most 8 at slow | extracted stage |
+| Lane power, one CMOS branch inside (mW) | 464 | 402 | 544 | 374 | energy goal | extracted stage |
+| Model sub-eye over the same bits (mV) | 105.9 | 94.2 | 110.7 | 97.9 | | model |
+| Model against the lane (%) | 13.3 | 10.8 | 9.4 | 4.3 | at most 20 | model and extracted stage |
+| AMI model sub-eye over the same bits (mV) | 103.3 | 90.5 | 108.3 | 97.5 | | AMI model |
+| AMI model against the lane (%) | 10.5 | 6.5 | 7.0 | 3.8 | at most 20 | AMI model and extracted stage |
+| Trained codes (pre, main, post1, post2, post3) | -3, 15, 15, -12, -5 | -4, 15, 15, -12, -6 | -2, 15, 13, -14, -4 | -1, 15, 12, -13, -4 | | model and logic |
+| CPU time of the bench (s) | 1374 | 1356 | 1520 | 1314 | 1200 (own aim) | |
 
 The lane power includes one CMOS branch of eight. `cpu_s` counts every ngspice run of the bench,
 failed tries at an operating point among them, and leaves out the trainer's Icarus run. The AMI

@@ -116,9 +116,9 @@ start set or with another nrz or pattern.
 
 The lane register holds bits 0 to 31 of a word one ck312 cycle after the load edge that takes it,
 and bits 32 to 63 one cycle later (the logic bench counts this as 1 word clock). Bit 0 reaches the
-pad as main cursor 4.20 to 4.37 ns after the ck312 edge that loads it into the lane register
-(lane bench, all four corners). The latch-mux ranks of `cmos_rank` have no reset, so the symbols
-sent before the first load are undefined.
+pad as main cursor 4.195 to 4.374 ns after the ck312 edge that loads it into the lane register
+(lane bench in the CI run on f202187, extracted stage, all four corners). The latch-mux ranks of
+`cmos_rank` have no reset, so the symbols sent before the first load are undefined.
 
 The capture margin at each clock boundary and the reset retiming are given in Timing.
 
@@ -199,9 +199,7 @@ compliance with a standard is claimed.
 ## Results
 
 The figures come from ngspice with the kit's models at the named corner, in the CI run on commit
-c36b671, unless a line names another run. That run also found a failing logic bench case, which a
-later commit mends; the last green CI run is named in the README, and it holds the same circuits
-and printed the same circuit figures. The output stage is simulated from its drawn layout
+f202187, unless a line names another run. The output stage is simulated from its drawn layout
 (Magic's capacitance extraction) in every bench that holds it, and every other block from its
 schematic with estimated wire loads. Each table says which.
 
@@ -210,16 +208,17 @@ schematic with estimated wire loads. Each table says which.
 The lane bench carries precoded PRBS7 through the lane register, one CMOS branch, the tree, the
 flip-flop chain, the drawn output stage, the pads and the channel, and compares serial bits 40 to
 166. A run this short proves no low error rate, and ngspice's devices are silent in transient, so
-an error count is a count over the 127 compared bits and nothing more.
+an error count is a count over the 127 compared bits and nothing more. The table comes from the
+lane bench in the CI run on f202187.
 
 | Figure (extracted stage) | tt | slow | fast | cold | Limit |
 |---|---|---|---|---|---|
 | PRBS7 errors over 127 compared bits | 0 | 0 | 0 | 0 | 0 at every corner |
-| Smallest sub-eye height at the far-end pad (mV) | 87.3 | 91.0 | 95.0 | 91.8 | at least 40 at slow |
-| Sub-eye width (UI) | 0.50 | 0.56 | 0.58 | 0.57 | at least 0.3 at slow |
-| Word bit 0, ck312 edge to pad as main cursor (ns) | 4.30 | 4.19 | 4.37 | 4.22 | at most 8 at slow |
-| Lane power, one CMOS branch inside (mW) | 463 | 401 | 542 | 371 | |
-| Trained codes (pre, main, post1, post2, post3) | -4, 15, 15, -13, -1 | -4, 15, 15, -14, -2 | -3, 15, 12, -13, -3 | -1, 15, 11, -13, -1 | |
+| Smallest sub-eye height at the far-end pad (mV) | 93.5 | 85.0 | 101.2 | 93.9 | at least 40 at slow |
+| Sub-eye width (UI) | 0.57 | 0.55 | 0.58 | 0.57 | at least 0.3 at slow |
+| Word bit 0, ck312 edge to pad as main cursor (ns) | 4.300 | 4.195 | 4.374 | 4.218 | at most 8 at slow |
+| Lane power, one CMOS branch inside (mW) | 464 | 402 | 544 | 374 | |
+| Trained codes (pre, main, post1, post2, post3) | -3, 15, 15, -12, -5 | -4, 15, 15, -12, -6 | -2, 15, 13, -14, -4 | -1, 15, 12, -13, -4 | |
 
 ### Model
 
@@ -241,18 +240,20 @@ noise budget is not subtracted again.
 
 | Figure (model) | tt | slow | fast | cold | Limit |
 |---|---|---|---|---|---|
-| Peak-distortion eye at the trained codes (mV) | 32.44 | 40.62 | 48.83 | 43.52 | |
-| Model sub-eye height (mV) | 22.0 | 31.6 | 42.1 | 35.4 | at least 40 at slow |
-| Model sub-eye width (UI) | 0.17 | 0.23 | 0.27 | 0.28 | at least 0.3 at slow |
-| Sub-eye height at the searched codes, every budget (mV) | 48.3 | 40.5 | 54.3 | 46.3 | own target, at least 44 at slow |
-| Sub-eye width at the searched codes, every budget (UI) | 0.28 | 0.25 | 0.31 | 0.32 | own target, at least 0.33 at slow |
-| Model over the lane's compared bits (mV) | 94.7 | 97.2 | 102.8 | 93.3 | |
-| Model against the lane (%) | 8.5 | 6.9 | 8.3 | 1.6 | at most 20 |
-| Statistical estimate at 1e-12, 1 mV rms noise and 1 ps rms jitter (mV) | 75.3 | 40.6 | not run | not run | stretch, at least 20 |
+| Peak-distortion eye at the trained codes (mV) | 40.25 | 44.36 | 61.69 | 50.52 | |
+| Model sub-eye height (mV) | 31.4 | 34.4 | 51.6 | 43.6 | at least 40 at slow |
+| Model sub-eye width (UI) | 0.25 | 0.24 | 0.31 | 0.31 | at least 0.3 at slow |
+| Sub-eye height at the searched codes, every budget (mV) | 48.1 | 40.7 | 54.3 | 46.3 | own target, at least 44 at slow |
+| Sub-eye width at the searched codes, every budget (UI) | 0.28 | 0.26 | 0.31 | 0.32 | own target, at least 0.33 at slow |
+| Model over the lane's compared bits (mV) | 105.9 | 94.2 | 110.7 | 97.9 | |
+| Model against the lane (%) | 13.3 | 10.8 | 9.4 | 4.3 | at most 20 |
+| Statistical estimate at 1e-12, 1 mV rms noise and 1 ps rms jitter (mV) | 74.5 | 71.8 | 91.5 | 79.1 | stretch, at least 20 |
 
-The statistical estimate comes from the model bench at tt and slow on 6a2df6f, whose trainer ended
-at other codes than the CI run on c36b671 that gives the other figures (see Plots). It has not been
-run at fast and cold.
+The table comes from the model bench in the CI run on f202187, at the codes that its own trainer
+run found, which are the lane's codes at every corner. The two rows over the lane's compared bits
+come from the lane bench in the same run. The statistical estimate counts 83 to 86 cursors a corner
+and 1.005 to 1.009 mV rms of noise, 1 mV with the circuit's own. It lies well above the
+peak-distortion figure, because the tail's many small cursors rarely line up.
 
 ### Taps and output stage
 
@@ -267,13 +268,16 @@ run at fast and cold.
 | Output stage alone, return loss to 5 GHz (dB) | 9.08 | 8.33 | 9.15 | 8.64 | at least 8 |
 | Largest current over the kit's limit in the drawn metal | 0.705 | 0.632 | 0.783 | 0.633 | at most 1 |
 
-Spans and steps are the worst of 10 fixed-seed mismatch samples at each corner. The return loss
-is the lower of two code settings, main alone at code 15 and the tt lane's trained codes. The
-output stage covers 8920 um2, with no DRC violation and an LVS match of 22 devices and 24 ports.
-Its metal carries at most 0.78 of the kit's current-density limit at 105 C, at the clamp in the
-worst static pattern. The full-scale tap currents are 1.1 times the first design's, chosen by a
-study of the main predriver's spread and settling, the model's eye and the return loss at slow
-(design notes, Output stage sizing study).
+The first six rows come from the CI run on f202187, except the main tap's swing at tt, fast and
+cold. That run measured the main tap without mismatch at slow alone, so those three figures, the
+output stage alone and the current density come from the CI run on c36b671. Spans and steps are
+the worst of 10 fixed-seed mismatch samples at each corner. The return loss is the lower of two
+code settings, main alone at code 15 and a fixed trained setting (-4, 15, 14, -12, -1, 23.9 mA).
+In the CI run on c36b671 the output stage covers 8920 um2, with no DRC violation and an LVS match
+of 22 devices and 24 ports. Its metal carries at most 0.78 of the kit's current-density limit at
+105 C, at the clamp in the worst static pattern. The full-scale tap currents are 1.1 times the
+first design's, chosen by a study of the main predriver's spread and settling, the model's eye and
+the return loss at slow (design notes, Output stage sizing study).
 
 ### CMOS rank, clocks and logic
 
@@ -285,10 +289,10 @@ study of the main predriver's spread and settling, the model's eye and the retur
 | ck10 edge on which the dividers leave reset | 1 | 1 | 1 | 1 | exactly 1 |
 | ck625 duty cycle (%) | 50.3 | 49.6 | 50.7 | 49.4 | 45 to 55 |
 
-| Figure (logic bench, Icarus) | Value | Limit |
+| Figure (logic bench, Icarus, CI run on f202187) | Value | Limit |
 |---|---|---|
 | Bench failures | 0 | at most 0 |
-| Cases run | 12 | at least 2 |
+| Cases run | 21 | at least 2 |
 | Unknown output bits after reset | 0 | at most 0 |
 | Word clocks added by the logic | 1 | at most 2 |
 
@@ -310,10 +314,12 @@ untimed only up to the synchroniser's own set pins.
 ## Energy per bit
 
 The energy per bit is (lane power + 7/8 of the rank power) / 10 Gb/s at tt, which is
-(463.2 mW + 0.875 x 1.067 mW) / 10 Gb/s = 46.4 pJ/bit against at most 60 pJ/bit. The lane's power
-holds one CMOS branch of eight, which is why 7/8 of the rank's power is added.
+(464.45 mW + 0.875 x 1.067 mW) / 10 Gb/s = 46.5 pJ/bit against at most 60 pJ/bit (CI run on
+f202187). The lane's power holds one CMOS branch of eight, which is why 7/8 of the rank's power is
+added.
 
-The block benches print their own supply currents. The table gives them at tt from the same CI run.
+The block benches print their own supply currents. The table gives them at tt from the CI run on
+f202187.
 
 | Block | Bench | Source | VCC current (mA) | VDD current (mA) | Power (mW) |
 |---|---|---|---|---|---|
@@ -324,12 +330,12 @@ The block benches print their own supply currents. The table gives them at tt fr
 | ff_chain | cml_data | schematic | 23.40 | | 58.5 |
 | FFE and bias, taps at the 26.4 mA clamp | tap_headroom | extracted stage | 53.88 | 2.01 | 137.1 |
 | CMOS branch and its lvl_up, one of eight | cmos_blocks | schematic | | | 2.35 |
-| Lane (the blocks above, with one CMOS branch) | lane | extracted stage | | | 463.2 |
+| Lane (the blocks above, with one CMOS branch) | lane | extracted stage | | | 464.45 |
 | CMOS rank and lane register | cmos_rank | schematic | | | 1.067 |
 
 With the CMOS row counted eight times, the block rows add up to 461.2 mW, close to the lane's
-463.2 mW. They are separate measurements. The FFE row is taken at the 26.4 mA clamp, where the tt
-lane's codes draw 24.8 mA, the cml_clock and tap_headroom benches each hold a bias cell, and each
+464.45 mW. They are separate measurements. The FFE row is taken at the 26.4 mA clamp, where the tt
+lane's codes draw 25.2 mA, the cml_clock and tap_headroom benches each hold a bias cell, and each
 bench loads its block with its own estimate of the next stage.
 
 ## IBIS and AMI models
@@ -375,12 +381,12 @@ The model treats every tap as the main tap's pulse scaled by the tap's nominal s
 its own delay. It leaves out each tap's own pulse shape, the spread of the spans over corners and mismatch, the DAC's
 nonlinearity, the predriver's timing spread, noise and jitter. The lane bench drives it with the
 lane's trained codes and the main tap's far-end response from its transistor runs, and compares
-its sub-eye over the lane's compared bits with the lane's, in the CI run on c36b671.
+its sub-eye over the lane's compared bits with the lane's, in the CI run on f202187.
 
-| Figure | tt | slow | fast | cold | Limit |
+| Figure (AMI model against the extracted stage) | tt | slow | fast | cold | Limit |
 |---|---|---|---|---|---|
-| AMI sub-eye over the lane's compared bits (mV) | 92.0 | 95.0 | 102.5 | 92.6 | |
-| AMI against the lane (%) | 5.4 | 4.4 | 7.9 | 0.8 | at most 20 |
+| AMI sub-eye over the lane's compared bits (mV) | 103.3 | 90.5 | 108.3 | 97.5 | |
+| AMI against the lane (%) | 10.5 | 6.5 | 7.0 | 3.8 | at most 20 |
 
 ## What is not met
 
@@ -388,12 +394,12 @@ The rows below are open, each with its best figure. CI prints them from the pend
 
 | Row | Best figure | Requirement | Reason, in short |
 |---|---|---|---|
-| Model sub-eye height at slow | 34.4 mV (model) | at least 40 mV | With the tail rule on post3 and averaged codes, the model bench at slow on 4100dda (schematic) gave 34.4 mV at the trainer's codes (-4, 15, 15, -12, -6), whose peak distortion of 44.4 mV is short of the searched codes' 49.6 mV (Design notes, Model). |
-| Model sub-eye width at slow | 0.24 UI (model) | at least 0.3 UI | The same cause. The searched codes reach 0.26 UI. |
-| Searched-code eye at slow (own target) | 40.5 mV and 0.25 UI (model) | at least 44 mV and 0.33 UI | No option of the output stage study reached it while holding the return loss and the predriver's settling at fast (Design notes, Output stage sizing study). |
-| Stretch estimate at 1e-12 | 40.6 mV at slow and 75.3 mV at tt (model estimate, model bench on 6a2df6f), fast and cold not run | at least 20 mV | Met where run. A stretch row, printed and gating nothing. |
-| Pad node capacitance (own budget) | 520 to 539 fF at 5 GHz (extracted stage) | at most 380 fF | The quad collectors and the drawn wiring exceed their shares. The return loss that the budget serves is met at every corner (Design notes, Output stage layout). |
-| Latch and selector forward Vbc (own row) | 0.331 V at slow for about 10 ps (schematic) | at most 0.3 V | The tail dips while the clock inputs cross. Three recorded attempts did not hold the slow lane (Design notes, CML data path). |
+| Model sub-eye height at slow | 34.4 mV (model, CI run on f202187) | at least 40 mV | The trainer's codes at slow (-4, 15, 15, -12, -6) give 44.4 mV of peak distortion, short of the searched codes' 49.6 mV, because the sign-sign loop settles post2 and post3 one LSB away from them (Design notes, Model). |
+| Model sub-eye width at slow | 0.24 UI (model, CI run on f202187) | at least 0.3 UI | The same cause. The searched codes reach 0.26 UI. |
+| Searched-code eye at slow (own target) | 40.7 mV and 0.26 UI (model, CI run on f202187) | at least 44 mV and 0.33 UI | No option of the output stage study reached it while holding the return loss and the predriver's settling at fast (Design notes, Output stage sizing study). |
+| Stretch estimate at 1e-12 | 71.8 mV at slow, 74.5 mV at tt, 91.5 mV at fast and 79.1 mV at cold (model estimate, CI run on f202187) | at least 20 mV | Met at every corner. A stretch row, printed and gating nothing. |
+| Pad node capacitance (own budget) | 520 to 539 fF at 5 GHz (extracted stage, CI run on f202187) | at most 380 fF | The quad collectors and the drawn wiring exceed their shares. The return loss that the budget serves is met at every corner (Design notes, Output stage layout). |
+| Latch and selector forward Vbc (own row) | 0.331 V at slow for about 10 ps (schematic, CI run on f202187) | at most 0.3 V | The tail dips while the clock inputs cross. Three recorded attempts did not hold the slow lane (Design notes, CML data path). |
 | Crossed corners (outside CI) | predriver Vbc 0.476 V, divider Vbc 0.318 V | at most 0.3 V | Recorded in Design notes, Crossed corners. |
 | Planted fault on the model | the main DAC sign fault turns main_swing instead | one circuit fault moves a model row | Both model rows already fail at slow without the fault. |
 | CI time | 49.6 minutes of wall time, 276.3 CPU minutes (CI run on 2c512b5), 244.7 CPU minutes on c36b671 | about 30 minutes and 180 CPU minutes (own aim) | The lane bench takes 1104 to 1311 CPU s a corner, and the flow bench 1888 s. |
@@ -404,15 +410,15 @@ The channel's loss is plotted from the channel model.
 
 ![Channel loss](plots/channel_loss.png)
 
-The far-end eyes of the tt and slow lane runs come from the lane bench in the CI run on c36b671,
+The far-end eyes of the tt and slow lane runs come from the lane bench in the CI run on f202187,
 with the extracted output stage.
 
 ![Far-end eye at tt](plots/eye_tt.png)
 
 ![Far-end eye at slow](plots/eye_slow.png)
 
-The margin plot is from the model, at the trained codes, by the model bench at slow on 6a2df6f
-(`signoff sim`). The left panel gives the peak-distortion sub-eye against sampling phase, with the
+The margin plot is from the model, at the trained codes, by the model bench at slow in the CI run
+on f202187. The left panel gives the peak-distortion sub-eye against sampling phase, with the
 voltage budget subtracted and the timing budget shaded, and the dot marks the height after both
 budgets. The right panel is the bathtub of the statistical eye that gives the stretch row: the error
 rate at which its smallest sub-eye closes, against sampling phase, with the same distributions,
@@ -421,30 +427,14 @@ MARGIN_RUNS="FOLDER ..."` draws it from the model bench's run folders.
 
 ![Model margin](plots/margin.png)
 
-The runs behind the plot and the stretch row ended training at other codes than the CI run on
-c36b671 in the tables above. At slow post3 stayed at 0, which leaves the skin-effect tail in the
-peak-distortion eye.
-
-| Figure (model, model bench on 6a2df6f) | tt | slow |
-|---|---|---|
-| Trained codes | -3, 15, 15, -13, -2 | -3, 15, 15, -13, 0 |
-| Peak-distortion eye at the trained codes (mV) | 38.40 | 3.07 |
-| Main predriver spread (ps) | 4.2 | 5.0 |
-| Timing budget, main tap alone over the spread (mV) | 2.10 | 1.06 |
-| Voltage budget, load and tail DAC mismatch and noise at 1e-12 (mV) | 6.9 | 7.3 |
-| Sub-eye height after both budgets (mV) | 29.4 | -5.3 |
-| Noise in the statistical eye, 1 mV rms and the circuit's (mV rms) | 1.006 | 1.007 |
-| Cursors in the statistical eye | 89 | 92 |
-| Statistical estimate at 1e-12 with 1 ps rms jitter (mV) | 75.3 | 40.6 |
-| CPU time of the bench (s) | 439 | 502 |
-
 The training trace gives the signed tap codes against back-channel messages in the logic bench
 (cocotb on Icarus, around the model), for the trainable 16 dB channel and for a start with post1 at
--10, where h0 (85.5 mV) is well above h1 (18.9 mV). It comes from the logic bench run on commit
-18d850d, and `make training-plot` draws it. The shaded band is the averaging window, messages 1024
+-10, where h0 (85.5 mV) is well above h1 (18.9 mV). It comes from the logic bench in the CI run on
+f202187, and `make training-plot` draws it. The shaded band is the averaging window, messages 1024
 to 2047. In the trainable case post1, post2 and post3 stay within 1 LSB of their averaged codes
-from messages 273, 410 and 532 on, and from the low start from messages 612, 629 and 994 on. Both
-runs then hold the averaged codes, 0, 15, +9, -13, -1 and 0, 15, +9, -13, 0, until the time-out
+from messages 273, 410 and 532 on. From the low start post2 and post3 do so from messages 873 and
+487 on, and post1 from message 612 on, apart from messages 1991 to 2030, where it reaches +11. Both
+runs then hold the averaged codes, 0, 15, +9, -13, -1 and 0, 15, +9, -14, -1, until the time-out
 after 2304 messages.
 
 ![Training trace](plots/training_trace.png)
