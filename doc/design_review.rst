@@ -6,12 +6,12 @@ They worked by reading and hand arithmetic on the kit's model cards, and reporte
 failing case. A second reading of the plan added cases 7 to 9. Cases 10 to 21 came after the first
 transistor lane had run at tt, slow, fast and cold, from a reading of its netlists, benches, CI logs
 and far-end waveforms and of the revised plan. Cases 22 to 25 came from the drawn and extracted
-output stage, and cases 26 and 27 from the logic's OpenROAD flow and the AMI model. Cases 28 to 32 and 34 came from a reading and partial rerun of the complete slice, and cases 44 and 45 from the reading of the plan revised after it. The table keeps each case, the fix, and the bench or run that covers it. "Not yet run" means that the covering bench, test or part is not in CI yet, and
+output stage, and cases 26 and 27 from the logic's OpenROAD flow and the AMI model. Cases 28 to 43 came from a reading and partial rerun of the complete slice, and cases 44 to 48 from the reading of the plan revised after it. The table keeps each case, the fix, and the bench or run that covers it. "Not yet run" means that the covering bench, test or part is not in CI yet, and
 the case stands in ``signoff/pending``. The results of cases 1 to 18, 20 and 21 come from the CI run
 on aac0336, on the schematic. Those of cases 19 and 22 to 25 come from the CI run on bb53619, with
 the drawn output stage's extraction and every other block as schematic, those of cases 26 and
 27 from the CI runs on bc3d842 and 9b597c3, and those of cases 28 to 32, 34, 44 and 45 from the CI
-run on c36b671, on the redrawn output stage at 1.1 times the first tap currents.
+run on c36b671, on the redrawn output stage at 1.1 times the first tap currents, and those of cases 33, 35, 39 to 41, 46 and 47 from the CI run on f202187. Cases 36 to 38, 42, 43 and 48 are not in the table yet.
 
 .. list-table::
    :header-rows: 1

@@ -37,20 +37,13 @@ stage is simulated from its drawn layout (Magic's capacitance extraction) in eve
 it, and every other block from its schematic with estimated wire loads. The Source column of each
 table says which. The logic figures come from Icarus and from the kit's OpenROAD flow.
 
-The last whole CI run (`bash .ci/run` on a clean clone with an empty HOME) was on commit 2c512b5.
-It exited 0 after 49.6 minutes of wall time on 8 cores and 276.3 CPU minutes in all.
+The last whole CI run (`bash .ci/run` on a clean clone with an empty HOME) was on commit f202187.
+It exited 0 after 61.8 minutes of wall time on 8 cores and 312.5 CPU minutes in all.
 `signoff/leodub.toml` ended `SIGNOFF OPEN`, with its failing rows all in `signoff/pending` and its
 three planted faults caught, and `signoff/out_stage.toml` ended `SIGNOFF PASS`. The figures and
-plots below come from the run folders of the CI run on c36b671, unless a line names another run.
-That run printed the same circuit figures as the run on 2c512b5, but it ended `SIGNOFF FAIL`: one
-logic bench case judged the clamp in milliamps, where 1.1 x 360 / 15 in floating point lands just
-above 26.4, so logic_failures read 1 and the trainer fault could not be told apart. Commit fa451fc
-judges it in code units, and e079223 takes the budget runs out of the lane bench, whose rows need
-none of them. The wall and CPU time are over the project's aims of about 30 minutes and 180 CPU
-minutes, and the lane is over its own 20 CPU minutes at tt, slow and fast. Both stand in
-`signoff/pending`. Every bench took 5 to 28 % more CPU in the run on 2c512b5 than in the run on
-c36b671 (244.7 CPU minutes), unchanged benches such as cml_clock and the flow among them, so the two
-totals differ mostly by the machine's state, not by the change between them.
+plots below come from the run folders of that run, unless a line names another run. The wall and
+CPU time are over the project's aims of about 30 minutes and 180 CPU minutes, and the lane is over
+its own 20 CPU minutes at every corner. Both stand in `signoff/pending` with the per-bench figures.
 
 ### Lane
 
@@ -219,7 +212,7 @@ transitions. It is on the schematic.
 | Power of the rank and its lane register (mW) | 1.067 | 0.946 | 1.212 | 0.934 | stretch, at tt |
 | CPU time of the bench (s) | 136 | 133 | 159 | 146 | |
 
-The energy goal, (lane_power + 7/8 rank_power) / 10 Gb/s at tt, is 46.4 pJ/bit against at most
+The energy goal, (lane_power + 7/8 rank_power) / 10 Gb/s at tt, is 46.5 pJ/bit against at most
 60 pJ/bit. The lane's power already holds one of the eight branches, which is why 7/8 of the
 rank's is added. The block benches print their own supply currents, and at tt they give the
 power below. They are separate runs, each with its own estimate of the next stage's load, so
@@ -234,7 +227,7 @@ their sum is close to the lane's figure and not equal to it.
 | ff_chain | cml_data | 58.5 |
 | FFE with its bias, taps at the 26.4 mA clamp (extracted stage) | tap_headroom | 137.1 |
 | CMOS branch and its lvl_up, one of eight | cmos_blocks | 2.35 |
-| Lane, the blocks above with one branch (extracted stage) | lane | 463.2 |
+| Lane, the blocks above with one branch (extracted stage) | lane | 464.5 |
 | CMOS rank and its lane register | cmos_rank | 1.067 |
 
 ### Clock and data path
@@ -307,28 +300,28 @@ register input is timed without an edit.
 | rst | its path to the synchroniser's set pins is the one exception | asynchronous |
 
 Every reset pin of the logic takes the synchroniser's output, and its recovery and removal are
-timed against ck312. The figures below come from the flow bench on feb44d3 (`signoff sim
-signoff/leodub.toml flow --corner tt`), on the routed block with its extracted wiring.
+timed against ck312. The figures below come from the flow bench in the CI run on f202187, on the
+routed block with its extracted wiring.
 
 | Figure | Value | Limit |
 |---|---|---|
-| Cells | 5,315 | |
+| Cells, fill left out | 7,554 | |
 | Detailed-route violations | 0 | 0 |
-| Setup slack at the slow Liberty corner (ns) | 0.189 | at least 0 |
-| Hold slack at the slow Liberty corner (ns) | 0.127 | at least 0 |
-| Setup slack at the fast Liberty corner (ns) | 0.804 | at least 0 |
-| Hold slack at the fast Liberty corner (ns) | 0.067 | at least 0 |
-| Lane output setup slack against the falling edge, slow (ns) | 0.235 | |
-| Recovery slack, slow and fast (ns) | 0.462 and 1.308 | |
-| Removal slack, slow and fast (ns) | 0.692 and 0.252 | |
-| CPU time of the bench (s) | 1976 | |
+| Setup slack at the slow Liberty corner (ns) | 0.003 | at least 0 |
+| Hold slack at the slow Liberty corner (ns) | 0.134 | at least 0 |
+| Setup slack at the fast Liberty corner (ns) | 0.754 | at least 0 |
+| Hold slack at the fast Liberty corner (ns) | 0.064 | at least 0 |
+| Lane output setup slack against the falling edge, slow (ns) | 0.125 | |
+| Recovery slack, slow and fast (ns) | 0.489 and 1.213 | |
+| Removal slack, slow and fast (ns) | 0.867 and 0.323 | |
+| CPU time of the bench (s) | 2862 | |
 
 ### Logic
 
 | Figure | Value | Limit |
 |---|---|---|
 | Bench failures | 0 | at most 0 |
-| Cases run | 12 | at least 2 |
+| Cases run | 21 | at least 2 |
 | Unknown output bits after reset | 0 | at most 0 |
 | Word clocks added by the logic | 1 | at most 2 |
 
@@ -337,7 +330,7 @@ The far-end eyes of the tt and slow lane runs are in `doc/plots/eye_tt.png` and
 `doc/plots/eye_slow.png`, and the channel's loss in `doc/plots/channel_loss.png` (from the channel
 model). The model's margin plot, `doc/plots/margin.png`, gives the peak-distortion
 sub-eye against sampling phase and the bathtub of the statistical eye, from the model bench at slow
-on 6a2df6f (model). The corner and crossed-corner runs, and the CPU time of the lane, are recorded in the
+in the CI run on f202187 (model). The corner and crossed-corner runs, and the CPU time of the lane, are recorded in the
 design notes (Corners, CPU time per simulated bit, Crossed corners), and the clock boundaries in
 Timing.
 

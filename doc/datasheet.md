@@ -296,19 +296,19 @@ the return loss at slow (design notes, Output stage sizing study).
 | Unknown output bits after reset | 0 | at most 0 |
 | Word clocks added by the logic | 1 | at most 2 |
 
-| Figure (kit's OpenROAD flow, routed tx_logic with extracted wiring, 5 % derate, flow bench on feb44d3) | Value | Limit |
+| Figure (kit's OpenROAD flow, routed tx_logic with extracted wiring, 5 % derate, flow bench in the CI run on f202187) | Value | Limit |
 |---|---|---|
 | Detailed-route violations | 0 | 0 |
-| Setup slack at the slow Liberty corner (ns) | 0.189 | at least 0 |
-| Hold slack at the slow Liberty corner (ns) | 0.127 | at least 0 |
-| Setup slack at the fast Liberty corner (ns) | 0.804 | at least 0 |
-| Hold slack at the fast Liberty corner (ns) | 0.067 | at least 0 |
+| Setup slack at the slow Liberty corner (ns) | 0.003 | at least 0 |
+| Hold slack at the slow Liberty corner (ns) | 0.134 | at least 0 |
+| Setup slack at the fast Liberty corner (ns) | 0.754 | at least 0 |
+| Hold slack at the fast Liberty corner (ns) | 0.064 | at least 0 |
 
-The routed logic holds 5,315 cells and 80,656 um2 of cell area, and closes the 3.2 ns ck312 period
+The routed logic holds 7,554 cells (fill left out) and 116,270 um2 of cell area, and closes the 3.2 ns ck312 period
 at the slow Liberty corner (1.08 V, 125 C). The lane outputs are timed against the falling ck312
 edge on which the first rank captures, with 0.3 ns of setup and 0.1 ns of hold, and they keep
-0.235 ns of setup slack at slow. The setup and hold figures include the recovery and removal
-checks from the reset synchroniser to every reset pin (at least 0.462 ns and 0.252 ns). rst is
+0.125 ns of setup slack at slow. The setup and hold figures include the recovery and removal
+checks from the reset synchroniser to every reset pin (at least 0.489 ns and 0.323 ns). rst is
 untimed only up to the synchroniser's own set pins.
 
 ## Energy per bit
@@ -402,7 +402,7 @@ The rows below are open, each with its best figure. CI prints them from the pend
 | Latch and selector forward Vbc (own row) | 0.331 V at slow for about 10 ps (schematic, CI run on f202187) | at most 0.3 V | The tail dips while the clock inputs cross. Three recorded attempts did not hold the slow lane (Design notes, CML data path). |
 | Crossed corners (outside CI) | predriver Vbc 0.476 V, divider Vbc 0.318 V | at most 0.3 V | Recorded in Design notes, Crossed corners. |
 | Planted fault on the model | the main DAC sign fault turns main_swing instead | one circuit fault moves a model row | Both model rows already fail at slow without the fault. |
-| CI time | 49.6 minutes of wall time, 276.3 CPU minutes (CI run on 2c512b5), 244.7 CPU minutes on c36b671 | about 30 minutes and 180 CPU minutes (own aim) | The lane bench takes 1104 to 1311 CPU s a corner, and the flow bench 1888 s. |
+| CI time | 61.8 minutes of wall time, 312.5 CPU minutes (CI run on f202187) | about 30 minutes and 180 CPU minutes (own aim) | The lane bench takes 1314 to 1520 CPU s a corner, the flow bench 2862 s and the model bench 1828 s. |
 
 ## Plots
 
