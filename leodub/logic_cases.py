@@ -404,14 +404,8 @@ async def trainer_reference(dut):
     model = training.TrainerModel(start, signs)
     bench = Bench(dut)
     for count in range(192):
-        # Bias the votes so that pre and post3 press against the clamp
-        kind = training.MIDDLE if count % 3 == 2 else training.OUTER
-        index = int(random.integers(training.PERIOD))
-        reference = int((index - 1 - random.integers(6)) % training.PERIOD)
-        message = training.pack(kind, 0, 1, index, reference)
-        wanted = training.votes(message, False)[4 if kind == training.OUTER else 2]
-        if wanted < 0:
-            message = training.pack(kind, 1, 1, index, reference)
+        # Bias the votes so that post3 and post1 press against the clamp
+        message = biased_message(random, count)
         await cycles(training.MESSAGE_CYCLES - 1)
         await bench.send(message)
         model.step(message)
