@@ -435,8 +435,11 @@ and the model's budget runs (timing, noise and DAC operating point) about 40 s. 
 run no budget since then, because its rows need only the eye's centre. In the CI run on 2c512b5
 it took 1288, 1265, 1437 and 1195 CPU s, although every bench, unchanged ones among them, took 5 to
 28 % more CPU in that run than in the run on c36b671, so CPU figures from one run to the next move
-by about a tenth with the machine's state. The extraction adds about 150 capacitors, many of them
-between nodes.
+by about a tenth with the machine's state. In the CI run on f202187, with the trainer's tail rule
+and averaged codes, the whole bench took 1374, 1356, 1520 and 1314 CPU s at tt, slow, fast and
+cold, of which the lane transient took 855, 813, 1026 and 758 s (3.37, 3.19, 4.07 and 2.98 CPU s a
+simulated bit), and in the CI run on a489b60 1352, 1342, 1477 and 1306 CPU s, over the 1200 s aim
+at every corner. The extraction adds about 150 capacitors, many of them between nodes.
 
 The clock path run inside the lane and capture benches now also uses KLU and a 5 ps step cap. On
 the slow lane's clock deck it took 82 CPU s where the 2 ps cap without KLU took 177 s, and every
