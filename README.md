@@ -26,6 +26,24 @@ VDD = 1.2 V.
  rst (CMOS) --> lvl_up --> one ck10 flip-flop --> every cml_div2
 ```
 
+## Headline results
+
+From the CI run on f202187 (extracted output stage, schematic elsewhere). Only `SIGNOFF PASS` is
+signed off.
+
+| Figure | tt | slow | fast | cold | Limit |
+|---|---|---|---|---|---|
+| PRBS7 errors, lane, 127 bits | 0 | 0 | 0 | 0 | 0 |
+| Lane sub-eye (mV) | 93.5 | 85.0 | 101.2 | 93.9 | 40 at slow |
+| Model sub-eye, all budgets (mV) | 31.4 | 34.4 | 51.6 | 43.6 | 40 at slow (unmet) |
+| Model against the lane (%) | 13.3 | 10.8 | 9.4 | 4.3 | 20 |
+| AMI model against the lane (%) | 10.5 | 6.5 | 7.0 | 3.8 | 20 |
+| Return loss to 5 GHz (dB) | 8.56 | 8.14 | 8.96 | 8.28 | 8 |
+| Energy (pJ/bit) | 46.5 | | | | 60 at tt |
+
+`signoff/leodub.toml` ended `SIGNOFF OPEN` and `signoff/out_stage.toml` `SIGNOFF PASS`. The
+model's sub-eye at slow is the row that stops a release (Release, below).
+
 The tap codes come from the trainer. At each corner the lane and model benches take every tap's
 far-end step response from its own flip-flop at operating codes, run the same tap_trainer RTL in
 Icarus around the model, and put the codes it finds on the lane.
