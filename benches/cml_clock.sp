@@ -19,7 +19,9 @@ vdiv vcc_div 0 {vcc}
 vlvl vcc_lvl 0 {vcc}
 vload vcc_load 0 {vcc}
 vddd vdd_div 0 {vdd}
-vddl vdd_lvl 0 {vdd}
+vddl625 vdd_lvl625 0 {vdd}
+vddl312 vdd_lvl312 0 {vdd}
+vddl156 vdd_lvl156 0 {vdd}
 vddb vdd 0 {vdd}
 
 * vbn from the bias cell, as in the lane
@@ -39,19 +41,26 @@ rrst rst_src rst 100
 
 xclk ckinp ckinn ck_ffp ck_ffn ck_divp ck_divn vcc_clk 0 vbn clk_in
 xchain ck_divp ck_divn rst c5p c5n c2p c2n c1p c1n c1qp c1qn c625p c625n c312p c312n c156p c156n vcc_div vdd_div 0 vbn div_chain
-x625 c625p c625n o625 vcc_lvl vdd_lvl 0 vbn lvl_down
-x312 c312p c312n o312 vcc_lvl vdd_lvl 0 vbn lvl_down
-x156 c156p c156n o156 vcc_lvl vdd_lvl 0 vbn lvl_down
+x625 c625p c625n o625 vcc_lvl vdd_lvl625 0 vbn lvl_down
+x312 c312p c312n o312 vcc_lvl vdd_lvl312 0 vbn lvl_down
+x156 c156p c156n o156 vcc_lvl vdd_lvl156 0 vbn lvl_down
 
 * Lane users: ten flip-flop latches at m=4 on ck10, and four latch clock
 * pairs plus a selector for each mux2 (one at m=4, two at m=2, four at m=1).
 xff ck_ffp ck_ffn vcc_load 0 vbn clock_load m=40
 xmux5 c5p c5n vcc_load 0 vbn clock_load m=20
 xmux2g5 c2p c2n vcc_load 0 vbn clock_load m=20
-xmux1g25 c1qp c1qn vcc_load 0 vbn clock_load m=20
-cl625 o625 0 50f
-cl312 o312 0 50f
-cl156 o156 0 50f
+xmux1g25 c1p c1n vcc_load 0 vbn clock_load m=20
+
+* Whole load of each lvl_down output, as leodub/clocks.py builds it: sg13g2_dfrbp_1 CLK 3.02 fF,
+* cmos_mux2 ck 25.15 fF, root buffer sg13g2_buf_16 A 18.41 fF, input buffer sg13g2_buf_1 A 2.45 fF,
+* wire 0.2 fF/um.
+* ck625: 8 latch-muxes 201.2 fF + 250 um of wire 50 fF = 251.2 fF
+* ck312: 32 flip-flops 96.64 fF + 16 latch-muxes 402.4 fF + root buffer 18.41 fF + 600 um 120 fF = 637.45 fF
+* ck156: input buffer 2.45 fF + 250 um of wire 50 fF = 52.45 fF
+cl625 o625 0 251.2f
+cl312 o312 0 637.45f
+cl156 o156 0 52.45f
 
 .control
 set num_threads=1
@@ -179,9 +188,19 @@ let duty_156_pct = 100 * (f156 - r156) / (f156 - g156)
 echo "duty_625_pct = $&duty_625_pct"
 echo "duty_312_pct = $&duty_312_pct"
 echo "duty_156_pct = $&duty_156_pct"
+
+* lvl_down delay from its CML input to its loaded output, rising edges
 meas tran c625 when v(c625p)=v(c625n) rise=4
+meas tran c312 when v(c312p)=v(c312n) rise=3
+meas tran c156 when v(c156p)=v(c156n) rise=2
 let lvl_delay_ps = (r625 - c625) * 1e12
+let lvl_delay_312_ps = (r312 - c312) * 1e12
+let lvl_delay_156_ps = (r156 - c156) * 1e12
+let ck156_after_ck312_ps = (r156 - r312) * 1e12
 echo "lvl_delay_ps = $&lvl_delay_ps"
+echo "lvl_delay_312_ps = $&lvl_delay_312_ps"
+echo "lvl_delay_156_ps = $&lvl_delay_156_ps"
+echo "ck156_after_ck312_ps = $&ck156_after_ck312_ps"
 
 * skew between the two ck10 outputs
 meas tran s_div when v(ck_divp)=v(ck_divn) rise=60
@@ -193,15 +212,21 @@ echo "ck_skew_ps = $&ck_skew_ps"
 meas tran i_clk avg i(vclk) from=2n to=14n
 meas tran i_div avg i(vdiv) from=2n to=14n
 meas tran i_lvl avg i(vlvl) from=2n to=14n
-meas tran i_lvl_vdd avg i(vddl) from=2n to=14n
+meas tran i_lvl_vdd625 avg i(vddl625) from=2n to=14n
+meas tran i_lvl_vdd312 avg i(vddl312) from=2n to=14n
+meas tran i_lvl_vdd156 avg i(vddl156) from=2n to=14n
 let clk_in_ma = -i_clk * 1e3
 let div_chain_ma = -i_div * 1e3
 let lvl_down_vcc_ma = -i_lvl / 3 * 1e3
-let lvl_down_vdd_ma = -i_lvl_vdd / 3 * 1e3
+let lvl_down_vdd_625_ma = -i_lvl_vdd625 * 1e3
+let lvl_down_vdd_312_ma = -i_lvl_vdd312 * 1e3
+let lvl_down_vdd_156_ma = -i_lvl_vdd156 * 1e3
 echo "clk_in_ma = $&clk_in_ma"
 echo "div_chain_ma = $&div_chain_ma"
 echo "lvl_down_vcc_ma = $&lvl_down_vcc_ma"
-echo "lvl_down_vdd_ma = $&lvl_down_vdd_ma"
+echo "lvl_down_vdd_625_ma = $&lvl_down_vdd_625_ma"
+echo "lvl_down_vdd_312_ma = $&lvl_down_vdd_312_ma"
+echo "lvl_down_vdd_156_ma = $&lvl_down_vdd_156_ma"
 
 * worst junction voltages and tail headroom of the dividers
 set stages = ( xchain.xd5 xchain.xd2g5 xchain.xd1g25 xchain.xd625 xchain.xd312 xchain.xd156 )

@@ -16,7 +16,6 @@ T {Every device keeps m=1 and multiples are drawn with w or ng.} -400 -920 0 0 0
 T {preamp 0.4 mA, pp and pn between vcc-0.25 V and vcc-0.95 V} -320 -900 0 0 0.25 0.25 {}
 T {dividers at 0.47 set the comparator inputs near 0.85 V} 100 -730 0 0 0.25 0.25 {}
 T {comparator 300 uA} 500 -730 0 0 0.25 0.25 {}
-T {estimated wire loads} 500 -120 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} -200 -800 0 0 {name=R1 w=2e-6 l=0.9u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 -830 0 0 {name=l1 lab=vcc}
 C {lab_pin.sym} -200 -770 0 0 {name=l2 lab=top}
@@ -90,12 +89,12 @@ C {lab_pin.sym} 1020 -420 0 0 {name=l53 lab=vss}
 C {lab_pin.sym} 1020 -450 0 0 {name=l54 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=M9 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -630 0 0 {name=l55 lab=vdd}
-C {lab_pin.sym} 1180 -600 2 0 {name=l56 lab=mid}
-C {lab_pin.sym} 1220 -570 0 0 {name=l57 lab=out}
+C {lab_pin.sym} 1180 -600 2 0 {name=l56 lab=delayed}
+C {lab_pin.sym} 1220 -570 0 0 {name=l57 lab=drive2}
 C {lab_pin.sym} 1220 -600 0 0 {name=l58 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -450 0 0 {name=M10 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -480 0 0 {name=l59 lab=out}
-C {lab_pin.sym} 1180 -450 2 0 {name=l60 lab=mid}
+C {lab_pin.sym} 1220 -480 0 0 {name=l59 lab=drive2}
+C {lab_pin.sym} 1180 -450 2 0 {name=l60 lab=delayed}
 C {lab_pin.sym} 1220 -420 0 0 {name=l61 lab=vss}
 C {lab_pin.sym} 1220 -450 0 0 {name=l62 lab=vss}
 C {capa.sym} 500 -200 0 0 {name=C1 m=1 value=5f}
@@ -110,3 +109,42 @@ C {lab_pin.sym} 740 -170 0 0 {name=l68 lab=vss}
 C {capa.sym} 860 -200 0 0 {name=C4 m=1 value=20f}
 C {lab_pin.sym} 860 -230 0 0 {name=l69 lab=out}
 C {lab_pin.sym} 860 -170 0 0 {name=l70 lab=vss}
+T {clock buffer for ck312's 640 fF (32 flip-flops, 16 latch-muxes, root buffer, 600 um of wire)} 1000 -1000 0 0 0.3 0.3 {}
+T {four inverters from the comparator, fan-out about 3 a stage, P at twice N for equal edges} 1000 -960 0 0 0.25 0.25 {}
+T {an even count keeps out in phase with amp, and ck625 (251 fF) and ck156 (52 fF) share the sizes} 1000 -930 0 0 0.25 0.25 {}
+T {small first pair, the comparator's 300 uA slews amp} 1000 -700 0 0 0.25 0.25 {}
+T {FO 4 from the first pair, behind R8} 1200 -700 0 0 0.25 0.25 {}
+T {FO 3, about 70 fF in} 1400 -700 0 0 0.25 0.25 {}
+T {FO 3 into ck312, about 210 fF in} 1600 -700 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -600 0 0 {name=M11 l=0.13u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 -630 0 0 {name=l71 lab=vdd}
+C {lab_pin.sym} 1380 -600 2 0 {name=l72 lab=drive2}
+C {lab_pin.sym} 1420 -570 0 0 {name=l73 lab=drive3}
+C {lab_pin.sym} 1420 -600 0 0 {name=l74 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -450 0 0 {name=M12 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 -480 0 0 {name=l75 lab=drive3}
+C {lab_pin.sym} 1380 -450 2 0 {name=l76 lab=drive2}
+C {lab_pin.sym} 1420 -420 0 0 {name=l77 lab=vss}
+C {lab_pin.sym} 1420 -450 0 0 {name=l78 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -600 0 0 {name=M13 l=0.13u w=72u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -630 0 0 {name=l79 lab=vdd}
+C {lab_pin.sym} 1580 -600 2 0 {name=l80 lab=drive3}
+C {lab_pin.sym} 1620 -570 0 0 {name=l81 lab=out}
+C {lab_pin.sym} 1620 -600 0 0 {name=l82 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -450 0 0 {name=M14 l=0.13u w=36u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -480 0 0 {name=l83 lab=out}
+C {lab_pin.sym} 1580 -450 2 0 {name=l84 lab=drive3}
+C {lab_pin.sym} 1620 -420 0 0 {name=l85 lab=vss}
+C {lab_pin.sym} 1620 -450 0 0 {name=l86 lab=vss}
+T {estimated wire loads (the output's wire is in the deck's load)} 500 -120 0 0 0.25 0.25 {}
+C {capa.sym} 980 -200 0 0 {name=C5 m=1 value=5f}
+C {lab_pin.sym} 980 -230 0 0 {name=l87 lab=drive2}
+C {lab_pin.sym} 980 -170 0 0 {name=l88 lab=vss}
+C {capa.sym} 1100 -200 0 0 {name=C6 m=1 value=10f}
+C {lab_pin.sym} 1100 -230 0 0 {name=l89 lab=drive3}
+C {lab_pin.sym} 1100 -170 0 0 {name=l90 lab=vss}
+T {R8 delays every output by about 75 ps at tt, nearly alike at every corner,} 1100 -380 0 0 0.25 0.25 {}
+T {which centres ck625's launch in the tree's first-rank capture window} 1100 -355 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1100 -300 0 0 {name=R8 w=0.5e-6 l=6.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 -330 0 0 {name=l91 lab=mid}
+C {lab_pin.sym} 1100 -270 0 0 {name=l92 lab=delayed}

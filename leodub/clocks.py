@@ -30,6 +30,53 @@ OPERATING_POINTS = {
     "nodeset and stepping": {"nodeset": True, "control": "optran 1 1 1 100p 40n 0"},
 }
 
+# Stand-in clock loads
+# A deck that does not simulate the whole load of an lvl_down output adds the rest as capacitance:
+# flip-flop CLK pins, latch-mux ck inputs, the logic's clock input and a wire estimate. Pin figures
+# are the largest over the corners, so the stand-in errs towards a late clock.
+FLIP_FLOP_CLOCK_PIN = 3.02e-15  # sg13g2_dfrbp_1 CLK, kit Liberty, fast 1.32 V -40 C
+MUX_CLOCK_INPUT = 25.15e-15  # cmos_mux2 ck, mux_clock bench, largest of tt, slow, fast and cold
+ROOT_BUFFER_PIN = 18.41e-15  # sg13g2_buf_16 A, the flow's CTS root buffer on ck312, fast Liberty
+INPUT_BUFFER_PIN = 2.45e-15  # sg13g2_buf_1 A, the flow's input buffer on ck156, fast Liberty
+
+# Metal3 at 0.2 um from the kit's LEF (0.012 fF/um2 area, 0.0448 fF/um an edge) is 0.092 fF/um over
+# substrate. The estimate doubles it for neighbours at minimum spacing on both sides.
+WIRE_PER_UM = 0.2e-15
+
+# Whole load of each lvl_down output. ck312 runs 250 um along the rank, 100 um of stubs and 250 um to
+# the logic's clock pin, ck625 250 um along the second-rank latch-muxes, ck156 250 um to the logic.
+CLOCK_LOADS = {
+    "ck312": {"flip_flops": 32, "muxes": 16, "logic": ROOT_BUFFER_PIN, "wire_um": 600},
+    "ck625": {"flip_flops": 0, "muxes": 8, "logic": 0.0, "wire_um": 250},
+    "ck156": {"flip_flops": 0, "muxes": 0, "logic": INPUT_BUFFER_PIN, "wire_um": 250},
+}
+
+
+def stand_in_capacitance(clock, flip_flops=0, muxes=0):
+    """Capacitance of the part of a clock's load that a deck leaves out, given what it simulates."""
+    if clock not in CLOCK_LOADS:
+        raise MeasurementError(f"{clock} is not an lvl_down output")
+    load = CLOCK_LOADS[clock]
+    if not (0 <= flip_flops <= load["flip_flops"] and 0 <= muxes <= load["muxes"]):
+        raise MeasurementError(f"{clock} drives {load['flip_flops']} flip-flops and {load['muxes']} latch-muxes, "
+                               f"not {flip_flops} and {muxes}")
+    return ((load["flip_flops"] - flip_flops) * FLIP_FLOP_CLOCK_PIN + (load["muxes"] - muxes) * MUX_CLOCK_INPUT
+            + load["logic"] + load["wire_um"] * WIRE_PER_UM)
+
+
+def clock_loads(simulated, clocks=tuple(CLOCK_LOADS)):
+    """Capacitors that complete the load of each named lvl_down output.
+
+    simulated maps a clock to the (flip-flops, latch-muxes) on it that the deck holds as transistors.
+    """
+    lines = []
+    for clock in clocks:
+        flip_flops, muxes = simulated.get(clock, (0, 0))
+        value = stand_in_capacitance(clock, flip_flops, muxes)
+        lines.append(f"cload_{clock} {clock} 0 {1e15 * value:.2f}f")
+    return lines
+
+
 # clk_in's termination bias, from its rppd divider
 CLOCK_COMMON_MODE = 0.744
 
@@ -48,6 +95,15 @@ def with_operating_point(build, folder, name):
                 raise
             print(f"{name}: no operating point by {way}", flush=True)
     raise SimulationError(f"{name}: no way found the operating point")
+
+
+# Clock of each tree rank as its latch-muxes see it (ck, ckb), from tx_core's wiring. Each rank
+# captures on the rising edge of ck minus ckb. tree8 swaps its c2 pair inside, so tx_core passes
+# rank 2's pair to it reversed.
+TREE_CLOCKS = {"rank1": ("c1n", "c1p"), "rank2": ("c2n", "c2p")}
+
+# flip-flops and latch-muxes of branch 0 that the clock and lane decks simulate on each clock
+BRANCH_ZERO_LOADS = {"ck312": (4, 2), "ck625": (0, 1)}
 
 
 def lane_register(coded, first_edge, period, vdd, prefix, nodeset):
@@ -92,6 +148,38 @@ def bench_clock_and_reset(corner):
     ]
 
 
+def tree_clock_wiring(text):
+    """The (ck, ckb) pair of each tree rank from the xtree line of tx_core's SPICE text."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found = [line.split() for line in lines if line.split()[:1] == ["xtree"]]
+    if len(found) != 1 or len(found[0]) != 29 or found[0][-1] != "tree8":
+        raise MeasurementError("tx_core holds no single xtree instance of tree8 with its 27 nets")
+    nets = found[0][1:]
+    return {"rank1": (nets[16], nets[17]), "rank2": (nets[19], nets[18])}
+
+
+def tree_clock_ports():
+    """The c1 and c2 port nets of tree8 as tx_core wires them."""
+    rank1, rank2 = TREE_CLOCKS["rank1"], TREE_CLOCKS["rank2"]
+    return f"{rank1[0]} {rank1[1]} {rank2[1]} {rank2[0]}"
+
+
+def capture_vectors(prefix=""):
+    """ngspice expressions for the two ranks' clocks, the tree input 0 and the first rank's output 0."""
+    rank1, rank2 = TREE_CLOCKS["rank1"], TREE_CLOCKS["rank2"]
+    return {
+        "ck1": f"v({prefix}{rank1[0]})-v({prefix}{rank1[1]})",
+        "ck2": f"v({prefix}{rank2[0]})-v({prefix}{rank2[1]})",
+        "d0": f"v({prefix}d0p)-v({prefix}d0n)",
+        "r10": f"v({prefix}xtree.r10p)-v({prefix}xtree.r10n)",
+    }
+
+
 def tree_under_test(prefix=""):
     """lvl_up shifters and the whole 8:1 tree as tx_core wires them, branch 0 on input 0.
 
@@ -102,8 +190,12 @@ def tree_under_test(prefix=""):
     return [
         f"xup0 {prefix}lane0 d0p d0n vcc vdd 0 vbn lvl_up",
         "xheld 0 held_p held_n vcc vdd 0 vbn lvl_up",
-        f"xtree {' '.join(inputs)} c1qn c1qp c2n c2p c5p c5n serp sern vcc 0 vbn tree8",
+        f"xtree {' '.join(inputs)} {tree_clock_ports()} c5p c5n serp sern vcc 0 vbn tree8",
     ]
+
+
+CAPTURE_FIGURES = ["capture_ps", "capture_offset_ps", "branch_capture_ps", "branch_offset_ps", "rank2_capture_ps",
+                   "rank2_offset_ps"]
 
 
 def clock_path(corner, coded, tree=True):
@@ -117,6 +209,8 @@ def clock_path(corner, coded, tree=True):
     # run the tree through the lane register's first six half-words, to time enough transitions
     stop = RESET_RELEASE + (23.0e-9 if tree else 13.5e-9)
 
+    vectors = capture_vectors()
+
     def build(setting):
         lines = [f"clock path and branch 0 at {corner.name}"] + spice.preamble(corner, spice.LEVELS)
         lines += [f"vcc vcc 0 {corner.vcc}", f"vdd vdd 0 {corner.vdd}", "xbias iref vbn vcc vdd 0 bias"]
@@ -124,6 +218,7 @@ def clock_path(corner, coded, tree=True):
         lines.append("xclock ckinp ckinn rst ckffp ckffn c5p c5n c2p c2n c1p c1n c1qp c1qn ck625 ck312 ck156 "
                      "vcc vdd 0 vbn tx_clock")
         lines += lane_register(coded[:6 * HALF_WORD], FIRST_LOAD, 32 * UNIT, corner.vdd, "", setting["nodeset"])
+        lines += clock_loads(BRANCH_ZERO_LOADS)
         lines += tree_under_test() if tree else ["xup0 lane0 d0p d0n vcc vdd 0 vbn lvl_up"]
         lines += [
             ".control",
@@ -131,10 +226,10 @@ def clock_path(corner, coded, tree=True):
             "option klu",
             setting["control"],
             f"tran 2p {stop:.4e} 0 5p",
-            "let ck1 = v(c1qp) - v(c1qn)",
-            "let ck2 = v(c2p) - v(c2n)",
-            "let d0 = v(d0p) - v(d0n)",
-            "let r10 = v(xtree.r10p) - v(xtree.r10n)" if tree else "let r10 = 0 * d0",
+            f"let ck1 = {vectors['ck1']}",
+            f"let ck2 = {vectors['ck2']}",
+            f"let d0 = {vectors['d0']}",
+            f"let r10 = {vectors['r10']}" if tree else "let r10 = 0 * d0",
             "wrdata clocks.txt v(ck312) v(lane0) ck1 ck2 d0 r10",
             ".endc",
             ".end",
@@ -152,13 +247,15 @@ def clock_path(corner, coded, tree=True):
 
 
 def clock_run(corner, coded):
-    """The ck312 rising edges, the start of the slot that carries serial bit 0 at the branch output,
-    and the ck1g25 edges that the tree's first rank captures on, from a run without the tree.
+    """The ck312 rising edges and the start of the slot that carries serial bit 0 at the branch output,
+    from a run without the tree.
 
-    The lane takes only the branch timing from here, which the tree does not load.
+    The lane takes only the branch timing from here, which the tree does not load. It times the
+    tree's capture in its own transient.
     """
     figures = clock_path(corner, coded, tree=False)
-    return figures["ck312_edges"], figures["bit0_slot_start"], figures["capture_edges"]
+    print(f"clock run without the tree: {figures['cpu_s']:.0f} CPU s", flush=True)
+    return figures["ck312_edges"], figures["bit0_slot_start"]
 
 
 def crossings(time, value, level):
@@ -201,8 +298,8 @@ def clock_timing(table, coded, vdd):
         raise MeasurementError(f"the first ck312 edge at {1e9 * edges[0]:.2f} ns is too far from the lane register's "
                                f"data timing, which assumes {1e9 * FIRST_LOAD:.2f} ns")
 
-    # rank 1 captures on the falling edge of the master latch's ck1g25, rank 2 on the rising ck2g5
-    captures = measure.edge_times(time, table["ck1"], 0.0, rising=False)
+    # each rank captures on the rising edge of its own clock
+    captures = measure.edge_times(time, table["ck1"], 0.0, rising=True)
     if len(captures) < 4:
         raise MeasurementError("ck1g25 does not toggle after reset release")
     rank2_captures = measure.edge_times(time, table["ck2"], 0.0, rising=True)
@@ -250,21 +347,70 @@ def clock_timing(table, coded, vdd):
     return figures
 
 
+def switched_capacitance(time, current, start, stop, swing):
+    """Charge that a source delivers over [start, stop] for one edge of the given swing, as a capacitance."""
+    time, current = measure._check_waveform(time, current)
+    if not stop > start:
+        raise MeasurementError("the charge window is empty")
+    if start < time[0] or stop > time[-1]:
+        raise MeasurementError("the charge window lies outside the simulated time")
+    if not abs(swing) > 0:
+        raise MeasurementError("the edge has no swing")
+    grid = np.linspace(start, stop, 4001)
+    return abs(np.trapezoid(np.interp(grid, time, current), grid) / swing)
+
+
+MUX_CLOCK_PERIOD = 4e-9
+
+
+def mux_clock_input(corner):
+    """Rising and falling ck input capacitance of one cmos_mux2, its ck driven from a 50 ps ramp."""
+    folder = corner.folder / "mux_clock"
+    half = MUX_CLOCK_PERIOD / 2
+    lines = [f"cmos_mux2 clock input at {corner.name}"] + spice.preamble(corner)
+    lines += [
+        f"vdd vdd 0 {corner.vdd}",
+        f"vck ck 0 PULSE(0 {corner.vdd} {half / 2:.4e} 50p 50p {half - 50e-12:.4e} {MUX_CLOCK_PERIOD:.4e})",
+        f"va a 0 {corner.vdd}",
+        "vb b 0 0",
+        "xmux a b ck y vdd 0 cmos_mux2",
+        "cy y 0 10f",
+        ".control",
+        "set num_threads=1",
+        f"tran 1p {1.25 * MUX_CLOCK_PERIOD:.4e} 0 2p",
+        "let ick = -i(vck)",
+        "wrdata mux_clock.txt ick",
+        ".endc",
+        ".end",
+    ]
+    cpu = spice.run("\n".join(lines) + "\n", folder, "mux_clock")
+    table = spice.read_table(folder / "mux_clock.txt", ["ick"])
+    rise = switched_capacitance(table["time"], table["ick"], half / 4, half / 4 + half, corner.vdd)
+    fall = switched_capacitance(table["time"], table["ick"], half / 4 + half, half / 4 + 2 * half, corner.vdd)
+    return {"rise_ff": 1e15 * rise, "fall_ff": 1e15 * fall, "cpu_s": cpu}
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Leodub clock path benches")
-    parser.add_argument("--bench", choices=["capture"], required=True)
+    parser.add_argument("--bench", choices=["capture", "mux_clock"], required=True)
     options = parser.parse_args(arguments)
     try:
         corner = spice.Corner()
         print(f"{options.bench} bench at {corner.name}: VCC {corner.vcc} V, VDD {corner.vdd} V, {corner.temp} C",
               flush=True)
+        if options.bench == "mux_clock":
+            figures = mux_clock_input(corner)
+            print(f"ck_rise_ff = {figures['rise_ff']:.2f}")
+            print(f"ck_fall_ff = {figures['fall_ff']:.2f}")
+            print(f"cpu_s = {figures['cpu_s']:.1f}")
+            return 0
         coded = measure.precode(measure.prbs7(6 * 2 * HALF_WORD))
         figures = clock_path(corner, coded)
     except (SimulationError, MeasurementError) as problem:
         print(f"{options.bench} bench failed: {problem}", file=sys.stderr)
         return 1
-    for name in ("capture_ps", "capture_offset_ps", "branch_capture_ps", "branch_offset_ps", "rank2_capture_ps",
-                 "rank2_offset_ps"):
+    print(f"ck312_first_edge_ns = {1e9 * figures['ck312_edges'][0]:.3f}")
+    for name in CAPTURE_FIGURES:
         print(f"{name} = {figures[name]:.1f}")
     print(f"cpu_s = {figures['cpu_s']:.0f}")
     return 0

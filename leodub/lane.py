@@ -1,6 +1,7 @@
 """Lane bench"""
 
 import argparse
+import re
 import sys
 import time as clock
 
@@ -18,6 +19,7 @@ COMPARED_BITS = 127
 FILL_BITS = 16
 SEARCH_BITS = 20
 TREE_LATENCY_GUESS = 1.7e-9
+CAPTURE_NAMES = ["ck1", "ck2", "d0", "r10"]
 
 # Pseudo-transients to the lane deck's operating point, tried in turn before a seeded Newton solve
 LANE_OPERATING_POINTS = ["optran 0 0 0 1n 1500n 0", "optran 0 0 0 100p 800n 0", "optran 0 0 0 200p 1500n 0",
@@ -58,6 +60,7 @@ def lane_deck(corner, coded, codes, signs, bit0_slot_start, channel_file, stop, 
     lines += clocks.bench_clock_and_reset(corner)
     lines += code_sources(codes, signs, corner.vdd)
     lines += clocks.lane_register(coded, FIRST_LOAD, 32 * UNIT, corner.vdd, "", False)
+    lines += clocks.clock_loads(clocks.BRANCH_ZERO_LOADS)
     lines += bench_inputs(coded, bit0_slot_start, corner.vdd)
     lanes = " ".join(f"lane{lane}" for lane in range(8))
     code_nets = " ".join(f"code{tap}_0 code{tap}_1 code{tap}_2 code{tap}_3 sign{tap}" for tap in range(5))
@@ -65,10 +68,12 @@ def lane_deck(corner, coded, codes, signs, bit0_slot_start, channel_file, stop, 
     lines += receiver("padp", "padn", "farp", "farn")
     chain = " ".join(f"xcore.q{index}p xcore.q{index}n" for index in range(1, 6))
     drives = [f"v(xcore.q{index}p)-v(xcore.q{index}n)" for index in range(1, 6)]
+    capture = clocks.capture_vectors("xcore.")
+    probes = " ".join(sorted(set(re.findall(r"v\(([^)]+)\)", " ".join(capture.values())))))
     lines += [
         ".control",
         "set num_threads=1",
-        f"save farp farn padp padn ck312 vcc#branch vdd#branch {chain}",
+        f"save farp farn padp padn ck312 lane0 vcc#branch vdd#branch {chain} {probes}",
         "option klu",
         control,
         TRAN.format(stop=stop),
@@ -76,7 +81,8 @@ def lane_deck(corner, coded, codes, signs, bit0_slot_start, channel_file, stop, 
         "let pad = v(padp) - v(padn)",
         "let icc = -i(vcc)",
         "let idd = -i(vdd)",
-        f"wrdata lane.txt far pad v(ck312) icc idd {' '.join(drives)}",
+        f"wrdata lane.txt far pad v(ck312) icc idd {' '.join(drives)} v(lane0) "
+        f"{' '.join(capture[name] for name in CAPTURE_NAMES)}",
         ".endc",
         ".end",
     ]
@@ -256,7 +262,7 @@ def run_lane(corner, figures):
         raise MeasurementError(f"the AMI library {ami.LIBRARY} is missing (make ami builds it)")
     total_bits = 64 * 6
     data, coded = serial_stream(total_bits)
-    edges, bit0_slot_start, _ = clocks.clock_run(corner, coded)
+    edges, bit0_slot_start = clocks.clock_run(corner, coded)
 
     # stop time from the pipeline and the channel's delay; the response runs wrote the channel's view
     channel_file = corner.folder / "responses" / "channel.spice"
@@ -270,8 +276,11 @@ def run_lane(corner, figures):
     cpu = with_channel_operating_point(lambda control: lane_deck(corner, coded, figures["codes"], figures["signs"],
                                                                  bit0_slot_start, channel_file, stop, control),
                                        corner.folder / "lane", "lane", LANE_OPERATING_POINTS, LANE_LATCHES)
-    names = ["far", "pad", "ck312", "icc", "idd"] + [f"drive{tap}" for tap in range(5)]
+    names = ["far", "pad", "ck312", "icc", "idd"] + [f"drive{tap}" for tap in range(5)] + ["lane0"] + CAPTURE_NAMES
     table = spice.read_table(corner.folder / "lane" / "lane.txt", names)
+
+    # time the tree's first two ranks against their data in the lane's own transient
+    capture = clocks.clock_timing(table, coded, corner.vdd)
     far = far_table(table, figures["delay"])
     result = analyse(far, data, coded, first_sample, expected_offset)
 
@@ -305,6 +314,9 @@ def run_lane(corner, figures):
     print(f"model_eye_error_pct = {error_pct:.1f}")
     print(f"ami_eye_mv = {1e3 * ami_height:.2f}")
     print(f"ami_eye_error_pct = {ami_error_pct:.1f}")
+    print(f"ck312_first_edge_ns = {1e9 * capture['ck312_edges'][0]:.3f}")
+    for name in clocks.CAPTURE_FIGURES:
+        print(f"{name} = {capture[name]:.1f}")
     print(f"cpu_s = {spice.spent['cpu']:.0f}")
     np.savez(corner.folder / "lane" / "eye.npz", time=far["time"], far=far["far"], centre=result["centre"],
              phases=result["phases"], heights=result["heights"], first=result["first_compared"] - result["offset"])

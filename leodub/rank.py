@@ -16,13 +16,21 @@ HALF_WORD = clocks.HALF_WORD
 PERIOD = 4 * SLOT
 BRANCHES = 8
 DATA_EDGE = clocks.DATA_EDGE
-CLOCK_EDGE = 80e-12
 CLOCK_START = 1.0e-9
 RESET_RELEASE = 2.0e-9
 FIRST_LOAD = CLOCK_START + PERIOD
 COMPARED_HALF_WORDS = 8
 SENT_HALF_WORDS = COMPARED_HALF_WORDS + 3
 LAUNCH_DELAY = 3 * SLOT
+
+# The CML clocks at lvl_down's inputs stand for the follower outputs of the ck625 and ck312 dividers:
+# 0.3 V single-ended one Vbe under the collector level, 50 ps edges, ck312 a divider delay after ck625.
+# They lead CLOCK_START by about lvl_down's loaded delay, so the CMOS clocks rise near it.
+CML_EDGE = 50e-12
+CML_HIGH_BELOW_VCC = 0.9
+CML_SWING = 0.3
+DIVIDER_DELAY = 25e-12
+LVL_DOWN_DELAY = 400e-12
 
 # The step cap is 50 ps, not the lane's 5 ps, because the 32 flip-flops and 24 latch-muxes cost about
 # 27 ms a Newton iteration and a 5 ps cap would take half an hour a corner. Against a 5 ps run at tt
@@ -59,7 +67,6 @@ def lane_register(coded, halfwords, vdd):
 def rank_deck(corner, coded, stop, control):
     lanes = " ".join(f"l{lane}" for lane in range(HALF_WORD))
     outputs = " ".join(f"y{branch}" for branch in range(BRANCHES))
-    clock_high = PERIOD / 4 - CLOCK_EDGE
     lines = [f"Leodub CMOS rank at {corner.name}"] + spice.preamble(corner, ["cmos_branch", "cmos_rank"])
     lines += [
         "",
@@ -73,13 +80,21 @@ def rank_deck(corner, coded, stop, control):
         "ibias bias_supply vbn 100u",
         "xmbias vbn vbn 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=1",
         "",
-        "* drive both clocks as lvl_down would, rising together",
-        f"vck625 ck625_source 0 PULSE(0 {corner.vdd} {CLOCK_START - CLOCK_EDGE / 2:.4e} {CLOCK_EDGE:.4e} "
-        f"{CLOCK_EDGE:.4e} {clock_high:.4e} {PERIOD / 2:.4e})",
-        "rck625 ck625_source ck625 100",
-        f"vck312 ck312_source 0 PULSE(0 {corner.vdd} {CLOCK_START - CLOCK_EDGE / 2:.4e} {CLOCK_EDGE:.4e} "
-        f"{CLOCK_EDGE:.4e} {PERIOD / 2 - CLOCK_EDGE:.4e} {PERIOD:.4e})",
-        "rck312 ck312_source ck312 100",
+        "* make ck625 and ck312 in lvl_down from CML clocks, on supplies and a bias of their own",
+        f"vclock_cc clock_cc 0 {corner.vcc}",
+        f"vclock_dd clock_dd 0 {corner.vdd}",
+        "iclock_ref clock_dd clock_ref 100u",
+        "xclock_bias clock_ref vbn_clock clock_cc clock_dd 0 bias",
+    ]
+    lines += cml_clock_sources(corner)
+    lines += [
+        "xdown625 c625p c625n ck625 clock_cc clock_dd 0 vbn_clock lvl_down",
+        "xdown312 c312p c312n ck312 clock_cc clock_dd 0 vbn_clock lvl_down",
+        "",
+        "* complete the clocks' loads with the logic's clock input and the wires",
+    ]
+    lines += clocks.clock_loads({"ck312": (HALF_WORD, 2 * BRANCHES), "ck625": (0, BRANCHES)}, ("ck312", "ck625"))
+    lines += [
         "",
         "* release the lane register between the first two ck312 edges",
         f"vresetb resetb_source 0 PWL(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 100e-12:.4e} {corner.vdd})",
@@ -111,6 +126,21 @@ def rank_deck(corner, coded, stop, control):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def cml_clock_sources(corner):
+    """Differential CML ck625 and ck312 at the divider followers' levels, through 50 ohm a side."""
+    high = corner.vcc - CML_HIGH_BELOW_VCC
+    low = high - CML_SWING
+    lines = []
+    for name, period, delay in (("c625", PERIOD / 2, 0.0), ("c312", PERIOD, DIVIDER_DELAY)):
+        start = CLOCK_START - LVL_DOWN_DELAY + delay - CML_EDGE / 2
+        width = period / 2 - CML_EDGE
+        for side, first, second in (("p", low, high), ("n", high, low)):
+            lines += [f"v{name}{side} {name}{side}_source 0 PULSE({first:.4f} {second:.4f} {start:.4e} {CML_EDGE:.4e} "
+                      f"{CML_EDGE:.4e} {width:.4e} {period:.4e})",
+                      f"r{name}{side} {name}{side}_source {name}{side} 50"]
+    return lines
 
 
 def read_run(path):

@@ -29,9 +29,12 @@ xup6 lane6 d6p d6n vcc vdd vss vbn lvl_up
 xup7 lane7 d7p d7n vcc vdd vss vbn lvl_up
 
 * serialise and retime
-* The first rank captures on the falling edge of the master latch's ck1g25, and rank 2 on the
-* rising ck2g5 edge.
-xtree d0p d0n d1p d1n d2p d2n d3p d3n d4p d4n d5p d5n d6p d6n d7p d7n c1qn c1qp c2n c2p c5p c5n serp sern
+* The first rank captures on the falling edge of the slave latch's ck1g25, a quarter period after the
+* master's. With lvl_down on its real load, the master's falling edge sat 73 ps from a branch
+* transition at slow and 115 ps at cold, and no ck1g25 edge alone left 150 ps at every corner, so
+* lvl_down's delay centres ck625's launch on this edge. Rank 2 captures on the falling ck2g5 edge to follow it
+* (tree8 swaps its c2 pair inside).
+xtree d0p d0n d1p d1n d2p d2n d3p d3n d4p d4n d5p d5n d6p d6n d7p d7n c1n c1p c2p c2n c5p c5n serp sern
 + vcc vss vbn tree8
 xchain serp sern ckp ckn q1p q1n q2p q2n q3p q3n q4p q4n q5p q5n vcc vss vbn ff_chain
 

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from leodub import clocks, measure
+from leodub import clocks, measure, spice
 from leodub.measure import MeasurementError
 
 VDD = 1.2
@@ -49,9 +49,9 @@ def synthetic_table(capture_lead=300e-12, shifter_delay=60e-12, rank2_delay=150e
     lane0 = bit_waveform(time, bits, starts, 0.0, VDD)
     d0 = bit_waveform(time, bits, starts + shifter_delay, -0.3, 0.3)
 
-    # capture clock falls capture_lead before every slot boundary and rises 400 ps later
-    falls = starts[1:] - capture_lead
-    ck1 = waveform(time, np.sort(np.concatenate([falls, falls + slot / 2])), -0.3, 0.3, start_high=True)
+    # capture clock rises capture_lead before every slot boundary and falls 400 ps later
+    rises = starts[1:] - capture_lead
+    ck1 = waveform(time, np.sort(np.concatenate([rises, rises + slot / 2])), -0.3, 0.3)
 
     # first rank output changes every 400 ps, rank 2 captures on the rising ck2g5 edge after it
     changes = 3.0e-9 + 0.4e-9 * np.arange(25)
@@ -61,6 +61,14 @@ def synthetic_table(capture_lead=300e-12, shifter_delay=60e-12, rank2_delay=150e
     ck2 = waveform(time, np.sort(np.concatenate([rank2_rises, rank2_rises + 0.2e-9])), -0.3, 0.3)
     table = {"time": time, "ck312": ck312, "lane0": lane0, "ck1": ck1, "ck2": ck2, "d0": d0, "r10": r10}
     return table, coded
+
+
+def test_clock_timing_takes_the_rising_capture_edge():
+    print("checking that the first rank is timed on the rising edge of its clock, not the falling one")
+    table, coded = synthetic_table(capture_lead=300e-12, shifter_delay=0.0)
+    inverted = dict(table, ck1=-table["ck1"])
+    assert clocks.clock_timing(table, coded, VDD)["capture_ps"] == pytest.approx(300.0, abs=2.0)
+    assert clocks.clock_timing(inverted, coded, VDD)["capture_ps"] == pytest.approx(100.0, abs=2.0)
 
 
 def test_capture_offsets_known_answer():
@@ -146,3 +154,92 @@ def test_run_without_the_tree_leaves_out_rank_2():
     figures = clocks.clock_timing(table, coded, VDD)
     assert "rank2_capture_ps" not in figures
     assert figures["capture_ps"] == pytest.approx(360.0, abs=2.0)
+
+
+def test_stand_in_capacitance_known_answers():
+    print("checking the stand-in clock loads against hand sums")
+    mux = clocks.MUX_CLOCK_INPUT
+    flop = clocks.FLIP_FLOP_CLOCK_PIN
+    wire = clocks.WIRE_PER_UM
+    assert clocks.stand_in_capacitance("ck625") == pytest.approx(8 * mux + 250 * wire, rel=1e-9)
+    assert clocks.stand_in_capacitance("ck625", muxes=8) == pytest.approx(250 * wire, rel=1e-9)
+    assert clocks.stand_in_capacitance("ck312", 4, 2) == pytest.approx(
+        28 * flop + 14 * mux + clocks.ROOT_BUFFER_PIN + 600 * wire, rel=1e-9)
+    assert clocks.stand_in_capacitance("ck156") == pytest.approx(clocks.INPUT_BUFFER_PIN + 250 * wire, rel=1e-9)
+    assert 600e-15 < clocks.stand_in_capacitance("ck312") < 700e-15
+
+
+@pytest.mark.parametrize("clock, flip_flops, muxes", [
+    ("ck10", 0, 0), ("ck312", 33, 0), ("ck312", 0, 17), ("ck625", 1, 0), ("ck625", 0, -1), ("ck156", 0, 1),
+])
+def test_stand_in_capacitance_rejects_loads_the_clock_lacks(clock, flip_flops, muxes):
+    print(f"checking that {clock} with {flip_flops} flip-flops and {muxes} latch-muxes simulated fails")
+    with pytest.raises(MeasurementError):
+        clocks.stand_in_capacitance(clock, flip_flops, muxes)
+
+
+def test_clock_loads_complete_each_named_clock():
+    print("checking the capacitor lines of the lane's clock loads")
+    lines = clocks.clock_loads(clocks.BRANCH_ZERO_LOADS)
+    assert [line.split()[1] for line in lines] == ["ck312", "ck625", "ck156"]
+    values = {line.split()[1]: float(line.split()[3].rstrip("f")) for line in lines}
+    assert values["ck312"] == pytest.approx(1e15 * clocks.stand_in_capacitance("ck312", 4, 2), abs=0.01)
+    assert values["ck625"] == pytest.approx(1e15 * clocks.stand_in_capacitance("ck625", 0, 1), abs=0.01)
+    assert values["ck156"] == pytest.approx(1e15 * clocks.stand_in_capacitance("ck156"), abs=0.01)
+    only = clocks.clock_loads({"ck312": (32, 16)}, ("ck312",))
+    assert len(only) == 1 and only[0].split()[1] == "ck312"
+    with pytest.raises(MeasurementError):
+        clocks.clock_loads({"ck625": (0, 9)})
+
+
+def ramp_current(time, capacitance, start, edge, swing):
+    """Current into a capacitance driven by one linear ramp of the given swing."""
+    slope = np.where((time >= start) & (time < start + edge), swing / edge, 0.0)
+    return capacitance * slope
+
+
+def test_switched_capacitance_known_answer():
+    print("checking the capacitance from the charge of a 25 fF ramp, rising and falling")
+    time = np.linspace(0.0, 2e-9, 20001)
+    rising = ramp_current(time, 25e-15, 0.5e-9, 50e-12, VDD)
+    falling = -ramp_current(time, 12.5e-15, 1.5e-9, 50e-12, VDD)
+    current = rising + falling
+    assert clocks.switched_capacitance(time, current, 0.2e-9, 1.2e-9, VDD) == pytest.approx(25e-15, rel=1e-3)
+    assert clocks.switched_capacitance(time, current, 1.2e-9, 1.9e-9, VDD) == pytest.approx(12.5e-15, rel=1e-3)
+
+
+@pytest.mark.parametrize("start, stop, swing, spoil", [
+    (0.2e-9, 2.5e-9, VDD, False),
+    (0.8e-9, 0.8e-9, VDD, False),
+    (0.2e-9, 1.2e-9, 0.0, False),
+    (0.2e-9, 1.2e-9, VDD, True),
+])
+def test_switched_capacitance_rejects_garbled_input(start, stop, swing, spoil):
+    print(f"checking that a charge window {start}..{stop} with swing {swing} fails")
+    time = np.linspace(0.0, 2e-9, 2001)
+    current = ramp_current(time, 25e-15, 0.5e-9, 50e-12, VDD)
+    if spoil:
+        current[100] = np.nan
+    with pytest.raises(MeasurementError):
+        clocks.switched_capacitance(time, current, start, stop, swing)
+
+
+def test_tx_core_wires_the_tree_as_the_benches_time_it():
+    print("checking tx_core's tree clock wiring against the ranks' clocks in the benches")
+    text = (spice.ROOT / "spice" / "tx_core.spice").read_text()
+    assert clocks.tree_clock_wiring(text) == clocks.TREE_CLOCKS
+
+
+def test_tree_clock_wiring_reads_a_swapped_pair():
+    print("checking that a swapped rank 1 clock pair reads swapped")
+    text = (spice.ROOT / "spice" / "tx_core.spice").read_text()
+    rank1 = clocks.TREE_CLOCKS["rank1"]
+    swapped = text.replace(f"{rank1[0]} {rank1[1]} ", f"{rank1[1]} {rank1[0]} ")
+    assert clocks.tree_clock_wiring(swapped)["rank1"] == (rank1[1], rank1[0])
+
+
+@pytest.mark.parametrize("text", ["", "xtree a b c tree8\n", "* no tree here\nxchain serp sern ff_chain\n"])
+def test_tree_clock_wiring_rejects_garbled_text(text):
+    print(f"checking that tx_core text {text!r} fails")
+    with pytest.raises(MeasurementError):
+        clocks.tree_clock_wiring(text)

@@ -313,3 +313,51 @@ def test_operating_point_ladder_moves_on_only_for_operating_points(tmp_path, mon
     with pytest.raises(SimulationError):
         rank.run_deck(lambda control: control, tmp_path)
     assert len(tried) == 1
+
+
+class FakeCorner:
+    name = "tt"
+    vdd = 1.2
+    vcc = 2.5
+
+
+def pulse_sources(lines):
+    """Each PULSE source of the CML clocks as (low-to-high, first, second, delay, width, period)."""
+    found = {}
+    for line in lines:
+        if "PULSE(" not in line:
+            continue
+        name = line.split()[0]
+        values = [float(value) for value in line.split("PULSE(")[1].rstrip(")").split()]
+        found[name] = values
+    return found
+
+
+def test_cml_clock_sources_known_levels_and_phases():
+    print("checking the CML clocks at lvl_down's inputs: levels, periods, polarity and the divider delay")
+    sources = pulse_sources(rank.cml_clock_sources(FakeCorner))
+    assert sorted(sources) == ["vc312n", "vc312p", "vc625n", "vc625p"]
+    high = FakeCorner.vcc - 0.9
+    low = high - 0.3
+    assert sources["vc625p"][:2] == pytest.approx([low, high], abs=1e-4)
+    assert sources["vc625n"][:2] == pytest.approx([high, low], abs=1e-4)
+    assert sources["vc625p"][6] == pytest.approx(rank.PERIOD / 2)
+    assert sources["vc312p"][6] == pytest.approx(rank.PERIOD)
+    assert sources["vc312p"][2] - sources["vc625p"][2] == pytest.approx(rank.DIVIDER_DELAY, abs=1e-15)
+    duty = (sources["vc625p"][5] + sources["vc625p"][3]) / sources["vc625p"][6]
+    assert duty == pytest.approx(0.5, abs=1e-9)
+
+
+def test_rank_deck_clocks_come_from_lvl_down_on_their_loads():
+    print("checking that the rank deck makes ck312 and ck625 in lvl_down and completes their loads")
+    corner = FakeCorner()
+    corner.header = "header.spice"
+    corner.netlist = "cells.spice"
+    coded = measure.precode(measure.prbs7(rank.SENT_HALF_WORDS * rank.HALF_WORD))
+    deck = rank.rank_deck(corner, coded, 20e-9, "")
+    downs = [line.split() for line in deck.splitlines() if line.startswith("xdown")]
+    assert sorted(line[3] for line in downs) == ["ck312", "ck625"]
+    assert all(line[-1] == "lvl_down" for line in downs)
+    loads = {line.split()[1]: line.split()[3] for line in deck.splitlines() if line.startswith("cload_")}
+    assert sorted(loads) == ["ck312", "ck625"]
+    assert not any(line.startswith(("vck312", "vck625")) for line in deck.splitlines())
