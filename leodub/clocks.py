@@ -250,8 +250,9 @@ def clock_run(corner, coded):
     """The ck312 rising edges and the start of the slot that carries serial bit 0 at the branch output,
     from a run without the tree.
 
-    The lane takes only the branch timing from here, which the tree does not load. It times the
-    tree's capture in its own transient.
+    The lane takes only the branch timing from here and times the tree's capture in its own
+    transient. The tree's first rank loads c1, which also clocks the ck625 divider, so the branch
+    runs about 40 ps earlier here than in the lane at slow, and the lane's bench inputs with it.
     """
     figures = clock_path(corner, coded, tree=False)
     print(f"clock run without the tree: {figures['cpu_s']:.0f} CPU s", flush=True)

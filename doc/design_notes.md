@@ -536,3 +536,146 @@ at most 0.25 mV, its output delays by 2.2 to 2.7 ps and its power by 0.45 %.
 The figures come from the schematic, by `signoff sim signoff/leodub.toml cmos_rank --corner CORNER`
 on the branch that made this change (commit 9ad7249). The bench compared 32 half-words (1024 bits)
 until then, at 438 to 486 CPU s a corner, with the same errors and a power 0.4 % lower.
+
+## Clocks on their real loads
+
+Each lvl_down output drives the load it has in the product through a CMOS clock buffer inside the
+cell. ck312 drives the 32 lane-register flip-flops (sg13g2_dfrbp_1 CLK), the 16 first-rank
+latch-muxes and the logic's clock tree root, ck625 the 8 second-rank latch-muxes, and ck156 the
+logic's input buffer. Earlier decks loaded ck312 with 4 flip-flops and 2 latch-muxes behind a
+20 fF cell load, ck625 with one latch-mux, and left ck156 open.
+
+### Loads
+
+Where a deck does not simulate a load as transistors, `clocks.clock_loads` adds it as a capacitor,
+so that the clock deck, the lane deck and the cmos_rank bench share one construction. The pin
+figures are the largest over the corners, so the stand-in errs towards a late clock.
+
+| Part | Figure | Source |
+|---|---|---|
+| sg13g2_dfrbp_1 CLK | 3.02 fF (2.80 typical, 2.61 slow) | kit Liberty, fast 1.32 V -40 C |
+| cmos_mux2 ck | 25.15 fF | `mux_clock` bench in `sweeps/crossed.toml`, charge of one 50 ps edge, schematic |
+| sg13g2_buf_16 A, the CTS root buffer on ck312 | 18.41 fF | kit Liberty, fast |
+| sg13g2_buf_1 A, the input buffer on ck156 | 2.45 fF | kit Liberty, fast |
+| wire | 0.2 fF/um | Metal3 at 0.2 um from the kit's LEF is 0.092 fF/um over substrate, doubled for neighbours |
+
+The mux's ck input read 22.73 and 25.13 fF (rising and falling edge) at tt, 24.14 and 24.13 at
+slow, 25.15 and 22.84 at fast and 22.22 and 24.44 at cold, about 2 CPU s a corner. The flow sets
+no CTS buffer, and the CTS log of the CI run on f202187 names sg13g2_buf_16 as its root buffer. In
+that run's routed netlist ck312 enters clkbuf_0_ck312 (sg13g2_buf_16) and ck156 an sg13g2_buf_1.
+The wire estimate is 600 um for ck312 (250 um along the rank, 100 um of stubs, 250 um to the
+logic's clock pin), 250 um for ck625 and 250 um for ck156.
+
+| Clock | Whole load | Lane and clock decks add | cmos_rank adds |
+|---|---|---|---|
+| ck312 | 637.45 fF | 575.07 fF (4 flip-flops and 2 latch-muxes simulated) | 138.41 fF (root buffer and wire) |
+| ck625 | 251.2 fF | 226.05 fF (1 latch-mux simulated) | 50 fF (wire) |
+| ck156 | 52.45 fF | 52.45 fF | no ck156 |
+
+`benches/cml_clock.sp` carries the whole loads as capacitors. The cmos_rank bench now takes ck625
+and ck312 from two lvl_down cells on their own supplies and bias cell. Each is fed from a CML
+source at the divider follower's levels (high at VCC - 0.9 V, 0.3 V swing, 50 ps edges, 50 ohm a
+side), ck312 25 ps after ck625 as the ck312 divider follows ck625. The real divider chain is not
+in that deck, because its 10 GHz clock would cap the 50 ps steps that keep the bench short.
+
+### Buffer
+
+The comparator drives four inverters (P and N width in um): 2/1, 8/4, 24/12 and 72/36. The last
+stage has about 210 fF of input, so it sees a fan-out of 3 into ck312, and every stage before it
+a fan-out of 3 to 4. ck625 and ck156 use the same cell and are faster. An rppd of 0.5 um by
+6.5 um (R8) between the first and second pair adds a delay that moves little with the corner: 72
+ps at tt, 78 ps at slow and 64 ps at fast in hand-run sizing decks of lvl_down alone, driven by a
+CML pulse source into ck625's 251 fF (schematic). Without it, no ck1g25 phase gave the tree
+150 ps at every corner (next section).
+
+Smaller first pairs, a fan-out of 10 into the second pair and six stages were tried in the same
+decks. The inverters' own delay grows about twice as fast at slow as at fast, so the best of
+those left about 150 ps at slow and fast, against about 170 ps with R8.
+
+### Capture phase
+
+With the loaded clocks and the buffer without R8, the tree's first rank on the falling edge of the
+master latch's ck1g25 (c1q) sat 72.7 ps from a branch transition at slow and 114.6 ps at cold.
+Reading the same runs for the other three ck1g25 edges, the falling edge of the slave latch's
+ck1g25 (c1) left 254, 263 and 104 ps at slow, tt and fast, so the branch data arrived too early
+for it only at fast. The first rank now captures on that edge, with R8 moving the CMOS launch
+later, and rank 2 captures on the falling ck2g5 edge so that its data keep their distance. The
+`xtree` line of `spice/tx_core.spice` holds the wiring, and a test checks it against the ranks'
+clocks that the benches time.
+
+The table compares the CI run on f202187 (old lvl_down, partial loads), the loaded clocks before
+the phase change (runs `cap_CORNER`) and the final design (runs `cap2_CORNER`), all from
+`signoff sim sweeps/crossed.toml capture --corner CORNER` or its earlier equivalent, on the
+schematic.
+
+| Figure | Design | tt | slow | fast | cold |
+|---|---|---|---|---|---|
+| First ck312 edge (ns) | CI f202187 | 1.631 | 1.754 | 1.550 | 1.721 |
+| | loaded, c1q falling | 1.732 | 1.895 | 1.625 | 1.858 |
+| | final | 1.823 | 1.997 | 1.703 | 1.971 |
+| capture_ps | CI f202187 | 356.8 | 193.6 | 226.9 | 229.7 |
+| | loaded, c1q falling | 318.2 | 72.7 | 291.2 | 114.6 |
+| | final | 336.8 | 173.7 | 166.9 | 200.0 |
+| rank2_capture_ps | CI f202187 | 153.8 | 142.7 | 164.1 | 147.1 |
+| | final | 152.1 | 137.2 | 163.2 | 144.9 |
+| CPU s of the capture bench | CI f202187 | 293 | 273 | 345 | 347 |
+| | final | 292 | 259 | 345 | 280 |
+
+The limit of tree_capture is 150 ps, so the final design leaves 17 ps at fast and 24 ps at slow.
+The same bench at two crossings gave 195.1 ps at ss_mos_bcs_hbt (273 CPU s) and FFWCS at
+ff_mos_wcs_hbt. The other four crossings were not rerun.
+
+The lane bench now prints the same figures from its own transient, so tree_capture reads
+`lane.capture_ps` and the capture bench stays only in `sweeps/crossed.toml` for `make crossed`.
+The lane deck saves the two ranks' clocks, tree input 0 and the first rank's output 0 for it, at
+no extra ngspice run. Its clock run still runs without the tree to place the bench inputs. Since
+the first rank now loads c1, which also clocks the ck625 divider, that run's first ck312 edge at
+slow came 42 ps before the lane's (1.955 against 1.997 ns), and the bench inputs with it.
+
+| Lane at slow, run `lane_slow` (extracted output stage, other blocks schematic) | Figure |
+|---|---|
+| PRBS7 errors over 127 compared bits | 0 |
+| capture_ps | 173.2 |
+| rank2_capture_ps | 137.6 |
+| branch_capture_ps | 359.6 |
+| First ck312 edge | 1.997 ns |
+| Eye height and width | 85.04 mV, 0.54 UI |
+| Latency | 4.154 ns |
+| Power | 402.6 mW |
+| CPU s of the bench | 1294 (778 of them in the lane transient) |
+
+### lvl_down figures
+
+From `signoff sim signoff/leodub.toml cml_clock --corner CORNER` (runs `clock2_CORNER`, schematic,
+whole loads as capacitors). Delays run from the crossing of lvl_down's CML input to its loaded
+output at VDD/2, on rising edges.
+
+| Figure | tt | slow | fast | cold |
+|---|---|---|---|---|
+| ck625 duty cycle (%) | 50.57 | 49.67 | 51.01 | 49.61 |
+| ck312 duty cycle (%) | 50.27 | 49.91 | 50.50 | 49.80 |
+| ck625 delay (ps) | 400.8 | 519.3 | 319.4 | 520.8 |
+| ck312 delay (ps) | 419.9 | 546.1 | 333.5 | 545.5 |
+| ck156 delay (ps) | 388.0 | 501.4 | 310.0 | 505.2 |
+| ck156 rising edge after ck312's (ps) | -13.9 | -21.1 | -9.6 | -19.4 |
+| ngspice analysis time (s) | 205.4 | 125.9 | 190.4 | 206.9 |
+
+The CI run on f202187, with 50 fF on each output, gave a ck625 delay of 249.5, 332.2, 195.8 and
+323.6 ps and a ck625 duty cycle of 50.28, 49.56, 50.73 and 49.36 % at tt, slow, fast and cold.
+ck156 now rises slightly before ck312, well inside the 0.4 ns that the flow's constraints allow
+ck156 after ck312. At tt each lvl_down draws from VDD 0.692 mA on ck625, 0.534 mA on ck312 and
+0.254 mA on ck156, against 0.232 mA a cell with the earlier 50 fF loads. The three together add
+about 0.94 mW, or 0.09 pJ/bit at 10 Gb/s. VCC stays at 0.645 mA a cell.
+
+### CMOS rank with lvl_down
+
+From `signoff sim signoff/leodub.toml cmos_rank --corner CORNER` (runs `rank_tt` and `rank_slow`,
+schematic). At tt the outputs leave ck625 about 17 ps sooner than they did behind the earlier
+80 ps pulse sources through 100 ohm (206 to 222 ps).
+
+| Corner | errors | bits | power_mw | CPU s | Output delay after ck625 |
+|---|---|---|---|---|---|
+| tt | 0 | 256 | 1.069 | 231 | 189 to 205 ps |
+| slow | 0 | 256 | 0.948 | 227 | 266 to 288 ps |
+
+The fast and cold corners were not run here.
