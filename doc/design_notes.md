@@ -621,9 +621,11 @@ schematic.
 | CPU s of the capture bench | CI f202187 | 293 | 273 | 345 | 347 |
 | | final | 292 | 259 | 345 | 280 |
 
-The limit of tree_capture is 150 ps, so the final design leaves 17 ps at fast and 24 ps at slow.
-The same bench at two crossings gave 195.1 ps at ss_mos_bcs_hbt (273 CPU s) and FFWCS at
-ff_mos_wcs_hbt. The other four crossings were not rerun.
+The tree_capture row asks for at least 150 ps, so the final design leaves 17 ps at fast and 24 ps at
+slow.
+The same bench at two crossings gave 195.1 ps at ss_mos_bcs_hbt (273 CPU s) and 187.2 ps at
+ff_mos_wcs_hbt (332 CPU s), with rank 2 at 151.3 and 149.8 ps. The other four crossings were not
+rerun.
 
 The lane bench now prints the same figures from its own transient, so tree_capture reads
 `lane.capture_ps` and the capture bench stays only in `sweeps/crossed.toml` for `make crossed`.
