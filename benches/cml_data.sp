@@ -1,86 +1,79 @@
 * CML data path tree and flip-flop chain
 
-* supplies and bias
+* supplies and bias, one supply per block so that each current can be read
 vcc vcc 0 {vcc}
 vtree vcc_tree 0 {vcc}
 vchain vcc_chain 0 {vcc}
-iref vcc vbn 100u
-xmref vbn vbn 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=1
+vclock vcc_clock 0 {vcc}
+vdd vdd 0 {vdd}
+vref_supply ref_supply 0 {vdd}
+iref ref_supply iref 100u
+xbias iref vbn vcc vdd 0 bias
 
-* Clocks are collector-level pulses through 50 ohm into bench followers, so
-* their high level sits one Vbe under vcc at every corner. Each divided clock
-* lags the rising edge of the next faster clock by 30 ps, as a divider would.
-vck10p sck10p vcc pulse(-0.3 0 37.5p 25p 25p 25p 100p)
-vck10n sck10n vcc pulse(0 -0.3 37.5p 25p 25p 25p 100p)
-rck10p sck10p bck10p 50
-xqck10p vcc bck10p ck10p 0 npn13G2 Nx=1 m=16
-reck10p ck10p 0 206
-rck10n sck10n bck10n 50
-xqck10n vcc bck10n ck10n 0 npn13G2 Nx=1 m=16
-reck10n ck10n 0 206
-vc5p sc5p vcc pulse(-0.3 0 67.5p 25p 25p 75p 200p)
-vc5n sc5n vcc pulse(0 -0.3 67.5p 25p 25p 75p 200p)
-rc5p sc5p bc5p 50
-xqc5p vcc bc5p c5p 0 npn13G2 Nx=1 m=8
-rec5p c5p 0 412
-rc5n sc5n bc5n 50
-xqc5n vcc bc5n c5n 0 npn13G2 Nx=1 m=8
-rec5n c5n 0 412
-vc2p sc2p vcc pulse(-0.3 0 95p 30p 30p 170p 400p)
-vc2n sc2n vcc pulse(0 -0.3 95p 30p 30p 170p 400p)
-rc2p sc2p bc2p 50
-xqc2p vcc bc2p c2p 0 npn13G2 Nx=1 m=8
-rec2p c2p 0 412
-rc2n sc2n bc2n 50
-xqc2n vcc bc2n c2n 0 npn13G2 Nx=1 m=8
-rec2n c2n 0 412
-vc1p sc1p vcc pulse(-0.3 0 125p 30p 30p 370p 800p)
-vc1n sc1n vcc pulse(0 -0.3 125p 30p 30p 370p 800p)
-rc1p sc1p bc1p 50
-xqc1p vcc bc1p c1p 0 npn13G2 Nx=1 m=8
-rec1p c1p 0 412
-rc1n sc1n bc1n 50
-xqc1n vcc bc1n c1n 0 npn13G2 Nx=1 m=8
-rec1n c1n 0 412
+* 10 GHz bench clock as in the lane, a sine of 0.8 Vppd open circuit through 50 ohm per
+* side, DC-coupled at clk_in's common mode (0.744 vcc)
+vck10p ck_source_p 0 sin({0.744*vcc} 0.2 10g 0 0 -45)
+vck10n ck_source_n 0 sin({0.744*vcc} 0.2 10g 0 0 135)
+rck10p ck_source_p ckinp 50
+rck10n ck_source_n ckinn 50
+
+* release the reset at 1 ns, so that the dividers start on a known ck10 edge
+vrst rst_source 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
+rrst rst_source rst 100
+
+* clock path as in tx_core
+xclock ckinp ckinn rst ck10p ck10n c5p c5n c2p c2n c1p c1n c1qp c1qn ck625 ck312 ck156
++ vcc_clock vdd 0 vbn tx_clock
+
+* Stand-in loads on lvl_down until the rank's measured input capacitance is in the lane decks.
+* ck312 has 32 flip-flop clock pins at 2.8 fF (the kit's Liberty), 16 latch-mux clock inputs at
+* about 6 fF, the logic's clock root and about 60 fF of wire. ck625 has 8 latch-muxes and wire,
+* and ck156 the logic and wire.
+cl312 ck312 0 250f
+cl625 ck625 0 80f
+cl156 ck156 0 30f
 
 * PRBS7 data at 1.25 Gb/s, input j carries serial bits j, j+8, ...
-* Edges are 100 ps, centred on the falling edges of c1p.
-vd0p sd0p vcc pwl(0p -0.3 490p -0.3 590p -0.3 1290p -0.3 1390p 0 2090p 0 2190p 0)
-vd0n sd0n vcc pwl(0p 0 490p 0 590p 0 1290p 0 1390p -0.3 2090p -0.3 2190p -0.3)
+* Edges are 100 ps and fall half a ck1g25 period from the first rank's capturing edges, the
+* rising edges of c1qn. The delay puts the first slot's capture on the second such edge after
+* reset release at tt.
+.param data_delay=2.22n
+vd0p sd0p vcc pwl(0p -0.3 490p -0.3 590p -0.3 1290p -0.3 1390p 0 2090p 0 2190p 0) td={data_delay}
+vd0n sd0n vcc pwl(0p 0 490p 0 590p 0 1290p 0 1390p -0.3 2090p -0.3 2190p -0.3) td={data_delay}
 rd0p sd0p d0p 50
 rd0n sd0n d0n 50
-vd1p sd1p vcc pwl(0p -0.3 490p -0.3 590p -0.3 1290p -0.3 1390p -0.3 2090p -0.3 2190p 0)
-vd1n sd1n vcc pwl(0p 0 490p 0 590p 0 1290p 0 1390p 0 2090p 0 2190p -0.3)
+vd1p sd1p vcc pwl(0p -0.3 490p -0.3 590p -0.3 1290p -0.3 1390p -0.3 2090p -0.3 2190p 0) td={data_delay}
+vd1n sd1n vcc pwl(0p 0 490p 0 590p 0 1290p 0 1390p 0 2090p 0 2190p -0.3) td={data_delay}
 rd1p sd1p d1p 50
 rd1n sd1n d1n 50
-vd2p sd2p vcc pwl(0p -0.3 490p -0.3 590p 0 1290p 0 1390p 0 2090p 0 2190p -0.3)
-vd2n sd2n vcc pwl(0p 0 490p 0 590p -0.3 1290p -0.3 1390p -0.3 2090p -0.3 2190p 0)
+vd2p sd2p vcc pwl(0p -0.3 490p -0.3 590p 0 1290p 0 1390p 0 2090p 0 2190p -0.3) td={data_delay}
+vd2n sd2n vcc pwl(0p 0 490p 0 590p -0.3 1290p -0.3 1390p -0.3 2090p -0.3 2190p 0) td={data_delay}
 rd2p sd2p d2p 50
 rd2n sd2n d2n 50
-vd3p sd3p vcc pwl(0p -0.3 490p -0.3 590p 0 1290p 0 1390p -0.3 2090p -0.3 2190p -0.3)
-vd3n sd3n vcc pwl(0p 0 490p 0 590p -0.3 1290p -0.3 1390p 0 2090p 0 2190p 0)
+vd3p sd3p vcc pwl(0p -0.3 490p -0.3 590p 0 1290p 0 1390p -0.3 2090p -0.3 2190p -0.3) td={data_delay}
+vd3n sd3n vcc pwl(0p 0 490p 0 590p -0.3 1290p -0.3 1390p 0 2090p 0 2190p 0) td={data_delay}
 rd3p sd3p d3p 50
 rd3n sd3n d3n 50
-vd4p sd4p vcc pwl(0p 0 490p 0 590p -0.3 1290p -0.3 1390p -0.3 2090p -0.3 2190p 0)
-vd4n sd4n vcc pwl(0p -0.3 490p -0.3 590p 0 1290p 0 1390p 0 2090p 0 2190p -0.3)
+vd4p sd4p vcc pwl(0p 0 490p 0 590p -0.3 1290p -0.3 1390p -0.3 2090p -0.3 2190p 0) td={data_delay}
+vd4n sd4n vcc pwl(0p -0.3 490p -0.3 590p 0 1290p 0 1390p 0 2090p 0 2190p -0.3) td={data_delay}
 rd4p sd4p d4p 50
 rd4n sd4n d4n 50
-vd5p sd5p vcc pwl(0p -0.3 490p -0.3 590p -0.3 1290p -0.3 1390p -0.3 2090p -0.3 2190p -0.3)
-vd5n sd5n vcc pwl(0p 0 490p 0 590p 0 1290p 0 1390p 0 2090p 0 2190p 0)
+vd5p sd5p vcc pwl(0p -0.3 490p -0.3 590p -0.3 1290p -0.3 1390p -0.3 2090p -0.3 2190p -0.3) td={data_delay}
+vd5n sd5n vcc pwl(0p 0 490p 0 590p 0 1290p 0 1390p 0 2090p 0 2190p 0) td={data_delay}
 rd5p sd5p d5p 50
 rd5n sd5n d5n 50
-vd6p sd6p vcc pwl(0p -0.3 490p -0.3 590p -0.3 1290p -0.3 1390p 0 2090p 0 2190p -0.3)
-vd6n sd6n vcc pwl(0p 0 490p 0 590p 0 1290p 0 1390p -0.3 2090p -0.3 2190p 0)
+vd6p sd6p vcc pwl(0p -0.3 490p -0.3 590p -0.3 1290p -0.3 1390p 0 2090p 0 2190p -0.3) td={data_delay}
+vd6n sd6n vcc pwl(0p 0 490p 0 590p 0 1290p 0 1390p -0.3 2090p -0.3 2190p 0) td={data_delay}
 rd6p sd6p d6p 50
 rd6n sd6n d6n 50
-vd7p sd7p vcc pwl(0p -0.3 490p -0.3 590p -0.3 1290p -0.3 1390p 0 2090p 0 2190p -0.3)
-vd7n sd7n vcc pwl(0p 0 490p 0 590p 0 1290p 0 1390p -0.3 2090p -0.3 2190p 0)
+vd7p sd7p vcc pwl(0p -0.3 490p -0.3 590p -0.3 1290p -0.3 1390p 0 2090p 0 2190p -0.3) td={data_delay}
+vd7n sd7n vcc pwl(0p 0 490p 0 590p 0 1290p 0 1390p -0.3 2090p -0.3 2190p 0) td={data_delay}
 rd7p sd7p d7p 50
 rd7n sd7n d7n 50
 
-* device under test
+* device under test, wired to the clocks as in tx_core
 xtree d0p d0n d1p d1n d2p d2n d3p d3n d4p d4n d5p d5n d6p d6n d7p d7n
-+ c1p c1n c2p c2n c5p c5n yp yn vcc_tree 0 vbn tree8
++ c1qn c1qp c2n c2p c5p c5n yp yn vcc_tree 0 vbn tree8
 xff yp yn ck10p ck10n q1p q1n q2p q2n q3p q3n q4p q4n q5p q5n vcc_chain 0 vbn ff_chain
 
 * Each tap load stands for a tap predriver input, taken as one npn13G2 pair
@@ -114,36 +107,70 @@ ctn5 q5n 0 10f
 .include $ROOT/spice/mux2.spice
 .include $ROOT/spice/tree8.spice
 .include $ROOT/spice/ff_chain.spice
+.include $ROOT/spice/div_chain.spice
+.include $ROOT/spice/tx_core.spice
 
 .control
 set num_threads=1
 
-* run the tree and chain
-op
-let tree_ma = -1000 * i(vtree)
-let chain_ma = -1000 * i(vchain)
+* Find the operating point by a pseudo-transient, as in the cml_clock bench, because Newton
+* iteration fails with the divider's reset flip-flop in the deck.
+if $temp gt 100
+  optran 0 0 0 100p 20n 0
+else
+  optran 0 0 0 200p 20n 0
+end
+
+* run the clocks, tree and chain, and read the currents at the operating point
+tran 2p 7.4n
+let tree_ma = -1000 * i(vtree)[0]
+let chain_ma = -1000 * i(vchain)[0]
+let clock_ma = -1000 * i(vclock)[0]
 echo "tree_ma = $&tree_ma"
 echo "chain_ma = $&chain_ma"
+echo "clock_ma = $&clock_ma"
 
-tran 2p 4.85n
+* time the run from the divided clocks
+meas tran t_release when v(rst)={vdd/2} fall=1
+meas tran t_ck5 when v(c5p)=v(c5n) rise=1 from=$&t_release
+meas tran t_capture when v(c1qn)=v(c1qp) rise=2 from=$&t_release
+let slot_start = t_capture - 140p
+meas tran t_first_ck10 when v(ck10p)=v(ck10n) rise=1 from=$&slot_start
+meas tran t_last_ck10 when v(ck10p)=v(ck10n) fall=1 from=6.55n
+let capture_ns = 1e9 * t_capture
+echo "first capture of slot 0 at $&capture_ns ns"
 
 * settled levels of the ff2 master, mid-way through its transparent phase
-meas tran latch_data_emitter_v find v(xff.xf2m.edata) at=4.025n
-meas tran latch_tail_v find v(xff.xf2m.tail) at=4.025n
-meas tran latch_outp_v find v(xff.f2p) at=4.025n
-meas tran latch_outn_v find v(xff.f2n) at=4.025n
+let t_settled = t_last_ck10 + 25p
+meas tran latch_data_emitter_v find v(xff.xf2m.edata) at=$&t_settled
+meas tran latch_tail_v find v(xff.xf2m.tail) at=$&t_settled
+meas tran latch_outp_v find v(xff.f2p) at=$&t_settled
+meas tran latch_outn_v find v(xff.f2n) at=$&t_settled
 let output_high = (latch_outp_v + latch_outn_v + abs(latch_outp_v - latch_outn_v)) / 2
 let latch_off_data_vce = output_high - latch_data_emitter_v
 echo "latch_off_data_vce = $&latch_off_data_vce"
+
+* steps of the transient, to time the Vbc peaks
+let last = length(time) - 1
+let before_last = last - 1
+let step = time[1,last] - time[0,before_last]
 
 * worst junction figures, latch
 let latch_vbc_max = -10
 let latch_vce_max = -10
 let latch_tail_vds_min = 10
-foreach e v(xtree.xm10.a1p)-v(xtree.xm10.a2n) v(xtree.xm10.a1n)-v(xtree.xm10.a2p) v(xtree.xm10.a2p)-v(xtree.xm10.a2n) v(xtree.xm10.a2n)-v(xtree.xm10.a2p) v(c1p)-v(xtree.xm10.xa2.edata) v(c1n)-v(xtree.xm10.xa2.ehold) v(xtree.xm10.a2p)-v(vcc_tree) v(xtree.xm10.a2n)-v(vcc_tree)
+foreach e v(xtree.xm10.a1p)-v(xtree.xm10.a2n) v(xtree.xm10.a1n)-v(xtree.xm10.a2p) v(xtree.xm10.a2p)-v(xtree.xm10.a2n) v(xtree.xm10.a2n)-v(xtree.xm10.a2p) v(c1qn)-v(xtree.xm10.xa2.edata) v(c1qp)-v(xtree.xm10.xa2.ehold) v(xtree.xm10.a2p)-v(vcc_tree) v(xtree.xm10.a2n)-v(vcc_tree)
   let worst = vecmax($e)
   if worst > latch_vbc_max
     let latch_vbc_max = worst
+  end
+  if worst > 0.3
+    let over = ($e) gt 0.3
+    let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peaks = mean(over[1,last] gt over[0,before_last]) * last
+    let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
+    echo "latch Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
   end
 end
 foreach e v(xtree.xm10.a2n)-v(xtree.xm10.xa2.edata) v(xtree.xm10.a2p)-v(xtree.xm10.xa2.edata) v(xtree.xm10.a2n)-v(xtree.xm10.xa2.ehold) v(xtree.xm10.a2p)-v(xtree.xm10.xa2.ehold) v(xtree.xm10.xa2.edata)-v(xtree.xm10.xa2.tail) v(xtree.xm10.xa2.ehold)-v(xtree.xm10.xa2.tail) v(vcc_tree)-v(xtree.xm10.a2fp) v(vcc_tree)-v(xtree.xm10.a2fn)
@@ -156,10 +183,18 @@ let worst = vecmin(v(xtree.xm10.xa2.tail))
 if worst < latch_tail_vds_min
   let latch_tail_vds_min = worst
 end
-foreach e v(xtree.xm10.b2p)-v(xtree.xm10.b3n) v(xtree.xm10.b2n)-v(xtree.xm10.b3p) v(xtree.xm10.b3p)-v(xtree.xm10.b3n) v(xtree.xm10.b3n)-v(xtree.xm10.b3p) v(c1n)-v(xtree.xm10.xb3.edata) v(c1p)-v(xtree.xm10.xb3.ehold) v(xtree.xm10.b3p)-v(vcc_tree) v(xtree.xm10.b3n)-v(vcc_tree)
+foreach e v(xtree.xm10.b2p)-v(xtree.xm10.b3n) v(xtree.xm10.b2n)-v(xtree.xm10.b3p) v(xtree.xm10.b3p)-v(xtree.xm10.b3n) v(xtree.xm10.b3n)-v(xtree.xm10.b3p) v(c1qp)-v(xtree.xm10.xb3.edata) v(c1qn)-v(xtree.xm10.xb3.ehold) v(xtree.xm10.b3p)-v(vcc_tree) v(xtree.xm10.b3n)-v(vcc_tree)
   let worst = vecmax($e)
   if worst > latch_vbc_max
     let latch_vbc_max = worst
+  end
+  if worst > 0.3
+    let over = ($e) gt 0.3
+    let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peaks = mean(over[1,last] gt over[0,before_last]) * last
+    let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
+    echo "latch Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
   end
 end
 foreach e v(xtree.xm10.b3n)-v(xtree.xm10.xb3.edata) v(xtree.xm10.b3p)-v(xtree.xm10.xb3.edata) v(xtree.xm10.b3n)-v(xtree.xm10.xb3.ehold) v(xtree.xm10.b3p)-v(xtree.xm10.xb3.ehold) v(xtree.xm10.xb3.edata)-v(xtree.xm10.xb3.tail) v(xtree.xm10.xb3.ehold)-v(xtree.xm10.xb3.tail) v(vcc_tree)-v(xtree.xm10.b3fp) v(vcc_tree)-v(xtree.xm10.b3fn)
@@ -177,6 +212,14 @@ foreach e v(xtree.r20p)-v(xtree.xm30.a1n) v(xtree.r20n)-v(xtree.xm30.a1p) v(xtre
   if worst > latch_vbc_max
     let latch_vbc_max = worst
   end
+  if worst > 0.3
+    let over = ($e) gt 0.3
+    let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peaks = mean(over[1,last] gt over[0,before_last]) * last
+    let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
+    echo "latch Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
+  end
 end
 foreach e v(xtree.xm30.a1n)-v(xtree.xm30.xa1.edata) v(xtree.xm30.a1p)-v(xtree.xm30.xa1.edata) v(xtree.xm30.a1n)-v(xtree.xm30.xa1.ehold) v(xtree.xm30.a1p)-v(xtree.xm30.xa1.ehold) v(xtree.xm30.xa1.edata)-v(xtree.xm30.xa1.tail) v(xtree.xm30.xa1.ehold)-v(xtree.xm30.xa1.tail) v(vcc_tree)-v(xtree.xm30.a1fp) v(vcc_tree)-v(xtree.xm30.a1fn)
   let worst = vecmax($e)
@@ -192,6 +235,14 @@ foreach e v(xtree.xm30.a1p)-v(xtree.xm30.a2n) v(xtree.xm30.a1n)-v(xtree.xm30.a2p
   let worst = vecmax($e)
   if worst > latch_vbc_max
     let latch_vbc_max = worst
+  end
+  if worst > 0.3
+    let over = ($e) gt 0.3
+    let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peaks = mean(over[1,last] gt over[0,before_last]) * last
+    let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
+    echo "latch Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
   end
 end
 foreach e v(xtree.xm30.a2n)-v(xtree.xm30.xa2.edata) v(xtree.xm30.a2p)-v(xtree.xm30.xa2.edata) v(xtree.xm30.a2n)-v(xtree.xm30.xa2.ehold) v(xtree.xm30.a2p)-v(xtree.xm30.xa2.ehold) v(xtree.xm30.xa2.edata)-v(xtree.xm30.xa2.tail) v(xtree.xm30.xa2.ehold)-v(xtree.xm30.xa2.tail) v(vcc_tree)-v(xtree.xm30.a2fp) v(vcc_tree)-v(xtree.xm30.a2fn)
@@ -209,6 +260,14 @@ foreach e v(xtree.r21p)-v(xtree.xm30.b1n) v(xtree.r21n)-v(xtree.xm30.b1p) v(xtre
   if worst > latch_vbc_max
     let latch_vbc_max = worst
   end
+  if worst > 0.3
+    let over = ($e) gt 0.3
+    let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peaks = mean(over[1,last] gt over[0,before_last]) * last
+    let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
+    echo "latch Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
+  end
 end
 foreach e v(xtree.xm30.b1n)-v(xtree.xm30.xb1.edata) v(xtree.xm30.b1p)-v(xtree.xm30.xb1.edata) v(xtree.xm30.b1n)-v(xtree.xm30.xb1.ehold) v(xtree.xm30.b1p)-v(xtree.xm30.xb1.ehold) v(xtree.xm30.xb1.edata)-v(xtree.xm30.xb1.tail) v(xtree.xm30.xb1.ehold)-v(xtree.xm30.xb1.tail) v(vcc_tree)-v(xtree.xm30.b1fp) v(vcc_tree)-v(xtree.xm30.b1fn)
   let worst = vecmax($e)
@@ -224,6 +283,14 @@ foreach e v(xtree.xm30.b1p)-v(xtree.xm30.b2n) v(xtree.xm30.b1n)-v(xtree.xm30.b2p
   let worst = vecmax($e)
   if worst > latch_vbc_max
     let latch_vbc_max = worst
+  end
+  if worst > 0.3
+    let over = ($e) gt 0.3
+    let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peaks = mean(over[1,last] gt over[0,before_last]) * last
+    let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
+    echo "latch Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
   end
 end
 foreach e v(xtree.xm30.b2n)-v(xtree.xm30.xb2.edata) v(xtree.xm30.b2p)-v(xtree.xm30.xb2.edata) v(xtree.xm30.b2n)-v(xtree.xm30.xb2.ehold) v(xtree.xm30.b2p)-v(xtree.xm30.xb2.ehold) v(xtree.xm30.xb2.edata)-v(xtree.xm30.xb2.tail) v(xtree.xm30.xb2.ehold)-v(xtree.xm30.xb2.tail) v(vcc_tree)-v(xtree.xm30.b2fp) v(vcc_tree)-v(xtree.xm30.b2fn)
@@ -241,6 +308,14 @@ foreach e v(xtree.xm30.b2p)-v(xtree.xm30.b3n) v(xtree.xm30.b2n)-v(xtree.xm30.b3p
   if worst > latch_vbc_max
     let latch_vbc_max = worst
   end
+  if worst > 0.3
+    let over = ($e) gt 0.3
+    let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peaks = mean(over[1,last] gt over[0,before_last]) * last
+    let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
+    echo "latch Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
+  end
 end
 foreach e v(xtree.xm30.b3n)-v(xtree.xm30.xb3.edata) v(xtree.xm30.b3p)-v(xtree.xm30.xb3.edata) v(xtree.xm30.b3n)-v(xtree.xm30.xb3.ehold) v(xtree.xm30.b3p)-v(xtree.xm30.xb3.ehold) v(xtree.xm30.xb3.edata)-v(xtree.xm30.xb3.tail) v(xtree.xm30.xb3.ehold)-v(xtree.xm30.xb3.tail) v(vcc_tree)-v(xtree.xm30.b3fp) v(vcc_tree)-v(xtree.xm30.b3fn)
   let worst = vecmax($e)
@@ -257,6 +332,14 @@ foreach e v(q1p)-v(xff.f2n) v(q1n)-v(xff.f2p) v(xff.f2p)-v(xff.f2n) v(xff.f2n)-v
   if worst > latch_vbc_max
     let latch_vbc_max = worst
   end
+  if worst > 0.3
+    let over = ($e) gt 0.3
+    let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peaks = mean(over[1,last] gt over[0,before_last]) * last
+    let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
+    echo "latch Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
+  end
 end
 foreach e v(xff.f2n)-v(xff.xf2m.edata) v(xff.f2p)-v(xff.xf2m.edata) v(xff.f2n)-v(xff.xf2m.ehold) v(xff.f2p)-v(xff.xf2m.ehold) v(xff.xf2m.edata)-v(xff.xf2m.tail) v(xff.xf2m.ehold)-v(xff.xf2m.tail) v(vcc_chain)-v(xff.f2fp) v(vcc_chain)-v(xff.f2fn)
   let worst = vecmax($e)
@@ -272,6 +355,14 @@ foreach e v(xff.f2p)-v(q2n) v(xff.f2n)-v(q2p) v(q2p)-v(q2n) v(q2n)-v(q2p) v(ck10
   let worst = vecmax($e)
   if worst > latch_vbc_max
     let latch_vbc_max = worst
+  end
+  if worst > 0.3
+    let over = ($e) gt 0.3
+    let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peaks = mean(over[1,last] gt over[0,before_last]) * last
+    let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
+    echo "latch Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
   end
 end
 foreach e v(q2n)-v(xff.xf2s.edata) v(q2p)-v(xff.xf2s.edata) v(q2n)-v(xff.xf2s.ehold) v(q2p)-v(xff.xf2s.ehold) v(xff.xf2s.edata)-v(xff.xf2s.tail) v(xff.xf2s.ehold)-v(xff.xf2s.tail) v(vcc_chain)-v(xff.q2fp) v(vcc_chain)-v(xff.q2fn)
@@ -292,10 +383,18 @@ echo "latch_tail_vds_min = $&latch_tail_vds_min"
 let sel_vbc_max = -10
 let sel_vce_max = -10
 let sel_tail_vds_min = 10
-foreach e v(xtree.xm10.a2p)-v(xtree.r10n) v(xtree.xm10.a2n)-v(xtree.r10p) v(xtree.xm10.b3p)-v(xtree.r10n) v(xtree.xm10.b3n)-v(xtree.r10p) v(c1n)-v(xtree.xm10.xsel.ea) v(c1p)-v(xtree.xm10.xsel.eb) v(xtree.r10p)-v(vcc_tree) v(xtree.r10n)-v(vcc_tree)
+foreach e v(xtree.xm10.a2p)-v(xtree.r10n) v(xtree.xm10.a2n)-v(xtree.r10p) v(xtree.xm10.b3p)-v(xtree.r10n) v(xtree.xm10.b3n)-v(xtree.r10p) v(c1qp)-v(xtree.xm10.xsel.ea) v(c1qn)-v(xtree.xm10.xsel.eb) v(xtree.r10p)-v(vcc_tree) v(xtree.r10n)-v(vcc_tree)
   let worst = vecmax($e)
   if worst > sel_vbc_max
     let sel_vbc_max = worst
+  end
+  if worst > 0.3
+    let over = ($e) gt 0.3
+    let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peaks = mean(over[1,last] gt over[0,before_last]) * last
+    let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
+    echo "sel Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
   end
 end
 foreach e v(xtree.r10n)-v(xtree.xm10.xsel.ea) v(xtree.r10p)-v(xtree.xm10.xsel.ea) v(xtree.r10n)-v(xtree.xm10.xsel.eb) v(xtree.r10p)-v(xtree.xm10.xsel.eb) v(xtree.xm10.xsel.ea)-v(xtree.xm10.xsel.tail) v(xtree.xm10.xsel.eb)-v(xtree.xm10.xsel.tail) v(vcc_tree)-v(xtree.xm10.yfp) v(vcc_tree)-v(xtree.xm10.yfn)
@@ -308,10 +407,18 @@ let worst = vecmin(v(xtree.xm10.xsel.tail))
 if worst < sel_tail_vds_min
   let sel_tail_vds_min = worst
 end
-foreach e v(xtree.xm20.a2p)-v(xtree.r20n) v(xtree.xm20.a2n)-v(xtree.r20p) v(xtree.xm20.b3p)-v(xtree.r20n) v(xtree.xm20.b3n)-v(xtree.r20p) v(c2p)-v(xtree.xm20.xsel.ea) v(c2n)-v(xtree.xm20.xsel.eb) v(xtree.r20p)-v(vcc_tree) v(xtree.r20n)-v(vcc_tree)
+foreach e v(xtree.xm20.a2p)-v(xtree.r20n) v(xtree.xm20.a2n)-v(xtree.r20p) v(xtree.xm20.b3p)-v(xtree.r20n) v(xtree.xm20.b3n)-v(xtree.r20p) v(c2n)-v(xtree.xm20.xsel.ea) v(c2p)-v(xtree.xm20.xsel.eb) v(xtree.r20p)-v(vcc_tree) v(xtree.r20n)-v(vcc_tree)
   let worst = vecmax($e)
   if worst > sel_vbc_max
     let sel_vbc_max = worst
+  end
+  if worst > 0.3
+    let over = ($e) gt 0.3
+    let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peaks = mean(over[1,last] gt over[0,before_last]) * last
+    let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
+    echo "sel Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
   end
 end
 foreach e v(xtree.r20n)-v(xtree.xm20.xsel.ea) v(xtree.r20p)-v(xtree.xm20.xsel.ea) v(xtree.r20n)-v(xtree.xm20.xsel.eb) v(xtree.r20p)-v(xtree.xm20.xsel.eb) v(xtree.xm20.xsel.ea)-v(xtree.xm20.xsel.tail) v(xtree.xm20.xsel.eb)-v(xtree.xm20.xsel.tail) v(vcc_tree)-v(xtree.xm20.yfp) v(vcc_tree)-v(xtree.xm20.yfn)
@@ -328,6 +435,14 @@ foreach e v(xtree.xm30.a2p)-v(yn) v(xtree.xm30.a2n)-v(yp) v(xtree.xm30.b3p)-v(yn
   let worst = vecmax($e)
   if worst > sel_vbc_max
     let sel_vbc_max = worst
+  end
+  if worst > 0.3
+    let over = ($e) gt 0.3
+    let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peaks = mean(over[1,last] gt over[0,before_last]) * last
+    let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
+    echo "sel Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
   end
 end
 foreach e v(yn)-v(xtree.xm30.xsel.ea) v(yp)-v(xtree.xm30.xsel.ea) v(yn)-v(xtree.xm30.xsel.eb) v(yp)-v(xtree.xm30.xsel.eb) v(xtree.xm30.xsel.ea)-v(xtree.xm30.xsel.tail) v(xtree.xm30.xsel.eb)-v(xtree.xm30.xsel.tail) v(vcc_tree)-v(xtree.xm30.yfp) v(vcc_tree)-v(xtree.xm30.yfn)
@@ -348,10 +463,18 @@ echo "sel_tail_vds_min = $&sel_tail_vds_min"
 let mux2_vbc_max = -10
 let mux2_vce_max = -10
 let mux2_tail_vds_min = 10
-foreach e v(xtree.r10p)-v(xtree.xm20.a1n) v(xtree.r10n)-v(xtree.xm20.a1p) v(xtree.xm20.a1p)-v(xtree.xm20.a1n) v(xtree.xm20.a1n)-v(xtree.xm20.a1p) v(c2p)-v(xtree.xm20.xa1.edata) v(c2n)-v(xtree.xm20.xa1.ehold) v(xtree.xm20.a1p)-v(vcc_tree) v(xtree.xm20.a1n)-v(vcc_tree)
+foreach e v(xtree.r10p)-v(xtree.xm20.a1n) v(xtree.r10n)-v(xtree.xm20.a1p) v(xtree.xm20.a1p)-v(xtree.xm20.a1n) v(xtree.xm20.a1n)-v(xtree.xm20.a1p) v(c2n)-v(xtree.xm20.xa1.edata) v(c2p)-v(xtree.xm20.xa1.ehold) v(xtree.xm20.a1p)-v(vcc_tree) v(xtree.xm20.a1n)-v(vcc_tree)
   let worst = vecmax($e)
   if worst > mux2_vbc_max
     let mux2_vbc_max = worst
+  end
+  if worst > 0.3
+    let over = ($e) gt 0.3
+    let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peaks = mean(over[1,last] gt over[0,before_last]) * last
+    let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
+    echo "mux2 Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
   end
 end
 foreach e v(xtree.xm20.a1n)-v(xtree.xm20.xa1.edata) v(xtree.xm20.a1p)-v(xtree.xm20.xa1.edata) v(xtree.xm20.a1n)-v(xtree.xm20.xa1.ehold) v(xtree.xm20.a1p)-v(xtree.xm20.xa1.ehold) v(xtree.xm20.xa1.edata)-v(xtree.xm20.xa1.tail) v(xtree.xm20.xa1.ehold)-v(xtree.xm20.xa1.tail) v(vcc_tree)-v(xtree.xm20.a1fp) v(vcc_tree)-v(xtree.xm20.a1fn)
@@ -364,10 +487,18 @@ let worst = vecmin(v(xtree.xm20.xa1.tail))
 if worst < mux2_tail_vds_min
   let mux2_tail_vds_min = worst
 end
-foreach e v(xtree.xm20.a1p)-v(xtree.xm20.a2n) v(xtree.xm20.a1n)-v(xtree.xm20.a2p) v(xtree.xm20.a2p)-v(xtree.xm20.a2n) v(xtree.xm20.a2n)-v(xtree.xm20.a2p) v(c2n)-v(xtree.xm20.xa2.edata) v(c2p)-v(xtree.xm20.xa2.ehold) v(xtree.xm20.a2p)-v(vcc_tree) v(xtree.xm20.a2n)-v(vcc_tree)
+foreach e v(xtree.xm20.a1p)-v(xtree.xm20.a2n) v(xtree.xm20.a1n)-v(xtree.xm20.a2p) v(xtree.xm20.a2p)-v(xtree.xm20.a2n) v(xtree.xm20.a2n)-v(xtree.xm20.a2p) v(c2p)-v(xtree.xm20.xa2.edata) v(c2n)-v(xtree.xm20.xa2.ehold) v(xtree.xm20.a2p)-v(vcc_tree) v(xtree.xm20.a2n)-v(vcc_tree)
   let worst = vecmax($e)
   if worst > mux2_vbc_max
     let mux2_vbc_max = worst
+  end
+  if worst > 0.3
+    let over = ($e) gt 0.3
+    let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peaks = mean(over[1,last] gt over[0,before_last]) * last
+    let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
+    echo "mux2 Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
   end
 end
 foreach e v(xtree.xm20.a2n)-v(xtree.xm20.xa2.edata) v(xtree.xm20.a2p)-v(xtree.xm20.xa2.edata) v(xtree.xm20.a2n)-v(xtree.xm20.xa2.ehold) v(xtree.xm20.a2p)-v(xtree.xm20.xa2.ehold) v(xtree.xm20.xa2.edata)-v(xtree.xm20.xa2.tail) v(xtree.xm20.xa2.ehold)-v(xtree.xm20.xa2.tail) v(vcc_tree)-v(xtree.xm20.a2fp) v(vcc_tree)-v(xtree.xm20.a2fn)
@@ -380,10 +511,18 @@ let worst = vecmin(v(xtree.xm20.xa2.tail))
 if worst < mux2_tail_vds_min
   let mux2_tail_vds_min = worst
 end
-foreach e v(xtree.r11p)-v(xtree.xm20.b1n) v(xtree.r11n)-v(xtree.xm20.b1p) v(xtree.xm20.b1p)-v(xtree.xm20.b1n) v(xtree.xm20.b1n)-v(xtree.xm20.b1p) v(c2p)-v(xtree.xm20.xb1.edata) v(c2n)-v(xtree.xm20.xb1.ehold) v(xtree.xm20.b1p)-v(vcc_tree) v(xtree.xm20.b1n)-v(vcc_tree)
+foreach e v(xtree.r11p)-v(xtree.xm20.b1n) v(xtree.r11n)-v(xtree.xm20.b1p) v(xtree.xm20.b1p)-v(xtree.xm20.b1n) v(xtree.xm20.b1n)-v(xtree.xm20.b1p) v(c2n)-v(xtree.xm20.xb1.edata) v(c2p)-v(xtree.xm20.xb1.ehold) v(xtree.xm20.b1p)-v(vcc_tree) v(xtree.xm20.b1n)-v(vcc_tree)
   let worst = vecmax($e)
   if worst > mux2_vbc_max
     let mux2_vbc_max = worst
+  end
+  if worst > 0.3
+    let over = ($e) gt 0.3
+    let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peaks = mean(over[1,last] gt over[0,before_last]) * last
+    let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
+    echo "mux2 Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
   end
 end
 foreach e v(xtree.xm20.b1n)-v(xtree.xm20.xb1.edata) v(xtree.xm20.b1p)-v(xtree.xm20.xb1.edata) v(xtree.xm20.b1n)-v(xtree.xm20.xb1.ehold) v(xtree.xm20.b1p)-v(xtree.xm20.xb1.ehold) v(xtree.xm20.xb1.edata)-v(xtree.xm20.xb1.tail) v(xtree.xm20.xb1.ehold)-v(xtree.xm20.xb1.tail) v(vcc_tree)-v(xtree.xm20.b1fp) v(vcc_tree)-v(xtree.xm20.b1fn)
@@ -396,10 +535,18 @@ let worst = vecmin(v(xtree.xm20.xb1.tail))
 if worst < mux2_tail_vds_min
   let mux2_tail_vds_min = worst
 end
-foreach e v(xtree.xm20.b1p)-v(xtree.xm20.b2n) v(xtree.xm20.b1n)-v(xtree.xm20.b2p) v(xtree.xm20.b2p)-v(xtree.xm20.b2n) v(xtree.xm20.b2n)-v(xtree.xm20.b2p) v(c2n)-v(xtree.xm20.xb2.edata) v(c2p)-v(xtree.xm20.xb2.ehold) v(xtree.xm20.b2p)-v(vcc_tree) v(xtree.xm20.b2n)-v(vcc_tree)
+foreach e v(xtree.xm20.b1p)-v(xtree.xm20.b2n) v(xtree.xm20.b1n)-v(xtree.xm20.b2p) v(xtree.xm20.b2p)-v(xtree.xm20.b2n) v(xtree.xm20.b2n)-v(xtree.xm20.b2p) v(c2p)-v(xtree.xm20.xb2.edata) v(c2n)-v(xtree.xm20.xb2.ehold) v(xtree.xm20.b2p)-v(vcc_tree) v(xtree.xm20.b2n)-v(vcc_tree)
   let worst = vecmax($e)
   if worst > mux2_vbc_max
     let mux2_vbc_max = worst
+  end
+  if worst > 0.3
+    let over = ($e) gt 0.3
+    let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peaks = mean(over[1,last] gt over[0,before_last]) * last
+    let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
+    echo "mux2 Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
   end
 end
 foreach e v(xtree.xm20.b2n)-v(xtree.xm20.xb2.edata) v(xtree.xm20.b2p)-v(xtree.xm20.xb2.edata) v(xtree.xm20.b2n)-v(xtree.xm20.xb2.ehold) v(xtree.xm20.b2p)-v(xtree.xm20.xb2.ehold) v(xtree.xm20.xb2.edata)-v(xtree.xm20.xb2.tail) v(xtree.xm20.xb2.ehold)-v(xtree.xm20.xb2.tail) v(vcc_tree)-v(xtree.xm20.b2fp) v(vcc_tree)-v(xtree.xm20.b2fn)
@@ -412,10 +559,18 @@ let worst = vecmin(v(xtree.xm20.xb2.tail))
 if worst < mux2_tail_vds_min
   let mux2_tail_vds_min = worst
 end
-foreach e v(xtree.xm20.b2p)-v(xtree.xm20.b3n) v(xtree.xm20.b2n)-v(xtree.xm20.b3p) v(xtree.xm20.b3p)-v(xtree.xm20.b3n) v(xtree.xm20.b3n)-v(xtree.xm20.b3p) v(c2p)-v(xtree.xm20.xb3.edata) v(c2n)-v(xtree.xm20.xb3.ehold) v(xtree.xm20.b3p)-v(vcc_tree) v(xtree.xm20.b3n)-v(vcc_tree)
+foreach e v(xtree.xm20.b2p)-v(xtree.xm20.b3n) v(xtree.xm20.b2n)-v(xtree.xm20.b3p) v(xtree.xm20.b3p)-v(xtree.xm20.b3n) v(xtree.xm20.b3n)-v(xtree.xm20.b3p) v(c2n)-v(xtree.xm20.xb3.edata) v(c2p)-v(xtree.xm20.xb3.ehold) v(xtree.xm20.b3p)-v(vcc_tree) v(xtree.xm20.b3n)-v(vcc_tree)
   let worst = vecmax($e)
   if worst > mux2_vbc_max
     let mux2_vbc_max = worst
+  end
+  if worst > 0.3
+    let over = ($e) gt 0.3
+    let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peaks = mean(over[1,last] gt over[0,before_last]) * last
+    let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
+    echo "mux2 Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
   end
 end
 foreach e v(xtree.xm20.b3n)-v(xtree.xm20.xb3.edata) v(xtree.xm20.b3p)-v(xtree.xm20.xb3.edata) v(xtree.xm20.b3n)-v(xtree.xm20.xb3.ehold) v(xtree.xm20.b3p)-v(xtree.xm20.xb3.ehold) v(xtree.xm20.xb3.edata)-v(xtree.xm20.xb3.tail) v(xtree.xm20.xb3.ehold)-v(xtree.xm20.xb3.tail) v(vcc_tree)-v(xtree.xm20.b3fp) v(vcc_tree)-v(xtree.xm20.b3fn)
@@ -428,10 +583,18 @@ let worst = vecmin(v(xtree.xm20.xb3.tail))
 if worst < mux2_tail_vds_min
   let mux2_tail_vds_min = worst
 end
-foreach e v(xtree.xm20.a2p)-v(xtree.r20n) v(xtree.xm20.a2n)-v(xtree.r20p) v(xtree.xm20.b3p)-v(xtree.r20n) v(xtree.xm20.b3n)-v(xtree.r20p) v(c2p)-v(xtree.xm20.xsel.ea) v(c2n)-v(xtree.xm20.xsel.eb) v(xtree.r20p)-v(vcc_tree) v(xtree.r20n)-v(vcc_tree)
+foreach e v(xtree.xm20.a2p)-v(xtree.r20n) v(xtree.xm20.a2n)-v(xtree.r20p) v(xtree.xm20.b3p)-v(xtree.r20n) v(xtree.xm20.b3n)-v(xtree.r20p) v(c2n)-v(xtree.xm20.xsel.ea) v(c2p)-v(xtree.xm20.xsel.eb) v(xtree.r20p)-v(vcc_tree) v(xtree.r20n)-v(vcc_tree)
   let worst = vecmax($e)
   if worst > mux2_vbc_max
     let mux2_vbc_max = worst
+  end
+  if worst > 0.3
+    let over = ($e) gt 0.3
+    let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peaks = mean(over[1,last] gt over[0,before_last]) * last
+    let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
+    echo "mux2 Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
   end
 end
 foreach e v(xtree.r20n)-v(xtree.xm20.xsel.ea) v(xtree.r20p)-v(xtree.xm20.xsel.ea) v(xtree.r20n)-v(xtree.xm20.xsel.eb) v(xtree.r20p)-v(xtree.xm20.xsel.eb) v(xtree.xm20.xsel.ea)-v(xtree.xm20.xsel.tail) v(xtree.xm20.xsel.eb)-v(xtree.xm20.xsel.tail) v(vcc_tree)-v(xtree.xm20.yfp) v(vcc_tree)-v(xtree.xm20.yfn)
@@ -449,6 +612,14 @@ foreach e v(xtree.r20p)-v(xtree.xm30.a1n) v(xtree.r20n)-v(xtree.xm30.a1p) v(xtre
   if worst > mux2_vbc_max
     let mux2_vbc_max = worst
   end
+  if worst > 0.3
+    let over = ($e) gt 0.3
+    let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peaks = mean(over[1,last] gt over[0,before_last]) * last
+    let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
+    echo "mux2 Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
+  end
 end
 foreach e v(xtree.xm30.a1n)-v(xtree.xm30.xa1.edata) v(xtree.xm30.a1p)-v(xtree.xm30.xa1.edata) v(xtree.xm30.a1n)-v(xtree.xm30.xa1.ehold) v(xtree.xm30.a1p)-v(xtree.xm30.xa1.ehold) v(xtree.xm30.xa1.edata)-v(xtree.xm30.xa1.tail) v(xtree.xm30.xa1.ehold)-v(xtree.xm30.xa1.tail) v(vcc_tree)-v(xtree.xm30.a1fp) v(vcc_tree)-v(xtree.xm30.a1fn)
   let worst = vecmax($e)
@@ -464,6 +635,14 @@ foreach e v(xtree.xm30.a1p)-v(xtree.xm30.a2n) v(xtree.xm30.a1n)-v(xtree.xm30.a2p
   let worst = vecmax($e)
   if worst > mux2_vbc_max
     let mux2_vbc_max = worst
+  end
+  if worst > 0.3
+    let over = ($e) gt 0.3
+    let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peaks = mean(over[1,last] gt over[0,before_last]) * last
+    let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
+    echo "mux2 Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
   end
 end
 foreach e v(xtree.xm30.a2n)-v(xtree.xm30.xa2.edata) v(xtree.xm30.a2p)-v(xtree.xm30.xa2.edata) v(xtree.xm30.a2n)-v(xtree.xm30.xa2.ehold) v(xtree.xm30.a2p)-v(xtree.xm30.xa2.ehold) v(xtree.xm30.xa2.edata)-v(xtree.xm30.xa2.tail) v(xtree.xm30.xa2.ehold)-v(xtree.xm30.xa2.tail) v(vcc_tree)-v(xtree.xm30.a2fp) v(vcc_tree)-v(xtree.xm30.a2fn)
@@ -481,6 +660,14 @@ foreach e v(xtree.r21p)-v(xtree.xm30.b1n) v(xtree.r21n)-v(xtree.xm30.b1p) v(xtre
   if worst > mux2_vbc_max
     let mux2_vbc_max = worst
   end
+  if worst > 0.3
+    let over = ($e) gt 0.3
+    let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peaks = mean(over[1,last] gt over[0,before_last]) * last
+    let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
+    echo "mux2 Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
+  end
 end
 foreach e v(xtree.xm30.b1n)-v(xtree.xm30.xb1.edata) v(xtree.xm30.b1p)-v(xtree.xm30.xb1.edata) v(xtree.xm30.b1n)-v(xtree.xm30.xb1.ehold) v(xtree.xm30.b1p)-v(xtree.xm30.xb1.ehold) v(xtree.xm30.xb1.edata)-v(xtree.xm30.xb1.tail) v(xtree.xm30.xb1.ehold)-v(xtree.xm30.xb1.tail) v(vcc_tree)-v(xtree.xm30.b1fp) v(vcc_tree)-v(xtree.xm30.b1fn)
   let worst = vecmax($e)
@@ -496,6 +683,14 @@ foreach e v(xtree.xm30.b1p)-v(xtree.xm30.b2n) v(xtree.xm30.b1n)-v(xtree.xm30.b2p
   let worst = vecmax($e)
   if worst > mux2_vbc_max
     let mux2_vbc_max = worst
+  end
+  if worst > 0.3
+    let over = ($e) gt 0.3
+    let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peaks = mean(over[1,last] gt over[0,before_last]) * last
+    let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
+    echo "mux2 Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
   end
 end
 foreach e v(xtree.xm30.b2n)-v(xtree.xm30.xb2.edata) v(xtree.xm30.b2p)-v(xtree.xm30.xb2.edata) v(xtree.xm30.b2n)-v(xtree.xm30.xb2.ehold) v(xtree.xm30.b2p)-v(xtree.xm30.xb2.ehold) v(xtree.xm30.xb2.edata)-v(xtree.xm30.xb2.tail) v(xtree.xm30.xb2.ehold)-v(xtree.xm30.xb2.tail) v(vcc_tree)-v(xtree.xm30.b2fp) v(vcc_tree)-v(xtree.xm30.b2fn)
@@ -513,6 +708,14 @@ foreach e v(xtree.xm30.b2p)-v(xtree.xm30.b3n) v(xtree.xm30.b2n)-v(xtree.xm30.b3p
   if worst > mux2_vbc_max
     let mux2_vbc_max = worst
   end
+  if worst > 0.3
+    let over = ($e) gt 0.3
+    let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peaks = mean(over[1,last] gt over[0,before_last]) * last
+    let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
+    echo "mux2 Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
+  end
 end
 foreach e v(xtree.xm30.b3n)-v(xtree.xm30.xb3.edata) v(xtree.xm30.b3p)-v(xtree.xm30.xb3.edata) v(xtree.xm30.b3n)-v(xtree.xm30.xb3.ehold) v(xtree.xm30.b3p)-v(xtree.xm30.xb3.ehold) v(xtree.xm30.xb3.edata)-v(xtree.xm30.xb3.tail) v(xtree.xm30.xb3.ehold)-v(xtree.xm30.xb3.tail) v(vcc_tree)-v(xtree.xm30.b3fp) v(vcc_tree)-v(xtree.xm30.b3fn)
   let worst = vecmax($e)
@@ -529,6 +732,14 @@ foreach e v(xtree.xm30.a2p)-v(yn) v(xtree.xm30.a2n)-v(yp) v(xtree.xm30.b3p)-v(yn
   if worst > mux2_vbc_max
     let mux2_vbc_max = worst
   end
+  if worst > 0.3
+    let over = ($e) gt 0.3
+    let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peaks = mean(over[1,last] gt over[0,before_last]) * last
+    let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
+    echo "mux2 Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
+  end
 end
 foreach e v(yn)-v(xtree.xm30.xsel.ea) v(yp)-v(xtree.xm30.xsel.ea) v(yn)-v(xtree.xm30.xsel.eb) v(yp)-v(xtree.xm30.xsel.eb) v(xtree.xm30.xsel.ea)-v(xtree.xm30.xsel.tail) v(xtree.xm30.xsel.eb)-v(xtree.xm30.xsel.tail) v(vcc_tree)-v(xtree.xm30.yfp) v(vcc_tree)-v(xtree.xm30.yfn)
   let worst = vecmax($e)
@@ -544,8 +755,12 @@ echo "mux2_vbc_max = $&mux2_vbc_max"
 echo "mux2_vce_max = $&mux2_vce_max"
 echo "mux2_tail_vds_min = $&mux2_tail_vds_min"
 
-* sample each tap 60 ps after every ck10 rising edge
+* sample each tap 60 ps after every ck10 rising edge, on the 2 ps grid
+let first_sample_index = floor((t_first_ck10 + 60p) / 2p + 0.5)
+let capture_to_ck10_ps = 1e12 * (t_first_ck10 - t_capture)
+set tran_plot = $curplot
 linearize v(q1p) v(q1n) v(q2p) v(q2n) v(q3p) v(q3n) v(q4p) v(q4n) v(q5p) v(q5n)
+let first_sample = {$tran_plot}.first_sample_index
 let q1 = v(q1p) - v(q1n)
 let q2 = v(q2p) - v(q2n)
 let q3 = v(q3p) - v(q3n)
@@ -563,7 +778,7 @@ while offset < 17
   let errors = 0
   let n = 0
   while n < bits
-    let index = 55 + 50 * (offset + n)
+    let index = first_sample + 50 * (offset + n)
     if index < samples
       let got = q1[index] gt 0
       if abs(got - expected[n]) > 0.5
@@ -580,7 +795,7 @@ while offset < 17
   end
   let offset = offset + 1
 end
-let tree_latency_ps = 50 + 100 * best_offset - 140
+let tree_latency_ps = {$tran_plot}.capture_to_ck10_ps + 100 * best_offset
 echo "tree_bits = $&bits"
 echo "tree_errors = $&tree_errors"
 echo "tree_latency_ps = $&tree_latency_ps"
@@ -589,7 +804,7 @@ echo "tree_latency_ps = $&tree_latency_ps"
 let chain_errors = 0
 let n = 0
 while n < bits
-  let index = 55 + 50 * (best_offset + n + 1)
+  let index = first_sample + 50 * (best_offset + n + 1)
   if index < samples
     let got = q2[index] gt 0
   else
@@ -598,7 +813,7 @@ while n < bits
   if abs(got - expected[n]) > 0.5
     let chain_errors = chain_errors + 1
   end
-  let index = 55 + 50 * (best_offset + n + 2)
+  let index = first_sample + 50 * (best_offset + n + 2)
   if index < samples
     let got = q3[index] gt 0
   else
@@ -607,7 +822,7 @@ while n < bits
   if abs(got - expected[n]) > 0.5
     let chain_errors = chain_errors + 1
   end
-  let index = 55 + 50 * (best_offset + n + 3)
+  let index = first_sample + 50 * (best_offset + n + 3)
   if index < samples
     let got = q4[index] gt 0
   else
@@ -616,7 +831,7 @@ while n < bits
   if abs(got - expected[n]) > 0.5
     let chain_errors = chain_errors + 1
   end
-  let index = 55 + 50 * (best_offset + n + 4)
+  let index = first_sample + 50 * (best_offset + n + 4)
   if index < samples
     let got = q5[index] gt 0
   else
