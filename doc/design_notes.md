@@ -30,6 +30,25 @@ status is open is not fixed yet and stands in `signoff/pending` where a sign-off
 | The tree and flip-flop chain drew 113 mA. | The flip-flops ran at m=4 and the followers at 0.1 mA. | The flip-flops run at m=2 (error-free at 10 Gb/s at tt, slow and cold with the predriver loads) and the followers at 50 uA on rhigh, for 82 mA. | Fixed |
 | Static levels read from `op` were wrong. | A holding latch settles at its balanced state in the operating point. | Settled levels are read in the transient while the latch is transparent. | Fixed |
 | The tail mirrors run 7 % high (1.07 mA per unit). | Their Vds is above the reference diode's. | None. | Known |
+| The clock-edge Vbc peaks in cml_data came from the bench's clocks, pulses with 25 to 30 ps edges through m = 8 and 16 followers, which are stronger than the dividers (Design review, case 38). | The bench did not hold the real clock path. | The bench drives the tree and flip-flop chain from clk_in and div_chain (tx_clock), wired as in tx_core, from the lane's 10 GHz sine bench clock, with the reset released at 1 ns. lvl_down is loaded with stand-in capacitors of 250, 80 and 30 fF on ck312, ck625 and ck156. For every junction that passes 0.3 V the bench prints its peak, the peak's time and phase in the ck5 period, the number of excursions and the time spent above. At slow the worst peak fell from 0.331 to 0.305 V, and it moved from the ck5 rank to the ff2 master's data devices about 19 ps after each rising ck10 edge, where ff1 launches the next bit and the master has just gone to hold. Each excursion there lasts about 4 ps. Cold meets the row at 0.296 V. | Open at slow, see the next row |
+
+The cml_data figures below come from the schematic, by `signoff sim signoff/leodub.toml cml_data
+--corner CORNER`. The first line is the pulse-clock bench on 72d462e, and the others are the bench
+on the real clock path on 451c746. The worst junction is the one that sets `latch_vbc_max`, and the
+time above 0.3 V is that junction's total over the 7.4 ns run, reset and start-up included.
+
+| Run | latch_vbc_max | Worst junction | Above 0.3 V | sel_vbc_max | latch_vce_max | latch_tail_vds_min | tree_errors | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| slow, pulse clocks | 0.331 V | ck5 rank at the c5 edges | not printed | 0.328 V | 1.169 V | 0.636 V | 0 | 244 |
+| tt | 0.320 V | ff2 master data device, 15 ps after a rising ck10 edge | 33 times, 230 ps | 0.302 V | 1.188 V | 0.642 V | 0 | 210 |
+| slow | 0.305 V | ff2 master data device, 19 ps after a rising ck10 edge | 17 times, 60 ps | 0.300 V | 1.106 V | 0.629 V | 0 | 199 |
+| fast | 0.332 V | ff2 master data device, at 1.08 ns just after the reset release | 65 times, 342 ps | 0.309 V | 1.233 V | 0.709 V | 0 | 252 |
+| cold | 0.296 V | none above 0.3 V | | 0.290 V | 1.208 V | 0.442 V | 0 | 243 |
+
+At fast the ck5 rank and the selector of the last mux2 also pass 0.3 V, by up to 12 mV. The row
+applies at slow and cold only. The stand-in loads on lvl_down are estimates (32 flip-flop clock pins
+at 2.8 fF from the kit's Liberty, 16 latch-mux clock inputs at about 6 fF, the logic's clock root and
+wire on ck312), and they load only lvl_down's CMOS outputs, which the tree does not use.
 
 ## Clock path
 
