@@ -113,13 +113,10 @@ ctn5 q5n 0 10f
 .control
 set num_threads=1
 
-* Find the operating point by a pseudo-transient, as in the cml_clock bench, because Newton
-* iteration fails with the divider's reset flip-flop in the deck.
-if $temp gt 100
-  optran 0 0 0 100p 20n 0
-else
-  optran 0 0 0 200p 20n 0
-end
+* Find the operating point by a pseudo-transient, because Newton iteration fails with the
+* divider's reset flip-flop in the deck. It runs 100 ns because the cascode gate dividers in
+* cml_latch and cml_sel settle with a time constant of about 16 ns, and 20 ns left them 0.1 V low.
+optran 0 0 0 100p 100n 0
 
 * run the clocks, tree and chain, and read the currents at the operating point
 tran 2p 7.4n
