@@ -76,31 +76,32 @@ xtree d0p d0n d1p d1n d2p d2n d3p d3n d4p d4n d5p d5n d6p d6n d7p d7n
 + c1qn c1qp c2n c2p c5p c5n yp yn vcc_tree 0 vbn tree8
 xff yp yn ck10p ck10n q1p q1n q2p q2n q3p q3n q4p q4n q5p q5n vcc_chain 0 vbn ff_chain
 
-* Each tap load stands for a tap predriver input, taken as one npn13G2 pair
-* biased at 2 mA from the bench, with 10 fF of wire.
-xtp1 vcc q1p te1 0 npn13G2 Nx=1 m=1
-xtn1 vcc q1n te1 0 npn13G2 Nx=1 m=1
-it1 te1 0 2m
+* load each tap with its predriver, whose outputs drive 100 fF in place of the output quads
+xpre1 q1p q1n pre1p pre1n vcc 0 vbn tap_pre
+cpre1p pre1p 0 100f
+cpre1n pre1n 0 100f
+xpre2 q2p q2n pre2p pre2n vcc 0 vbn tap_pre
+cpre2p pre2p 0 100f
+cpre2n pre2n 0 100f
+xpre3 q3p q3n pre3p pre3n vcc 0 vbn tap_pre
+cpre3p pre3p 0 100f
+cpre3n pre3n 0 100f
+xpre4 q4p q4n pre4p pre4n vcc 0 vbn tap_pre
+cpre4p pre4p 0 100f
+cpre4n pre4n 0 100f
+xpre5 q5p q5n pre5p pre5n vcc 0 vbn tap_pre
+cpre5p pre5p 0 100f
+cpre5n pre5n 0 100f
+
+* add 10 fF of wire on each tap line
 ctp1 q1p 0 10f
 ctn1 q1n 0 10f
-xtp2 vcc q2p te2 0 npn13G2 Nx=1 m=1
-xtn2 vcc q2n te2 0 npn13G2 Nx=1 m=1
-it2 te2 0 2m
 ctp2 q2p 0 10f
 ctn2 q2n 0 10f
-xtp3 vcc q3p te3 0 npn13G2 Nx=1 m=1
-xtn3 vcc q3n te3 0 npn13G2 Nx=1 m=1
-it3 te3 0 2m
 ctp3 q3p 0 10f
 ctn3 q3n 0 10f
-xtp4 vcc q4p te4 0 npn13G2 Nx=1 m=1
-xtn4 vcc q4n te4 0 npn13G2 Nx=1 m=1
-it4 te4 0 2m
 ctp4 q4p 0 10f
 ctn4 q4n 0 10f
-xtp5 vcc q5p te5 0 npn13G2 Nx=1 m=1
-xtn5 vcc q5n te5 0 npn13G2 Nx=1 m=1
-it5 te5 0 2m
 ctp5 q5p 0 10f
 ctn5 q5n 0 10f
 
@@ -116,13 +117,21 @@ set num_threads=1
 * Find the operating point by a pseudo-transient, because Newton iteration fails with the
 * divider's reset flip-flop in the deck. It runs 100 ns because the cascode gate dividers in
 * cml_latch and cml_sel settle with a time constant of about 16 ns, and 20 ns left them 0.1 V low.
-optran 0 0 0 100p 100n 0
+* At the fast corner's supply the first step failed at 100 and 200 ps, so it steps 20 ps there.
+if @vcc[dc] gt 2.6
+  optran 0 0 0 20p 100n 0
+else
+  optran 0 0 0 100p 100n 0
+end
 
-* run the clocks, tree and chain, and read the currents at the operating point
+* run the clocks, tree and chain, and average each supply current over the last two ck1g25 periods
 tran 2p 7.4n
-let tree_ma = -1000 * i(vtree)[0]
-let chain_ma = -1000 * i(vchain)[0]
-let clock_ma = -1000 * i(vclock)[0]
+meas tran tree_average avg i(vtree) from=5.8n to=7.4n
+meas tran chain_average avg i(vchain) from=5.8n to=7.4n
+meas tran clock_average avg i(vclock) from=5.8n to=7.4n
+let tree_ma = -1000 * tree_average
+let chain_ma = -1000 * chain_average
+let clock_ma = -1000 * clock_average
 echo "tree_ma = $&tree_ma"
 echo "chain_ma = $&chain_ma"
 echo "clock_ma = $&clock_ma"
