@@ -191,31 +191,26 @@ module tap_trainer (
     // the window, and the mean is taken four cycles after its last message.
     logic [3:0]        nearest_size [5], truncated_size [5];
     logic [4:0]        mean_negative;
-    logic [9:0]        nearest_product [5], truncated_product [5];
-    logic [9:0]        nearest_units, truncated_units, mean_units;
+    logic [9:0]        nearest_product [5];
+    logic [9:0]        nearest_units;
     logic              use_nearest;
     logic signed [5:0] mean [5];
     logic [3:0]        close_wait;
 
     always_ff @(posedge ck312) begin
         logic [15:0] size;
-        logic [9:0]  nearest_total, truncated_total;
+        logic [9:0]  nearest_total;
         nearest_total = '0;
-        truncated_total = '0;
         for (int tap = 0; tap < 5; tap++) begin
             size = code_sum[tap][15] ? 16'(-code_sum[tap]) : 16'(code_sum[tap]);
             nearest_size[tap] <= 4'((size + 16'(WINDOW / 2)) >> WINDOW_SHIFT);
             truncated_size[tap] <= 4'(size >> WINDOW_SHIFT);
             mean_negative[tap] <= code_sum[tap][15];
             nearest_product[tap] <= 10'(nearest_size[tap]) * 10'(full_scale_ma(tap));
-            truncated_product[tap] <= 10'(truncated_size[tap]) * 10'(full_scale_ma(tap));
             nearest_total = nearest_total + nearest_product[tap];
-            truncated_total = truncated_total + truncated_product[tap];
         end
         nearest_units <= nearest_total;
-        truncated_units <= truncated_total;
         use_nearest <= nearest_units <= 10'(TAP_LIMIT);
-        mean_units <= (nearest_units <= 10'(TAP_LIMIT)) ? nearest_units : truncated_units;
     end
 
     always_comb begin
@@ -246,8 +241,10 @@ module tap_trainer (
     end
 
     // Clamp check for one step of the tap being applied. tap_room, the clamp
-    // less the tap currents, follows every weight change, so a step away from
-    // zero is checked against it and a step towards zero always fits.
+    // less the tap currents, follows every applied step, so a step away from
+    // zero is checked against it and a step towards zero always fits. It is
+    // not reloaded with the mean, because no step follows the mean and a new
+    // start sets it again.
     logic signed [5:0] stepped;
     logic [9:0]        step_ma, room_up, room_down;
     logic              step_up, step_down, growing, fits;
@@ -472,7 +469,6 @@ module tap_trainer (
                 if (closing) begin
                     for (int tap = 0; tap < 5; tap++)
                         weight[tap] <= mean[tap];
-                    tap_room <= 10'(TAP_LIMIT) - mean_units;
                     averaged <= 1'b1;
                     apply_wait <= 1'b0;
                     applying <= 1'b0;
