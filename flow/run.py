@@ -22,6 +22,7 @@ LIBERTY = {
 }
 DERATE = {"early": 0.95, "late": 1.05}
 ROUTE_METRIC = "detailedroute__route__drc_errors"
+FIRST_PASS_METRIC = "detailedroute__route__drc_errors__iter:0"
 SECTIONS = ("paths max", "paths min", "lane max", "lane min", "reset loads", "violators", "end")
 VIOLATOR_KINDS = ("max slew", "max capacitance", "max fanout")
 
@@ -33,6 +34,8 @@ PATH_SLACK_LINE = re.compile(r"^(\S+)\s+slack \((MET|VIOLATED)\)$")
 CLOCK_EDGE_LINE = re.compile(r"\bclock \S+ \(")
 CAPTURE_LINE = re.compile(r"^(?:\S+\s+)+clock (\S+) \((rise|fall) edge\)$")
 RESET_LOAD_LINE = re.compile(r"^rst drives (\S+)$")
+STEP_TIME_LINE = re.compile(r"^Elapsed time: \S+\[h:\]min:sec\. CPU time: user ([\d.]+) sys ([\d.]+) \(\d+%\)\. "
+                            r"Peak memory: \d+KB\.$")
 SYNCHRONISER_PIN = re.compile(r"^reset_sync\S*/(RESET_B|SET_B)$")
 # OpenSTA leaves the slack column blank where a fanout is over its limit by one
 VIOLATOR_ROW = re.compile(r"^(\S+)\s+(-?[\d.]+)\s+(-?[\d.]+)(?:\s+(-?[\d.]+))?\s+\((VIOLATED|MET)\)$")
@@ -264,6 +267,37 @@ def read_route(metrics_path, drc_path):
     return count
 
 
+def read_route_effort(metrics_path, log_path):
+    """First-pass violations and the CPU seconds of the detailed-route step."""
+    metrics_path, log_path = Path(metrics_path), Path(log_path)
+    for path in (metrics_path, log_path):
+        if not path.is_file():
+            raise FlowError(f"route report {path} is missing")
+    try:
+        metrics = json.loads(metrics_path.read_text())
+    except json.JSONDecodeError as error:
+        raise FlowError(f"{metrics_path} is not JSON: {error}") from None
+    if FIRST_PASS_METRIC not in metrics:
+        raise FlowError(f"{metrics_path} has no {FIRST_PASS_METRIC}")
+    first_pass = metrics[FIRST_PASS_METRIC]
+    if not isinstance(first_pass, int) or isinstance(first_pass, bool) or first_pass < 0:
+        raise FlowError(f"{metrics_path}: {FIRST_PASS_METRIC} is {first_pass!r}")
+
+    # the flow's own timing line closes the step log
+    seconds = []
+    for number_of_line, line in enumerate(log_path.read_text().splitlines(), 1):
+        if not line.startswith("Elapsed time:"):
+            continue
+        match = STEP_TIME_LINE.match(line.strip())
+        if not match:
+            raise FlowError(f"{log_path}:{number_of_line}: unparsed line '{line}'")
+        where = f"{log_path}:{number_of_line}"
+        seconds.append(number(match[1], where) + number(match[2], where))
+    if len(seconds) != 1:
+        raise FlowError(f"{log_path} has {len(seconds)} step timing lines, not one")
+    return {"first_pass": first_pass, "cpu_s": seconds[0]}
+
+
 def run(command, log, env):
     """Run one command with its output in a log, failing on a non-zero exit."""
     print(f"running {' '.join(str(part) for part in command)}", flush=True)
@@ -314,6 +348,7 @@ def main():
             final_timing(env, results, reports)
 
         violations = read_route(logs / "5_2_route.json", reports / "5_route_drc.rpt")
+        effort = read_route_effort(logs / "5_2_route.json", logs / "5_2_route.log")
         timing = {corner: read_timing(reports / f"7_timing_{corner}.rpt", corner) for corner in LIBERTY}
     except (FlowError, OSError) as error:
         print(f"flow bench failed: {error}", flush=True)
@@ -323,6 +358,8 @@ def main():
     print(f"flow took {time.monotonic() - started:.0f} s of wall time", flush=True)
     print(f"cpu_s = {children.ru_utime + children.ru_stime:.0f}")
     print(f"route_violations = {violations}")
+    print(f"route_first_pass_violations = {effort['first_pass']}")
+    print(f"route_cpu_s = {effort['cpu_s']:.0f}")
     for corner in LIBERTY:
         for name in ("setup", "hold", "recovery", "removal", "lane_setup", "lane_hold"):
             print(f"{name}_slack_{corner}_ns = {timing[corner][name]:.4f}")

@@ -242,3 +242,47 @@ def test_route_missing_report(tmp_path):
 def test_route_garbled_metrics(tmp_path, text):
     with pytest.raises(FlowError):
         run.read_route(rewritten(tmp_path, text, "route.json"), CASES / "route_drc.rpt")
+
+
+def test_route_effort_known():
+    effort = run.read_route_effort(CASES / "route_effort.json", CASES / "route_step.log")
+    assert effort["first_pass"] == 2048
+    assert effort["cpu_s"] == pytest.approx(2082.95, abs=0.01)
+
+
+def test_route_effort_missing_files(tmp_path):
+    with pytest.raises(FlowError, match="missing"):
+        run.read_route_effort(tmp_path / "absent.json", CASES / "route_step.log")
+    with pytest.raises(FlowError, match="missing"):
+        run.read_route_effort(CASES / "route_effort.json", tmp_path / "absent.log")
+
+
+@pytest.mark.parametrize("text", ['{"detailedroute__route__drc_errors": 0}',
+                                  '{"detailedroute__route__drc_errors__iter:0": "2048"}',
+                                  '{"detailedroute__route__drc_errors__iter:0": -1}',
+                                  '{"detailedroute__route__drc_errors__iter:0": true}',
+                                  '{"detailedroute__route__drc_errors__iter:0": 2048'])
+def test_route_effort_garbled_metrics(tmp_path, text):
+    with pytest.raises(FlowError):
+        run.read_route_effort(rewritten(tmp_path, text, "route.json"), CASES / "route_step.log")
+
+
+def test_route_effort_log_without_timing_fails(tmp_path):
+    text = re.sub(r"Elapsed time: .*\n", "", (CASES / "route_step.log").read_text())
+    with pytest.raises(FlowError, match="0 step timing lines"):
+        run.read_route_effort(CASES / "route_effort.json", rewritten(tmp_path, text, "route.log"))
+
+
+def test_route_effort_two_timing_lines_fail(tmp_path):
+    text = (CASES / "route_step.log").read_text()
+    with pytest.raises(FlowError, match="2 step timing lines"):
+        run.read_route_effort(CASES / "route_effort.json", rewritten(tmp_path, text + text, "route.log"))
+
+
+@pytest.mark.parametrize("old, new", [("user 2077.69", "user 2077,69"), ("sys 5.26", "sys"),
+                                      ("(188%)", "(188 %)")])
+def test_route_effort_garbled_timing_fails(tmp_path, old, new):
+    text = (CASES / "route_step.log").read_text()
+    assert old in text
+    with pytest.raises(FlowError, match="unparsed"):
+        run.read_route_effort(CASES / "route_effort.json", rewritten(tmp_path, text.replace(old, new), "route.log"))
