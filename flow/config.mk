@@ -29,6 +29,12 @@ export SETUP_SLACK_MARGIN = 0.05
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.5
 
+# One free site each side of a cell, so that the Via1 pads of two neighbours never sit on
+# adjacent Metal2 tracks. Global placement takes the same padding, so that the timing-driven
+# placement is not undone by legalisation.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # Liberty's fanout limit of 8 holds on the clock tree too. Repeaters every 200 um leave one
 # buffer level fewer than at 100 um, and the lane outputs carry the whole insertion delay into
 # their half period to the first rank.
