@@ -368,6 +368,23 @@ units.
 | rst was a false path, yet it reached the 480 reset pins of the routed block over 0.25 to 5.87 ns, so its release straddled two ck312 edges and recovery was never timed (Design review, case 40). | The SDC took it that no ck312 edge lies near the release. | A two-flip-flop synchroniser releases the reset, rst is excepted only at the synchroniser's set pins, and recovery and removal from its output to every one of the 480 reset pins are timed, at worst 0.462 and 0.692 ns at slow and 1.308 and 0.252 ns at fast (flow bench on feb44d3). The flow bench fails when rst reaches any other pin. | Fixed |
 | The flow bench took the 5 % derate from a line that its own script printed, and passed slew, capacitance and fanout violators. | The report's derate line came from the script, not from OpenSTA, and the violator list was never read. | The bench reads the derate from the constraints that OpenSTA writes back from the timing session, and any violator fails it. | Fixed |
 | With the constraints above, detailed routing started from 1469 violations and took 1570 CPU s of router time (flow bench on e2c6e9f, Design review, case 42). | Cells placed at density 0.6 in a core at 40 % utilisation crowd Metal2, and nearly every first-pass violation was a Metal2 short or spacing. | PLACE_DENSITY 0.5 started routing from 1358 violations and took 1227 CPU s of router time, with no route violation left and every flow row met. The bench took 1976 CPU s against 2322 (flow bench on feb44d3). The machine was shared with other runs, so these CPU figures can move by about a tenth. | Improved |
+| The trainer kept registers that reach no output: the truncated products and their sum, the sum of the chosen mean (mean_units) and a load of tap_room from it when the mean was taken. It also compared nearest_units with the clamp twice. | tap_room feeds only the clamp check of an applied step. No step is applied after the mean is loaded, and a new start loads tap_room again. | The truncated products and sums, mean_units and the tap_room load at the mean are removed, and use_nearest alone compares nearest_units with the clamp. The logic bench gave 0 failures in 21 cases (277.9 CPU s), and the trainer_sign patch still applies. | Fixed |
+| With the trainer above and the flow unchanged, detailed routing started from 1858 violations and the route step took 2028 of the flow bench's 2802 CPU s (flow bench on 7da7aff, Design review, case 42). Setup at slow missed by 0.0238 ns, from registers.trained_product to trained_total. Nearly every first-pass violation was on Metal2 (583 spacing, 587 shorts and 414 rechecks). | Global routing put the long vertical runs on Metal2, and Metal4 took under 2 % of its capacity. Those runs crossed the pin stubs, the Via1 pads and their min-area patches. | The global router keeps 30 % of Metal2's tracks (adjustment 0.7 against 0.3 on the other layers), so it moves the long vertical runs to Metal4. The table below gives the runs. | Improved |
+| Detailed placement padded by one site missed setup at slow by 0.0396 ns, from registers.trained_product to trained_total (flow bench on 0322a8c with CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1). | Legalisation moved the cells of the register block's sum of five products after the timing-driven global placement. | Global placement takes the same one-site padding, and setup at slow then kept 0.0584 ns (flow bench on 3de627b). | Fixed |
+
+### Routing effort
+
+The flow bench prints the first routing pass's violations (route_first_pass_violations) and the CPU time of the route step (route_cpu_s) beside its rows. Every run below used OR_SEED 1 on two cores, and its slacks come from the routed block with the parasitics that the flow extracts. The machine was shared with other runs, so the CPU figures can move by about a tenth.
+
+| Run | Flow settings | First pass | Metal2 shorts | Pin access CPU s | Route step CPU s | Bench CPU s | Setup slow (ns) | Hold slow (ns) | Setup fast (ns) | Hold fast (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| CI run on f202187, trainer with its dead state | adjustment 0.3, no padding | 2048 | 567 | 256 | 2083 | 2862 | 0.0026 | 0.1344 | 0.7542 | 0.0643 |
+| flow bench on 7da7aff | adjustment 0.3, no padding | 1858 | 587 | 256 | 2028 | 2802 | -0.0238 | 0.1219 | 0.7618 | 0.0367 |
+| flow bench on 0322a8c | Metal2 at 0.7 | 1243 | 158 | 268 | 1273 | 2063 | 0.0248 | 0.1096 | 0.7584 | 0.0353 |
+| flow bench on 0322a8c with CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1 | Metal2 at 0.7, padding in detailed placement | 1268 | 129 | 63 | 1072 | 1609 | -0.0396 | 0.1350 | 0.7637 | 0.0609 |
+| flow bench on 3de627b | Metal2 at 0.7, padding in both placements | 1082 | 114 | 57 | 994 | 1541 | 0.0584 | 0.1386 | 0.7593 | 0.0670 |
+
+The Metal2 adjustment halved the CPU of the first pass (624 to 333 s), and the router cleared the rest in four passes instead of seven. Padding cuts pin access, which both the global and the detailed route steps run, from about 260 to 60 CPU s each, because cells no longer abut. The flow bench on 3de627b took 919 s of wall time against 1664 s on 7da7aff. Its worst setup path at slow is the trainer's sum of the nearest products (trainer.nearest_product to nearest_units). Setup at slow rests on that sum and the register block's trained_total, and in these runs each moved by up to 0.08 ns from one placement to the next.
 
 ## IBIS model
 
