@@ -25,19 +25,17 @@ rrst rst_source rst 100
 xclock ckinp ckinn rst ck10p ck10n c5p c5n c2p c2n c1p c1n c1qp c1qn ck625 ck312 ck156
 + vcc_clock vdd 0 vbn tx_clock
 
-* Stand-in loads on lvl_down until the rank's measured input capacitance is in the lane decks.
-* ck312 has 32 flip-flop clock pins at 2.8 fF (the kit's Liberty), 16 latch-mux clock inputs at
-* about 6 fF, the logic's clock root and about 60 fF of wire. ck625 has 8 latch-muxes and wire,
-* and ck156 the logic and wire.
-cl312 ck312 0 250f
-cl625 ck625 0 80f
-cl156 ck156 0 30f
+* lvl_down's whole loads as clocks.clock_loads sums them: 32 flip-flop clock pins, 16 and 8
+* latch-mux clock inputs, the logic's clock root and input buffer, and 600, 250 and 250 um of wire
+cl312 ck312 0 637.45f
+cl625 ck625 0 251.2f
+cl156 ck156 0 52.45f
 
 * PRBS7 data at 1.25 Gb/s, input j carries serial bits j, j+8, ...
 * Edges are 100 ps and fall half a ck1g25 period from the first rank's capturing edges, the
-* rising edges of c1qn. The delay puts the first slot's capture on the second such edge after
-* reset release at tt.
-.param data_delay=2.22n
+* rising edges of c1n, which follow those of c1qn by 200 ps. The delay puts the first slot's
+* capture on the second such edge after reset release at tt.
+.param data_delay=2.42n
 vd0p sd0p vcc pwl(0p -0.3 490p -0.3 590p -0.3 1290p -0.3 1390p 0 2090p 0 2190p 0) td={data_delay}
 vd0n sd0n vcc pwl(0p 0 490p 0 590p 0 1290p 0 1390p -0.3 2090p -0.3 2190p -0.3) td={data_delay}
 rd0p sd0p d0p 50
@@ -73,7 +71,7 @@ rd7n sd7n d7n 50
 
 * device under test, wired to the clocks as in tx_core
 xtree d0p d0n d1p d1n d2p d2n d3p d3n d4p d4n d5p d5n d6p d6n d7p d7n
-+ c1qn c1qp c2n c2p c5p c5n yp yn vcc_tree 0 vbn tree8
++ c1n c1p c2p c2n c5p c5n yp yn vcc_tree 0 vbn tree8
 xff yp yn ck10p ck10n q1p q1n q2p q2n q3p q3n q4p q4n q5p q5n vcc_chain 0 vbn ff_chain
 
 * load each tap with its predriver, whose outputs drive 100 fF in place of the output quads
@@ -139,7 +137,7 @@ echo "clock_ma = $&clock_ma"
 * time the run from the divided clocks
 meas tran t_release when v(rst)={vdd/2} fall=1
 meas tran t_ck5 when v(c5p)=v(c5n) rise=1 from=$&t_release
-meas tran t_capture when v(c1qn)=v(c1qp) rise=2 from=$&t_release
+meas tran t_capture when v(c1n)=v(c1p) rise=2 from=$&t_release
 let slot_start = t_capture - 140p
 meas tran t_first_ck10 when v(ck10p)=v(ck10n) rise=1 from=$&slot_start
 meas tran t_last_ck10 when v(ck10p)=v(ck10n) fall=1 from=6.55n
@@ -165,7 +163,7 @@ let step = time[1,last] - time[0,before_last]
 let latch_vbc_max = -10
 let latch_vce_max = -10
 let latch_tail_vds_min = 10
-foreach e v(xtree.xm10.a1p)-v(xtree.xm10.a2n) v(xtree.xm10.a1n)-v(xtree.xm10.a2p) v(xtree.xm10.a2p)-v(xtree.xm10.a2n) v(xtree.xm10.a2n)-v(xtree.xm10.a2p) v(c1qn)-v(xtree.xm10.xa2.edata) v(c1qp)-v(xtree.xm10.xa2.ehold) v(xtree.xm10.a2p)-v(vcc_tree) v(xtree.xm10.a2n)-v(vcc_tree)
+foreach e v(xtree.xm10.a1p)-v(xtree.xm10.a2n) v(xtree.xm10.a1n)-v(xtree.xm10.a2p) v(xtree.xm10.a2p)-v(xtree.xm10.a2n) v(xtree.xm10.a2n)-v(xtree.xm10.a2p) v(c1n)-v(xtree.xm10.xa2.edata) v(c1p)-v(xtree.xm10.xa2.ehold) v(xtree.xm10.a2p)-v(vcc_tree) v(xtree.xm10.a2n)-v(vcc_tree)
   let worst = vecmax($e)
   if worst > latch_vbc_max
     let latch_vbc_max = worst
@@ -189,7 +187,7 @@ let worst = vecmin(v(xtree.xm10.xa2.tail))
 if worst < latch_tail_vds_min
   let latch_tail_vds_min = worst
 end
-foreach e v(xtree.xm10.b2p)-v(xtree.xm10.b3n) v(xtree.xm10.b2n)-v(xtree.xm10.b3p) v(xtree.xm10.b3p)-v(xtree.xm10.b3n) v(xtree.xm10.b3n)-v(xtree.xm10.b3p) v(c1qp)-v(xtree.xm10.xb3.edata) v(c1qn)-v(xtree.xm10.xb3.ehold) v(xtree.xm10.b3p)-v(vcc_tree) v(xtree.xm10.b3n)-v(vcc_tree)
+foreach e v(xtree.xm10.b2p)-v(xtree.xm10.b3n) v(xtree.xm10.b2n)-v(xtree.xm10.b3p) v(xtree.xm10.b3p)-v(xtree.xm10.b3n) v(xtree.xm10.b3n)-v(xtree.xm10.b3p) v(c1p)-v(xtree.xm10.xb3.edata) v(c1n)-v(xtree.xm10.xb3.ehold) v(xtree.xm10.b3p)-v(vcc_tree) v(xtree.xm10.b3n)-v(vcc_tree)
   let worst = vecmax($e)
   if worst > latch_vbc_max
     let latch_vbc_max = worst
@@ -389,7 +387,7 @@ echo "latch_tail_vds_min = $&latch_tail_vds_min"
 let sel_vbc_max = -10
 let sel_vce_max = -10
 let sel_tail_vds_min = 10
-foreach e v(xtree.xm10.a2p)-v(xtree.r10n) v(xtree.xm10.a2n)-v(xtree.r10p) v(xtree.xm10.b3p)-v(xtree.r10n) v(xtree.xm10.b3n)-v(xtree.r10p) v(c1qp)-v(xtree.xm10.xsel.ea) v(c1qn)-v(xtree.xm10.xsel.eb) v(xtree.r10p)-v(vcc_tree) v(xtree.r10n)-v(vcc_tree)
+foreach e v(xtree.xm10.a2p)-v(xtree.r10n) v(xtree.xm10.a2n)-v(xtree.r10p) v(xtree.xm10.b3p)-v(xtree.r10n) v(xtree.xm10.b3n)-v(xtree.r10p) v(c1p)-v(xtree.xm10.xsel.ea) v(c1n)-v(xtree.xm10.xsel.eb) v(xtree.r10p)-v(vcc_tree) v(xtree.r10n)-v(vcc_tree)
   let worst = vecmax($e)
   if worst > sel_vbc_max
     let sel_vbc_max = worst
@@ -413,7 +411,7 @@ let worst = vecmin(v(xtree.xm10.xsel.tail))
 if worst < sel_tail_vds_min
   let sel_tail_vds_min = worst
 end
-foreach e v(xtree.xm20.a2p)-v(xtree.r20n) v(xtree.xm20.a2n)-v(xtree.r20p) v(xtree.xm20.b3p)-v(xtree.r20n) v(xtree.xm20.b3n)-v(xtree.r20p) v(c2n)-v(xtree.xm20.xsel.ea) v(c2p)-v(xtree.xm20.xsel.eb) v(xtree.r20p)-v(vcc_tree) v(xtree.r20n)-v(vcc_tree)
+foreach e v(xtree.xm20.a2p)-v(xtree.r20n) v(xtree.xm20.a2n)-v(xtree.r20p) v(xtree.xm20.b3p)-v(xtree.r20n) v(xtree.xm20.b3n)-v(xtree.r20p) v(c2p)-v(xtree.xm20.xsel.ea) v(c2n)-v(xtree.xm20.xsel.eb) v(xtree.r20p)-v(vcc_tree) v(xtree.r20n)-v(vcc_tree)
   let worst = vecmax($e)
   if worst > sel_vbc_max
     let sel_vbc_max = worst
@@ -469,7 +467,7 @@ echo "sel_tail_vds_min = $&sel_tail_vds_min"
 let mux2_vbc_max = -10
 let mux2_vce_max = -10
 let mux2_tail_vds_min = 10
-foreach e v(xtree.r10p)-v(xtree.xm20.a1n) v(xtree.r10n)-v(xtree.xm20.a1p) v(xtree.xm20.a1p)-v(xtree.xm20.a1n) v(xtree.xm20.a1n)-v(xtree.xm20.a1p) v(c2n)-v(xtree.xm20.xa1.edata) v(c2p)-v(xtree.xm20.xa1.ehold) v(xtree.xm20.a1p)-v(vcc_tree) v(xtree.xm20.a1n)-v(vcc_tree)
+foreach e v(xtree.r10p)-v(xtree.xm20.a1n) v(xtree.r10n)-v(xtree.xm20.a1p) v(xtree.xm20.a1p)-v(xtree.xm20.a1n) v(xtree.xm20.a1n)-v(xtree.xm20.a1p) v(c2p)-v(xtree.xm20.xa1.edata) v(c2n)-v(xtree.xm20.xa1.ehold) v(xtree.xm20.a1p)-v(vcc_tree) v(xtree.xm20.a1n)-v(vcc_tree)
   let worst = vecmax($e)
   if worst > mux2_vbc_max
     let mux2_vbc_max = worst
@@ -493,7 +491,7 @@ let worst = vecmin(v(xtree.xm20.xa1.tail))
 if worst < mux2_tail_vds_min
   let mux2_tail_vds_min = worst
 end
-foreach e v(xtree.xm20.a1p)-v(xtree.xm20.a2n) v(xtree.xm20.a1n)-v(xtree.xm20.a2p) v(xtree.xm20.a2p)-v(xtree.xm20.a2n) v(xtree.xm20.a2n)-v(xtree.xm20.a2p) v(c2p)-v(xtree.xm20.xa2.edata) v(c2n)-v(xtree.xm20.xa2.ehold) v(xtree.xm20.a2p)-v(vcc_tree) v(xtree.xm20.a2n)-v(vcc_tree)
+foreach e v(xtree.xm20.a1p)-v(xtree.xm20.a2n) v(xtree.xm20.a1n)-v(xtree.xm20.a2p) v(xtree.xm20.a2p)-v(xtree.xm20.a2n) v(xtree.xm20.a2n)-v(xtree.xm20.a2p) v(c2n)-v(xtree.xm20.xa2.edata) v(c2p)-v(xtree.xm20.xa2.ehold) v(xtree.xm20.a2p)-v(vcc_tree) v(xtree.xm20.a2n)-v(vcc_tree)
   let worst = vecmax($e)
   if worst > mux2_vbc_max
     let mux2_vbc_max = worst
@@ -517,7 +515,7 @@ let worst = vecmin(v(xtree.xm20.xa2.tail))
 if worst < mux2_tail_vds_min
   let mux2_tail_vds_min = worst
 end
-foreach e v(xtree.r11p)-v(xtree.xm20.b1n) v(xtree.r11n)-v(xtree.xm20.b1p) v(xtree.xm20.b1p)-v(xtree.xm20.b1n) v(xtree.xm20.b1n)-v(xtree.xm20.b1p) v(c2n)-v(xtree.xm20.xb1.edata) v(c2p)-v(xtree.xm20.xb1.ehold) v(xtree.xm20.b1p)-v(vcc_tree) v(xtree.xm20.b1n)-v(vcc_tree)
+foreach e v(xtree.r11p)-v(xtree.xm20.b1n) v(xtree.r11n)-v(xtree.xm20.b1p) v(xtree.xm20.b1p)-v(xtree.xm20.b1n) v(xtree.xm20.b1n)-v(xtree.xm20.b1p) v(c2p)-v(xtree.xm20.xb1.edata) v(c2n)-v(xtree.xm20.xb1.ehold) v(xtree.xm20.b1p)-v(vcc_tree) v(xtree.xm20.b1n)-v(vcc_tree)
   let worst = vecmax($e)
   if worst > mux2_vbc_max
     let mux2_vbc_max = worst
@@ -541,7 +539,7 @@ let worst = vecmin(v(xtree.xm20.xb1.tail))
 if worst < mux2_tail_vds_min
   let mux2_tail_vds_min = worst
 end
-foreach e v(xtree.xm20.b1p)-v(xtree.xm20.b2n) v(xtree.xm20.b1n)-v(xtree.xm20.b2p) v(xtree.xm20.b2p)-v(xtree.xm20.b2n) v(xtree.xm20.b2n)-v(xtree.xm20.b2p) v(c2p)-v(xtree.xm20.xb2.edata) v(c2n)-v(xtree.xm20.xb2.ehold) v(xtree.xm20.b2p)-v(vcc_tree) v(xtree.xm20.b2n)-v(vcc_tree)
+foreach e v(xtree.xm20.b1p)-v(xtree.xm20.b2n) v(xtree.xm20.b1n)-v(xtree.xm20.b2p) v(xtree.xm20.b2p)-v(xtree.xm20.b2n) v(xtree.xm20.b2n)-v(xtree.xm20.b2p) v(c2n)-v(xtree.xm20.xb2.edata) v(c2p)-v(xtree.xm20.xb2.ehold) v(xtree.xm20.b2p)-v(vcc_tree) v(xtree.xm20.b2n)-v(vcc_tree)
   let worst = vecmax($e)
   if worst > mux2_vbc_max
     let mux2_vbc_max = worst
@@ -565,7 +563,7 @@ let worst = vecmin(v(xtree.xm20.xb2.tail))
 if worst < mux2_tail_vds_min
   let mux2_tail_vds_min = worst
 end
-foreach e v(xtree.xm20.b2p)-v(xtree.xm20.b3n) v(xtree.xm20.b2n)-v(xtree.xm20.b3p) v(xtree.xm20.b3p)-v(xtree.xm20.b3n) v(xtree.xm20.b3n)-v(xtree.xm20.b3p) v(c2n)-v(xtree.xm20.xb3.edata) v(c2p)-v(xtree.xm20.xb3.ehold) v(xtree.xm20.b3p)-v(vcc_tree) v(xtree.xm20.b3n)-v(vcc_tree)
+foreach e v(xtree.xm20.b2p)-v(xtree.xm20.b3n) v(xtree.xm20.b2n)-v(xtree.xm20.b3p) v(xtree.xm20.b3p)-v(xtree.xm20.b3n) v(xtree.xm20.b3n)-v(xtree.xm20.b3p) v(c2p)-v(xtree.xm20.xb3.edata) v(c2n)-v(xtree.xm20.xb3.ehold) v(xtree.xm20.b3p)-v(vcc_tree) v(xtree.xm20.b3n)-v(vcc_tree)
   let worst = vecmax($e)
   if worst > mux2_vbc_max
     let mux2_vbc_max = worst
@@ -589,7 +587,7 @@ let worst = vecmin(v(xtree.xm20.xb3.tail))
 if worst < mux2_tail_vds_min
   let mux2_tail_vds_min = worst
 end
-foreach e v(xtree.xm20.a2p)-v(xtree.r20n) v(xtree.xm20.a2n)-v(xtree.r20p) v(xtree.xm20.b3p)-v(xtree.r20n) v(xtree.xm20.b3n)-v(xtree.r20p) v(c2n)-v(xtree.xm20.xsel.ea) v(c2p)-v(xtree.xm20.xsel.eb) v(xtree.r20p)-v(vcc_tree) v(xtree.r20n)-v(vcc_tree)
+foreach e v(xtree.xm20.a2p)-v(xtree.r20n) v(xtree.xm20.a2n)-v(xtree.r20p) v(xtree.xm20.b3p)-v(xtree.r20n) v(xtree.xm20.b3n)-v(xtree.r20p) v(c2p)-v(xtree.xm20.xsel.ea) v(c2n)-v(xtree.xm20.xsel.eb) v(xtree.r20p)-v(vcc_tree) v(xtree.r20n)-v(vcc_tree)
   let worst = vecmax($e)
   if worst > mux2_vbc_max
     let mux2_vbc_max = worst
