@@ -3,8 +3,10 @@
 import sys
 from pathlib import Path
 
+from leodub.rate import UNIT
+
 DECK = Path(__file__).with_name("tap_headroom.sp")
-UNIT_PS = 100
+UNIT_PS = UNIT * 1e12
 EDGE_PS = 25
 START_PS = 1500
 SWING = 0.3
@@ -30,6 +32,11 @@ def tap_bits(tap):
     return [1] * tap + STREAM[:len(STREAM) - tap]
 
 
+def picoseconds(value):
+    """A time in ps as a SPICE value, with no trailing zeros."""
+    return f"{value:.10g}p"
+
+
 def pwl(bits, high, low):
     """PWL body from a bit list, one bit a UI from START_PS after a lead-in at 1, with linear edges."""
     points = [f"0 {{{high}}}"]
@@ -37,7 +44,8 @@ def pwl(bits, high, low):
     for index, bit in enumerate(bits):
         if bit != level:
             moment = START_PS + index * UNIT_PS
-            points += [f"{moment}p {{{high if level else low}}}", f"{moment + EDGE_PS}p {{{high if bit else low}}}"]
+            points += [f"{picoseconds(moment)} {{{high if level else low}}}",
+                       f"{picoseconds(moment + EDGE_PS)} {{{high if bit else low}}}"]
             level = bit
     return "PWL(" + " ".join(points) + ")"
 
@@ -202,7 +210,7 @@ def deck():
              "",
              "* run the static worst pattern, then the stream",
              "echo tap_headroom: transient with every tap at the clamp",
-             f"tran 1p {stop_ps}p",
+             f"tran 1p {picoseconds(stop_ps)}",
              "let win = time gt 0.3n",
              "let below = -10*(1-win)",
              "let above = 10*(1-win)",

@@ -5,13 +5,13 @@ from pathlib import Path
 
 import numpy as np
 
-from leodub import model
+from leodub import measure, model, rate
 from leodub.measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = ROOT / "build" / "ami" / "leodub_tx.so"
 PARAMETERS = ROOT / "ami" / "leodub_tx.ami"
-UNIT = model.UNIT
+UNIT = rate.UNIT
 
 
 def tap_values(codes, signs, delays=None):
@@ -169,7 +169,7 @@ def cursors(time, step, settled, phase, count):
 
 def best_phase(time, step, settled, around, count, resolution=1e-12):
     """Phase within half a UI of around with the widest peak-distortion sub-eye of the filtered step."""
-    phases = around + np.arange(-UNIT / 2, UNIT / 2, resolution)
+    phases = around + measure.scan_phases(UNIT, resolution)
     heights = [model.worst_sub_eye(model.fold_tail(cursors(time, step, settled, phase, count)[None, :],
                                                    count)[0]) for phase in phases]
     return float(phases[int(np.argmax(heights))])

@@ -20,6 +20,7 @@ from skrf.vectorFitting import VectorFitting  # noqa: E402
 
 Z_REF = 50.0
 LOSS_TARGET_DB = 16.0
+# the specification's loss point, which stays put when the bit rate moves
 LOSS_FREQ_HZ = 5e9
 FIT_BAND_HZ = 40e9
 PULSE_BAND_HZ = 200e9

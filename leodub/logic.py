@@ -13,8 +13,8 @@ import numpy as np
 from scipy.optimize import brentq
 
 from leodub import channel, model, training
+from leodub.rate import UNIT
 
-UNIT = 100e-12
 STEP = 1e-12
 MAIN_INDEX = 4
 CURSORS = 300

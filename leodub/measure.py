@@ -111,15 +111,28 @@ def sub_eyes(samples, levels):
     return upper, lower, magnitude
 
 
+def scan_phases(unit_interval, step):
+    """Phases from -UI/2 across exactly one UI, in the fewest equal steps no longer than step.
+
+    A unit interval that is not a whole number of steps (100.5025 ps at
+    1 ps) is covered by slightly shorter steps, so the scan never ends
+    short of a UI or laps over its start.
+    """
+    if not (np.isfinite(unit_interval) and np.isfinite(step)):
+        raise MeasurementError("unit interval and phase step must be finite")
+    if unit_interval <= 0 or step <= 0 or step > unit_interval / 4:
+        raise MeasurementError("unit interval and phase step must be positive, step at most UI/4")
+    count = int(np.ceil(unit_interval / step * (1 - 1e-9)))
+    return -unit_interval / 2 + np.arange(count) * (unit_interval / count)
+
+
 def eye_scan(time, value, centre, unit_interval, levels, step):
-    """Smallest sub-eye height at each sampling phase from -UI/2 to UI/2 about centre.
+    """Smallest sub-eye height at each sampling phase across one UI from -UI/2 about centre.
 
     levels[n] is the ideal level of the sample at centre + n UI. Returns the
     phases (s, relative to centre) and the heights.
     """
-    if unit_interval <= 0 or step <= 0 or step > unit_interval / 4:
-        raise MeasurementError("unit interval and phase step must be positive, step at most UI/4")
-    phases = np.arange(-unit_interval / 2, unit_interval / 2, step)
+    phases = scan_phases(unit_interval, step)
     indices = np.arange(len(levels)) * unit_interval
     heights = np.empty(len(phases))
     for position, phase in enumerate(phases):
@@ -139,12 +152,14 @@ def eye_opening(phases, heights, unit_interval):
     heights = np.asarray(heights, dtype=float)
     if len(phases) < 4 or phases.shape != heights.shape:
         raise MeasurementError("eye scan needs at least four phases")
+    if not unit_interval > 0:
+        raise MeasurementError("the unit interval must be positive")
     if not np.all(np.isfinite(heights)) or not np.all(np.isfinite(phases)):
         raise MeasurementError("eye scan holds a value that is not finite")
     step = (phases[-1] - phases[0]) / (len(phases) - 1)
     if step <= 0 or not np.allclose(np.diff(phases), step, rtol=1e-6, atol=1e-18):
         raise MeasurementError("eye scan phases are not evenly spaced and increasing")
-    if abs(len(phases) * step - unit_interval) > step / 2:
+    if abs(len(phases) * step - unit_interval) > 1e-6 * unit_interval:
         raise MeasurementError("eye scan does not cover exactly one unit interval")
     best = int(np.argmax(heights))
     if heights[best] <= 0:

@@ -7,9 +7,9 @@ from scipy.optimize import linprog, lsq_linear
 from scipy.stats import norm
 
 from leodub import training
-from leodub.measure import MeasurementError, eye_opening
+from leodub.measure import MeasurementError, eye_opening, scan_phases
+from leodub.rate import UNIT
 
-UNIT = 100e-12
 TAPS = ["pre", "main", "post1", "post2", "post3"]
 MAIN = 1
 FULL_CODE = training.FULL_CODE
@@ -285,7 +285,7 @@ def choose_codes(cursors_at, phases, main_index=MAIN_INDEX):
 
 def eye_versus_phase(cursors_at, codes, signs, centre, main_index=MAIN_INDEX, step=1e-12):
     """Worst-case sub-eye height at each phase from -UI/2 to UI/2 about centre."""
-    phases = np.arange(-UNIT / 2, UNIT / 2, step)
+    phases = scan_phases(UNIT, step)
     heights = np.array([worst_sub_eye(response(cursors_at(centre + phase), codes, signs), main_index)
                         for phase in phases])
     return phases, heights
@@ -321,7 +321,7 @@ def timed_eye(cursors_at, codes, signs, centre, spread, main_index=MAIN_INDEX, s
     if len(codes) != len(TAPS) or len(signs) != len(TAPS):
         raise MeasurementError("codes and signs need one entry a tap")
     shifts = timing_window(spread, step)
-    phases = np.arange(-UNIT / 2, UNIT / 2, step)
+    phases = scan_phases(UNIT, step)
     heights = np.array([min(worst_sub_eye(response(main_shifted(cursors_at, centre + phase, shift), codes, signs),
                                           main_index) for shift in shifts)
                         for phase in phases])

@@ -15,8 +15,7 @@ import numpy as np  # noqa: E402
 from benches.return_loss import data_file, read_case, return_loss_db  # noqa: E402
 from leodub import model  # noqa: E402
 from leodub.measure import MeasurementError  # noqa: E402
-
-UNIT = 100e-12
+from leodub.rate import UNIT  # noqa: E402
 
 
 def eye_plot(record, output, title):

@@ -6,11 +6,11 @@ import time as clock
 
 import numpy as np
 
-from leodub import clocks, measure, spice
+from leodub import clocks, measure, rate, spice
 from leodub.measure import MeasurementError
 from leodub.spice import SimulationError
 
-UNIT = clocks.UNIT
+UNIT = rate.UNIT
 SLOT = clocks.SLOT
 HALF_WORD = clocks.HALF_WORD
 PERIOD = 4 * SLOT

@@ -78,9 +78,13 @@ def test_sub_eyes_rejects_garbled_input():
         measure.sub_eyes([1.0, 1.0, 1.0], [2.0, 2.0, 2.0])
 
 
-def test_eye_scan_on_a_known_waveform():
-    print("checking height and width on a duobinary waveform with data-dependent edges")
-    unit = 100e-12
+# 10 Gb/s and a clock 0.5 % slow, whose unit interval is no whole number of picoseconds
+UNITS = [100e-12, 1 / 9.95e9]
+
+
+@pytest.mark.parametrize("unit", UNITS)
+def test_eye_scan_on_a_known_waveform(unit):
+    print(f"checking height and width on a duobinary waveform with data-dependent edges, UI {1e12 * unit:.4f} ps")
     _, coded, _ = duobinary_samples(1.0, 1.0, count=127)
     levels = measure.duobinary_levels(coded)
 
@@ -96,10 +100,54 @@ def test_eye_scan_on_a_known_waveform():
     time.append(centres[-1] + unit)
     value.append(levels[-1])
     phases, heights = measure.eye_scan(np.array(time), np.array(value), centres[2], unit, levels[2:-2], 1e-12)
+    assert phases[0] == pytest.approx(-unit / 2, abs=1e-18)
+    assert len(phases) * (phases[1] - phases[0]) == pytest.approx(unit, rel=1e-9)
     height, phase, width = measure.eye_opening(phases, heights, unit)
     assert height == pytest.approx(2.0, abs=1e-6)
     assert abs(phase) < 0.35 * unit
     assert width == pytest.approx(0.70, abs=0.015)
+
+    # a scan centred half a UI late finds the eye at its ends and the edges at its middle
+    phases, heights = measure.eye_scan(np.array(time), np.array(value), centres[2] + unit / 2, unit, levels[2:-2],
+                                       1e-12)
+    height, phase, _ = measure.eye_opening(phases, heights, unit)
+    assert height == pytest.approx(2.0, abs=1e-6)
+    assert abs(phase) > 0.15 * unit
+    assert heights[np.abs(phases) < 0.1 * unit].max() < 0
+
+
+def test_scan_phases_cover_one_unit_interval():
+    print("checking that a scan at 100.5025 ps takes 101 equal steps across exactly one UI")
+    unit = 1 / 9.95e9
+    phases = measure.scan_phases(unit, 1e-12)
+    assert len(phases) == 101
+    assert np.allclose(np.diff(phases), unit / 101, rtol=1e-9, atol=0)
+    assert phases[0] == pytest.approx(-unit / 2, abs=1e-18)
+    assert phases[-1] == pytest.approx(unit / 2 - unit / 101, abs=1e-18)
+    assert len(measure.scan_phases(100e-12, 1e-12)) == 100
+    for unit_interval, step in ((0.0, 1e-12), (-100e-12, 1e-12), (100e-12, 0.0), (100e-12, 30e-12),
+                                (np.nan, 1e-12), (100e-12, np.inf)):
+        with pytest.raises(measure.MeasurementError):
+            measure.scan_phases(unit_interval, step)
+
+
+def test_eye_opening_width_off_the_picosecond_grid():
+    print("checking the open width of a scan whose steps are not whole picoseconds")
+    unit = 1 / 9.95e9
+    phases = measure.scan_phases(unit, 1e-12)
+    heights = -np.ones(101)
+    heights[30:70] = 1.0
+    heights[45] = 3.0
+    height, phase, width = measure.eye_opening(phases, heights, unit)
+    assert height == 3.0
+    assert phase == pytest.approx(-unit / 2 + 45 * unit / 101, abs=1e-18)
+    assert width == pytest.approx(40 / 101, rel=1e-9)
+
+    # whole picosecond steps from -UI/2 end half a step past the interval, which is refused
+    with pytest.raises(measure.MeasurementError, match="exactly one unit interval"):
+        measure.eye_opening(np.arange(-unit / 2, unit / 2, 1e-12), np.ones(101), unit)
+    with pytest.raises(measure.MeasurementError):
+        measure.eye_opening(phases, heights, -unit)
 
 
 def test_eye_opening_width():

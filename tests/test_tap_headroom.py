@@ -21,11 +21,16 @@ def test_taps_follow_one_stream_a_ui_apart():
 
 def test_pwl_edges_at_bit_boundaries():
     body = writer.pwl([1, 0, 0, 1], "vcc", "vcc-0.3")
-    start, unit, edge = writer.START_PS, writer.UNIT_PS, writer.EDGE_PS
-    assert body == (f"PWL(0 {{vcc}} {start + unit}p {{vcc}} {start + unit + edge}p {{vcc-0.3}} "
-                    f"{start + 3 * unit}p {{vcc-0.3}} {start + 3 * unit + edge}p {{vcc}})")
+    assert writer.UNIT_PS == pytest.approx(100.0)
+    assert body == "PWL(0 {vcc} 1600p {vcc} 1625p {vcc-0.3} 1800p {vcc-0.3} 1825p {vcc})"
     inverted = writer.pwl([1, 0, 0, 1], "vcc-0.3", "vcc")
     assert inverted.startswith("PWL(0 {vcc-0.3}")
+
+
+def test_picoseconds_keep_a_fractional_interval():
+    print("checking that an edge time off the picosecond grid keeps its fraction")
+    assert writer.picoseconds(1600.0) == "1600p"
+    assert writer.picoseconds(1500 + 100.5025) == "1600.5025p"
 
 
 def test_isolated_bits_are_isolated():

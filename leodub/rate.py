@@ -1,0 +1,5 @@
+"""Bit rate"""
+
+BIT_RATE = 10e9
+UNIT = 1 / BIT_RATE
+NYQUIST_HZ = BIT_RATE / 2
