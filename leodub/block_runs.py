@@ -11,7 +11,8 @@ import numpy as np
 from leodub import channel, clocks, measure, model, spice, training
 from leodub.clocks import CLOCK_EDGE, IREF
 from leodub.measure import MeasurementError
-from leodub.model import TAPS, UNIT
+from leodub.model import TAPS
+from leodub.rate import UNIT
 from leodub.spice import SimulationError
 
 
@@ -59,15 +60,27 @@ def output_taps(drives):
     return [f"xffe {inputs} {code_nets} padp padn vcc vdd 0 vbn ffe"]
 
 
-# Pseudo-transients that find the operating point of a deck with the channel, tried in turn. They run
-# for 1.5 us because the channel's slowest pole is near 200 ns. A 20 ns one left the far end 20 to
-# 100 mV from its DC level, drifting through the run, and 400 ns left 1.5 mV at tt. The long steps
-# fail on some decks at slow and fast, where a seeded Newton solve follows.
-STEP_OPERATING_POINTS = ["optran 0 0 0 1n 1500n 0"]
+# Ways to the operating point of a deck with the channel, tried in turn. The channel's slowest pole
+# is near 200 ns, so a 20 ns pseudo-transient left the far end 20 to 100 mV from its DC level. After
+# 600 ns the tap deck's far end starts 0.45 mV off and drifts 0.03 mV over the run, which the held
+# level takes out of the step. The 1 ns steps fail on the tap decks at slow and fast, where the
+# seeded Newton solve serves.
+SEEDED = "seeded Newton solve"
+STEP_OPERATING_POINTS = ["optran 0 0 0 1n 600n 0", SEEDED]
 SEED_OPERATING_POINTS = ["optran 0 0 0 100p 20n 0", "optran 0 0 0 200p 40n 0", "optran 0 0 0 20p 10n 0"]
+
+# first try of the tap decks at each corner, the one that served there in CI
+STEP_FIRST = {"tt": "optran 0 0 0 1n 600n 0", "slow": SEEDED, "fast": SEEDED, "cold": "optran 0 0 0 1n 600n 0"}
 CLOCK_SWING = 0.4
-STEP_TIME = 1.05e-9
-AFTER_FLIGHT = 3.0e-9
+CLOCK_START = 0.2e-9
+
+# the step falls half a UI from the bench clock's rising edges
+STEP_TIME = CLOCK_START + 8.5 * UNIT
+
+# Tap step runs end 1 ns after the flight delay, and the model takes the rest of the tail from the
+# settled level. Against 3 ns this moved the model's eye over the lane's bits by 0.17 mV at most, and
+# the AMI model's, which extends the main tap's step alone, by 0.58 mV at cold.
+AFTER_FLIGHT = 1.0e-9
 RESPONSE_SPAN = 110e-9
 CURSORS = 1000
 SOURCE_OHMS = 200
@@ -75,21 +88,42 @@ STATIC_OHMS = 75
 TRAN = "tran 2p {stop:.4e} 0 5p"
 
 
+def corner_ladder(ladder, first, corner):
+    """The ladder with the corner's own first try ahead of the rest, or the whole ladder in order."""
+    lead = first.get(corner)
+    if lead is None:
+        return list(ladder)
+    if lead not in ladder:
+        raise SimulationError(f"the first try at {corner}, '{lead}', is not on the ladder")
+    return [lead] + [control for control in ladder if control != lead]
+
+
 def with_channel_operating_point(build, folder, name, ladder, latches):
     """Run the deck that build(control) returns with each way to its operating point until one works.
 
-    The long pseudo-transients come first. Where every one fails, a short
-    pseudo-transient finds the transistors' state, and a Newton solve
-    with every other node held there puts the channel at DC, because the
-    short one leaves the channel's slow poles unsettled.
+    A pseudo-transient control runs as it is. The seeded Newton solve,
+    which follows the ladder where the ladder does not hold it, lets a
+    short pseudo-transient find the transistors' state and then solves
+    with every other node started there, so the channel comes to DC.
     """
-    for control in ladder:
+    tries = list(ladder) if SEEDED in ladder else list(ladder) + [SEEDED]
+    for control in tries:
+        if control == SEEDED:
+            cpu = seeded_run(build, folder, name, latches)
+            if cpu is not None:
+                return cpu
+            continue
         try:
             return spice.run(build(control), folder, name)
         except SimulationError as problem:
             if "operating point" not in str(problem) and "op failed" not in str(problem):
                 raise
             print(f"{name}: no operating point by '{control}'", flush=True)
+    raise SimulationError(f"{name}: no way found the operating point")
+
+
+def seeded_run(build, folder, name, latches):
+    """The deck's run from a Newton solve seeded by a short pseudo-transient, or None where no seed is found."""
     for control in SEED_OPERATING_POINTS:
         seed = re.sub(r"\ntran [^\n]*.*?\.endc", "\nop\nprint all > state.txt\nquit\n.endc", build(control),
                       flags=re.S)
@@ -106,7 +140,7 @@ def with_channel_operating_point(build, folder, name, ladder, latches):
         deck = deck.replace("\n.control\n", "\n" + conditions + "\n.control\n", 1)
         print(f"{name}: Newton solve from the state of '{control}'", flush=True)
         return spice.run(deck, folder, name)
-    raise SimulationError(f"{name}: no way found the operating point")
+    return None
 
 
 # Latch nodes that a seeded Newton solve holds in the tap decks
@@ -139,13 +173,13 @@ def seed_conditions(path, latches):
 
 
 def bench_clock(corner):
-    """10 GHz bench clock through 50 ohm a side, DC-coupled at clk_in's own common mode."""
+    """Bench clock at the bit rate through 50 ohm a side, DC-coupled at clk_in's own common mode."""
     common = clocks.CLOCK_COMMON_MODE * corner.vcc
     low, high = common - CLOCK_SWING / 2, common + CLOCK_SWING / 2
     width = f"{CLOCK_EDGE} {CLOCK_EDGE} {UNIT / 2 - CLOCK_EDGE:.4e} {UNIT:.4e}"
     return [
-        f"vck10p ck_source_p 0 PULSE({low:.4f} {high:.4f} 0.2n {width})",
-        f"vck10n ck_source_n 0 PULSE({high:.4f} {low:.4f} 0.2n {width})",
+        f"vck10p ck_source_p 0 PULSE({low:.4f} {high:.4f} {CLOCK_START:.4e} {width})",
+        f"vck10n ck_source_n 0 PULSE({high:.4f} {low:.4f} {CLOCK_START:.4e} {width})",
         "rck10p ck_source_p ckinp 50", "rck10n ck_source_n ckinn 50",
         "xclk ckinp ckinn ckffp ckffn ckdivp ckdivn vcc 0 vbn clk_in",
 
@@ -323,7 +357,7 @@ def tap_responses(corner, codes, signs):
         name = TAPS[tap]
         cpu += with_channel_operating_point(
             lambda control: step_deck(corner, tap, codes, signs, channel_file, stop, control), folder / name,
-            f"step_{name}", STEP_OPERATING_POINTS, STEP_LATCHES)
+            f"step_{name}", corner_ladder(STEP_OPERATING_POINTS, STEP_FIRST, corner.name), STEP_LATCHES)
         table = spice.read_table(folder / name / "step.txt", ["far", "pad", "drive"])
         if table["drive"][0] >= 0:
             raise MeasurementError(f"tap {name}: the chain does not hold symbol -1 before the step")
@@ -439,7 +473,7 @@ def budgets(corner, codes, signs):
     noise, cpu = output_noise(corner, codes, signs)
 
     bits = measure.prbs7(40)
-    start = 0.6e-9
+    start = CLOCK_START + 4 * UNIT
     stop = start + (len(bits) + 6) * UNIT
     cpu += with_channel_operating_point(lambda control: timing_deck(corner, codes, signs, bits, start, stop, control),
                                         folder / "timing", "timing", SEED_OPERATING_POINTS, STEP_LATCHES)
@@ -470,7 +504,7 @@ def scan_phases(time, steps, step):
     """Phases of cursor 0 that put the main cursor within half a UI of the main tap's largest symbol cursor."""
     symbol = steps[model.MAIN] - np.interp(time - UNIT, time, steps[model.MAIN], left=0.0)
     peak = time[int(np.argmax(symbol))] + model.MAIN * UNIT
-    return peak - model.MAIN_INDEX * UNIT + np.arange(-UNIT / 2, UNIT / 2, step)
+    return peak - model.MAIN_INDEX * UNIT + measure.scan_phases(UNIT, step)
 
 
 def fit_cursors(time, steps, settled, phase, count=None):
@@ -503,18 +537,18 @@ def model_figures(corner, with_budgets=True):
         return fit_cursors(time, steps, settled, phase, count)
 
     codes, signs = trained_codes(cursors_at(reference["phase"]))
-    span_study(cursors_at(reference["phase"]))
     figures = {"codes": codes, "signs": signs, "reference": reference, "count": count, "static_offset": static_offset,
                "cpu": cpu, "delay": delay, "time": time, "steps": steps, "settled": settled}
 
-    # The lane bench samples at the peak-distortion eye's centre, which needs no budget run.
+    # The lane bench samples at the peak-distortion eye's centre, which needs no budget run or span study.
     if not with_budgets:
         phases, heights = model.eye_versus_phase(cursors_at, codes, signs, reference["phase"])
         pd_height, peak, pd_width = measure.eye_opening(phases, heights, UNIT)
         figures.update(pd_height=pd_height, pd_width=pd_width)
         return with_lane_alignment(figures, reference["phase"] + peak, pad_crossing)
 
-    # budget runs at the trained codes
+    # span study and budget runs at the trained codes
+    span_study(cursors_at(reference["phase"]))
     noise, spread, budget_cpu = budgets(corner, codes, signs)
     dac_point, dac_cpu = dac_operating_point_run(corner, codes, signs)
     cpu += budget_cpu + dac_cpu
@@ -535,7 +569,7 @@ def model_figures(corner, with_budgets=True):
                                   stretch_budget)
     stretch = model.statistical_height(eyes, model.STRETCH_RATE)
     stretch_count = model.cursor_count(model.response(unfolded_at(sample), codes, signs))
-    bathtub_phases = np.arange(-UNIT / 2, UNIT / 2 + 0.5e-12, 1e-12)
+    bathtub_phases = np.linspace(-UNIT / 2, UNIT / 2, int(round(UNIT / 1e-12)) + 1)
     bathtub_rates = model.bathtub(unfolded_at, codes, signs, sample + bathtub_phases, spread, stretch_noise,
                                   model.STRETCH_JITTER, stretch_budget)
 

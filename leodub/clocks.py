@@ -1,6 +1,7 @@
 """Clock path, lane register and reset of the lane decks"""
 
 import argparse
+import os
 import sys
 
 import numpy as np
@@ -9,7 +10,7 @@ from leodub import measure, spice
 from leodub.measure import MeasurementError
 from leodub.spice import SimulationError
 
-UNIT = 100e-12
+from leodub.rate import UNIT
 SLOT = 8 * UNIT
 HALF_WORD = 32
 IREF = 100e-6
@@ -29,6 +30,11 @@ OPERATING_POINTS = {
     "pseudo-transient of 10 ns at 20 ps": {"nodeset": False, "control": "optran 0 0 0 20p 10n 0"},
     "nodeset and stepping": {"nodeset": True, "control": "optran 1 1 1 100p 40n 0"},
 }
+
+# The way that served the corner in CI goes first (at fast, where 20 ns at 100 ps failed), and the rest
+# follow in order, so a crossing still tries every way.
+FIRST_WAY = {"fast": "pseudo-transient of 40 ns at 200 ps"}.get(os.environ.get("SIGNOFF_CORNER"))
+OPERATING_POINTS = dict(sorted(OPERATING_POINTS.items(), key=lambda way: way[0] != FIRST_WAY))
 
 # clk_in's termination bias, from its rppd divider
 CLOCK_COMMON_MODE = 0.744

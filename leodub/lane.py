@@ -7,11 +7,12 @@ import time as clock
 import numpy as np
 
 from leodub import ami, clocks, measure, model, spice
-from leodub.block_runs import (CURSORS, TRAN, code_sources, model_figures, print_model, receiver,
+from leodub.block_runs import (CURSORS, TRAN, code_sources, corner_ladder, model_figures, print_model, receiver,
                                with_channel_operating_point)
 from leodub.clocks import DATA_EDGE, FIRST_LOAD, HALF_WORD, RESET_RELEASE, SLOT
 from leodub.measure import MeasurementError
-from leodub.model import TAPS, UNIT
+from leodub.model import TAPS
+from leodub.rate import UNIT
 from leodub.spice import SimulationError
 
 COMPARED_BITS = 127
@@ -19,9 +20,15 @@ FILL_BITS = 16
 SEARCH_BITS = 20
 TREE_LATENCY_GUESS = 1.7e-9
 
-# Pseudo-transients to the lane deck's operating point, tried in turn before a seeded Newton solve
-LANE_OPERATING_POINTS = ["optran 0 0 0 1n 1500n 0", "optran 0 0 0 100p 800n 0", "optran 0 0 0 200p 1500n 0",
-                         "optran 0 0 0 50p 800n 0"]
+# Pseudo-transients to the lane deck's operating point, tried in turn before a seeded Newton solve. At
+# 600 ns the far end starts 0.3 to 0.5 mV from its DC level, against 0.2 mV at 800 ns, and each 200 ns
+# costs about 90 CPU s at 100 ps steps.
+LANE_OPERATING_POINTS = ["optran 0 0 0 1n 1500n 0", "optran 0 0 0 100p 600n 0", "optran 0 0 0 200p 600n 0",
+                         "optran 0 0 0 50p 600n 0"]
+
+# first try at each corner, the step size that served there in CI
+LANE_FIRST = {"tt": "optran 0 0 0 100p 600n 0", "slow": "optran 0 0 0 100p 600n 0",
+              "fast": "optran 0 0 0 200p 600n 0", "cold": "optran 0 0 0 1n 1500n 0"}
 
 # Latch nodes that a seeded Newton solve holds in the lane deck
 LANE_LATCHES = r"^(xcore\.(q[1-5][pn]$|xchain\.|xtree\.|xclock\.)|xlane\d|xbranch\.|[pq]?q\d$|qb\d$|lane\d$)"
@@ -269,7 +276,8 @@ def run_lane(corner, figures):
 
     cpu = with_channel_operating_point(lambda control: lane_deck(corner, coded, figures["codes"], figures["signs"],
                                                                  bit0_slot_start, channel_file, stop, control),
-                                       corner.folder / "lane", "lane", LANE_OPERATING_POINTS, LANE_LATCHES)
+                                       corner.folder / "lane", "lane",
+                                       corner_ladder(LANE_OPERATING_POINTS, LANE_FIRST, corner.name), LANE_LATCHES)
     names = ["far", "pad", "ck312", "icc", "idd"] + [f"drive{tap}" for tap in range(5)]
     table = spice.read_table(corner.folder / "lane" / "lane.txt", names)
     far = far_table(table, figures["delay"])

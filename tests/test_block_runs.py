@@ -328,7 +328,7 @@ def test_lane_bench_runs_no_budget(monkeypatch, tmp_path, capsys):
     def refuse(*_):
         raise AssertionError("a budget run in the lane bench")
 
-    for name in ("budgets", "output_noise", "dac_operating_point_run"):
+    for name in ("budgets", "output_noise", "dac_operating_point_run", "span_study"):
         monkeypatch.setattr(block_runs, name, refuse)
     corner = SimpleNamespace(name="slow", folder=tmp_path / "lane", res="wcs", temp=27.0)
     figures = block_runs.model_figures(corner, with_budgets=False)
@@ -347,3 +347,73 @@ def test_model_bench_outside_signoff_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     assert block_runs.main([]) == 1
     assert "model bench failed: not started by signoff" in capsys.readouterr().err
+
+
+def test_corner_ladder_puts_the_corner_first():
+    print("checking that each corner's own try leads and that a crossing keeps the whole ladder")
+    ladder = block_runs.STEP_OPERATING_POINTS
+    assert block_runs.corner_ladder(ladder, block_runs.STEP_FIRST, "slow") == [block_runs.SEEDED, ladder[0]]
+    assert block_runs.corner_ladder(ladder, block_runs.STEP_FIRST, "tt") == ladder
+    assert block_runs.corner_ladder(ladder, block_runs.STEP_FIRST, "slow_cold") == ladder
+    assert block_runs.corner_ladder(["a", "b", "c"], {"tt": "c"}, "tt") == ["c", "a", "b"]
+    assert block_runs.corner_ladder(["a", "b", "c"], {"tt": "b"}, "tt") == ["b", "a", "c"]
+    with pytest.raises(SimulationError):
+        block_runs.corner_ladder(["a", "b"], {"tt": "d"}, "tt")
+
+
+def fake_tries(monkeypatch, working, seeded_works=True):
+    """Record each try of with_channel_operating_point; working names the control that finds the point."""
+    tried = []
+
+    def run(deck, folder, name):
+        control = next(line for line in deck.splitlines() if line.startswith("optran"))
+        tried.append(control)
+        if control != working:
+            raise SimulationError(f"ngspice run {name} failed (Error: The operating point could not be simulated)")
+        return 12.5
+
+    def seeded(build, folder, name, latches):
+        tried.append(block_runs.SEEDED)
+        return 30.0 if seeded_works else None
+
+    monkeypatch.setattr(block_runs.spice, "run", run)
+    monkeypatch.setattr(block_runs, "seeded_run", seeded)
+    return tried
+
+
+def deck_with(control):
+    return f"deck\n.control\n{control}\ntran 2p 1n 0 5p\n.endc\n"
+
+
+def test_operating_point_tries_follow_the_ladder(monkeypatch, tmp_path):
+    print("checking the order of operating-point tries, the seeded solve last unless the ladder places it")
+    tried = fake_tries(monkeypatch, "optran b")
+    assert block_runs.with_channel_operating_point(deck_with, tmp_path, "run", ["optran a", "optran b"], "") == 12.5
+    assert tried == ["optran a", "optran b"]
+
+    tried = fake_tries(monkeypatch, "optran none")
+    assert block_runs.with_channel_operating_point(deck_with, tmp_path, "run", ["optran a", "optran b"], "") == 30.0
+    assert tried == ["optran a", "optran b", block_runs.SEEDED]
+
+    tried = fake_tries(monkeypatch, "optran a")
+    ladder = [block_runs.SEEDED, "optran a"]
+    assert block_runs.with_channel_operating_point(deck_with, tmp_path, "run", ladder, "") == 30.0
+    assert tried == [block_runs.SEEDED]
+
+    tried = fake_tries(monkeypatch, "optran a", seeded_works=False)
+    assert block_runs.with_channel_operating_point(deck_with, tmp_path, "run", ladder, "") == 12.5
+    assert tried == [block_runs.SEEDED, "optran a"]
+
+
+def test_operating_point_tries_end_in_failure(monkeypatch, tmp_path):
+    print("checking that a ladder with no working try fails and that another error is not taken for a failed try")
+    fake_tries(monkeypatch, "optran none", seeded_works=False)
+    with pytest.raises(SimulationError, match="no way found"):
+        block_runs.with_channel_operating_point(deck_with, tmp_path, "run", ["optran a"], "")
+
+    def broken(deck, folder, name):
+        raise SimulationError(f"ngspice run {name} failed (unknown subckt ffe)")
+
+    monkeypatch.setattr(block_runs.spice, "run", broken)
+    with pytest.raises(SimulationError, match="unknown subckt"):
+        block_runs.with_channel_operating_point(deck_with, tmp_path, "run", ["optran a", "optran b"], "")

@@ -146,3 +146,20 @@ def test_run_without_the_tree_leaves_out_rank_2():
     figures = clocks.clock_timing(table, coded, VDD)
     assert "rank2_capture_ps" not in figures
     assert figures["capture_ps"] == pytest.approx(360.0, abs=2.0)
+
+
+def test_clock_ways_lead_with_the_corner_own_way(monkeypatch):
+    print("checking that the clock run tries 40 ns at 200 ps first at fast and keeps every way at each corner")
+    import importlib
+    ways = list(clocks.OPERATING_POINTS)
+    try:
+        for corner, first in (("fast", "pseudo-transient of 40 ns at 200 ps"),
+                              ("slow", "pseudo-transient of 20 ns at 100 ps")):
+            monkeypatch.setenv("SIGNOFF_CORNER", corner)
+            order = list(importlib.reload(clocks).OPERATING_POINTS)
+            assert order[0] == first
+            assert sorted(order) == sorted(ways)
+    finally:
+        monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+        importlib.reload(clocks)
+    assert list(clocks.OPERATING_POINTS) == ways

@@ -73,3 +73,12 @@ def test_lane_bench_leaves_the_model_bench_to_its_own_module(capsys):
     with pytest.raises(SystemExit):
         lane.main(["--bench", "model"])
     assert "invalid choice" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast", "cold"])
+def test_lane_ladder_leads_with_the_corner_own_try(corner):
+    print(f"checking that the lane's operating-point ladder at {corner} starts with its own try and keeps the rest")
+    ladder = lane.corner_ladder(lane.LANE_OPERATING_POINTS, lane.LANE_FIRST, corner)
+    assert ladder[0] == lane.LANE_FIRST[corner]
+    assert sorted(ladder) == sorted(lane.LANE_OPERATING_POINTS)
+    assert lane.corner_ladder(lane.LANE_OPERATING_POINTS, lane.LANE_FIRST, "fast_hot") == lane.LANE_OPERATING_POINTS
