@@ -71,6 +71,7 @@ SEED_OPERATING_POINTS = ["optran 0 0 0 100p 20n 0", "optran 0 0 0 200p 40n 0", "
 
 # first try of the tap decks at each corner, the one that served there in CI
 STEP_FIRST = {"tt": "optran 0 0 0 1n 600n 0", "slow": SEEDED, "fast": SEEDED, "cold": "optran 0 0 0 1n 600n 0"}
+
 CLOCK_SWING = 0.4
 CLOCK_START = 0.2e-9
 

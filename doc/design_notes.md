@@ -536,3 +536,132 @@ at most 0.25 mV, its output delays by 2.2 to 2.7 ps and its power by 0.45 %.
 The figures come from the schematic, by `signoff sim signoff/leodub.toml cmos_rank --corner CORNER`
 on the branch that made this change (commit 9ad7249). The bench compared 32 half-words (1024 bits)
 until then, at 438 to 486 CPU s a corner, with the same errors and a power 0.4 % lower.
+
+## Bit rate and the eye scan
+
+The bit rate is set once, in `leodub/rate.py` (`BIT_RATE`, with `UNIT` and `NYQUIST_HZ` derived
+from it), and the model, clocks, logic, plots, AMI, rank, lane and block runs take the unit
+interval from there. The bench clock's start and the tap step's place half a UI from its edges
+follow it, and `benches/make_tap_headroom.py` writes its PWL times from it (the regenerated
+`benches/tap_headroom.sp` is unchanged at 10 Gb/s). The channel keeps the specification's loss
+point of 16 dB at 5 GHz whatever the rate, so a clock-rate margin run sees the same line. The IBIS
+stimulus edge (`RISE_AT`, 100 ps) is a lead-in before the edge, not a bit, and stays as it is.
+
+| Symptom | Cause | Fix | Status |
+|---|---|---|---|
+| The eye scan refused any unit interval that is not a whole number of picoseconds. | The scan stepped 1 ps from -UI/2, so at 100.5025 ps (9.95 GHz) its 101 steps covered 101 ps, and the check allowed half a step either way only by chance. | `measure.scan_phases` takes the fewest equal steps of at most the asked step across exactly one UI (101 steps of 0.995 ps at 100.5025 ps), and `eye_opening` holds a scan to one UI within 1e-6. The model's phase scans use the same phases. | Fixed |
+
+## Lane and model bench CPU
+
+The CI run on f202187 spent 312.5 CPU minutes. Its lane bench took 1374, 1356, 1520 and 1314 CPU s
+at tt, slow, fast and cold, of which the lane transient took 855, 813, 1026 and 758 s, the five tap
+step runs 405, 426, 305 and 430 s and the clock run 96, 88, 118 and 115 s. The model bench took 458,
+496, 378 and 496 s, about 85 % of it in the same five tap step runs. Every lane figure below comes
+from the extracted output stage and every other block's schematic.
+
+### Operating-point tries by corner
+
+In that CI run the lane deck found its operating point by the 100 ps, 800 ns pseudo-transient at
+tt and slow (after the 1 ns steps failed), by 200 ps and 1500 ns at fast (after both others
+failed) and by 1 ns and 1500 ns at cold. The tap decks took the 1 ns pseudo-transient at tt and
+cold and the seeded Newton solve at slow and fast, and the clock run its second way, 40 ns at
+200 ps, at fast. The failed tries cost 5, 12, 62 and 0 CPU s of the lane bench and 0, 8, 8 and 0 s
+of the model bench. Each ladder now starts with the try that served its corner (`LANE_FIRST`,
+`STEP_FIRST` and the clock run's `FIRST_WAY`) and keeps the others behind it, so a crossing still
+tries them all. The seed pseudo-transient (100 ps, 20 ns) and the rank bench's Newton iteration
+served at every corner and stay first. The lane bench's span study, a model search with no
+ngspice run, now runs in the model bench only.
+
+### Pseudo-transient length
+
+The lane deck's pseudo-transient was measured on the slow lane deck of the CI run, stopped right
+after its operating point (far-end level, against -230.95 mV after the 800 ns one):
+
+| Pseudo-transient | CPU s | Far end (mV) | Off the 800 ns one (mV) |
+|---|---|---|---|
+| 100 ps, 200 ns | 164.5 | -228.43 | +2.52 |
+| 100 ps, 400 ns | 251.5 | -230.05 | +0.89 |
+| 200 ps, 600 ns | failed after 26.5 | | |
+
+The level settles with a time constant of about 215 ns, which puts 600 ns at 0.25 mV from 800 ns
+and 800 ns at 0.16 mV from DC. At fast, 200 ps and 600 ns took 242.9 CPU s and left the far end
+0.47 mV from the CI run's 1500 ns one. The lane now runs 600 ns at 100 ps (tt, slow) and at 200 ps
+(fast), and keeps 1 ns and 1500 ns at cold. An offset at the start of the run stays through its
+25 ns, and a constant far-end offset moves the magnitude sub-eye by up to twice its size.
+
+The tap decks' 1500 ns pseudo-transient at 1 ns steps costs little. On the tt main-tap deck of the
+CI run, 600 ns took 74.4 CPU s against 80.3 s in that run, and the far end started 0.45 mV off and
+drifted 0.03 mV over the run, which the held level takes out of the step. The tap decks now run
+600 ns. The cold lane deck's 1 ns, 1500 ns pseudo-transient was not shortened, because no shorter
+one was measured there.
+
+### Tap step length and step cap
+
+A tap step run ended 3 ns after the flight delay. The model took the same CI step runs cut at 1,
+1.5 and 2 ns after the flight delay, with the trained codes held, and gave these figures against
+the CI lane's far end (model only, no new ngspice run):
+
+| Corner | Model eye over the lane's bits, 3 ns / 1 ns (mV) | AMI eye, 3 ns / 1 ns (mV) | Peak-distortion eye, 3 ns / 1 ns (mV) |
+|---|---|---|---|
+| tt | 105.90 / 105.78 | 103.26 / 103.08 | 40.25 / 40.26 |
+| slow | 94.16 / 93.99 | 90.51 / 90.60 | 44.36 / 44.43 |
+| fast | 110.70 / 110.70 | 108.28 / 108.58 | 61.69 / 61.69 |
+| cold | 97.94 / 97.94 | 97.48 / 96.90 | 50.52 / 50.52 |
+
+The runs now end 1 ns after the flight delay. Runs cut at 1.5 and 2 ns gave figures within the
+same spread. The AMI model extends the main tap's step alone, which is why it moves most.
+
+Note that the trainer does not hold its codes through changes this small. Run on the same tt
+cursors cut at 2, 1.5 or 1 ns, it ended at -4, 15, 14, -11, -4 (31.49 mV of peak-distortion eye)
+where the 3 ns cursors gave -3, 15, 15, -12, -5 (40.25 mV). Every figure taken at the trained
+codes can therefore move by several millivolts from one run to the next, so the comparisons above
+hold the codes, and the lane runs below are compared with the model at their own codes.
+
+The 5 ps step cap stays. With a 10 ps cap the 1 ns tap step runs took 14 to 18 CPU s at fast and
+33 to 55 s at slow, against 16 to 26 and 39 to 52 s with 5 ps (the model runs below). Against the
+3 ns runs at 5 ps, at the same codes, they moved the model's eye over the lane's bits by 0.80 mV at
+fast and the AMI eye by 2.4 mV at slow, where the 1 ns cut alone moved them by 0.00 and 0.09 mV,
+and the trainer found other codes at both corners (lane bench with the 10 ps cap, stopped after
+its tap steps). The fast lane deck with a 10 ps cap stopped with "timestep too small" at the output
+quad 28 ps into the transient.
+
+### Results
+
+The lane bench was run with `signoff sim signoff/leodub.toml lane --corner CORNER` and the model
+bench with `... model --corner CORNER`, one thread a run, on the branch that made these changes.
+The slow and fast lane runs (run folders `lane_slow_a`, `lane_fast_a`) had the new ladders and the
+600 ns lane pseudo-transient but still the 3 ns tap steps, so their trainer found the CI run's
+codes. With the 1 ns tap steps the model runs' trainer found -2, 15, 10, -12, -3 at slow and -1,
+15, 13, -14, -5 at fast, and no lane run at those codes has been made. Their bench CPU with 1 ns
+tap steps is the run's CPU less its tap steps plus those of the model run at the same corner,
+marked (derived). The tt and cold lane runs (`lane_tt_c`, `lane_cold_c`) and
+the model runs had every change.
+
+| Bench, corner | CPU s, CI run on f202187 | CPU s now | Tap steps and seeds, then and now | Lane transient, then and now |
+|---|---|---|---|---|
+| lane, tt | 1374 | 1236 | 405, 300 | 855, 824 |
+| lane, slow | 1356 | 1204, 1144 (derived) | 426, 379 (3 ns), 319 (1 ns) | 813, 750 |
+| lane, fast | 1520 | 1261, 1163 (derived) | 305, 302 (3 ns), 204 (1 ns) | 1026, 876 |
+| lane, cold | 1314 | 1189 | 430, 307 | 758, 753 |
+| model, slow | 496 | 380 | 434, 319 | |
+| model, fast | 378 | 258 | 312, 204 | |
+
+| Lane figure | tt | slow | fast | cold |
+|---|---|---|---|---|
+| Trained codes | -5, 15, 15, -13, -3 | -4, 15, 15, -12, -6 | -2, 15, 13, -14, -4 | -3, 15, 10, -13, -2 |
+| Errors over 127 bits | 0 | 0 | 0 | 0 |
+| Sub-eye height (mV), CI run on f202187 | 93.47 | 84.96 | 101.18 | 93.93 |
+| Sub-eye height (mV) now | 92.67 | 85.43 | 102.07 | 91.45 |
+| Sub-eye width (UI) now | 0.56 | 0.55 | 0.59 | 0.59 |
+| Model against the lane (%), then and now | 13.3, 12.6 | 10.8, 10.2 | 9.4, 8.5 | 4.3, 3.3 |
+| AMI model against the lane (%), then and now | 10.5, 9.9 | 6.5, 5.9 | 7.0, 6.1 | 3.8, 6.1 |
+
+At slow and fast the trainer found the CI run's codes, and the model's eye over the lane's bits
+was the same to 0.01 mV (94.16 and 110.70 mV). The lane's eye rose by 0.47 mV at slow and by
+0.89 mV at fast. Its far end started 0.25 mV (slow) and 0.47 mV (fast) above the CI run's and held
+that offset through the run, which accounts for the change. At tt and cold the trainer found other
+codes, so their figures move with the codes. The model bench's eye at slow, at its own codes, is
+38.27 mV and 0.28 UI against 34.36 mV and 0.24 UI in the CI run, both below the 40 mV and 0.3 UI
+rows, which stand open. The CPU figures of one run move by about a tenth with
+the machine's load (the clock run, whose deck did not change, took 59 to 117 CPU s), and these runs
+shared the machine with other work.
