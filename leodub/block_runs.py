@@ -62,9 +62,9 @@ def output_taps(drives):
 
 # Ways to the operating point of a deck with the channel, tried in turn. The channel's slowest pole
 # is near 200 ns, so a 20 ns pseudo-transient left the far end 20 to 100 mV from its DC level. After
-# 600 ns the tap deck's far end starts 0.45 mV off and drifts 0.03 mV over the run, which the held
-# level takes out of the step. The 1 ns steps fail on the tap decks at slow and fast, where the
-# seeded Newton solve serves.
+# 600 ns the tap deck's far end starts 0.3 to 0.9 mV off and drifts about 0.03 mV over the run, and
+# the held level takes the offset out of the step. The 1 ns steps fail on the tap decks at slow and
+# fast, where the seeded Newton solve serves.
 SEEDED = "seeded Newton solve"
 STEP_OPERATING_POINTS = ["optran 0 0 0 1n 600n 0", SEEDED]
 SEED_OPERATING_POINTS = ["optran 0 0 0 100p 20n 0", "optran 0 0 0 200p 40n 0", "optran 0 0 0 20p 10n 0"]

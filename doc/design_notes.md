@@ -592,7 +592,8 @@ and 800 ns at 0.16 mV from DC. At fast, 200 ps and 600 ns took 242.9 CPU s and l
 The tap decks' 1500 ns pseudo-transient at 1 ns steps costs little. On the tt main-tap deck of the
 CI run, 600 ns took 74.4 CPU s against 80.3 s in that run, and the far end started 0.45 mV off and
 drifted 0.03 mV over the run, which the held level takes out of the step. The tap decks now run
-600 ns. The cold lane deck's 1 ns, 1500 ns pseudo-transient was not shortened, because no shorter
+600 ns, and in the tt and cold runs below every tap's held level sat 0.3 to 0.9 mV from the
+operating point's, against the 5 mV that the bench allows. The cold lane deck's 1 ns, 1500 ns pseudo-transient was not shortened, because no shorter
 one was measured there.
 
 ### Tap step length and step cap
@@ -643,8 +644,14 @@ the model runs had every change.
 | lane, slow | 1356 | 1204, 1144 (derived) | 426, 379 (3 ns), 319 (1 ns) | 813, 750 |
 | lane, fast | 1520 | 1261, 1163 (derived) | 305, 302 (3 ns), 204 (1 ns) | 1026, 876 |
 | lane, cold | 1314 | 1189 | 430, 307 | 758, 753 |
+| model, tt | 458 | 376 | 404, 317 | |
 | model, slow | 496 | 380 | 434, 319 | |
 | model, fast | 378 | 258 | 312, 204 | |
+| model, cold | 496 | 390 | 441, 329 | |
+
+Over the four corners the lane bench comes to about 4732 CPU s against 5564 and the model bench to
+1404 s against 1828, about 21 CPU minutes less in all. That leaves CI near 290 CPU minutes, well
+over the 180-minute aim, and the lane over its own 1200 s at tt.
 
 | Lane figure | tt | slow | fast | cold |
 |---|---|---|---|---|
