@@ -112,14 +112,12 @@ ctn5 q5n 0 10f
 .control
 set num_threads=1
 
-* Find the operating point by a pseudo-transient, because Newton iteration fails with the
-* divider's reset flip-flop in the deck. It runs 100 ns because the cascode gate dividers in
-* cml_latch and cml_sel settle with a time constant of about 16 ns, and 20 ns left them 0.1 V low.
-* At the fast corner's supply the first step failed at 100 and 200 ps, so it steps 20 ps there.
-if @vcc[dc] gt 2.6
-  optran 0 0 0 20p 100n 0
+* Find the operating point by a pseudo-transient, as in the cml_clock bench, because Newton
+* iteration fails with the divider's reset flip-flop in the deck.
+if $temp gt 100
+  optran 0 0 0 100p 20n 0
 else
-  optran 0 0 0 100p 100n 0
+  optran 0 0 0 200p 20n 0
 end
 
 * run the clocks, tree and chain, and average each supply current over the last two ck1g25 periods

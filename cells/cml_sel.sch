@@ -54,7 +54,7 @@ C {lab_pin.sym} 480 100 0 0 {name=l26 lab=seln}
 C {lab_pin.sym} 520 130 0 0 {name=l27 lab=tail}
 C {lab_pin.sym} 520 100 0 0 {name=l28 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M1 l=0.5u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 270 0 0 {name=l29 lab=tail_low}
+C {lab_pin.sym} 320 270 0 0 {name=l29 lab=tail}
 C {lab_pin.sym} 280 300 0 0 {name=l30 lab=vbn}
 C {lab_pin.sym} 320 330 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 320 300 0 0 {name=l32 lab=vss}
@@ -100,21 +100,7 @@ T {Sizes are per unit of m, and m=1 carries 1 mA of tail.} -400 300 0 0 0.25 0.2
 T {R1, R2: rppd 2u x 1.5u, 230 ohm, 0.25 V swing at tt.} -400 330 0 0 0.25 0.25 {}
 T {Swing kept at 0.25 V, not 0.3 V, because clock-edge glitches add about 60 mV to the on device's Vbc.} -400 360 0 0 0.25 0.25 {}
 T {Q1 to Q6: Nx=1 at 1 mA, close to peak fT.} -400 390 0 0 0.25 0.25 {}
-T {M1: ten unit tail devices as ng=10, so that m on the instance scales it, under the cascode MC1.} -400 420 0 0 0.25 0.25 {}
+T {M1: ten unit tail devices as ng=10, so that m on the instance scales it.} -400 420 0 0 0.25 0.25 {}
 T {R3, R4: rhigh 0.5u x 10u, 34 kohm, 50 uA followers for light clock-level loads only.} -400 450 0 0 0.25 0.25 {}
 T {Every device carries an explicit m=1, because ngspice does not scale a nested kit subcircuit by the instance m otherwise.} -400 480 0 0 0.25 0.25 {}
 T {C1 to C7 are estimated wire loads.} -400 510 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 300 0 0 {name=MC1 l=0.5u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 270 0 0 {name=lcMC1d lab=tail}
-C {lab_pin.sym} 400 300 0 0 {name=lcMC1g lab=vcas}
-C {lab_pin.sym} 440 330 0 0 {name=lcMC1s lab=tail_low}
-C {lab_pin.sym} 440 300 0 0 {name=lcMC1b lab=vss}
-T {MC1: cascode at twice M1's width, so that M1's Vds holds near 0.3 V whatever the tail node does} 460 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 700 300 0 0 {name=RB1 w=0.5e-6 l=52e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 270 0 0 {name=ld1t lab=vcc}
-C {lab_pin.sym} 700 330 0 0 {name=ld1b lab=vcas}
-C {sg13g2_pr/rhigh.sym} 700 400 0 0 {name=RB2 w=0.5e-6 l=22e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 370 0 0 {name=ld2t lab=vcas}
-C {lab_pin.sym} 700 430 0 0 {name=ld2b lab=vss}
-T {cascode gate at 0.3 VCC, the same divider as in the bias cell, so that every tail's lower device sits at the reference's Vds} 740 300 0 0 0.2 0.2 {}
-T {about 10 uA} 740 330 0 0 0.2 0.2 {}

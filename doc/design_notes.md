@@ -30,13 +30,13 @@ status is open is not fixed yet and stands in `signoff/pending` where a sign-off
 | The tree and flip-flop chain drew 113 mA. | The flip-flops ran at m=4 and the followers at 0.1 mA. | The flip-flops run at m=2 (error-free at 10 Gb/s at tt, slow and cold with the predriver loads) and the followers at 50 uA on rhigh, for 82 mA. | Fixed |
 | Static levels read from `op` were wrong. | A holding latch settles at its balanced state in the operating point. | Settled levels are read in the transient while the latch is transparent. | Fixed |
 | The tail mirrors run 7 % high (1.07 mA per unit). | Their Vds is above the reference diode's. | None. | Known |
-| The clock-edge Vbc peaks in cml_data came from the bench's clocks, pulses with 25 to 30 ps edges through m = 8 and 16 followers, which are stronger than the dividers (Design review, case 38). | The bench did not hold the real clock path. | The bench drives the tree and flip-flop chain from clk_in and div_chain (tx_clock), wired as in tx_core, from the lane's 10 GHz sine bench clock, with the reset released at 1 ns. lvl_down is loaded with stand-in capacitors of 250, 80 and 30 fF on ck312, ck625 and ck156. For every junction that passes 0.3 V the bench prints its peak, the peak's time and phase in the ck5 period, the number of excursions and the time spent above. At slow the worst peak fell from 0.331 to 0.305 V, and it moved from the ck5 rank to the ff2 master's data devices about 19 ps after each rising ck10 edge, where ff1 launches the next bit and the master has just gone to hold. Each excursion there lasts about 4 ps. Cold meets the row at 0.296 V. | Superseded by the cascoded tails, see the rows below |
-| After the cascoded tails were merged, the cml_data operating point failed at cold, and at slow the tree made 13 order errors and the chain 52. | The cascode gate (vcas) of every cml_latch and cml_sel comes from a 10 uA rhigh divider in the cell, which settles into the cascode's gate with a time constant of about 16 ns. The bench's 20 ns pseudo-transient left vcas at 0.61 V at slow and 0.56 V at cold against 0.707 V, and the lower tail device's Vds at 0.16 and 0.09 V. | The bench's pseudo-transient runs 100 ns. vcas then reads 0.707 V, and the lower tail device's Vds 0.23 V at slow and 0.19 V at cold. | Fixed |
-| At fast the 100 ns pseudo-transient failed on its first step at 100 and 200 ps, with NaN in an HBT's temperature function. | Not found. | At the fast corner's supply the pseudo-transient steps 20 ps, which costs about 210 CPU s for the operating point alone. | Worked round |
+| The clock-edge Vbc peaks in cml_data came from the bench's clocks, pulses with 25 to 30 ps edges through m = 8 and 16 followers, which are stronger than the dividers (Design review, case 38). | The bench did not hold the real clock path. | The bench drives the tree and flip-flop chain from clk_in and div_chain (tx_clock), wired as in tx_core, from the lane's 10 GHz sine bench clock, with the reset released at 1 ns. lvl_down is loaded with stand-in capacitors of 250, 80 and 30 fF on ck312, ck625 and ck156. For every junction that passes 0.3 V the bench prints its peak, the peak's time and phase in the ck5 period, the number of excursions and the time spent above. At slow the worst peak fell from 0.331 to 0.305 V, and it moved from the ck5 rank to the ff2 master's data devices about 19 ps after each rising ck10 edge, where ff1 launches the next bit and the master has just gone to hold. Each excursion there lasts about 4 ps. Cold meets the row at 0.296 V. | Open at slow, see the last table of this section |
+| After the cascoded tails were merged, the cml_data operating point failed at cold, and at slow the tree made 13 order errors and the chain 52. | The cascode gate (vcas) of every cml_latch and cml_sel comes from a 10 uA rhigh divider in the cell, which settles into the cascode's gate with a time constant of about 16 ns. The bench's 20 ns pseudo-transient left vcas at 0.61 V at slow and 0.56 V at cold against 0.707 V, and the lower tail device's Vds at 0.16 and 0.09 V. | The bench's pseudo-transient runs 100 ns. vcas then reads 0.707 V, and the lower tail device's Vds 0.23 V at slow and 0.19 V at cold. | Gone with the cascodes, which were taken out |
+| At fast the 100 ns pseudo-transient failed on its first step at 100 and 200 ps, with NaN in an HBT's temperature function. | Not found. | At the fast corner's supply the pseudo-transient steps 20 ps, which costs about 210 CPU s for the operating point alone. | Gone with the cascodes, which were taken out |
 | The flip-flop chain's taps were loaded by npn13G2 pairs on ideal 2 mA bench sources. | A stand-in for the tap predriver. | Each tap drives a tap_pre whose outputs carry 100 fF, as in the model bench. | Fixed |
 | tree_ma read 42.8 and 50.2 mA in two slow runs with the same operating point. | The supply currents were read at the first point of the transient, after the pseudo-transient. | Each supply current is averaged over the last two ck1g25 periods of the run. | Fixed |
-| With the cascoded tails the ff2 master's swing fell from 0.284 to 0.246 V at slow and from 0.257 to 0.238 V at cold. | The lower tail device runs at a Vds of 0.19 to 0.23 V, while the reference diode in bias runs at its own Vgs and vbn is unchanged. | The bias cell must set vbn for the cascoded tails. Part of the clock-edge Vbc margin below comes from the lost current. | Open |
-| The clock-edge Vbc peak follows the charge on the tail node, so cutting that node's capacitance was studied on copies of the slow cml_data deck. | Before the cascode the tail node held M1's drain and a 3 fF wire estimate. | Before the cascode (on 451c746), removing the wire estimate took the peak from 0.305 to 0.303 V, and removing M1's drain junction as well took it to 0.296 V. A 26u x 0.13u cascode, a quarter of the drain area at the same W/L, needs about 0.6 V of Vgs, so it left M1 0.11 V of Vds and the latches lost their swing (32 order errors). With the 100u x 0.5u cascode and Iref raised to 115.5 uA, which brings the ff2 master's swing back to 0.274 V, the peak is 0.286 V, and 0.285 V without the wire estimate. | No cell changed, because the row holds with the cascoded tails |
+| With the cascoded tails the ff2 master's swing fell from 0.284 to 0.246 V at slow and from 0.257 to 0.238 V at cold. | The lower tail device runs at a Vds of 0.19 to 0.23 V, while the reference diode in bias runs at its own Vgs and vbn is unchanged. | The bias cell must set vbn for the cascoded tails. Part of the clock-edge Vbc margin below comes from the lost current. | The cascodes were taken out (Tails that track the reference) |
+| The clock-edge Vbc peak follows the charge on the tail node, so cutting that node's capacitance was studied on copies of the slow cml_data deck. | Before the cascode the tail node held M1's drain and a 3 fF wire estimate. | Before the cascode (on 451c746), removing the wire estimate took the peak from 0.305 to 0.303 V, and removing M1's drain junction as well took it to 0.296 V. A 26u x 0.13u cascode, a quarter of the drain area at the same W/L, needs about 0.6 V of Vgs, so it left M1 0.11 V of Vds and the latches lost their swing (32 order errors). With the 100u x 0.5u cascode and Iref raised to 115.5 uA, which brings the ff2 master's swing back to 0.274 V, the peak is 0.286 V, and 0.285 V without the wire estimate. | No cell changed. The row is missed at slow by 4 mV since the cascodes were taken out |
 
 The cml_data figures below come from the schematic, by `signoff sim signoff/leodub.toml cml_data
 --corner CORNER`. The first line is the pulse-clock bench on 72d462e, and the others are the bench
@@ -69,6 +69,22 @@ operating point is 0.23 V at slow and 0.19 V at cold.
 | slow | 0.259 V | 0.258 V | 1.113 V | 0.653 V | 0 | 0 | 46.3 | 262 |
 | fast | 0.300 V | 0.279 V | 1.227 V | 0.734 V | 0 | 0 | 59.1 | 519 |
 | cold | 0.261 V | 0.261 V | 1.212 V | 0.468 V | 0 | 0 | 44.1 | 356 |
+
+The cascoded latch and selector tails were taken out again with the rest of the tracking tails
+(Tails that track the reference), and the tree's ranks moved to their new clock phases (Clocks on
+their real loads). The bench on the product's cells, with the tree wired as tx_core wires it, its
+data 200 ps later to follow the first rank's capture on c1, the whole clock loads of
+`clocks.clock_loads` on lvl_down (637.45, 251.2 and 52.45 fF) and the 20 ns pseudo-transient again,
+gave the figures below (schematic, `signoff sim signoff/leodub.toml cml_data --corner CORNER`, runs
+`cdr_CORNER`). At slow the worst junction is the ff2 master's data device, 86 ps after a rising c5
+edge, 17 times for 50 ps in all, so `cml_latch_vbc` stays open at slow by 4 mV.
+
+| Corner | latch_vbc_max | sel_vbc_max | latch_vce_max | latch_tail_vds_min | tree_errors | chain_errors | tree_ma | ngspice analysis (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.319 V | 0.300 V | 1.184 V | 0.643 V | 0 | 0 | 59.8 | 233 |
+| slow | 0.304 V | 0.295 V | 1.098 V | 0.631 V | 0 | 0 | 54.4 | 223 |
+| fast | 0.332 V | 0.306 V | 1.230 V | 0.710 V | 0 | 0 | 66.8 | 288 |
+| cold | 0.296 V | 0.288 V | 1.203 V | 0.444 V | 0 | 0 | 50.9 | 279 |
 
 ## Clock path
 
