@@ -889,3 +889,36 @@ codes, so their figures move with the codes. The model bench's eye at slow, at i
 rows, which stand open. The CPU figures of one run move by about a tenth with
 the machine's load (the clock run, whose deck did not change, took 59 to 117 CPU s), and these runs
 shared the machine with other work.
+
+## Tails that track the reference
+
+Every tail in the product is still a plain sg13_lv_nmos at L = 0.5 um on vbn, and vbn comes from a
+1:10 NMOS mirror, an 80:86 PMOS mirror and a 50u/0.5u diode. Nothing holds a tail's Vds at the
+diode's, so the tails move with the MOS corner, temperature and supply. Measured at one operating
+point per corner with the bias bench of branch `bias` (schematic cells, extracted output stage), the
+latch tails carry 1.108 mA per unit at tt and 0.964 to 1.221 mA over the four corners and six
+crossings, the predriver 3.77 to 4.76 mA, the clk_in amplifier up to 30 % over its 2 mA, and the tail
+DAC's bits 7 to 19 % over their width share. At the crossing of ff MOS, bcs HBT, wcs passives,
+-20 C and high supply the predriver's drop brings its Vbc to 0.431 V (Crossed corners).
+
+A first design on branch `bias` builds every tail from the reference's own unit finger (5u/0.5u,
+one finger a unit of Iref) under a cascode of twice its width, with the cascode gate at 0.3 VCC
+from a 10 uA rhigh divider inside each cell (0.625 VDD in the DAC, which has no vcc pin), and the
+reference as the same stack with Iref straight into it. The DAC uses only unit fingers (the main
+LSB becomes 0.75 mA) and ten-finger stacks as 10 uA bleeds, and the predriver has 39 fingers
+(3.9 mA). Over the four corners and six crossings every changed tail then stayed within 3 % of its
+multiple of Iref (the clk_in amplifier +2.75 % at worst, the predriver -2.36 %, the DAC bits
++-1.03 %), and tap_pre_vbc held at every corner and at the crossing above (0.282 V).
+
+It is not in the product, for these reasons:
+
+| Symptom | Cause | Status |
+|---|---|---|
+| cml_clock at slow: the dividers never toggle after the reset release. The same bench on the plain tails met every row. | Not found yet. The cascode gate dividers settle with a time constant of about 16 ns, and the bench's 20 ns pseudo-transient is one candidate. | Open |
+| tap_lv_max reads 1.72 to 1.97 V at every corner against 1.32 V (an idle quad emitter stays near 1.9 V). | Not isolated. vbn now charges from Iref alone, so the predriver tails start late after the supply ramp. | Open |
+| lvl_down's two tails stay 17 to 32 % high and 29 to 91 % low. | They were not changed, and the comparator's tail sits at 9 to 100 mV of Vds with the clock held. | Open |
+| Every latch, selector and divider carries about a tenth less current at tt than the plain mirrors gave, and up to a fifth less at fast. | The plain mirrors ran high. The cascoded tails carry the design current. | Needs the lane, taps and model rerun at every corner |
+| The latch and selector cascodes alone, merged onto the plain reference, left their tails 8 to 13 % low and the ff2 master's swing 13 % lower at slow. | The plain diode reference sits at 0.52 V of Vds where the cascoded finger sits at 0.19 to 0.23 V. | Taken out again (CML data path) |
+
+The row on the largest tail deviation (`tail_deviation`, at most 3 %, printed by the bias bench) comes
+into the product with the tails, and until then the tracking stands in `signoff/pending`.
