@@ -574,6 +574,15 @@ Output stage blocks (nominal, no mismatch), run again on the drawn stage with rp
 The predriver misses are open in `signoff/pending` (crossed_corners), with the output stage row
 above that records what was tried.
 
+`make -j3 crossed` ran again on commit 748d18e, with the clocks on their real loads, cml_data on the
+real clock path and the capture bench on the new capture phase, and with the output stage at 1.1
+times the first tap currents (`sweeps/crossed-results.md` holds its tables). Every block kept
+working where it ran, and the capture distance stayed at 187.2 ps or more. The predriver's Vbc now
+reaches 0.575 V at wcs passives with ff and bcs devices, -20 C and high supply, 0.499 V at the same
+crossing hot and low, and 0.351 V at ss and wcs devices, -20 C and high supply, because the faster
+predrivers carry more current. The latch Vbc reads 0.302 to 0.372 V at four crossings, the divider
+Vbc 0.307 and 0.317 V at two, and cml_data finds no operating point at ss MOS with bcs HBTs.
+
 ## CMOS rank bench
 
 The `cmos_rank` bench runs the whole 32-to-8 rank (level `cmos_rank`, eight `cmos_branch`

@@ -1,6 +1,6 @@
 # Crossed corners
 
-These are the results of `make -j2 crossed`, which runs the clock and data blocks' benches at the
+These are the results of `make -j3 crossed` on commit 748d18e, which runs the clock and data blocks' benches at the
 corners of `sweeps/crossed.toml`, from the schematic. The locked corners are not repeated here.
 Each crossing keeps the temperature and supplies named below, with every process, resistor,
 capacitor and HBT corner not named at typical.
@@ -16,31 +16,55 @@ capacitor and HBT corner not named at typical.
 
 ## Results
 
+The clock and data benches carry the clocks on their real loads: lvl_down drives each clock through
+its buffer into the product's load, and the capture bench times the tree's first rank on the slave
+latch's falling ck1g25 edge, as the lane does. The tails are the plain mirrors of the product.
+
 | Crossing | cml_clock | cml_data | cmos_blocks | capture |
 |---|---|---|---|---|
-| ss_mos_bcs_hbt | met, release on edge 1, divider Vbc 0.255 V | order 0 errors, latch Vbc 0.320 V (row pending) | 0 of 24 errors | 205 ps, rank 2 156 ps |
-| ff_mos_wcs_hbt | divider Vbc 0.307 V missed, release on edge 1 | order 0 errors, latch Vbc 0.327 V (row pending) | 0 of 24 errors | 232 ps, rank 2 152 ps |
-| hot_low_supply | met, release on edge 1, divider Vbc 0.266 V | order 0 errors, latch Vbc 0.318 V (row pending) | 0 of 24 errors | 333 ps, rank 2 150 ps |
-| cold_high_supply | met, release on edge 1, divider Vbc 0.296 V | order 0 errors, latch Vbc 0.328 V (row pending) | 0 of 24 errors | 305 ps, rank 2 157 ps |
-| wcs_passives_fast_devices | divider Vbc 0.318 V missed, release on edge 1 | order 0 errors, latch Vbc 0.354 V (row pending) | 0 of 24 errors | 273 ps, rank 2 157 ps |
-| bcs_passives_slow_devices | met, release on edge 1, divider Vbc 0.242 V | not run: no operating point | 0 of 24 errors | 298 ps, rank 2 152 ps |
+| ss_mos_bcs_hbt | met, release on edge 1, divider Vbc 0.255 V | not run: no operating point | 0 of 24 errors | 195.1 ps, rank 2 151.3 ps |
+| ff_mos_wcs_hbt | divider Vbc 0.307 V missed, release on edge 1 | order 0 errors, latch Vbc 0.344 V missed | 0 of 24 errors | 187.2 ps, rank 2 149.8 ps |
+| hot_low_supply | met, release on edge 1, divider Vbc 0.266 V | order 0 errors, latch Vbc 0.302 V missed | 0 of 24 errors | 343.3 ps, rank 2 145.6 ps |
+| cold_high_supply | met, release on edge 1, divider Vbc 0.296 V | order 0 errors, latch Vbc 0.335 V missed | 0 of 24 errors | 271.9 ps, rank 2 155.3 ps |
+| wcs_passives_fast_devices | divider Vbc 0.317 V missed, release on edge 1 | order 0 errors, latch Vbc 0.372 V missed | 0 of 24 errors | 240.0 ps, rank 2 154.8 ps |
+| bcs_passives_slow_devices | met, release on edge 1, divider Vbc 0.242 V | met, order 0 errors, latch Vbc 0.267 V | 0 of 24 errors | 306.5 ps, rank 2 148.4 ps |
 
-Every block kept working at every crossing where it ran. The capture distance of the tree's
-first rank stayed above its 150 ps row, the dividers left reset on the first ck10 edge after the
-flip-flop's release, the ck625 duty cycle stayed between 49.5 and 50.7 %, and the CMOS branch and
-lvl_up made no error.
+The tree's capture distance stayed above its 150 ps row at every crossing (187.2 ps at least), the
+dividers left reset on the first ck10 edge after the flip-flop's release, the ck625 duty cycle at
+the loaded output stayed between 49.7 and 51.0 %, and the CMOS branch and lvl_up made no error. The
+rank 2 distance, printed without a row, fell to 145.6 ps at hot_low_supply.
 
-Three results miss or fall short:
+The output stage blocks ran at the nine crossings of `sweeps/crossed_taps.toml` (`make crossed-taps`,
+schematic predrivers and DACs with the extracted output stage, no mismatch samples).
 
-- The divider's largest forward Vbc rises to 0.307 V with wcs HBTs and fast MOS, and to 0.318 V
-  with wcs resistors against fast transistors, against the project's own 0.3 V row. The largest
-  terms are the reset cascodes (Q7 and Q15), whose collectors swing with the divider's rppd loads,
-  so the swing grows with the resistor corner while the tail current follows the MOS corner.
-- The latch Vbc of the tree and flip-flop chain reads 0.318 to 0.354 V at every crossing. That row
-  is pending at the locked corners too, for the same 10 ps peaks at clock edges.
-- The `cml_data` deck found no operating point with bcs resistors and capacitors against slow
-  transistors ("Transient op failed, timestep too small"), so that crossing has no figures.
+| Crossing | Predriver Vbc (V) | Quad Vbc (V) | Quad Vce (V) | sg13_lv largest (V) | Main swing (mVppd) | Side span | Worst step (LSB) |
+|---|---|---|---|---|---|---|---|
+| mos_ss_hbt_bcs | 0.215 | 0.064 | 1.552 | 1.208 | 572 | 0.399 | 0.957 |
+| mos_ff_hbt_wcs | 0.281 | 0.062 | 1.643 | 1.217 | 631 | 0.397 | 0.916 |
+| hot_low | 0.227 | 0.044 | 1.505 | 1.152 | 580 | 0.399 | 0.949 |
+| cold_high | 0.298 | 0.070 | 1.703 | 1.272 | 629 | 0.396 | 0.904 |
+| fast_hot_low | 0.131 | 0.080 | 1.481 | 1.149 | 590 | 0.398 | 0.944 |
+| slow_cold_high | 0.351 | 0.046 | 1.695 | 1.275 | 619 | 0.398 | 0.919 |
+| rc_wcs_fast | 0.575 | -0.012 | 1.811 | 1.281 | 671 | 0.395 | 0.880 |
+| rc_wcs_fast_hot | 0.499 | -0.041 | 1.613 | 1.158 | 618 | 0.398 | 0.953 |
+| rc_bcs_slow | -0.075 | 0.083 | 1.401 | 1.146 | 520 | 0.399 | 0.942 |
+
+Four results miss or fall short:
+
+- The predriver's Vbc reaches 0.575 V at rc_wcs_fast (ff MOS, bcs HBT, wcs passives, -20 C, high
+  supply), 0.499 V at the same crossing hot and low and 0.351 V at slow_cold_high, against its
+  0.3 V row. Its drop is the tail current times the rppd load, and the plain tail rises with fast MOS
+  and high supply while the load rises with wcs resistors. Tails that track the reference would
+  hold it (design notes, Tails that track the reference).
+- The divider's largest forward Vbc reads 0.307 V with wcs HBTs and fast MOS and 0.317 V with wcs
+  resistors against fast transistors, from the reset cascodes, whose collectors swing with the
+  divider's rppd loads while the tail current follows the MOS corner.
+- The latch Vbc of the tree and flip-flop chain reads 0.302 to 0.372 V at four crossings, on the
+  real clock path. That row is pending at slow too.
+- The `cml_data` deck found no operating point at ss_mos_bcs_hbt ("Transient op failed, timestep
+  too small"), where its pulse-clock version had run, and it now runs at bcs_passives_slow_devices,
+  where that version had not.
 
 The locked divider Vce and tail rows and the latch Vce and tail rows were met at every crossing
-that ran: divider Vce at most 1.24 V, divider tail at least 0.69 V, latch Vce at most 1.31 V and
-latch tail at least 0.66 V.
+that ran: divider Vce at most 1.24 V, divider tail at least 0.69 V, latch Vce at most 1.27 V and
+latch tail at least 0.62 V. Every tap row but the predriver's Vbc was met at every tap crossing.
