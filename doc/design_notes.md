@@ -923,11 +923,27 @@ It is not in the product, for these reasons:
 
 | Symptom | Cause | Status |
 |---|---|---|
-| cml_clock at slow: the dividers never toggle after the reset release. The same bench on the plain tails met every row. | Not found yet. The cascode gate dividers settle with a time constant of about 16 ns, and the bench's 20 ns pseudo-transient is one candidate. | Open |
-| tap_lv_max reads 1.72 to 1.97 V at every corner against 1.32 V (an idle quad emitter stays near 1.9 V). | Not isolated. vbn now charges from Iref alone, so the predriver tails start late after the supply ramp. | Open |
-| lvl_down's two tails stay 17 to 32 % high and 29 to 91 % low. | They were not changed, and the comparator's tail sits at 9 to 100 mV of Vds with the clock held. | Open |
+| cml_clock at slow: the dividers never toggle after the reset release. The same bench on the plain tails met every row. | vbn and the cascode gates had not settled in the bench's 20 ns pseudo-transient. | Fixed on the branch (below) |
+| tap_lv_max reads 1.72 to 1.97 V at every corner against 1.32 V (an idle quad emitter stays near 1.9 V). | vbn charged from Iref alone, so the predriver and DAC tails were still off after the supply ramp. | Fixed on the branch (below) |
+| lvl_down's two tails stay 17 to 32 % high and 29 to 91 % low. | They were not changed, and the amplifier's tail sits at 9 to 100 mV of Vds with the clock held. | M1 cascoded on the branch; M6 open (below) |
 | Every latch, selector and divider carries about a tenth less current at tt than the plain mirrors gave, and up to a fifth less at fast. | The plain mirrors ran high. The cascoded tails carry the design current. | Needs the lane, taps and model rerun at every corner |
 | The latch and selector cascodes alone, merged onto the plain reference, left their tails 8 to 13 % low and the ff2 master's swing 13 % lower at slow. | The plain diode reference sits at 0.52 V of Vds where the cascoded finger sits at 0.19 to 0.23 V. | Taken out again (CML data path) |
 
-The row on the largest tail deviation (`tail_deviation`, at most 3 %, printed by the bias bench) comes
-into the product with the tails, and until then the tracking stands in `signoff/pending`.
+A second pass on the same branch found one cause for the first two rows: the bias had not settled
+within the benches' 20 ns pseudo-transients. vbn charged from Iref alone into about 20 pF of tail
+gates, and the cascode gate dividers (about 52 kohm) took some 20 ns in cml_div2 and 100 ns in
+clk_in. On a copy of the slow cml_clock deck vbn read 0.301 V after 20 ns and 0.579 V after 200 ns,
+and with 200 ns the deck met every row. A source follower (40u/0.13u, 0.5 mA) now drives vbn from
+inside the reference loop, a diode holds the reference cascode's drain at vbn, and the dividers are
+wider at the same ratio (about 3.5 ns). vbn then settles within 2 mV 15 ns after power-up, cml_clock
+meets every row at slow and cold, tap_headroom holds tap_lv_max at 1.14 to 1.26 V and tap_pre_vbc at
+0.234 V or less at the four corners, and lvl_down's comparator tail M1, now cascoded too, stays
+within 1.41 %. The follower costs about 9.6 mW, and iref sits near 1.2 V at slow, above VDD.
+
+Two items remain. lvl_down's amplifier tail (M6) carries 86 uA at 40 mV of Vds with the clock held,
+because the comparator's output rails there, so its input level or pair has to change before any
+tail device can fix it (-19.4 to -79.5 % over the ten corners). And with every tail at its full
+current, cml_data at slow reads a latch Vbc of 0.312 V. The lane, taps and model benches have not
+run on these cells, so they are not in the product. The row on the largest tail deviation
+(`tail_deviation`, at most 3 %, printed by the bias bench) comes into the product with them, and
+until then the tracking stands in `signoff/pending`.
