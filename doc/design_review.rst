@@ -11,7 +11,7 @@ the case stands in ``signoff/pending``. The results of cases 1 to 18, 20 and 21 
 on aac0336, on the schematic. Those of cases 19 and 22 to 25 come from the CI run on bb53619, with
 the drawn output stage's extraction and every other block as schematic, those of cases 26 and
 27 from the CI runs on bc3d842 and 9b597c3, and those of cases 28 to 32, 34, 44 and 45 from the CI
-run on c36b671, on the redrawn output stage at 1.1 times the first tap currents, and those of cases 33, 35, 39 to 41, 46 and 47 from the CI run on f202187. Cases 36 to 38, 42, 43 and 48 are not in the table yet.
+run on c36b671, on the redrawn output stage at 1.1 times the first tap currents, and those of cases 33, 35, 39 to 41, 46 and 47 from the CI run on f202187, and those of cases 36 to 38, 42, 43 and 48 from the CI run on fb70cff.
 
 .. list-table::
    :header-rows: 1
@@ -310,6 +310,35 @@ run on c36b671, on the redrawn output stage at 1.1 times the first tap currents,
        and the circuit's own, counted once) and 1 ps of jitter through the pulse's slope, read at
        1e-12. The bathtub plot comes from the same distributions.
      - ``ber_eye`` and ``tests/test_model.py``.
+   * - 36
+     - ck312 and ck625 drove 4 flip-flops and 2 latch-muxes and 1 latch-mux in every deck, ck156
+       was open, and the cmos_rank bench ran on pulse sources. With the rank's load the tree's
+       capture distance fell from 174 to 26 ps at slow.
+     - blocker for ``tree_capture``
+     - lvl_down ends in a four-stage CMOS clock buffer sized for ck312's 637 fF, with an rppd
+       delay that moves little with the corner. Every deck completes each clock's load with the
+       pins and wire it does not simulate, and cmos_rank takes its clocks from lvl_down. The first
+       rank captures on the slave latch's falling ck1g25 edge and rank 2 on the falling ck2g5.
+     - ``tree_capture``, now read from the lane's own transient at every corner, and
+       ``cml_clock_duty`` at the loaded output.
+   * - 37
+     - At ff MOS, bcs HBT, wcs passives, -20 C and high supply the predriver's tail carried
+       3.66 mA against 3.00 mA at slow, and its Vbc reached 0.431 V.
+     - major (crossings)
+     - Not in the product yet. A design with every tail a cascoded unit finger of the reference
+       held the changed tails within 3 % and that Vbc at 0.282 V, but stopped the dividers at
+       slow and raised ``tap_lv_max``, so it waits (design notes, Tails that track the
+       reference).
+     - ``tap_pre_vbc`` at the crossings (``make crossed``). Pending as ``tail_tracking``.
+   * - 38
+     - cml_data drove the tree from pulse sources with 25 to 30 ps edges through strong
+       followers, so its clock-edge Vbc was the bench's.
+     - minor
+     - cml_data drives the tree and chain from clk_in and the divider chain as tx_core wires
+       them, with the lane's bench clock, lvl_down on its whole load and tap_pre on each tap. The
+       peak at slow fell from 0.331 to 0.304 V, now in the ff2 master. Cutting the tail node's
+       capacitance was studied and gave 0.303 V.
+     - ``cml_latch_vbc`` (pending at slow by 4 mV).
    * - 39
      - With no message after start, training never ended, done never rose and the tap writes
        were refused until reset.
@@ -332,6 +361,23 @@ run on c36b671, on the redrawn output stage at 1.1 times the first tap currents,
      - Every output bit is checked on every ck312 cycle from reset to 64 cycles after release in
        both modes, and a training case passes only at 0.7 of the searched codes' eye or more.
      - ``logic_reset`` and ``logic_failures``.
+   * - 42
+     - CI cost 243.6 CPU minutes, so a 2-core machine would pass CI's 120-minute stop.
+     - major
+     - The capture figure comes from the lane's transient and the capture bench left CI, the
+       lane runs no budgets, each operating-point ladder starts with the way that served its
+       corner, the lane and tap pseudo-transients run 600 ns, the tap steps end 1 ns after the
+       flight, and the flow pads its cells and keeps Metal2 for pin access, so detailed routing
+       starts from 1082 violations in place of 2048.
+     - CI's printed wall and CPU time: 200.8 CPU minutes and 45.2 minutes in the CI run on fb70cff, so ``ci_time`` stays pending.
+   * - 43
+     - The unit interval was written in four modules, and the eye scan refused any interval that
+       is not a whole number of picoseconds.
+     - minor
+     - ``leodub/rate.py`` defines the bit rate, and every Python bench and measurement takes the
+       unit interval from it. The eye scan takes the fewest equal steps of at most 1 ps across
+       exactly one unit interval. The hand decks cml_clock and cml_data still carry 10 GHz.
+     - ``tests/test_measure.py`` at 100.5025 ps, and ``tests/test_rate.py``.
    * - 44
      - With the tap bases at VCC - 0.95 V the clamp's worst static pattern already puts the
        terminals near 0.25 V forward at slow, so an intrinsic-Vbc limit of 0.3 V cannot hold
@@ -360,3 +406,9 @@ run on c36b671, on the redrawn output stage at 1.1 times the first tap currents,
      - starved judges an absolute count of messages, and cannot_open follows only the eye-open
        bit once enough messages arrived.
      - The logic bench's slow_channel_short and slow_channel_long cases.
+   * - 48
+     - The plan's CPU budget did not close on its own figures.
+     - major
+     - The plan gives the measured rate and the cuts. Benches still share no results, so the lane
+       and model benches each run the five tap steps.
+     - CI's printed CPU time, and ``ci_time`` in ``signoff/pending`` while it is over 180 minutes.

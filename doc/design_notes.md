@@ -947,3 +947,31 @@ current, cml_data at slow reads a latch Vbc of 0.312 V. The lane, taps and model
 run on these cells, so they are not in the product. The row on the largest tail deviation
 (`tail_deviation`, at most 3 %, printed by the bias bench) comes into the product with them, and
 until then the tracking stands in `signoff/pending`.
+
+## CI time
+
+The CI run on fb70cff (`bash .ci/run` on a clean clone with an empty HOME) exited 0 after 45.2
+minutes of wall time on 8 cores and 200.8 CPU minutes, against 61.8 minutes and 312.5 CPU minutes
+in the CI run on f202187. `make -j3 crossed` shared the machine for the first 25 minutes of it. The
+bench figures are each bench's own `cpu_s`, or the sum of ngspice's analysis time for a deck bench,
+read from the run folders.
+
+| Bench | f202187 (CPU s) | fb70cff (CPU s) | What changed |
+|---|---|---|---|
+| lane, four corners | 5564 | 3703 | tries ordered by corner, 600 ns pseudo-transients, tap steps 1 ns after the flight, no budgets |
+| flow | 2862 | 1357 | cells padded by a site, Metal2 kept for pin access, first pass from 1082 violations, dead trainer state removed |
+| model, four corners | 1828 | 1033 | the same tap-step and ladder cuts |
+| capture, four corners | 1258 | 0 | tree_capture read from the lane's transient |
+| cmos_rank, four corners | 667 | 687 | clocks from lvl_down |
+| logic | 309 | 222 | |
+| taps, 40 mismatch runs | not read | 874 | |
+| cml_clock, four corners | not read | 706 | |
+| cml_data, three corners | not read | 662 | real clock path |
+| tap_headroom, four corners | not read | 404 | |
+| cmos_blocks, four corners | not read | 213 | |
+| ibis, three corners | not read | 175 | |
+| side-DAC fault (taps on a patched copy) | not read | 1000 | |
+
+The run stays over its 180 CPU minutes, so `ci_time` stays in `signoff/pending`. The largest share
+left is the five tap step runs, which the lane and model benches each simulate at every corner,
+because benches share no results.
