@@ -14,7 +14,7 @@ VDD = 1.2 V.
  CMOS rank: 8 branches of two 2:1 latch-mux ranks (ck312, ck625)
         |  8 x 1.25 Gb/s
         v
- lvl_up x8 --> CML 8:1 tree (ck1g25 master phase, ck2g5, ck5) --> ff_chain on ck10 (pre, main, post1..3)
+ lvl_up x8 --> CML 8:1 tree (ck1g25 slave phase, ck2g5, ck5) --> ff_chain on ck10 (pre, main, post1..3)
                                                           |
              tap_dac x5 (4-bit, sign) --> tap_pre x5 --> out_stage (drawn, rppd 50 ohm) + pad_esd
                                                           |
@@ -28,21 +28,21 @@ VDD = 1.2 V.
 
 ## Headline results
 
-From the CI run on f202187 (extracted output stage, schematic elsewhere). Only `SIGNOFF PASS` is
-signed off.
+From the CI run on commit fb70cff (extracted output stage, schematic elsewhere). Only
+`SIGNOFF PASS` is signed off.
 
 | Figure | tt | slow | fast | cold | Limit |
 |---|---|---|---|---|---|
 | PRBS7 errors, lane, 127 bits | 0 | 0 | 0 | 0 | 0 |
-| Lane sub-eye (mV) | 93.5 | 85.0 | 101.2 | 93.9 | 40 at slow |
-| Model sub-eye, all budgets (mV) | 31.4 | 34.4 | 51.6 | 43.6 | 40 at slow (unmet) |
-| Model against the lane (%) | 13.3 | 10.8 | 9.4 | 4.3 | 20 |
-| AMI model against the lane (%) | 10.5 | 6.5 | 7.0 | 3.8 | 20 |
+| Lane sub-eye (mV) | 92.7 | 88.2 | 100.2 | 91.4 | 40 at slow |
+| Model sub-eye, all budgets (mV) | 40.0 | 38.3 | 52.6 | 38.5 | 40 at slow (unmet) |
+| Model against the lane (%) | 12.5 | 2.9 | 7.1 | 3.4 | 20 |
+| AMI model against the lane (%) | 9.8 | 4.2 | 4.2 | 6.0 | 20 |
 | Return loss to 5 GHz (dB) | 8.56 | 8.14 | 8.96 | 8.28 | 8 |
-| Energy (pJ/bit) | 46.5 | | | | 60 at tt |
+| Energy (pJ/bit) | 46.8 | | | | 60 at tt |
 
-`signoff/leodub.toml` ended `SIGNOFF OPEN` and `signoff/out_stage.toml` `SIGNOFF PASS`. The
-model's sub-eye at slow is the row that stops a release (Release, below).
+`signoff/leodub.toml` ended `SIGNOFF OPEN` (39 of 45 spec rows met) and `signoff/out_stage.toml`
+`SIGNOFF PASS`. The model's sub-eye at slow is the row that stops a release (Release, below).
 
 The tap codes come from the trainer. At each corner the lane and model benches take every tap's
 far-end step response from its own flip-flop at operating codes, run the same tap_trainer RTL in
@@ -55,13 +55,21 @@ stage is simulated from its drawn layout (Magic's capacitance extraction) in eve
 it, and every other block from its schematic with estimated wire loads. The Source column of each
 table says which. The logic figures come from Icarus and from the kit's OpenROAD flow.
 
-The last whole CI run (`bash .ci/run` on a clean clone with an empty HOME) was on commit f202187.
-It exited 0 after 61.8 minutes of wall time on 8 cores and 312.5 CPU minutes in all.
-`signoff/leodub.toml` ended `SIGNOFF OPEN`, with its failing rows all in `signoff/pending` and its
-three planted faults caught, and `signoff/out_stage.toml` ended `SIGNOFF PASS`. The figures and
-plots below come from the run folders of that run, unless a line names another run. The wall and
-CPU time are over the project's aims of about 30 minutes and 180 CPU minutes, and the lane is over
-its own 20 CPU minutes at every corner. Both stand in `signoff/pending` with the per-bench figures.
+The last whole CI run (`bash .ci/run` on a clean clone with an empty HOME) was on commit fb70cff.
+It exited 0 after 45.2 minutes of wall time on 8 cores, and its processes used 200.8 CPU minutes
+(198.4 user and 2.5 system). `make -j3 crossed` shared the machine for its first 25 minutes, so
+the wall time reads a little high. `signoff/leodub.toml` ended `SIGNOFF OPEN`, with 39 of its 45
+spec rows met, its goal met and its three planted faults caught. The six rows it missed are the
+model's sub-eye at slow (38.27 mV and 0.28 UI), the searched codes' sub-eye at slow (40.84 mV and
+0.29 UI), the pad node (538.6 fF at cold) and the latch's forward Vbc at slow (0.304 V), and each
+stands in `signoff/pending`. `signoff/out_stage.toml` ended `SIGNOFF PASS`. The figures and plots
+below come from the run folders of that run, unless a line names another run.
+
+`signoff/pending` also holds what is not built or not in CI: the crossed corners, the planted
+fault that should move a model row, the CI time, the tails that track the reference and the bit
+rate of the hand-written decks. The wall and CPU time are over the project's aims of about 30
+minutes and 180 CPU minutes. The lane bench now stays within its own 20 CPU minutes at every
+corner (913 to 948 CPU s).
 
 ### Lane
 
@@ -71,27 +79,33 @@ the channel, and compares serial bits 40 to 166 after fill. Before the clocks ru
 chain holds one symbol, so the far end is still recovering from it through the compared bits. The
 lane keeps this start-up in its figures, and the model reproduces it by adding the held symbol as
 one term from its settled level. A short run proves no low error rate: ngspice's devices are silent
-in transient, so the error counts are counts over the compared bits and nothing more. The table
-comes from the lane bench in the CI run on f202187.
+in transient, so the error counts are counts over the compared bits and nothing more. The lane
+also reads the tree's capture distance from its own transient, where both ranks run on the clocks
+that the dividers deliver (Clock and data path). The table comes from the lane bench in the CI run
+on fb70cff.
 
 | Figure | tt | slow | fast | cold | Limit | Source |
 |---|---|---|---|---|---|---|
 | PRBS7 errors over 127 compared bits | 0 | 0 | 0 | 0 | 0 at every corner | extracted stage |
-| Smallest sub-eye height at the far-end pad (mV) | 93.5 | 85.0 | 101.2 | 93.9 | at least 40 at slow | extracted stage |
-| Sub-eye width (UI) | 0.57 | 0.55 | 0.58 | 0.57 | at least 0.3 at slow | extracted stage |
-| Word bit 0, ck312 edge to pad as main cursor (ns) | 4.300 | 4.195 | 4.374 | 4.218 | at most 8 at slow | extracted stage |
-| Lane power, one CMOS branch inside (mW) | 464 | 402 | 544 | 374 | energy goal | extracted stage |
-| Model sub-eye over the same bits (mV) | 105.9 | 94.2 | 110.7 | 97.9 | | model |
-| Model against the lane (%) | 13.3 | 10.8 | 9.4 | 4.3 | at most 20 | model and extracted stage |
-| AMI model sub-eye over the same bits (mV) | 103.3 | 90.5 | 108.3 | 97.5 | | AMI model |
-| AMI model against the lane (%) | 10.5 | 6.5 | 7.0 | 3.8 | at most 20 | AMI model and extracted stage |
-| Trained codes (pre, main, post1, post2, post3) | -3, 15, 15, -12, -5 | -4, 15, 15, -12, -6 | -2, 15, 13, -14, -4 | -1, 15, 12, -13, -4 | | model and logic |
-| CPU time of the bench (s) | 1374 | 1356 | 1520 | 1314 | 1200 (own aim) | |
+| Smallest sub-eye height at the far-end pad (mV) | 92.7 | 88.2 | 100.2 | 91.4 | at least 40 at slow | extracted stage |
+| Sub-eye width (UI) | 0.56 | 0.59 | 0.57 | 0.59 | at least 0.3 at slow | extracted stage |
+| Word bit 0, ck312 edge to pad as main cursor (ns) | 4.310 | 4.150 | 4.421 | 4.172 | at most 8 at slow | extracted stage |
+| Lane power, one CMOS branch inside (mW) | 467 | 394 | 546 | 373 | energy goal | extracted stage |
+| Tree capture distance from a branch transition, first rank (ps) | 336.8 | 173.2 | 167.2 | 199.6 | at least 150 (own row) | schematic tree and clocks |
+| Rank 2 capture distance from a first-rank transition (ps) | 152.6 | 137.6 | 163.6 | 145.3 | | schematic tree and clocks |
+| Model sub-eye over the same bits (mV) | 104.3 | 90.8 | 107.2 | 94.5 | | model |
+| Model against the lane (%) | 12.5 | 2.9 | 7.1 | 3.4 | at most 20 | model and extracted stage |
+| AMI model sub-eye over the same bits (mV) | 101.8 | 84.5 | 104.3 | 85.9 | | AMI model |
+| AMI model against the lane (%) | 9.8 | 4.2 | 4.2 | 6.0 | at most 20 | AMI model and extracted stage |
+| Trained codes (pre, main, post1, post2, post3) | -5, 15, 15, -13, -3 | -2, 15, 10, -12, -3 | -1, 15, 13, -14, -5 | -3, 15, 10, -13, -2 | | model and logic |
+| CPU time of the bench (s) | 913 | 929 | 948 | 913 | 1200 (own aim) | |
 
 The lane power includes one CMOS branch of eight. `cpu_s` counts every ngspice run of the bench,
-failed tries at an operating point among them, and leaves out the trainer's Icarus run. The AMI
-model's taps carry the delays that the lane bench measures against main from its tap step runs
-(pre and post3 lead main by 14 to 23 ps, post1 and post2 by up to 8 ps).
+failed tries at an operating point among them, and leaves out the trainer's Icarus run. The lane
+transient took 576 to 674 CPU s of it, 2.2 to 2.7 CPU s a simulated bit. The AMI model's taps
+carry the delays that the lane bench measures against main from its tap step runs. In this run
+pre and post3 lead main by 14.3 to 23.0 ps, post2 by 2.6 to 8.0 ps, and post1 by 3.9 to 8.3 ps
+except at fast, where it lags main by 2.4 ps.
 
 ### Model
 
@@ -120,40 +134,47 @@ bench prints the cursor count and the noise it used.
 
 | Figure | tt | slow | fast | cold | Limit |
 |---|---|---|---|---|---|
-| Trained codes | -3, 15, 15, -12, -5 | -4, 15, 15, -12, -6 | -2, 15, 13, -14, -4 | -1, 15, 12, -13, -4 | |
-| Peak-distortion eye at these codes (mV) | 40.25 | 44.36 | 61.69 | 50.52 | |
-| Main predriver spread (ps) | 4.3 | 4.9 | 6.1 | 4.2 | |
-| Timing budget (mV) | 1.88 | 2.88 | 5.19 | 1.55 | |
-| Offset budget, load mismatch 3 sigma (mV) | 3.12 | 3.37 | 2.88 | 3.03 | |
-| Offset budget, tail DAC mismatch 3 sigma (mV) | 2.23 | 1.96 | 0.58 | 0.48 | |
-| Noise budget at 1e-12 (mV) | 1.64 | 1.78 | 1.43 | 1.88 | |
-| Model sub-eye height (mV) | 31.39 | 34.36 | 51.61 | 43.58 | at least 40 at slow |
-| Model sub-eye width (UI) | 0.25 | 0.24 | 0.31 | 0.31 | at least 0.3 at slow |
-| Least-squares codes | -5, 15, 13, -13, -3 | -5, 15, 13, -13, -3 | -3, 15, 11, -14, -3 | -3, 15, 10, -12, -2 | |
-| Searched codes | -4, 15, 15, -13, -5 | -4, 15, 15, -13, -5 | -2, 15, 13, -14, -5 | -2, 15, 11, -13, -3 | |
-| Peak-distortion eye at the searched codes (mV) | 59.16 | 49.60 | 63.12 | 54.81 | |
-| Searched codes' sub-eye height with every budget (mV) | 48.14 | 40.66 | 54.30 | 46.29 | own target, at least 44 at slow |
-| Searched codes' sub-eye width with every budget (UI) | 0.28 | 0.26 | 0.31 | 0.32 | own target, at least 0.33 at slow |
-| Statistical estimate at 1e-12, 1 mV rms noise, 1 ps rms jitter (mV) | 74.53 | 71.76 | 91.51 | 79.07 | stretch, at least 20 |
-| CPU time of the bench (s) | 458 | 496 | 378 | 496 | |
+| Trained codes | -5, 15, 15, -13, -3 | -2, 15, 10, -12, -3 | -1, 15, 13, -14, -5 | -3, 15, 10, -13, -2 | |
+| Peak-distortion eye at these codes (mV) | 47.13 | 46.83 | 59.49 | 45.55 | |
+| Main predriver spread (ps) | 4.4 | 4.7 | 6.2 | 4.2 | |
+| Timing budget (mV) | 1.56 | 3.55 | 2.03 | 1.87 | |
+| Offset budget, load mismatch 3 sigma (mV) | 3.18 | 2.89 | 2.88 | 2.92 | |
+| Offset budget, tail DAC mismatch 3 sigma (mV) | 0.75 | 0.40 | 0.55 | 0.43 | |
+| Noise budget at 1e-12 (mV) | 1.63 | 1.71 | 1.42 | 1.86 | |
+| Model sub-eye height (mV) | 40.02 | 38.27 | 52.61 | 38.47 | at least 40 at slow |
+| Model sub-eye width (UI) | 0.25 | 0.28 | 0.31 | 0.33 | at least 0.3 at slow |
+| Least-squares codes | -5, 15, 14, -13, -3 | -3, 15, 9, -12, -2 | -3, 15, 11, -14, -3 | -3, 15, 10, -12, -2 | |
+| Searched codes | -4, 15, 15, -13, -5 | -2, 15, 10, -12, -4 | -2, 15, 13, -14, -5 | -2, 15, 11, -13, -3 | |
+| Peak-distortion eye at the searched codes (mV) | 59.01 | 49.49 | 63.12 | 54.83 | |
+| Searched codes' sub-eye height with every budget (mV) | 47.56 | 40.84 | 54.27 | 46.26 | own target, at least 44 at slow |
+| Searched codes' sub-eye width with every budget (UI) | 0.28 | 0.29 | 0.31 | 0.32 | own target, at least 0.33 at slow |
+| Statistical estimate at 1e-12, 1 mV rms noise, 1 ps rms jitter (mV) | 79.98 | 72.29 | 90.66 | 69.84 | stretch, at least 20 |
+| CPU time of the bench (s) | 255 | 302 | 195 | 281 | |
 
-The table comes from the model bench in the CI run on f202187, with the drawn output stage's
-extraction. The model's eye at slow misses its rows. The trainer's codes at slow give 44.36 mV of
-peak distortion, where the searched codes give 49.60 mV, because the sign-sign loop minimises the
-outer error, not the peak distortion, and settles post2 and post3 one LSB apart from the searched
-codes. With the former trainer rule (post3 against x[n]x[n-3] alone) the same corner gave
-31.58 mV (CI run on c36b671). The searched codes' eye misses the stage's own target as well, after
-the output stage study (design notes, Output stage sizing study) raised it from 36.4 to 40.5 mV at
-slow. The rows stand in `signoff/pending` with what was tried.
+The table comes from the model bench in the CI run on fb70cff, with the drawn output stage's
+extraction. Its tap step runs end 1 ns after the flight delay (design notes, Lane and model bench
+CPU). The model's eye at slow misses both rows, at 38.27 mV and 0.28 UI. The trainer's codes at
+slow give 46.83 mV of peak distortion, where the searched codes give 49.49 mV, because the
+sign-sign loop minimises the outer error, not the peak distortion, and settles post3 one LSB from
+the searched codes. The main predriver's spread then costs 3.55 mV at slow. The trainer's codes
+move by an LSB or more between runs whose cursors differ by a fraction of a millivolt, so the
+figures at the trained codes can move by several millivolts from one run to the next (they were
+34.36 mV and 0.24 UI at slow in the CI run on f202187). With the former trainer rule (post3
+against x[n]x[n-3] alone) the same corner gave 31.58 mV (CI run on c36b671). The searched codes'
+eye misses the stage's own target as well, after the output stage study (design notes, Output
+stage sizing study) raised it from 36.4 to 40.5 mV at slow. The rows stand in `signoff/pending`
+with what was tried.
 
-The statistical estimate counts 83 to 86 cursors a corner and 1.005 to 1.009 mV rms of noise, 1 mV
+The statistical estimate counts 81 to 85 cursors a corner and 1.005 to 1.009 mV rms of noise, 1 mV
 with the circuit's own. It lies well above the peak-distortion figure, because the tail's many
 small cursors rarely line up, and the peak-distortion eye takes them all at once.
 
 ### Taps and output stage
 
 These benches hold the drawn output stage's extraction, with every other block of the FFE on the
-schematic.
+schematic. The figures come from the taps and tap_headroom benches in the CI run on fb70cff,
+except the main tap's swing at tt, fast and cold. The taps bench measures the main tap without
+mismatch at slow alone, so those three figures come from the CI run on c36b671.
 
 | Figure | tt | slow | fast | cold | Limit |
 |---|---|---|---|---|---|
@@ -181,13 +202,14 @@ sizing study).
 ### Output stage layout and return loss
 
 The output stage is drawn by `layout/out_stage.py` (`doc/plots/out_stage_layout.png`), and
-`signoff/out_stage.toml` checks it alone. signoff's DRC finds no violation, its LVS matches 22
-devices and 24 ports, and the block covers 8920 um2. The pad trunks and the collector stacks are
-on TopMetal1, and every segment and cut array is sized for 70 % of the kit's current-density limit
-at 105 C (SG13G2 Process Specification, Maximum Current Densities) with the metal drawn for up to
-1.2 times the first design's currents. The current-density check (`layout/current_density.py`,
-bench `current_density`) traces the tail, emitter, pad and vcc nets on the GDS and solves each
-net's metal for the terminal currents of an operating point at the clamp in four static patterns.
+`signoff/out_stage.toml` checks it alone. In the CI run on fb70cff signoff's DRC found no violation,
+its LVS matched 22 devices and 24 ports, and the block covers 8920 um2. The pad trunks and the
+collector stacks are on TopMetal1, and every segment and cut array is sized for 70 % of the kit's
+current-density limit at 105 C (SG13G2 Process Specification, Maximum Current Densities) with the
+metal drawn for up to 1.2 times the first design's currents. The current-density check
+(`layout/current_density.py`, bench `current_density`) traces the tail, emitter, pad and vcc nets on
+the GDS and solves each net's metal for the terminal currents of an operating point at the clamp in
+four static patterns.
 
 The loads are rppd, 30 um by 5.5 um, and not the rsil that the specification names. rsil (3100
 ppm/K) spans 36.8 ohm at fast to 70.9 ohm at slow, and no drawn rsil value meets 8 dB of return
@@ -195,10 +217,10 @@ loss at both ends of that range with the stage's wiring (39 ohm reaches 7.75 dB)
 is 50.0 ohm at tt, 55.4 ohm at slow and 45.0 ohm at fast (design notes, Output stage layout).
 
 The return_loss bench runs ac on the whole FFE with the drawn stage, the pads and ESD, at the
-register block's reset codes (main alone at code 15) and at the trained codes of the tt lane
-(every tap on, 23.9 mA). The stage bench runs the drawn stage alone with its pad and ESD load and
-the main tap at full code. The pad node is the differential half-circuit, Im(2/Zdd)/(2 pi f) at
-5 GHz, which is what sets the return loss.
+register block's reset codes (main alone at code 15) and at a fixed trained setting (-4, 15, 14,
+-12, -1, every tap on, 23.9 mA). The stage bench runs the drawn stage alone with its pad and ESD
+load and the main tap at full code. The pad node is the differential half-circuit, Im(2/Zdd)/(2 pi
+f) at 5 GHz, which is what sets the return loss.
 
 | Figure | tt | slow | fast | cold | Limit |
 |---|---|---|---|---|---|
@@ -210,8 +232,10 @@ the main tap at full code. The pad node is the differential half-circuit, Im(2/Z
 | Stage alone, return loss to 5 GHz (dB) | 9.08 | 8.33 | 9.15 | 8.64 | at least 8 |
 | Largest current over the kit's limit, drawn metal | 0.705 | 0.632 | 0.783 | 0.633 | at most 1 (own row) |
 
-The return loss at the four corners is plotted in `doc/plots/return_loss.png`. The pad node is
-over the plan's 380 fF at every corner, so its row stands in `signoff/pending` with three recorded
+The table comes from the return_loss bench of `signoff/leodub.toml` and the stage and
+current_density benches of `signoff/out_stage.toml`, all in the CI run on fb70cff. The return loss
+at the four corners is plotted in `doc/plots/return_loss.png`. The pad node is over the plan's
+380 fF at every corner, so its row stands in `signoff/pending` with three recorded
 attempts, while the return loss that the budget serves is met. An earlier figure, the admittance
 of one pad at 1 GHz, read 771 to 1106 fF because it also counted the conducting quads' active
 admittance.
@@ -221,50 +245,73 @@ admittance.
 The cmos_rank bench runs the whole 32-to-8 rank behind a lane register of 32 kit flip-flops, fed
 with precoded PRBS7, and compares each of its eight outputs over 32 bits after fill, 256 bits
 through the rank in all, so the PRBS7 pattern passes twice and every latch-mux passes both
-transitions. It is on the schematic.
+transitions. The rank takes ck625 and ck312 from two lvl_down cells, each on its own supplies and
+bias cell and driven at the divider follower's CML levels, and each clock carries the rest of its
+real load as a capacitor. It is on the schematic. The table comes from the cmos_rank bench in the
+CI run on fb70cff.
 
 | Figure | tt | slow | fast | cold | Limit |
 |---|---|---|---|---|---|
 | Errors over every output | 0 | 0 | 0 | 0 | 0 |
 | Bits compared through the rank | 256 | 256 | 256 | 256 | at least 127 |
-| Power of the rank and its lane register (mW) | 1.067 | 0.946 | 1.212 | 0.934 | stretch, at tt |
-| CPU time of the bench (s) | 136 | 133 | 159 | 146 | |
+| Power of the rank and its lane register (mW) | 1.069 | 0.948 | 1.223 | 0.938 | stretch, at tt |
+| CPU time of the bench (s) | 165 | 154 | 189 | 179 | |
 
-The energy goal, (lane_power + 7/8 rank_power) / 10 Gb/s at tt, is 46.5 pJ/bit against at most
-60 pJ/bit. The lane's power already holds one of the eight branches, which is why 7/8 of the
-rank's is added. The block benches print their own supply currents, and at tt they give the
-power below. They are separate runs, each with its own estimate of the next stage's load, so
+The energy goal, (lane_power + 7/8 rank_power) / 10 Gb/s at tt, is 46.8 pJ/bit against at most 60
+pJ/bit (CI run on fb70cff). The lane's power already holds one of the eight branches, which is why
+7/8 of the rank's is added. The block benches print their own supply currents, and at tt they give
+the power below. They are separate runs, each with its own estimate of the next stage's load, so
 their sum is close to the lane's figure and not equal to it.
 
 | Block | Bench | Power at tt (mW) |
 |---|---|---|
 | clk_in | cml_clock | 35.7 |
 | div_chain, its reset retiming and a bias cell | cml_clock | 59.2 |
-| lvl_down, three converters | cml_clock | 5.7 |
-| 8:1 tree | cml_data | 146.2 |
-| ff_chain | cml_data | 58.5 |
+| lvl_down, three converters with their clock buffers | cml_clock | 6.6 |
+| 8:1 tree | cml_data | 149.6 |
+| ff_chain | cml_data | 59.5 |
 | FFE with its bias, taps at the 26.4 mA clamp (extracted stage) | tap_headroom | 137.1 |
 | CMOS branch and its lvl_up, one of eight | cmos_blocks | 2.35 |
-| Lane, the blocks above with one branch (extracted stage) | lane | 464.5 |
-| CMOS rank and its lane register | cmos_rank | 1.067 |
+| Lane, the blocks above with one branch (extracted stage) | lane | 466.7 |
+| CMOS rank and its lane register | cmos_rank | 1.069 |
+
+With the CMOS row counted eight times, the block rows add up to 466.4 mW. lvl_down drew 5.7 mW in
+the CI run on f202187. Each of its outputs now drives the whole clock load through a CMOS buffer,
+which raises its VDD current from 0.70 to 1.48 mA for the three, while VCC stays at 1.93 mA.
 
 ### Clock and data path
 
-These benches are on the schematic.
+Each lvl_down output drives its whole load through a CMOS clock buffer in the cell: ck312 the 32
+lane-register flip-flops, the 16 first-rank latch-muxes and the logic's clock root (637 fF in
+all), ck625 the 8 second-rank latch-muxes (251 fF) and ck156 the logic's input buffer (52 fF).
+The tree's first rank captures on the falling edge of the slave latch's ck1g25, and rank 2 on the
+falling ck2g5 edge. The lane bench prints the capture distances from its own transient (Lane,
+above), so the tree_capture row reads the lane. The cml_data bench drives the tree and the
+flip-flop chain from clk_in and the divider chain, wired as in `tx_core`, from the lane's 10 GHz
+bench clock, with lvl_down on its whole clock loads.
 
-| Figure | tt | slow | fast | cold | Limit |
-|---|---|---|---|---|---|
-| Tree capture distance from a branch transition (ps) | 357 | 194 | 227 | 230 | at least 150 |
-| ck10 edge on which the dividers leave reset | 1 | 1 | 1 | 1 | exactly 1 |
-| ck625 duty cycle (%) | 50.3 | 49.6 | 50.7 | 49.4 | at least 45 and at most 55 |
-| Divider forward Vbc (V) | 0.280 | 0.268 | 0.292 | 0.262 | at most 0.3 |
-| Divider Vce (V) | 1.177 | 1.103 | 1.204 | 1.190 | at most 1.6 |
-| Divider tail Vds (V) | 0.705 | 0.711 | 0.756 | 0.498 | at least 0.25 |
-| Tree order errors over 32 bits | 0 | 0 | – | 0 | at most 0 at tt, slow, cold |
-| Latch forward Vbc, transient peak (V) | 0.323 | 0.331 | – | 0.323 | at most 0.3 at slow, cold |
-| Latch Vce (V) | 1.248 | 1.169 | – | 1.301 | at most 1.6 at slow, cold |
-| Latch tail Vds (V) | 0.652 | 0.636 | – | 0.437 | at least 0.25 at slow, cold |
-| CMOS branch and lvl_up errors over 24 bits | 0 | 0 | 0 | 0 | at most 0 |
+These benches are on the schematic, and the table comes from the CI run on fb70cff. cml_data does
+not run at fast, where its rows do not apply.
+
+| Figure | Bench | tt | slow | fast | cold | Limit |
+|---|---|---|---|---|---|---|
+| Tree capture distance from a branch transition (ps) | lane | 336.8 | 173.2 | 167.2 | 199.6 | at least 150 |
+| ck10 edge on which the dividers leave reset | cml_clock | 1 | 1 | 1 | 1 | exactly 1 |
+| ck625 duty cycle (%) | cml_clock | 50.6 | 49.7 | 51.0 | 49.6 | at least 45 and at most 55 |
+| Divider forward Vbc (V) | cml_clock | 0.280 | 0.268 | 0.292 | 0.262 | at most 0.3 |
+| Divider Vce (V) | cml_clock | 1.177 | 1.103 | 1.204 | 1.190 | at most 1.6 |
+| Divider tail Vds (V) | cml_clock | 0.705 | 0.711 | 0.756 | 0.498 | at least 0.25 |
+| Tree order errors over 32 bits | cml_data | 0 | 0 | – | 0 | at most 0 at tt, slow, cold |
+| Latch forward Vbc, transient peak (V) | cml_data | 0.319 | 0.304 | – | 0.296 | at most 0.3 at slow, cold |
+| Selector forward Vbc, transient peak (V) | cml_data | 0.300 | 0.295 | – | 0.288 | |
+| Latch Vce (V) | cml_data | 1.184 | 1.098 | – | 1.203 | at most 1.6 at slow, cold |
+| Latch tail Vds (V) | cml_data | 0.643 | 0.631 | – | 0.444 | at least 0.25 at slow, cold |
+| CMOS branch and lvl_up errors over 24 bits | cmos_blocks | 0 | 0 | 0 | 0 | at most 0 |
+
+The latch's peak at slow is the ff2 master's data devices, 86 ps after a rising c5 edge, and its
+row stands in `signoff/pending` (design notes, CML data path). The tails are still plain mirrors,
+and a design whose tails track the reference is not in the product (design notes, Tails that
+track the reference).
 
 ### IBIS and AMI models
 
@@ -280,8 +327,8 @@ The bench's own row, ibis_tables, fails when the committed file is more than 2 %
 run at its check points. The AMI model (`ami/leodub_tx.cpp`, `ami/leodub_tx.ami`, built by `make
 ami` into `build/ami/leodub_tx.so`) is the five-tap FFE, with the tap codes and each tap's delay as
 parameters. The lane bench measures every tap's delay against main from its tap step runs at the
-corner, because the transistor taps are not spaced exactly one UI. The datasheet says how to use
-both.
+corner, because the transistor taps are not spaced exactly one UI (Lane, above). The datasheet
+says how to use both. The table comes from the ibis bench in the CI run on fb70cff.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
@@ -304,6 +351,12 @@ report section or an unparsed line, and when rst reaches any pin outside the res
 The flow's `make lvs` fails as installed, so it is not run. NUM_CORES is 2 unless you set it. The
 routed block is in `doc/plots/logic_layout.png`.
 
+Two settings keep detailed routing short. The global router keeps 30 % of Metal2's tracks
+(adjustment 0.7 against 0.3 on the other layers), which lifts the long vertical runs to Metal4 and
+leaves Metal2 to the pin stubs and their vias. Both placements pad every cell by one site, so the
+Via1 pads of two neighbours never sit on adjacent Metal2 tracks and legalisation does not undo the
+timing-driven placement (design notes, Logic, Routing effort).
+
 The constraints time the ports as below. The status and input rows take every port that the
 lane, tap, clock and reset lists in `flow/constraint.sdc` leave out, so a new status output or
 register input is timed without an edit.
@@ -318,23 +371,31 @@ register input is timed without an edit.
 | rst | its path to the synchroniser's set pins is the one exception | asynchronous |
 
 Every reset pin of the logic takes the synchroniser's output, and its recovery and removal are
-timed against ck312. The figures below come from the flow bench in the CI run on f202187, on the
+timed against ck312. The figures below come from the flow bench in the CI run on fb70cff, on the
 routed block with its extracted wiring.
 
 | Figure | Value | Limit |
 |---|---|---|
-| Cells, fill left out | 7,554 | |
+| Cells, fill left out | 7,340 | |
 | Detailed-route violations | 0 | 0 |
-| Setup slack at the slow Liberty corner (ns) | 0.003 | at least 0 |
-| Hold slack at the slow Liberty corner (ns) | 0.134 | at least 0 |
-| Setup slack at the fast Liberty corner (ns) | 0.754 | at least 0 |
-| Hold slack at the fast Liberty corner (ns) | 0.064 | at least 0 |
-| Lane output setup slack against the falling edge, slow (ns) | 0.125 | |
-| Recovery slack, slow and fast (ns) | 0.489 and 1.213 | |
-| Removal slack, slow and fast (ns) | 0.867 and 0.323 | |
-| CPU time of the bench (s) | 2862 | |
+| Setup slack at the slow Liberty corner (ns) | 0.058 | at least 0 |
+| Hold slack at the slow Liberty corner (ns) | 0.139 | at least 0 |
+| Setup slack at the fast Liberty corner (ns) | 0.759 | at least 0 |
+| Hold slack at the fast Liberty corner (ns) | 0.067 | at least 0 |
+| Lane output setup slack against the falling edge, slow (ns) | 0.138 | |
+| Recovery slack, slow and fast (ns) | 0.515 and 1.221 | |
+| Removal slack, slow and fast (ns) | 0.940 and 0.346 | |
+| First routing pass violations | 1082 | |
+| CPU time of the route step (s) | 922 | |
+| CPU time of the bench (s) | 1357 | |
+
+The bench took 929 s of wall time. It took 2862 CPU s in the CI run on f202187, before the Metal2
+adjustment, the padding and the removal of the trainer's unused registers.
 
 ### Logic
+
+The logic bench runs in Icarus under cocotb, with training closed around the model. The table
+comes from the logic bench in the CI run on fb70cff, which took 221.7 CPU s.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -344,13 +405,13 @@ routed block with its extracted wiring.
 | Word clocks added by the logic | 1 | at most 2 |
 
 `signoff/pending` lists every row that is not met or not built, with its reason, and CI prints it.
-The far-end eyes of the tt and slow lane runs are in `doc/plots/eye_tt.png` and
-`doc/plots/eye_slow.png`, and the channel's loss in `doc/plots/channel_loss.png` (from the channel
-model). The model's margin plot, `doc/plots/margin.png`, gives the peak-distortion
-sub-eye against sampling phase and the bathtub of the statistical eye, from the model bench at slow
-in the CI run on f202187 (model). The corner and crossed-corner runs, and the CPU time of the lane, are recorded in the
-design notes (Corners, CPU time per simulated bit, Crossed corners), and the clock boundaries in
-Timing.
+The far-end eyes of the tt and slow lane runs of the CI run on fb70cff (extracted output stage)
+are in `doc/plots/eye_tt.png` and `doc/plots/eye_slow.png`, and the channel's loss in
+`doc/plots/channel_loss.png` (from the channel model). The model's margin plot,
+`doc/plots/margin.png`, gives the peak-distortion sub-eye against sampling phase and the bathtub
+of the statistical eye, from the model bench at tt and slow in the CI run on fb70cff (model). The
+corner and crossed-corner runs, and the CPU time of the lane, are recorded in the design notes
+(Corners, CPU time per simulated bit, Crossed corners), and the clock boundaries in Timing.
 
 ## Release
 

@@ -39,9 +39,9 @@ post2 and post3.
 | lane0 to lane7 | in | VDD (CMOS) | 1.25 Gb/s streams from cmos_rank outputs y0 to y7. lane j carries the serial bits whose index is j modulo 8 |
 | codek_0 to codek_3 | in | VDD (CMOS) | static 4-bit magnitude of tap k, bit 0 first (tap_codes bits 4k to 4k+3 of tx_logic) |
 | signk | in | VDD (CMOS) | sign of tap k, 1 inverts the tap (tap_signs bit k) |
-| ck625 | out | VDD (CMOS) | 625 MHz clock to cmos_rank |
-| ck312 | out | VDD (CMOS) | 312.5 MHz clock to cmos_rank and tx_logic |
-| ck156 | out | VDD (CMOS) | 156.25 MHz word phase to tx_logic |
+| ck625 | out | VDD (CMOS) | 625 MHz clock to the 8 second-rank latch-muxes of cmos_rank |
+| ck312 | out | VDD (CMOS) | 312.5 MHz clock to the lane register, the 16 first-rank latch-muxes of cmos_rank and the clock root of tx_logic |
+| ck156 | out | VDD (CMOS) | 156.25 MHz word phase to the input buffer of tx_logic |
 | padp, padn | out | VCC | differential output, one 50 ohm rppd load to VCC on each pad, into a 100 ohm differential line |
 | vcc | supply | VCC | 2.5 V for the CML path, the output stage and the level shifters |
 | vdd | supply | VDD | 1.2 V for bias, tail DACs and the CMOS side of the level shifters |
@@ -50,6 +50,14 @@ post2 and post3.
 The CMOS rank (`cmos_rank`) sits between the logic and `tx_core`. It takes lanes l0 to l31 from
 the lane register, ck312 and ck625 from `tx_core`, and drives y0 to y7 into lane0 to lane7. It runs
 from VDD. Branch j takes lanes j, j+8, j+16 and j+24 and sends them in that order.
+
+lvl_down drives each clock output through a CMOS buffer of four inverters, sized for the whole load
+of ck312 (637 fF with wiring). ck625 (251 fF) and ck156 (52 fF) use the same cell and switch faster.
+The capture phase of the CML tree was chosen with these loads, so the clock outputs must not carry
+other loads. Inside `tx_core` the tree's first rank captures the 1.25 Gb/s lanes on the falling edge
+of the slave latch's ck1g25, and rank 2 captures on the falling ck2g5 edge. At tt each lvl_down
+draws 0.645 mA from VCC and, from VDD, 0.692 mA on ck625, 0.534 mA on ck312 and 0.254 mA on ck156
+(cml_clock bench in the CI run on fb70cff, schematic).
 
 ### Logic
 
@@ -116,8 +124,8 @@ start set or with another nrz or pattern.
 
 The lane register holds bits 0 to 31 of a word one ck312 cycle after the load edge that takes it,
 and bits 32 to 63 one cycle later (the logic bench counts this as 1 word clock). Bit 0 reaches the
-pad as main cursor 4.195 to 4.374 ns after the ck312 edge that loads it into the lane register
-(lane bench in the CI run on f202187, extracted stage, all four corners). The latch-mux ranks of
+pad as main cursor 4.150 to 4.421 ns after the ck312 edge that loads it into the lane register
+(lane bench in the CI run on fb70cff, extracted stage, all four corners). The latch-mux ranks of
 `cmos_rank` have no reset, so the symbols sent before the first load are undefined.
 
 The capture margin at each clock boundary and the reset retiming are given in Timing.
@@ -199,8 +207,11 @@ compliance with a standard is claimed.
 ## Results
 
 The figures come from ngspice with the kit's models at the named corner, in the CI run on commit
-f202187, unless a line names another run. The output stage is simulated from its drawn layout
-(Magic's capacitance extraction) in every bench that holds it, and every other block from its
+fb70cff, unless a line names another run. That run exited 0 after 45.2 minutes of wall time on 8
+cores and 200.8 CPU minutes. `signoff/leodub.toml` ended `SIGNOFF OPEN`, with 39 of its 45 spec rows
+met and its goal and three planted faults passed, and `signoff/out_stage.toml` ended `SIGNOFF PASS`.
+The rows it missed are listed in What is not met. The output stage is simulated from its drawn
+layout (Magic's capacitance extraction) in every bench that holds it, and every other block from its
 schematic with estimated wire loads. Each table says which.
 
 ### Lane
@@ -208,17 +219,18 @@ schematic with estimated wire loads. Each table says which.
 The lane bench carries precoded PRBS7 through the lane register, one CMOS branch, the tree, the
 flip-flop chain, the drawn output stage, the pads and the channel, and compares serial bits 40 to
 166. A run this short proves no low error rate, and ngspice's devices are silent in transient, so
-an error count is a count over the 127 compared bits and nothing more. The table comes from the
-lane bench in the CI run on f202187.
+an error count is a count over the 127 compared bits and nothing more. The lane also gives the
+tree's capture distances from its own transient. The table comes from the lane bench in the CI run
+on fb70cff.
 
 | Figure (extracted stage) | tt | slow | fast | cold | Limit |
 |---|---|---|---|---|---|
 | PRBS7 errors over 127 compared bits | 0 | 0 | 0 | 0 | 0 at every corner |
-| Smallest sub-eye height at the far-end pad (mV) | 93.5 | 85.0 | 101.2 | 93.9 | at least 40 at slow |
-| Sub-eye width (UI) | 0.57 | 0.55 | 0.58 | 0.57 | at least 0.3 at slow |
-| Word bit 0, ck312 edge to pad as main cursor (ns) | 4.300 | 4.195 | 4.374 | 4.218 | at most 8 at slow |
-| Lane power, one CMOS branch inside (mW) | 464 | 402 | 544 | 374 | |
-| Trained codes (pre, main, post1, post2, post3) | -3, 15, 15, -12, -5 | -4, 15, 15, -12, -6 | -2, 15, 13, -14, -4 | -1, 15, 12, -13, -4 | |
+| Smallest sub-eye height at the far-end pad (mV) | 92.7 | 88.2 | 100.2 | 91.4 | at least 40 at slow |
+| Sub-eye width (UI) | 0.56 | 0.59 | 0.57 | 0.59 | at least 0.3 at slow |
+| Word bit 0, ck312 edge to pad as main cursor (ns) | 4.310 | 4.150 | 4.421 | 4.172 | at most 8 at slow |
+| Lane power, one CMOS branch inside (mW) | 467 | 394 | 546 | 373 | |
+| Trained codes (pre, main, post1, post2, post3) | -5, 15, 15, -13, -3 | -2, 15, 10, -12, -3 | -1, 15, 13, -14, -5 | -3, 15, 10, -13, -2 | |
 
 ### Model
 
@@ -240,19 +252,21 @@ noise budget is not subtracted again.
 
 | Figure (model) | tt | slow | fast | cold | Limit |
 |---|---|---|---|---|---|
-| Peak-distortion eye at the trained codes (mV) | 40.25 | 44.36 | 61.69 | 50.52 | |
-| Model sub-eye height (mV) | 31.4 | 34.4 | 51.6 | 43.6 | at least 40 at slow |
-| Model sub-eye width (UI) | 0.25 | 0.24 | 0.31 | 0.31 | at least 0.3 at slow |
-| Sub-eye height at the searched codes, every budget (mV) | 48.1 | 40.7 | 54.3 | 46.3 | own target, at least 44 at slow |
-| Sub-eye width at the searched codes, every budget (UI) | 0.28 | 0.26 | 0.31 | 0.32 | own target, at least 0.33 at slow |
-| Model over the lane's compared bits (mV) | 105.9 | 94.2 | 110.7 | 97.9 | |
-| Model against the lane (%) | 13.3 | 10.8 | 9.4 | 4.3 | at most 20 |
-| Statistical estimate at 1e-12, 1 mV rms noise and 1 ps rms jitter (mV) | 74.5 | 71.8 | 91.5 | 79.1 | stretch, at least 20 |
+| Peak-distortion eye at the trained codes (mV) | 47.13 | 46.83 | 59.49 | 45.55 | |
+| Model sub-eye height (mV) | 40.0 | 38.3 | 52.6 | 38.5 | at least 40 at slow |
+| Model sub-eye width (UI) | 0.25 | 0.28 | 0.31 | 0.33 | at least 0.3 at slow |
+| Sub-eye height at the searched codes, every budget (mV) | 47.6 | 40.8 | 54.3 | 46.3 | own target, at least 44 at slow |
+| Sub-eye width at the searched codes, every budget (UI) | 0.28 | 0.29 | 0.31 | 0.32 | own target, at least 0.33 at slow |
+| Model over the lane's compared bits (mV) | 104.3 | 90.8 | 107.2 | 94.5 | |
+| Model against the lane (%) | 12.5 | 2.9 | 7.1 | 3.4 | at most 20 |
+| Statistical estimate at 1e-12, 1 mV rms noise and 1 ps rms jitter (mV) | 80.0 | 72.3 | 90.7 | 69.8 | stretch, at least 20 |
 
-The table comes from the model bench in the CI run on f202187, at the codes that its own trainer
-run found, which are the lane's codes at every corner. The two rows over the lane's compared bits
-come from the lane bench in the same run. The statistical estimate counts 83 to 86 cursors a corner
-and 1.005 to 1.009 mV rms of noise, 1 mV with the circuit's own. It lies well above the
+The table comes from the model bench in the CI run on fb70cff, at the codes that its own trainer run
+found, which are the lane's codes at every corner. The two rows over the lane's compared bits come
+from the lane bench in the same run. The trained codes move by an LSB or more between runs whose tap
+responses differ by a fraction of a millivolt, so the figures at the trained codes can move by
+several millivolts from one run to the next. The statistical estimate counts 81 to 85 cursors a
+corner and 1.005 to 1.009 mV rms of noise, 1 mV with the circuit's own. It lies well above the
 peak-distortion figure, because the tail's many small cursors rarely line up.
 
 ### Taps and output stage
@@ -268,12 +282,12 @@ peak-distortion figure, because the tail's many small cursors rarely line up.
 | Output stage alone, return loss to 5 GHz (dB) | 9.08 | 8.33 | 9.15 | 8.64 | at least 8 |
 | Largest current over the kit's limit in the drawn metal | 0.705 | 0.632 | 0.783 | 0.633 | at most 1 |
 
-The first six rows come from the CI run on f202187, except the main tap's swing at tt, fast and
-cold. That run measured the main tap without mismatch at slow alone, so those three figures, the
-output stage alone and the current density come from the CI run on c36b671. Spans and steps are
+Every row comes from the CI run on fb70cff, the last two from `signoff/out_stage.toml`, except the
+main tap's swing at tt, fast and cold. That run measured the main tap without mismatch at slow
+alone, so those three figures come from the CI run on c36b671. Spans and steps are
 the worst of 10 fixed-seed mismatch samples at each corner. The return loss is the lower of two
 code settings, main alone at code 15 and a fixed trained setting (-4, 15, 14, -12, -1, 23.9 mA).
-In the CI run on c36b671 the output stage covers 8920 um2, with no DRC violation and an LVS match
+In the CI run on fb70cff the output stage covers 8920 um2, with no DRC violation and an LVS match
 of 22 devices and 24 ports. Its metal carries at most 0.78 of the kit's current-density limit at
 105 C, at the clamp in the worst static pattern. The full-scale tap currents are 1.1 times the
 first design's, chosen by a study of the main predriver's spread and settling, the model's eye and
@@ -281,61 +295,70 @@ the return loss at slow (design notes, Output stage sizing study).
 
 ### CMOS rank, clocks and logic
 
+The rank takes ck625 and ck312 from lvl_down on their whole loads. The capture distances come from
+the lane bench, and the latch rows from the cml_data bench, which clocks the tree and the
+flip-flop chain from clk_in and the divider chain as `tx_core` does. cml_data does not run at
+fast, where its rows do not apply. Every figure comes from the CI run on fb70cff.
+
 | Figure (schematic) | tt | slow | fast | cold | Limit |
 |---|---|---|---|---|---|
 | cmos_rank errors over 256 bits, 32 on each of 8 outputs | 0 | 0 | 0 | 0 | 0 |
-| Power of the rank and its lane register (mW) | 1.067 | 0.946 | 1.212 | 0.934 | |
-| Tree capture distance from a branch transition (ps) | 357 | 194 | 227 | 230 | at least 150 |
+| Power of the rank and its lane register (mW) | 1.069 | 0.948 | 1.223 | 0.938 | |
+| Tree capture distance from a branch transition, first rank (ps) | 336.8 | 173.2 | 167.2 | 199.6 | at least 150 |
+| Rank 2 capture distance from a first-rank transition (ps) | 152.6 | 137.6 | 163.6 | 145.3 | |
 | ck10 edge on which the dividers leave reset | 1 | 1 | 1 | 1 | exactly 1 |
-| ck625 duty cycle (%) | 50.3 | 49.6 | 50.7 | 49.4 | 45 to 55 |
+| ck625 duty cycle (%) | 50.6 | 49.7 | 51.0 | 49.6 | 45 to 55 |
+| Tree order errors over 32 bits | 0 | 0 | – | 0 | 0 at tt, slow, cold |
+| Latch forward Vbc, transient peak (V) | 0.319 | 0.304 | – | 0.296 | at most 0.3 at slow, cold (own row, not met at slow) |
+| Latch tail Vds (V) | 0.643 | 0.631 | – | 0.444 | at least 0.25 at slow, cold |
 
-| Figure (logic bench, Icarus, CI run on f202187) | Value | Limit |
+| Figure (logic bench, Icarus, CI run on fb70cff) | Value | Limit |
 |---|---|---|
 | Bench failures | 0 | at most 0 |
 | Cases run | 21 | at least 2 |
 | Unknown output bits after reset | 0 | at most 0 |
 | Word clocks added by the logic | 1 | at most 2 |
 
-| Figure (kit's OpenROAD flow, routed tx_logic with extracted wiring, 5 % derate, flow bench in the CI run on f202187) | Value | Limit |
+| Figure (kit's OpenROAD flow, routed tx_logic with extracted wiring, 5 % derate, flow bench in the CI run on fb70cff) | Value | Limit |
 |---|---|---|
 | Detailed-route violations | 0 | 0 |
-| Setup slack at the slow Liberty corner (ns) | 0.003 | at least 0 |
-| Hold slack at the slow Liberty corner (ns) | 0.134 | at least 0 |
-| Setup slack at the fast Liberty corner (ns) | 0.754 | at least 0 |
-| Hold slack at the fast Liberty corner (ns) | 0.064 | at least 0 |
+| Setup slack at the slow Liberty corner (ns) | 0.058 | at least 0 |
+| Hold slack at the slow Liberty corner (ns) | 0.139 | at least 0 |
+| Setup slack at the fast Liberty corner (ns) | 0.759 | at least 0 |
+| Hold slack at the fast Liberty corner (ns) | 0.067 | at least 0 |
 
-The routed logic holds 7,554 cells (fill left out) and 116,270 um2 of cell area, and closes the 3.2 ns ck312 period
-at the slow Liberty corner (1.08 V, 125 C). The lane outputs are timed against the falling ck312
-edge on which the first rank captures, with 0.3 ns of setup and 0.1 ns of hold, and they keep
-0.125 ns of setup slack at slow. The setup and hold figures include the recovery and removal
-checks from the reset synchroniser to every reset pin (at least 0.489 ns and 0.323 ns). rst is
-untimed only up to the synchroniser's own set pins.
+The routed logic holds 7,340 cells (fill left out) and 112,335 um2 of cell area, and closes the 3.2
+ns ck312 period at the slow Liberty corner (1.08 V, 125 C). The lane outputs are timed against the
+falling ck312 edge on which the first rank captures, with 0.3 ns of setup and 0.1 ns of hold, and
+they keep 0.138 ns of setup slack at slow. The setup and hold figures include the recovery and
+removal checks from the reset synchroniser to every reset pin (at least 0.515 ns and 0.346 ns). rst
+is untimed only up to the synchroniser's own set pins.
 
 ## Energy per bit
 
 The energy per bit is (lane power + 7/8 of the rank power) / 10 Gb/s at tt, which is
-(464.45 mW + 0.875 x 1.067 mW) / 10 Gb/s = 46.5 pJ/bit against at most 60 pJ/bit (CI run on
-f202187). The lane's power holds one CMOS branch of eight, which is why 7/8 of the rank's power is
+(466.66 mW + 0.875 x 1.069 mW) / 10 Gb/s = 46.8 pJ/bit against at most 60 pJ/bit (CI run on
+fb70cff). The lane's power holds one CMOS branch of eight, which is why 7/8 of the rank's power is
 added.
 
 The block benches print their own supply currents. The table gives them at tt from the CI run on
-f202187.
+fb70cff.
 
 | Block | Bench | Source | VCC current (mA) | VDD current (mA) | Power (mW) |
 |---|---|---|---|---|---|
 | clk_in | cml_clock | schematic | 14.27 | | 35.7 |
 | div_chain with its reset retiming, and a bias cell | cml_clock | schematic | 23.68 | | 59.2 |
-| lvl_down, three converters | cml_clock | schematic | 1.93 | 0.70 | 5.7 |
-| 8:1 tree | cml_data | schematic | 58.47 | | 146.2 |
-| ff_chain | cml_data | schematic | 23.40 | | 58.5 |
+| lvl_down, three converters with their clock buffers | cml_clock | schematic | 1.93 | 1.48 | 6.6 |
+| 8:1 tree | cml_data | schematic | 59.83 | | 149.6 |
+| ff_chain | cml_data | schematic | 23.79 | | 59.5 |
 | FFE and bias, taps at the 26.4 mA clamp | tap_headroom | extracted stage | 53.88 | 2.01 | 137.1 |
 | CMOS branch and its lvl_up, one of eight | cmos_blocks | schematic | | | 2.35 |
-| Lane (the blocks above, with one CMOS branch) | lane | extracted stage | | | 464.45 |
-| CMOS rank and lane register | cmos_rank | schematic | | | 1.067 |
+| Lane (the blocks above, with one CMOS branch) | lane | extracted stage | | | 466.66 |
+| CMOS rank and lane register | cmos_rank | schematic | | | 1.069 |
 
-With the CMOS row counted eight times, the block rows add up to 461.2 mW, close to the lane's
-464.45 mW. They are separate measurements. The FFE row is taken at the 26.4 mA clamp, where the tt
-lane's codes draw 25.2 mA, the cml_clock and tap_headroom benches each hold a bias cell, and each
+With the CMOS row counted eight times, the block rows add up to 466.4 mW, close to the lane's
+466.66 mW. They are separate measurements. The FFE row is taken at the 26.4 mA clamp, where the tt
+lane's codes draw 25.7 mA, the cml_clock and tap_headroom benches each hold a bias cell, and each
 bench loads its block with its own estimate of the next stage.
 
 ## IBIS and AMI models
@@ -355,7 +378,7 @@ and largest of the three corners, as IBIS orders C_comp, while every other table
 the slow and fast corners. The file has no package parasitics. CI's ibis_tables row reruns the
 bench and fails if the committed file is more than 2 % away from it at its check points.
 
-| Figure (ibis bench, extracted stage, `make ibis` on 59d1eec) | tt (typ) | slow | fast |
+| Figure (ibis bench, extracted stage, CI run on fb70cff) | tt (typ) | slow | fast |
 |---|---|---|---|
 | Pulldown current with the pad at VCC (mA) | 12.07 | 10.77 | 13.44 |
 | C_comp, pad node at 5 GHz (fF) | 478.5 | 501.9 | 487.1 |
@@ -370,39 +393,43 @@ them, signed from -15 to 15 for the side taps and 0 to 15 for main, with the res
 0, 0 as defaults. A tap's weight is its span times code/15 (pre 0.4, main 1.0, post1 0.6, post2 0.6
 and post3 0.4 of the full-code main tap). Each tap also has a delay parameter, `pre_delay` to
 `post3_delay`, from 0 to 100 ps, because the transistor taps are not spaced exactly one UI. The lane
-bench sets them from its tap step runs at the corner (main lagged pre and post3 by 14 to 23 ps in
-the runs below). AMI_Init applies the weights and delays to
-the impulse response that your simulator gives it, and AMI_GetWave filters waveforms with its
+bench sets them from its tap step runs at the corner. In the runs below pre and post3 led main by
+14.3 to 23.0 ps, post2 by 2.6 to 8.0 ps, and post1 by 3.9 to 8.3 ps except at fast, where it
+lagged main by 2.4 ps. AMI_Init applies the weights and delays to the impulse response that your
+simulator gives it, and AMI_GetWave filters waveforms with its
 history kept across calls. A code out of range, a missing parameter or a tap sum over 26.4 mA makes
 AMI_Init fail with a message. In Python you can load it through pyibis-ami
 (`pyibisami.ami.model.AMIModel`).
 
 The model treats every tap as the main tap's pulse scaled by the tap's nominal span and delayed by
-its own delay. It leaves out each tap's own pulse shape, the spread of the spans over corners and mismatch, the DAC's
-nonlinearity, the predriver's timing spread, noise and jitter. The lane bench drives it with the
-lane's trained codes and the main tap's far-end response from its transistor runs, and compares
-its sub-eye over the lane's compared bits with the lane's, in the CI run on f202187.
+its own delay. It leaves out each tap's own pulse shape, the spread of the spans over corners and
+mismatch, the DAC's nonlinearity, the predriver's timing spread, noise and jitter. The lane bench
+drives it with the lane's trained codes and the main tap's far-end response from its transistor
+runs, and compares its sub-eye over the lane's compared bits with the lane's, in the CI run on
+fb70cff.
 
 | Figure (AMI model against the extracted stage) | tt | slow | fast | cold | Limit |
 |---|---|---|---|---|---|
-| AMI sub-eye over the lane's compared bits (mV) | 103.3 | 90.5 | 108.3 | 97.5 | |
-| AMI against the lane (%) | 10.5 | 6.5 | 7.0 | 3.8 | at most 20 |
+| AMI sub-eye over the lane's compared bits (mV) | 101.8 | 84.5 | 104.3 | 85.9 | |
+| AMI against the lane (%) | 9.8 | 4.2 | 4.2 | 6.0 | at most 20 |
 
 ## What is not met
 
-The rows below are open, each with its best figure. CI prints them from the pending list.
+The rows below stand in `signoff/pending`, each with its best figure, and CI prints them. The first
+six are the rows that `signoff/leodub.toml` missed in the CI run on fb70cff.
 
 | Row | Best figure | Requirement | Reason, in short |
 |---|---|---|---|
-| Model sub-eye height at slow | 34.4 mV (model, CI run on f202187) | at least 40 mV | The trainer's codes at slow (-4, 15, 15, -12, -6) give 44.4 mV of peak distortion, short of the searched codes' 49.6 mV, because the sign-sign loop settles post2 and post3 one LSB away from them (Design notes, Model). |
-| Model sub-eye width at slow | 0.24 UI (model, CI run on f202187) | at least 0.3 UI | The same cause. The searched codes reach 0.26 UI. |
-| Searched-code eye at slow (own target) | 40.7 mV and 0.26 UI (model, CI run on f202187) | at least 44 mV and 0.33 UI | No option of the output stage study reached it while holding the return loss and the predriver's settling at fast (Design notes, Output stage sizing study). |
-| Stretch estimate at 1e-12 | 71.8 mV at slow, 74.5 mV at tt, 91.5 mV at fast and 79.1 mV at cold (model estimate, CI run on f202187) | at least 20 mV | Met at every corner. A stretch row, printed and gating nothing. |
-| Pad node capacitance (own budget) | 520 to 539 fF at 5 GHz (extracted stage, CI run on f202187) | at most 380 fF | The quad collectors and the drawn wiring exceed their shares. The return loss that the budget serves is met at every corner (Design notes, Output stage layout). |
-| Latch and selector forward Vbc (own row) | 0.331 V at slow for about 10 ps (schematic, CI run on f202187) | at most 0.3 V | The tail dips while the clock inputs cross. Three recorded attempts did not hold the slow lane (Design notes, CML data path). |
-| Crossed corners (outside CI) | predriver Vbc 0.476 V, divider Vbc 0.318 V | at most 0.3 V | Recorded in Design notes, Crossed corners. |
+| Model sub-eye height at slow | 38.27 mV (model, CI run on fb70cff) | at least 40 mV | The trainer's codes at slow (-2, 15, 10, -12, -3) give 46.83 mV of peak distortion, short of the searched codes' 49.49 mV, because the sign-sign loop settles post3 one LSB away from them. The main predriver's spread then costs 3.55 mV (Design notes, Model). |
+| Model sub-eye width at slow | 0.28 UI (model, CI run on fb70cff) | at least 0.3 UI | The same cause. The searched codes reach 0.29 UI. |
+| Searched-code eye at slow (own target) | 40.84 mV and 0.29 UI (model, CI run on fb70cff) | at least 44 mV and 0.33 UI | No option of the output stage study reached it while holding the return loss and the predriver's settling at fast (Design notes, Output stage sizing study). |
+| Pad node capacitance (own budget) | 519.7 to 538.6 fF at 5 GHz (extracted stage, CI run on fb70cff) | at most 380 fF | The quad collectors and the drawn wiring exceed their shares. The return loss that the budget serves is met at every corner (Design notes, Output stage layout). |
+| Latch forward Vbc (own row) | 0.304 V at slow, 17 times for 50 ps in all (schematic, real clock path, CI run on fb70cff) | at most 0.3 V at slow and cold | The ff2 master's data devices peak 86 ps after a rising c5 edge. Cold meets the row at 0.296 V. Cascoded tails brought it to 0.259 V, but they wait on tails that track the reference (Design notes, CML data path). |
+| Crossed corners (outside CI) | predriver Vbc 0.575 V, divider Vbc 0.317 V, latch Vbc 0.302 to 0.372 V at four crossings (`make -j3 crossed` on 748d18e) | at most 0.3 V | The predriver's drop is the plain tail's current times rppd, and both rise at those crossings. cml_data finds no operating point at ss MOS with bcs HBTs (Design notes, Crossed corners). |
 | Planted fault on the model | the main DAC sign fault turns main_swing instead | one circuit fault moves a model row | Both model rows already fail at slow without the fault. |
-| CI time | 61.8 minutes of wall time, 312.5 CPU minutes (CI run on f202187) | about 30 minutes and 180 CPU minutes (own aim) | The lane bench takes 1314 to 1520 CPU s a corner, the flow bench 2862 s and the model bench 1828 s. |
+| CI time | 45.2 minutes of wall time, 200.8 CPU minutes (CI run on fb70cff) | about 30 minutes and 180 CPU minutes (own aim) | The lane bench takes 913 to 948 CPU s a corner, the flow bench 1357 s and the model bench 1033 s over four corners. `make -j3 crossed` shared the machine for the run's first 25 minutes. |
+| Tails that track the reference | every tail is a plain mirror | tails that hold their current over the corners | A cascoded design with a follower-driven reference has not run through the lane, taps and model benches and leaves lvl_down's amplifier tail low, so it is not in the product (Design notes, Tails that track the reference). |
+| Bit rate of the hand-written decks | `benches/cml_clock.sp` and `benches/cml_data.sp` carry the 10 GHz clock in their own sources | one bit rate for every bench | A clock-rate margin run covers the lane and model benches only (Design notes, Bit rate and the eye scan). |
 
 ## Plots
 
@@ -410,15 +437,15 @@ The channel's loss is plotted from the channel model.
 
 ![Channel loss](plots/channel_loss.png)
 
-The far-end eyes of the tt and slow lane runs come from the lane bench in the CI run on f202187,
+The far-end eyes of the tt and slow lane runs come from the lane bench in the CI run on fb70cff,
 with the extracted output stage.
 
 ![Far-end eye at tt](plots/eye_tt.png)
 
 ![Far-end eye at slow](plots/eye_slow.png)
 
-The margin plot is from the model, at the trained codes, by the model bench at slow in the CI run
-on f202187. The left panel gives the peak-distortion sub-eye against sampling phase, with the
+The margin plot is from the model, at the trained codes, by the model bench at tt and slow in the
+CI run on fb70cff. The left panel gives the peak-distortion sub-eye against sampling phase, with the
 voltage budget subtracted and the timing budget shaded, and the dot marks the height after both
 budgets. The right panel is the bathtub of the statistical eye that gives the stretch row: the error
 rate at which its smallest sub-eye closes, against sampling phase, with the same distributions,
@@ -430,7 +457,7 @@ MARGIN_RUNS="FOLDER ..."` draws it from the model bench's run folders.
 The training trace gives the signed tap codes against back-channel messages in the logic bench
 (cocotb on Icarus, around the model), for the trainable 16 dB channel and for a start with post1 at
 -10, where h0 (85.5 mV) is well above h1 (18.9 mV). It comes from the logic bench in the CI run on
-f202187, and `make training-plot` draws it. The shaded band is the averaging window, messages 1024
+fb70cff, and `make training-plot` draws it. The shaded band is the averaging window, messages 1024
 to 2047. In the trainable case post1, post2 and post3 stay within 1 LSB of their averaged codes
 from messages 273, 410 and 532 on. From the low start post2 and post3 do so from messages 873 and
 487 on, and post1 from message 612 on, apart from messages 1991 to 2030, where it reaches +11. Both
@@ -444,7 +471,7 @@ The drawn output stage is plotted from its layout script.
 ![Output stage layout](plots/out_stage_layout.png)
 
 The differential return loss at the four corners comes from the return_loss bench in the CI run on
-c36b671, with the extracted output stage.
+fb70cff, with the extracted output stage.
 
 ![Return loss](plots/return_loss.png)
 
