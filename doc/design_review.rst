@@ -326,9 +326,9 @@ run on c36b671, on the redrawn output stage at 1.1 times the first tap currents,
        3.66 mA against 3.00 mA at slow, and its Vbc reached 0.431 V.
      - major (crossings)
      - Not in the product yet. A design with every tail a cascoded unit finger of the reference
-       held the changed tails within 3 % and that Vbc at 0.282 V, but stopped the dividers at
-       slow and raised ``tap_lv_max``, so it waits (design notes, Tails that track the
-       reference).
+       and a follower driving vbn holds every tail but lvl_down's amplifier tail within 3 % and
+       the predriver's Vbc at 0.282 V at that crossing, but has not run through the lane, taps
+       and model benches, so it waits (design notes, Tails that track the reference).
      - ``tap_pre_vbc`` at the crossings (``make crossed``). Pending as ``tail_tracking``.
    * - 38
      - cml_data drove the tree from pulse sources with 25 to 30 ps edges through strong
