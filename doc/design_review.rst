@@ -327,7 +327,7 @@ run on c36b671, on the redrawn output stage at 1.1 times the first tap currents,
      - major (crossings)
      - Not in the product yet. A design with every tail a cascoded unit finger of the reference
        and a follower driving vbn holds every tail but lvl_down's amplifier tail within 3 % and
-       the predriver's Vbc at 0.282 V at that crossing, but has not run through the lane, taps
+       the predriver's Vbc at 0.282 V at that crossing in its first pass, but has not run through the lane, taps
        and model benches, so it waits (design notes, Tails that track the reference).
      - ``tap_pre_vbc`` at the crossings (``make crossed``). Pending as ``tail_tracking``.
    * - 38
