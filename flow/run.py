@@ -246,21 +246,28 @@ def read_timing(path, corner):
     return figures
 
 
-def read_route(metrics_path, drc_path):
-    """Detailed-route violations from the route step's metrics, checked against its DRC report."""
-    metrics_path, drc_path = Path(metrics_path), Path(drc_path)
-    for path in (metrics_path, drc_path):
+def route_metric(metrics_path, name, *reports):
+    """A count from the route step's metrics, once the metrics and the reports read beside them exist."""
+    metrics_path = Path(metrics_path)
+    for path in (metrics_path, *(Path(report) for report in reports)):
         if not path.is_file():
             raise FlowError(f"route report {path} is missing")
     try:
         metrics = json.loads(metrics_path.read_text())
     except json.JSONDecodeError as error:
         raise FlowError(f"{metrics_path} is not JSON: {error}") from None
-    if ROUTE_METRIC not in metrics:
-        raise FlowError(f"{metrics_path} has no {ROUTE_METRIC}")
-    count = metrics[ROUTE_METRIC]
-    if not isinstance(count, int) or count < 0:
-        raise FlowError(f"{metrics_path}: {ROUTE_METRIC} is {count!r}")
+    if name not in metrics:
+        raise FlowError(f"{metrics_path} has no {name}")
+    count = metrics[name]
+    if not isinstance(count, int) or isinstance(count, bool) or count < 0:
+        raise FlowError(f"{metrics_path}: {name} is {count!r}")
+    return count
+
+
+def read_route(metrics_path, drc_path):
+    """Detailed-route violations from the route step's metrics, checked against its DRC report."""
+    count = route_metric(metrics_path, ROUTE_METRIC, drc_path)
+    drc_path = Path(drc_path)
     listed = sum(1 for line in drc_path.read_text().splitlines() if line.startswith("violation type:"))
     if listed != count:
         raise FlowError(f"{drc_path} lists {listed} violations against {count} in {metrics_path}")
@@ -269,19 +276,8 @@ def read_route(metrics_path, drc_path):
 
 def read_route_effort(metrics_path, log_path):
     """First-pass violations and the CPU seconds of the detailed-route step."""
-    metrics_path, log_path = Path(metrics_path), Path(log_path)
-    for path in (metrics_path, log_path):
-        if not path.is_file():
-            raise FlowError(f"route report {path} is missing")
-    try:
-        metrics = json.loads(metrics_path.read_text())
-    except json.JSONDecodeError as error:
-        raise FlowError(f"{metrics_path} is not JSON: {error}") from None
-    if FIRST_PASS_METRIC not in metrics:
-        raise FlowError(f"{metrics_path} has no {FIRST_PASS_METRIC}")
-    first_pass = metrics[FIRST_PASS_METRIC]
-    if not isinstance(first_pass, int) or isinstance(first_pass, bool) or first_pass < 0:
-        raise FlowError(f"{metrics_path}: {FIRST_PASS_METRIC} is {first_pass!r}")
+    first_pass = route_metric(metrics_path, FIRST_PASS_METRIC, log_path)
+    log_path = Path(log_path)
 
     # the flow's own timing line closes the step log
     seconds = []
