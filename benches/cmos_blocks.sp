@@ -19,6 +19,12 @@ rck625 cks625 ck625 100
 vck312 cks312 0 pulse(0 {vdd} 0.96n 80p 80p 1.52n 3.2n)
 rck312 cks312 ck312 100
 
+* the rest of each clock's load as clocks.clock_loads gives it with this branch and its four
+* flip-flops simulated: 28 flip-flop clock pins, 14 and 7 latch-mux clock inputs, the logic's clock
+* root and 600 and 250 um of wire
+cload312 ck312 0 575.07f
+cload625 ck625 0 226.05f
+
 * reset the lane register
 vrst rsts 0 pwl(0 0 0.5n 0 0.6n {vdd})
 rrst rsts rstb 1k

@@ -260,3 +260,22 @@ def test_clock_ways_lead_with_the_corner_own_way(monkeypatch):
         monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
         importlib.reload(clocks)
     assert list(clocks.OPERATING_POINTS) == ways
+
+
+@pytest.mark.parametrize("deck, nets, simulated", [
+    ("cml_clock.sp", {"o312": "ck312", "o625": "ck625", "o156": "ck156"}, {}),
+    ("cml_data.sp", {"ck312": "ck312", "ck625": "ck625", "ck156": "ck156"}, {}),
+    ("cmos_blocks.sp", {"ck312": "ck312", "ck625": "ck625"}, clocks.BRANCH_ZERO_LOADS),
+])
+def test_hand_decks_carry_the_clock_loads(deck, nets, simulated):
+    print(f"checking the clock load capacitors of {deck} against the stand-in construction")
+    text = (spice.ROOT / "benches" / deck).read_text()
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].startswith("c") and words[1] in nets and words[2] == "0":
+            found[nets[words[1]]] = float(words[3].rstrip("f"))
+    assert sorted(found) == sorted(nets.values())
+    for clock, value in found.items():
+        flip_flops, muxes = simulated.get(clock, (0, 0))
+        assert value == pytest.approx(1e15 * clocks.stand_in_capacitance(clock, flip_flops, muxes), abs=0.01)

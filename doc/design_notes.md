@@ -659,6 +659,12 @@ source at the divider follower's levels (high at VCC - 0.9 V, 0.3 V swing, 50 ps
 side), ck312 25 ps after ck625 as the ck312 divider follows ck625. The real divider chain is not
 in that deck, because its 10 GHz clock would cap the 50 ps steps that keep the bench short.
 
+`benches/cmos_blocks.sp` still drives its branch from pulse sources through 100 ohm, and carries
+the rest of each clock's load beside them (575.07 fF on ck312 and 226.05 fF on ck625 for the
+missing pins and wire). With those loads it made 0 errors in 24 bits at tt, slow, fast and cold
+(schematic, `signoff sim signoff/leodub.toml cmos_blocks --corner CORNER`, runs `cb_CORNER`). A test
+holds the load capacitors of cml_clock, cml_data and cmos_blocks to `clocks.stand_in_capacitance`.
+
 ### Buffer
 
 The comparator drives four inverters (P and N width in um): 2/1, 8/4, 24/12 and 72/36. The last
