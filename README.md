@@ -64,6 +64,11 @@ model's sub-eye at slow (38.27 mV and 0.28 UI), the searched codes' sub-eye at s
 0.29 UI), the pad node (538.6 fF at cold) and the latch's forward Vbc at slow (0.304 V), and each
 stands in `signoff/pending`. `signoff/out_stage.toml` ended `SIGNOFF PASS`. The figures and plots
 below come from the run folders of that run, unless a line names another run.
+A second whole CI run on commit 69fb5d4, after the flow bench's route reading was shared and
+cmos_blocks took the rest of its clocks' load, exited 0 after 43.8 minutes and 229.0 CPU minutes,
+with the same verdicts and the same lane, model and spec figures. Its unit-test section in the log
+also holds five failures of a stopped earlier run, whose orphaned pytest wrote into the same file
+after its clone was deleted; the run's own tests passed (542 passed, 1 expected failure).
 
 `signoff/pending` also holds what is not built or not in CI: the crossed corners, the planted
 fault that should move a model row, the CI time, the tails that track the reference and the bit

@@ -978,6 +978,9 @@ read from the run folders.
 | ibis, three corners | not read | 175 | |
 | side-DAC fault (taps on a patched copy) | not read | 1000 | |
 
-The run stays over its 180 CPU minutes, so `ci_time` stays in `signoff/pending`. The largest share
+A second CI run on 69fb5d4, with the same benches but for cmos_blocks' clock loads, took 43.8 minutes
+and 229.0 CPU minutes (lane 1084, 1091, 1106 and 1074 CPU s at tt, slow, fast and cold, flow 1328 s,
+model 1299 s), with the same figures. The run stays over its 180 CPU minutes, so `ci_time` stays in
+`signoff/pending`. The largest share
 left is the five tap step runs, which the lane and model benches each simulate at every corner,
 because benches share no results.
