@@ -239,7 +239,7 @@ def test_dac_operating_point_from_the_log(tmp_path):
         block_runs.dac_operating_point(log)
 
 
-def channel_model_bench(monkeypatch, tmp_path, trained):
+def channel_model_bench(monkeypatch, tmp_path, trained, bathtub=False):
     """model_figures on the channel model's ideal tap steps, every simulation replaced by fixed figures."""
     time, remainder = channel.step_remainder()
     steps = np.array([0.01 * scale * (1 - remainder) for scale in model.FULL_SCALE_MA])
@@ -250,6 +250,10 @@ def channel_model_bench(monkeypatch, tmp_path, trained):
     monkeypatch.setattr(block_runs, "output_noise", lambda *_: (0.6e-3, 0.0))
     monkeypatch.setattr(block_runs, "dac_operating_point_run", lambda *_: ((currents, 8.0), 0.0))
     monkeypatch.setattr(block_runs, "trained_codes", trained)
+
+    # Skip the margin plot's bathtub where a test does not read it, because it costs about 20 s a call.
+    if not bathtub:
+        monkeypatch.setattr(model, "bathtub", lambda cursors_at, codes, signs, phases, *rest: np.zeros(len(phases)))
     corner = SimpleNamespace(name="slow", folder=tmp_path, res="wcs", temp=27.0)
     return block_runs.model_figures(corner)
 
@@ -263,7 +267,7 @@ def test_searched_eye_takes_the_same_budgets(monkeypatch, tmp_path):
         searched["codes"] = model.signed(codes, signs)
         return codes, signs
 
-    figures = channel_model_bench(monkeypatch, tmp_path, same_codes)
+    figures = channel_model_bench(monkeypatch, tmp_path, same_codes, bathtub=True)
     result = figures["searched"]
     print(f"searched {searched['codes']}: {1e3 * result['height']:.2f} mV, {result['width']:.3f} UI")
     assert model.signed(result["codes"], result["signs"]) == searched["codes"]
@@ -285,6 +289,9 @@ def test_searched_eye_takes_the_same_budgets(monkeypatch, tmp_path):
     with np.load(tmp_path / "model.npz") as stored:
         assert float(stored["searched_height"]) == pytest.approx(result["height"])
         assert float(stored["offset"]) == pytest.approx(figures["sample"] - figures["reference"]["phase"])
+        assert len(stored["bathtub_rates"]) == len(stored["bathtub_phases"]) == 101
+        assert np.all((stored["bathtub_rates"] >= 0) & (stored["bathtub_rates"] <= 1))
+        assert stored["bathtub_rates"][0] > stored["bathtub_rates"][50]
 
 
 def test_searched_eye_with_other_trained_codes(monkeypatch, tmp_path):
