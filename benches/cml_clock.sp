@@ -73,7 +73,10 @@ if $temp gt 100
 else
   optran 0 0 0 200p 20n 0
 end
-tran 1p 14n
+
+* Cap the step at 2 ps, not the 1 ps that tran's own step would set. At tt and slow this took 40 % or
+* more off the run and moved the worst Vbc by at most 1.2 mV and every clock edge by under 0.2 ps.
+tran 1p 14n 0 2p
 echo "transient done, measuring"
 
 * reset release and the ck10 edge that follows it
