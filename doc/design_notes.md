@@ -985,29 +985,35 @@ model 1299 s), with the same figures. The run stays over its 180 CPU minutes, so
 left is the five tap step runs, which the lane and model benches each simulate at every corner,
 because benches share no results.
 
-The benches below were measured by `signoff sim` at tt (and slow for cml_clock) on this branch, one
-thread a run, while other work shared the machine. The cml_clock CPU is ngspice's analysis time.
-At tt both runs are the bench's own, and at slow the run after is the bench's run deck with only
-the step cap changed.
+The benches below were measured by `signoff sim` at tt on this branch, and at slow where a step
+cap changed, one thread a run, while other work shared the machine. A deck bench's CPU is ngspice's
+analysis time. At tt the runs before and after are the bench's own, and at slow the run after is
+the bench's run deck with only the step cap changed.
 
 | Bench | Corner | CPU s before | CPU s after | What changed | Figures compared |
 |---|---|---|---|---|---|
 | cml_clock | tt | 143.9 | 71.2 | step cap 2 ps (it was the 1 ps of tran's own step) | all 77 figures the deck prints: dividers' worst Vbc +0.87 mV, clk_in's +1.14 mV, every clock edge within 0.14 ps, ck625 duty -0.0003 %, release edge 1 in both |
 | cml_clock | slow | 120.6 | 72.8 | the same | all 77: dividers' worst Vbc +0.38 mV, clk_in's +0.37 mV, every clock edge within 0.14 ps, ck625 duty -0.0006 % |
+| tap_headroom | tt | 84.1 | 46.1 | step cap 2 ps on its three transients (1 ps before) | all 86 figures of the deck and its post: quad Vbc -0.24 mV, predriver Vbc +0.31 mV, settling +0.005 %, sg13_lv spread -0.10 mV, the intrinsic Vbc figures equal |
+| tap_headroom | slow | 71.0 | 42.5 | the same | all 86: predriver Vbc +0.0003 mV, quad Vce -0.76 mV, settling -0.010 %, sg13_lv spread -0.05 mV |
 | unit tests, six model bench tests | | 133.6 | 37.2 | the margin plot's bathtub runs in one of them, which now checks the stored bathtub | every assertion kept |
 | taps, mismatch sample 1 | tt | 17.8 | 17.8 | none | |
 | side-DAC fault | | | | none (40 runs of the taps bench) | |
+| cmos_rank | tt | 197 | 197 | none | |
+| cml_data | tt | 145.5 | 145.5 | none | |
 
-The divider Vbc row has 20 mV of margin at tt. A 3 ps cap moved the dividers' worst Vbc by
-+2.2 mV and a 5 ps cap by +3.3 mV (clk_in's by +7.2 mV), so the cap stops at 2 ps. KLU with the
-5 ps cap gave the same figures for no less CPU. Over four corners the cut takes about 290 CPU s off
-cml_clock, and the tests take about 95 s less, so CI stays near 194 CPU minutes on the last run's
-figures.
+The divider Vbc row has 20 mV of margin at tt and the predriver Vbc row 21 mV at slow. A 3 ps cap
+on cml_clock moved the dividers' worst Vbc by +2.2 mV and a 5 ps cap by +3.3 mV (clk_in's by
++7.2 mV), so the caps stop at 2 ps. KLU with the 5 ps cap gave the same figures for no less CPU.
+Over four corners the caps take about 320 CPU s off cml_clock and 170 s off tap_headroom, and the
+tests take about 95 s less, so CI would come to about 191 CPU minutes on the figures of the run on
+fb70cff, still over its 180.
 
 A taps run spends about 1 s loading the kit's models, 10.6 s in the 339-point sweep and 6.7 s in the
-eight operating points solved alone, at 2.2 ms a Newton iteration. Eighteen points of the sweep
-search again from scratch. Ramps of eight steps, one follow-on sweep for every state, a held step
-before every falling line and `gminfactor` of 1000 or 10000 left 18 searches or more and cut no
-CPU. Signoff starts one run for each sample, so one ngspice run cannot serve them all. cml_data
-keeps its 2 ps cap, because `cml_latch_vbc` is open at slow by 4 mV. tap_headroom and cmos_rank
-were not measured.
+eight operating points solved alone, about 8000 Newton iterations at 2.2 ms each. Eighteen points of
+the sweep search again from scratch, and all but one of those seen were falls of a code bit or a
+sign. Rises ramped over two, three or eight steps, falls ramped over four, a held step wherever the
+moving lines change, one follow-on sweep for every state, `gminfactor` of 10, 1000 or 10000 and
+`itl2` of 10 to 200 left 18 searches or more and took at most about 2 % off the iterations. Signoff
+starts one run for each sample, so one ngspice run cannot serve them all. cml_data keeps its 2 ps
+cap, because `cml_latch_vbc` is open at slow by 4 mV, and cmos_rank already runs at a 50 ps cap.
