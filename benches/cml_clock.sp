@@ -74,9 +74,14 @@ else
   optran 0 0 0 200p 20n 0
 end
 
-* Cap the step at 2 ps, not the 1 ps that tran's own step would set. At tt and slow this took 40 % or
-* more off the run and moved the worst Vbc by at most 1.2 mV and every clock edge by under 0.2 ps.
-tran 1p 14n 0 2p
+* Cap the step at 2 ps above 0 C, not the 1 ps that tran's own step sets. At tt and slow this took
+* 40 % or more off the run and moved the worst Vbc by at most 1.2 mV, but at fast it moved the
+* dividers' Vbc by 1.9 mV of the row's 8 mV margin, so fast and cold (-20 C) keep 1 ps.
+if $temp gt 0
+  tran 1p 14n 0 2p
+else
+  tran 1p 14n
+end
 echo "transient done, measuring"
 
 * reset release and the ck10 edge that follows it

@@ -281,19 +281,19 @@ def test_hand_decks_carry_the_clock_loads(deck, nets, simulated):
         assert value == pytest.approx(1e15 * clocks.stand_in_capacitance(clock, flip_flops, muxes), abs=0.01)
 
 
-def transient_settings(text):
-    """Step, stop and step cap of a deck's one tran line, in seconds."""
-    lines = [line.split() for line in text.splitlines() if line.split()[:1] == ["tran"]]
-    if len(lines) != 1 or len(lines[0]) != 5:
-        raise MeasurementError(f"expected one tran line with a step cap, found {lines}")
-    scale = {"p": 1e-12, "n": 1e-9}
-    return [float(word[:-1]) * scale[word[-1]] if word[-1] in scale else float(word) for word in lines[0][1:]]
+def transient_block(text):
+    """A deck's two tran lines with the temperature test around them, stripped."""
+    lines = [line.strip() for line in text.splitlines()]
+    found = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    if len(found) != 2 or found[1] != found[0] + 2 or found[0] == 0:
+        raise MeasurementError(f"expected two tran lines in an if and else, found {len(found)}")
+    return lines[found[0] - 1:found[1] + 2]
 
 
-def test_clock_deck_caps_its_step_at_2_ps():
-    print("checking that the cml_clock transient runs 14 ns with its step capped at 2 ps")
-    step, stop, start, cap = transient_settings((spice.ROOT / "benches" / "cml_clock.sp").read_text())
-    assert (step, stop, start, cap) == pytest.approx((1e-12, 14e-9, 0.0, 2e-12))
-    for garbled in ("tran 1p 14n\n", "tran 1p 14n 0 2p\ntran 1p 14n 0 2p\n", "* no transient\n"):
+def test_clock_deck_caps_its_step_at_2_ps_above_0_c():
+    print("checking that the cml_clock transient runs 14 ns, capped at 2 ps above 0 C and at 1 ps below")
+    block = transient_block((spice.ROOT / "benches" / "cml_clock.sp").read_text())
+    assert block == ["if $temp gt 0", "tran 1p 14n 0 2p", "else", "tran 1p 14n", "end"]
+    for garbled in ("tran 1p 14n 0 2p\n", "* no transient\n", "tran 1p 14n\ntran 1p 14n 0 2p\n"):
         with pytest.raises(MeasurementError):
-            transient_settings(garbled)
+            transient_block(garbled)
