@@ -985,29 +985,33 @@ model 1299 s), with the same figures. The run stays over its 180 CPU minutes, so
 left is the five tap step runs, which the lane and model benches each simulate at every corner,
 because benches share no results.
 
-The benches below were measured by `signoff sim` at tt on this branch, and at slow where a step
-cap changed, one thread a run, while other work shared the machine. A deck bench's CPU is ngspice's
-analysis time. At tt the runs before and after are the bench's own, and at slow the run after is
-the bench's run deck with only the step cap changed.
+The benches below were measured by `signoff sim` at tt on this branch, and at other corners where
+a step cap changed, one thread a run, while other work shared the machine. A deck bench's CPU is
+ngspice's analysis time. At tt the runs before and after are the bench's own. At slow, fast and
+cold one of the two is the bench's run deck with only the step cap changed.
 
 | Bench | Corner | CPU s before | CPU s after | What changed | Figures compared |
 |---|---|---|---|---|---|
-| cml_clock | tt | 143.9 | 71.2 | step cap 2 ps (it was the 1 ps of tran's own step) | all 77 figures the deck prints: dividers' worst Vbc +0.87 mV, clk_in's +1.14 mV, every clock edge within 0.14 ps, ck625 duty -0.0003 %, release edge 1 in both |
+| cml_clock | tt | 143.9 | 75.8 | step cap 2 ps (it was the 1 ps of tran's own step) | all 77 figures the deck prints: dividers' worst Vbc +0.87 mV, clk_in's +1.14 mV, every clock edge within 0.14 ps, ck625 duty -0.0003 %, release edge 1 in both |
 | cml_clock | slow | 120.6 | 72.8 | the same | all 77: dividers' worst Vbc +0.38 mV, clk_in's +0.37 mV, every clock edge within 0.14 ps, ck625 duty -0.0006 % |
+| cml_clock | fast | 144.7 | 143.6 | none, the 2 ps cap (89.7 s) was not taken | with the cap, dividers' worst Vbc +1.9 mV (0.2940 V with it, 0.2921 V without), every clock edge within 0.24 ps. The run after equals the 1 ps run in all 77 |
 | tap_headroom | tt | 84.1 | 46.1 | step cap 2 ps on its three transients (1 ps before) | all 86 figures of the deck and its post: quad Vbc -0.24 mV, predriver Vbc +0.31 mV, settling +0.005 %, sg13_lv spread -0.10 mV, the intrinsic Vbc figures equal |
 | tap_headroom | slow | 71.0 | 42.5 | the same | all 86: predriver Vbc +0.0003 mV, quad Vce -0.76 mV, settling -0.010 %, sg13_lv spread -0.05 mV |
+| tap_headroom | cold | 93.0 | 52.1 | the same | all 86: quad Vbc -0.43 mV, predriver Vbc +0.21 mV, settling +0.003 %, sg13_lv spread -0.10 mV |
 | unit tests, six model bench tests | | 133.6 | 37.2 | the margin plot's bathtub runs in one of them, which now checks the stored bathtub | every assertion kept |
 | taps, mismatch sample 1 | tt | 17.8 | 17.8 | none | |
 | side-DAC fault | | | | none (40 runs of the taps bench) | |
 | cmos_rank | tt | 197 | 197 | none | |
 | cml_data | tt | 145.5 | 145.5 | none | |
 
-The divider Vbc row has 20 mV of margin at tt and the predriver Vbc row 21 mV at slow. A 3 ps cap
-on cml_clock moved the dividers' worst Vbc by +2.2 mV and a 5 ps cap by +3.3 mV (clk_in's by
-+7.2 mV), so the caps stop at 2 ps. KLU with the 5 ps cap gave the same figures for no less CPU.
-Over four corners the caps take about 320 CPU s off cml_clock and 170 s off tap_headroom, and the
-tests take about 95 s less, so CI would come to about 191 CPU minutes on the figures of the run on
-fb70cff, still over its 180.
+The dividers' Vbc row has 20 mV of margin at tt and 8 mV at fast, and the predriver Vbc row 21 mV at
+slow. At fast the 2 ps cap took a quarter of the divider row's margin, so cml_clock keeps the 1 ps
+step at -20 C (fast and cold) and caps it at 2 ps above 0 C. A 3 ps cap at tt moved the dividers'
+worst Vbc by +2.2 mV and a 5 ps cap by +3.3 mV (clk_in's by +7.2 mV). KLU with the 5 ps cap gave
+the same figures for no less CPU. tap_headroom was not run at fast, where only its settling and
+sg13_lv rows apply. Over four corners the caps take about 140 CPU s off cml_clock and 170 s off
+tap_headroom, and the tests take about 95 s less, so CI would come to about 194 CPU minutes on the
+figures of the run on fb70cff, still over its 180.
 
 A taps run spends about 1 s loading the kit's models, 10.6 s in the 339-point sweep and 6.7 s in the
 eight operating points solved alone, about 8000 Newton iterations at 2.2 ms each. Eighteen points of
