@@ -21,10 +21,6 @@ OPERATING_CODES = [(1, 2), (0, 15), (0, 13), (1, 9), (1, 2)]
 QUADS = [f"q{tap}{half}" for tap in range(5) for half in "abcd"]
 SHORT_STOP_PS = 3500
 
-# Cap every transient's step at 2 ps, not the 1 ps of its own step. At tt and slow this took 40 % off
-# the bench and moved every printed figure by under 1 mV and 0.02 %.
-STEP_CAP = "0 2p"
-
 # serial data after the static worst pattern, runs of eight around an isolated 1 and an isolated 0
 STREAM = [0] * 8 + [1] + [0] * 8 + [1] * 8 + [0] + [1] * 8 + [0, 1, 0, 0, 1, 1, 0, 1]
 ISOLATED_ONE = 8
@@ -101,7 +97,7 @@ def low_voltage_run(label, settings):
     for tap, (sign, code) in enumerate(settings):
         lines += [f"alter @vc{tap}{bit}[dc] = {'$vdd_level' if code >> bit & 1 else 0}" for bit in range(4)]
         lines.append(f"alter @vs{tap}[dc] = {'$vdd_level' if sign else 0}")
-    lines += [f"tran 1p {SHORT_STOP_PS}p {STEP_CAP}",
+    lines += [f"tran 1p {SHORT_STOP_PS}p",
               "let win = time gt 0.3n",
               "let lv_high = vecmax(v(vdd))",
               "let lv_low = 0",
@@ -214,7 +210,7 @@ def deck():
              "",
              "* run the static worst pattern, then the stream",
              "echo tap_headroom: transient with every tap at the clamp",
-             f"tran 1p {picoseconds(stop_ps)} {STEP_CAP}",
+             f"tran 1p {picoseconds(stop_ps)}",
              "let win = time gt 0.3n",
              "let below = -10*(1-win)",
              "let above = 10*(1-win)",

@@ -75,7 +75,7 @@ define mn(x, y) (x+y-abs(x-y))/2
 
 * run the static worst pattern, then the stream
 echo tap_headroom: transient with every tap at the clamp
-tran 1p 5900p 0 2p
+tran 1p 5900p
 let win = time gt 0.3n
 let below = -10*(1-win)
 let above = 10*(1-win)
@@ -447,7 +447,7 @@ alter @vc41[dc] = 0
 alter @vc42[dc] = 0
 alter @vc43[dc] = 0
 alter @vs4[dc] = 0
-tran 1p 3500p 0 2p
+tran 1p 3500p
 let win = time gt 0.3n
 let lv_high = vecmax(v(vdd))
 let lv_low = 0
@@ -567,7 +567,7 @@ alter @vc41[dc] = $vdd_level
 alter @vc42[dc] = 0
 alter @vc43[dc] = 0
 alter @vs4[dc] = $vdd_level
-tran 1p 3500p 0 2p
+tran 1p 3500p
 let win = time gt 0.3n
 let lv_high = vecmax(v(vdd))
 let lv_low = 0

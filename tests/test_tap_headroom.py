@@ -13,14 +13,6 @@ def test_committed_deck_is_current():
     assert writer.DECK.read_text() == writer.deck()
 
 
-def test_every_transient_caps_its_step_at_2_ps():
-    print("checking that the stream and both sg13_lv transients cap their step at 2 ps")
-    transients = [line.split() for line in writer.deck().splitlines() if line.startswith("tran ")]
-    stop = writer.START_PS + (len(writer.STREAM) + 2) * writer.UNIT_PS
-    assert [words[2] for words in transients] == [writer.picoseconds(stop)] + [f"{writer.SHORT_STOP_PS}p"] * 2
-    assert all(words[1] == "1p" and words[3:] == ["0", "2p"] for words in transients)
-
-
 def test_taps_follow_one_stream_a_ui_apart():
     assert writer.tap_bits(0) == writer.STREAM
     assert writer.tap_bits(2)[:2] == [1, 1]
