@@ -11,7 +11,7 @@ the case stands in ``signoff/pending``. The results of cases 1 to 18, 20 and 21 
 on aac0336, on the schematic. Those of cases 19 and 22 to 25 come from the CI run on bb53619, with
 the drawn output stage's extraction and every other block as schematic, those of cases 26 and
 27 from the CI runs on bc3d842 and 9b597c3, and those of cases 28 to 32, 34, 44 and 45 from the CI
-run on c36b671, on the redrawn output stage at 1.1 times the first tap currents, and those of cases 33, 35, 39 to 41, 46 and 47 from the CI run on f202187, and those of cases 36 to 38, 42, 43 and 48 from the CI run on fb70cff.
+run on c36b671, on the redrawn output stage at 1.1 times the first tap currents, and those of cases 33, 35, 39 to 41, 46 and 47 from the CI run on f202187, and those of cases 36 to 38, 42, 43 and 48 from the CI run on fb70cff. Case 55 comes from the review of the trained slice, and its fix is not in the product yet.
 
 .. list-table::
    :header-rows: 1
@@ -326,9 +326,11 @@ run on c36b671, on the redrawn output stage at 1.1 times the first tap currents,
        3.66 mA against 3.00 mA at slow, and its Vbc reached 0.431 V.
      - major (crossings)
      - Not in the product yet. A design with every tail a cascoded unit finger of the reference
-       and a follower driving vbn holds every tail but lvl_down's amplifier tail within 3 % and
-       the predriver's Vbc at 0.282 V at that crossing in its first pass, but has not run through the lane, taps
-       and model benches, so it waits (design notes, Tails that track the reference).
+       and a follower driving vbn held every tail but lvl_down's amplifier tail within 3 % and
+       the predriver's Vbc at 0.282 V at that crossing, but put iref above VDD (case 55). A
+       replica-biased design then held the latch, predriver and DAC classes within 3.5 % but not
+       the clock and CMOS classes, and its lines settled too slowly for the benches (design notes,
+       Tails that track the reference).
      - ``tap_pre_vbc`` at the crossings (``make crossed``). Pending as ``tail_tracking``.
    * - 38
      - cml_data drove the tree from pulse sources with 25 to 30 ps edges through strong
@@ -412,3 +414,17 @@ run on c36b671, on the redrawn output stage at 1.1 times the first tap currents,
      - The plan gives the measured rate and the cuts. Benches still share no results, so the lane
        and model benches each run the five tap steps.
      - CI's printed CPU time, and ``ci_time`` in ``signoff/pending`` while it is over 180 minutes.
+   * - 55
+     - The tails are plain mirrors, so at the crossing of ff MOS, bcs HBT, wcs passives, -20 C
+       and high supply the predriver tail carries 4.76 mA and its Vbc reaches 0.575 V. The
+       cascoded design that tracked put iref near 1.2 V at slow, above VDD, and left lvl_down's
+       amplifier tail 19 to 80 % low.
+     - serious
+     - Not in the product yet. One replica-biased line per class of tail was built on a
+       development tree: iref at 0.48 to 0.59 V, the bias cell's PMOS mirror cascoded, no cascode
+       in the latch tails. The latch, predriver and DAC classes stay within 3.5, 1.9 and 3.2 % over
+       the corners and crossings, the clock and CMOS classes miss by up to 7.5 and 9.6 %, and the
+       lines take 49 ns to over 300 ns to settle from power-up, so cml_clock's dividers stayed in
+       reset (design notes, Tails that track the reference).
+     - ``tail_deviation`` from the bias bench, which comes in with the lines. Pending as
+       ``tail_tracking``.

@@ -907,52 +907,142 @@ shared the machine with other work.
 
 ## Tails that track the reference
 
-Every tail in the product is still a plain sg13_lv_nmos at L = 0.5 um on vbn, and vbn comes from a
+Every tail in the product is still a plain sg13_lv_nmos at L = 0.5 um on one line, vbn, from a
 1:10 NMOS mirror, an 80:86 PMOS mirror and a 50u/0.5u diode. Nothing holds a tail's Vds at the
-diode's, so the tails move with the MOS corner, temperature and supply. Measured at one operating
-point per corner with the bias bench of branch `bias` (schematic cells, extracted output stage), the
-latch tails carry 1.108 mA per unit at tt and 0.964 to 1.221 mA over the four corners and six
-crossings, the predriver 3.77 to 4.76 mA, the clk_in amplifier up to 30 % over its 2 mA, and the tail
-DAC's bits 7 to 19 % over their width share. At the crossing of ff MOS, bcs HBT, wcs passives,
--20 C and high supply the predriver's drop brings its Vbc to 0.431 V (Crossed corners).
+diode's, so the tails move with the MOS corner, temperature and supply (the figures in brackets
+below). Two designs that track the reference have been built on development trees and measured, and
+neither is in the product yet. `tail_tracking` in `signoff/pending` says why.
 
-A first design on branch `bias` builds every tail from the reference's own unit finger (5u/0.5u,
-one finger a unit of Iref) under a cascode of twice its width, with the cascode gate at 0.3 VCC
-from a 10 uA rhigh divider inside each cell (0.625 VDD in the DAC, which has no vcc pin), and the
-reference as the same stack with Iref straight into it. The DAC uses only unit fingers (the main
-LSB becomes 0.75 mA) and ten-finger stacks as 10 uA bleeds, and the predriver has 39 fingers
-(3.9 mA). Over the four corners and six crossings every changed tail then stayed within 3 % of its
-multiple of Iref (the clk_in amplifier +2.75 % at worst, the predriver -2.36 %, the DAC bits
-+-1.03 %), and tap_pre_vbc held at every corner and at the crossing above (0.282 V).
+### First design: cascoded tails
 
-It is not in the product, for these reasons:
+Every tail was the reference's own unit finger (5u/0.5u) under a cascode of twice its width, with
+the cascode gate from an rhigh divider in each cell and a 0.5 mA source follower driving vbn. Over
+the four corners and six crossings every changed tail stayed within 3 % of its multiple of Iref and
+tap_pre_vbc held at 0.282 V at the crossing of ff MOS, bcs HBT, wcs passives, -20 C and high supply.
+It was not merged: iref sat near 1.2 V at slow, above VDD, which only an ideal bench source can
+drive, the follower cost about 9.6 mW, lvl_down's comparator tail read 19 to 80 % low with its
+clock held, and cml_data read a latch Vbc of 0.312 V at slow with every tail at its full current.
 
-| Symptom | Cause | Status |
-|---|---|---|
-| cml_clock at slow: the dividers never toggle after the reset release. The same bench on the plain tails met every row. | vbn and the cascode gates had not settled in the bench's 20 ns pseudo-transient. | Fixed on the branch (below) |
-| tap_lv_max reads 1.72 to 1.97 V at every corner against 1.32 V (an idle quad emitter stays near 1.9 V). | vbn charged from Iref alone, so the predriver and DAC tails were still off after the supply ramp. | Fixed on the branch (below) |
-| lvl_down's two tails stay 17 to 32 % high and 29 to 91 % low. | They were not changed, and the amplifier's tail sits at 9 to 100 mV of Vds with the clock held. | M1 cascoded on the branch; M6 open (below) |
-| Every latch, selector and divider carries about a tenth less current at tt than the plain mirrors gave, and up to a fifth less at fast. | The plain mirrors ran high. The cascoded tails carry the design current. | Needs the lane, taps and model rerun at every corner |
-| The latch and selector cascodes alone, merged onto the plain reference, left their tails 8 to 13 % low and the ff2 master's swing 13 % lower at slow. | The plain diode reference sits at 0.52 V of Vds where the cascoded finger sits at 0.19 to 0.23 V. | Taken out again (CML data path) |
+### Second design: replica-biased lines
 
-A second pass on the same branch found one cause for the first two rows: the bias had not settled
-within the benches' 20 ns pseudo-transients. vbn charged from Iref alone into about 20 pF of tail
-gates, and the cascode gate dividers (about 52 kohm) took some 20 ns in cml_div2 and 100 ns in
-clk_in. On a copy of the slow cml_clock deck vbn read 0.301 V after 20 ns and 0.579 V after 200 ns,
-and with 200 ns the deck met every row. A source follower (40u/0.13u, 0.5 mA) now drives vbn from
-inside the reference loop, a diode holds the reference cascode's drain at vbn, and the dividers are
-wider at the same ratio (about 3.5 ns). vbn then settles within 2 mV 15 ns after power-up, cml_clock
-meets every row at slow and cold, tap_headroom holds tap_lv_max at 1.14 to 1.26 V and tap_pre_vbc at
-0.234 V or less at the four corners, and lvl_down's comparator tail M1, now cascoded too, stays
-within 1.41 %. The follower costs about 9.6 mW, and iref sits near 1.2 V at slow, above VDD.
+The tails stay plain fingers with no cascode. The bias cell gives each class of tail a line of its
+own, and each line is the output of an amplifier that holds a reference finger's drain at a replica
+of its class's tail node while the finger carries an exact copy of Iref. lvl_down's comparator tail
+got a bias pin of its own (vbc), and every deck and hierarchy level carried the five lines.
 
-Two items remain. lvl_down's amplifier tail (M6) carries 86 uA at 40 mV of Vds with the clock held,
-because the comparator's output rails there, so its input level or pair has to change before any
-tail device can fix it (-19.4 to -79.5 % over the ten corners). And with every tail at its full
-current, cml_data at slow reads a latch Vbc of 0.312 V. The lane, taps and model benches have not
-run on these cells, so they are not in the product. The row on the largest tail deviation
-(`tail_deviation`, at most 3 %, printed by the bias bench) comes into the product with them, and
-until then the tracking stands in `signoff/pending`.
+| Line | Tails (pin) | Replica of the tail node | Reference finger |
+|---|---|---|---|
+| vb_latch | cml_latch, cml_sel, cml_div2 (vbn) | the latch's follower and an Nx=1 clock device from vcc, with a density resistor | 5u/0.5u at Iref |
+| vb_pre | tap_pre (vbn) | tap_pre's follower and divider at full size and an Nx=2 pair device, with a density resistor | 5u/0.5u at Iref |
+| vb_dac | tap_dac bits (vbn) | the predriver's high level, an npn13G2v quad device and the sign switch at its drop | one 7.34u/0.5u DAC finger at 1.468 Iref |
+| vb_clock | clk_in, lvl_down's preamplifier (vbn) | clk_in's vbf diode and an Nx=2 device at 1/20 of its current | 5u/0.5u at Iref |
+| vb_cmos | lvl_up (vbn), lvl_down's comparator (vbc) | an NMOS from vdd, denser than lvl_up's pair device | 5u/0.5u at Iref |
+
+Iref enters a unit finger under a low-voltage cascode (40u/1u), so iref sits at one unit Vgs, 0.48
+to 0.59 V, at least 0.55 V under VDD at every corner and crossing. A four-unit copy under the same
+cascode feeds a wide-swing cascoded mirror of sg13_hv_pmos on vcc (40u/1u, copies 10u/1u), because
+the latch and clock references sit at 0.55 to 1.1 V, which a cascoded mirror under VDD = 1.14 V
+cannot reach. That departs from the specification's sg13_lv bias. An hv NMOS limiter in each branch
+(40u/0.5u, gate at 0.8 vcc) keeps the reference drain under about 1.15 V while its line is low.
+Each amplifier is a 4 uA PMOS-input pair on vdd whose output is the line, so the line's gate load is
+the dominant pole, and the latch and clock amplifiers read their inputs through matched NMOS
+followers (4u/1u). The replicas take their current from Iref, not from their own lines, so no loop
+can rest with its line off. lvl_down's comparator input dividers moved from 0.47 to 0.66, which
+lifts its tail from 0.15 V to 0.33 V at tt with its inputs balanced, where its current matters. At
+tt the cell drew 2.13 mA from vcc and 0.29 mA from vdd.
+
+A bias bench held the bias cell with one cell of each class in its working state and its real next
+stage (clk_in into a cml_div2, lvl_up into a tree latch, a cml_sel and a flip-flop latch on ck10,
+lvl_down with balanced inputs on ck312's load, all five predrivers and tail DACs at full code on the
+drawn output stage and pads), and the rest of each line's gate load as capacitance at 23 fF a unit.
+It printed every tail against its multiple of Iref and `tail_deviation_pct`, the largest deviation,
+for a row `tail_deviation` of at most 3 %. The row and the bench come into the product with the
+lines.
+
+Worst deviation of each class from its multiple of Iref in percent, the replica-biased lines first
+and the product's plain mirror in brackets (none where it found no operating point), from that bench
+on the schematic cells with the drawn output stage's extraction, `signoff sim` at the corners and at
+the crossings of `sweeps/crossed.toml`, on the development tree:
+
+| Run | latch | pre | dac | clock | cmos | tail_deviation_pct |
+|---|---|---|---|---|---|---|
+| tt | +1.6 (+12.0) | -0.0 (+1.0) | +2.1 (+8.8) | +5.1 (+18.4) | +4.1 (-25.2) | 5.10 (25.22) |
+| slow | -1.3 (+3.0) | -1.9 (-7.4) | -1.1 (-3.1) | -4.6 (+8.1) | -9.6 (-47.6) | 9.58 (47.62) |
+| fast | +3.5 (none) | +1.1 (none) | +3.0 (none) | +7.3 (none) | +4.2 (none) | 7.28 (none) |
+| cold | +1.7 (-4.3) | -0.3 (-12.3) | -3.2 (-3.4) | +6.6 (+6.9) | -6.1 (-48.6) | 6.61 (48.58) |
+| ss_mos_bcs_hbt | -0.7 (none) | -0.8 (none) | +2.2 (none) | -7.5 (none) | -8.5 (none) | 8.48 (none) |
+| ff_mos_wcs_hbt | +2.9 (none) | +0.3 (none) | +2.3 (none) | +7.1 (none) | +4.2 (none) | 7.05 (none) |
+| hot_low_supply | +1.9 (+9.2) | -1.2 (-2.2) | +1.5 (+4.1) | +4.4 (+14.2) | -5.0 (-34.5) | 5.01 (34.52) |
+| cold_high_supply | +2.0 (+16.4) | +0.9 (+5.6) | +2.8 (+13.6) | +5.8 (+23.3) | +4.3 (-16.9) | 5.77 (23.26) |
+| wcs_passives_fast_devices | +3.5 (+18.6) | +1.4 (+8.7) | -1.3 (+9.5) | +6.7 (+25.1) | +4.2 (-16.8) | 6.75 (25.08) |
+| bcs_passives_slow_devices | -1.4 (+5.6) | -1.7 (-7.0) | +2.9 (+4.1) | -4.8 (+12.0) | +4.1 (-33.2) | 4.84 (33.22) |
+
+Current of one tail of each kind in mA, from the same runs:
+
+| Run | latch unit (mA) | pre tail (mA) | DAC main LSB (mA) | clk_in first tail (mA) | lvl_down preamp (mA) | lvl_up (mA) | lvl_down comparator (mA) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.007 (1.110) | 4.300 (4.345) | 0.750 (0.798) | 2.102 (2.368) | 0.385 (0.436) | 0.833 (0.828) | 0.291 (0.224) |
+| slow | 0.995 (1.020) | 4.218 (3.982) | 0.733 (0.715) | 2.051 (2.162) | 0.382 (0.403) | 0.836 (0.752) | 0.271 (0.157) |
+| fast | 1.028 (none) | 4.348 (none) | 0.756 (none) | 2.146 (none) | 0.392 (none) | 0.833 (none) | 0.296 (none) |
+| cold | 1.006 (0.966) | 4.289 (3.773) | 0.727 (0.717) | 2.132 (2.139) | 0.375 (0.376) | 0.837 (0.731) | 0.282 (0.154) |
+| ss_mos_bcs_hbt | 0.999 (none) | 4.264 (none) | 0.750 (none) | 1.982 (none) | 0.370 (none) | 0.837 (none) | 0.275 (none) |
+| ff_mos_wcs_hbt | 1.020 (none) | 4.312 (none) | 0.751 (none) | 2.141 (none) | 0.390 (none) | 0.834 (none) | 0.295 (none) |
+| hot_low_supply | 1.011 (1.083) | 4.250 (4.206) | 0.745 (0.764) | 2.087 (2.284) | 0.389 (0.427) | 0.834 (0.806) | 0.285 (0.196) |
+| cold_high_supply | 1.013 (1.154) | 4.338 (4.540) | 0.754 (0.834) | 2.115 (2.465) | 0.386 (0.453) | 0.835 (0.857) | 0.294 (0.249) |
+| wcs_passives_fast_devices | 1.027 (1.177) | 4.360 (4.674) | 0.733 (0.804) | 2.135 (2.502) | 0.392 (0.462) | 0.833 (0.885) | 0.292 (0.250) |
+| bcs_passives_slow_devices | 0.995 (1.046) | 4.228 (3.998) | 0.755 (0.764) | 2.080 (2.241) | 0.381 (0.411) | 0.833 (0.775) | 0.288 (0.200) |
+
+The predriver, latch and DAC classes stay within 1.9, 3.5 and 3.2 % everywhere. The clock class
+misses 3 % at every corner and crossing (4.4 to 7.5 %) and the CMOS class at every one (4.1 to
+9.6 %). A 5u/0.5u finger gains about 3 % of current per 100 mV of Vds near 0.5 V at tt, and 20u/2u
+still about 2 %, so a longer tail does not fix a shared line.
+
+A 5 % step on Iref at tt overshot by 3.3 to 7.6 % on the latch, DAC and CMOS lines, 18 % on vb_pre
+and 49 % on vb_clock, a phase margin near 25 degrees on the clock line. From all-off, with every
+bench source and Iref ramped from 0 in 1 ns and no pseudo-transient, each line came within 2 mV of
+its level at 300 ns only after these times:
+
+| Corner | vb_latch | vb_pre | vb_dac | vb_clock | vb_cmos |
+|---|---|---|---|---|---|
+| tt | 139.5 ns | 49.4 ns | 76.1 ns | 128.5 ns | 68.0 ns |
+| slow | not within 300 ns | 98.8 ns | 181.9 ns | not within 300 ns | 112.9 ns |
+| fast | 104.6 ns | 84.2 ns | 66.5 ns | 93.4 ns | 83.6 ns |
+| cold | not within 300 ns | 127.2 ns | 215.3 ns | 201.0 ns | 164.0 ns |
+
+At 20 ns, where the block benches take their operating point, the lines stood at 0.06 to 0.35 V
+against 0.53 to 0.58 V. With every deck wired to the lines, `signoff sim` of cml_clock at tt and slow
+found the ck10 edge after the reset release and then no divided edge in its 14 ns run, and the lane
+at tt stopped with "ck312 does not toggle after reset release". cmos_blocks at tt gave 0 errors over
+24 bits.
+
+### Failures met
+
+| Symptom | Cause | Fix | Status |
+|---|---|---|---|
+| The first draft's tails read 0.2 to 30 % of their multiples, and the old bias 0.978 mA a latch where it carries 1.110 mA. | The operating point after a 20 ns pseudo-transient is the state at 20 ns, and the lines were still charging. | The bench runs 1 us. | Fixed |
+| The PMOS copies carried 41 uA. | Two stacked hv PMOS diodes drop about 2.4 V, which left the cascode's drain at 0.06 V. | A wide-swing cascode, its gate two hv diodes under vcc. | Fixed |
+| Replicas fed from their own line held the loops off. | A replica with no current sits high, so its amplifier drives the line down, which is a second stable state. | The replicas take their current from Iref. | Fixed |
+| The latch copy carried 89.5 uA. | The limiter's gate at 0.7 vcc left it saturated, and the cascode above it went to triode. | vlim at 0.8 vcc and a 40 um limiter. | Fixed |
+| The latch and clock loops did not balance at tt. | An NMOS pair's tail node sits one Vgs under a 0.78 V input, within 50 mV of the 0.51 V line. | PMOS-input amplifiers behind matched NMOS followers. | Fixed |
+| The tail DAC's bits read 7 to 19 % over their width share of a 5 um unit, whatever the line. | A 7.34 um finger carries 6.7 % more than 1.468 units at the same bias. | The DAC's reference is one 7.34 um finger at 1.468 Iref. | Fixed |
+| lvl_down's comparator tail carried 28 % less than 3 units with its inputs balanced. | Its pair put the tail at 0.15 V, in triode. | The dividers lifted to 0.66, the tail at 0.33 V. Its PMOS load leaves no more room under VDD, so it still reads 3 to 10 % low. | Open (CMOS class) |
+| On one line, clk_in's first tail reads up to 7.3 % high and lvl_down's preamplifier tail up to 7.5 % low. | Their tail nodes sit 0.38 V apart (1.08 and 0.70 V at tt), and a unit finger gains about 2.3 % per 100 mV there. | None in this change: clk_in's input stage needs a line of its own or a lower input common mode. | Open (clock class) |
+| A 5 % step on Iref overshoots by 49 % on vb_clock and 18 % on vb_pre. | Those lines carry about 5 pF of gate, too little for the line to be the loop's dominant pole. | 16 pF of MOS gate on vb_clock and 4 pF on vb_pre cut the overshoot to 8 and 4 %, but the bench then found no operating point at slow, fast and three crossings (tt, cold and one crossing served), so the decoupling was taken out again. | Open |
+| The pseudo-transient failed at 105 C with 1 ns steps. The old bias found no operating point at fast, ss_mos_bcs_hbt and ff_mos_wcs_hbt, at 1 ns or 100 ps steps. | Not found. | 100 ps steps at 105 C. The old bias's figures are missing where it found none. | Worked round |
+| From all-off, the lines settle within 2 mV only after 49 ns (vb_pre) to 139 ns (vb_latch). | A 4 uA amplifier slews a line of up to 18 pF, and the boosts stop short of the final level. | None yet: a class-AB output stage or a pre-charge to the plain mirror's level would be the next step. | Open |
+| With every deck wired to the five lines, cml_clock's dividers never leave their reset state at tt or slow. The ck10 edge after the reset release is found, but no ck5 edge, so every clock row goes unmeasured. | The bench finds its operating point by a 20 ns pseudo-transient, and the lines need 49 to 139 ns from all-off. | A faster line (below). | Open |
+| The bias bench at slow later found no operating point ("Timestep too small" in the extracted stage's quad device xout.xq2c, 100 ps steps). | Not found. The same bench gave the slow figures above before the latch replica's resistor and the bench's step were last changed. | None yet. | Open |
+
+The next design needs lines that start close to their level within a few ns: a follower-driven
+diode copy of the reference with the amplifier trimming only its drain level, and a start-up that
+brings that copy up at once. Worked by hand, a source follower inside each loop with the dominant
+pole moved to the amplifier's node does not reach it, because the amplifier sees its line through
+the reference finger's drain, whose gain multiplies the loop gain, so the compensation must carry it
+and the 4 uA amplifier slews it slowly. No loop-gain run gave a credible phase margin (voltage
+injection read a flat 2.9 dB below 1 MHz on vb_clock, and a 1 MH inductor break read -59 dB at 10 Hz,
+likely held at its start level through the pseudo-transient). The clock and CMOS classes need a line
+for each tail node or cascoded tails there, which only the latch, selector and divider tails must
+not have.
 
 ## CI time
 
@@ -985,8 +1075,8 @@ model 1299 s), with the same figures. The run stays over its 180 CPU minutes, so
 left is the five tap step runs, which the lane and model benches each simulate at every corner,
 because benches share no results.
 
-The benches below were measured by `signoff sim` at tt on this branch, and at other corners where
-a step cap changed, one thread a run, while other work shared the machine. A deck bench's CPU is
+The benches below were measured by `signoff sim` at tt before and after each change, and at other
+corners where a step cap changed, one thread a run, while other work shared the machine. A deck bench's CPU is
 ngspice's analysis time. At tt the runs before and after are the bench's own. At slow, fast and
 cold one of the two is the bench's run deck with only the step cap changed.
 
@@ -1009,9 +1099,13 @@ slow. At fast the 2 ps cap took a quarter of the divider row's margin, so cml_cl
 step at -20 C (fast and cold) and caps it at 2 ps above 0 C. A 3 ps cap at tt moved the dividers'
 worst Vbc by +2.2 mV and a 5 ps cap by +3.3 mV (clk_in's by +7.2 mV). KLU with the 5 ps cap gave
 the same figures for no less CPU. tap_headroom was not run at fast, where only its settling and
-sg13_lv rows apply. Over four corners the caps take about 140 CPU s off cml_clock and 170 s off
-tap_headroom, and the tests take about 95 s less, so CI would come to about 194 CPU minutes on the
-figures of the run on fb70cff, still over its 180.
+sg13_lv rows apply.
+
+The tap_headroom cap did not hold in the whole CI run on fd05c3b: at slow its first transient
+stopped at 5.9 ns with the timestep too small in the main predriver's Q3, so the row's figures went
+unmeasured and the run failed. The same deck with only the step cap changed had run at slow by
+hand. tap_headroom keeps its 1 ps step again (19e6cfa). Over four corners the cml_clock cap takes
+about 140 CPU s off, and the tests take about 95 s less.
 
 A taps run spends about 1 s loading the kit's models, 10.6 s in the 339-point sweep and 6.7 s in the
 eight operating points solved alone, about 8000 Newton iterations at 2.2 ms each. Eighteen points of
