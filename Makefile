@@ -6,10 +6,17 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlist layout layout-plot channel ami test lane-tt plots return-loss-plot margin-plot \
+.PHONY: all rate netlist layout layout-plot channel ami test lane-tt plots return-loss-plot margin-plot \
 	training-plot flow logic-layout-plot signoff crossed crossed-taps ibis clean
 
-all: netlist layout channel ami
+all: rate netlist layout channel ami
+
+# bit rate include for the hand-written decks
+rate: build/rate.spice
+
+build/rate.spice: leodub/rate.py
+	@mkdir -p build
+	$(PYTHON) -m leodub.rate --spice $@
 
 # netlist each leaf cell as a subcircuit
 netlist: $(NETLISTS)

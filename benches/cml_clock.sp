@@ -1,4 +1,5 @@
-Leodub clock path: clk_in, div_chain and lvl_down from a 10 GHz clock
+Leodub clock path: clk_in, div_chain and lvl_down from the bit-rate clock
+.include $ROOT/build/rate.spice
 .include $ROOT/spice/div_chain.spice
 
 * Clock pair of a cml_latch or cml_sel as its clock line sees it, 1 mA per m.
@@ -28,14 +29,15 @@ vddb vdd 0 {vdd}
 iref vdd biasref 100u
 xbias biasref vbn vcc_div vdd 0 bias
 
-* 10 GHz sine clock, 0.8 Vppd open circuit, 50 ohm per side, DC-coupled at clk_in's own
+* sine clock at the bit rate, 0.8 Vppd open circuit, 50 ohm per side, DC-coupled at clk_in's own
 * common mode (0.744 vcc), as the lane's bench clock
-vsrcp srcp 0 sin({0.744*vcc} 0.2 10g 0 0 -45)
-vsrcn srcn 0 sin({0.744*vcc} 0.2 10g 0 0 135)
+vsrcp srcp 0 sin({0.744*vcc} 0.2 {bit_rate} 0 0 -45)
+vsrcn srcn 0 sin({0.744*vcc} 0.2 {bit_rate} 0 0 135)
 rsrcp srcp ckinp 50
 rsrcn srcn ckinn 50
 
-* reset, released at 1 ns
+* Release the reset at 1 ns whatever the bit rate. Its edges and the hold and window times
+* tied to it below stay literal.
 vrst rst_src 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 rrst rst_src rst 100
 
@@ -77,10 +79,11 @@ end
 * Cap the step at 2 ps above 0 C, not the 1 ps that tran's own step sets. At tt and slow this took
 * 40 % or more off the run and moved the worst Vbc by at most 1.2 mV, but at fast it moved the
 * dividers' Vbc by 1.9 mV of the row's 8 mV margin, so fast and cold (-20 C) keep 1 ps.
+let stop_time = 140 * unit
 if $temp gt 0
-  tran 1p 14n 0 2p
+  tran 1p $&stop_time 0 2p
 else
-  tran 1p 14n
+  tran 1p $&stop_time
 end
 echo "transient done, measuring"
 
@@ -130,7 +133,8 @@ wrdata release_edge.dat rst vdd ck_divp ck_divn rstp rstn c5p c5n
 setplot $tran_plot
 
 * delays from the ck10 edge that started the dividers
-meas tran t_start when v(ck_divp)=v(ck_divn) rise=1 from={t_ck5 - 100p}
+let start_search = t_ck5 - unit
+meas tran t_start when v(ck_divp)=v(ck_divn) rise=1 from=$&start_search
 let delay_ck5_ps = (t_ck5 - t_start) * 1e12
 let delay_ck2g5_ps = (t_ck2g5 - t_start) * 1e12
 let delay_ck1g25_ps = (t_ck1g25 - t_start) * 1e12
@@ -216,13 +220,14 @@ meas tran s_ff when v(ck_ffp)=v(ck_ffn) rise=60
 let ck_skew_ps = (s_ff - s_div) * 1e12
 echo "ck_skew_ps = $&ck_skew_ps"
 
-* supply currents
-meas tran i_clk avg i(vclk) from=2n to=14n
-meas tran i_div avg i(vdiv) from=2n to=14n
-meas tran i_lvl avg i(vlvl) from=2n to=14n
-meas tran i_lvl_vdd625 avg i(vddl625) from=2n to=14n
-meas tran i_lvl_vdd312 avg i(vddl312) from=2n to=14n
-meas tran i_lvl_vdd156 avg i(vddl156) from=2n to=14n
+* supply currents from 20 ck10 periods to the end
+let average_from = 20 * unit
+meas tran i_clk avg i(vclk) from=$&average_from to=$&stop_time
+meas tran i_div avg i(vdiv) from=$&average_from to=$&stop_time
+meas tran i_lvl avg i(vlvl) from=$&average_from to=$&stop_time
+meas tran i_lvl_vdd625 avg i(vddl625) from=$&average_from to=$&stop_time
+meas tran i_lvl_vdd312 avg i(vddl312) from=$&average_from to=$&stop_time
+meas tran i_lvl_vdd156 avg i(vddl156) from=$&average_from to=$&stop_time
 let clk_in_ma = -i_clk * 1e3
 let div_chain_ma = -i_div * 1e3
 let lvl_down_vcc_ma = -i_lvl / 3 * 1e3

@@ -1,5 +1,7 @@
 * CML data path tree and flip-flop chain
 
+.include $ROOT/build/rate.spice
+
 * supplies and bias, one supply per block so that each current can be read
 vcc vcc 0 {vcc}
 vtree vcc_tree 0 {vcc}
@@ -10,14 +12,15 @@ vref_supply ref_supply 0 {vdd}
 iref ref_supply iref 100u
 xbias iref vbn vcc vdd 0 bias
 
-* 10 GHz bench clock as in the lane, a sine of 0.8 Vppd open circuit through 50 ohm per
-* side, DC-coupled at clk_in's common mode (0.744 vcc)
-vck10p ck_source_p 0 sin({0.744*vcc} 0.2 10g 0 0 -45)
-vck10n ck_source_n 0 sin({0.744*vcc} 0.2 10g 0 0 135)
+* bench clock at the bit rate as in the lane, a sine of 0.8 Vppd open circuit through 50 ohm
+* per side, DC-coupled at clk_in's common mode (0.744 vcc)
+vck10p ck_source_p 0 sin({0.744*vcc} 0.2 {bit_rate} 0 0 -45)
+vck10n ck_source_n 0 sin({0.744*vcc} 0.2 {bit_rate} 0 0 135)
 rck10p ck_source_p ckinp 50
 rck10n ck_source_n ckinn 50
 
-* release the reset at 1 ns, so that the dividers start on a known ck10 edge
+* Release the reset at 1 ns, so that the dividers start on a known ck10 edge. The release
+* stays at 1 ns whatever the bit rate.
 vrst rst_source 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 rrst rst_source rst 100
 
@@ -31,41 +34,41 @@ cl312 ck312 0 637.45f
 cl625 ck625 0 251.2f
 cl156 ck156 0 52.45f
 
-* PRBS7 data at 1.25 Gb/s, input j carries serial bits j, j+8, ...
-* Edges are 100 ps and fall half a ck1g25 period from the first rank's capturing edges, the
-* rising edges of c1n, which follow those of c1qn by 200 ps. The delay puts the first slot's
-* capture on the second such edge after reset release at tt.
-.param data_delay=2.42n
-vd0p sd0p vcc pwl(0p -0.3 490p -0.3 590p -0.3 1290p -0.3 1390p 0 2090p 0 2190p 0) td={data_delay}
-vd0n sd0n vcc pwl(0p 0 490p 0 590p 0 1290p 0 1390p -0.3 2090p -0.3 2190p -0.3) td={data_delay}
+* PRBS7 data at an eighth of the bit rate, input j carries serial bits j, j+8, ...
+* Edges last one unit interval and fall half a ck1g25 period from the first rank's capturing
+* edges, the rising edges of c1n, which follow those of c1qn by two unit intervals. The delay puts
+* the first slot's capture on the second such edge after reset release at tt.
+.param data_delay={24.2*unit}
+vd0p sd0p vcc pwl(0 -0.3 {4.9*unit} -0.3 {5.9*unit} -0.3 {12.9*unit} -0.3 {13.9*unit} 0 {20.9*unit} 0 {21.9*unit} 0) td={data_delay}
+vd0n sd0n vcc pwl(0 0 {4.9*unit} 0 {5.9*unit} 0 {12.9*unit} 0 {13.9*unit} -0.3 {20.9*unit} -0.3 {21.9*unit} -0.3) td={data_delay}
 rd0p sd0p d0p 50
 rd0n sd0n d0n 50
-vd1p sd1p vcc pwl(0p -0.3 490p -0.3 590p -0.3 1290p -0.3 1390p -0.3 2090p -0.3 2190p 0) td={data_delay}
-vd1n sd1n vcc pwl(0p 0 490p 0 590p 0 1290p 0 1390p 0 2090p 0 2190p -0.3) td={data_delay}
+vd1p sd1p vcc pwl(0 -0.3 {4.9*unit} -0.3 {5.9*unit} -0.3 {12.9*unit} -0.3 {13.9*unit} -0.3 {20.9*unit} -0.3 {21.9*unit} 0) td={data_delay}
+vd1n sd1n vcc pwl(0 0 {4.9*unit} 0 {5.9*unit} 0 {12.9*unit} 0 {13.9*unit} 0 {20.9*unit} 0 {21.9*unit} -0.3) td={data_delay}
 rd1p sd1p d1p 50
 rd1n sd1n d1n 50
-vd2p sd2p vcc pwl(0p -0.3 490p -0.3 590p 0 1290p 0 1390p 0 2090p 0 2190p -0.3) td={data_delay}
-vd2n sd2n vcc pwl(0p 0 490p 0 590p -0.3 1290p -0.3 1390p -0.3 2090p -0.3 2190p 0) td={data_delay}
+vd2p sd2p vcc pwl(0 -0.3 {4.9*unit} -0.3 {5.9*unit} 0 {12.9*unit} 0 {13.9*unit} 0 {20.9*unit} 0 {21.9*unit} -0.3) td={data_delay}
+vd2n sd2n vcc pwl(0 0 {4.9*unit} 0 {5.9*unit} -0.3 {12.9*unit} -0.3 {13.9*unit} -0.3 {20.9*unit} -0.3 {21.9*unit} 0) td={data_delay}
 rd2p sd2p d2p 50
 rd2n sd2n d2n 50
-vd3p sd3p vcc pwl(0p -0.3 490p -0.3 590p 0 1290p 0 1390p -0.3 2090p -0.3 2190p -0.3) td={data_delay}
-vd3n sd3n vcc pwl(0p 0 490p 0 590p -0.3 1290p -0.3 1390p 0 2090p 0 2190p 0) td={data_delay}
+vd3p sd3p vcc pwl(0 -0.3 {4.9*unit} -0.3 {5.9*unit} 0 {12.9*unit} 0 {13.9*unit} -0.3 {20.9*unit} -0.3 {21.9*unit} -0.3) td={data_delay}
+vd3n sd3n vcc pwl(0 0 {4.9*unit} 0 {5.9*unit} -0.3 {12.9*unit} -0.3 {13.9*unit} 0 {20.9*unit} 0 {21.9*unit} 0) td={data_delay}
 rd3p sd3p d3p 50
 rd3n sd3n d3n 50
-vd4p sd4p vcc pwl(0p 0 490p 0 590p -0.3 1290p -0.3 1390p -0.3 2090p -0.3 2190p 0) td={data_delay}
-vd4n sd4n vcc pwl(0p -0.3 490p -0.3 590p 0 1290p 0 1390p 0 2090p 0 2190p -0.3) td={data_delay}
+vd4p sd4p vcc pwl(0 0 {4.9*unit} 0 {5.9*unit} -0.3 {12.9*unit} -0.3 {13.9*unit} -0.3 {20.9*unit} -0.3 {21.9*unit} 0) td={data_delay}
+vd4n sd4n vcc pwl(0 -0.3 {4.9*unit} -0.3 {5.9*unit} 0 {12.9*unit} 0 {13.9*unit} 0 {20.9*unit} 0 {21.9*unit} -0.3) td={data_delay}
 rd4p sd4p d4p 50
 rd4n sd4n d4n 50
-vd5p sd5p vcc pwl(0p -0.3 490p -0.3 590p -0.3 1290p -0.3 1390p -0.3 2090p -0.3 2190p -0.3) td={data_delay}
-vd5n sd5n vcc pwl(0p 0 490p 0 590p 0 1290p 0 1390p 0 2090p 0 2190p 0) td={data_delay}
+vd5p sd5p vcc pwl(0 -0.3 {4.9*unit} -0.3 {5.9*unit} -0.3 {12.9*unit} -0.3 {13.9*unit} -0.3 {20.9*unit} -0.3 {21.9*unit} -0.3) td={data_delay}
+vd5n sd5n vcc pwl(0 0 {4.9*unit} 0 {5.9*unit} 0 {12.9*unit} 0 {13.9*unit} 0 {20.9*unit} 0 {21.9*unit} 0) td={data_delay}
 rd5p sd5p d5p 50
 rd5n sd5n d5n 50
-vd6p sd6p vcc pwl(0p -0.3 490p -0.3 590p -0.3 1290p -0.3 1390p 0 2090p 0 2190p -0.3) td={data_delay}
-vd6n sd6n vcc pwl(0p 0 490p 0 590p 0 1290p 0 1390p -0.3 2090p -0.3 2190p 0) td={data_delay}
+vd6p sd6p vcc pwl(0 -0.3 {4.9*unit} -0.3 {5.9*unit} -0.3 {12.9*unit} -0.3 {13.9*unit} 0 {20.9*unit} 0 {21.9*unit} -0.3) td={data_delay}
+vd6n sd6n vcc pwl(0 0 {4.9*unit} 0 {5.9*unit} 0 {12.9*unit} 0 {13.9*unit} -0.3 {20.9*unit} -0.3 {21.9*unit} 0) td={data_delay}
 rd6p sd6p d6p 50
 rd6n sd6n d6n 50
-vd7p sd7p vcc pwl(0p -0.3 490p -0.3 590p -0.3 1290p -0.3 1390p 0 2090p 0 2190p -0.3) td={data_delay}
-vd7n sd7n vcc pwl(0p 0 490p 0 590p 0 1290p 0 1390p -0.3 2090p -0.3 2190p 0) td={data_delay}
+vd7p sd7p vcc pwl(0 -0.3 {4.9*unit} -0.3 {5.9*unit} -0.3 {12.9*unit} -0.3 {13.9*unit} 0 {20.9*unit} 0 {21.9*unit} -0.3) td={data_delay}
+vd7n sd7n vcc pwl(0 0 {4.9*unit} 0 {5.9*unit} 0 {12.9*unit} 0 {13.9*unit} -0.3 {20.9*unit} -0.3 {21.9*unit} 0) td={data_delay}
 rd7p sd7p d7p 50
 rd7n sd7n d7n 50
 
@@ -121,10 +124,12 @@ else
 end
 
 * run the clocks, tree and chain, and average each supply current over the last two ck1g25 periods
-tran 2p 7.4n
-meas tran tree_average avg i(vtree) from=5.8n to=7.4n
-meas tran chain_average avg i(vchain) from=5.8n to=7.4n
-meas tran clock_average avg i(vclock) from=5.8n to=7.4n
+let stop_time = 74 * unit
+let average_from = stop_time - 16 * unit
+tran 2p $&stop_time
+meas tran tree_average avg i(vtree) from=$&average_from to=$&stop_time
+meas tran chain_average avg i(vchain) from=$&average_from to=$&stop_time
+meas tran clock_average avg i(vclock) from=$&average_from to=$&stop_time
 let tree_ma = -1000 * tree_average
 let chain_ma = -1000 * chain_average
 let clock_ma = -1000 * clock_average
@@ -136,14 +141,15 @@ echo "clock_ma = $&clock_ma"
 meas tran t_release when v(rst)={vdd/2} fall=1
 meas tran t_ck5 when v(c5p)=v(c5n) rise=1 from=$&t_release
 meas tran t_capture when v(c1n)=v(c1p) rise=2 from=$&t_release
-let slot_start = t_capture - 140p
+let slot_start = t_capture - 1.4 * unit
 meas tran t_first_ck10 when v(ck10p)=v(ck10n) rise=1 from=$&slot_start
-meas tran t_last_ck10 when v(ck10p)=v(ck10n) fall=1 from=6.55n
+let last_search = 65.5 * unit
+meas tran t_last_ck10 when v(ck10p)=v(ck10n) fall=1 from=$&last_search
 let capture_ns = 1e9 * t_capture
 echo "first capture of slot 0 at $&capture_ns ns"
 
 * settled levels of the ff2 master, mid-way through its transparent phase
-let t_settled = t_last_ck10 + 25p
+let t_settled = t_last_ck10 + 0.25 * unit
 meas tran latch_data_emitter_v find v(xff.xf2m.edata) at=$&t_settled
 meas tran latch_tail_v find v(xff.xf2m.tail) at=$&t_settled
 meas tran latch_outp_v find v(xff.f2p) at=$&t_settled
@@ -169,7 +175,7 @@ foreach e v(xtree.xm10.a1p)-v(xtree.xm10.a2n) v(xtree.xm10.a1n)-v(xtree.xm10.a2p
   if worst > 0.3
     let over = ($e) gt 0.3
     let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
-    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 2e12 * unit * floor((peak_ns * 1e-9 - t_ck5) / (2 * unit))
     let peaks = mean(over[1,last] gt over[0,before_last]) * last
     let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
     echo "latch Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
@@ -193,7 +199,7 @@ foreach e v(xtree.xm10.b2p)-v(xtree.xm10.b3n) v(xtree.xm10.b2n)-v(xtree.xm10.b3p
   if worst > 0.3
     let over = ($e) gt 0.3
     let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
-    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 2e12 * unit * floor((peak_ns * 1e-9 - t_ck5) / (2 * unit))
     let peaks = mean(over[1,last] gt over[0,before_last]) * last
     let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
     echo "latch Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
@@ -217,7 +223,7 @@ foreach e v(xtree.r20p)-v(xtree.xm30.a1n) v(xtree.r20n)-v(xtree.xm30.a1p) v(xtre
   if worst > 0.3
     let over = ($e) gt 0.3
     let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
-    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 2e12 * unit * floor((peak_ns * 1e-9 - t_ck5) / (2 * unit))
     let peaks = mean(over[1,last] gt over[0,before_last]) * last
     let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
     echo "latch Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
@@ -241,7 +247,7 @@ foreach e v(xtree.xm30.a1p)-v(xtree.xm30.a2n) v(xtree.xm30.a1n)-v(xtree.xm30.a2p
   if worst > 0.3
     let over = ($e) gt 0.3
     let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
-    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 2e12 * unit * floor((peak_ns * 1e-9 - t_ck5) / (2 * unit))
     let peaks = mean(over[1,last] gt over[0,before_last]) * last
     let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
     echo "latch Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
@@ -265,7 +271,7 @@ foreach e v(xtree.r21p)-v(xtree.xm30.b1n) v(xtree.r21n)-v(xtree.xm30.b1p) v(xtre
   if worst > 0.3
     let over = ($e) gt 0.3
     let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
-    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 2e12 * unit * floor((peak_ns * 1e-9 - t_ck5) / (2 * unit))
     let peaks = mean(over[1,last] gt over[0,before_last]) * last
     let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
     echo "latch Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
@@ -289,7 +295,7 @@ foreach e v(xtree.xm30.b1p)-v(xtree.xm30.b2n) v(xtree.xm30.b1n)-v(xtree.xm30.b2p
   if worst > 0.3
     let over = ($e) gt 0.3
     let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
-    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 2e12 * unit * floor((peak_ns * 1e-9 - t_ck5) / (2 * unit))
     let peaks = mean(over[1,last] gt over[0,before_last]) * last
     let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
     echo "latch Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
@@ -313,7 +319,7 @@ foreach e v(xtree.xm30.b2p)-v(xtree.xm30.b3n) v(xtree.xm30.b2n)-v(xtree.xm30.b3p
   if worst > 0.3
     let over = ($e) gt 0.3
     let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
-    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 2e12 * unit * floor((peak_ns * 1e-9 - t_ck5) / (2 * unit))
     let peaks = mean(over[1,last] gt over[0,before_last]) * last
     let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
     echo "latch Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
@@ -337,7 +343,7 @@ foreach e v(q1p)-v(xff.f2n) v(q1n)-v(xff.f2p) v(xff.f2p)-v(xff.f2n) v(xff.f2n)-v
   if worst > 0.3
     let over = ($e) gt 0.3
     let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
-    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 2e12 * unit * floor((peak_ns * 1e-9 - t_ck5) / (2 * unit))
     let peaks = mean(over[1,last] gt over[0,before_last]) * last
     let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
     echo "latch Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
@@ -361,7 +367,7 @@ foreach e v(xff.f2p)-v(q2n) v(xff.f2n)-v(q2p) v(q2p)-v(q2n) v(q2n)-v(q2p) v(ck10
   if worst > 0.3
     let over = ($e) gt 0.3
     let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
-    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 2e12 * unit * floor((peak_ns * 1e-9 - t_ck5) / (2 * unit))
     let peaks = mean(over[1,last] gt over[0,before_last]) * last
     let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
     echo "latch Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
@@ -393,7 +399,7 @@ foreach e v(xtree.xm10.a2p)-v(xtree.r10n) v(xtree.xm10.a2n)-v(xtree.r10p) v(xtre
   if worst > 0.3
     let over = ($e) gt 0.3
     let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
-    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 2e12 * unit * floor((peak_ns * 1e-9 - t_ck5) / (2 * unit))
     let peaks = mean(over[1,last] gt over[0,before_last]) * last
     let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
     echo "sel Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
@@ -417,7 +423,7 @@ foreach e v(xtree.xm20.a2p)-v(xtree.r20n) v(xtree.xm20.a2n)-v(xtree.r20p) v(xtre
   if worst > 0.3
     let over = ($e) gt 0.3
     let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
-    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 2e12 * unit * floor((peak_ns * 1e-9 - t_ck5) / (2 * unit))
     let peaks = mean(over[1,last] gt over[0,before_last]) * last
     let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
     echo "sel Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
@@ -441,7 +447,7 @@ foreach e v(xtree.xm30.a2p)-v(yn) v(xtree.xm30.a2n)-v(yp) v(xtree.xm30.b3p)-v(yn
   if worst > 0.3
     let over = ($e) gt 0.3
     let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
-    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 2e12 * unit * floor((peak_ns * 1e-9 - t_ck5) / (2 * unit))
     let peaks = mean(over[1,last] gt over[0,before_last]) * last
     let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
     echo "sel Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
@@ -473,7 +479,7 @@ foreach e v(xtree.r10p)-v(xtree.xm20.a1n) v(xtree.r10n)-v(xtree.xm20.a1p) v(xtre
   if worst > 0.3
     let over = ($e) gt 0.3
     let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
-    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 2e12 * unit * floor((peak_ns * 1e-9 - t_ck5) / (2 * unit))
     let peaks = mean(over[1,last] gt over[0,before_last]) * last
     let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
     echo "mux2 Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
@@ -497,7 +503,7 @@ foreach e v(xtree.xm20.a1p)-v(xtree.xm20.a2n) v(xtree.xm20.a1n)-v(xtree.xm20.a2p
   if worst > 0.3
     let over = ($e) gt 0.3
     let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
-    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 2e12 * unit * floor((peak_ns * 1e-9 - t_ck5) / (2 * unit))
     let peaks = mean(over[1,last] gt over[0,before_last]) * last
     let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
     echo "mux2 Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
@@ -521,7 +527,7 @@ foreach e v(xtree.r11p)-v(xtree.xm20.b1n) v(xtree.r11n)-v(xtree.xm20.b1p) v(xtre
   if worst > 0.3
     let over = ($e) gt 0.3
     let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
-    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 2e12 * unit * floor((peak_ns * 1e-9 - t_ck5) / (2 * unit))
     let peaks = mean(over[1,last] gt over[0,before_last]) * last
     let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
     echo "mux2 Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
@@ -545,7 +551,7 @@ foreach e v(xtree.xm20.b1p)-v(xtree.xm20.b2n) v(xtree.xm20.b1n)-v(xtree.xm20.b2p
   if worst > 0.3
     let over = ($e) gt 0.3
     let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
-    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 2e12 * unit * floor((peak_ns * 1e-9 - t_ck5) / (2 * unit))
     let peaks = mean(over[1,last] gt over[0,before_last]) * last
     let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
     echo "mux2 Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
@@ -569,7 +575,7 @@ foreach e v(xtree.xm20.b2p)-v(xtree.xm20.b3n) v(xtree.xm20.b2n)-v(xtree.xm20.b3p
   if worst > 0.3
     let over = ($e) gt 0.3
     let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
-    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 2e12 * unit * floor((peak_ns * 1e-9 - t_ck5) / (2 * unit))
     let peaks = mean(over[1,last] gt over[0,before_last]) * last
     let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
     echo "mux2 Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
@@ -593,7 +599,7 @@ foreach e v(xtree.xm20.a2p)-v(xtree.r20n) v(xtree.xm20.a2n)-v(xtree.r20p) v(xtre
   if worst > 0.3
     let over = ($e) gt 0.3
     let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
-    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 2e12 * unit * floor((peak_ns * 1e-9 - t_ck5) / (2 * unit))
     let peaks = mean(over[1,last] gt over[0,before_last]) * last
     let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
     echo "mux2 Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
@@ -617,7 +623,7 @@ foreach e v(xtree.r20p)-v(xtree.xm30.a1n) v(xtree.r20n)-v(xtree.xm30.a1p) v(xtre
   if worst > 0.3
     let over = ($e) gt 0.3
     let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
-    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 2e12 * unit * floor((peak_ns * 1e-9 - t_ck5) / (2 * unit))
     let peaks = mean(over[1,last] gt over[0,before_last]) * last
     let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
     echo "mux2 Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
@@ -641,7 +647,7 @@ foreach e v(xtree.xm30.a1p)-v(xtree.xm30.a2n) v(xtree.xm30.a1n)-v(xtree.xm30.a2p
   if worst > 0.3
     let over = ($e) gt 0.3
     let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
-    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 2e12 * unit * floor((peak_ns * 1e-9 - t_ck5) / (2 * unit))
     let peaks = mean(over[1,last] gt over[0,before_last]) * last
     let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
     echo "mux2 Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
@@ -665,7 +671,7 @@ foreach e v(xtree.r21p)-v(xtree.xm30.b1n) v(xtree.r21n)-v(xtree.xm30.b1p) v(xtre
   if worst > 0.3
     let over = ($e) gt 0.3
     let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
-    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 2e12 * unit * floor((peak_ns * 1e-9 - t_ck5) / (2 * unit))
     let peaks = mean(over[1,last] gt over[0,before_last]) * last
     let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
     echo "mux2 Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
@@ -689,7 +695,7 @@ foreach e v(xtree.xm30.b1p)-v(xtree.xm30.b2n) v(xtree.xm30.b1n)-v(xtree.xm30.b2p
   if worst > 0.3
     let over = ($e) gt 0.3
     let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
-    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 2e12 * unit * floor((peak_ns * 1e-9 - t_ck5) / (2 * unit))
     let peaks = mean(over[1,last] gt over[0,before_last]) * last
     let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
     echo "mux2 Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
@@ -713,7 +719,7 @@ foreach e v(xtree.xm30.b2p)-v(xtree.xm30.b3n) v(xtree.xm30.b2n)-v(xtree.xm30.b3p
   if worst > 0.3
     let over = ($e) gt 0.3
     let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
-    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 2e12 * unit * floor((peak_ns * 1e-9 - t_ck5) / (2 * unit))
     let peaks = mean(over[1,last] gt over[0,before_last]) * last
     let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
     echo "mux2 Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
@@ -737,7 +743,7 @@ foreach e v(xtree.xm30.a2p)-v(yn) v(xtree.xm30.a2n)-v(yp) v(xtree.xm30.b3p)-v(yn
   if worst > 0.3
     let over = ($e) gt 0.3
     let peak_ns = 1e9 * vecmax(time * (($e) ge worst))
-    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 200 * floor(5e9 * (peak_ns * 1e-9 - t_ck5))
+    let peak_phase_ps = 1e12 * (peak_ns * 1e-9 - t_ck5) - 2e12 * unit * floor((peak_ns * 1e-9 - t_ck5) / (2 * unit))
     let peaks = mean(over[1,last] gt over[0,before_last]) * last
     let over_ps = 1e12 * mean(step * (over[1,last] + over[0,before_last]) / 2) * last
     echo "mux2 Vbc over 0.3 V: $e peaks at $&worst V at $&peak_ns ns, $&peak_phase_ps ps after a rising c5 edge, $&peaks times, $&over_ps ps in all"
@@ -758,11 +764,13 @@ echo "mux2_vce_max = $&mux2_vce_max"
 echo "mux2_tail_vds_min = $&mux2_tail_vds_min"
 
 * sample each tap 60 ps after every ck10 rising edge, on the 2 ps grid
-let first_sample_index = floor((t_first_ck10 + 60p) / 2p + 0.5)
+let first_sample_index = floor((t_first_ck10 + 0.6 * unit) / 2p + 0.5)
+let unit_samples = floor(unit / 2p + 0.5)
 let capture_to_ck10_ps = 1e12 * (t_first_ck10 - t_capture)
 set tran_plot = $curplot
 linearize v(q1p) v(q1n) v(q2p) v(q2n) v(q3p) v(q3n) v(q4p) v(q4n) v(q5p) v(q5n)
 let first_sample = {$tran_plot}.first_sample_index
+let stride = {$tran_plot}.unit_samples
 let q1 = v(q1p) - v(q1n)
 let q2 = v(q2p) - v(q2n)
 let q3 = v(q3p) - v(q3n)
@@ -780,7 +788,7 @@ while offset < 17
   let errors = 0
   let n = 0
   while n < bits
-    let index = first_sample + 50 * (offset + n)
+    let index = first_sample + stride * (offset + n)
     if index < samples
       let got = q1[index] gt 0
       if abs(got - expected[n]) > 0.5
@@ -797,7 +805,7 @@ while offset < 17
   end
   let offset = offset + 1
 end
-let tree_latency_ps = {$tran_plot}.capture_to_ck10_ps + 100 * best_offset
+let tree_latency_ps = {$tran_plot}.capture_to_ck10_ps + 1e12 * unit * best_offset
 echo "tree_bits = $&bits"
 echo "tree_errors = $&tree_errors"
 echo "tree_latency_ps = $&tree_latency_ps"
@@ -806,7 +814,7 @@ echo "tree_latency_ps = $&tree_latency_ps"
 let chain_errors = 0
 let n = 0
 while n < bits
-  let index = first_sample + 50 * (best_offset + n + 1)
+  let index = first_sample + stride * (best_offset + n + 1)
   if index < samples
     let got = q2[index] gt 0
   else
@@ -815,7 +823,7 @@ while n < bits
   if abs(got - expected[n]) > 0.5
     let chain_errors = chain_errors + 1
   end
-  let index = first_sample + 50 * (best_offset + n + 2)
+  let index = first_sample + stride * (best_offset + n + 2)
   if index < samples
     let got = q3[index] gt 0
   else
@@ -824,7 +832,7 @@ while n < bits
   if abs(got - expected[n]) > 0.5
     let chain_errors = chain_errors + 1
   end
-  let index = first_sample + 50 * (best_offset + n + 3)
+  let index = first_sample + stride * (best_offset + n + 3)
   if index < samples
     let got = q4[index] gt 0
   else
@@ -833,7 +841,7 @@ while n < bits
   if abs(got - expected[n]) > 0.5
     let chain_errors = chain_errors + 1
   end
-  let index = first_sample + 50 * (best_offset + n + 4)
+  let index = first_sample + stride * (best_offset + n + 4)
   if index < samples
     let got = q5[index] gt 0
   else
