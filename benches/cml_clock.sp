@@ -79,11 +79,14 @@ end
 * Cap the step at 2 ps above 0 C, not the 1 ps that tran's own step sets. At tt and slow this took
 * 40 % or more off the run and moved the worst Vbc by at most 1.2 mV, but at fast it moved the
 * dividers' Vbc by 1.9 mV of the row's 8 mV margin, so fast and cold (-20 C) keep 1 ps.
-let stop_time = 140 * unit
+* Pass the stop and averaging times as text in ns, because a time in seconds given by $& keeps
+* six digits and can end an average one step short of the run's last point.
+let stop_ns = 140 * unit * 1e9
+set stop_time = "$&stop_ns"
 if $temp gt 0
-  tran 1p $&stop_time 0 2p
+  tran 1p {$stop_time}n 0 2p
 else
-  tran 1p $&stop_time
+  tran 1p {$stop_time}n
 end
 echo "transient done, measuring"
 
@@ -221,13 +224,14 @@ let ck_skew_ps = (s_ff - s_div) * 1e12
 echo "ck_skew_ps = $&ck_skew_ps"
 
 * supply currents from 20 ck10 periods to the end
-let average_from = 20 * unit
-meas tran i_clk avg i(vclk) from=$&average_from to=$&stop_time
-meas tran i_div avg i(vdiv) from=$&average_from to=$&stop_time
-meas tran i_lvl avg i(vlvl) from=$&average_from to=$&stop_time
-meas tran i_lvl_vdd625 avg i(vddl625) from=$&average_from to=$&stop_time
-meas tran i_lvl_vdd312 avg i(vddl312) from=$&average_from to=$&stop_time
-meas tran i_lvl_vdd156 avg i(vddl156) from=$&average_from to=$&stop_time
+let average_from_ns = 20 * unit * 1e9
+set average_from = "$&average_from_ns"
+meas tran i_clk avg i(vclk) from={$average_from}n to={$stop_time}n
+meas tran i_div avg i(vdiv) from={$average_from}n to={$stop_time}n
+meas tran i_lvl avg i(vlvl) from={$average_from}n to={$stop_time}n
+meas tran i_lvl_vdd625 avg i(vddl625) from={$average_from}n to={$stop_time}n
+meas tran i_lvl_vdd312 avg i(vddl312) from={$average_from}n to={$stop_time}n
+meas tran i_lvl_vdd156 avg i(vddl156) from={$average_from}n to={$stop_time}n
 let clk_in_ma = -i_clk * 1e3
 let div_chain_ma = -i_div * 1e3
 let lvl_down_vcc_ma = -i_lvl / 3 * 1e3

@@ -124,12 +124,16 @@ else
 end
 
 * run the clocks, tree and chain, and average each supply current over the last two ck1g25 periods
-let stop_time = 74 * unit
-let average_from = stop_time - 16 * unit
-tran 2p $&stop_time
-meas tran tree_average avg i(vtree) from=$&average_from to=$&stop_time
-meas tran chain_average avg i(vchain) from=$&average_from to=$&stop_time
-meas tran clock_average avg i(vclock) from=$&average_from to=$&stop_time
+* Pass the stop and averaging times as text in ns, because a time in seconds given by $& keeps
+* six digits and can end an average one step short of the run's last point.
+let stop_ns = 74 * unit * 1e9
+let average_from_ns = stop_ns - 16 * unit * 1e9
+set stop_time = "$&stop_ns"
+set average_from = "$&average_from_ns"
+tran 2p {$stop_time}n
+meas tran tree_average avg i(vtree) from={$average_from}n to={$stop_time}n
+meas tran chain_average avg i(vchain) from={$average_from}n to={$stop_time}n
+meas tran clock_average avg i(vclock) from={$average_from}n to={$stop_time}n
 let tree_ma = -1000 * tree_average
 let chain_ma = -1000 * chain_average
 let clock_ma = -1000 * clock_average
