@@ -779,6 +779,13 @@ follow it, and `benches/make_tap_headroom.py` writes its PWL times from it (the 
 point of 16 dB at 5 GHz whatever the rate, so a clock-rate margin run sees the same line. The IBIS
 stimulus edge (`RISE_AT`, 100 ps) is a lead-in before the edge, not a bit, and stays as it is.
 
+The hand-written cml_clock and cml_data decks include `build/rate.spice`, which `make` writes from
+`leodub/rate.py` before anything simulates, and write their clock sines, data PWL times and delay,
+stop times, current windows and sampling points in `unit` or `bit_rate`. The 1 ns reset release,
+the pseudo-transients, the step caps and the 2 ps sampling grid stay literal. `signoff sim
+signoff/leodub.toml cml_clock --corner tt` and the same for cml_data printed every figure
+identically before and after the change, and only the analysis time moved.
+
 | Symptom | Cause | Fix | Status |
 |---|---|---|---|
 | The eye scan refused any unit interval that is not a whole number of picoseconds. | The scan stepped 1 ps from -UI/2, so at 100.5025 ps (9.95 GHz) its 101 steps covered 101 ps, and the check allowed half a step either way only by chance. | `measure.scan_phases` takes the fewest equal steps of at most the asked step across exactly one UI (101 steps of 0.995 ps at 100.5025 ps), and `eye_opening` holds a scan to one UI within 1e-6. The model's phase scans use the same phases. | Fixed |
