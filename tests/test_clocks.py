@@ -291,9 +291,11 @@ def transient_block(text):
 
 
 def test_clock_deck_caps_its_step_at_2_ps_above_0_c():
-    print("checking that the cml_clock transient runs 14 ns, capped at 2 ps above 0 C and at 1 ps below")
-    block = transient_block((spice.ROOT / "benches" / "cml_clock.sp").read_text())
-    assert block == ["if $temp gt 0", "tran 1p 14n 0 2p", "else", "tran 1p 14n", "end"]
+    print("checking that the cml_clock transient runs 140 UI, capped at 2 ps above 0 C and at 1 ps below")
+    text = (spice.ROOT / "benches" / "cml_clock.sp").read_text()
+    block = transient_block(text)
+    assert block == ["if $temp gt 0", "tran 1p {$stop_time}n 0 2p", "else", "tran 1p {$stop_time}n", "end"]
+    assert "let stop_ns = 140 * unit * 1e9" in text.splitlines()
     for garbled in ("tran 1p 14n 0 2p\n", "* no transient\n", "tran 1p 14n\ntran 1p 14n 0 2p\n"):
         with pytest.raises(MeasurementError):
             transient_block(garbled)
