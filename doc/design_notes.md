@@ -783,8 +783,8 @@ The hand-written cml_clock and cml_data decks include `build/rate.spice`, which 
 `leodub/rate.py` before anything simulates, and write their clock sines, data PWL times and delay,
 stop times, current windows and sampling points in `unit` or `bit_rate`. The 1 ns reset release,
 the pseudo-transients, the step caps and the 2 ps sampling grid stay literal. `signoff sim
-signoff/leodub.toml cml_clock --corner tt` and the same for cml_data printed every figure
-identically before and after the change, and only the analysis time moved.
+signoff/leodub.toml cml_clock` at tt and slow and the same for cml_data at tt printed every figure
+and waveform identically before and after the change, and only the analysis time moved.
 
 | Symptom | Cause | Fix | Status |
 |---|---|---|---|
