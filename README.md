@@ -55,26 +55,29 @@ stage is simulated from its drawn layout (Magic's capacitance extraction) in eve
 it, and every other block from its schematic with estimated wire loads. The Source column of each
 table says which. The logic figures come from Icarus and from the kit's OpenROAD flow.
 
-The last whole CI run (`bash .ci/run` on a clean clone with an empty HOME) was on commit fb70cff.
-It exited 0 after 45.2 minutes of wall time on 8 cores, and its processes used 200.8 CPU minutes
-(198.4 user and 2.5 system). `make -j3 crossed` shared the machine for its first 25 minutes, so
-the wall time reads a little high. `signoff/leodub.toml` ended `SIGNOFF OPEN`, with 39 of its 45
-spec rows met, its goal met and its three planted faults caught. The six rows it missed are the
-model's sub-eye at slow (38.27 mV and 0.28 UI), the searched codes' sub-eye at slow (40.84 mV and
-0.29 UI), the pad node (538.6 fF at cold) and the latch's forward Vbc at slow (0.304 V), and each
-stands in `signoff/pending`. `signoff/out_stage.toml` ended `SIGNOFF PASS`. The figures and plots
-below come from the run folders of that run, unless a line names another run.
-A second whole CI run on commit 69fb5d4, after the flow bench's route reading was shared and
-cmos_blocks took the rest of its clocks' load, exited 0 after 43.8 minutes and 229.0 CPU minutes,
-with the same verdicts and the same lane, model and spec figures. Its unit-test section in the log
-also holds five failures of a stopped earlier run, whose orphaned pytest wrote into the same file
-after its clone was deleted; the run's own tests passed (542 passed, 1 expected failure).
+The tables below come from the whole CI run (`bash .ci/run` on a clean clone with an empty HOME)
+on commit fb70cff, unless a line names another run. It exited 0 after 45.2 minutes of wall time on
+8 cores, and its processes used 200.8 CPU minutes. `signoff/leodub.toml` ended `SIGNOFF OPEN`, with
+39 of its 45 spec rows met, its goal met and its three planted faults caught. The six rows it missed
+are the model's sub-eye at slow (38.27 mV and 0.28 UI), the searched codes' sub-eye at slow
+(40.84 mV and 0.29 UI), the pad node (538.6 fF at cold) and the latch's forward Vbc at slow
+(0.304 V), and each stands in `signoff/pending`. `signoff/out_stage.toml` ended `SIGNOFF PASS`.
+
+The circuits have not changed since. cml_clock now caps its transient's step at 2 ps above 0 C,
+which moves its Vbc figures by at most 0.9 mV at tt and slow (design notes, CI time), and both
+hand-written decks take their bit rate from `leodub/rate.py`. The last whole CI run, on commit
+20a28e0, exited 0 after 53.5 minutes of wall time and 221.5 CPU minutes, with the same
+verdicts and the same six missed rows. Its lane, model, return-loss and energy figures, read from its run folders,
+are those of the tables to the printed digit. Another CI run and `make -j3 crossed` shared the
+machine with it, so its time reads high, and its lane took 1080 to 1125 CPU s a corner against 913
+to 948 CPU s on fb70cff, still within the bench's own 20 CPU minutes. A CI run on 19e6cfa, with the same benches but for the bit rate
+include, exited 0 after 51.7 minutes and 225.0 CPU minutes beside it, and every row's figure equals the run on 20a28e0's.
+An earlier run on fd05c3b failed, because a 2 ps step cap in tap_headroom stopped its transient at
+slow, and that cap was taken out again.
 
 `signoff/pending` also holds what is not built or not in CI: the crossed corners, the planted
-fault that should move a model row, the CI time, the tails that track the reference and the bit
-rate of the hand-written decks. The wall and CPU time are over the project's aims of about 30
-minutes and 180 CPU minutes. The lane bench now stays within its own 20 CPU minutes at every
-corner (913 to 948 CPU s).
+fault that should move a model row, the CI time and the tails that track the reference. The wall
+and CPU time are over the project's aims of about 30 minutes and 180 CPU minutes.
 
 ### Lane
 
@@ -466,6 +469,8 @@ pending list):
 bash .ci/run
 ```
 
+Its test step is `make test`, which builds everything and runs the unit tests with pytest.
+
 `make flow` runs the logic through the OpenROAD flow, and `make ibis` writes the IBIS file from new
 runs. The plots in `doc/plots` are drawn by `make plots`, `make return-loss-plot`, `make margin-plot`,
 `make training-plot`, `make layout-plot` and `make logic-layout-plot`.
@@ -554,5 +559,8 @@ Training, gives the vote rules.
 
 The Python model and scripts use numpy, scipy, scikit-rf and matplotlib, the logic bench uses
 cocotb on Icarus Verilog, the IBIS test and the AMI agreement use pyibis-ami (its IBIS parser and
-its AMI loader), and the tests use pytest, at the versions in `requirements.txt`. The AMI model is
-built with g++, which CI installs if it is missing.
+its AMI loader), and the tests use pytest, at the versions in `requirements.txt`. The output stage's
+layout script, its current-density check and the layout plots use KLayout's Python module
+(`klayout`), which the machine's Python carries with KLayout and `requirements.txt` does not
+install. The AMI model is built with g++,
+which CI installs if it is missing.

@@ -210,7 +210,9 @@ The figures come from ngspice with the kit's models at the named corner, in the 
 fb70cff, unless a line names another run. That run exited 0 after 45.2 minutes of wall time on 8
 cores and 200.8 CPU minutes. `signoff/leodub.toml` ended `SIGNOFF OPEN`, with 39 of its 45 spec rows
 met and its goal and three planted faults passed, and `signoff/out_stage.toml` ended `SIGNOFF PASS`.
-The rows it missed are listed in What is not met. The output stage is simulated from its drawn
+The rows it missed are listed in What is not met. The last whole CI run, on commit 20a28e0 with
+the same circuits, printed the same lane, model, return-loss and energy figures and the same
+verdicts. The output stage is simulated from its drawn
 layout (Magic's capacitance extraction) in every bench that holds it, and every other block from its
 schematic with estimated wire loads. Each table says which.
 
@@ -425,11 +427,10 @@ six are the rows that `signoff/leodub.toml` missed in the CI run on fb70cff.
 | Searched-code eye at slow (own target) | 40.84 mV and 0.29 UI (model, CI run on fb70cff) | at least 44 mV and 0.33 UI | No option of the output stage study reached it while holding the return loss and the predriver's settling at fast (Design notes, Output stage sizing study). |
 | Pad node capacitance (own budget) | 519.7 to 538.6 fF at 5 GHz (extracted stage, CI run on fb70cff) | at most 380 fF | The quad collectors and the drawn wiring exceed their shares. The return loss that the budget serves is met at every corner (Design notes, Output stage layout). |
 | Latch forward Vbc (own row) | 0.304 V at slow, 17 times for 50 ps in all (schematic, real clock path, CI run on fb70cff) | at most 0.3 V at slow and cold | The ff2 master's data devices peak 86 ps after a rising c5 edge. Cold meets the row at 0.296 V. Cascoded tails brought it to 0.259 V, but they wait on tails that track the reference (Design notes, CML data path). |
-| Crossed corners (outside CI) | predriver Vbc 0.575 V, divider Vbc 0.317 V, latch Vbc 0.302 to 0.372 V at four crossings (`make -j3 crossed` on 748d18e) | at most 0.3 V | The predriver's drop is the plain tail's current times rppd, and both rise at those crossings. cml_data finds no operating point at ss MOS with bcs HBTs (Design notes, Crossed corners). |
+| Crossed corners (outside CI) | predriver Vbc 0.575 V, divider Vbc 0.319 V, latch Vbc 0.302 to 0.372 V at four crossings (`make -j3 crossed` on 20a28e0) | at most 0.3 V | The predriver's drop is the plain tail's current times rppd, and both rise at those crossings. cml_data finds no operating point at ss MOS with bcs HBTs (Design notes, Crossed corners). |
 | Planted fault on the model | the main DAC sign fault turns main_swing instead | one circuit fault moves a model row | Both model rows already fail at slow without the fault. |
-| CI time | 45.2 minutes of wall time, 200.8 CPU minutes (CI run on fb70cff) | about 35 minutes and 180 CPU minutes (own aim) | The lane bench takes 913 to 948 CPU s a corner, the flow bench 1357 s and the model bench 1033 s over four corners. `make -j3 crossed` shared the machine for the run's first 25 minutes. |
-| Tails that track the reference | every tail is a plain mirror | tails that hold their current over the corners | A cascoded design with a follower-driven reference has not run through the lane, taps and model benches and leaves lvl_down's amplifier tail low, so it is not in the product (Design notes, Tails that track the reference). |
-| Bit rate of the hand-written decks | `benches/cml_clock.sp` and `benches/cml_data.sp` carry the 10 GHz clock in their own sources | one bit rate for every bench | A clock-rate margin run covers the lane and model benches only (Design notes, Bit rate and the eye scan). |
+| CI time | 53.5 minutes of wall time, 221.5 CPU minutes (CI run on 20a28e0, with another CI run and `make -j3 crossed` beside it), 45.2 minutes and 200.8 CPU minutes on fb70cff | about 35 minutes and 180 CPU minutes (own aim) | The lane bench takes 913 to 1125 CPU s a corner, the model bench 1033 to 1353 s and the flow bench about 1300 s, and the lane and model benches each simulate the five tap responses. |
+| Tails that track the reference | every tail is a plain mirror, and lvl_down's comparator tail reads 0.154 to 0.250 mA against 0.3 mA | tails that hold their current over the corners | Two tracking designs were measured on development trees. Replica-biased lines held the latch, predriver and DAC tails within 3.5 % but missed on the clock and CMOS tails by up to 9.6 %, and settled too slowly for the clock path to start (Design notes, Tails that track the reference). |
 
 ## Plots
 

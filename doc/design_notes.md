@@ -583,6 +583,10 @@ crossing hot and low, and 0.351 V at ss and wcs devices, -20 C and high supply, 
 predrivers carry more current. The latch Vbc reads 0.302 to 0.372 V at four crossings, the divider
 Vbc 0.307 and 0.317 V at two, and cml_data finds no operating point at ss MOS with bcs HBTs.
 
+`make -j3 crossed` ran once more on commit 20a28e0, on the same circuits, while a whole CI run
+shared the machine. Every figure repeated but one: the divider Vbc at wcs passives with fast devices
+read 0.319 V, because cml_clock now steps at 2 ps above 0 C (CI time).
+
 ## CMOS rank bench
 
 The `cmos_rank` bench runs the whole 32-to-8 rank (level `cmos_rank`, eight `cmos_branch`
@@ -1122,3 +1126,30 @@ moving lines change, one follow-on sweep for every state, `gminfactor` of 10, 10
 `itl2` of 10 to 200 left 18 searches or more and took at most about 2 % off the iterations. Signoff
 starts one run for each sample, so one ngspice run cannot serve them all. cml_data keeps its 2 ps
 cap, because `cml_latch_vbc` is open at slow by 4 mV, and cmos_rank already runs at a 50 ps cap.
+
+Three whole CI runs followed (`bash .ci/run` on a clean clone with an empty HOME). The run on
+fd05c3b failed on tap_headroom at slow (above). The run on 19e6cfa exited 0 after 51.7 minutes and
+225.0 CPU minutes, and the run on 20a28e0, which adds the bit rate include, after 53.5 minutes and
+221.5 CPU minutes, both with `SIGNOFF OPEN` on 39 of 45 rows, every fault caught and
+`signoff/out_stage.toml` at `SIGNOFF PASS`, and with the same figure for every row. The two runs
+overlapped for about 30 minutes and `make -j3 crossed` ran beside the second, with other simulations
+on the machine as well, so the CPU seconds of each bench read high against fb70cff's. Per bench,
+from the run folders of the run on 20a28e0 (each bench's `cpu_s`, or ngspice's analysis time):
+
+| Bench | CPU s |
+|---|---|
+| lane, four corners | 4407 |
+| model, four corners | 1353 |
+| flow | 1249 |
+| taps, 40 mismatch runs | 1032 |
+| side-DAC fault | 1014 |
+| cml_data, three corners | 921 |
+| cmos_rank, four corners | 827 |
+| cml_clock, four corners | 773 |
+| tap_headroom, four corners | 642 |
+| ibis, three corners | 329 |
+| cmos_blocks, four corners | 328 |
+| unit tests | 96 |
+
+The cuts above are too small to bring a whole run under 180 CPU minutes, so `ci_time` stays in
+`signoff/pending`.

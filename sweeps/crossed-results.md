@@ -1,6 +1,6 @@
 # Crossed corners
 
-These are the results of `make -j3 crossed` on commit 748d18e, which runs the clock and data blocks' benches at the
+These are the results of `make -j3 crossed` on commit 20a28e0, which runs the clock and data blocks' benches at the
 corners of `sweeps/crossed.toml`, from the schematic. The locked corners are not repeated here.
 Each crossing keeps the temperature and supplies named below, with every process, resistor,
 capacitor and HBT corner not named at typical.
@@ -16,6 +16,10 @@ capacitor and HBT corner not named at typical.
 
 ## Results
 
+The circuits are those of the earlier run on 748d18e, and every figure below is the same but one:
+cml_clock's 2 ps step cap above 0 C took the divider's Vbc at wcs_passives_fast_devices from 0.317
+to 0.319 V.
+
 The clock and data benches carry the clocks on their real loads: lvl_down drives each clock through
 its buffer into the product's load, and the capture bench times the tree's first rank on the slave
 latch's falling ck1g25 edge, as the lane does. The tails are the plain mirrors of the product.
@@ -26,7 +30,7 @@ latch's falling ck1g25 edge, as the lane does. The tails are the plain mirrors o
 | ff_mos_wcs_hbt | divider Vbc 0.307 V missed, release on edge 1 | order 0 errors, latch Vbc 0.344 V missed | 0 of 24 errors | 187.2 ps, rank 2 149.8 ps |
 | hot_low_supply | met, release on edge 1, divider Vbc 0.266 V | order 0 errors, latch Vbc 0.302 V missed | 0 of 24 errors | 343.3 ps, rank 2 145.6 ps |
 | cold_high_supply | met, release on edge 1, divider Vbc 0.296 V | order 0 errors, latch Vbc 0.335 V missed | 0 of 24 errors | 271.9 ps, rank 2 155.3 ps |
-| wcs_passives_fast_devices | divider Vbc 0.317 V missed, release on edge 1 | order 0 errors, latch Vbc 0.372 V missed | 0 of 24 errors | 240.0 ps, rank 2 154.8 ps |
+| wcs_passives_fast_devices | divider Vbc 0.319 V missed, release on edge 1 | order 0 errors, latch Vbc 0.372 V missed | 0 of 24 errors | 240.0 ps, rank 2 154.8 ps |
 | bcs_passives_slow_devices | met, release on edge 1, divider Vbc 0.242 V | met, order 0 errors, latch Vbc 0.267 V | 0 of 24 errors | 306.5 ps, rank 2 148.4 ps |
 
 The tree's capture distance stayed above its 150 ps row at every crossing (187.2 ps at least), the
@@ -56,7 +60,7 @@ Four results miss or fall short:
   0.3 V row. Its drop is the tail current times the rppd load, and the plain tail rises with fast MOS
   and high supply while the load rises with wcs resistors. Tails that track the reference would
   hold it (design notes, Tails that track the reference).
-- The divider's largest forward Vbc reads 0.307 V with wcs HBTs and fast MOS and 0.317 V with wcs
+- The divider's largest forward Vbc reads 0.307 V with wcs HBTs and fast MOS and 0.319 V with wcs
   resistors against fast transistors, from the reset cascodes, whose collectors swing with the
   divider's rppd loads while the tail current follows the MOS corner.
 - The latch Vbc of the tree and flip-flop chain reads 0.302 to 0.372 V at four crossings, on the
