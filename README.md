@@ -423,16 +423,17 @@ corner and crossed-corner runs, and the CPU time of the lane, are recorded in th
 
 ## Release
 
-No release is cut. `signoff run signoff/leodub.toml --release` was tried on commit fb70cff, in
-the clone of its CI run, and ended `SIGNOFF FAIL`: with `--release` a pending row counts as failed
+No release is cut. `signoff run signoff/leodub.toml --release` was tried on commit 20a28e0, in the
+clone of its CI run, and ended `SIGNOFF FAIL`: with `--release` a pending row counts as failed
 unless it is marked out of reach, and six rows stand unmet with the same figures as CI. Two are the
 specification's, model_eye_height (38.27 mV at slow against 40 mV) and model_eye_width (0.28 UI
 against 0.3 UI), each after four recorded attempts, and four are the project's own
 (searched_eye_height 40.84 mV and searched_eye_width 0.29 UI at slow, pad_node_cap 538.6 fF and
 cml_latch_vbc 0.304 V at slow). Its three faults and the energy goal passed.
-`signoff run signoff/out_stage.toml --release` ended `SIGNOFF PASS`. `signoff/pending` also holds
-the tails that do not yet track the reference, the crossed corners, the model fault, the hand
-decks' bit rate and the CI time, so release 1.0 waits for those.
+`signoff run signoff/out_stage.toml --release` ended `SIGNOFF PASS` in the clone of the CI run on
+19e6cfa, whose output stage is the same. The same verdicts came on fb70cff. `signoff/pending` also
+holds the tails that do not yet track the reference, the crossed corners, the model fault and the
+CI time, so release 1.0 waits for those.
 
 ## Set-up and use
 
