@@ -1138,7 +1138,7 @@ from the run folders of the run on 20a28e0 (each bench's `cpu_s`, or ngspice's a
 
 | Bench | CPU s |
 |---|---|
-| lane, four corners | 4407 |
+| lane, four corners (1080, 1125, 1101 and 1101 at tt, slow, fast and cold) | 4407 |
 | model, four corners | 1353 |
 | flow | 1249 |
 | taps, 40 mismatch runs | 1032 |
