@@ -1132,7 +1132,7 @@ fd05c3b failed on tap_headroom at slow (above). The run on 19e6cfa exited 0 afte
 225.0 CPU minutes, and the run on 20a28e0, which adds the bit rate include, after 53.5 minutes and
 221.5 CPU minutes, both with `SIGNOFF OPEN` on 39 of 45 rows, every fault caught and
 `signoff/out_stage.toml` at `SIGNOFF PASS`, and with the same figure for every row. The two runs
-overlapped for about 30 minutes and `make -j3 crossed` ran beside the second, with other simulations
+overlapped for about 20 minutes and `make -j3 crossed` ran beside the second, with other simulations
 on the machine as well, so the CPU seconds of each bench read high against fb70cff's. Per bench,
 from the run folders of the run on 20a28e0 (each bench's `cpu_s`, or ngspice's analysis time):
 
