@@ -425,6 +425,10 @@ run on c36b671, on the redrawn output stage at 1.1 times the first tap currents,
        in the latch tails. The latch, predriver and DAC classes stay within 3.5, 1.9 and 3.2 % over
        the corners and crossings, the clock and CMOS classes miss by up to 7.5 and 9.6 %, and the
        lines take 49 ns to over 300 ns to settle from power-up, so cml_clock's dividers stayed in
-       reset (design notes, Tails that track the reference).
+       reset. A third design, six lines each driven by an hv NMOS follower above a replica of its
+       tails' device, holds every tail within 2.72 % at the corners and crossings and settles in
+       15 to 26 ns, but on the whole slice the predriver's Vbc reached 0.391 V at cold and the
+       model's eye fell at slow, because the slice was sized on the plain mirror's lower currents
+       at cold and slow (design notes, Tails that track the reference).
      - ``tail_deviation`` from the bias bench, which comes in with the lines. Pending as
        ``tail_tracking``.

@@ -318,8 +318,11 @@ not run at fast, where its rows do not apply.
 
 The latch's peak at slow is the ff2 master's data devices, 86 ps after a rising c5 edge, and its
 row stands in `signoff/pending` (design notes, CML data path). The tails are still plain mirrors,
-and a design whose tails track the reference is not in the product (design notes, Tails that
-track the reference).
+and no design whose tails track the reference is in the product. The third one built, six
+replica-biased lines driven by followers, holds every tail within 2.72 % of its multiple of Iref at
+the four corners and six crossings in its own bias bench, but a CI run of the whole slice on it (on
+a development branch) missed tap_pre_vbc at cold, found no operating point in several benches and
+moved the model's eye at slow from 38.27 to 31.07 mV (design notes, Tails that track the reference).
 
 ### IBIS and AMI models
 

@@ -921,8 +921,10 @@ shared the machine with other work.
 Every tail in the product is still a plain sg13_lv_nmos at L = 0.5 um on one line, vbn, from a
 1:10 NMOS mirror, an 80:86 PMOS mirror and a 50u/0.5u diode. Nothing holds a tail's Vds at the
 diode's, so the tails move with the MOS corner, temperature and supply (the figures in brackets
-below). Two designs that track the reference have been built on development trees and measured, and
-neither is in the product yet. `tail_tracking` in `signoff/pending` says why.
+below). Three designs that track the reference have been built on development trees and measured, and
+none is in the product yet. The third meets the tail_deviation row at the four corners and the six
+crossings in the bias bench, but on the whole slice it broke rows that the plain mirror meets (Third
+design: follower-driven replica lines). `tail_tracking` in `signoff/pending` says why.
 
 ### First design: cascoded tails
 
@@ -1054,6 +1056,129 @@ injection read a flat 2.9 dB below 1 MHz on vb_clock, and a 1 MH inductor break 
 likely held at its start level through the pseudo-transient). The clock and CMOS classes need a line
 for each tail node or cascoded tails there, which only the latch, selector and divider tails must
 not have.
+
+### Third design: follower-driven replica lines
+
+Built on the development branch `track` (a8c4349, then 8de0808), not merged. The bias cell gives six
+lines, one for each tail node the slice has. Each line is the source of an hv NMOS follower from vcc
+whose gate is a node a_* that an exact copy of Iref feeds. Under a_* sits the replica of the class's
+tail device (an HBT, or an lv NMOS pair device under an HBT cascode), and under that a reference
+finger whose gate is the line. The loop settles where the finger carries the copy with its drain at
+the replica of the tails' node, so each tail sees the finger's Vgs at its own Vds. The follower keeps
+the line low-impedance (by hand, a pole of 100 to 400 MHz with the line's gate), and a MIM capacitor
+of about 0.3 to 0.7 pF on a_* is the dominant pole. No amplifier and no cascode in any tail.
+
+| Line | Tails | Replica under a_* | Reference finger | Follower and load |
+|---|---|---|---|---|
+| vb_latch | cml_latch, cml_sel, cml_div2, lvl_down's preamplifier | npn13G2 Nx=1 at the clock-high level (vcc less an Nx=1 diode on 10 um of rhigh), then 1 um x 6.3 um of rppd | 5u/0.5u at Iref | 200u/0.45u, 10 fingers, on 4 um x 4 um of rppd (2 mA), 18 um MIM on a_latch |
+| vb_clock | clk_in's two tails | clk_in's vbf diode and 15.7 um resistor, npn13G2 Nx=2, 1 um x 3.7 um of rppd | 5u/0.5u at Iref | 20u/0.45u on 1 um x 10 um (0.2 mA), 14 um MIM |
+| vb_pre | tap_pre | tap_pre's follower and level shift (Nx=1 diode, 0.5 um x 1.62 um rppd, 1 um x 2.96 um rhigh), npn13G2 Nx=2, 1 um x 6.7 um of rppd | 5u/0.5u at Iref | 50u/0.45u on 2 um x 8 um (0.5 mA), 22 um MIM |
+| vb_dac | the tail DACs and their bleeds | the predriver's high level (0.5 um x 21 um of rppd, an Nx=2 pair device and 1 um x 3 um on a vb_pre finger), npn13G2v Nx=1 El=2.5, the sign switch 5.35u/0.13u at vdd | 7.34u/0.5u at 1.468 Iref | 50u/0.45u on 2 um x 8 um, 22 um MIM |
+| vb_cmos | lvl_up | npn13G2 Nx=1 on vk = 0.72 vcc (rhigh 28 um and 72 um), lvl_up's pair device 3u/0.13u with its gate at vdd | 5u/0.5u at Iref | 20u/0.45u on 1 um x 10 um, 14 um MIM |
+| vb_cmp | lvl_down's comparator | one preamplifier half and divider at one unit (rppd 2x3.6, 0.5x6.2, 0.5x17.5 and 0.5x34 um, the unit from Iref under the reference's cascode), the comparator's PMOS load 4u/0.13u at its current, an Nx=1 diode over it, npn13G2 Nx=1, the pair device 4u/0.13u (2 fingers) in triode as the real one | 15u/0.5u (3 fingers) at 3 Iref | 20u/0.45u on 1 um x 10 um, 14 um MIM |
+
+The copies come from an hv PMOS mirror on vcc at L = 3 um (diode 240 um, 8 fingers, at 0.8 mA from an
+eight-unit copy of the reference under its own low-voltage cascode; copies 30 um a unit), because
+the a_* nodes sit at 1.3 to 1.7 V. The cascode gate takes 60 uA through 3 um of rhigh into a 6u/5u
+diode, and the limiter's gate sits at 0.8 vcc on 4.6 um and 18.6 um of rhigh. iref sits at one unit
+Vgs, 0.48 to 0.59 V, at least 0.55 V under VDD.
+
+Two cells change with it. lvl_down's preamplifier moves to vb_latch, because its tail node (0.70 V at
+tt with its inputs balanced) sits within 0.07 V of the latch tails' (0.74 to 0.77 V) and 0.38 V under
+clk_in's first tail, and its comparator takes a line of its own (pin vbc). clk_in's first tail gets
+4 um x 2 um of rppd in series (about 130 ohm), which brings its device from 1.08 V to the second
+tail's 0.8 V of Vds, so one replica serves both. Every deck, hierarchy level and Python bench carries
+the six lines, and the block decks' pseudo-transients run 40 ns where they ran 20 ns or 10 ns.
+
+Bias bench (`signoff sim signoff/leodub.toml bias --corner CORNER` and `signoff sim sweeps/crossed.toml
+bias --corner CROSSING` on 8de0808, schematic cells and the drawn output stage's extraction), worst
+deviation of each class from its multiple of Iref in percent:
+
+| Run | latch | pre | dac | clock | cmos | cmp | tail_deviation_pct |
+|---|---|---|---|---|---|---|---|
+| tt | +1.60 | +1.01 | -0.40 | +0.54 | +1.10 | +0.81 | 1.60 |
+| slow | -2.08 | -1.53 | -2.37 | -2.13 | -0.08 | -1.19 | 2.37 |
+| fast | +2.16 | +2.19 | +0.89 | +1.16 | +1.46 | +1.27 | 2.19 |
+| cold | +2.14 | +1.09 | -2.72 | +1.28 | +0.78 | +2.18 | 2.72 |
+| ss_mos_bcs_hbt | -2.46 | -0.86 | -1.67 | -2.21 | -0.37 | -2.09 | 2.46 |
+| ff_mos_wcs_hbt | +2.39 | +1.50 | +0.89 | +1.25 | +1.69 | +1.65 | 2.39 |
+| hot_low_supply | -1.60 | -0.44 | -1.10 | -1.29 | +0.63 | -0.09 | 1.60 |
+| cold_high_supply | +2.26 | +1.91 | +0.76 | +1.15 | +1.45 | +1.34 | 2.26 |
+| wcs_passives_fast_devices | +2.57 | +2.55 | -0.73 | +1.39 | +1.51 | +1.33 | 2.57 |
+| bcs_passives_slow_devices | -2.07 | -0.76 | +0.16 | -0.31 | +0.69 | +0.04 | 2.07 |
+
+Every tail stays within 3 % at the four corners and the six crossings. The comparator's replica is
+the least exact: its pdr node sits 20 to 45 mV under the real load's and its divider 17 to 25 mV over
+the real one, and the two errors partly cancel (bias bench on the scratch copy of the same cell).
+
+From all-off, with the supplies and Iref ramped in 1 ns and each line loaded with its gate
+capacitance (18, 5, 5, 1, 1.5 and 0.3 pF), the lines of a8c4349's cell come within 0.5 % of their
+level after 15 to 26 ns, and a 5 % step on Iref settles without overshoot (transient of the bias cell
+alone at the four corners, schematic). The cell draws 5.84 to 6.18 mA from vcc and 0.04 to 0.07 mA
+from vdd in that run (15.0 mW at tt, 3.6 mA of it in the followers), where the plain mirror draws
+about 1.1 mA from vdd.
+
+On the whole slice, the CI run on a8c4349 (`bash .ci/run` on a clean clone, the comparator line's
+first replica) failed, with 18 of 46 spec items passed against 39 on 20a28e0:
+
+- The lane stopped at every corner after a good lock (0 errors at tt) with "the tap drives held +1 -1
+  +1 -1 +1, which no single FFE input stream gives": the lane's first two pseudo-transients found no
+  operating point at tt, and the third left the flip-flop chain's latches alternating, which the AMI
+  comparison cannot start from.
+- Pseudo-transients failed where they had served: taps at tt for one mismatch sample (in the bias
+  cell's QL1), tap_headroom at fast, cml_clock at fast (in a mux HBT), cml_data at tt, and the model
+  bench's timing run at fast.
+- tap_pre_vbc missed at cold, 0.391 V against 0.206 V on the plain mirror, and read over 0.3 V at one
+  more corner. The predriver's level shift and 626 ohm common resistor were sized on the plain
+  mirror's currents (3.77 mA at cold, 3.98 mA at slow); a tracking tail carries 4.3 mA at every
+  corner, and 0.57 mA more through the common resistor takes the collectors down by about 0.18 V.
+- cml_latch_vbc read 0.310 V at cold (0.296 V before), the model's eye at slow fell to 31.07 mV and
+  0.23 UI (38.27 mV and 0.28 UI before), the searched-code eye to 41.31 mV and 0.26 UI, and the IBIS
+  file, made on the plain mirror's currents, deviated by 41.4 % at fast.
+
+So the lines cannot come in alone: the predriver must be resized for a constant tail (its common
+resistor or its multiple of Iref), the IBIS file regenerated, and the benches' operating points made
+to survive the new start-up. In the scratch copy of the cell, a_* nodes start at 0 V while the
+replicas' bases come up with vcc, so each replica HBT's base-collector junction is forward-biased by
+up to about 1.5 V for the first nanoseconds, and a plain transient from zero stopped in that device
+(QRL) after 0.14 ps. That start is not what fails the benches, though: cml_data's deck from that CI
+run at tt, with the bias cell replaced by ideal sources at the lines' levels, failed its 40 ns
+pseudo-transient at 200 ps steps all the same (in a tap_pre HBT, xpre5.xq4). The hand decks pick one
+step by temperature and the 20 ns runs they were tuned on had served; 40 ns at the same step did not.
+The hand decks need the ladder of tries that the Python benches have before any change to the bias
+can land.
+
+The rows that moved the other way are the plain mirror's corner behaviour leaving the design: it
+carried 12 % less at cold and 7 % less at slow, where rppd is at its wcs corner, and the cold and slow
+Vbc rows were met on those currents. With every tail at its multiple of Iref, each I x R rises with
+rppd's +10 % at wcs (Design review, case 55, says as much), so the predriver, and by 14 mV the latches, need
+their levels set again for a constant current, or the lines must carry a current that falls with
+rppd so that the swings, not the currents, hold.
+
+Two follow-ups were tried on a further branch (`exp39`, from 8de0808), each by `signoff sim` at one
+corner, and neither is finished:
+
+- tap_pre's tail cut from 43 to 39 units (and the DAC replica's level resistor from 21 to 19.05 um to
+  follow it): tap_headroom at slow gave tap_pre_vbc 0.247 V, tap_pre_settle 94.96 %, tap_quad_vbc
+  0.061 V and tap_lv_max 1.152 V, all met; the bias bench stayed within 2.13 % at slow and 2.22 % at
+  cold. At cold, tap_headroom's pseudo-transient first failed at 40 ns and at 20 ns, each time in a
+  replica HBT of the bias cell (QRL, then QRW) at the first time point.
+- 10 kohm of rhigh (0.5 um x 3.7 um) in series with the bases of QRL, QRC, QRP and QRW, so that their
+  base-collector junctions, forward-biased while a_* is still low, draw less at the start: tap_headroom
+  at cold then found its operating point and met tap_pre_vbc (0.272 V), tap_pre_settle (96.37 %) and
+  tap_quad_vbc (0.060 V), but the quad emitters reached 1.536 V with every tap at code 0 (tap_lv_max,
+  at most 1.32 V), where the CI run on a8c4349 read at most 0.79 V at cold. vb_dac sat at 0.565 V in
+  that run; the cause was not found.
+
+| Symptom | Cause | Fix | Status |
+|---|---|---|---|
+| The first follower lines took 28 to 31 ns to settle whatever the compensation. | The low-voltage cascode's gate (54 kohm into 1.7 pF) and the PMOS mirror's two-diode cascode bias (27 kohm) settled in 48 and 74 ns, and the PMOS cascodes sat in triode with their gates at 0.06 V. | The cascode gate at 60 uA into halved cascodes, the PMOS cascodes taken out, vlim's divider at 80 uA: 14 to 21 ns. | Fixed on the branch |
+| The copies carried 2 to 4 % less than Iref at slow. | The copies sit 0.75 V under vcc at slow and the diode 1.4 V, with hv PMOS at L = 1 um. | L = 3 um, and the diode at 0.8 mA so that pc still settles in about 20 ns (L = 4 um took 44 to 54 ns). | Fixed on the branch |
+| A reference-side PMOS cascode with its gate at vss took the slow corner to +7 %, and another width left the bench at an operating point with tails at twice their current. | Not found. | Not kept. | Tried |
+| The DAC class read +3.4 to +5.2 % at tt and fast. | The replica's sign switch ran at 2.7 times the real switch's density, and its predriver level sat 80 mV over the real one. | A 5.35 um switch and 21 um of rppd for the level. | Fixed on the branch |
+| lvl_down's comparator tail read -2.7 % at tt, -10.3 % at slow and -6.3 % at cold. | Its pair runs in triode under its PMOS load (gates near 1.2 V, drains near 0.65 V), with 0.2 V on the tail at slow and cold, while the replica's pair device sat in saturation; its divider replica lumped both preamplifier resistors; its unit current ran 8 to 23 % high from a plain mirror. | The pair device's drain at a replica of the PMOS load, the preamplifier half copied resistor by resistor, the unit under the reference's cascode: -1.2 to +2.2 %. | Fixed on the branch |
+| The bias bench's pseudo-transient failed in the extracted stage's quads at some steps and not others, differently at each corner and with each change of the cell. | Not found. | The bench runs from Python with a ladder of steps (50, 200, 100 and 20 ps over 300 ns). | Worked round on the branch |
+| After the pseudo-transient the bench read -12.8 mA for the cell's vcc current at tt, with every device current in the cell normal. | Not found. | The bench does not print the supply currents; they come from the transient of the cell alone. | Worked round on the branch |
 
 ## CI time
 
