@@ -1118,8 +1118,11 @@ alone at the four corners, schematic). The cell draws 5.84 to 6.18 mA from vcc a
 from vdd in that run (15.0 mW at tt, 3.6 mA of it in the followers), where the plain mirror draws
 about 1.1 mA from vdd.
 
-On the whole slice, the CI run on a8c4349 (`bash .ci/run` on a clean clone, the comparator line's
-first replica) failed, with 18 of 46 spec items passed against 39 on 20a28e0:
+On the whole slice, the CI run on a8c4349 (`bash .ci/run` on a clean clone with an empty HOME, the
+comparator line's first replica) exited 1 after 83.4 minutes and 341.4 CPU minutes, with other
+simulations beside it: leodub.toml SIGNOFF FAIL with 18 of 46 spec items passed against 39 on
+20a28e0, the goal unmeasured and 2 of 3 faults (the side-DAC fault could catch nothing, because
+tap_monotonic already failed on a taps sample without it); out_stage.toml SIGNOFF PASS. In detail:
 
 - The lane stopped at every corner after a good lock (0 errors at tt) with "the tap drives held +1 -1
   +1 -1 +1, which no single FFE input stream gives": the lane's first two pseudo-transients found no
@@ -1169,6 +1172,10 @@ corner, and neither is finished:
   tap_quad_vbc (0.060 V), but the quad emitters reached 1.536 V with every tap at code 0 (tap_lv_max,
   at most 1.32 V), where the CI run on a8c4349 read at most 0.79 V at cold. vb_dac sat at 0.565 V in
   that run; the cause was not found.
+- On the same tree, `signoff sim` of cml_clock at fast met all five of its rows (its operating point
+  had failed in the CI run), and the model bench at fast ran (35.53 mV and 0.27 UI at fast), but
+  cml_data at tt still found no operating point, and the lane at tt stopped in its tap-step runs with
+  "tap main: the chain does not hold symbol -1 before the step".
 
 | Symptom | Cause | Fix | Status |
 |---|---|---|---|
