@@ -1175,7 +1175,11 @@ corner, and neither is finished:
 - On the same tree, `signoff sim` of cml_clock at fast met all five of its rows (its operating point
   had failed in the CI run), and the model bench at fast ran (35.53 mV and 0.27 UI at fast), but
   cml_data at tt still found no operating point, and the lane at tt stopped in its tap-step runs with
-  "tap main: the chain does not hold symbol -1 before the step".
+  "tap main: the chain does not hold symbol -1 before the step". Both lane failures are the flip-flop
+  chain's state before its clock runs: the step runs and the AMI comparison take it from the
+  operating point, where the held latches settle however the pseudo-transient's start leaves them,
+  and the new lines start later than the supplies. The step and lane decks need that state set by the
+  bench (the seeded run's latch conditions could carry the wanted symbol) before the lines can land.
 
 | Symptom | Cause | Fix | Status |
 |---|---|---|---|
