@@ -73,7 +73,9 @@ machine with it, so its time reads high, and its lane took 1080 to 1125 CPU s a 
 to 948 CPU s on fb70cff, still within the bench's own 20 CPU minutes. A CI run on 19e6cfa, with the same benches but for the bit rate
 include, exited 0 after 51.7 minutes and 225.0 CPU minutes beside it, and every row's figure equals the run on 20a28e0's.
 An earlier run on fd05c3b failed, because a 2 ps step cap in tap_headroom stopped its transient at
-slow, and that cap was taken out again.
+slow, and that cap was taken out again. The CI run on d153782, whose commits since 20a28e0 change only documents, ran alone on the
+machine: it exited 0 after 38.9 minutes of wall time and 214.5 CPU minutes, with the same verdicts,
+and every value it wrote for the spec rows equals the run on 20a28e0's.
 
 `signoff/pending` also holds what is not built or not in CI: the crossed corners, the planted
 fault that should move a model row, the CI time and the tails that track the reference. The wall

@@ -1199,6 +1199,13 @@ in the CI run on f202187. `make -j3 crossed` shared the machine for the first 25
 bench figures are each bench's own `cpu_s`, or the sum of ngspice's analysis time for a deck bench,
 read from the run folders.
 
+The CI run on d153782 (documents only since 20a28e0) ran with nothing else on the machine: 38.9
+minutes of wall time and 214.5 CPU minutes (212.0 user, 2.5 system), with every spec value equal to
+20a28e0's. By its run folders: lane 4349 CPU s, flow 1279 s, model 1221 s, taps
+950 s, the side-DAC fault 906 s, cmos_rank 880 s, cml_data 587 s, cml_clock 512 s, tap_headroom
+468 s, logic 284 s, cmos_blocks 194 s, ibis 146 s and the unit tests 92 s, 11,868 CPU s in all; the
+other 1,000 or so CPU s were not broken down. It stays 34.5 CPU minutes over its aim.
+
 | Bench | f202187 (CPU s) | fb70cff (CPU s) | What changed |
 |---|---|---|---|
 | lane, four corners | 5564 | 3703 | tries ordered by corner, 600 ns pseudo-transients, tap steps 1 ns after the flight, no budgets |
