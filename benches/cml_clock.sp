@@ -69,12 +69,9 @@ set num_threads=1
 
 * Find the operating point by a pseudo-transient, because Newton iteration, gmin and source
 * stepping fail with the reset flip-flop's latches in the deck. No one step served every corner:
-* 100 ps steps failed at fast and cold, and 200 ps steps at slow (105 C).
-if $temp gt 100
-  optran 0 0 0 100p 20n 0
-else
-  optran 0 0 0 200p 20n 0
-end
+* 100 ps steps failed at fast and cold, and 200 ps steps at slow (105 C). benches/hand_deck.py puts
+* each of its tries here in turn, the one for the corner's temperature first.
+OPERATING_POINT
 
 * Cap the step at 2 ps above 0 C, not the 1 ps that tran's own step sets. At tt and slow this took
 * 40 % or more off the run and moved the worst Vbc by at most 1.2 mV, but at fast it moved the

@@ -116,12 +116,9 @@ ctn5 q5n 0 10f
 set num_threads=1
 
 * Find the operating point by a pseudo-transient, as in the cml_clock bench, because Newton
-* iteration fails with the divider's reset flip-flop in the deck.
-if $temp gt 100
-  optran 0 0 0 100p 20n 0
-else
-  optran 0 0 0 200p 20n 0
-end
+* iteration fails with the divider's reset flip-flop in the deck. benches/hand_deck.py puts each of
+* its tries here in turn, the one for the corner's temperature first.
+OPERATING_POINT
 
 * run the clocks, tree and chain, and average each supply current over the last two ck1g25 periods
 * Pass the stop and averaging times as text in ns, because a time in seconds given by $& keeps
