@@ -427,7 +427,7 @@ six are the rows that `signoff/leodub.toml` missed in the CI run on fb70cff.
 | Searched-code eye at slow (own target) | 40.84 mV and 0.29 UI (model, CI run on fb70cff) | at least 44 mV and 0.33 UI | No option of the output stage study reached it while holding the return loss and the predriver's settling at fast (Design notes, Output stage sizing study). |
 | Pad node capacitance (own budget) | 519.7 to 538.6 fF at 5 GHz (extracted stage, CI run on fb70cff) | at most 380 fF | The quad collectors and the drawn wiring exceed their shares. The return loss that the budget serves is met at every corner (Design notes, Output stage layout). |
 | Latch forward Vbc (own row) | 0.304 V at slow, 17 times for 50 ps in all (schematic, real clock path, CI run on fb70cff) | at most 0.3 V at slow and cold | The ff2 master's data devices peak 86 ps after a rising c5 edge. Cold meets the row at 0.296 V. Cascoded tails brought it to 0.259 V, but they wait on tails that track the reference (Design notes, CML data path). |
-| Crossed corners (outside CI) | predriver Vbc 0.575 V, divider Vbc 0.319 V, latch Vbc 0.302 to 0.372 V at four crossings (`make -j3 crossed` on 20a28e0) | at most 0.3 V | The predriver's drop is the plain tail's current times rppd, and both rise at those crossings. cml_data finds no operating point at ss MOS with bcs HBTs (Design notes, Crossed corners). |
+| Crossed corners (outside CI) | predriver Vbc 0.575 V, divider Vbc 0.319 V, latch Vbc 0.302 to 0.372 V at four crossings (`make -j3 crossed` on 20a28e0) | at most 0.3 V | The predriver's drop is the plain tail's current times rppd, and both rise at those crossings. cml_data at ss MOS with bcs HBTs, where one step per temperature found no operating point, meets its rows on the hand decks' ladder of tries (latch Vbc 0.293 V, 866770d) (Design notes, Crossed corners). |
 | Planted fault on the model | the main DAC sign fault turns main_swing instead | one circuit fault moves a model row | Both model rows already fail at slow without the fault. |
 | CI time | 38.9 minutes of wall time, 214.5 CPU minutes (CI run on d153782, alone on the machine) | about 35 minutes and 180 CPU minutes (own aim) | The lane bench takes 4349 CPU s over four corners, the flow 1279 s and the model bench 1221 s, and the lane and model benches each simulate the five tap responses. |
 | Tails that track the reference | every tail is a plain mirror, and lvl_down's comparator tail reads 0.154 to 0.250 mA against 0.3 mA | tails that hold their current over the corners | Three tracking designs were measured on development trees. The third, six replica-biased lines driven by followers, holds every tail within 2.72 % at the four corners and six crossings in its bias bench, but on the whole slice the predriver and latch Vbc rows missed at cold, the model eye fell at slow and several benches found no operating point, so it is not in the product (Design notes, Tails that track the reference). |

@@ -99,7 +99,7 @@ edge, 17 times for 50 ps in all, so `cml_latch_vbc` stays open at slow by 4 mV.
 | The 24 ns clock run at slow stopped with "timestep too small" in clk_in's Q4 at 15.65 ns. | A corner of the pulse source's edge. `method=gear`, `xmu`, `rshunt`, `minbreak` and a shifted delay failed at the same point. | The bench clock is a 10 GHz sine through 50 ohm. | Fixed |
 | The master latch's ck1g25 led the divider output by about 160 ps, not 200 ps. | The tree's first rank loads that phase. | The phase is buffered by its own emitter followers (cml_follower), and the capture distance is measured where the latch sees the data. | Fixed |
 | The cml_clock bench's own vbn read 0.42 V once the reset flip-flop was added, and only 39 of its 100 uA reached the diode, so every tail was starved (lvl_up swing 20 mV). | Not found. | The bench takes vbn from the bias cell (0.52 V). | Worked round |
-| The cml_clock deck found no operating point by Newton iteration, gmin or source stepping with the flip-flop. A 200 ps pseudo-transient failed at slow and a 100 ps one at fast and cold, and signoff counts a failed try's error lines as a failed run. | The flip-flop's two stable states. | The deck picks its pseudo-transient step from the temperature: 100 ps above 100 C, 200 ps otherwise. | Fixed |
+| The cml_clock deck found no operating point by Newton iteration, gmin or source stepping with the flip-flop. A 200 ps pseudo-transient failed at slow and a 100 ps one at fast and cold, and signoff counts a failed try's error lines as a failed run. | The flip-flop's two stable states. | The deck picks its pseudo-transient step from the temperature: 100 ps above 100 C, 200 ps otherwise. Since 866770d `benches/hand_deck.py` tries that step first and five others after it (Crossed corners). | Fixed |
 
 ## Lane integration
 
@@ -586,6 +586,16 @@ Vbc 0.307 and 0.317 V at two, and cml_data finds no operating point at ss MOS wi
 `make -j3 crossed` ran once more on commit 20a28e0, on the same circuits, while a whole CI run
 shared the machine. Every figure repeated but one: the divider Vbc at wcs passives with fast devices
 read 0.319 V, because cml_clock now steps at 2 ps above 0 C (CI time).
+
+The hand-written decks cml_clock and cml_data now hold one line OPERATING_POINT, and
+`benches/hand_deck.py` runs each with a ladder of pseudo-transient tries: the step each deck was
+tuned on for the corner's temperature first (100 ps above 100 C, 200 ps below, over 20 ns), then
+the other, then 50 ps, 100 ps and 200 ps over 40 ns and 20 ps. At the four locked corners the first
+try served, and every figure of both benches equals the CI run on d153782's (`signoff sim` on
+866770d, 40 figures of cml_clock and 17 of cml_data a corner). At ss_mos_bcs_hbt, where cml_data had
+found no operating point, the first try failed and the second served: 0 order errors, latch Vbc
+0.293 V, latch Vce 1.060 V and latch tail 0.693 V, all met (`signoff sim sweeps/crossed.toml
+cml_data --corner ss_mos_bcs_hbt` on 866770d). The other crossings were not rerun.
 
 ## CMOS rank bench
 

@@ -68,6 +68,10 @@ Four results miss or fall short:
 - The `cml_data` deck found no operating point at ss_mos_bcs_hbt ("Transient op failed, timestep
   too small"), where its pulse-clock version had run, and it now runs at bcs_passives_slow_devices,
   where that version had not.
+- With the hand decks on a ladder of operating-point tries (866770d), `cml_data` at ss_mos_bcs_hbt
+  found its operating point at its second try (200 ps steps) and met its rows: 0 order errors, latch
+  Vbc 0.293 V (`signoff sim sweeps/crossed.toml cml_data --corner ss_mos_bcs_hbt`, run alone, not
+  by `make crossed`).
 
 The locked divider Vce and tail rows and the latch Vce and tail rows were met at every crossing
 that ran: divider Vce at most 1.24 V, divider tail at least 0.69 V, latch Vce at most 1.27 V and
