@@ -1158,8 +1158,8 @@ up to about 1.5 V for the first nanoseconds, and a plain transient from zero sto
 run at tt, with the bias cell replaced by ideal sources at the lines' levels, failed its 40 ns
 pseudo-transient at 200 ps steps all the same (in a tap_pre HBT, xpre5.xq4). The hand decks pick one
 step by temperature and the 20 ns runs they were tuned on had served; 40 ns at the same step did not.
-The hand decks need the ladder of tries that the Python benches have before any change to the bias
-can land.
+The hand decks needed the ladder of tries that the Python benches have; since 866770d they run on
+one (Crossed corners), which has not yet been run with the tracking lines.
 
 The rows that moved the other way are the plain mirror's corner behaviour leaving the design: it
 carried 12 % less at cold and 7 % less at slow, where rppd is at its wcs corner, and the cold and slow
