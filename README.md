@@ -75,7 +75,10 @@ include, exited 0 after 51.7 minutes and 225.0 CPU minutes beside it, and every 
 An earlier run on fd05c3b failed, because a 2 ps step cap in tap_headroom stopped its transient at
 slow, and that cap was taken out again. The CI run on d153782, whose commits since 20a28e0 change only documents, ran alone on the
 machine: it exited 0 after 38.9 minutes of wall time and 214.5 CPU minutes, with the same verdicts,
-and every value it wrote for the spec rows equals the run on 20a28e0's.
+and every value it wrote for the spec rows equals the run on 20a28e0's. The CI run on 06e6659, which runs the
+hand-written cml_clock and cml_data decks from Python with a ladder of operating-point tries, exited
+0 after 41.6 minutes and 215.3 CPU minutes alone on the machine, with the same verdicts and every
+spec value equal to d153782's.
 
 `signoff/pending` also holds what is not built or not in CI: the crossed corners, the planted
 fault that should move a model row, the CI time and the tails that track the reference. The wall

@@ -1214,7 +1214,10 @@ minutes of wall time and 214.5 CPU minutes (212.0 user, 2.5 system), with every 
 20a28e0's. By its run folders: lane 4349 CPU s, flow 1279 s, model 1221 s, taps
 950 s, the side-DAC fault 906 s, cmos_rank 880 s, cml_data 587 s, cml_clock 512 s, tap_headroom
 468 s, logic 284 s, cmos_blocks 194 s, ibis 146 s and the unit tests 92 s, 11,868 CPU s in all; the
-other 1,000 or so CPU s were not broken down. It stays 34.5 CPU minutes over its aim.
+other 1,000 or so CPU s were not broken down. It stays 34.5 CPU minutes over its aim. The CI run on
+06e6659 (the hand decks on their ladder) took 41.6 minutes and 215.3 CPU minutes alone on the
+machine, with every spec value equal (lane 4154 CPU s, flow 1520 s, model 1149 s, the side-DAC fault
+945 s, taps 905 s, cmos_rank 805 s, cml_data 621 s, cml_clock 537 s, tap_headroom 448 s).
 
 | Bench | f202187 (CPU s) | fb70cff (CPU s) | What changed |
 |---|---|---|---|
