@@ -427,8 +427,8 @@ run on c36b671, on the redrawn output stage at 1.1 times the first tap currents,
        lines take 49 ns to over 300 ns to settle from power-up, so cml_clock's dividers stayed in
        reset. A third design, six lines each driven by an hv NMOS follower above a replica of its
        tails' device, holds every tail within 2.72 % at the corners and crossings and settles in
-       15 to 26 ns, but on the whole slice the predriver's Vbc reached 0.391 V at cold and the
-       model's eye fell at slow, because the slice was sized on the plain mirror's lower currents
-       at cold and slow (design notes, Tails that track the reference).
+       15 to 26 ns, but on the whole slice the predriver's Vbc reached 0.391 V at cold, because the
+       predriver was sized on the plain mirror's lower currents at cold and slow, and the model's
+       eye fell at slow, for a cause not yet found (design notes, Tails that track the reference).
      - ``tail_deviation`` from the bias bench, which comes in with the lines. Pending as
        ``tail_tracking``.
