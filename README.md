@@ -333,7 +333,10 @@ moved the model's eye at slow from 38.27 to 31.07 mV (design notes, Tails that t
 
 `ibis/leodub.ibs` is written by `make ibis` from the ibis bench, which runs ngspice on the extracted
 output stage with the schematic predrivers, tail DACs, bias and ESD at tt (typ), slow (min) and
-fast (max). The buffer is the main tap at code 15 and every other tap at code 0. It is an
+fast (max). For the waveforms a source with 25 ps edges switches the main predriver's inputs in
+antiphase between VCC and VCC - 0.3 V through 50 ohm a side. In the chip, ff2's slave latch drives
+that predriver more slowly, so the pad's edges are slower than the file's, the falling edges most.
+The buffer is the main tap at code 15 and every other tap at code 0. It is an
 Open_sink, because each pad has only its on-die rppd load to VCC and no pullup device, so the file
 has a [Pulldown] table and no [Pullup]. The clamp tables are the pad current with every tap
 current off, so they hold the 50 ohm load and the ESD diodes, and the file has no package
@@ -525,10 +528,12 @@ messages and the training sequence.
 | 6 | status | 0 training, 1 done, 2 cannot_open, 3 clamp_refused, 4 overrun, 5 starved, 6 write_refused | 0 | read only. A write to this address clears clamp_refused, overrun and write_refused, and a flag raised in the same cycle stays set |
 | 7 | timeout | 7:0 | 9 | training length in units of 256 x 64 ck312 cycles (0 is read as 1), taken at the start |
 
-After reset the main tap sits alone at code 15, so a lane sends data before it is trained. A write
-that would take the tap currents past 26.4 mA (360 code units) is refused and sets clamp_refused. A tap write takes
-effect on the second ck312 edge after its strobe, and one in the cycle right after an accepted tap
-write is refused, so leave an idle cycle between them.
+After reset the main tap sits alone at code 15. On the specified 16 dB channel the far-end eye at
+these codes is closed and the far end decides bits wrong, so train the taps, or write them, before
+the lane carries data. A write that would take the tap currents past 26.4 mA (360 code units) is
+refused and sets clamp_refused. A tap write takes effect on the second ck312 edge after its strobe,
+and one in the cycle right after an accepted tap write is refused, so leave an idle cycle between
+them.
 
 From the start strobe to the edge where training falls, the trainer owns the taps and the mode.
 A tap write in that time is refused and sets write_refused, and so is a control write with start

@@ -96,15 +96,15 @@ The logic is the SystemVerilog module `tx_logic`. It runs on ck312 from VDD.
 | 6 | status | 0 training, 1 done, 2 cannot_open, 3 clamp_refused, 4 overrun, 5 starved, 6 write_refused | 0 | read only. A write to this address clears clamp_refused, overrun and write_refused, and a flag raised in the same cycle stays set |
 | 7 | timeout | 7:0 | 9 | training length in units of 256 x 64 ck312 cycles (0 is read as 1), taken at the start |
 
-After reset the main tap sits alone at code 15, so the lane sends data at the nominal swing before
-it is trained. A tap at code c draws c/15 of its full-scale current (pre 4.4 mA, main 11 mA, post1
-6.6 mA, post2 6.6 mA and post3 4.4 mA). A tap write that would take the sum past 26.4 mA (360 code
-units) is refused,
-leaves the register as it was and sets clamp_refused. A tap write takes effect on the second ck312
-edge after its strobe. Leave at least one idle cycle between two tap writes, because a tap write
-right after an accepted one is refused and sets clamp_refused. From the start strobe to the edge
-where training falls, tap writes are refused and set write_refused, and so are control writes with
-start set or with another nrz or pattern.
+After reset the main tap sits alone at code 15. On the 16 dB channel of Operating conditions the
+far-end eye at these codes is closed and the far end decides bits wrong, so train the taps, or
+write them, before the lane carries data. A tap at code c draws c/15 of its full-scale current (pre
+4.4 mA, main 11 mA, post1 6.6 mA, post2 6.6 mA and post3 4.4 mA). A tap write that would take the
+sum past 26.4 mA (360 code units) is refused, leaves the register as it was and sets clamp_refused.
+A tap write takes effect on the second ck312 edge after its strobe. Leave at least one idle cycle
+between two tap writes, because a tap write right after an accepted one is refused and sets
+clamp_refused. From the start strobe to the edge where training falls, tap writes are refused and
+set write_refused, and so are control writes with start set or with another nrz or pattern.
 
 ## Clock and reset
 
@@ -171,8 +171,15 @@ none of the trainable cases. You can write other codes once training has ended.
 
 PRBS7 index 0 is the first bit that the generator produces after reset. The far end keeps its own
 outer target and moves it one step towards each outer sample's magnitude. A sample is outer when
-its received data bit is 1 and middle when it is 0, and in NRZ mode every sample is outer. The
-vote rules for each tap are given in Transmitter logic, Training.
+the data bit at its PRBS7 index is 1 and middle when it is 0, and in NRZ mode every sample is
+outer. That bit is the one sent, which the far end knows once it has locked to the PRBS7. It is
+not the far end's own decision, because the eye is closed at the reset codes. eye_open compares
+the far end's decisions with the same sent bits. The vote rules for each tap are given in
+Transmitter logic, Training.
+
+Training is verified with a far end that samples 20 ps before the peak of the main tap's
+single-bit pulse at the far end (logic bench, channel model with ideal tap currents). A far end
+that samples well after that peak can end training with cannot_open.
 
 ## Operating conditions
 
@@ -372,13 +379,15 @@ power-clamp I-V tables, C_comp, a ramp, and rising and falling waveforms into 50
 ground, with tt as typ, slow as min and fast as max. The buffer is the main tap at code 15 with
 every other tap at code 0, which are the register block's reset codes. The file is written by
 `make ibis` from the ibis bench, which runs ngspice on the extracted output stage with the
-schematic predrivers, tail DACs, bias and ESD at each of the three corners. The clamp tables are
-the pad current with every tap current off, so they hold the 50 ohm load, the ESD diodes and the
-idle quads, and the pulldown table is the rest. C_comp is the pad node's differential half-circuit,
-Im(2/Zdd)/(2 pi f) at 5 GHz at the reset codes, per pad. Its min and max columns are the smallest
-and largest of the three corners, as IBIS orders C_comp, while every other table's min and max are
-the slow and fast corners. The file has no package parasitics. CI's ibis_tables row reruns the
-bench and fails if the committed file is more than 2 % away from it at its check points.
+schematic predrivers, tail DACs, bias and ESD at each of the three corners. For the waveforms the
+main predriver's two inputs are switched in antiphase between VCC and VCC - 0.3 V by sources with
+25 ps edges through 50 ohm a side. The clamp tables are the pad current with every tap current
+off, so they hold the 50 ohm load, the ESD diodes and the idle quads, and the pulldown table is
+the rest. C_comp is the pad node's differential half-circuit, Im(2/Zdd)/(2 pi f) at 5 GHz at the
+reset codes, per pad. Its min and max columns are the smallest and largest of the three corners,
+as IBIS orders C_comp, while every other table's min and max are the slow and fast corners. The
+file has no package parasitics. CI's ibis_tables row reruns the bench and fails if the committed
+file is more than 2 % away from it at its check points.
 
 | Figure (ibis bench, extracted stage, CI run on fb70cff) | tt (typ) | slow | fast |
 |---|---|---|---|
@@ -386,6 +395,10 @@ bench and fails if the committed file is more than 2 % away from it at its check
 | C_comp, pad node at 5 GHz (fF) | 478.5 | 501.9 | 487.1 |
 | Rise time 20 to 80 %, 50 ohm to VCC (ps) | 25.1 | 33.4 | 20.0 |
 | Fall time 20 to 80 %, 50 ohm to VCC (ps) | 16.0 | 21.5 | 13.2 |
+
+In the chip, ff2's slave latch in the flip-flop chain drives the main predriver more slowly than
+the ibis bench's source, so the pad's edges are slower than those in the file, the falling edges
+most, and a channel simulation with the file is optimistic.
 
 The transmit FFE comes as an IBIS-AMI model, which the file's `[Algorithmic Model]` names. It is the
 shared library `leodub_tx.so`, built by `make ami` into `build/ami`, with its parameter file

@@ -57,8 +57,10 @@ tx_regs and tap_trainer, one module a file in rtl/.
 | 6 | status | 0 training, 1 done, 2 cannot_open, 3 clamp_refused, 4 overrun, 5 starved, 6 write_refused | 0 | read only. A write to this address clears clamp_refused, overrun and write_refused, and a flag raised in the same cycle stays set |
 | 7 | timeout | 7:0 | 9 | training length in units of 256 x 64 ck312 cycles (0 is read as 1), taken at the start |
 
-The reset codes put the main tap alone at full code, which sends NRZ or duobinary data at the
-nominal swing without any equalisation, so a lane works before it is trained.
+The reset codes put the main tap alone at full code, with no equalisation. On the specified
+channel (20 cm of stripline and 1 m of twinax, 16 dB at 5 GHz) the far-end eye at these codes is
+closed and the far end decides bits wrong. The taps must therefore be trained, or written, before
+the lane carries data.
 
 The tap currents must stay within 26.4 mA. The full-scale current of a tap is pre 4.4 mA, main 11 mA,
 post1 6.6 mA, post2 6.6 mA and post3 4.4 mA at code 15, and a tap at code c draws c/15 of it. The
@@ -89,8 +91,15 @@ when training is not running.
 
 The far end keeps its own outer target and moves it one step towards each outer sample's
 magnitude, so the target follows the outer level as the taps and the load resistance move it. A
-sample is outer when its received data bit is 1 and middle when it is 0. In NRZ mode every sample
-is outer and the target is the NRZ level.
+sample is outer when the data bit at its PRBS7 index is 1 and middle when it is 0. That bit is the
+one sent, which the far end knows once it has locked to the PRBS7, and not the far end's own
+decision, because the eye is closed at the reset codes. The eye_open bit compares the far end's
+decisions with the same sent bits. In NRZ mode every sample is outer and the target is the NRZ
+level.
+
+Training is verified with a far end that samples 20 ps before the peak of the main tap's
+single-bit pulse at the far end. A far end that samples well after that peak can end training
+with cannot_open.
 
 The trainer recovers the data bits around each index from the PRBS7 sequence itself, so a message
 carries no data. It uses only products of symbols, which do not depend on the precoder's polarity
@@ -155,8 +164,8 @@ training needs, and one at 45 % of the full rate needs a time-out of at least 18
 logic --corner tt`). The training cases close the trainer's loop around the far end in
 `leodub/training.py`, which convolves the symbols that the lane register really sends with the
 response at the current codes. Their channels use the channel model's own pulse response with
-ideal tap currents, sampled 20 ps before the main pulse's peak and kept for 300 cursors. The 40 dB
-channel is the product's line made 2.50 times longer.
+ideal tap currents, sampled at the phase given in Back-channel messages and kept for 300 cursors.
+The 40 dB channel is the product's line made 2.50 times longer.
 
 | Case | What it checks |
 |---|---|

@@ -35,30 +35,33 @@ bench `cml_clock` at tt with the lane's clock loads.
 | ck312 | 114 |
 | ck156 | 132 |
 
-The tree's first rank takes ck1g25 from the master latch of its divider, through its own
-emitter followers. That phase leads the divider's output by a quarter period (200 ps).
+The tree's first rank takes ck1g25 from the divider's slave output (c1), which also clocks the
+ck625 divider. `tx_core` passes that pair to the rank swapped, so the rank captures on the falling
+ck1g25 edge. Rank 2 captures on the falling ck2g5 edge, because `tree8` swaps its c2 pair inside.
+The divider's buffered master phase (c1q) is left unconnected.
 
 ## Timing table
 
 | Boundary | Launch | Capture | Measured | Run |
 |---|---|---|---|---|
 | lane register to branch | ck312 rising edge (kit flip-flop) | both first-rank latch-muxes on the ck312 falling edge, 1.6 ns later | 0 errors over 24 bits at every corner | `cmos_blocks` |
-| branch to tree rank 1 | branch output mux on both ck625 edges, l0 on the falling edge 2.4 ns after the loading ck312 edge | rank 1 on the falling edge of the master latch's ck1g25 | 357, 194, 227 and 230 ps from the nearest transition at the tree input (tt, slow, fast, cold) | `capture` |
-| tree rank 1 to rank 2 | rank 1 on both edges of its clock | rank 2 on the rising ck2g5 edge | 154, 143, 164 and 147 ps from the nearest rank 1 output transition (tt, slow, fast, cold) | `capture` |
+| branch to tree rank 1 | branch output mux on both ck625 edges, l0 on the falling edge 2.4 ns after the loading ck312 edge | rank 1 on the falling ck1g25 edge | 336.8, 173.2, 167.2 and 199.6 ps from the nearest transition at the tree input (tt, slow, fast, cold), CI run on fb70cff | `lane` |
+| tree rank 1 to rank 2 | rank 1 on both edges of its clock | rank 2 on the falling ck2g5 edge | 152.6, 137.6, 163.6 and 145.3 ps from the nearest rank 1 output transition (tt, slow, fast, cold), CI run on fb70cff | `lane` |
 | tree rank 2 to rank 3 | rank 2 on both ck2g5 edges | rank 3 on the rising ck5 edge | serial order error-free over 32 bits at tt, slow and cold | `cml_data` |
 | tree output to ff1 | rank 3 on both ck5 edges | ff1 on the ck10 rising edge one period later | as above | `cml_data` |
 | flip-flop chain | ck10 rising edge | next flip-flop on the next ck10 rising edge | as above | `cml_data` |
 | reset release | ck10 rising edge that releases the reset flip-flop | every divider, on the next ck10 rising edge | the next edge at tt, slow, fast and cold | `cml_clock` |
 
-Bit 0 of a slot reaches the tree output 1100 ps after the first rank's capturing edge, less the
-ck1g25 and ck2g5 divider delays and plus the ck5 selector delay. ff1 takes it on the ck10 rising
-edge 1200 ps after that capturing edge, less the ck1g25, ck2g5 and ck5 divider delays (1110 ps
-with each at 30 ps).
+Take the falling ck1g25 edge on which the first rank captures a slot as time zero. The rank puts
+bit 0 on its output at the next rising ck1g25 edge, 400 ps later. Rank 2 takes it on the falling
+ck2g5 edge at 600 ps less the ck1g25 divider delay and passes it on at the next rising ck2g5 edge.
+Rank 3 takes it on the rising ck5 edge at 1000 ps less the ck1g25 and ck2g5 divider delays, so
+bit 0 reaches the tree output at the falling ck5 edge 100 ps later, plus the ck5 selector delay.
+ff1 takes it on the ck10 rising edge at 1200 ps less the ck1g25, ck2g5 and ck5 divider delays.
 
 The capture distances of the first rank are measured at the tree input, after lvl_up, because
-that is where the latch sees the data. Measured at the CMOS branch output instead, they read 218,
-375, 119 and 356 ps, and the difference is the lvl_up delay, which is about 100 ps longer at slow
-than at fast. The `capture` bench holds the tree-input figure at 150 ps or more at every corner.
+that is where the latch sees the data. The tree_capture row, read from the lane's transient,
+requires that figure to be 150 ps or more at every corner.
 
 Two properties of the CMOS branch set the spread that the first rank must absorb. The branch
 launches on both ck625 edges, so its selector must switch equally fast in both directions on
