@@ -177,9 +177,9 @@ not the far end's own decision, because the eye is closed at the reset codes. ey
 the far end's decisions with the same sent bits. The vote rules for each tap are given in
 Transmitter logic, Training.
 
-Training is verified with a far end that samples 20 ps before the peak of the main tap's
-single-bit pulse at the far end (logic bench, channel model with ideal tap currents). A far end
-that samples well after that peak can end training with cannot_open.
+The logic bench's training cases use a far end that samples 20 ps before the peak of the main
+tap's single-bit pulse at the far end (channel model with ideal tap currents). A far end that
+samples well after that peak can end training with cannot_open.
 
 ## Operating conditions
 

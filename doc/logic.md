@@ -97,9 +97,9 @@ decision, because the eye is closed at the reset codes. The eye_open bit compare
 decisions with the same sent bits. In NRZ mode every sample is outer and the target is the NRZ
 level.
 
-Training is verified with a far end that samples 20 ps before the peak of the main tap's
-single-bit pulse at the far end. A far end that samples well after that peak can end training
-with cannot_open.
+The logic bench's training cases use a far end that samples 20 ps before the peak of the main
+tap's single-bit pulse at the far end. A far end that samples well after that peak can end
+training with cannot_open.
 
 The trainer recovers the data bits around each index from the PRBS7 sequence itself, so a message
 carries no data. It uses only products of symbols, which do not depend on the precoder's polarity
